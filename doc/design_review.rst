@@ -1,0 +1,90 @@
+Design review findings
+======================
+
+The plan of the attenuator was reviewed before any design work, from the requirements and the plan alone, with single-device ngspice runs at the sign-off corners and small lumped models of the cascade. A second review of the plan added the cases numbered S1 and up. This table holds each finding, its fix and what covers it. Where the covering part is not built yet, the table says so and the matching row stays in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A series switch at a quarter of its fingers raises the bypass resistance only from about 13 to 38 ohm, because each switch sits in parallel with its pad's series path (5.8 to 153.8 ohm). The loss reaches about 3.0 dB at tt and 3.6 dB at ss, inside the 5 dB row.
+     - high
+     - The loss entry stays as a listed miss with this arithmetic. A second entry on state error catches the patch (code 31 moves about -1.7 dB at tt). The tool honours a sizing override and writes every output.
+     - Fault entries quarter_width_series_loss and quarter_width_series_error. Not built yet (pending rows gomatt:fault:quarter_width_series_loss and gomatt:fault:quarter_width_series_error).
+   * - R2
+     - Every bypassed stage loses its own bypass loss with the same sign, so with ideal pads code 31 sits near -1.3 dB at tt and -2.0 dB at ss and 125 C.
+     - high
+     - Each pad is sized for its step plus its own bypass loss. The tool evaluates all 32 codes at the three corners and the crossings, sets K_SW for each bit, and holds the worst corner to 1.5 dB less a mismatch allowance.
+     - The tool's cascade test, spec:state_error, spec:state_error_mismatch and the crossing study. Not built yet (pending rows gomatt:tool:topology_choice, step_attenuator:spec:state_error, step_attenuator:spec:state_error_mismatch, gomatt:study:crossings).
+   * - R3
+     - On series switches load the line from both terminals (0.53 fF/um at tt, 0.60 fF/um at ss), so five 210 um switches alone take about 0.6 pF, and with shunt drains and rppd bodies the total at ss is 0.82 pF before wiring. Return loss at 2.5 GHz falls to about 10 dB.
+     - high
+     - The tool counts on series switches, off shunt drains, rppd bodies and a 0.1 pF extraction allowance, holds the total under 0.8 pF at ss, and gives each stage its own series width.
+     - The sizing report's capacitance inventory, spec:input_return_loss and spec:output_return_loss. Not built yet (pending rows gomatt:tool:topology_choice and the two return loss rows). The first measured point is the extracted switch_array in the switch finger report.
+   * - R4
+     - Fingers drawn apart, each with its own source and drain ends, give about 0.72 fF/um off, and the reference-state return loss falls to 9.3 dB.
+     - medium
+     - switch_finger tiles by mirroring so that neighbouring fingers share one diffusion. An extracted finger array is compared with the schematic of the same width.
+     - The cells switch_finger and switch_array, and the extracted-versus-schematic table in the switch finger report. The comparison with the tool's own fit is not built yet (pending row gomatt:tool:drawn_switch_fit).
+   * - R5
+     - A pi 16 dB stage has two shunt arms. Cutting the rf_out-side arm leaves the worst input return loss at 11 to 13 dB, so an input-match fault would not be caught.
+     - medium
+     - The patch cuts the rf_in-side arm, found by net name, and a further entry cuts the rf_out-side arm against output return loss when the pad has two arms.
+     - Fault entries open_shunt_16db_lvs, open_shunt_16db_match and open_shunt_16db_output. Not built yet (pending rows of the same names).
+   * - R6
+     - With enable low every switch is off, and the pads' series resistors (about 250 ohm) stay in line, so the transmission is about -11 dB and the line is not isolated.
+     - low
+     - No isolation is claimed. The datasheet states the enable-low transmission.
+     - The sparam bench's enable-low figure in the datasheet. Not built yet (pending rows step_attenuator:spec:insertion_loss and gomatt:doc:datasheet).
+   * - R7
+     - A 0 dB or negative bit passes through the pad formulas, because Tcl's floating division by zero gives Inf.
+     - low
+     - The tool rejects non-numeric, non-finite and non-positive losses and values that the rppd units cannot build, with an error naming the bit, and writes nothing.
+     - tcltest cases 0, -1, abc, Inf and one step past the largest buildable loss. Not built yet (pending row gomatt:tool:pad_formulas).
+   * - S1
+     - Every shunt arm returns through one vss, so an inductance shared by input and output adds straight to Z21 in code 31. The ideal cascade has Z21 = 100/(K - 1/K) = 2.82 ohm at 31 dB. At 2.5 GHz, 0.1 nH adds j1.57 ohm, so \|Z21\| = 3.23 ohm and code 31 loses 1.17 dB. 0.2 nH gives 3.5 dB.
+     - high
+     - The block's VSS is a solid plane between ground pins at both ends, and the common return inductance from the shunt arms to the port grounds is held under 50 pH, which the datasheet states as the largest allowed. The crossing study adds the return inductance to the trunk sensitivity case and holds code 31 within 1.5 dB.
+     - ``benches/vss_return_study.sp`` on ideal pads (table below). The case on the real block is not built yet (pending row gomatt:study:crossings).
+
+Return inductance study
+-----------------------
+
+``ngspice -b benches/vss_return_study.sp`` places the five ideal bridged-T pads of 1 to 16 dB in code 31 between 50 ohm ports, with every shunt arm returning through one inductor to the ports' ground. The hand figure at 2.5 GHz is 20 log10(\|2.82 + j2 pi f L\| / 2.82).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Return inductance
+     - Code 31 error at 0.5 GHz
+     - at 1.5 GHz
+     - at 2.5 GHz
+     - hand figure at 2.5 GHz
+   * - 25 pH
+     - -0.003 dB
+     - -0.03 dB
+     - -0.08 dB
+     - -0.08 dB
+   * - 50 pH
+     - -0.01 dB
+     - -0.12 dB
+     - -0.32 dB
+     - -0.32 dB
+   * - 100 pH
+     - -0.05 dB
+     - -0.46 dB
+     - -1.17 dB
+     - -1.17 dB
+   * - 200 pH
+     - -0.21 dB
+     - -1.60 dB
+     - -3.49 dB
+     - -3.50 dB
+
+The plan's 1 nH per mm for the trunk gives 50 pH for only 50 um of shared narrow path, so the return must be a wide plane rather than a routed wire.
