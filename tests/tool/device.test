@@ -1,0 +1,161 @@
+source [file join [file dirname [info script]] helpers.tcl]
+
+set fingers {2 4 8 16 32}
+set setup [gomatt::design::sweep_setup [gomatt::design::read [file normalize [file dirname [info script]]/../../design/step_attenuator.tcl]]]
+
+proc fixture_text {} {
+    set file [open $::fixtures/device_sweep_typical.log]
+    set text [read $file]
+    close $file
+    return $text
+}
+
+# writes a changed copy of the fixture log and returns its path
+proc log_case {name text} {
+    set folder [makeDirectory device_cases]
+    set path [file join $folder $name.log]
+    set out [open $path w]
+    puts -nonewline $out $text
+    close $out
+    return $path
+}
+
+test device-parse-fixture {the fixture log parses whole} -body {
+    set figures [gomatt::device::parse $fixtures/device_sweep_typical.log $fingers]
+    list [dict size $figures] [expr {[dict get $figures "8 ron_op"] > 10}]
+} -result [list [llength [gomatt::device::expected {2 4 8 16 32}]] 1]
+
+test device-parse-missing-file {a log that is not there fails} -body {
+    input_fault { gomatt::device::parse /nonexistent/sweep.log $fingers }
+} -match glob -result {device: no ngspice log*}
+
+test device-parse-missing-figure {a figure line taken out fails and is named} -body {
+    set text [regsub -line {^gomatt_figure 16 c_on_1g5 .*$} [fixture_text] {}]
+    input_fault { gomatt::device::parse [log_case missing $text] $fingers }
+} -match glob -result {*lacks figure '16 c_on_1g5'}
+
+test device-parse-truncated {a log cut short fails} -body {
+    set lines [split [fixture_text] \n]
+    set text [join [lrange $lines 0 [expr {[llength $lines] / 2}]] \n]
+    input_fault { gomatt::device::parse [log_case truncated $text] $fingers }
+} -match glob -result {*lacks figure*}
+
+test device-parse-cut-mid-line {a log cut inside a figure line fails} -body {
+    set text [fixture_text]
+    set cut [string first "gomatt_figure 32 c_on_0g5 " $text]
+    set text [string range $text 0 [expr {$cut + 24}]]
+    input_fault { gomatt::device::parse [log_case mid_line $text] $fingers }
+} -match glob -result {device: garbled line * gomatt_figure 32 c_on_0g5}
+
+test device-parse-cut-tail {a log that lost only its last line fails} -body {
+    set text [regsub -line {^gomatt_done$} [fixture_text] {}]
+    input_fault { gomatt::device::parse [log_case tail $text] $fingers }
+} -match glob -result {*ends before gomatt_done}
+
+test device-parse-garbled-value {a value that is not a number fails with its line} -body {
+    set text [regsub -line {^(gomatt_figure 8 ron_op) \S+$} [fixture_text] {\1 6.2e+01x}]
+    input_fault { gomatt::device::parse [log_case garbled $text] $fingers }
+} -match glob -result {device: garbled line * gomatt_figure 8 ron_op 6.2e+01x}
+
+test device-parse-nan {a NaN value fails} -body {
+    set text [regsub -line {^(gomatt_figure 4 c_off_ds_2g5) \S+$} [fixture_text] {\1 nan}]
+    input_fault { gomatt::device::parse [log_case nan $text] $fingers }
+} -match glob -result {device: garbled line *c_off_ds_2g5 nan}
+
+test device-parse-twice {a figure printed twice fails} -body {
+    set text [regsub -line {^(gomatt_figure 2 ron_op \S+)$} [fixture_text] "\\1\n\\1"]
+    input_fault { gomatt::device::parse [log_case twice $text] $fingers }
+} -match glob -result {device: 2 ron_op printed twice*}
+
+test device-parse-ngspice-error {an ngspice error line fails} -body {
+    set text [fixture_text]
+    append text "Error: no such vector ron\n"
+    input_fault { gomatt::device::parse [log_case error $text] $fingers }
+} -match glob -result {device: ngspice error in * Error: no such vector ron}
+
+test device-worst-max-both-orders {greatest pick, unequal values in both orders} -body {
+    set first [gomatt::device::worst {a {ron_ohm_um 600} b {ron_ohm_um 800}} ron_ohm_um max]
+    set second [gomatt::device::worst {b {ron_ohm_um 800} a {ron_ohm_um 600}} ron_ohm_um max]
+    list $first $second
+} -result {{b 800} {b 800}}
+
+test device-worst-min-both-orders {least pick, unequal values in both orders} -body {
+    set first [gomatt::device::worst {a {c {2g5 0.4}} b {c {2g5 0.5}}} c min 2g5]
+    set second [gomatt::device::worst {b {c {2g5 0.5}} a {c {2g5 0.4}}} c min 2g5]
+    list $first $second
+} -result {{a 0.4} {a 0.4}}
+
+test device-worst-missing {a corner without the figure fails} -body {
+    input_fault { gomatt::device::worst {a {ron_ohm_um 600} b {}} ron_ohm_um max }
+} -match glob -result {device: corner b has no figure*}
+
+test device-corner-unknown {an unknown corner fails} -body {
+    input_fault { gomatt::device::corner nokit_corner }
+} -match glob -result {corner 'nokit_corner' is not one of*}
+
+# One live sweep at the typical corner
+test device-sweep-typical {sweep at typical, Ron by operating point against AC, rppd by hand} -constraints {} -body {
+    set folder [makeDirectory device_sweep]
+    set figures [gomatt::device::sweep $setup $folder typical]
+    set fit [gomatt::device::fit [dict get $figures typical] $setup]
+    set misses {}
+
+    # Ron from the operating point and from Re(1/Y21) agree within 1%
+    set ratio [expr {[dict get $fit ron_ac_ohm_um 0g5] / [dict get $fit ron_ohm_um]}]
+    if {abs($ratio - 1) > 0.01} { lappend misses "Ron AC/op $ratio" }
+
+    # rppd by hand: rsh L/(W + 2 xw) + 2 rzspec/W, rsh 260, xw 0.006 um, rzspec 35 ohm um
+    foreach {unit w l} {rppd_unit 2.0 2.0 rppd_bias_unit 0.5 15.0} {
+        set hand [expr {260.0 * $l / ($w + 0.012) + 2 * 35.0 / $w}]
+        set ratio [expr {[dict get $fit ${unit}_ohm] / $hand}]
+        if {abs($ratio - 1) > 0.005} { lappend misses "$unit $ratio of hand $hand" }
+    }
+
+    # rppd body capacitance by hand, both ends: ca a + cp p with a = (l + 0.86) w / 2, p = l + 0.86 + w
+    foreach {unit w l} {rppd_unit 2.0 2.0 rppd_bias_unit 0.5 15.0} {
+        set hand [expr {2 * (0.090 * ($l + 0.86) * $w / 2 + 0.025 * ($l + 0.86 + $w))}]
+        set ratio [expr {[dict get $fit ${unit}_c_sub_ff 1g5] / $hand}]
+        if {abs($ratio - 1) > 0.01} { lappend misses "$unit capacitance $ratio of hand $hand fF" }
+    }
+    set misses
+} -result {}
+
+# The fit against the second simulation of switch-compare (the schematic switch_array,
+# 8 fingers, 40 um, 1.5 GHz, 8 kOhm gate), and the extracted array beside it
+test device-fit-against-array {tool fit at 40 um within 5% of the schematic array} -body {
+    set path [file normalize [file dirname [info script]]/../../build/switch_compare/figures.tcl]
+    if {![file readable $path]} { error "no $path: run make switch-compare" }
+    set file [open $path]
+    set compare [read $file]
+    close $file
+    set array [dict get $compare schematic]
+    set width [dict get $compare width_um]
+
+    set fit [gomatt::device::fit [dict get [gomatt::device::sweep $setup [makeDirectory device_fit] typical] typical] $setup]
+    proc at {fit figure width} {
+        expr {[dict get $fit ${figure}_ff 1g5] + [dict get $fit ${figure}_ff_um 1g5] * $width}
+    }
+    set tool [dict create \
+        ron_ohm [expr {[dict get $fit ron_ohm_um] / $width}] \
+        c_terminals_on_ff [at $fit c_on $width] \
+        c_drain_off_ff [expr {[at $fit c_off_dg $width] + [at $fit c_off_ds $width]}] \
+        c_drain_source_off_ff [at $fit c_off_ds $width]]
+    set misses {}
+    dict for {figure value} $tool {
+        set ratio [expr {$value / [dict get $array $figure]}]
+        if {abs($ratio - 1) > 0.05} { lappend misses [format "%s %.3f" $figure $ratio] }
+    }
+    set misses
+} -result {}
+
+test device-sweep-no-kit {a sweep without PDK_ROOT fails} -body {
+    set saved $env(PDK_ROOT)
+    unset env(PDK_ROOT)
+    try {
+        input_fault { gomatt::device::sweep $setup [makeDirectory device_nokit] typical }
+    } finally {
+        set env(PDK_ROOT) $saved
+    }
+} -result {device: PDK_ROOT is not set}
+
+cleanupTests

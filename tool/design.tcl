@@ -1,0 +1,75 @@
+namespace eval gomatt::design {
+    variable required {
+        kit z0 bits band_hz finger_um length_um end_diffusion_um shared_diffusion_um
+        gate_ohm sweep_fingers rppd_w_um rppd_l_um bias_w_um bias_l_um max_units
+    }
+    variable positive {
+        z0 finger_um length_um end_diffusion_um shared_diffusion_um gate_ohm
+        rppd_w_um rppd_l_um bias_w_um bias_l_um max_units
+    }
+}
+
+# A design file is a list of set commands, read in a safe interpreter
+proc gomatt::design::read {path} {
+    variable required
+    variable positive
+    if {![file readable $path]} { gomatt::fail "design file $path cannot be read" }
+    set file [open $path]
+    set text [::read $file]
+    close $file
+
+    set sandbox [interp create -safe]
+    try {
+        set built_in [$sandbox eval {info vars}]
+        if {[catch {$sandbox eval $text} message]} {
+            gomatt::fail "design file $path: $message"
+        }
+        set design [dict create]
+        foreach name [$sandbox eval {info vars}] {
+            if {$name in $built_in} continue
+            if {$name ni $required} {
+                gomatt::fail "design file $path: '$name' is not a design setting"
+            }
+            dict set design $name [$sandbox eval [list set $name]]
+        }
+    } finally {
+        interp delete $sandbox
+    }
+
+    foreach name $required {
+        if {![dict exists $design $name]} { gomatt::fail "design file $path lacks '$name'" }
+    }
+    gomatt::check_kit [dict get $design kit]
+    gomatt::pad::check_z0 [dict get $design z0]
+    foreach name $positive {
+        set value [dict get $design $name]
+        if {![gomatt::is_finite $value] || $value <= 0} {
+            gomatt::fail "design file $path: $name '$value' is not a positive number"
+        }
+    }
+    set index 0
+    foreach bit [dict get $design bits] {
+        gomatt::pad::check_loss $index $bit
+        incr index
+    }
+    foreach count [dict get $design sweep_fingers] {
+        if {![string is integer -strict $count] || $count < 1} {
+            gomatt::fail "design file $path: finger count '$count' is not a whole number above 0"
+        }
+    }
+    if {[llength [dict get $design sweep_fingers]] < 2} {
+        gomatt::fail "design file $path: sweep_fingers needs two counts or more"
+    }
+    return $design
+}
+
+# The sweep set-up of gomatt::device from a design
+proc gomatt::design::sweep_setup {design} {
+    dict create \
+        finger_um [dict get $design finger_um] length_um [dict get $design length_um] \
+        gate_ohm [dict get $design gate_ohm] fingers [dict get $design sweep_fingers] \
+        end_diffusion_um [dict get $design end_diffusion_um] \
+        shared_diffusion_um [dict get $design shared_diffusion_um] \
+        rppd_w_um [dict get $design rppd_w_um] rppd_l_um [dict get $design rppd_l_um] \
+        bias_w_um [dict get $design bias_w_um] bias_l_um [dict get $design bias_l_um]
+}

@@ -1,0 +1,32 @@
+package require Tcl 8.6
+package require math::complexnumbers
+
+namespace eval gomatt {
+    variable home [file dirname [file normalize [info script]]]
+    variable kits {ihp-sg13g2}
+}
+
+# Every input fault is raised through here, so callers and tests can tell it from a crash
+proc gomatt::fail {message} {
+    return -code error -errorcode {GOMATT INPUT} $message
+}
+
+proc gomatt::check_kit {kit} {
+    variable kits
+    if {$kit ni $kits} {
+        fail "kit '$kit' is not known (known: [join $kits {, }])"
+    }
+}
+
+proc gomatt::is_finite {value} {
+    expr {[string is double -strict $value] && $value == $value
+          && abs($value) < 1e300}
+}
+
+source [file join $gomatt::home pad.tcl]
+source [file join $gomatt::home twoport.tcl]
+source [file join $gomatt::home device.tcl]
+source [file join $gomatt::home design.tcl]
+source [file join $gomatt::home report.tcl]
+
+package provide gomatt 0.1

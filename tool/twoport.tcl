@@ -1,0 +1,112 @@
+# Complex two-port arithmetic. A matrix is a list {a b c d} of complex numbers,
+# each a list {re im} as math::complexnumbers keeps them.
+namespace eval gomatt::twoport {
+    namespace import ::math::complexnumbers::complex
+    namespace import ::math::complexnumbers::real
+    namespace import ::math::complexnumbers::imag
+    namespace import ::math::complexnumbers::mod
+    namespace import ::math::complexnumbers::arg
+}
+
+proc gomatt::twoport::c {x} {
+    if {[llength $x] == 2} { return $x }
+    return [complex $x 0.0]
+}
+
+proc gomatt::twoport::add {x y} { ::math::complexnumbers::+ [c $x] [c $y] }
+proc gomatt::twoport::sub {x y} { ::math::complexnumbers::- [c $x] [c $y] }
+proc gomatt::twoport::mul {x y} { ::math::complexnumbers::* [c $x] [c $y] }
+proc gomatt::twoport::div {x y} {
+    set y [c $y]
+    if {[real $y] == 0.0 && [imag $y] == 0.0} {
+        gomatt::fail "two-port division by zero"
+    }
+    ::math::complexnumbers::/ [c $x] $y
+}
+proc gomatt::twoport::neg {x} { sub 0 $x }
+
+# impedance of R in series with C at f (C of 0 means no capacitor)
+proc gomatt::twoport::z_capacitor {farad hz} {
+    complex 0.0 [expr {-1.0 / (2 * acos(-1) * $hz * $farad)}]
+}
+proc gomatt::twoport::y_capacitor {farad hz} {
+    complex 0.0 [expr {2 * acos(-1) * $hz * $farad}]
+}
+proc gomatt::twoport::y_of {z} { div 1 $z }
+proc gomatt::twoport::z_of {y} { div 1 $y }
+proc gomatt::twoport::parallel {z1 z2} { div [mul $z1 $z2] [add $z1 $z2] }
+
+# basic sections
+proc gomatt::twoport::series {z} { list [c 1] [c $z] [c 0] [c 1] }
+proc gomatt::twoport::shunt {y} { list [c 1] [c 0] [c $y] [c 1] }
+proc gomatt::twoport::identity {} { list [c 1] [c 0] [c 0] [c 1] }
+
+proc gomatt::twoport::cascade {args} {
+    set total [identity]
+    foreach next $args {
+        lassign $total a b c d
+        lassign $next e f g h
+        set total [list \
+            [add [mul $a $e] [mul $b $g]] [add [mul $a $f] [mul $b $h]] \
+            [add [mul $c $e] [mul $d $g]] [add [mul $c $f] [mul $d $h]]]
+    }
+    return $total
+}
+
+# ABCD to Y and back, for sections in parallel such as a bridge across a tee
+proc gomatt::twoport::to_y {abcd} {
+    lassign $abcd a b c d
+    set determinant [sub [mul $a $d] [mul $b $c]]
+    list [div $d $b] [neg [div $determinant $b]] [neg [div 1 $b]] [div $a $b]
+}
+proc gomatt::twoport::from_y {y} {
+    lassign $y y11 y12 y21 y22
+    set determinant [sub [mul $y11 $y22] [mul $y12 $y21]]
+    list [neg [div $y22 $y21]] [neg [div 1 $y21]] \
+        [neg [div $determinant $y21]] [neg [div $y11 $y21]]
+}
+proc gomatt::twoport::in_parallel {abcd1 abcd2} {
+    set sum {}
+    foreach p [to_y $abcd1] q [to_y $abcd2] { lappend sum [add $p $q] }
+    from_y $sum
+}
+
+# S parameters {s11 s12 s21 s22} in a real reference impedance
+proc gomatt::twoport::to_s {abcd z0} {
+    lassign $abcd a b c d
+    set bz [div $b $z0]
+    set cz [mul $c $z0]
+    set denominator [add [add $a $bz] [add $cz $d]]
+    set s11 [div [sub [add $a $bz] [add $cz $d]] $denominator]
+    set s12 [div [mul 2 [sub [mul $a $d] [mul $b $c]]] $denominator]
+    set s21 [div 2 $denominator]
+    set s22 [div [sub [add [neg $a] $bz] [sub $cz $d]] $denominator]
+    list $s11 $s12 $s21 $s22
+}
+
+proc gomatt::twoport::db {x} {
+    set magnitude [mod [c $x]]
+    if {$magnitude <= 0} { gomatt::fail "two-port: dB of zero" }
+    expr {20 * log10($magnitude)}
+}
+proc gomatt::twoport::degrees {x} { expr {[arg [c $x]] * 180 / acos(-1)} }
+
+# ideal pads from their resistor values
+proc gomatt::twoport::pad {type values} {
+    switch -- $type {
+        pi {
+            set arm [shunt [y_of [dict get $values r_shunt]]]
+            return [cascade $arm [series [dict get $values r_series]] $arm]
+        }
+        tee {
+            set half [series [dict get $values r_series]]
+            return [cascade $half [shunt [y_of [dict get $values r_shunt]]] $half]
+        }
+        bridged_t {
+            set arm [series [dict get $values r_arm]]
+            set tee [cascade $arm [shunt [y_of [dict get $values r_shunt]]] $arm]
+            return [in_parallel $tee [series [dict get $values r_bridge]]]
+        }
+        default { gomatt::fail "pad '$type' is not known" }
+    }
+}
