@@ -31,8 +31,11 @@ build/gds/%.gds: layout/%.tcl layout/build.tcl layout/common.tcl
 	@test -s $@ || { echo "layout: no GDS written for $*"; tail -20 build/log/layout_$*.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
 
-# device sweeps at every corner
-sizing: build/sizing/step_attenuator.devices.tcl
+# device sweeps at every corner, then the choice of stages
+sizing: build/sizing/step_attenuator.params.tcl
+
+build/sizing/step_attenuator.params.tcl: build/sizing/step_attenuator.devices.tcl $(DESIGN) $(TOOL)
+	tclsh tool/gomatt size $(DESIGN) $< build/sizing
 
 build/sizing/step_attenuator.devices.tcl: $(DESIGN) $(TOOL)
 	tclsh tool/gomatt characterise $(DESIGN) build/sizing $(JOBS)
@@ -50,8 +53,9 @@ build/extracted/switch_array.spice: build/gds/switch_array.gds layout/switch_arr
 	signoff extract signoff/step_attenuator.toml switch_array
 
 # generated reports are committed, and signoff's [[rebuilt]] holds them to the built ones
-docs: build/sizing/switch_characterisation.md build/switch_compare/switch_finger.md
+docs: build/sizing/switch_characterisation.md build/switch_compare/switch_finger.md build/sizing/step_attenuator.params.tcl
 	cp build/sizing/switch_characterisation.md doc/switch_characterisation.md
+	cp build/sizing/sizing.md doc/sizing.md
 	cp build/switch_compare/switch_finger.md doc/switch_finger.md
 
 # each step prints its time, for the CI budget

@@ -18,3 +18,28 @@ set rppd_l_um 2.0
 set bias_w_um 0.5
 set bias_l_um 15.0
 set max_units 64
+
+# drawn switch_array over its schematic, from the switch finger report
+set layout_factor {c_on 1.11 c_off_dg 1.07 c_off_ds 1.94}
+
+# candidates
+set pads {pi tee bridged_t}
+set ksw_grid {0.08 0.12 0.15 0.25}
+set series_fingers_grid {4 8 12 16 20 24 28 32 36 40}
+set search_candidates 16
+set order_corners {typical slow_hot fast_cold}
+set budget_corners {typical slow_hot fast_cold slow_cold fast_hot_low slow_fet_bcs fast_fet_wcs}
+
+# budgets, held at the worst corner
+set insertion_loss_db 5.0
+set return_loss_db 10.0
+set state_error_db 1.5
+set mismatch_allowance_db 0.3
+set extraction_pf 0.1
+set capacitance_pf 0.8
+set stage_error_db {1 0.2 2 0.2 4 0.25 8 0.3 16 0.35}
+set stage_return_loss_db 16.0
+set stage_capacitance_pf {1 0.08 2 0.08 4 0.12 8 0.17 16 0.22}
+
+# sizing overrides by bit, honoured even when a budget breaks
+set override {}

@@ -16,22 +16,22 @@ The plan of the attenuator was reviewed before any design work, from the require
      - A series switch at a quarter of its fingers raises the bypass resistance only from about 13 to 38 ohm, because each switch sits in parallel with its pad's series path (5.8 to 153.8 ohm). The loss reaches about 3.0 dB at tt and 3.6 dB at ss, inside the 5 dB row.
      - high
      - The loss entry stays as a listed miss with this arithmetic. A second entry on state error catches the patch (code 31 moves about -1.7 dB at tt). The tool honours a sizing override and writes every output.
-     - Fault entries quarter_width_series_loss and quarter_width_series_error. Not built yet (pending rows gomatt:fault:quarter_width_series_loss and gomatt:fault:quarter_width_series_error).
+     - The tool's override test (cli-override-honoured), which writes every output and prints the broken budget. The fault entries quarter_width_series_loss and quarter_width_series_error are not built yet (pending rows of the same names).
    * - R2
      - Every bypassed stage loses its own bypass loss with the same sign, so with ideal pads code 31 sits near -1.3 dB at tt and -2.0 dB at ss and 125 C.
      - high
      - Each pad is sized for its step plus its own bypass loss. The tool evaluates all 32 codes at the three corners and the crossings, sets K_SW for each bit, and holds the worst corner to 1.5 dB less a mismatch allowance.
-     - The tool's cascade test, spec:state_error, spec:state_error_mismatch and the crossing study. Not built yet (pending rows gomatt:tool:topology_choice, step_attenuator:spec:state_error, step_attenuator:spec:state_error_mismatch, gomatt:study:crossings).
+     - The sizing report, whose state error is predicted over all 32 codes at the three locked corners and four crossings. The tool also centres each bit's step over the corners, because sizing at tt alone left a crossing at 1.65 dB. The prediction stands at 1.20 dB (fast_fet_wcs) against the 1.2 dB budget. spec:state_error, spec:state_error_mismatch and the crossing study on the block are not built yet (pending rows of the same names).
    * - R3
      - On series switches load the line from both terminals (0.53 fF/um at tt, 0.60 fF/um at ss), so five 210 um switches alone take about 0.6 pF, and with shunt drains and rppd bodies the total at ss is 0.82 pF before wiring. Return loss at 2.5 GHz falls to about 10 dB.
      - high
      - The tool counts on series switches, off shunt drains, rppd bodies and a 0.1 pF extraction allowance, holds the total under 0.8 pF at ss, and gives each stage its own series width.
-     - The sizing report's capacitance inventory, spec:input_return_loss and spec:output_return_loss. Not built yet (pending rows gomatt:tool:topology_choice and the two return loss rows). The first measured point is the extracted switch_array in the switch finger report.
+     - The sizing report's capacitance inventory (0.78 pF at slow_hot, with the extracted switch_array's wiring factors), checked against a hand sum in the tool's tests. The predicted return loss at slow_hot is 9.99 dB, 0.01 dB short. spec:input_return_loss and spec:output_return_loss are not built yet (pending rows of the same names).
    * - R4
      - Fingers drawn apart, each with its own source and drain ends, give about 0.72 fF/um off, and the reference-state return loss falls to 9.3 dB.
      - medium
      - switch_finger tiles by mirroring so that neighbouring fingers share one diffusion. An extracted finger array is compared with the schematic of the same width.
-     - The cells switch_finger and switch_array, and the extracted-versus-schematic table in the switch finger report. The comparison with the tool's own fit is not built yet (pending row gomatt:tool:drawn_switch_fit).
+     - The cells switch_finger and switch_array, and the extracted-versus-schematic table in the switch finger report. The tool's fit is held within 5% of the schematic array, and the tool's layout factors within 3% of the extracted array's ratios, by the tool's tests.
    * - R5
      - A pi 16 dB stage has two shunt arms. Cutting the rf_out-side arm leaves the worst input return loss at 11 to 13 dB, so an input-match fault would not be caught.
      - medium
@@ -46,7 +46,7 @@ The plan of the attenuator was reviewed before any design work, from the require
      - A 0 dB or negative bit passes through the pad formulas, because Tcl's floating division by zero gives Inf.
      - low
      - The tool rejects non-numeric, non-finite and non-positive losses and values that the rppd units cannot build, with an error naming the bit, and writes nothing.
-     - tcltest cases 0, -1, abc, Inf and one step past the largest buildable loss. Not built yet (pending row gomatt:tool:pad_formulas).
+     - tcltest cases 0, -1, abc, Inf, NaN and one 0.01 dB step past the largest buildable bridged-T loss.
    * - S1
      - Every shunt arm returns through one vss, so an inductance shared by input and output adds straight to Z21 in code 31. The ideal cascade has Z21 = 100/(K - 1/K) = 2.82 ohm at 31 dB. At 2.5 GHz, 0.1 nH adds j1.57 ohm, so \|Z21\| = 3.23 ohm and code 31 loses 1.17 dB. 0.2 nH gives 3.5 dB.
      - high

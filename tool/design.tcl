@@ -2,10 +2,15 @@ namespace eval gomatt::design {
     variable required {
         kit z0 bits band_hz finger_um length_um end_diffusion_um shared_diffusion_um
         gate_ohm sweep_fingers rppd_w_um rppd_l_um bias_w_um bias_l_um max_units
+        layout_factor pads ksw_grid series_fingers_grid search_candidates order_corners budget_corners
+        insertion_loss_db return_loss_db state_error_db mismatch_allowance_db
+        extraction_pf capacitance_pf stage_error_db stage_return_loss_db stage_capacitance_pf override
     }
     variable positive {
         z0 finger_um length_um end_diffusion_um shared_diffusion_um gate_ohm
-        rppd_w_um rppd_l_um bias_w_um bias_l_um max_units
+        rppd_w_um rppd_l_um bias_w_um bias_l_um max_units search_candidates
+        insertion_loss_db return_loss_db state_error_db extraction_pf capacitance_pf
+        stage_return_loss_db
     }
 }
 

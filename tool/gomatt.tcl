@@ -27,6 +27,8 @@ source [file join $gomatt::home pad.tcl]
 source [file join $gomatt::home twoport.tcl]
 source [file join $gomatt::home device.tcl]
 source [file join $gomatt::home design.tcl]
+source [file join $gomatt::home stage.tcl]
+source [file join $gomatt::home choose.tcl]
 source [file join $gomatt::home report.tcl]
 
 package provide gomatt 0.1

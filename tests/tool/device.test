@@ -148,6 +148,32 @@ test device-fit-against-array {tool fit at 40 um within 5% of the schematic arra
     set misses
 } -result {}
 
+# The design's layout factors are the extracted-over-schematic ratios of the drawn array
+test device-layout-factor {layout factors within 3% of the extracted switch_array} -body {
+    set path [file normalize [file dirname [info script]]/../../build/switch_compare/figures.tcl]
+    if {![file readable $path]} { error "no $path: run make switch-compare" }
+    set file [open $path]
+    set compare [read $file]
+    close $file
+    set schematic [dict get $compare schematic]
+    set extracted [dict get $compare extracted]
+    proc off_dg {values} {
+        expr {[dict get $values c_drain_off_ff] - [dict get $values c_drain_source_off_ff]}
+    }
+    set measured [dict create \
+        c_on [expr {[dict get $extracted c_terminals_on_ff] / [dict get $schematic c_terminals_on_ff]}] \
+        c_off_dg [expr {[off_dg $extracted] / [off_dg $schematic]}] \
+        c_off_ds [expr {[dict get $extracted c_drain_source_off_ff] / [dict get $schematic c_drain_source_off_ff]}]]
+    set factors [dict get [gomatt::design::read [file normalize [file dirname [info script]]/../../design/step_attenuator.tcl]] layout_factor]
+    set misses {}
+    dict for {name ratio} $measured {
+        if {abs([dict get $factors $name] / $ratio - 1) > 0.03} {
+            lappend misses [format "%s design %s measured %.3f" $name [dict get $factors $name] $ratio]
+        }
+    }
+    set misses
+} -result {}
+
 test device-sweep-no-kit {a sweep without PDK_ROOT fails} -body {
     set saved $env(PDK_ROOT)
     unset env(PDK_ROOT)

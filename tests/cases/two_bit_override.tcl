@@ -1,0 +1,45 @@
+# Two bits with the 2 dB series switch widened to 1.5 mm, for the override test
+set kit ihp-sg13g2
+set z0 50
+set bits {1 2}
+set band_hz {0.5e9 2.5e9}
+
+# switch finger as drawn in layout/switch_finger.tcl
+set finger_um 5.0
+set length_um 0.13
+set end_diffusion_um 0.26
+set shared_diffusion_um 0.38
+set gate_ohm 8000
+set sweep_fingers {2 4 8 16 32}
+
+# rppd units as drawn
+set rppd_w_um 2.0
+set rppd_l_um 2.0
+set bias_w_um 0.5
+set bias_l_um 15.0
+set max_units 64
+
+# drawn switch_array over its schematic, from the switch finger report
+set layout_factor {c_on 1.11 c_off_dg 1.07 c_off_ds 1.94}
+
+# candidates
+set pads {pi tee bridged_t}
+set ksw_grid {0.25}
+set series_fingers_grid {8 16}
+set search_candidates 2
+set order_corners {typical slow_hot fast_cold}
+set budget_corners {typical slow_hot fast_cold slow_cold fast_hot_low slow_fet_bcs fast_fet_wcs}
+
+# budgets, held at the worst corner
+set insertion_loss_db 5.0
+set return_loss_db 10.0
+set state_error_db 1.5
+set mismatch_allowance_db 0.3
+set extraction_pf 0.1
+set capacitance_pf 0.8
+set stage_error_db {1 0.2 2 0.2}
+set stage_return_loss_db 16.0
+set stage_capacitance_pf {1 0.1 2 0.1}
+
+# sizing overrides by bit, honoured even when a budget breaks
+set override {2 {series_fingers 300}}

@@ -1,0 +1,46 @@
+source [file join [file dirname [info script]] helpers.tcl]
+
+set root [file normalize [file dirname [info script]]/../..]
+set devices $root/build/sizing/step_attenuator.devices.tcl
+
+proc gomatt_cli {args} {
+    set status [catch {exec tclsh $::root/tool/gomatt {*}$args 2>@1} output]
+    list $status [string trimright [string map {"child process exited abnormally" ""} $output]]
+}
+
+test cli-override-honoured {an override that breaks a budget still writes every output and prints it} -body {
+    if {![file readable $devices]} { error "no $devices: run make sizing" }
+    set folder [makeDirectory cli_override]
+    lassign [gomatt_cli size $cases/two_bit_override.tcl $devices $folder] status output
+    set file [open $folder/two_bit_override.params.tcl]
+    set params [read $file]
+    close $file
+    set stage [lindex [dict get $params stages] [lsearch -exact [dict get $params order] 2]]
+    list $status [file exists $folder/sizing.md] [dict get $stage series_fingers] \
+        [regexp {gomatt: budget broken: } $output]
+} -result {0 1 300 1}
+
+test cli-missing-devices {missing device fits fail and nothing is written} -body {
+    set folder [makeDirectory cli_missing]
+    lassign [gomatt_cli size $root/design/step_attenuator.tcl $folder/none.tcl $folder] status output
+    list $status $output [glob -nocomplain -directory $folder *]
+} -match glob -result {1 {gomatt: device fits */none.tcl cannot be read} {}}
+
+test cli-garbled-devices {garbled device fits fail and nothing is written} -body {
+    set folder [makeDirectory cli_garbled]
+    set bad [makeFile "typical \{ron_ohm_um" garbled_devices.tcl]
+    lassign [gomatt_cli size $root/design/step_attenuator.tcl $bad $folder] status output
+    list $status $output [glob -nocomplain -directory $folder *]
+} -match glob -result {1 {gomatt: device fits * are not a dict of corners with typical} {}}
+
+test cli-usage {a wrong call prints the usage and fails} -body {
+    lassign [gomatt_cli size] status output
+    list $status [string match "usage: gomatt*" $output]
+} -result {1 1}
+
+test cli-trim-worst {trimmed worst error by hand} -body {
+    # code 1 moves by -0.1, code 3 too: 0.2, -0.1 and 0.4
+    gomatt::choose::trimmed_worst {1 0.3 2 -0.1 3 0.5} {-0.1 0.0}
+} -result 0.4
+
+cleanupTests
