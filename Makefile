@@ -1,6 +1,8 @@
 # gomatt: sizing, layout and sign-off of the 5-bit step attenuator on IHP SG13G2
 
-PDK_ROOT ?= /opt/pdk
+ifeq ($(origin PDK_ROOT),undefined)
+$(error PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2)
+endif
 export PDK_ROOT
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

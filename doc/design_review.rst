@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the attenuator was reviewed before any design work, from the requirements and the plan alone, with single-device ngspice runs at the sign-off corners and small lumped models of the cascade. A second review of the plan added the cases numbered S1 and up. This table holds each finding, its fix and what covers it. Where the covering part is not built yet, the table says so and the matching row stays in ``signoff/pending``.
+The findings R1 to R7 came from a study of the gomatt architecture before any design work, from the requirements and that document alone, with single-device ngspice runs at the sign-off corners and small lumped models of the cascade. A second reading of the architecture added the cases numbered S1 and up. This table holds each finding, its fix and what covers it. Where the covering part is not built yet, the table says so and the matching row stays in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -87,4 +87,4 @@ Return inductance study
      - -3.49 dB
      - -3.50 dB
 
-The plan's 1 nH per mm for the trunk gives 50 pH for only 50 um of shared narrow path, so the return must be a wide plane rather than a routed wire.
+The estimate of 1 nH per mm of trunk (gomatt architecture, section Layout) gives 50 pH for only 50 um of shared narrow path, so the return must be a wide plane rather than a routed wire.

@@ -1,15 +1,26 @@
 # gomatt
 
-gomatt is a 5-bit digitally stepped attenuator for 0.5 to 2.5 GHz receive chains on IHP SG13G2. Five switched resistive stages of 1, 2, 4, 8 and 16 dB give 0 to 31 dB in 1 dB steps, matched to 50 ohm in every state. Each stage is a pi, T or bridged-T pad with sg13_lv_nmos switches and rppd resistors. A Tcl package (`gomatt`, in `tool/`) sizes the stages from ngspice sweeps of the kit's devices at each corner and writes the netlist, Magic Tcl scripts in `layout/` draw the cells, and `signoff` judges the result after extraction.
+gomatt is a 5-bit digitally stepped attenuator for 0.5 to 2.5 GHz receive chains on IHP SG13G2. Five switched resistive stages of 1, 2, 4, 8 and 16 dB give 0 to 31 dB in 1 dB steps, matched to 50 ohm in every state. Each stage is a pi, T or bridged-T pad with sg13_lv_nmos switches and rppd resistors. A Tcl package (`gomatt`, in `tool/`) sizes the stages from ngspice sweeps of the kit's devices at each corner (its netlist writer is not built yet), Magic Tcl scripts in `layout/` draw the cells, and `signoff` judges the result after extraction.
 
 ## Set-up
 
 On a machine with the chip tools and the IHP SG13G2 kit under `$PDK_ROOT`:
 
-    make          # builds the default views (today the leaf cells)
+    make          # draws the leaf cells and sizes the stages
     make test     # every test, then signoff run signoff/step_attenuator.toml
 
-`.ci/run` installs what these need and calls `make test`.
+`.ci/run` installs what these need and calls `make test`. `make docs` copies the generated reports into `doc/`, where signoff holds them equal to the ones just built.
+
+## Sizing
+
+`design/step_attenuator.tcl` holds the bits, band, impedance, kit, switch finger, rppd units and budgets. `make sizing` runs the ngspice sweeps of sg13_lv_nmos and rppd at seven corners (`tool/gomatt characterise`) and then chooses the pad, K_SW, switch widths and order of each stage (`tool/gomatt size`). It writes `build/sizing/step_attenuator.params.tcl` and the report `doc/sizing.md`, and prints every budget the result breaks.
+
+| Report | Contents |
+| --- | --- |
+| doc/switch_characterisation.md | on-resistance and capacitances per um, rppd units, at every corner |
+| doc/switch_finger.md | the extracted switch_array against its schematic |
+| doc/sizing.md | the chosen stages, every candidate, predicted figures at every corner |
+| doc/design_review.rst | findings on the architecture and what covers each |
 
 The project needs `signoff`, the sign-off tool of the team, on PATH. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only items that are listed, with their reasons, in `signoff/pending`.
 
