@@ -8,11 +8,13 @@ set scratch [file normalize $here/../../build/tests/tool]
 file delete -force $scratch
 file mkdir $scratch
 configure -testdir $here -tmpdir $scratch -singleproc 1 {*}$argv
+set passed 0
 set failed 0
 proc tcltest::cleanupTestsHook {} {
     variable numTests
-    upvar 1 failed failed
-    set ::failed [expr {$::failed + $numTests(Failed)}]
+    set ::passed [expr {max($::passed, $numTests(Passed))}]
+    set ::failed [expr {max($::failed, $numTests(Failed))}]
 }
 runAllTests
-if {$failed > 0} { exit 1 }
+puts "tool: $passed passed, $failed failed"
+if {$failed > 0 || $passed == 0} { exit 1 }
