@@ -71,7 +71,7 @@ test:
 	@$(call timed,$(MAKE) --no-print-directory check-tests,check tests)
 	@$(call timed,signoff run signoff/step_attenuator.toml,signoff run)
 
-tool-tests: build/switch_compare/switch_finger.md
+tool-tests: build/switch_compare/switch_finger.md build/sizing/step_attenuator.devices.tcl
 	tclsh tests/tool/all.tcl
 
 check-tests:

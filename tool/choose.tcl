@@ -121,24 +121,34 @@ proc gomatt::choose::cascade_abcd {stages code fit tag design stage_matrices} {
     cascade {*}$sections
 }
 
+# S parameters {s11 s12 s21 s22} of every code, in code order, at one corner and frequency
+proc gomatt::choose::code_s {stages fit tag design} {
+    set matrices {}
+    foreach stage $stages {
+        foreach state {bypass attenuate} {
+            dict set matrices [dict get $stage bit] $state [gomatt::stage::abcd $stage $state $fit $tag $design]
+        }
+    }
+    set codes [expr {1 << [llength [dict get $design bits]]}]
+    set result {}
+    for {set code 0} {$code < $codes} {incr code} {
+        lappend result [to_s [cascade_abcd $stages $code $fit $tag $design $matrices] [dict get $design z0]]
+    }
+    return $result
+}
+
 # Figures of the cascade over all codes and the band at one corner
 proc gomatt::choose::cascade_figures {stages fit design {tags {}}} {
     if {$tags eq ""} { set tags $gomatt::choose::tags }
-    set z0 [dict get $design z0]
     set codes [expr {1 << [llength [dict get $design bits]]}]
     set result [dict create insertion_loss 0.0 input_return_loss 1e9 output_return_loss 1e9 \
         state_error 0.0 state_error_rms 0.0 phase_spread 0.0]
     foreach tag $tags {
-        set matrices {}
-        foreach stage $stages {
-            foreach state {bypass attenuate} {
-                dict set matrices [dict get $stage bit] $state [gomatt::stage::abcd $stage $state $fit $tag $design]
-            }
-        }
         set squares 0.0
         set phases {}
-        for {set code 0} {$code < $codes} {incr code} {
-            lassign [to_s [cascade_abcd $stages $code $fit $tag $design $matrices] $z0] s11 s12 s21 s22
+        set code 0
+        foreach parameters [code_s $stages $fit $tag $design] {
+            lassign $parameters s11 s12 s21 s22
             set loss [expr {-[db $s21]}]
             set phase [degrees $s21]
             if {$code == 0} {
@@ -155,6 +165,7 @@ proc gomatt::choose::cascade_figures {stages fit design {tags {}}} {
             }
             dict set result input_return_loss [expr {min([dict get $result input_return_loss], -[db $s11])}]
             dict set result output_return_loss [expr {min([dict get $result output_return_loss], -[db $s22])}]
+            incr code
         }
         dict set result state_error_rms [expr {max([dict get $result state_error_rms], sqrt($squares / ($codes - 1)))}]
         lappend phases 0.0
@@ -246,18 +257,13 @@ proc gomatt::choose::permutations {items} {
     return $result
 }
 
-# Least margin of a cascade against the budgets, over the given corners, in dB
+# Least margin of a cascade against the budgets, over the given corners and frequencies
 proc gomatt::choose::margin {stages fits design corners tags} {
-    set error_limit [expr {[dict get $design state_error_db] - [dict get $design mismatch_allowance_db]}]
-    set margin 1e9
+    set by_corner [dict create]
     foreach corner $corners {
-        set figures [cascade_figures $stages [dict get $fits $corner] $design $tags]
-        set margin [expr {min($margin,
-            $error_limit - [dict get $figures state_error],
-            [dict get $figures input_return_loss] - [dict get $design return_loss_db],
-            [dict get $figures output_return_loss] - [dict get $design return_loss_db])}]
+        dict set by_corner $corner [cascade_figures $stages [dict get $fits $corner] $design $tags]
     }
-    return $margin
+    least_margin $by_corner [inventory $stages [dict get $fits slow_hot] $design] $design
 }
 
 # The order along the line with the greatest least margin
@@ -387,26 +393,18 @@ proc gomatt::choose::run {design fits} {
 
 # Signed state errors {code error ...} of stages in line order, over corners and band
 proc gomatt::choose::code_errors {stages fits design corners} {
-    set z0 [dict get $design z0]
-    set codes [expr {1 << [llength [dict get $design bits]]}]
     set errors {}
     foreach corner $corners {
-        set fit [dict get $fits $corner]
         foreach tag $gomatt::choose::tags {
-            set matrices {}
-            foreach stage $stages {
-                foreach state {bypass attenuate} {
-                    dict set matrices [dict get $stage bit] $state [gomatt::stage::abcd $stage $state $fit $tag $design]
-                }
-            }
-            for {set code 0} {$code < $codes} {incr code} {
-                lassign [to_s [cascade_abcd $stages $code $fit $tag $design $matrices] $z0] s11 s12 s21
-                set loss [expr {-[db $s21]}]
+            set code 0
+            foreach parameters [code_s $stages [dict get $fits $corner] $tag $design] {
+                set loss [expr {-[db [lindex $parameters 2]]}]
                 if {$code == 0} {
                     set reference $loss
                 } else {
                     lappend errors $code [expr {$loss - $reference - $code}]
                 }
+                incr code
             }
         }
     }

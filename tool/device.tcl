@@ -12,8 +12,6 @@ namespace eval gomatt::device {
         fast_fet_wcs    ff wcs  -40 1.2
     }
     variable frequencies {0.5e9 1.5e9 2.5e9}
-    variable switch_figures {ron_op ron_ac c_on c_off_dg c_off_ds}
-    variable resistor_figures {r_ohm c_sub}
 }
 
 proc gomatt::device::corner_names {} {
@@ -296,37 +294,4 @@ proc gomatt::device::fit {figures setup} {
         }
     }
     return $fit
-}
-
-# The corner where a fitted figure is greatest (sense max) or least (sense min).
-# A figure under a frequency takes that frequency's value.
-proc gomatt::device::worst {fits figure sense {frequency {}}} {
-    if {$sense ni {max min}} { gomatt::fail "device: sense '$sense' is not max or min" }
-    set best_corner {}
-    dict for {corner fit} $fits {
-        set path [list $figure]
-        if {$frequency ne ""} { lappend path $frequency }
-        if {![dict exists $fit {*}$path]} {
-            gomatt::fail "device: corner $corner has no figure '$path'"
-        }
-        set value [dict get $fit {*}$path]
-        if {$best_corner eq ""
-            || ($sense eq "max" && $value > $best_value)
-            || ($sense eq "min" && $value < $best_value)} {
-            set best_corner $corner
-            set best_value $value
-        }
-    }
-    if {$best_corner eq ""} { gomatt::fail "device: no corner to pick from" }
-    list $best_corner $best_value
-}
-
-# Writes a file whole or not at all
-proc gomatt::write_file {path text} {
-    file mkdir [file dirname $path]
-    set partial $path.partial
-    set out [open $partial w]
-    puts -nonewline $out $text
-    close $out
-    file rename -force $partial $path
 }

@@ -23,6 +23,16 @@ proc gomatt::is_finite {value} {
           && abs($value) < 1e300}
 }
 
+# Writes a file whole or not at all
+proc gomatt::write_file {path text} {
+    file mkdir [file dirname $path]
+    set partial $path.partial
+    set out [open $partial w]
+    puts -nonewline $out $text
+    close $out
+    file rename -force $partial $path
+}
+
 source [file join $gomatt::home pad.tcl]
 source [file join $gomatt::home twoport.tcl]
 source [file join $gomatt::home device.tcl]

@@ -124,6 +124,13 @@ test choose-broken-capacitance {0.81 pF against 0.8 pF is listed} -body {
     gomatt::choose::broken [dict create typical $figures] {total_pf 0.81} $design
 } -result {{capacitance at slow_hot: 0.810 pF against at most 0.800 pF}}
 
+test choose-least-margin-both-orders {least margin over two corners, unequal, in both orders} -body {
+    set good {insertion_loss 3.0 input_return_loss 12.0 output_return_loss 12.0 state_error 0.5}
+    set poor {insertion_loss 3.0 input_return_loss 10.3 output_return_loss 12.0 state_error 0.5}
+    list [format %.2f [gomatt::choose::least_margin [dict create a $good b $poor] {total_pf 0.5} $design]] \
+         [format %.2f [gomatt::choose::least_margin [dict create b $poor a $good] {total_pf 0.5} $design]]
+} -result {0.30 0.30}
+
 test choose-design-missing {a design file without a setting fails} -body {
     set path [makeFile "set kit ihp-sg13g2\nset z0 50\n" missing_settings.tcl]
     input_fault { gomatt::design::read $path }

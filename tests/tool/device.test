@@ -73,22 +73,6 @@ test device-parse-ngspice-error {an ngspice error line fails} -body {
     input_fault { gomatt::device::parse [log_case error $text] $fingers }
 } -match glob -result {device: ngspice error in * Error: no such vector ron}
 
-test device-worst-max-both-orders {greatest pick, unequal values in both orders} -body {
-    set first [gomatt::device::worst {a {ron_ohm_um 600} b {ron_ohm_um 800}} ron_ohm_um max]
-    set second [gomatt::device::worst {b {ron_ohm_um 800} a {ron_ohm_um 600}} ron_ohm_um max]
-    list $first $second
-} -result {{b 800} {b 800}}
-
-test device-worst-min-both-orders {least pick, unequal values in both orders} -body {
-    set first [gomatt::device::worst {a {c {2g5 0.4}} b {c {2g5 0.5}}} c min 2g5]
-    set second [gomatt::device::worst {b {c {2g5 0.5}} a {c {2g5 0.4}}} c min 2g5]
-    list $first $second
-} -result {{a 0.4} {a 0.4}}
-
-test device-worst-missing {a corner without the figure fails} -body {
-    input_fault { gomatt::device::worst {a {ron_ohm_um 600} b {}} ron_ohm_um max }
-} -match glob -result {device: corner b has no figure*}
-
 test device-corner-unknown {an unknown corner fails} -body {
     input_fault { gomatt::device::corner nokit_corner }
 } -match glob -result {corner 'nokit_corner' is not one of*}
