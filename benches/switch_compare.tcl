@@ -112,56 +112,142 @@ write_text $probe_netlist [join [list \
     "XM1 D G S B sg13_lv_nmos w=[format %g $probe_width]u l=0.13u ng=$probe_fingers" \
     ".ends switch_array" ""] \n]
 
-# extracted devices without wiring capacitance
-# Magic's wiring capacitors are the lines that start with C, and dropping them
-# leaves the eight finger devices with their extracted areas.
+# extracted netlist
+# With parasitics "rc", Magic splits each port net into pieces joined by wiring
+# resistors, so the nets are rebuilt by joining the two nodes of every resistor.
+# A line that is not a comment, the subcircuit frame, a switch device, a resistor
+# or a capacitor stops the run, because dropping it would change the figures unseen.
 set extracted_netlist $root/build/extracted/switch_array.spice
-set device_lines {}
-set wiring_lines 0
-set drain_source_wiring 0.0
+set ports {}
+set devices_found {}
+set resistors {}
+set capacitors {}
 foreach line [split [read_text $extracted_netlist] \n] {
-    if {[regexp -nocase {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> first second value]} {
-        if {![string is double -strict $value]} {
-            fail "unexpected capacitor value '$value' in $extracted_netlist"
-        }
-        incr wiring_lines
-        if {[lsort [list $first $second]] eq {D S}} {
-            set drain_source_wiring [expr {$drain_source_wiring + $value * 1e15}]
-        }
+    set words [regexp -all -inline {\S+} $line]
+    if {[llength $words] == 0 || [string match {\**} [lindex $words 0]]} {
         continue
     }
-    lappend device_lines $line
+    set element [string tolower [lindex $words 0]]
+    switch -glob -- $element {
+        .subckt {
+            if {[lindex $words 1] ne "switch_array" || $ports ne {}} {
+                fail "unexpected subcircuit line '$line' in $extracted_netlist"
+            }
+            set ports [lrange $words 2 end]
+        }
+        .ends {}
+        x* {
+            if {[llength $words] < 6 || [lindex $words 5] ne "sg13_lv_nmos"} {
+                fail "unexpected device line '$line' in $extracted_netlist"
+            }
+            foreach parameter [lrange $words 6 end] {
+                if {![regexp {^[a-z_]+=\S+$} $parameter]} {
+                    fail "unexpected parameter '$parameter' in '$line' of $extracted_netlist"
+                }
+            }
+            lappend devices_found $words
+        }
+        r* - c* {
+            if {[llength $words] != 4 || ![string is double -strict [lindex $words 3]]} {
+                fail "unexpected element line '$line' in $extracted_netlist"
+            }
+            if {[string match r* $element]} {
+                lappend resistors [lrange $words 1 3]
+            } else {
+                lappend capacitors [lrange $words 1 3]
+            }
+        }
+        default {
+            fail "line not understood in $extracted_netlist: '$line'"
+        }
+    }
 }
-if {$wiring_lines == 0} {
+if {$ports ne {D G S B}} {
+    fail "ports '$ports' in $extracted_netlist, expected D G S B"
+}
+if {[llength $devices_found] == 0} {
+    fail "no sg13_lv_nmos in $extracted_netlist"
+}
+if {[llength $resistors] == 0} {
+    fail "no wiring resistance in $extracted_netlist, which must be extracted with parasitics \"rc\""
+}
+if {[llength $capacitors] == 0} {
     fail "no wiring capacitance in $extracted_netlist"
 }
+
+# nets joined through wiring resistors
+set parent [dict create]
+proc net_root {node} {
+    global parent
+    while {[dict exists $parent $node]} {
+        set node [dict get $parent $node]
+    }
+    return $node
+}
+foreach resistor $resistors {
+    lassign $resistor first second
+    set first [net_root $first]
+    set second [net_root $second]
+    if {$first ne $second} {
+        dict set parent $second $first
+    }
+}
+set port_of [dict create]
+foreach port $ports {
+    set node [net_root $port]
+    if {[dict exists $port_of $node]} {
+        fail "ports [dict get $port_of $node] and $port are joined by wiring resistors in $extracted_netlist"
+    }
+    dict set port_of $node $port
+}
+proc net_name {node} {
+    global port_of
+    set root [net_root $node]
+    if {[dict exists $port_of $root]} {
+        return [dict get $port_of $root]
+    }
+    return $root
+}
+
+# extracted devices alone
+# Every device terminal is moved onto its port and the wiring resistors and
+# capacitors are left out, which separates the eight single-finger device models
+# from the wiring.
+set device_lines [list "* switch_array, extracted devices without wiring" ".subckt switch_array $ports"]
+set areas [dict create D 0.0 S 0.0]
+foreach words $devices_found {
+    set terminals {}
+    foreach node [lrange $words 1 4] {
+        set net [net_name $node]
+        if {$net ni $ports} {
+            fail "device [lindex $words 0] has terminal $node on no port in $extracted_netlist"
+        }
+        lappend terminals $net
+    }
+    lappend device_lines [join [concat [lindex $words 0] $terminals [lrange $words 5 end]]]
+
+    # diffusion areas on the drain and source nets
+    foreach {key net} [list ad [lindex $terminals 0] as [lindex $terminals 2]] {
+        if {![regexp "\\m$key=(\[0-9.eE+-\]+)p\\M" $words -> area]} {
+            fail "no $key in '$words' of $extracted_netlist"
+        }
+        if {[dict exists $areas $net]} {
+            dict set areas $net [expr {[dict get $areas $net] + $area}]
+        }
+    }
+}
+lappend device_lines ".ends switch_array" ""
 set devices_netlist $workdir/switch_array_devices.spice
 write_text $devices_netlist [join $device_lines \n]
 
-# diffusion areas on the drain and source nets
-proc diffusion_areas {netlist} {
-    set areas [dict create D 0.0 S 0.0]
-    set count 0
-    foreach line [split [read_text $netlist] \n] {
-        if {![regexp -nocase {^X\S*\s+(\S+)\s+\S+\s+(\S+)\s+\S+\s+sg13_lv_nmos\s} $line -> drain source]} {
-            continue
-        }
-        incr count
-        foreach {key net} [list ad $drain as $source] {
-            if {![regexp "\\m$key=(\[0-9.eE+-\]+)p\\M" $line -> area]} {
-                fail "no $key in '$line' of $netlist"
-            }
-            if {[dict exists $areas $net]} {
-                dict set areas $net [expr {[dict get $areas $net] + $area}]
-            }
-        }
+# wiring capacitance between the drain and source nets
+set drain_source_wiring 0.0
+foreach capacitor $capacitors {
+    lassign $capacitor first second value
+    if {[lsort [list [net_name $first] [net_name $second]]] eq {D S}} {
+        set drain_source_wiring [expr {$drain_source_wiring + $value * 1e15}]
     }
-    if {$count == 0} {
-        fail "no sg13_lv_nmos in $netlist"
-    }
-    return $areas
 }
-set areas [diffusion_areas $extracted_netlist]
 
 # kit model areas for an even ng with the source outermost
 set finger_width [expr {$width / $fingers}]
@@ -208,11 +294,32 @@ proc number {value unit} {
     }
 }
 
-set table "| Figure | Unit | Schematic | Extracted | Extracted / schematic |\n| --- | --- | --- | --- | --- |\n"
+set table "| Figure | Unit | Schematic | Extracted devices alone | Extracted, rc | Extracted / schematic |\n| --- | --- | --- | --- | --- | --- |\n"
 foreach {figure unit label} $rows {
     set left [dict get $schematic $figure]
     set right [dict get $extracted $figure]
-    append table "| $label | $unit | [number $left $unit] | [number $right $unit] | [format %.2f [expr {$right / $left}]] |\n"
+    append table "| $label | $unit | [number $left $unit] | [number [dict get $devices $figure] $unit] |\
+        [number $right $unit] | [format %.3f [expr {$right / $left}]] |\n"
+}
+
+# layout factors as the sizing tool takes them
+# Off drain to ground counts without the drain-source part, which the tool
+# carries apart.
+proc off_drain_ground {values} {
+    expr {[dict get $values c_drain_off_ff] - [dict get $values c_drain_source_off_ff]}
+}
+set factors [list \
+    ron      "on-resistance" \
+        [expr {[dict get $extracted ron_ohm] / [dict get $schematic ron_ohm]}] \
+    c_on     "on, drain and source together to ground" \
+        [expr {[dict get $extracted c_terminals_on_ff] / [dict get $schematic c_terminals_on_ff]}] \
+    c_off_dg "off, drain to ground less drain to source" \
+        [expr {[off_drain_ground $extracted] / [off_drain_ground $schematic]}] \
+    c_off_ds "off, drain to source" \
+        [expr {[dict get $extracted c_drain_source_off_ff] / [dict get $schematic c_drain_source_off_ff]}]]
+set factor_table "| Factor | Figure | Extracted / schematic |\n| --- | --- | --- |\n"
+foreach {name label ratio} $factors {
+    append factor_table "| $name | $label | [format %.3f $ratio] |\n"
 }
 
 set budget {
@@ -221,7 +328,7 @@ set budget {
     c_drain_off_ff_um        fF/um    0.45 "off, drain to ground"
     c_drain_source_off_ff_um fF/um    0.18 "off, drain to source"
 }
-set plan_table "| Figure | Unit | Budget figure | Schematic, 210 um | Schematic, 40 um | Extracted, 40 um |\n| --- | --- | --- | --- | --- | --- |\n"
+set plan_table "| Figure | Unit | Budget figure | Schematic, 210 um | Schematic, 40 um | Extracted, rc, 40 um |\n| --- | --- | --- | --- | --- | --- |\n"
 foreach {figure unit planned label} $budget {
     append plan_table "| $label | $unit | $planned | [number [dict get $probe $figure] $unit] |\
         [number [dict get $schematic $figure] $unit] | [number [dict get $extracted $figure] $unit] |\n"
@@ -232,6 +339,12 @@ proc pick {values figure {digits 2}} {
     format %.${digits}f [dict get $values $figure]
 }
 set ron_extracted [pick $extracted ron_ohm]
+set ron_schematic [pick $schematic ron_ohm]
+set ron_devices [pick $devices ron_ohm]
+set ron_wiring [format %.2f [expr {[dict get $extracted ron_ohm] - [dict get $devices ron_ohm]}]]
+set ron_over_schematic [format %.0f [expr {100 * ([dict get $extracted ron_ohm] / [dict get $schematic ron_ohm] - 1)}]]
+set extracted_ron_um [pick $extracted ron_ohm_um 0]
+set resistor_count [llength $resistors]
 set ds_schematic [pick $schematic c_drain_source_off_ff]
 set ds_extracted [pick $extracted c_drain_source_off_ff]
 set ds_devices [pick $devices c_drain_source_off_ff]

@@ -21,17 +21,17 @@ The findings R1 to R7 came from a study of the gomatt architecture before any de
      - Every bypassed stage loses its own bypass loss with the same sign, so with ideal pads code 31 sits near -1.3 dB at tt and -2.0 dB at ss and 125 C.
      - high
      - Each pad is sized for its step plus its own bypass loss. The tool evaluates all 32 codes at the three corners and the crossings, sets K_SW for each bit, and holds the worst corner to 1.5 dB less a mismatch allowance.
-     - The sizing report, whose state error is predicted over all 32 codes at the three locked corners and four crossings. The tool also centres each bit's step over the corners, because sizing at tt alone left a crossing at 1.65 dB. The prediction stands at 1.20 dB (fast_fet_wcs) against the 1.2 dB budget. spec:state_error, spec:state_error_mismatch and the crossing study on the block are not built yet (pending rows of the same names).
+     - The sizing report, whose state error is predicted over all 32 codes at the three locked corners and four crossings, with the nominal loss of each code taken as the sum of its set bits. The tool also centres each bit's step over the corners, because sizing at tt alone left a crossing at 1.65 dB. In the sizing of this commit (``make sizing``, doc/sizing.md) the prediction is 0.96 dB at the locked corners and 1.28 dB at fast_hot_low, over the 1.2 dB budget. spec:state_error, spec:state_error_mismatch and the crossing study on the block are not built yet (pending rows of the same names).
    * - R3
      - On series switches load the line from both terminals (0.53 fF/um at tt, 0.60 fF/um at ss), so five 210 um switches alone take about 0.6 pF, and with shunt drains and rppd bodies the total at ss is 0.82 pF before wiring. Return loss at 2.5 GHz falls to about 10 dB.
      - high
      - The tool counts on series switches, off shunt drains, rppd bodies and a 0.1 pF extraction allowance, holds the total under 0.8 pF at ss, and gives each stage its own series width.
-     - The sizing report's capacitance inventory (0.78 pF at slow_hot, with the extracted switch_array's wiring factors), checked against a hand sum in the tool's tests. The predicted return loss at slow_hot is 9.99 dB, 0.01 dB short. spec:input_return_loss and spec:output_return_loss are not built yet (pending rows of the same names).
+     - The sizing report's capacitance inventory, with the extracted switch_array's layout factors. In the sizing of this commit (``make sizing``, doc/sizing.md) it is 0.803 pF at slow_hot and the predicted return loss there is 10.01 dB. The tool's test choose-inventory-hand holds the inventory's arithmetic to a hand sum on a small made-up stage (0.142 pF), not on the chosen line. spec:input_return_loss and spec:output_return_loss are not built yet (pending rows of the same names).
    * - R4
      - Fingers drawn apart, each with its own source and drain ends, give about 0.72 fF/um off, and the reference-state return loss falls to 9.3 dB.
      - medium
      - switch_finger tiles by mirroring so that neighbouring fingers share one diffusion. An extracted finger array is compared with the schematic of the same width.
-     - The cells switch_finger and switch_array, and the extracted-versus-schematic table in the switch finger report. The tool's fit is held within 5% of the schematic array, and the tool's layout factors within 3% of the extracted array's ratios, by the tool's tests.
+     - The cells switch_finger and switch_array, and the extracted-versus-schematic table in the switch finger report, extracted with parasitics "rc". The tool's fit is held within 5% of the schematic array, and the tool's layout factors (on-resistance and the three capacitances) within 3% of the extracted array's ratios, by the tool's tests.
    * - R5
      - A pi 16 dB stage has two shunt arms. Cutting the rf_out-side arm leaves the worst input return loss at 11 to 13 dB, so an input-match fault would not be caught.
      - medium

@@ -48,20 +48,26 @@ paint_um poly $gate_left $poly_end $gate_right $gate_bar_bottom
 paint_um nfet $gate_left 0 $gate_right $width
 
 # gate strap
-# The poly bar and its Metal1 span the whole pitch, so tiled fingers join into
-# one gate bus and no lone gate contact is left under the M1.d area.
-paint_um poly 0 $gate_bar_bottom $pitch $gate_bar_top
+# Only the Metal1 strap spans the whole pitch, so tiled fingers join into one
+# gate bus and no lone gate contact is left under the M1.d area. Poly stops at a
+# head around the contact, because a full-pitch poly bar over the field adds gate
+# capacitance to the substrate, and an on switch shows most of it at its terminals.
+set poly_head_half [expr {$contact / 2 + $active_over_contact}]
+paint_um poly [um [expr {$pitch / 2 - $poly_head_half}]] $gate_bar_bottom \
+    [um [expr {$pitch / 2 + $poly_head_half}]] $gate_bar_top
 paint_um m1 0 $gate_bar_bottom $pitch $gate_bar_top
 set gate_mid [um [expr {($gate_bar_bottom + $gate_bar_top) / 2}]]
 paint_um pc [um [expr {$pitch / 2 - $contact / 2}]] [um [expr {$gate_mid - $contact / 2}]] \
     [um [expr {$pitch / 2 + $contact / 2}]] [um [expr {$gate_mid + $contact / 2}]]
 
 # source and drain strips
-# Metal1 runs the whole finger at contact width. Each strip is doubled on Metal2,
-# through six vias, only over the half of the finger nearer its own bus, so
-# source and drain never run side by side on Metal2. Full-length Metal2 strips
-# gave two and a half times the drain-source wiring capacitance in extraction,
-# for about 1% less on-resistance.
+# Metal1 runs the whole finger at contact width. Each strip is doubled on Metal2
+# and Metal3, through six stacked Via1 and Via2 cuts, only over the half of the
+# finger nearer its own bus, so source and drain never run side by side above
+# Metal1. Full-length Metal2 strips gave two and a half times the drain-source
+# wiring capacitance in extraction, for about 1% less on-resistance. The Metal3
+# strip runs on into the array's Metal3 bus, so the current need not pass the
+# bus Via2 cuts, which took 0.8 ohm of a 40 um switch's on-resistance.
 set via_span 2.25
 set source_via [um $contact_low]
 set drain_via [um [expr {$contact_high - $via_span}]]
@@ -76,8 +82,11 @@ foreach {centre via_low bottom top} [list \
     paint_um m1 $contact_left $metal_low $contact_right $metal_high
     paint_um m1 $left [um [expr {max($metal_low, $via_low - 0.05)}]] $right [um [expr {min($metal_high, $via_high + 0.05)}]]
     paint_um m2 $left [um $bottom] $right [um $top]
+    paint_um m3 $left [um $bottom] $right [um $top]
     paint_um ndc $contact_left $contact_low $contact_right $contact_high
-    paint_um via1 [um [expr {$centre - $via_half}]] $via_low [um [expr {$centre + $via_half}]] $via_high
+    foreach via {via1 via2} {
+        paint_um $via [um [expr {$centre - $via_half}]] $via_low [um [expr {$centre + $via_half}]] $via_high
+    }
 }
 
 # source and drain buses

@@ -1,10 +1,9 @@
-# Choice of pad, K_SW, series width and order for each bit
 namespace eval gomatt::choose {
     namespace path ::gomatt::twoport
     variable tags {0g5 1g5 2g5}
 }
 
-# A figure meets a limit of sense max (at most) or min (at least)
+# max: at most, min: at least
 proc gomatt::choose::meets {value limit sense} {
     switch -- $sense {
         max { expr {$value <= $limit} }
@@ -13,7 +12,7 @@ proc gomatt::choose::meets {value limit sense} {
     }
 }
 
-# Index of the greatest (max) or least (min) of a list, the first on a tie
+# index of the greatest or least, first on a tie
 proc gomatt::choose::pick {values sense} {
     if {![llength $values]} { gomatt::fail "nothing to pick from" }
     set best 0
@@ -27,7 +26,7 @@ proc gomatt::choose::pick {values sense} {
     return $best
 }
 
-# Worst figures of a stage alone over corners and band
+# worst of a stage alone over corners and band
 proc gomatt::choose::stage_figures {stage fits design} {
     variable tags
     set bypass_loss 0.0
@@ -49,13 +48,75 @@ proc gomatt::choose::stage_figures {stage fits design} {
     dict create bypass_loss $bypass_loss step_error $step_error return_loss $return_loss
 }
 
-# Every candidate of one bit with its figures and verdict, best first
+# same devices drawn
+proc gomatt::choose::same_stage {first second} {
+    foreach key {type series_fingers shunt_fingers resistors} {
+        if {[dict get $first $key] ne [dict get $second $key]} { return 0 }
+    }
+    return 1
+}
+
+# reasons a stage misses its shares
+proc gomatt::choose::misses {figures shares} {
+    set reasons {}
+    if {![meets [dict get $figures step_error] [dict get $shares step_error] max]} {
+        lappend reasons [format "step error %.3f dB over its %.3f dB share" [dict get $figures step_error] [dict get $shares step_error]]
+    }
+    if {![meets [dict get $figures return_loss] [dict get $shares return_loss] min]} {
+        lappend reasons [format "return loss %.2f dB under %.2f dB" [dict get $figures return_loss] [dict get $shares return_loss]]
+    }
+    if {![meets [dict get $figures capacitance] [dict get $shares capacitance] max]} {
+        lappend reasons [format "capacitance %.3f pF over its %.3f pF share" [dict get $figures capacitance] [dict get $shares capacitance]]
+    }
+    return $reasons
+}
+
+# kept by bypass loss, refused by how far they miss, unbuilt last.
+# A stage equal to an earlier one is dropped to the end, so it takes no search slot.
+proc gomatt::choose::rank {rows shares} {
+    set kept {}
+    set refused {}
+    foreach row $rows {
+        if {[dict get $row verdict] eq "kept"} {
+            lappend kept [list [dict get $row bypass_loss] $row]
+        } elseif {[dict exists $row step_error]} {
+            set excess [expr {max([dict get $row step_error] / [dict get $shares step_error],
+                                  [dict get $shares return_loss] / [dict get $row return_loss],
+                                  [dict get $row capacitance] / [dict get $shares capacitance])}]
+            lappend refused [list $excess $row]
+        } else {
+            lappend refused [list Inf $row]
+        }
+    }
+    set ordered {}
+    set duplicates {}
+    foreach pair [concat [lsort -real -index 0 $kept] [lsort -real -index 0 $refused]] {
+        set row [lindex $pair 1]
+        if {[dict exists $row stage]} {
+            set index 0
+            foreach earlier $ordered {
+                if {[dict exists $earlier stage] && [same_stage [dict get $row stage] [dict get $earlier stage]]} {
+                    dict unset row stage
+                    dict set row verdict "dropped: the same stage as index $index"
+                    lappend duplicates $row
+                    break
+                }
+                incr index
+            }
+            if {![dict exists $row stage]} continue
+        }
+        lappend ordered $row
+    }
+    concat $ordered $duplicates
+}
+
+# every candidate of a bit, best first
 proc gomatt::choose::candidates {bit fits design} {
     set typical [dict get $fits typical]
     set spread_fits [lmap corner [dict get $design budget_corners] {dict get $fits $corner}]
-    set share [dict get $design stage_error_db $bit]
-    set return_share [dict get $design stage_return_loss_db]
-    set capacitance_share [dict get $design stage_capacitance_pf $bit]
+    set shares [dict create step_error [dict get $design stage_error_db $bit] \
+        return_loss [dict get $design stage_return_loss_db] \
+        capacitance [dict get $design stage_capacitance_pf $bit]]
     set rows {}
     foreach type [dict get $design pads] {
         foreach ksw [dict get $design ksw_grid] {
@@ -68,46 +129,30 @@ proc gomatt::choose::candidates {bit fits design} {
                     continue
                 }
                 set figures [stage_figures $stage $fits $design]
-                dict set figures capacitance [expr {[dict get [inventory [list $stage] [dict get $fits slow_hot] $design] total_pf] - [dict get $design extraction_pf]}]
+                set inventory [inventory [list $stage] [dict get $fits slow_hot] $design]
+                dict set figures capacitance [expr {[dict get $inventory total_pf] - [dict get $inventory extraction_pf]}]
                 set row [dict merge $row $figures [dict create stage $stage]]
-                set reasons {}
-                if {![meets [dict get $figures step_error] $share max]} {
-                    lappend reasons [format "step error %.3f dB over its %.3f dB share" [dict get $figures step_error] $share]
-                }
-                if {![meets [dict get $figures return_loss] $return_share min]} {
-                    lappend reasons [format "return loss %.2f dB under %.2f dB" [dict get $figures return_loss] $return_share]
-                }
-                if {![meets [dict get $figures capacitance] $capacitance_share max]} {
-                    lappend reasons [format "capacitance %.3f pF over its %.3f pF share" [dict get $figures capacitance] $capacitance_share]
-                }
+                set reasons [misses $figures $shares]
                 dict set row verdict [expr {[llength $reasons] ? "refused: [join $reasons {, }]" : "kept"}]
                 lappend rows $row
             }
         }
     }
-    # kept ones by bypass loss, then the refused by how far they miss
-    set kept {}
-    set refused {}
-    foreach row $rows {
-        if {[dict get $row verdict] eq "kept"} {
-            lappend kept [list [dict get $row bypass_loss] $row]
-        } elseif {[dict exists $row step_error]} {
-            set excess [expr {max([dict get $row step_error] / $share, $return_share / [dict get $row return_loss],
-                                  [dict get $row capacitance] / $capacitance_share)}]
-            lappend refused [list $excess $row]
-        } else {
-            lappend refused [list 1e9 $row]
-        }
-    }
-    set ordered {}
-    foreach pair [concat [lsort -real -index 0 $kept] [lsort -real -index 0 $refused]] {
-        lappend ordered [lindex $pair 1]
-    }
-    return $ordered
+    rank $rows $shares
 }
 
-# ABCD of the cascade in one code, stages in line order, with the extraction
-# allowance spread over the junctions
+# nominal loss of a code: the bits it sets
+proc gomatt::choose::nominal {code bits} {
+    set loss 0.0
+    set index 0
+    foreach bit $bits {
+        if {($code >> $index) & 1} { set loss [expr {$loss + $bit}] }
+        incr index
+    }
+    return $loss
+}
+
+# cascade ABCD of one code, extraction allowance spread over the junctions
 proc gomatt::choose::cascade_abcd {stages code fit tag design stage_matrices} {
     set w [gomatt::stage::omega $tag]
     set junction [shunt [complex 0 [expr {$w * [dict get $design extraction_pf] * 1e-12 / ([llength $stages] + 1)}]]]
@@ -121,7 +166,7 @@ proc gomatt::choose::cascade_abcd {stages code fit tag design stage_matrices} {
     cascade {*}$sections
 }
 
-# S parameters {s11 s12 s21 s22} of every code, in code order, at one corner and frequency
+# S parameters of every code at one corner and frequency
 proc gomatt::choose::code_s {stages fit tag design} {
     set matrices {}
     foreach stage $stages {
@@ -137,7 +182,7 @@ proc gomatt::choose::code_s {stages fit tag design} {
     return $result
 }
 
-# Figures of the cascade over all codes and the band at one corner
+# cascade figures over codes and band at one corner
 proc gomatt::choose::cascade_figures {stages fit design {tags {}}} {
     if {$tags eq ""} { set tags $gomatt::choose::tags }
     set codes [expr {1 << [llength [dict get $design bits]]}]
@@ -156,7 +201,7 @@ proc gomatt::choose::cascade_figures {stages fit design {tags {}}} {
                 set reference_phase $phase
                 dict set result insertion_loss [expr {max([dict get $result insertion_loss], $loss)}]
             } else {
-                set error [expr {$loss - $reference_loss - $code}]
+                set error [expr {$loss - $reference_loss - [nominal $code [dict get $design bits]]}]
                 dict set result state_error [expr {max([dict get $result state_error], abs($error))}]
                 set squares [expr {$squares + $error * $error}]
                 set relative [expr {$phase - $reference_phase}]
@@ -175,7 +220,7 @@ proc gomatt::choose::cascade_figures {stages fit design {tags {}}} {
     return $result
 }
 
-# How many of a named resistor a pad holds
+# copies of a resistor in a pad
 proc gomatt::choose::copies {type name} {
     switch -- $type/$name {
         pi/r_shunt - tee/r_series - bridged_t/r_arm { return 2 }
@@ -183,19 +228,18 @@ proc gomatt::choose::copies {type name} {
     }
 }
 
-# Capacitance to ground along the line in code 0, in pF
+# capacitance to ground in code 0, pF
 proc gomatt::choose::inventory {stages fit design} {
     set tag 2g5
-    set finger_um [dict get $design finger_um]
     set layout [dict get $design layout_factor]
     set series 0.0
     set shunt 0.0
     set bodies 0.0
     foreach stage $stages {
-        set switch [gomatt::stage::switch_model $fit [dict get $stage series_fingers] $finger_um $tag $layout]
+        set switch [gomatt::stage::switch_model $fit [dict get $stage series_fingers] $tag $layout]
         set series [expr {$series + [dict get $switch c_on]}]
         set arms [copies [dict get $stage type] r_shunt]
-        set switch [gomatt::stage::switch_model $fit [dict get $stage shunt_fingers] $finger_um $tag $layout]
+        set switch [gomatt::stage::switch_model $fit [dict get $stage shunt_fingers] $tag $layout]
         set shunt [expr {$shunt + $arms * ([dict get $switch c_off_dg] + [dict get $switch c_off_ds])}]
         dict for {name group} [dict get $stage resistors] {
             set count [expr {[gomatt::stage::units $group] * [copies [dict get $stage type] $name]}]
@@ -208,16 +252,30 @@ proc gomatt::choose::inventory {stages fit design} {
         total_pf [expr {($series + $shunt + $bodies + $extraction) * 1e12}]
 }
 
-# Broken budgets of a cascade's figures at every corner, as text
+# cascade budgets
+proc gomatt::choose::budgets {design} {
+    list \
+        [list insertion_loss [dict get $design insertion_loss_db] max] \
+        [list input_return_loss [dict get $design return_loss_db] min] \
+        [list output_return_loss [dict get $design return_loss_db] min] \
+        [list state_error [expr {[dict get $design state_error_db] - [dict get $design mismatch_allowance_db]}] max]
+}
+
+# margin, positive where the limit holds
+proc gomatt::choose::headroom {value limit sense} {
+    switch -- $sense {
+        max { expr {$limit - $value} }
+        min { expr {$value - $limit} }
+        default { gomatt::fail "budget sense '$sense' is not max or min" }
+    }
+}
+
+# broken budgets at every corner
 proc gomatt::choose::broken {by_corner inventory design} {
-    set error_limit [expr {[dict get $design state_error_db] - [dict get $design mismatch_allowance_db]}]
     set broken {}
     dict for {corner figures} $by_corner {
-        foreach {figure limit sense} [list \
-                insertion_loss [dict get $design insertion_loss_db] max \
-                input_return_loss [dict get $design return_loss_db] min \
-                output_return_loss [dict get $design return_loss_db] min \
-                state_error $error_limit max] {
+        foreach budget [budgets $design] {
+            lassign $budget figure limit sense
             set value [dict get $figures $figure]
             if {![meets $value $limit $sense]} {
                 lappend broken [format "%s at %s: %.3f dB against %s %.3f dB" $figure $corner $value \
@@ -232,19 +290,33 @@ proc gomatt::choose::broken {by_corner inventory design} {
     return $broken
 }
 
+# worst of each budget over the corners
+proc gomatt::choose::margins {by_corner inventory design} {
+    set rows {}
+    foreach budget [budgets $design] {
+        lassign $budget figure limit sense
+        set corners [dict keys $by_corner]
+        set values [lmap corner $corners {dict get $by_corner $corner $figure}]
+        set index [pick $values [expr {$sense eq "max" ? "max" : "min"}]]
+        set worst [lindex $values $index]
+        lappend rows [list $figure [format "%s %.2f dB" [expr {$sense eq "max" ? "at most" : "at least"}] $limit] \
+            $worst [lindex $corners $index] [headroom $worst $limit $sense] dB]
+    }
+    set total [dict get $inventory total_pf]
+    set limit [dict get $design capacitance_pf]
+    lappend rows [list capacitance [format "at most %.2f pF" $limit] $total slow_hot [headroom $total $limit max] pF]
+}
+
 # Least margin against every budget in dB. Capacitance counts 10 dB per pF,
 # about the slope of return loss near 10 dB at 2.5 GHz.
 proc gomatt::choose::least_margin {by_corner inventory design} {
-    set error_limit [expr {[dict get $design state_error_db] - [dict get $design mismatch_allowance_db]}]
-    set margin [expr {10 * ([dict get $design capacitance_pf] - [dict get $inventory total_pf])}]
-    dict for {corner figures} $by_corner {
-        set margin [expr {min($margin,
-            $error_limit - [dict get $figures state_error],
-            [dict get $design insertion_loss_db] - [dict get $figures insertion_loss],
-            [dict get $figures input_return_loss] - [dict get $design return_loss_db],
-            [dict get $figures output_return_loss] - [dict get $design return_loss_db])}]
+    set least {}
+    foreach row [margins $by_corner $inventory $design] {
+        set margin [lindex $row 4]
+        if {[lindex $row 5] eq "pF"} { set margin [expr {10 * $margin}] }
+        if {$least eq "" || $margin < $least} { set least $margin }
     }
-    return $margin
+    return $least
 }
 
 proc gomatt::choose::permutations {items} {
@@ -257,7 +329,7 @@ proc gomatt::choose::permutations {items} {
     return $result
 }
 
-# Least margin of a cascade against the budgets, over the given corners and frequencies
+# least margin over given corners and frequencies
 proc gomatt::choose::margin {stages fits design corners tags} {
     set by_corner [dict create]
     foreach corner $corners {
@@ -266,7 +338,7 @@ proc gomatt::choose::margin {stages fits design corners tags} {
     least_margin $by_corner [inventory $stages [dict get $fits slow_hot] $design] $design
 }
 
-# The order along the line with the greatest least margin
+# line order of greatest least margin
 proc gomatt::choose::order {stages fits design} {
     set orders [permutations $stages]
     set margins {}
@@ -276,7 +348,7 @@ proc gomatt::choose::order {stages fits design} {
     lindex $orders [pick $margins max]
 }
 
-# Evaluates stages in line order at every corner
+# stages in line order at every corner
 proc gomatt::choose::evaluate {stages fits design} {
     set by_corner [dict create]
     dict for {corner fit} $fits {
@@ -288,8 +360,8 @@ proc gomatt::choose::evaluate {stages fits design} {
         broken [broken $held $inventory $design] margin [least_margin $held $inventory $design]
 }
 
-# Applies the design file's overrides, which are honoured even when they break a budget
-proc gomatt::choose::apply_overrides {stages design typical} {
+# overrides, honoured even where a budget breaks
+proc gomatt::choose::apply_overrides {stages design} {
     set overrides [dict get $design override]
     set result {}
     foreach stage $stages {
@@ -314,7 +386,7 @@ proc gomatt::choose::apply_overrides {stages design typical} {
     return $result
 }
 
-# Whole choice: candidates for each bit, then cascades until the budgets hold
+# candidates for each bit, then the search
 proc gomatt::choose::run {design fits} {
     foreach corner {typical slow_hot} {
         if {![dict exists $fits $corner]} { gomatt::fail "device fits lack corner $corner" }
@@ -334,8 +406,7 @@ proc gomatt::choose::run {design fits} {
         dict set picks $bit 0
     }
 
-    # each bit in turn, largest first, takes whichever of its first candidates
-    # gives the cascade the greatest least margin, until a pass changes nothing
+    # largest bit first, each takes its best candidate, until a pass changes nothing
     set line_order {}
     set attempts {}
     set best_margin {}
@@ -372,18 +443,19 @@ proc gomatt::choose::run {design fits} {
 
     set reordered [evaluate [order [dict get $best stages] $fits $design] $fits $design]
     if {[dict get $reordered margin] > [dict get $best margin]} { set best $reordered }
+    set untrimmed [dict get $best margin]
     set trimmed [evaluate [trim [dict get $best stages] $fits $design] $fits $design]
     dict set best trimmed 0
     if {[dict get $trimmed margin] > [dict get $best margin]} {
         set best $trimmed
         dict set best trimmed 1
     }
+    dict set best untrimmed_margin $untrimmed
     set chosen [dict get $best stages]
-    set overridden [apply_overrides $chosen $design [dict get $fits typical]]
+    set overridden [apply_overrides $chosen $design]
     if {$overridden ne $chosen} {
-        set trimmed [dict get $best trimmed]
-        set best [evaluate $overridden $fits $design]
-        dict set best trimmed $trimmed
+        set kept [dict filter $best key trimmed untrimmed_margin]
+        set best [dict merge [evaluate $overridden $fits $design] $kept]
         dict set best overridden 1
     } else {
         dict set best overridden 0
@@ -391,72 +463,37 @@ proc gomatt::choose::run {design fits} {
     dict merge $best [dict create candidates $lists attempts $attempts]
 }
 
-# Signed state errors {code error ...} of stages in line order, over corners and band
-proc gomatt::choose::code_errors {stages fits design corners} {
-    set errors {}
-    foreach corner $corners {
-        foreach tag $gomatt::choose::tags {
-            set code 0
-            foreach parameters [code_s $stages [dict get $fits $corner] $tag $design] {
-                set loss [expr {-[db [lindex $parameters 2]]}]
-                if {$code == 0} {
-                    set reference $loss
-                } else {
-                    lappend errors $code [expr {$loss - $reference - $code}]
-                }
-                incr code
-            }
-        }
-    }
-    return $errors
-}
-
-# Worst state error after moving each bit's step by its offset
-proc gomatt::choose::trimmed_worst {errors offsets} {
-    set worst 0.0
-    foreach {code error} $errors {
-        set moved $error
-        set index 0
-        foreach offset $offsets {
-            if {($code >> $index) & 1} { set moved [expr {$moved + $offset}] }
-            incr index
-        }
-        set worst [expr {max($worst, abs($moved))}]
-    }
-    return $worst
-}
-
-# Trim of the whole line: the step of each bit is moved so that the state errors
-# of all codes, corners and frequencies are centred. The steps move the errors
-# almost linearly, so the offsets are found on the errors and the stages rebuilt.
-proc gomatt::choose::trim {stages fits design} {
-    set corners [dict get $design budget_corners]
-    set bits [dict get $design bits]
-    set errors [code_errors $stages $fits $design $corners]
-    set offsets [lrepeat [llength $bits] 0.0]
-    set worst [trimmed_worst $errors $offsets]
-    foreach size {0.08 0.04 0.02 0.01} {
+# Trim of the whole line. Each bit's step is moved by an offset, the stage is
+# rebuilt from its resistor units, and a trial is kept only where the rebuilt
+# line's least margin rises. Rounding to whole units moves a step by 0.03 to
+# 0.05 dB, so no linear model of the offsets would hold below that.
+proc gomatt::choose::trim {stages fits design {sizes {0.08 0.04 0.02}}} {
+    set spread_fits [lmap corner [dict get $design budget_corners] {dict get $fits $corner}]
+    set offsets [lmap stage $stages {dict get $stage offset}]
+    set best [dict get [evaluate $stages $fits $design] margin]
+    foreach size $sizes {
         set improved 1
         while {$improved} {
             set improved 0
-            for {set index 0} {$index < [llength $bits]} {incr index} {
+            for {set index 0} {$index < [llength $stages]} {incr index} {
                 foreach sign {1 -1} {
-                    set trial [lreplace $offsets $index $index [expr {[lindex $offsets $index] + $sign * $size}]]
-                    set value [trimmed_worst $errors $trial]
-                    if {$value < $worst - 1e-6} {
-                        set worst $value
-                        set offsets $trial
+                    set stage [lindex $stages $index]
+                    set offset [expr {[lindex $offsets $index] + $sign * $size}]
+                    set rebuilt [gomatt::stage::build [dict get $stage type] [dict get $stage bit] \
+                        [dict get $stage ksw] [dict get $stage series_fingers] $design \
+                        [dict get $fits typical] $spread_fits $offset]
+                    if {[same_stage $rebuilt $stage]} continue
+                    set trial [lreplace $stages $index $index $rebuilt]
+                    set margin [dict get [evaluate $trial $fits $design] margin]
+                    if {$margin > $best + 1e-6} {
+                        set best $margin
+                        set stages $trial
+                        set offsets [lreplace $offsets $index $index $offset]
                         set improved 1
                     }
                 }
             }
         }
     }
-    set spread_fits [lmap corner $corners {dict get $fits $corner}]
-    lmap stage $stages {
-        set index [lsearch -exact $bits [dict get $stage bit]]
-        set offset [expr {[dict get $stage offset] - [lindex $offsets $index]}]
-        gomatt::stage::build [dict get $stage type] [dict get $stage bit] [dict get $stage ksw] \
-            [dict get $stage series_fingers] $design [dict get $fits typical] $spread_fits $offset
-    }
+    return $stages
 }

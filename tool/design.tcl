@@ -1,20 +1,20 @@
 namespace eval gomatt::design {
     variable required {
         kit z0 bits band_hz finger_um length_um end_diffusion_um shared_diffusion_um
-        gate_ohm sweep_fingers rppd_w_um rppd_l_um bias_w_um bias_l_um max_units
+        gate_ohm max_fingers rppd_w_um rppd_l_um bias_w_um bias_l_um max_units
         layout_factor pads ksw_grid series_fingers_grid search_candidates order_corners budget_corners
         insertion_loss_db return_loss_db state_error_db mismatch_allowance_db
         extraction_pf capacitance_pf stage_error_db stage_return_loss_db stage_capacitance_pf override
     }
     variable positive {
         z0 finger_um length_um end_diffusion_um shared_diffusion_um gate_ohm
-        rppd_w_um rppd_l_um bias_w_um bias_l_um max_units search_candidates
+        rppd_w_um rppd_l_um bias_w_um bias_l_um max_units max_fingers search_candidates
         insertion_loss_db return_loss_db state_error_db extraction_pf capacitance_pf
         stage_return_loss_db
     }
 }
 
-# A design file is a list of set commands, read in a safe interpreter
+# design file: set commands, read in a safe interpreter
 proc gomatt::design::read {path} {
     variable required
     variable positive
@@ -57,22 +57,31 @@ proc gomatt::design::read {path} {
         gomatt::pad::check_loss $index $bit
         incr index
     }
-    foreach count [dict get $design sweep_fingers] {
-        if {![string is integer -strict $count] || $count < 1} {
-            gomatt::fail "design file $path: finger count '$count' is not a whole number above 0"
+    set factors [dict get $design layout_factor]
+    if {[catch {dict size $factors}] || [lsort [dict keys $factors]] ne {c_off_dg c_off_ds c_on ron}} {
+        gomatt::fail "design file $path: layout_factor '$factors' does not give exactly c_on, c_off_dg, c_off_ds and ron"
+    }
+    dict for {name value} $factors {
+        if {![gomatt::is_finite $value] || $value <= 0} {
+            gomatt::fail "design file $path: layout_factor $name '$value' is not a positive number"
         }
     }
-    if {[llength [dict get $design sweep_fingers]] < 2} {
-        gomatt::fail "design file $path: sweep_fingers needs two counts or more"
+    foreach name {max_units max_fingers search_candidates} {
+        set value [dict get $design $name]
+        if {![string is integer -strict $value]} {
+            gomatt::fail "design file $path: $name '$value' is not a whole number"
+        }
     }
     return $design
 }
 
-# The sweep set-up of gomatt::device from a design
+# sweep set-up, every finger count from 1 up
 proc gomatt::design::sweep_setup {design} {
+    set fingers {}
+    for {set count 1} {$count <= [dict get $design max_fingers]} {incr count} { lappend fingers $count }
     dict create \
         finger_um [dict get $design finger_um] length_um [dict get $design length_um] \
-        gate_ohm [dict get $design gate_ohm] fingers [dict get $design sweep_fingers] \
+        gate_ohm [dict get $design gate_ohm] fingers $fingers \
         end_diffusion_um [dict get $design end_diffusion_um] \
         shared_diffusion_um [dict get $design shared_diffusion_um] \
         rppd_w_um [dict get $design rppd_w_um] rppd_l_um [dict get $design rppd_l_um] \

@@ -35,14 +35,14 @@ proc gomatt::device::tag {hz} {
     string map {. g} [format %.1f [expr {$hz / 1e9}]]
 }
 
-# Expected figure names of one deck, in the order the deck prints them
+# figure names of one deck, in print order
 proc gomatt::device::expected {fingers} {
     variable frequencies
     set names {}
     foreach count $fingers {
         lappend names "$count ron_op"
         foreach hz $frequencies {
-            foreach figure {ron_ac c_on c_off_dg c_off_ds} {
+            foreach figure {ron_ac c_on g_on c_off_dg g_off_dg c_off_ds g_off_ds} {
                 lappend names "$count ${figure}_[tag $hz]"
             }
         }
@@ -54,8 +54,9 @@ proc gomatt::device::expected {fingers} {
     return $names
 }
 
-# The sweep deck of one corner. Gate and bias resistors are ideal here,
-# because they only set the gate's RF condition for the measurement.
+# sweep deck of one corner
+# Gate and bias resistors are ideal here, since they only set the gate's RF
+# condition for the measurement.
 proc gomatt::device::deck {name setup} {
     variable frequencies
     set c [corner $name]
@@ -109,12 +110,14 @@ proc gomatt::device::deck {name setup} {
         set t [tag [lindex $frequencies $index]]
         append text "  let value = 1 / real(i(Vron_s)\[$index\])\n"
         append text "  echo gomatt_figure \$count ron_ac_$t \$&value\n"
-        append text "  let value = imag(-i(Vcon)\[$index\]) / omega\[$index\] * 1e15\n"
-        append text "  echo gomatt_figure \$count c_on_$t \$&value\n"
-        append text "  let value = imag(-i(Vcoff_d)\[$index\] - i(Vcoff_s)\[$index\]) / omega\[$index\] * 1e15\n"
-        append text "  echo gomatt_figure \$count c_off_dg_$t \$&value\n"
-        append text "  let value = imag(i(Vcoff_s)\[$index\]) / omega\[$index\] * 1e15\n"
-        append text "  echo gomatt_figure \$count c_off_ds_$t \$&value\n"
+        # capacitance in fF and conductance in uS of each admittance
+        foreach {figure current} {on "-i(Vcon)" off_dg "-i(Vcoff_d) - i(Vcoff_s)" off_ds "i(Vcoff_s)"} {
+            set current [string map [list ")" ")\[$index\]"] $current]
+            append text "  let value = imag($current) / omega\[$index\] * 1e15\n"
+            append text "  echo gomatt_figure \$count c_${figure}_$t \$&value\n"
+            append text "  let value = real($current) * 1e6\n"
+            append text "  echo gomatt_figure \$count g_${figure}_$t \$&value\n"
+        }
     }
     append text "end\n"
     append text "op\n"
@@ -135,14 +138,9 @@ proc gomatt::device::deck {name setup} {
     return $text
 }
 
-# Strict reading of one deck's log: every figure once, finite, and no ngspice error
+# strict log reader: every figure once, finite, no ngspice error
 proc gomatt::device::parse {log_file fingers} {
-    if {![file readable $log_file]} {
-        gomatt::fail "device: no ngspice log $log_file"
-    }
-    set file [open $log_file]
-    set lines [split [read $file] \n]
-    close $file
+    set lines [split [gomatt::read_text $log_file "device: ngspice log"] \n]
 
     set figures [dict create]
     set done 0
@@ -196,8 +194,7 @@ proc gomatt::device::write_spiceinit {folder} {
     close $out
 }
 
-# Runs the deck of each corner in its own folder, at most jobs at once.
-# Returns {corner {figure value ...} ...}.
+# one deck a corner, each in its own folder, at most jobs at once
 proc gomatt::device::sweep {setup folder corners {jobs 1}} {
     global env
     if {![info exists env(PDK_ROOT)]} { gomatt::fail "device: PDK_ROOT is not set" }
@@ -237,7 +234,7 @@ proc gomatt::device::sweep {setup folder corners {jobs 1}} {
     return $results
 }
 
-# Least squares through the origin, y = slope x
+# least squares through the origin
 proc gomatt::device::slope_through_origin {xs ys} {
     set xx 0.0
     set xy 0.0
@@ -249,43 +246,68 @@ proc gomatt::device::slope_through_origin {xs ys} {
     expr {$xy / $xx}
 }
 
-# Least squares line y = intercept + slope x
+# least squares line
 proc gomatt::device::line {xs ys} {
     if {[llength $xs] < 2} { gomatt::fail "device: a line fit needs two widths" }
     lassign [::math::statistics::linear-model $xs $ys] intercept slope
     list $intercept $slope
 }
 
-# Per-um fits of one corner's figures
+# A switch's admittances as a pi between drain and source: each capacitance
+# and each self-conductance is positive. The drain-source conductance of the
+# off switch is negative, because the path through the gate resistor leaves
+# its loss at the ends of the pi, so only its sum with g_off_dg is held.
+proc gomatt::device::check_switch {row count tag} {
+    set values [dict create {*}[concat {*}[lmap name {c_on c_off_dg c_off_ds g_on g_off_dg} {
+        list $name [dict get $row $name $tag]
+    }]]]
+    dict set values "g_off_dg + g_off_ds" [expr {[dict get $row g_off_dg $tag] + [dict get $row g_off_ds $tag]}]
+    dict for {name value} $values {
+        if {$value < 0} {
+            set unit [expr {[string match c_* $name] ? "fF" : "uS"}]
+            gomatt::fail "device: $name of $value $unit at $count fingers and $tag is negative"
+        }
+    }
+}
+
+# switch table by finger count, and per-um lines for the report
+# The stage model reads the table. The gate resistor isolates a small gate far
+# better than a large one, so the capacitances bend at small counts and a line
+# through them goes negative.
 proc gomatt::device::fit {figures setup} {
     variable frequencies
     set finger_um [dict get $setup finger_um]
-    set widths {}
-    foreach count [dict get $setup fingers] { lappend widths [expr {$count * $finger_um}] }
+    set counts [dict get $setup fingers]
+    set widths [lmap count $counts {expr {$count * $finger_um}}]
 
-    set conductances {}
-    foreach count [dict get $setup fingers] {
+    set table [dict create]
+    foreach count $counts {
         set ron [dict get $figures "$count ron_op"]
         if {$ron <= 0} { gomatt::fail "device: on-resistance $ron at $count fingers is not positive" }
-        lappend conductances [expr {1.0 / $ron}]
+        dict set table $count ron $ron
+        foreach hz $frequencies {
+            set t [tag $hz]
+            foreach figure {c_on c_off_dg c_off_ds g_on g_off_dg g_off_ds} {
+                dict set table $count $figure $t [dict get $figures "$count ${figure}_$t"]
+            }
+            check_switch [dict get $table $count] $count $t
+        }
     }
-    set fit [dict create ron_ohm_um [expr {1.0 / [slope_through_origin $widths $conductances]}]]
 
+    set conductances [lmap count $counts {expr {1.0 / [dict get $table $count ron]}}]
+    set fit [dict create ron_ohm_um [expr {1.0 / [slope_through_origin $widths $conductances]}]]
     foreach hz $frequencies {
         set t [tag $hz]
-        set conductances {}
-        foreach count [dict get $setup fingers] {
-            lappend conductances [expr {1.0 / [dict get $figures "$count ron_ac_$t"]}]
-        }
+        set conductances [lmap count $counts {expr {1.0 / [dict get $figures "$count ron_ac_$t"]}}]
         dict set fit ron_ac_ohm_um $t [expr {1.0 / [slope_through_origin $widths $conductances]}]
         foreach figure {c_on c_off_dg c_off_ds} {
-            set values {}
-            foreach count [dict get $setup fingers] { lappend values [dict get $figures "$count ${figure}_$t"] }
+            set values [lmap count $counts {dict get $table $count $figure $t}]
             lassign [line $widths $values] intercept slope
             dict set fit ${figure}_ff_um $t $slope
             dict set fit ${figure}_ff $t $intercept
         }
     }
+    dict set fit switch $table
     foreach unit {rppd_unit rppd_bias_unit} {
         dict set fit ${unit}_ohm [dict get $figures "$unit r_ohm"]
         foreach hz $frequencies {

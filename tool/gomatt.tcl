@@ -23,6 +23,15 @@ proc gomatt::is_finite {value} {
           && abs($value) < 1e300}
 }
 
+# whole text of a file, or an input fault naming what it was
+proc gomatt::read_text {path what} {
+    if {![file readable $path]} { fail "$what $path cannot be read" }
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return $text
+}
+
 # Writes a file whole or not at all
 proc gomatt::write_file {path text} {
     file mkdir [file dirname $path]
@@ -40,5 +49,7 @@ source [file join $gomatt::home design.tcl]
 source [file join $gomatt::home stage.tcl]
 source [file join $gomatt::home choose.tcl]
 source [file join $gomatt::home report.tcl]
+source [file join $gomatt::home write.tcl]
+source [file join $gomatt::home bench.tcl]
 
 package provide gomatt 0.1

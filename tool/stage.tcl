@@ -1,10 +1,9 @@
-# A switched stage from the device fits. A stage is a dict:
-#   type pi|tee|bridged_t, bit (dB), pad_loss (dB the pad is sized for), ksw,
-#   series_fingers, shunt_fingers, resistors {name {{series parallel} ...} ...}
+# stage dict: type bit pad_loss ksw series_fingers shunt_fingers resistors offset
+# resistors: name -> groups {series parallel}, each group `parallel` chains of
+# `series` rppd units, every group of a name in parallel
 namespace eval gomatt::stage {
     namespace path ::gomatt::twoport
     variable builds
-    variable switch_figures {ron_ohm_um c_on_ff c_on_ff_um c_off_dg_ff c_off_dg_ff_um c_off_ds_ff c_off_ds_ff_um}
 }
 
 proc gomatt::stage::omega {tag} {
@@ -12,13 +11,12 @@ proc gomatt::stage::omega {tag} {
 }
 
 proc gomatt::stage::check_fit {fit} {
-    variable switch_figures
-    foreach figure [concat $switch_figures rppd_unit_ohm rppd_unit_c_sub_ff] {
+    foreach figure {switch rppd_unit_ohm rppd_unit_c_sub_ff} {
         if {![dict exists $fit $figure]} { gomatt::fail "stage: device fit lacks '$figure'" }
     }
 }
 
-# figure at a frequency tag, for fits that carry one
+# figure at a frequency tag
 proc gomatt::stage::figure {fit name tag} {
     if {![dict exists $fit $name]} { gomatt::fail "stage: device fit lacks '$name'" }
     set value [dict get $fit $name]
@@ -30,21 +28,39 @@ proc gomatt::stage::figure {fit name tag} {
     return $value
 }
 
-# Switch of a finger count at a corner: ron in ohm and capacitances in F.
-# layout holds the extracted-over-schematic factors of the drawn array.
-proc gomatt::stage::switch_model {fit fingers finger_um tag layout} {
-    set width [expr {$fingers * $finger_um}]
-    set result [dict create ron [expr {[figure $fit ron_ohm_um $tag] / $width}]]
+# switch as drawn: swept figures times the layout factors, in ohm, F and S
+# The conductances are the gate resistor's loss seen at the terminals, and no
+# layout factor applies to them. The device fit holds their signs.
+proc gomatt::stage::switch_model {fit fingers tag layout} {
+    if {![dict exists $fit switch]} { gomatt::fail "stage: device fit lacks 'switch'" }
+    set table [dict get $fit switch]
+    if {![dict exists $table $fingers]} {
+        set counts [lsort -integer [dict keys $table]]
+        gomatt::fail "stage: $fingers fingers is outside the swept counts [lindex $counts 0] to [lindex $counts end]"
+    }
+    set row [dict get $table $fingers]
+    set ron [dict get $row ron]
+    if {![gomatt::is_finite $ron] || $ron <= 0} { gomatt::fail "stage: on-resistance '$ron' at $fingers fingers" }
+    set result [dict create ron [expr {$ron * [dict get $layout ron]}]]
     foreach name {c_on c_off_dg c_off_ds} {
-        set farad [expr {([figure $fit ${name}_ff $tag] + [figure $fit ${name}_ff_um $tag] * $width) * 1e-15}]
-        if {$farad < 0} { set farad 0.0 }
-        dict set result $name [expr {$farad * [dict get $layout $name]}]
+        if {![dict exists $row $name $tag]} { gomatt::fail "stage: switch table lacks $name at $fingers fingers and $tag" }
+        set femto [dict get $row $name $tag]
+        if {![gomatt::is_finite $femto] || $femto < 0} {
+            gomatt::fail "stage: $name '$femto' fF at $fingers fingers and $tag"
+        }
+        dict set result $name [expr {$femto * 1e-15 * [dict get $layout $name]}]
+        set conductance g_[string range $name 2 end]
+        if {![dict exists $row $conductance $tag]} { gomatt::fail "stage: switch table lacks $conductance at $fingers fingers and $tag" }
+        set micro [dict get $row $conductance $tag]
+        if {![gomatt::is_finite $micro]} {
+            gomatt::fail "stage: $conductance '$micro' uS at $fingers fingers and $tag"
+        }
+        dict set result $conductance [expr {$micro * 1e-6}]
     }
     return $result
 }
 
-# Resistor of whole rppd units: a list of groups {series parallel}, each group
-# `parallel` chains of `series` units, all groups in parallel
+# resistor of whole rppd units, ohm and body F
 proc gomatt::stage::resistor {fit groups tag} {
     set conductance 0.0
     set units 0
@@ -63,8 +79,8 @@ proc gomatt::stage::units {groups} {
     return $units
 }
 
-# Every build of at most max_units units as {conductance units groups}, by
-# conductance in units of 1/R_unit: one group, or two of different chain lengths
+# every build of at most max_units units, one group or two of different
+# chain lengths, as {conductance units groups} sorted by conductance in 1/R_unit
 proc gomatt::stage::builds {max_units} {
     variable builds
     if {[info exists builds($max_units)]} { return $builds($max_units) }
@@ -84,7 +100,7 @@ proc gomatt::stage::builds {max_units} {
     set builds($max_units) [lsort -real -index 0 $rows]
 }
 
-# The fewest units within tolerance of a value, else the closest build
+# fewest units within tolerance, else the nearest build
 proc gomatt::stage::quantise {value unit_ohm max_units {tolerance 0.005}} {
     set rows [builds $max_units]
     set target [expr {double($unit_ohm) / $value}]
@@ -102,7 +118,7 @@ proc gomatt::stage::quantise {value unit_ohm max_units {tolerance 0.005}} {
     }
     if {$best ne ""} { return [lindex $best 2] }
 
-    # nothing within tolerance: the nearer neighbour
+    # nearest neighbour
     set nearest {}
     foreach index [list $low [expr {$low + 1}]] {
         if {$index < 0 || $index >= [llength $rows]} continue
@@ -113,28 +129,30 @@ proc gomatt::stage::quantise {value unit_ohm max_units {tolerance 0.005}} {
     lindex $nearest 1
 }
 
-# Admittance of an arm: a resistor in series with a shunt switch to ground,
-# with half the resistor's body capacitance at each of its ends.
-# The switch is on (ron with half its on capacitance at the inner node) or off.
+# shunt arm admittance: resistor, then switch to ground
 proc gomatt::stage::arm {resistor switch state w} {
     if {$state eq "on"} {
-        set y [add [expr {1.0 / [dict get $switch ron]}] \
-                   [complex 0 [expr {$w * [dict get $switch c_on] / 2}]]]
+        set y [add [expr {1.0 / [dict get $switch ron]}] [half_on $switch $w]]
     } else {
-        set y [complex 0 [expr {$w * ([dict get $switch c_off_dg] + [dict get $switch c_off_ds])}]]
+        set y [complex [expr {[dict get $switch g_off_dg] + [dict get $switch g_off_ds]}] \
+                       [expr {$w * ([dict get $switch c_off_dg] + [dict get $switch c_off_ds])}]]
     }
     set body [complex 0 [expr {$w * [dict get $resistor farad] / 2}]]
     set y [add $y $body]
     add [div $y [add 1 [mul [dict get $resistor ohm] $y]]] $body
 }
 
-# ABCD of one stage in state bypass or attenuate, at a corner's fit and frequency tag
+# half the on switch's admittance to ground, at each of its terminals
+proc gomatt::stage::half_on {switch w} {
+    complex [expr {[dict get $switch g_on] / 2}] [expr {$w * [dict get $switch c_on] / 2}]
+}
+
+# stage ABCD, bypass or attenuate
 proc gomatt::stage::abcd {stage state fit tag design} {
     set w [omega $tag]
-    set finger_um [dict get $design finger_um]
     set layout [dict get $design layout_factor]
-    set series_switch [switch_model $fit [dict get $stage series_fingers] $finger_um $tag $layout]
-    set shunt_switch [switch_model $fit [dict get $stage shunt_fingers] $finger_um $tag $layout]
+    set series_switch [switch_model $fit [dict get $stage series_fingers] $tag $layout]
+    set shunt_switch [switch_model $fit [dict get $stage shunt_fingers] $tag $layout]
     if {$state eq "bypass"} {
         set series_state on
         set shunt_state off
@@ -145,13 +163,13 @@ proc gomatt::stage::abcd {stage state fit tag design} {
         gomatt::fail "stage: state '$state' is not bypass or attenuate"
     }
 
-    # series switch: its admittance across the pad, and its capacitance at each end
+    # series switch across the pad
     if {$series_state eq "on"} {
         set y_switch [complex [expr {1.0 / [dict get $series_switch ron]}] 0]
-        set c_end [expr {[dict get $series_switch c_on] / 2}]
+        set y_end [half_on $series_switch $w]
     } else {
-        set y_switch [complex 0 [expr {$w * [dict get $series_switch c_off_ds]}]]
-        set c_end [dict get $series_switch c_off_dg]
+        set y_switch [complex [dict get $series_switch g_off_ds] [expr {$w * [dict get $series_switch c_off_ds]}]]
+        set y_end [complex [dict get $series_switch g_off_dg] [expr {$w * [dict get $series_switch c_off_dg]}]]
     }
 
     set r {}
@@ -163,8 +181,8 @@ proc gomatt::stage::abcd {stage state fit tag design} {
         pi {
             set series_r [dict get $r r_series]
             set y_series [add $y_switch [expr {1.0 / [dict get $series_r ohm]}]]
-            set y_end [add [arm [dict get $r r_shunt] $shunt_switch $shunt_state $w] \
-                [complex 0 [expr {$w * ($c_end + [dict get $series_r farad] / 2)}]]]
+            set y_end [add [add $y_end [arm [dict get $r r_shunt] $shunt_switch $shunt_state $w]] \
+                [complex 0 [expr {$w * [dict get $series_r farad] / 2}]]]
             return [cascade [shunt $y_end] [series [div 1 $y_series]] [shunt $y_end]]
         }
         tee - bridged_t {
@@ -175,7 +193,7 @@ proc gomatt::stage::abcd {stage state fit tag design} {
                 set line [dict get $r r_arm]
                 set bridge [dict get $r r_bridge]
                 set y_bridge [add $y_switch [expr {1.0 / [dict get $bridge ohm]}]]
-                set c_end [expr {$c_end + [dict get $bridge farad] / 2}]
+                set y_end [add $y_end [complex 0 [expr {$w * [dict get $bridge farad] / 2}]]]
             }
             set y_middle [add [arm [dict get $r r_shunt] $shunt_switch $shunt_state $w] \
                 [complex 0 [expr {$w * [dict get $line farad]}]]]
@@ -184,25 +202,24 @@ proc gomatt::stage::abcd {stage state fit tag design} {
             if {[real $y_bridge] != 0 || [imag $y_bridge] != 0} {
                 set tee [in_parallel $tee [series [div 1 $y_bridge]]]
             }
-            set y_end [complex 0 [expr {$w * ($c_end + [dict get $line farad] / 2)}]]
+            set y_end [add $y_end [complex 0 [expr {$w * [dict get $line farad] / 2}]]]
             return [cascade [shunt $y_end] $tee [shunt $y_end]]
         }
         default { gomatt::fail "stage: pad '[dict get $stage type]' is not known" }
     }
 }
 
-# S parameters of one stage alone, as figures in dB
+# stage alone, dB and degrees
 proc gomatt::stage::figures {stage state fit tag design} {
     lassign [to_s [abcd $stage $state $fit $tag $design] [dict get $design z0]] s11 s12 s21 s22
     dict create loss [expr {-[db $s21]}] phase [degrees $s21] \
         return_in [expr {-[db $s11]}] return_out [expr {-[db $s22]}]
 }
 
-# Builds a stage for a bit, sized for its step plus its own bypass loss at 1.5 GHz.
-# With no spread fits the step is exact at the typical corner. With them, the
-# step is centred between its least and greatest over those corners at 1.5 GHz,
-# so that the spread of the switches falls evenly on both sides. An offset in dB
-# moves the step from there, for the trim of the whole line.
+# A stage for a bit, sized for its step plus its own bypass loss at 1.5 GHz.
+# With spread fits the step is centred between its least and greatest over
+# those corners rather than exact at typical, so the switch spread falls evenly
+# on both sides. offset (dB) raises the step from there, for the trim.
 proc gomatt::stage::build {type bit ksw series_fingers design typical {spread_fits {}} {offset 0.0}} {
     check_fit $typical
     if {![gomatt::is_finite $ksw] || $ksw <= 0 || $ksw >= 1} {
@@ -211,12 +228,12 @@ proc gomatt::stage::build {type bit ksw series_fingers design typical {spread_fi
     if {![string is integer -strict $series_fingers] || $series_fingers < 1} {
         gomatt::fail "bit $bit: series finger count '$series_fingers' is not a whole number above 0"
     }
+    if {![gomatt::is_finite $offset]} { gomatt::fail "bit $bit: offset '$offset' is not a number" }
     set pad_loss $bit
     set aim $bit
     set stage [size_pad $type $bit $ksw $series_fingers $design $typical pad_loss $aim]
     if {[llength $spread_fits]} {
-        set steps {}
-        foreach fit $spread_fits { lappend steps [step $stage $fit 1g5 $design] }
+        set steps [lmap fit $spread_fits {step $stage $fit 1g5 $design}]
         set centre [expr {([tcl::mathfunc::max {*}$steps] + [tcl::mathfunc::min {*}$steps]) / 2 - $bit}]
         set aim [expr {[step $stage $typical 1g5 $design] - $centre}]
     }
@@ -232,19 +249,35 @@ proc gomatt::stage::step {stage fit tag design} {
           - [dict get [figures $stage bypass $fit $tag $design] loss]}
 }
 
-# Sizes the pad until its step at the typical corner is aim dB
+# shunt finger count nearest a target Ron
+proc gomatt::stage::shunt_count {fit target layout bit} {
+    set counts [lsort -integer [dict keys [dict get $fit switch]]]
+    set best {}
+    foreach count $counts {
+        set ron [dict get [switch_model $fit $count 1g5 $layout] ron]
+        set distance [expr {abs(log($ron / $target))}]
+        if {$best eq "" || $distance < [lindex $best 1]} { set best [list $count $distance $ron] }
+    }
+    lassign $best count distance ron
+    if {$count == [lindex $counts end] && $count * $ron / $target > $count + 0.5} {
+        gomatt::fail [format "bit %s: a shunt switch of %.3g ohm needs more than the %d swept fingers" $bit $target $count]
+    }
+    return $count
+}
+
+# pad sized until its typical step is aim dB
 proc gomatt::stage::size_pad {type bit ksw series_fingers design typical pad_loss_name aim} {
     upvar 1 $pad_loss_name pad_loss
     set z0 [dict get $design z0]
-    set finger_um [dict get $design finger_um]
+    set layout [dict get $design layout_factor]
     set unit [dict get $typical rppd_unit_ohm]
     set max_units [dict get $design max_units]
-    set ron_um [dict get $typical ron_ohm_um]
     for {set pass 0} {$pass < 6} {incr pass} {
         set values [gomatt::pad::values $type $pad_loss $z0 $bit]
         set shunt [dict get $values r_shunt]
-        set shunt_fingers [expr {max(1, round($ron_um / ($ksw * $shunt) / $finger_um))}]
-        dict set values r_shunt [expr {$shunt - $ron_um / ($shunt_fingers * $finger_um)}]
+        set shunt_fingers [shunt_count $typical [expr {$ksw * $shunt}] $layout $bit]
+        set ron [dict get [switch_model $typical $shunt_fingers 1g5 $layout] ron]
+        dict set values r_shunt [expr {$shunt - $ron}]
         set resistors {}
         dict for {name value} $values {
             if {$value <= 0} {
@@ -253,8 +286,10 @@ proc gomatt::stage::size_pad {type bit ksw series_fingers design typical pad_los
             gomatt::pad::check_buildable $bit $name $value $unit $max_units
             dict set resistors $name [quantise $value $unit $max_units]
         }
+        set arm [expr {$ron + [dict get [resistor $typical [dict get $resistors r_shunt] 1g5] ohm]}]
         set stage [dict create type $type bit $bit pad_loss $pad_loss ksw $ksw \
-            series_fingers $series_fingers shunt_fingers $shunt_fingers resistors $resistors]
+            ksw_built [expr {$ron / $arm}] series_fingers $series_fingers \
+            shunt_fingers $shunt_fingers resistors $resistors]
         set pad_loss [expr {$pad_loss + $aim - [step $stage $typical 1g5 $design]}]
         if {$pad_loss <= 0} { gomatt::fail "bit $bit: $type cannot reach its step" }
     }

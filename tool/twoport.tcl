@@ -1,5 +1,4 @@
-# Complex two-port arithmetic. A matrix is a list {a b c d} of complex numbers,
-# each a list {re im} as math::complexnumbers keeps them.
+# ABCD matrix: {a b c d}, each complex as {re im}
 namespace eval gomatt::twoport {
     namespace import ::math::complexnumbers::complex
     namespace import ::math::complexnumbers::real
@@ -25,16 +24,10 @@ proc gomatt::twoport::div {x y} {
 }
 proc gomatt::twoport::neg {x} { sub 0 $x }
 
-# impedance of R in series with C at f (C of 0 means no capacitor)
-proc gomatt::twoport::z_capacitor {farad hz} {
-    complex 0.0 [expr {-1.0 / (2 * acos(-1) * $hz * $farad)}]
-}
 proc gomatt::twoport::y_capacitor {farad hz} {
     complex 0.0 [expr {2 * acos(-1) * $hz * $farad}]
 }
 proc gomatt::twoport::y_of {z} { div 1 $z }
-proc gomatt::twoport::z_of {y} { div 1 $y }
-proc gomatt::twoport::parallel {z1 z2} { div [mul $z1 $z2] [add $z1 $z2] }
 
 # basic sections
 proc gomatt::twoport::series {z} { list [c 1] [c $z] [c 0] [c 1] }
@@ -53,7 +46,7 @@ proc gomatt::twoport::cascade {args} {
     return $total
 }
 
-# ABCD to Y and back, for sections in parallel such as a bridge across a tee
+# ABCD to Y and back, for a bridge across a tee
 proc gomatt::twoport::to_y {abcd} {
     lassign $abcd a b c d
     set determinant [sub [mul $a $d] [mul $b $c]]
@@ -71,7 +64,7 @@ proc gomatt::twoport::in_parallel {abcd1 abcd2} {
     from_y $sum
 }
 
-# S parameters {s11 s12 s21 s22} in a real reference impedance
+# S parameters {s11 s12 s21 s22}, real reference impedance
 proc gomatt::twoport::to_s {abcd z0} {
     lassign $abcd a b c d
     set bz [div $b $z0]

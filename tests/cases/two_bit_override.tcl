@@ -1,4 +1,4 @@
-# Two bits with the 2 dB series switch widened to 1.5 mm, for the override test
+# Two bits with every switch widened to 320 um, for the override test
 set kit ihp-sg13g2
 set z0 50
 set bits {1 2}
@@ -7,10 +7,10 @@ set band_hz {0.5e9 2.5e9}
 # switch finger as drawn in layout/switch_finger.tcl
 set finger_um 5.0
 set length_um 0.13
-set end_diffusion_um 0.26
+set end_diffusion_um 0.34
 set shared_diffusion_um 0.38
 set gate_ohm 8000
-set sweep_fingers {2 4 8 16 32}
+set max_fingers 64
 
 # rppd units as drawn
 set rppd_w_um 2.0
@@ -20,7 +20,7 @@ set bias_l_um 15.0
 set max_units 64
 
 # drawn switch_array over its schematic, from the switch finger report
-set layout_factor {c_on 1.11 c_off_dg 1.07 c_off_ds 1.94}
+set layout_factor {ron 1.129 c_on 1.118 c_off_dg 1.083 c_off_ds 1.962}
 
 # candidates
 set pads {pi tee bridged_t}
@@ -42,4 +42,4 @@ set stage_return_loss_db 16.0
 set stage_capacitance_pf {1 0.1 2 0.1}
 
 # sizing overrides by bit, honoured even when a budget breaks
-set override {2 {series_fingers 300}}
+set override {1 {series_fingers 64 shunt_fingers 64} 2 {series_fingers 64 shunt_fingers 64}}

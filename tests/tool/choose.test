@@ -1,6 +1,19 @@
 source [file join [file dirname [info script]] helpers.tcl]
 
-set design [gomatt::design::read [file normalize [file dirname [info script]]/../../design/step_attenuator.tcl]]
+set design_file [file normalize [file dirname [info script]]/../../design/step_attenuator.tcl]
+set design [gomatt::design::read $design_file]
+set unit [unit_design $design]
+
+# design file text with one line replaced
+proc design_case {name old new} {
+    set file [open $::design_file]
+    set text [read $file]
+    close $file
+    if {[string first $old $text] < 0} { error "design file has no line '$old'" }
+    makeFile [string map [list $old $new] $text] $name.tcl
+}
+
+# limits and picks
 
 test choose-meets-max {1.21 dB against a 1.2 dB share is refused, 1.2 dB is met} -body {
     list [gomatt::choose::meets 1.21 1.2 max] [gomatt::choose::meets 1.2 1.2 max]
@@ -28,108 +41,292 @@ test choose-permutations {five stages have 120 orders, each once} -body {
     list [llength $orders] [llength [lsort -unique $orders]]
 } -result {120 120}
 
-# A fit with near-ideal switches: no capacitance, 1 uohm on, and a 1 mohm rppd unit
-# so that resistors are exact to 0.5 mohm
-proc ideal_fit {} {
-    set fit [dict create ron_ohm_um 1e-6 rppd_unit_ohm 0.001 rppd_unit_c_sub_ff {0g5 0 1g5 0 2g5 0}]
-    foreach name {c_on c_off_dg c_off_ds} {
-        dict set fit ${name}_ff {0g5 0 1g5 0 2g5 0}
-        dict set fit ${name}_ff_um {0g5 0 1g5 0 2g5 0}
-    }
-    return $fit
+# cascade budgets
+
+set good {insertion_loss 3.0 input_return_loss 12.0 output_return_loss 12.0 state_error 0.5}
+
+foreach {figure past inside text} {
+    insertion_loss 5.01 5.0 {insertion_loss at typical: 5.010 dB against at most 5.000 dB}
+    input_return_loss 9.99 10.0 {input_return_loss at typical: 9.990 dB against at least 10.000 dB}
+    output_return_loss 9.99 10.0 {output_return_loss at typical: 9.990 dB against at least 10.000 dB}
+    state_error 1.21 1.2 {state_error at typical: 1.210 dB against at most 1.200 dB}
+} {
+    test choose-broken-$figure "$figure 0.01 dB past its budget is listed, at the budget is not" -body {
+        list [gomatt::choose::broken [dict create typical [dict replace $good $figure $past]] {total_pf 0.5} $design] \
+             [gomatt::choose::broken [dict create typical [dict replace $good $figure $inside]] {total_pf 0.5} $design]
+    } -result [list [list $text] {}]
+
+    test choose-least-margin-$figure "$figure 0.01 dB past its budget gives a margin of -0.01 dB" -body {
+        format %.3f [gomatt::choose::least_margin [dict create typical [dict replace $good $figure $past]] {total_pf 0.5} $design]
+    } -result -0.010
 }
 
-proc ideal_stage {type loss} {
-    set resistors {}
-    dict for {name value} [gomatt::pad::values $type $loss 50] {
-        dict set resistors $name [list [list [expr {round($value * 1000)}] 1]]
+test choose-broken-capacitance {0.81 pF against 0.8 pF is listed, 0.8 pF is not} -body {
+    list [gomatt::choose::broken [dict create typical $good] {total_pf 0.81} $design] \
+         [gomatt::choose::broken [dict create typical $good] {total_pf 0.8} $design]
+} -result {{{capacitance at slow_hot: 0.810 pF against at most 0.800 pF}} {}}
+
+test choose-least-margin-capacitance {0.01 pF over counts as -0.1 dB} -body {
+    format %.3f [gomatt::choose::least_margin [dict create typical $good] {total_pf 0.81} $design]
+} -result -0.100
+
+test choose-least-margin-both-orders {least margin over two corners, unequal, in both orders} -body {
+    set poor [dict replace $good input_return_loss 10.3]
+    list [format %.2f [gomatt::choose::least_margin [dict create a $good b $poor] {total_pf 0.5} $design]] \
+         [format %.2f [gomatt::choose::least_margin [dict create b $poor a $good] {total_pf 0.5} $design]]
+} -result {0.30 0.30}
+
+test choose-margins-worst-corner {each budget's worst corner, corners in both orders} -body {
+    set a [dict replace $good insertion_loss 3.5 output_return_loss 11.0]
+    set b [dict replace $good state_error 0.9 output_return_loss 11.5]
+    set rows {}
+    foreach by_corner [list [dict create a $a b $b] [dict create b $b a $a]] {
+        lappend rows [lmap row [gomatt::choose::margins $by_corner {total_pf 0.5} $design] {
+            format "%s %s %.2f" [lindex $row 0] [lindex $row 3] [lindex $row 2]
+        }]
     }
-    dict create type $type bit $loss pad_loss $loss ksw 0.25 series_fingers 1 shunt_fingers 1 resistors $resistors
-}
+    lindex [lsort -unique $rows] 0
+} -result {{insertion_loss a 3.50} {input_return_loss a 12.00} {output_return_loss a 11.00} {state_error b 0.90} {capacitance slow_hot 0.50}}
+
+# nominal loss and state error
+
+test choose-nominal {the sum of the bits set, in any bit order} -body {
+    list [gomatt::choose::nominal 3 {1 2 4 8 16}] [gomatt::choose::nominal 3 {16 8 4 2 1}] \
+         [gomatt::choose::nominal 5 {0.5 1 2}] [gomatt::choose::nominal 0 {1 2}]
+} -result {3.0 24.0 2.5 0.0}
+
+test choose-state-error-reordered-bits {ideal stages with bits 16 down to 1 have no state error} -body {
+    set reordered [dict replace $unit bits {16 8 4 2 1}]
+    set stages [lmap bit {16 8 4 2 1} {ideal_stage pi $bit}]
+    set figures [gomatt::choose::cascade_figures $stages [ideal_fit] $reordered]
+    expr {[dict get $figures state_error] < 0.001}
+} -result 1
+
+test choose-state-error-half-bit {ideal stages of 0.5 and 1 dB have no state error} -body {
+    set half [dict replace $unit bits {0.5 1}]
+    set stages [list [ideal_stage tee 1] [ideal_stage bridged_t 0.5]]
+    set figures [gomatt::choose::cascade_figures $stages [ideal_fit] $half]
+    expr {[dict get $figures state_error] < 0.001}
+} -result 1
+
+# cascade hand case
+# Two pads of 1.1 and 1.9 dB for bits 1 and 2, on switches whose only
+# capacitance is 0.5 pF on; x = omega C Z0 at 2.5 GHz. An attenuating stage
+# is the exact pad and a bypassed one a through line with C at its node, so
+#   code 0: S21 = 1/(1 + jx), both Cs on one node
+#   code 1: S21 = K1^-1 . 2/(2 + jx), code 2 likewise, code 3: S21 = (K1 K2)^-1
+test choose-cascade-hand {insertion loss, state error, RMS error, phase spread and return loss of two stages} -body {
+    set two [dict replace $unit bits {1 2}]
+    set first [ideal_stage pi 1.1]
+    dict set first bit 1
+    set second [ideal_stage tee 1.9]
+    dict set second bit 2
+    set x [expr {2 * acos(-1) * 2.5e9 * 0.5e-12 * 50}]
+    set quarter [expr {10 * log10(1 + $x * $x / 4)}]
+    set loss0 [expr {10 * log10(1 + $x * $x)}]
+    set errors [list [expr {1.1 + $quarter - $loss0 - 1}] [expr {1.9 + $quarter - $loss0 - 2}] [expr {3.0 - $loss0 - 3}]]
+    set hand [dict create insertion_loss $loss0 \
+        state_error [tcl::mathfunc::max {*}[lmap error $errors {expr {abs($error)}}]] \
+        state_error_rms [expr {sqrt(([lindex $errors 0] ** 2 + [lindex $errors 1] ** 2 + [lindex $errors 2] ** 2) / 3)}] \
+        phase_spread [expr {atan($x) * 180 / acos(-1)}] \
+        input_return_loss [expr {-20 * log10($x / sqrt(1 + $x * $x))}]]
+    set figures [gomatt::choose::cascade_figures [list $first $second] [ideal_fit c_on 500] $two 2g5]
+    set misses {}
+    dict for {name value} $hand {
+        if {![near [dict get $figures $name] $value 1e-4]} {
+            lappend misses [format "%s %.5f against %.5f" $name [dict get $figures $name] $value]
+        }
+    }
+    set misses
+} -result {}
+
+test choose-cascade-worst-tag {every cascade figure takes its worst frequency, in both orders} -body {
+    set two [dict replace $unit bits {1 2}]
+    set first [ideal_stage pi 1.1]
+    dict set first bit 1
+    set second [ideal_stage tee 1.9]
+    dict set second bit 2
+    # on capacitance of 2 pF at 0.5 GHz and 0.5 pF at 2.5 GHz, so the tags differ in every figure
+    set fit [ideal_fit]
+    foreach count [dict keys [dict get $fit switch]] {
+        dict set fit switch $count c_on 0g5 2000
+        dict set fit switch $count c_on 2g5 500
+    }
+    set keys {insertion_loss input_return_loss output_return_loss state_error state_error_rms phase_spread}
+    proc at_tags {tags} {
+        upvar 1 first first second second fit fit two two keys keys
+        set figures [gomatt::choose::cascade_figures [list $first $second] $fit $two $tags]
+        lmap key $keys {format %.5f [dict get $figures $key]}
+    }
+    set low [at_tags 0g5]
+    set high [at_tags 2g5]
+    set worst {}
+    foreach key $keys a $low b $high {
+        lappend worst [format %.5f [expr {$key in {input_return_loss output_return_loss} ? min($a, $b) : max($a, $b)}]]
+    }
+    set differ [llength [lmap a $low b $high {expr {$a ne $b ? 1 : [continue]}}]]
+    list [expr {[at_tags {0g5 2g5}] eq $worst}] [expr {[at_tags {2g5 0g5}] eq $worst}] $differ
+} -result {1 1 6}
+
+# 0.3 pF of extraction over three junctions of an all-bypassed ideal line sits on one node
+test choose-extraction-junctions {the extraction allowance adds up to its whole value} -body {
+    set two [dict replace $unit bits {1 2} extraction_pf 0.3]
+    set stages [list [ideal_stage pi 1] [ideal_stage pi 2]]
+    set figures [gomatt::choose::cascade_figures $stages [ideal_fit] $two 2g5]
+    set x [expr {2 * acos(-1) * 2.5e9 * 0.3e-12 * 50}]
+    near [dict get $figures insertion_loss] [expr {10 * log10(1 + $x * $x / 4)}] 1e-4
+} -result 1
+
+# stage figures
 
 foreach type {pi tee bridged_t} {
     test choose-stage-ideal-$type "$type stage with ideal switches is the ideal pad" -body {
-        set figures [gomatt::stage::figures [ideal_stage $type 6] attenuate [ideal_fit] 2g5 $design]
-        set bypass [gomatt::stage::figures [ideal_stage $type 6] bypass [ideal_fit] 2g5 $design]
+        set figures [gomatt::stage::figures [ideal_stage $type 6] attenuate [ideal_fit] 2g5 $unit]
+        set bypass [gomatt::stage::figures [ideal_stage $type 6] bypass [ideal_fit] 2g5 $unit]
         list [near [dict get $figures loss] 6.0 1e-4] [expr {[dict get $figures return_in] > 60}] \
              [near [dict get $bypass loss] 0.0 1e-4]
     } -result {1 1 1}
 }
 
-test choose-stage-missing-fit {a fit without a figure fails} -body {
-    set fit [dict remove [ideal_fit] c_off_ds_ff_um]
-    input_fault { gomatt::stage::figures [ideal_stage pi 6] bypass $fit 2g5 $design }
-} -result {stage: device fit lacks 'c_off_ds_ff_um'}
+test choose-stage-figures-ideal {an ideal stage has no step error} -body {
+    set fits [dict create typical [ideal_fit] slow_hot [ideal_fit]]
+    set figures [gomatt::choose::stage_figures [ideal_stage pi 6] $fits [dict replace $unit budget_corners {typical slow_hot}]]
+    format "%.4f %.4f" [dict get $figures step_error] [dict get $figures bypass_loss]
+} -result {0.0000 0.0000}
 
-test choose-stage-garbled-fit {a fit figure that is not a number fails} -body {
+test choose-stage-figures-worst-corner {bypass loss, step error and return loss take the worst corner, in both orders} -body {
+    # Ron of 3 ohm at slow_hot against 1 ohm at typical: more bypass loss and less match
+    set fits [dict create typical [ideal_fit ron 1.0] slow_hot [ideal_fit ron 3.0]]
+    proc figures_at {corners} {
+        upvar 1 fits fits unit unit
+        set figures [gomatt::choose::stage_figures [ideal_stage pi 6] $fits [dict replace $unit budget_corners $corners]]
+        format "%.4f %.4f %.3f" {*}[lmap key {bypass_loss step_error return_loss} {dict get $figures $key}]
+    }
+    set typical [figures_at typical]
+    set slow [figures_at slow_hot]
+    # the worst of each over both corners, figure by figure
+    set worst [format "%.4f %.4f %.3f" \
+        [expr {max([lindex $typical 0], [lindex $slow 0])}] [expr {max([lindex $typical 1], [lindex $slow 1])}] \
+        [expr {min([lindex $typical 2], [lindex $slow 2])}]]
+    list [expr {[figures_at {typical slow_hot}] eq $worst}] [expr {[figures_at {slow_hot typical}] eq $worst}] \
+         [expr {[lindex $slow 0] > [lindex $typical 0] + 0.05}] [expr {[lindex $slow 2] < [lindex $typical 2] - 1}]
+} -result {1 1 1 1}
+
+test choose-stage-figures-step-sign {a pad 0.1 dB long gives a step error of 0.1 dB, not of twice the bit} -body {
+    set stage [ideal_stage pi 6.1]
+    dict set stage bit 6
+    set fits [dict create typical [ideal_fit]]
+    format %.4f [dict get [gomatt::choose::stage_figures $stage $fits [dict replace $unit budget_corners typical]] step_error]
+} -result 0.1000
+
+test choose-stage-missing-fit {a fit without its switch table fails} -body {
+    input_fault { gomatt::stage::figures [ideal_stage pi 6] bypass [dict remove [ideal_fit] switch] 2g5 $unit }
+} -result {stage: device fit lacks 'switch'}
+
+test choose-stage-garbled-fit {a switch figure that is not a number fails} -body {
     set fit [ideal_fit]
-    dict set fit ron_ohm_um abc
-    input_fault { gomatt::stage::figures [ideal_stage pi 6] bypass $fit 2g5 $design }
-} -result {stage: device figure 'ron_ohm_um' is 'abc'}
+    dict set fit switch 1 ron abc
+    input_fault { gomatt::stage::figures [ideal_stage pi 6] bypass $fit 2g5 $unit }
+} -result {stage: on-resistance 'abc' at 1 fingers}
 
 test choose-stage-check-fit {check_fit names a missing figure} -body {
     input_fault { gomatt::stage::check_fit [dict remove [ideal_fit] rppd_unit_ohm] }
 } -result {stage: device fit lacks 'rppd_unit_ohm'}
 
-test choose-quantise {50 ohm from 293.45 ohm units within 0.5%, with the fewest units} -body {
-    set groups [gomatt::stage::quantise 50 293.45 64]
-    set ohm [dict get [gomatt::stage::resistor {rppd_unit_ohm 293.45 rppd_unit_c_sub_ff 1} $groups 1g5] ohm]
-    list [expr {abs($ohm / 50 - 1) <= 0.005}] [gomatt::stage::units $groups]
-} -result {1 46}
-
-test choose-quantise-out-of-reach {a value past 64 units takes the nearest build} -body {
-    gomatt::stage::quantise 2 293.45 64
-} -result {{1 64}}
-
-# by hand: a pi stage at slow_hot-like figures, one 10-finger series switch on
-# (0.5 fF/um over 50 um), two 2-finger shunt switches off (0.25 + 0.2 fF/um over 10 um),
-# and 3 + 2 x 4 rppd units of 0.75 fF
+# inventory by hand: a pi stage with one 10-finger series switch on (25 fF),
+# two 2-finger shunt switches off (2.5 + 2 fF each), and 3 + 2 x 4 rppd units of 0.75 fF
 test choose-inventory-hand {capacitance inventory against a hand sum} -body {
-    set fit [dict create ron_ohm_um 600 rppd_unit_ohm 300 rppd_unit_c_sub_ff {2g5 0.75}]
-    foreach {name slope} {c_on 0.5 c_off_dg 0.25 c_off_ds 0.2} {
-        dict set fit ${name}_ff {2g5 0}
-        dict set fit ${name}_ff_um [list 2g5 $slope]
-    }
+    set fit [ideal_fit]
+    dict set fit switch 10 c_on 2g5 25.0
+    dict set fit switch 2 c_off_dg 2g5 2.5
+    dict set fit switch 2 c_off_ds 2g5 2.0
+    dict set fit rppd_unit_c_sub_ff {2g5 0.75}
     set stage [dict create type pi bit 16 series_fingers 10 shunt_fingers 2 \
         resistors {r_series {{3 1}} r_shunt {{2 2}}}]
-    set unity [dict create {*}$design layout_factor {c_on 1 c_off_dg 1 c_off_ds 1} extraction_pf 0.1]
-    set inventory [gomatt::choose::inventory [list $stage] $fit $unity]
+    set inventory [gomatt::choose::inventory [list $stage] $fit [dict replace $unit extraction_pf 0.1]]
     # 25 fF + 2 x 4.5 fF + 11 x 0.75 fF + 100 fF = 142.25 fF
-    format %.5f [dict get $inventory total_pf]
-} -result 0.14225
+    format "%.5f %.5f %.5f %.5f" {*}[lmap key {series_switches_pf shunt_drains_pf rppd_bodies_pf total_pf} {dict get $inventory $key}]
+} -result {0.02500 0.00900 0.00825 0.14225}
+
+# candidates: verdicts and ranking
+
+set shares {step_error 0.2 return_loss 16.0 capacitance 0.08}
+set fine {step_error 0.1 return_loss 20.0 capacitance 0.05}
+
+foreach {figure past at text} {
+    step_error 0.201 0.2 {step error 0.201 dB over its 0.200 dB share}
+    return_loss 15.99 16.0 {return loss 15.99 dB under 16.00 dB}
+    capacitance 0.081 0.08 {capacitance 0.081 pF over its 0.080 pF share}
+} {
+    test choose-misses-$figure "$figure just past its share is a reason, at the share is not" -body {
+        list [gomatt::choose::misses [dict replace $fine $figure $past] $shares] \
+             [gomatt::choose::misses [dict replace $fine $figure $at] $shares]
+    } -result [list [list $text] {}]
+}
+
+proc row {name verdict args} {
+    dict create name $name verdict $verdict {*}$args
+}
+
+test choose-rank-kept {kept rows by bypass loss, in both orders} -body {
+    set low [row low kept bypass_loss 0.3 step_error 0.1 return_loss 20 capacitance 0.05]
+    set high [row high kept bypass_loss 0.5 step_error 0.1 return_loss 20 capacitance 0.05]
+    list [lmap row [gomatt::choose::rank [list $low $high] $shares] {dict get $row name}] \
+         [lmap row [gomatt::choose::rank [list $high $low] $shares] {dict get $row name}]
+} -result {{low high} {low high}}
+
+test choose-rank-refused {refused rows by how far they miss, after the kept, in both orders} -body {
+    set near_miss [row near refused bypass_loss 0.1 step_error 0.22 return_loss 20 capacitance 0.05]
+    set far_miss [row far refused bypass_loss 0.1 step_error 0.1 return_loss 8 capacitance 0.05]
+    set kept [row kept kept bypass_loss 0.9 step_error 0.1 return_loss 20 capacitance 0.05]
+    set unbuilt [row unbuilt {refused: cannot be built}]
+    list [lmap row [gomatt::choose::rank [list $unbuilt $far_miss $near_miss $kept] $shares] {dict get $row name}] \
+         [lmap row [gomatt::choose::rank [list $kept $near_miss $far_miss $unbuilt] $shares] {dict get $row name}]
+} -result {{kept near far unbuilt} {kept near far unbuilt}}
+
+test choose-rank-duplicates {a stage equal to an earlier one is dropped to the end and named} -body {
+    set stage [ideal_stage pi 6]
+    set first [row first kept bypass_loss 0.3 step_error 0.1 return_loss 20 capacitance 0.05 stage $stage]
+    set again [row again kept bypass_loss 0.4 step_error 0.1 return_loss 20 capacitance 0.05 stage [dict replace $stage ksw 0.15]]
+    set other [row other kept bypass_loss 0.5 step_error 0.1 return_loss 20 capacitance 0.05 stage [dict replace $stage series_fingers 2]]
+    set ranked [gomatt::choose::rank [list $other $again $first] $shares]
+    list [lmap row $ranked {dict get $row name}] [dict get [lindex $ranked end] verdict] [dict exists [lindex $ranked end] stage]
+} -result {{first other again} {dropped: the same stage as index 0} 0}
+
+# trim
+# Two stages of bits 1 and 2 on 10 ohm units, the 1 dB one built 0.15 dB long.
+# The trim must shorten it: its rebuilt step moves toward 1 dB.
+test choose-trim-direction {the trim moves a long step back toward its bit} -body {
+    set two [dict replace $unit bits {1 2} budget_corners {typical slow_hot}]
+    set fit [ideal_fit ron 1.0]
+    dict set fit rppd_unit_ohm 10.0
+    set fits [dict create typical $fit slow_hot $fit]
+    set long [gomatt::stage::build bridged_t 1 0.25 8 $two $fit {} 0.15]
+    set exact [gomatt::stage::build pi 2 0.25 8 $two $fit]
+    set before [gomatt::stage::step $long $fit 1g5 $two]
+    set trimmed [gomatt::choose::trim [list $long $exact] $fits $two]
+    set after [gomatt::stage::step [lindex $trimmed 0] $fit 1g5 $two]
+    list [expr {$before > 1.1}] [expr {abs($after - 1) < abs($before - 1) - 0.08}] [expr {[dict get [lindex $trimmed 0] offset] < 0.1}]
+} -result {1 1 1}
+
+# overrides
 
 test choose-override-honoured {an override replaces the switch sizes} -body {
-    set stage [ideal_stage pi 6]
-    set overridden [dict create {*}$design override {6 {series_fingers 3}}]
-    dict get [lindex [gomatt::choose::apply_overrides [list $stage] $overridden [ideal_fit]] 0] series_fingers
+    set overridden [dict replace $design override {6 {series_fingers 3}}]
+    dict get [lindex [gomatt::choose::apply_overrides [list [ideal_stage pi 6]] $overridden] 0] series_fingers
 } -result 3
 
 test choose-override-bad-key {an override of an unknown key fails} -body {
-    set overridden [dict create {*}$design override {6 {width 3}}]
-    input_fault { gomatt::choose::apply_overrides [list [ideal_stage pi 6]] $overridden [ideal_fit] }
+    set overridden [dict replace $design override {6 {width 3}}]
+    input_fault { gomatt::choose::apply_overrides [list [ideal_stage pi 6]] $overridden }
 } -result {bit 6: override 'width' is not series_fingers or shunt_fingers}
 
 test choose-override-bad-value {an override of 0 fingers fails} -body {
-    set overridden [dict create {*}$design override {6 {series_fingers 0}}]
-    input_fault { gomatt::choose::apply_overrides [list [ideal_stage pi 6]] $overridden [ideal_fit] }
+    set overridden [dict replace $design override {6 {series_fingers 0}}]
+    input_fault { gomatt::choose::apply_overrides [list [ideal_stage pi 6]] $overridden }
 } -result {bit 6: override series_fingers '0' is not a whole number above 0}
 
-test choose-broken-just-past {a state error 0.01 dB past its budget is listed} -body {
-    set figures {insertion_loss 3.0 input_return_loss 12.0 output_return_loss 12.0 state_error 1.21}
-    gomatt::choose::broken [dict create typical $figures] {total_pf 0.5} $design
-} -result {{state_error at typical: 1.210 dB against at most 1.200 dB}}
-
-test choose-broken-capacitance {0.81 pF against 0.8 pF is listed} -body {
-    set figures {insertion_loss 3.0 input_return_loss 12.0 output_return_loss 12.0 state_error 1.0}
-    gomatt::choose::broken [dict create typical $figures] {total_pf 0.81} $design
-} -result {{capacitance at slow_hot: 0.810 pF against at most 0.800 pF}}
-
-test choose-least-margin-both-orders {least margin over two corners, unequal, in both orders} -body {
-    set good {insertion_loss 3.0 input_return_loss 12.0 output_return_loss 12.0 state_error 0.5}
-    set poor {insertion_loss 3.0 input_return_loss 10.3 output_return_loss 12.0 state_error 0.5}
-    list [format %.2f [gomatt::choose::least_margin [dict create a $good b $poor] {total_pf 0.5} $design]] \
-         [format %.2f [gomatt::choose::least_margin [dict create b $poor a $good] {total_pf 0.5} $design]]
-} -result {0.30 0.30}
+# design files
 
 test choose-design-missing {a design file without a setting fails} -body {
     set path [makeFile "set kit ihp-sg13g2\nset z0 50\n" missing_settings.tcl]
@@ -142,17 +339,25 @@ test choose-design-unknown {a design file with an unknown setting fails} -body {
 } -match glob -result {design file *: 'colour' is not a design setting}
 
 test choose-design-nokit {a design file naming a kit not on this machine fails} -body {
-    set file [open [file normalize [file dirname [info script]]/../../design/step_attenuator.tcl]]
-    set text [string map {"set kit ihp-sg13g2" "set kit nokit"} [read $file]]
-    close $file
-    input_fault { gomatt::design::read [makeFile $text nokit.tcl] }
+    input_fault { gomatt::design::read [design_case nokit "set kit ihp-sg13g2" "set kit nokit"] }
 } -match glob -result {kit 'nokit' is not known*}
 
 test choose-design-bad-bit {a design file with a 0 dB bit fails naming the bit} -body {
-    set file [open [file normalize [file dirname [info script]]/../../design/step_attenuator.tcl]]
-    set text [string map {"set bits {1 2 4 8 16}" "set bits {1 2 0 8 16}"} [read $file]]
-    close $file
-    input_fault { gomatt::design::read [makeFile $text zero_bit.tcl] }
+    input_fault { gomatt::design::read [design_case zero_bit "set bits {1 2 4 8 16}" "set bits {1 2 0 8 16}"] }
 } -match glob -result {bit 2: loss '0' is not a finite number*}
+
+test choose-design-layout-factor-missing {a layout factor without ron fails} -body {
+    set line [lsearch -inline [split [read [open $design_file]] \n] {set layout_factor *}]
+    input_fault { gomatt::design::read [design_case no_ron $line "set layout_factor {c_on 1.1 c_off_dg 1.1 c_off_ds 1.9}"] }
+} -match glob -result {design file *: layout_factor '*' does not give exactly c_on, c_off_dg, c_off_ds and ron}
+
+test choose-design-layout-factor-zero {a layout factor of 0 fails} -body {
+    set line [lsearch -inline [split [read [open $design_file]] \n] {set layout_factor *}]
+    input_fault { gomatt::design::read [design_case zero_ron $line "set layout_factor {ron 0 c_on 1.1 c_off_dg 1.1 c_off_ds 1.9}"] }
+} -match glob -result {design file *: layout_factor ron '0' is not a positive number}
+
+test choose-design-fingers-whole {a finger count that is not whole fails} -body {
+    input_fault { gomatt::design::read [design_case half_finger "set max_fingers 64" "set max_fingers 63.5"] }
+} -match glob -result {design file *: max_fingers '63.5' is not a whole number}
 
 cleanupTests

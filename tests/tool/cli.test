@@ -18,7 +18,7 @@ test cli-override-honoured {an override that breaks a budget still writes every 
     set stage [lindex [dict get $params stages] [lsearch -exact [dict get $params order] 2]]
     list $status [file exists $folder/sizing.md] [dict get $stage series_fingers] \
         [regexp {gomatt: budget broken: } $output]
-} -result {0 1 300 1}
+} -result {0 1 64 1}
 
 test cli-missing-devices {missing device fits fail and nothing is written} -body {
     set folder [makeDirectory cli_missing]
@@ -37,10 +37,5 @@ test cli-usage {a wrong call prints the usage and fails} -body {
     lassign [gomatt_cli size] status output
     list $status [string match "usage: gomatt*" $output]
 } -result {1 1}
-
-test cli-trim-worst {trimmed worst error by hand} -body {
-    # code 1 moves by -0.1, code 3 too: 0.2, -0.1 and 0.4
-    gomatt::choose::trimmed_worst {1 0.3 2 -0.1 3 0.5} {-0.1 0.0}
-} -result 0.4
 
 cleanupTests

@@ -27,7 +27,7 @@ test device-parse-fixture {the fixture log parses whole} -body {
 
 test device-parse-missing-file {a log that is not there fails} -body {
     input_fault { gomatt::device::parse /nonexistent/sweep.log $fingers }
-} -match glob -result {device: no ngspice log*}
+} -match glob -result {device: ngspice log * cannot be read}
 
 test device-parse-missing-figure {a figure line taken out fails and is named} -body {
     set text [regsub -line {^gomatt_figure 16 c_on_1g5 .*$} [fixture_text] {}]
@@ -84,9 +84,11 @@ test device-sweep-typical {sweep at typical, Ron by operating point against AC, 
     set fit [gomatt::device::fit [dict get $figures typical] $setup]
     set misses {}
 
-    # Ron from the operating point and from Re(1/Y21) agree within 1%
-    set ratio [expr {[dict get $fit ron_ac_ohm_um 0g5] / [dict get $fit ron_ohm_um]}]
-    if {abs($ratio - 1) > 0.01} { lappend misses "Ron AC/op $ratio" }
+    # Ron from the operating point and 1/Re(Y21) of the AC run agree within 1%
+    foreach tag {0g5 1g5 2g5} {
+        set ratio [expr {[dict get $fit ron_ac_ohm_um $tag] / [dict get $fit ron_ohm_um]}]
+        if {abs($ratio - 1) > 0.01} { lappend misses "Ron AC/op $ratio at $tag" }
+    }
 
     # rppd by hand: rsh L/(W + 2 xw) + 2 rzspec/W, rsh 260, xw 0.006 um, rzspec 35 ohm um
     foreach {unit w l} {rppd_unit 2.0 2.0 rppd_bias_unit 0.5 15.0} {
@@ -133,7 +135,7 @@ test device-fit-against-array {tool fit at 40 um within 5% of the schematic arra
 } -result {}
 
 # The design's layout factors are the extracted-over-schematic ratios of the drawn array
-test device-layout-factor {layout factors within 3% of the extracted switch_array} -body {
+test device-layout-factor {layout factors within 3% of the extracted switch_array, Ron from the rc extraction} -body {
     set path [file normalize [file dirname [info script]]/../../build/switch_compare/figures.tcl]
     if {![file readable $path]} { error "no $path: run make switch-compare" }
     set file [open $path]
@@ -145,6 +147,7 @@ test device-layout-factor {layout factors within 3% of the extracted switch_arra
         expr {[dict get $values c_drain_off_ff] - [dict get $values c_drain_source_off_ff]}
     }
     set measured [dict create \
+        ron [expr {[dict get $extracted ron_ohm] / [dict get $schematic ron_ohm]}] \
         c_on [expr {[dict get $extracted c_terminals_on_ff] / [dict get $schematic c_terminals_on_ff]}] \
         c_off_dg [expr {[off_dg $extracted] / [off_dg $schematic]}] \
         c_off_ds [expr {[dict get $extracted c_drain_source_off_ff] / [dict get $schematic c_drain_source_off_ff]}]]
@@ -157,6 +160,95 @@ test device-layout-factor {layout factors within 3% of the extracted switch_arra
     }
     set misses
 } -result {}
+
+# a hand-made figure set of 1, 2 and 3 fingers
+proc three_counts {args} {
+    set figures [dict create]
+    foreach count {1 2 3} {
+        dict set figures "$count ron_op" [expr {120.0 / $count}]
+        foreach tag {0g5 1g5 2g5} {
+            dict set figures "$count ron_ac_$tag" [expr {120.0 / $count}]
+            foreach name {c_on c_off_dg c_off_ds g_on g_off_dg} { dict set figures "$count ${name}_$tag" [expr {1.0 * $count}] }
+            dict set figures "$count g_off_ds_$tag" [expr {-0.5 * $count}]
+        }
+    }
+    foreach unit {rppd_unit rppd_bias_unit} {
+        dict set figures "$unit r_ohm" 300.0
+        foreach tag {0g5 1g5 2g5} { dict set figures "$unit c_sub_$tag" 0.75 }
+    }
+    dict merge $figures $args
+}
+set three_setup [dict replace $setup fingers {1 2 3}]
+
+test device-fit-table {the fit keeps every measured count} -body {
+    set fit [gomatt::device::fit [three_counts] $three_setup]
+    list [dict get $fit switch 2 ron] [dict get $fit switch 1 c_off_ds 1g5] [format %.1f [dict get $fit ron_ohm_um]]
+} -result {60.0 1.0 600.0}
+
+test device-fit-negative {a negative capacitance at one count fails} -body {
+    input_fault { gomatt::device::fit [three_counts "1 c_off_ds_0g5" -0.3] $three_setup }
+} -result {device: c_off_ds of -0.3 fF at 1 fingers and 0g5 is negative}
+
+test device-fit-negative-conductance {a negative drain self-conductance of the off switch fails} -body {
+    input_fault { gomatt::device::fit [three_counts "2 g_off_ds_1g5" -2.5] $three_setup }
+} -result {device: g_off_dg + g_off_ds of -0.5 uS at 2 fingers and 1g5 is negative}
+
+test device-fit-negative-on {a negative on conductance fails} -body {
+    input_fault { gomatt::device::fit [three_counts "3 g_on_2g5" -1.0] $three_setup }
+} -result {device: g_on of -1.0 uS at 3 fingers and 2g5 is negative}
+
+test device-sweep-counts {the sweep covers every count from 1 to max_fingers} -body {
+    set counts [dict get $setup fingers]
+    list [lindex $counts 0] [lindex $counts end] [llength $counts] [llength [lsort -unique $counts]]
+} -result {1 64 64 64}
+
+test device-candidates-in-sweep {every series count of the candidate grid lies in the sweep} -body {
+    set design [gomatt::design::read [file normalize [file dirname [info script]]/../../design/step_attenuator.tcl]]
+    lmap count [dict get $design series_fingers_grid] {expr {$count in [dict get $setup fingers] ? [continue] : $count}}
+} -result {}
+
+# the three sign-off corners as the locked limits give them, and the crossings
+proc limits_corners {} {
+    set path [file normalize [file dirname [info script]]/../../signoff/step_attenuator.limits.toml]
+    set file [open $path]
+    set corners {}
+    set name ""
+    foreach line [split [read $file] \n] {
+        if {[string trim $line] eq {[[corner]]}} { set name "" ; continue }
+        if {[regexp {^(name|process|res|vdd|temp) = "?([^"]*)"?$} [string trim $line] -> key value]} {
+            if {$key eq "name"} { set name $value ; continue }
+            if {$name ne ""} { dict set corners $name $key $value }
+        }
+    }
+    close $file
+    return $corners
+}
+
+test device-corners-locked {typical, slow_hot and fast_cold as the specification gives them} -body {
+    set misses {}
+    dict for {name locked} [limits_corners] {
+        set ours [gomatt::device::corner $name]
+        if {![dict exists $locked res]} { dict set locked res typ }
+        foreach key {process res temp vdd} {
+            if {[dict get $ours $key] != [dict get $locked $key] && [dict get $ours $key] ne [dict get $locked $key]} {
+                lappend misses "$name $key [dict get $ours $key] against [dict get $locked $key]"
+            }
+        }
+    }
+    list [dict size [limits_corners]] $misses
+} -result {3 {}}
+
+test device-corners-crossings {the crossings: 1.2 V but fast_hot_low at 90% of it} -body {
+    lmap name {slow_cold fast_hot_low slow_fet_bcs fast_fet_wcs} {
+        set corner [gomatt::device::corner $name]
+        format "%s %s %s %s" [dict get $corner process] [dict get $corner res] [dict get $corner temp] [dict get $corner vdd]
+    }
+} -result {{ss wcs -40 1.2} {ff bcs 125 1.08} {ss bcs 125 1.2} {ff wcs -40 1.2}}
+
+test device-deck-supply {the deck drives the gate from the corner's supply} -body {
+    list [regexp {vgate=1\.08\M} [gomatt::device::deck fast_hot_low $setup]] \
+         [regexp {vgate=1\.2\M} [gomatt::device::deck slow_cold $setup]]
+} -result {1 1}
 
 test device-sweep-no-kit {a sweep without PDK_ROOT fails} -body {
     set saved $env(PDK_ROOT)

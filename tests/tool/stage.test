@@ -1,0 +1,262 @@
+source [file join [file dirname [info script]] helpers.tcl]
+
+set design [unit_design [gomatt::design::read [file normalize [file dirname [info script]]/../../design/step_attenuator.tcl]]]
+set omega [expr {2 * acos(-1) * 2.5e9}]
+
+# complex helpers for the hand figures
+namespace eval hand {
+    namespace import ::math::complexnumbers::*
+    namespace export *
+}
+proc hand::c {re {im 0.0}} { complex $re $im }
+proc hand::db {x} { expr {20 * log10([mod $x])} }
+
+# S11 and S21 of a symmetric pi, end admittance ya and series impedance z,
+# from its Y parameters normalised to 50 ohm
+proc hand::pi_s {ya z} {
+    set y11 [* [+ $ya [/ [c 1] $z]] [c 50]]
+    set y21 [* [/ [c -1] $z] [c 50]]
+    set denominator [- [* [+ [c 1] $y11] [+ [c 1] $y11]] [* $y21 $y21]]
+    list [/ [+ [* [- [c 1] $y11] [+ [c 1] $y11]] [* $y21 $y21]] $denominator] \
+         [/ [* [c -2] $y21] $denominator]
+}
+
+# S11 and S21 of a lone shunt admittance between 50 ohm ports
+proc hand::shunt_s {y} {
+    set denominator [+ [c 2] [* $y [c 50]]]
+    list [/ [* [c -1] [* $y [c 50]]] $denominator] [/ [c 2] $denominator]
+}
+
+proc agrees {figures s11 s21} {
+    set misses {}
+    foreach {name expected} [list loss [expr {-[hand::db $s21]}] return_in [expr {-[hand::db $s11]}]] {
+        if {![near [dict get $figures $name] $expected 1e-4]} {
+            lappend misses [format "%s %.5f against %.5f" $name [dict get $figures $name] $expected]
+        }
+    }
+    set phase [expr {[::math::complexnumbers::arg $s21] * 180 / acos(-1)}]
+    if {![near [dict get $figures phase] $phase 1e-3]} {
+        lappend misses [format "phase %.4f against %.4f" [dict get $figures phase] $phase]
+    }
+    return $misses
+}
+
+# the values as ideal_stage builds them, in 1 mohm units
+set pi [gomatt::pad::values pi 6 50]
+set r_shunt [expr {round([dict get $pi r_shunt] * 1000) / 1000.0}]
+set r_series [expr {round([dict get $pi r_series] * 1000) / 1000.0}]
+
+# one capacitance at a time, 0.5 pF, 6 dB pi of exact values, 2.5 GHz
+
+test stage-hand-bypass-c_on {on series switch: half its c_on at each end, both ends joined} -body {
+    set figures [gomatt::stage::figures [ideal_stage pi 6] bypass [ideal_fit c_on 500] 2g5 $design]
+    lassign [hand::shunt_s [hand::c 0 [expr {$omega * 0.5e-12}]]] s11 s21
+    agrees $figures $s11 $s21
+} -result {}
+
+foreach name {c_off_dg c_off_ds} {
+    test stage-hand-bypass-$name "off shunt switch: $name in series with each R_P" -body {
+        set figures [gomatt::stage::figures [ideal_stage pi 6] bypass [ideal_fit $name 500] 2g5 $design]
+        set arm [hand::/ [hand::c 1] [hand::+ [hand::c $r_shunt] [hand::/ [hand::c 1] [hand::c 0 [expr {$omega * 0.5e-12}]]]]]
+        lassign [hand::shunt_s [hand::* [hand::c 2] $arm]] s11 s21
+        agrees $figures $s11 $s21
+    } -result {}
+}
+
+test stage-hand-attenuate-c_off_dg {off series switch: c_off_dg at each end of the pad} -body {
+    set figures [gomatt::stage::figures [ideal_stage pi 6] attenuate [ideal_fit c_off_dg 500] 2g5 $design]
+    set ya [hand::c [expr {1.0 / $r_shunt}] [expr {$omega * 0.5e-12}]]
+    lassign [hand::pi_s $ya [hand::c $r_series]] s11 s21
+    agrees $figures $s11 $s21
+} -result {}
+
+test stage-hand-attenuate-c_off_ds {off series switch: c_off_ds across R_S} -body {
+    set figures [gomatt::stage::figures [ideal_stage pi 6] attenuate [ideal_fit c_off_ds 500] 2g5 $design]
+    set y_series [hand::c [expr {1.0 / $r_series}] [expr {$omega * 0.5e-12}]]
+    lassign [hand::pi_s [hand::c [expr {1.0 / $r_shunt}]] [hand::/ [hand::c 1] $y_series]] s11 s21
+    agrees $figures $s11 $s21
+} -result {}
+
+# a 50 ohm on switch keeps the inner node of each arm off ground
+test stage-hand-attenuate-c_on {on shunt switch: Ron with half its c_on at the arm's inner node} -body {
+    set fit [ideal_fit c_on 500 ron 50.0]
+    set stage [ideal_stage pi 6]
+    set figures [gomatt::stage::figures $stage attenuate $fit 2g5 $design]
+    set inner [hand::c [expr {1.0 / 50}] [expr {$omega * 0.25e-12}]]
+    set arm [hand::/ $inner [hand::+ [hand::c 1] [hand::* [hand::c $r_shunt] $inner]]]
+    # the off series switch (c_off 0) leaves R_S alone
+    lassign [hand::pi_s $arm [hand::c $r_series]] s11 s21
+    agrees $figures $s11 $s21
+} -result {}
+
+test stage-hand-rppd-body {rppd body: half of each resistor's capacitance at each of its ends} -body {
+    # R_S as 1000 units in parallel and R_P as k of the same units, 0.5 fF a unit
+    set unit [expr {$r_series * 1000}]
+    set k [expr {round($unit / $r_shunt)}]
+    set r_p [expr {$unit / $k}]
+    set stage [ideal_stage pi 6]
+    dict set stage resistors r_series {{1 1000}}
+    dict set stage resistors r_shunt [list [list 1 $k]]
+    set fit [ideal_fit]
+    dict set fit rppd_unit_ohm $unit
+    dict set fit rppd_unit_c_sub_ff {0g5 0.5 1g5 0.5 2g5 0.5}
+    set figures [gomatt::stage::figures $stage attenuate $fit 2g5 $design]
+    set half_p [hand::c 0 [expr {$omega * $k * 0.25e-15}]]
+    set inner [hand::+ [hand::c 1e6] $half_p]
+    set arm [hand::+ [hand::/ $inner [hand::+ [hand::c 1] [hand::* [hand::c $r_p] $inner]]] $half_p]
+    set ya [hand::+ $arm [hand::c 0 [expr {$omega * 0.25e-12}]]]
+    lassign [hand::pi_s $ya [hand::c $r_series]] s11 s21
+    agrees $figures $s11 $s21
+} -result {}
+
+# one conductance at a time, 2 mS (the gate resistor's loss at the terminals)
+
+test stage-hand-bypass-g_on {on series switch: half its g_on at each end} -body {
+    set figures [gomatt::stage::figures [ideal_stage pi 6] bypass [ideal_fit g_on 2000] 2g5 $design]
+    lassign [hand::shunt_s [hand::c 2e-3]] s11 s21
+    agrees $figures $s11 $s21
+} -result {}
+
+foreach name {g_off_dg g_off_ds} {
+    test stage-hand-bypass-$name "off shunt switch: $name in series with each R_P" -body {
+        set figures [gomatt::stage::figures [ideal_stage pi 6] bypass [ideal_fit $name 2000] 2g5 $design]
+        set arm [hand::c [expr {1.0 / ($r_shunt + 500.0)}]]
+        lassign [hand::shunt_s [hand::* [hand::c 2] $arm]] s11 s21
+        agrees $figures $s11 $s21
+    } -result {}
+}
+
+test stage-hand-attenuate-g_off_dg {off series switch: g_off_dg at each end of the pad} -body {
+    set figures [gomatt::stage::figures [ideal_stage pi 6] attenuate [ideal_fit g_off_dg 2000] 2g5 $design]
+    lassign [hand::pi_s [hand::c [expr {1.0 / $r_shunt + 2e-3}]] [hand::c $r_series]] s11 s21
+    agrees $figures $s11 $s21
+} -result {}
+
+test stage-hand-attenuate-g_off_ds {off series switch: g_off_ds across R_S} -body {
+    set figures [gomatt::stage::figures [ideal_stage pi 6] attenuate [ideal_fit g_off_ds 2000] 2g5 $design]
+    lassign [hand::pi_s [hand::c [expr {1.0 / $r_shunt}]] [hand::c [expr {1.0 / (1.0 / $r_series + 2e-3)}]]] s11 s21
+    agrees $figures $s11 $s21
+} -result {}
+
+# switch model
+
+test stage-switch-model-factors {table figures times each layout factor, conductances as swept} -body {
+    set fit [ideal_fit ron 20.0 c_on 10 c_off_dg 4 c_off_ds 2 g_on 30 g_off_dg 20 g_off_ds 10]
+    set switch [gomatt::stage::switch_model $fit 8 1g5 {ron 1.5 c_on 2 c_off_dg 3 c_off_ds 4}]
+    lmap key {ron c_on c_off_dg c_off_ds g_on g_off_dg g_off_ds} {format %.3g [dict get $switch $key]}
+} -result {30 2e-14 1.2e-14 8e-15 3e-05 2e-05 1e-05}
+
+test stage-switch-model-past-sweep {a count past the swept ones fails} -body {
+    input_fault { gomatt::stage::switch_model [ideal_fit] 65 1g5 {ron 1 c_on 1 c_off_dg 1 c_off_ds 1} }
+} -result {stage: 65 fingers is outside the swept counts 1 to 64}
+
+test stage-switch-model-negative {a negative capacitance in the table fails} -body {
+    set fit [ideal_fit]
+    dict set fit switch 3 c_off_ds 1g5 -0.2
+    input_fault { gomatt::stage::switch_model $fit 3 1g5 {ron 1 c_on 1 c_off_dg 1 c_off_ds 1} }
+} -result {stage: c_off_ds '-0.2' fF at 3 fingers and 1g5}
+
+# 600 ohm um fingers of 5 um: 120 ohm over n
+proc swept_fit {} {
+    set fit [ideal_fit]
+    for {set count 1} {$count <= 64} {incr count} {
+        dict set fit switch $count ron [expr {120.0 / $count}]
+    }
+    return $fit
+}
+
+test stage-shunt-count-nearest {the count nearest a 25 ohm target, in both directions} -body {
+    set unity {ron 1 c_on 1 c_off_dg 1 c_off_ds 1}
+    # 120/5 = 24 and 120/4 = 30: 24 is nearer; 120/26 = 4.62 and 120/25 = 4.8 around 4.7
+    list [gomatt::stage::shunt_count [swept_fit] 25.0 $unity 1] [gomatt::stage::shunt_count [swept_fit] 4.7 $unity 1]
+} -result {5 26}
+
+test stage-shunt-count-floor {a target above one finger's Ron takes one finger} -body {
+    gomatt::stage::shunt_count [swept_fit] 500.0 {ron 1 c_on 1 c_off_dg 1 c_off_ds 1} 1
+} -result 1
+
+test stage-shunt-count-past-sweep {a target needing more than 64 fingers fails, 64.4 does not} -body {
+    set unity {ron 1 c_on 1 c_off_dg 1 c_off_ds 1}
+    list [gomatt::stage::shunt_count [swept_fit] [expr {120.0 / 64.4}] $unity 16] \
+         [input_fault { gomatt::stage::shunt_count [swept_fit] [expr {120.0 / 64.6}] $unity 16 }]
+} -result {64 {bit 16: a shunt switch of 1.86 ohm needs more than the 64 swept fingers}}
+
+test stage-shunt-count-layout {the drawn Ron, with its layout factor, sets the count} -body {
+    # drawn 120 x 1.25 / n: 150/6 = 25
+    gomatt::stage::shunt_count [swept_fit] 25.0 {ron 1.25 c_on 1 c_off_dg 1 c_off_ds 1} 1
+} -result 6
+
+# quantise
+
+test stage-quantise {50 ohm from 293.45 ohm units within 0.5%, with the fewest units} -body {
+    set groups [gomatt::stage::quantise 50 293.45 64]
+    set ohm [dict get [gomatt::stage::resistor {rppd_unit_ohm 293.45 rppd_unit_c_sub_ff 1} $groups 1g5] ohm]
+    list [expr {abs($ohm / 50 - 1) <= 0.005}] [gomatt::stage::units $groups]
+} -result {1 46}
+
+test stage-quantise-out-of-reach {a value past 64 units in parallel takes the nearest build} -body {
+    gomatt::stage::quantise 2 293.45 64
+} -result {{1 64}}
+
+test stage-quantise-longest-chain {64 units in series is a build} -body {
+    gomatt::stage::quantise 64.0 1.0 64
+} -result {{64 1}}
+
+test stage-quantise-two-groups-at-limit {two groups that use exactly 64 units} -body {
+    # 1/29 + 1/35 siemens of 1 ohm units, and no build of fewer units lies within 0.5%
+    gomatt::stage::quantise [expr {1.0 / (1.0 / 29 + 1.0 / 35)}] 1.0 64
+} -result {{29 1} {35 1}}
+
+test stage-quantise-lower-edge {a build 0.49% under the target is inside, 0.51% is not} -body {
+    # one unit of 1 ohm against targets 0.49% and 0.51% above its conductance
+    list [gomatt::stage::quantise [expr {0.9951}] 1.0 64] \
+         [expr {[gomatt::stage::quantise [expr {0.9949}] 1.0 64] ne {{1 1}}}]
+} -result {{{1 1}} 1}
+
+test stage-quantise-tie {equal unit counts: the smaller error wins, either way round} -body {
+    # at most 16 units: 0.56667 ({5 2} {6 1}) and 0.57143 ({2 1} {14 1}) siemens, both 16 units
+    list [gomatt::stage::quantise [expr {1 / 0.569}] 1.0 16] [gomatt::stage::quantise [expr {1 / 0.5692}] 1.0 16]
+} -result {{{5 2} {6 1}} {{2 1} {14 1}}}
+
+# build and step
+
+# 10 ohm rppd units, at most 64 a resistor
+proc unit_fit {ron} {
+    set fit [ideal_fit ron $ron]
+    dict set fit rppd_unit_ohm 10.0
+    return $fit
+}
+
+test stage-build-centred {a step centred over two corners 1.4 dB apart, in both orders} -body {
+    set low [unit_fit 1.0]
+    set high [unit_fit 20.0]
+    set stages {}
+    foreach order [list [list $low $high] [list $high $low]] {
+        lappend stages [gomatt::stage::build pi 6 0.25 8 $design [unit_fit 5.0] $order]
+    }
+    set steps [lmap fit [list $low $high] {gomatt::stage::step [lindex $stages 0] $fit 1g5 $design}]
+    list [expr {[lindex $stages 0] eq [lindex $stages 1]}] [near [expr {([lindex $steps 0] + [lindex $steps 1]) / 2}] 6.0 0.05] \
+         [expr {abs([lindex $steps 0] - [lindex $steps 1]) > 1}]
+} -result {1 1 1}
+
+test stage-build-offset {an offset of +0.1 dB raises the typical step by 0.1 dB, to rounding} -body {
+    set typical [unit_fit 2.0]
+    set plain [gomatt::stage::build pi 6 0.25 8 $design $typical]
+    set raised [gomatt::stage::build pi 6 0.25 8 $design $typical {} 0.1]
+    near [expr {[gomatt::stage::step $raised $typical 1g5 $design] - [gomatt::stage::step $plain $typical 1g5 $design]}] 0.1 0.03
+} -result 1
+
+test stage-build-realised-ksw {K_SW built is the drawn Ron over the whole arm} -body {
+    set fit [swept_fit]
+    dict set fit rppd_unit_ohm 10.0
+    set stage [gomatt::stage::build pi 6 0.25 8 $design $fit]
+    set ron [expr {120.0 / [dict get $stage shunt_fingers]}]
+    set drawn [dict get [gomatt::stage::resistor $fit [dict get $stage resistors r_shunt] 1g5] ohm]
+    near [dict get $stage ksw_built] [expr {$ron / ($ron + $drawn)}] 1e-9
+} -result 1
+
+test stage-build-bad-offset {an offset that is not a number fails} -body {
+    input_fault { gomatt::stage::build pi 6 0.25 8 $design [unit_fit 1.0] {} abc }
+} -result {bit 6: offset 'abc' is not a number}
+
+cleanupTests

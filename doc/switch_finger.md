@@ -10,7 +10,7 @@ The finger is drawn with explicit boxes. It has a full source contact strip at i
 
 We preferred this to the kit generator with nf fingers because the tool sizes switches in whole fingers. Every switch is then a repeat of the one cell that passed signoff alone, where a generated device would be a new layout for every width.
 
-Each gate runs up into a poly bar with one contact per finger, under a Metal1 strap as wide as the pitch. Tiled fingers thus form one gate bus, and no lone gate contact is left under the Metal1 minimum area (M1.d). Along the finger only Metal1 runs, at contact width, and Metal2 doubles each strip through six vias over the half of the finger nearer its own bus. The drain climbs over the gate strap to a bus above the fingers and the source drops to a bus below them. Both buses are 1 um wide on Metal2 and Metal3 and about 6.3 um apart. Each finger carries a p+ substrate tie below its source bus, which tiles into the bottom side of the array's closed tie ring.
+Each gate ends in a poly head with one contact, under a Metal1 strap as wide as the pitch. Tiled fingers thus form one gate bus on Metal1, and no lone gate contact is left under the Metal1 minimum area (M1.d). The poly stops at the head, because a full-pitch poly bar over the field adds gate capacitance to the substrate, and an on switch shows most of that at its terminals. Metal1 runs the whole finger at contact width, and over the half of the finger nearer its own bus, Metal2 and Metal3 double each strip through six stacked Via1 and Via2 cuts, so source and drain never run side by side above Metal1. The drain climbs over the gate strap to a bus above the fingers and the source drops to a bus below them. Both buses are 1 um wide on Metal2 and Metal3 and about 6.3 um apart. The Metal3 strips run straight into the Metal3 bus, so the current does not have to pass the 18 Via2 cuts of the bus, which took about 0.8 ohm of the 2.8 ohm of wiring resistance before the Metal3 strips were drawn. Each finger carries a p+ substrate tie below its source bus, which tiles into the bottom side of the array's closed tie ring.
 
 | Port | switch_finger | switch_array | Use |
 | --- | --- | --- | --- |
@@ -21,42 +21,52 @@ Each gate runs up into a poly bar with one contact per finger, under a Metal1 st
 
 ## Extracted array against its schematic
 
-The deck benches/switch_array.sp runs at the typical corner (mos_tt, 27 C). Drain, source and bulk sit at 0 V, and the gate is driven from 1.2 V (on) or 0 V (off) through 8 kOhm. The on-resistance comes from an operating point with 10 mV on the drain. Each capacitance is Im(Y)/omega at 1.5 GHz with one terminal driven and the other at AC ground, and drain and source together is the sum of the four admittances. The schematic is layout/switch_array.spice (one sg13_lv_nmos, w = 40u, ng = 8). The extracted netlist is the one written by `signoff extract signoff/step_attenuator.toml switch_array`, which holds capacitance but no wire resistance.
+The deck benches/switch_array.sp runs at the typical corner (mos_tt, 27 C). Drain, source and bulk sit at 0 V, and the gate is driven from 1.2 V (on) or 0 V (off) through 8 kOhm. The on-resistance comes from an operating point with 10 mV on the drain. Each capacitance is Im(Y)/omega at 1.5 GHz with one terminal driven and the other at AC ground, and drain and source together is the sum of the four admittances. The schematic is layout/switch_array.spice (one sg13_lv_nmos, w = 40u, ng = 8). The extracted netlist is the one written by `signoff extract signoff/step_attenuator.toml switch_array` with parasitics "rc". It holds wiring resistance as well as capacitance, and every port net is split into pieces joined by wiring resistors (62 in all). For the extracted devices alone, each device terminal is moved onto its port and the wiring resistors and capacitors are left out. That column shows what the eight single-finger device models give with their extracted diffusion areas, apart from the wiring.
 
-| Figure | Unit | Schematic | Extracted | Extracted / schematic |
-| --- | --- | --- | --- | --- |
-| on-resistance, gate at 1.2 V | ohm | 15.64 | 15.64 | 1.00 |
-| on-resistance times width | ohm um | 625.76 | 625.76 | 1.00 |
-| on, drain to ground, source grounded | fF | 22.18 | 28.56 | 1.29 |
-| on, source to ground, drain grounded | fF | 23.95 | 30.80 | 1.29 |
-| on, drain and source together to ground | fF | 25.13 | 27.78 | 1.11 |
-| on, drain and source together to ground | fF/um | 0.628 | 0.695 | 1.11 |
-| off, drain to ground, source grounded | fF | 19.16 | 26.54 | 1.39 |
-| off, drain to ground, source grounded | fF/um | 0.479 | 0.663 | 1.39 |
-| off, source to ground, drain grounded | fF | 20.93 | 28.75 | 1.37 |
-| off, drain and source together to ground | fF | 26.20 | 28.34 | 1.08 |
-| off, drain to source | fF | 6.95 | 13.48 | 1.94 |
-| off, drain to source | fF/um | 0.174 | 0.337 | 1.94 |
+| Figure | Unit | Schematic | Extracted devices alone | Extracted, rc | Extracted / schematic |
+| --- | --- | --- | --- | --- | --- |
+| on-resistance, gate at 1.2 V | ohm | 15.64 | 15.64 | 17.66 | 1.129 |
+| on-resistance times width | ohm um | 625.76 | 625.76 | 706.27 | 1.129 |
+| on, drain to ground, source grounded | fF | 22.18 | 21.88 | 24.52 | 1.106 |
+| on, source to ground, drain grounded | fF | 23.95 | 23.66 | 26.83 | 1.120 |
+| on, drain and source together to ground | fF | 25.13 | 24.35 | 28.10 | 1.118 |
+| on, drain and source together to ground | fF/um | 0.628 | 0.609 | 0.703 | 1.118 |
+| off, drain to ground, source grounded | fF | 19.16 | 19.93 | 26.85 | 1.402 |
+| off, drain to ground, source grounded | fF/um | 0.479 | 0.498 | 0.671 | 1.402 |
+| off, source to ground, drain grounded | fF | 20.93 | 21.70 | 29.09 | 1.389 |
+| off, drain and source together to ground | fF | 26.20 | 25.23 | 28.68 | 1.095 |
+| off, drain to source | fF | 6.95 | 8.20 | 13.63 | 1.962 |
+| off, drain to source | fF/um | 0.174 | 0.205 | 0.341 | 1.962 |
 
-Every capacitance is higher in the extracted array, and drain to source most (13.48 fF against 6.95 fF). Magic puts 5.20 fF of wiring capacitance between the drain and source nets, mostly between the Metal1 strips of neighbouring source and drain, which run 0.35 um apart along each finger. The extracted devices alone (the same netlist without its wiring capacitors) give 8.20 fF, so the eight single-finger device models add the rest. The diffusion areas match the model, so the shared diffusions do what finding R4 in the design review of the architecture asks for, and the excess is in the metal. Off drain to ground rises with the same coupling, because it includes the drain-source capacitance to the grounded source (devices alone give 19.93 fF against 19.16 fF).
+The wiring adds 2.01 ohm to the on-resistance (17.66 ohm against 15.64 ohm for the devices alone), so the extracted switch has 13% more than its schematic. Most of it is in the cuts. Each source or drain strip reaches its bus through 14 contact cuts and six Via1 cuts in series, which at the kit's extraction values (17 ohm per contact cut and 9 ohm per via cut) are 1.2 and 1.5 ohm per strip. Each net has the equivalent of four strips in parallel, so contacts and Via1 take about 1.4 ohm, and the metal of the strips and buses holds the rest. The 5 um finger sets the contact count, and a second column of vias does not fit in the pitch. Full-length Metal2 strips would double the Via1 cuts, but in extraction they saved 0.2 ohm and added 8 fF from drain to source.
 
-The on-resistance agrees only because this extraction has no wire resistance, so it says nothing yet about the straps.
+Every capacitance is higher in the extracted array, and drain to source most (13.63 fF against 6.95 fF). Magic puts 5.31 fF of wiring capacitance between the drain and source nets, mostly between the Metal1 strips of neighbouring source and drain, which run 0.35 um apart along each finger. The extracted devices alone give 8.20 fF, so the eight single-finger device models add the rest. The diffusion areas match the model, so the shared diffusions do what finding R4 in the design review of the architecture asks for, and the excess is in the metal. Off drain to ground rises with the same coupling, because it includes the drain-source capacitance to the grounded source (devices alone give 19.93 fF against 19.16 fF).
+
+The sizing tool's layout factors are the extracted figures over the schematic ones. Off drain to ground is taken without its drain-source part, which the tool carries on its own.
+
+| Factor | Figure | Extracted / schematic |
+| --- | --- | --- |
+| ron | on-resistance | 1.129 |
+| c_on | on, drain and source together to ground | 1.118 |
+| c_off_dg | off, drain to ground less drain to source | 1.083 |
+| c_off_ds | off, drain to source | 1.962 |
 
 ## Against the budget figures
 
 The budget figures in gomatt architecture (section Devices) came from a 210 um switch in 42 fingers. The same deck on that schematic reproduces all four, which also shows that the budget's off drain to ground includes the drain-source capacitance to a grounded source.
 
-| Figure | Unit | Budget figure | Schematic, 210 um | Schematic, 40 um | Extracted, 40 um |
+| Figure | Unit | Budget figure | Schematic, 210 um | Schematic, 40 um | Extracted, rc, 40 um |
 | --- | --- | --- | --- | --- | --- |
-| on-resistance times width | ohm um | 626 | 625.79 | 625.76 | 625.76 |
-| on, drain and source together to ground | fF/um | 0.53 | 0.531 | 0.628 | 0.695 |
-| off, drain to ground | fF/um | 0.45 | 0.449 | 0.479 | 0.663 |
-| off, drain to source | fF/um | 0.18 | 0.184 | 0.174 | 0.337 |
+| on-resistance times width | ohm um | 626 | 625.79 | 625.76 | 706.27 |
+| on, drain and source together to ground | fF/um | 0.53 | 0.531 | 0.628 | 0.703 |
+| off, drain to ground | fF/um | 0.45 | 0.449 | 0.479 | 0.671 |
+| off, drain to source | fF/um | 0.18 | 0.184 | 0.174 | 0.341 |
 
-The figures differ in three places.
+The figures differ in four places.
 
+- The extracted on-resistance times width is 706 ohm um against 626. The difference is the wiring of the array, which the kit model and the sizing tool's fit do not hold.
 - At 40 um the schematic's on capacitance with both terminals is 0.628 fF/um, not 0.53. The same 8 kOhm isolates a smaller gate less well, so more of its capacitance shows at the terminals, and the two end diffusions weigh more in 8 fingers than in 42, so per-um figures from the 210 um probe understate a small switch.
-- The extracted on capacitance with both terminals is 0.695 fF/um, 31% above the budget figure and 11% above the schematic of the same width. The second part is the layout's own, and we expect it to carry over, finger for finger, to the wider series switches of finding R3.
-- The extracted off drain to source is 0.337 fF/um against 0.18, and off drain to ground 0.663 fF/um against 0.45. The sizing tool's fit, taken from the kit model, will understate both for the drawn switch.
+- The extracted on capacitance with both terminals is 0.703 fF/um, 33% above the budget figure and 12% above the schematic of the same width. The second part is the layout's own, and we expect it to carry over, finger for finger, to the wider series switches of finding R3.
+- The extracted off drain to source is 0.341 fF/um against 0.18, and off drain to ground 0.671 fF/um against 0.45. The sizing tool's fit, taken from the kit model, will understate both for the drawn switch.
 
-Only the typical corner was run. The slow corner, wire resistance (parasitics = "rc") and a width other than 40 um were not.
+Only the typical corner and the 40 um array were run. The slow corner and other widths were not.
