@@ -14,7 +14,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 TOOL := $(wildcard tool/*.tcl) tool/gomatt
 DESIGN := design/step_attenuator.tcl
 
-.PHONY: all layout sizing switch-compare stage-compare docs test tool-tests check-tests signoff clean
+.PHONY: all layout sizing netlist switch-compare stage-compare sparam-agreement prediction docs test tool-tests check-tests signoff clean
 .DELETE_ON_ERROR:
 
 all: layout sizing
@@ -48,6 +48,12 @@ build/sizing/step_attenuator.devices.tcl: $(DESIGN) $(TOOL)
 build/sizing/switch_characterisation.md: build/sizing/step_attenuator.devices.tcl
 	tclsh tool/gomatt report-devices $(DESIGN) $< $@
 
+# whole block from the sizing
+netlist: build/netlist/step_attenuator.spice
+
+build/netlist/step_attenuator.spice: build/sizing/step_attenuator.params.tcl build/sizing/step_attenuator.devices.tcl $(DESIGN) $(TOOL)
+	tclsh tool/gomatt netlist $(DESIGN) build/sizing/step_attenuator.devices.tcl build/sizing/step_attenuator.params.tcl $@
+
 # extracted switch_array against its schematic
 switch-compare: build/switch_compare/switch_finger.md
 
@@ -63,12 +69,33 @@ stage-compare: build/stage_compare/stage_compare.md
 build/stage_compare/stage_compare.md: build/sizing/step_attenuator.params.tcl build/sizing/step_attenuator.devices.tcl $(DESIGN) $(TOOL)
 	tclsh tool/gomatt compare-stages $(DESIGN) build/sizing/step_attenuator.devices.tcl build/sizing/step_attenuator.params.tcl build/stage_compare
 
+# the sparam bench against ac_ports reduced to S by scikit-rf, at typical on the schematic
+sparam-agreement:
+	signoff sim signoff/step_attenuator.toml sparam ac_ports --corner typical --schematic --samples 0 -j $(JOBS) --out build/sparam_agreement
+	$(PYTHON_EXE) checks/sparam_agreement.py build/sparam_agreement/spec/sparam/typical build/sparam_agreement/spec/ac_ports/typical
+
+# the tool's typical prediction against the sparam bench on the schematic, and
+# the sizing report that quotes both
+prediction: build/sizing/sizing.md
+
+build/prediction/prediction.tsv: build/sizing/step_attenuator.params.tcl build/sizing/step_attenuator.devices.tcl $(DESIGN) $(TOOL)
+	tclsh tool/gomatt predict $(DESIGN) build/sizing/step_attenuator.devices.tcl build/sizing/step_attenuator.params.tcl $@
+
+build/sizing/sizing.md: build/prediction/prediction.tsv build/sizing/step_attenuator.params.tcl checks/prediction.py build/sparam_agreement/spec/sparam/typical/sparam_code_0.txt
+	$(PYTHON_EXE) checks/prediction.py $< build/sparam_agreement/spec/sparam/typical \
+	  "make sparam-agreement, the sparam bench by signoff sim at typical on netlist/step_attenuator.spice" build/prediction/prediction.md
+	cat build/sizing/choice.md build/prediction/prediction.md > $@
+
+build/sparam_agreement/spec/sparam/typical/sparam_code_0.txt:
+	$(MAKE) --no-print-directory sparam-agreement
+
 # generated reports are committed, and signoff's [[rebuilt]] holds them to the built ones
-docs: build/sizing/switch_characterisation.md build/switch_compare/switch_finger.md build/sizing/step_attenuator.params.tcl build/stage_compare/stage_compare.md
+docs: build/sizing/switch_characterisation.md build/switch_compare/switch_finger.md build/sizing/sizing.md build/stage_compare/stage_compare.md build/netlist/step_attenuator.spice
 	cp build/sizing/switch_characterisation.md doc/switch_characterisation.md
 	cp build/sizing/sizing.md doc/sizing.md
 	cp build/switch_compare/switch_finger.md doc/switch_finger.md
 	cp build/stage_compare/stage_compare.md doc/stage_compare.md
+	cp build/netlist/step_attenuator.spice netlist/step_attenuator.spice
 
 # each step prints its time, for the CI budget
 timed = start=$$(date +%s); $(1); status=$$?; echo "== step $(2): $$(( $$(date +%s) - start )) s"; exit $$status
@@ -76,9 +103,12 @@ timed = start=$$(date +%s); $(1); status=$$?; echo "== step $(2): $$(( $$(date +
 test:
 	@$(call timed,$(MAKE) --no-print-directory layout,layout)
 	@$(call timed,$(MAKE) --no-print-directory sizing build/sizing/switch_characterisation.md,sizing sweeps)
+	@$(call timed,$(MAKE) --no-print-directory netlist,netlist)
 	@$(call timed,$(MAKE) --no-print-directory switch-compare,switch compare)
 	@$(call timed,$(MAKE) --no-print-directory stage-compare,stage compare)
 	@$(call timed,$(MAKE) --no-print-directory tool-tests,tool tests)
+	@$(call timed,$(MAKE) --no-print-directory sparam-agreement,sparam agreement)
+	@$(call timed,$(MAKE) --no-print-directory prediction,prediction)
 	@$(call timed,$(MAKE) --no-print-directory check-tests,check tests)
 	@$(call timed,signoff run signoff/step_attenuator.toml,signoff run)
 

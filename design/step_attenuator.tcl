@@ -9,8 +9,14 @@ set finger_um 5.0
 set length_um 0.13
 set end_diffusion_um 0.34
 set shared_diffusion_um 0.38
-set gate_ohm 8000
 set max_fingers 64
+
+# gate resistors: at least gate_isolation times the on gate's reactance at
+# 0.5 GHz, unless gate_time_constants of the chain pass a third of settling_ns
+set gate_isolation 10
+set gate_time_constants 3
+set settling_ns 50.0
+set threshold_v 0.4
 
 # rppd units as drawn
 set rppd_w_um 2.0
@@ -34,7 +40,10 @@ set budget_corners {typical slow_hot fast_cold slow_cold fast_hot_low slow_fet_b
 set insertion_loss_db 5.0
 set return_loss_db 10.0
 set state_error_db 1.5
-set mismatch_allowance_db 0.3
+# spread of the first 40-sample Monte Carlo, schematic at typical: samples from
+# 1.18 to 1.36 dB about a nominal 1.27 dB, in the signoff run --only spec of the
+# sizing made with the first allowance of 0.3 dB
+set mismatch_allowance_db 0.1
 set extraction_pf 0.1
 set capacitance_pf 0.8
 set stage_error_db {1 0.2 2 0.2 4 0.25 8 0.3 16 0.35}

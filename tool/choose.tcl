@@ -32,6 +32,7 @@ proc gomatt::choose::stage_figures {stage fits design} {
     set bypass_loss 0.0
     set step_error 0.0
     set return_loss 1e9
+    set settling 0.0
     foreach corner [dict get $design budget_corners] {
         set fit [dict get $fits $corner]
         foreach tag $tags {
@@ -44,8 +45,10 @@ proc gomatt::choose::stage_figures {stage fits design} {
                 set return_loss [expr {min($return_loss, [dict get $figures return_in], [dict get $figures return_out])}]
             }
         }
+        set vdd [dict get [gomatt::device::corner $corner] vdd]
+        set settling [expr {max($settling, [gomatt::stage::settling $stage $fit $design $vdd])}]
     }
-    dict create bypass_loss $bypass_loss step_error $step_error return_loss $return_loss
+    dict create bypass_loss $bypass_loss step_error $step_error return_loss $return_loss settling $settling
 }
 
 # same devices drawn
@@ -68,6 +71,9 @@ proc gomatt::choose::misses {figures shares} {
     if {![meets [dict get $figures capacitance] [dict get $shares capacitance] max]} {
         lappend reasons [format "capacitance %.3f pF over its %.3f pF share" [dict get $figures capacitance] [dict get $shares capacitance]]
     }
+    if {![meets [dict get $figures settling] [dict get $shares settling] max]} {
+        lappend reasons [format "settling %.1f ns over %.1f ns" [dict get $figures settling] [dict get $shares settling]]
+    }
     return $reasons
 }
 
@@ -82,7 +88,8 @@ proc gomatt::choose::rank {rows shares} {
         } elseif {[dict exists $row step_error]} {
             set excess [expr {max([dict get $row step_error] / [dict get $shares step_error],
                                   [dict get $shares return_loss] / [dict get $row return_loss],
-                                  [dict get $row capacitance] / [dict get $shares capacitance])}]
+                                  [dict get $row capacitance] / [dict get $shares capacitance],
+                                  [dict get $row settling] / [dict get $shares settling])}]
             lappend refused [list $excess $row]
         } else {
             lappend refused [list Inf $row]
@@ -116,7 +123,8 @@ proc gomatt::choose::candidates {bit fits design} {
     set spread_fits [lmap corner [dict get $design budget_corners] {dict get $fits $corner}]
     set shares [dict create step_error [dict get $design stage_error_db $bit] \
         return_loss [dict get $design stage_return_loss_db] \
-        capacitance [dict get $design stage_capacitance_pf $bit]]
+        capacitance [dict get $design stage_capacitance_pf $bit] \
+        settling [expr {[dict get $design settling_ns] / 3.0}]]
     set rows {}
     foreach type [dict get $design pads] {
         foreach ksw [dict get $design ksw_grid] {
@@ -361,24 +369,36 @@ proc gomatt::choose::evaluate {stages fits design} {
 }
 
 # overrides, honoured even where a budget breaks
-proc gomatt::choose::apply_overrides {stages design} {
+proc gomatt::choose::apply_overrides {stages design typical} {
     set overrides [dict get $design override]
     set result {}
     foreach stage $stages {
         set bit [dict get $stage bit]
         if {[dict exists $overrides $bit]} {
             set override [dict get $overrides $bit]
+            if {[catch {dict size $override}]} { gomatt::fail "bit $bit: override '$override' is not a list of keys and values" }
             dict for {key value} $override {
-                if {$key ni {series_fingers shunt_fingers}} {
-                    gomatt::fail "bit $bit: override '$key' is not series_fingers or shunt_fingers"
-                }
-                if {![string is integer -strict $value] || $value < 1} {
-                    gomatt::fail "bit $bit: override $key '$value' is not a whole number above 0"
+                switch -- $key {
+                    series_fingers - shunt_fingers {
+                        if {![string is integer -strict $value] || $value < 1} {
+                            gomatt::fail "bit $bit: override $key '$value' is not a whole number above 0"
+                        }
+                        dict set stage $key $value
+                    }
+                    series_scale {
+                        if {![gomatt::is_finite $value] || $value <= 0} {
+                            gomatt::fail "bit $bit: override series_scale '$value' is not a positive number"
+                        }
+                        dict set stage series_fingers [expr {max(1, round([dict get $stage series_fingers] * $value))}]
+                    }
+                    default {
+                        gomatt::fail "bit $bit: override '$key' is not series_fingers, shunt_fingers or series_scale"
+                    }
                 }
             }
-            # the pad keeps its resistors, so only the switches change
-            foreach key {series_fingers shunt_fingers} {
-                if {[dict exists $override $key]} { dict set stage $key [dict get $override $key] }
+            # the pad keeps its resistors, and each gate its rule
+            foreach group {series shunt} {
+                dict set stage ${group}_gate_units [gomatt::stage::gate_units $typical [dict get $stage ${group}_fingers]]
             }
         }
         lappend result $stage
@@ -452,7 +472,7 @@ proc gomatt::choose::run {design fits} {
     }
     dict set best untrimmed_margin $untrimmed
     set chosen [dict get $best stages]
-    set overridden [apply_overrides $chosen $design]
+    set overridden [apply_overrides $chosen $design [dict get $fits typical]]
     if {$overridden ne $chosen} {
         set kept [dict filter $best key trimmed untrimmed_margin]
         set best [dict merge [evaluate $overridden $fits $design] $kept]
@@ -460,7 +480,16 @@ proc gomatt::choose::run {design fits} {
     } else {
         dict set best overridden 0
     }
-    dict merge $best [dict create candidates $lists attempts $attempts]
+    set settling [dict create]
+    foreach stage [dict get $best stages] {
+        set slowest 0.0
+        foreach corner [dict get $design budget_corners] {
+            set vdd [dict get [gomatt::device::corner $corner] vdd]
+            set slowest [expr {max($slowest, [gomatt::stage::settling $stage [dict get $fits $corner] $design $vdd])}]
+        }
+        dict set settling [dict get $stage bit] $slowest
+    }
+    dict merge $best [dict create candidates $lists attempts $attempts settling $settling typical_fit [dict get $fits typical]]
 }
 
 # Trim of the whole line. Each bit's step is moved by an offset, the stage is
@@ -496,4 +525,25 @@ proc gomatt::choose::trim {stages fits design {sizes {0.08 0.04 0.02}}} {
         }
     }
     return $stages
+}
+
+# Every code at every tag of one fit, as a table for the schematic comparison.
+# The schematic has no layout and no wiring, so the layout factors are 1 and
+# the extraction allowance 0.
+proc gomatt::choose::prediction {stages fit design} {
+    variable tags
+    dict set design layout_factor [dict map {name value} [dict get $design layout_factor] {expr {1.0}}]
+    dict set design extraction_pf 0.0
+    set lines [list "# gomatt prediction at typical, layout factors 1, no extraction allowance" \
+        "tag\tcode\tloss_db\tphase_deg\treturn_in_db\treturn_out_db"]
+    foreach tag $tags {
+        set code 0
+        foreach parameters [code_s $stages $fit $tag $design] {
+            lassign $parameters s11 s12 s21 s22
+            lappend lines [format "%s\t%d\t%.6f\t%.6f\t%.6f\t%.6f" $tag $code [expr {-[db $s21]}] [degrees $s21] \
+                [expr {-[db $s11]}] [expr {-[db $s22]}]]
+            incr code
+        }
+    }
+    return "[join $lines \n]\n"
 }

@@ -1,13 +1,13 @@
 namespace eval gomatt::design {
     variable required {
         kit z0 bits band_hz finger_um length_um end_diffusion_um shared_diffusion_um
-        gate_ohm max_fingers rppd_w_um rppd_l_um bias_w_um bias_l_um max_units
+        gate_isolation gate_time_constants settling_ns threshold_v max_fingers rppd_w_um rppd_l_um bias_w_um bias_l_um max_units
         layout_factor pads ksw_grid series_fingers_grid search_candidates order_corners budget_corners
         insertion_loss_db return_loss_db state_error_db mismatch_allowance_db
         extraction_pf capacitance_pf stage_error_db stage_return_loss_db stage_capacitance_pf override
     }
     variable positive {
-        z0 finger_um length_um end_diffusion_um shared_diffusion_um gate_ohm
+        z0 finger_um length_um end_diffusion_um shared_diffusion_um gate_isolation gate_time_constants settling_ns threshold_v
         rppd_w_um rppd_l_um bias_w_um bias_l_um max_units max_fingers search_candidates
         insertion_loss_db return_loss_db state_error_db extraction_pf capacitance_pf
         stage_return_loss_db
@@ -81,7 +81,7 @@ proc gomatt::design::sweep_setup {design} {
     for {set count 1} {$count <= [dict get $design max_fingers]} {incr count} { lappend fingers $count }
     dict create \
         finger_um [dict get $design finger_um] length_um [dict get $design length_um] \
-        gate_ohm [dict get $design gate_ohm] fingers $fingers \
+        gate_units 1 unit_ohm 10000 unit_farad 0 fingers $fingers \
         end_diffusion_um [dict get $design end_diffusion_um] \
         shared_diffusion_um [dict get $design shared_diffusion_um] \
         rppd_w_um [dict get $design rppd_w_um] rppd_l_um [dict get $design rppd_l_um] \

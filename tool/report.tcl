@@ -6,9 +6,9 @@ proc gomatt::report::devices {fits design command} {
     lappend lines "# Switch and rppd characterisation"
     lappend lines ""
     set counts [dict keys [dict get [dict get $fits typical] switch]]
-    lappend lines [format "The switch is sg13_lv_nmos at L = %s um in fingers of %s um with shared diffusions (end %s um, shared %s um), swept over every count from %d to %d fingers with the gate held through %s ohm. On-resistance is read from an operating point at 10 mV drain bias with the gate at the corner's supply. The AC column gives 1/Re(Y21) of the same switch from the AC run, and the tool's tests hold the two within 1%% at typical. Capacitances are Im(Y)/omega from an AC analysis. The off switch's drain capacitance is split into drain to ground (source current excluded) and drain to source." \
+    lappend lines [format "The switch is sg13_lv_nmos at L = %s um in fingers of %s um with shared diffusions (end %s um, shared %s um), swept over every count from %d to %d fingers. Each count's gate is held through its own chain of whole rppd bias units, the fewest whose impedance at 0.5 GHz is at least %s times the on gate's reactance at every corner, so the gate floats at RF as it will in the block. Where that chain's time constant, with its body capacitance, would take more than a third of the settling limit in the design's number of time constants, the chain is cut to the most units within it. The chain is swept as two ideal halves around the units' body capacitance. On-resistance is read from an operating point at 10 mV drain bias with the gate at the corner's supply. The AC column gives 1/Re(Y21) of the same switch from the AC run, and the tool's tests hold the two within 1%% at typical. Capacitances are Im(Y)/omega from an AC analysis. The off switch's drain capacitance is split into drain to ground (source current excluded) and drain to source." \
         [dict get $design length_um] [dict get $design finger_um] [dict get $design end_diffusion_um] \
-        [dict get $design shared_diffusion_um] [lindex $counts 0] [lindex $counts end] [dict get $design gate_ohm]]
+        [dict get $design shared_diffusion_um] [lindex $counts 0] [lindex $counts end] [dict get $design gate_isolation]]
     lappend lines ""
     lappend lines "The stage model reads the measured figure of each finger count. The per-um slopes below are least-squares lines over all counts and serve only as a summary, since the gate resistor isolates a small gate much better than a large one and the capacitances bend at small counts (at 0.5 GHz the off drain-to-source line crosses zero near one finger)."
     lappend lines ""
@@ -42,6 +42,22 @@ proc gomatt::report::devices {fits design command} {
         lappend lines [format "| %s | %.2f | %.3f | %.1f | %.3f |" $corner \
             [dict get $fit rppd_unit_ohm] [dict get $fit rppd_unit_c_sub_ff 1g5] \
             [dict get $fit rppd_bias_unit_ohm] [dict get $fit rppd_bias_unit_c_sub_ff 1g5]]
+    }
+    lappend lines ""
+    lappend lines "The on gate's capacitance is read at 0.5 GHz with the gate driven and drain and source grounded. Gate resistors by finger count, typical corner:"
+    lappend lines ""
+    lappend lines "| Fingers | C gate (fF) | Bias units | R gate (ohm) | Chain impedance over gate reactance at 0.5 GHz |"
+    lappend lines "| --- | --- | --- | --- | --- |"
+    set typical [dict get $fits typical]
+    foreach count {1 2 4 8 16 24 32 40 48 64} {
+        if {![dict exists $typical switch $count]} continue
+        set row [dict get $typical switch $count]
+        set ohm [expr {[dict get $row gate_units] * [dict get $typical rppd_bias_unit_ohm]}]
+        set omega [expr {2 * acos(-1) * 0.5e9}]
+        set reactance [expr {1.0 / ($omega * [dict get $row c_gate] * 1e-15)}]
+        set chain [gomatt::device::gate_impedance [dict get $row gate_units] [dict get $typical rppd_bias_unit_ohm] \
+            [expr {[dict get $typical rppd_bias_unit_c_sub_ff 0g5] * 1e-15}] $omega]
+        lappend lines [format "| %d | %.1f | %d | %.0f | %.1f |" $count [dict get $row c_gate] [dict get $row gate_units] $ohm [expr {$chain / $reactance}]]
     }
     lappend lines ""
     return [join $lines \n]
@@ -81,6 +97,33 @@ proc gomatt::report::sizing {result design command} {
             [dict get $stage bit] [dict get $stage type] [dict get $stage pad_loss] [dict get $stage ksw] [dict get $stage ksw_built] \
             [dict get $stage series_fingers] $finger_um [dict get $stage shunt_fingers] $finger_um $resistors]
     }
+    lappend lines ""
+
+    lappend lines "## Gate resistors"
+    lappend lines ""
+    lappend lines [format "Each switch group's gate resistor is whole rppd bias units in series, the fewest whose impedance at 0.5 GHz, body capacitance included, is at least %s times the on gate's reactance at every corner, unless that chain is too slow. The settling estimate is the slowest over both state changes and the budget corners: a rising gate settles when the state's loss is within 0.1 dB (its sensitivity to on-resistance times the on-resistance excess, with Vt = %s V), a falling gate once it is under Vt. It is held to a third of the %s ns settling limit." \
+        [dict get $design gate_isolation] [dict get $design threshold_v] [dict get $design settling_ns]]
+    lappend lines ""
+    lappend lines "| Bit (dB) | Series gate | Isolation | Series tau (ns) | Shunt gate | Isolation | Shunt tau (ns) | Settling (ns) |"
+    lappend lines "| --- | --- | --- | --- | --- | --- | --- | --- |"
+    set typical [dict get $result typical_fit]
+    set unit_ohm [dict get $typical rppd_bias_unit_ohm]
+    set unit_farad [expr {[dict get $typical rppd_bias_unit_c_sub_ff 0g5] * 1e-15}]
+    set omega [expr {2 * acos(-1) * 0.5e9}]
+    foreach stage [dict get $result stages] {
+        set cells {}
+        foreach group {series shunt} {
+            set units [dict get $stage ${group}_gate_units]
+            set farad [expr {[dict get $typical switch [dict get $stage ${group}_fingers] c_gate] * 1e-15}]
+            lappend cells [format "%d unit%s, %.1f kOhm" $units [expr {$units == 1 ? "" : "s"}] [expr {$units * $unit_ohm / 1e3}]] \
+                [format %.1f [expr {[gomatt::device::gate_impedance $units $unit_ohm $unit_farad $omega] * $omega * $farad}]] \
+                [format %.2f [expr {[gomatt::device::gate_tau $units $unit_ohm $unit_farad $farad] * 1e9}]]
+        }
+        lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %.1f |" [dict get $stage bit] {*}$cells [dict get $result settling [dict get $stage bit]]]
+    }
+    lappend lines ""
+    lappend lines [format "Isolation is the chain's impedance over the gate's reactance at 0.5 GHz, and the time constant is the chain's Elmore figure with its body capacitance, both at typical. A group whose isolation is under %s was capped by its time constant, which may not pass a third of the settling limit over %s. The settling column is the worst over the budget corners." \
+        [dict get $design gate_isolation] [dict get $design gate_time_constants]]
     lappend lines ""
 
     lappend lines "## Predicted figures"
@@ -157,24 +200,24 @@ proc gomatt::report::sizing {result design command} {
     lappend lines ""
     lappend lines "## Rows not predicted"
     lappend lines ""
-    lappend lines "The tool does not yet predict input P1dB, settling, area or decoder current, and holds the mismatch row only through the allowance above. The benches of the block will measure them."
+    lappend lines "The tool does not yet predict input P1dB, area or decoder current, and holds the mismatch row only through the allowance above. The benches of the block will measure them."
     lappend lines ""
 
     lappend lines "## Candidates"
     lappend lines ""
-    lappend lines [format "A candidate is kept when, at every budget corner and over the band, its step error is within its share, its return loss in both states is at least %.1f dB, and its capacitance at slow_hot is within its share. Kept candidates are ranked by bypass loss and the refused by how far they miss. Index 0 is the first choice." [dict get $design stage_return_loss_db]]
+    lappend lines [format "A candidate is kept when, at every budget corner and over the band, its step error is within its share, its return loss in both states is at least %.1f dB, its capacitance at slow_hot is within its share and its settling estimate is within a third of the settling limit. Kept candidates are ranked by bypass loss and the refused by how far they miss. Index 0 is the first choice." [dict get $design stage_return_loss_db]]
     foreach bit [dict get $design bits] {
         lappend lines ""
         lappend lines [format "### %s dB (step error share %.2f dB, capacitance share %.3f pF)" $bit [dict get $design stage_error_db $bit] [dict get $design stage_capacitance_pf $bit]]
         lappend lines ""
-        lappend lines "| Index | Pad | K_SW | Series fingers | Bypass loss (dB) | Step error (dB) | Return loss (dB) | Capacitance (pF) | Verdict |"
-        lappend lines "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"
+        lappend lines "| Index | Pad | K_SW | Series fingers | Bypass loss (dB) | Step error (dB) | Return loss (dB) | Capacitance (pF) | Settling (ns) | Verdict |"
+        lappend lines "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"
         set index 0
         foreach row [dict get $result candidates $bit] {
             if {[dict exists $row bypass_loss]} {
-                set numbers [format "%.3f | %.3f | %.2f | %.3f" [dict get $row bypass_loss] [dict get $row step_error] [dict get $row return_loss] [dict get $row capacitance]]
+                set numbers [format "%.3f | %.3f | %.2f | %.3f | %.1f" [dict get $row bypass_loss] [dict get $row step_error] [dict get $row return_loss] [dict get $row capacitance] [dict get $row settling]]
             } else {
-                set numbers " | | | "
+                set numbers " | | | | "
             }
             lappend lines [format "| %d | %s | %s | %s | %s | %s |" $index [dict get $row type] [dict get $row ksw] [dict get $row series_fingers] $numbers [dict get $row verdict]]
             incr index

@@ -4,6 +4,7 @@
 namespace eval gomatt::stage {
     namespace path ::gomatt::twoport
     variable builds
+    variable resistors
 }
 
 proc gomatt::stage::omega {tag} {
@@ -42,13 +43,14 @@ proc gomatt::stage::switch_model {fit fingers tag layout} {
     set ron [dict get $row ron]
     if {![gomatt::is_finite $ron] || $ron <= 0} { gomatt::fail "stage: on-resistance '$ron' at $fingers fingers" }
     set result [dict create ron [expr {$ron * [dict get $layout ron]}]]
-    foreach name {c_on c_off_dg c_off_ds} {
+    # the drawn source side takes the drain side's factor
+    foreach {name factor} {c_on c_on c_off_dg c_off_dg c_off_ds c_off_ds c_off_sg c_off_dg} {
         if {![dict exists $row $name $tag]} { gomatt::fail "stage: switch table lacks $name at $fingers fingers and $tag" }
         set femto [dict get $row $name $tag]
         if {![gomatt::is_finite $femto] || $femto < 0} {
             gomatt::fail "stage: $name '$femto' fF at $fingers fingers and $tag"
         }
-        dict set result $name [expr {$femto * 1e-15 * [dict get $layout $name]}]
+        dict set result $name [expr {$femto * 1e-15 * [dict get $layout $factor]}]
         set conductance g_[string range $name 2 end]
         if {![dict exists $row $conductance $tag]} { gomatt::fail "stage: switch table lacks $conductance at $fingers fingers and $tag" }
         set micro [dict get $row $conductance $tag]
@@ -129,17 +131,31 @@ proc gomatt::stage::quantise {value unit_ohm max_units {tolerance 0.005}} {
     lindex $nearest 1
 }
 
-# shunt arm admittance: resistor, then switch to ground
-proc gomatt::stage::arm {resistor switch state w} {
-    if {$state eq "on"} {
-        set y [add [expr {1.0 / [dict get $switch ron]}] [half_on $switch $w]]
-    } else {
-        set y [complex [expr {[dict get $switch g_off_dg] + [dict get $switch g_off_ds]}] \
-                       [expr {$w * ([dict get $switch c_off_dg] + [dict get $switch c_off_ds])}]]
+# Y parameters {y11 y12 y21 y22} of a resistor built unit by unit, each unit
+# with half its body capacitance at each end, so a chain's inner nodes carry
+# a whole unit's
+proc gomatt::stage::resistor_y {fit groups tag} {
+    variable resistors
+    set w [omega $tag]
+    set unit_ohm [figure $fit rppd_unit_ohm $tag]
+    set unit_farad [expr {[figure $fit rppd_unit_c_sub_ff $tag] * 1e-15}]
+    set key [list $groups $unit_ohm $unit_farad $w]
+    if {[info exists resistors($key)]} { return $resistors($key) }
+    set half [shunt [complex 0 [expr {$w * $unit_farad / 2}]]]
+    set unit [cascade $half [series $unit_ohm] $half]
+    set total {0 0 0 0}
+    foreach group $groups {
+        lassign $group length chains
+        set chain [cascade {*}[lrepeat $length $unit]]
+        set total [lmap sum $total term [to_y $chain] {add $sum [mul $chains $term]}]
     }
-    set body [complex 0 [expr {$w * [dict get $resistor farad] / 2}]]
-    set y [add $y $body]
-    add [div $y [add 1 [mul [dict get $resistor ohm] $y]]] $body
+    set resistors($key) $total
+}
+
+# admittance into port 1 of a two-port in Y parameters, port 2 loaded by y
+proc gomatt::stage::loaded {parameters y} {
+    lassign $parameters y11 y12 y21 y22
+    sub $y11 [div [mul $y12 $y21] [add $y22 $y]]
 }
 
 # half the on switch's admittance to ground, at each of its terminals
@@ -153,60 +169,57 @@ proc gomatt::stage::abcd {stage state fit tag design} {
     set layout [dict get $design layout_factor]
     set series_switch [switch_model $fit [dict get $stage series_fingers] $tag $layout]
     set shunt_switch [switch_model $fit [dict get $stage shunt_fingers] $tag $layout]
-    if {$state eq "bypass"} {
-        set series_state on
-        set shunt_state off
-    } elseif {$state eq "attenuate"} {
-        set series_state off
-        set shunt_state on
-    } else {
-        gomatt::fail "stage: state '$state' is not bypass or attenuate"
+    switch -- $state {
+        bypass { set series_on 1 }
+        attenuate { set series_on 0 }
+        default { gomatt::fail "stage: state '$state' is not bypass or attenuate" }
     }
 
-    # series switch across the pad
-    if {$series_state eq "on"} {
+    # series switch across the pad, drain at a and source at b
+    if {$series_on} {
         set y_switch [complex [expr {1.0 / [dict get $series_switch ron]}] 0]
-        set y_end [half_on $series_switch $w]
+        set y_a [half_on $series_switch $w]
+        set y_b $y_a
     } else {
         set y_switch [complex [dict get $series_switch g_off_ds] [expr {$w * [dict get $series_switch c_off_ds]}]]
-        set y_end [complex [dict get $series_switch g_off_dg] [expr {$w * [dict get $series_switch c_off_dg]}]]
+        set y_a [complex [dict get $series_switch g_off_dg] [expr {$w * [dict get $series_switch c_off_dg]}]]
+        set y_b [complex [dict get $series_switch g_off_sg] [expr {$w * [dict get $series_switch c_off_sg]}]]
+    }
+
+    # shunt switch to ground, drain on the arm
+    if {$series_on} {
+        set y_shunt [complex [expr {[dict get $shunt_switch g_off_dg] + [dict get $shunt_switch g_off_ds]}] \
+                             [expr {$w * ([dict get $shunt_switch c_off_dg] + [dict get $shunt_switch c_off_ds])}]]
+    } else {
+        set y_shunt [add [expr {1.0 / [dict get $shunt_switch ron]}] [half_on $shunt_switch $w]]
     }
 
     set r {}
-    dict for {name group} [dict get $stage resistors] {
-        dict set r $name [resistor $fit $group $tag]
+    dict for {name groups} [dict get $stage resistors] {
+        dict set r $name [resistor_y $fit $groups $tag]
     }
+    set arm [loaded [dict get $r r_shunt] $y_shunt]
 
     switch -- [dict get $stage type] {
         pi {
-            set series_r [dict get $r r_series]
-            set y_series [add $y_switch [expr {1.0 / [dict get $series_r ohm]}]]
-            set y_end [add [add $y_end [arm [dict get $r r_shunt] $shunt_switch $shunt_state $w]] \
-                [complex 0 [expr {$w * [dict get $series_r farad] / 2}]]]
-            return [cascade [shunt $y_end] [series [div 1 $y_series]] [shunt $y_end]]
+            set pad [from_y [dict get $r r_series]]
+            set y_a [add $y_a $arm]
+            set y_b [add $y_b $arm]
         }
-        tee - bridged_t {
-            if {[dict get $stage type] eq "tee"} {
-                set line [dict get $r r_series]
-                set y_bridge $y_switch
-            } else {
-                set line [dict get $r r_arm]
-                set bridge [dict get $r r_bridge]
-                set y_bridge [add $y_switch [expr {1.0 / [dict get $bridge ohm]}]]
-                set y_end [add $y_end [complex 0 [expr {$w * [dict get $bridge farad] / 2}]]]
-            }
-            set y_middle [add [arm [dict get $r r_shunt] $shunt_switch $shunt_state $w] \
-                [complex 0 [expr {$w * [dict get $line farad]}]]]
-            set half [series [dict get $line ohm]]
-            set tee [cascade $half [shunt $y_middle] $half]
-            if {[real $y_bridge] != 0 || [imag $y_bridge] != 0} {
-                set tee [in_parallel $tee [series [div 1 $y_bridge]]]
-            }
-            set y_end [add $y_end [complex 0 [expr {$w * [dict get $line farad] / 2}]]]
-            return [cascade [shunt $y_end] $tee [shunt $y_end]]
+        tee {
+            set line [from_y [dict get $r r_series]]
+            set pad [cascade $line [shunt $arm] $line]
+        }
+        bridged_t {
+            set line [from_y [dict get $r r_arm]]
+            set pad [in_parallel [cascade $line [shunt $arm] $line] [from_y [dict get $r r_bridge]]]
         }
         default { gomatt::fail "stage: pad '[dict get $stage type]' is not known" }
     }
+    if {[real $y_switch] != 0 || [imag $y_switch] != 0} {
+        set pad [in_parallel $pad [series [div 1 $y_switch]]]
+    }
+    cascade [shunt $y_a] $pad [shunt $y_b]
 }
 
 # stage alone, dB and degrees
@@ -265,6 +278,44 @@ proc gomatt::stage::shunt_count {fit target layout bit} {
     return $count
 }
 
+proc gomatt::stage::gate_units {fit fingers} {
+    if {![dict exists $fit switch $fingers gate_units]} {
+        gomatt::fail "stage: device fit has no gate resistor for $fingers fingers"
+    }
+    dict get $fit switch $fingers gate_units
+}
+
+# Time in ns for the stage to come within 0.1 dB of each state's loss at one
+# corner. A gate rises as 1 - exp(-t/tau) through its resistor, tau the
+# chain's Elmore time constant with its body capacitance, an on switch's
+# Ron goes as 1/(Vg - Vt), and the loss error is the state's sensitivity to Ron
+# times the Ron excess. A falling gate is taken as settled once below Vt.
+proc gomatt::stage::settling {stage fit design vdd} {
+    set threshold [dict get $design threshold_v]
+    set unit_ohm [dict get $fit rppd_bias_unit_ohm]
+    set taus [dict create]
+    foreach group {series shunt} {
+        set fingers [dict get $stage ${group}_fingers]
+        if {![dict exists $fit switch $fingers c_gate]} {
+            gomatt::fail "stage: device fit has no gate capacitance for $fingers fingers"
+        }
+        dict set taus $group [gomatt::device::gate_tau [dict get $stage ${group}_gate_units] $unit_ohm \
+            [expr {[figure $fit rppd_bias_unit_c_sub_ff 0g5] * 1e-15}] [expr {[dict get $fit switch $fingers c_gate] * 1e-15}]]
+    }
+    set slowest 0.0
+    foreach {state rising falling} {bypass series shunt attenuate shunt series} {
+        set loss [dict get [figures $stage $state $fit 1g5 $design] loss]
+        set factors [dict get $design layout_factor]
+        set high [dict replace $design layout_factor [dict replace $factors ron [expr {[dict get $factors ron] * 1.01}]]]
+        set sensitivity [expr {abs([dict get [figures $stage $state $fit 1g5 $high] loss] - $loss) / 0.01}]
+        set ratio [expr {$sensitivity * $vdd / (0.1 * ($vdd - $threshold))}]
+        set rise [expr {[dict get $taus $rising] * log(max(1.0, $ratio))}]
+        set fall [expr {[dict get $taus $falling] * log($vdd / $threshold)}]
+        set slowest [expr {max($slowest, $rise, $fall)}]
+    }
+    expr {$slowest * 1e9}
+}
+
 # pad sized until its typical step is aim dB
 proc gomatt::stage::size_pad {type bit ksw series_fingers design typical pad_loss_name aim} {
     upvar 1 $pad_loss_name pad_loss
@@ -289,7 +340,9 @@ proc gomatt::stage::size_pad {type bit ksw series_fingers design typical pad_los
         set arm [expr {$ron + [dict get [resistor $typical [dict get $resistors r_shunt] 1g5] ohm]}]
         set stage [dict create type $type bit $bit pad_loss $pad_loss ksw $ksw \
             ksw_built [expr {$ron / $arm}] series_fingers $series_fingers \
-            shunt_fingers $shunt_fingers resistors $resistors]
+            shunt_fingers $shunt_fingers resistors $resistors \
+            series_gate_units [gate_units $typical $series_fingers] \
+            shunt_gate_units [gate_units $typical $shunt_fingers]]
         set pad_loss [expr {$pad_loss + $aim - [step $stage $typical 1g5 $design]}]
         if {$pad_loss <= 0} { gomatt::fail "bit $bit: $type cannot reach its step" }
     }

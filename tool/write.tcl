@@ -4,15 +4,22 @@ namespace eval gomatt::write {
         tee       {r_series r_shunt}
         bridged_t {r_bridge r_arm r_shunt}
     }
+    variable bleed_ohm 20000
+
+    # decoder gate of each output, pins in the kit's order
+    variable decoder_cells {
+        bypass    sg13g2_nor2b_1
+        attenuate sg13g2_and2_1
+    }
 }
 
 proc gomatt::write::subckt_name {bit} {
     return "stage_[string map {. p} $bit]db"
 }
 
-proc gomatt::write::check_stage {stage fit} {
+proc gomatt::write::check_stage {stage} {
     variable resistor_names
-    foreach key {type bit series_fingers shunt_fingers resistors} {
+    foreach key {type bit series_fingers shunt_fingers resistors series_gate_units shunt_gate_units} {
         if {![dict exists $stage $key]} { gomatt::fail "write: stage lacks '$key'" }
     }
     set bit [dict get $stage bit]
@@ -20,7 +27,7 @@ proc gomatt::write::check_stage {stage fit} {
     if {![dict exists $resistor_names $type]} {
         gomatt::fail "bit $bit: pad '$type' is not one of [join [dict keys $resistor_names] {, }]"
     }
-    foreach key {series_fingers shunt_fingers} {
+    foreach key {series_fingers shunt_fingers series_gate_units shunt_gate_units} {
         set value [dict get $stage $key]
         if {![string is integer -strict $value] || $value < 1} {
             gomatt::fail "bit $bit: $key '$value' is not a whole number above 0"
@@ -44,11 +51,6 @@ proc gomatt::write::check_stage {stage fit} {
                 }
             }
         }
-    }
-    if {![dict exists $fit rppd_bias_unit_ohm]} { gomatt::fail "bit $bit: device fit lacks 'rppd_bias_unit_ohm'" }
-    set bias [dict get $fit rppd_bias_unit_ohm]
-    if {![gomatt::is_finite $bias] || $bias <= 0} {
-        gomatt::fail "bit $bit: rppd bias unit of '$bias' ohm is not a positive number"
     }
 }
 
@@ -84,18 +86,14 @@ proc gomatt::write::transistor {name drain gate source fingers design} {
         [dict get $design end_diffusion_um] [dict get $design shared_diffusion_um]
 }
 
-# Bias units in series for one gate resistor
-proc gomatt::write::gate_units {design fit} {
-    expr {max(1, round([dict get $design gate_ohm] / double([dict get $fit rppd_bias_unit_ohm])))}
-}
-
 # SPICE subcircuit of one stage, a at rf_in and b at rf_out
-proc gomatt::write::stage {stage design fit} {
-    check_stage $stage $fit
+proc gomatt::write::stage {stage design} {
+    check_stage $stage
     set type [dict get $stage type]
     set bit [dict get $stage bit]
     set name [subckt_name $bit]
-    set gate_units [gate_units $design $fit]
+    set series_units [dict get $stage series_gate_units]
+    set shunt_units [dict get $stage shunt_gate_units]
     set rppd_w [dict get $design rppd_w_um]
     set rppd_l [dict get $design rppd_l_um]
     set resistors [dict get $stage resistors]
@@ -104,7 +102,7 @@ proc gomatt::write::stage {stage design fit} {
 
     # series switch across the pad
     lappend lines [transistor series_switch a series_gate b [dict get $stage series_fingers] $design]
-    lappend lines {*}[gate_resistor series_gate_resistor bypass series_gate $gate_units $design]
+    lappend lines {*}[gate_resistor series_gate_resistor bypass series_gate $series_units $design]
 
     # series path
     switch -- $type {
@@ -128,9 +126,130 @@ proc gomatt::write::stage {stage design fit} {
         set prefix [expr {$type eq "pi" ? "r_shunt_$arm" : "r_shunt"}]
         lappend lines {*}[resistor $prefix $arm shunt_$arm [dict get $resistors r_shunt] $rppd_w $rppd_l]
         lappend lines [transistor shunt_switch_$arm shunt_$arm shunt_gate_$arm vss [dict get $stage shunt_fingers] $design]
-        lappend lines {*}[gate_resistor shunt_gate_resistor_$arm attenuate shunt_gate_$arm $gate_units $design]
+        lappend lines {*}[gate_resistor shunt_gate_resistor_$arm attenuate shunt_gate_$arm $shunt_units $design]
     }
 
     lappend lines ".ends $name" ""
     join $lines \n
+}
+
+# stages in line order, each bit of the design exactly once
+proc gomatt::write::line_stages {params design} {
+    if {[catch {dict size $params}]} { gomatt::fail "netlist: params are not a dict" }
+    foreach key {order stages} {
+        if {![dict exists $params $key]} { gomatt::fail "netlist: params lack '$key'" }
+    }
+    set order [lrange [dict get $params order] 0 end]
+    set stages [dict get $params stages]
+    set stage_bits {}
+    foreach stage $stages {
+        if {[catch {dict exists $stage bit} found] || !$found} {
+            gomatt::fail "netlist: a stage in params lacks its bit"
+        }
+        lappend stage_bits [dict get $stage bit]
+    }
+    if {$stage_bits ne $order} {
+        gomatt::fail "netlist: params order {$order} disagrees with the bits of the stages {$stage_bits}"
+    }
+    set bits [dict get $design bits]
+    foreach bit $bits {
+        set count [llength [lsearch -all -exact $order $bit]]
+        if {$count == 0} { gomatt::fail "netlist: bit $bit has no stage in params" }
+        if {$count > 1} { gomatt::fail "netlist: bit $bit has $count stages in params" }
+    }
+    foreach bit $order {
+        if {$bit ni $bits} { gomatt::fail "netlist: params have a stage for bit $bit, which the design does not have" }
+    }
+    return $stages
+}
+
+# Bias units of the bleed resistor, enough at the corner of the lowest unit
+proc gomatt::write::bleed_units {fits design} {
+    variable bleed_ohm
+    if {[catch {dict size $fits} size] || !$size} { gomatt::fail "netlist: device fits are not a dict of corners" }
+    set least {}
+    dict for {corner fit} $fits {
+        if {[catch {dict exists $fit rppd_bias_unit_ohm} found] || !$found} {
+            gomatt::fail "netlist: device fit at $corner lacks 'rppd_bias_unit_ohm'"
+        }
+        set ohm [dict get $fit rppd_bias_unit_ohm]
+        if {![gomatt::is_finite $ohm] || $ohm <= 0} {
+            gomatt::fail "netlist: rppd bias unit of '$ohm' ohm at $corner is not a positive number"
+        }
+        if {$least eq "" || $ohm < $least} {
+            set least $ohm
+            set weakest $corner
+        }
+    }
+    set limit [dict get $design max_units]
+    for {set count 1} {$count <= $limit} {incr count} {
+        if {$count * $least >= $bleed_ohm} { return $count }
+    }
+    gomatt::fail [format "netlist: %d bias units of %g ohm at %s stay under the %g ohm bleed resistor" \
+        $limit $least $weakest $bleed_ohm]
+}
+
+proc gomatt::write::numbered {name count} {
+    set nets {}
+    for {set index 0} {$index < $count} {incr index} { lappend nets ${name}_$index }
+    return $nets
+}
+
+proc gomatt::write::decoder_ports {count} {
+    concat [numbered code $count] enable [numbered bypass $count] [numbered attenuate $count] vdd vss
+}
+
+# decoder row, one gate per output
+# sg13g2_nor2b_1 gives Y = B_N and not A, so enable goes to B_N and the code to A.
+proc gomatt::write::decoder {count} {
+    variable decoder_cells
+    set lines [list "* decoder, every output low while enable is low" ".subckt decoder_row [decoder_ports $count]"]
+    for {set index 0} {$index < $count} {incr index} {
+        dict for {output cell} $decoder_cells {
+            lappend lines "X${output}_gate_$index ${output}_$index code_$index enable vdd vss $cell"
+        }
+    }
+    lappend lines ".ends decoder_row" ""
+    join $lines \n
+}
+
+# SPICE text of the whole block, stages in the params' line order
+proc gomatt::write::netlist {params design fits} {
+    set stages [line_stages $params $design]
+    if {[catch {dict exists $fits typical} found] || !$found} { gomatt::fail "netlist: device fits lack corner typical" }
+    set fit [dict get $fits typical]
+    set bleed [bleed_units $fits $design]
+    set bits [dict get $design bits]
+    set count [llength $bits]
+
+    set text "* Generated by make netlist (tool/gomatt netlist) from the sizing. Do not edit.\n"
+    append text "* The decoder's kit cells are not included. A deck that runs this netlist\n"
+    append text "* includes sg13g2_stdcell.spice from the PDK itself.\n\n"
+
+    # stage subcircuits
+    foreach bit $bits {
+        append text [stage [lindex $stages [lsearch -exact [dict get $params order] $bit]] $design] \n
+    }
+    append text [decoder $count] \n
+
+    # top
+    set lines [list ".subckt step_attenuator rf_in rf_out [numbered code $count] enable vdd vss"]
+    lappend lines "Xdecoder [decoder_ports $count] decoder_row"
+    lappend lines "* stages along the line, rf_in side first"
+    set from rf_in
+    set position 0
+    foreach stage $stages {
+        incr position
+        set bit [dict get $stage bit]
+        set index [lsearch -exact $bits $bit]
+        set to [expr {$position == [llength $stages] ? "rf_out" : "line_$position"}]
+        set name [subckt_name $bit]
+        lappend lines "X$name $from $to bypass_$index attenuate_$index vss $name"
+        set from $to
+    }
+    lappend lines "* bleed resistor, $bleed bias units"
+    lappend lines {*}[resistor bleed_resistor rf_in vss [list [list $bleed 1]] \
+        [dict get $design bias_w_um] [dict get $design bias_l_um]]
+    lappend lines ".ends step_attenuator" ""
+    append text [join $lines \n]
 }

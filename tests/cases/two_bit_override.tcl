@@ -9,8 +9,14 @@ set finger_um 5.0
 set length_um 0.13
 set end_diffusion_um 0.34
 set shared_diffusion_um 0.38
-set gate_ohm 8000
 set max_fingers 64
+
+# gate resistors: at least gate_isolation times the on gate's reactance at
+# 0.5 GHz, unless gate_time_constants of the chain pass a third of settling_ns
+set gate_isolation 10
+set gate_time_constants 3
+set settling_ns 50.0
+set threshold_v 0.4
 
 # rppd units as drawn
 set rppd_w_um 2.0

@@ -41,8 +41,8 @@ test choose-permutations {five stages have 120 orders, each once} -body {
     list [llength $orders] [llength [lsort -unique $orders]]
 } -result {120 120}
 
-# cascade budgets
-
+# cascade budgets, with a 0.3 dB mismatch allowance so the state error budget is 1.2 dB
+set design [dict replace $design mismatch_allowance_db 0.3]
 set good {insertion_loss 3.0 input_return_loss 12.0 output_return_loss 12.0 state_error 0.5}
 
 foreach {figure past inside text} {
@@ -250,13 +250,14 @@ test choose-inventory-hand {capacitance inventory against a hand sum} -body {
 
 # candidates: verdicts and ranking
 
-set shares {step_error 0.2 return_loss 16.0 capacitance 0.08}
-set fine {step_error 0.1 return_loss 20.0 capacitance 0.05}
+set shares {step_error 0.2 return_loss 16.0 capacitance 0.08 settling 16.0}
+set fine {step_error 0.1 return_loss 20.0 capacitance 0.05 settling 10.0}
 
 foreach {figure past at text} {
     step_error 0.201 0.2 {step error 0.201 dB over its 0.200 dB share}
     return_loss 15.99 16.0 {return loss 15.99 dB under 16.00 dB}
     capacitance 0.081 0.08 {capacitance 0.081 pF over its 0.080 pF share}
+    settling 16.1 16.0 {settling 16.1 ns over 16.0 ns}
 } {
     test choose-misses-$figure "$figure just past its share is a reason, at the share is not" -body {
         list [gomatt::choose::misses [dict replace $fine $figure $past] $shares] \
@@ -269,26 +270,28 @@ proc row {name verdict args} {
 }
 
 test choose-rank-kept {kept rows by bypass loss, in both orders} -body {
-    set low [row low kept bypass_loss 0.3 step_error 0.1 return_loss 20 capacitance 0.05]
-    set high [row high kept bypass_loss 0.5 step_error 0.1 return_loss 20 capacitance 0.05]
+    set low [row low kept bypass_loss 0.3 step_error 0.1 return_loss 20 capacitance 0.05 settling 5]
+    set high [row high kept bypass_loss 0.5 step_error 0.1 return_loss 20 capacitance 0.05 settling 5]
     list [lmap row [gomatt::choose::rank [list $low $high] $shares] {dict get $row name}] \
          [lmap row [gomatt::choose::rank [list $high $low] $shares] {dict get $row name}]
 } -result {{low high} {low high}}
 
 test choose-rank-refused {refused rows by how far they miss, after the kept, in both orders} -body {
-    set near_miss [row near refused bypass_loss 0.1 step_error 0.22 return_loss 20 capacitance 0.05]
-    set far_miss [row far refused bypass_loss 0.1 step_error 0.1 return_loss 8 capacitance 0.05]
-    set kept [row kept kept bypass_loss 0.9 step_error 0.1 return_loss 20 capacitance 0.05]
+    set near_miss [row near refused bypass_loss 0.1 step_error 0.22 return_loss 20 capacitance 0.05 settling 5]
+    set far_miss [row far refused bypass_loss 0.1 step_error 0.1 return_loss 8 capacitance 0.05 settling 5]
+    set slow [row slow refused bypass_loss 0.1 step_error 0.1 return_loss 20 capacitance 0.05 settling 24]
+    set kept [row kept kept bypass_loss 0.9 step_error 0.1 return_loss 20 capacitance 0.05 settling 5]
     set unbuilt [row unbuilt {refused: cannot be built}]
-    list [lmap row [gomatt::choose::rank [list $unbuilt $far_miss $near_miss $kept] $shares] {dict get $row name}] \
-         [lmap row [gomatt::choose::rank [list $kept $near_miss $far_miss $unbuilt] $shares] {dict get $row name}]
-} -result {{kept near far unbuilt} {kept near far unbuilt}}
+    # excess: near 1.1, slow 1.5, far 2.0
+    list [lmap row [gomatt::choose::rank [list $unbuilt $far_miss $slow $near_miss $kept] $shares] {dict get $row name}] \
+         [lmap row [gomatt::choose::rank [list $kept $near_miss $slow $far_miss $unbuilt] $shares] {dict get $row name}]
+} -result {{kept near slow far unbuilt} {kept near slow far unbuilt}}
 
 test choose-rank-duplicates {a stage equal to an earlier one is dropped to the end and named} -body {
     set stage [ideal_stage pi 6]
-    set first [row first kept bypass_loss 0.3 step_error 0.1 return_loss 20 capacitance 0.05 stage $stage]
-    set again [row again kept bypass_loss 0.4 step_error 0.1 return_loss 20 capacitance 0.05 stage [dict replace $stage ksw 0.15]]
-    set other [row other kept bypass_loss 0.5 step_error 0.1 return_loss 20 capacitance 0.05 stage [dict replace $stage series_fingers 2]]
+    set first [row first kept settling 5 bypass_loss 0.3 step_error 0.1 return_loss 20 capacitance 0.05 stage $stage]
+    set again [row again kept settling 5 bypass_loss 0.4 step_error 0.1 return_loss 20 capacitance 0.05 stage [dict replace $stage ksw 0.15]]
+    set other [row other kept settling 5 bypass_loss 0.5 step_error 0.1 return_loss 20 capacitance 0.05 stage [dict replace $stage series_fingers 2]]
     set ranked [gomatt::choose::rank [list $other $again $first] $shares]
     list [lmap row $ranked {dict get $row name}] [dict get [lindex $ranked end] verdict] [dict exists [lindex $ranked end] stage]
 } -result {{first other again} {dropped: the same stage as index 0} 0}
@@ -311,19 +314,39 @@ test choose-trim-direction {the trim moves a long step back toward its bit} -bod
 
 # overrides
 
+# gate units of 48 over the count, as the isolation rule gives roughly
+proc swept_gates {} {
+    set fit [ideal_fit]
+    for {set count 1} {$count <= 64} {incr count} { dict set fit switch $count gate_units [expr {48 / $count}] }
+    return $fit
+}
+
 test choose-override-honoured {an override replaces the switch sizes} -body {
     set overridden [dict replace $design override {6 {series_fingers 3}}]
-    dict get [lindex [gomatt::choose::apply_overrides [list [ideal_stage pi 6]] $overridden] 0] series_fingers
-} -result 3
+    set stage [lindex [gomatt::choose::apply_overrides [list [ideal_stage pi 6]] $overridden [swept_gates]] 0]
+    list [dict get $stage series_fingers] [dict get $stage series_gate_units]
+} -result {3 16}
+
+test choose-override-scale {a series scale of a quarter takes a quarter of the fingers, rounded} -body {
+    set stage [dict replace [ideal_stage pi 6] series_fingers 10]
+    set overridden [dict replace $design override {6 {series_scale 0.25}}]
+    set stage [lindex [gomatt::choose::apply_overrides [list $stage] $overridden [swept_gates]] 0]
+    list [dict get $stage series_fingers] [dict get $stage series_gate_units]
+} -result {3 16}
+
+test choose-override-scale-bad {a series scale of 0 fails} -body {
+    set overridden [dict replace $design override {6 {series_scale 0}}]
+    input_fault { gomatt::choose::apply_overrides [list [ideal_stage pi 6]] $overridden [swept_gates] }
+} -result {bit 6: override series_scale '0' is not a positive number}
 
 test choose-override-bad-key {an override of an unknown key fails} -body {
     set overridden [dict replace $design override {6 {width 3}}]
-    input_fault { gomatt::choose::apply_overrides [list [ideal_stage pi 6]] $overridden }
-} -result {bit 6: override 'width' is not series_fingers or shunt_fingers}
+    input_fault { gomatt::choose::apply_overrides [list [ideal_stage pi 6]] $overridden [swept_gates] }
+} -result {bit 6: override 'width' is not series_fingers, shunt_fingers or series_scale}
 
 test choose-override-bad-value {an override of 0 fingers fails} -body {
     set overridden [dict replace $design override {6 {series_fingers 0}}]
-    input_fault { gomatt::choose::apply_overrides [list [ideal_stage pi 6]] $overridden }
+    input_fault { gomatt::choose::apply_overrides [list [ideal_stage pi 6]] $overridden [swept_gates] }
 } -result {bit 6: override series_fingers '0' is not a whole number above 0}
 
 # design files

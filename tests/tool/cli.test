@@ -16,7 +16,7 @@ test cli-override-honoured {an override that breaks a budget still writes every 
     set params [read $file]
     close $file
     set stage [lindex [dict get $params stages] [lsearch -exact [dict get $params order] 2]]
-    list $status [file exists $folder/sizing.md] [dict get $stage series_fingers] \
+    list $status [file exists $folder/choice.md] [dict get $stage series_fingers] \
         [regexp {gomatt: budget broken: } $output]
 } -result {0 1 64 1}
 

@@ -166,9 +166,10 @@ proc three_counts {args} {
     set figures [dict create]
     foreach count {1 2 3} {
         dict set figures "$count ron_op" [expr {120.0 / $count}]
+        dict set figures "$count c_gate_0g5" [expr {10.0 * $count}]
         foreach tag {0g5 1g5 2g5} {
             dict set figures "$count ron_ac_$tag" [expr {120.0 / $count}]
-            foreach name {c_on c_off_dg c_off_ds g_on g_off_dg} { dict set figures "$count ${name}_$tag" [expr {1.0 * $count}] }
+            foreach name {c_on c_off_dg c_off_ds c_off_sg g_on g_off_dg g_off_sg} { dict set figures "$count ${name}_$tag" [expr {1.0 * $count}] }
             dict set figures "$count g_off_ds_$tag" [expr {-0.5 * $count}]
         }
     }
@@ -188,6 +189,60 @@ test device-fit-table {the fit keeps every measured count} -body {
 test device-fit-negative {a negative capacitance at one count fails} -body {
     input_fault { gomatt::device::fit [three_counts "1 c_off_ds_0g5" -0.3] $three_setup }
 } -result {device: c_off_ds of -0.3 fF at 1 fingers and 0g5 is negative}
+
+# 100 fF at 0.5 GHz is 3183 ohm: ten times that is 31.8 units of 1000 ohm
+# and 35.4 units of 900 ohm with no body capacitance
+test device-gate-units {the fewest bias units over ten reactances at every corner, corners in both orders} -body {
+    set strong {"1 c_gate_0g5" 100.0 "rppd_bias_unit r_ohm" 1000.0 "rppd_bias_unit c_sub_0g5" 0.0}
+    set weak {"1 c_gate_0g5" 100.0 "rppd_bias_unit r_ohm" 900.0 "rppd_bias_unit c_sub_0g5" 0.0}
+    list [gomatt::device::gate_units [dict create a $strong] 1 10 1.0] \
+         [gomatt::device::gate_units [dict create a $strong b $weak] 1 10 1.0] \
+         [gomatt::device::gate_units [dict create b $weak a $strong] 1 10 1.0]
+} -result {{1 32} {1 36} {1 36}}
+
+test device-gate-units-edge {exactly ten reactances takes that many units, a little more one more} -body {
+    set reactance [expr {1.0 / (2 * acos(-1) * 0.5e9 * 100e-15)}]
+    set exact [list "1 c_gate_0g5" 100.0 "rppd_bias_unit r_ohm" [expr {10 * $reactance / 4}] "rppd_bias_unit c_sub_0g5" 0.0]
+    set short [list "1 c_gate_0g5" 100.0 "rppd_bias_unit r_ohm" [expr {10 * $reactance / 4 * 0.999}] "rppd_bias_unit c_sub_0g5" 0.0]
+    list [gomatt::device::gate_units [dict create a $exact] 1 10 1.0] [gomatt::device::gate_units [dict create a $short] 1 10 1.0]
+} -result {{1 4} {1 5}}
+
+# by hand: 4 units of 10 kOhm with 50 fF of body at 0.5 GHz. From the grounded
+# end: 10k, in parallel with 50 fF (b = 157.08 uS), plus 10k, and so on, the
+# gate node holding 25 fF: Z = 4333.0 - j6352.2 ohm, |Z| = 7689.3 ohm
+test device-gate-impedance-hand {the chain's impedance against the hand figure} -body {
+    format %.1f [gomatt::device::gate_impedance 4 10000.0 50e-15 [expr {2 * acos(-1) * 0.5e9}]]
+} -result 7689.3
+
+test device-gate-units-saturate {a chain that cannot isolate takes its most isolating length} -body {
+    # 10 fF gate: the chain of 7757 ohm, 1.53 fF units levels off near 1.4 reactances
+    set small {"1 c_gate_0g5" 10.0 "rppd_bias_unit r_ohm" 7757.0 "rppd_bias_unit c_sub_0g5" 1.53}
+    set units [dict get [gomatt::device::gate_units [dict create a $small] 1 10 1.0] 1]
+    set omega [expr {2 * acos(-1) * 0.5e9}]
+    set ratios [lmap number [list [expr {$units - 1}] $units [expr {$units + 1}]] {
+        expr {[gomatt::device::gate_impedance $number 7757.0 1.53e-15 $omega] * $omega * 10e-15}
+    }]
+    list [expr {[lindex $ratios 1] < 10}] [expr {[lindex $ratios 2] <= [lindex $ratios 1] * 1.001}] \
+         [expr {[lindex $ratios 1] > [lindex $ratios 0] * 1.001}]
+} -result {1 1 1}
+
+# 100 fF gate, units of 1000 ohm and 1 fF: 3 ns allows n (100 + 0.5 n) fF x 1000 ohm,
+# so 26 units (2.94 ns, where 27 take 3.06 ns), short of tenfold isolation, so all 26 are taken
+test device-gate-units-tau {a time constant limit caps the units} -body {
+    set gate {"1 c_gate_0g5" 100.0 "rppd_bias_unit r_ohm" 1000.0 "rppd_bias_unit c_sub_0g5" 1.0}
+    list [gomatt::device::gate_units [dict create a $gate] 1 10 3e-9] [format %.3g [gomatt::device::gate_tau 26 1000.0 1e-15 100e-15]] \
+         [format %.3g [gomatt::device::gate_tau 27 1000.0 1e-15 100e-15]]
+} -result {{1 26} 2.94e-09 3.06e-09}
+
+test device-gate-units-zero {a gate capacitance of zero fails} -body {
+    input_fault { gomatt::device::gate_units [dict create a {"1 c_gate_0g5" 0.0 "rppd_bias_unit r_ohm" 900.0 "rppd_bias_unit c_sub_0g5" 1.0}] 1 10 1.0 }
+} -result {device: gate capacitance 0.0 F at 1 fingers and a is not positive}
+
+test device-deck-gate-resistor {each count gets its own number of gate units in the deck} -body {
+    set text [gomatt::device::deck typical [dict replace $setup fingers {1 2} gate_units {1 5 2 3} unit_ohm 7000 unit_farad 1e-15]]
+    list [regexp {alterparam nf = 1\nalterparam nu = 5\n} $text] [regexp {alterparam nf = 2\nalterparam nu = 3\n} $text] \
+         [regexp {\nRron_g_5 ron_g_4 ron_g_supply \{nu >= 5 \? ru : 1e-3\}\n} $text] [regexp {Rron_g_6 } $text]
+} -result {1 1 1 0}
 
 test device-fit-negative-conductance {a negative drain self-conductance of the off switch fails} -body {
     input_fault { gomatt::device::fit [three_counts "2 g_off_ds_1g5" -2.5] $three_setup }

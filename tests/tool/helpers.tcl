@@ -20,15 +20,18 @@ proc near {value expected tolerance} {
 # and a 1 mohm rppd unit so that resistors are exact to 0.5 mohm. Pairs of
 # name and value in args set one figure at every count and frequency.
 proc ideal_fit {args} {
-    set figures [dict merge {ron 1e-6 c_on 0 c_off_dg 0 c_off_ds 0 g_on 0 g_off_dg 0 g_off_ds 0} $args]
+    set figures [dict merge {ron 1e-6 c_on 0 c_off_dg 0 c_off_ds 0 c_off_sg 0 g_on 0 g_off_dg 0 g_off_ds 0 g_off_sg 0} $args]
     set table {}
     for {set count 1} {$count <= 64} {incr count} {
         dict set table $count ron [dict get $figures ron]
-        foreach name {c_on c_off_dg c_off_ds g_on g_off_dg g_off_ds} {
+        dict set table $count c_gate 0.0
+        dict set table $count gate_units 1
+        foreach name {c_on c_off_dg c_off_ds c_off_sg g_on g_off_dg g_off_ds g_off_sg} {
             dict set table $count $name [dict create 0g5 [dict get $figures $name] 1g5 [dict get $figures $name] 2g5 [dict get $figures $name]]
         }
     }
-    dict create switch $table rppd_unit_ohm 0.001 rppd_unit_c_sub_ff {0g5 0 1g5 0 2g5 0}
+    dict create switch $table rppd_unit_ohm 0.001 rppd_unit_c_sub_ff {0g5 0 1g5 0 2g5 0} \
+        rppd_bias_unit_ohm 1000.0 rppd_bias_unit_c_sub_ff {0g5 0 1g5 0 2g5 0}
 }
 
 # A stage of exact ideal pad values, with one-finger switches
@@ -37,7 +40,8 @@ proc ideal_stage {type loss} {
     dict for {name value} [gomatt::pad::values $type $loss 50] {
         dict set resistors $name [list [list [expr {round($value * 1000)}] 1]]
     }
-    dict create type $type bit $loss pad_loss $loss ksw 0.25 series_fingers 1 shunt_fingers 1 resistors $resistors offset 0.0
+    dict create type $type bit $loss pad_loss $loss ksw 0.25 series_fingers 1 shunt_fingers 1 resistors $resistors offset 0.0 \
+        series_gate_units 1 shunt_gate_units 1
 }
 
 # The design with every layout factor at 1 and no extraction allowance

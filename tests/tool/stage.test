@@ -11,14 +11,17 @@ namespace eval hand {
 proc hand::c {re {im 0.0}} { complex $re $im }
 proc hand::db {x} { expr {20 * log10([mod $x])} }
 
-# S11 and S21 of a symmetric pi, end admittance ya and series impedance z,
-# from its Y parameters normalised to 50 ohm
-proc hand::pi_s {ya z} {
+# S11, S21 and S22 of a pi, end admittances ya and yb (yb = ya when not
+# given) and series impedance z, from its Y parameters normalised to 50 ohm
+proc hand::pi_s {ya z {yb {}}} {
+    if {$yb eq ""} { set yb $ya }
     set y11 [* [+ $ya [/ [c 1] $z]] [c 50]]
+    set y22 [* [+ $yb [/ [c 1] $z]] [c 50]]
     set y21 [* [/ [c -1] $z] [c 50]]
-    set denominator [- [* [+ [c 1] $y11] [+ [c 1] $y11]] [* $y21 $y21]]
-    list [/ [+ [* [- [c 1] $y11] [+ [c 1] $y11]] [* $y21 $y21]] $denominator] \
-         [/ [* [c -2] $y21] $denominator]
+    set denominator [- [* [+ [c 1] $y11] [+ [c 1] $y22]] [* $y21 $y21]]
+    list [/ [+ [* [- [c 1] $y11] [+ [c 1] $y22]] [* $y21 $y21]] $denominator] \
+         [/ [* [c -2] $y21] $denominator] \
+         [/ [+ [* [+ [c 1] $y11] [- [c 1] $y22]] [* $y21 $y21]] $denominator]
 }
 
 # S11 and S21 of a lone shunt admittance between 50 ohm ports
@@ -63,12 +66,21 @@ foreach name {c_off_dg c_off_ds} {
     } -result {}
 }
 
-test stage-hand-attenuate-c_off_dg {off series switch: c_off_dg at each end of the pad} -body {
-    set figures [gomatt::stage::figures [ideal_stage pi 6] attenuate [ideal_fit c_off_dg 500] 2g5 $design]
+test stage-hand-attenuate-c_off_dg {off series switch: c_off_dg and c_off_sg at the drain and source ends} -body {
+    set figures [gomatt::stage::figures [ideal_stage pi 6] attenuate [ideal_fit c_off_dg 500 c_off_sg 500] 2g5 $design]
     set ya [hand::c [expr {1.0 / $r_shunt}] [expr {$omega * 0.5e-12}]]
     lassign [hand::pi_s $ya [hand::c $r_series]] s11 s21
     agrees $figures $s11 $s21
 } -result {}
+
+test stage-hand-attenuate-c_off_sg {off series switch: c_off_sg at the source end, rf_out, only} -body {
+    set figures [gomatt::stage::figures [ideal_stage pi 6] attenuate [ideal_fit c_off_sg 500] 2g5 $design]
+    set ya [hand::c [expr {1.0 / $r_shunt}]]
+    set yb [hand::c [expr {1.0 / $r_shunt}] [expr {$omega * 0.5e-12}]]
+    lassign [hand::pi_s $ya [hand::c $r_series] $yb] s11 s21 s22
+    list [agrees $figures $s11 $s21] [near [dict get $figures return_out] [expr {-[hand::db $s22]}] 1e-4] \
+         [expr {[dict get $figures return_in] > [dict get $figures return_out] + 1}]
+} -result {{} 1 1}
 
 test stage-hand-attenuate-c_off_ds {off series switch: c_off_ds across R_S} -body {
     set figures [gomatt::stage::figures [ideal_stage pi 6] attenuate [ideal_fit c_off_ds 500] 2g5 $design]
@@ -126,8 +138,8 @@ foreach name {g_off_dg g_off_ds} {
     } -result {}
 }
 
-test stage-hand-attenuate-g_off_dg {off series switch: g_off_dg at each end of the pad} -body {
-    set figures [gomatt::stage::figures [ideal_stage pi 6] attenuate [ideal_fit g_off_dg 2000] 2g5 $design]
+test stage-hand-attenuate-g_off_dg {off series switch: g_off_dg and g_off_sg at the drain and source ends} -body {
+    set figures [gomatt::stage::figures [ideal_stage pi 6] attenuate [ideal_fit g_off_dg 2000 g_off_sg 2000] 2g5 $design]
     lassign [hand::pi_s [hand::c [expr {1.0 / $r_shunt + 2e-3}]] [hand::c $r_series]] s11 s21
     agrees $figures $s11 $s21
 } -result {}
@@ -137,6 +149,26 @@ test stage-hand-attenuate-g_off_ds {off series switch: g_off_ds across R_S} -bod
     lassign [hand::pi_s [hand::c [expr {1.0 / $r_shunt}]] [hand::c [expr {1.0 / (1.0 / $r_series + 2e-3)}]]] s11 s21
     agrees $figures $s11 $s21
 } -result {}
+
+# a chain of two 100 ohm units of 1 pF body at 2.5 GHz: C/2, R, C, R, C/2, so
+# Y11 = jwC/2 + 1/R - (1/R)^2 / (2/R + jwC) and Y21 = -(1/R)^2 / (2/R + jwC)
+test stage-resistor-chain-hand {a chain's inner node carries a whole unit's body} -body {
+    set fit [dict create rppd_unit_ohm 100.0 rppd_unit_c_sub_ff {2g5 1000.0}]
+    lassign [gomatt::stage::resistor_y $fit {{2 1}} 2g5] y11 y12 y21 y22
+    set b [expr {$omega * 1e-12}]
+    set inner [hand::c 0.02 $b]
+    set hand11 [hand::- [hand::c 0.01 [expr {$b / 2}]] [hand::/ [hand::c 1e-4] $inner]]
+    set hand21 [hand::/ [hand::c -1e-4] $inner]
+    list [near [lindex $y11 0] [lindex $hand11 0] 1e-12] [near [lindex $y11 1] [lindex $hand11 1] 1e-12] \
+         [near [lindex $y21 0] [lindex $hand21 0] 1e-12] [near [lindex $y21 1] [lindex $hand21 1] 1e-12]
+} -result {1 1 1 1}
+
+test stage-resistor-groups-parallel {two groups add their admittances} -body {
+    set fit [dict create rppd_unit_ohm 100.0 rppd_unit_c_sub_ff {2g5 0.0}]
+    lassign [gomatt::stage::resistor_y $fit {{1 3} {4 2}} 2g5] y11
+    # three 100 ohm units and two 400 ohm chains in parallel: 0.03 + 0.005 S
+    format %.6f [lindex $y11 0]
+} -result 0.035000
 
 # switch model
 
@@ -254,6 +286,46 @@ test stage-build-realised-ksw {K_SW built is the drawn Ron over the whole arm} -
     set drawn [dict get [gomatt::stage::resistor $fit [dict get $stage resistors r_shunt] 1g5] ohm]
     near [dict get $stage ksw_built] [expr {$ron / ($ron + $drawn)}] 1e-9
 } -result 1
+
+# settling: 2 bias units of 1 kOhm on a 100 fF gate give tau = 0.2 ns
+
+proc gate_fit {ron} {
+    set fit [ideal_fit ron $ron]
+    for {set count 1} {$count <= 64} {incr count} { dict set fit switch $count c_gate 100.0 }
+    return $fit
+}
+
+test stage-settling-falling {near-ideal switches: only a falling gate counts, tau ln(Vdd/Vt)} -body {
+    set stage [dict replace [ideal_stage pi 6] series_gate_units 2 shunt_gate_units 2]
+    format %.4f [gomatt::stage::settling $stage [gate_fit 1e-6] $design 1.2]
+} -result [format %.4f [expr {0.2 * log(1.2 / 0.4)}]]
+
+# loss in dB of a symmetric pi of shunt y and series z between 50 ohm ports
+proc pi_loss {y z} {
+    expr {20 * log10((2 * (1 + $z * $y) + $z / 50.0 + $y * 50.0 * (2 + $z * $y)) / 2)}
+}
+
+test stage-settling-rising {a rising gate: tau ln(S Vdd / (0.1 dB (Vdd - Vt))), with S by hand} -body {
+    # 10 ohm switches; series gate tau 0.2 ns, shunt gate tau 0.1 ns
+    set stage [dict replace [ideal_stage pi 6] series_gate_units 2 shunt_gate_units 1]
+    set ron 10.0
+    # bypass: R_S with the on series switch across it, arms open
+    proc bypass {ron} { pi_loss 0.0 [expr {1.0 / (1.0 / $ron + 1.0 / $::r_series)}] }
+    # attenuate: arms of R_P and the on shunt switch, series switch open
+    proc attenuate {ron} { pi_loss [expr {1.0 / ($::r_shunt + $ron)}] $::r_series }
+    set times {}
+    foreach {state rising falling} {bypass 0.2 0.1 attenuate 0.1 0.2} {
+        set sensitivity [expr {abs([$state [expr {$ron * 1.01}]] - [$state $ron]) / 0.01}]
+        lappend times [expr {$rising * log(max(1, $sensitivity * 1.2 / (0.1 * 0.8)))}] [expr {$falling * log(3.0)}]
+    }
+    format "%.4f %.4f" [gomatt::stage::settling $stage [gate_fit $ron] $design 1.2] [tcl::mathfunc::max {*}$times]
+} -match regexp -result {^(\S+) \1$}
+
+test stage-bad-gate-table {a switch without a gate capacitance fails} -body {
+    set fit [ideal_fit]
+    dict unset fit switch 1 c_gate
+    input_fault { gomatt::stage::settling [ideal_stage pi 6] $fit $design 1.2 }
+} -result {stage: device fit has no gate capacitance for 1 fingers}
 
 test stage-build-bad-offset {an offset that is not a number fails} -body {
     input_fault { gomatt::stage::build pi 6 0.25 8 $design [unit_fit 1.0] {} abc }

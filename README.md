@@ -1,6 +1,6 @@
 # gomatt
 
-gomatt is a 5-bit digitally stepped attenuator for 0.5 to 2.5 GHz receive chains on IHP SG13G2. Five switched resistive stages of 1, 2, 4, 8 and 16 dB give 0 to 31 dB in 1 dB steps, matched to 50 ohm in every state. Each stage is a pi, T or bridged-T pad with sg13_lv_nmos switches and rppd resistors. A Tcl package (`gomatt`, in `tool/`) sizes the stages from ngspice sweeps of the kit's devices at each corner and writes each stage as a SPICE subcircuit (the netlist of the whole block is not written yet), Magic Tcl scripts in `layout/` draw the cells, and `signoff` judges the result after extraction.
+gomatt is a 5-bit digitally stepped attenuator for 0.5 to 2.5 GHz receive chains on IHP SG13G2. Five switched resistive stages of 1, 2, 4, 8 and 16 dB give 0 to 31 dB in 1 dB steps, matched to 50 ohm in every state. Each stage is a pi, T or bridged-T pad with sg13_lv_nmos switches and rppd resistors. A Tcl package (`gomatt`, in `tool/`) sizes the stages from ngspice sweeps of the kit's devices at each corner and writes the netlist of the whole block, Magic Tcl scripts in `layout/` draw the cells, and `signoff` judges the result after extraction.
 
 ## Set-up
 
@@ -13,15 +13,26 @@ On a machine with the chip tools and the IHP SG13G2 kit under `$PDK_ROOT`:
 
 ## Sizing
 
-`design/step_attenuator.tcl` holds the bits, band, impedance, kit, switch finger, rppd units and budgets. `make sizing` runs the ngspice sweeps of sg13_lv_nmos (every count from 1 to 64 fingers) and rppd at seven corners (`tool/gomatt characterise`) and then chooses the pad, K_SW, switch widths and order of each stage (`tool/gomatt size`). It writes `build/sizing/step_attenuator.params.tcl` and the report `doc/sizing.md`, and prints every budget the result breaks. `make stage-compare` writes each chosen stage as a schematic of kit devices and holds the tool's stage model to ngspice on it (`tool/gomatt compare-stages`).
+`design/step_attenuator.tcl` holds the bits, band, impedance, kit, switch finger, rppd units and budgets. `make sizing` runs the ngspice sweeps of sg13_lv_nmos (every count from 1 to 64 fingers) and rppd at seven corners (`tool/gomatt characterise`) and then chooses the pad, K_SW, switch widths and order of each stage (`tool/gomatt size`). It writes `build/sizing/step_attenuator.params.tcl` and the report `doc/sizing.md`, and prints every budget the result breaks. `make netlist` writes the whole block to `build/netlist/step_attenuator.spice` (`tool/gomatt netlist`), with the stages in their chosen order, a decoder row of kit cells and a bleed resistor of at least 20 kOhm from rf_in to VSS at every corner. `make docs` copies it to `netlist/`, where signoff holds it equal to the one just built. `make stage-compare` writes each chosen stage as a schematic of kit devices and holds the tool's stage model to ngspice on it (`tool/gomatt compare-stages`). `make prediction` holds the tool's typical prediction of the whole line (`tool/gomatt predict`) to the sparam bench on the schematic and adds both to the sizing report.
+
+Each switch group's gate resistor is a chain of rppd bias units chosen by the tool from two conditions, isolation of the gate at 0.5 GHz and settling, and the device sweeps hold each finger count's gate through its own chain. The sizing report gives both conditions for every group.
 
 | Report | Contents |
 | --- | --- |
 | doc/switch_characterisation.md | on-resistance and capacitances per um, rppd units, at every corner |
 | doc/switch_finger.md | the extracted switch_array against its schematic |
-| doc/sizing.md | the chosen stages, every candidate, predicted figures and margins at every corner, the trim |
+| doc/sizing.md | the chosen stages, gate resistors, every candidate, predicted figures and margins at every corner, the trim, and the prediction against the schematic |
 | doc/stage_compare.md | each chosen stage in the tool's model against ngspice on its schematic |
 | doc/design_review.rst | findings on the architecture and what covers each |
+
+## Benches
+
+The block's schematic is `netlist/step_attenuator.spice`, and signoff runs the spec rows' benches on it until the top layout exists.
+
+| Bench | What it runs | Figures |
+| --- | --- | --- |
+| benches/sparam.sp | `.sp` from 0.5 to 2.5 GHz in 41 points, every code and enable low, through the decoder from vdd; `benches/sparam_figures.py` reduces the written S parameters | insertion_loss_db, input_return_loss_db, output_return_loss_db, state_error_db, state_error_rms_db, phase_spread_deg, enable_low_transmission_db |
+| benches/ac_ports.sp | `.ac` with 50 ohm port terminations, driven from each port in turn, every code | none; `make sparam-agreement` reduces it to S with scikit-rf (`checks/sparam_agreement.py`) and holds it to the sparam bench within 0.05 dB and 0.5 degrees at typical |
 
 The project needs `signoff`, the sign-off tool of the team, on PATH. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only items that are listed, with their reasons, in `signoff/pending`.
 

@@ -9,43 +9,56 @@ Stages are listed in line order from rf_in. K_SW built is the shunt switch's dra
 
 | Bit (dB) | Pad | Sized for (dB) | K_SW aimed | K_SW built | Series switch | Shunt switch | Resistors |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| 2 | pi | 2.751 | 0.08 | 0.074 | 8 x 5.0 um | 6 x 5.0 um | r_shunt: 1 in parallel; r_series: 18 in parallel + 1 of 4 in series |
-| 16 | pi | 16.694 | 0.15 | 0.151 | 24 x 5.0 um | 14 x 5.0 um | r_shunt: 5 in parallel + 1 of 6 in series; r_series: 3 of 2 in series + 1 of 4 in series |
-| 1 | pi | 1.405 | 0.25 | 0.227 | 12 x 5.0 um | 1 x 5.0 um | r_shunt: 1 of 2 in series + 1 of 9 in series; r_series: 36 in parallel |
-| 8 | pi | 8.488 | 0.15 | 0.143 | 32 x 5.0 um | 9 x 5.0 um | r_shunt: 3 in parallel + 1 of 9 in series; r_series: 5 in parallel + 1 of 6 in series |
-| 4 | pi | 4.601 | 0.25 | 0.243 | 20 x 5.0 um | 3 x 5.0 um | r_shunt: 2 in parallel; r_series: 10 in parallel + 3 of 5 in series |
+| 4 | pi | 4.864 | 0.25 | 0.258 | 12 x 5.0 um | 3 x 5.0 um | r_shunt: 2 in parallel + 1 of 6 in series; r_series: 10 in parallel |
+| 1 | pi | 1.514 | 0.12 | 0.123 | 8 x 5.0 um | 2 x 5.0 um | r_shunt: 1 of 3 in series + 1 of 4 in series; r_series: 33 in parallel + 1 of 2 in series |
+| 8 | pi | 8.435 | 0.12 | 0.116 | 32 x 5.0 um | 11 x 5.0 um | r_shunt: 3 in parallel; r_series: 5 in parallel + 1 of 5 in series |
+| 16 | pi | 16.591 | 0.15 | 0.150 | 40 x 5.0 um | 14 x 5.0 um | r_shunt: 5 in parallel + 1 of 7 in series; r_series: 3 of 2 in series + 2 of 7 in series |
+| 2 | pi | 3.010 | 0.25 | 0.243 | 4 x 5.0 um | 2 x 5.0 um | r_shunt: 1 in parallel + 1 of 3 in series; r_series: 16 in parallel + 2 of 3 in series |
+
+## Gate resistors
+
+Each switch group's gate resistor is whole rppd bias units in series, the fewest whose impedance at 0.5 GHz, body capacitance included, is at least 10 times the on gate's reactance at every corner, unless that chain is too slow. The settling estimate is the slowest over both state changes and the budget corners: a rising gate settles when the state's loss is within 0.1 dB (its sensitivity to on-resistance times the on-resistance excess, with Vt = 0.4 V), a falling gate once it is under Vt. It is held to a third of the 50.0 ns settling limit.
+
+| Bit (dB) | Series gate | Isolation | Series tau (ns) | Shunt gate | Isolation | Shunt tau (ns) | Settling (ns) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| 4 | 6 units, 46.5 kOhm | 12.6 | 4.76 | 9 units, 69.8 kOhm | 3.7 | 2.29 | 10.7 |
+| 1 | 8 units, 62.1 kOhm | 9.4 | 4.46 | 9 units, 69.8 kOhm | 2.6 | 1.73 | 5.6 |
+| 8 | 2 units, 15.5 kOhm | 12.5 | 4.01 | 6 units, 46.5 kOhm | 11.6 | 4.39 | 9.5 |
+| 16 | 1 unit, 7.8 kOhm | 7.8 | 2.49 | 5 units, 38.8 kOhm | 13.0 | 4.55 | 13.3 |
+| 2 | 9 units, 69.8 kOhm | 4.9 | 2.85 | 9 units, 69.8 kOhm | 2.6 | 1.73 | 5.3 |
+
+Isolation is the chain's impedance over the gate's reactance at 0.5 GHz, and the time constant is the chain's Elmore figure with its body capacitance, both at typical. A group whose isolation is under 10 was capped by its time constant, which may not pass a third of the settling limit over 3. The settling column is the worst over the budget corners.
 
 ## Predicted figures
 
-Budgets: insertion loss at most 5.0 dB, return loss at least 10.0 dB, state error at most 1.20 dB (1.5 dB less 0.3 dB for mismatch). Budgets are held at typical, slow_hot, fast_cold, slow_cold, fast_hot_low, slow_fet_bcs, fast_fet_wcs.
+Budgets: insertion loss at most 5.0 dB, return loss at least 10.0 dB, state error at most 1.40 dB (1.5 dB less 0.1 dB for mismatch). Budgets are held at typical, slow_hot, fast_cold, slow_cold, fast_hot_low, slow_fet_bcs, fast_fet_wcs.
 
 | Corner | Insertion loss (dB) | Input return loss (dB) | Output return loss (dB) | State error (dB) | RMS state error (dB) | Phase spread (deg) |
 | --- | --- | --- | --- | --- | --- | --- |
-| typical | 2.90 | 11.30 | 10.66 | 0.72 | 0.46 | 16.0 |
-| slow_hot | 3.40 | 10.66 | 10.01 | 0.58 | 0.35 | 16.3 |
-| fast_cold | 2.66 | 11.66 | 11.04 | 0.96 | 0.64 | 15.9 |
-| slow_cold | 2.88 | 11.34 | 10.64 | 1.08 | 0.65 | 15.9 |
-| fast_hot_low | 3.31 | 10.78 | 10.27 | 1.28 | 0.70 | 16.5 |
-| slow_fet_bcs | 3.24 | 10.75 | 10.15 | 0.97 | 0.53 | 16.3 |
-| fast_fet_wcs | 2.77 | 11.60 | 10.94 | 1.24 | 0.74 | 16.1 |
+| typical | 3.15 | 10.44 | 10.55 | 0.86 | 0.57 | 19.2 |
+| slow_hot | 3.65 | 9.85 | 9.92 | 0.57 | 0.34 | 19.6 |
+| fast_cold | 2.88 | 10.82 | 10.93 | 1.14 | 0.77 | 19.0 |
+| slow_cold | 3.16 | 10.39 | 10.56 | 1.22 | 0.75 | 19.3 |
+| fast_hot_low | 3.48 | 10.13 | 10.12 | 1.20 | 0.64 | 19.3 |
+| slow_fet_bcs | 3.44 | 10.09 | 10.10 | 0.89 | 0.47 | 19.0 |
+| fast_fet_wcs | 3.05 | 10.60 | 10.77 | 1.38 | 0.84 | 19.8 |
 
 ## Capacitance to ground at slow_hot, code 0
 
 | Item | pF |
 | --- | --- |
-| on series switches | 0.332 |
-| off shunt switches | 0.236 |
-| rppd bodies | 0.135 |
+| on series switches | 0.339 |
+| off shunt switches | 0.227 |
+| rppd bodies | 0.125 |
 | extraction allowance | 0.100 |
-| total | 0.803 |
+| total | 0.791 |
 
 The budget is 0.80 pF.
 
 ## Broken budgets
 
-- state_error at fast_hot_low: 1.275 dB against at most 1.200 dB
-- state_error at fast_fet_wcs: 1.244 dB against at most 1.200 dB
-- capacitance at slow_hot: 0.803 pF against at most 0.800 pF
+- input_return_loss at slow_hot: 9.851 dB against at least 10.000 dB
+- output_return_loss at slow_hot: 9.924 dB against at least 10.000 dB
 
 ## Margins
 
@@ -53,665 +66,676 @@ Each budget's worst figure over the budget corners and the band, and its margin 
 
 | Budget | Limit | Worst | At | Margin |
 | --- | --- | --- | --- | --- |
-| insertion_loss | at most 5.00 dB | 3.397 dB | slow_hot | +1.603 dB |
-| input_return_loss | at least 10.00 dB | 10.661 dB | slow_hot | +0.661 dB |
-| output_return_loss | at least 10.00 dB | 10.009 dB | slow_hot | +0.009 dB |
-| state_error | at most 1.20 dB | 1.275 dB | fast_hot_low | -0.075 dB |
-| capacitance | at most 0.80 pF | 0.803 pF | slow_hot | -0.003 pF |
+| insertion_loss | at most 5.00 dB | 3.653 dB | slow_hot | +1.347 dB |
+| input_return_loss | at least 10.00 dB | 9.851 dB | slow_hot | -0.149 dB |
+| output_return_loss | at least 10.00 dB | 9.924 dB | slow_hot | -0.076 dB |
+| state_error | at most 1.40 dB | 1.384 dB | fast_fet_wcs | +0.016 dB |
+| capacitance | at most 0.80 pF | 0.791 pF | slow_hot | +0.009 pF |
 
 ## Search
 
 The search starts from the first candidate of every bit. Each bit in turn, largest first, then takes whichever of its first 16 candidates gives the line the greatest least margin, until a pass changes nothing. The least margin is taken over every budget and budget corner in dB, with capacitance counted at 10 dB per pF. The order along the line is searched over all permutations at the start and again for the result.
 
-A trim then moves the step of one bit at a time by 0.08, 0.04 and 0.02 dB, rebuilds that stage from whole resistor units and keeps the move only where the rebuilt line's least margin rises. The trim was kept. It raised the least margin from -0.094 dB to -0.075 dB with step offsets of 2 dB +0.00 dB, 16 dB +0.00 dB, 1 dB -0.04 dB, 8 dB +0.00 dB, 4 dB +0.00 dB.
+A trim then moves the step of one bit at a time by 0.08, 0.04 and 0.02 dB, rebuilds that stage from whole resistor units and keeps the move only where the rebuilt line's least margin rises. The trim was kept. It raised the least margin from -0.162 dB to -0.149 dB with step offsets of 4 dB +0.04 dB, 1 dB +0.00 dB, 8 dB -0.04 dB, 16 dB +0.08 dB, 2 dB +0.00 dB.
 
 | Step | Candidate index by bit | Least margin (dB) | Broken budgets |
 | --- | --- | --- | --- |
-| 1 | 1 dB: 0, 2 dB: 0, 4 dB: 0, 8 dB: 0, 16 dB: 0 | -0.807 | 13 |
-| 2 | 1 dB: 0, 2 dB: 0, 4 dB: 0, 8 dB: 0, 16 dB: 1 | -0.525 | 7 |
-| 3 | 1 dB: 0, 2 dB: 0, 4 dB: 0, 8 dB: 0, 16 dB: 5 | -0.391 | 6 |
-| 4 | 1 dB: 0, 2 dB: 0, 4 dB: 0, 8 dB: 0, 16 dB: 11 | -0.383 | 6 |
-| 5 | 1 dB: 0, 2 dB: 0, 4 dB: 0, 8 dB: 0, 16 dB: 13 | -0.362 | 9 |
-| 6 | 1 dB: 0, 2 dB: 0, 4 dB: 0, 8 dB: 2, 16 dB: 13 | -0.268 | 8 |
-| 7 | 1 dB: 0, 2 dB: 0, 4 dB: 0, 8 dB: 5, 16 dB: 13 | -0.216 | 4 |
-| 8 | 1 dB: 0, 2 dB: 0, 4 dB: 0, 8 dB: 15, 16 dB: 13 | -0.190 | 4 |
-| 9 | 1 dB: 0, 2 dB: 0, 4 dB: 6, 8 dB: 15, 16 dB: 13 | -0.173 | 2 |
-| 10 | 1 dB: 0, 2 dB: 0, 4 dB: 7, 8 dB: 15, 16 dB: 13 | -0.155 | 2 |
-| 11 | 1 dB: 0, 2 dB: 1, 4 dB: 7, 8 dB: 15, 16 dB: 13 | -0.137 | 2 |
-| 12 | 1 dB: 0, 2 dB: 5, 4 dB: 7, 8 dB: 15, 16 dB: 13 | -0.128 | 2 |
-| 13 | 1 dB: 2, 2 dB: 5, 4 dB: 7, 8 dB: 15, 16 dB: 13 | -0.094 | 4 |
+| 1 | 1 dB: 0, 2 dB: 0, 4 dB: 0, 8 dB: 0, 16 dB: 0 | -1.267 | 15 |
+| 2 | 1 dB: 0, 2 dB: 0, 4 dB: 0, 8 dB: 0, 16 dB: 1 | -0.850 | 12 |
+| 3 | 1 dB: 0, 2 dB: 0, 4 dB: 0, 8 dB: 0, 16 dB: 4 | -0.772 | 12 |
+| 4 | 1 dB: 0, 2 dB: 0, 4 dB: 0, 8 dB: 0, 16 dB: 5 | -0.695 | 9 |
+| 5 | 1 dB: 0, 2 dB: 0, 4 dB: 0, 8 dB: 0, 16 dB: 13 | -0.646 | 8 |
+| 6 | 1 dB: 0, 2 dB: 0, 4 dB: 0, 8 dB: 2, 16 dB: 13 | -0.553 | 7 |
+| 7 | 1 dB: 0, 2 dB: 0, 4 dB: 0, 8 dB: 4, 16 dB: 13 | -0.485 | 7 |
+| 8 | 1 dB: 0, 2 dB: 0, 4 dB: 0, 8 dB: 14, 16 dB: 13 | -0.481 | 7 |
+| 9 | 1 dB: 0, 2 dB: 0, 4 dB: 3, 8 dB: 14, 16 dB: 13 | -0.445 | 4 |
+| 10 | 1 dB: 0, 2 dB: 0, 4 dB: 15, 8 dB: 14, 16 dB: 13 | -0.280 | 4 |
+| 11 | 1 dB: 1, 2 dB: 0, 4 dB: 15, 8 dB: 14, 16 dB: 13 | -0.224 | 1 |
 
-The least margin of the result is -0.075 dB.
+The least margin of the result is -0.149 dB.
 
 ## Rows not predicted
 
-The tool does not yet predict input P1dB, settling, area or decoder current, and holds the mismatch row only through the allowance above. The benches of the block will measure them.
+The tool does not yet predict input P1dB, area or decoder current, and holds the mismatch row only through the allowance above. The benches of the block will measure them.
 
 ## Candidates
 
-A candidate is kept when, at every budget corner and over the band, its step error is within its share, its return loss in both states is at least 16.0 dB, and its capacitance at slow_hot is within its share. Kept candidates are ranked by bypass loss and the refused by how far they miss. Index 0 is the first choice.
+A candidate is kept when, at every budget corner and over the band, its step error is within its share, its return loss in both states is at least 16.0 dB, its capacitance at slow_hot is within its share and its settling estimate is within a third of the settling limit. Kept candidates are ranked by bypass loss and the refused by how far they miss. Index 0 is the first choice.
 
 ### 1 dB (step error share 0.20 dB, capacitance share 0.080 pF)
 
-| Index | Pad | K_SW | Series fingers | Bypass loss (dB) | Step error (dB) | Return loss (dB) | Capacitance (pF) | Verdict |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | pi | 0.12 | 4 | 0.761 | 0.087 | 22.03 | 0.079 | kept |
-| 1 | pi | 0.08 | 4 | 0.777 | 0.090 | 21.93 | 0.093 | refused: capacitance 0.093 pF over its 0.080 pF share |
-| 2 | pi | 0.25 | 12 | 0.528 | 0.080 | 24.18 | 0.098 | refused: capacitance 0.098 pF over its 0.080 pF share |
-| 3 | pi | 0.25 | 8 | 0.623 | 0.089 | 23.13 | 0.102 | refused: capacitance 0.102 pF over its 0.080 pF share |
-| 4 | pi | 0.25 | 4 | 0.770 | 0.102 | 21.64 | 0.104 | refused: capacitance 0.104 pF over its 0.080 pF share |
-| 5 | pi | 0.08 | 8 | 0.638 | 0.083 | 23.24 | 0.107 | refused: capacitance 0.107 pF over its 0.080 pF share |
-| 6 | pi | 0.25 | 16 | 0.465 | 0.082 | 24.45 | 0.112 | refused: capacitance 0.112 pF over its 0.080 pF share |
-| 7 | pi | 0.12 | 12 | 0.541 | 0.074 | 23.81 | 0.117 | refused: capacitance 0.117 pF over its 0.080 pF share |
-| 8 | pi | 0.12 | 16 | 0.479 | 0.070 | 24.04 | 0.127 | refused: capacitance 0.127 pF over its 0.080 pF share |
-| 9 | pi | 0.12 | 8 | 0.649 | 0.107 | 22.56 | 0.138 | refused: capacitance 0.138 pF over its 0.080 pF share |
-| 10 | bridged_t | 0.15 | 4 | 0.762 | 0.091 | 21.07 | 0.139 | refused: capacitance 0.139 pF over its 0.080 pF share |
-| 11 | pi | 0.08 | 12 | 0.567 | 0.095 | 23.31 | 0.141 | refused: capacitance 0.141 pF over its 0.080 pF share |
-| 12 | pi | 0.12 | 20 | 0.437 | 0.063 | 23.84 | 0.143 | refused: capacitance 0.143 pF over its 0.080 pF share |
-| 13 | bridged_t | 0.25 | 4 | 0.763 | 0.093 | 20.89 | 0.144 | refused: capacitance 0.144 pF over its 0.080 pF share |
-| 14 | bridged_t | 0.12 | 4 | 0.768 | 0.085 | 20.93 | 0.144 | refused: capacitance 0.144 pF over its 0.080 pF share |
-| 15 | pi | 0.15 | 20 | 0.436 | 0.065 | 23.72 | 0.146 | refused: capacitance 0.146 pF over its 0.080 pF share |
-| 16 | pi | 0.25 | 24 | 0.392 | 0.079 | 23.75 | 0.149 | refused: capacitance 0.149 pF over its 0.080 pF share |
-| 17 | bridged_t | 0.25 | 8 | 0.622 | 0.085 | 21.91 | 0.150 | refused: capacitance 0.150 pF over its 0.080 pF share |
-| 18 | pi | 0.08 | 20 | 0.453 | 0.073 | 23.52 | 0.155 | refused: capacitance 0.155 pF over its 0.080 pF share |
-| 19 | bridged_t | 0.15 | 8 | 0.629 | 0.079 | 21.84 | 0.155 | refused: capacitance 0.155 pF over its 0.080 pF share |
-| 20 | pi | 0.08 | 24 | 0.406 | 0.065 | 23.64 | 0.155 | refused: capacitance 0.155 pF over its 0.080 pF share |
-| 21 | pi | 0.08 | 16 | 0.509 | 0.091 | 23.22 | 0.157 | refused: capacitance 0.157 pF over its 0.080 pF share |
-| 22 | bridged_t | 0.12 | 8 | 0.634 | 0.078 | 21.78 | 0.159 | refused: capacitance 0.159 pF over its 0.080 pF share |
-| 23 | bridged_t | 0.25 | 12 | 0.537 | 0.083 | 22.20 | 0.163 | refused: capacitance 0.163 pF over its 0.080 pF share |
-| 24 | bridged_t | 0.08 | 4 | 0.786 | 0.097 | 20.69 | 0.163 | refused: capacitance 0.163 pF over its 0.080 pF share |
-| 25 | bridged_t | 0.08 | 8 | 0.641 | 0.084 | 21.71 | 0.164 | refused: capacitance 0.164 pF over its 0.080 pF share |
-| 26 | pi | 0.15 | 28 | 0.369 | 0.080 | 23.19 | 0.166 | refused: capacitance 0.166 pF over its 0.080 pF share |
-| 27 | bridged_t | 0.12 | 12 | 0.542 | 0.069 | 22.13 | 0.167 | refused: capacitance 0.167 pF over its 0.080 pF share |
-| 28 | pi | 0.12 | 32 | 0.346 | 0.060 | 23.20 | 0.169 | refused: capacitance 0.169 pF over its 0.080 pF share |
-| 29 | pi | 0.12 | 28 | 0.376 | 0.068 | 23.10 | 0.171 | refused: capacitance 0.171 pF over its 0.080 pF share |
-| 30 | pi | 0.25 | 20 | 0.453 | 0.103 | 22.66 | 0.175 | refused: capacitance 0.175 pF over its 0.080 pF share |
-| 31 | pi | 0.15 | 24 | 0.419 | 0.079 | 22.86 | 0.175 | refused: capacitance 0.175 pF over its 0.080 pF share |
-| 32 | bridged_t | 0.15 | 12 | 0.548 | 0.082 | 21.87 | 0.176 | refused: capacitance 0.176 pF over its 0.080 pF share |
-| 33 | pi | 0.15 | 36 | 0.320 | 0.075 | 22.91 | 0.177 | refused: capacitance 0.177 pF over its 0.080 pF share |
-| 34 | pi | 0.15 | 32 | 0.346 | 0.078 | 22.74 | 0.179 | refused: capacitance 0.179 pF over its 0.080 pF share |
-| 35 | bridged_t | 0.08 | 12 | 0.555 | 0.083 | 21.83 | 0.180 | refused: capacitance 0.180 pF over its 0.080 pF share |
-| 36 | bridged_t | 0.08 | 16 | 0.486 | 0.065 | 22.12 | 0.180 | refused: capacitance 0.180 pF over its 0.080 pF share |
-| 37 | bridged_t | 0.15 | 16 | 0.484 | 0.069 | 22.00 | 0.182 | refused: capacitance 0.182 pF over its 0.080 pF share |
-| 38 | bridged_t | 0.12 | 16 | 0.485 | 0.072 | 22.02 | 0.182 | refused: capacitance 0.182 pF over its 0.080 pF share |
-| 39 | pi | 0.12 | 24 | 0.424 | 0.084 | 22.62 | 0.182 | refused: capacitance 0.182 pF over its 0.080 pF share |
-| 40 | bridged_t | 0.25 | 16 | 0.483 | 0.086 | 21.88 | 0.185 | refused: capacitance 0.185 pF over its 0.080 pF share |
-| 41 | bridged_t | 0.12 | 20 | 0.437 | 0.063 | 22.05 | 0.187 | refused: capacitance 0.187 pF over its 0.080 pF share |
-| 42 | pi | 0.08 | 28 | 0.399 | 0.077 | 22.51 | 0.189 | refused: capacitance 0.189 pF over its 0.080 pF share |
-| 43 | bridged_t | 0.25 | 20 | 0.438 | 0.083 | 21.80 | 0.193 | refused: capacitance 0.193 pF over its 0.080 pF share |
-| 44 | bridged_t | 0.08 | 20 | 0.448 | 0.066 | 21.73 | 0.198 | refused: capacitance 0.198 pF over its 0.080 pF share |
-| 45 | pi | 0.12 | 36 | 0.342 | 0.065 | 22.00 | 0.202 | refused: capacitance 0.202 pF over its 0.080 pF share |
-| 46 | bridged_t | 0.15 | 20 | 0.447 | 0.074 | 21.56 | 0.202 | refused: capacitance 0.202 pF over its 0.080 pF share |
-| 47 | bridged_t | 0.12 | 24 | 0.405 | 0.059 | 21.66 | 0.202 | refused: capacitance 0.202 pF over its 0.080 pF share |
-| 48 | pi | 0.08 | 40 | 0.326 | 0.056 | 21.99 | 0.204 | refused: capacitance 0.204 pF over its 0.080 pF share |
-| 49 | pi | 0.08 | 32 | 0.381 | 0.068 | 21.93 | 0.206 | refused: capacitance 0.206 pF over its 0.080 pF share |
-| 50 | pi | 0.08 | 36 | 0.354 | 0.068 | 21.87 | 0.208 | refused: capacitance 0.208 pF over its 0.080 pF share |
-| 51 | pi | 0.15 | 40 | 0.316 | 0.076 | 21.73 | 0.208 | refused: capacitance 0.208 pF over its 0.080 pF share |
-| 52 | bridged_t | 0.15 | 24 | 0.409 | 0.075 | 21.45 | 0.209 | refused: capacitance 0.209 pF over its 0.080 pF share |
-| 53 | bridged_t | 0.15 | 28 | 0.377 | 0.064 | 21.35 | 0.213 | refused: capacitance 0.213 pF over its 0.080 pF share |
-| 54 | bridged_t | 0.08 | 24 | 0.422 | 0.067 | 21.18 | 0.219 | refused: capacitance 0.219 pF over its 0.080 pF share |
-| 55 | pi | 0.12 | 40 | 0.332 | 0.066 | 21.41 | 0.219 | refused: capacitance 0.219 pF over its 0.080 pF share |
-| 56 | bridged_t | 0.25 | 24 | 0.419 | 0.088 | 21.00 | 0.222 | refused: capacitance 0.222 pF over its 0.080 pF share |
-| 57 | bridged_t | 0.12 | 28 | 0.385 | 0.064 | 20.99 | 0.225 | refused: capacitance 0.225 pF over its 0.080 pF share |
-| 58 | bridged_t | 0.15 | 32 | 0.358 | 0.065 | 20.85 | 0.230 | refused: capacitance 0.230 pF over its 0.080 pF share |
-| 59 | bridged_t | 0.25 | 28 | 0.390 | 0.085 | 20.73 | 0.233 | refused: capacitance 0.233 pF over its 0.080 pF share |
-| 60 | bridged_t | 0.25 | 36 | 0.335 | 0.074 | 20.72 | 0.234 | refused: capacitance 0.234 pF over its 0.080 pF share |
-| 61 | bridged_t | 0.12 | 32 | 0.368 | 0.063 | 20.52 | 0.241 | refused: capacitance 0.241 pF over its 0.080 pF share |
-| 62 | bridged_t | 0.08 | 28 | 0.409 | 0.067 | 20.49 | 0.243 | refused: capacitance 0.243 pF over its 0.080 pF share |
-| 63 | bridged_t | 0.15 | 36 | 0.345 | 0.063 | 20.31 | 0.247 | refused: capacitance 0.247 pF over its 0.080 pF share |
-| 64 | bridged_t | 0.25 | 32 | 0.372 | 0.090 | 20.29 | 0.248 | refused: capacitance 0.248 pF over its 0.080 pF share |
-| 65 | bridged_t | 0.12 | 36 | 0.358 | 0.063 | 19.98 | 0.259 | refused: capacitance 0.259 pF over its 0.080 pF share |
-| 66 | bridged_t | 0.15 | 40 | 0.332 | 0.064 | 19.90 | 0.261 | refused: capacitance 0.261 pF over its 0.080 pF share |
-| 67 | bridged_t | 0.25 | 40 | 0.332 | 0.078 | 19.88 | 0.261 | refused: capacitance 0.261 pF over its 0.080 pF share |
-| 68 | bridged_t | 0.08 | 32 | 0.404 | 0.091 | 19.72 | 0.271 | refused: capacitance 0.271 pF over its 0.080 pF share |
-| 69 | bridged_t | 0.08 | 36 | 0.385 | 0.091 | 19.41 | 0.281 | refused: capacitance 0.281 pF over its 0.080 pF share |
-| 70 | bridged_t | 0.12 | 40 | 0.361 | 0.071 | 19.21 | 0.287 | refused: capacitance 0.287 pF over its 0.080 pF share |
-| 71 | bridged_t | 0.08 | 40 | 0.373 | 0.077 | 19.03 | 0.294 | refused: capacitance 0.294 pF over its 0.080 pF share |
-| 72 | tee | 0.08 | 4 |  | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 73 | tee | 0.08 | 8 |  | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 74 | tee | 0.08 | 12 |  | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 75 | tee | 0.08 | 16 |  | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 76 | tee | 0.08 | 20 |  | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 77 | tee | 0.08 | 24 |  | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 78 | tee | 0.08 | 28 |  | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 79 | tee | 0.08 | 32 |  | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 80 | tee | 0.08 | 36 |  | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 81 | tee | 0.08 | 40 |  | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 82 | tee | 0.12 | 4 |  | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 83 | tee | 0.12 | 8 |  | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 84 | tee | 0.12 | 12 |  | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 85 | tee | 0.12 | 16 |  | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 86 | tee | 0.12 | 20 |  | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 87 | tee | 0.12 | 24 |  | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 88 | tee | 0.12 | 28 |  | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 89 | tee | 0.12 | 32 |  | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 90 | tee | 0.12 | 36 |  | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 91 | tee | 0.12 | 40 |  | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 92 | tee | 0.15 | 4 |  | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 93 | tee | 0.15 | 8 |  | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 94 | tee | 0.15 | 12 |  | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 95 | tee | 0.15 | 16 |  | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 96 | tee | 0.15 | 20 |  | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 97 | tee | 0.15 | 24 |  | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 98 | tee | 0.15 | 28 |  | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 99 | tee | 0.15 | 32 |  | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 100 | tee | 0.15 | 36 |  | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 101 | tee | 0.15 | 40 |  | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 102 | tee | 0.25 | 4 |  | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 103 | tee | 0.25 | 8 |  | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 104 | tee | 0.25 | 12 |  | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 105 | tee | 0.25 | 16 |  | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 106 | tee | 0.25 | 20 |  | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 107 | tee | 0.25 | 24 |  | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 108 | tee | 0.25 | 28 |  | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 109 | tee | 0.25 | 32 |  | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 110 | tee | 0.25 | 36 |  | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 111 | tee | 0.25 | 40 |  | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 112 | pi | 0.15 | 4 | 0.761 | 0.087 | 22.03 | 0.079 | dropped: the same stage as index 0 |
-| 113 | pi | 0.15 | 12 | 0.541 | 0.074 | 23.81 | 0.117 | dropped: the same stage as index 7 |
-| 114 | pi | 0.15 | 16 | 0.479 | 0.070 | 24.04 | 0.127 | dropped: the same stage as index 8 |
-| 115 | pi | 0.15 | 8 | 0.649 | 0.107 | 22.56 | 0.138 | dropped: the same stage as index 9 |
-| 116 | pi | 0.25 | 28 | 0.369 | 0.080 | 23.19 | 0.166 | dropped: the same stage as index 26 |
-| 117 | pi | 0.25 | 36 | 0.320 | 0.075 | 22.91 | 0.177 | dropped: the same stage as index 33 |
-| 118 | pi | 0.25 | 32 | 0.346 | 0.078 | 22.74 | 0.179 | dropped: the same stage as index 34 |
-| 119 | pi | 0.25 | 40 | 0.316 | 0.076 | 21.73 | 0.208 | dropped: the same stage as index 51 |
+| Index | Pad | K_SW | Series fingers | Bypass loss (dB) | Step error (dB) | Return loss (dB) | Capacitance (pF) | Settling (ns) | Verdict |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 0 | pi | 0.25 | 4 | 0.732 | 0.098 | 21.72 | 0.082 | 3.5 | refused: capacitance 0.082 pF over its 0.080 pF share |
+| 1 | pi | 0.12 | 8 | 0.587 | 0.072 | 23.28 | 0.084 | 5.6 | refused: capacitance 0.084 pF over its 0.080 pF share |
+| 2 | pi | 0.25 | 8 | 0.600 | 0.090 | 22.87 | 0.106 | 5.6 | refused: capacitance 0.106 pF over its 0.080 pF share |
+| 3 | pi | 0.08 | 8 | 0.618 | 0.089 | 22.94 | 0.112 | 5.6 | refused: capacitance 0.112 pF over its 0.080 pF share |
+| 4 | pi | 0.12 | 4 | 0.775 | 0.129 | 21.73 | 0.118 | 3.5 | refused: capacitance 0.118 pF over its 0.080 pF share |
+| 5 | pi | 0.12 | 12 | 0.527 | 0.081 | 23.54 | 0.122 | 6.0 | refused: capacitance 0.122 pF over its 0.080 pF share |
+| 6 | pi | 0.25 | 20 | 0.398 | 0.077 | 24.20 | 0.124 | 4.8 | refused: capacitance 0.124 pF over its 0.080 pF share |
+| 7 | bridged_t | 0.25 | 4 | 0.731 | 0.092 | 21.07 | 0.124 | 3.5 | refused: capacitance 0.124 pF over its 0.080 pF share |
+| 8 | pi | 0.12 | 16 | 0.455 | 0.065 | 23.61 | 0.132 | 5.2 | refused: capacitance 0.132 pF over its 0.080 pF share |
+| 9 | pi | 0.15 | 24 | 0.364 | 0.068 | 24.22 | 0.132 | 5.7 | refused: capacitance 0.132 pF over its 0.080 pF share |
+| 10 | pi | 0.08 | 4 | 0.796 | 0.130 | 21.29 | 0.140 | 3.5 | refused: capacitance 0.140 pF over its 0.080 pF share |
+| 11 | bridged_t | 0.08 | 4 | 0.741 | 0.088 | 20.92 | 0.141 | 5.6 | refused: capacitance 0.141 pF over its 0.080 pF share |
+| 12 | bridged_t | 0.15 | 4 | 0.738 | 0.092 | 20.87 | 0.142 | 3.5 | refused: capacitance 0.142 pF over its 0.080 pF share |
+| 13 | pi | 0.08 | 12 | 0.545 | 0.089 | 23.00 | 0.142 | 6.0 | refused: capacitance 0.142 pF over its 0.080 pF share |
+| 14 | pi | 0.25 | 12 | 0.555 | 0.111 | 23.09 | 0.144 | 6.0 | refused: capacitance 0.144 pF over its 0.080 pF share |
+| 15 | bridged_t | 0.12 | 4 | 0.751 | 0.089 | 20.76 | 0.148 | 4.2 | refused: capacitance 0.148 pF over its 0.080 pF share |
+| 16 | pi | 0.25 | 24 | 0.375 | 0.077 | 23.59 | 0.149 | 5.7 | refused: capacitance 0.149 pF over its 0.080 pF share |
+| 17 | bridged_t | 0.25 | 8 | 0.598 | 0.086 | 21.75 | 0.149 | 5.6 | refused: capacitance 0.149 pF over its 0.080 pF share |
+| 18 | pi | 0.25 | 16 | 0.471 | 0.099 | 23.02 | 0.152 | 5.2 | refused: capacitance 0.152 pF over its 0.080 pF share |
+| 19 | pi | 0.08 | 20 | 0.425 | 0.076 | 23.40 | 0.152 | 4.8 | refused: capacitance 0.152 pF over its 0.080 pF share |
+| 20 | bridged_t | 0.12 | 8 | 0.603 | 0.074 | 21.63 | 0.156 | 5.6 | refused: capacitance 0.156 pF over its 0.080 pF share |
+| 21 | pi | 0.15 | 16 | 0.479 | 0.096 | 22.98 | 0.157 | 5.2 | refused: capacitance 0.157 pF over its 0.080 pF share |
+| 22 | pi | 0.08 | 16 | 0.488 | 0.086 | 22.95 | 0.159 | 5.2 | refused: capacitance 0.159 pF over its 0.080 pF share |
+| 23 | bridged_t | 0.12 | 12 | 0.514 | 0.068 | 22.07 | 0.162 | 6.0 | refused: capacitance 0.162 pF over its 0.080 pF share |
+| 24 | pi | 0.12 | 20 | 0.429 | 0.080 | 22.99 | 0.163 | 4.8 | refused: capacitance 0.163 pF over its 0.080 pF share |
+| 25 | bridged_t | 0.25 | 12 | 0.516 | 0.085 | 21.99 | 0.164 | 6.0 | refused: capacitance 0.164 pF over its 0.080 pF share |
+| 26 | pi | 0.12 | 32 | 0.327 | 0.056 | 23.03 | 0.170 | 5.0 | refused: capacitance 0.170 pF over its 0.080 pF share |
+| 27 | pi | 0.08 | 24 | 0.398 | 0.080 | 22.94 | 0.171 | 5.7 | refused: capacitance 0.171 pF over its 0.080 pF share |
+| 28 | pi | 0.15 | 28 | 0.363 | 0.088 | 22.99 | 0.171 | 4.4 | refused: capacitance 0.171 pF over its 0.080 pF share |
+| 29 | bridged_t | 0.15 | 12 | 0.519 | 0.074 | 21.82 | 0.171 | 6.0 | refused: capacitance 0.171 pF over its 0.080 pF share |
+| 30 | pi | 0.12 | 28 | 0.358 | 0.062 | 22.92 | 0.171 | 4.4 | refused: capacitance 0.171 pF over its 0.080 pF share |
+| 31 | bridged_t | 0.12 | 16 | 0.457 | 0.062 | 22.12 | 0.173 | 5.2 | refused: capacitance 0.173 pF over its 0.080 pF share |
+| 32 | bridged_t | 0.15 | 8 | 0.620 | 0.089 | 21.25 | 0.174 | 5.6 | refused: capacitance 0.174 pF over its 0.080 pF share |
+| 33 | pi | 0.15 | 32 | 0.328 | 0.078 | 22.76 | 0.176 | 5.0 | refused: capacitance 0.176 pF over its 0.080 pF share |
+| 34 | pi | 0.15 | 36 | 0.303 | 0.070 | 22.76 | 0.178 | 5.7 | refused: capacitance 0.178 pF over its 0.080 pF share |
+| 35 | bridged_t | 0.08 | 12 | 0.531 | 0.078 | 21.61 | 0.181 | 6.0 | refused: capacitance 0.181 pF over its 0.080 pF share |
+| 36 | bridged_t | 0.08 | 8 | 0.634 | 0.096 | 21.15 | 0.182 | 5.6 | refused: capacitance 0.182 pF over its 0.080 pF share |
+| 37 | pi | 0.08 | 32 | 0.340 | 0.058 | 22.60 | 0.183 | 5.0 | refused: capacitance 0.183 pF over its 0.080 pF share |
+| 38 | bridged_t | 0.15 | 20 | 0.414 | 0.064 | 22.01 | 0.184 | 4.8 | refused: capacitance 0.184 pF over its 0.080 pF share |
+| 39 | bridged_t | 0.25 | 16 | 0.463 | 0.084 | 21.73 | 0.185 | 5.2 | refused: capacitance 0.185 pF over its 0.080 pF share |
+| 40 | bridged_t | 0.08 | 16 | 0.466 | 0.074 | 21.81 | 0.185 | 5.2 | refused: capacitance 0.185 pF over its 0.080 pF share |
+| 41 | pi | 0.12 | 24 | 0.408 | 0.082 | 22.34 | 0.187 | 5.7 | refused: capacitance 0.187 pF over its 0.080 pF share |
+| 42 | pi | 0.08 | 28 | 0.384 | 0.076 | 22.41 | 0.189 | 4.4 | refused: capacitance 0.189 pF over its 0.080 pF share |
+| 43 | bridged_t | 0.12 | 20 | 0.417 | 0.068 | 21.81 | 0.191 | 4.8 | refused: capacitance 0.191 pF over its 0.080 pF share |
+| 44 | pi | 0.08 | 36 | 0.319 | 0.058 | 22.31 | 0.192 | 5.7 | refused: capacitance 0.192 pF over its 0.080 pF share |
+| 45 | bridged_t | 0.15 | 16 | 0.472 | 0.075 | 21.55 | 0.193 | 5.2 | refused: capacitance 0.193 pF over its 0.080 pF share |
+| 46 | bridged_t | 0.25 | 20 | 0.420 | 0.078 | 21.64 | 0.195 | 4.8 | refused: capacitance 0.195 pF over its 0.080 pF share |
+| 47 | bridged_t | 0.25 | 24 | 0.379 | 0.075 | 21.73 | 0.196 | 5.7 | refused: capacitance 0.196 pF over its 0.080 pF share |
+| 48 | bridged_t | 0.08 | 20 | 0.431 | 0.066 | 21.51 | 0.202 | 4.9 | refused: capacitance 0.202 pF over its 0.080 pF share |
+| 49 | bridged_t | 0.12 | 24 | 0.389 | 0.061 | 21.46 | 0.205 | 5.7 | refused: capacitance 0.205 pF over its 0.080 pF share |
+| 50 | pi | 0.12 | 36 | 0.333 | 0.071 | 21.74 | 0.208 | 5.7 | refused: capacitance 0.208 pF over its 0.080 pF share |
+| 51 | pi | 0.15 | 40 | 0.313 | 0.075 | 21.68 | 0.209 | 3.1 | refused: capacitance 0.209 pF over its 0.080 pF share |
+| 52 | bridged_t | 0.15 | 24 | 0.390 | 0.069 | 21.30 | 0.210 | 5.7 | refused: capacitance 0.210 pF over its 0.080 pF share |
+| 53 | pi | 0.08 | 40 | 0.323 | 0.063 | 21.67 | 0.211 | 3.1 | refused: capacitance 0.211 pF over its 0.080 pF share |
+| 54 | bridged_t | 0.15 | 28 | 0.363 | 0.064 | 21.24 | 0.214 | 4.4 | refused: capacitance 0.214 pF over its 0.080 pF share |
+| 55 | bridged_t | 0.25 | 28 | 0.364 | 0.078 | 21.15 | 0.217 | 4.4 | refused: capacitance 0.217 pF over its 0.080 pF share |
+| 56 | pi | 0.12 | 40 | 0.331 | 0.066 | 21.38 | 0.220 | 3.1 | refused: capacitance 0.220 pF over its 0.080 pF share |
+| 57 | bridged_t | 0.08 | 24 | 0.405 | 0.064 | 21.01 | 0.221 | 5.7 | refused: capacitance 0.221 pF over its 0.080 pF share |
+| 58 | bridged_t | 0.12 | 28 | 0.374 | 0.060 | 20.91 | 0.226 | 4.4 | refused: capacitance 0.226 pF over its 0.080 pF share |
+| 59 | bridged_t | 0.08 | 32 | 0.346 | 0.057 | 20.79 | 0.230 | 5.0 | refused: capacitance 0.230 pF over its 0.080 pF share |
+| 60 | bridged_t | 0.15 | 32 | 0.345 | 0.064 | 20.74 | 0.231 | 5.0 | refused: capacitance 0.231 pF over its 0.080 pF share |
+| 61 | bridged_t | 0.25 | 36 | 0.321 | 0.072 | 20.53 | 0.238 | 5.7 | refused: capacitance 0.238 pF over its 0.080 pF share |
+| 62 | bridged_t | 0.12 | 32 | 0.363 | 0.067 | 20.50 | 0.242 | 5.0 | refused: capacitance 0.242 pF over its 0.080 pF share |
+| 63 | bridged_t | 0.15 | 36 | 0.331 | 0.065 | 20.33 | 0.245 | 5.7 | refused: capacitance 0.245 pF over its 0.080 pF share |
+| 64 | bridged_t | 0.25 | 32 | 0.360 | 0.091 | 20.13 | 0.251 | 5.0 | refused: capacitance 0.251 pF over its 0.080 pF share |
+| 65 | bridged_t | 0.08 | 28 | 0.410 | 0.081 | 20.02 | 0.258 | 4.9 | refused: capacitance 0.258 pF over its 0.080 pF share |
+| 66 | bridged_t | 0.25 | 40 | 0.328 | 0.076 | 19.96 | 0.258 | 3.1 | refused: capacitance 0.258 pF over its 0.080 pF share |
+| 67 | bridged_t | 0.15 | 40 | 0.335 | 0.066 | 19.86 | 0.263 | 3.1 | refused: capacitance 0.263 pF over its 0.080 pF share |
+| 68 | bridged_t | 0.12 | 36 | 0.371 | 0.075 | 19.92 | 0.266 | 5.7 | refused: capacitance 0.266 pF over its 0.080 pF share |
+| 69 | bridged_t | 0.08 | 40 | 0.349 | 0.074 | 19.47 | 0.277 | 4.2 | refused: capacitance 0.277 pF over its 0.080 pF share |
+| 70 | bridged_t | 0.08 | 36 | 0.366 | 0.069 | 19.45 | 0.278 | 5.7 | refused: capacitance 0.278 pF over its 0.080 pF share |
+| 71 | bridged_t | 0.12 | 40 | 0.362 | 0.072 | 19.18 | 0.288 | 3.5 | refused: capacitance 0.288 pF over its 0.080 pF share |
+| 72 | tee | 0.08 | 4 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 73 | tee | 0.08 | 8 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 74 | tee | 0.08 | 12 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 75 | tee | 0.08 | 16 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 76 | tee | 0.08 | 20 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 77 | tee | 0.08 | 24 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 78 | tee | 0.08 | 28 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 79 | tee | 0.08 | 32 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 80 | tee | 0.08 | 36 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 81 | tee | 0.08 | 40 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 82 | tee | 0.12 | 4 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 83 | tee | 0.12 | 8 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 84 | tee | 0.12 | 12 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 85 | tee | 0.12 | 16 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 86 | tee | 0.12 | 20 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 87 | tee | 0.12 | 24 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 88 | tee | 0.12 | 28 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 89 | tee | 0.12 | 32 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 90 | tee | 0.12 | 36 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 91 | tee | 0.12 | 40 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 92 | tee | 0.15 | 4 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 93 | tee | 0.15 | 8 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 94 | tee | 0.15 | 12 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 95 | tee | 0.15 | 16 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 96 | tee | 0.15 | 20 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 97 | tee | 0.15 | 24 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 98 | tee | 0.15 | 28 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 99 | tee | 0.15 | 32 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 100 | tee | 0.15 | 36 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 101 | tee | 0.15 | 40 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 102 | tee | 0.25 | 4 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 103 | tee | 0.25 | 8 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 104 | tee | 0.25 | 12 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 105 | tee | 0.25 | 16 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 106 | tee | 0.25 | 20 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 107 | tee | 0.25 | 24 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 108 | tee | 0.25 | 28 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 109 | tee | 0.25 | 32 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 110 | tee | 0.25 | 36 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 111 | tee | 0.25 | 40 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 112 | pi | 0.15 | 8 | 0.587 | 0.072 | 23.28 | 0.084 | 5.6 | dropped: the same stage as index 1 |
+| 113 | pi | 0.15 | 4 | 0.775 | 0.129 | 21.73 | 0.118 | 3.5 | dropped: the same stage as index 4 |
+| 114 | pi | 0.15 | 12 | 0.527 | 0.081 | 23.54 | 0.122 | 6.0 | dropped: the same stage as index 5 |
+| 115 | pi | 0.15 | 20 | 0.429 | 0.080 | 22.99 | 0.163 | 4.8 | dropped: the same stage as index 24 |
+| 116 | pi | 0.25 | 28 | 0.363 | 0.088 | 22.99 | 0.171 | 4.4 | dropped: the same stage as index 28 |
+| 117 | pi | 0.25 | 32 | 0.328 | 0.078 | 22.76 | 0.176 | 5.0 | dropped: the same stage as index 33 |
+| 118 | pi | 0.25 | 36 | 0.303 | 0.070 | 22.76 | 0.178 | 5.7 | dropped: the same stage as index 34 |
+| 119 | pi | 0.25 | 40 | 0.313 | 0.075 | 21.68 | 0.209 | 3.1 | dropped: the same stage as index 51 |
 
 ### 2 dB (step error share 0.20 dB, capacitance share 0.080 pF)
 
-| Index | Pad | K_SW | Series fingers | Bypass loss (dB) | Step error (dB) | Return loss (dB) | Capacitance (pF) | Verdict |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | pi | 0.25 | 8 | 0.867 | 0.144 | 20.94 | 0.068 | kept |
-| 1 | pi | 0.25 | 12 | 0.710 | 0.141 | 22.38 | 0.086 | refused: capacitance 0.086 pF over its 0.080 pF share |
-| 2 | pi | 0.25 | 4 | 1.158 | 0.161 | 18.49 | 0.088 | refused: capacitance 0.088 pF over its 0.080 pF share |
-| 3 | pi | 0.08 | 4 | 1.174 | 0.139 | 18.55 | 0.090 | refused: capacitance 0.090 pF over its 0.080 pF share |
-| 4 | pi | 0.15 | 8 | 0.873 | 0.126 | 20.84 | 0.090 | refused: capacitance 0.090 pF over its 0.080 pF share |
-| 5 | pi | 0.08 | 8 | 0.880 | 0.114 | 20.94 | 0.090 | refused: capacitance 0.090 pF over its 0.080 pF share |
-| 6 | pi | 0.12 | 4 | 1.169 | 0.141 | 18.53 | 0.093 | refused: capacitance 0.093 pF over its 0.080 pF share |
-| 7 | tee | 0.25 | 4 | 1.123 | 0.158 | 18.56 | 0.099 | refused: capacitance 0.099 pF over its 0.080 pF share |
-| 8 | tee | 0.15 | 4 | 1.126 | 0.137 | 18.56 | 0.107 | refused: capacitance 0.107 pF over its 0.080 pF share |
-| 9 | pi | 0.12 | 8 | 0.887 | 0.127 | 20.64 | 0.115 | refused: capacitance 0.115 pF over its 0.080 pF share |
-| 10 | tee | 0.08 | 4 | 1.136 | 0.133 | 18.54 | 0.117 | refused: capacitance 0.117 pF over its 0.080 pF share |
-| 11 | tee | 0.12 | 4 | 1.136 | 0.146 | 18.46 | 0.121 | refused: capacitance 0.121 pF over its 0.080 pF share |
-| 12 | tee | 0.25 | 8 | 0.862 | 0.148 | 20.41 | 0.122 | refused: capacitance 0.122 pF over its 0.080 pF share |
-| 13 | pi | 0.25 | 16 | 0.611 | 0.140 | 22.69 | 0.124 | refused: capacitance 0.124 pF over its 0.080 pF share |
-| 14 | tee | 0.12 | 8 | 0.861 | 0.112 | 20.46 | 0.124 | refused: capacitance 0.124 pF over its 0.080 pF share |
-| 15 | tee | 0.15 | 8 | 0.859 | 0.123 | 20.43 | 0.125 | refused: capacitance 0.125 pF over its 0.080 pF share |
-| 16 | bridged_t | 0.25 | 4 | 1.132 | 0.144 | 18.38 | 0.127 | refused: capacitance 0.127 pF over its 0.080 pF share |
-| 17 | bridged_t | 0.25 | 8 | 0.861 | 0.148 | 20.26 | 0.132 | refused: capacitance 0.132 pF over its 0.080 pF share |
-| 18 | tee | 0.15 | 12 | 0.705 | 0.116 | 21.54 | 0.135 | refused: capacitance 0.135 pF over its 0.080 pF share |
-| 19 | pi | 0.15 | 4 | 1.191 | 0.166 | 18.29 | 0.137 | refused: capacitance 0.137 pF over its 0.080 pF share |
-| 20 | pi | 0.15 | 12 | 0.734 | 0.128 | 21.59 | 0.138 | refused: capacitance 0.138 pF over its 0.080 pF share |
-| 21 | bridged_t | 0.15 | 4 | 1.141 | 0.137 | 18.32 | 0.138 | refused: capacitance 0.138 pF over its 0.080 pF share |
-| 22 | pi | 0.25 | 20 | 0.543 | 0.135 | 22.95 | 0.140 | refused: capacitance 0.140 pF over its 0.080 pF share |
-| 23 | pi | 0.12 | 20 | 0.549 | 0.112 | 22.98 | 0.141 | refused: capacitance 0.141 pF over its 0.080 pF share |
-| 24 | tee | 0.15 | 16 | 0.606 | 0.108 | 22.21 | 0.142 | refused: capacitance 0.142 pF over its 0.080 pF share |
-| 25 | tee | 0.25 | 16 | 0.606 | 0.167 | 22.00 | 0.149 | refused: capacitance 0.149 pF over its 0.080 pF share |
-| 26 | tee | 0.12 | 12 | 0.714 | 0.114 | 21.28 | 0.149 | refused: capacitance 0.149 pF over its 0.080 pF share |
-| 27 | tee | 0.25 | 20 | 0.531 | 0.158 | 22.54 | 0.150 | refused: capacitance 0.150 pF over its 0.080 pF share |
-| 28 | tee | 0.08 | 8 | 0.876 | 0.122 | 20.16 | 0.150 | refused: capacitance 0.150 pF over its 0.080 pF share |
-| 29 | pi | 0.08 | 16 | 0.642 | 0.111 | 22.29 | 0.151 | refused: capacitance 0.151 pF over its 0.080 pF share |
-| 30 | pi | 0.08 | 20 | 0.562 | 0.108 | 22.78 | 0.152 | refused: capacitance 0.152 pF over its 0.080 pF share |
-| 31 | pi | 0.12 | 28 | 0.445 | 0.103 | 23.27 | 0.154 | refused: capacitance 0.154 pF over its 0.080 pF share |
-| 32 | tee | 0.25 | 12 | 0.716 | 0.145 | 21.12 | 0.154 | refused: capacitance 0.154 pF over its 0.080 pF share |
-| 33 | pi | 0.08 | 12 | 0.756 | 0.122 | 21.39 | 0.156 | refused: capacitance 0.156 pF over its 0.080 pF share |
-| 34 | pi | 0.12 | 24 | 0.496 | 0.124 | 22.90 | 0.157 | refused: capacitance 0.157 pF over its 0.080 pF share |
-| 35 | bridged_t | 0.12 | 4 | 1.158 | 0.148 | 18.21 | 0.159 | refused: capacitance 0.159 pF over its 0.080 pF share |
-| 36 | tee | 0.08 | 12 | 0.729 | 0.109 | 21.06 | 0.164 | refused: capacitance 0.164 pF over its 0.080 pF share |
-| 37 | pi | 0.15 | 24 | 0.496 | 0.109 | 22.61 | 0.164 | refused: capacitance 0.164 pF over its 0.080 pF share |
-| 38 | bridged_t | 0.12 | 12 | 0.720 | 0.111 | 20.92 | 0.165 | refused: capacitance 0.165 pF over its 0.080 pF share |
-| 39 | bridged_t | 0.25 | 12 | 0.723 | 0.145 | 20.88 | 0.165 | refused: capacitance 0.165 pF over its 0.080 pF share |
-| 40 | bridged_t | 0.08 | 4 | 1.170 | 0.145 | 18.22 | 0.166 | refused: capacitance 0.166 pF over its 0.080 pF share |
-| 41 | pi | 0.08 | 24 | 0.510 | 0.108 | 22.72 | 0.166 | refused: capacitance 0.166 pF over its 0.080 pF share |
-| 42 | pi | 0.15 | 16 | 0.643 | 0.130 | 21.73 | 0.167 | refused: capacitance 0.167 pF over its 0.080 pF share |
-| 43 | bridged_t | 0.15 | 12 | 0.721 | 0.113 | 20.86 | 0.168 | refused: capacitance 0.168 pF over its 0.080 pF share |
-| 44 | pi | 0.12 | 32 | 0.414 | 0.103 | 22.92 | 0.168 | refused: capacitance 0.168 pF over its 0.080 pF share |
-| 45 | bridged_t | 0.25 | 16 | 0.615 | 0.140 | 21.51 | 0.169 | refused: capacitance 0.169 pF over its 0.080 pF share |
-| 46 | bridged_t | 0.15 | 8 | 0.879 | 0.122 | 19.77 | 0.170 | refused: capacitance 0.170 pF over its 0.080 pF share |
-| 47 | pi | 0.12 | 12 | 0.766 | 0.126 | 21.05 | 0.171 | refused: capacitance 0.171 pF over its 0.080 pF share |
-| 48 | bridged_t | 0.12 | 16 | 0.621 | 0.110 | 21.45 | 0.173 | refused: capacitance 0.173 pF over its 0.080 pF share |
-| 49 | bridged_t | 0.12 | 8 | 0.888 | 0.118 | 19.77 | 0.173 | refused: capacitance 0.173 pF over its 0.080 pF share |
-| 50 | tee | 0.08 | 20 | 0.547 | 0.091 | 21.94 | 0.173 | refused: capacitance 0.173 pF over its 0.080 pF share |
-| 51 | tee | 0.08 | 16 | 0.626 | 0.109 | 21.48 | 0.175 | refused: capacitance 0.175 pF over its 0.080 pF share |
-| 52 | tee | 0.12 | 20 | 0.545 | 0.102 | 21.76 | 0.178 | refused: capacitance 0.178 pF over its 0.080 pF share |
-| 53 | tee | 0.12 | 16 | 0.627 | 0.111 | 21.32 | 0.179 | refused: capacitance 0.179 pF over its 0.080 pF share |
-| 54 | bridged_t | 0.15 | 16 | 0.625 | 0.119 | 21.22 | 0.181 | refused: capacitance 0.181 pF over its 0.080 pF share |
-| 55 | pi | 0.08 | 28 | 0.471 | 0.105 | 22.36 | 0.183 | refused: capacitance 0.183 pF over its 0.080 pF share |
-| 56 | pi | 0.12 | 16 | 0.659 | 0.133 | 21.36 | 0.184 | refused: capacitance 0.184 pF over its 0.080 pF share |
-| 57 | bridged_t | 0.25 | 20 | 0.542 | 0.136 | 21.51 | 0.184 | refused: capacitance 0.184 pF over its 0.080 pF share |
-| 58 | bridged_t | 0.08 | 8 | 0.904 | 0.129 | 19.67 | 0.185 | refused: capacitance 0.185 pF over its 0.080 pF share |
-| 59 | tee | 0.25 | 24 | 0.486 | 0.157 | 21.79 | 0.185 | refused: capacitance 0.185 pF over its 0.080 pF share |
-| 60 | bridged_t | 0.12 | 20 | 0.550 | 0.103 | 21.54 | 0.186 | refused: capacitance 0.186 pF over its 0.080 pF share |
-| 61 | tee | 0.25 | 28 | 0.441 | 0.148 | 21.92 | 0.188 | refused: capacitance 0.188 pF over its 0.080 pF share |
-| 62 | bridged_t | 0.08 | 16 | 0.636 | 0.108 | 21.15 | 0.188 | refused: capacitance 0.188 pF over its 0.080 pF share |
-| 63 | tee | 0.15 | 20 | 0.551 | 0.123 | 21.44 | 0.188 | refused: capacitance 0.188 pF over its 0.080 pF share |
-| 64 | tee | 0.12 | 24 | 0.493 | 0.103 | 21.71 | 0.189 | refused: capacitance 0.189 pF over its 0.080 pF share |
-| 65 | pi | 0.08 | 32 | 0.437 | 0.095 | 22.16 | 0.192 | refused: capacitance 0.192 pF over its 0.080 pF share |
-| 66 | bridged_t | 0.15 | 24 | 0.493 | 0.111 | 21.55 | 0.194 | refused: capacitance 0.194 pF over its 0.080 pF share |
-| 67 | tee | 0.25 | 32 | 0.407 | 0.145 | 21.82 | 0.195 | refused: capacitance 0.195 pF over its 0.080 pF share |
-| 68 | pi | 0.12 | 36 | 0.395 | 0.105 | 22.05 | 0.195 | refused: capacitance 0.195 pF over its 0.080 pF share |
-| 69 | bridged_t | 0.15 | 20 | 0.556 | 0.124 | 21.25 | 0.196 | refused: capacitance 0.196 pF over its 0.080 pF share |
-| 70 | pi | 0.25 | 36 | 0.391 | 0.123 | 21.94 | 0.197 | refused: capacitance 0.197 pF over its 0.080 pF share |
-| 71 | tee | 0.08 | 24 | 0.503 | 0.090 | 21.49 | 0.198 | refused: capacitance 0.198 pF over its 0.080 pF share |
-| 72 | pi | 0.25 | 32 | 0.426 | 0.130 | 21.82 | 0.198 | refused: capacitance 0.198 pF over its 0.080 pF share |
-| 73 | bridged_t | 0.25 | 24 | 0.495 | 0.141 | 21.36 | 0.199 | refused: capacitance 0.199 pF over its 0.080 pF share |
-| 74 | tee | 0.15 | 28 | 0.450 | 0.116 | 21.55 | 0.200 | refused: capacitance 0.200 pF over its 0.080 pF share |
-| 75 | pi | 0.25 | 24 | 0.516 | 0.148 | 21.45 | 0.201 | refused: capacitance 0.201 pF over its 0.080 pF share |
-| 76 | bridged_t | 0.08 | 20 | 0.566 | 0.104 | 21.17 | 0.201 | refused: capacitance 0.201 pF over its 0.080 pF share |
-| 77 | tee | 0.15 | 24 | 0.498 | 0.122 | 21.32 | 0.202 | refused: capacitance 0.202 pF over its 0.080 pF share |
-| 78 | tee | 0.12 | 32 | 0.412 | 0.104 | 21.58 | 0.203 | refused: capacitance 0.203 pF over its 0.080 pF share |
-| 79 | bridged_t | 0.12 | 24 | 0.501 | 0.098 | 21.28 | 0.203 | refused: capacitance 0.203 pF over its 0.080 pF share |
-| 80 | bridged_t | 0.08 | 12 | 0.758 | 0.124 | 20.23 | 0.205 | refused: capacitance 0.205 pF over its 0.080 pF share |
-| 81 | tee | 0.15 | 32 | 0.413 | 0.112 | 21.47 | 0.206 | refused: capacitance 0.206 pF over its 0.080 pF share |
-| 82 | pi | 0.25 | 40 | 0.365 | 0.120 | 21.63 | 0.207 | refused: capacitance 0.207 pF over its 0.080 pF share |
-| 83 | tee | 0.25 | 36 | 0.381 | 0.140 | 21.49 | 0.207 | refused: capacitance 0.207 pF over its 0.080 pF share |
-| 84 | pi | 0.15 | 36 | 0.401 | 0.110 | 21.62 | 0.207 | refused: capacitance 0.207 pF over its 0.080 pF share |
-| 85 | pi | 0.25 | 28 | 0.478 | 0.162 | 21.21 | 0.214 | refused: capacitance 0.214 pF over its 0.080 pF share |
-| 86 | bridged_t | 0.15 | 28 | 0.455 | 0.117 | 21.04 | 0.215 | refused: capacitance 0.215 pF over its 0.080 pF share |
-| 87 | bridged_t | 0.12 | 28 | 0.460 | 0.099 | 21.02 | 0.217 | refused: capacitance 0.217 pF over its 0.080 pF share |
-| 88 | bridged_t | 0.25 | 28 | 0.457 | 0.137 | 20.98 | 0.217 | refused: capacitance 0.217 pF over its 0.080 pF share |
-| 89 | tee | 0.08 | 28 | 0.466 | 0.090 | 21.03 | 0.218 | refused: capacitance 0.218 pF over its 0.080 pF share |
-| 90 | pi | 0.08 | 36 | 0.418 | 0.097 | 21.31 | 0.219 | refused: capacitance 0.219 pF over its 0.080 pF share |
-| 91 | pi | 0.12 | 40 | 0.382 | 0.106 | 21.27 | 0.220 | refused: capacitance 0.220 pF over its 0.080 pF share |
-| 92 | tee | 0.12 | 28 | 0.463 | 0.113 | 20.95 | 0.220 | refused: capacitance 0.220 pF over its 0.080 pF share |
-| 93 | bridged_t | 0.15 | 32 | 0.422 | 0.105 | 20.98 | 0.221 | refused: capacitance 0.221 pF over its 0.080 pF share |
-| 94 | tee | 0.25 | 40 | 0.361 | 0.140 | 20.95 | 0.225 | refused: capacitance 0.225 pF over its 0.080 pF share |
-| 95 | tee | 0.15 | 36 | 0.390 | 0.115 | 20.91 | 0.225 | refused: capacitance 0.225 pF over its 0.080 pF share |
-| 96 | bridged_t | 0.08 | 24 | 0.523 | 0.108 | 20.73 | 0.225 | refused: capacitance 0.225 pF over its 0.080 pF share |
-| 97 | tee | 0.08 | 32 | 0.432 | 0.090 | 20.88 | 0.226 | refused: capacitance 0.226 pF over its 0.080 pF share |
-| 98 | pi | 0.08 | 40 | 0.397 | 0.106 | 21.10 | 0.227 | refused: capacitance 0.227 pF over its 0.080 pF share |
-| 99 | bridged_t | 0.08 | 28 | 0.470 | 0.091 | 20.72 | 0.228 | refused: capacitance 0.228 pF over its 0.080 pF share |
-| 100 | bridged_t | 0.12 | 32 | 0.430 | 0.102 | 20.72 | 0.230 | refused: capacitance 0.230 pF over its 0.080 pF share |
-| 101 | tee | 0.12 | 36 | 0.394 | 0.103 | 20.75 | 0.230 | refused: capacitance 0.230 pF over its 0.080 pF share |
-| 102 | pi | 0.15 | 40 | 0.387 | 0.109 | 20.77 | 0.234 | refused: capacitance 0.234 pF over its 0.080 pF share |
-| 103 | bridged_t | 0.15 | 36 | 0.399 | 0.102 | 20.48 | 0.239 | refused: capacitance 0.239 pF over its 0.080 pF share |
-| 104 | bridged_t | 0.25 | 36 | 0.400 | 0.126 | 20.45 | 0.240 | refused: capacitance 0.240 pF over its 0.080 pF share |
-| 105 | tee | 0.08 | 40 | 0.378 | 0.094 | 20.42 | 0.243 | refused: capacitance 0.243 pF over its 0.080 pF share |
-| 106 | tee | 0.12 | 40 | 0.375 | 0.101 | 20.27 | 0.247 | refused: capacitance 0.247 pF over its 0.080 pF share |
-| 107 | bridged_t | 0.25 | 32 | 0.437 | 0.134 | 20.15 | 0.248 | refused: capacitance 0.248 pF over its 0.080 pF share |
-| 108 | bridged_t | 0.12 | 36 | 0.410 | 0.100 | 20.14 | 0.251 | refused: capacitance 0.251 pF over its 0.080 pF share |
-| 109 | tee | 0.08 | 36 | 0.415 | 0.091 | 20.17 | 0.251 | refused: capacitance 0.251 pF over its 0.080 pF share |
-| 110 | bridged_t | 0.15 | 40 | 0.380 | 0.102 | 20.10 | 0.253 | refused: capacitance 0.253 pF over its 0.080 pF share |
-| 111 | tee | 0.15 | 40 | 0.379 | 0.111 | 19.99 | 0.256 | refused: capacitance 0.256 pF over its 0.080 pF share |
-| 112 | bridged_t | 0.25 | 40 | 0.387 | 0.150 | 19.67 | 0.267 | refused: capacitance 0.267 pF over its 0.080 pF share |
-| 113 | bridged_t | 0.08 | 36 | 0.432 | 0.096 | 19.66 | 0.269 | refused: capacitance 0.269 pF over its 0.080 pF share |
-| 114 | bridged_t | 0.12 | 40 | 0.403 | 0.112 | 19.39 | 0.278 | refused: capacitance 0.278 pF over its 0.080 pF share |
-| 115 | bridged_t | 0.08 | 40 | 0.411 | 0.089 | 19.37 | 0.280 | refused: capacitance 0.280 pF over its 0.080 pF share |
-| 116 | bridged_t | 0.08 | 32 | 0.491 | 0.114 | 19.00 | 0.294 | refused: capacitance 0.294 pF over its 0.080 pF share |
-| 117 | pi | 0.15 | 20 | 0.549 | 0.112 | 22.98 | 0.141 | dropped: the same stage as index 23 |
-| 118 | pi | 0.15 | 28 | 0.445 | 0.103 | 23.27 | 0.154 | dropped: the same stage as index 31 |
-| 119 | pi | 0.15 | 32 | 0.414 | 0.103 | 22.92 | 0.168 | dropped: the same stage as index 44 |
+| Index | Pad | K_SW | Series fingers | Bypass loss (dB) | Step error (dB) | Return loss (dB) | Capacitance (pF) | Settling (ns) | Verdict |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 0 | pi | 0.25 | 4 | 1.115 | 0.155 | 18.46 | 0.056 | 5.3 | kept |
+| 1 | pi | 0.15 | 4 | 1.121 | 0.137 | 18.45 | 0.068 | 5.3 | kept |
+| 2 | pi | 0.12 | 4 | 1.125 | 0.135 | 18.44 | 0.076 | 5.3 | kept |
+| 3 | pi | 0.25 | 12 | 0.684 | 0.149 | 22.06 | 0.088 | 8.6 | refused: capacitance 0.088 pF over its 0.080 pF share |
+| 4 | pi | 0.15 | 8 | 0.846 | 0.124 | 20.62 | 0.091 | 8.4 | refused: capacitance 0.091 pF over its 0.080 pF share |
+| 5 | pi | 0.08 | 8 | 0.854 | 0.131 | 20.61 | 0.093 | 8.4 | refused: capacitance 0.093 pF over its 0.080 pF share |
+| 6 | pi | 0.08 | 4 | 1.142 | 0.145 | 18.43 | 0.095 | 5.3 | refused: capacitance 0.095 pF over its 0.080 pF share |
+| 7 | tee | 0.25 | 4 | 1.095 | 0.152 | 18.41 | 0.098 | 5.3 | refused: capacitance 0.098 pF over its 0.080 pF share |
+| 8 | tee | 0.12 | 4 | 1.100 | 0.132 | 18.40 | 0.104 | 5.8 | refused: capacitance 0.104 pF over its 0.080 pF share |
+| 9 | pi | 0.25 | 16 | 0.587 | 0.147 | 22.80 | 0.112 | 6.9 | refused: capacitance 0.112 pF over its 0.080 pF share |
+| 10 | tee | 0.15 | 4 | 1.107 | 0.145 | 18.33 | 0.118 | 6.4 | refused: capacitance 0.118 pF over its 0.080 pF share |
+| 11 | tee | 0.08 | 4 | 1.111 | 0.139 | 18.36 | 0.118 | 6.0 | refused: capacitance 0.118 pF over its 0.080 pF share |
+| 12 | pi | 0.12 | 8 | 0.897 | 0.150 | 20.72 | 0.121 | 8.4 | refused: capacitance 0.121 pF over its 0.080 pF share |
+| 13 | tee | 0.15 | 8 | 0.830 | 0.127 | 20.24 | 0.123 | 8.3 | refused: capacitance 0.123 pF over its 0.080 pF share |
+| 14 | pi | 0.08 | 12 | 0.705 | 0.109 | 21.66 | 0.125 | 8.5 | refused: capacitance 0.125 pF over its 0.080 pF share |
+| 15 | bridged_t | 0.25 | 4 | 1.107 | 0.141 | 18.25 | 0.127 | 5.8 | refused: capacitance 0.127 pF over its 0.080 pF share |
+| 16 | tee | 0.25 | 8 | 0.836 | 0.148 | 20.13 | 0.128 | 8.3 | refused: capacitance 0.128 pF over its 0.080 pF share |
+| 17 | pi | 0.25 | 28 | 0.413 | 0.144 | 23.93 | 0.129 | 5.2 | refused: capacitance 0.129 pF over its 0.080 pF share |
+| 18 | pi | 0.08 | 16 | 0.596 | 0.106 | 22.49 | 0.129 | 6.9 | refused: capacitance 0.129 pF over its 0.080 pF share |
+| 19 | pi | 0.25 | 8 | 0.864 | 0.171 | 20.13 | 0.133 | 8.4 | refused: capacitance 0.133 pF over its 0.080 pF share |
+| 20 | tee | 0.12 | 8 | 0.837 | 0.111 | 20.14 | 0.133 | 8.3 | refused: capacitance 0.133 pF over its 0.080 pF share |
+| 21 | pi | 0.12 | 20 | 0.520 | 0.111 | 22.85 | 0.137 | 6.1 | refused: capacitance 0.137 pF over its 0.080 pF share |
+| 22 | tee | 0.25 | 12 | 0.684 | 0.144 | 21.21 | 0.138 | 8.5 | refused: capacitance 0.138 pF over its 0.080 pF share |
+| 23 | tee | 0.15 | 12 | 0.684 | 0.121 | 21.24 | 0.139 | 8.4 | refused: capacitance 0.139 pF over its 0.080 pF share |
+| 24 | pi | 0.25 | 20 | 0.521 | 0.135 | 22.64 | 0.142 | 6.1 | refused: capacitance 0.142 pF over its 0.080 pF share |
+| 25 | pi | 0.15 | 12 | 0.713 | 0.132 | 21.27 | 0.144 | 8.5 | refused: capacitance 0.144 pF over its 0.080 pF share |
+| 26 | tee | 0.15 | 16 | 0.582 | 0.110 | 21.78 | 0.150 | 6.9 | refused: capacitance 0.150 pF over its 0.080 pF share |
+| 27 | bridged_t | 0.15 | 4 | 1.125 | 0.147 | 18.11 | 0.152 | 5.9 | refused: capacitance 0.152 pF over its 0.080 pF share |
+| 28 | pi | 0.08 | 20 | 0.538 | 0.099 | 22.49 | 0.153 | 6.1 | refused: capacitance 0.153 pF over its 0.080 pF share |
+| 29 | tee | 0.08 | 8 | 0.861 | 0.124 | 20.00 | 0.153 | 8.3 | refused: capacitance 0.153 pF over its 0.080 pF share |
+| 30 | tee | 0.25 | 16 | 0.583 | 0.165 | 21.67 | 0.154 | 6.9 | refused: capacitance 0.154 pF over its 0.080 pF share |
+| 31 | pi | 0.12 | 28 | 0.424 | 0.106 | 23.04 | 0.155 | 5.1 | refused: capacitance 0.155 pF over its 0.080 pF share |
+| 32 | tee | 0.12 | 12 | 0.708 | 0.121 | 21.13 | 0.155 | 8.4 | refused: capacitance 0.155 pF over its 0.080 pF share |
+| 33 | pi | 0.12 | 12 | 0.726 | 0.119 | 21.12 | 0.155 | 8.5 | refused: capacitance 0.155 pF over its 0.080 pF share |
+| 34 | bridged_t | 0.25 | 12 | 0.691 | 0.145 | 20.88 | 0.156 | 8.5 | refused: capacitance 0.156 pF over its 0.080 pF share |
+| 35 | bridged_t | 0.12 | 4 | 1.132 | 0.147 | 18.11 | 0.156 | 5.9 | refused: capacitance 0.156 pF over its 0.080 pF share |
+| 36 | pi | 0.12 | 24 | 0.473 | 0.116 | 22.64 | 0.158 | 6.9 | refused: capacitance 0.158 pF over its 0.080 pF share |
+| 37 | tee | 0.15 | 20 | 0.512 | 0.115 | 22.00 | 0.162 | 6.0 | refused: capacitance 0.162 pF over its 0.080 pF share |
+| 38 | bridged_t | 0.08 | 4 | 1.141 | 0.150 | 18.11 | 0.162 | 5.7 | refused: capacitance 0.162 pF over its 0.080 pF share |
+| 39 | tee | 0.08 | 12 | 0.701 | 0.109 | 20.79 | 0.166 | 8.4 | refused: capacitance 0.166 pF over its 0.080 pF share |
+| 40 | tee | 0.25 | 24 | 0.456 | 0.156 | 22.21 | 0.167 | 6.9 | refused: capacitance 0.167 pF over its 0.080 pF share |
+| 41 | tee | 0.12 | 16 | 0.593 | 0.113 | 21.42 | 0.167 | 6.9 | refused: capacitance 0.167 pF over its 0.080 pF share |
+| 42 | pi | 0.08 | 24 | 0.486 | 0.099 | 22.45 | 0.167 | 6.9 | refused: capacitance 0.167 pF over its 0.080 pF share |
+| 43 | pi | 0.12 | 16 | 0.622 | 0.124 | 21.50 | 0.169 | 7.0 | refused: capacitance 0.169 pF over its 0.080 pF share |
+| 44 | tee | 0.08 | 16 | 0.598 | 0.102 | 21.41 | 0.169 | 6.9 | refused: capacitance 0.169 pF over its 0.080 pF share |
+| 45 | bridged_t | 0.25 | 16 | 0.594 | 0.141 | 21.31 | 0.169 | 6.9 | refused: capacitance 0.169 pF over its 0.080 pF share |
+| 46 | tee | 0.12 | 20 | 0.519 | 0.102 | 21.78 | 0.171 | 6.0 | refused: capacitance 0.171 pF over its 0.080 pF share |
+| 47 | pi | 0.15 | 16 | 0.623 | 0.127 | 21.34 | 0.175 | 7.0 | refused: capacitance 0.175 pF over its 0.080 pF share |
+| 48 | bridged_t | 0.25 | 8 | 0.864 | 0.172 | 19.52 | 0.177 | 8.3 | refused: capacitance 0.177 pF over its 0.080 pF share |
+| 49 | tee | 0.25 | 28 | 0.420 | 0.148 | 22.09 | 0.179 | 5.1 | refused: capacitance 0.179 pF over its 0.080 pF share |
+| 50 | bridged_t | 0.12 | 8 | 0.868 | 0.121 | 19.48 | 0.182 | 8.3 | refused: capacitance 0.182 pF over its 0.080 pF share |
+| 51 | pi | 0.15 | 28 | 0.443 | 0.119 | 22.13 | 0.183 | 5.1 | refused: capacitance 0.183 pF over its 0.080 pF share |
+| 52 | pi | 0.12 | 32 | 0.400 | 0.115 | 22.25 | 0.183 | 5.6 | refused: capacitance 0.183 pF over its 0.080 pF share |
+| 53 | pi | 0.08 | 28 | 0.451 | 0.098 | 22.16 | 0.184 | 5.1 | refused: capacitance 0.184 pF over its 0.080 pF share |
+| 54 | bridged_t | 0.12 | 16 | 0.607 | 0.113 | 21.03 | 0.184 | 6.9 | refused: capacitance 0.184 pF over its 0.080 pF share |
+| 55 | tee | 0.25 | 20 | 0.525 | 0.165 | 21.37 | 0.185 | 6.0 | refused: capacitance 0.185 pF over its 0.080 pF share |
+| 56 | tee | 0.08 | 20 | 0.532 | 0.103 | 21.45 | 0.185 | 6.0 | refused: capacitance 0.185 pF over its 0.080 pF share |
+| 57 | bridged_t | 0.15 | 12 | 0.709 | 0.125 | 20.32 | 0.187 | 8.4 | refused: capacitance 0.187 pF over its 0.080 pF share |
+| 58 | bridged_t | 0.12 | 20 | 0.531 | 0.100 | 21.35 | 0.187 | 6.0 | refused: capacitance 0.187 pF over its 0.080 pF share |
+| 59 | pi | 0.25 | 32 | 0.403 | 0.127 | 22.03 | 0.188 | 5.6 | refused: capacitance 0.188 pF over its 0.080 pF share |
+| 60 | bridged_t | 0.15 | 8 | 0.863 | 0.132 | 19.30 | 0.189 | 8.3 | refused: capacitance 0.189 pF over its 0.080 pF share |
+| 61 | bridged_t | 0.12 | 12 | 0.720 | 0.138 | 20.33 | 0.192 | 8.4 | refused: capacitance 0.192 pF over its 0.080 pF share |
+| 62 | bridged_t | 0.25 | 20 | 0.525 | 0.132 | 21.11 | 0.193 | 6.0 | refused: capacitance 0.193 pF over its 0.080 pF share |
+| 63 | bridged_t | 0.08 | 16 | 0.614 | 0.109 | 20.87 | 0.193 | 6.8 | refused: capacitance 0.193 pF over its 0.080 pF share |
+| 64 | pi | 0.08 | 32 | 0.416 | 0.090 | 21.97 | 0.193 | 5.6 | refused: capacitance 0.193 pF over its 0.080 pF share |
+| 65 | pi | 0.25 | 40 | 0.357 | 0.120 | 22.10 | 0.193 | 3.2 | refused: capacitance 0.193 pF over its 0.080 pF share |
+| 66 | tee | 0.25 | 32 | 0.388 | 0.151 | 21.74 | 0.194 | 5.5 | refused: capacitance 0.194 pF over its 0.080 pF share |
+| 67 | tee | 0.15 | 28 | 0.429 | 0.114 | 21.59 | 0.194 | 5.1 | refused: capacitance 0.194 pF over its 0.080 pF share |
+| 68 | bridged_t | 0.15 | 24 | 0.472 | 0.112 | 21.40 | 0.195 | 6.9 | refused: capacitance 0.195 pF over its 0.080 pF share |
+| 69 | bridged_t | 0.15 | 16 | 0.612 | 0.127 | 20.76 | 0.195 | 6.9 | refused: capacitance 0.195 pF over its 0.080 pF share |
+| 70 | tee | 0.15 | 24 | 0.471 | 0.122 | 21.30 | 0.197 | 6.9 | refused: capacitance 0.197 pF over its 0.080 pF share |
+| 71 | bridged_t | 0.15 | 20 | 0.536 | 0.118 | 21.08 | 0.197 | 6.0 | refused: capacitance 0.197 pF over its 0.080 pF share |
+| 72 | pi | 0.08 | 40 | 0.366 | 0.084 | 22.02 | 0.197 | 4.2 | refused: capacitance 0.197 pF over its 0.080 pF share |
+| 73 | bridged_t | 0.08 | 12 | 0.724 | 0.112 | 20.18 | 0.198 | 8.4 | refused: capacitance 0.198 pF over its 0.080 pF share |
+| 74 | tee | 0.08 | 24 | 0.479 | 0.094 | 21.34 | 0.198 | 6.9 | refused: capacitance 0.198 pF over its 0.080 pF share |
+| 75 | bridged_t | 0.25 | 24 | 0.476 | 0.136 | 21.20 | 0.201 | 6.9 | refused: capacitance 0.201 pF over its 0.080 pF share |
+| 76 | tee | 0.12 | 32 | 0.394 | 0.098 | 21.43 | 0.204 | 5.5 | refused: capacitance 0.204 pF over its 0.080 pF share |
+| 77 | bridged_t | 0.12 | 24 | 0.481 | 0.099 | 21.14 | 0.204 | 6.9 | refused: capacitance 0.204 pF over its 0.080 pF share |
+| 78 | tee | 0.08 | 28 | 0.439 | 0.088 | 21.27 | 0.206 | 5.9 | refused: capacitance 0.206 pF over its 0.080 pF share |
+| 79 | tee | 0.12 | 28 | 0.436 | 0.107 | 21.24 | 0.206 | 5.6 | refused: capacitance 0.206 pF over its 0.080 pF share |
+| 80 | bridged_t | 0.08 | 20 | 0.548 | 0.107 | 20.90 | 0.207 | 6.0 | refused: capacitance 0.207 pF over its 0.080 pF share |
+| 81 | tee | 0.15 | 32 | 0.395 | 0.107 | 21.32 | 0.207 | 5.5 | refused: capacitance 0.207 pF over its 0.080 pF share |
+| 82 | tee | 0.12 | 24 | 0.480 | 0.107 | 21.00 | 0.208 | 6.9 | refused: capacitance 0.208 pF over its 0.080 pF share |
+| 83 | tee | 0.25 | 36 | 0.363 | 0.144 | 21.36 | 0.208 | 6.0 | refused: capacitance 0.208 pF over its 0.080 pF share |
+| 84 | pi | 0.12 | 36 | 0.383 | 0.103 | 21.48 | 0.208 | 6.0 | refused: capacitance 0.208 pF over its 0.080 pF share |
+| 85 | bridged_t | 0.08 | 8 | 0.899 | 0.151 | 19.10 | 0.213 | 8.3 | refused: capacitance 0.213 pF over its 0.080 pF share |
+| 86 | pi | 0.25 | 36 | 0.385 | 0.132 | 21.20 | 0.216 | 6.0 | refused: capacitance 0.216 pF over its 0.080 pF share |
+| 87 | bridged_t | 0.15 | 28 | 0.440 | 0.111 | 20.92 | 0.216 | 5.1 | refused: capacitance 0.216 pF over its 0.080 pF share |
+| 88 | pi | 0.25 | 24 | 0.518 | 0.158 | 20.93 | 0.217 | 7.0 | refused: capacitance 0.217 pF over its 0.080 pF share |
+| 89 | bridged_t | 0.25 | 28 | 0.443 | 0.133 | 20.87 | 0.218 | 5.1 | refused: capacitance 0.218 pF over its 0.080 pF share |
+| 90 | pi | 0.08 | 36 | 0.399 | 0.090 | 21.16 | 0.220 | 6.0 | refused: capacitance 0.220 pF over its 0.080 pF share |
+| 91 | bridged_t | 0.15 | 32 | 0.408 | 0.105 | 20.84 | 0.223 | 5.5 | refused: capacitance 0.223 pF over its 0.080 pF share |
+| 92 | bridged_t | 0.12 | 28 | 0.447 | 0.103 | 20.73 | 0.223 | 5.6 | refused: capacitance 0.223 pF over its 0.080 pF share |
+| 93 | pi | 0.12 | 40 | 0.381 | 0.109 | 21.06 | 0.225 | 3.2 | refused: capacitance 0.225 pF over its 0.080 pF share |
+| 94 | tee | 0.25 | 40 | 0.359 | 0.139 | 20.90 | 0.226 | 3.8 | refused: capacitance 0.226 pF over its 0.080 pF share |
+| 95 | bridged_t | 0.08 | 24 | 0.512 | 0.106 | 20.67 | 0.226 | 6.9 | refused: capacitance 0.226 pF over its 0.080 pF share |
+| 96 | tee | 0.15 | 36 | 0.373 | 0.110 | 20.78 | 0.226 | 5.9 | refused: capacitance 0.226 pF over its 0.080 pF share |
+| 97 | tee | 0.08 | 32 | 0.414 | 0.086 | 20.75 | 0.227 | 5.9 | refused: capacitance 0.227 pF over its 0.080 pF share |
+| 98 | tee | 0.12 | 36 | 0.376 | 0.101 | 20.67 | 0.230 | 5.9 | refused: capacitance 0.230 pF over its 0.080 pF share |
+| 99 | bridged_t | 0.12 | 32 | 0.417 | 0.098 | 20.62 | 0.231 | 5.6 | refused: capacitance 0.231 pF over its 0.080 pF share |
+| 100 | bridged_t | 0.25 | 32 | 0.407 | 0.128 | 20.46 | 0.234 | 5.6 | refused: capacitance 0.234 pF over its 0.080 pF share |
+| 101 | bridged_t | 0.25 | 40 | 0.366 | 0.143 | 20.54 | 0.237 | 3.8 | refused: capacitance 0.237 pF over its 0.080 pF share |
+| 102 | bridged_t | 0.15 | 36 | 0.385 | 0.104 | 20.39 | 0.240 | 5.9 | refused: capacitance 0.240 pF over its 0.080 pF share |
+| 103 | tee | 0.12 | 40 | 0.368 | 0.105 | 20.47 | 0.240 | 4.9 | refused: capacitance 0.240 pF over its 0.080 pF share |
+| 104 | bridged_t | 0.25 | 36 | 0.385 | 0.130 | 20.35 | 0.241 | 6.0 | refused: capacitance 0.241 pF over its 0.080 pF share |
+| 105 | tee | 0.08 | 36 | 0.389 | 0.091 | 20.33 | 0.242 | 5.9 | refused: capacitance 0.242 pF over its 0.080 pF share |
+| 106 | bridged_t | 0.08 | 28 | 0.504 | 0.112 | 20.37 | 0.248 | 5.5 | refused: capacitance 0.248 pF over its 0.080 pF share |
+| 107 | tee | 0.15 | 40 | 0.372 | 0.116 | 20.18 | 0.249 | 4.2 | refused: capacitance 0.249 pF over its 0.080 pF share |
+| 108 | bridged_t | 0.12 | 36 | 0.400 | 0.102 | 20.11 | 0.251 | 5.9 | refused: capacitance 0.251 pF over its 0.080 pF share |
+| 109 | bridged_t | 0.15 | 40 | 0.380 | 0.103 | 20.05 | 0.254 | 4.9 | refused: capacitance 0.254 pF over its 0.080 pF share |
+| 110 | bridged_t | 0.08 | 32 | 0.456 | 0.109 | 19.70 | 0.266 | 5.6 | refused: capacitance 0.266 pF over its 0.080 pF share |
+| 111 | bridged_t | 0.12 | 40 | 0.403 | 0.104 | 19.72 | 0.268 | 5.6 | refused: capacitance 0.268 pF over its 0.080 pF share |
+| 112 | tee | 0.08 | 40 | 0.396 | 0.091 | 19.64 | 0.270 | 5.4 | refused: capacitance 0.270 pF over its 0.080 pF share |
+| 113 | bridged_t | 0.08 | 36 | 0.418 | 0.092 | 19.58 | 0.270 | 6.0 | refused: capacitance 0.270 pF over its 0.080 pF share |
+| 114 | bridged_t | 0.08 | 40 | 0.401 | 0.096 | 19.52 | 0.274 | 5.5 | refused: capacitance 0.274 pF over its 0.080 pF share |
+| 115 | pi | 0.15 | 20 | 0.520 | 0.111 | 22.85 | 0.137 | 6.1 | dropped: the same stage as index 21 |
+| 116 | pi | 0.15 | 24 | 0.473 | 0.116 | 22.64 | 0.158 | 6.9 | dropped: the same stage as index 36 |
+| 117 | pi | 0.15 | 32 | 0.400 | 0.115 | 22.25 | 0.183 | 5.6 | dropped: the same stage as index 52 |
+| 118 | pi | 0.15 | 36 | 0.383 | 0.103 | 21.48 | 0.208 | 6.0 | dropped: the same stage as index 84 |
+| 119 | pi | 0.15 | 40 | 0.381 | 0.109 | 21.06 | 0.225 | 3.2 | dropped: the same stage as index 93 |
 
 ### 4 dB (step error share 0.25 dB, capacitance share 0.120 pF)
 
-| Index | Pad | K_SW | Series fingers | Bypass loss (dB) | Step error (dB) | Return loss (dB) | Capacitance (pF) | Verdict |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | tee | 0.15 | 8 | 1.111 | 0.213 | 18.71 | 0.106 | kept |
-| 1 | tee | 0.15 | 4 | 1.577 | 0.227 | 15.96 | 0.120 | refused: return loss 15.96 dB under 16.00 dB |
-| 2 | pi | 0.12 | 4 | 1.675 | 0.225 | 15.56 | 0.121 | refused: return loss 15.56 dB under 16.00 dB, capacitance 0.121 pF over its 0.120 pF share |
-| 3 | pi | 0.15 | 4 | 1.660 | 0.230 | 15.56 | 0.093 | refused: return loss 15.56 dB under 16.00 dB |
-| 4 | tee | 0.12 | 4 | 1.583 | 0.208 | 15.96 | 0.125 | refused: return loss 15.96 dB under 16.00 dB, capacitance 0.125 pF over its 0.120 pF share |
-| 5 | tee | 0.12 | 8 | 1.122 | 0.199 | 18.60 | 0.125 | refused: capacitance 0.125 pF over its 0.120 pF share |
-| 6 | pi | 0.15 | 12 | 0.907 | 0.231 | 20.23 | 0.125 | refused: capacitance 0.125 pF over its 0.120 pF share |
-| 7 | pi | 0.25 | 20 | 0.636 | 0.265 | 22.65 | 0.115 | refused: step error 0.265 dB over its 0.250 dB share |
-| 8 | pi | 0.12 | 16 | 0.751 | 0.189 | 21.49 | 0.128 | refused: capacitance 0.128 pF over its 0.120 pF share |
-| 9 | pi | 0.12 | 8 | 1.170 | 0.203 | 18.38 | 0.129 | refused: capacitance 0.129 pF over its 0.120 pF share |
-| 10 | pi | 0.25 | 16 | 0.743 | 0.271 | 21.61 | 0.117 | refused: step error 0.271 dB over its 0.250 dB share |
-| 11 | tee | 0.25 | 4 | 1.566 | 0.275 | 15.96 | 0.087 | refused: step error 0.275 dB over its 0.250 dB share, return loss 15.96 dB under 16.00 dB |
-| 12 | tee | 0.25 | 12 | 0.872 | 0.277 | 20.41 | 0.114 | refused: step error 0.277 dB over its 0.250 dB share |
-| 13 | tee | 0.15 | 12 | 0.880 | 0.208 | 20.16 | 0.134 | refused: capacitance 0.134 pF over its 0.120 pF share |
-| 14 | tee | 0.08 | 4 | 1.598 | 0.213 | 15.99 | 0.135 | refused: return loss 15.99 dB under 16.00 dB, capacitance 0.135 pF over its 0.120 pF share |
-| 15 | tee | 0.25 | 8 | 1.114 | 0.285 | 18.56 | 0.116 | refused: step error 0.285 dB over its 0.250 dB share |
-| 16 | pi | 0.25 | 12 | 0.894 | 0.286 | 20.57 | 0.088 | refused: step error 0.286 dB over its 0.250 dB share |
-| 17 | pi | 0.15 | 16 | 0.755 | 0.217 | 21.25 | 0.140 | refused: capacitance 0.140 pF over its 0.120 pF share |
-| 18 | tee | 0.25 | 16 | 0.729 | 0.278 | 21.22 | 0.141 | refused: step error 0.278 dB over its 0.250 dB share, capacitance 0.141 pF over its 0.120 pF share |
-| 19 | tee | 0.25 | 20 | 0.627 | 0.266 | 22.00 | 0.143 | refused: step error 0.266 dB over its 0.250 dB share, capacitance 0.143 pF over its 0.120 pF share |
-| 20 | pi | 0.08 | 16 | 0.768 | 0.165 | 21.26 | 0.145 | refused: capacitance 0.145 pF over its 0.120 pF share |
-| 21 | pi | 0.15 | 8 | 1.180 | 0.237 | 18.21 | 0.145 | refused: capacitance 0.145 pF over its 0.120 pF share |
-| 22 | pi | 0.08 | 8 | 1.188 | 0.194 | 18.32 | 0.147 | refused: capacitance 0.147 pF over its 0.120 pF share |
-| 23 | pi | 0.25 | 4 | 1.663 | 0.308 | 15.48 | 0.071 | refused: step error 0.308 dB over its 0.250 dB share, return loss 15.48 dB under 16.00 dB |
-| 24 | pi | 0.25 | 8 | 1.151 | 0.309 | 18.54 | 0.087 | refused: step error 0.309 dB over its 0.250 dB share |
-| 25 | tee | 0.12 | 16 | 0.738 | 0.187 | 21.15 | 0.149 | refused: capacitance 0.149 pF over its 0.120 pF share |
-| 26 | bridged_t | 0.25 | 4 | 1.586 | 0.247 | 15.78 | 0.149 | refused: return loss 15.78 dB under 16.00 dB, capacitance 0.149 pF over its 0.120 pF share |
-| 27 | pi | 0.08 | 4 | 1.705 | 0.245 | 15.57 | 0.151 | refused: return loss 15.57 dB under 16.00 dB, capacitance 0.151 pF over its 0.120 pF share |
-| 28 | tee | 0.25 | 24 | 0.556 | 0.258 | 22.38 | 0.151 | refused: step error 0.258 dB over its 0.250 dB share, capacitance 0.151 pF over its 0.120 pF share |
-| 29 | bridged_t | 0.25 | 8 | 1.128 | 0.251 | 18.29 | 0.153 | refused: step error 0.251 dB over its 0.250 dB share, capacitance 0.153 pF over its 0.120 pF share |
-| 30 | pi | 0.12 | 12 | 0.928 | 0.219 | 19.87 | 0.154 | refused: capacitance 0.154 pF over its 0.120 pF share |
-| 31 | pi | 0.15 | 20 | 0.653 | 0.195 | 21.78 | 0.155 | refused: capacitance 0.155 pF over its 0.120 pF share |
-| 32 | tee | 0.15 | 20 | 0.632 | 0.222 | 21.76 | 0.155 | refused: capacitance 0.155 pF over its 0.120 pF share |
-| 33 | tee | 0.12 | 20 | 0.636 | 0.178 | 21.78 | 0.156 | refused: capacitance 0.156 pF over its 0.120 pF share |
-| 34 | pi | 0.12 | 20 | 0.657 | 0.180 | 21.70 | 0.159 | refused: capacitance 0.159 pF over its 0.120 pF share |
-| 35 | tee | 0.15 | 16 | 0.741 | 0.203 | 20.92 | 0.160 | refused: capacitance 0.160 pF over its 0.120 pF share |
-| 36 | tee | 0.25 | 28 | 0.501 | 0.247 | 22.47 | 0.162 | refused: capacitance 0.162 pF over its 0.120 pF share |
-| 37 | tee | 0.08 | 8 | 1.154 | 0.186 | 18.40 | 0.162 | refused: capacitance 0.162 pF over its 0.120 pF share |
-| 38 | pi | 0.08 | 20 | 0.668 | 0.154 | 21.66 | 0.165 | refused: capacitance 0.165 pF over its 0.120 pF share |
-| 39 | tee | 0.12 | 12 | 0.894 | 0.190 | 19.75 | 0.165 | refused: capacitance 0.165 pF over its 0.120 pF share |
-| 40 | tee | 0.15 | 24 | 0.563 | 0.196 | 21.91 | 0.168 | refused: capacitance 0.168 pF over its 0.120 pF share |
-| 41 | pi | 0.25 | 32 | 0.470 | 0.234 | 22.51 | 0.170 | refused: capacitance 0.170 pF over its 0.120 pF share |
-| 42 | tee | 0.25 | 32 | 0.460 | 0.242 | 22.30 | 0.175 | refused: capacitance 0.175 pF over its 0.120 pF share |
-| 43 | pi | 0.15 | 24 | 0.583 | 0.193 | 21.73 | 0.176 | refused: capacitance 0.176 pF over its 0.120 pF share |
-| 44 | pi | 0.08 | 12 | 0.950 | 0.180 | 19.70 | 0.176 | refused: capacitance 0.176 pF over its 0.120 pF share |
-| 45 | bridged_t | 0.25 | 16 | 0.744 | 0.240 | 20.49 | 0.177 | refused: capacitance 0.177 pF over its 0.120 pF share |
-| 46 | pi | 0.15 | 32 | 0.476 | 0.178 | 22.28 | 0.178 | refused: capacitance 0.178 pF over its 0.120 pF share |
-| 47 | tee | 0.08 | 16 | 0.764 | 0.163 | 20.64 | 0.180 | refused: capacitance 0.180 pF over its 0.120 pF share |
-| 48 | bridged_t | 0.15 | 12 | 0.904 | 0.195 | 19.55 | 0.180 | refused: capacitance 0.180 pF over its 0.120 pF share |
-| 49 | tee | 0.15 | 28 | 0.511 | 0.188 | 21.86 | 0.182 | refused: capacitance 0.182 pF over its 0.120 pF share |
-| 50 | tee | 0.12 | 24 | 0.571 | 0.169 | 21.57 | 0.182 | refused: capacitance 0.182 pF over its 0.120 pF share |
-| 51 | bridged_t | 0.15 | 8 | 1.141 | 0.206 | 18.02 | 0.184 | refused: capacitance 0.184 pF over its 0.120 pF share |
-| 52 | bridged_t | 0.12 | 8 | 1.148 | 0.193 | 18.08 | 0.184 | refused: capacitance 0.184 pF over its 0.120 pF share |
-| 53 | bridged_t | 0.25 | 20 | 0.641 | 0.236 | 20.97 | 0.185 | refused: capacitance 0.185 pF over its 0.120 pF share |
-| 54 | pi | 0.25 | 36 | 0.435 | 0.230 | 22.15 | 0.185 | refused: capacitance 0.185 pF over its 0.120 pF share |
-| 55 | tee | 0.08 | 12 | 0.914 | 0.171 | 19.50 | 0.186 | refused: capacitance 0.186 pF over its 0.120 pF share |
-| 56 | pi | 0.12 | 28 | 0.526 | 0.173 | 21.70 | 0.187 | refused: capacitance 0.187 pF over its 0.120 pF share |
-| 57 | pi | 0.12 | 24 | 0.591 | 0.182 | 21.38 | 0.189 | refused: capacitance 0.189 pF over its 0.120 pF share |
-| 58 | tee | 0.08 | 20 | 0.657 | 0.158 | 20.98 | 0.189 | refused: capacitance 0.189 pF over its 0.120 pF share |
-| 59 | pi | 0.08 | 28 | 0.542 | 0.143 | 21.73 | 0.192 | refused: capacitance 0.192 pF over its 0.120 pF share |
-| 60 | pi | 0.25 | 24 | 0.587 | 0.261 | 21.21 | 0.193 | refused: step error 0.261 dB over its 0.250 dB share, capacitance 0.193 pF over its 0.120 pF share |
-| 61 | tee | 0.15 | 32 | 0.467 | 0.173 | 21.70 | 0.193 | refused: capacitance 0.193 pF over its 0.120 pF share |
-| 62 | pi | 0.25 | 28 | 0.525 | 0.260 | 21.45 | 0.194 | refused: step error 0.260 dB over its 0.250 dB share, capacitance 0.194 pF over its 0.120 pF share |
-| 63 | pi | 0.15 | 40 | 0.410 | 0.170 | 22.00 | 0.194 | refused: capacitance 0.194 pF over its 0.120 pF share |
-| 64 | pi | 0.25 | 40 | 0.406 | 0.228 | 21.92 | 0.195 | refused: capacitance 0.195 pF over its 0.120 pF share |
-| 65 | tee | 0.25 | 36 | 0.428 | 0.236 | 21.76 | 0.195 | refused: capacitance 0.195 pF over its 0.120 pF share |
-| 66 | bridged_t | 0.12 | 4 | 1.619 | 0.241 | 15.68 | 0.197 | refused: return loss 15.68 dB under 16.00 dB, capacitance 0.197 pF over its 0.120 pF share |
-| 67 | bridged_t | 0.25 | 12 | 0.899 | 0.265 | 19.15 | 0.198 | refused: step error 0.265 dB over its 0.250 dB share, capacitance 0.198 pF over its 0.120 pF share |
-| 68 | pi | 0.08 | 24 | 0.602 | 0.156 | 21.17 | 0.199 | refused: capacitance 0.199 pF over its 0.120 pF share |
-| 69 | bridged_t | 0.15 | 16 | 0.763 | 0.195 | 20.07 | 0.201 | refused: capacitance 0.201 pF over its 0.120 pF share |
-| 70 | tee | 0.12 | 28 | 0.523 | 0.164 | 21.26 | 0.202 | refused: capacitance 0.202 pF over its 0.120 pF share |
-| 71 | tee | 0.25 | 40 | 0.399 | 0.245 | 21.60 | 0.203 | refused: capacitance 0.203 pF over its 0.120 pF share |
-| 72 | bridged_t | 0.15 | 4 | 1.627 | 0.235 | 15.63 | 0.205 | refused: return loss 15.63 dB under 16.00 dB, capacitance 0.205 pF over its 0.120 pF share |
-| 73 | bridged_t | 0.12 | 16 | 0.770 | 0.183 | 20.03 | 0.205 | refused: capacitance 0.205 pF over its 0.120 pF share |
-| 74 | bridged_t | 0.12 | 12 | 0.929 | 0.190 | 19.22 | 0.206 | refused: capacitance 0.206 pF over its 0.120 pF share |
-| 75 | tee | 0.08 | 28 | 0.532 | 0.144 | 21.16 | 0.208 | refused: capacitance 0.208 pF over its 0.120 pF share |
-| 76 | pi | 0.15 | 28 | 0.534 | 0.193 | 21.05 | 0.208 | refused: capacitance 0.208 pF over its 0.120 pF share |
-| 77 | pi | 0.12 | 40 | 0.418 | 0.153 | 21.49 | 0.209 | refused: capacitance 0.209 pF over its 0.120 pF share |
-| 78 | bridged_t | 0.15 | 20 | 0.661 | 0.178 | 20.43 | 0.210 | refused: capacitance 0.210 pF over its 0.120 pF share |
-| 79 | pi | 0.12 | 32 | 0.493 | 0.178 | 21.25 | 0.210 | refused: capacitance 0.210 pF over its 0.120 pF share |
-| 80 | pi | 0.08 | 32 | 0.501 | 0.144 | 21.30 | 0.211 | refused: capacitance 0.211 pF over its 0.120 pF share |
-| 81 | bridged_t | 0.25 | 24 | 0.577 | 0.219 | 20.67 | 0.211 | refused: capacitance 0.211 pF over its 0.120 pF share |
-| 82 | bridged_t | 0.08 | 4 | 1.650 | 0.235 | 15.69 | 0.213 | refused: return loss 15.69 dB under 16.00 dB, capacitance 0.213 pF over its 0.120 pF share |
-| 83 | bridged_t | 0.08 | 12 | 0.945 | 0.180 | 19.21 | 0.213 | refused: capacitance 0.213 pF over its 0.120 pF share |
-| 84 | pi | 0.15 | 36 | 0.453 | 0.181 | 21.22 | 0.214 | refused: capacitance 0.214 pF over its 0.120 pF share |
-| 85 | bridged_t | 0.12 | 20 | 0.668 | 0.175 | 20.34 | 0.215 | refused: capacitance 0.215 pF over its 0.120 pF share |
-| 86 | bridged_t | 0.15 | 24 | 0.584 | 0.175 | 20.61 | 0.215 | refused: capacitance 0.215 pF over its 0.120 pF share |
-| 87 | tee | 0.12 | 40 | 0.408 | 0.150 | 21.22 | 0.216 | refused: capacitance 0.216 pF over its 0.120 pF share |
-| 88 | bridged_t | 0.25 | 28 | 0.520 | 0.213 | 20.78 | 0.216 | refused: capacitance 0.216 pF over its 0.120 pF share |
-| 89 | tee | 0.08 | 24 | 0.599 | 0.153 | 20.70 | 0.217 | refused: capacitance 0.217 pF over its 0.120 pF share |
-| 90 | tee | 0.12 | 32 | 0.481 | 0.167 | 20.92 | 0.219 | refused: capacitance 0.219 pF over its 0.120 pF share |
-| 91 | tee | 0.15 | 40 | 0.408 | 0.170 | 21.10 | 0.219 | refused: capacitance 0.219 pF over its 0.120 pF share |
-| 92 | tee | 0.12 | 36 | 0.440 | 0.156 | 21.00 | 0.219 | refused: capacitance 0.219 pF over its 0.120 pF share |
-| 93 | bridged_t | 0.12 | 24 | 0.590 | 0.165 | 20.49 | 0.221 | refused: capacitance 0.221 pF over its 0.120 pF share |
-| 94 | tee | 0.15 | 36 | 0.440 | 0.180 | 20.89 | 0.222 | refused: capacitance 0.222 pF over its 0.120 pF share |
-| 95 | tee | 0.08 | 36 | 0.450 | 0.155 | 20.95 | 0.223 | refused: capacitance 0.223 pF over its 0.120 pF share |
-| 96 | pi | 0.08 | 36 | 0.470 | 0.140 | 20.87 | 0.228 | refused: capacitance 0.228 pF over its 0.120 pF share |
-| 97 | pi | 0.12 | 36 | 0.463 | 0.188 | 20.78 | 0.229 | refused: capacitance 0.229 pF over its 0.120 pF share |
-| 98 | tee | 0.08 | 40 | 0.424 | 0.128 | 20.60 | 0.236 | refused: capacitance 0.236 pF over its 0.120 pF share |
-| 99 | bridged_t | 0.08 | 20 | 0.697 | 0.165 | 19.91 | 0.237 | refused: capacitance 0.237 pF over its 0.120 pF share |
-| 100 | pi | 0.08 | 40 | 0.445 | 0.133 | 20.45 | 0.243 | refused: capacitance 0.243 pF over its 0.120 pF share |
-| 101 | bridged_t | 0.25 | 40 | 0.415 | 0.213 | 20.29 | 0.243 | refused: capacitance 0.243 pF over its 0.120 pF share |
-| 102 | bridged_t | 0.25 | 32 | 0.485 | 0.204 | 20.07 | 0.245 | refused: capacitance 0.245 pF over its 0.120 pF share |
-| 103 | bridged_t | 0.08 | 24 | 0.621 | 0.148 | 19.89 | 0.248 | refused: capacitance 0.248 pF over its 0.120 pF share |
-| 104 | bridged_t | 0.08 | 16 | 0.822 | 0.168 | 19.32 | 0.249 | refused: capacitance 0.249 pF over its 0.120 pF share |
-| 105 | tee | 0.08 | 32 | 0.512 | 0.154 | 20.01 | 0.253 | refused: capacitance 0.253 pF over its 0.120 pF share |
-| 106 | bridged_t | 0.15 | 28 | 0.545 | 0.180 | 19.79 | 0.253 | refused: capacitance 0.253 pF over its 0.120 pF share |
-| 107 | bridged_t | 0.25 | 36 | 0.450 | 0.221 | 19.81 | 0.257 | refused: capacitance 0.257 pF over its 0.120 pF share |
-| 108 | bridged_t | 0.08 | 8 | 1.228 | 0.225 | 17.48 | 0.259 | refused: capacitance 0.259 pF over its 0.120 pF share |
-| 109 | bridged_t | 0.12 | 36 | 0.465 | 0.150 | 19.79 | 0.260 | refused: capacitance 0.260 pF over its 0.120 pF share |
-| 110 | bridged_t | 0.15 | 36 | 0.465 | 0.172 | 19.69 | 0.264 | refused: capacitance 0.264 pF over its 0.120 pF share |
-| 111 | bridged_t | 0.12 | 28 | 0.560 | 0.164 | 19.55 | 0.264 | refused: capacitance 0.264 pF over its 0.120 pF share |
-| 112 | bridged_t | 0.15 | 40 | 0.427 | 0.168 | 19.68 | 0.265 | refused: capacitance 0.265 pF over its 0.120 pF share |
-| 113 | bridged_t | 0.15 | 32 | 0.499 | 0.176 | 19.50 | 0.267 | refused: capacitance 0.267 pF over its 0.120 pF share |
-| 114 | bridged_t | 0.08 | 28 | 0.573 | 0.154 | 19.38 | 0.273 | refused: capacitance 0.273 pF over its 0.120 pF share |
-| 115 | bridged_t | 0.12 | 40 | 0.437 | 0.159 | 19.39 | 0.276 | refused: capacitance 0.276 pF over its 0.120 pF share |
-| 116 | bridged_t | 0.08 | 36 | 0.494 | 0.151 | 19.22 | 0.284 | refused: capacitance 0.284 pF over its 0.120 pF share |
-| 117 | bridged_t | 0.12 | 32 | 0.517 | 0.169 | 19.02 | 0.287 | refused: capacitance 0.287 pF over its 0.120 pF share |
-| 118 | bridged_t | 0.08 | 32 | 0.535 | 0.158 | 18.81 | 0.296 | refused: capacitance 0.296 pF over its 0.120 pF share |
-| 119 | bridged_t | 0.08 | 40 | 0.469 | 0.133 | 18.87 | 0.298 | refused: capacitance 0.298 pF over its 0.120 pF share |
+| Index | Pad | K_SW | Series fingers | Bypass loss (dB) | Step error (dB) | Return loss (dB) | Capacitance (pF) | Settling (ns) | Verdict |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 0 | tee | 0.15 | 8 | 1.086 | 0.228 | 18.50 | 0.109 | 10.6 | kept |
+| 1 | tee | 0.12 | 4 | 1.544 | 0.219 | 15.86 | 0.119 | 7.1 | refused: return loss 15.86 dB under 16.00 dB |
+| 2 | tee | 0.15 | 4 | 1.542 | 0.240 | 15.84 | 0.119 | 9.7 | refused: return loss 15.84 dB under 16.00 dB |
+| 3 | pi | 0.25 | 20 | 0.612 | 0.257 | 22.35 | 0.116 | 7.6 | refused: step error 0.257 dB over its 0.250 dB share |
+| 4 | pi | 0.12 | 16 | 0.720 | 0.196 | 21.31 | 0.124 | 8.7 | refused: capacitance 0.124 pF over its 0.120 pF share |
+| 5 | pi | 0.15 | 4 | 1.634 | 0.236 | 15.47 | 0.096 | 7.8 | refused: return loss 15.47 dB under 16.00 dB |
+| 6 | pi | 0.15 | 12 | 0.880 | 0.219 | 19.95 | 0.128 | 10.7 | refused: capacitance 0.128 pF over its 0.120 pF share |
+| 7 | pi | 0.12 | 4 | 1.682 | 0.241 | 15.50 | 0.128 | 8.3 | refused: return loss 15.50 dB under 16.00 dB, capacitance 0.128 pF over its 0.120 pF share |
+| 8 | tee | 0.25 | 4 | 1.541 | 0.274 | 15.83 | 0.088 | 10.8 | refused: step error 0.274 dB over its 0.250 dB share, return loss 15.83 dB under 16.00 dB |
+| 9 | pi | 0.12 | 12 | 0.884 | 0.201 | 19.89 | 0.134 | 10.7 | refused: capacitance 0.134 pF over its 0.120 pF share |
+| 10 | tee | 0.08 | 4 | 1.573 | 0.204 | 15.85 | 0.135 | 7.1 | refused: return loss 15.85 dB under 16.00 dB, capacitance 0.135 pF over its 0.120 pF share |
+| 11 | tee | 0.25 | 8 | 1.089 | 0.284 | 18.36 | 0.117 | 10.7 | refused: step error 0.284 dB over its 0.250 dB share |
+| 12 | pi | 0.25 | 16 | 0.726 | 0.285 | 21.27 | 0.127 | 8.7 | refused: step error 0.285 dB over its 0.250 dB share, capacitance 0.127 pF over its 0.120 pF share |
+| 13 | tee | 0.12 | 8 | 1.106 | 0.223 | 18.40 | 0.138 | 10.6 | refused: capacitance 0.138 pF over its 0.120 pF share |
+| 14 | tee | 0.12 | 12 | 0.859 | 0.195 | 19.98 | 0.138 | 10.5 | refused: capacitance 0.138 pF over its 0.120 pF share |
+| 15 | pi | 0.25 | 12 | 0.866 | 0.293 | 20.29 | 0.090 | 10.7 | refused: step error 0.293 dB over its 0.250 dB share |
+| 16 | pi | 0.08 | 16 | 0.737 | 0.172 | 21.10 | 0.141 | 8.7 | refused: capacitance 0.141 pF over its 0.120 pF share |
+| 17 | pi | 0.08 | 8 | 1.156 | 0.195 | 18.19 | 0.142 | 10.9 | refused: capacitance 0.142 pF over its 0.120 pF share |
+| 18 | pi | 0.15 | 16 | 0.728 | 0.207 | 20.96 | 0.142 | 8.7 | refused: capacitance 0.142 pF over its 0.120 pF share |
+| 19 | tee | 0.25 | 20 | 0.606 | 0.272 | 21.76 | 0.144 | 9.3 | refused: step error 0.272 dB over its 0.250 dB share, capacitance 0.144 pF over its 0.120 pF share |
+| 20 | tee | 0.25 | 12 | 0.859 | 0.276 | 19.79 | 0.146 | 10.5 | refused: step error 0.276 dB over its 0.250 dB share, capacitance 0.146 pF over its 0.120 pF share |
+| 21 | pi | 0.25 | 4 | 1.664 | 0.304 | 15.28 | 0.140 | 7.5 | refused: step error 0.304 dB over its 0.250 dB share, return loss 15.28 dB under 16.00 dB, capacitance 0.140 pF over its 0.120 pF share |
+| 22 | pi | 0.12 | 8 | 1.151 | 0.233 | 18.09 | 0.147 | 10.9 | refused: capacitance 0.147 pF over its 0.120 pF share |
+| 23 | tee | 0.25 | 16 | 0.717 | 0.283 | 20.98 | 0.147 | 9.5 | refused: step error 0.283 dB over its 0.250 dB share, capacitance 0.147 pF over its 0.120 pF share |
+| 24 | bridged_t | 0.25 | 4 | 1.563 | 0.256 | 15.66 | 0.149 | 10.4 | refused: step error 0.256 dB over its 0.250 dB share, return loss 15.66 dB under 16.00 dB, capacitance 0.149 pF over its 0.120 pF share |
+| 25 | pi | 0.08 | 4 | 1.678 | 0.238 | 15.42 | 0.152 | 7.5 | refused: return loss 15.42 dB under 16.00 dB, capacitance 0.152 pF over its 0.120 pF share |
+| 26 | tee | 0.08 | 12 | 0.874 | 0.182 | 19.87 | 0.152 | 10.5 | refused: capacitance 0.152 pF over its 0.120 pF share |
+| 27 | tee | 0.15 | 12 | 0.865 | 0.244 | 19.79 | 0.152 | 10.5 | refused: capacitance 0.152 pF over its 0.120 pF share |
+| 28 | bridged_t | 0.25 | 8 | 1.106 | 0.250 | 18.14 | 0.153 | 10.6 | refused: capacitance 0.153 pF over its 0.120 pF share |
+| 29 | pi | 0.15 | 8 | 1.154 | 0.252 | 17.98 | 0.155 | 10.9 | refused: step error 0.252 dB over its 0.250 dB share, capacitance 0.155 pF over its 0.120 pF share |
+| 30 | pi | 0.12 | 28 | 0.499 | 0.158 | 22.52 | 0.157 | 6.5 | refused: capacitance 0.157 pF over its 0.120 pF share |
+| 31 | tee | 0.12 | 20 | 0.614 | 0.171 | 21.53 | 0.157 | 7.4 | refused: capacitance 0.157 pF over its 0.120 pF share |
+| 32 | pi | 0.25 | 8 | 1.131 | 0.328 | 18.08 | 0.129 | 10.9 | refused: step error 0.328 dB over its 0.250 dB share, capacitance 0.129 pF over its 0.120 pF share |
+| 33 | pi | 0.15 | 20 | 0.631 | 0.198 | 21.49 | 0.158 | 7.6 | refused: capacitance 0.158 pF over its 0.120 pF share |
+| 34 | tee | 0.25 | 24 | 0.537 | 0.270 | 21.92 | 0.160 | 9.1 | refused: step error 0.270 dB over its 0.250 dB share, capacitance 0.160 pF over its 0.120 pF share |
+| 35 | tee | 0.15 | 16 | 0.719 | 0.213 | 20.64 | 0.163 | 8.5 | refused: capacitance 0.163 pF over its 0.120 pF share |
+| 36 | tee | 0.12 | 16 | 0.722 | 0.200 | 20.67 | 0.163 | 8.5 | refused: capacitance 0.163 pF over its 0.120 pF share |
+| 37 | tee | 0.08 | 8 | 1.130 | 0.186 | 18.22 | 0.164 | 10.6 | refused: capacitance 0.164 pF over its 0.120 pF share |
+| 38 | bridged_t | 0.25 | 12 | 0.868 | 0.268 | 19.52 | 0.167 | 10.5 | refused: step error 0.268 dB over its 0.250 dB share, capacitance 0.167 pF over its 0.120 pF share |
+| 39 | tee | 0.15 | 24 | 0.542 | 0.190 | 21.68 | 0.170 | 8.8 | refused: capacitance 0.170 pF over its 0.120 pF share |
+| 40 | pi | 0.25 | 32 | 0.452 | 0.234 | 22.31 | 0.171 | 6.8 | refused: capacitance 0.171 pF over its 0.120 pF share |
+| 41 | pi | 0.08 | 20 | 0.644 | 0.181 | 21.25 | 0.172 | 7.6 | refused: capacitance 0.172 pF over its 0.120 pF share |
+| 42 | tee | 0.25 | 28 | 0.490 | 0.250 | 21.96 | 0.173 | 9.0 | refused: step error 0.250 dB over its 0.250 dB share, capacitance 0.173 pF over its 0.120 pF share |
+| 43 | tee | 0.08 | 20 | 0.629 | 0.155 | 21.21 | 0.174 | 7.4 | refused: capacitance 0.174 pF over its 0.120 pF share |
+| 44 | bridged_t | 0.15 | 8 | 1.116 | 0.203 | 17.98 | 0.176 | 10.6 | refused: capacitance 0.176 pF over its 0.120 pF share |
+| 45 | tee | 0.25 | 32 | 0.444 | 0.245 | 22.10 | 0.177 | 8.9 | refused: capacitance 0.177 pF over its 0.120 pF share |
+| 46 | pi | 0.15 | 32 | 0.456 | 0.175 | 22.13 | 0.177 | 6.8 | refused: capacitance 0.177 pF over its 0.120 pF share |
+| 47 | pi | 0.12 | 20 | 0.652 | 0.191 | 21.17 | 0.177 | 7.6 | refused: capacitance 0.177 pF over its 0.120 pF share |
+| 48 | pi | 0.08 | 12 | 0.934 | 0.188 | 19.57 | 0.178 | 10.7 | refused: capacitance 0.178 pF over its 0.120 pF share |
+| 49 | pi | 0.15 | 28 | 0.509 | 0.178 | 21.87 | 0.178 | 6.3 | refused: capacitance 0.178 pF over its 0.120 pF share |
+| 50 | tee | 0.15 | 20 | 0.618 | 0.205 | 20.89 | 0.181 | 8.9 | refused: capacitance 0.181 pF over its 0.120 pF share |
+| 51 | tee | 0.15 | 28 | 0.495 | 0.182 | 21.69 | 0.183 | 8.7 | refused: capacitance 0.183 pF over its 0.120 pF share |
+| 52 | tee | 0.08 | 16 | 0.744 | 0.165 | 20.40 | 0.183 | 8.5 | refused: capacitance 0.183 pF over its 0.120 pF share |
+| 53 | tee | 0.12 | 24 | 0.551 | 0.165 | 21.35 | 0.183 | 8.4 | refused: capacitance 0.183 pF over its 0.120 pF share |
+| 54 | pi | 0.25 | 36 | 0.417 | 0.233 | 22.06 | 0.184 | 7.2 | refused: capacitance 0.184 pF over its 0.120 pF share |
+| 55 | pi | 0.15 | 24 | 0.561 | 0.191 | 21.27 | 0.185 | 8.6 | refused: capacitance 0.185 pF over its 0.120 pF share |
+| 56 | bridged_t | 0.15 | 12 | 0.891 | 0.199 | 19.35 | 0.186 | 10.5 | refused: capacitance 0.186 pF over its 0.120 pF share |
+| 57 | bridged_t | 0.25 | 20 | 0.622 | 0.230 | 20.78 | 0.186 | 9.2 | refused: capacitance 0.186 pF over its 0.120 pF share |
+| 58 | bridged_t | 0.12 | 8 | 1.127 | 0.196 | 17.91 | 0.187 | 10.6 | refused: capacitance 0.187 pF over its 0.120 pF share |
+| 59 | bridged_t | 0.25 | 16 | 0.729 | 0.245 | 20.11 | 0.189 | 9.4 | refused: capacitance 0.189 pF over its 0.120 pF share |
+| 60 | bridged_t | 0.12 | 4 | 1.590 | 0.212 | 15.59 | 0.190 | 7.1 | refused: return loss 15.59 dB under 16.00 dB, capacitance 0.190 pF over its 0.120 pF share |
+| 61 | pi | 0.25 | 24 | 0.567 | 0.259 | 21.07 | 0.193 | 8.6 | refused: step error 0.259 dB over its 0.250 dB share, capacitance 0.193 pF over its 0.120 pF share |
+| 62 | pi | 0.08 | 28 | 0.524 | 0.155 | 21.53 | 0.193 | 6.3 | refused: capacitance 0.193 pF over its 0.120 pF share |
+| 63 | pi | 0.15 | 40 | 0.406 | 0.164 | 21.90 | 0.195 | 5.9 | refused: capacitance 0.195 pF over its 0.120 pF share |
+| 64 | pi | 0.12 | 36 | 0.427 | 0.156 | 21.69 | 0.196 | 7.2 | refused: capacitance 0.196 pF over its 0.120 pF share |
+| 65 | bridged_t | 0.15 | 4 | 1.593 | 0.230 | 15.55 | 0.197 | 7.4 | refused: return loss 15.55 dB under 16.00 dB, capacitance 0.197 pF over its 0.120 pF share |
+| 66 | tee | 0.25 | 36 | 0.413 | 0.236 | 21.58 | 0.197 | 8.9 | refused: capacitance 0.197 pF over its 0.120 pF share |
+| 67 | pi | 0.12 | 24 | 0.573 | 0.182 | 20.96 | 0.198 | 8.6 | refused: capacitance 0.198 pF over its 0.120 pF share |
+| 68 | pi | 0.25 | 28 | 0.508 | 0.248 | 21.09 | 0.201 | 6.3 | refused: capacitance 0.201 pF over its 0.120 pF share |
+| 69 | bridged_t | 0.15 | 16 | 0.741 | 0.204 | 19.91 | 0.202 | 8.5 | refused: capacitance 0.202 pF over its 0.120 pF share |
+| 70 | tee | 0.15 | 32 | 0.456 | 0.182 | 21.26 | 0.203 | 8.6 | refused: capacitance 0.203 pF over its 0.120 pF share |
+| 71 | bridged_t | 0.15 | 20 | 0.637 | 0.183 | 20.39 | 0.205 | 7.4 | refused: capacitance 0.205 pF over its 0.120 pF share |
+| 72 | bridged_t | 0.25 | 24 | 0.555 | 0.216 | 20.70 | 0.205 | 9.1 | refused: capacitance 0.205 pF over its 0.120 pF share |
+| 73 | tee | 0.12 | 28 | 0.514 | 0.166 | 21.11 | 0.205 | 6.9 | refused: capacitance 0.205 pF over its 0.120 pF share |
+| 74 | pi | 0.08 | 24 | 0.580 | 0.160 | 20.69 | 0.210 | 8.6 | refused: capacitance 0.210 pF over its 0.120 pF share |
+| 75 | pi | 0.12 | 40 | 0.415 | 0.147 | 21.41 | 0.210 | 6.3 | refused: capacitance 0.210 pF over its 0.120 pF share |
+| 76 | bridged_t | 0.12 | 16 | 0.752 | 0.183 | 19.77 | 0.211 | 8.5 | refused: capacitance 0.211 pF over its 0.120 pF share |
+| 77 | pi | 0.12 | 32 | 0.476 | 0.168 | 21.06 | 0.212 | 6.8 | refused: capacitance 0.212 pF over its 0.120 pF share |
+| 78 | pi | 0.08 | 32 | 0.487 | 0.155 | 21.06 | 0.215 | 6.8 | refused: capacitance 0.215 pF over its 0.120 pF share |
+| 79 | pi | 0.15 | 36 | 0.438 | 0.175 | 21.08 | 0.215 | 7.2 | refused: capacitance 0.215 pF over its 0.120 pF share |
+| 80 | bridged_t | 0.08 | 4 | 1.627 | 0.236 | 15.58 | 0.216 | 7.1 | refused: return loss 15.58 dB under 16.00 dB, capacitance 0.216 pF over its 0.120 pF share |
+| 81 | tee | 0.08 | 24 | 0.577 | 0.154 | 20.56 | 0.217 | 8.4 | refused: capacitance 0.217 pF over its 0.120 pF share |
+| 82 | bridged_t | 0.25 | 28 | 0.507 | 0.208 | 20.65 | 0.217 | 9.0 | refused: capacitance 0.217 pF over its 0.120 pF share |
+| 83 | tee | 0.08 | 28 | 0.525 | 0.160 | 20.73 | 0.220 | 6.2 | refused: capacitance 0.220 pF over its 0.120 pF share |
+| 84 | tee | 0.15 | 40 | 0.408 | 0.167 | 21.04 | 0.220 | 8.5 | refused: capacitance 0.220 pF over its 0.120 pF share |
+| 85 | bridged_t | 0.12 | 12 | 0.912 | 0.220 | 18.87 | 0.220 | 10.5 | refused: capacitance 0.220 pF over its 0.120 pF share |
+| 86 | tee | 0.25 | 40 | 0.404 | 0.236 | 21.00 | 0.220 | 8.9 | refused: capacitance 0.220 pF over its 0.120 pF share |
+| 87 | tee | 0.12 | 36 | 0.425 | 0.155 | 20.86 | 0.220 | 7.9 | refused: capacitance 0.220 pF over its 0.120 pF share |
+| 88 | tee | 0.12 | 32 | 0.466 | 0.170 | 20.75 | 0.221 | 7.9 | refused: capacitance 0.221 pF over its 0.120 pF share |
+| 89 | pi | 0.25 | 40 | 0.416 | 0.230 | 20.98 | 0.222 | 5.0 | refused: capacitance 0.222 pF over its 0.120 pF share |
+| 90 | bridged_t | 0.12 | 24 | 0.571 | 0.158 | 20.32 | 0.222 | 8.4 | refused: capacitance 0.222 pF over its 0.120 pF share |
+| 91 | tee | 0.15 | 36 | 0.425 | 0.175 | 20.76 | 0.223 | 8.5 | refused: capacitance 0.223 pF over its 0.120 pF share |
+| 92 | bridged_t | 0.08 | 12 | 0.926 | 0.191 | 18.89 | 0.224 | 10.5 | refused: capacitance 0.224 pF over its 0.120 pF share |
+| 93 | bridged_t | 0.08 | 16 | 0.773 | 0.173 | 19.60 | 0.225 | 8.5 | refused: capacitance 0.225 pF over its 0.120 pF share |
+| 94 | bridged_t | 0.15 | 24 | 0.573 | 0.183 | 20.17 | 0.228 | 8.4 | refused: capacitance 0.228 pF over its 0.120 pF share |
+| 95 | pi | 0.08 | 36 | 0.455 | 0.143 | 20.78 | 0.228 | 7.2 | refused: capacitance 0.228 pF over its 0.120 pF share |
+| 96 | bridged_t | 0.12 | 20 | 0.654 | 0.185 | 19.68 | 0.236 | 7.4 | refused: capacitance 0.236 pF over its 0.120 pF share |
+| 97 | tee | 0.12 | 40 | 0.420 | 0.166 | 20.40 | 0.241 | 7.8 | refused: capacitance 0.241 pF over its 0.120 pF share |
+| 98 | pi | 0.08 | 40 | 0.447 | 0.138 | 20.42 | 0.244 | 5.4 | refused: capacitance 0.244 pF over its 0.120 pF share |
+| 99 | bridged_t | 0.25 | 40 | 0.417 | 0.216 | 20.23 | 0.245 | 9.4 | refused: capacitance 0.245 pF over its 0.120 pF share |
+| 100 | tee | 0.08 | 36 | 0.445 | 0.140 | 20.18 | 0.245 | 7.2 | refused: capacitance 0.245 pF over its 0.120 pF share |
+| 101 | bridged_t | 0.25 | 32 | 0.472 | 0.235 | 19.94 | 0.247 | 9.5 | refused: capacitance 0.247 pF over its 0.120 pF share |
+| 102 | tee | 0.08 | 32 | 0.499 | 0.152 | 19.92 | 0.254 | 6.7 | refused: capacitance 0.254 pF over its 0.120 pF share |
+| 103 | bridged_t | 0.15 | 28 | 0.533 | 0.176 | 19.69 | 0.254 | 6.9 | refused: capacitance 0.254 pF over its 0.120 pF share |
+| 104 | tee | 0.08 | 40 | 0.436 | 0.154 | 20.01 | 0.255 | 5.9 | refused: capacitance 0.255 pF over its 0.120 pF share |
+| 105 | bridged_t | 0.08 | 20 | 0.684 | 0.176 | 19.28 | 0.258 | 7.4 | refused: capacitance 0.258 pF over its 0.120 pF share |
+| 106 | bridged_t | 0.12 | 28 | 0.539 | 0.167 | 19.56 | 0.260 | 6.2 | refused: capacitance 0.260 pF over its 0.120 pF share |
+| 107 | bridged_t | 0.08 | 8 | 1.211 | 0.222 | 17.36 | 0.260 | 10.6 | refused: capacitance 0.260 pF over its 0.120 pF share |
+| 108 | bridged_t | 0.15 | 40 | 0.429 | 0.169 | 19.68 | 0.264 | 7.8 | refused: capacitance 0.264 pF over its 0.120 pF share |
+| 109 | bridged_t | 0.25 | 36 | 0.440 | 0.222 | 19.48 | 0.266 | 9.5 | refused: capacitance 0.266 pF over its 0.120 pF share |
+| 110 | bridged_t | 0.15 | 36 | 0.456 | 0.173 | 19.58 | 0.266 | 7.9 | refused: capacitance 0.266 pF over its 0.120 pF share |
+| 111 | bridged_t | 0.08 | 24 | 0.627 | 0.175 | 19.31 | 0.270 | 8.4 | refused: capacitance 0.270 pF over its 0.120 pF share |
+| 112 | bridged_t | 0.08 | 28 | 0.555 | 0.156 | 19.34 | 0.271 | 6.2 | refused: capacitance 0.271 pF over its 0.120 pF share |
+| 113 | bridged_t | 0.12 | 36 | 0.461 | 0.161 | 19.43 | 0.272 | 7.1 | refused: capacitance 0.272 pF over its 0.120 pF share |
+| 114 | bridged_t | 0.15 | 32 | 0.492 | 0.179 | 19.22 | 0.275 | 7.9 | refused: capacitance 0.275 pF over its 0.120 pF share |
+| 115 | bridged_t | 0.12 | 40 | 0.439 | 0.158 | 19.38 | 0.276 | 5.6 | refused: capacitance 0.276 pF over its 0.120 pF share |
+| 116 | bridged_t | 0.12 | 32 | 0.496 | 0.150 | 19.19 | 0.277 | 6.7 | refused: capacitance 0.277 pF over its 0.120 pF share |
+| 117 | bridged_t | 0.08 | 36 | 0.479 | 0.146 | 19.14 | 0.285 | 7.1 | refused: capacitance 0.285 pF over its 0.120 pF share |
+| 118 | bridged_t | 0.08 | 32 | 0.520 | 0.154 | 18.74 | 0.298 | 6.7 | refused: capacitance 0.298 pF over its 0.120 pF share |
+| 119 | bridged_t | 0.08 | 40 | 0.469 | 0.136 | 18.85 | 0.299 | 5.5 | refused: capacitance 0.299 pF over its 0.120 pF share |
 
 ### 8 dB (step error share 0.30 dB, capacitance share 0.170 pF)
 
-| Index | Pad | K_SW | Series fingers | Bypass loss (dB) | Step error (dB) | Return loss (dB) | Capacitance (pF) | Verdict |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | pi | 0.12 | 20 | 0.762 | 0.286 | 20.83 | 0.173 | refused: capacitance 0.173 pF over its 0.170 pF share |
-| 1 | pi | 0.12 | 16 | 0.897 | 0.311 | 19.86 | 0.171 | refused: step error 0.311 dB over its 0.300 dB share, capacitance 0.171 pF over its 0.170 pF share |
-| 2 | pi | 0.15 | 24 | 0.658 | 0.300 | 21.32 | 0.176 | refused: capacitance 0.176 pF over its 0.170 pF share |
-| 3 | pi | 0.15 | 20 | 0.750 | 0.318 | 21.26 | 0.150 | refused: step error 0.318 dB over its 0.300 dB share |
-| 4 | tee | 0.12 | 12 | 1.054 | 0.315 | 18.70 | 0.186 | refused: step error 0.315 dB over its 0.300 dB share, capacitance 0.186 pF over its 0.170 pF share |
-| 5 | pi | 0.15 | 28 | 0.587 | 0.286 | 21.48 | 0.186 | refused: capacitance 0.186 pF over its 0.170 pF share |
-| 6 | pi | 0.08 | 8 | 1.479 | 0.334 | 16.47 | 0.186 | refused: step error 0.334 dB over its 0.300 dB share, capacitance 0.186 pF over its 0.170 pF share |
-| 7 | tee | 0.15 | 20 | 0.734 | 0.317 | 20.46 | 0.192 | refused: step error 0.317 dB over its 0.300 dB share, capacitance 0.192 pF over its 0.170 pF share |
-| 8 | tee | 0.15 | 16 | 0.855 | 0.340 | 19.91 | 0.180 | refused: step error 0.340 dB over its 0.300 dB share, capacitance 0.180 pF over its 0.170 pF share |
-| 9 | tee | 0.15 | 12 | 1.042 | 0.342 | 18.91 | 0.166 | refused: step error 0.342 dB over its 0.300 dB share |
-| 10 | pi | 0.15 | 16 | 0.888 | 0.342 | 20.09 | 0.153 | refused: step error 0.342 dB over its 0.300 dB share |
-| 11 | pi | 0.12 | 8 | 1.451 | 0.344 | 16.59 | 0.149 | refused: step error 0.344 dB over its 0.300 dB share |
-| 12 | tee | 0.12 | 16 | 0.868 | 0.310 | 19.66 | 0.196 | refused: step error 0.310 dB over its 0.300 dB share, capacitance 0.196 pF over its 0.170 pF share |
-| 13 | tee | 0.12 | 8 | 1.364 | 0.347 | 17.06 | 0.167 | refused: step error 0.347 dB over its 0.300 dB share |
-| 14 | tee | 0.12 | 4 | 2.033 | 0.350 | 14.07 | 0.159 | refused: step error 0.350 dB over its 0.300 dB share, return loss 14.07 dB under 16.00 dB |
-| 15 | pi | 0.15 | 32 | 0.533 | 0.282 | 21.40 | 0.199 | refused: capacitance 0.199 pF over its 0.170 pF share |
-| 16 | pi | 0.12 | 32 | 0.537 | 0.246 | 21.41 | 0.199 | refused: capacitance 0.199 pF over its 0.170 pF share |
-| 17 | pi | 0.12 | 12 | 1.098 | 0.354 | 18.68 | 0.152 | refused: step error 0.354 dB over its 0.300 dB share |
-| 18 | pi | 0.12 | 24 | 0.672 | 0.274 | 20.72 | 0.202 | refused: capacitance 0.202 pF over its 0.170 pF share |
-| 19 | pi | 0.08 | 4 | 2.289 | 0.358 | 13.16 | 0.157 | refused: step error 0.358 dB over its 0.300 dB share, return loss 13.16 dB under 16.00 dB |
-| 20 | pi | 0.12 | 36 | 0.493 | 0.242 | 21.23 | 0.211 | refused: capacitance 0.211 pF over its 0.170 pF share |
-| 21 | pi | 0.15 | 40 | 0.450 | 0.288 | 21.25 | 0.212 | refused: capacitance 0.212 pF over its 0.170 pF share |
-| 22 | tee | 0.12 | 20 | 0.750 | 0.301 | 20.05 | 0.213 | refused: step error 0.301 dB over its 0.300 dB share, capacitance 0.213 pF over its 0.170 pF share |
-| 23 | pi | 0.15 | 36 | 0.492 | 0.285 | 21.09 | 0.214 | refused: capacitance 0.214 pF over its 0.170 pF share |
-| 24 | tee | 0.15 | 8 | 1.360 | 0.381 | 17.08 | 0.157 | refused: step error 0.381 dB over its 0.300 dB share |
-| 25 | pi | 0.15 | 12 | 1.094 | 0.382 | 18.66 | 0.151 | refused: step error 0.382 dB over its 0.300 dB share |
-| 26 | bridged_t | 0.25 | 12 | 1.050 | 0.383 | 18.46 | 0.199 | refused: step error 0.383 dB over its 0.300 dB share, capacitance 0.199 pF over its 0.170 pF share |
-| 27 | pi | 0.12 | 4 | 2.257 | 0.391 | 13.15 | 0.117 | refused: step error 0.391 dB over its 0.300 dB share, return loss 13.15 dB under 16.00 dB |
-| 28 | tee | 0.08 | 8 | 1.425 | 0.308 | 16.82 | 0.223 | refused: step error 0.308 dB over its 0.300 dB share, capacitance 0.223 pF over its 0.170 pF share |
-| 29 | pi | 0.08 | 12 | 1.147 | 0.296 | 18.01 | 0.223 | refused: capacitance 0.223 pF over its 0.170 pF share |
-| 30 | pi | 0.12 | 40 | 0.459 | 0.261 | 20.91 | 0.224 | refused: capacitance 0.224 pF over its 0.170 pF share |
-| 31 | pi | 0.12 | 28 | 0.609 | 0.262 | 20.41 | 0.226 | refused: capacitance 0.226 pF over its 0.170 pF share |
-| 32 | tee | 0.15 | 4 | 2.016 | 0.400 | 14.07 | 0.143 | refused: step error 0.400 dB over its 0.300 dB share, return loss 14.07 dB under 16.00 dB |
-| 33 | bridged_t | 0.25 | 8 | 1.376 | 0.401 | 16.72 | 0.204 | refused: step error 0.401 dB over its 0.300 dB share, capacitance 0.204 pF over its 0.170 pF share |
-| 34 | tee | 0.25 | 40 | 0.441 | 0.397 | 20.75 | 0.228 | refused: step error 0.397 dB over its 0.300 dB share, capacitance 0.228 pF over its 0.170 pF share |
-| 35 | tee | 0.08 | 4 | 2.114 | 0.350 | 14.07 | 0.230 | refused: step error 0.350 dB over its 0.300 dB share, return loss 14.07 dB under 16.00 dB, capacitance 0.230 pF over its 0.170 pF share |
-| 36 | bridged_t | 0.25 | 4 | 2.039 | 0.406 | 13.89 | 0.200 | refused: step error 0.406 dB over its 0.300 dB share, return loss 13.89 dB under 16.00 dB, capacitance 0.200 pF over its 0.170 pF share |
-| 37 | pi | 0.15 | 8 | 1.444 | 0.406 | 16.60 | 0.142 | refused: step error 0.406 dB over its 0.300 dB share |
-| 38 | bridged_t | 0.25 | 20 | 0.748 | 0.367 | 19.51 | 0.233 | refused: step error 0.367 dB over its 0.300 dB share, capacitance 0.233 pF over its 0.170 pF share |
-| 39 | tee | 0.25 | 36 | 0.476 | 0.412 | 20.89 | 0.220 | refused: step error 0.412 dB over its 0.300 dB share, capacitance 0.220 pF over its 0.170 pF share |
-| 40 | tee | 0.25 | 28 | 0.565 | 0.413 | 21.18 | 0.196 | refused: step error 0.413 dB over its 0.300 dB share, capacitance 0.196 pF over its 0.170 pF share |
-| 41 | tee | 0.08 | 12 | 1.105 | 0.303 | 18.25 | 0.235 | refused: step error 0.303 dB over its 0.300 dB share, capacitance 0.235 pF over its 0.170 pF share |
-| 42 | pi | 0.08 | 20 | 0.805 | 0.271 | 19.60 | 0.235 | refused: capacitance 0.235 pF over its 0.170 pF share |
-| 43 | pi | 0.25 | 32 | 0.522 | 0.417 | 21.81 | 0.184 | refused: step error 0.417 dB over its 0.300 dB share, capacitance 0.184 pF over its 0.170 pF share |
-| 44 | tee | 0.12 | 24 | 0.665 | 0.288 | 19.89 | 0.236 | refused: capacitance 0.236 pF over its 0.170 pF share |
-| 45 | tee | 0.15 | 36 | 0.490 | 0.293 | 20.38 | 0.238 | refused: capacitance 0.238 pF over its 0.170 pF share |
-| 46 | bridged_t | 0.15 | 8 | 1.415 | 0.348 | 16.56 | 0.239 | refused: step error 0.348 dB over its 0.300 dB share, capacitance 0.239 pF over its 0.170 pF share |
-| 47 | tee | 0.12 | 36 | 0.495 | 0.253 | 20.36 | 0.240 | refused: capacitance 0.240 pF over its 0.170 pF share |
-| 48 | pi | 0.25 | 36 | 0.482 | 0.423 | 21.33 | 0.205 | refused: step error 0.423 dB over its 0.300 dB share, capacitance 0.205 pF over its 0.170 pF share |
-| 49 | pi | 0.25 | 28 | 0.578 | 0.423 | 21.69 | 0.177 | refused: step error 0.423 dB over its 0.300 dB share, capacitance 0.177 pF over its 0.170 pF share |
-| 50 | tee | 0.25 | 24 | 0.629 | 0.424 | 21.35 | 0.176 | refused: step error 0.424 dB over its 0.300 dB share, capacitance 0.176 pF over its 0.170 pF share |
-| 51 | pi | 0.15 | 4 | 2.259 | 0.425 | 13.13 | 0.125 | refused: step error 0.425 dB over its 0.300 dB share, return loss 13.13 dB under 16.00 dB |
-| 52 | pi | 0.25 | 40 | 0.450 | 0.428 | 20.91 | 0.222 | refused: step error 0.428 dB over its 0.300 dB share, capacitance 0.222 pF over its 0.170 pF share |
-| 53 | bridged_t | 0.25 | 16 | 0.878 | 0.376 | 18.72 | 0.243 | refused: step error 0.376 dB over its 0.300 dB share, capacitance 0.243 pF over its 0.170 pF share |
-| 54 | tee | 0.15 | 24 | 0.666 | 0.333 | 19.71 | 0.243 | refused: step error 0.333 dB over its 0.300 dB share, capacitance 0.243 pF over its 0.170 pF share |
-| 55 | pi | 0.08 | 28 | 0.628 | 0.230 | 20.02 | 0.243 | refused: capacitance 0.243 pF over its 0.170 pF share |
-| 56 | tee | 0.25 | 32 | 0.519 | 0.431 | 20.57 | 0.224 | refused: step error 0.431 dB over its 0.300 dB share, capacitance 0.224 pF over its 0.170 pF share |
-| 57 | tee | 0.25 | 16 | 0.837 | 0.433 | 20.60 | 0.134 | refused: step error 0.433 dB over its 0.300 dB share |
-| 58 | tee | 0.12 | 32 | 0.547 | 0.273 | 20.08 | 0.246 | refused: capacitance 0.246 pF over its 0.170 pF share |
-| 59 | tee | 0.25 | 20 | 0.714 | 0.435 | 21.32 | 0.150 | refused: step error 0.435 dB over its 0.300 dB share |
-| 60 | tee | 0.15 | 40 | 0.456 | 0.286 | 20.20 | 0.246 | refused: capacitance 0.246 pF over its 0.170 pF share |
-| 61 | pi | 0.08 | 24 | 0.707 | 0.247 | 19.68 | 0.247 | refused: capacitance 0.247 pF over its 0.170 pF share |
-| 62 | bridged_t | 0.15 | 4 | 2.094 | 0.360 | 13.86 | 0.247 | refused: step error 0.360 dB over its 0.300 dB share, return loss 13.86 dB under 16.00 dB, capacitance 0.247 pF over its 0.170 pF share |
-| 63 | bridged_t | 0.15 | 12 | 1.093 | 0.345 | 17.90 | 0.250 | refused: step error 0.345 dB over its 0.300 dB share, capacitance 0.250 pF over its 0.170 pF share |
-| 64 | tee | 0.12 | 40 | 0.463 | 0.261 | 20.04 | 0.253 | refused: capacitance 0.253 pF over its 0.170 pF share |
-| 65 | tee | 0.08 | 16 | 0.920 | 0.265 | 18.82 | 0.253 | refused: capacitance 0.253 pF over its 0.170 pF share |
-| 66 | tee | 0.08 | 28 | 0.625 | 0.281 | 19.74 | 0.257 | refused: capacitance 0.257 pF over its 0.170 pF share |
-| 67 | bridged_t | 0.25 | 24 | 0.665 | 0.341 | 19.31 | 0.257 | refused: step error 0.341 dB over its 0.300 dB share, capacitance 0.257 pF over its 0.170 pF share |
-| 68 | tee | 0.12 | 28 | 0.604 | 0.292 | 19.51 | 0.260 | refused: capacitance 0.260 pF over its 0.170 pF share |
-| 69 | tee | 0.25 | 12 | 1.022 | 0.466 | 19.21 | 0.131 | refused: step error 0.466 dB over its 0.300 dB share |
-| 70 | tee | 0.08 | 20 | 0.798 | 0.282 | 19.10 | 0.264 | refused: capacitance 0.264 pF over its 0.170 pF share |
-| 71 | bridged_t | 0.25 | 28 | 0.598 | 0.362 | 19.29 | 0.266 | refused: step error 0.362 dB over its 0.300 dB share, capacitance 0.266 pF over its 0.170 pF share |
-| 72 | pi | 0.25 | 20 | 0.747 | 0.471 | 20.85 | 0.165 | refused: step error 0.471 dB over its 0.300 dB share |
-| 73 | pi | 0.25 | 24 | 0.649 | 0.474 | 21.48 | 0.168 | refused: step error 0.474 dB over its 0.300 dB share |
-| 74 | tee | 0.08 | 32 | 0.575 | 0.232 | 19.51 | 0.270 | refused: capacitance 0.270 pF over its 0.170 pF share |
-| 75 | bridged_t | 0.12 | 8 | 1.461 | 0.327 | 16.39 | 0.273 | refused: step error 0.327 dB over its 0.300 dB share, capacitance 0.273 pF over its 0.170 pF share |
-| 76 | pi | 0.08 | 16 | 0.971 | 0.287 | 18.26 | 0.276 | refused: capacitance 0.276 pF over its 0.170 pF share |
-| 77 | tee | 0.08 | 24 | 0.706 | 0.250 | 19.07 | 0.276 | refused: capacitance 0.276 pF over its 0.170 pF share |
-| 78 | pi | 0.08 | 32 | 0.588 | 0.251 | 19.30 | 0.276 | refused: capacitance 0.276 pF over its 0.170 pF share |
-| 79 | pi | 0.25 | 16 | 0.880 | 0.489 | 20.09 | 0.148 | refused: step error 0.489 dB over its 0.300 dB share |
-| 80 | tee | 0.25 | 8 | 1.331 | 0.491 | 17.27 | 0.107 | refused: step error 0.491 dB over its 0.300 dB share |
-| 81 | bridged_t | 0.12 | 4 | 2.140 | 0.355 | 13.85 | 0.279 | refused: step error 0.355 dB over its 0.300 dB share, return loss 13.85 dB under 16.00 dB, capacitance 0.279 pF over its 0.170 pF share |
-| 82 | tee | 0.15 | 28 | 0.610 | 0.300 | 18.95 | 0.281 | refused: capacitance 0.281 pF over its 0.170 pF share |
-| 83 | pi | 0.08 | 36 | 0.542 | 0.215 | 19.23 | 0.282 | refused: capacitance 0.282 pF over its 0.170 pF share |
-| 84 | tee | 0.08 | 36 | 0.536 | 0.218 | 19.21 | 0.284 | refused: capacitance 0.284 pF over its 0.170 pF share |
-| 85 | bridged_t | 0.15 | 16 | 0.919 | 0.289 | 18.06 | 0.287 | refused: capacitance 0.287 pF over its 0.170 pF share |
-| 86 | bridged_t | 0.12 | 12 | 1.130 | 0.316 | 17.43 | 0.289 | refused: step error 0.316 dB over its 0.300 dB share, capacitance 0.289 pF over its 0.170 pF share |
-| 87 | tee | 0.25 | 4 | 2.012 | 0.518 | 14.01 | 0.143 | refused: step error 0.518 dB over its 0.300 dB share, return loss 14.01 dB under 16.00 dB |
-| 88 | pi | 0.08 | 40 | 0.508 | 0.214 | 18.94 | 0.294 | refused: capacitance 0.294 pF over its 0.170 pF share |
-| 89 | bridged_t | 0.15 | 20 | 0.803 | 0.296 | 18.36 | 0.295 | refused: capacitance 0.295 pF over its 0.170 pF share |
-| 90 | pi | 0.25 | 8 | 1.439 | 0.522 | 16.67 | 0.119 | refused: step error 0.522 dB over its 0.300 dB share |
-| 91 | bridged_t | 0.15 | 24 | 0.704 | 0.263 | 18.43 | 0.300 | refused: capacitance 0.300 pF over its 0.170 pF share |
-| 92 | bridged_t | 0.12 | 24 | 0.723 | 0.268 | 18.52 | 0.300 | refused: capacitance 0.300 pF over its 0.170 pF share |
-| 93 | pi | 0.25 | 12 | 1.081 | 0.534 | 18.90 | 0.118 | refused: step error 0.534 dB over its 0.300 dB share |
-| 94 | tee | 0.15 | 32 | 0.564 | 0.324 | 18.50 | 0.303 | refused: step error 0.324 dB over its 0.300 dB share, capacitance 0.303 pF over its 0.170 pF share |
-| 95 | bridged_t | 0.15 | 28 | 0.634 | 0.285 | 18.41 | 0.306 | refused: capacitance 0.306 pF over its 0.170 pF share |
-| 96 | bridged_t | 0.12 | 20 | 0.819 | 0.279 | 18.17 | 0.306 | refused: capacitance 0.306 pF over its 0.170 pF share |
-| 97 | bridged_t | 0.25 | 40 | 0.482 | 0.312 | 18.48 | 0.308 | refused: step error 0.312 dB over its 0.300 dB share, capacitance 0.308 pF over its 0.170 pF share |
-| 98 | bridged_t | 0.25 | 32 | 0.571 | 0.370 | 18.40 | 0.308 | refused: step error 0.370 dB over its 0.300 dB share, capacitance 0.308 pF over its 0.170 pF share |
-| 99 | tee | 0.08 | 40 | 0.510 | 0.225 | 18.58 | 0.309 | refused: capacitance 0.309 pF over its 0.170 pF share |
-| 100 | bridged_t | 0.12 | 16 | 0.948 | 0.290 | 17.71 | 0.312 | refused: capacitance 0.312 pF over its 0.170 pF share |
-| 101 | pi | 0.25 | 4 | 2.245 | 0.566 | 13.11 | 0.094 | refused: step error 0.566 dB over its 0.300 dB share, return loss 13.11 dB under 16.00 dB |
-| 102 | bridged_t | 0.15 | 32 | 0.589 | 0.283 | 18.16 | 0.321 | refused: capacitance 0.321 pF over its 0.170 pF share |
-| 103 | bridged_t | 0.25 | 36 | 0.532 | 0.330 | 18.14 | 0.321 | refused: step error 0.330 dB over its 0.300 dB share, capacitance 0.321 pF over its 0.170 pF share |
-| 104 | bridged_t | 0.15 | 36 | 0.545 | 0.259 | 18.05 | 0.327 | refused: capacitance 0.327 pF over its 0.170 pF share |
-| 105 | bridged_t | 0.15 | 40 | 0.512 | 0.259 | 17.91 | 0.334 | refused: capacitance 0.334 pF over its 0.170 pF share |
-| 106 | bridged_t | 0.12 | 28 | 0.666 | 0.263 | 17.81 | 0.335 | refused: capacitance 0.335 pF over its 0.170 pF share |
-| 107 | bridged_t | 0.12 | 32 | 0.611 | 0.266 | 17.78 | 0.340 | refused: capacitance 0.340 pF over its 0.170 pF share |
-| 108 | bridged_t | 0.08 | 12 | 1.238 | 0.329 | 17.06 | 0.340 | refused: step error 0.329 dB over its 0.300 dB share, capacitance 0.340 pF over its 0.170 pF share |
-| 109 | bridged_t | 0.08 | 20 | 0.913 | 0.269 | 17.34 | 0.361 | refused: capacitance 0.361 pF over its 0.170 pF share |
-| 110 | bridged_t | 0.08 | 16 | 1.050 | 0.331 | 17.05 | 0.365 | refused: step error 0.331 dB over its 0.300 dB share, capacitance 0.365 pF over its 0.170 pF share |
-| 111 | bridged_t | 0.08 | 28 | 0.757 | 0.267 | 17.14 | 0.378 | refused: capacitance 0.378 pF over its 0.170 pF share |
-| 112 | bridged_t | 0.12 | 36 | 0.609 | 0.297 | 16.96 | 0.381 | refused: capacitance 0.381 pF over its 0.170 pF share |
-| 113 | bridged_t | 0.12 | 40 | 0.580 | 0.266 | 16.69 | 0.394 | refused: capacitance 0.394 pF over its 0.170 pF share |
-| 114 | bridged_t | 0.08 | 24 | 0.850 | 0.289 | 16.63 | 0.403 | refused: capacitance 0.403 pF over its 0.170 pF share |
-| 115 | bridged_t | 0.08 | 32 | 0.730 | 0.275 | 16.31 | 0.421 | refused: capacitance 0.421 pF over its 0.170 pF share |
-| 116 | bridged_t | 0.08 | 36 | 0.684 | 0.255 | 16.20 | 0.426 | refused: capacitance 0.426 pF over its 0.170 pF share |
-| 117 | bridged_t | 0.08 | 40 | 0.640 | 0.250 | 16.17 | 0.426 | refused: capacitance 0.426 pF over its 0.170 pF share |
-| 118 | bridged_t | 0.08 | 4 |  | | |  | refused: bit 8: a shunt switch of 1.97 ohm needs more than the 64 swept fingers |
-| 119 | bridged_t | 0.08 | 8 |  | | |  | refused: bit 8: a shunt switch of 2.16 ohm needs more than the 64 swept fingers |
+| Index | Pad | K_SW | Series fingers | Bypass loss (dB) | Step error (dB) | Return loss (dB) | Capacitance (pF) | Settling (ns) | Verdict |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 0 | pi | 0.12 | 20 | 0.741 | 0.286 | 20.58 | 0.175 | 9.7 | refused: capacitance 0.175 pF over its 0.170 pF share |
+| 1 | pi | 0.15 | 20 | 0.725 | 0.310 | 20.99 | 0.152 | 10.2 | refused: step error 0.310 dB over its 0.300 dB share |
+| 2 | pi | 0.15 | 24 | 0.635 | 0.299 | 21.13 | 0.176 | 10.1 | refused: capacitance 0.176 pF over its 0.170 pF share |
+| 3 | pi | 0.12 | 16 | 0.871 | 0.319 | 19.61 | 0.173 | 10.0 | refused: step error 0.319 dB over its 0.300 dB share, capacitance 0.173 pF over its 0.170 pF share |
+| 4 | pi | 0.15 | 28 | 0.568 | 0.283 | 21.31 | 0.187 | 10.1 | refused: capacitance 0.187 pF over its 0.170 pF share |
+| 5 | pi | 0.08 | 8 | 1.451 | 0.330 | 16.31 | 0.187 | 12.7 | refused: step error 0.330 dB over its 0.300 dB share, capacitance 0.187 pF over its 0.170 pF share |
+| 6 | tee | 0.12 | 12 | 1.032 | 0.312 | 18.52 | 0.188 | 11.9 | refused: step error 0.312 dB over its 0.300 dB share, capacitance 0.188 pF over its 0.170 pF share |
+| 7 | pi | 0.15 | 16 | 0.860 | 0.333 | 19.84 | 0.155 | 10.3 | refused: step error 0.333 dB over its 0.300 dB share |
+| 8 | tee | 0.15 | 16 | 0.833 | 0.335 | 19.70 | 0.181 | 10.2 | refused: step error 0.335 dB over its 0.300 dB share, capacitance 0.181 pF over its 0.170 pF share |
+| 9 | tee | 0.15 | 20 | 0.715 | 0.318 | 20.26 | 0.194 | 10.1 | refused: step error 0.318 dB over its 0.300 dB share, capacitance 0.194 pF over its 0.170 pF share |
+| 10 | pi | 0.12 | 8 | 1.424 | 0.343 | 16.44 | 0.149 | 12.7 | refused: step error 0.343 dB over its 0.300 dB share |
+| 11 | tee | 0.12 | 8 | 1.340 | 0.343 | 16.90 | 0.168 | 12.1 | refused: step error 0.343 dB over its 0.300 dB share |
+| 12 | tee | 0.12 | 4 | 2.008 | 0.344 | 13.98 | 0.159 | 9.5 | refused: step error 0.344 dB over its 0.300 dB share, return loss 13.98 dB under 16.00 dB |
+| 13 | pi | 0.12 | 12 | 1.070 | 0.344 | 18.45 | 0.154 | 12.4 | refused: step error 0.344 dB over its 0.300 dB share |
+| 14 | pi | 0.12 | 32 | 0.517 | 0.252 | 21.25 | 0.199 | 9.5 | refused: capacitance 0.199 pF over its 0.170 pF share |
+| 15 | pi | 0.15 | 32 | 0.515 | 0.275 | 21.22 | 0.200 | 10.1 | refused: capacitance 0.200 pF over its 0.170 pF share |
+| 16 | pi | 0.12 | 24 | 0.657 | 0.282 | 20.55 | 0.204 | 9.6 | refused: capacitance 0.204 pF over its 0.170 pF share |
+| 17 | tee | 0.15 | 12 | 1.016 | 0.363 | 18.67 | 0.170 | 11.9 | refused: step error 0.363 dB over its 0.300 dB share |
+| 18 | pi | 0.08 | 4 | 2.258 | 0.361 | 13.10 | 0.158 | 9.2 | refused: step error 0.361 dB over its 0.300 dB share, return loss 13.10 dB under 16.00 dB |
+| 19 | tee | 0.12 | 16 | 0.856 | 0.336 | 19.33 | 0.209 | 9.6 | refused: step error 0.336 dB over its 0.300 dB share, capacitance 0.209 pF over its 0.170 pF share |
+| 20 | tee | 0.15 | 24 | 0.628 | 0.312 | 20.31 | 0.212 | 10.0 | refused: step error 0.312 dB over its 0.300 dB share, capacitance 0.212 pF over its 0.170 pF share |
+| 21 | pi | 0.15 | 12 | 1.067 | 0.374 | 18.44 | 0.153 | 12.4 | refused: step error 0.374 dB over its 0.300 dB share |
+| 22 | pi | 0.12 | 36 | 0.474 | 0.240 | 21.05 | 0.212 | 9.5 | refused: capacitance 0.212 pF over its 0.170 pF share |
+| 23 | pi | 0.15 | 40 | 0.446 | 0.317 | 21.19 | 0.213 | 10.9 | refused: step error 0.317 dB over its 0.300 dB share, capacitance 0.213 pF over its 0.170 pF share |
+| 24 | bridged_t | 0.25 | 16 | 0.850 | 0.362 | 19.15 | 0.213 | 9.7 | refused: step error 0.362 dB over its 0.300 dB share, capacitance 0.213 pF over its 0.170 pF share |
+| 25 | tee | 0.15 | 8 | 1.332 | 0.377 | 16.95 | 0.151 | 12.1 | refused: step error 0.377 dB over its 0.300 dB share |
+| 26 | pi | 0.15 | 36 | 0.473 | 0.269 | 20.98 | 0.214 | 10.0 | refused: capacitance 0.214 pF over its 0.170 pF share |
+| 27 | tee | 0.12 | 20 | 0.733 | 0.302 | 19.79 | 0.219 | 8.3 | refused: step error 0.302 dB over its 0.300 dB share, capacitance 0.219 pF over its 0.170 pF share |
+| 28 | bridged_t | 0.25 | 12 | 1.029 | 0.386 | 18.28 | 0.201 | 11.9 | refused: step error 0.386 dB over its 0.300 dB share, capacitance 0.201 pF over its 0.170 pF share |
+| 29 | tee | 0.12 | 28 | 0.577 | 0.302 | 20.41 | 0.224 | 7.4 | refused: step error 0.302 dB over its 0.300 dB share, capacitance 0.224 pF over its 0.170 pF share |
+| 30 | tee | 0.08 | 8 | 1.404 | 0.307 | 16.69 | 0.224 | 12.1 | refused: step error 0.307 dB over its 0.300 dB share, capacitance 0.224 pF over its 0.170 pF share |
+| 31 | bridged_t | 0.25 | 8 | 1.355 | 0.397 | 16.58 | 0.205 | 12.1 | refused: step error 0.397 dB over its 0.300 dB share, capacitance 0.205 pF over its 0.170 pF share |
+| 32 | pi | 0.15 | 8 | 1.419 | 0.399 | 16.45 | 0.142 | 12.7 | refused: step error 0.399 dB over its 0.300 dB share |
+| 33 | pi | 0.08 | 12 | 1.150 | 0.310 | 18.00 | 0.227 | 12.4 | refused: step error 0.310 dB over its 0.300 dB share, capacitance 0.227 pF over its 0.170 pF share |
+| 34 | pi | 0.12 | 28 | 0.613 | 0.267 | 20.44 | 0.227 | 9.6 | refused: capacitance 0.227 pF over its 0.170 pF share |
+| 35 | tee | 0.25 | 40 | 0.438 | 0.402 | 20.90 | 0.222 | 12.3 | refused: step error 0.402 dB over its 0.300 dB share, capacitance 0.222 pF over its 0.170 pF share |
+| 36 | tee | 0.15 | 32 | 0.517 | 0.294 | 20.45 | 0.228 | 9.9 | refused: capacitance 0.228 pF over its 0.170 pF share |
+| 37 | tee | 0.08 | 4 | 2.092 | 0.348 | 13.98 | 0.230 | 8.5 | refused: step error 0.348 dB over its 0.300 dB share, return loss 13.98 dB under 16.00 dB, capacitance 0.230 pF over its 0.170 pF share |
+| 38 | tee | 0.15 | 4 | 1.997 | 0.406 | 13.92 | 0.148 | 8.5 | refused: step error 0.406 dB over its 0.300 dB share, return loss 13.92 dB under 16.00 dB |
+| 39 | tee | 0.25 | 36 | 0.461 | 0.409 | 20.75 | 0.221 | 12.3 | refused: step error 0.409 dB over its 0.300 dB share, capacitance 0.221 pF over its 0.170 pF share |
+| 40 | bridged_t | 0.25 | 4 | 2.014 | 0.412 | 13.81 | 0.199 | 12.0 | refused: step error 0.412 dB over its 0.300 dB share, return loss 13.81 dB under 16.00 dB, capacitance 0.199 pF over its 0.170 pF share |
+| 41 | bridged_t | 0.25 | 20 | 0.730 | 0.363 | 19.36 | 0.235 | 9.3 | refused: step error 0.363 dB over its 0.300 dB share, capacitance 0.235 pF over its 0.170 pF share |
+| 42 | pi | 0.08 | 20 | 0.782 | 0.264 | 19.40 | 0.237 | 8.6 | refused: capacitance 0.237 pF over its 0.170 pF share |
+| 43 | tee | 0.08 | 12 | 1.084 | 0.302 | 18.10 | 0.237 | 11.9 | refused: step error 0.302 dB over its 0.300 dB share, capacitance 0.237 pF over its 0.170 pF share |
+| 44 | pi | 0.25 | 36 | 0.465 | 0.419 | 21.17 | 0.206 | 10.0 | refused: step error 0.419 dB over its 0.300 dB share, capacitance 0.206 pF over its 0.170 pF share |
+| 45 | tee | 0.25 | 24 | 0.609 | 0.420 | 21.13 | 0.177 | 12.5 | refused: step error 0.420 dB over its 0.300 dB share, capacitance 0.177 pF over its 0.170 pF share |
+| 46 | pi | 0.25 | 32 | 0.503 | 0.421 | 21.65 | 0.184 | 10.0 | refused: step error 0.421 dB over its 0.300 dB share, capacitance 0.184 pF over its 0.170 pF share |
+| 47 | tee | 0.15 | 36 | 0.475 | 0.290 | 20.26 | 0.239 | 9.6 | refused: capacitance 0.239 pF over its 0.170 pF share |
+| 48 | tee | 0.25 | 28 | 0.555 | 0.422 | 20.60 | 0.212 | 12.4 | refused: step error 0.422 dB over its 0.300 dB share, capacitance 0.212 pF over its 0.170 pF share |
+| 49 | bridged_t | 0.15 | 8 | 1.395 | 0.345 | 16.44 | 0.240 | 12.1 | refused: step error 0.345 dB over its 0.300 dB share, capacitance 0.240 pF over its 0.170 pF share |
+| 50 | tee | 0.12 | 36 | 0.481 | 0.250 | 20.25 | 0.241 | 7.8 | refused: capacitance 0.241 pF over its 0.170 pF share |
+| 51 | pi | 0.25 | 40 | 0.450 | 0.425 | 20.86 | 0.223 | 10.0 | refused: step error 0.425 dB over its 0.300 dB share, capacitance 0.223 pF over its 0.170 pF share |
+| 52 | pi | 0.08 | 28 | 0.609 | 0.236 | 19.90 | 0.244 | 7.6 | refused: capacitance 0.244 pF over its 0.170 pF share |
+| 53 | pi | 0.15 | 4 | 2.225 | 0.431 | 13.06 | 0.124 | 11.9 | refused: step error 0.431 dB over its 0.300 dB share, return loss 13.06 dB under 16.00 dB |
+| 54 | tee | 0.25 | 16 | 0.813 | 0.431 | 20.36 | 0.136 | 13.3 | refused: step error 0.431 dB over its 0.300 dB share |
+| 55 | bridged_t | 0.25 | 28 | 0.578 | 0.331 | 19.79 | 0.245 | 9.2 | refused: step error 0.331 dB over its 0.300 dB share, capacitance 0.245 pF over its 0.170 pF share |
+| 56 | tee | 0.25 | 32 | 0.504 | 0.433 | 20.44 | 0.225 | 12.4 | refused: step error 0.433 dB over its 0.300 dB share, capacitance 0.225 pF over its 0.170 pF share |
+| 57 | pi | 0.25 | 28 | 0.561 | 0.435 | 21.48 | 0.179 | 10.0 | refused: step error 0.435 dB over its 0.300 dB share, capacitance 0.179 pF over its 0.170 pF share |
+| 58 | pi | 0.08 | 24 | 0.684 | 0.248 | 19.55 | 0.247 | 9.6 | refused: capacitance 0.247 pF over its 0.170 pF share |
+| 59 | tee | 0.12 | 32 | 0.534 | 0.271 | 19.97 | 0.247 | 7.4 | refused: capacitance 0.247 pF over its 0.170 pF share |
+| 60 | pi | 0.12 | 4 | 2.248 | 0.437 | 13.03 | 0.165 | 11.1 | refused: step error 0.437 dB over its 0.300 dB share, return loss 13.03 dB under 16.00 dB |
+| 61 | bridged_t | 0.15 | 4 | 2.075 | 0.359 | 13.79 | 0.248 | 8.5 | refused: step error 0.359 dB over its 0.300 dB share, return loss 13.79 dB under 16.00 dB, capacitance 0.248 pF over its 0.170 pF share |
+| 62 | tee | 0.12 | 24 | 0.655 | 0.280 | 19.46 | 0.250 | 9.4 | refused: capacitance 0.250 pF over its 0.170 pF share |
+| 63 | tee | 0.15 | 40 | 0.457 | 0.324 | 19.97 | 0.253 | 9.5 | refused: step error 0.324 dB over its 0.300 dB share, capacitance 0.253 pF over its 0.170 pF share |
+| 64 | tee | 0.12 | 40 | 0.464 | 0.263 | 20.00 | 0.254 | 7.4 | refused: capacitance 0.254 pF over its 0.170 pF share |
+| 65 | tee | 0.08 | 16 | 0.902 | 0.265 | 18.68 | 0.255 | 9.6 | refused: capacitance 0.255 pF over its 0.170 pF share |
+| 66 | tee | 0.25 | 20 | 0.693 | 0.451 | 21.07 | 0.153 | 12.6 | refused: step error 0.451 dB over its 0.300 dB share |
+| 67 | pi | 0.25 | 20 | 0.726 | 0.454 | 20.33 | 0.179 | 10.2 | refused: step error 0.454 dB over its 0.300 dB share, capacitance 0.179 pF over its 0.170 pF share |
+| 68 | tee | 0.08 | 28 | 0.613 | 0.281 | 19.66 | 0.258 | 6.8 | refused: capacitance 0.258 pF over its 0.170 pF share |
+| 69 | bridged_t | 0.25 | 24 | 0.647 | 0.337 | 19.18 | 0.258 | 9.4 | refused: step error 0.337 dB over its 0.300 dB share, capacitance 0.258 pF over its 0.170 pF share |
+| 70 | pi | 0.25 | 24 | 0.618 | 0.460 | 22.00 | 0.138 | 10.1 | refused: step error 0.460 dB over its 0.300 dB share |
+| 71 | tee | 0.25 | 12 | 0.998 | 0.462 | 18.99 | 0.133 | 13.5 | refused: step error 0.462 dB over its 0.300 dB share |
+| 72 | tee | 0.08 | 20 | 0.782 | 0.282 | 18.99 | 0.266 | 8.3 | refused: capacitance 0.266 pF over its 0.170 pF share |
+| 73 | bridged_t | 0.15 | 16 | 0.891 | 0.309 | 18.30 | 0.268 | 9.6 | refused: step error 0.309 dB over its 0.300 dB share, capacitance 0.268 pF over its 0.170 pF share |
+| 74 | bridged_t | 0.12 | 12 | 1.104 | 0.293 | 17.65 | 0.269 | 11.9 | refused: capacitance 0.269 pF over its 0.170 pF share |
+| 75 | tee | 0.08 | 32 | 0.564 | 0.232 | 19.44 | 0.271 | 7.4 | refused: capacitance 0.271 pF over its 0.170 pF share |
+| 76 | bridged_t | 0.15 | 12 | 1.086 | 0.328 | 17.49 | 0.272 | 11.9 | refused: step error 0.328 dB over its 0.300 dB share, capacitance 0.272 pF over its 0.170 pF share |
+| 77 | bridged_t | 0.12 | 8 | 1.443 | 0.327 | 16.28 | 0.275 | 12.1 | refused: step error 0.327 dB over its 0.300 dB share, capacitance 0.275 pF over its 0.170 pF share |
+| 78 | pi | 0.08 | 32 | 0.572 | 0.245 | 19.19 | 0.277 | 7.6 | refused: capacitance 0.277 pF over its 0.170 pF share |
+| 79 | tee | 0.08 | 24 | 0.691 | 0.250 | 18.96 | 0.277 | 9.4 | refused: capacitance 0.277 pF over its 0.170 pF share |
+| 80 | pi | 0.25 | 16 | 0.851 | 0.492 | 20.07 | 0.134 | 10.2 | refused: step error 0.492 dB over its 0.300 dB share |
+| 81 | bridged_t | 0.12 | 4 | 2.122 | 0.353 | 13.78 | 0.280 | 8.5 | refused: step error 0.353 dB over its 0.300 dB share, return loss 13.78 dB under 16.00 dB, capacitance 0.280 pF over its 0.170 pF share |
+| 82 | bridged_t | 0.25 | 32 | 0.536 | 0.324 | 18.99 | 0.281 | 9.2 | refused: step error 0.324 dB over its 0.300 dB share, capacitance 0.281 pF over its 0.170 pF share |
+| 83 | pi | 0.08 | 36 | 0.523 | 0.232 | 19.13 | 0.282 | 8.0 | refused: capacitance 0.282 pF over its 0.170 pF share |
+| 84 | pi | 0.25 | 8 | 1.405 | 0.499 | 16.57 | 0.101 | 12.7 | refused: step error 0.499 dB over its 0.300 dB share |
+| 85 | tee | 0.08 | 36 | 0.525 | 0.218 | 19.14 | 0.285 | 7.8 | refused: capacitance 0.285 pF over its 0.170 pF share |
+| 86 | tee | 0.25 | 8 | 1.305 | 0.503 | 17.09 | 0.110 | 13.8 | refused: step error 0.503 dB over its 0.300 dB share |
+| 87 | tee | 0.15 | 28 | 0.595 | 0.334 | 18.74 | 0.286 | 9.9 | refused: step error 0.334 dB over its 0.300 dB share, capacitance 0.286 pF over its 0.170 pF share |
+| 88 | bridged_t | 0.15 | 28 | 0.617 | 0.266 | 18.85 | 0.286 | 8.2 | refused: capacitance 0.286 pF over its 0.170 pF share |
+| 89 | pi | 0.08 | 16 | 0.948 | 0.340 | 17.86 | 0.288 | 10.0 | refused: step error 0.340 dB over its 0.300 dB share, capacitance 0.288 pF over its 0.170 pF share |
+| 90 | bridged_t | 0.15 | 20 | 0.780 | 0.293 | 18.39 | 0.289 | 8.4 | refused: capacitance 0.289 pF over its 0.170 pF share |
+| 91 | tee | 0.25 | 4 | 1.986 | 0.512 | 13.89 | 0.143 | 12.5 | refused: step error 0.512 dB over its 0.300 dB share, return loss 13.89 dB under 16.00 dB |
+| 92 | pi | 0.08 | 40 | 0.505 | 0.236 | 18.91 | 0.294 | 7.6 | refused: capacitance 0.294 pF over its 0.170 pF share |
+| 93 | bridged_t | 0.12 | 16 | 0.927 | 0.295 | 17.90 | 0.298 | 9.6 | refused: capacitance 0.298 pF over its 0.170 pF share |
+| 94 | pi | 0.25 | 12 | 1.053 | 0.528 | 18.66 | 0.120 | 12.4 | refused: step error 0.528 dB over its 0.300 dB share |
+| 95 | bridged_t | 0.15 | 24 | 0.688 | 0.267 | 18.33 | 0.301 | 9.4 | refused: capacitance 0.301 pF over its 0.170 pF share |
+| 96 | pi | 0.12 | 40 | 0.502 | 0.315 | 18.70 | 0.301 | 9.4 | refused: step error 0.315 dB over its 0.300 dB share, capacitance 0.301 pF over its 0.170 pF share |
+| 97 | bridged_t | 0.12 | 24 | 0.709 | 0.269 | 18.43 | 0.302 | 9.4 | refused: capacitance 0.302 pF over its 0.170 pF share |
+| 98 | bridged_t | 0.12 | 20 | 0.806 | 0.279 | 18.09 | 0.307 | 8.4 | refused: capacitance 0.307 pF over its 0.170 pF share |
+| 99 | bridged_t | 0.25 | 40 | 0.485 | 0.319 | 18.50 | 0.307 | 9.1 | refused: step error 0.319 dB over its 0.300 dB share, capacitance 0.307 pF over its 0.170 pF share |
+| 100 | tee | 0.08 | 40 | 0.514 | 0.226 | 18.57 | 0.310 | 4.6 | refused: capacitance 0.310 pF over its 0.170 pF share |
+| 101 | bridged_t | 0.25 | 36 | 0.516 | 0.326 | 18.31 | 0.313 | 9.1 | refused: step error 0.326 dB over its 0.300 dB share, capacitance 0.313 pF over its 0.170 pF share |
+| 102 | bridged_t | 0.15 | 32 | 0.579 | 0.283 | 18.12 | 0.321 | 8.0 | refused: capacitance 0.321 pF over its 0.170 pF share |
+| 103 | pi | 0.25 | 4 | 2.215 | 0.567 | 13.06 | 0.093 | 12.1 | refused: step error 0.567 dB over its 0.300 dB share, return loss 13.06 dB under 16.00 dB |
+| 104 | bridged_t | 0.15 | 36 | 0.534 | 0.261 | 18.01 | 0.327 | 8.0 | refused: capacitance 0.327 pF over its 0.170 pF share |
+| 105 | bridged_t | 0.15 | 40 | 0.515 | 0.258 | 17.90 | 0.335 | 8.0 | refused: capacitance 0.335 pF over its 0.170 pF share |
+| 106 | bridged_t | 0.12 | 28 | 0.658 | 0.263 | 17.76 | 0.337 | 6.8 | refused: capacitance 0.337 pF over its 0.170 pF share |
+| 107 | bridged_t | 0.12 | 32 | 0.605 | 0.266 | 17.74 | 0.341 | 7.4 | refused: capacitance 0.341 pF over its 0.170 pF share |
+| 108 | bridged_t | 0.08 | 12 | 1.221 | 0.329 | 16.95 | 0.342 | 12.0 | refused: step error 0.329 dB over its 0.300 dB share, capacitance 0.342 pF over its 0.170 pF share |
+| 109 | bridged_t | 0.12 | 36 | 0.566 | 0.232 | 17.49 | 0.353 | 7.9 | refused: capacitance 0.353 pF over its 0.170 pF share |
+| 110 | bridged_t | 0.08 | 20 | 0.898 | 0.270 | 17.26 | 0.362 | 8.4 | refused: capacitance 0.362 pF over its 0.170 pF share |
+| 111 | bridged_t | 0.08 | 28 | 0.745 | 0.268 | 17.10 | 0.379 | 6.9 | refused: capacitance 0.379 pF over its 0.170 pF share |
+| 112 | bridged_t | 0.08 | 16 | 1.044 | 0.320 | 16.71 | 0.381 | 9.6 | refused: step error 0.320 dB over its 0.300 dB share, capacitance 0.381 pF over its 0.170 pF share |
+| 113 | bridged_t | 0.12 | 40 | 0.582 | 0.268 | 16.69 | 0.395 | 4.5 | refused: capacitance 0.395 pF over its 0.170 pF share |
+| 114 | bridged_t | 0.08 | 24 | 0.836 | 0.290 | 16.57 | 0.404 | 9.4 | refused: capacitance 0.404 pF over its 0.170 pF share |
+| 115 | bridged_t | 0.08 | 32 | 0.719 | 0.276 | 16.27 | 0.422 | 7.4 | refused: capacitance 0.422 pF over its 0.170 pF share |
+| 116 | bridged_t | 0.08 | 36 | 0.675 | 0.258 | 16.18 | 0.426 | 7.9 | refused: capacitance 0.426 pF over its 0.170 pF share |
+| 117 | bridged_t | 0.08 | 40 | 0.647 | 0.293 | 16.18 | 0.427 | 5.4 | refused: capacitance 0.427 pF over its 0.170 pF share |
+| 118 | bridged_t | 0.08 | 4 |  | | | |  | refused: bit 8: a shunt switch of 1.97 ohm needs more than the 64 swept fingers |
+| 119 | bridged_t | 0.08 | 8 |  | | | |  | refused: bit 8: a shunt switch of 2.16 ohm needs more than the 64 swept fingers |
 
 ### 16 dB (step error share 0.35 dB, capacitance share 0.220 pF)
 
-| Index | Pad | K_SW | Series fingers | Bypass loss (dB) | Step error (dB) | Return loss (dB) | Capacitance (pF) | Verdict |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | pi | 0.08 | 12 | 1.339 | 0.421 | 16.79 | 0.263 | refused: step error 0.421 dB over its 0.350 dB share, capacitance 0.263 pF over its 0.220 pF share |
-| 1 | pi | 0.12 | 24 | 0.761 | 0.426 | 18.88 | 0.270 | refused: step error 0.426 dB over its 0.350 dB share, capacitance 0.270 pF over its 0.220 pF share |
-| 2 | pi | 0.08 | 20 | 0.903 | 0.369 | 18.29 | 0.284 | refused: step error 0.369 dB over its 0.350 dB share, capacitance 0.284 pF over its 0.220 pF share |
-| 3 | pi | 0.12 | 20 | 0.890 | 0.462 | 18.11 | 0.289 | refused: step error 0.462 dB over its 0.350 dB share, capacitance 0.289 pF over its 0.220 pF share |
-| 4 | pi | 0.08 | 16 | 1.078 | 0.419 | 17.52 | 0.292 | refused: step error 0.419 dB over its 0.350 dB share, capacitance 0.292 pF over its 0.220 pF share |
-| 5 | pi | 0.15 | 28 | 0.643 | 0.467 | 20.17 | 0.227 | refused: step error 0.467 dB over its 0.350 dB share, capacitance 0.227 pF over its 0.220 pF share |
-| 6 | pi | 0.12 | 28 | 0.683 | 0.422 | 18.54 | 0.294 | refused: step error 0.422 dB over its 0.350 dB share, capacitance 0.294 pF over its 0.220 pF share |
-| 7 | pi | 0.15 | 36 | 0.532 | 0.471 | 19.89 | 0.251 | refused: step error 0.471 dB over its 0.350 dB share, capacitance 0.251 pF over its 0.220 pF share |
-| 8 | pi | 0.08 | 24 | 0.791 | 0.390 | 18.31 | 0.299 | refused: step error 0.390 dB over its 0.350 dB share, capacitance 0.299 pF over its 0.220 pF share |
-| 9 | pi | 0.12 | 16 | 1.014 | 0.476 | 18.87 | 0.193 | refused: step error 0.476 dB over its 0.350 dB share |
-| 10 | pi | 0.12 | 12 | 1.289 | 0.477 | 17.20 | 0.207 | refused: step error 0.477 dB over its 0.350 dB share |
-| 11 | pi | 0.15 | 32 | 0.580 | 0.482 | 20.15 | 0.236 | refused: step error 0.482 dB over its 0.350 dB share, capacitance 0.236 pF over its 0.220 pF share |
-| 12 | pi | 0.15 | 20 | 0.838 | 0.485 | 19.82 | 0.197 | refused: step error 0.485 dB over its 0.350 dB share |
-| 13 | pi | 0.15 | 24 | 0.722 | 0.495 | 20.45 | 0.201 | refused: step error 0.495 dB over its 0.350 dB share |
-| 14 | pi | 0.08 | 28 | 0.709 | 0.363 | 18.23 | 0.312 | refused: step error 0.363 dB over its 0.350 dB share, capacitance 0.312 pF over its 0.220 pF share |
-| 15 | pi | 0.08 | 8 | 1.827 | 0.498 | 14.73 | 0.268 | refused: step error 0.498 dB over its 0.350 dB share, return loss 14.73 dB under 16.00 dB, capacitance 0.268 pF over its 0.220 pF share |
-| 16 | pi | 0.08 | 32 | 0.647 | 0.352 | 18.11 | 0.322 | refused: step error 0.352 dB over its 0.350 dB share, capacitance 0.322 pF over its 0.220 pF share |
-| 17 | pi | 0.15 | 40 | 0.495 | 0.517 | 19.55 | 0.267 | refused: step error 0.517 dB over its 0.350 dB share, capacitance 0.267 pF over its 0.220 pF share |
-| 18 | pi | 0.15 | 16 | 1.001 | 0.518 | 19.08 | 0.174 | refused: step error 0.518 dB over its 0.350 dB share |
-| 19 | pi | 0.12 | 32 | 0.633 | 0.462 | 17.89 | 0.328 | refused: step error 0.462 dB over its 0.350 dB share, capacitance 0.328 pF over its 0.220 pF share |
-| 20 | pi | 0.12 | 36 | 0.586 | 0.434 | 17.66 | 0.341 | refused: step error 0.434 dB over its 0.350 dB share, capacitance 0.341 pF over its 0.220 pF share |
-| 21 | pi | 0.08 | 36 | 0.608 | 0.435 | 17.62 | 0.346 | refused: step error 0.435 dB over its 0.350 dB share, capacitance 0.346 pF over its 0.220 pF share |
-| 22 | pi | 0.12 | 40 | 0.546 | 0.450 | 17.53 | 0.349 | refused: step error 0.450 dB over its 0.350 dB share, capacitance 0.349 pF over its 0.220 pF share |
-| 23 | tee | 0.15 | 20 | 0.910 | 0.554 | 17.28 | 0.349 | refused: step error 0.554 dB over its 0.350 dB share, capacitance 0.349 pF over its 0.220 pF share |
-| 24 | pi | 0.15 | 12 | 1.262 | 0.556 | 17.59 | 0.156 | refused: step error 0.556 dB over its 0.350 dB share |
-| 25 | pi | 0.12 | 8 | 1.760 | 0.594 | 15.05 | 0.183 | refused: step error 0.594 dB over its 0.350 dB share, return loss 15.05 dB under 16.00 dB |
-| 26 | tee | 0.15 | 24 | 0.819 | 0.544 | 16.97 | 0.374 | refused: step error 0.544 dB over its 0.350 dB share, capacitance 0.374 pF over its 0.220 pF share |
-| 27 | pi | 0.08 | 4 | 3.001 | 0.596 | 11.18 | 0.248 | refused: step error 0.596 dB over its 0.350 dB share, return loss 11.18 dB under 16.00 dB, capacitance 0.248 pF over its 0.220 pF share |
-| 28 | pi | 0.08 | 40 | 0.585 | 0.379 | 16.95 | 0.378 | refused: step error 0.379 dB over its 0.350 dB share, capacitance 0.378 pF over its 0.220 pF share |
-| 29 | tee | 0.15 | 28 | 0.744 | 0.537 | 16.84 | 0.384 | refused: step error 0.537 dB over its 0.350 dB share, capacitance 0.384 pF over its 0.220 pF share |
-| 30 | pi | 0.15 | 8 | 1.742 | 0.614 | 15.15 | 0.149 | refused: step error 0.614 dB over its 0.350 dB share, return loss 15.15 dB under 16.00 dB |
-| 31 | tee | 0.15 | 32 | 0.685 | 0.515 | 16.69 | 0.393 | refused: step error 0.515 dB over its 0.350 dB share, capacitance 0.393 pF over its 0.220 pF share |
-| 32 | pi | 0.12 | 4 | 2.942 | 0.651 | 11.18 | 0.182 | refused: step error 0.651 dB over its 0.350 dB share, return loss 11.18 dB under 16.00 dB |
-| 33 | tee | 0.15 | 36 | 0.654 | 0.552 | 16.30 | 0.414 | refused: step error 0.552 dB over its 0.350 dB share, capacitance 0.414 pF over its 0.220 pF share |
-| 34 | tee | 0.15 | 40 | 0.618 | 0.551 | 16.12 | 0.423 | refused: step error 0.551 dB over its 0.350 dB share, capacitance 0.423 pF over its 0.220 pF share |
-| 35 | tee | 0.25 | 36 | 0.561 | 0.679 | 17.97 | 0.329 | refused: step error 0.679 dB over its 0.350 dB share, capacitance 0.329 pF over its 0.220 pF share |
-| 36 | tee | 0.25 | 32 | 0.604 | 0.690 | 18.22 | 0.315 | refused: step error 0.690 dB over its 0.350 dB share, capacitance 0.315 pF over its 0.220 pF share |
-| 37 | tee | 0.25 | 20 | 0.825 | 0.692 | 18.83 | 0.262 | refused: step error 0.692 dB over its 0.350 dB share, capacitance 0.262 pF over its 0.220 pF share |
-| 38 | tee | 0.25 | 28 | 0.661 | 0.693 | 18.36 | 0.305 | refused: step error 0.693 dB over its 0.350 dB share, capacitance 0.305 pF over its 0.220 pF share |
-| 39 | pi | 0.25 | 40 | 0.484 | 0.694 | 19.78 | 0.257 | refused: step error 0.694 dB over its 0.350 dB share, capacitance 0.257 pF over its 0.220 pF share |
-| 40 | tee | 0.25 | 40 | 0.525 | 0.700 | 17.74 | 0.340 | refused: step error 0.700 dB over its 0.350 dB share, capacitance 0.340 pF over its 0.220 pF share |
-| 41 | tee | 0.25 | 24 | 0.727 | 0.703 | 18.76 | 0.280 | refused: step error 0.703 dB over its 0.350 dB share, capacitance 0.280 pF over its 0.220 pF share |
-| 42 | pi | 0.25 | 12 | 1.256 | 0.704 | 17.55 | 0.154 | refused: step error 0.704 dB over its 0.350 dB share |
-| 43 | pi | 0.25 | 20 | 0.818 | 0.706 | 20.43 | 0.159 | refused: step error 0.706 dB over its 0.350 dB share |
-| 44 | pi | 0.25 | 32 | 0.573 | 0.708 | 20.12 | 0.236 | refused: step error 0.708 dB over its 0.350 dB share, capacitance 0.236 pF over its 0.220 pF share |
-| 45 | pi | 0.25 | 36 | 0.522 | 0.711 | 20.05 | 0.244 | refused: step error 0.711 dB over its 0.350 dB share, capacitance 0.244 pF over its 0.220 pF share |
-| 46 | tee | 0.25 | 16 | 0.965 | 0.714 | 18.47 | 0.248 | refused: step error 0.714 dB over its 0.350 dB share, capacitance 0.248 pF over its 0.220 pF share |
-| 47 | pi | 0.25 | 16 | 0.996 | 0.714 | 18.95 | 0.179 | refused: step error 0.714 dB over its 0.350 dB share |
-| 48 | pi | 0.25 | 24 | 0.730 | 0.716 | 19.41 | 0.242 | refused: step error 0.716 dB over its 0.350 dB share, capacitance 0.242 pF over its 0.220 pF share |
-| 49 | tee | 0.25 | 12 | 1.180 | 0.723 | 17.63 | 0.230 | refused: step error 0.723 dB over its 0.350 dB share, capacitance 0.230 pF over its 0.220 pF share |
-| 50 | pi | 0.25 | 28 | 0.638 | 0.726 | 19.99 | 0.232 | refused: step error 0.726 dB over its 0.350 dB share, capacitance 0.232 pF over its 0.220 pF share |
-| 51 | pi | 0.15 | 4 | 2.947 | 0.733 | 11.12 | 0.206 | refused: step error 0.733 dB over its 0.350 dB share, return loss 11.12 dB under 16.00 dB |
-| 52 | tee | 0.25 | 8 | 1.550 | 0.760 | 15.97 | 0.215 | refused: step error 0.760 dB over its 0.350 dB share, return loss 15.97 dB under 16.00 dB |
-| 53 | pi | 0.25 | 8 | 1.747 | 0.789 | 14.99 | 0.176 | refused: step error 0.789 dB over its 0.350 dB share, return loss 14.99 dB under 16.00 dB |
-| 54 | tee | 0.25 | 4 | 2.377 | 0.826 | 12.91 | 0.207 | refused: step error 0.826 dB over its 0.350 dB share, return loss 12.91 dB under 16.00 dB |
-| 55 | pi | 0.25 | 4 | 2.909 | 0.931 | 11.15 | 0.117 | refused: step error 0.931 dB over its 0.350 dB share, return loss 11.15 dB under 16.00 dB |
-| 56 | tee | 0.08 | 4 |  | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
-| 57 | tee | 0.08 | 8 |  | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
-| 58 | tee | 0.08 | 12 |  | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
-| 59 | tee | 0.08 | 16 |  | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
-| 60 | tee | 0.08 | 20 |  | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
-| 61 | tee | 0.08 | 24 |  | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
-| 62 | tee | 0.08 | 28 |  | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
-| 63 | tee | 0.08 | 32 |  | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
-| 64 | tee | 0.08 | 36 |  | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
-| 65 | tee | 0.08 | 40 |  | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
-| 66 | tee | 0.12 | 4 |  | | |  | refused: bit 16: a shunt switch of 1.95 ohm needs more than the 64 swept fingers |
-| 67 | tee | 0.12 | 8 |  | | |  | refused: bit 16: a shunt switch of 1.95 ohm needs more than the 64 swept fingers |
-| 68 | tee | 0.12 | 12 |  | | |  | refused: bit 16: a shunt switch of 1.95 ohm needs more than the 64 swept fingers |
-| 69 | tee | 0.12 | 16 |  | | |  | refused: bit 16: a shunt switch of 1.95 ohm needs more than the 64 swept fingers |
-| 70 | tee | 0.12 | 20 |  | | |  | refused: bit 16: a shunt switch of 1.95 ohm needs more than the 64 swept fingers |
-| 71 | tee | 0.12 | 24 |  | | |  | refused: bit 16: a shunt switch of 1.95 ohm needs more than the 64 swept fingers |
-| 72 | tee | 0.12 | 28 |  | | |  | refused: bit 16: a shunt switch of 1.95 ohm needs more than the 64 swept fingers |
-| 73 | tee | 0.12 | 32 |  | | |  | refused: bit 16: a shunt switch of 1.95 ohm needs more than the 64 swept fingers |
-| 74 | tee | 0.12 | 36 |  | | |  | refused: bit 16: a shunt switch of 1.95 ohm needs more than the 64 swept fingers |
-| 75 | tee | 0.12 | 40 |  | | |  | refused: bit 16: a shunt switch of 1.95 ohm needs more than the 64 swept fingers |
-| 76 | tee | 0.15 | 4 |  | | |  | refused: bit 16: a shunt switch of 1.94 ohm needs more than the 64 swept fingers |
-| 77 | tee | 0.15 | 8 |  | | |  | refused: bit 16: a shunt switch of 2.11 ohm needs more than the 64 swept fingers |
-| 78 | tee | 0.15 | 12 |  | | |  | refused: bit 16: a shunt switch of 2.14 ohm needs more than the 64 swept fingers |
-| 79 | tee | 0.15 | 16 |  | | |  | refused: bit 16: a shunt switch of 2.19 ohm needs more than the 64 swept fingers |
-| 80 | bridged_t | 0.08 | 4 |  | | |  | refused: bit 16: a shunt switch of 0.753 ohm needs more than the 64 swept fingers |
-| 81 | bridged_t | 0.08 | 8 |  | | |  | refused: bit 16: a shunt switch of 0.753 ohm needs more than the 64 swept fingers |
-| 82 | bridged_t | 0.08 | 12 |  | | |  | refused: bit 16: a shunt switch of 0.753 ohm needs more than the 64 swept fingers |
-| 83 | bridged_t | 0.08 | 16 |  | | |  | refused: bit 16: a shunt switch of 0.753 ohm needs more than the 64 swept fingers |
-| 84 | bridged_t | 0.08 | 20 |  | | |  | refused: bit 16: a shunt switch of 0.753 ohm needs more than the 64 swept fingers |
-| 85 | bridged_t | 0.08 | 24 |  | | |  | refused: bit 16: a shunt switch of 0.753 ohm needs more than the 64 swept fingers |
-| 86 | bridged_t | 0.08 | 28 |  | | |  | refused: bit 16: a shunt switch of 0.753 ohm needs more than the 64 swept fingers |
-| 87 | bridged_t | 0.08 | 32 |  | | |  | refused: bit 16: a shunt switch of 0.753 ohm needs more than the 64 swept fingers |
-| 88 | bridged_t | 0.08 | 36 |  | | |  | refused: bit 16: a shunt switch of 0.753 ohm needs more than the 64 swept fingers |
-| 89 | bridged_t | 0.08 | 40 |  | | |  | refused: bit 16: a shunt switch of 0.753 ohm needs more than the 64 swept fingers |
-| 90 | bridged_t | 0.12 | 4 |  | | |  | refused: bit 16: a shunt switch of 1.13 ohm needs more than the 64 swept fingers |
-| 91 | bridged_t | 0.12 | 8 |  | | |  | refused: bit 16: a shunt switch of 1.13 ohm needs more than the 64 swept fingers |
-| 92 | bridged_t | 0.12 | 12 |  | | |  | refused: bit 16: a shunt switch of 1.13 ohm needs more than the 64 swept fingers |
-| 93 | bridged_t | 0.12 | 16 |  | | |  | refused: bit 16: a shunt switch of 1.13 ohm needs more than the 64 swept fingers |
-| 94 | bridged_t | 0.12 | 20 |  | | |  | refused: bit 16: a shunt switch of 1.13 ohm needs more than the 64 swept fingers |
-| 95 | bridged_t | 0.12 | 24 |  | | |  | refused: bit 16: a shunt switch of 1.13 ohm needs more than the 64 swept fingers |
-| 96 | bridged_t | 0.12 | 28 |  | | |  | refused: bit 16: a shunt switch of 1.13 ohm needs more than the 64 swept fingers |
-| 97 | bridged_t | 0.12 | 32 |  | | |  | refused: bit 16: a shunt switch of 1.13 ohm needs more than the 64 swept fingers |
-| 98 | bridged_t | 0.12 | 36 |  | | |  | refused: bit 16: a shunt switch of 1.13 ohm needs more than the 64 swept fingers |
-| 99 | bridged_t | 0.12 | 40 |  | | |  | refused: bit 16: a shunt switch of 1.13 ohm needs more than the 64 swept fingers |
-| 100 | bridged_t | 0.15 | 4 |  | | |  | refused: bit 16: a shunt switch of 1.41 ohm needs more than the 64 swept fingers |
-| 101 | bridged_t | 0.15 | 8 |  | | |  | refused: bit 16: a shunt switch of 1.41 ohm needs more than the 64 swept fingers |
-| 102 | bridged_t | 0.15 | 12 |  | | |  | refused: bit 16: a shunt switch of 1.41 ohm needs more than the 64 swept fingers |
-| 103 | bridged_t | 0.15 | 16 |  | | |  | refused: bit 16: a shunt switch of 1.41 ohm needs more than the 64 swept fingers |
-| 104 | bridged_t | 0.15 | 20 |  | | |  | refused: bit 16: a shunt switch of 1.41 ohm needs more than the 64 swept fingers |
-| 105 | bridged_t | 0.15 | 24 |  | | |  | refused: bit 16: a shunt switch of 1.41 ohm needs more than the 64 swept fingers |
-| 106 | bridged_t | 0.15 | 28 |  | | |  | refused: bit 16: a shunt switch of 1.41 ohm needs more than the 64 swept fingers |
-| 107 | bridged_t | 0.15 | 32 |  | | |  | refused: bit 16: a shunt switch of 1.41 ohm needs more than the 64 swept fingers |
-| 108 | bridged_t | 0.15 | 36 |  | | |  | refused: bit 16: a shunt switch of 1.41 ohm needs more than the 64 swept fingers |
-| 109 | bridged_t | 0.15 | 40 |  | | |  | refused: bit 16: a shunt switch of 1.41 ohm needs more than the 64 swept fingers |
-| 110 | bridged_t | 0.25 | 4 |  | | |  | refused: bit 16: a shunt switch of 1.82 ohm needs more than the 64 swept fingers |
-| 111 | bridged_t | 0.25 | 8 |  | | |  | refused: bit 16: a shunt switch of 2 ohm needs more than the 64 swept fingers |
-| 112 | bridged_t | 0.25 | 12 |  | | |  | refused: bit 16: a shunt switch of 2.09 ohm needs more than the 64 swept fingers |
-| 113 | bridged_t | 0.25 | 16 |  | | |  | refused: bit 16: a shunt switch of 2.14 ohm needs more than the 64 swept fingers |
-| 114 | bridged_t | 0.25 | 20 |  | | |  | refused: bit 16: a shunt switch of 2.17 ohm needs more than the 64 swept fingers |
-| 115 | bridged_t | 0.25 | 24 |  | | |  | refused: bit 16: a shunt switch of 2.18 ohm needs more than the 64 swept fingers |
-| 116 | bridged_t | 0.25 | 28 |  | | |  | refused: bit 16: a shunt switch of 2.14 ohm needs more than the 64 swept fingers |
-| 117 | bridged_t | 0.25 | 32 |  | | |  | refused: bit 16: a shunt switch of 2.16 ohm needs more than the 64 swept fingers |
-| 118 | bridged_t | 0.25 | 36 |  | | |  | refused: bit 16: a shunt switch of 2.17 ohm needs more than the 64 swept fingers |
-| 119 | bridged_t | 0.25 | 40 |  | | |  | refused: bit 16: a shunt switch of 2.18 ohm needs more than the 64 swept fingers |
+| Index | Pad | K_SW | Series fingers | Bypass loss (dB) | Step error (dB) | Return loss (dB) | Capacitance (pF) | Settling (ns) | Verdict |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 0 | pi | 0.08 | 12 | 1.314 | 0.417 | 16.62 | 0.265 | 13.7 | refused: step error 0.417 dB over its 0.350 dB share, capacitance 0.265 pF over its 0.220 pF share |
+| 1 | pi | 0.12 | 24 | 0.738 | 0.429 | 18.72 | 0.271 | 12.2 | refused: step error 0.429 dB over its 0.350 dB share, capacitance 0.271 pF over its 0.220 pF share |
+| 2 | pi | 0.12 | 16 | 0.997 | 0.453 | 18.43 | 0.213 | 12.3 | refused: step error 0.453 dB over its 0.350 dB share |
+| 3 | pi | 0.08 | 20 | 0.882 | 0.371 | 18.16 | 0.285 | 9.3 | refused: step error 0.371 dB over its 0.350 dB share, capacitance 0.285 pF over its 0.220 pF share |
+| 4 | pi | 0.15 | 28 | 0.624 | 0.462 | 20.01 | 0.228 | 13.3 | refused: step error 0.462 dB over its 0.350 dB share, capacitance 0.228 pF over its 0.220 pF share |
+| 5 | pi | 0.15 | 36 | 0.514 | 0.465 | 19.77 | 0.252 | 13.2 | refused: step error 0.465 dB over its 0.350 dB share, capacitance 0.252 pF over its 0.220 pF share |
+| 6 | pi | 0.12 | 20 | 0.870 | 0.465 | 17.98 | 0.290 | 12.2 | refused: step error 0.465 dB over its 0.350 dB share, capacitance 0.290 pF over its 0.220 pF share |
+| 7 | pi | 0.12 | 28 | 0.666 | 0.417 | 18.44 | 0.295 | 12.2 | refused: step error 0.417 dB over its 0.350 dB share, capacitance 0.295 pF over its 0.220 pF share |
+| 8 | pi | 0.15 | 32 | 0.561 | 0.476 | 20.01 | 0.238 | 13.3 | refused: step error 0.476 dB over its 0.350 dB share, capacitance 0.238 pF over its 0.220 pF share |
+| 9 | pi | 0.08 | 24 | 0.770 | 0.390 | 18.19 | 0.301 | 10.3 | refused: step error 0.390 dB over its 0.350 dB share, capacitance 0.301 pF over its 0.220 pF share |
+| 10 | pi | 0.08 | 8 | 1.802 | 0.480 | 14.60 | 0.269 | 14.2 | refused: step error 0.480 dB over its 0.350 dB share, return loss 14.60 dB under 16.00 dB, capacitance 0.269 pF over its 0.220 pF share |
+| 11 | pi | 0.08 | 16 | 1.068 | 0.397 | 17.29 | 0.303 | 10.8 | refused: step error 0.397 dB over its 0.350 dB share, capacitance 0.303 pF over its 0.220 pF share |
+| 12 | pi | 0.15 | 20 | 0.813 | 0.484 | 19.60 | 0.198 | 13.3 | refused: step error 0.484 dB over its 0.350 dB share |
+| 13 | pi | 0.15 | 40 | 0.491 | 0.486 | 19.53 | 0.266 | 13.2 | refused: step error 0.486 dB over its 0.350 dB share, capacitance 0.266 pF over its 0.220 pF share |
+| 14 | pi | 0.12 | 12 | 1.272 | 0.489 | 17.08 | 0.209 | 13.6 | refused: step error 0.489 dB over its 0.350 dB share |
+| 15 | pi | 0.12 | 32 | 0.605 | 0.410 | 18.29 | 0.308 | 12.2 | refused: step error 0.410 dB over its 0.350 dB share, capacitance 0.308 pF over its 0.220 pF share |
+| 16 | pi | 0.08 | 28 | 0.692 | 0.387 | 18.21 | 0.310 | 7.6 | refused: step error 0.387 dB over its 0.350 dB share, capacitance 0.310 pF over its 0.220 pF share |
+| 17 | pi | 0.15 | 16 | 0.973 | 0.513 | 18.85 | 0.176 | 13.4 | refused: step error 0.513 dB over its 0.350 dB share |
+| 18 | pi | 0.12 | 40 | 0.530 | 0.489 | 18.00 | 0.327 | 11.7 | refused: step error 0.489 dB over its 0.350 dB share, capacitance 0.327 pF over its 0.220 pF share |
+| 19 | pi | 0.15 | 24 | 0.701 | 0.526 | 19.92 | 0.215 | 13.3 | refused: step error 0.526 dB over its 0.350 dB share |
+| 20 | pi | 0.08 | 32 | 0.639 | 0.411 | 17.79 | 0.334 | 8.0 | refused: step error 0.411 dB over its 0.350 dB share, capacitance 0.334 pF over its 0.220 pF share |
+| 21 | pi | 0.08 | 36 | 0.584 | 0.380 | 17.79 | 0.336 | 8.5 | refused: step error 0.380 dB over its 0.350 dB share, capacitance 0.336 pF over its 0.220 pF share |
+| 22 | pi | 0.12 | 36 | 0.569 | 0.464 | 17.72 | 0.336 | 11.8 | refused: step error 0.464 dB over its 0.350 dB share, capacitance 0.336 pF over its 0.220 pF share |
+| 23 | pi | 0.15 | 12 | 1.233 | 0.560 | 17.38 | 0.158 | 13.6 | refused: step error 0.560 dB over its 0.350 dB share |
+| 24 | tee | 0.15 | 20 | 0.897 | 0.545 | 17.16 | 0.353 | 11.7 | refused: step error 0.545 dB over its 0.350 dB share, capacitance 0.353 pF over its 0.220 pF share |
+| 25 | pi | 0.08 | 40 | 0.570 | 0.404 | 17.32 | 0.360 | 7.5 | refused: step error 0.404 dB over its 0.350 dB share, capacitance 0.360 pF over its 0.220 pF share |
+| 26 | pi | 0.12 | 8 | 1.731 | 0.597 | 14.90 | 0.185 | 14.2 | refused: step error 0.597 dB over its 0.350 dB share, return loss 14.90 dB under 16.00 dB |
+| 27 | pi | 0.15 | 8 | 1.715 | 0.602 | 14.98 | 0.153 | 14.2 | refused: step error 0.602 dB over its 0.350 dB share, return loss 14.98 dB under 16.00 dB |
+| 28 | tee | 0.15 | 24 | 0.801 | 0.604 | 16.94 | 0.372 | 11.5 | refused: step error 0.604 dB over its 0.350 dB share, capacitance 0.372 pF over its 0.220 pF share |
+| 29 | tee | 0.15 | 28 | 0.734 | 0.542 | 16.79 | 0.385 | 11.5 | refused: step error 0.542 dB over its 0.350 dB share, capacitance 0.385 pF over its 0.220 pF share |
+| 30 | tee | 0.15 | 32 | 0.684 | 0.582 | 16.49 | 0.402 | 11.3 | refused: step error 0.582 dB over its 0.350 dB share, capacitance 0.402 pF over its 0.220 pF share |
+| 31 | tee | 0.15 | 36 | 0.642 | 0.556 | 16.25 | 0.415 | 11.3 | refused: step error 0.556 dB over its 0.350 dB share, capacitance 0.415 pF over its 0.220 pF share |
+| 32 | pi | 0.08 | 4 | 2.987 | 0.662 | 11.11 | 0.261 | 10.4 | refused: step error 0.662 dB over its 0.350 dB share, return loss 11.11 dB under 16.00 dB, capacitance 0.261 pF over its 0.220 pF share |
+| 33 | tee | 0.15 | 40 | 0.618 | 0.545 | 16.12 | 0.424 | 11.3 | refused: step error 0.545 dB over its 0.350 dB share, capacitance 0.424 pF over its 0.220 pF share |
+| 34 | tee | 0.25 | 20 | 0.810 | 0.679 | 18.70 | 0.264 | 8.8 | refused: step error 0.679 dB over its 0.350 dB share, capacitance 0.264 pF over its 0.220 pF share |
+| 35 | pi | 0.12 | 4 | 2.906 | 0.684 | 11.11 | 0.170 | 10.4 | refused: step error 0.684 dB over its 0.350 dB share, return loss 11.11 dB under 16.00 dB |
+| 36 | tee | 0.25 | 32 | 0.592 | 0.685 | 18.08 | 0.319 | 16.5 | refused: step error 0.685 dB over its 0.350 dB share, capacitance 0.319 pF over its 0.220 pF share |
+| 37 | tee | 0.25 | 24 | 0.709 | 0.690 | 18.62 | 0.282 | 16.5 | refused: step error 0.690 dB over its 0.350 dB share, capacitance 0.282 pF over its 0.220 pF share |
+| 38 | tee | 0.25 | 40 | 0.526 | 0.692 | 17.72 | 0.340 | 16.1 | refused: step error 0.692 dB over its 0.350 dB share, capacitance 0.340 pF over its 0.220 pF share |
+| 39 | tee | 0.25 | 28 | 0.647 | 0.695 | 18.28 | 0.306 | 16.5 | refused: step error 0.695 dB over its 0.350 dB share, capacitance 0.306 pF over its 0.220 pF share |
+| 40 | pi | 0.25 | 32 | 0.555 | 0.699 | 19.98 | 0.237 | 15.6 | refused: step error 0.699 dB over its 0.350 dB share, capacitance 0.237 pF over its 0.220 pF share |
+| 41 | pi | 0.25 | 20 | 0.797 | 0.700 | 20.24 | 0.160 | 15.7 | refused: step error 0.700 dB over its 0.350 dB share |
+| 42 | pi | 0.25 | 36 | 0.504 | 0.705 | 19.92 | 0.245 | 15.6 | refused: step error 0.705 dB over its 0.350 dB share, capacitance 0.245 pF over its 0.220 pF share |
+| 43 | pi | 0.25 | 12 | 1.227 | 0.709 | 17.34 | 0.156 | 14.6 | refused: step error 0.709 dB over its 0.350 dB share |
+| 44 | pi | 0.25 | 28 | 0.617 | 0.712 | 20.08 | 0.224 | 15.6 | refused: step error 0.712 dB over its 0.350 dB share, capacitance 0.224 pF over its 0.220 pF share |
+| 45 | pi | 0.25 | 40 | 0.480 | 0.715 | 19.74 | 0.257 | 15.6 | refused: step error 0.715 dB over its 0.350 dB share, capacitance 0.257 pF over its 0.220 pF share |
+| 46 | tee | 0.25 | 36 | 0.545 | 0.718 | 17.95 | 0.328 | 16.1 | refused: step error 0.718 dB over its 0.350 dB share, capacitance 0.328 pF over its 0.220 pF share |
+| 47 | tee | 0.25 | 16 | 0.948 | 0.725 | 18.33 | 0.250 | 10.2 | refused: step error 0.725 dB over its 0.350 dB share, capacitance 0.250 pF over its 0.220 pF share |
+| 48 | pi | 0.25 | 16 | 0.961 | 0.732 | 19.05 | 0.155 | 14.5 | refused: step error 0.732 dB over its 0.350 dB share |
+| 49 | tee | 0.25 | 12 | 1.161 | 0.735 | 17.49 | 0.232 | 12.8 | refused: step error 0.735 dB over its 0.350 dB share, capacitance 0.232 pF over its 0.220 pF share |
+| 50 | pi | 0.15 | 4 | 2.926 | 0.735 | 11.05 | 0.207 | 11.5 | refused: step error 0.735 dB over its 0.350 dB share, return loss 11.05 dB under 16.00 dB |
+| 51 | pi | 0.25 | 24 | 0.678 | 0.759 | 21.00 | 0.166 | 15.7 | refused: step error 0.759 dB over its 0.350 dB share |
+| 52 | tee | 0.25 | 8 | 1.530 | 0.772 | 15.85 | 0.217 | 13.1 | refused: step error 0.772 dB over its 0.350 dB share, return loss 15.85 dB under 16.00 dB |
+| 53 | tee | 0.25 | 4 | 2.357 | 0.789 | 12.82 | 0.210 | 10.1 | refused: step error 0.789 dB over its 0.350 dB share, return loss 12.82 dB under 16.00 dB |
+| 54 | pi | 0.25 | 8 | 1.722 | 0.792 | 14.86 | 0.177 | 14.8 | refused: step error 0.792 dB over its 0.350 dB share, return loss 14.86 dB under 16.00 dB |
+| 55 | pi | 0.25 | 4 | 2.878 | 0.964 | 11.10 | 0.122 | 15.1 | refused: step error 0.964 dB over its 0.350 dB share, return loss 11.10 dB under 16.00 dB |
+| 56 | tee | 0.08 | 4 |  | | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
+| 57 | tee | 0.08 | 8 |  | | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
+| 58 | tee | 0.08 | 12 |  | | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
+| 59 | tee | 0.08 | 16 |  | | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
+| 60 | tee | 0.08 | 20 |  | | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
+| 61 | tee | 0.08 | 24 |  | | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
+| 62 | tee | 0.08 | 28 |  | | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
+| 63 | tee | 0.08 | 32 |  | | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
+| 64 | tee | 0.08 | 36 |  | | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
+| 65 | tee | 0.08 | 40 |  | | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
+| 66 | tee | 0.12 | 4 |  | | | |  | refused: bit 16: a shunt switch of 1.95 ohm needs more than the 64 swept fingers |
+| 67 | tee | 0.12 | 8 |  | | | |  | refused: bit 16: a shunt switch of 1.95 ohm needs more than the 64 swept fingers |
+| 68 | tee | 0.12 | 12 |  | | | |  | refused: bit 16: a shunt switch of 1.95 ohm needs more than the 64 swept fingers |
+| 69 | tee | 0.12 | 16 |  | | | |  | refused: bit 16: a shunt switch of 1.95 ohm needs more than the 64 swept fingers |
+| 70 | tee | 0.12 | 20 |  | | | |  | refused: bit 16: a shunt switch of 1.95 ohm needs more than the 64 swept fingers |
+| 71 | tee | 0.12 | 24 |  | | | |  | refused: bit 16: a shunt switch of 1.95 ohm needs more than the 64 swept fingers |
+| 72 | tee | 0.12 | 28 |  | | | |  | refused: bit 16: a shunt switch of 1.95 ohm needs more than the 64 swept fingers |
+| 73 | tee | 0.12 | 32 |  | | | |  | refused: bit 16: a shunt switch of 1.95 ohm needs more than the 64 swept fingers |
+| 74 | tee | 0.12 | 36 |  | | | |  | refused: bit 16: a shunt switch of 1.95 ohm needs more than the 64 swept fingers |
+| 75 | tee | 0.12 | 40 |  | | | |  | refused: bit 16: a shunt switch of 1.95 ohm needs more than the 64 swept fingers |
+| 76 | tee | 0.15 | 4 |  | | | |  | refused: bit 16: a shunt switch of 1.94 ohm needs more than the 64 swept fingers |
+| 77 | tee | 0.15 | 8 |  | | | |  | refused: bit 16: a shunt switch of 2.11 ohm needs more than the 64 swept fingers |
+| 78 | tee | 0.15 | 12 |  | | | |  | refused: bit 16: a shunt switch of 2.19 ohm needs more than the 64 swept fingers |
+| 79 | tee | 0.15 | 16 |  | | | |  | refused: bit 16: a shunt switch of 2.17 ohm needs more than the 64 swept fingers |
+| 80 | bridged_t | 0.08 | 4 |  | | | |  | refused: bit 16: a shunt switch of 0.753 ohm needs more than the 64 swept fingers |
+| 81 | bridged_t | 0.08 | 8 |  | | | |  | refused: bit 16: a shunt switch of 0.753 ohm needs more than the 64 swept fingers |
+| 82 | bridged_t | 0.08 | 12 |  | | | |  | refused: bit 16: a shunt switch of 0.753 ohm needs more than the 64 swept fingers |
+| 83 | bridged_t | 0.08 | 16 |  | | | |  | refused: bit 16: a shunt switch of 0.753 ohm needs more than the 64 swept fingers |
+| 84 | bridged_t | 0.08 | 20 |  | | | |  | refused: bit 16: a shunt switch of 0.753 ohm needs more than the 64 swept fingers |
+| 85 | bridged_t | 0.08 | 24 |  | | | |  | refused: bit 16: a shunt switch of 0.753 ohm needs more than the 64 swept fingers |
+| 86 | bridged_t | 0.08 | 28 |  | | | |  | refused: bit 16: a shunt switch of 0.753 ohm needs more than the 64 swept fingers |
+| 87 | bridged_t | 0.08 | 32 |  | | | |  | refused: bit 16: a shunt switch of 0.753 ohm needs more than the 64 swept fingers |
+| 88 | bridged_t | 0.08 | 36 |  | | | |  | refused: bit 16: a shunt switch of 0.753 ohm needs more than the 64 swept fingers |
+| 89 | bridged_t | 0.08 | 40 |  | | | |  | refused: bit 16: a shunt switch of 0.753 ohm needs more than the 64 swept fingers |
+| 90 | bridged_t | 0.12 | 4 |  | | | |  | refused: bit 16: a shunt switch of 1.13 ohm needs more than the 64 swept fingers |
+| 91 | bridged_t | 0.12 | 8 |  | | | |  | refused: bit 16: a shunt switch of 1.13 ohm needs more than the 64 swept fingers |
+| 92 | bridged_t | 0.12 | 12 |  | | | |  | refused: bit 16: a shunt switch of 1.13 ohm needs more than the 64 swept fingers |
+| 93 | bridged_t | 0.12 | 16 |  | | | |  | refused: bit 16: a shunt switch of 1.13 ohm needs more than the 64 swept fingers |
+| 94 | bridged_t | 0.12 | 20 |  | | | |  | refused: bit 16: a shunt switch of 1.13 ohm needs more than the 64 swept fingers |
+| 95 | bridged_t | 0.12 | 24 |  | | | |  | refused: bit 16: a shunt switch of 1.13 ohm needs more than the 64 swept fingers |
+| 96 | bridged_t | 0.12 | 28 |  | | | |  | refused: bit 16: a shunt switch of 1.13 ohm needs more than the 64 swept fingers |
+| 97 | bridged_t | 0.12 | 32 |  | | | |  | refused: bit 16: a shunt switch of 1.13 ohm needs more than the 64 swept fingers |
+| 98 | bridged_t | 0.12 | 36 |  | | | |  | refused: bit 16: a shunt switch of 1.13 ohm needs more than the 64 swept fingers |
+| 99 | bridged_t | 0.12 | 40 |  | | | |  | refused: bit 16: a shunt switch of 1.13 ohm needs more than the 64 swept fingers |
+| 100 | bridged_t | 0.15 | 4 |  | | | |  | refused: bit 16: a shunt switch of 1.41 ohm needs more than the 64 swept fingers |
+| 101 | bridged_t | 0.15 | 8 |  | | | |  | refused: bit 16: a shunt switch of 1.41 ohm needs more than the 64 swept fingers |
+| 102 | bridged_t | 0.15 | 12 |  | | | |  | refused: bit 16: a shunt switch of 1.41 ohm needs more than the 64 swept fingers |
+| 103 | bridged_t | 0.15 | 16 |  | | | |  | refused: bit 16: a shunt switch of 1.41 ohm needs more than the 64 swept fingers |
+| 104 | bridged_t | 0.15 | 20 |  | | | |  | refused: bit 16: a shunt switch of 1.41 ohm needs more than the 64 swept fingers |
+| 105 | bridged_t | 0.15 | 24 |  | | | |  | refused: bit 16: a shunt switch of 1.41 ohm needs more than the 64 swept fingers |
+| 106 | bridged_t | 0.15 | 28 |  | | | |  | refused: bit 16: a shunt switch of 1.41 ohm needs more than the 64 swept fingers |
+| 107 | bridged_t | 0.15 | 32 |  | | | |  | refused: bit 16: a shunt switch of 1.41 ohm needs more than the 64 swept fingers |
+| 108 | bridged_t | 0.15 | 36 |  | | | |  | refused: bit 16: a shunt switch of 1.41 ohm needs more than the 64 swept fingers |
+| 109 | bridged_t | 0.15 | 40 |  | | | |  | refused: bit 16: a shunt switch of 1.41 ohm needs more than the 64 swept fingers |
+| 110 | bridged_t | 0.25 | 4 |  | | | |  | refused: bit 16: a shunt switch of 1.82 ohm needs more than the 64 swept fingers |
+| 111 | bridged_t | 0.25 | 8 |  | | | |  | refused: bit 16: a shunt switch of 2 ohm needs more than the 64 swept fingers |
+| 112 | bridged_t | 0.25 | 12 |  | | | |  | refused: bit 16: a shunt switch of 2.08 ohm needs more than the 64 swept fingers |
+| 113 | bridged_t | 0.25 | 16 |  | | | |  | refused: bit 16: a shunt switch of 2.13 ohm needs more than the 64 swept fingers |
+| 114 | bridged_t | 0.25 | 20 |  | | | |  | refused: bit 16: a shunt switch of 2.17 ohm needs more than the 64 swept fingers |
+| 115 | bridged_t | 0.25 | 24 |  | | | |  | refused: bit 16: a shunt switch of 2.19 ohm needs more than the 64 swept fingers |
+| 116 | bridged_t | 0.25 | 28 |  | | | |  | refused: bit 16: a shunt switch of 2.14 ohm needs more than the 64 swept fingers |
+| 117 | bridged_t | 0.25 | 32 |  | | | |  | refused: bit 16: a shunt switch of 2.16 ohm needs more than the 64 swept fingers |
+| 118 | bridged_t | 0.25 | 36 |  | | | |  | refused: bit 16: a shunt switch of 2.16 ohm needs more than the 64 swept fingers |
+| 119 | bridged_t | 0.25 | 40 |  | | | |  | refused: bit 16: a shunt switch of 2.18 ohm needs more than the 64 swept fingers |
+## Prediction against the schematic
+
+The tool's typical prediction, with every layout factor at 1 and no extraction allowance, beside the sparam bench on the schematic netlist at typical (make sparam-agreement, the sparam bench by signoff sim at typical on netlist/step_attenuator.spice), at 0.5, 1.5 and 2.5 GHz. Each figure is its worst over the three frequencies, and the state error of every code is held on its own.
+
+| Figure | Tool | Schematic | Worst difference | At | Limit |
+| --- | --- | --- | --- | --- | --- |
+| insertion loss | 2.763 dB | 2.756 dB | -0.012 dB | 0.5 GHz | 0.1 dB |
+| input return loss | 11.420 dB | 11.432 dB | +0.041 dB | 0.5 GHz | 0.5 dB |
+| output return loss | 11.529 dB | 11.511 dB | -0.018 dB | 2.5 GHz | 0.5 dB |
+| state error | 1.309 dB | 1.339 dB | +0.031 dB | 0.5 GHz, code 31 | 0.1 dB |
+| phase spread | 11.974 deg | 11.937 deg | -0.038 deg | 2.5 GHz | 2.0 deg |
+
+Every held figure is within its limit.
