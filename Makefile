@@ -13,13 +13,23 @@ CELLS := switch_finger switch_array rppd_unit rppd_array rppd_bias_unit
 GDS := $(CELLS:%=build/gds/%.gds)
 TOOL := $(wildcard tool/*.tcl) tool/gomatt
 DESIGN := design/step_attenuator.tcl
+PARAMS := build/sizing/step_attenuator.params.tcl
+SHELLS := $(wildcard layout/stage_*.tcl)
 
-.PHONY: all layout sizing netlist switch-compare stage-compare sparam-agreement prediction docs test tool-tests check-tests signoff clean
+# stage GDS under the netlist writer's names, known once the sizing has run
+STAGE_GDS = $(if $(wildcard $(PARAMS)),$(shell tclsh checks/stage_gds.tcl $(PARAMS) build/gds))
+
+.PHONY: all layout stage-layouts sizing netlist stages switch-compare stage-compare stage-extracted sparam-agreement prediction substrate-ties docs test tool-tests check-tests signoff clean
 .DELETE_ON_ERROR:
 
 all: layout sizing
 
-layout: $(GDS)
+# The stage list comes from the params file, so a second make reads it after
+# the sizing has written it.
+layout: $(GDS) $(PARAMS)
+	@$(MAKE) --no-print-directory stage-layouts
+
+stage-layouts: $(STAGE_GDS)
 
 # tiled cells need their leaf's .mag first
 build/gds/switch_array.gds: build/gds/switch_finger.gds
@@ -31,9 +41,19 @@ build/gds/rppd_array.gds: build/gds/rppd_unit.gds
 build/gds/%.gds: layout/%.tcl layout/build.tcl layout/common.tcl
 	@mkdir -p build/log
 	@rm -f $@
-	GOMATT_CELL=$* $(MAGIC) layout/build.tcl > build/log/layout_$*.log 2>&1 \
+	GOMATT_CELL=$* $(MAGIC) layout/build.tcl < /dev/null > build/log/layout_$*.log 2>&1 \
 	  || { tail -20 build/log/layout_$*.log; rm -f $@; exit 1; }
 	@test -s $@ || { echo "layout: no GDS written for $*"; tail -20 build/log/layout_$*.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+# a stage from its pad's shell and the sizing, on the leaf cells' .mag
+build/gds/stage_%.gds: $(PARAMS) $(SHELLS) layout/build.tcl layout/common.tcl \
+		build/gds/switch_finger.gds build/gds/rppd_unit.gds build/gds/rppd_bias_unit.gds
+	@mkdir -p build/log
+	@rm -f $@
+	GOMATT_CELL=stage_$* GOMATT_PARAMS=$(PARAMS) $(MAGIC) layout/build.tcl < /dev/null > build/log/layout_stage_$*.log 2>&1 \
+	  || { tail -20 build/log/layout_stage_$*.log; rm -f $@; exit 1; }
+	@test -s $@ || { echo "layout: no GDS written for stage_$*"; tail -20 build/log/layout_stage_$*.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
 
 # device sweeps at every corner, then the choice of stages
@@ -63,11 +83,25 @@ build/switch_compare/switch_finger.md: build/extracted/switch_array.spice benche
 build/extracted/switch_array.spice: build/gds/switch_array.gds layout/switch_array.spice signoff/step_attenuator.toml
 	signoff extract signoff/step_attenuator.toml switch_array
 
+# each stage's subcircuit on its own, the schematic of its layout
+stages: build/netlist/stages.done
+
+build/netlist/stages.done: build/sizing/step_attenuator.params.tcl $(DESIGN) $(TOOL)
+	tclsh tool/gomatt stages $(DESIGN) build/sizing/step_attenuator.params.tcl build/netlist
+	touch $@
+
 # each sized stage in the tool's model against ngspice on its schematic
 stage-compare: build/stage_compare/stage_compare.md
 
 build/stage_compare/stage_compare.md: build/sizing/step_attenuator.params.tcl build/sizing/step_attenuator.devices.tcl $(DESIGN) $(TOOL)
 	tclsh tool/gomatt compare-stages $(DESIGN) build/sizing/step_attenuator.devices.tcl build/sizing/step_attenuator.params.tcl build/stage_compare
+
+# each drawn stage, extracted, against the tool's model of the drawn stage
+stage-extracted: build/stage_extracted/stage_extracted.md
+
+build/stage_extracted/stage_extracted.md: $(STAGE_GDS) build/netlist/stages.done build/sizing/step_attenuator.devices.tcl $(DESIGN) $(TOOL) signoff/step_attenuator.toml
+	signoff extract signoff/step_attenuator.toml $(notdir $(basename $(STAGE_GDS)))
+	tclsh tool/gomatt compare-extracted $(DESIGN) build/sizing/step_attenuator.devices.tcl $(PARAMS) build/extracted build/stage_extracted
 
 # the sparam bench against ac_ports reduced to S by scikit-rf, at typical on the schematic
 sparam-agreement:
@@ -89,27 +123,37 @@ build/sizing/sizing.md: build/prediction/prediction.tsv build/sizing/step_attenu
 build/sparam_agreement/spec/sparam/typical/sparam_code_0.txt:
 	$(MAKE) --no-print-directory sparam-agreement
 
+# substrate-tie rings around the rppd arrays of rppd_array and of every stage
+# the sizing names. rppd_unit and rppd_bias_unit are left out, as the arrays
+# that tile them draw the ring.
+substrate-ties: build/gds/rppd_array.gds build/sizing/step_attenuator.params.tcl
+	stages=$$(tclsh checks/stage_gds.tcl build/sizing/step_attenuator.params.tcl build/gds) \
+	  && $(PYTHON_EXE) checks/substrate_ties.py build/gds/rppd_array.gds $$stages
+
 # generated reports are committed, and signoff's [[rebuilt]] holds them to the built ones
-docs: build/sizing/switch_characterisation.md build/switch_compare/switch_finger.md build/sizing/sizing.md build/stage_compare/stage_compare.md build/netlist/step_attenuator.spice
+docs: build/stage_extracted/stage_extracted.md build/sizing/switch_characterisation.md build/switch_compare/switch_finger.md build/sizing/sizing.md build/stage_compare/stage_compare.md build/netlist/step_attenuator.spice
 	cp build/sizing/switch_characterisation.md doc/switch_characterisation.md
 	cp build/sizing/sizing.md doc/sizing.md
 	cp build/switch_compare/switch_finger.md doc/switch_finger.md
 	cp build/stage_compare/stage_compare.md doc/stage_compare.md
+	cp build/stage_extracted/stage_extracted.md doc/stage_extracted.md
 	cp build/netlist/step_attenuator.spice netlist/step_attenuator.spice
 
 # each step prints its time, for the CI budget
 timed = start=$$(date +%s); $(1); status=$$?; echo "== step $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
 test:
-	@$(call timed,$(MAKE) --no-print-directory layout,layout)
 	@$(call timed,$(MAKE) --no-print-directory sizing build/sizing/switch_characterisation.md,sizing sweeps)
-	@$(call timed,$(MAKE) --no-print-directory netlist,netlist)
+	@$(call timed,$(MAKE) --no-print-directory layout,layout)
+	@$(call timed,$(MAKE) --no-print-directory netlist stages,netlist)
 	@$(call timed,$(MAKE) --no-print-directory switch-compare,switch compare)
 	@$(call timed,$(MAKE) --no-print-directory stage-compare,stage compare)
+	@$(call timed,$(MAKE) --no-print-directory stage-extracted,stage extracted)
 	@$(call timed,$(MAKE) --no-print-directory tool-tests,tool tests)
 	@$(call timed,$(MAKE) --no-print-directory sparam-agreement,sparam agreement)
 	@$(call timed,$(MAKE) --no-print-directory prediction,prediction)
 	@$(call timed,$(MAKE) --no-print-directory check-tests,check tests)
+	@$(call timed,$(MAKE) --no-print-directory substrate-ties,substrate ties)
 	@$(call timed,signoff run signoff/step_attenuator.toml,signoff run)
 
 tool-tests: build/switch_compare/switch_finger.md build/sizing/step_attenuator.devices.tcl build/stage_compare/stage_compare.md

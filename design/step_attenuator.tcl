@@ -28,6 +28,11 @@ set max_units 64
 # drawn switch_array over its schematic, from the switch finger report
 set layout_factor {ron 1.129 c_on 1.118 c_off_dg 1.083 c_off_ds 1.962}
 
+# trunk wiring of a drawn stage at each port, fitted to the bypass loss and
+# return loss of the five extracted stages at typical (make stage-extracted
+# on the sizing with no wiring; fit worst 0.033 dB and 0.27 dB)
+set stage_wiring {port_ohm 0.4 port_ff 15.0}
+
 # candidates
 set pads {pi tee bridged_t}
 set ksw_grid {0.08 0.12 0.15 0.25}
@@ -44,7 +49,8 @@ set state_error_db 1.5
 # 1.18 to 1.36 dB about a nominal 1.27 dB, in the signoff run --only spec of the
 # sizing made with the first allowance of 0.3 dB
 set mismatch_allowance_db 0.1
-set extraction_pf 0.1
+# the stages' own wiring is stage_wiring above, so this is only the top cell's
+set extraction_pf 0.02
 set capacitance_pf 0.8
 set stage_error_db {1 0.2 2 0.2 4 0.25 8 0.3 16 0.35}
 set stage_return_loss_db 16.0

@@ -16,17 +16,17 @@ The findings R1 to R7 came from a study of the gomatt architecture before any de
      - A series switch at a quarter of its fingers raises the bypass resistance only from about 13 to 38 ohm, because each switch sits in parallel with its pad's series path (5.8 to 153.8 ohm). The loss reaches about 3.0 dB at tt and 3.6 dB at ss, inside the 5 dB row.
      - high
      - The loss entry stays as a listed miss with this arithmetic. A second entry on state error catches the patch (code 31 moves about -1.7 dB at tt). The tool honours a sizing override and writes every output.
-     - The tool's override test (cli-override-honoured), which writes every output and prints the broken budget, and the fault entries quarter_width_series_loss and quarter_width_series_error in ``signoff/step_attenuator.toml``. Both apply one patch that scales every series switch to a quarter of its fingers through the design file's override and rebuild the netlist. On this sizing the loss entry catches the patch after all: the schematic reaches 5.19 dB at slow_hot (``signoff run``, faults check), against 3.21 dB without it, because the chosen series switches are much narrower than the 210 um of the review's arithmetic. The error entry stays in ``signoff/pending`` while spec:state_error fails on the schematic without the fault.
+     - The tool's override test (cli-override-honoured), which writes every output and prints the broken budget, and the fault entries quarter_width_series_loss and quarter_width_series_error in ``signoff/step_attenuator.toml``. Both apply one patch that scales every series switch to a quarter of its fingers through the design file's override and rebuild the netlist. On this sizing the loss entry catches the patch after all: the schematic reaches 5.37 dB at slow_hot (``signoff run``, faults check), against 3.01 dB without it, because the chosen series switches are much narrower than the 210 um of the review's arithmetic. The error entry stays in ``signoff/pending`` while spec:state_error fails on the schematic without the fault.
    * - R2
      - Every bypassed stage loses its own bypass loss with the same sign, so with ideal pads code 31 sits near -1.3 dB at tt and -2.0 dB at ss and 125 C.
      - high
      - Each pad is sized for its step plus its own bypass loss. The tool evaluates all 32 codes at the three corners and the crossings, sets K_SW for each bit, and holds the worst corner to 1.5 dB less a mismatch allowance.
-     - The sizing report, whose state error is predicted over all 32 codes at the three locked corners and four crossings, with the nominal loss of each code taken as the sum of its set bits. The tool also centres each bit's step over the corners, because sizing at tt alone left a crossing at 1.65 dB. The mismatch allowance is 0.1 dB since the first 40-sample Monte Carlo on the schematic. In the sizing of this commit (``make sizing``, doc/sizing.md) the prediction is 1.14 dB at the locked corners and 1.38 dB at fast_fet_wcs, inside its 1.4 dB budget, while the schematic, which lacks the drawn switch's layout factors, gives 1.61 dB at fast_cold (``signoff run --only spec``). spec:state_error, spec:state_error_mismatch and the crossing study on the block are not built yet (pending rows of the same names).
+     - The sizing report, whose state error is predicted over all 32 codes at the three locked corners and four crossings, with the nominal loss of each code taken as the sum of its set bits. The tool also centres each bit's step over the corners, because sizing at tt alone left a crossing at 1.65 dB. The mismatch allowance is 0.1 dB since the first 40-sample Monte Carlo on the schematic. In the sizing of this commit (``make sizing``, doc/sizing.md) the prediction is 1.23 dB at the locked corners and 1.49 dB at fast_fet_wcs, over its 1.4 dB budget. The schematic figure of the row is in ``signoff/pending``. spec:state_error, spec:state_error_mismatch and the crossing study on the block are not built yet (pending rows of the same names).
    * - R3
      - On series switches load the line from both terminals (0.53 fF/um at tt, 0.60 fF/um at ss), so five 210 um switches alone take about 0.6 pF, and with shunt drains and rppd bodies the total at ss is 0.82 pF before wiring. Return loss at 2.5 GHz falls to about 10 dB.
      - high
      - The tool counts on series switches, off shunt drains, rppd bodies and a 0.1 pF extraction allowance, holds the total under 0.8 pF at ss, and gives each stage its own series width.
-     - The sizing report's capacitance inventory, with the extracted switch_array's layout factors. In the sizing of this commit (``make sizing``, doc/sizing.md) it is 0.791 pF at slow_hot, and the predicted return loss there is 9.85 dB, short of the row. The tool now counts each gate resistor chain's loss and the drawn switch's extra on-resistance, which the earlier sizing left out. The tool's test choose-inventory-hand holds the inventory's arithmetic to a hand sum on a small made-up stage (0.142 pF), not on the chosen line. spec:input_return_loss and spec:output_return_loss are not built yet (pending rows of the same names).
+     - The sizing report's capacitance inventory, with the extracted switch_array's layout factors. The extracted stages (``make stage-extracted``, doc/stage_extracted.md) carry about 15 fF and 0.4 ohm of trunk wiring at each port, which the tool now counts as stage wiring, so the allowance is cut to 0.02 pF for the top cell alone. In the sizing of this commit (``make sizing``, doc/sizing.md) the inventory is 0.845 pF at slow_hot, 0.150 pF of it stage wiring, and the predicted return loss there is 9.52 dB, short of the row. The stage layouts must lose capacitance before the top cell can meet it. The tool's test choose-inventory-hand holds the inventory's arithmetic to a hand sum on a small made-up stage (0.142 pF), not on the chosen line. spec:input_return_loss and spec:output_return_loss are not built yet (pending rows of the same names).
    * - R4
      - Fingers drawn apart, each with its own source and drain ends, give about 0.72 fF/um off, and the reference-state return loss falls to 9.3 dB.
      - medium
@@ -36,7 +36,7 @@ The findings R1 to R7 came from a study of the gomatt architecture before any de
      - A pi 16 dB stage has two shunt arms. Cutting the rf_out-side arm leaves the worst input return loss at 11 to 13 dB, so an input-match fault would not be caught.
      - medium
      - The patch cuts the rf_in-side arm, found by net name, and a further entry cuts the rf_out-side arm against output return loss when the pad has two arms.
-     - Fault entries open_shunt_16db_lvs, open_shunt_16db_match and open_shunt_16db_output. Not built yet (pending rows of the same names).
+     - Fault entry open_shunt_16db_lvs, whose patch skips the rf_in-side arm of the 16 dB stage by its net in the pi shell and is caught by lvs of stage_16db (``signoff run``). The entries open_shunt_16db_match and open_shunt_16db_output need the top cell and are not built yet (pending rows of the same names).
    * - R6
      - With enable low every switch is off, and the pads' series resistors (about 250 ohm) stay in line, so the transmission is about -11 dB and the line is not isolated.
      - low

@@ -1,4 +1,5 @@
-# Magic batch driver: draws one cell from layout/$GOMATT_CELL.tcl into build/mag and build/gds
+# Magic batch driver: draws one cell into build/mag and build/gds, a leaf cell
+# from layout/$GOMATT_CELL.tcl or a stage from its pad's shell and $GOMATT_PARAMS
 set cell $env(GOMATT_CELL)
 set root [file normalize [file dirname [info script]]/..]
 set magdir $root/build/mag
@@ -13,8 +14,14 @@ addpath $magdir
 file delete -force $magdir/$cell.mag
 
 source $root/layout/common.tcl
-load $cell -silent
-source $root/layout/$cell.tcl
+if {[string match stage_* $cell]} {
+    source $root/layout/stage_common.tcl
+    set stage [stage::find [file join $root $env(GOMATT_PARAMS)] $cell]
+    source $root/layout/stage_[dict get $stage type].tcl
+} else {
+    load $cell -silent
+    source $root/layout/$cell.tcl
+}
 
 select top cell
 save $cell

@@ -255,9 +255,10 @@ proc gomatt::choose::inventory {stages fit design} {
         }
     }
     set extraction [expr {[dict get $design extraction_pf] * 1e-12}]
+    set wiring [expr {2 * [llength $stages] * [dict get $design stage_wiring port_ff] * 1e-15}]
     dict create series_switches_pf [expr {$series * 1e12}] shunt_drains_pf [expr {$shunt * 1e12}] \
-        rppd_bodies_pf [expr {$bodies * 1e12}] extraction_pf [expr {$extraction * 1e12}] \
-        total_pf [expr {($series + $shunt + $bodies + $extraction) * 1e12}]
+        rppd_bodies_pf [expr {$bodies * 1e12}] stage_wiring_pf [expr {$wiring * 1e12}] \
+        extraction_pf [expr {$extraction * 1e12}] total_pf [expr {($series + $shunt + $bodies + $wiring + $extraction) * 1e12}]
 }
 
 # cascade budgets
@@ -533,6 +534,7 @@ proc gomatt::choose::trim {stages fits design {sizes {0.08 0.04 0.02}}} {
 proc gomatt::choose::prediction {stages fit design} {
     variable tags
     dict set design layout_factor [dict map {name value} [dict get $design layout_factor] {expr {1.0}}]
+    dict set design stage_wiring {port_ohm 0.0 port_ff 0.0}
     dict set design extraction_pf 0.0
     set lines [list "# gomatt prediction at typical, layout factors 1, no extraction allowance" \
         "tag\tcode\tloss_db\tphase_deg\treturn_in_db\treturn_out_db"]

@@ -145,7 +145,7 @@ proc gomatt::report::sizing {result design command} {
     lappend lines ""
     lappend lines "| Item | pF |"
     lappend lines "| --- | --- |"
-    foreach {key label} {series_switches_pf "on series switches" shunt_drains_pf "off shunt switches" rppd_bodies_pf "rppd bodies" extraction_pf "extraction allowance" total_pf "total"} {
+    foreach {key label} {series_switches_pf "on series switches" shunt_drains_pf "off shunt switches" rppd_bodies_pf "rppd bodies" stage_wiring_pf "stage wiring" extraction_pf "extraction allowance" total_pf "total"} {
         lappend lines [format "| %s | %.3f |" $label [dict get $result inventory $key]]
     }
     lappend lines ""

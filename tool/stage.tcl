@@ -146,10 +146,21 @@ proc gomatt::stage::resistor_y {fit groups tag} {
     set total {0 0 0 0}
     foreach group $groups {
         lassign $group length chains
-        set chain [cascade {*}[lrepeat $length $unit]]
+        set chain [power $unit $length]
         set total [lmap sum $total term [to_y $chain] {add $sum [mul $chains $term]}]
     }
     set resistors($key) $total
+}
+
+# n sections of one ABCD in cascade, by repeated squaring
+proc gomatt::stage::power {matrix count} {
+    set result [identity]
+    while {$count > 0} {
+        if {$count & 1} { set result [cascade $result $matrix] }
+        set matrix [cascade $matrix $matrix]
+        set count [expr {$count >> 1}]
+    }
+    return $result
 }
 
 # admittance into port 1 of a two-port in Y parameters, port 2 loaded by y
@@ -219,7 +230,11 @@ proc gomatt::stage::abcd {stage state fit tag design} {
     if {[real $y_switch] != 0 || [imag $y_switch] != 0} {
         set pad [in_parallel $pad [series [div 1 $y_switch]]]
     }
-    cascade [shunt $y_a] $pad [shunt $y_b]
+
+    # stage wiring at each port: trunk resistance outside, its capacitance inside
+    set ohm [dict get $design stage_wiring port_ohm]
+    set y_wire [complex 0 [expr {$w * [dict get $design stage_wiring port_ff] * 1e-15}]]
+    cascade [series $ohm] [shunt [add $y_wire $y_a]] $pad [shunt [add $y_wire $y_b]] [series $ohm]
 }
 
 # stage alone, dB and degrees

@@ -218,4 +218,38 @@ test bench-stage-compare {every held figure of every stage within tolerance} -bo
     }
 } -result {}
 
+# extracted stages
+
+proc extracted_result {bypass_difference return_difference} {
+    set figures {bypass_loss 0.5 step 4.0 return_in_bypass 25.0 return_in_attenuate 35.0 return_out_bypass 25.0 return_out_attenuate 35.0
+                 phase_bypass -2.0 phase_attenuate 1.0}
+    set simulated [dict replace $figures bypass_loss [expr {0.5 + $bypass_difference}] return_out_attenuate [expr {35.0 + $return_difference}]]
+    dict create corner typical tags {1g5} stages {} decks {} seconds 0 \
+        tool [dict create 1g5 [dict create 4 $figures]] simulated [dict create 1g5 [dict create 4 $simulated]]
+}
+
+test bench-extracted-marks {a difference just past its limit is marked, one just inside is not} -body {
+    set design [gomatt::design::read $root/design/step_attenuator.tcl]
+    set sources {netlists build/extracted/stage_*db.spice devices fits.tcl}
+    set inside [gomatt::bench::extracted_report [extracted_result 0.049 -0.49] $design $sources test]
+    set past [gomatt::bench::extracted_report [extracted_result 0.051 -0.51] $design $sources test]
+    list [regexp {Every difference is within its limit} $inside] [regexp {2 differences are past their limit} $past] \
+         [regexp {\| 4 \| bypass loss \(dB\) \| 0.500 \| 0.551 \| \+0.051 past 0.05 \|} $past] \
+         [regexp {\| 4 \| output return loss, attenuate \(dB\) \| 35.000 \| 34.490 \| -0.510 past 0.5 \|} $past]
+} -result {1 1 1 1}
+
+test bench-extracted-missing-netlist {a stage without its extracted netlist fails} -body {
+    set design [gomatt::design::read $root/design/step_attenuator.tcl]
+    set stage [dict create type pi bit 4 series_fingers 8 shunt_fingers 2 series_gate_units 1 shunt_gate_units 1 \
+        resistors {r_series {{1 10}} r_shunt {{1 1}}}]
+    input_fault { gomatt::bench::compare_stages $design {typical {}} [list $stage] [makeDirectory extracted_missing] typical {16 /nowhere.spice} }
+} -result {bench: no extracted netlist for the 4 dB stage}
+
+test bench-extracted-unreadable {an extracted netlist that cannot be read fails} -body {
+    set design [gomatt::design::read $root/design/step_attenuator.tcl]
+    set stage [dict create type pi bit 4 series_fingers 8 shunt_fingers 2 series_gate_units 1 shunt_gate_units 1 \
+        resistors {r_series {{1 10}} r_shunt {{1 1}}}]
+    input_fault { gomatt::bench::stage_deck $stage bypass $design {} typical /nowhere/stage_4db.spice }
+} -result {bench: extracted netlist /nowhere/stage_4db.spice cannot be read}
+
 cleanupTests

@@ -248,6 +248,13 @@ test choose-inventory-hand {capacitance inventory against a hand sum} -body {
     format "%.5f %.5f %.5f %.5f" {*}[lmap key {series_switches_pf shunt_drains_pf rppd_bodies_pf total_pf} {dict get $inventory $key}]
 } -result {0.02500 0.00900 0.00825 0.14225}
 
+test choose-inventory-wiring {10 fF of stage wiring at each port of two stages is 0.04 pF} -body {
+    set stage [dict create type pi bit 16 series_fingers 10 shunt_fingers 2 resistors {r_series {{3 1}} r_shunt {{2 2}}}]
+    set wired [dict replace $unit extraction_pf 0.0 stage_wiring {port_ohm 0.0 port_ff 10.0}]
+    set inventory [gomatt::choose::inventory [list $stage $stage] [ideal_fit] $wired]
+    format "%.4f %.4f" [dict get $inventory stage_wiring_pf] [dict get $inventory total_pf]
+} -result {0.0400 0.0400}
+
 # candidates: verdicts and ranking
 
 set shares {step_error 0.2 return_loss 16.0 capacitance 0.08 settling 16.0}
@@ -378,6 +385,12 @@ test choose-design-layout-factor-zero {a layout factor of 0 fails} -body {
     set line [lsearch -inline [split [read [open $design_file]] \n] {set layout_factor *}]
     input_fault { gomatt::design::read [design_case zero_ron $line "set layout_factor {ron 0 c_on 1.1 c_off_dg 1.1 c_off_ds 1.9}"] }
 } -match glob -result {design file *: layout_factor ron '0' is not a positive number}
+
+test choose-design-wiring-bad {stage wiring without port_ff, or below 0, fails} -body {
+    set line [lsearch -inline [split [read [open $design_file]] \n] {set stage_wiring *}]
+    list [input_fault { gomatt::design::read [design_case no_arm $line "set stage_wiring {port_ohm 0.0}"] }] \
+         [input_fault { gomatt::design::read [design_case negative_ohm $line "set stage_wiring {port_ohm -0.1 port_ff 0.0}"] }]
+} -match glob -result {{design file *: stage_wiring 'port_ohm 0.0' does not give exactly port_ohm and port_ff} {design file *: stage_wiring port_ohm '-0.1' is not a number of 0 or more}}
 
 test choose-design-fingers-whole {a finger count that is not whole fails} -body {
     input_fault { gomatt::design::read [design_case half_finger "set max_fingers 64" "set max_fingers 63.5"] }

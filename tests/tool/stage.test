@@ -163,12 +163,37 @@ test stage-resistor-chain-hand {a chain's inner node carries a whole unit's body
          [near [lindex $y21 0] [lindex $hand21 0] 1e-12] [near [lindex $y21 1] [lindex $hand21 1] 1e-12]
 } -result {1 1 1 1}
 
+test stage-power {seven sections by squaring equal seven in cascade} -body {
+    set section [gomatt::twoport::cascade [gomatt::twoport::shunt {0 0.003}] [gomatt::twoport::series 12.0]]
+    set direct [gomatt::twoport::cascade {*}[lrepeat 7 $section]]
+    set worst 0
+    foreach p [gomatt::stage::power $section 7] q $direct {
+        set worst [expr {max($worst, [math::complexnumbers::mod [gomatt::twoport::sub $p $q]])}]
+    }
+    list [expr {$worst < 1e-9}] [gomatt::stage::power $section 0]
+} -result {1 {{1 0.0} {0 0.0} {0 0.0} {1 0.0}}}
+
 test stage-resistor-groups-parallel {two groups add their admittances} -body {
     set fit [dict create rppd_unit_ohm 100.0 rppd_unit_c_sub_ff {2g5 0.0}]
     lassign [gomatt::stage::resistor_y $fit {{1 3} {4 2}} 2g5] y11
     # three 100 ohm units and two 400 ohm chains in parallel: 0.03 + 0.005 S
     format %.6f [lindex $y11 0]
 } -result 0.035000
+
+# stage wiring
+
+test stage-wiring-ohm {1 ohm of trunk at each port of a bypassed ideal stage} -body {
+    set wired [dict replace $design stage_wiring {port_ohm 1.0 port_ff 0.0}]
+    set figures [gomatt::stage::figures [ideal_stage pi 6] bypass [ideal_fit] 2g5 $wired]
+    near [dict get $figures loss] [expr {20 * log10(1 + 2.0 / 100)}] 1e-4
+} -result 1
+
+test stage-wiring-ff {0.5 pF of trunk at each port of a bypassed ideal stage is 1 pF on one node} -body {
+    set wired [dict replace $design stage_wiring {port_ohm 0.0 port_ff 500.0}]
+    set figures [gomatt::stage::figures [ideal_stage pi 6] bypass [ideal_fit] 2g5 $wired]
+    lassign [hand::shunt_s [hand::c 0 [expr {$omega * 1e-12}]]] s11 s21
+    agrees $figures $s11 $s21
+} -result {}
 
 # switch model
 

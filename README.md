@@ -6,7 +6,7 @@ gomatt is a 5-bit digitally stepped attenuator for 0.5 to 2.5 GHz receive chains
 
 On a machine with the chip tools and the IHP SG13G2 kit under `$PDK_ROOT`:
 
-    make          # draws the leaf cells and sizes the stages
+    make          # sizes the stages and draws the leaf cells and the stages
     make test     # every test, then signoff run signoff/step_attenuator.toml
 
 `.ci/run` installs what these need and calls `make test`. `make docs` copies the generated reports into `doc/`, where signoff holds them equal to the ones just built.
@@ -23,6 +23,7 @@ Each switch group's gate resistor is a chain of rppd bias units chosen by the to
 | doc/switch_finger.md | the extracted switch_array against its schematic |
 | doc/sizing.md | the chosen stages, gate resistors, every candidate, predicted figures and margins at every corner, the trim, and the prediction against the schematic |
 | doc/stage_compare.md | each chosen stage in the tool's model against ngspice on its schematic |
+| doc/stage_extracted.md | each drawn stage, extracted with "rc", against the tool's model of the drawn stage (`make stage-extracted`) |
 | doc/design_review.rst | findings on the architecture and what covers each |
 
 ## Benches
@@ -45,7 +46,28 @@ The project needs `signoff`, the sign-off tool of the team, on PATH. Only a run 
 | rppd_unit | one 2 um by 2 um rppd segment |
 | rppd_array | 4 by 4 rppd_unit inside a ring of substrate ties |
 | rppd_bias_unit | one 0.5 um by 15 um rppd segment for gate and bleed resistors |
+| stage_1db | the 1 dB stage, drawn from the sizing by the shell of its pad (a pi) |
+| stage_2db | the 2 dB stage, drawn the same way (a pi) |
+| stage_4db | the 4 dB stage, drawn the same way (a pi) |
+| stage_8db | the 8 dB stage, drawn the same way (a pi) |
+| stage_16db | the 16 dB stage, drawn the same way (a pi) |
+
+`make layout` draws the leaf cells and then one stage for each entry of `build/sizing/step_attenuator.params.tcl`, so a new sizing redraws the stages and needs no hand edits. It runs the sizing first when the params file is missing or older than the tool and design. `layout/build.tcl` takes the cell from `GOMATT_CELL` and the params file from `GOMATT_PARAMS` and sources the shell of the stage's pad (`layout/stage_pi.tcl`, `layout/stage_tee.tcl` or `layout/stage_bridged_t.tcl`), which builds its blocks with the procedures in `layout/stage_common.tcl`. `make stages` writes the schematic of each stage, the netlist writer's own subcircuit, to `build/netlist/stage_<bit>db.spice`, and signoff compares the two.
+
+Each switch is a row of mirrored switch_finger cells sharing their diffusions, as in switch_array. Each rppd unit of a resistor and each bias unit of a gate resistor is its own instance, wired into the series and parallel groups of the sizing, and every array and every switch sits in its own closed ring of substrate ties on vss. The resistor arrays are built in tiers with a bus between tiers, so that chains of different lengths need no long straps, and each bus reaches its net through a Via1 array along its whole length. The RF path runs on TopMetal1: a 6 um trunk along the top of the stage, split between a and b, and spines from it down to the series switch, the resistors and the arms. A stage abuts the next one at its trunk.
+
+| Port | Layer | Where |
+| --- | --- | --- |
+| a | TopMetal1 | left edge, on the trunk |
+| b | TopMetal1 | right edge, on the trunk |
+| bypass | Metal3 | top edge |
+| attenuate | Metal2 | top edge, on a wire along it |
+| vss | Metal1 to Metal3 | a 4 um strap along the whole bottom edge, for the top cell to join into its plane |
+
+The present sizing gives only pi stages. The tee and bridged-T shells were run on a params file written by hand, with two stages of each pad and stages with one-finger switches, and all of them passed drc, lvs and pex in signoff. That file is not kept in the project.
 
 Every cell is extracted with parasitics "rc", so the netlists that the benches simulate hold wiring resistance as well as capacitance. The traps in signoff's notes on drawn layouts advise "c" where Magic's resistance extraction fails, as it can on cells without a MOS. The three rppd cells hold no MOS but extract with "rc" and pass pex, so no cell is kept on "c".
+
+Extraction cannot see substrate ties, so `make substrate-ties` (`checks/substrate_ties.py`) requires a closed ring of them around every rppd array in rppd_array and in each stage GDS that the sizing names, and `make test` runs it before signoff. A stage GDS that is missing fails it. rppd_unit and rppd_bias_unit are not checked on their own, because the arrays that tile them draw the ring.
 
 The specification is `signoff/step_attenuator.limits.toml`, a copy of the locked file that is never edited here. Documents are in `doc/`.

@@ -11,52 +11,52 @@ Each figure is held at 1.5 GHz, with bypass loss within 0.05 dB, step within 0.0
 
 | Bit (dB) | Pad | Figure | Tool | ngspice | Difference | Tolerance |
 | --- | --- | --- | --- | --- | --- | --- |
-| 1 | pi | bypass loss (dB) | 0.485 | 0.484 | -0.001 | 0.05 |
-| 1 | pi | step (dB) | 1.047 | 1.049 | +0.002 | 0.05 |
-| 1 | pi | input return loss, bypass (dB) | 25.232 | 25.252 | +0.020 | 0.5 |
-| 1 | pi | input return loss, attenuate (dB) | 38.888 | 38.890 | +0.002 | 0.5 |
-| 1 | pi | output return loss, bypass (dB) | 25.232 | 25.247 | +0.016 | 0.5 |
-| 1 | pi | output return loss, attenuate (dB) | 38.796 | 38.798 | +0.002 | 0.5 |
-| 1 | pi | insertion phase, bypass (deg) | -1.051 | -1.049 | +0.002 | 1.0 |
-| 1 | pi | insertion phase, attenuate (deg) | -0.754 | -0.754 | -0.000 | 1.0 |
-| 2 | pi | bypass loss (dB) | 0.936 | 0.934 | -0.002 | 0.05 |
-| 2 | pi | step (dB) | 2.119 | 2.123 | +0.004 | 0.05 |
-| 2 | pi | input return loss, bypass (dB) | 19.915 | 19.935 | +0.020 | 0.5 |
-| 2 | pi | input return loss, attenuate (dB) | 42.226 | 42.092 | -0.133 | 0.5 |
-| 2 | pi | output return loss, bypass (dB) | 19.915 | 19.933 | +0.018 | 0.5 |
-| 2 | pi | output return loss, attenuate (dB) | 42.043 | 41.916 | -0.128 | 0.5 |
-| 2 | pi | insertion phase, bypass (deg) | -0.732 | -0.729 | +0.003 | 1.0 |
-| 2 | pi | insertion phase, attenuate (deg) | -0.463 | -0.465 | -0.002 | 1.0 |
+| 1 | pi | bypass loss (dB) | 0.349 | 0.348 | -0.001 | 0.05 |
+| 1 | pi | step (dB) | 1.036 | 1.038 | +0.001 | 0.05 |
+| 1 | pi | input return loss, bypass (dB) | 27.461 | 27.484 | +0.023 | 0.5 |
+| 1 | pi | input return loss, attenuate (dB) | 36.306 | 36.310 | +0.004 | 0.5 |
+| 1 | pi | output return loss, bypass (dB) | 27.461 | 27.477 | +0.017 | 0.5 |
+| 1 | pi | output return loss, attenuate (dB) | 36.242 | 36.246 | +0.004 | 0.5 |
+| 1 | pi | insertion phase, bypass (deg) | -1.313 | -1.312 | +0.002 | 1.0 |
+| 1 | pi | insertion phase, attenuate (deg) | -1.005 | -1.005 | -0.000 | 1.0 |
+| 2 | pi | bypass loss (dB) | 0.676 | 0.674 | -0.002 | 0.05 |
+| 2 | pi | step (dB) | 2.147 | 2.151 | +0.004 | 0.05 |
+| 2 | pi | input return loss, bypass (dB) | 22.591 | 22.620 | +0.028 | 0.5 |
+| 2 | pi | input return loss, attenuate (dB) | 41.415 | 41.352 | -0.063 | 0.5 |
+| 2 | pi | output return loss, bypass (dB) | 22.591 | 22.617 | +0.026 | 0.5 |
+| 2 | pi | output return loss, attenuate (dB) | 41.231 | 41.171 | -0.060 | 0.5 |
+| 2 | pi | insertion phase, bypass (deg) | -0.863 | -0.860 | +0.003 | 1.0 |
+| 2 | pi | insertion phase, attenuate (deg) | -0.574 | -0.576 | -0.002 | 1.0 |
 | 4 | pi | bypass loss (dB) | 0.654 | 0.651 | -0.003 | 0.05 |
-| 4 | pi | step (dB) | 4.285 | 4.292 | +0.007 | 0.05 |
-| 4 | pi | input return loss, bypass (dB) | 22.819 | 22.858 | +0.039 | 0.5 |
-| 4 | pi | input return loss, attenuate (dB) | 39.345 | 39.173 | -0.173 | 0.5 |
-| 4 | pi | output return loss, bypass (dB) | 22.819 | 22.855 | +0.036 | 0.5 |
-| 4 | pi | output return loss, attenuate (dB) | 39.179 | 39.012 | -0.167 | 0.5 |
-| 4 | pi | insertion phase, bypass (deg) | -1.053 | -1.048 | +0.005 | 1.0 |
-| 4 | pi | insertion phase, attenuate (deg) | -0.616 | -0.621 | -0.005 | 1.0 |
-| 8 | pi | bypass loss (dB) | 0.337 | 0.335 | -0.002 | 0.05 |
-| 8 | pi | step (dB) | 8.167 | 8.172 | +0.005 | 0.05 |
-| 8 | pi | input return loss, bypass (dB) | 26.432 | 26.456 | +0.024 | 0.5 |
-| 8 | pi | input return loss, attenuate (dB) | 35.766 | 35.739 | -0.026 | 0.5 |
-| 8 | pi | output return loss, bypass (dB) | 26.432 | 26.448 | +0.017 | 0.5 |
-| 8 | pi | output return loss, attenuate (dB) | 35.587 | 35.562 | -0.025 | 0.5 |
-| 8 | pi | insertion phase, bypass (deg) | -2.109 | -2.106 | +0.003 | 1.0 |
-| 8 | pi | insertion phase, attenuate (deg) | -0.910 | -0.914 | -0.004 | 1.0 |
-| 16 | pi | bypass loss (dB) | 0.307 | 0.305 | -0.002 | 0.05 |
-| 16 | pi | step (dB) | 16.429 | 16.437 | +0.008 | 0.05 |
-| 16 | pi | input return loss, bypass (dB) | 25.456 | 25.468 | +0.012 | 0.5 |
-| 16 | pi | input return loss, attenuate (dB) | 32.648 | 32.590 | -0.059 | 0.5 |
-| 16 | pi | output return loss, bypass (dB) | 25.456 | 25.461 | +0.005 | 0.5 |
-| 16 | pi | output return loss, attenuate (dB) | 32.511 | 32.454 | -0.057 | 0.5 |
-| 16 | pi | insertion phase, bypass (deg) | -2.835 | -2.831 | +0.003 | 1.0 |
-| 16 | pi | insertion phase, attenuate (deg) | 0.504 | 0.497 | -0.008 | 1.0 |
+| 4 | pi | step (dB) | 4.264 | 4.271 | +0.007 | 0.05 |
+| 4 | pi | input return loss, bypass (dB) | 22.811 | 22.851 | +0.039 | 0.5 |
+| 4 | pi | input return loss, attenuate (dB) | 40.087 | 39.925 | -0.163 | 0.5 |
+| 4 | pi | output return loss, bypass (dB) | 22.811 | 22.847 | +0.036 | 0.5 |
+| 4 | pi | output return loss, attenuate (dB) | 39.888 | 39.732 | -0.156 | 0.5 |
+| 4 | pi | insertion phase, bypass (deg) | -1.075 | -1.070 | +0.005 | 1.0 |
+| 4 | pi | insertion phase, attenuate (deg) | -0.625 | -0.631 | -0.005 | 1.0 |
+| 8 | pi | bypass loss (dB) | 0.496 | 0.493 | -0.003 | 0.05 |
+| 8 | pi | step (dB) | 8.257 | 8.263 | +0.007 | 0.05 |
+| 8 | pi | input return loss, bypass (dB) | 24.714 | 24.755 | +0.040 | 0.5 |
+| 8 | pi | input return loss, attenuate (dB) | 38.946 | 38.869 | -0.076 | 0.5 |
+| 8 | pi | output return loss, bypass (dB) | 24.714 | 24.748 | +0.034 | 0.5 |
+| 8 | pi | output return loss, attenuate (dB) | 38.696 | 38.623 | -0.072 | 0.5 |
+| 8 | pi | insertion phase, bypass (deg) | -1.661 | -1.656 | +0.005 | 1.0 |
+| 8 | pi | insertion phase, attenuate (deg) | -0.616 | -0.621 | -0.005 | 1.0 |
+| 16 | pi | bypass loss (dB) | 0.320 | 0.318 | -0.002 | 0.05 |
+| 16 | pi | step (dB) | 16.393 | 16.401 | +0.008 | 0.05 |
+| 16 | pi | input return loss, bypass (dB) | 25.388 | 25.404 | +0.016 | 0.5 |
+| 16 | pi | input return loss, attenuate (dB) | 33.385 | 33.319 | -0.066 | 0.5 |
+| 16 | pi | output return loss, bypass (dB) | 25.388 | 25.397 | +0.009 | 0.5 |
+| 16 | pi | output return loss, attenuate (dB) | 33.237 | 33.172 | -0.064 | 0.5 |
+| 16 | pi | insertion phase, bypass (deg) | -2.703 | -2.699 | +0.004 | 1.0 |
+| 16 | pi | insertion phase, attenuate (deg) | 0.406 | 0.398 | -0.008 | 1.0 |
 
 | Kind | Tolerance | Worst difference | Bit (dB) | Figure |
 | --- | --- | --- | --- | --- |
 | bypass loss | 0.05 dB | -0.003 dB | 4 | bypass loss (dB) |
 | step | 0.05 dB | +0.008 dB | 16 | step (dB) |
-| return loss | 0.5 dB | -0.173 dB | 4 | input return loss, attenuate (dB) |
+| return loss | 0.5 dB | -0.163 dB | 4 | input return loss, attenuate (dB) |
 | phase | 1.0 deg | -0.008 deg | 16 | insertion phase, attenuate (deg) |
 
 Every held figure is within its tolerance.
@@ -67,46 +67,46 @@ These figures are listed for reference and are not held.
 
 | Bit (dB) | Figure | Tool, 0.5 GHz | ngspice, 0.5 GHz | Tool, 2.5 GHz | ngspice, 2.5 GHz |
 | --- | --- | --- | --- | --- | --- |
-| 1 | bypass loss (dB) | 0.479 | 0.478 | 0.492 | 0.491 |
-| 1 | step (dB) | 1.050 | 1.052 | 1.042 | 1.044 |
-| 1 | input return loss, bypass (dB) | 25.519 | 25.540 | 24.682 | 24.701 |
-| 1 | input return loss, attenuate (dB) | 47.763 | 47.726 | 34.584 | 34.590 |
-| 1 | output return loss, bypass (dB) | 25.519 | 25.539 | 24.682 | 24.691 |
-| 1 | output return loss, attenuate (dB) | 47.682 | 47.646 | 34.490 | 34.495 |
-| 1 | insertion phase, bypass (deg) | -0.357 | -0.357 | -1.728 | -1.725 |
-| 1 | insertion phase, attenuate (deg) | -0.255 | -0.255 | -1.245 | -1.246 |
-| 2 | bypass loss (dB) | 0.931 | 0.929 | 0.941 | 0.938 |
-| 2 | step (dB) | 2.121 | 2.126 | 2.116 | 2.121 |
-| 2 | input return loss, bypass (dB) | 19.921 | 19.941 | 19.872 | 19.891 |
-| 2 | input return loss, attenuate (dB) | 45.889 | 45.585 | 39.073 | 39.006 |
-| 2 | output return loss, bypass (dB) | 19.921 | 19.941 | 19.872 | 19.887 |
-| 2 | output return loss, attenuate (dB) | 45.840 | 45.539 | 38.833 | 38.771 |
-| 2 | insertion phase, bypass (deg) | -0.252 | -0.252 | -1.196 | -1.192 |
-| 2 | insertion phase, attenuate (deg) | -0.159 | -0.160 | -0.759 | -0.763 |
-| 4 | bypass loss (dB) | 0.650 | 0.647 | 0.660 | 0.657 |
-| 4 | step (dB) | 4.287 | 4.295 | 4.281 | 4.288 |
-| 4 | input return loss, bypass (dB) | 22.971 | 23.013 | 22.515 | 22.551 |
-| 4 | input return loss, attenuate (dB) | 42.335 | 42.020 | 36.392 | 36.289 |
-| 4 | output return loss, bypass (dB) | 22.971 | 23.012 | 22.515 | 22.543 |
-| 4 | output return loss, attenuate (dB) | 42.297 | 41.985 | 36.161 | 36.063 |
-| 4 | insertion phase, bypass (deg) | -0.357 | -0.355 | -1.740 | -1.732 |
-| 4 | insertion phase, attenuate (deg) | -0.209 | -0.211 | -1.019 | -1.028 |
-| 8 | bypass loss (dB) | 0.329 | 0.327 | 0.353 | 0.351 |
-| 8 | step (dB) | 8.174 | 8.179 | 8.153 | 8.158 |
-| 8 | input return loss, bypass (dB) | 29.013 | 29.064 | 23.667 | 23.677 |
-| 8 | input return loss, attenuate (dB) | 42.749 | 42.596 | 31.621 | 31.614 |
-| 8 | output return loss, bypass (dB) | 29.013 | 29.062 | 23.667 | 23.666 |
-| 8 | output return loss, attenuate (dB) | 42.647 | 42.498 | 31.430 | 31.424 |
-| 8 | insertion phase, bypass (deg) | -0.712 | -0.711 | -3.503 | -3.497 |
-| 8 | insertion phase, attenuate (deg) | -0.315 | -0.316 | -1.512 | -1.519 |
-| 16 | bypass loss (dB) | 0.294 | 0.293 | 0.331 | 0.329 |
-| 16 | step (dB) | 16.446 | 16.454 | 16.391 | 16.399 |
-| 16 | input return loss, bypass (dB) | 30.223 | 30.269 | 21.799 | 21.801 |
-| 16 | input return loss, attenuate (dB) | 38.602 | 38.394 | 28.691 | 28.663 |
-| 16 | output return loss, bypass (dB) | 30.223 | 30.266 | 21.799 | 21.793 |
-| 16 | output return loss, attenuate (dB) | 38.540 | 38.335 | 28.538 | 28.512 |
-| 16 | insertion phase, bypass (deg) | -0.969 | -0.967 | -4.703 | -4.697 |
-| 16 | insertion phase, attenuate (deg) | 0.106 | 0.104 | 0.860 | 0.847 |
+| 1 | bypass loss (dB) | 0.344 | 0.343 | 0.358 | 0.357 |
+| 1 | step (dB) | 1.040 | 1.041 | 1.030 | 1.032 |
+| 1 | input return loss, bypass (dB) | 28.478 | 28.507 | 25.948 | 25.965 |
+| 1 | input return loss, attenuate (dB) | 45.552 | 45.546 | 31.902 | 31.907 |
+| 1 | output return loss, bypass (dB) | 28.478 | 28.506 | 25.948 | 25.952 |
+| 1 | output return loss, attenuate (dB) | 45.491 | 45.486 | 31.838 | 31.843 |
+| 1 | insertion phase, bypass (deg) | -0.444 | -0.443 | -2.176 | -2.173 |
+| 1 | insertion phase, attenuate (deg) | -0.339 | -0.339 | -1.672 | -1.672 |
+| 2 | bypass loss (dB) | 0.672 | 0.669 | 0.682 | 0.680 |
+| 2 | step (dB) | 2.149 | 2.153 | 2.143 | 2.148 |
+| 2 | input return loss, bypass (dB) | 22.665 | 22.693 | 22.419 | 22.446 |
+| 2 | input return loss, attenuate (dB) | 47.633 | 47.363 | 37.503 | 37.478 |
+| 2 | output return loss, bypass (dB) | 22.665 | 22.693 | 22.419 | 22.440 |
+| 2 | output return loss, attenuate (dB) | 47.545 | 47.280 | 37.299 | 37.276 |
+| 2 | insertion phase, bypass (deg) | -0.295 | -0.294 | -1.417 | -1.412 |
+| 2 | insertion phase, attenuate (deg) | -0.196 | -0.196 | -0.945 | -0.948 |
+| 4 | bypass loss (dB) | 0.650 | 0.647 | 0.661 | 0.658 |
+| 4 | step (dB) | 4.267 | 4.274 | 4.260 | 4.267 |
+| 4 | input return loss, bypass (dB) | 22.970 | 23.012 | 22.497 | 22.532 |
+| 4 | input return loss, attenuate (dB) | 44.112 | 43.746 | 36.694 | 36.603 |
+| 4 | output return loss, bypass (dB) | 22.970 | 23.012 | 22.497 | 22.524 |
+| 4 | output return loss, attenuate (dB) | 44.055 | 43.693 | 36.443 | 36.357 |
+| 4 | insertion phase, bypass (deg) | -0.364 | -0.362 | -1.776 | -1.768 |
+| 4 | insertion phase, attenuate (deg) | -0.212 | -0.214 | -1.034 | -1.044 |
+| 8 | bypass loss (dB) | 0.490 | 0.487 | 0.507 | 0.504 |
+| 8 | step (dB) | 8.262 | 8.268 | 8.246 | 8.253 |
+| 8 | input return loss, bypass (dB) | 25.511 | 25.562 | 23.462 | 23.488 |
+| 8 | input return loss, attenuate (dB) | 44.809 | 44.525 | 35.003 | 34.971 |
+| 8 | output return loss, bypass (dB) | 25.511 | 25.562 | 23.462 | 23.476 |
+| 8 | output return loss, attenuate (dB) | 44.699 | 44.421 | 34.725 | 34.694 |
+| 8 | insertion phase, bypass (deg) | -0.561 | -0.559 | -2.757 | -2.749 |
+| 8 | insertion phase, attenuate (deg) | -0.213 | -0.215 | -1.023 | -1.031 |
+| 16 | bypass loss (dB) | 0.309 | 0.307 | 0.343 | 0.341 |
+| 16 | step (dB) | 16.409 | 16.417 | 16.360 | 16.368 |
+| 16 | input return loss, bypass (dB) | 29.259 | 29.307 | 22.025 | 22.029 |
+| 16 | input return loss, attenuate (dB) | 39.184 | 38.956 | 29.456 | 29.425 |
+| 16 | output return loss, bypass (dB) | 29.259 | 29.305 | 22.025 | 22.020 |
+| 16 | output return loss, attenuate (dB) | 39.120 | 38.895 | 29.290 | 29.259 |
+| 16 | insertion phase, bypass (deg) | -0.910 | -0.908 | -4.490 | -4.484 |
+| 16 | insertion phase, attenuate (deg) | 0.118 | 0.115 | 0.679 | 0.666 |
 
 ## Decks
 
