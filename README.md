@@ -33,6 +33,7 @@ The block's schematic is `netlist/step_attenuator.spice`, and signoff runs the s
 | Bench | What it runs | Figures |
 | --- | --- | --- |
 | benches/sparam.sp | `.sp` from 0.5 to 2.5 GHz in 41 points, every code and enable low, through the decoder from vdd; `benches/sparam_figures.py` reduces the written S parameters | insertion_loss_db, input_return_loss_db, output_return_loss_db, state_error_db, state_error_rms_db, phase_spread_deg, enable_low_transmission_db |
+| benches/supply.sp | operating point in every code with enable high, and in codes 0 and 31 with enable low | decoder_current_ua, the greatest vdd current |
 | benches/ac_ports.sp | `.ac` with 50 ohm port terminations, driven from each port in turn, every code | none; `make sparam-agreement` reduces it to S with scikit-rf (`checks/sparam_agreement.py`) and holds it to the sparam bench within 0.05 dB and 0.5 degrees at typical |
 
 The project needs `signoff`, the sign-off tool of the team, on PATH. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only items that are listed, with their reasons, in `signoff/pending`.
