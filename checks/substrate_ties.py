@@ -2,18 +2,17 @@
 
 import os
 import sys
+from pathlib import Path
 
 import klayout.db as db
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
+# layers, reading and flattening as the layout build's EXTBlock step has them
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
+from extblock import (ACTIV, GATPOLY, NSD, NSD_BLOCK, PSD, SALBLOCK, POLYRES,  # noqa: E402
+                      ExtblockError, flat_region, read_layout as read_gds)
+
 CONT = (6, 0)
-NSD = (7, 0)
-NSD_BLOCK = (7, 21)
-PSD = (14, 0)
-SALBLOCK = (28, 0)
 NWELL = (31, 0)
-POLYRES = (128, 0)
 
 # Bodies up to this far apart, chained, are one array, as long as a way between
 # them stays clear of ties, so arrays on either side of a shared ring wall stay
@@ -27,26 +26,16 @@ TIE_MERGE_UM = 0.2
 # An open array's report names the ties within this distance only
 RING_REACH_UM = 5.0
 
-GDS_HEADER = b"\x00\x06\x00\x02"
-
 
 class CheckError(Exception):
     pass
 
 
 def read_layout(path):
-    if not os.path.isfile(path):
-        raise CheckError(f"{path}: no such file")
-    with open(path, "rb") as stream:
-        header = stream.read(4)
-    if header != GDS_HEADER:
-        raise CheckError(f"{path}: not a GDSII stream")
-    layout = db.Layout()
     try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CheckError(f"{path}: unreadable GDS ({error})") from None
-    return layout
+        return read_gds(path)
+    except ExtblockError as error:
+        raise CheckError(str(error)) from None
 
 
 def top_cell(layout, path):
@@ -55,13 +44,6 @@ def top_cell(layout, path):
         names = ", ".join(cell.name for cell in tops) or "none"
         raise CheckError(f"{path}: needs exactly one top cell, has {len(tops)} ({names})")
     return tops[0]
-
-
-def flat_region(layout, cell, spec):
-    index = layout.find_layer(*spec)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index))
 
 
 def rppd_bodies(layout, cell):

@@ -58,3 +58,13 @@ proc rppd_segment {w l} {
     select clear
     units {*}$saved
 }
+
+# switch_finger's vertical stack, bottom to top, for the cells that tile it
+proc finger_heights {} {
+    foreach {name value} {
+        tie_bottom -2.24 tie_top -1.84 source_bus_bottom -1.5 source_bus_top -0.5
+        gate_bar_bottom 5.21 gate_bar_top 5.51 drain_bus_bottom 5.8 drain_bus_top 6.8
+    } {
+        uplevel 1 [list set $name $value]
+    }
+}

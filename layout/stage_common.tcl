@@ -409,15 +409,7 @@ proc stage::switch_block {name fingers tie_source} {
     load $name -silent
     clear_cell
 
-    # heights drawn in switch_finger
-    set tie_bottom -2.24
-    set tie_top -1.84
-    set source_bus_bottom -1.5
-    set source_bus_top -0.5
-    set gate_bar_bottom 5.21
-    set gate_bar_top 5.51
-    set drain_bus_bottom 5.8
-    set drain_bus_top 6.8
+    finger_heights
 
     box values 0 0 0 0
     getcell switch_finger child 0 0 parent 0 0

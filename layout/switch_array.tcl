@@ -2,15 +2,7 @@
 
 set fingers 8
 
-# heights drawn in switch_finger
-set tie_bottom -2.24
-set tie_top -1.84
-set source_bus_bottom -1.5
-set source_bus_top -0.5
-set gate_bar_bottom 5.21
-set gate_bar_top 5.51
-set drain_bus_bottom 5.8
-set drain_bus_top 6.8
+finger_heights
 
 proc um {value} {
     format %.3f $value

@@ -19,15 +19,8 @@ set via_half 0.10
 set pitch [expr {$length + 2 * ($gate_to_contact + $contact / 2)}]
 
 # vertical stack, bottom to top
-set tie_bottom -2.24
-set tie_top -1.84
-set source_bus_bottom -1.5
-set source_bus_top -0.5
+finger_heights
 set poly_end -0.18
-set gate_bar_bottom 5.21
-set gate_bar_top 5.51
-set drain_bus_bottom 5.8
-set drain_bus_top 6.8
 
 proc um {value} {
     format %.3f $value
