@@ -108,20 +108,31 @@ sparam-agreement:
 	signoff sim signoff/step_attenuator.toml sparam ac_ports --corner typical --schematic --samples 0 -j $(JOBS) --out build/sparam_agreement
 	$(PYTHON_EXE) checks/sparam_agreement.py build/sparam_agreement/spec/sparam/typical build/sparam_agreement/spec/ac_ports/typical
 
-# the tool's typical prediction against the sparam bench on the schematic, and
-# the sizing report that quotes both
+# the tool's typical prediction against the sparam bench on the schematic, its
+# settling, compression and supply current at each corner against the p1db,
+# settle and supply benches, and the sizing report that quotes both
 prediction: build/sizing/sizing.md
 
 build/prediction/prediction.tsv: build/sizing/step_attenuator.params.tcl build/sizing/step_attenuator.devices.tcl $(DESIGN) $(TOOL)
 	tclsh tool/gomatt predict $(DESIGN) build/sizing/step_attenuator.devices.tcl build/sizing/step_attenuator.params.tcl $@
 
-build/sizing/sizing.md: build/prediction/prediction.tsv build/sizing/step_attenuator.params.tcl checks/prediction.py build/sparam_agreement/spec/sparam/typical/sparam_code_0.txt
+# writes block_model.md beside the table
+build/prediction/block.tsv: build/sizing/step_attenuator.params.tcl build/sizing/step_attenuator.devices.tcl $(DESIGN) $(TOOL)
+	tclsh tool/gomatt predict-block $(DESIGN) build/sizing/step_attenuator.devices.tcl build/sizing/step_attenuator.params.tcl $@
+
+build/sizing/sizing.md: build/prediction/prediction.tsv build/prediction/block.tsv build/sizing/step_attenuator.params.tcl checks/prediction.py checks/block_prediction.py \
+		build/sparam_agreement/spec/sparam/typical/sparam_code_0.txt build/prediction_benches/spec/values.csv
 	$(PYTHON_EXE) checks/prediction.py $< build/sparam_agreement/spec/sparam/typical \
 	  "make sparam-agreement, the sparam bench by signoff sim at typical on netlist/step_attenuator.spice" build/prediction/prediction.md
-	cat build/sizing/choice.md build/prediction/prediction.md > $@
+	$(PYTHON_EXE) checks/block_prediction.py build/prediction/block.tsv build/prediction_benches/spec/values.csv \
+	  "make prediction, the settle, p1db and supply benches by signoff sim at each corner on netlist/step_attenuator.spice" build/prediction/block.md
+	cat build/sizing/choice.md build/prediction/prediction.md build/prediction/block_model.md build/prediction/block.md > $@
 
 build/sparam_agreement/spec/sparam/typical/sparam_code_0.txt:
 	$(MAKE) --no-print-directory sparam-agreement
+
+build/prediction_benches/spec/values.csv: netlist/step_attenuator.spice benches/p1db.sp benches/settle.sp benches/settle_figures.py benches/supply.sp
+	signoff sim signoff/step_attenuator.toml p1db settle supply --corner typical,slow_hot,fast_cold --schematic --samples 0 -j $(JOBS) --out build/prediction_benches
 
 # substrate-tie rings around the rppd arrays of rppd_array and of every stage
 # the sizing names. rppd_unit and rppd_bias_unit are left out, as the arrays
@@ -160,7 +171,7 @@ tool-tests: build/switch_compare/switch_finger.md build/sizing/step_attenuator.d
 	tclsh tests/tool/all.tcl
 
 check-tests:
-	$(PYTHON_EXE) -m pytest tests/checks -q
+	$(PYTHON_EXE) -m pytest tests/checks -q -rxX
 
 signoff:
 	signoff run signoff/step_attenuator.toml

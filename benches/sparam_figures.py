@@ -6,16 +6,14 @@ import os
 import sys
 from pathlib import Path
 
+from wrdata import BadData, read_columns
+
 BITS_DB = (1, 2, 4, 8, 16)
 CODES = range(2 ** len(BITS_DB))
 POINTS = 41
 BAND_HZ = (0.5e9, 2.5e9)
 NAMES = ("S_1_1", "S_2_1", "S_1_2", "S_2_2")
 ENABLE_LOW_FILE = "sparam_enable_low.txt"
-
-
-class BadData(Exception):
-    pass
 
 
 class Sweep:
@@ -40,29 +38,9 @@ def read_sweep(path, names=NAMES):
     """One wrdata file: frequency, then real and imaginary columns of each name."""
     path = Path(path)
     header = ["frequency"] + [name for name in names for part in ("real", "imag")]
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise BadData(f"{path} is missing")
-    except (OSError, UnicodeDecodeError) as error:
-        raise BadData(f"{path} cannot be read ({error})")
-
-    lines = text.rstrip().split("\n")
-    if lines[0].split() != header:
-        raise BadData(f"{path}: line 1 is not the header {' '.join(header)}")
-
     frequency = []
     parameters = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise BadData(f"{path}: line {number} has {len(fields)} fields, not {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise BadData(f"{path}: line {number} holds a field that is not a number")
-        if not all(math.isfinite(value) for value in values):
-            raise BadData(f"{path}: line {number} holds a value that is not finite")
+    for values in read_columns(path, header):
         frequency.append(values[0])
         for index, name in enumerate(names):
             parameters[name].append(complex(values[1 + 2 * index], values[2 + 2 * index]))

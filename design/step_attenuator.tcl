@@ -33,6 +33,13 @@ set layout_factor {ron 1.129 c_on 1.118 c_off_dg 1.083 c_off_ds 1.962}
 # on the sizing with no wiring; fit worst 0.033 dB and 0.27 dB)
 set stage_wiring {port_ohm 0.4 port_ff 15.0}
 
+# decoder cells' Liberty by corner, under the kit in PDK_ROOT
+set decoder_liberty {
+    typical   libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+    slow_hot  libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+    fast_cold libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+}
+
 # candidates
 set pads {pi tee bridged_t}
 set ksw_grid {0.08 0.12 0.15 0.25}

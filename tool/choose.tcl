@@ -160,18 +160,25 @@ proc gomatt::choose::nominal {code bits} {
     return $loss
 }
 
-# cascade ABCD of one code, extraction allowance spread over the junctions
-proc gomatt::choose::cascade_abcd {stages code fit tag design stage_matrices} {
+# sections of one code in line order, a junction before, between and after
+# the stages, extraction allowance spread over the junctions
+proc gomatt::choose::sections {stages code fit tag design stage_matrices} {
     set w [gomatt::stage::omega $tag]
     set junction [shunt [complex 0 [expr {$w * [dict get $design extraction_pf] * 1e-12 / ([llength $stages] + 1)}]]]
     set sections [list $junction]
     foreach stage $stages {
         set bit [dict get $stage bit]
         set index [lsearch -exact [dict get $design bits] $bit]
+        if {$index < 0} { gomatt::fail "bit $bit is not one of the design's bits" }
         set state [expr {($code >> $index) & 1 ? "attenuate" : "bypass"}]
         lappend sections [dict get $stage_matrices $bit $state] $junction
     }
-    cascade {*}$sections
+    return $sections
+}
+
+# cascade ABCD of one code
+proc gomatt::choose::cascade_abcd {stages code fit tag design stage_matrices} {
+    cascade {*}[sections $stages $code $fit $tag $design $stage_matrices]
 }
 
 # S parameters of every code at one corner and frequency
@@ -528,14 +535,19 @@ proc gomatt::choose::trim {stages fits design {sizes {0.08 0.04 0.02}}} {
     return $stages
 }
 
-# Every code at every tag of one fit, as a table for the schematic comparison.
-# The schematic has no layout and no wiring, so the layout factors are 1 and
-# the extraction allowance 0.
-proc gomatt::choose::prediction {stages fit design} {
-    variable tags
+# The schematic has no layout and no wiring, so its design has layout factors
+# of 1 and no extraction allowance.
+proc gomatt::choose::schematic_basis {design} {
     dict set design layout_factor [dict map {name value} [dict get $design layout_factor] {expr {1.0}}]
     dict set design stage_wiring {port_ohm 0.0 port_ff 0.0}
     dict set design extraction_pf 0.0
+    return $design
+}
+
+# every code at every tag of one fit, for the schematic comparison
+proc gomatt::choose::prediction {stages fit design} {
+    variable tags
+    set design [schematic_basis $design]
     set lines [list "# gomatt prediction at typical, layout factors 1, no extraction allowance" \
         "tag\tcode\tloss_db\tphase_deg\treturn_in_db\treturn_out_db"]
     foreach tag $tags {

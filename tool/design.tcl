@@ -12,12 +12,15 @@ namespace eval gomatt::design {
         insertion_loss_db return_loss_db state_error_db extraction_pf capacitance_pf
         stage_return_loss_db
     }
+    # settings only some commands read, each checked where it is read
+    variable optional {decoder_liberty}
 }
 
 # design file: set commands, read in a safe interpreter
 proc gomatt::design::read {path} {
     variable required
     variable positive
+    variable optional
     if {![file readable $path]} { gomatt::fail "design file $path cannot be read" }
     set file [open $path]
     set text [::read $file]
@@ -32,7 +35,7 @@ proc gomatt::design::read {path} {
         set design [dict create]
         foreach name [$sandbox eval {info vars}] {
             if {$name in $built_in} continue
-            if {$name ni $required} {
+            if {$name ni $required && $name ni $optional} {
                 gomatt::fail "design file $path: '$name' is not a design setting"
             }
             dict set design $name [$sandbox eval [list set $name]]

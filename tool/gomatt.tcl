@@ -51,5 +51,7 @@ source [file join $gomatt::home choose.tcl]
 source [file join $gomatt::home report.tcl]
 source [file join $gomatt::home write.tcl]
 source [file join $gomatt::home bench.tcl]
+source [file join $gomatt::home liberty.tcl]
+source [file join $gomatt::home block.tcl]
 
 package provide gomatt 0.1

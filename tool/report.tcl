@@ -200,7 +200,7 @@ proc gomatt::report::sizing {result design command} {
     lappend lines ""
     lappend lines "## Rows not predicted"
     lappend lines ""
-    lappend lines "The tool does not yet predict input P1dB, area or decoder current, and holds the mismatch row only through the allowance above. The benches of the block will measure them."
+    lappend lines "The sizing does not hold input P1dB, area or decoder current, and holds the mismatch row only through the allowance above. Of these, `tool/gomatt predict-block` gives an onset estimate of input P1dB and the decoder's leakage current for the chosen line. The benches of the block will measure them."
     lappend lines ""
 
     lappend lines "## Candidates"

@@ -174,8 +174,10 @@ proc gomatt::stage::half_on {switch w} {
     complex [expr {[dict get $switch g_on] / 2}] [expr {$w * [dict get $switch c_on] / 2}]
 }
 
-# stage ABCD, bypass or attenuate
-proc gomatt::stage::abcd {stage state fit tag design} {
+# Stage pieces, bypass or attenuate, as a dict: ohm, end_a, end_b, pad, r
+# (resistor Y parameters), y_shunt, arm, arm_nodes (a and b, or middle) and
+# line (Y parameters of each half of a tee)
+proc gomatt::stage::parts {stage state fit tag design} {
     set w [omega $tag]
     set layout [dict get $design layout_factor]
     set series_switch [switch_model $fit [dict get $stage series_fingers] $tag $layout]
@@ -211,19 +213,25 @@ proc gomatt::stage::abcd {stage state fit tag design} {
     }
     set arm [loaded [dict get $r r_shunt] $y_shunt]
 
+    set line {}
     switch -- [dict get $stage type] {
         pi {
             set pad [from_y [dict get $r r_series]]
             set y_a [add $y_a $arm]
             set y_b [add $y_b $arm]
+            set arm_nodes {a b}
         }
         tee {
-            set line [from_y [dict get $r r_series]]
-            set pad [cascade $line [shunt $arm] $line]
+            set line [dict get $r r_series]
+            set half [from_y $line]
+            set pad [cascade $half [shunt $arm] $half]
+            set arm_nodes middle
         }
         bridged_t {
-            set line [from_y [dict get $r r_arm]]
-            set pad [in_parallel [cascade $line [shunt $arm] $line] [from_y [dict get $r r_bridge]]]
+            set line [dict get $r r_arm]
+            set half [from_y $line]
+            set pad [in_parallel [cascade $half [shunt $arm] $half] [from_y [dict get $r r_bridge]]]
+            set arm_nodes middle
         }
         default { gomatt::fail "stage: pad '[dict get $stage type]' is not known" }
     }
@@ -234,7 +242,15 @@ proc gomatt::stage::abcd {stage state fit tag design} {
     # stage wiring at each port: trunk resistance outside, its capacitance inside
     set ohm [dict get $design stage_wiring port_ohm]
     set y_wire [complex 0 [expr {$w * [dict get $design stage_wiring port_ff] * 1e-15}]]
-    cascade [series $ohm] [shunt [add $y_wire $y_a]] $pad [shunt [add $y_wire $y_b]] [series $ohm]
+    dict create ohm $ohm end_a [add $y_wire $y_a] end_b [add $y_wire $y_b] pad $pad \
+        r $r y_shunt $y_shunt arm $arm arm_nodes $arm_nodes line $line
+}
+
+# stage ABCD, bypass or attenuate
+proc gomatt::stage::abcd {stage state fit tag design} {
+    set parts [parts $stage $state $fit $tag $design]
+    set ohm [dict get $parts ohm]
+    cascade [series $ohm] [shunt [dict get $parts end_a]] [dict get $parts pad] [shunt [dict get $parts end_b]] [series $ohm]
 }
 
 # stage alone, dB and degrees

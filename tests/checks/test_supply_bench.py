@@ -1,23 +1,11 @@
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
-import pytest
-
-ROOT = Path(__file__).resolve().parents[2]
-BENCH = ROOT / "benches" / "supply.sp"
-PORTS = "rf_in rf_out code_0 code_1 code_2 code_3 code_4 enable vdd vss"
+from made_up_block import run_deck
 
 
 def run_bench(tmp_path, body):
     """The bench on a made-up step_attenuator of resistors from vdd."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    lines = BENCH.read_text().splitlines()
-    deck = [lines[0], ".param vdd=1.2", f".subckt step_attenuator {PORTS}", *body, ".ends"] + lines[1:]
-    (tmp_path / "deck.sp").write_text("\n".join(deck) + "\n")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    result = run_deck("supply.sp", tmp_path, body)
     figures = re.findall(r"^decoder_current_ua = (\S+)$", result.stdout, re.M)
     return result, figures
 

@@ -13,7 +13,7 @@ On a machine with the chip tools and the IHP SG13G2 kit under `$PDK_ROOT`:
 
 ## Sizing
 
-`design/step_attenuator.tcl` holds the bits, band, impedance, kit, switch finger, rppd units and budgets. `make sizing` runs the ngspice sweeps of sg13_lv_nmos (every count from 1 to 64 fingers) and rppd at seven corners (`tool/gomatt characterise`) and then chooses the pad, K_SW, switch widths and order of each stage (`tool/gomatt size`). It writes `build/sizing/step_attenuator.params.tcl` and the report `doc/sizing.md`, and prints every budget the result breaks. `make netlist` writes the whole block to `build/netlist/step_attenuator.spice` (`tool/gomatt netlist`), with the stages in their chosen order, a decoder row of kit cells and a bleed resistor of at least 20 kOhm from rf_in to VSS at every corner. `make docs` copies it to `netlist/`, where signoff holds it equal to the one just built. `make stage-compare` writes each chosen stage as a schematic of kit devices and holds the tool's stage model to ngspice on it (`tool/gomatt compare-stages`). `make prediction` holds the tool's typical prediction of the whole line (`tool/gomatt predict`) to the sparam bench on the schematic and adds both to the sizing report.
+`design/step_attenuator.tcl` holds the bits, band, impedance, kit, switch finger, rppd units and budgets. `make sizing` runs the ngspice sweeps of sg13_lv_nmos (every count from 1 to 64 fingers) and rppd at seven corners (`tool/gomatt characterise`) and then chooses the pad, K_SW, switch widths and order of each stage (`tool/gomatt size`). It writes `build/sizing/step_attenuator.params.tcl` and the report `doc/sizing.md`, and prints every budget the result breaks. `make netlist` writes the whole block to `build/netlist/step_attenuator.spice` (`tool/gomatt netlist`), with the stages in their chosen order, a decoder row of kit cells and a bleed resistor of at least 20 kOhm from rf_in to VSS at every corner. `make docs` copies it to `netlist/`, where signoff holds it equal to the one just built. `make stage-compare` writes each chosen stage as a schematic of kit devices and holds the tool's stage model to ngspice on it (`tool/gomatt compare-stages`). `make prediction` holds the tool's typical prediction of the whole line (`tool/gomatt predict`) to the sparam bench on the schematic, and the tool's settling, input P1dB and decoder current at each corner (`tool/gomatt predict-block`) to the settle, p1db and supply benches, and adds both to the sizing report. Settling is held within 30% of the bench; the other two are shown beside it.
 
 Each switch group's gate resistor is a chain of rppd bias units chosen by the tool from two conditions, isolation of the gate at 0.5 GHz and settling, and the device sweeps hold each finger count's gate through its own chain. The sizing report gives both conditions for every group.
 
@@ -34,6 +34,8 @@ The block's schematic is `netlist/step_attenuator.spice`, and signoff runs the s
 | --- | --- | --- |
 | benches/sparam.sp | `.sp` from 0.5 to 2.5 GHz in 41 points, every code and enable low, through the decoder from vdd; `benches/sparam_figures.py` reduces the written S parameters | insertion_loss_db, input_return_loss_db, output_return_loss_db, state_error_db, state_error_rms_db, phase_spread_deg, enable_low_transmission_db |
 | benches/supply.sp | operating point in every code with enable high, and in codes 0 and 31 with enable low | decoder_current_ua, the greatest vdd current |
+| benches/p1db.sp | transient at 0.5, 1.5 and 2.5 GHz in code 0 from a 50 ohm source, eight runs a tone: the small-signal gain at -20 dBm, the top at 15 dBm, then six halvings of the bracket, with the 1 dB point interpolated in the last one | input_p1db_dbm, the least over the tones; where a tone has not compressed by 1 dB at 15 dBm, 15 and a line saying it is a lower bound |
+| benches/settle.sp | one 399 ns transient under a 1.5 GHz tone: enable rising at code 0, 0 to 31, enable rising at code 31, 31 to 0, 15 to 16 and 16 to 15, each 60 ns before the next edge, with two set-up edges of 19 ns (enable falling, 0 to 15) to reach the states the others start from; `benches/settle_figures.py` takes the envelope in each period of the tone | settling_ns, the greatest time after a measured edge at which the envelope last leaves 0.1 dB of its final value (the mean over the last 5 ns before the next edge); a step still outside the band in those 5 ns, set-up edges included, gives no figure |
 | benches/ac_ports.sp | `.ac` with 50 ohm port terminations, driven from each port in turn, every code | none; `make sparam-agreement` reduces it to S with scikit-rf (`checks/sparam_agreement.py`) and holds it to the sparam bench within 0.05 dB and 0.5 degrees at typical |
 
 The project needs `signoff`, the sign-off tool of the team, on PATH. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only items that are listed, with their reasons, in `signoff/pending`.

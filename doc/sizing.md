@@ -112,7 +112,7 @@ The least margin of the result is -0.479 dB.
 
 ## Rows not predicted
 
-The tool does not yet predict input P1dB, area or decoder current, and holds the mismatch row only through the allowance above. The benches of the block will measure them.
+The sizing does not hold input P1dB, area or decoder current, and holds the mismatch row only through the allowance above. Of these, `tool/gomatt predict-block` gives an onset estimate of input P1dB and the decoder's leakage current for the chosen line. The benches of the block will measure them.
 
 ## Candidates
 
@@ -755,3 +755,38 @@ The tool's typical prediction, with every layout factor at 1 and no extraction a
 | phase spread | 11.046 deg | 10.988 deg | -0.058 deg | 2.5 GHz | 2.0 deg |
 
 Every held figure is within its limit.
+## Block predictions
+
+Written by `tool/gomatt predict-block`.
+
+The line of 4, 8, 16, 1, 2 dB stages, rf_in side first, from build/sizing/step_attenuator.params.tcl with the device fits in build/sizing/step_attenuator.devices.tcl, gives three figures at each order corner. Each is a model of the block, not a simulation of it.
+
+Settling is the slowest stage's estimate from the sizing (gate charging through its resistor chain and the loss error of the excess Ron), taken at each corner.
+
+Input P1dB is an onset estimate. At code 0 (every series switch on, every shunt switch off) the stage model, with layout factors 1 and no stage wiring or extraction allowance as in the schematic, gives the complex voltage V across each off shunt switch per volt of the open-circuit amplitude A of the 50 ohm source, with a 50 ohm load. Its gate floats behind the resistor chain of admittance Yc and follows the drain by k = j w Cx / (Yc + j w Ct), where Cx (to drain and to source) and Ct (the gate's whole capacitance) are found from the fit's g_off_dg and c_off_ds over the band, because its c_off_dg and c_off_sg are to ground rather than to the gate. P1dB is the available power A^2 / (8 x 50 ohm) at which the first switch's swing reaches Vc = Vt / max(|k|, |1 - k|), Vt = 0.4 V, least over 0.5, 1.5 and 2.5 GHz. Forward bias of the drain junction to the grounded body, and how far past onset 1 dB of compression lies, are not in it.
+
+Decoder current is the static supply current of the decoder row (one sg13g2_nor2b_1 and one sg13g2_and2_1 a bit). It is the greatest over every code, with enable high and low, of the cells' summed state-dependent leakage_power from the kit's Liberty, divided by the library's nom_voltage. The slow_hot library at 1.08 V and the fast_cold library at 1.32 V are not at the corner's supply of 1.2 V, so those figures are the library's. The switch gates' own leakage is not in it.
+
+| Corner | Settling (ns) | Input P1dB (dBm) | P1dB set by | Decoder current (uA) | Liberty |
+| --- | --- | --- | --- | --- | --- |
+| typical | 11.76 | 3.76 | 4 dB stage, node a, 0.5 GHz (k 0.332+0.090j, Vc 0.593 V, 0.608 V per V of A) | 0.00143 | sg13g2_stdcell_typ_1p20V_25C.lib |
+| slow_hot | 12.83 | 3.49 | 4 dB stage, node a, 0.5 GHz (k 0.329+0.085j, Vc 0.592 V, 0.626 V per V of A) | 0.00786 | sg13g2_stdcell_slow_1p08V_125C.lib |
+| fast_cold | 11.18 | 3.90 | 4 dB stage, node a, 0.5 GHz (k 0.333+0.095j, Vc 0.593 V, 0.599 V per V of A) | 0.00257 | sg13g2_stdcell_fast_1p32V_m40C.lib |
+
+## Settling, compression and supply current against the schematic
+
+The tool's prediction at each corner beside the benches on the schematic netlist (make prediction, the settle, p1db and supply benches by signoff sim at each corner on netlist/step_attenuator.spice). Settling is held within 30% of the settle bench. The compression and supply current predictions are simple models and are shown, not held.
+
+| Figure | Corner | Tool | Schematic | Difference | Held to |
+| --- | --- | --- | --- | --- | --- |
+| settling | typical | 11.8 ns | 13.7 ns | -14% | 30% |
+| settling | slow_hot | 12.8 ns | 15.3 ns | -16% | 30% |
+| settling | fast_cold | 11.2 ns | 12.0 ns | -7% | 30% |
+| input p1db | typical | 3.76 dBm | 10.10 dBm | -6.34 dB | shown |
+| input p1db | slow_hot | 3.49 dBm | 8.72 dBm | -5.22 dB | shown |
+| input p1db | fast_cold | 3.90 dBm | 10.63 dBm | -6.73 dB | shown |
+| decoder current | typical | 0.0014 uA | 0.0173 uA | x0.0827 | shown |
+| decoder current | slow_hot | 0.0079 uA | 0.0130 uA | x0.602 | shown |
+| decoder current | fast_cold | 0.0026 uA | 0.0426 uA | x0.0603 | shown |
+
+Every settling prediction is within 30% of the bench.
