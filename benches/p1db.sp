@@ -27,20 +27,20 @@ set least = 1e9
 set bound = 0
 
 foreach tone 0.5e9 1.5e9 2.5e9
-  set lo = $bottom
-  set hi = $top
-  set clo = 0
-  set chi = 0
+  set low = $bottom
+  set high = $top
+  set low_compression = 0
+  set high_compression = 0
   set open = 0
   set run = 0
   while $run lt 8
     if $run = 0
-      set power = $lo
+      set power = $low
     else
       if $run = 1
-        set power = $hi
+        set power = $high
       else
-        let middle = ($lo + $hi) / 2
+        let middle = ($low + $high) / 2
         set power = "$&middle"
       end
     end
@@ -73,14 +73,14 @@ foreach tone 0.5e9 1.5e9 2.5e9
           set open = 1
           break
         end
-        set chi = "$&compression"
+        set high_compression = "$&compression"
       else
         if compression ge 1
-          set hi = $power
-          set chi = "$&compression"
+          set high = $power
+          set high_compression = "$&compression"
         else
-          set lo = $power
-          set clo = "$&compression"
+          set low = $power
+          set low_compression = "$&compression"
         end
       end
     end
@@ -94,11 +94,11 @@ foreach tone 0.5e9 1.5e9 2.5e9
     set tone_p1db = $top
     echo tone $tone Hz: no 1 dB compression at $top dBm, a lower bound only
   else
-    let low_mw = 10^($lo / 10)
-    let high_mw = 10^($hi / 10)
-    let p1db = 10 * log10(low_mw + (1 - $clo) * (high_mw - low_mw) / ($chi - $clo))
+    let low_mw = 10^($low / 10)
+    let high_mw = 10^($high / 10)
+    let p1db = 10 * log10(low_mw + (1 - $low_compression) * (high_mw - low_mw) / ($high_compression - $low_compression))
     set tone_p1db = "$&p1db"
-    echo tone $tone Hz: input P1dB $tone_p1db dBm, small-signal gain $small dB, bracket $lo to $hi dBm
+    echo tone $tone Hz: input P1dB $tone_p1db dBm, small-signal gain $small dB, bracket $low to $high dBm
   end
   let lower = $tone_p1db lt $least
   if lower
