@@ -6,10 +6,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-# layers, reading and flattening as the layout build's EXTBlock step has them
+# layers, reading, flattening and the rppd body rule of the layout build's EXTBlock step
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
-from extblock import (ACTIV, GATPOLY, NSD, NSD_BLOCK, PSD, SALBLOCK, POLYRES,  # noqa: E402
-                      ExtblockError, flat_region, read_layout as read_gds)
+from extblock import ACTIV, PSD, ExtblockError, flat_region, rppd_bodies  # noqa: E402
+from extblock import read_layout as read_gds  # noqa: E402
 
 CONT = (6, 0)
 NWELL = (31, 0)
@@ -44,20 +44,6 @@ def top_cell(layout, path):
         names = ", ".join(cell.name for cell in tops) or "none"
         raise CheckError(f"{path}: needs exactly one top cell, has {len(tops)} ({names})")
     return tops[0]
-
-
-def rppd_bodies(layout, cell):
-    """Salicide-blocked rppd poly, as the kit's DRC deck finds Rppd.
-
-    GatPoly or PolyRes under pSD and SalBlock, outside nSD:block, in pieces
-    touching neither Activ nor nSD. EXTBlock is not required, so a body that
-    lacks it is still checked.
-    """
-    poly = flat_region(layout, cell, GATPOLY) + flat_region(layout, cell, POLYRES)
-    body = (poly & flat_region(layout, cell, PSD)) & flat_region(layout, cell, SALBLOCK)
-    body -= flat_region(layout, cell, NSD_BLOCK)
-    other = flat_region(layout, cell, ACTIV) + flat_region(layout, cell, NSD)
-    return body.merged().not_interacting(other)
 
 
 def substrate_ties(layout, cell):

@@ -53,17 +53,24 @@ def flat_region(layout, cell, spec):
     return db.Region(cell.begin_shapes_rec(index))
 
 
-def required_extblock(layout, cell):
-    """EXTBlock that the rppd bodies seen from this cell need, flattened."""
-    poly = flat_region(layout, cell, GATPOLY) + flat_region(layout, cell, POLYRES)
-    if poly.is_empty():
-        return db.Region()
+def resistor_poly(layout, cell):
+    return flat_region(layout, cell, GATPOLY) + flat_region(layout, cell, POLYRES)
 
+
+def rppd_bodies(layout, cell):
+    """Salicide-blocked rppd poly seen from this cell, flattened and merged."""
+    poly = resistor_poly(layout, cell)
     body = (poly & flat_region(layout, cell, PSD)) & flat_region(layout, cell, SALBLOCK)
     body -= flat_region(layout, cell, NSD) + flat_region(layout, cell, NSD_BLOCK)
-    body = body.not_interacting(flat_region(layout, cell, ACTIV))
+    return body.merged().not_interacting(flat_region(layout, cell, ACTIV))
+
+
+def required_extblock(layout, cell):
+    """EXTBlock that the rppd bodies seen from this cell need, flattened."""
+    body = rppd_bodies(layout, cell)
     if body.is_empty():
         return db.Region()
+    poly = resistor_poly(layout, cell)
 
     enclosure = round(ENCLOSURE_UM / layout.dbu)
     bridge = round(SPACE_UM / layout.dbu / 2)

@@ -1,5 +1,8 @@
 # Blocks and wiring shared by the stage shells
 
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tool]
+package require gomatt
+
 namespace eval stage {
     # rppd_unit pitch across the columns of an array, 0.18 um of GatPoly between units (Gat.b)
     variable rppd_pitch 2.18
@@ -34,13 +37,10 @@ namespace eval stage {
     }
 }
 
-# stage dict of one cell from the sizing's params file
+# stage dict of one cell from the sizing's params file, named as the netlist writer names it
 proc stage::find {params_file cell} {
-    set stream [open $params_file]
-    set params [read $stream]
-    close $stream
-    foreach stage [dict get $params stages] {
-        if {"stage_[string map {. p} [dict get $stage bit]]db" eq $cell} {
+    foreach stage [dict get [gomatt::bench::read_params $params_file] stages] {
+        if {[gomatt::write::subckt_name [dict get $stage bit]] eq $cell} {
             return $stage
         }
     }

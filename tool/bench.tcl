@@ -237,10 +237,7 @@ proc gomatt::bench::compare_stages {design fits stages folder {corner typical} {
     if {![dict exists $fits $corner]} { gomatt::fail "bench: device fits lack corner $corner" }
     set fit [dict get $fits $corner]
     set design_unit $design
-    if {![dict size $netlists]} {
-        dict set design_unit layout_factor [dict map {key value} [dict get $design layout_factor] {expr {1.0}}]
-        dict set design_unit stage_wiring {port_ohm 0.0 port_ff 0.0}
-    }
+    if {![dict size $netlists]} { set design_unit [gomatt::choose::schematic_basis $design] }
 
     set labels {}
     foreach stage $stages {

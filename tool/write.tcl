@@ -217,7 +217,6 @@ proc gomatt::write::decoder {count} {
 proc gomatt::write::netlist {params design fits} {
     set stages [line_stages $params $design]
     if {[catch {dict exists $fits typical} found] || !$found} { gomatt::fail "netlist: device fits lack corner typical" }
-    set fit [dict get $fits typical]
     set bleed [bleed_units $fits $design]
     set bits [dict get $design bits]
     set count [llength $bits]

@@ -5,32 +5,14 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-SCRIPT = Path(__file__).resolve().parents[2] / "layout" / "extblock.py"
+from gds_case import ACTIV, EXTBLOCK, GATPOLY, METAL1, POLYRES, PSD, SALBLOCK, paint, write_layout
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-PSD = (14, 0)
-SALBLOCK = (28, 0)
-EXTBLOCK = (111, 0)
-POLYRES = (128, 0)
-METAL1 = (8, 0)
+SCRIPT = Path(__file__).resolve().parents[2] / "layout" / "extblock.py"
 
 
 def run_extblock(path):
     return subprocess.run([sys.executable, str(SCRIPT), str(path)],
                           capture_output=True, text=True)
-
-
-def write_layout(path, draw):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("top")
-    draw(layout, top)
-    layout.write(str(path))
-
-
-def paint(layout, cell, spec, *box):
-    cell.shapes(layout.layer(*spec)).insert(db.Box(*box))
 
 
 def region(layout, cell, spec):

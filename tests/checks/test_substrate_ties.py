@@ -5,17 +5,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from gds_case import ACTIV, CONT, EXTBLOCK, GATPOLY, METAL1, NWELL, POLYRES, PSD, SALBLOCK, paint, write_layout
+
 SCRIPT = Path(__file__).resolve().parents[2] / "checks" / "substrate_ties.py"
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-PSD = (14, 0)
-SALBLOCK = (28, 0)
-NWELL = (31, 0)
-EXTBLOCK = (111, 0)
-POLYRES = (128, 0)
 
 # unit pitch of rppd_array, in nm
 PITCH_X = 2180
@@ -27,18 +20,6 @@ CLEARANCE = 1500
 def run_check(*paths):
     return subprocess.run([sys.executable, str(SCRIPT)] + [str(path) for path in paths],
                           capture_output=True, text=True)
-
-
-def write_layout(path, draw):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("top")
-    draw(layout, top)
-    layout.write(str(path))
-
-
-def paint(layout, cell, spec, *box):
-    cell.shapes(layout.layer(*spec)).insert(db.Box(*box))
 
 
 def um(box):
