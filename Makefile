@@ -19,7 +19,7 @@ SHELLS := $(wildcard layout/stage_*.tcl)
 # stage GDS under the netlist writer's names, known once the sizing has run
 STAGE_GDS = $(if $(wildcard $(PARAMS)),$(shell tclsh checks/stage_gds.tcl $(PARAMS) build/gds))
 
-.PHONY: all layout stage-layouts sizing netlist stages switch-compare stage-compare stage-extracted sparam-agreement prediction substrate-ties docs test tool-tests check-tests signoff clean
+.PHONY: all layout stage-layouts sizing band-case netlist stages switch-compare stage-compare stage-extracted sparam-agreement prediction substrate-ties docs test tool-tests check-tests signoff clean
 .DELETE_ON_ERROR:
 
 all: layout sizing
@@ -64,6 +64,16 @@ build/sizing/step_attenuator.params.tcl: build/sizing/step_attenuator.devices.tc
 
 build/sizing/step_attenuator.devices.tcl: $(DESIGN) $(TOOL)
 	tclsh tool/gomatt characterise $(DESIGN) build/sizing $(JOBS)
+
+# the default design moved to 1 to 3 GHz, sized for the band tests
+BAND_CASE := tests/cases/band_1_to_3_ghz.tcl
+band-case: build/band_case/band_1_to_3_ghz.params.tcl
+
+build/band_case/band_1_to_3_ghz.params.tcl: build/band_case/band_1_to_3_ghz.devices.tcl $(BAND_CASE) $(TOOL)
+	tclsh tool/gomatt size $(BAND_CASE) $< build/band_case
+
+build/band_case/band_1_to_3_ghz.devices.tcl: $(BAND_CASE) $(TOOL)
+	tclsh tool/gomatt characterise $(BAND_CASE) build/band_case $(JOBS)
 
 build/sizing/switch_characterisation.md: build/sizing/step_attenuator.devices.tcl
 	tclsh tool/gomatt report-devices $(DESIGN) $< $@
@@ -167,7 +177,8 @@ test:
 	@$(call timed,$(MAKE) --no-print-directory substrate-ties,substrate ties)
 	@$(call timed,signoff run signoff/step_attenuator.toml,signoff run)
 
-tool-tests: build/switch_compare/switch_finger.md build/sizing/step_attenuator.devices.tcl build/stage_compare/stage_compare.md
+tool-tests: build/switch_compare/switch_finger.md build/sizing/step_attenuator.devices.tcl build/stage_compare/stage_compare.md \
+		build/band_case/band_1_to_3_ghz.params.tcl
 	tclsh tests/tool/all.tcl
 
 check-tests:

@@ -12,7 +12,8 @@ set shared_diffusion_um 0.38
 set max_fingers 64
 
 # gate resistors: at least gate_isolation times the on gate's reactance at
-# 0.5 GHz, unless gate_time_constants of the chain pass a third of settling_ns
+# the band's lower edge, unless gate_time_constants of the chain pass a third
+# of settling_ns
 set gate_isolation 10
 set gate_time_constants 3
 set settling_ns 50.0

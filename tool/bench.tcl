@@ -1,9 +1,7 @@
 namespace eval gomatt::bench {
-    variable frequencies {0.5e9 1.5e9 2.5e9}
-    variable held_tag 1g5
     variable end_marker gomatt_done
 
-    # figure kinds of a stage comparison and their tolerances at the held frequency
+    # figure kinds of a stage comparison and their tolerances at the band centre
     variable stage_kinds {
         bypass_loss {tolerance 0.05 unit dB figures {bypass_loss}}
         step        {tolerance 0.05 unit dB figures {step}}
@@ -136,8 +134,7 @@ proc gomatt::bench::stage_figures {bypass attenuate} {
         return_out_bypass [dict get $bypass return_out] return_out_attenuate [dict get $attenuate return_out]
 }
 
-proc gomatt::bench::stage_log_names {} {
-    variable frequencies
+proc gomatt::bench::stage_log_names {frequencies} {
     set names {}
     foreach hz $frequencies {
         foreach figure {frequency loss phase return_in return_out} { lappend names ${figure}_[tag $hz] }
@@ -147,8 +144,8 @@ proc gomatt::bench::stage_log_names {} {
 
 # S-parameter deck of one stage in one state, ports of 50 ohm at a and b
 proc gomatt::bench::stage_deck {stage state design fit corner_name {netlist {}}} {
-    variable frequencies
     variable end_marker
+    set frequencies [gomatt::design::frequencies $design]
     set corner [gomatt::device::corner $corner_name]
     set name [gomatt::write::subckt_name [dict get $stage bit]]
     switch -- $state {
@@ -175,7 +172,7 @@ proc gomatt::bench::stage_deck {stage state design fit corner_name {netlist {}}}
     }
 
     append text "\n.control\nset num_threads=1\n"
-    append text [format "sp lin %d %g %g\n" [llength $frequencies] [lindex $frequencies 0] [lindex $frequencies end]]
+    append text [format "sp lin %d %.12g %.12g\n" [llength $frequencies] [lindex $frequencies 0] [lindex $frequencies end]]
     append text "let loss = -db(S_2_1)\n"
     append text "let phase = 180 / pi * ph(S_2_1)\n"
     append text "let return_in = -db(S_1_1)\n"
@@ -192,8 +189,7 @@ proc gomatt::bench::stage_deck {stage state design fit corner_name {netlist {}}}
 }
 
 # Runs one deck in its own folder and returns the log's figures by frequency tag
-proc gomatt::bench::run_stage_deck {folder text} {
-    variable frequencies
+proc gomatt::bench::run_stage_deck {folder text frequencies} {
     file delete -force $folder
     file mkdir $folder
     gomatt::device::write_spiceinit $folder
@@ -202,7 +198,7 @@ proc gomatt::bench::run_stage_deck {folder text} {
     if {[catch {exec sh -c "cd '$folder' && exec ngspice -b deck.sp > deck.log 2>&1"} message]} {
         gomatt::fail "bench: ngspice failed on [file join $folder deck.sp] ($message), see $log"
     }
-    set values [read_log $log [stage_log_names]]
+    set values [read_log $log [stage_log_names $frequencies]]
     set result [dict create]
     foreach hz $frequencies {
         set t [tag $hz]
@@ -230,8 +226,8 @@ proc gomatt::bench::read_params {path} {
 # drawn stages in ngspice and keeps the design's factors. Returns the figures
 # by tag and label, the decks and the run time.
 proc gomatt::bench::compare_stages {design fits stages folder {corner typical} {netlists {}}} {
-    variable frequencies
     global env
+    set frequencies [gomatt::design::frequencies $design]
     if {![info exists env(PDK_ROOT)]} { gomatt::fail "bench: PDK_ROOT is not set" }
     if {[auto_execok ngspice] eq ""} { gomatt::fail "bench: ngspice is not on PATH" }
     if {![dict exists $fits $corner]} { gomatt::fail "bench: device fits lack corner $corner" }
@@ -261,7 +257,7 @@ proc gomatt::bench::compare_stages {design fits stages folder {corner typical} {
             if {[dict size $netlists] && $netlist eq ""} { gomatt::fail "bench: no extracted netlist for the $bit dB stage" }
             set text [stage_deck $stage $state $design $fit $corner $netlist]
             set start [clock milliseconds]
-            dict set by_state $state [run_stage_deck $run $text]
+            dict set by_state $state [run_stage_deck $run $text $frequencies]
             incr milliseconds [expr {[clock milliseconds] - $start}]
             lappend decks [list $bit $state [file join $run deck.sp]]
         }
@@ -286,12 +282,12 @@ proc gomatt::bench::figure_label {figure} {
 }
 
 proc gomatt::bench::tag_ghz {tag} {
-    string map {g .} $tag
+    format %g [string map {g .} $tag]
 }
 
 # The comparison report, with the held figures and misses first
 proc gomatt::bench::compare_report {result agreement kinds design fits sources command} {
-    variable held_tag
+    set held_tag [gomatt::design::centre_tag $design]
     set held [dict get $result tool $held_tag]
     set simulated [dict get $result simulated $held_tag]
     set corner [gomatt::device::corner [dict get $result corner]]

@@ -39,15 +39,17 @@ proc gomatt::block::chain_y {fit units tag} {
 # by k = j w Cx / (Yc + j w Ct). The star then adds 2 |k|^2 Re(Yc) of loss from
 # drain to ground and |k|^2 (Ct + Im(Yc) / w) to the drain-source capacitance.
 # So g_off_dg gives |k| at each tag, and a line through c_off_ds against |k|^2
-# over the tags gives Ct. g_off_ds is not used, because any conductance
+# over the fit's swept tags gives Ct. g_off_ds is not used, because any conductance
 # straight from drain to source adds to it and cancels from g_off_dg (at
 # slow_hot and 14 fingers, 0.18 uS against 4.3 uS from the gate).
 proc gomatt::block::gate_star {fit fingers} {
     set units [gomatt::stage::gate_units $fit $fingers]
+    if {![dict exists $fit rppd_bias_unit_c_sub_ff]} { gomatt::fail "block: device fit lacks 'rppd_bias_unit_c_sub_ff'" }
+    set tags [dict keys [dict get $fit rppd_bias_unit_c_sub_ff]]
     set squares {}
     set capacitances {}
     set chains {}
-    foreach tag $gomatt::choose::tags {
+    foreach tag $tags {
         foreach name {g_off_dg c_off_ds} {
             if {![dict exists $fit switch $fingers $name $tag]} {
                 gomatt::fail "block: switch table lacks $name at $fingers fingers and $tag"
@@ -72,7 +74,7 @@ proc gomatt::block::gate_star {fit fingers} {
     set total [lindex [gomatt::device::line $squares $capacitances] 1]
 
     set star [dict create total $total]
-    foreach tag $gomatt::choose::tags squared $squares chain $chains {
+    foreach tag $tags squared $squares chain $chains {
         set w [gomatt::stage::omega $tag]
         set coupling [expr {sqrt($squared) * [mod [add $chain [complex 0 [expr {$w * $total}]]]] / $w}]
         # a gate-body capacitance below 0 beyond rounding
@@ -147,7 +149,7 @@ proc gomatt::block::shunt_swings {stages fit tag design} {
 # Input P1dB in dBm: the available power at which the first off shunt switch
 # reaches its onset, least over the tones, with what sets it
 proc gomatt::block::input_p1db {stages fit design {tags {}}} {
-    if {$tags eq ""} { set tags $gomatt::choose::tags }
+    if {$tags eq ""} { set tags [gomatt::design::tags $design] }
     set z0 [dict get $design z0]
     set threshold [dict get $design threshold_v]
     set least {}
@@ -249,8 +251,8 @@ proc gomatt::block::report {result stages design sources command} {
     lappend lines "## Block predictions" "" "Written by `$command`." ""
     lappend lines "The line of $order dB stages, rf_in side first, from [dict get $sources params] with the device fits in [dict get $sources devices], gives three figures at each order corner. Each is a model of the block, not a simulation of it." ""
     lappend lines "Settling is the slowest stage's estimate from the sizing (gate charging through its resistor chain and the loss error of the excess Ron), taken at each corner." ""
-    lappend lines [format "Input P1dB is an onset estimate. At code 0 (every series switch on, every shunt switch off) the stage model, with layout factors 1 and no stage wiring or extraction allowance as in the schematic, gives the complex voltage V across each off shunt switch per volt of the open-circuit amplitude A of the %s ohm source, with a %s ohm load. Its gate floats behind the resistor chain of admittance Yc and follows the drain by k = j w Cx / (Yc + j w Ct), where Cx (to drain and to source) and Ct (the gate's whole capacitance) are found from the fit's g_off_dg and c_off_ds over the band, because its c_off_dg and c_off_sg are to ground rather than to the gate. P1dB is the available power A^2 / (8 x %s ohm) at which the first switch's swing reaches Vc = Vt / max(|k|, |1 - k|), Vt = %s V, least over 0.5, 1.5 and 2.5 GHz. Forward bias of the drain junction to the grounded body, and how far past onset 1 dB of compression lies, are not in it." \
-        $z0 $z0 $z0 [dict get $design threshold_v]] ""
+    lappend lines [format "Input P1dB is an onset estimate. At code 0 (every series switch on, every shunt switch off) the stage model, with layout factors 1 and no stage wiring or extraction allowance as in the schematic, gives the complex voltage V across each off shunt switch per volt of the open-circuit amplitude A of the %s ohm source, with a %s ohm load. Its gate floats behind the resistor chain of admittance Yc and follows the drain by k = j w Cx / (Yc + j w Ct), where Cx (to drain and to source) and Ct (the gate's whole capacitance) are found from the fit's g_off_dg and c_off_ds over the band, because its c_off_dg and c_off_sg are to ground rather than to the gate. P1dB is the available power A^2 / (8 x %s ohm) at which the first switch's swing reaches Vc = Vt / max(|k|, |1 - k|), Vt = %s V, least over %s. Forward bias of the drain junction to the grounded body, and how far past onset 1 dB of compression lies, are not in it." \
+        $z0 $z0 $z0 [dict get $design threshold_v] [gomatt::design::band_words $design]] ""
     set differing {}
     set supplies {}
     dict for {corner values} $result {

@@ -1,6 +1,5 @@
 namespace eval gomatt::choose {
     namespace path ::gomatt::twoport
-    variable tags {0g5 1g5 2g5}
 }
 
 # max: at most, min: at least
@@ -28,7 +27,7 @@ proc gomatt::choose::pick {values sense} {
 
 # worst of a stage alone over corners and band
 proc gomatt::choose::stage_figures {stage fits design} {
-    variable tags
+    set tags [gomatt::design::tags $design]
     set bypass_loss 0.0
     set step_error 0.0
     set return_loss 1e9
@@ -199,7 +198,7 @@ proc gomatt::choose::code_s {stages fit tag design} {
 
 # cascade figures over codes and band at one corner
 proc gomatt::choose::cascade_figures {stages fit design {tags {}}} {
-    if {$tags eq ""} { set tags $gomatt::choose::tags }
+    if {$tags eq ""} { set tags [gomatt::design::tags $design] }
     set codes [expr {1 << [llength [dict get $design bits]]}]
     set result [dict create insertion_loss 0.0 input_return_loss 1e9 output_return_loss 1e9 \
         state_error 0.0 state_error_rms 0.0 phase_spread 0.0]
@@ -243,9 +242,9 @@ proc gomatt::choose::copies {type name} {
     }
 }
 
-# capacitance to ground in code 0, pF
+# capacitance to ground in code 0 at the band's top, pF
 proc gomatt::choose::inventory {stages fit design} {
-    set tag 2g5
+    set tag [gomatt::design::upper_tag $design]
     set layout [dict get $design layout_factor]
     set series 0.0
     set shunt 0.0
@@ -258,7 +257,7 @@ proc gomatt::choose::inventory {stages fit design} {
         set shunt [expr {$shunt + $arms * ([dict get $switch c_off_dg] + [dict get $switch c_off_ds])}]
         dict for {name group} [dict get $stage resistors] {
             set count [expr {[gomatt::stage::units $group] * [copies [dict get $stage type] $name]}]
-            set bodies [expr {$bodies + $count * [dict get $fit rppd_unit_c_sub_ff 2g5] * 1e-15}]
+            set bodies [expr {$bodies + $count * [gomatt::stage::figure $fit rppd_unit_c_sub_ff $tag] * 1e-15}]
         }
     }
     set extraction [expr {[dict get $design extraction_pf] * 1e-12}]
@@ -324,7 +323,7 @@ proc gomatt::choose::margins {by_corner inventory design} {
 }
 
 # Least margin against every budget in dB. Capacitance counts 10 dB per pF,
-# about the slope of return loss near 10 dB at 2.5 GHz.
+# about the slope of return loss near 10 dB at the top of a 2.5 GHz band.
 proc gomatt::choose::least_margin {by_corner inventory design} {
     set least {}
     foreach row [margins $by_corner $inventory $design] {
@@ -359,7 +358,7 @@ proc gomatt::choose::order {stages fits design} {
     set orders [permutations $stages]
     set margins {}
     foreach candidate $orders {
-        lappend margins [margin $candidate $fits $design [dict get $design order_corners] 2g5]
+        lappend margins [margin $candidate $fits $design [dict get $design order_corners] [gomatt::design::upper_tag $design]]
     }
     lindex $orders [pick $margins max]
 }
@@ -419,7 +418,10 @@ proc gomatt::choose::run {design fits} {
     foreach corner {typical slow_hot} {
         if {![dict exists $fits $corner]} { gomatt::fail "device fits lack corner $corner" }
     }
-    dict for {corner fit} $fits { gomatt::stage::check_fit $fit }
+    dict for {corner fit} $fits {
+        gomatt::stage::check_fit $fit
+        gomatt::stage::check_band $fit $design $corner
+    }
     foreach bit [dict keys [dict get $design override]] {
         if {$bit ni [dict get $design bits]} { gomatt::fail "override names bit '$bit', which the design does not have" }
     }
@@ -546,7 +548,7 @@ proc gomatt::choose::schematic_basis {design} {
 
 # every code at every tag of one fit, for the schematic comparison
 proc gomatt::choose::prediction {stages fit design} {
-    variable tags
+    set tags [gomatt::design::tags $design]
     set design [schematic_basis $design]
     set lines [list "# gomatt prediction at typical, layout factors 1, no extraction allowance" \
         "tag\tcode\tloss_db\tphase_deg\treturn_in_db\treturn_out_db"]

@@ -78,6 +78,7 @@ proc gomatt::design::read {path} {
             gomatt::fail "design file $path: stage_wiring $name '$value' is not a number of 0 or more"
         }
     }
+    check_band [dict get $design band_hz] $path
     foreach name {max_units max_fingers search_candidates} {
         set value [dict get $design $name]
         if {![string is integer -strict $value]} {
@@ -86,6 +87,45 @@ proc gomatt::design::read {path} {
     }
     return $design
 }
+
+proc gomatt::design::check_band {band path} {
+    if {[catch {llength $band} count] || $count != 2} {
+        gomatt::fail "design file $path: band_hz '$band' is not two frequencies"
+    }
+    lassign $band start stop
+    foreach edge [list $start $stop] {
+        if {![gomatt::is_finite $edge] || $edge <= 0} {
+            gomatt::fail "design file $path: band_hz '$band' has '$edge', which is not a positive frequency"
+        }
+    }
+    if {$start >= $stop} {
+        gomatt::fail "design file $path: band_hz '$band' does not start below its stop"
+    }
+}
+
+# lower edge, centre and upper edge of the band, Hz
+proc gomatt::design::frequencies {design} {
+    lassign [dict get $design band_hz] start stop
+    set start [expr {double($start)}]
+    set stop [expr {double($stop)}]
+    list $start [expr {($start + $stop) / 2}] $stop
+}
+
+proc gomatt::design::tags {design} {
+    lmap hz [frequencies $design] {gomatt::device::tag $hz}
+}
+
+proc gomatt::design::ghz {hz} { format %g [expr {$hz / 1e9}] }
+
+# the band's frequencies in words, as "0.5, 1.5 and 2.5 GHz"
+proc gomatt::design::band_words {design} {
+    set values [lmap hz [frequencies $design] {ghz $hz}]
+    return "[join [lrange $values 0 end-1] {, }] and [lindex $values end] GHz"
+}
+
+proc gomatt::design::lower_tag {design} { lindex [tags $design] 0 }
+proc gomatt::design::centre_tag {design} { lindex [tags $design] 1 }
+proc gomatt::design::upper_tag {design} { lindex [tags $design] end }
 
 # sweep set-up, every finger count from 1 up
 proc gomatt::design::sweep_setup {design} {
@@ -97,5 +137,6 @@ proc gomatt::design::sweep_setup {design} {
         end_diffusion_um [dict get $design end_diffusion_um] \
         shared_diffusion_um [dict get $design shared_diffusion_um] \
         rppd_w_um [dict get $design rppd_w_um] rppd_l_um [dict get $design rppd_l_um] \
-        bias_w_um [dict get $design bias_w_um] bias_l_um [dict get $design bias_l_um]
+        bias_w_um [dict get $design bias_w_um] bias_l_um [dict get $design bias_l_um] \
+        frequencies [frequencies $design]
 }

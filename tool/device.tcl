@@ -11,7 +11,6 @@ namespace eval gomatt::device {
         slow_fet_bcs    ss bcs  125 1.2
         fast_fet_wcs    ff wcs  -40 1.2
     }
-    variable frequencies {0.5e9 1.5e9 2.5e9}
 }
 
 proc gomatt::device::corner_names {} {
@@ -31,8 +30,29 @@ proc gomatt::device::corner {name} {
     gomatt::fail "corner '$name' is not one of [join [corner_names] {, }]"
 }
 
+# frequency name in GHz with g for the point (0g5, 1g0), exact to 12 digits
 proc gomatt::device::tag {hz} {
-    string map {. g} [format %.1f [expr {$hz / 1e9}]]
+    set ghz [format %.12g [expr {$hz / 1e9}]]
+    if {[string is integer -strict $ghz]} { append ghz .0 }
+    string map {. g} $ghz
+}
+
+# evenly spaced, as the decks' linear AC sweeps give them
+proc gomatt::device::setup_frequencies {setup} {
+    if {![dict exists $setup frequencies] || [llength [dict get $setup frequencies]] < 2} {
+        gomatt::fail "device: sweep set-up gives no band frequencies"
+    }
+    set frequencies [dict get $setup frequencies]
+    set first [lindex $frequencies 0]
+    set step [expr {([lindex $frequencies end] - $first) / ([llength $frequencies] - 1)}]
+    set index 0
+    foreach hz $frequencies {
+        if {![gomatt::is_finite $hz] || $hz <= 0 || abs($hz - $first - $index * $step) > 1e-9 * $hz || $step <= 0} {
+            gomatt::fail "device: sweep frequencies '$frequencies' are not positive, rising and evenly spaced"
+        }
+        incr index
+    }
+    return $frequencies
 }
 
 # gate resistor: a chain of bias units, each ideal with half its body
@@ -52,11 +72,11 @@ proc gomatt::device::gate_line {gate supply length} {
 }
 
 # figure names of one deck, in print order
-proc gomatt::device::expected {fingers} {
-    variable frequencies
+proc gomatt::device::expected {fingers frequencies} {
+    set lower [tag [lindex $frequencies 0]]
     set names {}
     foreach count $fingers {
-        lappend names "$count ron_op" "$count c_gate_0g5"
+        lappend names "$count ron_op" "$count c_gate_$lower"
         foreach hz $frequencies {
             foreach figure {ron_ac c_on g_on c_off_dg g_off_dg c_off_ds g_off_ds c_off_sg g_off_sg} {
                 lappend names "$count ${figure}_[tag $hz]"
@@ -73,10 +93,13 @@ proc gomatt::device::expected {fingers} {
 # sweep deck of one corner
 # Each gate resistor is a chain of ideal units with the bias units' body
 # capacitance, which sets the gate's RF condition as the netlist's chain will.
-# A single pi isolates the gate far more than the chain does at 1.5 GHz.
+# A single pi isolates the gate far more than the chain does mid-band.
 # gate_units gives each count its number; unit_ohm and unit_farad the unit.
+# The AC runs are linear over the band, so the frequencies must be evenly spaced.
 proc gomatt::device::deck {name setup} {
-    variable frequencies
+    set frequencies [setup_frequencies $setup]
+    set sweep "ac lin [llength $frequencies] [lindex $frequencies 0] [lindex $frequencies end]"
+    set lower [tag [lindex $frequencies 0]]
     set c [corner $name]
     set finger_um [dict get $setup finger_um]
     set length_um [dict get $setup length_um]
@@ -135,10 +158,10 @@ proc gomatt::device::deck {name setup} {
         append text "op\n"
         append text "let ron = 0.01 / i(Vron_s)\n"
         append text "echo gomatt_figure $count ron_op \$&ron\n"
-        append text "ac lin 3 [lindex $frequencies 0] [lindex $frequencies end]\n"
+        append text "$sweep\n"
         append text "let omega = 2 * pi * frequency\n"
         append text "let value = imag(-i(Vgate_g)\[0\]) / omega\[0\] * 1e15\n"
-        append text "echo gomatt_figure $count c_gate_0g5 \$&value\n"
+        append text "echo gomatt_figure $count c_gate_$lower \$&value\n"
         for {set index 0} {$index < [llength $frequencies]} {incr index} {
             set t [tag [lindex $frequencies $index]]
             append text "let value = 1 / real(i(Vron_s)\[$index\])\n"
@@ -160,7 +183,7 @@ proc gomatt::device::deck {name setup} {
         append text "let value = 0.01 / (-i(V${unit}_r))\n"
         append text "echo gomatt_figure $unit r_ohm \$&value\n"
     }
-    append text "ac lin 3 [lindex $frequencies 0] [lindex $frequencies end]\n"
+    append text "$sweep\n"
     append text "let omega = 2 * pi * frequency\n"
     for {set index 0} {$index < [llength $frequencies]} {incr index} {
         set t [tag [lindex $frequencies $index]]
@@ -174,7 +197,7 @@ proc gomatt::device::deck {name setup} {
 }
 
 # strict log reader: every figure once, finite, no ngspice error
-proc gomatt::device::parse {log_file fingers} {
+proc gomatt::device::parse {log_file fingers frequencies} {
     set lines [split [gomatt::read_text $log_file "device: ngspice log"] \n]
 
     set figures [dict create]
@@ -203,12 +226,13 @@ proc gomatt::device::parse {log_file fingers} {
         }
         dict set figures $key $value
     }
-    foreach key [expected $fingers] {
+    set names [expected $fingers $frequencies]
+    foreach key $names {
         if {![dict exists $figures $key]} {
             gomatt::fail "device: $log_file lacks figure '$key'"
         }
     }
-    if {[dict size $figures] != [llength [expected $fingers]]} {
+    if {[dict size $figures] != [llength $names]} {
         gomatt::fail "device: $log_file has figures that no deck line asks for"
     }
     if {!$done} {
@@ -269,7 +293,7 @@ proc gomatt::device::sweep {setup folder corners {jobs 1}} {
                 gomatt::fail "device: ngspice failed at corner $name ([file join $folder $name sweep.log]): $message"
             }
             dict unset running $name
-            dict set results $name [parse [file join $folder $name sweep.log] $fingers]
+            dict set results $name [parse [file join $folder $name sweep.log] $fingers [setup_frequencies $setup]]
             break
         }
     }
@@ -277,19 +301,21 @@ proc gomatt::device::sweep {setup folder corners {jobs 1}} {
 }
 
 # Bias units of each count's gate resistor: the fewest whose impedance at
-# 0.5 GHz is at least isolation times the on gate's reactance at every
-# corner. The chain's time constant may not pass tau_max, and a chain that
+# the band's lower edge hz is at least isolation times the on gate's
+# reactance at every corner. The chain's time constant may not pass tau_max, and a chain that
 # cannot reach the isolation within it takes its most isolating length. With
 # the units' body capacitance the chain's impedance levels off as it grows,
 # so a small gate is never isolated tenfold.
-proc gomatt::device::gate_units {figures fingers isolation tau_max} {
-    set omega [expr {2 * acos(-1) * 0.5e9}]
+proc gomatt::device::gate_units {figures fingers isolation tau_max hz} {
+    if {![gomatt::is_finite $hz] || $hz <= 0} { gomatt::fail "device: gate isolation frequency '$hz' is not positive" }
+    set omega [expr {2 * acos(-1) * $hz}]
+    set lower [tag $hz]
     set units [dict create]
     foreach count $fingers {
         # longest chain within tau_max at every corner
         set allowed 1000
         dict for {corner values} $figures {
-            lassign [gate_values $values $count $corner] farad unit_ohm unit_farad
+            lassign [gate_values $values $count $corner $lower] farad unit_ohm unit_farad
             while {$allowed > 1 && [gate_tau $allowed $unit_ohm $unit_farad $farad] > $tau_max} { incr allowed -1 }
         }
         # fewest units isolating at every corner, else the best isolation
@@ -298,7 +324,7 @@ proc gomatt::device::gate_units {figures fingers isolation tau_max} {
         for {set number 1} {$number <= $allowed} {incr number} {
             set worst Inf
             dict for {corner values} $figures {
-                lassign [gate_values $values $count $corner] farad unit_ohm unit_farad
+                lassign [gate_values $values $count $corner $lower] farad unit_ohm unit_farad
                 set ratio [expr {[gate_impedance $number $unit_ohm $unit_farad $omega] * $omega * $farad}]
                 set worst [expr {min($worst, $ratio)}]
             }
@@ -310,10 +336,13 @@ proc gomatt::device::gate_units {figures fingers isolation tau_max} {
     return $units
 }
 
-proc gomatt::device::gate_values {values count corner} {
-    set farad [expr {[dict get $values "$count c_gate_0g5"] * 1e-15}]
+proc gomatt::device::gate_values {values count corner tag} {
+    foreach key [list "$count c_gate_$tag" "rppd_bias_unit r_ohm" "rppd_bias_unit c_sub_$tag"] {
+        if {![dict exists $values $key]} { gomatt::fail "device: figures at $corner lack '$key'" }
+    }
+    set farad [expr {[dict get $values "$count c_gate_$tag"] * 1e-15}]
     if {$farad <= 0} { gomatt::fail "device: gate capacitance $farad F at $count fingers and $corner is not positive" }
-    list $farad [dict get $values "rppd_bias_unit r_ohm"] [expr {[dict get $values "rppd_bias_unit c_sub_0g5"] * 1e-15}]
+    list $farad [dict get $values "rppd_bias_unit r_ohm"] [expr {[dict get $values "rppd_bias_unit c_sub_$tag"] * 1e-15}]
 }
 
 # Elmore time constant of n units charging a gate
@@ -321,7 +350,7 @@ proc gomatt::device::gate_tau {number unit_ohm unit_farad gate_farad} {
     expr {$number * $unit_ohm * ($gate_farad + $number * $unit_farad / 2)}
 }
 
-# |Z| at 0.5 GHz of a chain of n units, half of each unit's body capacitance
+# |Z| at omega of a chain of n units, half of each unit's body capacitance
 # at each of its ends, seen from the gate with the far end grounded
 proc gomatt::device::gate_impedance {number unit_ohm unit_farad omega} {
     set real 0.0
@@ -343,12 +372,13 @@ proc gomatt::device::gate_impedance {number unit_ohm unit_farad omega} {
 # directly, so the first pass's resistor does not touch it.
 proc gomatt::device::characterise {setup folder corners jobs isolation tau_max} {
     set first [sweep [dict replace $setup gate_units 1 unit_ohm 10000 unit_farad 0] [file join $folder gate] $corners $jobs]
-    set units [gate_units $first [dict get $setup fingers] $isolation $tau_max]
+    set lower [lindex [setup_frequencies $setup] 0]
+    set units [gate_units $first [dict get $setup fingers] $isolation $tau_max $lower]
     set unit_ohm [dict create]
     set unit_farad [dict create]
     foreach corner $corners {
         dict set unit_ohm $corner [dict get $first $corner "rppd_bias_unit r_ohm"]
-        dict set unit_farad $corner [expr {[dict get $first $corner "rppd_bias_unit c_sub_0g5"] * 1e-15}]
+        dict set unit_farad $corner [expr {[dict get $first $corner "rppd_bias_unit c_sub_[tag $lower]"] * 1e-15}]
     }
     set figures [sweep [dict replace $setup gate_units $units unit_ohm $unit_ohm unit_farad $unit_farad] $folder $corners $jobs]
     list $figures $units
@@ -395,7 +425,8 @@ proc gomatt::device::check_switch {row count tag} {
 # better than a large one, so the capacitances bend at small counts and a line
 # through them goes negative.
 proc gomatt::device::fit {figures setup {units {}}} {
-    variable frequencies
+    set frequencies [setup_frequencies $setup]
+    set lower [tag [lindex $frequencies 0]]
     set finger_um [dict get $setup finger_um]
     set counts [dict get $setup fingers]
     set widths [lmap count $counts {expr {$count * $finger_um}}]
@@ -405,7 +436,7 @@ proc gomatt::device::fit {figures setup {units {}}} {
         set ron [dict get $figures "$count ron_op"]
         if {$ron <= 0} { gomatt::fail "device: on-resistance $ron at $count fingers is not positive" }
         dict set table $count ron $ron
-        dict set table $count c_gate [dict get $figures "$count c_gate_0g5"]
+        dict set table $count c_gate [dict get $figures "$count c_gate_$lower"]
         if {[dict exists $units $count]} { dict set table $count gate_units [dict get $units $count] }
         foreach hz $frequencies {
             set t [tag $hz]
@@ -437,5 +468,6 @@ proc gomatt::device::fit {figures setup {units {}}} {
             dict set fit ${unit}_c_sub_ff $t [dict get $figures "$unit c_sub_$t"]
         }
     }
+    dict set fit frequencies $frequencies
     return $fit
 }

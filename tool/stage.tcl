@@ -17,6 +17,15 @@ proc gomatt::stage::check_fit {fit} {
     }
 }
 
+# a fit swept at the design's band frequencies
+proc gomatt::stage::check_band {fit design corner} {
+    foreach tag [gomatt::design::tags $design] {
+        if {![dict exists $fit rppd_unit_c_sub_ff $tag]} {
+            gomatt::fail "device fits at $corner were not swept at the design's band_hz frequencies ([gomatt::design::band_words $design]); run gomatt characterise on this design"
+        }
+    }
+}
+
 # figure at a frequency tag
 proc gomatt::stage::figure {fit name tag} {
     if {![dict exists $fit $name]} { gomatt::fail "stage: device fit lacks '$name'" }
@@ -260,7 +269,7 @@ proc gomatt::stage::figures {stage state fit tag design} {
         return_in [expr {-[db $s11]}] return_out [expr {-[db $s22]}]
 }
 
-# A stage for a bit, sized for its step plus its own bypass loss at 1.5 GHz.
+# A stage for a bit, sized for its step plus its own bypass loss at the band's centre.
 # With spread fits the step is centred between its least and greatest over
 # those corners rather than exact at typical, so the switch spread falls evenly
 # on both sides. offset (dB) raises the step from there, for the trim.
@@ -277,9 +286,10 @@ proc gomatt::stage::build {type bit ksw series_fingers design typical {spread_fi
     set aim $bit
     set stage [size_pad $type $bit $ksw $series_fingers $design $typical pad_loss $aim]
     if {[llength $spread_fits]} {
-        set steps [lmap fit $spread_fits {step $stage $fit 1g5 $design}]
+        set tag [gomatt::design::centre_tag $design]
+        set steps [lmap fit $spread_fits {step $stage $fit $tag $design}]
         set centre [expr {([tcl::mathfunc::max {*}$steps] + [tcl::mathfunc::min {*}$steps]) / 2 - $bit}]
-        set aim [expr {[step $stage $typical 1g5 $design] - $centre}]
+        set aim [expr {[step $stage $typical $tag $design] - $centre}]
     }
     if {[llength $spread_fits] || $offset != 0} {
         set stage [size_pad $type $bit $ksw $series_fingers $design $typical pad_loss [expr {$aim + $offset}]]
@@ -294,11 +304,11 @@ proc gomatt::stage::step {stage fit tag design} {
 }
 
 # shunt finger count nearest a target Ron
-proc gomatt::stage::shunt_count {fit target layout bit} {
+proc gomatt::stage::shunt_count {fit target layout bit tag} {
     set counts [lsort -integer [dict keys [dict get $fit switch]]]
     set best {}
     foreach count $counts {
-        set ron [dict get [switch_model $fit $count 1g5 $layout] ron]
+        set ron [dict get [switch_model $fit $count $tag $layout] ron]
         set distance [expr {abs(log($ron / $target))}]
         if {$best eq "" || $distance < [lindex $best 1]} { set best [list $count $distance $ron] }
     }
@@ -322,6 +332,8 @@ proc gomatt::stage::gate_units {fit fingers} {
 # Ron goes as 1/(Vg - Vt), and the loss error is the state's sensitivity to Ron
 # times the Ron excess. A falling gate is taken as settled once below Vt.
 proc gomatt::stage::settling {stage fit design vdd} {
+    set lower [gomatt::design::lower_tag $design]
+    set tag [gomatt::design::centre_tag $design]
     set threshold [dict get $design threshold_v]
     set unit_ohm [dict get $fit rppd_bias_unit_ohm]
     set taus [dict create]
@@ -331,14 +343,14 @@ proc gomatt::stage::settling {stage fit design vdd} {
             gomatt::fail "stage: device fit has no gate capacitance for $fingers fingers"
         }
         dict set taus $group [gomatt::device::gate_tau [dict get $stage ${group}_gate_units] $unit_ohm \
-            [expr {[figure $fit rppd_bias_unit_c_sub_ff 0g5] * 1e-15}] [expr {[dict get $fit switch $fingers c_gate] * 1e-15}]]
+            [expr {[figure $fit rppd_bias_unit_c_sub_ff $lower] * 1e-15}] [expr {[dict get $fit switch $fingers c_gate] * 1e-15}]]
     }
     set slowest 0.0
     foreach {state rising falling} {bypass series shunt attenuate shunt series} {
-        set loss [dict get [figures $stage $state $fit 1g5 $design] loss]
+        set loss [dict get [figures $stage $state $fit $tag $design] loss]
         set factors [dict get $design layout_factor]
         set high [dict replace $design layout_factor [dict replace $factors ron [expr {[dict get $factors ron] * 1.01}]]]
-        set sensitivity [expr {abs([dict get [figures $stage $state $fit 1g5 $high] loss] - $loss) / 0.01}]
+        set sensitivity [expr {abs([dict get [figures $stage $state $fit $tag $high] loss] - $loss) / 0.01}]
         set ratio [expr {$sensitivity * $vdd / (0.1 * ($vdd - $threshold))}]
         set rise [expr {[dict get $taus $rising] * log(max(1.0, $ratio))}]
         set fall [expr {[dict get $taus $falling] * log($vdd / $threshold)}]
@@ -354,11 +366,12 @@ proc gomatt::stage::size_pad {type bit ksw series_fingers design typical pad_los
     set layout [dict get $design layout_factor]
     set unit [dict get $typical rppd_unit_ohm]
     set max_units [dict get $design max_units]
+    set tag [gomatt::design::centre_tag $design]
     for {set pass 0} {$pass < 6} {incr pass} {
         set values [gomatt::pad::values $type $pad_loss $z0 $bit]
         set shunt [dict get $values r_shunt]
-        set shunt_fingers [shunt_count $typical [expr {$ksw * $shunt}] $layout $bit]
-        set ron [dict get [switch_model $typical $shunt_fingers 1g5 $layout] ron]
+        set shunt_fingers [shunt_count $typical [expr {$ksw * $shunt}] $layout $bit $tag]
+        set ron [dict get [switch_model $typical $shunt_fingers $tag $layout] ron]
         dict set values r_shunt [expr {$shunt - $ron}]
         set resistors {}
         dict for {name value} $values {
@@ -368,13 +381,13 @@ proc gomatt::stage::size_pad {type bit ksw series_fingers design typical pad_los
             gomatt::pad::check_buildable $bit $name $value $unit $max_units
             dict set resistors $name [quantise $value $unit $max_units]
         }
-        set arm [expr {$ron + [dict get [resistor $typical [dict get $resistors r_shunt] 1g5] ohm]}]
+        set arm [expr {$ron + [dict get [resistor $typical [dict get $resistors r_shunt] $tag] ohm]}]
         set stage [dict create type $type bit $bit pad_loss $pad_loss ksw $ksw \
             ksw_built [expr {$ron / $arm}] series_fingers $series_fingers \
             shunt_fingers $shunt_fingers resistors $resistors \
             series_gate_units [gate_units $typical $series_fingers] \
             shunt_gate_units [gate_units $typical $shunt_fingers]]
-        set pad_loss [expr {$pad_loss + $aim - [step $stage $typical 1g5 $design]}]
+        set pad_loss [expr {$pad_loss + $aim - [step $stage $typical $tag $design]}]
         if {$pad_loss <= 0} { gomatt::fail "bit $bit: $type cannot reach its step" }
     }
     return $stage

@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] helpers.tcl]
 
 set root [file normalize [file dirname [info script]]/../..]
-set names [gomatt::bench::stage_log_names]
+set names [gomatt::bench::stage_log_names {0.5e9 1.5e9 2.5e9}]
 
 proc fixture_text {} {
     set file [open $::fixtures/stage_16db_bypass.log]

@@ -2,6 +2,7 @@ source [file join [file dirname [info script]] helpers.tcl]
 
 set fingers {2 4 8 16 32}
 set setup [gomatt::design::sweep_setup [gomatt::design::read [file normalize [file dirname [info script]]/../../design/step_attenuator.tcl]]]
+set band [dict get $setup frequencies]
 
 proc fixture_text {} {
     set file [open $::fixtures/device_sweep_typical.log]
@@ -21,56 +22,56 @@ proc log_case {name text} {
 }
 
 test device-parse-fixture {the fixture log parses whole} -body {
-    set figures [gomatt::device::parse $fixtures/device_sweep_typical.log $fingers]
+    set figures [gomatt::device::parse $fixtures/device_sweep_typical.log $fingers $band]
     list [dict size $figures] [expr {[dict get $figures "8 ron_op"] > 10}]
-} -result [list [llength [gomatt::device::expected {2 4 8 16 32}]] 1]
+} -result [list [llength [gomatt::device::expected {2 4 8 16 32} {0.5e9 1.5e9 2.5e9}]] 1]
 
 test device-parse-missing-file {a log that is not there fails} -body {
-    input_fault { gomatt::device::parse /nonexistent/sweep.log $fingers }
+    input_fault { gomatt::device::parse /nonexistent/sweep.log $fingers $band }
 } -match glob -result {device: ngspice log * cannot be read}
 
 test device-parse-missing-figure {a figure line taken out fails and is named} -body {
     set text [regsub -line {^gomatt_figure 16 c_on_1g5 .*$} [fixture_text] {}]
-    input_fault { gomatt::device::parse [log_case missing $text] $fingers }
+    input_fault { gomatt::device::parse [log_case missing $text] $fingers $band }
 } -match glob -result {*lacks figure '16 c_on_1g5'}
 
 test device-parse-truncated {a log cut short fails} -body {
     set lines [split [fixture_text] \n]
     set text [join [lrange $lines 0 [expr {[llength $lines] / 2}]] \n]
-    input_fault { gomatt::device::parse [log_case truncated $text] $fingers }
+    input_fault { gomatt::device::parse [log_case truncated $text] $fingers $band }
 } -match glob -result {*lacks figure*}
 
 test device-parse-cut-mid-line {a log cut inside a figure line fails} -body {
     set text [fixture_text]
     set cut [string first "gomatt_figure 32 c_on_0g5 " $text]
     set text [string range $text 0 [expr {$cut + 24}]]
-    input_fault { gomatt::device::parse [log_case mid_line $text] $fingers }
+    input_fault { gomatt::device::parse [log_case mid_line $text] $fingers $band }
 } -match glob -result {device: garbled line * gomatt_figure 32 c_on_0g5}
 
 test device-parse-cut-tail {a log that lost only its last line fails} -body {
     set text [regsub -line {^gomatt_done$} [fixture_text] {}]
-    input_fault { gomatt::device::parse [log_case tail $text] $fingers }
+    input_fault { gomatt::device::parse [log_case tail $text] $fingers $band }
 } -match glob -result {*ends before gomatt_done}
 
 test device-parse-garbled-value {a value that is not a number fails with its line} -body {
     set text [regsub -line {^(gomatt_figure 8 ron_op) \S+$} [fixture_text] {\1 6.2e+01x}]
-    input_fault { gomatt::device::parse [log_case garbled $text] $fingers }
+    input_fault { gomatt::device::parse [log_case garbled $text] $fingers $band }
 } -match glob -result {device: garbled line * gomatt_figure 8 ron_op 6.2e+01x}
 
 test device-parse-nan {a NaN value fails} -body {
     set text [regsub -line {^(gomatt_figure 4 c_off_ds_2g5) \S+$} [fixture_text] {\1 nan}]
-    input_fault { gomatt::device::parse [log_case nan $text] $fingers }
+    input_fault { gomatt::device::parse [log_case nan $text] $fingers $band }
 } -match glob -result {device: garbled line *c_off_ds_2g5 nan}
 
 test device-parse-twice {a figure printed twice fails} -body {
     set text [regsub -line {^(gomatt_figure 2 ron_op \S+)$} [fixture_text] "\\1\n\\1"]
-    input_fault { gomatt::device::parse [log_case twice $text] $fingers }
+    input_fault { gomatt::device::parse [log_case twice $text] $fingers $band }
 } -match glob -result {device: 2 ron_op printed twice*}
 
 test device-parse-ngspice-error {an ngspice error line fails} -body {
     set text [fixture_text]
     append text "Error: no such vector ron\n"
-    input_fault { gomatt::device::parse [log_case error $text] $fingers }
+    input_fault { gomatt::device::parse [log_case error $text] $fingers $band }
 } -match glob -result {device: ngspice error in * Error: no such vector ron}
 
 test device-corner-unknown {an unknown corner fails} -body {
@@ -195,16 +196,16 @@ test device-fit-negative {a negative capacitance at one count fails} -body {
 test device-gate-units {the fewest bias units over ten reactances at every corner, corners in both orders} -body {
     set strong {"1 c_gate_0g5" 100.0 "rppd_bias_unit r_ohm" 1000.0 "rppd_bias_unit c_sub_0g5" 0.0}
     set weak {"1 c_gate_0g5" 100.0 "rppd_bias_unit r_ohm" 900.0 "rppd_bias_unit c_sub_0g5" 0.0}
-    list [gomatt::device::gate_units [dict create a $strong] 1 10 1.0] \
-         [gomatt::device::gate_units [dict create a $strong b $weak] 1 10 1.0] \
-         [gomatt::device::gate_units [dict create b $weak a $strong] 1 10 1.0]
+    list [gomatt::device::gate_units [dict create a $strong] 1 10 1.0 0.5e9] \
+         [gomatt::device::gate_units [dict create a $strong b $weak] 1 10 1.0 0.5e9] \
+         [gomatt::device::gate_units [dict create b $weak a $strong] 1 10 1.0 0.5e9]
 } -result {{1 32} {1 36} {1 36}}
 
 test device-gate-units-edge {exactly ten reactances takes that many units, a little more one more} -body {
     set reactance [expr {1.0 / (2 * acos(-1) * 0.5e9 * 100e-15)}]
     set exact [list "1 c_gate_0g5" 100.0 "rppd_bias_unit r_ohm" [expr {10 * $reactance / 4}] "rppd_bias_unit c_sub_0g5" 0.0]
     set short [list "1 c_gate_0g5" 100.0 "rppd_bias_unit r_ohm" [expr {10 * $reactance / 4 * 0.999}] "rppd_bias_unit c_sub_0g5" 0.0]
-    list [gomatt::device::gate_units [dict create a $exact] 1 10 1.0] [gomatt::device::gate_units [dict create a $short] 1 10 1.0]
+    list [gomatt::device::gate_units [dict create a $exact] 1 10 1.0 0.5e9] [gomatt::device::gate_units [dict create a $short] 1 10 1.0 0.5e9]
 } -result {{1 4} {1 5}}
 
 # by hand: 4 units of 10 kOhm with 50 fF of body at 0.5 GHz. From the grounded
@@ -217,7 +218,7 @@ test device-gate-impedance-hand {the chain's impedance against the hand figure} 
 test device-gate-units-saturate {a chain that cannot isolate takes its most isolating length} -body {
     # 10 fF gate: the chain of 7757 ohm, 1.53 fF units levels off near 1.4 reactances
     set small {"1 c_gate_0g5" 10.0 "rppd_bias_unit r_ohm" 7757.0 "rppd_bias_unit c_sub_0g5" 1.53}
-    set units [dict get [gomatt::device::gate_units [dict create a $small] 1 10 1.0] 1]
+    set units [dict get [gomatt::device::gate_units [dict create a $small] 1 10 1.0 0.5e9] 1]
     set omega [expr {2 * acos(-1) * 0.5e9}]
     set ratios [lmap number [list [expr {$units - 1}] $units [expr {$units + 1}]] {
         expr {[gomatt::device::gate_impedance $number 7757.0 1.53e-15 $omega] * $omega * 10e-15}
@@ -230,12 +231,12 @@ test device-gate-units-saturate {a chain that cannot isolate takes its most isol
 # so 26 units (2.94 ns, where 27 take 3.06 ns), short of tenfold isolation, so all 26 are taken
 test device-gate-units-tau {a time constant limit caps the units} -body {
     set gate {"1 c_gate_0g5" 100.0 "rppd_bias_unit r_ohm" 1000.0 "rppd_bias_unit c_sub_0g5" 1.0}
-    list [gomatt::device::gate_units [dict create a $gate] 1 10 3e-9] [format %.3g [gomatt::device::gate_tau 26 1000.0 1e-15 100e-15]] \
+    list [gomatt::device::gate_units [dict create a $gate] 1 10 3e-9 0.5e9] [format %.3g [gomatt::device::gate_tau 26 1000.0 1e-15 100e-15]] \
          [format %.3g [gomatt::device::gate_tau 27 1000.0 1e-15 100e-15]]
 } -result {{1 26} 2.94e-09 3.06e-09}
 
 test device-gate-units-zero {a gate capacitance of zero fails} -body {
-    input_fault { gomatt::device::gate_units [dict create a {"1 c_gate_0g5" 0.0 "rppd_bias_unit r_ohm" 900.0 "rppd_bias_unit c_sub_0g5" 1.0}] 1 10 1.0 }
+    input_fault { gomatt::device::gate_units [dict create a {"1 c_gate_0g5" 0.0 "rppd_bias_unit r_ohm" 900.0 "rppd_bias_unit c_sub_0g5" 1.0}] 1 10 1.0 0.5e9 }
 } -result {device: gate capacitance 0.0 F at 1 fingers and a is not positive}
 
 test device-deck-gate-resistor {each count gets its own number of gate units in the deck} -body {

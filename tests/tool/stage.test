@@ -225,22 +225,22 @@ proc swept_fit {} {
 test stage-shunt-count-nearest {the count nearest a 25 ohm target, in both directions} -body {
     set unity {ron 1 c_on 1 c_off_dg 1 c_off_ds 1}
     # 120/5 = 24 and 120/4 = 30: 24 is nearer; 120/26 = 4.62 and 120/25 = 4.8 around 4.7
-    list [gomatt::stage::shunt_count [swept_fit] 25.0 $unity 1] [gomatt::stage::shunt_count [swept_fit] 4.7 $unity 1]
+    list [gomatt::stage::shunt_count [swept_fit] 25.0 $unity 1 1g5] [gomatt::stage::shunt_count [swept_fit] 4.7 $unity 1 1g5]
 } -result {5 26}
 
 test stage-shunt-count-floor {a target above one finger's Ron takes one finger} -body {
-    gomatt::stage::shunt_count [swept_fit] 500.0 {ron 1 c_on 1 c_off_dg 1 c_off_ds 1} 1
+    gomatt::stage::shunt_count [swept_fit] 500.0 {ron 1 c_on 1 c_off_dg 1 c_off_ds 1} 1 1g5
 } -result 1
 
 test stage-shunt-count-past-sweep {a target needing more than 64 fingers fails, 64.4 does not} -body {
     set unity {ron 1 c_on 1 c_off_dg 1 c_off_ds 1}
-    list [gomatt::stage::shunt_count [swept_fit] [expr {120.0 / 64.4}] $unity 16] \
-         [input_fault { gomatt::stage::shunt_count [swept_fit] [expr {120.0 / 64.6}] $unity 16 }]
+    list [gomatt::stage::shunt_count [swept_fit] [expr {120.0 / 64.4}] $unity 16 1g5] \
+         [input_fault { gomatt::stage::shunt_count [swept_fit] [expr {120.0 / 64.6}] $unity 16 1g5 }]
 } -result {64 {bit 16: a shunt switch of 1.86 ohm needs more than the 64 swept fingers}}
 
 test stage-shunt-count-layout {the drawn Ron, with its layout factor, sets the count} -body {
     # drawn 120 x 1.25 / n: 150/6 = 25
-    gomatt::stage::shunt_count [swept_fit] 25.0 {ron 1.25 c_on 1 c_off_dg 1 c_off_ds 1} 1
+    gomatt::stage::shunt_count [swept_fit] 25.0 {ron 1.25 c_on 1 c_off_dg 1 c_off_ds 1} 1 1g5
 } -result 6
 
 # quantise

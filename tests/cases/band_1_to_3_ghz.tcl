@@ -1,0 +1,68 @@
+# The default design moved to a band of 1 to 3 GHz, for the band tests
+set kit ihp-sg13g2
+set z0 50
+set bits {1 2 4 8 16}
+set band_hz {1.0e9 3.0e9}
+
+# switch finger as drawn in layout/switch_finger.tcl
+set finger_um 5.0
+set length_um 0.13
+set end_diffusion_um 0.34
+set shared_diffusion_um 0.38
+set max_fingers 64
+
+# gate resistors: at least gate_isolation times the on gate's reactance at
+# the band's lower edge, unless gate_time_constants of the chain pass a third
+# of settling_ns
+set gate_isolation 10
+set gate_time_constants 3
+set settling_ns 50.0
+set threshold_v 0.4
+
+# rppd units as drawn
+set rppd_w_um 2.0
+set rppd_l_um 2.0
+set bias_w_um 0.5
+set bias_l_um 15.0
+set max_units 64
+
+# drawn switch_array over its schematic, from the switch finger report
+set layout_factor {ron 1.129 c_on 1.118 c_off_dg 1.083 c_off_ds 1.962}
+
+# trunk wiring of a drawn stage at each port, fitted to the bypass loss and
+# return loss of the five extracted stages at typical (make stage-extracted
+# on the sizing with no wiring; fit worst 0.033 dB and 0.27 dB)
+set stage_wiring {port_ohm 0.4 port_ff 15.0}
+
+# decoder cells' Liberty by corner, under the kit in PDK_ROOT
+set decoder_liberty {
+    typical   libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+    slow_hot  libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+    fast_cold libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+}
+
+# candidates
+set pads {pi tee bridged_t}
+set ksw_grid {0.08 0.12 0.15 0.25}
+set series_fingers_grid {4 8 12 16 20 24 28 32 36 40}
+set search_candidates 16
+set order_corners {typical slow_hot fast_cold}
+set budget_corners {typical slow_hot fast_cold slow_cold fast_hot_low slow_fet_bcs fast_fet_wcs}
+
+# budgets, held at the worst corner
+set insertion_loss_db 5.0
+set return_loss_db 10.0
+set state_error_db 1.5
+# spread of the first 40-sample Monte Carlo, schematic at typical: samples from
+# 1.18 to 1.36 dB about a nominal 1.27 dB, in the signoff run --only spec of the
+# sizing made with the first allowance of 0.3 dB
+set mismatch_allowance_db 0.1
+# the stages' own wiring is stage_wiring above, so this is only the top cell's
+set extraction_pf 0.02
+set capacitance_pf 0.8
+set stage_error_db {1 0.2 2 0.2 4 0.25 8 0.3 16 0.35}
+set stage_return_loss_db 16.0
+set stage_capacitance_pf {1 0.08 2 0.08 4 0.12 8 0.17 16 0.22}
+
+# sizing overrides by bit, honoured even when a budget breaks
+set override {}
