@@ -96,6 +96,72 @@ test bench-log-after-end {a figure after the end marker fails} -body {
     input_fault { gomatt::bench::read_log [log_case after $text] $names }
 } -match glob -result {bench: loss_2g5 printed after gomatt_done in *}
 
+# deck runs on a fake ngspice
+
+# A fake ngspice put first on PATH, and a folder to run it in. It prints the
+# fixture log with each tag's frequency moved by its offset in Hz, and writes
+# warning on standard error.
+proc fake_ngspice {name offsets {warning {}}} {
+    set text [fixture_text]
+    foreach {tag offset} $offsets {
+        set hz [expr {[string map {g .} $tag] * 1e9 + $offset}]
+        set text [regsub -line "^frequency_$tag = \\S+$" $text "frequency_$tag = $hz"]
+    }
+    set folder [makeDirectory fake_$name]
+    set out [open [file join $folder stage.log] w]
+    puts -nonewline $out $text
+    close $out
+    set script [file join $folder ngspice]
+    set out [open $script w]
+    puts $out "#!/bin/sh"
+    if {$warning ne ""} { puts $out "echo '$warning' >&2" }
+    puts $out "cat '[file join $folder stage.log]'"
+    close $out
+    file attributes $script -permissions 0755
+    set ::env(PATH) "$folder:$::env(PATH)"
+    makeDirectory run_$name
+}
+
+test bench-run-frequency-inside {frequencies 0.5 and 1 Hz off what was asked for are taken} -setup {
+    set path $::env(PATH)
+} -body {
+    set folder [fake_ngspice inside {0g5 0.5 2g5 -1.0}]
+    set result [gomatt::bench::run_stage_deck $folder "* deck\n"]
+    lmap tag {0g5 1g5 2g5} {dict get $result $tag loss}
+} -cleanup {
+    set ::env(PATH) $path
+} -result {0.406301 0.419139 0.439446}
+
+foreach {tag offset} {1g5 1.5 2g5 -1.5} {
+    test bench-run-frequency-past-$tag "a frequency $offset Hz off at $tag fails" -setup {
+        set path $::env(PATH)
+    } -body {
+        set folder [fake_ngspice past_$tag [list $tag $offset]]
+        input_fault { gomatt::bench::run_stage_deck $folder "* deck\n" }
+    } -cleanup {
+        set ::env(PATH) $path
+    } -match glob -result "bench: */deck.log ran at * Hz where * Hz was asked for"
+}
+
+test bench-run-standard-error {an error that ngspice writes only on standard error reaches the log and fails} -setup {
+    set path $::env(PATH)
+} -body {
+    set folder [fake_ngspice error {} "Error: no such vector S_2_1"]
+    list [input_fault { gomatt::bench::run_stage_deck $folder "* deck\n" }] \
+        [string first "Error: no such vector S_2_1" [gomatt::read_text $folder/deck.log log]]
+} -cleanup {
+    set ::env(PATH) $path
+} -match glob -result {{bench: ngspice error in */deck.log line 1: Error: no such vector S_2_1} 0}
+
+test bench-run-standard-warning {a warning on standard error alone leaves the run whole} -setup {
+    set path $::env(PATH)
+} -body {
+    set folder [fake_ngspice warning {} "Warning: vsrc has no dc value"]
+    dict get [gomatt::bench::run_stage_deck $folder "* deck\n"] 1g5 return_in
+} -cleanup {
+    set ::env(PATH) $path
+} -result 25.4384
+
 # agreement
 
 proc stage_sample {} {

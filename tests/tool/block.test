@@ -107,6 +107,37 @@ test block-follow-flat {g_off_dg the same at every tag fails, as Ct cannot be fo
     input_fault { gomatt::block::gate_follow $fit 1 1 1g5 }
 } -result {block: g_off_dg at 1 fingers does not change over the band, so the gate's capacitance cannot be found}
 
+# The fit of follow_fit's chain, G = 0.1 uS, with |k|^2 given at 0.5, 1.5 and
+# 2.5 GHz and Ct = 4 G / w at 0.5 GHz
+proc squares_fit {squares} {
+    set fit [ideal_fit]
+    dict set fit rppd_bias_unit_ohm 1e7
+    set total [expr {4e-7 / [gomatt::stage::omega 0g5]}]
+    foreach tag {0g5 1g5 2g5} squared $squares {
+        dict set fit switch 1 g_off_dg $tag [expr {$squared * 2 * 1e-7 / 1e-6}]
+        dict set fit switch 1 c_off_ds $tag [expr {$squared * $total * 1e15}]
+    }
+    return $fit
+}
+
+# |k|^2 of 1e9 and 1e9 + 1 times 2^-33 differ by exactly 1e-9 of the lesser in
+# floating point, and the g_off_dg that give them are read back exactly.
+set least [expr {1e9 * 2.0 ** -33}]
+set edge [expr {(1e9 + 1) * 2.0 ** -33}]
+
+test block-follow-flat-edge {|k|^2 changing by exactly 1e-9 of its least over the band fails, the greater first or last} -body {
+    list [expr {$edge - $least == 1e-9 * $least}] \
+        [input_fault { gomatt::block::gate_follow [squares_fit [list $edge $least $least]] 1 1 1g5 }] \
+        [input_fault { gomatt::block::gate_follow [squares_fit [list $least $least $edge]] 1 1 1g5 }]
+} -result {1 {block: g_off_dg at 1 fingers does not change over the band, so the gate's capacitance cannot be found} {block: g_off_dg at 1 fingers does not change over the band, so the gate's capacitance cannot be found}}
+
+test block-follow-flat-past {|k|^2 changing by a step more than 1e-9 of its least gives k, the greater first or last} -body {
+    set past [expr {(1e9 + 2) * 2.0 ** -33}]
+    lmap squares [list [list $past $least $least] [list $least $least $past]] {
+        format %.6f [::math::complexnumbers::mod [gomatt::block::gate_follow [squares_fit $squares] 1 1 1g5]]
+    }
+} -result {0.341197 0.341197}
+
 test block-follow-swept-chain {with its own chain, the real fit's |k|^2 is g_off_dg / 2 Re(Yc) at every corner and tag} -body {
     set fits [gomatt::read_text $root/build/sizing/step_attenuator.devices.tcl "device fits"]
     set misses {}

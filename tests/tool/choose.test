@@ -319,6 +319,26 @@ test choose-trim-direction {the trim moves a long step back toward its bit} -bod
     list [expr {$before > 1.1}] [expr {abs($after - 1) < abs($before - 1) - 0.08}] [expr {[dict get [lindex $trimmed 0] offset] < 0.1}]
 } -result {1 1 1}
 
+# search
+# The 16-finger stage of each bit has the lower bypass loss, so it is the
+# first candidate and the 8-finger one the second.
+set search [gomatt::design::read $cases/two_bit_search.tcl]
+
+proc picked {result} {
+    list [lmap bit {1 2} {dict get [lindex [dict get $result candidates $bit] 0] series_fingers}] \
+        [lsort -index 0 [lmap stage [dict get $result stages] {list [dict get $stage bit] [dict get $stage series_fingers]}]]
+}
+
+# 5 fF a finger: 16-finger lines break a 0.1 pF budget (margin -0.7 dB), 8-finger lines hold it (+0.1 dB)
+test choose-search-better-second {the second candidate is taken where its line has the greater least margin} -body {
+    picked [gomatt::choose::run [dict replace $search capacitance_pf 0.1] [search_fits 5.0]]
+} -result {{16 16} {{1 8} {2 8}}}
+
+# 0.01 fF a finger and insertion loss held to 1 dB: 16-finger lines have 0.44 dB of margin, 8-finger lines 0.15 dB
+test choose-search-worse-second {the second candidate is not taken where its line has the smaller least margin} -body {
+    picked [gomatt::choose::run [dict replace $search insertion_loss_db 1.0] [search_fits 0.01]]
+} -result {{16 16} {{1 16} {2 16}}}
+
 # overrides
 
 # gate units of 48 over the count, as the isolation rule gives roughly
@@ -340,6 +360,15 @@ test choose-override-scale {a series scale of a quarter takes a quarter of the f
     set stage [lindex [gomatt::choose::apply_overrides [list $stage] $overridden [swept_gates]] 0]
     list [dict get $stage series_fingers] [dict get $stage series_gate_units]
 } -result {3 16}
+
+test choose-override-scale-floor {a series scale that rounds to no fingers leaves one} -body {
+    lmap {fingers scale} {1 0.49 3 0.1 1 0.5} {
+        set stage [dict replace [ideal_stage pi 6] series_fingers $fingers]
+        set overridden [dict replace $design override [list 6 [list series_scale $scale]]]
+        set stage [lindex [gomatt::choose::apply_overrides [list $stage] $overridden [swept_gates]] 0]
+        list [dict get $stage series_fingers] [dict get $stage series_gate_units]
+    }
+} -result {{1 48} {1 48} {1 48}}
 
 test choose-override-scale-bad {a series scale of 0 fails} -body {
     set overridden [dict replace $design override {6 {series_scale 0}}]

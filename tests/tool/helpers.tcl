@@ -34,6 +34,18 @@ proc ideal_fit {args} {
         rppd_bias_unit_ohm 1000.0 rppd_bias_unit_c_sub_ff {0g5 0 1g5 0 2g5 0}
 }
 
+# Fits of typical and slow_hot alike for tests/cases/two_bit_search.tcl:
+# Ron of 80 ohm over the finger count, c_on fF on each finger and 20 ohm
+# rppd units. Pairs in args set further keys of the fit.
+proc search_fits {c_on args} {
+    set fit [dict merge [ideal_fit] [dict create rppd_unit_ohm 20.0] $args]
+    for {set count 1} {$count <= 64} {incr count} {
+        dict set fit switch $count ron [expr {80.0 / $count}]
+        foreach tag {0g5 1g5 2g5} { dict set fit switch $count c_on $tag [expr {$c_on * $count}] }
+    }
+    dict create typical $fit slow_hot $fit
+}
+
 # A stage of exact ideal pad values, with one-finger switches
 proc ideal_stage {type loss} {
     set resistors {}

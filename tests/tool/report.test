@@ -1,0 +1,78 @@
+source [file join [file dirname [info script]] helpers.tcl]
+
+set search [dict replace [gomatt::design::read $cases/two_bit_search.tcl] capacitance_pf 0.1]
+
+# lines of one section of a report, up to the next heading
+proc section {text heading} {
+    set lines [split $text \n]
+    set start [lsearch -exact $lines "## $heading"]
+    if {$start < 0} { error "report has no section '$heading'" }
+    set end [lsearch -start [expr {$start + 1}] $lines "## *"]
+    join [lrange $lines $start [expr {$end < 0 ? "end" : $end - 1}]] \n
+}
+
+# gate resistors
+# Bias units of R = 20 kOhm with Cu = 10 fF of body at 0.5 GHz, gates of
+# 100 fF a finger, one unit on every gate but two on a one-finger gate.
+# With the far end grounded and half a unit's body at each of its ends:
+#   one unit: |Z| = R / sqrt(1 + (w R Cu / 2)^2), tau = R (Cg + Cu / 2)
+#   two units: Z = (R + R || 1/(j w Cu)) || 1/(j w Cu / 2), tau = 2 R (Cg + Cu)
+# and the isolation is |Z| w Cg at w = 2 pi 0.5 GHz.
+set fits [search_fits 5.0 rppd_bias_unit_ohm 20000.0 rppd_bias_unit_c_sub_ff {0g5 10.0 1g5 10.0 2g5 10.0}]
+foreach corner {typical slow_hot} {
+    for {set count 1} {$count <= 64} {incr count} {
+        dict set fits $corner switch $count c_gate [expr {100.0 * $count}]
+        dict set fits $corner switch $count gate_units [expr {$count == 1 ? 2 : 1}]
+    }
+}
+
+proc hand_gate {fingers units} {
+    set ohm 20e3
+    set body 10e-15
+    set gate [expr {100e-15 * $fingers}]
+    set w [expr {2 * acos(-1) * 0.5e9}]
+    switch -- $units {
+        1 {
+            set impedance [expr {$ohm / sqrt(1 + ($w * $ohm * $body / 2) ** 2)}]
+        }
+        2 {
+            # the inner node's R || 1/(j w Cu) in series with R, then the gate end's j w Cu / 2
+            set a [expr {$w * $ohm * $body}]
+            set real [expr {$ohm + $ohm / (1 + $a * $a)}]
+            set imag [expr {-$ohm * $a / (1 + $a * $a)}]
+            set magnitude [expr {$real * $real + $imag * $imag}]
+            set impedance [expr {1.0 / hypot($real / $magnitude, -$imag / $magnitude + $w * $body / 2)}]
+        }
+    }
+    list [expr {$impedance * $w * $gate}] [expr {$units * $ohm * ($gate + $units * $body / 2) * 1e9}]
+}
+
+test report-gate-isolation-hand {isolation and time constant of every gate group against the hand figures at 0.5 GHz} -body {
+    set text [gomatt::report::sizing [gomatt::choose::run $search $fits] $search test]
+    set stages [section $text Stages]
+    set gates [section $text "Gate resistors"]
+    set groups {}
+    set misses {}
+    foreach bit {1 2} {
+        if {![regexp -line "^\\| $bit \\| pi \\|.* (\\d+) x 5.0 um \\| (\\d+) x 5.0 um \\|" $stages -> series shunt]} {
+            error "no stage row for bit $bit"
+        }
+        if {![regexp -line "^\\| $bit \\| (\\d+) units?, \[^|\]+ \\| (\\S+) \\| (\\S+) \\| (\\d+) units?, \[^|\]+ \\| (\\S+) \\| (\\S+) \\|" $gates \
+                -> series_units series_isolation series_tau shunt_units shunt_isolation shunt_tau]} {
+            error "no gate row for bit $bit"
+        }
+        foreach group {series shunt} {
+            set fingers [set $group]
+            set units [set ${group}_units]
+            lappend groups [list $bit $group $fingers $units]
+            lassign [hand_gate $fingers $units] isolation tau
+            if {![near [set ${group}_isolation] $isolation 0.0501] || ![near [set ${group}_tau] $tau 0.00501]} {
+                lappend misses [format "%s dB %s: isolation %s tau %s against %.3f and %.4f" $bit $group \
+                    [set ${group}_isolation] [set ${group}_tau] $isolation $tau]
+            }
+        }
+    }
+    list $groups $misses
+} -result {{{1 series 8 1} {1 shunt 1 2} {2 series 8 1} {2 shunt 1 2}} {}}
+
+cleanupTests
