@@ -1,5 +1,3 @@
-package require math::statistics
-
 namespace eval gomatt::device {
     # name process resistors temperature supply
     variable corners {
@@ -397,10 +395,23 @@ proc gomatt::device::slope_through_origin {xs ys} {
 }
 
 # least squares line
+# Least squares line about the means. tcllib's linear-model takes the
+# spread as sum(x^2) - sum(x)^2 / n, which cancels to 0 for x that differ
+# by a part in 1e8, so the sums here are taken about the means.
 proc gomatt::device::line {xs ys} {
-    if {[llength $xs] < 2} { gomatt::fail "device: a line fit needs two widths" }
-    lassign [::math::statistics::linear-model $xs $ys] intercept slope
-    list $intercept $slope
+    set count [llength $xs]
+    if {$count < 2} { gomatt::fail "device: a line fit needs two widths" }
+    set x_mean [expr {[tcl::mathop::+ {*}$xs] / double($count)}]
+    set y_mean [expr {[tcl::mathop::+ {*}$ys] / double($count)}]
+    set xx 0.0
+    set xy 0.0
+    foreach x $xs y $ys {
+        set xx [expr {$xx + ($x - $x_mean) ** 2}]
+        set xy [expr {$xy + ($x - $x_mean) * ($y - $y_mean)}]
+    }
+    if {$xx <= 0} { gomatt::fail "device: a line fit over points that do not differ" }
+    set slope [expr {$xy / $xx}]
+    list [expr {$y_mean - $slope * $x_mean}] $slope
 }
 
 # A switch's admittances as a pi between drain and source: each capacitance

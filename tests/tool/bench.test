@@ -126,7 +126,7 @@ test bench-run-frequency-inside {frequencies 0.5 and 1 Hz off what was asked for
     set path $::env(PATH)
 } -body {
     set folder [fake_ngspice inside {0g5 0.5 2g5 -1.0}]
-    set result [gomatt::bench::run_stage_deck $folder "* deck\n"]
+    set result [gomatt::bench::run_stage_deck $folder "* deck\n" {0.5e9 1.5e9 2.5e9}]
     lmap tag {0g5 1g5 2g5} {dict get $result $tag loss}
 } -cleanup {
     set ::env(PATH) $path
@@ -137,7 +137,7 @@ foreach {tag offset} {1g5 1.5 2g5 -1.5} {
         set path $::env(PATH)
     } -body {
         set folder [fake_ngspice past_$tag [list $tag $offset]]
-        input_fault { gomatt::bench::run_stage_deck $folder "* deck\n" }
+        input_fault { gomatt::bench::run_stage_deck $folder "* deck\n" {0.5e9 1.5e9 2.5e9} }
     } -cleanup {
         set ::env(PATH) $path
     } -match glob -result "bench: */deck.log ran at * Hz where * Hz was asked for"
@@ -147,7 +147,7 @@ test bench-run-standard-error {an error that ngspice writes only on standard err
     set path $::env(PATH)
 } -body {
     set folder [fake_ngspice error {} "Error: no such vector S_2_1"]
-    list [input_fault { gomatt::bench::run_stage_deck $folder "* deck\n" }] \
+    list [input_fault { gomatt::bench::run_stage_deck $folder "* deck\n" {0.5e9 1.5e9 2.5e9} }] \
         [string first "Error: no such vector S_2_1" [gomatt::read_text $folder/deck.log log]]
 } -cleanup {
     set ::env(PATH) $path
@@ -157,7 +157,7 @@ test bench-run-standard-warning {a warning on standard error alone leaves the ru
     set path $::env(PATH)
 } -body {
     set folder [fake_ngspice warning {} "Warning: vsrc has no dc value"]
-    dict get [gomatt::bench::run_stage_deck $folder "* deck\n"] 1g5 return_in
+    dict get [gomatt::bench::run_stage_deck $folder "* deck\n" {0.5e9 1.5e9 2.5e9}] 1g5 return_in
 } -cleanup {
     set ::env(PATH) $path
 } -result 25.4384

@@ -316,4 +316,22 @@ test device-sweep-no-kit {a sweep without PDK_ROOT fails} -body {
     }
 } -result {device: PDK_ROOT is not set}
 
+# line fit
+test device-line-hand {a line through three points, by hand} -body {
+    lmap value [gomatt::device::line {1 2 3} {3 5 7.5}] {format %.6f $value}
+} -result {0.666667 2.250000}
+
+test device-line-close {points a part in 1e9 apart still give their line} -body {
+    set base 1e9
+    lmap value [gomatt::device::line [list $base [expr {$base + 1}] [expr {$base + 2}]] {5.0 7.0 9.0}] {format %.3f $value}
+} -result {-1999999995.000 2.000}
+
+test device-line-flat {points that do not differ fail} -body {
+    input_fault { gomatt::device::line {2 2 2} {1 2 3} }
+} -result {device: a line fit over points that do not differ}
+
+test device-line-one {one point fails} -body {
+    input_fault { gomatt::device::line {2} {1} }
+} -result {device: a line fit needs two widths}
+
 cleanupTests
