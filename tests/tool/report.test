@@ -1,5 +1,7 @@
 source [file join [file dirname [info script]] helpers.tcl]
 
+set root [file normalize [file dirname [info script]]/../..]
+
 set search [dict replace [gomatt::design::read $cases/two_bit_search.tcl] capacitance_pf 0.1]
 
 # lines of one section of a report, up to the next heading
@@ -74,5 +76,24 @@ test report-gate-isolation-hand {isolation and time constant of every gate group
     }
     list $groups $misses
 } -result {{{1 series 8 1} {1 shunt 1 2} {2 series 8 1} {2 shunt 1 2}} {}}
+
+test report-devices-gate-hand {the switch report's chain isolation at 0.5 GHz against the hand figures, one and two units} -body {
+    set design [gomatt::design::read $root/design/step_attenuator.tcl]
+    set summary {ron_ohm_um 600.0 ron_ac_ohm_um {0g5 600.0 1g5 600.0 2g5 600.0} c_on_ff_um {0g5 0.5 1g5 0.5 2g5 0.5}
+                 c_off_dg_ff_um {0g5 0.4 1g5 0.4 2g5 0.4} c_off_ds_ff_um {0g5 0.2 1g5 0.2 2g5 0.2}}
+    set report_fits [dict map {corner fit} $fits {dict merge $fit $summary}]
+    set text [gomatt::report::devices $report_fits $design test]
+    set misses {}
+    foreach {fingers units} {1 2 2 1 64 1} {
+        if {![regexp -line "^\\| $fingers \\| (\\S+) \\| $units \\| (\\S+) \\| (\\S+) \\|$" $text -> gate ohm isolation]} {
+            error "no gate row for $fingers fingers"
+        }
+        set hand [lindex [hand_gate $fingers $units] 0]
+        if {![near $isolation $hand 0.0501] || $ohm != 20000 * $units || ![near $gate [expr {100.0 * $fingers}] 0.05]} {
+            lappend misses [format "%d fingers: %s %s %s against %.3f" $fingers $gate $ohm $isolation $hand]
+        }
+    }
+    list [regexp {\| Chain impedance over gate reactance at 0\.5 GHz \|} $text] $misses
+} -result {1 {}}
 
 cleanupTests
