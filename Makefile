@@ -19,7 +19,7 @@ SHELLS := $(wildcard layout/stage_*.tcl)
 # stage GDS under the netlist writer's names, known once the sizing has run
 STAGE_GDS = $(if $(wildcard $(PARAMS)),$(shell tclsh checks/stage_gds.tcl $(PARAMS) build/gds))
 
-.PHONY: all layout stage-layouts sizing netlist stages switch-compare stage-compare stage-extracted sparam-agreement prediction substrate-ties docs test tool-tests check-tests signoff clean
+.PHONY: all layout stage-layouts sizing bench-sizing netlist stages switch-compare stage-compare stage-extracted sparam-agreement prediction substrate-ties docs test tool-tests check-tests signoff clean
 .DELETE_ON_ERROR:
 
 all: layout sizing
@@ -64,6 +64,29 @@ build/sizing/step_attenuator.params.tcl: build/sizing/step_attenuator.devices.tc
 
 build/sizing/step_attenuator.devices.tcl: $(DESIGN) $(TOOL)
 	tclsh tool/gomatt characterise $(DESIGN) build/sizing $(JOBS)
+
+# gomatt size on the default design BENCH_RUNS times on core BENCH_CORE, each
+# run's wall time and the median. The device fits must exist already, and are
+# no prerequisite, so an edit to the tool does not start the sweeps again.
+BENCH_CORE ?= 0
+BENCH_RUNS ?= 3
+
+bench-sizing:
+	@test -r build/sizing/step_attenuator.devices.tcl || { echo "bench-sizing: no device fits, run make sizing"; exit 1; }
+	@rm -rf build/bench/sizing
+	@mkdir -p build/bench/sizing
+	@for run in $$(seq $(BENCH_RUNS)); do \
+	  start=$$(date +%s.%N); \
+	  taskset -c $(BENCH_CORE) tclsh tool/gomatt size $(DESIGN) build/sizing/step_attenuator.devices.tcl build/bench/sizing/run_$$run \
+	    > build/bench/sizing/run_$$run.log 2>&1 || { cat build/bench/sizing/run_$$run.log; exit 1; }; \
+	  end=$$(date +%s.%N); \
+	  awk -v start=$$start -v end=$$end 'BEGIN { printf "%.2f\n", end - start }' >> build/bench/sizing/seconds; \
+	  echo "bench-sizing: run $$run on core $(BENCH_CORE): $$(tail -1 build/bench/sizing/seconds) s"; \
+	done
+	@sort -n build/bench/sizing/seconds | awk '{ value[NR] = $$1 } \
+	  END { if (NR == 0) { print "bench-sizing: no runs"; exit 1 } \
+	        median = NR % 2 ? value[(NR + 1) / 2] : (value[NR / 2] + value[NR / 2 + 1]) / 2; \
+	        printf "bench-sizing: median %.2f s over %d runs\n", median, NR }'
 
 build/sizing/switch_characterisation.md: build/sizing/step_attenuator.devices.tcl
 	tclsh tool/gomatt report-devices $(DESIGN) $< $@
