@@ -12,15 +12,31 @@ proc gomatt::twoport::c {x} {
     return [complex $x 0.0]
 }
 
-proc gomatt::twoport::add {x y} { ::math::complexnumbers::+ [c $x] [c $y] }
-proc gomatt::twoport::sub {x y} { ::math::complexnumbers::- [c $x] [c $y] }
-proc gomatt::twoport::mul {x y} { ::math::complexnumbers::* [c $x] [c $y] }
+# Plain expr on {re im} pairs, in the operation order of
+# math::complexnumbers, so results keep every bit of the package's.
+proc gomatt::twoport::add {x y} {
+    lassign [c $x] p q
+    lassign [c $y] r s
+    list [expr {$p + $r}] [expr {$q + $s}]
+}
+proc gomatt::twoport::sub {x y} {
+    lassign [c $x] p q
+    lassign [c $y] r s
+    list [expr {$p - $r}] [expr {$q - $s}]
+}
+proc gomatt::twoport::mul {x y} {
+    lassign [c $x] p q
+    lassign [c $y] r s
+    list [expr {$p * $r - $q * $s}] [expr {$p * $s + $r * $q}]
+}
 proc gomatt::twoport::div {x y} {
-    set y [c $y]
-    if {[real $y] == 0.0 && [imag $y] == 0.0} {
+    lassign [c $x] p q
+    lassign [c $y] r s
+    if {$r == 0.0 && $s == 0.0} {
         gomatt::fail "two-port division by zero"
     }
-    ::math::complexnumbers::/ [c $x] $y
+    set denominator [expr {$r * $r + $s * $s}]
+    list [expr {($p * $r + $q * $s) / $denominator}] [expr {(-$p * $s + $r * $q) / $denominator}]
 }
 proc gomatt::twoport::neg {x} { sub 0 $x }
 
@@ -34,16 +50,41 @@ proc gomatt::twoport::series {z} { list [c 1] [c $z] [c 0] [c 1] }
 proc gomatt::twoport::shunt {y} { list [c 1] [c 0] [c $y] [c 1] }
 proc gomatt::twoport::identity {} { list [c 1] [c 0] [c 0] [c 1] }
 
+# ABCD as eight reals, a b c d each re then im
+proc gomatt::twoport::flat {abcd} {
+    set reals [concat {*}$abcd]
+    if {[llength $reals] != 8} { set reals [concat {*}[lmap x $abcd {c $x}]] }
+    return $reals
+}
+
+# product of two ABCD as eight reals, each entry as add of two mul
+proc gomatt::twoport::product {left right} {
+    lassign $left ar ai br bi cr ci dr di
+    lassign $right er ei fr fi gr gi hr hi
+    list \
+        [expr {($ar * $er - $ai * $ei) + ($br * $gr - $bi * $gi)}] \
+        [expr {($ar * $ei + $er * $ai) + ($br * $gi + $gr * $bi)}] \
+        [expr {($ar * $fr - $ai * $fi) + ($br * $hr - $bi * $hi)}] \
+        [expr {($ar * $fi + $fr * $ai) + ($br * $hi + $hr * $bi)}] \
+        [expr {($cr * $er - $ci * $ei) + ($dr * $gr - $di * $gi)}] \
+        [expr {($cr * $ei + $er * $ci) + ($dr * $gi + $gr * $di)}] \
+        [expr {($cr * $fr - $ci * $fi) + ($dr * $hr - $di * $hi)}] \
+        [expr {($cr * $fi + $fr * $ci) + ($dr * $hi + $hr * $di)}]
+}
+
+# eight reals back to {a b c d}
+proc gomatt::twoport::unflat {reals} {
+    lassign $reals ar ai br bi cr ci dr di
+    list [list $ar $ai] [list $br $bi] [list $cr $ci] [list $dr $di]
+}
+
+# The product starts from the identity, as the sign of a zero can change there.
 proc gomatt::twoport::cascade {args} {
-    set total [identity]
+    set total [flat [identity]]
     foreach next $args {
-        lassign $total a b c d
-        lassign $next e f g h
-        set total [list \
-            [add [mul $a $e] [mul $b $g]] [add [mul $a $f] [mul $b $h]] \
-            [add [mul $c $e] [mul $d $g]] [add [mul $c $f] [mul $d $h]]]
+        set total [product $total [flat $next]]
     }
-    return $total
+    unflat $total
 }
 
 # ABCD to Y and back, for a bridge across a tee
