@@ -59,8 +59,10 @@ build/gds/stage_%.gds: $(PARAMS) $(SHELLS) layout/build.tcl layout/common.tcl \
 # device sweeps at every corner, then the choice of stages
 sizing: build/sizing/step_attenuator.params.tcl
 
+# the phase times go to size.log and not to the report, which is held to a rebuilt copy
 build/sizing/step_attenuator.params.tcl: build/sizing/step_attenuator.devices.tcl $(DESIGN) $(TOOL)
-	tclsh tool/gomatt size $(DESIGN) $< build/sizing
+	tclsh tool/gomatt size $(DESIGN) $< build/sizing > build/sizing/size.log 2>&1; \
+	  status=$$?; cat build/sizing/size.log; exit $$status
 
 build/sizing/step_attenuator.devices.tcl: $(DESIGN) $(TOOL)
 	tclsh tool/gomatt characterise $(DESIGN) build/sizing $(JOBS)

@@ -1,6 +1,48 @@
 namespace eval gomatt::choose {
     namespace path ::gomatt::twoport
     variable tags {0g5 1g5 2g5}
+    variable cascades 0
+    variable phases {}
+    variable phase {}
+}
+
+# Runs a script as a phase of the sizing and adds its time and its cascade
+# evaluations to the phase's. A phase run inside another is taken off the
+# outer one, so no time is counted twice.
+proc gomatt::choose::timed {name script} {
+    variable cascades
+    variable phase
+    set outer $phase
+    set phase $name
+    set counted $cascades
+    set start [clock microseconds]
+    try {
+        uplevel 1 $script
+    } finally {
+        set microseconds [expr {[clock microseconds] - $start}]
+        set count [expr {$cascades - $counted}]
+        set phase $outer
+        charge $name $microseconds $count
+        if {$outer ne ""} { charge $outer [expr {-$microseconds}] [expr {-$count}] }
+    }
+}
+
+proc gomatt::choose::charge {name microseconds count} {
+    variable phases
+    if {![dict exists $phases $name]} { dict set phases $name {0 0} }
+    lassign [dict get $phases $name] held_microseconds held_count
+    dict set phases $name [list [expr {$held_microseconds + $microseconds}] [expr {$held_count + $count}]]
+}
+
+# one log line a phase, in the order given
+proc gomatt::choose::phase_log {phases names} {
+    set lines {}
+    foreach name $names {
+        if {![dict exists $phases $name]} { gomatt::fail "sizing has no phase '$name'" }
+        lassign [dict get $phases $name] microseconds count
+        lappend lines [format "gomatt: %s %.2f s, %d cascade evaluations" $name [expr {$microseconds / 1e6}] $count]
+    }
+    return $lines
 }
 
 # max: at most, min: at least
@@ -194,6 +236,7 @@ proc gomatt::choose::code_s {stages fit tag design} {
     for {set code 0} {$code < $codes} {incr code} {
         lappend result [to_s [cascade_abcd $stages $code $fit $tag $design $matrices] [dict get $design z0]]
     }
+    incr gomatt::choose::cascades $codes
     return $result
 }
 
@@ -423,15 +466,18 @@ proc gomatt::choose::run {design fits} {
     foreach bit [dict keys [dict get $design override]] {
         if {$bit ni [dict get $design bits]} { gomatt::fail "override names bit '$bit', which the design does not have" }
     }
+    variable phases {}
     set lists [dict create]
     set picks [dict create]
-    foreach bit [dict get $design bits] {
-        set rows [candidates $bit $fits $design]
-        if {![dict exists [lindex $rows 0] stage]} {
-            gomatt::fail "bit $bit: no pad can be built ([dict get [lindex $rows 0] verdict])"
+    timed candidates {
+        foreach bit [dict get $design bits] {
+            set rows [candidates $bit $fits $design]
+            if {![dict exists [lindex $rows 0] stage]} {
+                gomatt::fail "bit $bit: no pad can be built ([dict get [lindex $rows 0] verdict])"
+            }
+            dict set lists $bit $rows
+            dict set picks $bit 0
         }
-        dict set lists $bit $rows
-        dict set picks $bit 0
     }
 
     # largest bit first, each takes its best candidate, until a pass changes nothing
@@ -439,40 +485,42 @@ proc gomatt::choose::run {design fits} {
     set attempts {}
     set best_margin {}
     set rotation [lsort -real -decreasing [dict get $design bits]]
-    for {set pass 0} {$pass < 3} {incr pass} {
-        set changed 0
-        foreach bit $rotation {
-            set count [llength [dict get $lists $bit]]
-            for {set index 0} {$index < min($count, [dict get $design search_candidates])} {incr index} {
-                if {![dict exists [lindex [dict get $lists $bit] $index] stage]} break
-                if {$best_margin ne "" && $index == [dict get $picks $bit]} continue
-                set trial [dict replace $picks $bit $index]
-                set stages [lmap each [dict get $design bits] {
-                    dict get [lindex [dict get $lists $each] [dict get $trial $each]] stage
-                }]
-                # the order search is the slow part, so the search keeps the first order found
-                if {$line_order eq ""} {
-                    set line_order [lmap stage [order $stages $fits $design] {dict get $stage bit}]
-                }
-                set ordered [lmap each $line_order {lindex $stages [lsearch -exact [dict get $design bits] $each]}]
-                set result [evaluate $ordered $fits $design]
-                set margin [dict get $result margin]
-                if {$best_margin eq "" || $margin > $best_margin} {
-                    set best_margin $margin
-                    set best $result
-                    set picks $trial
-                    set changed 1
-                    lappend attempts [dict create picks $picks margin $margin broken [dict get $result broken]]
+    timed search {
+        for {set pass 0} {$pass < 3} {incr pass} {
+            set changed 0
+            foreach bit $rotation {
+                set count [llength [dict get $lists $bit]]
+                for {set index 0} {$index < min($count, [dict get $design search_candidates])} {incr index} {
+                    if {![dict exists [lindex [dict get $lists $bit] $index] stage]} break
+                    if {$best_margin ne "" && $index == [dict get $picks $bit]} continue
+                    set trial [dict replace $picks $bit $index]
+                    set stages [lmap each [dict get $design bits] {
+                        dict get [lindex [dict get $lists $each] [dict get $trial $each]] stage
+                    }]
+                    # the order search is the slow part, so the search keeps the first order found
+                    if {$line_order eq ""} {
+                        set line_order [timed order {lmap stage [order $stages $fits $design] {dict get $stage bit}}]
+                    }
+                    set ordered [lmap each $line_order {lindex $stages [lsearch -exact [dict get $design bits] $each]}]
+                    set result [evaluate $ordered $fits $design]
+                    set margin [dict get $result margin]
+                    if {$best_margin eq "" || $margin > $best_margin} {
+                        set best_margin $margin
+                        set best $result
+                        set picks $trial
+                        set changed 1
+                        lappend attempts [dict create picks $picks margin $margin broken [dict get $result broken]]
+                    }
                 }
             }
+            if {!$changed} break
         }
-        if {!$changed} break
     }
 
-    set reordered [evaluate [order [dict get $best stages] $fits $design] $fits $design]
+    set reordered [timed order {evaluate [order [dict get $best stages] $fits $design] $fits $design}]
     if {[dict get $reordered margin] > [dict get $best margin]} { set best $reordered }
     set untrimmed [dict get $best margin]
-    set trimmed [evaluate [trim [dict get $best stages] $fits $design] $fits $design]
+    set trimmed [timed trim {evaluate [trim [dict get $best stages] $fits $design] $fits $design}]
     dict set best trimmed 0
     if {[dict get $trimmed margin] > [dict get $best margin]} {
         set best $trimmed
@@ -497,7 +545,8 @@ proc gomatt::choose::run {design fits} {
         }
         dict set settling [dict get $stage bit] $slowest
     }
-    dict merge $best [dict create candidates $lists attempts $attempts settling $settling typical_fit [dict get $fits typical]]
+    dict merge $best [dict create candidates $lists attempts $attempts settling $settling typical_fit [dict get $fits typical] \
+        phases $phases]
 }
 
 # Trim of the whole line. Each bit's step is moved by an offset, the stage is

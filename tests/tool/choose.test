@@ -396,4 +396,65 @@ test choose-design-fingers-whole {a finger count that is not whole fails} -body 
     input_fault { gomatt::design::read [design_case half_finger "set max_fingers 64" "set max_fingers 63.5"] }
 } -match glob -result {design file *: max_fingers '63.5' is not a whole number}
 
+# phase log
+
+# fresh phases around a script, the counter left as found
+proc phases_of {script} {
+    set gomatt::choose::phases {}
+    set counted $gomatt::choose::cascades
+    uplevel 1 $script
+    set gomatt::choose::cascades $counted
+    return $gomatt::choose::phases
+}
+
+test choose-timed-nested {a phase inside another is taken off the outer one, time and count} -body {
+    set phases [phases_of {
+        gomatt::choose::timed outer {
+            incr gomatt::choose::cascades 5
+            gomatt::choose::timed inner {
+                incr gomatt::choose::cascades 3
+                after 50
+            }
+            after 5
+        }
+    }]
+    lassign [dict get $phases outer] outer_microseconds outer_count
+    lassign [dict get $phases inner] inner_microseconds inner_count
+    list $outer_count $inner_count [expr {$inner_microseconds >= 50000}] \
+        [expr {$outer_microseconds >= 5000 && $outer_microseconds < $inner_microseconds}]
+} -result {5 3 1 1}
+
+test choose-timed-adds {a phase run twice adds both counts, and gives back its script's result} -body {
+    set results {}
+    set phases [phases_of {
+        lappend results [gomatt::choose::timed search { incr gomatt::choose::cascades 2; expr {6 * 7} }]
+        lappend results [gomatt::choose::timed search { incr gomatt::choose::cascades 3; list done }]
+    }]
+    list $results [lindex [dict get $phases search] 1]
+} -result {{42 done} 5}
+
+test choose-timed-error {a failing phase is still counted and its input fault passes through} -body {
+    set phases [phases_of {
+        set message [input_fault { gomatt::choose::timed trim { incr gomatt::choose::cascades 4; gomatt::fail "no line" } }]
+    }]
+    list $message [lindex [dict get $phases trim] 1] $gomatt::choose::phase
+} -result {{no line} 4 {}}
+
+test choose-phase-log {one line a phase in the order asked, seconds to 10 ms} -body {
+    gomatt::choose::phase_log {search {2254999 96} candidates {1500000 0}} {candidates search}
+} -result {{gomatt: candidates 1.50 s, 0 cascade evaluations} {gomatt: search 2.25 s, 96 cascade evaluations}}
+
+test choose-phase-log-missing {a phase the sizing never ran fails} -body {
+    input_fault { gomatt::choose::phase_log {search {1 0}} {search trim} }
+} -result {sizing has no phase 'trim'}
+
+test choose-cascade-count {a cascade evaluation is one code at one corner and frequency} -body {
+    set two [dict replace $unit bits {1 2}]
+    set first [ideal_stage pi 1]
+    set second [ideal_stage tee 2]
+    set counted $gomatt::choose::cascades
+    gomatt::choose::cascade_figures [list $first $second] [ideal_fit] $two {0g5 2g5}
+    expr {$gomatt::choose::cascades - $counted}
+} -result 8
+
 cleanupTests

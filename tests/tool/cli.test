@@ -20,6 +20,17 @@ test cli-override-honoured {an override that breaks a budget still writes every 
         [regexp {gomatt: budget broken: } $output]
 } -result {0 1 64 1}
 
+test cli-phase-log {size prints each phase with its time and cascade evaluations, then the whole time} -body {
+    if {![file readable $devices]} { error "no $devices: run make sizing" }
+    set folder [makeDirectory cli_phases]
+    set status [catch {exec tclsh $root/tool/gomatt size $cases/two_bit_override.tcl $devices $folder 2>/dev/null} output]
+    set lines [split [string trim $output] \n]
+    list $status [llength $lines] [lmap line [lrange $lines 0 3] {
+        regexp -inline {^gomatt: \S+ } $line
+    }] [regexp {^gomatt: size [0-9]+\.[0-9]{2} s in all$} [lindex $lines 4]] \
+        [llength [lsearch -all -regexp $lines {^gomatt: \S+ [0-9]+\.[0-9]{2} s, [0-9]+ cascade evaluations$}]]
+} -result {0 5 {{{gomatt: candidates }} {{gomatt: search }} {{gomatt: order }} {{gomatt: trim }}} 1 4}
+
 test cli-missing-devices {missing device fits fail and nothing is written} -body {
     set folder [makeDirectory cli_missing]
     lassign [gomatt_cli size $root/design/step_attenuator.tcl $folder/none.tcl $folder] status output
