@@ -5,6 +5,8 @@ namespace eval gomatt::stage {
     namespace path ::gomatt::twoport
     variable builds
     variable resistors
+    variable memo
+    variable held {}
 }
 
 proc gomatt::stage::omega {tag} {
@@ -246,11 +248,43 @@ proc gomatt::stage::parts {stage state fit tag design} {
         r $r y_shunt $y_shunt arm $arm arm_nodes $arm_nodes line $line
 }
 
-# stage ABCD, bypass or attenuate
+# Indices of fits or designs among those seen, compared by content. A sizing
+# has few of them, so a memo key can hold an index in place of the long text.
+# Past 64 the memo starts again, before any index of this call is handed out,
+# as the indices are reused.
+proc gomatt::stage::held {args} {
+    variable held
+    variable memo
+    set indices [lmap value $args {lsearch -exact $held $value}]
+    if {-1 ni $indices} { return $indices }
+    set missing [lsort -unique [lmap value $args index $indices {expr {$index < 0 ? $value : [continue]}}]]
+    if {[llength $held] + [llength $missing] > 64} {
+        set held {}
+        array unset memo
+        set indices [lrepeat [llength $args] -1]
+    }
+    lmap value $args index $indices {
+        if {$index < 0} { set index [lsearch -exact $held $value] }
+        if {$index < 0} {
+            lappend held $value
+            set index [expr {[llength $held] - 1}]
+        }
+        set index
+    }
+}
+
+# Stage ABCD, bypass or attenuate, kept for the next call with the same
+# inputs. Only the drawn devices of the stage go to parts, so the sizing's
+# passes over one drawing share their matrices.
 proc gomatt::stage::abcd {stage state fit tag design} {
-    set parts [parts $stage $state $fit $tag $design]
+    variable memo
+    set drawn [dict filter $stage key type series_fingers shunt_fingers resistors]
+    set key [list abcd {*}[held $fit $design] $tag $state $drawn]
+    if {[info exists memo($key)]} { return $memo($key) }
+    set parts [parts $drawn $state $fit $tag $design]
     set ohm [dict get $parts ohm]
-    cascade [series $ohm] [shunt [dict get $parts end_a]] [dict get $parts pad] [shunt [dict get $parts end_b]] [series $ohm]
+    set memo($key) [cascade [series $ohm] [shunt [dict get $parts end_a]] [dict get $parts pad] \
+        [shunt [dict get $parts end_b]] [series $ohm]]
 }
 
 # stage alone, dB and degrees
@@ -293,12 +327,19 @@ proc gomatt::stage::step {stage fit tag design} {
           - [dict get [figures $stage bypass $fit $tag $design] loss]}
 }
 
+# on-resistance as drawn at each finger count, kept for the next call
+proc gomatt::stage::rons {fit counts tag layout} {
+    variable memo
+    set key [list rons [held $fit] $counts $tag $layout]
+    if {[info exists memo($key)]} { return $memo($key) }
+    set memo($key) [lmap count $counts {dict get [switch_model $fit $count $tag $layout] ron}]
+}
+
 # shunt finger count nearest a target Ron
 proc gomatt::stage::shunt_count {fit target layout bit} {
     set counts [lsort -integer [dict keys [dict get $fit switch]]]
     set best {}
-    foreach count $counts {
-        set ron [dict get [switch_model $fit $count 1g5 $layout] ron]
+    foreach count $counts ron [rons $fit $counts 1g5 $layout] {
         set distance [expr {abs(log($ron / $target))}]
         if {$best eq "" || $distance < [lindex $best 1]} { set best [list $count $distance $ron] }
     }

@@ -356,4 +356,99 @@ test stage-build-bad-offset {an offset that is not a number fails} -body {
     input_fault { gomatt::stage::build pi 6 0.25 8 $design [unit_fit 1.0] {} abc }
 } -result {bit 6: offset 'abc' is not a number}
 
+# memo
+
+proc forget {} {
+    set gomatt::stage::held {}
+    array unset gomatt::stage::memo
+}
+
+# ABCD with the memo emptied first
+proc fresh_abcd {stage state fit design} {
+    forget
+    gomatt::stage::abcd $stage $state $fit 2g5 $design
+}
+
+test stage-abcd-memo-fits {two fits apart only in Ron keep their own matrices, in both orders} -body {
+    set stage [ideal_stage pi 6]
+    set low [ideal_fit ron 1.0]
+    set high [ideal_fit ron 2.0]
+    set expected [list [fresh_abcd $stage bypass $low $design] [fresh_abcd $stage bypass $high $design]]
+    forget
+    set forward [lmap fit [list $low $high] {gomatt::stage::abcd $stage bypass $fit 2g5 $design}]
+    forget
+    set backward [lmap fit [list $high $low] {gomatt::stage::abcd $stage bypass $fit 2g5 $design}]
+    list [expr {$forward eq $expected}] [expr {[lreverse $backward] eq $expected}] \
+        [expr {[lindex $expected 0] ne [lindex $expected 1]}]
+} -result {1 1 1}
+
+test stage-abcd-memo-drawn {a stage apart only in bit, pad loss and offset shares the matrix, one apart in a resistor does not} -body {
+    set stage [ideal_stage tee 6]
+    set fit [ideal_fit ron 1.0 c_on 100]
+    set relabelled [dict replace $stage bit 7 pad_loss 6.1 offset 0.02]
+    set resized $stage
+    dict set resized resistors r_shunt {{16000 1}}
+    set expected [fresh_abcd $resized attenuate $fit $design]
+    forget
+    set first [gomatt::stage::abcd $stage attenuate $fit 2g5 $design]
+    list [expr {[gomatt::stage::abcd $relabelled attenuate $fit 2g5 $design] eq $first}] \
+        [expr {[gomatt::stage::abcd $resized attenuate $fit 2g5 $design] eq $expected}] \
+        [expr {$expected ne $first}]
+} -result {1 1 1}
+
+test stage-abcd-memo-design {a design apart only in its stage wiring keeps its own matrix} -body {
+    set stage [ideal_stage pi 6]
+    set fit [ideal_fit]
+    set wired [dict replace $design stage_wiring {port_ohm 1.0 port_ff 0.0}]
+    set expected [fresh_abcd $stage bypass $fit $wired]
+    forget
+    set plain [gomatt::stage::abcd $stage bypass $fit 2g5 $design]
+    list [expr {[gomatt::stage::abcd $stage bypass $fit 2g5 $wired] eq $expected}] [expr {$plain ne $expected}]
+} -result {1 1}
+
+test stage-held-limit {64 fits and designs are held, the 65th empties the memo and starts again} -body {
+    forget
+    # one fit and one design
+    gomatt::stage::abcd [ideal_stage pi 6] bypass [ideal_fit] 2g5 $design
+    set indices {}
+    for {set count 3} {$count <= 64} {incr count} {
+        lappend indices [gomatt::stage::held "fit $count"]
+    }
+    set kept [array size gomatt::stage::memo]
+    lappend indices [gomatt::stage::held "fit 65"]
+    list [lrange $indices end-1 end] $kept [array size gomatt::stage::memo] [llength $gomatt::stage::held]
+} -result {{63 0} 1 0 1}
+
+test stage-held-pair {two new values with room for one start the memo again before either is held} -body {
+    forget
+    for {set count 1} {$count <= 63} {incr count} { gomatt::stage::held "fit $count" }
+    list [gomatt::stage::held "fit 1" "fit 2"] [gomatt::stage::held "fit 64" "design 64"] $gomatt::stage::held
+} -result {{0 1} {0 1} {{fit 64} {design 64}}}
+
+test stage-held-room {two new values with room for both are held in turn} -body {
+    forget
+    for {set count 1} {$count <= 62} {incr count} { gomatt::stage::held "fit $count" }
+    list [gomatt::stage::held "fit 63" "design 63" "fit 63"] [llength $gomatt::stage::held]
+} -result {{62 63 62} 64}
+
+test stage-abcd-memo-bad-fit {a fit without a switch table fails on every call, so no failure is held} -body {
+    forget
+    set fit [ideal_fit]
+    dict unset fit switch
+    list [input_fault { gomatt::stage::abcd [ideal_stage pi 6] bypass $fit 2g5 $design }] \
+         [input_fault { gomatt::stage::abcd [ideal_stage pi 6] bypass $fit 2g5 $design }]
+} -result {{stage: device fit lacks 'switch'} {stage: device fit lacks 'switch'}}
+
+test stage-rons-memo {shunt counts from two sweeps in turn each take their own sweep} -body {
+    forget
+    set unity {ron 1 c_on 1 c_off_dg 1 c_off_ds 1}
+    set doubled [swept_fit]
+    for {set count 1} {$count <= 64} {incr count} {
+        dict set doubled switch $count ron [expr {240.0 / $count}]
+    }
+    # 120/5 = 24 and 240/10 = 24
+    list [gomatt::stage::shunt_count [swept_fit] 24.0 $unity 1] [gomatt::stage::shunt_count $doubled 24.0 $unity 1] \
+         [gomatt::stage::shunt_count [swept_fit] 24.0 $unity 1]
+} -result {5 10 5}
+
 cleanupTests
