@@ -106,16 +106,45 @@ proc gomatt::twoport::in_parallel {abcd1 abcd2} {
 }
 
 # S parameters {s11 s12 s21 s22}, real reference impedance
-proc gomatt::twoport::to_s {abcd z0} {
-    lassign $abcd a b c d
-    set bz [div $b $z0]
-    set cz [mul $c $z0]
-    set denominator [add [add $a $bz] [add $cz $d]]
-    set s11 [div [sub [add $a $bz] [add $cz $d]] $denominator]
-    set s12 [div [mul 2 [sub [mul $a $d] [mul $b $c]]] $denominator]
-    set s21 [div 2 $denominator]
-    set s22 [div [sub [add [neg $a] $bz] [sub $cz $d]] $denominator]
-    list $s11 $s12 $s21 $s22
+proc gomatt::twoport::to_s {abcd z0} { s_of [flat $abcd] $z0 }
+
+# to_s on eight reals, each step as add, sub, mul and div would take it
+proc gomatt::twoport::s_of {reals z0} {
+    lassign $reals ar ai br bi cr ci dr di
+    lassign [c $z0] zr zi
+    if {$zr == 0.0 && $zi == 0.0} { gomatt::fail "two-port division by zero" }
+
+    # B / z0, C z0, A + B / z0 and C z0 + D
+    set scale [expr {$zr * $zr + $zi * $zi}]
+    set bzr [expr {($br * $zr + $bi * $zi) / $scale}]
+    set bzi [expr {(-$br * $zi + $zr * $bi) / $scale}]
+    set czr [expr {$cr * $zr - $ci * $zi}]
+    set czi [expr {$cr * $zi + $zr * $ci}]
+    set left_r [expr {$ar + $bzr}]
+    set left_i [expr {$ai + $bzi}]
+    set right_r [expr {$czr + $dr}]
+    set right_i [expr {$czi + $di}]
+    set denominator_r [expr {$left_r + $right_r}]
+    set denominator_i [expr {$left_i + $right_i}]
+    if {$denominator_r == 0.0 && $denominator_i == 0.0} { gomatt::fail "two-port division by zero" }
+    set magnitude [expr {$denominator_r * $denominator_r + $denominator_i * $denominator_i}]
+
+    # numerators
+    set n11r [expr {$left_r - $right_r}]
+    set n11i [expr {$left_i - $right_i}]
+    set determinant_r [expr {($ar * $dr - $ai * $di) - ($br * $cr - $bi * $ci)}]
+    set determinant_i [expr {($ar * $di + $dr * $ai) - ($br * $ci + $cr * $bi)}]
+    set n12r [expr {2 * $determinant_r - 0.0 * $determinant_i}]
+    set n12i [expr {2 * $determinant_i + $determinant_r * 0.0}]
+    set n22r [expr {((0 - $ar) + $bzr) - ($czr - $dr)}]
+    set n22i [expr {((0.0 - $ai) + $bzi) - ($czi - $di)}]
+
+    set result {}
+    foreach {nr ni} [list $n11r $n11i $n12r $n12i 2 0.0 $n22r $n22i] {
+        lappend result [list [expr {($nr * $denominator_r + $ni * $denominator_i) / $magnitude}] \
+            [expr {(-$nr * $denominator_i + $denominator_r * $ni) / $magnitude}]]
+    }
+    return $result
 }
 
 proc gomatt::twoport::db {x} {
