@@ -202,11 +202,16 @@ proc gomatt::choose::nominal {code bits} {
     return $loss
 }
 
-# sections of one code in line order, a junction before, between and after
-# the stages, extraction allowance spread over the junctions
-proc gomatt::choose::sections {stages code fit tag design stage_matrices} {
+# junction before, between and after the stages, the extraction allowance
+# spread over them
+proc gomatt::choose::junction {stages tag design} {
     set w [gomatt::stage::omega $tag]
-    set junction [shunt [complex 0 [expr {$w * [dict get $design extraction_pf] * 1e-12 / ([llength $stages] + 1)}]]]
+    shunt [complex 0 [expr {$w * [dict get $design extraction_pf] * 1e-12 / ([llength $stages] + 1)}]]
+}
+
+# sections of one code in line order, junctions between
+proc gomatt::choose::sections {stages code fit tag design stage_matrices} {
+    set junction [junction $stages $tag $design]
     set sections [list $junction]
     foreach stage $stages {
         set bit [dict get $stage bit]
@@ -218,12 +223,10 @@ proc gomatt::choose::sections {stages code fit tag design stage_matrices} {
     return $sections
 }
 
-# cascade ABCD of one code
-proc gomatt::choose::cascade_abcd {stages code fit tag design stage_matrices} {
-    cascade {*}[sections $stages $code $fit $tag $design $stage_matrices]
-}
-
-# S parameters of every code at one corner and frequency
+# S parameters of every code at one corner and frequency. The codes share
+# the left ends of their cascades, so each product is formed once for every
+# setting of the stages to its left, in the order of a code's own cascade
+# (sections), and gives the same bits.
 proc gomatt::choose::code_s {stages fit tag design} {
     set matrices {}
     foreach stage $stages {
@@ -231,10 +234,31 @@ proc gomatt::choose::code_s {stages fit tag design} {
             dict set matrices [dict get $stage bit] $state [gomatt::stage::abcd $stage $state $fit $tag $design]
         }
     }
-    set codes [expr {1 << [llength [dict get $design bits]]}]
+    set junction [flat [junction $stages $tag $design]]
+    set bits [dict get $design bits]
+
+    # left ends of the cascades, the first stage's state the highest bit of a leaf
+    set prefixes [list [product [flat [identity]] $junction]]
+    set indices {}
+    foreach stage $stages {
+        set bit [dict get $stage bit]
+        set index [lsearch -exact $bits $bit]
+        if {$index < 0} { gomatt::fail "bit $bit is not one of the design's bits" }
+        lappend indices $index
+        set pair [lmap state {bypass attenuate} {flat [dict get $matrices $bit $state]}]
+        set longer {}
+        foreach prefix $prefixes {
+            foreach matrix $pair { lappend longer [product [product $prefix $matrix] $junction] }
+        }
+        set prefixes $longer
+    }
+
+    set codes [expr {1 << [llength $bits]}]
     set result {}
     for {set code 0} {$code < $codes} {incr code} {
-        lappend result [to_s [cascade_abcd $stages $code $fit $tag $design $matrices] [dict get $design z0]]
+        set leaf 0
+        foreach index $indices { set leaf [expr {($leaf << 1) | (($code >> $index) & 1)}] }
+        lappend result [s_of [lindex $prefixes $leaf] [dict get $design z0]]
     }
     incr gomatt::choose::cascades $codes
     return $result

@@ -396,6 +396,55 @@ test choose-design-fingers-whole {a finger count that is not whole fails} -body 
     input_fault { gomatt::design::read [design_case half_finger "set max_fingers 64" "set max_fingers 63.5"] }
 } -match glob -result {design file *: max_fingers '63.5' is not a whole number}
 
+# shared cascades
+
+# every code's S parameters from its own cascade of sections
+proc plain_code_s {stages fit tag design} {
+    set matrices {}
+    foreach stage $stages {
+        foreach state {bypass attenuate} {
+            dict set matrices [dict get $stage bit] $state [gomatt::stage::abcd $stage $state $fit $tag $design]
+        }
+    }
+    set result {}
+    for {set code 0} {$code < 1 << [llength [dict get $design bits]]} {incr code} {
+        set sections [gomatt::choose::sections $stages $code $fit $tag $design $matrices]
+        lappend result [gomatt::twoport::to_s [gomatt::twoport::cascade {*}$sections] [dict get $design z0]]
+    }
+    return $result
+}
+
+# three lossy stages of 1, 2 and 4 dB with switch capacitance and an extraction allowance
+set three [dict replace $unit bits {1 2 4} extraction_pf 0.05 stage_wiring {port_ohm 0.4 port_ff 15.0}]
+set lossy [ideal_fit ron 3.0 c_on 120 c_off_dg 40 c_off_ds 25 c_off_sg 40 g_on 20 g_off_dg 2]
+set trio [lmap bit {1 2 4} {
+    set stage [ideal_stage [lindex {pi tee bridged_t} [expr {$bit / 2}]] $bit]
+    dict set stage bit $bit
+}]
+
+test choose-shared-cascade-same-bits {shared cascades equal each code's own, bit for bit, in two line orders} -body {
+    set misses {}
+    foreach order {{0 1 2} {2 0 1}} {
+        set stages [lmap index $order {lindex $trio $index}]
+        set shared [gomatt::choose::code_s $stages $lossy 2g5 $three]
+        set plain [plain_code_s $stages $lossy 2g5 $three]
+        if {$shared ne $plain} { lappend misses $order }
+    }
+    list [llength [gomatt::choose::code_s $trio $lossy 2g5 $three]] $misses
+} -result {8 {}}
+
+test choose-shared-cascade-fewer-stages {a bit without a stage leaves its codes as the codes without it} -body {
+    set stages [list [lindex $trio 2] [lindex $trio 0]]
+    set shared [gomatt::choose::code_s $stages $lossy 0g5 $three]
+    list [expr {$shared eq [plain_code_s $stages $lossy 0g5 $three]}] \
+        [expr {[lindex $shared 2] eq [lindex $shared 0]}] [expr {[lindex $shared 1] ne [lindex $shared 0]}]
+} -result {1 1 1}
+
+test choose-shared-cascade-stray-bit {a stage of a bit the design lacks fails} -body {
+    set stray [dict replace [lindex $trio 1] bit 3]
+    input_fault { gomatt::choose::code_s [list [lindex $trio 0] $stray] $lossy 2g5 $three }
+} -result {bit 3 is not one of the design's bits}
+
 # phase log
 
 # fresh phases around a script, the counter left as found
