@@ -148,11 +148,16 @@ proc gomatt::twoport::s_of {reals z0} {
 }
 
 proc gomatt::twoport::db {x} {
-    set magnitude [mod [c $x]]
+    lassign [c $x] re im
+    set magnitude [expr {hypot($re, $im)}]
     if {$magnitude <= 0} { gomatt::fail "two-port: dB of zero" }
     expr {20 * log10($magnitude)}
 }
-proc gomatt::twoport::degrees {x} { expr {[arg [c $x]] * 180 / acos(-1)} }
+proc gomatt::twoport::degrees {x} {
+    lassign [c $x] re im
+    set angle [expr {$re != 0.0 || $im != 0.0 ? atan2($im, $re) : 0.0}]
+    expr {$angle * 180 / acos(-1)}
+}
 
 # ideal pads from their resistor values
 proc gomatt::twoport::pad {type values} {
