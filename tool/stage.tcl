@@ -252,7 +252,7 @@ proc gomatt::stage::parts {stage state fit tag design} {
 # has few of them, so a memo key can hold an index in place of the long text.
 # Past 64 the memo starts again, before any index of this call is handed out,
 # as the indices are reused.
-proc gomatt::stage::held {args} {
+proc gomatt::stage::memo_index {args} {
     variable held
     variable memo
     set indices [lmap value $args {lsearch -exact $held $value}]
@@ -279,7 +279,7 @@ proc gomatt::stage::held {args} {
 proc gomatt::stage::abcd {stage state fit tag design} {
     variable memo
     set drawn [dict filter $stage key type series_fingers shunt_fingers resistors]
-    set key [list abcd {*}[held $fit $design] $tag $state $drawn]
+    set key [list abcd {*}[memo_index $fit $design] $tag $state $drawn]
     if {[info exists memo($key)]} { return $memo($key) }
     set parts [parts $drawn $state $fit $tag $design]
     set ohm [dict get $parts ohm]
@@ -330,7 +330,7 @@ proc gomatt::stage::step {stage fit tag design} {
 # on-resistance as drawn at each finger count, kept for the next call
 proc gomatt::stage::rons {fit counts tag layout} {
     variable memo
-    set key [list rons [held $fit] $counts $tag $layout]
+    set key [list rons [memo_index $fit] $counts $tag $layout]
     if {[info exists memo($key)]} { return $memo($key) }
     set memo($key) [lmap count $counts {dict get [switch_model $fit $count $tag $layout] ron}]
 }

@@ -73,7 +73,7 @@ proc gomatt::twoport::product {left right} {
 }
 
 # eight reals back to {a b c d}
-proc gomatt::twoport::unflat {reals} {
+proc gomatt::twoport::pairs {reals} {
     lassign $reals ar ai br bi cr ci dr di
     list [list $ar $ai] [list $br $bi] [list $cr $ci] [list $dr $di]
 }
@@ -84,7 +84,7 @@ proc gomatt::twoport::cascade {args} {
     foreach next $args {
         set total [product $total [flat $next]]
     }
-    unflat $total
+    pairs $total
 }
 
 # ABCD to Y and back, for a bridge across a tee

@@ -412,23 +412,23 @@ test stage-held-limit {64 fits and designs are held, the 65th empties the memo a
     gomatt::stage::abcd [ideal_stage pi 6] bypass [ideal_fit] 2g5 $design
     set indices {}
     for {set count 3} {$count <= 64} {incr count} {
-        lappend indices [gomatt::stage::held "fit $count"]
+        lappend indices [gomatt::stage::memo_index "fit $count"]
     }
     set kept [array size gomatt::stage::memo]
-    lappend indices [gomatt::stage::held "fit 65"]
+    lappend indices [gomatt::stage::memo_index "fit 65"]
     list [lrange $indices end-1 end] $kept [array size gomatt::stage::memo] [llength $gomatt::stage::held]
 } -result {{63 0} 1 0 1}
 
 test stage-held-pair {two new values with room for one start the memo again before either is held} -body {
     forget
-    for {set count 1} {$count <= 63} {incr count} { gomatt::stage::held "fit $count" }
-    list [gomatt::stage::held "fit 1" "fit 2"] [gomatt::stage::held "fit 64" "design 64"] $gomatt::stage::held
+    for {set count 1} {$count <= 63} {incr count} { gomatt::stage::memo_index "fit $count" }
+    list [gomatt::stage::memo_index "fit 1" "fit 2"] [gomatt::stage::memo_index "fit 64" "design 64"] $gomatt::stage::held
 } -result {{0 1} {0 1} {{fit 64} {design 64}}}
 
 test stage-held-room {two new values with room for both are held in turn} -body {
     forget
-    for {set count 1} {$count <= 62} {incr count} { gomatt::stage::held "fit $count" }
-    list [gomatt::stage::held "fit 63" "design 63" "fit 63"] [llength $gomatt::stage::held]
+    for {set count 1} {$count <= 62} {incr count} { gomatt::stage::memo_index "fit $count" }
+    list [gomatt::stage::memo_index "fit 63" "design 63" "fit 63"] [llength $gomatt::stage::held]
 } -result {{62 63 62} 64}
 
 test stage-abcd-memo-bad-fit {a fit without a switch table fails on every call, so no failure is held} -body {

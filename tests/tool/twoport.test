@@ -56,4 +56,96 @@ test twoport-divide-zero {a zero divisor is an error, not Inf} -body {
     input_fault { gomatt::twoport::div 1 0 }
 } -result {two-port division by zero}
 
+# plain arithmetic against math::complexnumbers
+
+namespace eval package {
+    namespace import ::math::complexnumbers::*
+}
+proc package::c {x} { if {[llength $x] == 2} { return $x } else { complex $x 0.0 } }
+proc package::add {x y} { + [c $x] [c $y] }
+proc package::sub {x y} { - [c $x] [c $y] }
+proc package::mul {x y} { * [c $x] [c $y] }
+proc package::div {x y} { / [c $x] [c $y] }
+proc package::cascade {args} {
+    set total {{1 0.0} {0 0.0} {0 0.0} {1 0.0}}
+    foreach next $args {
+        lassign $total a b c d
+        lassign $next e f g h
+        set total [list [add [mul $a $e] [mul $b $g]] [add [mul $a $f] [mul $b $h]] \
+            [add [mul $c $e] [mul $d $g]] [add [mul $c $f] [mul $d $h]]]
+    }
+    return $total
+}
+proc package::to_s {abcd z0} {
+    lassign $abcd a b c d
+    set bz [div $b $z0]
+    set cz [mul $c $z0]
+    set denominator [add [add $a $bz] [add $cz $d]]
+    list [div [sub [add $a $bz] [add $cz $d]] $denominator] \
+        [div [mul 2 [sub [mul $a $d] [mul $b $c]]] $denominator] \
+        [div 2 $denominator] \
+        [div [sub [add [sub 0 $a] $bz] [sub $cz $d]] $denominator]
+}
+
+# signed zeros, whole numbers and wide exponents
+set values {{1 0.0} {0 -0.0} {-0.0 2.5} {3 -4} {1e-300 7.25} {-2500.0 1e-07} 2 -0.0}
+set matrices {
+    {{1 0.0} {0 -0.0} {-0.0 2.5} {3 -4}}
+    {{-0.0 -0.0} {12.5 0.0} {0.01 -0.0} {-0.0 1.0}}
+    {{1e-300 7.25} {-2500.0 1e-07} {0.3 0.1} {1.1 -0.2}}
+}
+
+test twoport-ops-package {add, sub, mul, div and neg give the package's bits, both ways round} -body {
+    set misses {}
+    foreach x $values {
+        foreach y $values {
+            foreach op {add sub mul div} {
+                if {$op eq "div" && [lindex [package::c $y] 0] == 0 && [lindex [package::c $y] 1] == 0} continue
+                if {[gomatt::twoport::$op $x $y] ne [package::$op $x $y]} { lappend misses [list $op $x $y] }
+            }
+        }
+        if {[gomatt::twoport::neg $x] ne [package::sub 0 $x]} { lappend misses [list neg $x] }
+    }
+    set misses
+} -result {}
+
+test twoport-cascade-package {cascades of eight reals give the package's bits, in both orders} -body {
+    set misses {}
+    foreach order [list $matrices [lreverse $matrices] [lrange $matrices 1 1]] {
+        if {[gomatt::twoport::cascade {*}$order] ne [package::cascade {*}$order]} { lappend misses $order }
+    }
+    set misses
+} -result {}
+
+test twoport-identity-zero-sign {the cascade keeps the identity's product, which turns -0.0 to 0.0} -body {
+    set matrix {{-0.0 -1.0} {1.0 0.0} {0.0 0.0} {1.0 0.0}}
+    lindex [gomatt::twoport::cascade $matrix] 0
+} -result {0.0 -1.0}
+
+test twoport-to-s-package {S parameters of eight reals give the package's bits} -body {
+    set misses {}
+    foreach abcd $matrices {
+        foreach z0 {50 75.0 {50 0.5}} {
+            if {[gomatt::twoport::to_s $abcd $z0] ne [package::to_s $abcd $z0]} { lappend misses [list $abcd $z0] }
+        }
+    }
+    set misses
+} -result {}
+
+test twoport-flat-whole {an entry given as a real number is that number with 0.0 imaginary} -body {
+    list [gomatt::twoport::flat {1 {2 0.5} 0 {1 0.0}}] [gomatt::twoport::pairs {1 2 3 4 5 6 7 8}]
+} -result {{1 0.0 2 0.5 0 0.0 1 0.0} {{1 2} {3 4} {5 6} {7 8}}}
+
+test twoport-to-s-zero {a zero reference impedance or a zero denominator is an error, a tiny one is not} -body {
+    set line {{1 0.0} {50 0.0} {0 0.0} {1 0.0}}
+    list [input_fault { gomatt::twoport::to_s $line 0 }] \
+         [input_fault { gomatt::twoport::to_s {{0 0.0} {0 0.0} {0 0.0} {0 0.0}} 50 }] \
+         [llength [gomatt::twoport::to_s $line 1e-100]]
+} -result {{two-port division by zero} {two-port division by zero} 4}
+
+test twoport-db-degrees-zero {dB of zero fails and of 1e-300 does not, zero has 0 degrees} -body {
+    list [input_fault { gomatt::twoport::db {0 -0.0} }] [format %.1f [gomatt::twoport::db {1e-300 0.0}]] \
+         [gomatt::twoport::degrees {-0.0 0.0}] [gomatt::twoport::degrees {-1.0 -0.0}] [gomatt::twoport::degrees {-1.0 0.0}]
+} -result {{two-port: dB of zero} -6000.0 0.0 -180.0 180.0}
+
 cleanupTests
