@@ -1,5 +1,47 @@
 namespace eval gomatt::choose {
     namespace path ::gomatt::twoport
+    variable cascades 0
+    variable phases {}
+    variable phase {}
+}
+
+# Runs a script as a phase of the sizing and adds its time and its cascade
+# evaluations to the phase's. A phase run inside another is taken off the
+# outer one, so no time is counted twice.
+proc gomatt::choose::timed {name script} {
+    variable cascades
+    variable phase
+    set outer $phase
+    set phase $name
+    set counted $cascades
+    set start [clock microseconds]
+    try {
+        uplevel 1 $script
+    } finally {
+        set microseconds [expr {[clock microseconds] - $start}]
+        set count [expr {$cascades - $counted}]
+        set phase $outer
+        charge $name $microseconds $count
+        if {$outer ne ""} { charge $outer [expr {-$microseconds}] [expr {-$count}] }
+    }
+}
+
+proc gomatt::choose::charge {name microseconds count} {
+    variable phases
+    if {![dict exists $phases $name]} { dict set phases $name {0 0} }
+    lassign [dict get $phases $name] held_microseconds held_count
+    dict set phases $name [list [expr {$held_microseconds + $microseconds}] [expr {$held_count + $count}]]
+}
+
+# one log line a phase, in the order given
+proc gomatt::choose::phase_log {phases names} {
+    set lines {}
+    foreach name $names {
+        if {![dict exists $phases $name]} { gomatt::fail "sizing has no phase '$name'" }
+        lassign [dict get $phases $name] microseconds count
+        lappend lines [format "gomatt: %s %.2f s, %d cascade evaluations" $name [expr {$microseconds / 1e6}] $count]
+    }
+    return $lines
 }
 
 # max: at most, min: at least
@@ -159,11 +201,16 @@ proc gomatt::choose::nominal {code bits} {
     return $loss
 }
 
-# sections of one code in line order, a junction before, between and after
-# the stages, extraction allowance spread over the junctions
-proc gomatt::choose::sections {stages code fit tag design stage_matrices} {
+# junction before, between and after the stages, the extraction allowance
+# spread over them
+proc gomatt::choose::junction {stages tag design} {
     set w [gomatt::stage::omega $tag]
-    set junction [shunt [complex 0 [expr {$w * [dict get $design extraction_pf] * 1e-12 / ([llength $stages] + 1)}]]]
+    shunt [complex 0 [expr {$w * [dict get $design extraction_pf] * 1e-12 / ([llength $stages] + 1)}]]
+}
+
+# sections of one code in line order, junctions between
+proc gomatt::choose::sections {stages code fit tag design stage_matrices} {
+    set junction [junction $stages $tag $design]
     set sections [list $junction]
     foreach stage $stages {
         set bit [dict get $stage bit]
@@ -175,12 +222,10 @@ proc gomatt::choose::sections {stages code fit tag design stage_matrices} {
     return $sections
 }
 
-# cascade ABCD of one code
-proc gomatt::choose::cascade_abcd {stages code fit tag design stage_matrices} {
-    cascade {*}[sections $stages $code $fit $tag $design $stage_matrices]
-}
-
-# S parameters of every code at one corner and frequency
+# S parameters of every code at one corner and frequency. The codes share
+# the left ends of their cascades, so each product is formed once for every
+# setting of the stages to its left, in the order of a code's own cascade
+# (sections), and gives the same bits.
 proc gomatt::choose::code_s {stages fit tag design} {
     set matrices {}
     foreach stage $stages {
@@ -188,11 +233,33 @@ proc gomatt::choose::code_s {stages fit tag design} {
             dict set matrices [dict get $stage bit] $state [gomatt::stage::abcd $stage $state $fit $tag $design]
         }
     }
-    set codes [expr {1 << [llength [dict get $design bits]]}]
+    set junction [flat [junction $stages $tag $design]]
+    set bits [dict get $design bits]
+
+    # left ends of the cascades, the first stage's state the highest bit of a leaf
+    set prefixes [list [product [flat [identity]] $junction]]
+    set indices {}
+    foreach stage $stages {
+        set bit [dict get $stage bit]
+        set index [lsearch -exact $bits $bit]
+        if {$index < 0} { gomatt::fail "bit $bit is not one of the design's bits" }
+        lappend indices $index
+        set pair [lmap state {bypass attenuate} {flat [dict get $matrices $bit $state]}]
+        set longer {}
+        foreach prefix $prefixes {
+            foreach matrix $pair { lappend longer [product [product $prefix $matrix] $junction] }
+        }
+        set prefixes $longer
+    }
+
+    set codes [expr {1 << [llength $bits]}]
     set result {}
     for {set code 0} {$code < $codes} {incr code} {
-        lappend result [to_s [cascade_abcd $stages $code $fit $tag $design $matrices] [dict get $design z0]]
+        set leaf 0
+        foreach index $indices { set leaf [expr {($leaf << 1) | (($code >> $index) & 1)}] }
+        lappend result [s_of [lindex $prefixes $leaf] [dict get $design z0]]
     }
+    incr gomatt::choose::cascades $codes
     return $result
 }
 
@@ -425,15 +492,18 @@ proc gomatt::choose::run {design fits} {
     foreach bit [dict keys [dict get $design override]] {
         if {$bit ni [dict get $design bits]} { gomatt::fail "override names bit '$bit', which the design does not have" }
     }
+    variable phases {}
     set lists [dict create]
     set picks [dict create]
-    foreach bit [dict get $design bits] {
-        set rows [candidates $bit $fits $design]
-        if {![dict exists [lindex $rows 0] stage]} {
-            gomatt::fail "bit $bit: no pad can be built ([dict get [lindex $rows 0] verdict])"
+    timed candidates {
+        foreach bit [dict get $design bits] {
+            set rows [candidates $bit $fits $design]
+            if {![dict exists [lindex $rows 0] stage]} {
+                gomatt::fail "bit $bit: no pad can be built ([dict get [lindex $rows 0] verdict])"
+            }
+            dict set lists $bit $rows
+            dict set picks $bit 0
         }
-        dict set lists $bit $rows
-        dict set picks $bit 0
     }
 
     # largest bit first, each takes its best candidate, until a pass changes nothing
@@ -441,40 +511,42 @@ proc gomatt::choose::run {design fits} {
     set attempts {}
     set best_margin {}
     set rotation [lsort -real -decreasing [dict get $design bits]]
-    for {set pass 0} {$pass < 3} {incr pass} {
-        set changed 0
-        foreach bit $rotation {
-            set count [llength [dict get $lists $bit]]
-            for {set index 0} {$index < min($count, [dict get $design search_candidates])} {incr index} {
-                if {![dict exists [lindex [dict get $lists $bit] $index] stage]} break
-                if {$best_margin ne "" && $index == [dict get $picks $bit]} continue
-                set trial [dict replace $picks $bit $index]
-                set stages [lmap each [dict get $design bits] {
-                    dict get [lindex [dict get $lists $each] [dict get $trial $each]] stage
-                }]
-                # the order search is the slow part, so the search keeps the first order found
-                if {$line_order eq ""} {
-                    set line_order [lmap stage [order $stages $fits $design] {dict get $stage bit}]
-                }
-                set ordered [lmap each $line_order {lindex $stages [lsearch -exact [dict get $design bits] $each]}]
-                set result [evaluate $ordered $fits $design]
-                set margin [dict get $result margin]
-                if {$best_margin eq "" || $margin > $best_margin} {
-                    set best_margin $margin
-                    set best $result
-                    set picks $trial
-                    set changed 1
-                    lappend attempts [dict create picks $picks margin $margin broken [dict get $result broken]]
+    timed search {
+        for {set pass 0} {$pass < 3} {incr pass} {
+            set changed 0
+            foreach bit $rotation {
+                set count [llength [dict get $lists $bit]]
+                for {set index 0} {$index < min($count, [dict get $design search_candidates])} {incr index} {
+                    if {![dict exists [lindex [dict get $lists $bit] $index] stage]} break
+                    if {$best_margin ne "" && $index == [dict get $picks $bit]} continue
+                    set trial [dict replace $picks $bit $index]
+                    set stages [lmap each [dict get $design bits] {
+                        dict get [lindex [dict get $lists $each] [dict get $trial $each]] stage
+                    }]
+                    # the order search is the slow part, so the search keeps the first order found
+                    if {$line_order eq ""} {
+                        set line_order [timed order {lmap stage [order $stages $fits $design] {dict get $stage bit}}]
+                    }
+                    set ordered [lmap each $line_order {lindex $stages [lsearch -exact [dict get $design bits] $each]}]
+                    set result [evaluate $ordered $fits $design]
+                    set margin [dict get $result margin]
+                    if {$best_margin eq "" || $margin > $best_margin} {
+                        set best_margin $margin
+                        set best $result
+                        set picks $trial
+                        set changed 1
+                        lappend attempts [dict create picks $picks margin $margin broken [dict get $result broken]]
+                    }
                 }
             }
+            if {!$changed} break
         }
-        if {!$changed} break
     }
 
-    set reordered [evaluate [order [dict get $best stages] $fits $design] $fits $design]
+    set reordered [timed order {evaluate [order [dict get $best stages] $fits $design] $fits $design}]
     if {[dict get $reordered margin] > [dict get $best margin]} { set best $reordered }
     set untrimmed [dict get $best margin]
-    set trimmed [evaluate [trim [dict get $best stages] $fits $design] $fits $design]
+    set trimmed [timed trim {evaluate [trim [dict get $best stages] $fits $design] $fits $design}]
     dict set best trimmed 0
     if {[dict get $trimmed margin] > [dict get $best margin]} {
         set best $trimmed
@@ -499,7 +571,8 @@ proc gomatt::choose::run {design fits} {
         }
         dict set settling [dict get $stage bit] $slowest
     }
-    dict merge $best [dict create candidates $lists attempts $attempts settling $settling typical_fit [dict get $fits typical]]
+    dict merge $best [dict create candidates $lists attempts $attempts settling $settling typical_fit [dict get $fits typical] \
+        phases $phases]
 }
 
 # Trim of the whole line. Each bit's step is moved by an offset, the stage is

@@ -12,15 +12,31 @@ proc gomatt::twoport::c {x} {
     return [complex $x 0.0]
 }
 
-proc gomatt::twoport::add {x y} { ::math::complexnumbers::+ [c $x] [c $y] }
-proc gomatt::twoport::sub {x y} { ::math::complexnumbers::- [c $x] [c $y] }
-proc gomatt::twoport::mul {x y} { ::math::complexnumbers::* [c $x] [c $y] }
+# Plain expr on {re im} pairs, in the operation order of
+# math::complexnumbers, so results keep every bit of the package's.
+proc gomatt::twoport::add {x y} {
+    lassign [c $x] p q
+    lassign [c $y] r s
+    list [expr {$p + $r}] [expr {$q + $s}]
+}
+proc gomatt::twoport::sub {x y} {
+    lassign [c $x] p q
+    lassign [c $y] r s
+    list [expr {$p - $r}] [expr {$q - $s}]
+}
+proc gomatt::twoport::mul {x y} {
+    lassign [c $x] p q
+    lassign [c $y] r s
+    list [expr {$p * $r - $q * $s}] [expr {$p * $s + $r * $q}]
+}
 proc gomatt::twoport::div {x y} {
-    set y [c $y]
-    if {[real $y] == 0.0 && [imag $y] == 0.0} {
+    lassign [c $x] p q
+    lassign [c $y] r s
+    if {$r == 0.0 && $s == 0.0} {
         gomatt::fail "two-port division by zero"
     }
-    ::math::complexnumbers::/ [c $x] $y
+    set denominator [expr {$r * $r + $s * $s}]
+    list [expr {($p * $r + $q * $s) / $denominator}] [expr {(-$p * $s + $r * $q) / $denominator}]
 }
 proc gomatt::twoport::neg {x} { sub 0 $x }
 
@@ -34,16 +50,41 @@ proc gomatt::twoport::series {z} { list [c 1] [c $z] [c 0] [c 1] }
 proc gomatt::twoport::shunt {y} { list [c 1] [c 0] [c $y] [c 1] }
 proc gomatt::twoport::identity {} { list [c 1] [c 0] [c 0] [c 1] }
 
+# ABCD as eight reals, a b c d each re then im
+proc gomatt::twoport::flat {abcd} {
+    set reals [concat {*}$abcd]
+    if {[llength $reals] != 8} { set reals [concat {*}[lmap x $abcd {c $x}]] }
+    return $reals
+}
+
+# product of two ABCD as eight reals, each entry as add of two mul
+proc gomatt::twoport::product {left right} {
+    lassign $left ar ai br bi cr ci dr di
+    lassign $right er ei fr fi gr gi hr hi
+    list \
+        [expr {($ar * $er - $ai * $ei) + ($br * $gr - $bi * $gi)}] \
+        [expr {($ar * $ei + $er * $ai) + ($br * $gi + $gr * $bi)}] \
+        [expr {($ar * $fr - $ai * $fi) + ($br * $hr - $bi * $hi)}] \
+        [expr {($ar * $fi + $fr * $ai) + ($br * $hi + $hr * $bi)}] \
+        [expr {($cr * $er - $ci * $ei) + ($dr * $gr - $di * $gi)}] \
+        [expr {($cr * $ei + $er * $ci) + ($dr * $gi + $gr * $di)}] \
+        [expr {($cr * $fr - $ci * $fi) + ($dr * $hr - $di * $hi)}] \
+        [expr {($cr * $fi + $fr * $ci) + ($dr * $hi + $hr * $di)}]
+}
+
+# eight reals back to {a b c d}
+proc gomatt::twoport::pairs {reals} {
+    lassign $reals ar ai br bi cr ci dr di
+    list [list $ar $ai] [list $br $bi] [list $cr $ci] [list $dr $di]
+}
+
+# The product starts from the identity, as the sign of a zero can change there.
 proc gomatt::twoport::cascade {args} {
-    set total [identity]
+    set total [flat [identity]]
     foreach next $args {
-        lassign $total a b c d
-        lassign $next e f g h
-        set total [list \
-            [add [mul $a $e] [mul $b $g]] [add [mul $a $f] [mul $b $h]] \
-            [add [mul $c $e] [mul $d $g]] [add [mul $c $f] [mul $d $h]]]
+        set total [product $total [flat $next]]
     }
-    return $total
+    pairs $total
 }
 
 # ABCD to Y and back, for a bridge across a tee
@@ -65,24 +106,58 @@ proc gomatt::twoport::in_parallel {abcd1 abcd2} {
 }
 
 # S parameters {s11 s12 s21 s22}, real reference impedance
-proc gomatt::twoport::to_s {abcd z0} {
-    lassign $abcd a b c d
-    set bz [div $b $z0]
-    set cz [mul $c $z0]
-    set denominator [add [add $a $bz] [add $cz $d]]
-    set s11 [div [sub [add $a $bz] [add $cz $d]] $denominator]
-    set s12 [div [mul 2 [sub [mul $a $d] [mul $b $c]]] $denominator]
-    set s21 [div 2 $denominator]
-    set s22 [div [sub [add [neg $a] $bz] [sub $cz $d]] $denominator]
-    list $s11 $s12 $s21 $s22
+proc gomatt::twoport::to_s {abcd z0} { s_of [flat $abcd] $z0 }
+
+# to_s on eight reals, each step as add, sub, mul and div would take it
+proc gomatt::twoport::s_of {reals z0} {
+    lassign $reals ar ai br bi cr ci dr di
+    lassign [c $z0] zr zi
+    if {$zr == 0.0 && $zi == 0.0} { gomatt::fail "two-port division by zero" }
+
+    # B / z0, C z0, A + B / z0 and C z0 + D
+    set scale [expr {$zr * $zr + $zi * $zi}]
+    set bzr [expr {($br * $zr + $bi * $zi) / $scale}]
+    set bzi [expr {(-$br * $zi + $zr * $bi) / $scale}]
+    set czr [expr {$cr * $zr - $ci * $zi}]
+    set czi [expr {$cr * $zi + $zr * $ci}]
+    set left_r [expr {$ar + $bzr}]
+    set left_i [expr {$ai + $bzi}]
+    set right_r [expr {$czr + $dr}]
+    set right_i [expr {$czi + $di}]
+    set denominator_r [expr {$left_r + $right_r}]
+    set denominator_i [expr {$left_i + $right_i}]
+    if {$denominator_r == 0.0 && $denominator_i == 0.0} { gomatt::fail "two-port division by zero" }
+    set magnitude [expr {$denominator_r * $denominator_r + $denominator_i * $denominator_i}]
+
+    # numerators
+    set n11r [expr {$left_r - $right_r}]
+    set n11i [expr {$left_i - $right_i}]
+    set determinant_r [expr {($ar * $dr - $ai * $di) - ($br * $cr - $bi * $ci)}]
+    set determinant_i [expr {($ar * $di + $dr * $ai) - ($br * $ci + $cr * $bi)}]
+    set n12r [expr {2 * $determinant_r - 0.0 * $determinant_i}]
+    set n12i [expr {2 * $determinant_i + $determinant_r * 0.0}]
+    set n22r [expr {((0 - $ar) + $bzr) - ($czr - $dr)}]
+    set n22i [expr {((0.0 - $ai) + $bzi) - ($czi - $di)}]
+
+    set result {}
+    foreach {nr ni} [list $n11r $n11i $n12r $n12i 2 0.0 $n22r $n22i] {
+        lappend result [list [expr {($nr * $denominator_r + $ni * $denominator_i) / $magnitude}] \
+            [expr {(-$nr * $denominator_i + $denominator_r * $ni) / $magnitude}]]
+    }
+    return $result
 }
 
 proc gomatt::twoport::db {x} {
-    set magnitude [mod [c $x]]
+    lassign [c $x] re im
+    set magnitude [expr {hypot($re, $im)}]
     if {$magnitude <= 0} { gomatt::fail "two-port: dB of zero" }
     expr {20 * log10($magnitude)}
 }
-proc gomatt::twoport::degrees {x} { expr {[arg [c $x]] * 180 / acos(-1)} }
+proc gomatt::twoport::degrees {x} {
+    lassign [c $x] re im
+    set angle [expr {$re != 0.0 || $im != 0.0 ? atan2($im, $re) : 0.0}]
+    expr {$angle * 180 / acos(-1)}
+}
 
 # ideal pads from their resistor values
 proc gomatt::twoport::pad {type values} {
