@@ -28,10 +28,19 @@ set max_units 64
 # drawn switch_array over its schematic, from the switch finger report
 set layout_factor {ron 1.129 c_on 1.118 c_off_dg 1.083 c_off_ds 1.962}
 
-# trunk wiring of a drawn stage at each port, fitted to the bypass loss and
-# return loss of the five extracted stages at typical (make stage-extracted
-# on the sizing with no wiring; fit worst 0.033 dB and 0.27 dB)
-set stage_wiring {port_ohm 0.4 port_ff 15.0}
+# trunk wiring of a drawn stage at each port, fitted with pad_wiring below to
+# the figures of the previous sizing's five extracted stages at typical
+# (benches/stage_parasitics_study.tcl ports); this sizing's give 0.45 ohm and 17.5 fF
+set stage_wiring {port_ohm 0.45 port_ff 17.0}
+
+# wiring inside a drawn pad: each chain of a series resistor (r_series, r_arm,
+# r_bridge) to its two nets, and each shunt arm's from the RF node through its
+# resistor's buses to the switch and from the switch's source to vss, fitted
+# to the DC resistance of the previous sizing's five extracted stages at
+# typical (benches/stage_parasitics_study.tcl fit); this sizing's give 7.7
+# and 4.5 ohm, which would put the 2 dB stage's output return loss in
+# attenuate 1.09 dB off its extraction at 1.5 GHz
+set pad_wiring {series_chain_ohm 9.25 shunt_arm_ohm 4.35}
 
 # decoder cells' Liberty by corner, under the kit in PDK_ROOT
 set decoder_liberty {

@@ -540,6 +540,7 @@ proc gomatt::choose::trim {stages fits design {sizes {0.08 0.04 0.02}}} {
 proc gomatt::choose::schematic_basis {design} {
     dict set design layout_factor [dict map {name value} [dict get $design layout_factor] {expr {1.0}}]
     dict set design stage_wiring {port_ohm 0.0 port_ff 0.0}
+    dict set design pad_wiring {series_chain_ohm 0.0 shunt_arm_ohm 0.0}
     dict set design extraction_pf 0.0
     return $design
 }

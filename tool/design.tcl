@@ -2,7 +2,7 @@ namespace eval gomatt::design {
     variable required {
         kit z0 bits band_hz finger_um length_um end_diffusion_um shared_diffusion_um
         gate_isolation gate_time_constants settling_ns threshold_v max_fingers rppd_w_um rppd_l_um bias_w_um bias_l_um max_units
-        layout_factor stage_wiring pads ksw_grid series_fingers_grid search_candidates order_corners budget_corners
+        layout_factor stage_wiring pad_wiring pads ksw_grid series_fingers_grid search_candidates order_corners budget_corners
         insertion_loss_db return_loss_db state_error_db mismatch_allowance_db
         extraction_pf capacitance_pf stage_error_db stage_return_loss_db stage_capacitance_pf override
     }
@@ -76,6 +76,15 @@ proc gomatt::design::read {path} {
     dict for {name value} $wiring {
         if {![gomatt::is_finite $value] || $value < 0} {
             gomatt::fail "design file $path: stage_wiring $name '$value' is not a number of 0 or more"
+        }
+    }
+    set wiring [dict get $design pad_wiring]
+    if {[catch {dict size $wiring}] || [lsort [dict keys $wiring]] ne {series_chain_ohm shunt_arm_ohm}} {
+        gomatt::fail "design file $path: pad_wiring '$wiring' does not give exactly series_chain_ohm and shunt_arm_ohm"
+    }
+    dict for {name value} $wiring {
+        if {![gomatt::is_finite $value] || $value < 0} {
+            gomatt::fail "design file $path: pad_wiring $name '$value' is not a number of 0 or more"
         }
     }
     foreach name {max_units max_fingers search_candidates} {

@@ -133,20 +133,22 @@ proc gomatt::stage::quantise {value unit_ohm max_units {tolerance 0.005}} {
 
 # Y parameters {y11 y12 y21 y22} of a resistor built unit by unit, each unit
 # with half its body capacitance at each end, so a chain's inner nodes carry
-# a whole unit's
-proc gomatt::stage::resistor_y {fit groups tag} {
+# a whole unit's. chain_ohm is each chain's wiring to its two nets, half at
+# each end.
+proc gomatt::stage::resistor_y {fit groups tag {chain_ohm 0.0}} {
     variable resistors
     set w [omega $tag]
     set unit_ohm [figure $fit rppd_unit_ohm $tag]
     set unit_farad [expr {[figure $fit rppd_unit_c_sub_ff $tag] * 1e-15}]
-    set key [list $groups $unit_ohm $unit_farad $w]
+    set key [list $groups $unit_ohm $unit_farad $w $chain_ohm]
     if {[info exists resistors($key)]} { return $resistors($key) }
     set half [shunt [complex 0 [expr {$w * $unit_farad / 2}]]]
     set unit [cascade $half [series $unit_ohm] $half]
+    set end [series [expr {$chain_ohm / 2.0}]]
     set total {0 0 0 0}
     foreach group $groups {
         lassign $group length chains
-        set chain [power $unit $length]
+        set chain [cascade $end [power $unit $length] $end]
         set total [lmap sum $total term [to_y $chain] {add $sum [mul $chains $term]}]
     }
     set resistors($key) $total
@@ -167,6 +169,11 @@ proc gomatt::stage::power {matrix count} {
 proc gomatt::stage::loaded {parameters y} {
     lassign $parameters y11 y12 y21 y22
     sub $y11 [div [mul $y12 $y21] [add $y22 $y]]
+}
+
+# admittance y behind a series resistance
+proc gomatt::stage::behind {y ohm} {
+    div $y [add 1 [mul $ohm $y]]
 }
 
 # half the on switch's admittance to ground, at each of its terminals
@@ -207,9 +214,14 @@ proc gomatt::stage::parts {stage state fit tag design} {
         set y_shunt [add [expr {1.0 / [dict get $shunt_switch ron]}] [half_on $shunt_switch $w]]
     }
 
+    # pad wiring: each shunt arm's in series with its switch, and each chain
+    # of a series resistor's at its ends
+    set wiring [dict get $design pad_wiring]
+    set y_shunt [behind $y_shunt [dict get $wiring shunt_arm_ohm]]
     set r {}
     dict for {name groups} [dict get $stage resistors] {
-        dict set r $name [resistor_y $fit $groups $tag]
+        set chain_ohm [expr {$name eq "r_shunt" ? 0.0 : [dict get $wiring series_chain_ohm]}]
+        dict set r $name [resistor_y $fit $groups $tag $chain_ohm]
     }
     set arm [loaded [dict get $r r_shunt] $y_shunt]
 
@@ -359,7 +371,8 @@ proc gomatt::stage::size_pad {type bit ksw series_fingers design typical pad_los
         set shunt [dict get $values r_shunt]
         set shunt_fingers [shunt_count $typical [expr {$ksw * $shunt}] $layout $bit]
         set ron [dict get [switch_model $typical $shunt_fingers 1g5 $layout] ron]
-        dict set values r_shunt [expr {$shunt - $ron}]
+        set wiring_ohm [dict get $design pad_wiring shunt_arm_ohm]
+        dict set values r_shunt [expr {$shunt - $ron - $wiring_ohm}]
         set resistors {}
         dict for {name value} $values {
             if {$value <= 0} {
@@ -368,7 +381,7 @@ proc gomatt::stage::size_pad {type bit ksw series_fingers design typical pad_los
             gomatt::pad::check_buildable $bit $name $value $unit $max_units
             dict set resistors $name [quantise $value $unit $max_units]
         }
-        set arm [expr {$ron + [dict get [resistor $typical [dict get $resistors r_shunt] 1g5] ohm]}]
+        set arm [expr {$ron + $wiring_ohm + [dict get [resistor $typical [dict get $resistors r_shunt] 1g5] ohm]}]
         set stage [dict create type $type bit $bit pad_loss $pad_loss ksw $ksw \
             ksw_built [expr {$ron / $arm}] series_fingers $series_fingers \
             shunt_fingers $shunt_fingers resistors $resistors \

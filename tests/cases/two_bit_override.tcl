@@ -30,6 +30,7 @@ set layout_factor {ron 1.129 c_on 1.118 c_off_dg 1.083 c_off_ds 1.962}
 
 # trunk wiring of a drawn stage at each port, from the extracted stages
 set stage_wiring {port_ohm 0.0 port_ff 0.0}
+set pad_wiring {series_chain_ohm 0.0 shunt_arm_ohm 0.0}
 
 # candidates
 set pads {pi tee bridged_t}

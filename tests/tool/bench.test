@@ -220,23 +220,28 @@ test bench-stage-compare {every held figure of every stage within tolerance} -bo
 
 # extracted stages
 
+# one 4 dB stage at three tags, the differences at 1g5 only, and at 0g5 the
+# listed tag, a difference of 2 dB in every figure
 proc extracted_result {bypass_difference return_difference} {
     set figures {bypass_loss 0.5 step 4.0 return_in_bypass 25.0 return_in_attenuate 35.0 return_out_bypass 25.0 return_out_attenuate 35.0
                  phase_bypass -2.0 phase_attenuate 1.0}
+    set shifted [dict map {key value} $figures {expr {$value + 2.0}}]
     set simulated [dict replace $figures bypass_loss [expr {0.5 + $bypass_difference}] return_out_attenuate [expr {35.0 + $return_difference}]]
-    dict create corner typical tags {1g5} stages {} decks {} seconds 0 \
-        tool [dict create 1g5 [dict create 4 $figures]] simulated [dict create 1g5 [dict create 4 $simulated]]
+    dict create corner typical tags {0g5 1g5 2g5} stages {} decks {} seconds 0 \
+        tool [dict create 0g5 [dict create 4 $figures] 1g5 [dict create 4 $figures] 2g5 [dict create 4 $figures]] \
+        simulated [dict create 0g5 [dict create 4 $shifted] 1g5 [dict create 4 $simulated] 2g5 [dict create 4 $figures]]
 }
 
-test bench-extracted-marks {a difference just past its limit is marked, one just inside is not} -body {
+test bench-extracted-marks {at the held tags a difference just past its limit is marked and one just inside is not, and the lowest tag is not held} -body {
     set design [gomatt::design::read $root/design/step_attenuator.tcl]
     set sources {netlists build/extracted/stage_*db.spice devices fits.tcl}
-    set inside [gomatt::bench::extracted_report [extracted_result 0.049 -0.49] $design $sources test]
-    set past [gomatt::bench::extracted_report [extracted_result 0.051 -0.51] $design $sources test]
-    list [regexp {Every difference is within its limit} $inside] [regexp {2 differences are past their limit} $past] \
-         [regexp {\| 4 \| bypass loss \(dB\) \| 0.500 \| 0.551 \| \+0.051 past 0.05 \|} $past] \
-         [regexp {\| 4 \| output return loss, attenuate \(dB\) \| 35.000 \| 34.490 \| -0.510 past 0.5 \|} $past]
-} -result {1 1 1 1}
+    set inside [gomatt::bench::extracted_report [extracted_result 0.099 -0.99] $design $sources test]
+    set past [gomatt::bench::extracted_report [extracted_result 0.101 -1.01] $design $sources test]
+    list [regexp {Every held difference is within its limit} $inside] [regexp {2 held differences are past their limit} $past] \
+         [regexp {\| 4 \| bypass loss \(dB\) \| 0.500 \| 0.601 \| \+0.101 past 0.1 \|} $past] \
+         [regexp {\| 4 \| output return loss, attenuate \(dB\) \| 35.000 \| 33.990 \| -1.010 past 1.0 \|} $past] \
+         [regexp {\| 4 \| step \(dB\) \| 4.000 \| 6.000 \| \+2.000 \|} $past]
+} -result {1 1 1 1 1}
 
 test bench-extracted-missing-netlist {a stage without its extracted netlist fails} -body {
     set design [gomatt::design::read $root/design/step_attenuator.tcl]

@@ -392,6 +392,20 @@ test choose-design-wiring-bad {stage wiring without port_ff, or below 0, fails} 
          [input_fault { gomatt::design::read [design_case negative_ohm $line "set stage_wiring {port_ohm -0.1 port_ff 0.0}"] }]
 } -match glob -result {{design file *: stage_wiring 'port_ohm 0.0' does not give exactly port_ohm and port_ff} {design file *: stage_wiring port_ohm '-0.1' is not a number of 0 or more}}
 
+test choose-design-pad-wiring-bad {pad wiring missing, short of a figure, odd, negative or text fails naming the setting} -body {
+    set line [lsearch -inline [split [read [open $design_file]] \n] {set pad_wiring *}]
+    list [input_fault { gomatt::design::read [design_case no_pad_wiring $line ""] }] \
+         [input_fault { gomatt::design::read [design_case pad_wiring_short $line "set pad_wiring {series_chain_ohm 1.0}"] }] \
+         [input_fault { gomatt::design::read [design_case pad_wiring_odd $line "set pad_wiring {series_chain_ohm 1.0 shunt_arm_ohm}"] }] \
+         [input_fault { gomatt::design::read [design_case pad_wiring_negative $line "set pad_wiring {series_chain_ohm 1.0 shunt_arm_ohm -0.5}"] }] \
+         [input_fault { gomatt::design::read [design_case pad_wiring_text $line "set pad_wiring {series_chain_ohm some shunt_arm_ohm 1.0}"] }]
+} -match glob -result {{design file * lacks 'pad_wiring'} {design file *: pad_wiring '*' does not give exactly series_chain_ohm and shunt_arm_ohm} {design file *: pad_wiring '*' does not give exactly series_chain_ohm and shunt_arm_ohm} {design file *: pad_wiring shunt_arm_ohm '-0.5' is not a number of 0 or more} {design file *: pad_wiring series_chain_ohm 'some' is not a number of 0 or more}}
+
+test choose-schematic-basis-pad-wiring {the schematic basis has no pad wiring, so its stages are the schematic's} -body {
+    set wired [dict replace $design pad_wiring {series_chain_ohm 9.0 shunt_arm_ohm 4.5}]
+    dict get [gomatt::choose::schematic_basis $wired] pad_wiring
+} -result {series_chain_ohm 0.0 shunt_arm_ohm 0.0}
+
 test choose-design-fingers-whole {a finger count that is not whole fails} -body {
     input_fault { gomatt::design::read [design_case half_finger "set max_fingers 64" "set max_fingers 63.5"] }
 } -match glob -result {design file *: max_fingers '63.5' is not a whole number}

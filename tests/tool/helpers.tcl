@@ -49,5 +49,6 @@ proc unit_design {design} {
     dict set design layout_factor {ron 1.0 c_on 1.0 c_off_dg 1.0 c_off_ds 1.0}
     dict set design extraction_pf 0.0
     dict set design stage_wiring {port_ohm 0.0 port_ff 0.0}
+    dict set design pad_wiring {series_chain_ohm 0.0 shunt_arm_ohm 0.0}
     return $design
 }

@@ -195,6 +195,50 @@ test stage-wiring-ff {0.5 pF of trunk at each port of a bypassed ideal stage is 
     agrees $figures $s11 $s21
 } -result {}
 
+# pad wiring
+
+# A symmetric pi of arm conductance g and series resistance r between 50 ohm
+# ports: A = D = 1 + r g, B = r, C = g (2 + r g), |S21| = 2 / (A + B/50 + 50 C + D)
+proc pi_step {g r} {
+    expr {20 * log10(((1 + $r * $g) * 2 + $r / 50.0 + 50 * $g * (2 + $r * $g)) / 2)}
+}
+
+test stage-pad-wiring-arm {5 ohm of wiring in each arm of an ideal 16 dB pi, step by hand} -body {
+    set wired [dict replace $design pad_wiring {series_chain_ohm 0.0 shunt_arm_ohm 5.0}]
+    set values [gomatt::pad::values pi 16 50]
+    set r_p [expr {round([dict get $values r_shunt] * 1000) / 1000.0}]
+    set r_s [expr {round([dict get $values r_series] * 1000) / 1000.0}]
+    set step [gomatt::stage::step [ideal_stage pi 16] [ideal_fit] 2g5 $wired]
+    list [format %.4f $step] [near $step [pi_step [expr {1.0 / ($r_p + 5.0)}] $r_s] 1e-4] \
+        [near [gomatt::stage::step [ideal_stage pi 16] [ideal_fit] 2g5 $design] 16.0 2e-4]
+} -result {15.5672 1 1}
+
+test stage-pad-wiring-chains {2 ohm on the series resistor's one chain, 3 ohm in each arm and none on the shunt resistor's chain} -body {
+    set wired [dict replace $design pad_wiring {series_chain_ohm 2.0 shunt_arm_ohm 3.0}]
+    set figures [gomatt::stage::figures [ideal_stage pi 6] attenuate [ideal_fit] 2g5 $wired]
+    lassign [hand::pi_s [hand::c [expr {1.0 / ($r_shunt + 3.0)}]] [hand::c [expr {$r_series + 2.0}]]] s11 s21
+    agrees $figures $s11 $s21
+} -result {}
+
+test stage-pad-wiring-chain-groups {each chain of each group takes its own wiring} -body {
+    set fit [dict create rppd_unit_ohm 100.0 rppd_unit_c_sub_ff {2g5 0.0}]
+    lassign [gomatt::stage::resistor_y $fit {{1 3} {4 2}} 2g5 10.0] y11 y12
+    # three 110 ohm chains and two 410 ohm chains in parallel
+    list [format %.6f [lindex $y11 0]] [format %.6f [lindex $y12 0]]
+} -result {0.032151 -0.032151}
+
+test stage-pad-wiring-bridged-t {a bridged-T: r_arm and r_bridge take the series chain figure, the shunt arm its own} -body {
+    set wired [dict replace $design pad_wiring {series_chain_ohm 2.0 shunt_arm_ohm 4.0}]
+    set stage [ideal_stage bridged_t 8]
+    set figures [gomatt::stage::figures $stage attenuate [ideal_fit] 2g5 $wired]
+    set values [dict map {name value} [gomatt::pad::values bridged_t 8 50] {expr {round($value * 1000) / 1000.0}}]
+    dict set values r_arm [expr {[dict get $values r_arm] + 2.0}]
+    dict set values r_bridge [expr {[dict get $values r_bridge] + 2.0}]
+    dict set values r_shunt [expr {[dict get $values r_shunt] + 4.0}]
+    lassign [gomatt::twoport::to_s [gomatt::twoport::pad bridged_t $values] 50] s11 s12 s21
+    agrees $figures $s11 $s21
+} -result {}
+
 # switch model
 
 test stage-switch-model-factors {table figures times each layout factor, conductances as swept} -body {
@@ -311,6 +355,21 @@ test stage-build-realised-ksw {K_SW built is the drawn Ron over the whole arm} -
     set drawn [dict get [gomatt::stage::resistor $fit [dict get $stage resistors r_shunt] 1g5] ohm]
     near [dict get $stage ksw_built] [expr {$ron / ($ron + $drawn)}] 1e-9
 } -result 1
+
+# R_P quantised twice within 0.5% of about 110 ohm, so the difference is held to 1 ohm
+test stage-pad-wiring-sizing {the sizing takes the arm wiring out of R_P, as it does Ron} -body {
+    set fit [swept_fit]
+    dict set fit rppd_unit_ohm 10.0
+    set wired [dict replace $design pad_wiring {series_chain_ohm 0.0 shunt_arm_ohm 5.0}]
+    set plain [gomatt::stage::build pi 6 0.25 8 $design $fit]
+    set stage [gomatt::stage::build pi 6 0.25 8 $wired $fit]
+    set ron [expr {120.0 / [dict get $stage shunt_fingers]}]
+    set drawn [dict get [gomatt::stage::resistor $fit [dict get $stage resistors r_shunt] 1g5] ohm]
+    set plain_drawn [dict get [gomatt::stage::resistor $fit [dict get $plain resistors r_shunt] 1g5] ohm]
+    list [expr {[dict get $stage shunt_fingers] == [dict get $plain shunt_fingers]}] [near [expr {$plain_drawn - $drawn}] 5.0 1.0] \
+        [near [dict get $stage ksw_built] [expr {$ron / ($ron + 5.0 + $drawn)}] 1e-9] \
+        [near [gomatt::stage::step $stage $fit 1g5 $wired] 6.0 0.01]
+} -result {1 1 1 1}
 
 # settling: 2 bias units of 1 kOhm on a 100 fF gate give tau = 0.2 ns
 

@@ -15,6 +15,8 @@ On a machine with the chip tools and the IHP SG13G2 kit under `$PDK_ROOT`:
 
 `design/step_attenuator.tcl` holds the bits, band, impedance, kit, switch finger, rppd units and budgets. `make sizing` runs the ngspice sweeps of sg13_lv_nmos (every count from 1 to 64 fingers) and rppd at seven corners (`tool/gomatt characterise`) and then chooses the pad, K_SW, switch widths and order of each stage (`tool/gomatt size`). It writes `build/sizing/step_attenuator.params.tcl` and the report `doc/sizing.md`, and prints every budget the result breaks. `make netlist` writes the whole block to `build/netlist/step_attenuator.spice` (`tool/gomatt netlist`), with the stages in their chosen order, a decoder row of kit cells and a bleed resistor of at least 20 kOhm from rf_in to VSS at every corner. `make docs` copies it to `netlist/`, where signoff holds it equal to the one just built. `make stage-compare` writes each chosen stage as a schematic of kit devices and holds the tool's stage model to ngspice on it (`tool/gomatt compare-stages`). `make prediction` holds the tool's typical prediction of the whole line (`tool/gomatt predict`) to the sparam bench on the schematic, and the tool's settling, input P1dB and decoder current at each corner (`tool/gomatt predict-block`) to the settle, p1db and supply benches, and adds both to the sizing report. Settling is held within 30% of the bench; the other two are shown beside it.
 
+The tool's model of a drawn stage adds to the schematic the switch's layout factors and two wiring settings of the design: stage_wiring, the trunk at each port, and pad_wiring, the ends of each chain of a series resistor and each shunt arm's path from its RF node to vss. Both are fitted to the extracted stages by `benches/stage_parasitics_study.tcl`, which also runs an extracted stage with one class of parasitic removed at a time, and `make stage-extracted` holds the model to the extracted stages within 0.1 dB in loss and step and 1 dB in return loss at 1.5 and 2.5 GHz.
+
 Each switch group's gate resistor is a chain of rppd bias units chosen by the tool from two conditions, isolation of the gate at 0.5 GHz and settling, and the device sweeps hold each finger count's gate through its own chain. The sizing report gives both conditions for every group.
 
 | Report | Contents |
