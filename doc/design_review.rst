@@ -21,12 +21,12 @@ The findings R1 to R7 came from a study of the gomatt architecture before any de
      - Every bypassed stage loses its own bypass loss with the same sign, so with ideal pads code 31 sits near -1.3 dB at tt and -2.0 dB at ss and 125 C.
      - high
      - Each pad is sized for its step plus its own bypass loss. The tool evaluates all 32 codes at the three corners and the crossings, sets K_SW for each bit, and holds the worst corner to 1.5 dB less a mismatch allowance.
-     - The sizing report, whose state error is predicted over all 32 codes at the three locked corners and four crossings, with the nominal loss of each code taken as the sum of its set bits. The tool also centres each bit's step over the corners, because sizing at tt alone left a crossing at 1.65 dB. The mismatch allowance is 0.1 dB since the first 40-sample Monte Carlo on the schematic. In the sizing of this commit (``make sizing``, doc/sizing.md) the prediction is 1.23 dB at the locked corners and 1.49 dB at fast_fet_wcs, over its 1.4 dB budget. The schematic figure of the row is in ``signoff/pending``. spec:state_error, spec:state_error_mismatch and the crossing study on the block are not built yet (pending rows of the same names).
+     - The sizing report, whose state error is predicted over all 32 codes at the three locked corners and four crossings, with the nominal loss of each code taken as the sum of its set bits. The tool also centres each bit's step over the corners, because sizing at tt alone left a crossing at 1.65 dB. The mismatch allowance is 0.1 dB since the first 40-sample Monte Carlo on the schematic. In the sizing of this commit (``make sizing``, doc/sizing.md) the prediction is 1.13 dB at the locked corners and 1.36 dB at fast_hot_low, within its 1.4 dB budget. The schematic figure of the row is in ``signoff/pending``. spec:state_error, spec:state_error_mismatch and the crossing study on the block are not built yet (pending rows of the same names).
    * - R3
      - On series switches load the line from both terminals (0.53 fF/um at tt, 0.60 fF/um at ss), so five 210 um switches alone take about 0.6 pF, and with shunt drains and rppd bodies the total at ss is 0.82 pF before wiring. Return loss at 2.5 GHz falls to about 10 dB.
      - high
      - The tool counts on series switches, off shunt drains, rppd bodies and a 0.1 pF extraction allowance, holds the total under 0.8 pF at ss, and gives each stage its own series width.
-     - The sizing report's capacitance inventory, with the extracted switch_array's layout factors. The extracted stages (``make stage-extracted``, doc/stage_extracted.md) carry about 15 fF and 0.4 ohm of trunk wiring at each port, which the tool now counts as stage wiring, so the allowance is cut to 0.02 pF for the top cell alone. In the sizing of this commit (``make sizing``, doc/sizing.md) the inventory is 0.845 pF at slow_hot, 0.150 pF of it stage wiring, and the predicted return loss there is 9.52 dB, short of the row. The stage layouts must lose capacitance before the top cell can meet it. The tool's test choose-inventory-hand holds the inventory's arithmetic to a hand sum on a small made-up stage (0.142 pF), not on the chosen line. spec:input_return_loss and spec:output_return_loss are not built yet (pending rows of the same names).
+     - The sizing report's capacitance inventory, with the extracted switch_array's layout factors. The extracted stages (``make stage-extracted``, doc/stage_extracted.md) carry about 17 fF and 0.45 ohm of trunk wiring at each port, which the tool counts as stage wiring, so the allowance is cut to 0.02 pF for the top cell alone. In the sizing of this commit (``make sizing``, doc/sizing.md) the inventory is 0.869 pF at slow_hot, 0.170 pF of it stage wiring, and the predicted return loss there is 9.24 dB, short of the row. The stage layouts must lose capacitance before the top cell can meet it. The tool's test choose-inventory-hand holds the inventory's arithmetic to a hand sum on a small made-up stage (0.142 pF), not on the chosen line. spec:input_return_loss and spec:output_return_loss are not built yet (pending rows of the same names).
    * - R4
      - Fingers drawn apart, each with its own source and drain ends, give about 0.72 fF/um off, and the reference-state return loss falls to 9.3 dB.
      - medium

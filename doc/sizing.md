@@ -9,11 +9,11 @@ Stages are listed in line order from rf_in. K_SW built is the shunt switch's dra
 
 | Bit (dB) | Pad | Sized for (dB) | K_SW aimed | K_SW built | Series switch | Shunt switch | Resistors |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| 4 | pi | 4.836 | 0.25 | 0.256 | 12 x 5.0 um | 3 x 5.0 um | r_shunt: 2 in parallel + 1 of 7 in series; r_series: 10 in parallel |
-| 8 | pi | 8.668 | 0.15 | 0.145 | 20 x 5.0 um | 9 x 5.0 um | r_shunt: 3 in parallel + 1 of 6 in series; r_series: 5 in parallel |
-| 16 | pi | 16.587 | 0.15 | 0.150 | 36 x 5.0 um | 14 x 5.0 um | r_shunt: 5 in parallel + 1 of 7 in series; r_series: 3 of 2 in series + 2 of 7 in series |
-| 1 | pi | 1.372 | 0.08 | 0.074 | 16 x 5.0 um | 3 x 5.0 um | r_shunt: 1 of 2 in series; r_series: 37 in parallel |
-| 2 | pi | 2.774 | 0.25 | 0.224 | 8 x 5.0 um | 2 x 5.0 um | r_shunt: 1 in parallel + 1 of 5 in series; r_series: 18 in parallel |
+| 2 | pi | 2.682 | 0.15 | 0.145 | 4 x 5.0 um | 3 x 5.0 um | r_shunt: 1 in parallel + 1 of 14 in series; r_series: 18 in parallel + 2 of 3 in series |
+| 8 | pi | 8.494 | 0.15 | 0.142 | 24 x 5.0 um | 9 x 5.0 um | r_shunt: 3 in parallel + 1 of 4 in series; r_series: 5 in parallel + 1 of 6 in series |
+| 16 | pi | 16.370 | 0.12 | 0.123 | 40 x 5.0 um | 17 x 5.0 um | r_shunt: 5 in parallel + 1 of 3 in series; r_series: 3 of 2 in series + 1 of 3 in series |
+| 4 | pi | 4.826 | 0.25 | 0.255 | 12 x 5.0 um | 3 x 5.0 um | r_shunt: 2 in parallel + 1 of 5 in series; r_series: 10 in parallel |
+| 1 | pi | 1.637 | 0.12 | 0.133 | 4 x 5.0 um | 2 x 5.0 um | r_shunt: 1 of 2 in series + 1 of 7 in series; r_series: 31 in parallel |
 
 ## Gate resistors
 
@@ -21,11 +21,11 @@ Each switch group's gate resistor is whole rppd bias units in series, the fewest
 
 | Bit (dB) | Series gate | Isolation | Series tau (ns) | Shunt gate | Isolation | Shunt tau (ns) | Settling (ns) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
+| 2 | 9 units, 69.8 kOhm | 4.9 | 2.85 | 9 units, 69.8 kOhm | 3.7 | 2.29 | 5.0 |
+| 8 | 3 units, 23.3 kOhm | 14.0 | 4.55 | 7 units, 54.3 kOhm | 10.2 | 4.30 | 10.1 |
+| 16 | 1 unit, 7.8 kOhm | 7.8 | 2.49 | 4 units, 31.0 kOhm | 13.0 | 4.36 | 11.8 |
 | 4 | 6 units, 46.5 kOhm | 12.6 | 4.76 | 9 units, 69.8 kOhm | 3.7 | 2.29 | 10.7 |
-| 8 | 3 units, 23.3 kOhm | 11.7 | 3.81 | 7 units, 54.3 kOhm | 10.2 | 4.30 | 10.2 |
-| 16 | 2 units, 15.5 kOhm | 14.1 | 4.51 | 5 units, 38.8 kOhm | 13.0 | 4.55 | 13.3 |
-| 1 | 4 units, 31.0 kOhm | 12.3 | 4.11 | 9 units, 69.8 kOhm | 3.7 | 2.29 | 5.2 |
-| 2 | 8 units, 62.1 kOhm | 9.4 | 4.46 | 9 units, 69.8 kOhm | 2.6 | 1.73 | 8.4 |
+| 1 | 9 units, 69.8 kOhm | 4.9 | 2.85 | 9 units, 69.8 kOhm | 2.6 | 1.73 | 3.5 |
 
 Isolation is the chain's impedance over the gate's reactance at 0.5 GHz, and the time constant is the chain's Elmore figure with its body capacitance, both at typical. A group whose isolation is under 10 was capped by its time constant, which may not pass a third of the settling limit over 3. The settling column is the worst over the budget corners.
 
@@ -35,37 +35,42 @@ Budgets: insertion loss at most 5.0 dB, return loss at least 10.0 dB, state erro
 
 | Corner | Insertion loss (dB) | Input return loss (dB) | Output return loss (dB) | State error (dB) | RMS state error (dB) | Phase spread (deg) |
 | --- | --- | --- | --- | --- | --- | --- |
-| typical | 3.30 | 10.09 | 10.10 | 0.94 | 0.62 | 18.3 |
-| slow_hot | 3.82 | 9.56 | 9.52 | 0.55 | 0.34 | 18.6 |
-| fast_cold | 3.05 | 10.40 | 10.42 | 1.23 | 0.82 | 18.2 |
-| slow_cold | 3.27 | 10.08 | 10.15 | 1.32 | 0.80 | 18.2 |
-| fast_hot_low | 3.72 | 9.75 | 9.60 | 1.23 | 0.67 | 18.7 |
-| slow_fet_bcs | 3.66 | 9.73 | 9.60 | 0.90 | 0.49 | 18.5 |
-| fast_fet_wcs | 3.15 | 10.27 | 10.36 | 1.49 | 0.90 | 18.5 |
+| typical | 3.74 | 9.73 | 9.74 | 0.91 | 0.54 | 20.6 |
+| slow_hot | 4.25 | 9.24 | 9.25 | 0.80 | 0.48 | 21.0 |
+| fast_cold | 3.46 | 10.03 | 10.04 | 1.13 | 0.72 | 20.4 |
+| slow_cold | 3.76 | 9.73 | 9.73 | 1.21 | 0.70 | 20.6 |
+| fast_hot_low | 4.06 | 9.40 | 9.41 | 1.36 | 0.74 | 20.8 |
+| slow_fet_bcs | 4.02 | 9.41 | 9.42 | 1.06 | 0.58 | 20.5 |
+| fast_fet_wcs | 3.64 | 9.88 | 9.88 | 1.35 | 0.79 | 21.1 |
 
 ## Capacitance to ground at slow_hot, code 0
 
 | Item | pF |
 | --- | --- |
-| on series switches | 0.326 |
-| off shunt switches | 0.223 |
-| rppd bodies | 0.126 |
-| stage wiring | 0.150 |
+| on series switches | 0.300 |
+| off shunt switches | 0.245 |
+| rppd bodies | 0.134 |
+| stage wiring | 0.170 |
 | extraction allowance | 0.020 |
-| total | 0.845 |
+| total | 0.869 |
 
 The budget is 0.80 pF.
 
 ## Broken budgets
 
-- input_return_loss at slow_hot: 9.564 dB against at least 10.000 dB
-- output_return_loss at slow_hot: 9.521 dB against at least 10.000 dB
-- input_return_loss at fast_hot_low: 9.746 dB against at least 10.000 dB
-- output_return_loss at fast_hot_low: 9.601 dB against at least 10.000 dB
-- input_return_loss at slow_fet_bcs: 9.725 dB against at least 10.000 dB
-- output_return_loss at slow_fet_bcs: 9.604 dB against at least 10.000 dB
-- state_error at fast_fet_wcs: 1.494 dB against at most 1.400 dB
-- capacitance at slow_hot: 0.845 pF against at most 0.800 pF
+- input_return_loss at typical: 9.734 dB against at least 10.000 dB
+- output_return_loss at typical: 9.742 dB against at least 10.000 dB
+- input_return_loss at slow_hot: 9.244 dB against at least 10.000 dB
+- output_return_loss at slow_hot: 9.247 dB against at least 10.000 dB
+- input_return_loss at slow_cold: 9.728 dB against at least 10.000 dB
+- output_return_loss at slow_cold: 9.734 dB against at least 10.000 dB
+- input_return_loss at fast_hot_low: 9.401 dB against at least 10.000 dB
+- output_return_loss at fast_hot_low: 9.408 dB against at least 10.000 dB
+- input_return_loss at slow_fet_bcs: 9.408 dB against at least 10.000 dB
+- output_return_loss at slow_fet_bcs: 9.422 dB against at least 10.000 dB
+- input_return_loss at fast_fet_wcs: 9.876 dB against at least 10.000 dB
+- output_return_loss at fast_fet_wcs: 9.881 dB against at least 10.000 dB
+- capacitance at slow_hot: 0.869 pF against at most 0.800 pF
 
 ## Margins
 
@@ -73,42 +78,29 @@ Each budget's worst figure over the budget corners and the band, and its margin 
 
 | Budget | Limit | Worst | At | Margin |
 | --- | --- | --- | --- | --- |
-| insertion_loss | at most 5.00 dB | 3.817 dB | slow_hot | +1.183 dB |
-| input_return_loss | at least 10.00 dB | 9.564 dB | slow_hot | -0.436 dB |
-| output_return_loss | at least 10.00 dB | 9.521 dB | slow_hot | -0.479 dB |
-| state_error | at most 1.40 dB | 1.494 dB | fast_fet_wcs | -0.094 dB |
-| capacitance | at most 0.80 pF | 0.845 pF | slow_hot | -0.045 pF |
+| insertion_loss | at most 5.00 dB | 4.246 dB | slow_hot | +0.754 dB |
+| input_return_loss | at least 10.00 dB | 9.244 dB | slow_hot | -0.756 dB |
+| output_return_loss | at least 10.00 dB | 9.247 dB | slow_hot | -0.753 dB |
+| state_error | at most 1.40 dB | 1.357 dB | fast_hot_low | +0.043 dB |
+| capacitance | at most 0.80 pF | 0.869 pF | slow_hot | -0.069 pF |
 
 ## Search
 
 The search starts from the first candidate of every bit. Each bit in turn, largest first, then takes whichever of its first 16 candidates gives the line the greatest least margin, until a pass changes nothing. The least margin is taken over every budget and budget corner in dB, with capacitance counted at 10 dB per pF. The order along the line is searched over all permutations at the start and again for the result.
 
-A trim then moves the step of one bit at a time by 0.08, 0.04 and 0.02 dB, rebuilds that stage from whole resistor units and keeps the move only where the rebuilt line's least margin rises. The trim was kept. It raised the least margin from -0.539 dB to -0.479 dB with step offsets of 4 dB +0.02 dB, 8 dB +0.00 dB, 16 dB +0.04 dB, 1 dB +0.00 dB, 2 dB +0.00 dB.
+A trim then moves the step of one bit at a time by 0.08, 0.04 and 0.02 dB, rebuilds that stage from whole resistor units and keeps the move only where the rebuilt line's least margin rises. The trim was kept. It raised the least margin from -0.874 dB to -0.756 dB with step offsets of 2 dB -0.22 dB, 8 dB +0.00 dB, 16 dB -0.04 dB, 4 dB +0.08 dB, 1 dB +0.00 dB.
 
 | Step | Candidate index by bit | Least margin (dB) | Broken budgets |
 | --- | --- | --- | --- |
-| 1 | 1 dB: 0, 2 dB: 0, 4 dB: 0, 8 dB: 0, 16 dB: 0 | -1.812 | 18 |
-| 2 | 1 dB: 0, 2 dB: 0, 4 dB: 0, 8 dB: 0, 16 dB: 1 | -1.427 | 17 |
-| 3 | 1 dB: 0, 2 dB: 0, 4 dB: 0, 8 dB: 0, 16 dB: 2 | -1.392 | 17 |
-| 4 | 1 dB: 0, 2 dB: 0, 4 dB: 0, 8 dB: 0, 16 dB: 9 | -1.335 | 17 |
-| 5 | 1 dB: 0, 2 dB: 0, 4 dB: 0, 8 dB: 8, 16 dB: 9 | -1.311 | 17 |
-| 6 | 1 dB: 0, 2 dB: 0, 4 dB: 0, 8 dB: 9, 16 dB: 9 | -1.237 | 16 |
-| 7 | 1 dB: 0, 2 dB: 0, 4 dB: 0, 8 dB: 13, 16 dB: 9 | -1.162 | 16 |
-| 8 | 1 dB: 0, 2 dB: 0, 4 dB: 1, 8 dB: 13, 16 dB: 9 | -1.082 | 16 |
-| 9 | 1 dB: 2, 2 dB: 0, 4 dB: 1, 8 dB: 13, 16 dB: 9 | -1.074 | 16 |
-| 10 | 1 dB: 3, 2 dB: 0, 4 dB: 1, 8 dB: 13, 16 dB: 9 | -1.038 | 16 |
-| 11 | 1 dB: 5, 2 dB: 0, 4 dB: 1, 8 dB: 13, 16 dB: 9 | -1.018 | 16 |
-| 12 | 1 dB: 7, 2 dB: 0, 4 dB: 1, 8 dB: 13, 16 dB: 9 | -1.016 | 16 |
-| 13 | 1 dB: 7, 2 dB: 0, 4 dB: 7, 8 dB: 13, 16 dB: 9 | -0.996 | 12 |
-| 14 | 1 dB: 3, 2 dB: 0, 4 dB: 7, 8 dB: 13, 16 dB: 9 | -0.955 | 11 |
-| 15 | 1 dB: 5, 2 dB: 0, 4 dB: 7, 8 dB: 13, 16 dB: 9 | -0.942 | 11 |
-| 16 | 1 dB: 6, 2 dB: 0, 4 dB: 7, 8 dB: 13, 16 dB: 9 | -0.910 | 11 |
-| 17 | 1 dB: 6, 2 dB: 0, 4 dB: 7, 8 dB: 13, 16 dB: 1 | -0.872 | 12 |
-| 18 | 1 dB: 6, 2 dB: 0, 4 dB: 7, 8 dB: 13, 16 dB: 2 | -0.853 | 11 |
-| 19 | 1 dB: 6, 2 dB: 0, 4 dB: 7, 8 dB: 0, 16 dB: 2 | -0.829 | 12 |
-| 20 | 1 dB: 6, 2 dB: 1, 4 dB: 7, 8 dB: 0, 16 dB: 2 | -0.539 | 8 |
+| 1 | 1 dB: 0, 2 dB: 0, 4 dB: 0, 8 dB: 0, 16 dB: 0 | -1.268 | 16 |
+| 2 | 1 dB: 0, 2 dB: 0, 4 dB: 0, 8 dB: 0, 16 dB: 3 | -1.232 | 17 |
+| 3 | 1 dB: 0, 2 dB: 0, 4 dB: 0, 8 dB: 0, 16 dB: 4 | -1.180 | 18 |
+| 4 | 1 dB: 0, 2 dB: 0, 4 dB: 0, 8 dB: 0, 16 dB: 6 | -1.123 | 16 |
+| 5 | 1 dB: 0, 2 dB: 0, 4 dB: 0, 8 dB: 1, 16 dB: 6 | -1.045 | 16 |
+| 6 | 1 dB: 0, 2 dB: 0, 4 dB: 2, 8 dB: 1, 16 dB: 6 | -0.887 | 15 |
+| 7 | 1 dB: 0, 2 dB: 1, 4 dB: 2, 8 dB: 1, 16 dB: 6 | -0.885 | 16 |
 
-The least margin of the result is -0.479 dB.
+The least margin of the result is -0.756 dB.
 
 ## Rows not predicted
 
@@ -122,586 +114,586 @@ A candidate is kept when, at every budget corner and over the band, its step err
 
 | Index | Pad | K_SW | Series fingers | Bypass loss (dB) | Step error (dB) | Return loss (dB) | Capacitance (pF) | Settling (ns) | Verdict |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | pi | 0.12 | 4 | 0.798 | 0.089 | 20.79 | 0.105 | 3.5 | refused: capacitance 0.105 pF over its 0.080 pF share |
-| 1 | pi | 0.25 | 4 | 0.800 | 0.096 | 20.69 | 0.112 | 3.5 | refused: capacitance 0.112 pF over its 0.080 pF share |
-| 2 | pi | 0.08 | 4 | 0.809 | 0.088 | 20.71 | 0.116 | 3.5 | refused: capacitance 0.116 pF over its 0.080 pF share |
-| 3 | pi | 0.12 | 8 | 0.666 | 0.084 | 21.79 | 0.126 | 5.6 | refused: capacitance 0.126 pF over its 0.080 pF share |
-| 4 | pi | 0.25 | 8 | 0.668 | 0.090 | 21.59 | 0.135 | 5.6 | refused: capacitance 0.135 pF over its 0.080 pF share |
-| 5 | pi | 0.08 | 8 | 0.686 | 0.090 | 21.64 | 0.141 | 5.6 | refused: capacitance 0.141 pF over its 0.080 pF share |
-| 6 | pi | 0.08 | 16 | 0.517 | 0.065 | 22.65 | 0.143 | 5.2 | refused: capacitance 0.143 pF over its 0.080 pF share |
-| 7 | pi | 0.12 | 12 | 0.597 | 0.083 | 22.09 | 0.151 | 6.0 | refused: capacitance 0.151 pF over its 0.080 pF share |
-| 8 | pi | 0.08 | 12 | 0.595 | 0.080 | 21.93 | 0.155 | 6.0 | refused: capacitance 0.155 pF over its 0.080 pF share |
-| 9 | pi | 0.12 | 16 | 0.524 | 0.069 | 22.21 | 0.158 | 5.2 | refused: capacitance 0.158 pF over its 0.080 pF share |
-| 10 | pi | 0.15 | 24 | 0.437 | 0.071 | 22.55 | 0.162 | 5.7 | refused: capacitance 0.162 pF over its 0.080 pF share |
-| 11 | bridged_t | 0.25 | 4 | 0.803 | 0.096 | 19.88 | 0.167 | 3.5 | refused: capacitance 0.167 pF over its 0.080 pF share |
-| 12 | bridged_t | 0.08 | 4 | 0.810 | 0.087 | 19.90 | 0.170 | 5.6 | refused: capacitance 0.170 pF over its 0.080 pF share |
-| 13 | pi | 0.25 | 12 | 0.620 | 0.103 | 21.66 | 0.171 | 6.0 | refused: capacitance 0.171 pF over its 0.080 pF share |
-| 14 | bridged_t | 0.15 | 4 | 0.808 | 0.090 | 19.83 | 0.172 | 3.5 | refused: capacitance 0.172 pF over its 0.080 pF share |
-| 15 | bridged_t | 0.12 | 8 | 0.670 | 0.076 | 20.64 | 0.177 | 5.6 | refused: capacitance 0.177 pF over its 0.080 pF share |
-| 16 | pi | 0.25 | 24 | 0.445 | 0.078 | 22.00 | 0.179 | 5.7 | refused: capacitance 0.179 pF over its 0.080 pF share |
-| 17 | bridged_t | 0.25 | 8 | 0.670 | 0.083 | 20.54 | 0.179 | 5.6 | refused: capacitance 0.179 pF over its 0.080 pF share |
-| 18 | pi | 0.15 | 16 | 0.543 | 0.092 | 21.70 | 0.179 | 5.2 | refused: capacitance 0.179 pF over its 0.080 pF share |
-| 19 | bridged_t | 0.15 | 8 | 0.671 | 0.080 | 20.57 | 0.180 | 5.6 | refused: capacitance 0.180 pF over its 0.080 pF share |
-| 20 | pi | 0.25 | 16 | 0.544 | 0.098 | 21.57 | 0.182 | 5.2 | refused: capacitance 0.182 pF over its 0.080 pF share |
-| 21 | bridged_t | 0.12 | 4 | 0.823 | 0.098 | 19.74 | 0.183 | 4.2 | refused: capacitance 0.183 pF over its 0.080 pF share |
-| 22 | pi | 0.08 | 24 | 0.456 | 0.061 | 21.86 | 0.186 | 5.7 | refused: capacitance 0.186 pF over its 0.080 pF share |
-| 23 | bridged_t | 0.12 | 12 | 0.583 | 0.072 | 20.90 | 0.188 | 6.0 | refused: capacitance 0.188 pF over its 0.080 pF share |
-| 24 | pi | 0.08 | 20 | 0.505 | 0.070 | 21.68 | 0.189 | 4.8 | refused: capacitance 0.189 pF over its 0.080 pF share |
-| 25 | pi | 0.12 | 24 | 0.457 | 0.073 | 21.73 | 0.190 | 5.7 | refused: capacitance 0.190 pF over its 0.080 pF share |
-| 26 | bridged_t | 0.25 | 12 | 0.587 | 0.085 | 20.78 | 0.191 | 6.0 | refused: capacitance 0.191 pF over its 0.080 pF share |
-| 27 | pi | 0.25 | 20 | 0.498 | 0.096 | 21.49 | 0.192 | 4.8 | refused: capacitance 0.192 pF over its 0.080 pF share |
-| 28 | pi | 0.15 | 20 | 0.503 | 0.080 | 21.54 | 0.193 | 4.8 | refused: capacitance 0.193 pF over its 0.080 pF share |
-| 29 | pi | 0.12 | 20 | 0.508 | 0.087 | 21.48 | 0.196 | 4.8 | refused: capacitance 0.196 pF over its 0.080 pF share |
-| 30 | bridged_t | 0.15 | 12 | 0.589 | 0.078 | 20.68 | 0.197 | 6.0 | refused: capacitance 0.197 pF over its 0.080 pF share |
-| 31 | bridged_t | 0.15 | 16 | 0.528 | 0.067 | 20.90 | 0.200 | 5.2 | refused: capacitance 0.200 pF over its 0.080 pF share |
-| 32 | bridged_t | 0.08 | 12 | 0.596 | 0.073 | 20.62 | 0.200 | 6.0 | refused: capacitance 0.200 pF over its 0.080 pF share |
-| 33 | pi | 0.15 | 28 | 0.438 | 0.087 | 21.55 | 0.201 | 4.4 | refused: capacitance 0.201 pF over its 0.080 pF share |
-| 34 | pi | 0.12 | 28 | 0.433 | 0.062 | 21.49 | 0.201 | 4.4 | refused: capacitance 0.201 pF over its 0.080 pF share |
-| 35 | bridged_t | 0.12 | 16 | 0.531 | 0.062 | 20.82 | 0.203 | 5.2 | refused: capacitance 0.203 pF over its 0.080 pF share |
-| 36 | pi | 0.15 | 32 | 0.403 | 0.077 | 21.36 | 0.206 | 5.0 | refused: capacitance 0.206 pF over its 0.080 pF share |
-| 37 | pi | 0.15 | 36 | 0.378 | 0.071 | 21.36 | 0.208 | 5.7 | refused: capacitance 0.208 pF over its 0.080 pF share |
-| 38 | bridged_t | 0.08 | 8 | 0.707 | 0.096 | 20.01 | 0.212 | 5.6 | refused: capacitance 0.212 pF over its 0.080 pF share |
-| 39 | bridged_t | 0.08 | 16 | 0.541 | 0.065 | 20.62 | 0.212 | 5.2 | refused: capacitance 0.212 pF over its 0.080 pF share |
-| 40 | pi | 0.08 | 32 | 0.414 | 0.059 | 21.26 | 0.212 | 5.0 | refused: capacitance 0.212 pF over its 0.080 pF share |
-| 41 | bridged_t | 0.25 | 16 | 0.538 | 0.083 | 20.48 | 0.215 | 5.2 | refused: capacitance 0.215 pF over its 0.080 pF share |
-| 42 | pi | 0.08 | 28 | 0.461 | 0.075 | 21.05 | 0.220 | 4.4 | refused: capacitance 0.220 pF over its 0.080 pF share |
-| 43 | bridged_t | 0.12 | 20 | 0.492 | 0.061 | 20.54 | 0.221 | 4.8 | refused: capacitance 0.221 pF over its 0.080 pF share |
-| 44 | pi | 0.12 | 32 | 0.418 | 0.073 | 20.97 | 0.221 | 5.0 | refused: capacitance 0.221 pF over its 0.080 pF share |
-| 45 | bridged_t | 0.25 | 20 | 0.492 | 0.081 | 20.52 | 0.221 | 4.8 | refused: capacitance 0.221 pF over its 0.080 pF share |
-| 46 | pi | 0.08 | 36 | 0.395 | 0.058 | 20.99 | 0.222 | 5.7 | refused: capacitance 0.222 pF over its 0.080 pF share |
-| 47 | bridged_t | 0.25 | 24 | 0.452 | 0.077 | 20.60 | 0.222 | 5.7 | refused: capacitance 0.222 pF over its 0.080 pF share |
-| 48 | bridged_t | 0.15 | 24 | 0.459 | 0.066 | 20.40 | 0.229 | 5.7 | refused: capacitance 0.229 pF over its 0.080 pF share |
-| 49 | bridged_t | 0.15 | 20 | 0.503 | 0.079 | 20.29 | 0.230 | 4.8 | refused: capacitance 0.230 pF over its 0.080 pF share |
-| 50 | bridged_t | 0.08 | 20 | 0.508 | 0.069 | 20.28 | 0.233 | 4.9 | refused: capacitance 0.233 pF over its 0.080 pF share |
-| 51 | pi | 0.12 | 36 | 0.407 | 0.064 | 20.55 | 0.236 | 5.7 | refused: capacitance 0.236 pF over its 0.080 pF share |
-| 52 | bridged_t | 0.12 | 24 | 0.465 | 0.064 | 20.20 | 0.238 | 5.7 | refused: capacitance 0.238 pF over its 0.080 pF share |
-| 53 | pi | 0.15 | 40 | 0.390 | 0.075 | 20.47 | 0.239 | 3.1 | refused: capacitance 0.239 pF over its 0.080 pF share |
-| 54 | pi | 0.08 | 40 | 0.401 | 0.063 | 20.47 | 0.241 | 3.1 | refused: capacitance 0.241 pF over its 0.080 pF share |
-| 55 | bridged_t | 0.25 | 28 | 0.441 | 0.077 | 20.00 | 0.247 | 4.4 | refused: capacitance 0.247 pF over its 0.080 pF share |
-| 56 | bridged_t | 0.15 | 28 | 0.441 | 0.066 | 19.96 | 0.248 | 4.4 | refused: capacitance 0.248 pF over its 0.080 pF share |
-| 57 | pi | 0.12 | 40 | 0.409 | 0.067 | 20.22 | 0.250 | 3.1 | refused: capacitance 0.250 pF over its 0.080 pF share |
-| 58 | bridged_t | 0.08 | 24 | 0.482 | 0.066 | 19.88 | 0.251 | 5.7 | refused: capacitance 0.251 pF over its 0.080 pF share |
-| 59 | bridged_t | 0.12 | 28 | 0.450 | 0.066 | 19.89 | 0.253 | 4.4 | refused: capacitance 0.253 pF over its 0.080 pF share |
-| 60 | bridged_t | 0.15 | 32 | 0.422 | 0.066 | 19.67 | 0.261 | 5.0 | refused: capacitance 0.261 pF over its 0.080 pF share |
-| 61 | bridged_t | 0.08 | 32 | 0.424 | 0.061 | 19.67 | 0.261 | 5.0 | refused: capacitance 0.261 pF over its 0.080 pF share |
-| 62 | bridged_t | 0.25 | 32 | 0.424 | 0.085 | 19.56 | 0.265 | 5.0 | refused: capacitance 0.265 pF over its 0.080 pF share |
-| 63 | bridged_t | 0.25 | 36 | 0.400 | 0.072 | 19.47 | 0.268 | 5.7 | refused: capacitance 0.268 pF over its 0.080 pF share |
-| 64 | bridged_t | 0.12 | 32 | 0.433 | 0.065 | 19.36 | 0.273 | 5.0 | refused: capacitance 0.273 pF over its 0.080 pF share |
-| 65 | bridged_t | 0.15 | 36 | 0.411 | 0.068 | 19.29 | 0.276 | 5.7 | refused: capacitance 0.276 pF over its 0.080 pF share |
-| 66 | bridged_t | 0.12 | 40 | 0.401 | 0.057 | 19.20 | 0.281 | 3.5 | refused: capacitance 0.281 pF over its 0.080 pF share |
-| 67 | bridged_t | 0.25 | 40 | 0.407 | 0.076 | 18.99 | 0.288 | 3.1 | refused: capacitance 0.288 pF over its 0.080 pF share |
-| 68 | bridged_t | 0.08 | 28 | 0.499 | 0.100 | 19.00 | 0.292 | 4.9 | refused: capacitance 0.292 pF over its 0.080 pF share |
-| 69 | bridged_t | 0.15 | 40 | 0.415 | 0.066 | 18.91 | 0.293 | 3.1 | refused: capacitance 0.293 pF over its 0.080 pF share |
-| 70 | bridged_t | 0.12 | 36 | 0.428 | 0.070 | 18.84 | 0.294 | 5.7 | refused: capacitance 0.294 pF over its 0.080 pF share |
-| 71 | bridged_t | 0.08 | 36 | 0.444 | 0.073 | 18.65 | 0.304 | 5.7 | refused: capacitance 0.304 pF over its 0.080 pF share |
-| 72 | bridged_t | 0.08 | 40 | 0.456 | 0.081 | 18.18 | 0.325 | 4.2 | refused: capacitance 0.325 pF over its 0.080 pF share |
-| 73 | tee | 0.08 | 4 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 74 | tee | 0.08 | 8 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 75 | tee | 0.08 | 12 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 76 | tee | 0.08 | 16 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 77 | tee | 0.08 | 20 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 78 | tee | 0.08 | 24 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 79 | tee | 0.08 | 28 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 80 | tee | 0.08 | 32 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 81 | tee | 0.08 | 36 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 82 | tee | 0.08 | 40 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 83 | tee | 0.12 | 4 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 84 | tee | 0.12 | 8 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 85 | tee | 0.12 | 12 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 86 | tee | 0.12 | 16 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 87 | tee | 0.12 | 20 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 88 | tee | 0.12 | 24 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 89 | tee | 0.12 | 28 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 90 | tee | 0.12 | 32 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 91 | tee | 0.12 | 36 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 92 | tee | 0.12 | 40 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 93 | tee | 0.15 | 4 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 94 | tee | 0.15 | 8 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 95 | tee | 0.15 | 12 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 96 | tee | 0.15 | 16 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 97 | tee | 0.15 | 20 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 98 | tee | 0.15 | 24 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 99 | tee | 0.15 | 28 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 100 | tee | 0.15 | 32 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 101 | tee | 0.15 | 36 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 102 | tee | 0.15 | 40 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 103 | tee | 0.25 | 4 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 104 | tee | 0.25 | 8 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 105 | tee | 0.25 | 12 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 106 | tee | 0.25 | 16 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 107 | tee | 0.25 | 20 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 108 | tee | 0.25 | 24 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 109 | tee | 0.25 | 28 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 110 | tee | 0.25 | 32 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 111 | tee | 0.25 | 36 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 112 | tee | 0.25 | 40 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 113 | pi | 0.15 | 4 | 0.798 | 0.089 | 20.79 | 0.105 | 3.5 | dropped: the same stage as index 0 |
-| 114 | pi | 0.15 | 8 | 0.666 | 0.084 | 21.79 | 0.126 | 5.6 | dropped: the same stage as index 3 |
-| 115 | pi | 0.15 | 12 | 0.597 | 0.083 | 22.09 | 0.151 | 6.0 | dropped: the same stage as index 7 |
-| 116 | pi | 0.25 | 28 | 0.438 | 0.087 | 21.55 | 0.201 | 4.4 | dropped: the same stage as index 33 |
-| 117 | pi | 0.25 | 32 | 0.403 | 0.077 | 21.36 | 0.206 | 5.0 | dropped: the same stage as index 36 |
-| 118 | pi | 0.25 | 36 | 0.378 | 0.071 | 21.36 | 0.208 | 5.7 | dropped: the same stage as index 37 |
-| 119 | pi | 0.25 | 40 | 0.390 | 0.075 | 20.47 | 0.239 | 3.1 | dropped: the same stage as index 53 |
+| 0 | pi | 0.12 | 4 | 0.815 | 0.090 | 20.63 | 0.105 | 3.5 | refused: capacitance 0.105 pF over its 0.080 pF share |
+| 1 | pi | 0.25 | 4 | 0.818 | 0.095 | 20.53 | 0.113 | 3.5 | refused: capacitance 0.113 pF over its 0.080 pF share |
+| 2 | pi | 0.12 | 8 | 0.680 | 0.083 | 21.60 | 0.129 | 5.6 | refused: capacitance 0.129 pF over its 0.080 pF share |
+| 3 | pi | 0.25 | 8 | 0.686 | 0.095 | 21.29 | 0.145 | 5.6 | refused: capacitance 0.145 pF over its 0.080 pF share |
+| 4 | pi | 0.08 | 8 | 0.703 | 0.094 | 21.45 | 0.146 | 5.6 | refused: capacitance 0.146 pF over its 0.080 pF share |
+| 5 | pi | 0.12 | 12 | 0.594 | 0.075 | 21.93 | 0.147 | 6.0 | refused: capacitance 0.147 pF over its 0.080 pF share |
+| 6 | pi | 0.08 | 16 | 0.530 | 0.062 | 22.39 | 0.148 | 5.2 | refused: capacitance 0.148 pF over its 0.080 pF share |
+| 7 | pi | 0.12 | 20 | 0.480 | 0.058 | 22.45 | 0.156 | 4.8 | refused: capacitance 0.156 pF over its 0.080 pF share |
+| 8 | pi | 0.08 | 4 | 0.857 | 0.125 | 20.23 | 0.157 | 3.5 | refused: capacitance 0.157 pF over its 0.080 pF share |
+| 9 | pi | 0.08 | 12 | 0.611 | 0.076 | 21.72 | 0.158 | 6.0 | refused: capacitance 0.158 pF over its 0.080 pF share |
+| 10 | bridged_t | 0.25 | 4 | 0.816 | 0.093 | 19.84 | 0.160 | 3.5 | refused: capacitance 0.160 pF over its 0.080 pF share |
+| 11 | pi | 0.25 | 20 | 0.492 | 0.080 | 22.13 | 0.167 | 4.8 | refused: capacitance 0.167 pF over its 0.080 pF share |
+| 12 | bridged_t | 0.12 | 4 | 0.827 | 0.084 | 19.70 | 0.172 | 4.2 | refused: capacitance 0.172 pF over its 0.080 pF share |
+| 13 | bridged_t | 0.15 | 4 | 0.828 | 0.089 | 19.65 | 0.175 | 3.5 | refused: capacitance 0.175 pF over its 0.080 pF share |
+| 14 | pi | 0.25 | 12 | 0.637 | 0.104 | 21.42 | 0.178 | 6.0 | refused: capacitance 0.178 pF over its 0.080 pF share |
+| 15 | bridged_t | 0.25 | 8 | 0.683 | 0.090 | 20.39 | 0.182 | 5.6 | refused: capacitance 0.182 pF over its 0.080 pF share |
+| 16 | pi | 0.25 | 16 | 0.557 | 0.094 | 21.41 | 0.185 | 5.2 | refused: capacitance 0.185 pF over its 0.080 pF share |
+| 17 | pi | 0.15 | 24 | 0.464 | 0.081 | 21.79 | 0.185 | 5.7 | refused: capacitance 0.185 pF over its 0.080 pF share |
+| 18 | pi | 0.08 | 20 | 0.511 | 0.073 | 21.64 | 0.188 | 4.8 | refused: capacitance 0.188 pF over its 0.080 pF share |
+| 19 | bridged_t | 0.08 | 4 | 0.846 | 0.098 | 19.49 | 0.191 | 5.6 | refused: capacitance 0.191 pF over its 0.080 pF share |
+| 20 | pi | 0.12 | 16 | 0.569 | 0.086 | 21.33 | 0.191 | 5.2 | refused: capacitance 0.191 pF over its 0.080 pF share |
+| 21 | bridged_t | 0.15 | 8 | 0.692 | 0.080 | 20.24 | 0.192 | 5.6 | refused: capacitance 0.192 pF over its 0.080 pF share |
+| 22 | pi | 0.12 | 24 | 0.470 | 0.066 | 21.47 | 0.196 | 5.7 | refused: capacitance 0.196 pF over its 0.080 pF share |
+| 23 | pi | 0.15 | 20 | 0.518 | 0.071 | 21.35 | 0.197 | 4.8 | refused: capacitance 0.197 pF over its 0.080 pF share |
+| 24 | bridged_t | 0.25 | 12 | 0.603 | 0.087 | 20.56 | 0.198 | 6.0 | refused: capacitance 0.198 pF over its 0.080 pF share |
+| 25 | pi | 0.15 | 32 | 0.406 | 0.073 | 21.56 | 0.198 | 5.0 | refused: capacitance 0.198 pF over its 0.080 pF share |
+| 26 | bridged_t | 0.08 | 8 | 0.705 | 0.086 | 20.13 | 0.201 | 5.6 | refused: capacitance 0.201 pF over its 0.080 pF share |
+| 27 | bridged_t | 0.15 | 12 | 0.606 | 0.073 | 20.49 | 0.201 | 6.0 | refused: capacitance 0.201 pF over its 0.080 pF share |
+| 28 | bridged_t | 0.12 | 12 | 0.609 | 0.076 | 20.49 | 0.202 | 6.0 | refused: capacitance 0.202 pF over its 0.080 pF share |
+| 29 | bridged_t | 0.12 | 8 | 0.705 | 0.095 | 19.98 | 0.206 | 5.6 | refused: capacitance 0.206 pF over its 0.080 pF share |
+| 30 | pi | 0.08 | 24 | 0.485 | 0.074 | 21.25 | 0.207 | 5.7 | refused: capacitance 0.207 pF over its 0.080 pF share |
+| 31 | pi | 0.15 | 28 | 0.454 | 0.084 | 21.26 | 0.209 | 4.4 | refused: capacitance 0.209 pF over its 0.080 pF share |
+| 32 | bridged_t | 0.08 | 12 | 0.619 | 0.078 | 20.32 | 0.211 | 6.0 | refused: capacitance 0.211 pF over its 0.080 pF share |
+| 33 | bridged_t | 0.12 | 16 | 0.544 | 0.066 | 20.52 | 0.212 | 5.2 | refused: capacitance 0.212 pF over its 0.080 pF share |
+| 34 | bridged_t | 0.25 | 16 | 0.549 | 0.087 | 20.37 | 0.217 | 5.2 | refused: capacitance 0.217 pF over its 0.080 pF share |
+| 35 | bridged_t | 0.08 | 16 | 0.555 | 0.066 | 20.41 | 0.218 | 5.2 | refused: capacitance 0.218 pF over its 0.080 pF share |
+| 36 | bridged_t | 0.15 | 20 | 0.502 | 0.066 | 20.51 | 0.219 | 4.8 | refused: capacitance 0.219 pF over its 0.080 pF share |
+| 37 | pi | 0.12 | 32 | 0.430 | 0.064 | 20.82 | 0.224 | 5.0 | refused: capacitance 0.224 pF over its 0.080 pF share |
+| 38 | pi | 0.08 | 28 | 0.474 | 0.079 | 20.90 | 0.224 | 4.4 | refused: capacitance 0.224 pF over its 0.080 pF share |
+| 39 | pi | 0.15 | 36 | 0.400 | 0.077 | 20.75 | 0.226 | 5.7 | refused: capacitance 0.226 pF over its 0.080 pF share |
+| 40 | bridged_t | 0.12 | 20 | 0.506 | 0.061 | 20.32 | 0.227 | 4.8 | refused: capacitance 0.227 pF over its 0.080 pF share |
+| 41 | bridged_t | 0.25 | 20 | 0.506 | 0.080 | 20.29 | 0.227 | 4.8 | refused: capacitance 0.227 pF over its 0.080 pF share |
+| 42 | bridged_t | 0.25 | 24 | 0.465 | 0.076 | 20.37 | 0.228 | 5.7 | refused: capacitance 0.228 pF over its 0.080 pF share |
+| 43 | bridged_t | 0.15 | 16 | 0.560 | 0.078 | 20.13 | 0.229 | 5.2 | refused: capacitance 0.229 pF over its 0.080 pF share |
+| 44 | pi | 0.08 | 32 | 0.439 | 0.072 | 20.74 | 0.229 | 5.0 | refused: capacitance 0.229 pF over its 0.080 pF share |
+| 45 | bridged_t | 0.15 | 24 | 0.471 | 0.067 | 20.20 | 0.235 | 5.7 | refused: capacitance 0.235 pF over its 0.080 pF share |
+| 46 | pi | 0.12 | 28 | 0.485 | 0.091 | 20.56 | 0.236 | 4.4 | refused: capacitance 0.236 pF over its 0.080 pF share |
+| 47 | pi | 0.12 | 40 | 0.399 | 0.056 | 20.51 | 0.237 | 3.1 | refused: capacitance 0.237 pF over its 0.080 pF share |
+| 48 | bridged_t | 0.08 | 20 | 0.522 | 0.068 | 20.06 | 0.239 | 4.9 | refused: capacitance 0.239 pF over its 0.080 pF share |
+| 49 | pi | 0.15 | 40 | 0.400 | 0.076 | 20.37 | 0.241 | 3.1 | refused: capacitance 0.241 pF over its 0.080 pF share |
+| 50 | pi | 0.12 | 36 | 0.421 | 0.069 | 20.32 | 0.243 | 5.7 | refused: capacitance 0.243 pF over its 0.080 pF share |
+| 51 | bridged_t | 0.12 | 24 | 0.478 | 0.064 | 19.98 | 0.244 | 5.7 | refused: capacitance 0.244 pF over its 0.080 pF share |
+| 52 | bridged_t | 0.15 | 28 | 0.451 | 0.070 | 19.89 | 0.250 | 4.4 | refused: capacitance 0.250 pF over its 0.080 pF share |
+| 53 | bridged_t | 0.12 | 28 | 0.462 | 0.067 | 19.71 | 0.258 | 4.4 | refused: capacitance 0.258 pF over its 0.080 pF share |
+| 54 | pi | 0.08 | 36 | 0.454 | 0.092 | 19.98 | 0.260 | 5.7 | refused: capacitance 0.260 pF over its 0.080 pF share |
+| 55 | bridged_t | 0.08 | 24 | 0.513 | 0.082 | 19.68 | 0.263 | 5.7 | refused: capacitance 0.263 pF over its 0.080 pF share |
+| 56 | bridged_t | 0.25 | 28 | 0.463 | 0.087 | 19.52 | 0.264 | 4.4 | refused: capacitance 0.264 pF over its 0.080 pF share |
+| 57 | bridged_t | 0.15 | 32 | 0.434 | 0.069 | 19.54 | 0.265 | 5.0 | refused: capacitance 0.265 pF over its 0.080 pF share |
+| 58 | bridged_t | 0.25 | 36 | 0.410 | 0.072 | 19.38 | 0.270 | 5.7 | refused: capacitance 0.270 pF over its 0.080 pF share |
+| 59 | bridged_t | 0.12 | 32 | 0.444 | 0.065 | 19.25 | 0.276 | 5.0 | refused: capacitance 0.276 pF over its 0.080 pF share |
+| 60 | bridged_t | 0.08 | 36 | 0.418 | 0.061 | 19.23 | 0.277 | 5.7 | refused: capacitance 0.277 pF over its 0.080 pF share |
+| 61 | pi | 0.08 | 40 | 0.462 | 0.093 | 19.52 | 0.279 | 3.1 | refused: capacitance 0.279 pF over its 0.080 pF share |
+| 62 | bridged_t | 0.15 | 36 | 0.423 | 0.067 | 19.12 | 0.282 | 5.7 | refused: capacitance 0.282 pF over its 0.080 pF share |
+| 63 | bridged_t | 0.12 | 40 | 0.412 | 0.056 | 19.10 | 0.284 | 3.5 | refused: capacitance 0.284 pF over its 0.080 pF share |
+| 64 | bridged_t | 0.25 | 32 | 0.451 | 0.087 | 19.02 | 0.284 | 5.0 | refused: capacitance 0.284 pF over its 0.080 pF share |
+| 65 | bridged_t | 0.25 | 40 | 0.412 | 0.074 | 19.02 | 0.286 | 3.1 | refused: capacitance 0.286 pF over its 0.080 pF share |
+| 66 | bridged_t | 0.08 | 28 | 0.499 | 0.088 | 18.98 | 0.290 | 4.9 | refused: capacitance 0.290 pF over its 0.080 pF share |
+| 67 | bridged_t | 0.15 | 40 | 0.425 | 0.067 | 18.83 | 0.295 | 3.1 | refused: capacitance 0.295 pF over its 0.080 pF share |
+| 68 | bridged_t | 0.12 | 36 | 0.462 | 0.081 | 18.90 | 0.299 | 5.7 | refused: capacitance 0.299 pF over its 0.080 pF share |
+| 69 | bridged_t | 0.08 | 32 | 0.488 | 0.099 | 18.53 | 0.309 | 5.0 | refused: capacitance 0.309 pF over its 0.080 pF share |
+| 70 | bridged_t | 0.08 | 40 | 0.469 | 0.080 | 18.03 | 0.331 | 4.2 | refused: capacitance 0.331 pF over its 0.080 pF share |
+| 71 | tee | 0.08 | 4 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 72 | tee | 0.08 | 8 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 73 | tee | 0.08 | 12 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 74 | tee | 0.08 | 16 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 75 | tee | 0.08 | 20 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 76 | tee | 0.08 | 24 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 77 | tee | 0.08 | 28 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 78 | tee | 0.08 | 32 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 79 | tee | 0.08 | 36 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 80 | tee | 0.08 | 40 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 81 | tee | 0.12 | 4 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 82 | tee | 0.12 | 8 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 83 | tee | 0.12 | 12 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 84 | tee | 0.12 | 16 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 85 | tee | 0.12 | 20 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 86 | tee | 0.12 | 24 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 87 | tee | 0.12 | 28 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 88 | tee | 0.12 | 32 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 89 | tee | 0.12 | 36 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 90 | tee | 0.12 | 40 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 91 | tee | 0.15 | 4 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 92 | tee | 0.15 | 8 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 93 | tee | 0.15 | 12 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 94 | tee | 0.15 | 16 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 95 | tee | 0.15 | 20 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 96 | tee | 0.15 | 24 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 97 | tee | 0.15 | 28 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 98 | tee | 0.15 | 32 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 99 | tee | 0.15 | 36 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 100 | tee | 0.15 | 40 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 101 | tee | 0.25 | 4 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 102 | tee | 0.25 | 8 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 103 | tee | 0.25 | 12 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 104 | tee | 0.25 | 16 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 105 | tee | 0.25 | 20 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 106 | tee | 0.25 | 24 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 107 | tee | 0.25 | 28 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 108 | tee | 0.25 | 32 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 109 | tee | 0.25 | 36 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 110 | tee | 0.25 | 40 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 111 | pi | 0.15 | 4 | 0.815 | 0.090 | 20.63 | 0.105 | 3.5 | dropped: the same stage as index 0 |
+| 112 | pi | 0.15 | 8 | 0.680 | 0.083 | 21.60 | 0.129 | 5.6 | dropped: the same stage as index 2 |
+| 113 | pi | 0.15 | 12 | 0.594 | 0.075 | 21.93 | 0.147 | 6.0 | dropped: the same stage as index 5 |
+| 114 | pi | 0.25 | 24 | 0.464 | 0.081 | 21.79 | 0.185 | 5.7 | dropped: the same stage as index 17 |
+| 115 | pi | 0.15 | 16 | 0.569 | 0.086 | 21.33 | 0.191 | 5.2 | dropped: the same stage as index 20 |
+| 116 | pi | 0.25 | 32 | 0.406 | 0.073 | 21.56 | 0.198 | 5.0 | dropped: the same stage as index 25 |
+| 117 | pi | 0.25 | 28 | 0.454 | 0.084 | 21.26 | 0.209 | 4.4 | dropped: the same stage as index 31 |
+| 118 | pi | 0.25 | 36 | 0.400 | 0.077 | 20.75 | 0.226 | 5.7 | dropped: the same stage as index 39 |
+| 119 | pi | 0.25 | 40 | 0.400 | 0.076 | 20.37 | 0.241 | 3.1 | dropped: the same stage as index 49 |
 
 ### 2 dB (step error share 0.20 dB, capacitance share 0.080 pF)
 
 | Index | Pad | K_SW | Series fingers | Bypass loss (dB) | Step error (dB) | Return loss (dB) | Capacitance (pF) | Settling (ns) | Verdict |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | pi | 0.25 | 4 | 1.179 | 0.153 | 17.90 | 0.086 | 5.3 | refused: capacitance 0.086 pF over its 0.080 pF share |
-| 1 | pi | 0.25 | 8 | 0.908 | 0.160 | 19.83 | 0.100 | 8.4 | refused: capacitance 0.100 pF over its 0.080 pF share |
-| 2 | pi | 0.08 | 8 | 0.917 | 0.128 | 19.77 | 0.121 | 8.3 | refused: capacitance 0.121 pF over its 0.080 pF share |
-| 3 | pi | 0.25 | 12 | 0.751 | 0.147 | 20.92 | 0.123 | 8.5 | refused: capacitance 0.123 pF over its 0.080 pF share |
-| 4 | pi | 0.15 | 8 | 0.915 | 0.127 | 19.72 | 0.123 | 8.3 | refused: capacitance 0.123 pF over its 0.080 pF share |
-| 5 | pi | 0.08 | 4 | 1.208 | 0.141 | 17.80 | 0.125 | 5.3 | refused: capacitance 0.125 pF over its 0.080 pF share |
-| 6 | tee | 0.25 | 4 | 1.161 | 0.155 | 17.78 | 0.128 | 5.3 | refused: capacitance 0.128 pF over its 0.080 pF share |
-| 7 | pi | 0.12 | 4 | 1.202 | 0.152 | 17.73 | 0.128 | 5.3 | refused: capacitance 0.128 pF over its 0.080 pF share |
-| 8 | tee | 0.12 | 4 | 1.164 | 0.133 | 17.74 | 0.140 | 5.9 | refused: capacitance 0.140 pF over its 0.080 pF share |
-| 9 | pi | 0.25 | 16 | 0.657 | 0.144 | 21.48 | 0.142 | 6.9 | refused: capacitance 0.142 pF over its 0.080 pF share |
-| 10 | tee | 0.15 | 4 | 1.174 | 0.141 | 17.68 | 0.148 | 6.4 | refused: capacitance 0.148 pF over its 0.080 pF share |
-| 11 | tee | 0.12 | 8 | 0.897 | 0.121 | 19.40 | 0.151 | 8.2 | refused: capacitance 0.151 pF over its 0.080 pF share |
-| 12 | pi | 0.12 | 8 | 0.966 | 0.148 | 19.77 | 0.151 | 8.4 | refused: capacitance 0.151 pF over its 0.080 pF share |
-| 13 | tee | 0.15 | 8 | 0.899 | 0.123 | 19.33 | 0.153 | 8.2 | refused: capacitance 0.153 pF over its 0.080 pF share |
-| 14 | pi | 0.08 | 12 | 0.772 | 0.115 | 20.56 | 0.154 | 8.4 | refused: capacitance 0.154 pF over its 0.080 pF share |
-| 15 | pi | 0.15 | 4 | 1.220 | 0.172 | 17.57 | 0.157 | 5.3 | refused: capacitance 0.157 pF over its 0.080 pF share |
-| 16 | tee | 0.25 | 8 | 0.903 | 0.153 | 19.26 | 0.158 | 8.2 | refused: capacitance 0.158 pF over its 0.080 pF share |
-| 17 | bridged_t | 0.25 | 4 | 1.175 | 0.143 | 17.59 | 0.158 | 5.8 | refused: capacitance 0.158 pF over its 0.080 pF share |
-| 18 | tee | 0.08 | 4 | 1.187 | 0.142 | 17.65 | 0.159 | 6.0 | refused: capacitance 0.159 pF over its 0.080 pF share |
-| 19 | pi | 0.25 | 28 | 0.485 | 0.145 | 22.33 | 0.159 | 5.1 | refused: capacitance 0.159 pF over its 0.080 pF share |
-| 20 | tee | 0.25 | 12 | 0.752 | 0.141 | 20.25 | 0.160 | 8.4 | refused: capacitance 0.160 pF over its 0.080 pF share |
-| 21 | pi | 0.12 | 12 | 0.780 | 0.123 | 20.34 | 0.165 | 8.5 | refused: capacitance 0.165 pF over its 0.080 pF share |
-| 22 | tee | 0.15 | 12 | 0.755 | 0.118 | 20.15 | 0.169 | 8.4 | refused: capacitance 0.169 pF over its 0.080 pF share |
-| 23 | tee | 0.25 | 16 | 0.651 | 0.165 | 20.71 | 0.172 | 6.9 | refused: capacitance 0.172 pF over its 0.080 pF share |
-| 24 | pi | 0.25 | 20 | 0.593 | 0.136 | 21.28 | 0.172 | 6.1 | refused: capacitance 0.172 pF over its 0.080 pF share |
-| 25 | pi | 0.15 | 12 | 0.784 | 0.130 | 20.16 | 0.174 | 8.5 | refused: capacitance 0.174 pF over its 0.080 pF share |
-| 26 | bridged_t | 0.12 | 4 | 1.191 | 0.145 | 17.50 | 0.176 | 5.9 | refused: capacitance 0.176 pF over its 0.080 pF share |
-| 27 | tee | 0.15 | 16 | 0.654 | 0.114 | 20.57 | 0.180 | 6.8 | refused: capacitance 0.180 pF over its 0.080 pF share |
-| 28 | bridged_t | 0.15 | 4 | 1.187 | 0.147 | 17.46 | 0.180 | 5.9 | refused: capacitance 0.180 pF over its 0.080 pF share |
-| 29 | pi | 0.12 | 20 | 0.603 | 0.125 | 21.11 | 0.182 | 6.0 | refused: capacitance 0.182 pF over its 0.080 pF share |
-| 30 | tee | 0.08 | 8 | 0.930 | 0.120 | 19.08 | 0.183 | 8.2 | refused: capacitance 0.183 pF over its 0.080 pF share |
-| 31 | pi | 0.12 | 16 | 0.682 | 0.133 | 20.66 | 0.183 | 6.9 | refused: capacitance 0.183 pF over its 0.080 pF share |
-| 32 | pi | 0.08 | 20 | 0.610 | 0.099 | 21.15 | 0.183 | 6.0 | refused: capacitance 0.183 pF over its 0.080 pF share |
-| 33 | pi | 0.12 | 28 | 0.497 | 0.103 | 21.61 | 0.184 | 5.1 | refused: capacitance 0.184 pF over its 0.080 pF share |
-| 34 | tee | 0.15 | 20 | 0.582 | 0.119 | 20.93 | 0.184 | 6.0 | refused: capacitance 0.184 pF over its 0.080 pF share |
-| 35 | bridged_t | 0.25 | 12 | 0.763 | 0.142 | 19.81 | 0.186 | 8.4 | refused: capacitance 0.186 pF over its 0.080 pF share |
-| 36 | pi | 0.08 | 16 | 0.689 | 0.131 | 20.66 | 0.187 | 6.9 | refused: capacitance 0.187 pF over its 0.080 pF share |
-| 37 | tee | 0.12 | 12 | 0.786 | 0.125 | 20.05 | 0.187 | 8.4 | refused: capacitance 0.187 pF over its 0.080 pF share |
-| 38 | pi | 0.12 | 24 | 0.546 | 0.115 | 21.26 | 0.188 | 6.9 | refused: capacitance 0.188 pF over its 0.080 pF share |
-| 39 | bridged_t | 0.08 | 4 | 1.209 | 0.157 | 17.44 | 0.191 | 5.7 | refused: capacitance 0.191 pF over its 0.080 pF share |
-| 40 | bridged_t | 0.12 | 8 | 0.928 | 0.138 | 18.91 | 0.193 | 8.2 | refused: capacitance 0.193 pF over its 0.080 pF share |
-| 41 | tee | 0.08 | 12 | 0.773 | 0.109 | 19.73 | 0.196 | 8.4 | refused: capacitance 0.196 pF over its 0.080 pF share |
-| 42 | bridged_t | 0.15 | 16 | 0.664 | 0.116 | 20.24 | 0.196 | 6.8 | refused: capacitance 0.196 pF over its 0.080 pF share |
-| 43 | tee | 0.25 | 24 | 0.530 | 0.154 | 20.89 | 0.197 | 6.8 | refused: capacitance 0.197 pF over its 0.080 pF share |
-| 44 | tee | 0.12 | 16 | 0.666 | 0.111 | 20.25 | 0.197 | 6.8 | refused: capacitance 0.197 pF over its 0.080 pF share |
-| 45 | pi | 0.08 | 24 | 0.559 | 0.098 | 21.10 | 0.197 | 6.9 | refused: capacitance 0.197 pF over its 0.080 pF share |
-| 46 | tee | 0.08 | 16 | 0.670 | 0.101 | 20.23 | 0.199 | 6.8 | refused: capacitance 0.199 pF over its 0.080 pF share |
-| 47 | pi | 0.15 | 32 | 0.468 | 0.103 | 21.32 | 0.199 | 5.6 | refused: capacitance 0.199 pF over its 0.080 pF share |
-| 48 | bridged_t | 0.25 | 16 | 0.667 | 0.139 | 20.15 | 0.199 | 6.9 | refused: capacitance 0.199 pF over its 0.080 pF share |
-| 49 | bridged_t | 0.25 | 20 | 0.591 | 0.136 | 20.52 | 0.201 | 6.0 | refused: capacitance 0.201 pF over its 0.080 pF share |
-| 50 | bridged_t | 0.25 | 8 | 0.936 | 0.165 | 18.70 | 0.202 | 8.3 | refused: capacitance 0.202 pF over its 0.080 pF share |
-| 51 | bridged_t | 0.12 | 12 | 0.771 | 0.113 | 19.53 | 0.203 | 8.4 | refused: capacitance 0.203 pF over its 0.080 pF share |
-| 52 | bridged_t | 0.15 | 12 | 0.781 | 0.120 | 19.42 | 0.211 | 8.4 | refused: capacitance 0.211 pF over its 0.080 pF share |
-| 53 | pi | 0.12 | 32 | 0.475 | 0.115 | 20.92 | 0.213 | 5.5 | refused: capacitance 0.213 pF over its 0.080 pF share |
-| 54 | bridged_t | 0.08 | 12 | 0.790 | 0.121 | 19.48 | 0.213 | 8.4 | refused: capacitance 0.213 pF over its 0.080 pF share |
-| 55 | tee | 0.25 | 28 | 0.495 | 0.154 | 20.66 | 0.213 | 5.1 | refused: capacitance 0.213 pF over its 0.080 pF share |
-| 56 | bridged_t | 0.12 | 16 | 0.680 | 0.111 | 19.90 | 0.214 | 6.8 | refused: capacitance 0.214 pF over its 0.080 pF share |
-| 57 | tee | 0.12 | 20 | 0.602 | 0.113 | 20.24 | 0.214 | 6.0 | refused: capacitance 0.214 pF over its 0.080 pF share |
-| 58 | tee | 0.08 | 20 | 0.606 | 0.102 | 20.25 | 0.215 | 6.0 | refused: capacitance 0.215 pF over its 0.080 pF share |
-| 59 | tee | 0.25 | 20 | 0.600 | 0.166 | 20.16 | 0.215 | 6.0 | refused: capacitance 0.215 pF over its 0.080 pF share |
-| 60 | pi | 0.25 | 32 | 0.477 | 0.131 | 20.77 | 0.218 | 5.6 | refused: capacitance 0.218 pF over its 0.080 pF share |
-| 61 | bridged_t | 0.15 | 8 | 0.935 | 0.129 | 18.43 | 0.219 | 8.2 | refused: capacitance 0.219 pF over its 0.080 pF share |
-| 62 | bridged_t | 0.08 | 16 | 0.689 | 0.100 | 19.82 | 0.220 | 6.8 | refused: capacitance 0.220 pF over its 0.080 pF share |
-| 63 | bridged_t | 0.08 | 8 | 0.960 | 0.158 | 18.63 | 0.221 | 8.2 | refused: capacitance 0.221 pF over its 0.080 pF share |
-| 64 | bridged_t | 0.12 | 20 | 0.605 | 0.115 | 20.06 | 0.222 | 5.9 | refused: capacitance 0.222 pF over its 0.080 pF share |
-| 65 | pi | 0.08 | 32 | 0.492 | 0.091 | 20.70 | 0.223 | 5.6 | refused: capacitance 0.223 pF over its 0.080 pF share |
-| 66 | tee | 0.12 | 28 | 0.505 | 0.113 | 20.40 | 0.224 | 5.6 | refused: capacitance 0.224 pF over its 0.080 pF share |
-| 67 | bridged_t | 0.15 | 24 | 0.549 | 0.107 | 20.17 | 0.225 | 6.8 | refused: capacitance 0.225 pF over its 0.080 pF share |
-| 68 | tee | 0.25 | 32 | 0.465 | 0.145 | 20.43 | 0.226 | 5.5 | refused: capacitance 0.226 pF over its 0.080 pF share |
-| 69 | tee | 0.15 | 24 | 0.546 | 0.121 | 20.11 | 0.227 | 6.8 | refused: capacitance 0.227 pF over its 0.080 pF share |
-| 70 | bridged_t | 0.15 | 20 | 0.611 | 0.117 | 19.93 | 0.227 | 6.0 | refused: capacitance 0.227 pF over its 0.080 pF share |
-| 71 | pi | 0.08 | 36 | 0.454 | 0.085 | 20.56 | 0.229 | 6.0 | refused: capacitance 0.229 pF over its 0.080 pF share |
-| 72 | tee | 0.15 | 28 | 0.504 | 0.114 | 20.24 | 0.229 | 5.1 | refused: capacitance 0.229 pF over its 0.080 pF share |
-| 73 | bridged_t | 0.25 | 24 | 0.551 | 0.135 | 20.03 | 0.231 | 6.8 | refused: capacitance 0.231 pF over its 0.080 pF share |
-| 74 | tee | 0.08 | 24 | 0.557 | 0.100 | 20.08 | 0.231 | 6.8 | refused: capacitance 0.231 pF over its 0.080 pF share |
-| 75 | pi | 0.25 | 24 | 0.574 | 0.145 | 20.11 | 0.232 | 6.9 | refused: capacitance 0.232 pF over its 0.080 pF share |
-| 76 | tee | 0.12 | 24 | 0.554 | 0.102 | 20.01 | 0.232 | 6.9 | refused: capacitance 0.232 pF over its 0.080 pF share |
-| 77 | tee | 0.12 | 32 | 0.470 | 0.097 | 20.23 | 0.234 | 5.5 | refused: capacitance 0.234 pF over its 0.080 pF share |
-| 78 | bridged_t | 0.12 | 24 | 0.557 | 0.098 | 19.98 | 0.234 | 6.8 | refused: capacitance 0.234 pF over its 0.080 pF share |
-| 79 | pi | 0.15 | 40 | 0.443 | 0.107 | 20.44 | 0.237 | 3.2 | refused: capacitance 0.237 pF over its 0.080 pF share |
-| 80 | tee | 0.15 | 32 | 0.471 | 0.108 | 20.14 | 0.237 | 5.5 | refused: capacitance 0.237 pF over its 0.080 pF share |
-| 81 | bridged_t | 0.08 | 20 | 0.623 | 0.105 | 19.75 | 0.237 | 6.0 | refused: capacitance 0.237 pF over its 0.080 pF share |
-| 82 | pi | 0.25 | 40 | 0.437 | 0.121 | 20.35 | 0.238 | 3.2 | refused: capacitance 0.238 pF over its 0.080 pF share |
-| 83 | pi | 0.08 | 28 | 0.554 | 0.121 | 20.29 | 0.238 | 5.1 | refused: capacitance 0.238 pF over its 0.080 pF share |
-| 84 | pi | 0.12 | 36 | 0.459 | 0.103 | 20.28 | 0.238 | 6.0 | refused: capacitance 0.238 pF over its 0.080 pF share |
-| 85 | bridged_t | 0.25 | 32 | 0.475 | 0.122 | 20.01 | 0.242 | 5.5 | refused: capacitance 0.242 pF over its 0.080 pF share |
-| 86 | tee | 0.25 | 36 | 0.440 | 0.152 | 20.06 | 0.242 | 5.9 | refused: capacitance 0.242 pF over its 0.080 pF share |
-| 87 | tee | 0.08 | 28 | 0.522 | 0.103 | 19.87 | 0.245 | 5.9 | refused: capacitance 0.245 pF over its 0.080 pF share |
-| 88 | pi | 0.25 | 36 | 0.462 | 0.132 | 20.04 | 0.246 | 6.0 | refused: capacitance 0.246 pF over its 0.080 pF share |
-| 89 | bridged_t | 0.15 | 28 | 0.516 | 0.111 | 19.79 | 0.246 | 5.1 | refused: capacitance 0.246 pF over its 0.080 pF share |
-| 90 | bridged_t | 0.25 | 28 | 0.519 | 0.133 | 19.75 | 0.248 | 5.1 | refused: capacitance 0.248 pF over its 0.080 pF share |
-| 91 | bridged_t | 0.15 | 32 | 0.485 | 0.105 | 19.73 | 0.253 | 5.5 | refused: capacitance 0.253 pF over its 0.080 pF share |
-| 92 | bridged_t | 0.12 | 28 | 0.523 | 0.102 | 19.63 | 0.253 | 5.6 | refused: capacitance 0.253 pF over its 0.080 pF share |
-| 93 | pi | 0.12 | 40 | 0.459 | 0.109 | 19.94 | 0.255 | 3.2 | refused: capacitance 0.255 pF over its 0.080 pF share |
-| 94 | tee | 0.15 | 36 | 0.450 | 0.110 | 19.68 | 0.256 | 5.9 | refused: capacitance 0.256 pF over its 0.080 pF share |
-| 95 | tee | 0.25 | 40 | 0.437 | 0.143 | 19.77 | 0.256 | 3.8 | refused: capacitance 0.256 pF over its 0.080 pF share |
-| 96 | bridged_t | 0.08 | 24 | 0.592 | 0.110 | 19.57 | 0.257 | 6.8 | refused: capacitance 0.257 pF over its 0.080 pF share |
-| 97 | pi | 0.08 | 40 | 0.470 | 0.104 | 19.93 | 0.258 | 4.2 | refused: capacitance 0.258 pF over its 0.080 pF share |
-| 98 | tee | 0.08 | 32 | 0.493 | 0.093 | 19.62 | 0.258 | 5.9 | refused: capacitance 0.258 pF over its 0.080 pF share |
-| 99 | bridged_t | 0.08 | 28 | 0.531 | 0.091 | 19.52 | 0.259 | 5.5 | refused: capacitance 0.259 pF over its 0.080 pF share |
-| 100 | tee | 0.12 | 36 | 0.453 | 0.105 | 19.61 | 0.259 | 5.9 | refused: capacitance 0.259 pF over its 0.080 pF share |
-| 101 | bridged_t | 0.12 | 32 | 0.497 | 0.113 | 19.40 | 0.266 | 5.6 | refused: capacitance 0.266 pF over its 0.080 pF share |
-| 102 | bridged_t | 0.25 | 40 | 0.443 | 0.143 | 19.48 | 0.267 | 3.8 | refused: capacitance 0.267 pF over its 0.080 pF share |
-| 103 | bridged_t | 0.15 | 36 | 0.463 | 0.105 | 19.34 | 0.270 | 5.9 | refused: capacitance 0.270 pF over its 0.080 pF share |
-| 104 | tee | 0.12 | 40 | 0.445 | 0.106 | 19.42 | 0.270 | 4.9 | refused: capacitance 0.270 pF over its 0.080 pF share |
-| 105 | tee | 0.08 | 36 | 0.467 | 0.092 | 19.29 | 0.272 | 5.9 | refused: capacitance 0.272 pF over its 0.080 pF share |
-| 106 | tee | 0.08 | 40 | 0.451 | 0.092 | 19.32 | 0.274 | 5.4 | refused: capacitance 0.274 pF over its 0.080 pF share |
-| 107 | bridged_t | 0.25 | 36 | 0.464 | 0.124 | 19.18 | 0.275 | 5.9 | refused: capacitance 0.275 pF over its 0.080 pF share |
-| 108 | tee | 0.15 | 40 | 0.451 | 0.109 | 19.13 | 0.281 | 4.2 | refused: capacitance 0.281 pF over its 0.080 pF share |
-| 109 | bridged_t | 0.12 | 36 | 0.480 | 0.105 | 19.09 | 0.282 | 5.9 | refused: capacitance 0.282 pF over its 0.080 pF share |
-| 110 | bridged_t | 0.15 | 40 | 0.458 | 0.104 | 19.06 | 0.284 | 4.9 | refused: capacitance 0.284 pF over its 0.080 pF share |
-| 111 | bridged_t | 0.08 | 32 | 0.535 | 0.110 | 18.75 | 0.296 | 5.5 | refused: capacitance 0.296 pF over its 0.080 pF share |
-| 112 | bridged_t | 0.08 | 36 | 0.494 | 0.104 | 18.70 | 0.298 | 5.9 | refused: capacitance 0.298 pF over its 0.080 pF share |
-| 113 | bridged_t | 0.08 | 40 | 0.481 | 0.097 | 18.60 | 0.304 | 5.5 | refused: capacitance 0.304 pF over its 0.080 pF share |
-| 114 | bridged_t | 0.12 | 40 | 0.510 | 0.131 | 18.75 | 0.308 | 5.6 | refused: capacitance 0.308 pF over its 0.080 pF share |
-| 115 | pi | 0.15 | 20 | 0.603 | 0.125 | 21.11 | 0.182 | 6.0 | dropped: the same stage as index 29 |
-| 116 | pi | 0.15 | 16 | 0.682 | 0.133 | 20.66 | 0.183 | 6.9 | dropped: the same stage as index 31 |
-| 117 | pi | 0.15 | 28 | 0.497 | 0.103 | 21.61 | 0.184 | 5.1 | dropped: the same stage as index 33 |
-| 118 | pi | 0.15 | 24 | 0.546 | 0.115 | 21.26 | 0.188 | 6.9 | dropped: the same stage as index 38 |
-| 119 | pi | 0.15 | 36 | 0.459 | 0.103 | 20.28 | 0.238 | 6.0 | dropped: the same stage as index 84 |
+| 0 | pi | 0.25 | 4 | 1.203 | 0.154 | 17.64 | 0.109 | 5.4 | refused: capacitance 0.109 pF over its 0.080 pF share |
+| 1 | pi | 0.15 | 4 | 1.210 | 0.139 | 17.59 | 0.120 | 5.4 | refused: capacitance 0.120 pF over its 0.080 pF share |
+| 2 | pi | 0.08 | 8 | 0.934 | 0.131 | 19.61 | 0.124 | 8.4 | refused: capacitance 0.124 pF over its 0.080 pF share |
+| 3 | pi | 0.25 | 12 | 0.766 | 0.137 | 20.73 | 0.126 | 8.6 | refused: capacitance 0.126 pF over its 0.080 pF share |
+| 4 | pi | 0.15 | 8 | 0.931 | 0.126 | 19.56 | 0.126 | 8.4 | refused: capacitance 0.126 pF over its 0.080 pF share |
+| 5 | pi | 0.12 | 4 | 1.215 | 0.135 | 17.57 | 0.128 | 5.4 | refused: capacitance 0.128 pF over its 0.080 pF share |
+| 6 | tee | 0.15 | 4 | 1.180 | 0.133 | 17.67 | 0.129 | 6.0 | refused: capacitance 0.129 pF over its 0.080 pF share |
+| 7 | pi | 0.25 | 8 | 0.931 | 0.165 | 19.49 | 0.131 | 8.4 | refused: capacitance 0.131 pF over its 0.080 pF share |
+| 8 | tee | 0.25 | 8 | 0.909 | 0.146 | 19.36 | 0.140 | 8.3 | refused: capacitance 0.140 pF over its 0.080 pF share |
+| 9 | tee | 0.25 | 4 | 1.189 | 0.154 | 17.52 | 0.144 | 5.3 | refused: capacitance 0.144 pF over its 0.080 pF share |
+| 10 | pi | 0.08 | 4 | 1.233 | 0.146 | 17.51 | 0.147 | 5.4 | refused: capacitance 0.147 pF over its 0.080 pF share |
+| 11 | tee | 0.15 | 8 | 0.914 | 0.124 | 19.27 | 0.149 | 8.3 | refused: capacitance 0.149 pF over its 0.080 pF share |
+| 12 | pi | 0.12 | 8 | 0.944 | 0.124 | 19.33 | 0.149 | 8.4 | refused: capacitance 0.149 pF over its 0.080 pF share |
+| 13 | pi | 0.25 | 16 | 0.670 | 0.140 | 21.23 | 0.149 | 6.9 | refused: capacitance 0.149 pF over its 0.080 pF share |
+| 14 | tee | 0.12 | 4 | 1.194 | 0.140 | 17.55 | 0.153 | 5.8 | refused: capacitance 0.153 pF over its 0.080 pF share |
+| 15 | pi | 0.08 | 12 | 0.788 | 0.110 | 20.33 | 0.161 | 8.5 | refused: capacitance 0.161 pF over its 0.080 pF share |
+| 16 | pi | 0.08 | 16 | 0.681 | 0.101 | 21.03 | 0.162 | 6.9 | refused: capacitance 0.162 pF over its 0.080 pF share |
+| 17 | tee | 0.15 | 12 | 0.765 | 0.115 | 20.05 | 0.169 | 8.4 | refused: capacitance 0.169 pF over its 0.080 pF share |
+| 18 | bridged_t | 0.25 | 4 | 1.200 | 0.146 | 17.41 | 0.169 | 5.7 | refused: capacitance 0.169 pF over its 0.080 pF share |
+| 19 | tee | 0.08 | 4 | 1.209 | 0.147 | 17.48 | 0.169 | 6.0 | refused: capacitance 0.169 pF over its 0.080 pF share |
+| 20 | tee | 0.12 | 8 | 0.924 | 0.125 | 19.05 | 0.171 | 8.3 | refused: capacitance 0.171 pF over its 0.080 pF share |
+| 21 | bridged_t | 0.25 | 8 | 0.930 | 0.154 | 18.96 | 0.175 | 8.3 | refused: capacitance 0.175 pF over its 0.080 pF share |
+| 22 | tee | 0.25 | 12 | 0.768 | 0.172 | 19.89 | 0.176 | 8.5 | refused: capacitance 0.176 pF over its 0.080 pF share |
+| 23 | bridged_t | 0.15 | 4 | 1.207 | 0.138 | 17.36 | 0.177 | 5.8 | refused: capacitance 0.177 pF over its 0.080 pF share |
+| 24 | tee | 0.12 | 12 | 0.775 | 0.114 | 19.92 | 0.178 | 8.4 | refused: capacitance 0.178 pF over its 0.080 pF share |
+| 25 | tee | 0.08 | 8 | 0.934 | 0.120 | 19.01 | 0.178 | 8.3 | refused: capacitance 0.178 pF over its 0.080 pF share |
+| 26 | pi | 0.12 | 20 | 0.606 | 0.111 | 21.08 | 0.178 | 6.1 | refused: capacitance 0.178 pF over its 0.080 pF share |
+| 27 | pi | 0.25 | 20 | 0.605 | 0.137 | 21.05 | 0.179 | 6.1 | refused: capacitance 0.179 pF over its 0.080 pF share |
+| 28 | tee | 0.25 | 16 | 0.667 | 0.168 | 20.40 | 0.183 | 6.9 | refused: capacitance 0.183 pF over its 0.080 pF share |
+| 29 | tee | 0.15 | 16 | 0.666 | 0.123 | 20.40 | 0.184 | 6.9 | refused: capacitance 0.184 pF over its 0.080 pF share |
+| 30 | bridged_t | 0.12 | 4 | 1.217 | 0.144 | 17.32 | 0.186 | 5.9 | refused: capacitance 0.186 pF over its 0.080 pF share |
+| 31 | pi | 0.12 | 12 | 0.810 | 0.122 | 19.92 | 0.187 | 8.6 | refused: capacitance 0.187 pF over its 0.080 pF share |
+| 32 | bridged_t | 0.12 | 8 | 0.933 | 0.117 | 18.85 | 0.187 | 8.3 | refused: capacitance 0.187 pF over its 0.080 pF share |
+| 33 | pi | 0.12 | 16 | 0.695 | 0.130 | 20.42 | 0.190 | 6.9 | refused: capacitance 0.190 pF over its 0.080 pF share |
+| 34 | bridged_t | 0.15 | 8 | 0.934 | 0.128 | 18.80 | 0.190 | 8.3 | refused: capacitance 0.190 pF over its 0.080 pF share |
+| 35 | pi | 0.15 | 12 | 0.895 | 0.193 | 21.10 | 0.195 | 8.6 | refused: capacitance 0.195 pF over its 0.080 pF share |
+| 36 | pi | 0.12 | 24 | 0.558 | 0.113 | 21.02 | 0.195 | 6.9 | refused: capacitance 0.195 pF over its 0.080 pF share |
+| 37 | pi | 0.15 | 16 | 0.705 | 0.128 | 20.27 | 0.198 | 7.0 | refused: capacitance 0.198 pF over its 0.080 pF share |
+| 38 | tee | 0.08 | 12 | 0.792 | 0.106 | 19.59 | 0.200 | 8.5 | refused: capacitance 0.200 pF over its 0.080 pF share |
+| 39 | pi | 0.08 | 20 | 0.626 | 0.100 | 20.61 | 0.201 | 6.1 | refused: capacitance 0.201 pF over its 0.080 pF share |
+| 40 | pi | 0.08 | 24 | 0.571 | 0.097 | 20.86 | 0.203 | 6.9 | refused: capacitance 0.203 pF over its 0.080 pF share |
+| 41 | bridged_t | 0.15 | 12 | 0.790 | 0.118 | 19.47 | 0.204 | 8.5 | refused: capacitance 0.204 pF over its 0.080 pF share |
+| 42 | bridged_t | 0.08 | 8 | 0.953 | 0.134 | 18.68 | 0.205 | 8.3 | refused: capacitance 0.205 pF over its 0.080 pF share |
+| 43 | bridged_t | 0.08 | 4 | 1.242 | 0.163 | 17.25 | 0.206 | 5.7 | refused: capacitance 0.206 pF over its 0.080 pF share |
+| 44 | bridged_t | 0.25 | 16 | 0.679 | 0.147 | 19.95 | 0.206 | 6.9 | refused: capacitance 0.206 pF over its 0.080 pF share |
+| 45 | tee | 0.25 | 24 | 0.545 | 0.151 | 20.56 | 0.207 | 6.9 | refused: capacitance 0.207 pF over its 0.080 pF share |
+| 46 | bridged_t | 0.12 | 12 | 0.794 | 0.115 | 19.41 | 0.209 | 8.5 | refused: capacitance 0.209 pF over its 0.080 pF share |
+| 47 | bridged_t | 0.08 | 12 | 0.795 | 0.114 | 19.41 | 0.210 | 8.4 | refused: capacitance 0.210 pF over its 0.080 pF share |
+| 48 | tee | 0.12 | 20 | 0.607 | 0.103 | 20.24 | 0.211 | 6.0 | refused: capacitance 0.211 pF over its 0.080 pF share |
+| 49 | pi | 0.15 | 32 | 0.481 | 0.111 | 20.91 | 0.211 | 5.6 | refused: capacitance 0.211 pF over its 0.080 pF share |
+| 50 | tee | 0.15 | 20 | 0.618 | 0.126 | 20.34 | 0.211 | 6.0 | refused: capacitance 0.211 pF over its 0.080 pF share |
+| 51 | tee | 0.08 | 20 | 0.612 | 0.094 | 20.24 | 0.212 | 6.0 | refused: capacitance 0.212 pF over its 0.080 pF share |
+| 52 | tee | 0.25 | 20 | 0.607 | 0.161 | 20.15 | 0.213 | 6.0 | refused: capacitance 0.213 pF over its 0.080 pF share |
+| 53 | pi | 0.12 | 32 | 0.485 | 0.110 | 20.87 | 0.213 | 5.6 | refused: capacitance 0.213 pF over its 0.080 pF share |
+| 54 | bridged_t | 0.25 | 12 | 0.787 | 0.150 | 19.20 | 0.214 | 8.5 | refused: capacitance 0.214 pF over its 0.080 pF share |
+| 55 | tee | 0.08 | 16 | 0.693 | 0.108 | 19.82 | 0.216 | 6.9 | refused: capacitance 0.216 pF over its 0.080 pF share |
+| 56 | pi | 0.12 | 28 | 0.529 | 0.108 | 20.68 | 0.216 | 5.1 | refused: capacitance 0.216 pF over its 0.080 pF share |
+| 57 | tee | 0.12 | 16 | 0.690 | 0.124 | 19.79 | 0.216 | 6.9 | refused: capacitance 0.216 pF over its 0.080 pF share |
+| 58 | pi | 0.08 | 28 | 0.537 | 0.098 | 20.71 | 0.217 | 5.1 | refused: capacitance 0.217 pF over its 0.080 pF share |
+| 59 | pi | 0.25 | 36 | 0.452 | 0.118 | 20.77 | 0.219 | 6.0 | refused: capacitance 0.219 pF over its 0.080 pF share |
+| 60 | pi | 0.08 | 36 | 0.461 | 0.086 | 20.76 | 0.221 | 6.0 | refused: capacitance 0.221 pF over its 0.080 pF share |
+| 61 | pi | 0.15 | 28 | 0.532 | 0.125 | 20.52 | 0.222 | 5.1 | refused: capacitance 0.222 pF over its 0.080 pF share |
+| 62 | bridged_t | 0.12 | 20 | 0.617 | 0.100 | 19.97 | 0.223 | 6.0 | refused: capacitance 0.223 pF over its 0.080 pF share |
+| 63 | bridged_t | 0.15 | 16 | 0.691 | 0.129 | 19.60 | 0.224 | 6.9 | refused: capacitance 0.224 pF over its 0.080 pF share |
+| 64 | bridged_t | 0.25 | 20 | 0.619 | 0.140 | 19.90 | 0.225 | 6.0 | refused: capacitance 0.225 pF over its 0.080 pF share |
+| 65 | pi | 0.25 | 32 | 0.487 | 0.128 | 20.36 | 0.229 | 5.6 | refused: capacitance 0.229 pF over its 0.080 pF share |
+| 66 | pi | 0.15 | 40 | 0.444 | 0.115 | 20.58 | 0.230 | 3.2 | refused: capacitance 0.230 pF over its 0.080 pF share |
+| 67 | bridged_t | 0.15 | 20 | 0.622 | 0.118 | 19.77 | 0.231 | 6.0 | refused: capacitance 0.231 pF over its 0.080 pF share |
+| 68 | pi | 0.08 | 32 | 0.509 | 0.108 | 20.42 | 0.232 | 5.6 | refused: capacitance 0.232 pF over its 0.080 pF share |
+| 69 | bridged_t | 0.12 | 16 | 0.701 | 0.117 | 19.42 | 0.233 | 6.9 | refused: capacitance 0.233 pF over its 0.080 pF share |
+| 70 | pi | 0.08 | 40 | 0.454 | 0.089 | 20.52 | 0.234 | 4.2 | refused: capacitance 0.234 pF over its 0.080 pF share |
+| 71 | pi | 0.12 | 36 | 0.467 | 0.109 | 20.38 | 0.234 | 6.0 | refused: capacitance 0.234 pF over its 0.080 pF share |
+| 72 | tee | 0.12 | 24 | 0.564 | 0.104 | 19.88 | 0.235 | 6.9 | refused: capacitance 0.235 pF over its 0.080 pF share |
+| 73 | tee | 0.08 | 24 | 0.567 | 0.096 | 19.90 | 0.236 | 6.9 | refused: capacitance 0.236 pF over its 0.080 pF share |
+| 74 | bridged_t | 0.08 | 16 | 0.704 | 0.104 | 19.39 | 0.236 | 6.9 | refused: capacitance 0.236 pF over its 0.080 pF share |
+| 75 | tee | 0.15 | 28 | 0.518 | 0.119 | 20.01 | 0.236 | 5.1 | refused: capacitance 0.236 pF over its 0.080 pF share |
+| 76 | tee | 0.15 | 24 | 0.565 | 0.122 | 19.85 | 0.236 | 6.9 | refused: capacitance 0.236 pF over its 0.080 pF share |
+| 77 | bridged_t | 0.08 | 20 | 0.633 | 0.103 | 19.70 | 0.237 | 6.0 | refused: capacitance 0.237 pF over its 0.080 pF share |
+| 78 | bridged_t | 0.25 | 24 | 0.565 | 0.135 | 19.80 | 0.238 | 6.9 | refused: capacitance 0.238 pF over its 0.080 pF share |
+| 79 | tee | 0.12 | 28 | 0.523 | 0.109 | 19.91 | 0.241 | 5.1 | refused: capacitance 0.241 pF over its 0.080 pF share |
+| 80 | tee | 0.25 | 28 | 0.525 | 0.153 | 19.88 | 0.242 | 5.1 | refused: capacitance 0.242 pF over its 0.080 pF share |
+| 81 | pi | 0.25 | 24 | 0.603 | 0.151 | 19.89 | 0.243 | 7.0 | refused: capacitance 0.243 pF over its 0.080 pF share |
+| 82 | pi | 0.12 | 40 | 0.455 | 0.103 | 20.22 | 0.243 | 3.2 | refused: capacitance 0.243 pF over its 0.080 pF share |
+| 83 | tee | 0.25 | 32 | 0.483 | 0.155 | 19.92 | 0.243 | 5.5 | refused: capacitance 0.243 pF over its 0.080 pF share |
+| 84 | tee | 0.25 | 36 | 0.450 | 0.148 | 19.98 | 0.244 | 5.9 | refused: capacitance 0.244 pF over its 0.080 pF share |
+| 85 | tee | 0.15 | 32 | 0.484 | 0.112 | 19.90 | 0.244 | 5.5 | refused: capacitance 0.244 pF over its 0.080 pF share |
+| 86 | pi | 0.25 | 40 | 0.453 | 0.129 | 20.14 | 0.245 | 3.2 | refused: capacitance 0.245 pF over its 0.080 pF share |
+| 87 | bridged_t | 0.12 | 28 | 0.530 | 0.103 | 19.75 | 0.247 | 5.6 | refused: capacitance 0.247 pF over its 0.080 pF share |
+| 88 | pi | 0.25 | 28 | 0.556 | 0.146 | 19.84 | 0.249 | 5.2 | refused: capacitance 0.249 pF over its 0.080 pF share |
+| 89 | bridged_t | 0.12 | 24 | 0.577 | 0.109 | 19.58 | 0.249 | 6.9 | refused: capacitance 0.249 pF over its 0.080 pF share |
+| 90 | tee | 0.08 | 28 | 0.535 | 0.093 | 19.71 | 0.250 | 5.9 | refused: capacitance 0.250 pF over its 0.080 pF share |
+| 91 | bridged_t | 0.15 | 28 | 0.536 | 0.114 | 19.60 | 0.253 | 5.1 | refused: capacitance 0.253 pF over its 0.080 pF share |
+| 92 | bridged_t | 0.15 | 24 | 0.586 | 0.128 | 19.40 | 0.257 | 6.9 | refused: capacitance 0.257 pF over its 0.080 pF share |
+| 93 | tee | 0.25 | 40 | 0.447 | 0.136 | 19.71 | 0.257 | 3.7 | refused: capacitance 0.257 pF over its 0.080 pF share |
+| 94 | bridged_t | 0.15 | 32 | 0.495 | 0.107 | 19.56 | 0.258 | 5.5 | refused: capacitance 0.258 pF over its 0.080 pF share |
+| 95 | tee | 0.08 | 32 | 0.496 | 0.094 | 19.54 | 0.259 | 5.5 | refused: capacitance 0.259 pF over its 0.080 pF share |
+| 96 | bridged_t | 0.25 | 28 | 0.533 | 0.137 | 19.38 | 0.260 | 5.1 | refused: capacitance 0.260 pF over its 0.080 pF share |
+| 97 | tee | 0.12 | 32 | 0.495 | 0.105 | 19.48 | 0.261 | 5.5 | refused: capacitance 0.261 pF over its 0.080 pF share |
+| 98 | bridged_t | 0.08 | 24 | 0.592 | 0.106 | 19.31 | 0.262 | 6.9 | refused: capacitance 0.262 pF over its 0.080 pF share |
+| 99 | bridged_t | 0.12 | 32 | 0.503 | 0.104 | 19.39 | 0.265 | 5.6 | refused: capacitance 0.265 pF over its 0.080 pF share |
+| 100 | bridged_t | 0.25 | 32 | 0.500 | 0.127 | 19.36 | 0.265 | 5.5 | refused: capacitance 0.265 pF over its 0.080 pF share |
+| 101 | tee | 0.15 | 36 | 0.466 | 0.115 | 19.39 | 0.266 | 5.9 | refused: capacitance 0.266 pF over its 0.080 pF share |
+| 102 | bridged_t | 0.25 | 36 | 0.470 | 0.151 | 19.27 | 0.271 | 5.9 | refused: capacitance 0.271 pF over its 0.080 pF share |
+| 103 | bridged_t | 0.15 | 36 | 0.472 | 0.102 | 19.27 | 0.271 | 5.9 | refused: capacitance 0.271 pF over its 0.080 pF share |
+| 104 | tee | 0.15 | 40 | 0.455 | 0.108 | 19.25 | 0.275 | 4.2 | refused: capacitance 0.275 pF over its 0.080 pF share |
+| 105 | tee | 0.12 | 36 | 0.477 | 0.110 | 19.14 | 0.277 | 5.9 | refused: capacitance 0.277 pF over its 0.080 pF share |
+| 106 | bridged_t | 0.08 | 28 | 0.580 | 0.111 | 19.24 | 0.277 | 5.5 | refused: capacitance 0.277 pF over its 0.080 pF share |
+| 107 | tee | 0.12 | 40 | 0.458 | 0.104 | 19.18 | 0.278 | 4.9 | refused: capacitance 0.278 pF over its 0.080 pF share |
+| 108 | tee | 0.08 | 36 | 0.477 | 0.098 | 19.11 | 0.278 | 5.9 | refused: capacitance 0.278 pF over its 0.080 pF share |
+| 109 | bridged_t | 0.12 | 36 | 0.485 | 0.109 | 18.97 | 0.284 | 5.9 | refused: capacitance 0.284 pF over its 0.080 pF share |
+| 110 | bridged_t | 0.25 | 40 | 0.466 | 0.154 | 18.86 | 0.290 | 3.7 | refused: capacitance 0.290 pF over its 0.080 pF share |
+| 111 | tee | 0.08 | 40 | 0.472 | 0.092 | 18.87 | 0.291 | 5.4 | refused: capacitance 0.291 pF over its 0.080 pF share |
+| 112 | bridged_t | 0.15 | 40 | 0.470 | 0.105 | 18.78 | 0.293 | 4.9 | refused: capacitance 0.293 pF over its 0.080 pF share |
+| 113 | bridged_t | 0.08 | 32 | 0.546 | 0.132 | 18.58 | 0.302 | 5.5 | refused: capacitance 0.302 pF over its 0.080 pF share |
+| 114 | bridged_t | 0.12 | 40 | 0.487 | 0.107 | 18.54 | 0.306 | 5.6 | refused: capacitance 0.306 pF over its 0.080 pF share |
+| 115 | bridged_t | 0.08 | 36 | 0.523 | 0.110 | 18.31 | 0.315 | 6.0 | refused: capacitance 0.315 pF over its 0.080 pF share |
+| 116 | bridged_t | 0.08 | 40 | 0.503 | 0.095 | 18.24 | 0.319 | 5.5 | refused: capacitance 0.319 pF over its 0.080 pF share |
+| 117 | pi | 0.15 | 20 | 0.606 | 0.111 | 21.08 | 0.178 | 6.1 | dropped: the same stage as index 26 |
+| 118 | pi | 0.15 | 24 | 0.558 | 0.113 | 21.02 | 0.195 | 6.9 | dropped: the same stage as index 36 |
+| 119 | pi | 0.15 | 36 | 0.467 | 0.109 | 20.38 | 0.234 | 6.0 | dropped: the same stage as index 71 |
 
 ### 4 dB (step error share 0.25 dB, capacitance share 0.120 pF)
 
 | Index | Pad | K_SW | Series fingers | Bypass loss (dB) | Step error (dB) | Return loss (dB) | Capacitance (pF) | Settling (ns) | Verdict |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | pi | 0.15 | 4 | 1.697 | 0.232 | 15.09 | 0.126 | 7.8 | refused: return loss 15.09 dB under 16.00 dB, capacitance 0.126 pF over its 0.120 pF share |
-| 1 | tee | 0.25 | 4 | 1.597 | 0.272 | 15.47 | 0.117 | 10.8 | refused: step error 0.272 dB over its 0.250 dB share, return loss 15.47 dB under 16.00 dB |
-| 2 | pi | 0.25 | 4 | 1.699 | 0.281 | 15.03 | 0.127 | 7.5 | refused: step error 0.281 dB over its 0.250 dB share, return loss 15.03 dB under 16.00 dB, capacitance 0.127 pF over its 0.120 pF share |
-| 3 | tee | 0.15 | 8 | 1.153 | 0.222 | 17.84 | 0.139 | 10.6 | refused: capacitance 0.139 pF over its 0.120 pF share |
-| 4 | tee | 0.25 | 8 | 1.147 | 0.292 | 17.88 | 0.131 | 10.8 | refused: step error 0.292 dB over its 0.250 dB share, capacitance 0.131 pF over its 0.120 pF share |
-| 5 | tee | 0.15 | 4 | 1.611 | 0.229 | 15.42 | 0.143 | 9.7 | refused: return loss 15.42 dB under 16.00 dB, capacitance 0.143 pF over its 0.120 pF share |
-| 6 | pi | 0.25 | 20 | 0.682 | 0.254 | 21.10 | 0.146 | 7.6 | refused: step error 0.254 dB over its 0.250 dB share, capacitance 0.146 pF over its 0.120 pF share |
-| 7 | pi | 0.25 | 12 | 0.933 | 0.308 | 19.39 | 0.128 | 10.6 | refused: step error 0.308 dB over its 0.250 dB share, capacitance 0.128 pF over its 0.120 pF share |
-| 8 | pi | 0.25 | 8 | 1.196 | 0.308 | 17.58 | 0.140 | 10.9 | refused: step error 0.308 dB over its 0.250 dB share, capacitance 0.140 pF over its 0.120 pF share |
-| 9 | tee | 0.12 | 4 | 1.608 | 0.213 | 15.44 | 0.149 | 7.1 | refused: return loss 15.44 dB under 16.00 dB, capacitance 0.149 pF over its 0.120 pF share |
-| 10 | tee | 0.25 | 16 | 0.767 | 0.281 | 20.28 | 0.151 | 9.4 | refused: step error 0.281 dB over its 0.250 dB share, capacitance 0.151 pF over its 0.120 pF share |
-| 11 | pi | 0.12 | 16 | 0.790 | 0.192 | 20.24 | 0.154 | 8.6 | refused: capacitance 0.154 pF over its 0.120 pF share |
-| 12 | pi | 0.25 | 16 | 0.794 | 0.279 | 20.21 | 0.156 | 8.6 | refused: step error 0.279 dB over its 0.250 dB share, capacitance 0.156 pF over its 0.120 pF share |
-| 13 | pi | 0.15 | 12 | 0.947 | 0.219 | 19.10 | 0.156 | 10.6 | refused: capacitance 0.156 pF over its 0.120 pF share |
-| 14 | tee | 0.12 | 8 | 1.170 | 0.203 | 17.76 | 0.157 | 10.6 | refused: capacitance 0.157 pF over its 0.120 pF share |
-| 15 | pi | 0.12 | 8 | 1.209 | 0.217 | 17.51 | 0.161 | 10.9 | refused: capacitance 0.161 pF over its 0.120 pF share |
-| 16 | pi | 0.12 | 12 | 0.953 | 0.200 | 19.03 | 0.163 | 10.6 | refused: capacitance 0.163 pF over its 0.120 pF share |
-| 17 | tee | 0.12 | 12 | 0.929 | 0.191 | 19.09 | 0.168 | 10.4 | refused: capacitance 0.168 pF over its 0.120 pF share |
-| 18 | pi | 0.12 | 4 | 1.755 | 0.259 | 15.22 | 0.169 | 8.3 | refused: step error 0.259 dB over its 0.250 dB share, return loss 15.22 dB under 16.00 dB, capacitance 0.169 pF over its 0.120 pF share |
-| 19 | pi | 0.08 | 16 | 0.807 | 0.169 | 20.03 | 0.171 | 8.6 | refused: capacitance 0.171 pF over its 0.120 pF share |
-| 20 | tee | 0.08 | 4 | 1.632 | 0.218 | 15.42 | 0.171 | 7.1 | refused: return loss 15.42 dB under 16.00 dB, capacitance 0.171 pF over its 0.120 pF share |
-| 21 | pi | 0.08 | 8 | 1.224 | 0.190 | 17.53 | 0.172 | 10.8 | refused: capacitance 0.172 pF over its 0.120 pF share |
-| 22 | pi | 0.08 | 12 | 0.967 | 0.178 | 19.03 | 0.172 | 10.6 | refused: capacitance 0.172 pF over its 0.120 pF share |
-| 23 | pi | 0.15 | 16 | 0.798 | 0.204 | 19.91 | 0.172 | 8.6 | refused: capacitance 0.172 pF over its 0.120 pF share |
-| 24 | tee | 0.15 | 16 | 0.780 | 0.202 | 19.91 | 0.175 | 8.5 | refused: capacitance 0.175 pF over its 0.120 pF share |
-| 25 | tee | 0.25 | 12 | 0.929 | 0.279 | 18.91 | 0.176 | 10.5 | refused: step error 0.279 dB over its 0.250 dB share, capacitance 0.176 pF over its 0.120 pF share |
-| 26 | bridged_t | 0.25 | 4 | 1.623 | 0.253 | 15.24 | 0.181 | 10.3 | refused: step error 0.253 dB over its 0.250 dB share, return loss 15.24 dB under 16.00 dB, capacitance 0.181 pF over its 0.120 pF share |
-| 27 | tee | 0.08 | 12 | 0.945 | 0.178 | 18.98 | 0.182 | 10.4 | refused: capacitance 0.182 pF over its 0.120 pF share |
-| 28 | pi | 0.15 | 8 | 1.223 | 0.248 | 17.32 | 0.185 | 10.9 | refused: capacitance 0.185 pF over its 0.120 pF share |
-| 29 | tee | 0.08 | 8 | 1.185 | 0.202 | 17.59 | 0.185 | 10.5 | refused: capacitance 0.185 pF over its 0.120 pF share |
-| 30 | pi | 0.12 | 28 | 0.572 | 0.159 | 21.16 | 0.187 | 6.5 | refused: capacitance 0.187 pF over its 0.120 pF share |
-| 31 | tee | 0.12 | 20 | 0.686 | 0.169 | 20.35 | 0.187 | 7.4 | refused: capacitance 0.187 pF over its 0.120 pF share |
-| 32 | pi | 0.08 | 4 | 1.740 | 0.247 | 15.00 | 0.188 | 7.4 | refused: return loss 15.00 dB under 16.00 dB, capacitance 0.188 pF over its 0.120 pF share |
-| 33 | pi | 0.15 | 20 | 0.703 | 0.196 | 20.32 | 0.188 | 7.5 | refused: capacitance 0.188 pF over its 0.120 pF share |
-| 34 | tee | 0.25 | 24 | 0.608 | 0.272 | 20.70 | 0.189 | 9.1 | refused: step error 0.272 dB over its 0.250 dB share, capacitance 0.189 pF over its 0.120 pF share |
-| 35 | tee | 0.12 | 16 | 0.793 | 0.197 | 19.63 | 0.193 | 8.5 | refused: capacitance 0.193 pF over its 0.120 pF share |
-| 36 | tee | 0.25 | 20 | 0.684 | 0.273 | 20.14 | 0.194 | 9.3 | refused: step error 0.273 dB over its 0.250 dB share, capacitance 0.194 pF over its 0.120 pF share |
-| 37 | tee | 0.15 | 12 | 0.944 | 0.241 | 18.76 | 0.194 | 10.4 | refused: capacitance 0.194 pF over its 0.120 pF share |
-| 38 | pi | 0.08 | 20 | 0.715 | 0.165 | 20.23 | 0.196 | 7.5 | refused: capacitance 0.196 pF over its 0.120 pF share |
-| 39 | bridged_t | 0.25 | 12 | 0.939 | 0.265 | 18.65 | 0.197 | 10.4 | refused: step error 0.265 dB over its 0.250 dB share, capacitance 0.197 pF over its 0.120 pF share |
-| 40 | tee | 0.15 | 24 | 0.615 | 0.188 | 20.45 | 0.200 | 8.8 | refused: capacitance 0.200 pF over its 0.120 pF share |
-| 41 | pi | 0.25 | 32 | 0.526 | 0.235 | 20.97 | 0.201 | 6.8 | refused: capacitance 0.201 pF over its 0.120 pF share |
-| 42 | bridged_t | 0.15 | 12 | 0.946 | 0.200 | 18.62 | 0.202 | 10.4 | refused: capacitance 0.202 pF over its 0.120 pF share |
-| 43 | tee | 0.25 | 28 | 0.563 | 0.249 | 20.68 | 0.203 | 9.1 | refused: capacitance 0.203 pF over its 0.120 pF share |
-| 44 | tee | 0.08 | 20 | 0.702 | 0.153 | 20.07 | 0.204 | 7.4 | refused: capacitance 0.204 pF over its 0.120 pF share |
-| 45 | tee | 0.25 | 32 | 0.518 | 0.238 | 20.82 | 0.206 | 9.0 | refused: capacitance 0.206 pF over its 0.120 pF share |
-| 46 | bridged_t | 0.15 | 8 | 1.185 | 0.199 | 17.30 | 0.206 | 10.6 | refused: capacitance 0.206 pF over its 0.120 pF share |
-| 47 | bridged_t | 0.25 | 8 | 1.183 | 0.262 | 17.27 | 0.206 | 10.6 | refused: step error 0.262 dB over its 0.250 dB share, capacitance 0.206 pF over its 0.120 pF share |
-| 48 | pi | 0.15 | 32 | 0.530 | 0.174 | 20.82 | 0.207 | 6.7 | refused: capacitance 0.207 pF over its 0.120 pF share |
-| 49 | pi | 0.12 | 20 | 0.726 | 0.190 | 20.03 | 0.207 | 7.6 | refused: capacitance 0.207 pF over its 0.120 pF share |
-| 50 | tee | 0.15 | 20 | 0.691 | 0.206 | 19.78 | 0.211 | 9.0 | refused: capacitance 0.211 pF over its 0.120 pF share |
-| 51 | tee | 0.15 | 28 | 0.569 | 0.181 | 20.45 | 0.213 | 8.7 | refused: capacitance 0.213 pF over its 0.120 pF share |
-| 52 | tee | 0.12 | 24 | 0.624 | 0.166 | 20.17 | 0.213 | 8.4 | refused: capacitance 0.213 pF over its 0.120 pF share |
-| 53 | pi | 0.25 | 36 | 0.491 | 0.233 | 20.76 | 0.214 | 7.2 | refused: capacitance 0.214 pF over its 0.120 pF share |
-| 54 | pi | 0.15 | 24 | 0.635 | 0.190 | 20.10 | 0.215 | 8.5 | refused: capacitance 0.215 pF over its 0.120 pF share |
-| 55 | bridged_t | 0.25 | 20 | 0.695 | 0.229 | 19.68 | 0.216 | 9.2 | refused: capacitance 0.216 pF over its 0.120 pF share |
-| 56 | bridged_t | 0.12 | 8 | 1.198 | 0.201 | 17.23 | 0.218 | 10.6 | refused: capacitance 0.218 pF over its 0.120 pF share |
-| 57 | bridged_t | 0.15 | 4 | 1.652 | 0.227 | 15.13 | 0.218 | 7.4 | refused: return loss 15.13 dB under 16.00 dB, capacitance 0.218 pF over its 0.120 pF share |
-| 58 | tee | 0.08 | 16 | 0.819 | 0.182 | 19.26 | 0.220 | 8.5 | refused: capacitance 0.220 pF over its 0.120 pF share |
-| 59 | pi | 0.12 | 24 | 0.645 | 0.175 | 20.02 | 0.220 | 8.5 | refused: capacitance 0.220 pF over its 0.120 pF share |
-| 60 | bridged_t | 0.12 | 4 | 1.649 | 0.245 | 15.15 | 0.221 | 7.1 | refused: return loss 15.15 dB under 16.00 dB, capacitance 0.221 pF over its 0.120 pF share |
-| 61 | bridged_t | 0.25 | 16 | 0.806 | 0.248 | 19.09 | 0.222 | 9.4 | refused: capacitance 0.222 pF over its 0.120 pF share |
-| 62 | pi | 0.25 | 24 | 0.641 | 0.259 | 19.92 | 0.223 | 8.5 | refused: step error 0.259 dB over its 0.250 dB share, capacitance 0.223 pF over its 0.120 pF share |
-| 63 | pi | 0.15 | 28 | 0.598 | 0.193 | 20.29 | 0.224 | 6.2 | refused: capacitance 0.224 pF over its 0.120 pF share |
-| 64 | pi | 0.08 | 28 | 0.600 | 0.148 | 20.29 | 0.224 | 6.2 | refused: capacitance 0.224 pF over its 0.120 pF share |
-| 65 | pi | 0.15 | 40 | 0.481 | 0.164 | 20.64 | 0.225 | 5.9 | refused: capacitance 0.225 pF over its 0.120 pF share |
-| 66 | pi | 0.25 | 28 | 0.582 | 0.248 | 19.93 | 0.231 | 6.2 | refused: capacitance 0.231 pF over its 0.120 pF share |
-| 67 | bridged_t | 0.15 | 16 | 0.816 | 0.190 | 18.92 | 0.233 | 8.5 | refused: capacitance 0.233 pF over its 0.120 pF share |
-| 68 | tee | 0.15 | 32 | 0.531 | 0.182 | 20.08 | 0.233 | 8.6 | refused: capacitance 0.233 pF over its 0.120 pF share |
-| 69 | tee | 0.12 | 28 | 0.586 | 0.162 | 19.98 | 0.234 | 6.9 | refused: capacitance 0.234 pF over its 0.120 pF share |
-| 70 | bridged_t | 0.15 | 20 | 0.711 | 0.182 | 19.34 | 0.235 | 7.4 | refused: capacitance 0.235 pF over its 0.120 pF share |
-| 71 | tee | 0.25 | 36 | 0.491 | 0.244 | 20.09 | 0.236 | 8.9 | refused: capacitance 0.236 pF over its 0.120 pF share |
-| 72 | tee | 0.08 | 28 | 0.592 | 0.139 | 19.87 | 0.239 | 6.1 | refused: capacitance 0.239 pF over its 0.120 pF share |
-| 73 | pi | 0.08 | 24 | 0.655 | 0.160 | 19.60 | 0.240 | 8.5 | refused: capacitance 0.240 pF over its 0.120 pF share |
-| 74 | pi | 0.12 | 40 | 0.491 | 0.148 | 20.22 | 0.240 | 6.3 | refused: capacitance 0.240 pF over its 0.120 pF share |
-| 75 | pi | 0.08 | 32 | 0.557 | 0.143 | 20.01 | 0.240 | 6.7 | refused: capacitance 0.240 pF over its 0.120 pF share |
-| 76 | bridged_t | 0.12 | 16 | 0.826 | 0.182 | 18.81 | 0.241 | 8.5 | refused: capacitance 0.241 pF over its 0.120 pF share |
-| 77 | pi | 0.12 | 32 | 0.551 | 0.168 | 19.91 | 0.242 | 6.7 | refused: capacitance 0.242 pF over its 0.120 pF share |
-| 78 | bridged_t | 0.25 | 24 | 0.634 | 0.226 | 19.43 | 0.242 | 9.1 | refused: capacitance 0.242 pF over its 0.120 pF share |
-| 79 | bridged_t | 0.08 | 12 | 0.997 | 0.173 | 18.19 | 0.245 | 10.4 | refused: capacitance 0.245 pF over its 0.120 pF share |
-| 80 | pi | 0.15 | 36 | 0.514 | 0.176 | 19.94 | 0.245 | 7.2 | refused: capacitance 0.245 pF over its 0.120 pF share |
-| 81 | bridged_t | 0.12 | 20 | 0.723 | 0.169 | 19.15 | 0.246 | 7.4 | refused: capacitance 0.246 pF over its 0.120 pF share |
-| 82 | tee | 0.12 | 40 | 0.483 | 0.154 | 20.00 | 0.246 | 7.9 | refused: capacitance 0.246 pF over its 0.120 pF share |
-| 83 | bridged_t | 0.15 | 24 | 0.640 | 0.169 | 19.38 | 0.247 | 8.4 | refused: capacitance 0.247 pF over its 0.120 pF share |
-| 84 | bridged_t | 0.25 | 28 | 0.582 | 0.209 | 19.55 | 0.247 | 9.0 | refused: capacitance 0.247 pF over its 0.120 pF share |
-| 85 | tee | 0.08 | 24 | 0.654 | 0.152 | 19.44 | 0.248 | 8.4 | refused: capacitance 0.248 pF over its 0.120 pF share |
-| 86 | bridged_t | 0.12 | 12 | 0.985 | 0.220 | 18.05 | 0.249 | 10.4 | refused: capacitance 0.249 pF over its 0.120 pF share |
-| 87 | tee | 0.12 | 32 | 0.547 | 0.165 | 19.71 | 0.250 | 8.0 | refused: capacitance 0.250 pF over its 0.120 pF share |
-| 88 | tee | 0.25 | 40 | 0.480 | 0.236 | 19.86 | 0.250 | 8.9 | refused: capacitance 0.250 pF over its 0.120 pF share |
-| 89 | pi | 0.25 | 40 | 0.493 | 0.231 | 19.85 | 0.252 | 5.0 | refused: capacitance 0.252 pF over its 0.120 pF share |
-| 90 | bridged_t | 0.12 | 24 | 0.647 | 0.158 | 19.27 | 0.252 | 8.4 | refused: capacitance 0.252 pF over its 0.120 pF share |
-| 91 | tee | 0.15 | 36 | 0.501 | 0.175 | 19.65 | 0.253 | 8.5 | refused: capacitance 0.253 pF over its 0.120 pF share |
-| 92 | bridged_t | 0.08 | 16 | 0.848 | 0.172 | 18.66 | 0.255 | 8.5 | refused: capacitance 0.255 pF over its 0.120 pF share |
-| 93 | tee | 0.15 | 40 | 0.487 | 0.175 | 19.76 | 0.255 | 8.5 | refused: capacitance 0.255 pF over its 0.120 pF share |
-| 94 | pi | 0.08 | 36 | 0.533 | 0.151 | 19.65 | 0.260 | 7.2 | refused: capacitance 0.260 pF over its 0.120 pF share |
-| 95 | pi | 0.12 | 36 | 0.530 | 0.187 | 19.60 | 0.260 | 7.2 | refused: capacitance 0.260 pF over its 0.120 pF share |
-| 96 | tee | 0.12 | 36 | 0.505 | 0.157 | 19.41 | 0.262 | 7.9 | refused: capacitance 0.262 pF over its 0.120 pF share |
-| 97 | bridged_t | 0.08 | 4 | 1.710 | 0.290 | 15.07 | 0.265 | 7.1 | refused: step error 0.290 dB over its 0.250 dB share, return loss 15.07 dB under 16.00 dB, capacitance 0.265 pF over its 0.120 pF share |
-| 98 | bridged_t | 0.08 | 8 | 1.263 | 0.218 | 16.90 | 0.269 | 10.6 | refused: capacitance 0.269 pF over its 0.120 pF share |
-| 99 | pi | 0.08 | 40 | 0.524 | 0.138 | 19.38 | 0.274 | 5.4 | refused: capacitance 0.274 pF over its 0.120 pF share |
-| 100 | bridged_t | 0.25 | 40 | 0.494 | 0.217 | 19.20 | 0.275 | 9.4 | refused: capacitance 0.275 pF over its 0.120 pF share |
-| 101 | tee | 0.08 | 36 | 0.522 | 0.140 | 19.15 | 0.275 | 7.1 | refused: capacitance 0.275 pF over its 0.120 pF share |
-| 102 | bridged_t | 0.25 | 32 | 0.549 | 0.209 | 18.97 | 0.276 | 9.0 | refused: capacitance 0.276 pF over its 0.120 pF share |
-| 103 | tee | 0.08 | 32 | 0.577 | 0.153 | 18.93 | 0.284 | 6.7 | refused: capacitance 0.284 pF over its 0.120 pF share |
-| 104 | bridged_t | 0.15 | 28 | 0.610 | 0.177 | 18.72 | 0.284 | 6.9 | refused: capacitance 0.284 pF over its 0.120 pF share |
-| 105 | tee | 0.08 | 40 | 0.514 | 0.155 | 19.03 | 0.285 | 5.9 | refused: capacitance 0.285 pF over its 0.120 pF share |
-| 106 | bridged_t | 0.08 | 24 | 0.689 | 0.170 | 18.62 | 0.288 | 8.4 | refused: capacitance 0.288 pF over its 0.120 pF share |
-| 107 | bridged_t | 0.08 | 20 | 0.761 | 0.177 | 18.36 | 0.288 | 7.4 | refused: capacitance 0.288 pF over its 0.120 pF share |
-| 108 | bridged_t | 0.12 | 28 | 0.616 | 0.168 | 18.61 | 0.290 | 6.1 | refused: capacitance 0.290 pF over its 0.120 pF share |
-| 109 | bridged_t | 0.15 | 40 | 0.507 | 0.171 | 18.73 | 0.294 | 7.8 | refused: capacitance 0.294 pF over its 0.120 pF share |
-| 110 | bridged_t | 0.25 | 36 | 0.518 | 0.223 | 18.54 | 0.296 | 9.5 | refused: capacitance 0.296 pF over its 0.120 pF share |
-| 111 | bridged_t | 0.15 | 36 | 0.536 | 0.177 | 18.62 | 0.297 | 7.9 | refused: capacitance 0.297 pF over its 0.120 pF share |
-| 112 | bridged_t | 0.12 | 36 | 0.539 | 0.163 | 18.50 | 0.302 | 7.1 | refused: capacitance 0.302 pF over its 0.120 pF share |
-| 113 | bridged_t | 0.08 | 28 | 0.637 | 0.151 | 18.38 | 0.304 | 6.2 | refused: capacitance 0.304 pF over its 0.120 pF share |
-| 114 | bridged_t | 0.15 | 32 | 0.570 | 0.181 | 18.31 | 0.305 | 8.0 | refused: capacitance 0.305 pF over its 0.120 pF share |
-| 115 | bridged_t | 0.12 | 40 | 0.518 | 0.160 | 18.47 | 0.306 | 5.6 | refused: capacitance 0.306 pF over its 0.120 pF share |
-| 116 | bridged_t | 0.08 | 36 | 0.558 | 0.148 | 18.25 | 0.315 | 7.1 | refused: capacitance 0.315 pF over its 0.120 pF share |
-| 117 | bridged_t | 0.12 | 32 | 0.584 | 0.167 | 18.07 | 0.318 | 6.7 | refused: capacitance 0.318 pF over its 0.120 pF share |
-| 118 | bridged_t | 0.08 | 32 | 0.600 | 0.156 | 17.90 | 0.328 | 6.7 | refused: capacitance 0.328 pF over its 0.120 pF share |
-| 119 | bridged_t | 0.08 | 40 | 0.551 | 0.154 | 17.85 | 0.335 | 5.5 | refused: capacitance 0.335 pF over its 0.120 pF share |
+| 0 | pi | 0.15 | 8 | 1.199 | 0.230 | 17.66 | 0.122 | 10.9 | refused: capacitance 0.122 pF over its 0.120 pF share |
+| 1 | pi | 0.15 | 4 | 1.706 | 0.242 | 14.99 | 0.137 | 7.8 | refused: return loss 14.99 dB under 16.00 dB, capacitance 0.137 pF over its 0.120 pF share |
+| 2 | pi | 0.25 | 12 | 0.943 | 0.289 | 19.32 | 0.126 | 10.7 | refused: step error 0.289 dB over its 0.250 dB share, capacitance 0.126 pF over its 0.120 pF share |
+| 3 | pi | 0.12 | 12 | 0.954 | 0.206 | 19.15 | 0.145 | 10.7 | refused: capacitance 0.145 pF over its 0.120 pF share |
+| 4 | pi | 0.25 | 8 | 1.207 | 0.311 | 17.50 | 0.141 | 10.9 | refused: step error 0.311 dB over its 0.250 dB share, capacitance 0.141 pF over its 0.120 pF share |
+| 5 | tee | 0.25 | 4 | 1.619 | 0.320 | 15.34 | 0.124 | 11.5 | refused: step error 0.320 dB over its 0.250 dB share, return loss 15.34 dB under 16.00 dB, capacitance 0.124 pF over its 0.120 pF share |
+| 6 | pi | 0.12 | 4 | 1.719 | 0.225 | 14.97 | 0.154 | 8.3 | refused: return loss 14.97 dB under 16.00 dB, capacitance 0.154 pF over its 0.120 pF share |
+| 7 | tee | 0.15 | 4 | 1.631 | 0.232 | 15.26 | 0.156 | 9.6 | refused: return loss 15.26 dB under 16.00 dB, capacitance 0.156 pF over its 0.120 pF share |
+| 8 | pi | 0.25 | 16 | 0.799 | 0.286 | 20.06 | 0.157 | 8.7 | refused: step error 0.286 dB over its 0.250 dB share, capacitance 0.157 pF over its 0.120 pF share |
+| 9 | pi | 0.25 | 4 | 1.713 | 0.331 | 14.95 | 0.117 | 7.5 | refused: step error 0.331 dB over its 0.250 dB share, return loss 14.95 dB under 16.00 dB |
+| 10 | tee | 0.15 | 8 | 1.176 | 0.226 | 17.59 | 0.161 | 10.6 | refused: capacitance 0.161 pF over its 0.120 pF share |
+| 11 | pi | 0.15 | 16 | 0.800 | 0.207 | 19.99 | 0.162 | 8.7 | refused: capacitance 0.162 pF over its 0.120 pF share |
+| 12 | tee | 0.25 | 12 | 0.934 | 0.303 | 19.00 | 0.162 | 10.5 | refused: step error 0.303 dB over its 0.250 dB share, capacitance 0.162 pF over its 0.120 pF share |
+| 13 | tee | 0.15 | 12 | 0.934 | 0.210 | 19.02 | 0.164 | 10.5 | refused: capacitance 0.164 pF over its 0.120 pF share |
+| 14 | tee | 0.12 | 8 | 1.181 | 0.208 | 17.58 | 0.166 | 10.6 | refused: capacitance 0.166 pF over its 0.120 pF share |
+| 15 | pi | 0.08 | 12 | 0.973 | 0.175 | 18.98 | 0.168 | 10.7 | refused: capacitance 0.168 pF over its 0.120 pF share |
+| 16 | tee | 0.25 | 8 | 1.175 | 0.327 | 17.51 | 0.170 | 10.6 | refused: step error 0.327 dB over its 0.250 dB share, capacitance 0.170 pF over its 0.120 pF share |
+| 17 | tee | 0.25 | 16 | 0.785 | 0.293 | 19.83 | 0.172 | 9.4 | refused: step error 0.293 dB over its 0.250 dB share, capacitance 0.172 pF over its 0.120 pF share |
+| 18 | tee | 0.25 | 20 | 0.689 | 0.278 | 20.49 | 0.174 | 9.2 | refused: step error 0.278 dB over its 0.250 dB share, capacitance 0.174 pF over its 0.120 pF share |
+| 19 | tee | 0.08 | 8 | 1.195 | 0.190 | 17.56 | 0.177 | 10.6 | refused: capacitance 0.177 pF over its 0.120 pF share |
+| 20 | pi | 0.15 | 12 | 0.971 | 0.221 | 18.79 | 0.177 | 10.7 | refused: capacitance 0.177 pF over its 0.120 pF share |
+| 21 | pi | 0.15 | 24 | 0.631 | 0.184 | 20.92 | 0.178 | 8.5 | refused: capacitance 0.178 pF over its 0.120 pF share |
+| 22 | tee | 0.12 | 12 | 0.953 | 0.211 | 18.90 | 0.181 | 10.5 | refused: capacitance 0.181 pF over its 0.120 pF share |
+| 23 | tee | 0.12 | 4 | 1.644 | 0.216 | 15.19 | 0.182 | 7.2 | refused: return loss 15.19 dB under 16.00 dB, capacitance 0.182 pF over its 0.120 pF share |
+| 24 | pi | 0.12 | 8 | 1.236 | 0.209 | 17.30 | 0.182 | 10.9 | refused: capacitance 0.182 pF over its 0.120 pF share |
+| 25 | pi | 0.12 | 16 | 0.815 | 0.206 | 19.69 | 0.183 | 8.6 | refused: capacitance 0.183 pF over its 0.120 pF share |
+| 26 | tee | 0.15 | 20 | 0.692 | 0.212 | 20.31 | 0.184 | 8.8 | refused: capacitance 0.184 pF over its 0.120 pF share |
+| 27 | pi | 0.25 | 24 | 0.625 | 0.253 | 20.71 | 0.184 | 8.5 | refused: step error 0.253 dB over its 0.250 dB share, capacitance 0.184 pF over its 0.120 pF share |
+| 28 | bridged_t | 0.25 | 4 | 1.639 | 0.263 | 15.14 | 0.186 | 10.3 | refused: step error 0.263 dB over its 0.250 dB share, return loss 15.14 dB under 16.00 dB, capacitance 0.186 pF over its 0.120 pF share |
+| 29 | pi | 0.08 | 8 | 1.242 | 0.205 | 17.30 | 0.188 | 10.9 | refused: capacitance 0.188 pF over its 0.120 pF share |
+| 30 | pi | 0.12 | 24 | 0.636 | 0.182 | 20.65 | 0.190 | 8.5 | refused: capacitance 0.190 pF over its 0.120 pF share |
+| 31 | tee | 0.15 | 16 | 0.797 | 0.215 | 19.54 | 0.191 | 8.9 | refused: capacitance 0.191 pF over its 0.120 pF share |
+| 32 | pi | 0.25 | 20 | 0.745 | 0.274 | 20.46 | 0.194 | 7.6 | refused: step error 0.274 dB over its 0.250 dB share, capacitance 0.194 pF over its 0.120 pF share |
+| 33 | bridged_t | 0.25 | 12 | 0.947 | 0.265 | 18.57 | 0.196 | 10.5 | refused: step error 0.265 dB over its 0.250 dB share, capacitance 0.196 pF over its 0.120 pF share |
+| 34 | tee | 0.08 | 12 | 0.964 | 0.174 | 18.68 | 0.198 | 10.5 | refused: capacitance 0.198 pF over its 0.120 pF share |
+| 35 | tee | 0.08 | 4 | 1.668 | 0.210 | 15.18 | 0.200 | 7.2 | refused: return loss 15.18 dB under 16.00 dB, capacitance 0.200 pF over its 0.120 pF share |
+| 36 | bridged_t | 0.15 | 8 | 1.200 | 0.216 | 17.23 | 0.205 | 10.6 | refused: capacitance 0.205 pF over its 0.120 pF share |
+| 37 | tee | 0.25 | 28 | 0.573 | 0.249 | 20.55 | 0.206 | 9.0 | refused: capacitance 0.206 pF over its 0.120 pF share |
+| 38 | pi | 0.12 | 32 | 0.541 | 0.155 | 20.81 | 0.206 | 6.8 | refused: capacitance 0.206 pF over its 0.120 pF share |
+| 39 | tee | 0.25 | 24 | 0.628 | 0.281 | 20.23 | 0.207 | 9.0 | refused: step error 0.281 dB over its 0.250 dB share, capacitance 0.207 pF over its 0.120 pF share |
+| 40 | tee | 0.12 | 20 | 0.706 | 0.178 | 19.85 | 0.208 | 7.4 | refused: capacitance 0.208 pF over its 0.120 pF share |
+| 41 | pi | 0.15 | 20 | 0.719 | 0.206 | 19.79 | 0.208 | 7.6 | refused: capacitance 0.208 pF over its 0.120 pF share |
+| 42 | bridged_t | 0.25 | 8 | 1.201 | 0.264 | 17.15 | 0.210 | 10.6 | refused: step error 0.264 dB over its 0.250 dB share, capacitance 0.210 pF over its 0.120 pF share |
+| 43 | pi | 0.12 | 20 | 0.721 | 0.178 | 19.77 | 0.210 | 7.6 | refused: capacitance 0.210 pF over its 0.120 pF share |
+| 44 | pi | 0.08 | 24 | 0.657 | 0.155 | 20.26 | 0.211 | 8.5 | refused: capacitance 0.211 pF over its 0.120 pF share |
+| 45 | pi | 0.15 | 28 | 0.591 | 0.183 | 20.41 | 0.213 | 6.2 | refused: capacitance 0.213 pF over its 0.120 pF share |
+| 46 | tee | 0.12 | 24 | 0.636 | 0.174 | 20.07 | 0.215 | 8.4 | refused: capacitance 0.215 pF over its 0.120 pF share |
+| 47 | bridged_t | 0.15 | 4 | 1.657 | 0.232 | 15.06 | 0.215 | 7.3 | refused: return loss 15.06 dB under 16.00 dB, capacitance 0.215 pF over its 0.120 pF share |
+| 48 | pi | 0.08 | 16 | 0.849 | 0.183 | 19.22 | 0.217 | 8.7 | refused: capacitance 0.217 pF over its 0.120 pF share |
+| 49 | tee | 0.15 | 24 | 0.636 | 0.200 | 19.98 | 0.218 | 8.7 | refused: capacitance 0.218 pF over its 0.120 pF share |
+| 50 | pi | 0.08 | 4 | 1.794 | 0.235 | 14.80 | 0.219 | 7.5 | refused: return loss 14.80 dB under 16.00 dB, capacitance 0.219 pF over its 0.120 pF share |
+| 51 | pi | 0.25 | 32 | 0.542 | 0.242 | 20.40 | 0.220 | 6.8 | refused: capacitance 0.220 pF over its 0.120 pF share |
+| 52 | pi | 0.25 | 36 | 0.503 | 0.230 | 20.53 | 0.220 | 7.2 | refused: capacitance 0.220 pF over its 0.120 pF share |
+| 53 | bridged_t | 0.12 | 12 | 0.973 | 0.191 | 18.27 | 0.225 | 10.5 | refused: capacitance 0.225 pF over its 0.120 pF share |
+| 54 | tee | 0.15 | 32 | 0.537 | 0.191 | 20.26 | 0.225 | 8.5 | refused: capacitance 0.225 pF over its 0.120 pF share |
+| 55 | tee | 0.08 | 20 | 0.724 | 0.169 | 19.57 | 0.225 | 7.4 | refused: capacitance 0.225 pF over its 0.120 pF share |
+| 56 | bridged_t | 0.12 | 4 | 1.670 | 0.219 | 15.05 | 0.226 | 7.1 | refused: return loss 15.05 dB under 16.00 dB, capacitance 0.226 pF over its 0.120 pF share |
+| 57 | pi | 0.08 | 20 | 0.732 | 0.208 | 19.48 | 0.227 | 7.5 | refused: capacitance 0.227 pF over its 0.120 pF share |
+| 58 | tee | 0.12 | 32 | 0.540 | 0.164 | 20.21 | 0.227 | 7.8 | refused: capacitance 0.227 pF over its 0.120 pF share |
+| 59 | pi | 0.12 | 28 | 0.604 | 0.170 | 20.10 | 0.227 | 6.4 | refused: capacitance 0.227 pF over its 0.120 pF share |
+| 60 | tee | 0.25 | 36 | 0.498 | 0.235 | 20.31 | 0.228 | 8.8 | refused: capacitance 0.228 pF over its 0.120 pF share |
+| 61 | bridged_t | 0.15 | 16 | 0.818 | 0.194 | 18.92 | 0.228 | 8.5 | refused: capacitance 0.228 pF over its 0.120 pF share |
+| 62 | bridged_t | 0.12 | 8 | 1.208 | 0.226 | 17.05 | 0.228 | 10.6 | refused: capacitance 0.228 pF over its 0.120 pF share |
+| 63 | pi | 0.15 | 32 | 0.552 | 0.184 | 20.21 | 0.229 | 6.8 | refused: capacitance 0.229 pF over its 0.120 pF share |
+| 64 | pi | 0.25 | 40 | 0.489 | 0.223 | 20.47 | 0.229 | 4.9 | refused: capacitance 0.229 pF over its 0.120 pF share |
+| 65 | pi | 0.12 | 36 | 0.512 | 0.151 | 20.34 | 0.229 | 7.2 | refused: capacitance 0.229 pF over its 0.120 pF share |
+| 66 | pi | 0.08 | 28 | 0.610 | 0.143 | 20.11 | 0.229 | 6.2 | refused: capacitance 0.229 pF over its 0.120 pF share |
+| 67 | tee | 0.12 | 16 | 0.818 | 0.206 | 18.90 | 0.229 | 8.5 | refused: capacitance 0.229 pF over its 0.120 pF share |
+| 68 | bridged_t | 0.15 | 12 | 0.975 | 0.207 | 18.20 | 0.229 | 10.5 | refused: capacitance 0.229 pF over its 0.120 pF share |
+| 69 | tee | 0.15 | 28 | 0.584 | 0.186 | 19.93 | 0.230 | 8.6 | refused: capacitance 0.230 pF over its 0.120 pF share |
+| 70 | pi | 0.25 | 28 | 0.602 | 0.262 | 19.96 | 0.231 | 6.3 | refused: step error 0.262 dB over its 0.250 dB share, capacitance 0.231 pF over its 0.120 pF share |
+| 71 | bridged_t | 0.12 | 16 | 0.824 | 0.179 | 18.86 | 0.233 | 8.5 | refused: capacitance 0.233 pF over its 0.120 pF share |
+| 72 | tee | 0.08 | 16 | 0.828 | 0.180 | 18.85 | 0.235 | 8.5 | refused: capacitance 0.235 pF over its 0.120 pF share |
+| 73 | tee | 0.25 | 32 | 0.537 | 0.241 | 19.96 | 0.235 | 8.9 | refused: capacitance 0.235 pF over its 0.120 pF share |
+| 74 | bridged_t | 0.25 | 16 | 0.820 | 0.263 | 18.78 | 0.235 | 9.3 | refused: step error 0.263 dB over its 0.250 dB share, capacitance 0.235 pF over its 0.120 pF share |
+| 75 | tee | 0.25 | 40 | 0.485 | 0.237 | 20.15 | 0.239 | 8.8 | refused: capacitance 0.239 pF over its 0.120 pF share |
+| 76 | bridged_t | 0.25 | 20 | 0.717 | 0.246 | 19.15 | 0.239 | 9.1 | refused: capacitance 0.239 pF over its 0.120 pF share |
+| 77 | tee | 0.08 | 24 | 0.661 | 0.162 | 19.55 | 0.242 | 8.4 | refused: capacitance 0.242 pF over its 0.120 pF share |
+| 78 | pi | 0.08 | 32 | 0.568 | 0.157 | 19.93 | 0.242 | 6.8 | refused: capacitance 0.242 pF over its 0.120 pF share |
+| 79 | tee | 0.15 | 36 | 0.506 | 0.185 | 19.90 | 0.243 | 8.4 | refused: capacitance 0.243 pF over its 0.120 pF share |
+| 80 | bridged_t | 0.25 | 24 | 0.645 | 0.222 | 19.33 | 0.245 | 9.0 | refused: capacitance 0.245 pF over its 0.120 pF share |
+| 81 | pi | 0.12 | 40 | 0.502 | 0.159 | 19.98 | 0.247 | 6.3 | refused: capacitance 0.247 pF over its 0.120 pF share |
+| 82 | bridged_t | 0.15 | 20 | 0.733 | 0.196 | 19.07 | 0.248 | 7.4 | refused: capacitance 0.248 pF over its 0.120 pF share |
+| 83 | tee | 0.12 | 28 | 0.595 | 0.178 | 19.44 | 0.251 | 7.9 | refused: capacitance 0.251 pF over its 0.120 pF share |
+| 84 | tee | 0.08 | 28 | 0.606 | 0.146 | 19.48 | 0.252 | 6.2 | refused: capacitance 0.252 pF over its 0.120 pF share |
+| 85 | pi | 0.15 | 36 | 0.525 | 0.199 | 19.71 | 0.252 | 7.2 | refused: capacitance 0.252 pF over its 0.120 pF share |
+| 86 | bridged_t | 0.08 | 12 | 1.010 | 0.193 | 17.99 | 0.253 | 10.5 | refused: capacitance 0.253 pF over its 0.120 pF share |
+| 87 | pi | 0.08 | 36 | 0.535 | 0.147 | 19.69 | 0.255 | 7.2 | refused: capacitance 0.255 pF over its 0.120 pF share |
+| 88 | tee | 0.12 | 36 | 0.514 | 0.161 | 19.58 | 0.256 | 7.8 | refused: capacitance 0.256 pF over its 0.120 pF share |
+| 89 | bridged_t | 0.08 | 8 | 1.251 | 0.225 | 16.86 | 0.260 | 10.6 | refused: capacitance 0.260 pF over its 0.120 pF share |
+| 90 | tee | 0.12 | 40 | 0.501 | 0.161 | 19.47 | 0.265 | 7.7 | refused: capacitance 0.265 pF over its 0.120 pF share |
+| 91 | pi | 0.15 | 40 | 0.514 | 0.173 | 19.50 | 0.265 | 5.9 | refused: capacitance 0.265 pF over its 0.120 pF share |
+| 92 | bridged_t | 0.25 | 28 | 0.598 | 0.255 | 19.04 | 0.266 | 9.5 | refused: step error 0.255 dB over its 0.250 dB share, capacitance 0.266 pF over its 0.120 pF share |
+| 93 | bridged_t | 0.25 | 32 | 0.557 | 0.237 | 19.17 | 0.267 | 9.4 | refused: capacitance 0.267 pF over its 0.120 pF share |
+| 94 | tee | 0.08 | 32 | 0.571 | 0.157 | 19.24 | 0.268 | 6.7 | refused: capacitance 0.268 pF over its 0.120 pF share |
+| 95 | tee | 0.15 | 40 | 0.503 | 0.178 | 19.36 | 0.269 | 8.4 | refused: capacitance 0.269 pF over its 0.120 pF share |
+| 96 | bridged_t | 0.12 | 20 | 0.752 | 0.192 | 18.64 | 0.270 | 7.4 | refused: capacitance 0.270 pF over its 0.120 pF share |
+| 97 | bridged_t | 0.12 | 24 | 0.668 | 0.172 | 18.74 | 0.274 | 8.4 | refused: capacitance 0.274 pF over its 0.120 pF share |
+| 98 | bridged_t | 0.15 | 32 | 0.567 | 0.173 | 18.97 | 0.277 | 7.8 | refused: capacitance 0.277 pF over its 0.120 pF share |
+| 99 | bridged_t | 0.08 | 4 | 1.749 | 0.251 | 14.95 | 0.277 | 7.2 | refused: step error 0.251 dB over its 0.250 dB share, return loss 14.95 dB under 16.00 dB, capacitance 0.277 pF over its 0.120 pF share |
+| 100 | bridged_t | 0.15 | 24 | 0.672 | 0.184 | 18.69 | 0.277 | 8.4 | refused: capacitance 0.277 pF over its 0.120 pF share |
+| 101 | pi | 0.08 | 40 | 0.531 | 0.147 | 19.23 | 0.278 | 5.4 | refused: capacitance 0.278 pF over its 0.120 pF share |
+| 102 | bridged_t | 0.08 | 16 | 0.875 | 0.185 | 18.16 | 0.280 | 8.5 | refused: capacitance 0.280 pF over its 0.120 pF share |
+| 103 | bridged_t | 0.25 | 40 | 0.506 | 0.221 | 18.99 | 0.282 | 9.3 | refused: capacitance 0.282 pF over its 0.120 pF share |
+| 104 | tee | 0.08 | 36 | 0.541 | 0.145 | 18.84 | 0.288 | 7.1 | refused: capacitance 0.288 pF over its 0.120 pF share |
+| 105 | tee | 0.08 | 40 | 0.524 | 0.146 | 18.90 | 0.289 | 5.9 | refused: capacitance 0.289 pF over its 0.120 pF share |
+| 106 | bridged_t | 0.08 | 20 | 0.779 | 0.170 | 18.31 | 0.291 | 7.4 | refused: capacitance 0.291 pF over its 0.120 pF share |
+| 107 | bridged_t | 0.15 | 36 | 0.534 | 0.182 | 18.69 | 0.291 | 7.8 | refused: capacitance 0.291 pF over its 0.120 pF share |
+| 108 | bridged_t | 0.25 | 36 | 0.533 | 0.248 | 18.67 | 0.292 | 9.4 | refused: capacitance 0.292 pF over its 0.120 pF share |
+| 109 | bridged_t | 0.15 | 28 | 0.625 | 0.197 | 18.37 | 0.298 | 7.9 | refused: capacitance 0.298 pF over its 0.120 pF share |
+| 110 | bridged_t | 0.12 | 32 | 0.583 | 0.180 | 18.50 | 0.298 | 6.7 | refused: capacitance 0.298 pF over its 0.120 pF share |
+| 111 | bridged_t | 0.15 | 40 | 0.523 | 0.167 | 18.51 | 0.303 | 7.7 | refused: capacitance 0.303 pF over its 0.120 pF share |
+| 112 | bridged_t | 0.12 | 36 | 0.546 | 0.167 | 18.42 | 0.304 | 7.1 | refused: capacitance 0.304 pF over its 0.120 pF share |
+| 113 | bridged_t | 0.12 | 28 | 0.630 | 0.182 | 18.24 | 0.305 | 6.2 | refused: capacitance 0.305 pF over its 0.120 pF share |
+| 114 | bridged_t | 0.08 | 28 | 0.646 | 0.159 | 18.18 | 0.311 | 6.2 | refused: capacitance 0.311 pF over its 0.120 pF share |
+| 115 | bridged_t | 0.08 | 24 | 0.726 | 0.182 | 18.01 | 0.317 | 8.4 | refused: capacitance 0.317 pF over its 0.120 pF share |
+| 116 | bridged_t | 0.08 | 32 | 0.614 | 0.154 | 18.16 | 0.317 | 6.7 | refused: capacitance 0.317 pF over its 0.120 pF share |
+| 117 | bridged_t | 0.12 | 40 | 0.548 | 0.170 | 17.99 | 0.327 | 5.6 | refused: capacitance 0.327 pF over its 0.120 pF share |
+| 118 | bridged_t | 0.08 | 40 | 0.558 | 0.151 | 17.88 | 0.333 | 5.5 | refused: capacitance 0.333 pF over its 0.120 pF share |
+| 119 | bridged_t | 0.08 | 36 | 0.588 | 0.168 | 17.74 | 0.338 | 7.1 | refused: capacitance 0.338 pF over its 0.120 pF share |
 
 ### 8 dB (step error share 0.30 dB, capacitance share 0.170 pF)
 
 | Index | Pad | K_SW | Series fingers | Bypass loss (dB) | Step error (dB) | Return loss (dB) | Capacitance (pF) | Settling (ns) | Verdict |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | pi | 0.15 | 20 | 0.796 | 0.307 | 19.92 | 0.182 | 10.2 | refused: step error 0.307 dB over its 0.300 dB share, capacitance 0.182 pF over its 0.170 pF share |
-| 1 | pi | 0.15 | 16 | 0.930 | 0.330 | 18.95 | 0.185 | 10.3 | refused: step error 0.330 dB over its 0.300 dB share, capacitance 0.185 pF over its 0.170 pF share |
-| 2 | pi | 0.12 | 8 | 1.487 | 0.340 | 15.95 | 0.178 | 12.7 | refused: step error 0.340 dB over its 0.300 dB share, return loss 15.95 dB under 16.00 dB, capacitance 0.178 pF over its 0.170 pF share |
-| 3 | pi | 0.12 | 12 | 1.139 | 0.340 | 17.75 | 0.184 | 12.4 | refused: step error 0.340 dB over its 0.300 dB share, capacitance 0.184 pF over its 0.170 pF share |
-| 4 | tee | 0.12 | 8 | 1.410 | 0.333 | 16.34 | 0.200 | 12.1 | refused: step error 0.333 dB over its 0.300 dB share, capacitance 0.200 pF over its 0.170 pF share |
-| 5 | tee | 0.15 | 12 | 1.089 | 0.352 | 17.95 | 0.198 | 11.9 | refused: step error 0.352 dB over its 0.300 dB share, capacitance 0.198 pF over its 0.170 pF share |
-| 6 | tee | 0.12 | 4 | 2.066 | 0.354 | 13.67 | 0.185 | 9.3 | refused: step error 0.354 dB over its 0.300 dB share, return loss 13.67 dB under 16.00 dB, capacitance 0.185 pF over its 0.170 pF share |
-| 7 | pi | 0.15 | 12 | 1.138 | 0.359 | 17.67 | 0.189 | 12.4 | refused: step error 0.359 dB over its 0.300 dB share, capacitance 0.189 pF over its 0.170 pF share |
-| 8 | pi | 0.12 | 20 | 0.811 | 0.295 | 19.55 | 0.204 | 9.7 | refused: capacitance 0.204 pF over its 0.170 pF share |
-| 9 | pi | 0.15 | 24 | 0.707 | 0.298 | 19.99 | 0.206 | 10.1 | refused: capacitance 0.206 pF over its 0.170 pF share |
-| 10 | tee | 0.15 | 16 | 0.905 | 0.333 | 18.78 | 0.211 | 10.2 | refused: step error 0.333 dB over its 0.300 dB share, capacitance 0.211 pF over its 0.170 pF share |
-| 11 | pi | 0.12 | 16 | 0.945 | 0.307 | 18.59 | 0.212 | 9.9 | refused: step error 0.307 dB over its 0.300 dB share, capacitance 0.212 pF over its 0.170 pF share |
-| 12 | tee | 0.15 | 20 | 0.784 | 0.340 | 19.44 | 0.213 | 10.2 | refused: step error 0.340 dB over its 0.300 dB share, capacitance 0.213 pF over its 0.170 pF share |
-| 13 | pi | 0.15 | 28 | 0.642 | 0.283 | 20.13 | 0.217 | 10.1 | refused: capacitance 0.217 pF over its 0.170 pF share |
-| 14 | pi | 0.08 | 8 | 1.520 | 0.319 | 15.80 | 0.218 | 12.7 | refused: step error 0.319 dB over its 0.300 dB share, return loss 15.80 dB under 16.00 dB, capacitance 0.218 pF over its 0.170 pF share |
-| 15 | tee | 0.15 | 4 | 2.053 | 0.385 | 13.67 | 0.173 | 8.5 | refused: step error 0.385 dB over its 0.300 dB share, return loss 13.67 dB under 16.00 dB, capacitance 0.173 pF over its 0.170 pF share |
-| 16 | tee | 0.12 | 12 | 1.103 | 0.315 | 17.75 | 0.219 | 11.9 | refused: step error 0.315 dB over its 0.300 dB share, capacitance 0.219 pF over its 0.170 pF share |
-| 17 | pi | 0.12 | 4 | 2.283 | 0.395 | 12.84 | 0.146 | 11.2 | refused: step error 0.395 dB over its 0.300 dB share, return loss 12.84 dB under 16.00 dB |
-| 18 | tee | 0.15 | 8 | 1.396 | 0.398 | 16.38 | 0.187 | 12.1 | refused: step error 0.398 dB over its 0.300 dB share, capacitance 0.187 pF over its 0.170 pF share |
-| 19 | pi | 0.15 | 8 | 1.483 | 0.398 | 15.97 | 0.171 | 12.7 | refused: step error 0.398 dB over its 0.300 dB share, return loss 15.97 dB under 16.00 dB, capacitance 0.171 pF over its 0.170 pF share |
-| 20 | bridged_t | 0.25 | 8 | 1.414 | 0.404 | 16.10 | 0.224 | 12.1 | refused: step error 0.404 dB over its 0.300 dB share, capacitance 0.224 pF over its 0.170 pF share |
-| 21 | pi | 0.12 | 32 | 0.591 | 0.252 | 20.07 | 0.229 | 9.5 | refused: capacitance 0.229 pF over its 0.170 pF share |
-| 22 | pi | 0.15 | 32 | 0.589 | 0.275 | 20.04 | 0.230 | 10.1 | refused: capacitance 0.230 pF over its 0.170 pF share |
-| 23 | pi | 0.12 | 24 | 0.731 | 0.281 | 19.48 | 0.234 | 9.6 | refused: capacitance 0.234 pF over its 0.170 pF share |
-| 24 | pi | 0.08 | 4 | 2.344 | 0.414 | 12.79 | 0.223 | 9.2 | refused: step error 0.414 dB over its 0.300 dB share, return loss 12.79 dB under 16.00 dB, capacitance 0.223 pF over its 0.170 pF share |
-| 25 | pi | 0.25 | 36 | 0.540 | 0.419 | 20.00 | 0.236 | 10.0 | refused: step error 0.419 dB over its 0.300 dB share, capacitance 0.236 pF over its 0.170 pF share |
-| 26 | bridged_t | 0.25 | 4 | 2.085 | 0.421 | 13.48 | 0.235 | 12.0 | refused: step error 0.421 dB over its 0.300 dB share, return loss 13.48 dB under 16.00 dB, capacitance 0.235 pF over its 0.170 pF share |
-| 27 | pi | 0.25 | 32 | 0.577 | 0.421 | 20.41 | 0.214 | 10.0 | refused: step error 0.421 dB over its 0.300 dB share, capacitance 0.214 pF over its 0.170 pF share |
-| 28 | pi | 0.25 | 28 | 0.634 | 0.427 | 20.29 | 0.208 | 10.1 | refused: step error 0.427 dB over its 0.300 dB share, capacitance 0.208 pF over its 0.170 pF share |
-| 29 | tee | 0.25 | 28 | 0.629 | 0.422 | 19.51 | 0.242 | 12.4 | refused: step error 0.422 dB over its 0.300 dB share, capacitance 0.242 pF over its 0.170 pF share |
-| 30 | pi | 0.12 | 36 | 0.549 | 0.240 | 19.90 | 0.242 | 9.5 | refused: capacitance 0.242 pF over its 0.170 pF share |
-| 31 | pi | 0.15 | 40 | 0.522 | 0.284 | 20.01 | 0.243 | 10.9 | refused: capacitance 0.243 pF over its 0.170 pF share |
-| 32 | pi | 0.15 | 4 | 2.283 | 0.431 | 12.82 | 0.153 | 11.9 | refused: step error 0.431 dB over its 0.300 dB share, return loss 12.82 dB under 16.00 dB |
-| 33 | pi | 0.15 | 36 | 0.549 | 0.294 | 19.82 | 0.245 | 10.1 | refused: capacitance 0.245 pF over its 0.170 pF share |
-| 34 | tee | 0.25 | 16 | 0.883 | 0.433 | 19.42 | 0.166 | 13.3 | refused: step error 0.433 dB over its 0.300 dB share |
-| 35 | tee | 0.12 | 20 | 0.807 | 0.302 | 18.82 | 0.249 | 8.3 | refused: step error 0.302 dB over its 0.300 dB share, capacitance 0.249 pF over its 0.170 pF share |
-| 36 | tee | 0.25 | 24 | 0.686 | 0.441 | 19.70 | 0.220 | 12.5 | refused: step error 0.441 dB over its 0.300 dB share, capacitance 0.220 pF over its 0.170 pF share |
-| 37 | tee | 0.25 | 36 | 0.536 | 0.409 | 19.64 | 0.251 | 12.4 | refused: step error 0.409 dB over its 0.300 dB share, capacitance 0.251 pF over its 0.170 pF share |
-| 38 | tee | 0.08 | 4 | 2.152 | 0.351 | 13.66 | 0.253 | 8.5 | refused: step error 0.351 dB over its 0.300 dB share, return loss 13.66 dB under 16.00 dB, capacitance 0.253 pF over its 0.170 pF share |
-| 39 | tee | 0.08 | 8 | 1.474 | 0.318 | 16.14 | 0.253 | 12.1 | refused: step error 0.318 dB over its 0.300 dB share, capacitance 0.253 pF over its 0.170 pF share |
-| 40 | pi | 0.25 | 40 | 0.526 | 0.403 | 19.72 | 0.254 | 10.0 | refused: step error 0.403 dB over its 0.300 dB share, capacitance 0.254 pF over its 0.170 pF share |
-| 41 | bridged_t | 0.25 | 12 | 1.110 | 0.410 | 17.25 | 0.254 | 11.9 | refused: step error 0.410 dB over its 0.300 dB share, capacitance 0.254 pF over its 0.170 pF share |
-| 42 | tee | 0.12 | 28 | 0.652 | 0.302 | 19.35 | 0.254 | 7.4 | refused: step error 0.302 dB over its 0.300 dB share, capacitance 0.254 pF over its 0.170 pF share |
-| 43 | tee | 0.25 | 20 | 0.764 | 0.449 | 19.97 | 0.183 | 12.6 | refused: step error 0.449 dB over its 0.300 dB share, capacitance 0.183 pF over its 0.170 pF share |
-| 44 | tee | 0.25 | 32 | 0.580 | 0.433 | 19.38 | 0.255 | 12.4 | refused: step error 0.433 dB over its 0.300 dB share, capacitance 0.255 pF over its 0.170 pF share |
-| 45 | bridged_t | 0.25 | 20 | 0.802 | 0.351 | 18.60 | 0.256 | 9.3 | refused: step error 0.351 dB over its 0.300 dB share, capacitance 0.256 pF over its 0.170 pF share |
-| 46 | tee | 0.15 | 32 | 0.592 | 0.295 | 19.39 | 0.258 | 9.9 | refused: capacitance 0.258 pF over its 0.170 pF share |
-| 47 | pi | 0.08 | 12 | 1.225 | 0.313 | 17.29 | 0.258 | 12.4 | refused: step error 0.313 dB over its 0.300 dB share, capacitance 0.258 pF over its 0.170 pF share |
-| 48 | tee | 0.25 | 40 | 0.517 | 0.395 | 19.59 | 0.258 | 12.3 | refused: step error 0.395 dB over its 0.300 dB share, capacitance 0.258 pF over its 0.170 pF share |
-| 49 | pi | 0.12 | 28 | 0.691 | 0.270 | 19.37 | 0.259 | 9.6 | refused: capacitance 0.259 pF over its 0.170 pF share |
-| 50 | tee | 0.12 | 16 | 0.942 | 0.314 | 18.09 | 0.261 | 9.6 | refused: step error 0.314 dB over its 0.300 dB share, capacitance 0.261 pF over its 0.170 pF share |
-| 51 | tee | 0.12 | 24 | 0.720 | 0.285 | 18.86 | 0.263 | 9.3 | refused: capacitance 0.263 pF over its 0.170 pF share |
-| 52 | pi | 0.08 | 20 | 0.856 | 0.265 | 18.48 | 0.267 | 8.6 | refused: capacitance 0.267 pF over its 0.170 pF share |
-| 53 | tee | 0.08 | 12 | 1.157 | 0.301 | 17.36 | 0.267 | 11.9 | refused: step error 0.301 dB over its 0.300 dB share, capacitance 0.267 pF over its 0.170 pF share |
-| 54 | pi | 0.25 | 24 | 0.700 | 0.473 | 20.13 | 0.198 | 10.1 | refused: step error 0.473 dB over its 0.300 dB share, capacitance 0.198 pF over its 0.170 pF share |
-| 55 | tee | 0.15 | 36 | 0.552 | 0.291 | 19.22 | 0.269 | 9.6 | refused: capacitance 0.269 pF over its 0.170 pF share |
-| 56 | bridged_t | 0.15 | 8 | 1.466 | 0.342 | 15.88 | 0.270 | 12.1 | refused: step error 0.342 dB over its 0.300 dB share, return loss 15.88 dB under 16.00 dB, capacitance 0.270 pF over its 0.170 pF share |
-| 57 | tee | 0.12 | 36 | 0.558 | 0.252 | 19.21 | 0.271 | 7.8 | refused: capacitance 0.271 pF over its 0.170 pF share |
-| 58 | pi | 0.25 | 16 | 0.924 | 0.479 | 18.97 | 0.179 | 10.2 | refused: step error 0.479 dB over its 0.300 dB share, capacitance 0.179 pF over its 0.170 pF share |
-| 59 | tee | 0.25 | 12 | 1.062 | 0.482 | 18.34 | 0.153 | 13.5 | refused: step error 0.482 dB over its 0.300 dB share |
-| 60 | pi | 0.08 | 28 | 0.686 | 0.225 | 18.89 | 0.274 | 7.7 | refused: capacitance 0.274 pF over its 0.170 pF share |
-| 61 | bridged_t | 0.25 | 16 | 0.936 | 0.371 | 17.77 | 0.274 | 9.7 | refused: step error 0.371 dB over its 0.300 dB share, capacitance 0.274 pF over its 0.170 pF share |
-| 62 | tee | 0.15 | 24 | 0.723 | 0.330 | 18.60 | 0.274 | 10.0 | refused: step error 0.330 dB over its 0.300 dB share, capacitance 0.274 pF over its 0.170 pF share |
-| 63 | pi | 0.08 | 24 | 0.759 | 0.249 | 18.60 | 0.277 | 9.6 | refused: capacitance 0.277 pF over its 0.170 pF share |
-| 64 | tee | 0.12 | 32 | 0.610 | 0.272 | 18.97 | 0.277 | 7.4 | refused: capacitance 0.277 pF over its 0.170 pF share |
-| 65 | bridged_t | 0.15 | 4 | 2.143 | 0.353 | 13.46 | 0.278 | 8.5 | refused: step error 0.353 dB over its 0.300 dB share, return loss 13.46 dB under 16.00 dB, capacitance 0.278 pF over its 0.170 pF share |
-| 66 | bridged_t | 0.25 | 28 | 0.657 | 0.338 | 18.71 | 0.279 | 9.2 | refused: step error 0.338 dB over its 0.300 dB share, capacitance 0.279 pF over its 0.170 pF share |
-| 67 | pi | 0.25 | 20 | 0.782 | 0.494 | 20.34 | 0.155 | 10.1 | refused: step error 0.494 dB over its 0.300 dB share |
-| 68 | tee | 0.25 | 8 | 1.370 | 0.496 | 16.58 | 0.140 | 13.8 | refused: step error 0.496 dB over its 0.300 dB share |
-| 69 | bridged_t | 0.15 | 12 | 1.146 | 0.342 | 17.04 | 0.282 | 11.9 | refused: step error 0.342 dB over its 0.300 dB share, capacitance 0.282 pF over its 0.170 pF share |
-| 70 | tee | 0.15 | 40 | 0.535 | 0.325 | 18.98 | 0.283 | 9.6 | refused: step error 0.325 dB over its 0.300 dB share, capacitance 0.283 pF over its 0.170 pF share |
-| 71 | tee | 0.12 | 40 | 0.542 | 0.263 | 19.01 | 0.284 | 7.4 | refused: capacitance 0.284 pF over its 0.170 pF share |
-| 72 | tee | 0.25 | 4 | 2.048 | 0.502 | 13.60 | 0.173 | 12.5 | refused: step error 0.502 dB over its 0.300 dB share, return loss 13.60 dB under 16.00 dB, capacitance 0.173 pF over its 0.170 pF share |
-| 73 | tee | 0.08 | 16 | 0.977 | 0.266 | 17.84 | 0.285 | 9.6 | refused: capacitance 0.285 pF over its 0.170 pF share |
-| 74 | tee | 0.08 | 28 | 0.690 | 0.283 | 18.70 | 0.288 | 6.8 | refused: capacitance 0.288 pF over its 0.170 pF share |
-| 75 | pi | 0.25 | 8 | 1.479 | 0.510 | 16.04 | 0.156 | 12.7 | refused: step error 0.510 dB over its 0.300 dB share |
-| 76 | bridged_t | 0.25 | 24 | 0.724 | 0.350 | 18.25 | 0.289 | 9.3 | refused: step error 0.350 dB over its 0.300 dB share, capacitance 0.289 pF over its 0.170 pF share |
-| 77 | tee | 0.08 | 20 | 0.859 | 0.284 | 18.11 | 0.296 | 8.3 | refused: capacitance 0.296 pF over its 0.170 pF share |
-| 78 | bridged_t | 0.15 | 16 | 0.967 | 0.310 | 17.51 | 0.298 | 9.6 | refused: step error 0.310 dB over its 0.300 dB share, capacitance 0.298 pF over its 0.170 pF share |
-| 79 | tee | 0.08 | 32 | 0.641 | 0.234 | 18.51 | 0.301 | 7.3 | refused: capacitance 0.301 pF over its 0.170 pF share |
-| 80 | bridged_t | 0.12 | 8 | 1.516 | 0.326 | 15.73 | 0.305 | 12.1 | refused: step error 0.326 dB over its 0.300 dB share, return loss 15.73 dB under 16.00 dB, capacitance 0.305 pF over its 0.170 pF share |
-| 81 | bridged_t | 0.12 | 12 | 1.181 | 0.323 | 16.84 | 0.306 | 11.9 | refused: step error 0.323 dB over its 0.300 dB share, capacitance 0.306 pF over its 0.170 pF share |
-| 82 | pi | 0.08 | 32 | 0.650 | 0.248 | 18.29 | 0.307 | 7.6 | refused: capacitance 0.307 pF over its 0.170 pF share |
-| 83 | tee | 0.08 | 24 | 0.768 | 0.252 | 18.08 | 0.307 | 9.3 | refused: capacitance 0.307 pF over its 0.170 pF share |
-| 84 | pi | 0.25 | 12 | 1.135 | 0.546 | 17.61 | 0.187 | 12.4 | refused: step error 0.546 dB over its 0.300 dB share, capacitance 0.187 pF over its 0.170 pF share |
-| 85 | pi | 0.08 | 36 | 0.602 | 0.235 | 18.25 | 0.312 | 8.0 | refused: capacitance 0.312 pF over its 0.170 pF share |
-| 86 | bridged_t | 0.15 | 24 | 0.762 | 0.293 | 17.90 | 0.314 | 9.3 | refused: capacitance 0.314 pF over its 0.170 pF share |
-| 87 | tee | 0.08 | 36 | 0.604 | 0.221 | 18.26 | 0.315 | 7.8 | refused: capacitance 0.315 pF over its 0.170 pF share |
-| 88 | tee | 0.15 | 28 | 0.673 | 0.337 | 17.89 | 0.316 | 9.9 | refused: step error 0.337 dB over its 0.300 dB share, capacitance 0.316 pF over its 0.170 pF share |
-| 89 | bridged_t | 0.15 | 28 | 0.695 | 0.267 | 17.99 | 0.316 | 8.3 | refused: capacitance 0.316 pF over its 0.170 pF share |
-| 90 | pi | 0.08 | 16 | 1.024 | 0.341 | 17.11 | 0.318 | 9.9 | refused: step error 0.341 dB over its 0.300 dB share, capacitance 0.318 pF over its 0.170 pF share |
-| 91 | bridged_t | 0.15 | 20 | 0.858 | 0.295 | 17.58 | 0.319 | 8.4 | refused: capacitance 0.319 pF over its 0.170 pF share |
-| 92 | pi | 0.25 | 4 | 2.273 | 0.568 | 12.83 | 0.124 | 12.1 | refused: step error 0.568 dB over its 0.300 dB share, return loss 12.83 dB under 16.00 dB |
-| 93 | pi | 0.08 | 40 | 0.584 | 0.239 | 18.06 | 0.324 | 7.6 | refused: capacitance 0.324 pF over its 0.170 pF share |
-| 94 | bridged_t | 0.12 | 4 | 2.215 | 0.432 | 13.46 | 0.325 | 8.5 | refused: step error 0.432 dB over its 0.300 dB share, return loss 13.46 dB under 16.00 dB, capacitance 0.325 pF over its 0.170 pF share |
-| 95 | bridged_t | 0.12 | 16 | 1.004 | 0.297 | 17.14 | 0.328 | 9.6 | refused: capacitance 0.328 pF over its 0.170 pF share |
-| 96 | bridged_t | 0.12 | 20 | 0.879 | 0.290 | 17.40 | 0.332 | 8.3 | refused: capacitance 0.332 pF over its 0.170 pF share |
-| 97 | bridged_t | 0.25 | 40 | 0.565 | 0.317 | 17.68 | 0.338 | 9.1 | refused: step error 0.317 dB over its 0.300 dB share, capacitance 0.338 pF over its 0.170 pF share |
-| 98 | bridged_t | 0.25 | 32 | 0.643 | 0.370 | 17.55 | 0.339 | 9.1 | refused: step error 0.370 dB over its 0.300 dB share, capacitance 0.339 pF over its 0.170 pF share |
-| 99 | tee | 0.08 | 40 | 0.594 | 0.229 | 17.76 | 0.340 | 4.6 | refused: capacitance 0.340 pF over its 0.170 pF share |
-| 100 | bridged_t | 0.25 | 36 | 0.596 | 0.329 | 17.52 | 0.343 | 9.1 | refused: step error 0.329 dB over its 0.300 dB share, capacitance 0.343 pF over its 0.170 pF share |
-| 101 | pi | 0.12 | 40 | 0.589 | 0.284 | 17.58 | 0.344 | 9.5 | refused: capacitance 0.344 pF over its 0.170 pF share |
-| 102 | bridged_t | 0.15 | 32 | 0.659 | 0.287 | 17.34 | 0.351 | 8.0 | refused: capacitance 0.351 pF over its 0.170 pF share |
-| 103 | bridged_t | 0.12 | 24 | 0.799 | 0.261 | 17.12 | 0.356 | 9.3 | refused: capacitance 0.356 pF over its 0.170 pF share |
-| 104 | bridged_t | 0.15 | 36 | 0.614 | 0.265 | 17.25 | 0.357 | 8.0 | refused: capacitance 0.357 pF over its 0.170 pF share |
-| 105 | bridged_t | 0.15 | 40 | 0.596 | 0.245 | 17.17 | 0.364 | 8.0 | refused: capacitance 0.364 pF over its 0.170 pF share |
-| 106 | bridged_t | 0.12 | 28 | 0.738 | 0.267 | 17.03 | 0.367 | 6.8 | refused: capacitance 0.367 pF over its 0.170 pF share |
-| 107 | bridged_t | 0.12 | 32 | 0.686 | 0.271 | 17.01 | 0.371 | 7.3 | refused: capacitance 0.371 pF over its 0.170 pF share |
-| 108 | bridged_t | 0.08 | 12 | 1.299 | 0.333 | 16.30 | 0.372 | 11.9 | refused: step error 0.333 dB over its 0.300 dB share, capacitance 0.372 pF over its 0.170 pF share |
-| 109 | bridged_t | 0.08 | 16 | 1.105 | 0.291 | 16.59 | 0.380 | 9.6 | refused: capacitance 0.380 pF over its 0.170 pF share |
-| 110 | bridged_t | 0.08 | 20 | 0.979 | 0.271 | 16.58 | 0.392 | 8.3 | refused: capacitance 0.392 pF over its 0.170 pF share |
-| 111 | bridged_t | 0.08 | 28 | 0.828 | 0.275 | 16.44 | 0.409 | 6.8 | refused: capacitance 0.409 pF over its 0.170 pF share |
-| 112 | bridged_t | 0.12 | 36 | 0.683 | 0.304 | 16.28 | 0.412 | 7.8 | refused: step error 0.304 dB over its 0.300 dB share, capacitance 0.412 pF over its 0.170 pF share |
-| 113 | bridged_t | 0.12 | 40 | 0.667 | 0.274 | 16.08 | 0.425 | 4.5 | refused: capacitance 0.425 pF over its 0.170 pF share |
-| 114 | bridged_t | 0.08 | 24 | 0.919 | 0.310 | 15.97 | 0.433 | 9.4 | refused: step error 0.310 dB over its 0.300 dB share, return loss 15.97 dB under 16.00 dB, capacitance 0.433 pF over its 0.170 pF share |
-| 115 | bridged_t | 0.08 | 36 | 0.746 | 0.277 | 15.77 | 0.446 | 7.8 | refused: return loss 15.77 dB under 16.00 dB, capacitance 0.446 pF over its 0.170 pF share |
-| 116 | bridged_t | 0.08 | 32 | 0.810 | 0.294 | 15.73 | 0.451 | 7.4 | refused: return loss 15.73 dB under 16.00 dB, capacitance 0.451 pF over its 0.170 pF share |
-| 117 | bridged_t | 0.08 | 40 | 0.729 | 0.255 | 15.60 | 0.458 | 5.5 | refused: return loss 15.60 dB under 16.00 dB, capacitance 0.458 pF over its 0.170 pF share |
+| 0 | pi | 0.12 | 16 | 0.946 | 0.303 | 18.94 | 0.185 | 9.9 | refused: step error 0.303 dB over its 0.300 dB share, capacitance 0.185 pF over its 0.170 pF share |
+| 1 | pi | 0.15 | 24 | 0.713 | 0.294 | 20.05 | 0.200 | 10.1 | refused: capacitance 0.200 pF over its 0.170 pF share |
+| 2 | pi | 0.15 | 20 | 0.814 | 0.319 | 19.44 | 0.205 | 10.1 | refused: step error 0.319 dB over its 0.300 dB share, capacitance 0.205 pF over its 0.170 pF share |
+| 3 | pi | 0.15 | 16 | 0.952 | 0.358 | 18.63 | 0.205 | 10.2 | refused: step error 0.358 dB over its 0.300 dB share, capacitance 0.205 pF over its 0.170 pF share |
+| 4 | pi | 0.12 | 20 | 0.818 | 0.284 | 19.43 | 0.206 | 9.6 | refused: capacitance 0.206 pF over its 0.170 pF share |
+| 5 | tee | 0.12 | 12 | 1.111 | 0.363 | 17.82 | 0.207 | 11.9 | refused: step error 0.363 dB over its 0.300 dB share, capacitance 0.207 pF over its 0.170 pF share |
+| 6 | tee | 0.15 | 12 | 1.097 | 0.374 | 17.93 | 0.193 | 11.9 | refused: step error 0.374 dB over its 0.300 dB share, capacitance 0.193 pF over its 0.170 pF share |
+| 7 | pi | 0.15 | 12 | 1.150 | 0.374 | 17.56 | 0.195 | 12.4 | refused: step error 0.374 dB over its 0.300 dB share, capacitance 0.195 pF over its 0.170 pF share |
+| 8 | pi | 0.08 | 8 | 1.523 | 0.346 | 15.79 | 0.212 | 12.7 | refused: step error 0.346 dB over its 0.300 dB share, return loss 15.79 dB under 16.00 dB, capacitance 0.212 pF over its 0.170 pF share |
+| 9 | tee | 0.15 | 16 | 0.917 | 0.363 | 18.70 | 0.213 | 10.2 | refused: step error 0.363 dB over its 0.300 dB share, capacitance 0.213 pF over its 0.170 pF share |
+| 10 | tee | 0.12 | 8 | 1.420 | 0.382 | 16.29 | 0.196 | 12.1 | refused: step error 0.382 dB over its 0.300 dB share, capacitance 0.196 pF over its 0.170 pF share |
+| 11 | pi | 0.12 | 12 | 1.164 | 0.354 | 17.36 | 0.217 | 12.4 | refused: step error 0.354 dB over its 0.300 dB share, capacitance 0.217 pF over its 0.170 pF share |
+| 12 | pi | 0.12 | 24 | 0.724 | 0.267 | 19.70 | 0.218 | 9.6 | refused: capacitance 0.218 pF over its 0.170 pF share |
+| 13 | tee | 0.12 | 4 | 2.096 | 0.390 | 13.52 | 0.208 | 9.3 | refused: step error 0.390 dB over its 0.300 dB share, return loss 13.52 dB under 16.00 dB, capacitance 0.208 pF over its 0.170 pF share |
+| 14 | pi | 0.08 | 16 | 0.977 | 0.290 | 18.47 | 0.224 | 9.9 | refused: capacitance 0.224 pF over its 0.170 pF share |
+| 15 | tee | 0.15 | 8 | 1.423 | 0.399 | 16.18 | 0.208 | 12.1 | refused: step error 0.399 dB over its 0.300 dB share, capacitance 0.208 pF over its 0.170 pF share |
+| 16 | pi | 0.08 | 12 | 1.183 | 0.288 | 17.36 | 0.227 | 12.4 | refused: capacitance 0.227 pF over its 0.170 pF share |
+| 17 | pi | 0.12 | 4 | 2.309 | 0.401 | 12.76 | 0.172 | 11.1 | refused: step error 0.401 dB over its 0.300 dB share, return loss 12.76 dB under 16.00 dB, capacitance 0.172 pF over its 0.170 pF share |
+| 18 | pi | 0.12 | 28 | 0.660 | 0.277 | 19.78 | 0.231 | 9.5 | refused: capacitance 0.231 pF over its 0.170 pF share |
+| 19 | pi | 0.15 | 28 | 0.660 | 0.293 | 19.69 | 0.234 | 10.0 | refused: capacitance 0.234 pF over its 0.170 pF share |
+| 20 | tee | 0.12 | 24 | 0.718 | 0.294 | 19.42 | 0.236 | 9.3 | refused: capacitance 0.236 pF over its 0.170 pF share |
+| 21 | tee | 0.12 | 16 | 0.936 | 0.336 | 18.39 | 0.237 | 9.6 | refused: step error 0.336 dB over its 0.300 dB share, capacitance 0.237 pF over its 0.170 pF share |
+| 22 | pi | 0.15 | 36 | 0.550 | 0.309 | 19.97 | 0.237 | 10.8 | refused: step error 0.309 dB over its 0.300 dB share, capacitance 0.237 pF over its 0.170 pF share |
+| 23 | pi | 0.08 | 4 | 2.369 | 0.384 | 12.71 | 0.238 | 9.1 | refused: step error 0.384 dB over its 0.300 dB share, return loss 12.71 dB under 16.00 dB, capacitance 0.238 pF over its 0.170 pF share |
+| 24 | tee | 0.25 | 36 | 0.538 | 0.411 | 19.93 | 0.238 | 12.3 | refused: step error 0.411 dB over its 0.300 dB share, capacitance 0.238 pF over its 0.170 pF share |
+| 25 | pi | 0.08 | 24 | 0.744 | 0.233 | 19.35 | 0.238 | 9.6 | refused: capacitance 0.238 pF over its 0.170 pF share |
+| 26 | pi | 0.25 | 32 | 0.584 | 0.425 | 20.44 | 0.211 | 10.0 | refused: step error 0.425 dB over its 0.300 dB share, capacitance 0.211 pF over its 0.170 pF share |
+| 27 | pi | 0.15 | 40 | 0.529 | 0.308 | 20.03 | 0.241 | 10.8 | refused: step error 0.308 dB over its 0.300 dB share, capacitance 0.241 pF over its 0.170 pF share |
+| 28 | pi | 0.25 | 28 | 0.638 | 0.426 | 20.47 | 0.199 | 10.0 | refused: step error 0.426 dB over its 0.300 dB share, capacitance 0.199 pF over its 0.170 pF share |
+| 29 | pi | 0.12 | 8 | 1.495 | 0.427 | 15.89 | 0.181 | 12.7 | refused: step error 0.427 dB over its 0.300 dB share, return loss 15.89 dB under 16.00 dB, capacitance 0.181 pF over its 0.170 pF share |
+| 30 | tee | 0.15 | 24 | 0.716 | 0.346 | 19.25 | 0.242 | 9.7 | refused: step error 0.346 dB over its 0.300 dB share, capacitance 0.242 pF over its 0.170 pF share |
+| 31 | tee | 0.25 | 28 | 0.629 | 0.433 | 20.26 | 0.210 | 12.4 | refused: step error 0.433 dB over its 0.300 dB share, capacitance 0.210 pF over its 0.170 pF share |
+| 32 | pi | 0.12 | 32 | 0.608 | 0.262 | 19.63 | 0.246 | 9.5 | refused: capacitance 0.246 pF over its 0.170 pF share |
+| 33 | bridged_t | 0.25 | 12 | 1.119 | 0.416 | 17.30 | 0.246 | 11.9 | refused: step error 0.416 dB over its 0.300 dB share, capacitance 0.246 pF over its 0.170 pF share |
+| 34 | bridged_t | 0.25 | 8 | 1.442 | 0.435 | 15.92 | 0.244 | 12.1 | refused: step error 0.435 dB over its 0.300 dB share, return loss 15.92 dB under 16.00 dB, capacitance 0.244 pF over its 0.170 pF share |
+| 35 | pi | 0.25 | 40 | 0.523 | 0.436 | 20.18 | 0.235 | 9.9 | refused: step error 0.436 dB over its 0.300 dB share, capacitance 0.235 pF over its 0.170 pF share |
+| 36 | tee | 0.15 | 20 | 0.807 | 0.352 | 18.69 | 0.249 | 10.1 | refused: step error 0.352 dB over its 0.300 dB share, capacitance 0.249 pF over its 0.170 pF share |
+| 37 | tee | 0.15 | 28 | 0.653 | 0.345 | 19.37 | 0.250 | 9.7 | refused: step error 0.345 dB over its 0.300 dB share, capacitance 0.250 pF over its 0.170 pF share |
+| 38 | pi | 0.25 | 36 | 0.555 | 0.435 | 19.60 | 0.250 | 10.0 | refused: step error 0.435 dB over its 0.300 dB share, capacitance 0.250 pF over its 0.170 pF share |
+| 39 | pi | 0.08 | 28 | 0.680 | 0.252 | 19.39 | 0.250 | 7.6 | refused: capacitance 0.250 pF over its 0.170 pF share |
+| 40 | tee | 0.08 | 8 | 1.485 | 0.332 | 16.08 | 0.252 | 12.1 | refused: step error 0.332 dB over its 0.300 dB share, capacitance 0.252 pF over its 0.170 pF share |
+| 41 | tee | 0.15 | 4 | 2.098 | 0.446 | 13.48 | 0.218 | 8.5 | refused: step error 0.446 dB over its 0.300 dB share, return loss 13.48 dB under 16.00 dB, capacitance 0.218 pF over its 0.170 pF share |
+| 42 | pi | 0.25 | 24 | 0.707 | 0.450 | 20.04 | 0.199 | 10.1 | refused: step error 0.450 dB over its 0.300 dB share, capacitance 0.199 pF over its 0.170 pF share |
+| 43 | tee | 0.12 | 28 | 0.662 | 0.300 | 19.29 | 0.255 | 7.3 | refused: step error 0.300 dB over its 0.300 dB share, capacitance 0.255 pF over its 0.170 pF share |
+| 44 | pi | 0.12 | 36 | 0.563 | 0.268 | 19.49 | 0.256 | 10.5 | refused: capacitance 0.256 pF over its 0.170 pF share |
+| 45 | pi | 0.08 | 20 | 0.869 | 0.267 | 18.67 | 0.258 | 8.6 | refused: capacitance 0.258 pF over its 0.170 pF share |
+| 46 | tee | 0.15 | 32 | 0.599 | 0.319 | 19.31 | 0.259 | 9.6 | refused: step error 0.319 dB over its 0.300 dB share, capacitance 0.259 pF over its 0.170 pF share |
+| 47 | tee | 0.08 | 4 | 2.164 | 0.360 | 13.52 | 0.259 | 8.5 | refused: step error 0.360 dB over its 0.300 dB share, return loss 13.52 dB under 16.00 dB, capacitance 0.259 pF over its 0.170 pF share |
+| 48 | tee | 0.12 | 20 | 0.821 | 0.366 | 18.55 | 0.259 | 8.3 | refused: step error 0.366 dB over its 0.300 dB share, capacitance 0.259 pF over its 0.170 pF share |
+| 49 | bridged_t | 0.25 | 16 | 0.941 | 0.391 | 17.98 | 0.259 | 9.7 | refused: step error 0.391 dB over its 0.300 dB share, capacitance 0.259 pF over its 0.170 pF share |
+| 50 | pi | 0.15 | 32 | 0.615 | 0.324 | 19.28 | 0.260 | 10.9 | refused: step error 0.324 dB over its 0.300 dB share, capacitance 0.260 pF over its 0.170 pF share |
+| 51 | tee | 0.25 | 32 | 0.578 | 0.459 | 20.18 | 0.223 | 12.4 | refused: step error 0.459 dB over its 0.300 dB share, capacitance 0.223 pF over its 0.170 pF share |
+| 52 | pi | 0.12 | 40 | 0.541 | 0.267 | 19.53 | 0.261 | 10.5 | refused: capacitance 0.261 pF over its 0.170 pF share |
+| 53 | pi | 0.25 | 20 | 0.815 | 0.462 | 19.18 | 0.216 | 10.1 | refused: step error 0.462 dB over its 0.300 dB share, capacitance 0.216 pF over its 0.170 pF share |
+| 54 | tee | 0.25 | 24 | 0.686 | 0.463 | 20.26 | 0.193 | 12.4 | refused: step error 0.463 dB over its 0.300 dB share, capacitance 0.193 pF over its 0.170 pF share |
+| 55 | pi | 0.08 | 32 | 0.626 | 0.254 | 19.28 | 0.263 | 7.6 | refused: capacitance 0.263 pF over its 0.170 pF share |
+| 56 | bridged_t | 0.25 | 4 | 2.104 | 0.467 | 13.40 | 0.237 | 12.0 | refused: step error 0.467 dB over its 0.300 dB share, return loss 13.40 dB under 16.00 dB, capacitance 0.237 pF over its 0.170 pF share |
+| 57 | pi | 0.15 | 8 | 1.501 | 0.469 | 15.75 | 0.201 | 12.7 | refused: step error 0.469 dB over its 0.300 dB share, return loss 15.75 dB under 16.00 dB, capacitance 0.201 pF over its 0.170 pF share |
+| 58 | tee | 0.15 | 36 | 0.557 | 0.312 | 19.25 | 0.266 | 9.6 | refused: step error 0.312 dB over its 0.300 dB share, capacitance 0.266 pF over its 0.170 pF share |
+| 59 | tee | 0.25 | 20 | 0.785 | 0.475 | 19.32 | 0.213 | 12.5 | refused: step error 0.475 dB over its 0.300 dB share, capacitance 0.213 pF over its 0.170 pF share |
+| 60 | pi | 0.15 | 4 | 2.308 | 0.478 | 12.74 | 0.176 | 11.8 | refused: step error 0.478 dB over its 0.300 dB share, return loss 12.74 dB under 16.00 dB, capacitance 0.176 pF over its 0.170 pF share |
+| 61 | tee | 0.25 | 16 | 0.898 | 0.478 | 19.13 | 0.181 | 12.7 | refused: step error 0.478 dB over its 0.300 dB share, capacitance 0.181 pF over its 0.170 pF share |
+| 62 | tee | 0.12 | 32 | 0.612 | 0.289 | 19.01 | 0.273 | 7.3 | refused: capacitance 0.273 pF over its 0.170 pF share |
+| 63 | bridged_t | 0.15 | 8 | 1.479 | 0.360 | 15.80 | 0.273 | 12.1 | refused: step error 0.360 dB over its 0.300 dB share, return loss 15.80 dB under 16.00 dB, capacitance 0.273 pF over its 0.170 pF share |
+| 64 | pi | 0.25 | 16 | 0.943 | 0.484 | 18.58 | 0.203 | 10.2 | refused: step error 0.484 dB over its 0.300 dB share, capacitance 0.203 pF over its 0.170 pF share |
+| 65 | tee | 0.25 | 12 | 1.088 | 0.488 | 17.94 | 0.187 | 13.5 | refused: step error 0.488 dB over its 0.300 dB share, capacitance 0.187 pF over its 0.170 pF share |
+| 66 | tee | 0.08 | 12 | 1.170 | 0.349 | 17.16 | 0.277 | 11.9 | refused: step error 0.349 dB over its 0.300 dB share, capacitance 0.277 pF over its 0.170 pF share |
+| 67 | tee | 0.12 | 36 | 0.568 | 0.292 | 19.00 | 0.278 | 7.8 | refused: capacitance 0.278 pF over its 0.170 pF share |
+| 68 | bridged_t | 0.25 | 20 | 0.825 | 0.421 | 18.15 | 0.278 | 9.4 | refused: step error 0.421 dB over its 0.300 dB share, capacitance 0.278 pF over its 0.170 pF share |
+| 69 | tee | 0.08 | 16 | 0.983 | 0.295 | 17.88 | 0.279 | 9.6 | refused: capacitance 0.279 pF over its 0.170 pF share |
+| 70 | tee | 0.25 | 40 | 0.536 | 0.414 | 19.01 | 0.280 | 12.3 | refused: step error 0.414 dB over its 0.300 dB share, capacitance 0.280 pF over its 0.170 pF share |
+| 71 | pi | 0.25 | 8 | 1.494 | 0.502 | 15.84 | 0.175 | 12.7 | refused: step error 0.502 dB over its 0.300 dB share, return loss 15.84 dB under 16.00 dB, capacitance 0.175 pF over its 0.170 pF share |
+| 72 | tee | 0.15 | 40 | 0.544 | 0.319 | 18.93 | 0.284 | 9.5 | refused: step error 0.319 dB over its 0.300 dB share, capacitance 0.284 pF over its 0.170 pF share |
+| 73 | tee | 0.08 | 24 | 0.769 | 0.279 | 18.53 | 0.286 | 9.4 | refused: capacitance 0.286 pF over its 0.170 pF share |
+| 74 | bridged_t | 0.15 | 4 | 2.169 | 0.399 | 13.36 | 0.286 | 8.5 | refused: step error 0.399 dB over its 0.300 dB share, return loss 13.36 dB under 16.00 dB, capacitance 0.286 pF over its 0.170 pF share |
+| 75 | tee | 0.12 | 40 | 0.553 | 0.290 | 18.78 | 0.291 | 7.1 | refused: capacitance 0.291 pF over its 0.170 pF share |
+| 76 | bridged_t | 0.15 | 12 | 1.159 | 0.385 | 16.82 | 0.294 | 11.9 | refused: step error 0.385 dB over its 0.300 dB share, capacitance 0.294 pF over its 0.170 pF share |
+| 77 | bridged_t | 0.25 | 24 | 0.736 | 0.424 | 18.12 | 0.295 | 9.3 | refused: step error 0.424 dB over its 0.300 dB share, capacitance 0.295 pF over its 0.170 pF share |
+| 78 | bridged_t | 0.15 | 16 | 0.979 | 0.333 | 17.52 | 0.296 | 9.6 | refused: step error 0.333 dB over its 0.300 dB share, capacitance 0.296 pF over its 0.170 pF share |
+| 79 | tee | 0.25 | 8 | 1.384 | 0.526 | 16.45 | 0.152 | 13.8 | refused: step error 0.526 dB over its 0.300 dB share |
+| 80 | tee | 0.08 | 28 | 0.706 | 0.285 | 18.40 | 0.300 | 6.8 | refused: capacitance 0.300 pF over its 0.170 pF share |
+| 81 | bridged_t | 0.12 | 8 | 1.523 | 0.354 | 15.67 | 0.303 | 12.1 | refused: step error 0.354 dB over its 0.300 dB share, return loss 15.67 dB under 16.00 dB, capacitance 0.303 pF over its 0.170 pF share |
+| 82 | bridged_t | 0.25 | 28 | 0.678 | 0.364 | 18.03 | 0.308 | 9.2 | refused: step error 0.364 dB over its 0.300 dB share, capacitance 0.308 pF over its 0.170 pF share |
+| 83 | bridged_t | 0.15 | 24 | 0.766 | 0.342 | 17.96 | 0.308 | 9.4 | refused: step error 0.342 dB over its 0.300 dB share, capacitance 0.308 pF over its 0.170 pF share |
+| 84 | bridged_t | 0.12 | 4 | 2.208 | 0.434 | 13.41 | 0.311 | 8.5 | refused: step error 0.434 dB over its 0.300 dB share, return loss 13.41 dB under 16.00 dB, capacitance 0.311 pF over its 0.170 pF share |
+| 85 | tee | 0.25 | 4 | 2.053 | 0.550 | 13.58 | 0.140 | 12.5 | refused: step error 0.550 dB over its 0.300 dB share, return loss 13.58 dB under 16.00 dB |
+| 86 | tee | 0.08 | 32 | 0.657 | 0.258 | 18.20 | 0.313 | 7.3 | refused: capacitance 0.313 pF over its 0.170 pF share |
+| 87 | bridged_t | 0.25 | 36 | 0.585 | 0.360 | 17.95 | 0.321 | 11.8 | refused: step error 0.360 dB over its 0.300 dB share, capacitance 0.321 pF over its 0.170 pF share |
+| 88 | bridged_t | 0.15 | 20 | 0.863 | 0.326 | 17.42 | 0.323 | 8.3 | refused: step error 0.326 dB over its 0.300 dB share, capacitance 0.323 pF over its 0.170 pF share |
+| 89 | bridged_t | 0.12 | 12 | 1.202 | 0.381 | 16.56 | 0.324 | 11.9 | refused: step error 0.381 dB over its 0.300 dB share, capacitance 0.324 pF over its 0.170 pF share |
+| 90 | bridged_t | 0.12 | 16 | 1.020 | 0.330 | 17.15 | 0.328 | 9.6 | refused: step error 0.330 dB over its 0.300 dB share, capacitance 0.328 pF over its 0.170 pF share |
+| 91 | tee | 0.08 | 20 | 0.881 | 0.285 | 17.40 | 0.329 | 8.3 | refused: capacitance 0.329 pF over its 0.170 pF share |
+| 92 | pi | 0.08 | 36 | 0.623 | 0.230 | 17.86 | 0.329 | 8.0 | refused: capacitance 0.329 pF over its 0.170 pF share |
+| 93 | bridged_t | 0.25 | 32 | 0.645 | 0.367 | 17.62 | 0.334 | 9.2 | refused: step error 0.367 dB over its 0.300 dB share, capacitance 0.334 pF over its 0.170 pF share |
+| 94 | pi | 0.25 | 4 | 2.279 | 0.596 | 12.79 | 0.114 | 12.0 | refused: step error 0.596 dB over its 0.300 dB share, return loss 12.79 dB under 16.00 dB |
+| 95 | bridged_t | 0.12 | 24 | 0.804 | 0.311 | 17.44 | 0.340 | 9.4 | refused: step error 0.311 dB over its 0.300 dB share, capacitance 0.340 pF over its 0.170 pF share |
+| 96 | bridged_t | 0.12 | 20 | 0.896 | 0.344 | 17.23 | 0.340 | 8.3 | refused: step error 0.344 dB over its 0.300 dB share, capacitance 0.340 pF over its 0.170 pF share |
+| 97 | pi | 0.25 | 12 | 1.139 | 0.601 | 17.87 | 0.156 | 12.4 | refused: step error 0.601 dB over its 0.300 dB share |
+| 98 | bridged_t | 0.25 | 40 | 0.582 | 0.371 | 17.47 | 0.348 | 11.8 | refused: step error 0.371 dB over its 0.300 dB share, capacitance 0.348 pF over its 0.170 pF share |
+| 99 | pi | 0.08 | 40 | 0.609 | 0.228 | 17.49 | 0.350 | 7.5 | refused: capacitance 0.350 pF over its 0.170 pF share |
+| 100 | bridged_t | 0.15 | 32 | 0.666 | 0.299 | 17.32 | 0.351 | 8.0 | refused: capacitance 0.351 pF over its 0.170 pF share |
+| 101 | tee | 0.08 | 36 | 0.643 | 0.276 | 17.41 | 0.354 | 7.8 | refused: capacitance 0.354 pF over its 0.170 pF share |
+| 102 | bridged_t | 0.15 | 28 | 0.732 | 0.313 | 17.20 | 0.355 | 8.0 | refused: step error 0.313 dB over its 0.300 dB share, capacitance 0.355 pF over its 0.170 pF share |
+| 103 | tee | 0.08 | 40 | 0.618 | 0.263 | 17.40 | 0.357 | 4.4 | refused: capacitance 0.357 pF over its 0.170 pF share |
+| 104 | bridged_t | 0.15 | 36 | 0.625 | 0.348 | 17.18 | 0.360 | 7.8 | refused: step error 0.348 dB over its 0.300 dB share, capacitance 0.360 pF over its 0.170 pF share |
+| 105 | bridged_t | 0.12 | 28 | 0.752 | 0.297 | 17.01 | 0.367 | 6.8 | refused: capacitance 0.367 pF over its 0.170 pF share |
+| 106 | bridged_t | 0.15 | 40 | 0.609 | 0.301 | 17.05 | 0.370 | 7.9 | refused: step error 0.301 dB over its 0.300 dB share, capacitance 0.370 pF over its 0.170 pF share |
+| 107 | bridged_t | 0.12 | 36 | 0.648 | 0.285 | 16.89 | 0.377 | 8.9 | refused: capacitance 0.377 pF over its 0.170 pF share |
+| 108 | bridged_t | 0.12 | 32 | 0.703 | 0.279 | 16.82 | 0.380 | 7.3 | refused: capacitance 0.380 pF over its 0.170 pF share |
+| 109 | bridged_t | 0.08 | 16 | 1.120 | 0.354 | 16.41 | 0.389 | 9.6 | refused: step error 0.354 dB over its 0.300 dB share, capacitance 0.389 pF over its 0.170 pF share |
+| 110 | bridged_t | 0.08 | 12 | 1.326 | 0.359 | 16.03 | 0.391 | 12.0 | refused: step error 0.359 dB over its 0.300 dB share, capacitance 0.391 pF over its 0.170 pF share |
+| 111 | bridged_t | 0.12 | 40 | 0.643 | 0.321 | 16.49 | 0.400 | 8.8 | refused: step error 0.321 dB over its 0.300 dB share, capacitance 0.400 pF over its 0.170 pF share |
+| 112 | bridged_t | 0.08 | 24 | 0.910 | 0.300 | 16.40 | 0.409 | 9.4 | refused: step error 0.300 dB over its 0.300 dB share, capacitance 0.409 pF over its 0.170 pF share |
+| 113 | bridged_t | 0.08 | 20 | 1.016 | 0.418 | 16.01 | 0.426 | 8.3 | refused: step error 0.418 dB over its 0.300 dB share, capacitance 0.426 pF over its 0.170 pF share |
+| 114 | bridged_t | 0.08 | 32 | 0.793 | 0.309 | 15.93 | 0.437 | 7.4 | refused: step error 0.309 dB over its 0.300 dB share, return loss 15.93 dB under 16.00 dB, capacitance 0.437 pF over its 0.170 pF share |
+| 115 | bridged_t | 0.08 | 36 | 0.754 | 0.282 | 15.82 | 0.444 | 7.8 | refused: return loss 15.82 dB under 16.00 dB, capacitance 0.444 pF over its 0.170 pF share |
+| 116 | bridged_t | 0.08 | 28 | 0.864 | 0.340 | 15.82 | 0.444 | 6.8 | refused: step error 0.340 dB over its 0.300 dB share, return loss 15.82 dB under 16.00 dB, capacitance 0.444 pF over its 0.170 pF share |
+| 117 | bridged_t | 0.08 | 40 | 0.739 | 0.342 | 15.59 | 0.459 | 5.3 | refused: step error 0.342 dB over its 0.300 dB share, return loss 15.59 dB under 16.00 dB, capacitance 0.459 pF over its 0.170 pF share |
 | 118 | bridged_t | 0.08 | 4 |  | | | |  | refused: bit 8: a shunt switch of 1.98 ohm needs more than the 64 swept fingers |
-| 119 | bridged_t | 0.08 | 8 |  | | | |  | refused: bit 8: a shunt switch of 2.16 ohm needs more than the 64 swept fingers |
+| 119 | bridged_t | 0.08 | 8 |  | | | |  | refused: bit 8: a shunt switch of 2.17 ohm needs more than the 64 swept fingers |
 
 ### 16 dB (step error share 0.35 dB, capacitance share 0.220 pF)
 
 | Index | Pad | K_SW | Series fingers | Bypass loss (dB) | Step error (dB) | Return loss (dB) | Capacitance (pF) | Settling (ns) | Verdict |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | pi | 0.12 | 16 | 1.067 | 0.462 | 17.67 | 0.242 | 12.3 | refused: step error 0.462 dB over its 0.350 dB share, capacitance 0.242 pF over its 0.220 pF share |
-| 1 | pi | 0.15 | 32 | 0.638 | 0.465 | 18.93 | 0.271 | 13.3 | refused: step error 0.465 dB over its 0.350 dB share, capacitance 0.271 pF over its 0.220 pF share |
-| 2 | pi | 0.15 | 36 | 0.591 | 0.466 | 18.79 | 0.282 | 13.3 | refused: step error 0.466 dB over its 0.350 dB share, capacitance 0.282 pF over its 0.220 pF share |
-| 3 | pi | 0.12 | 24 | 0.815 | 0.431 | 17.87 | 0.301 | 12.2 | refused: step error 0.431 dB over its 0.350 dB share, capacitance 0.301 pF over its 0.220 pF share |
-| 4 | pi | 0.12 | 12 | 1.340 | 0.481 | 16.48 | 0.238 | 13.6 | refused: step error 0.481 dB over its 0.350 dB share, capacitance 0.238 pF over its 0.220 pF share |
-| 5 | pi | 0.15 | 20 | 0.885 | 0.483 | 18.69 | 0.228 | 13.3 | refused: step error 0.483 dB over its 0.350 dB share, capacitance 0.228 pF over its 0.220 pF share |
-| 6 | pi | 0.08 | 20 | 0.954 | 0.433 | 17.54 | 0.306 | 9.2 | refused: step error 0.433 dB over its 0.350 dB share, capacitance 0.306 pF over its 0.220 pF share |
-| 7 | pi | 0.15 | 24 | 0.770 | 0.489 | 19.20 | 0.232 | 13.3 | refused: step error 0.489 dB over its 0.350 dB share, capacitance 0.232 pF over its 0.220 pF share |
-| 8 | pi | 0.15 | 28 | 0.699 | 0.494 | 19.02 | 0.257 | 13.3 | refused: step error 0.494 dB over its 0.350 dB share, capacitance 0.257 pF over its 0.220 pF share |
-| 9 | pi | 0.15 | 40 | 0.570 | 0.502 | 18.56 | 0.297 | 13.2 | refused: step error 0.502 dB over its 0.350 dB share, capacitance 0.297 pF over its 0.220 pF share |
-| 10 | pi | 0.08 | 12 | 1.398 | 0.511 | 15.83 | 0.315 | 13.6 | refused: step error 0.511 dB over its 0.350 dB share, return loss 15.83 dB under 16.00 dB, capacitance 0.315 pF over its 0.220 pF share |
-| 11 | pi | 0.12 | 20 | 0.946 | 0.458 | 17.14 | 0.323 | 12.3 | refused: step error 0.458 dB over its 0.350 dB share, capacitance 0.323 pF over its 0.220 pF share |
-| 12 | pi | 0.08 | 16 | 1.135 | 0.418 | 16.70 | 0.324 | 10.8 | refused: step error 0.418 dB over its 0.350 dB share, capacitance 0.324 pF over its 0.220 pF share |
-| 13 | pi | 0.15 | 16 | 1.044 | 0.515 | 18.07 | 0.206 | 13.4 | refused: step error 0.515 dB over its 0.350 dB share |
-| 14 | pi | 0.12 | 28 | 0.744 | 0.419 | 17.62 | 0.325 | 12.2 | refused: step error 0.419 dB over its 0.350 dB share, capacitance 0.325 pF over its 0.220 pF share |
-| 15 | pi | 0.08 | 24 | 0.848 | 0.393 | 17.39 | 0.331 | 10.3 | refused: step error 0.393 dB over its 0.350 dB share, capacitance 0.331 pF over its 0.220 pF share |
-| 16 | pi | 0.08 | 8 | 1.870 | 0.537 | 14.21 | 0.299 | 14.2 | refused: step error 0.537 dB over its 0.350 dB share, return loss 14.21 dB under 16.00 dB, capacitance 0.299 pF over its 0.220 pF share |
-| 17 | pi | 0.08 | 28 | 0.772 | 0.363 | 17.35 | 0.343 | 7.6 | refused: step error 0.363 dB over its 0.350 dB share, capacitance 0.343 pF over its 0.220 pF share |
-| 18 | pi | 0.15 | 12 | 1.300 | 0.555 | 16.79 | 0.188 | 13.6 | refused: step error 0.555 dB over its 0.350 dB share |
-| 19 | pi | 0.12 | 32 | 0.696 | 0.498 | 17.18 | 0.353 | 11.8 | refused: step error 0.498 dB over its 0.350 dB share, capacitance 0.353 pF over its 0.220 pF share |
-| 20 | pi | 0.12 | 40 | 0.611 | 0.445 | 17.26 | 0.357 | 11.8 | refused: step error 0.445 dB over its 0.350 dB share, capacitance 0.357 pF over its 0.220 pF share |
-| 21 | pi | 0.08 | 32 | 0.719 | 0.465 | 17.03 | 0.364 | 8.0 | refused: step error 0.465 dB over its 0.350 dB share, capacitance 0.364 pF over its 0.220 pF share |
-| 22 | pi | 0.12 | 36 | 0.650 | 0.469 | 16.98 | 0.366 | 11.8 | refused: step error 0.469 dB over its 0.350 dB share, capacitance 0.366 pF over its 0.220 pF share |
-| 23 | pi | 0.12 | 8 | 1.797 | 0.590 | 14.52 | 0.215 | 14.2 | refused: step error 0.590 dB over its 0.350 dB share, return loss 14.52 dB under 16.00 dB |
-| 24 | pi | 0.08 | 36 | 0.673 | 0.387 | 16.84 | 0.377 | 8.5 | refused: step error 0.387 dB over its 0.350 dB share, capacitance 0.377 pF over its 0.220 pF share |
-| 25 | tee | 0.15 | 20 | 0.976 | 0.550 | 16.47 | 0.383 | 11.7 | refused: step error 0.550 dB over its 0.350 dB share, capacitance 0.383 pF over its 0.220 pF share |
-| 26 | pi | 0.15 | 8 | 1.777 | 0.609 | 14.61 | 0.181 | 14.2 | refused: step error 0.609 dB over its 0.350 dB share, return loss 14.61 dB under 16.00 dB |
-| 27 | pi | 0.08 | 40 | 0.652 | 0.410 | 16.64 | 0.390 | 7.6 | refused: step error 0.410 dB over its 0.350 dB share, capacitance 0.390 pF over its 0.220 pF share |
-| 28 | tee | 0.15 | 24 | 0.877 | 0.554 | 16.43 | 0.394 | 11.6 | refused: step error 0.554 dB over its 0.350 dB share, capacitance 0.394 pF over its 0.220 pF share |
-| 29 | pi | 0.08 | 4 | 3.053 | 0.657 | 10.93 | 0.292 | 10.4 | refused: step error 0.657 dB over its 0.350 dB share, return loss 10.93 dB under 16.00 dB, capacitance 0.292 pF over its 0.220 pF share |
-| 30 | pi | 0.12 | 4 | 2.970 | 0.659 | 10.91 | 0.212 | 10.4 | refused: step error 0.659 dB over its 0.350 dB share, return loss 10.91 dB under 16.00 dB |
-| 31 | tee | 0.15 | 28 | 0.816 | 0.548 | 16.15 | 0.415 | 11.5 | refused: step error 0.548 dB over its 0.350 dB share, capacitance 0.415 pF over its 0.220 pF share |
-| 32 | pi | 0.25 | 16 | 1.062 | 0.673 | 17.92 | 0.224 | 14.6 | refused: step error 0.673 dB over its 0.350 dB share, capacitance 0.224 pF over its 0.220 pF share |
-| 33 | tee | 0.25 | 20 | 0.885 | 0.680 | 17.86 | 0.294 | 8.8 | refused: step error 0.680 dB over its 0.350 dB share, capacitance 0.294 pF over its 0.220 pF share |
-| 34 | tee | 0.25 | 32 | 0.672 | 0.685 | 17.30 | 0.349 | 16.5 | refused: step error 0.685 dB over its 0.350 dB share, capacitance 0.349 pF over its 0.220 pF share |
-| 35 | tee | 0.15 | 32 | 0.767 | 0.589 | 15.89 | 0.432 | 11.4 | refused: step error 0.589 dB over its 0.350 dB share, return loss 15.89 dB under 16.00 dB, capacitance 0.432 pF over its 0.220 pF share |
-| 36 | tee | 0.25 | 24 | 0.786 | 0.692 | 17.77 | 0.312 | 16.5 | refused: step error 0.692 dB over its 0.350 dB share, capacitance 0.312 pF over its 0.220 pF share |
-| 37 | tee | 0.25 | 28 | 0.726 | 0.698 | 17.48 | 0.336 | 16.5 | refused: step error 0.698 dB over its 0.350 dB share, capacitance 0.336 pF over its 0.220 pF share |
-| 38 | pi | 0.25 | 20 | 0.868 | 0.699 | 19.28 | 0.190 | 15.8 | refused: step error 0.699 dB over its 0.350 dB share |
-| 39 | pi | 0.25 | 32 | 0.631 | 0.700 | 18.97 | 0.267 | 15.7 | refused: step error 0.700 dB over its 0.350 dB share, capacitance 0.267 pF over its 0.220 pF share |
-| 40 | tee | 0.15 | 36 | 0.721 | 0.577 | 15.74 | 0.441 | 11.3 | refused: step error 0.577 dB over its 0.350 dB share, return loss 15.74 dB under 16.00 dB, capacitance 0.441 pF over its 0.220 pF share |
-| 41 | pi | 0.25 | 12 | 1.295 | 0.704 | 16.76 | 0.186 | 14.7 | refused: step error 0.704 dB over its 0.350 dB share |
-| 42 | pi | 0.25 | 36 | 0.580 | 0.706 | 18.92 | 0.275 | 15.6 | refused: step error 0.706 dB over its 0.350 dB share, capacitance 0.275 pF over its 0.220 pF share |
-| 43 | pi | 0.25 | 40 | 0.558 | 0.717 | 18.77 | 0.287 | 15.6 | refused: step error 0.717 dB over its 0.350 dB share, capacitance 0.287 pF over its 0.220 pF share |
-| 44 | pi | 0.25 | 28 | 0.696 | 0.720 | 18.85 | 0.263 | 15.7 | refused: step error 0.720 dB over its 0.350 dB share, capacitance 0.263 pF over its 0.220 pF share |
-| 45 | pi | 0.25 | 24 | 0.785 | 0.721 | 18.34 | 0.273 | 15.7 | refused: step error 0.721 dB over its 0.350 dB share, capacitance 0.273 pF over its 0.220 pF share |
-| 46 | tee | 0.15 | 40 | 0.703 | 0.553 | 15.55 | 0.454 | 11.3 | refused: step error 0.553 dB over its 0.350 dB share, return loss 15.55 dB under 16.00 dB, capacitance 0.454 pF over its 0.220 pF share |
-| 47 | tee | 0.25 | 36 | 0.626 | 0.722 | 17.19 | 0.358 | 16.1 | refused: step error 0.722 dB over its 0.350 dB share, capacitance 0.358 pF over its 0.220 pF share |
-| 48 | tee | 0.25 | 16 | 1.022 | 0.725 | 17.55 | 0.280 | 10.2 | refused: step error 0.725 dB over its 0.350 dB share, capacitance 0.280 pF over its 0.220 pF share |
-| 49 | tee | 0.25 | 12 | 1.233 | 0.733 | 16.83 | 0.262 | 12.7 | refused: step error 0.733 dB over its 0.350 dB share, capacitance 0.262 pF over its 0.220 pF share |
-| 50 | tee | 0.25 | 40 | 0.615 | 0.743 | 16.83 | 0.379 | 16.1 | refused: step error 0.743 dB over its 0.350 dB share, capacitance 0.379 pF over its 0.220 pF share |
-| 51 | pi | 0.15 | 4 | 2.979 | 0.744 | 10.87 | 0.235 | 11.5 | refused: step error 0.744 dB over its 0.350 dB share, return loss 10.87 dB under 16.00 dB, capacitance 0.235 pF over its 0.220 pF share |
-| 52 | tee | 0.25 | 8 | 1.603 | 0.759 | 15.35 | 0.252 | 13.0 | refused: step error 0.759 dB over its 0.350 dB share, return loss 15.35 dB under 16.00 dB, capacitance 0.252 pF over its 0.220 pF share |
-| 53 | pi | 0.25 | 8 | 1.788 | 0.786 | 14.48 | 0.207 | 14.8 | refused: step error 0.786 dB over its 0.350 dB share, return loss 14.48 dB under 16.00 dB |
-| 54 | tee | 0.25 | 4 | 2.418 | 0.827 | 12.57 | 0.238 | 9.9 | refused: step error 0.827 dB over its 0.350 dB share, return loss 12.57 dB under 16.00 dB, capacitance 0.238 pF over its 0.220 pF share |
-| 55 | pi | 0.25 | 4 | 2.932 | 0.964 | 10.94 | 0.151 | 15.1 | refused: step error 0.964 dB over its 0.350 dB share, return loss 10.94 dB under 16.00 dB |
-| 56 | tee | 0.08 | 4 |  | | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
-| 57 | tee | 0.08 | 8 |  | | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
-| 58 | tee | 0.08 | 12 |  | | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
-| 59 | tee | 0.08 | 16 |  | | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
-| 60 | tee | 0.08 | 20 |  | | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
-| 61 | tee | 0.08 | 24 |  | | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
-| 62 | tee | 0.08 | 28 |  | | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
-| 63 | tee | 0.08 | 32 |  | | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
-| 64 | tee | 0.08 | 36 |  | | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
-| 65 | tee | 0.08 | 40 |  | | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
-| 66 | tee | 0.12 | 4 |  | | | |  | refused: bit 16: a shunt switch of 1.95 ohm needs more than the 64 swept fingers |
-| 67 | tee | 0.12 | 8 |  | | | |  | refused: bit 16: a shunt switch of 1.95 ohm needs more than the 64 swept fingers |
-| 68 | tee | 0.12 | 12 |  | | | |  | refused: bit 16: a shunt switch of 1.95 ohm needs more than the 64 swept fingers |
-| 69 | tee | 0.12 | 16 |  | | | |  | refused: bit 16: a shunt switch of 1.95 ohm needs more than the 64 swept fingers |
-| 70 | tee | 0.12 | 20 |  | | | |  | refused: bit 16: a shunt switch of 1.95 ohm needs more than the 64 swept fingers |
-| 71 | tee | 0.12 | 24 |  | | | |  | refused: bit 16: a shunt switch of 1.95 ohm needs more than the 64 swept fingers |
-| 72 | tee | 0.12 | 28 |  | | | |  | refused: bit 16: a shunt switch of 1.95 ohm needs more than the 64 swept fingers |
-| 73 | tee | 0.12 | 32 |  | | | |  | refused: bit 16: a shunt switch of 1.95 ohm needs more than the 64 swept fingers |
-| 74 | tee | 0.12 | 36 |  | | | |  | refused: bit 16: a shunt switch of 1.95 ohm needs more than the 64 swept fingers |
-| 75 | tee | 0.12 | 40 |  | | | |  | refused: bit 16: a shunt switch of 1.95 ohm needs more than the 64 swept fingers |
-| 76 | tee | 0.15 | 4 |  | | | |  | refused: bit 16: a shunt switch of 1.94 ohm needs more than the 64 swept fingers |
-| 77 | tee | 0.15 | 8 |  | | | |  | refused: bit 16: a shunt switch of 2.11 ohm needs more than the 64 swept fingers |
-| 78 | tee | 0.15 | 12 |  | | | |  | refused: bit 16: a shunt switch of 2.19 ohm needs more than the 64 swept fingers |
-| 79 | tee | 0.15 | 16 |  | | | |  | refused: bit 16: a shunt switch of 2.18 ohm needs more than the 64 swept fingers |
+| 0 | pi | 0.12 | 28 | 0.720 | 0.447 | 18.64 | 0.274 | 11.8 | refused: step error 0.447 dB over its 0.350 dB share, capacitance 0.274 pF over its 0.220 pF share |
+| 1 | pi | 0.12 | 24 | 0.801 | 0.449 | 18.44 | 0.270 | 12.3 | refused: step error 0.449 dB over its 0.350 dB share, capacitance 0.270 pF over its 0.220 pF share |
+| 2 | pi | 0.08 | 16 | 1.124 | 0.460 | 16.97 | 0.300 | 10.8 | refused: step error 0.460 dB over its 0.350 dB share, capacitance 0.300 pF over its 0.220 pF share |
+| 3 | pi | 0.15 | 32 | 0.643 | 0.481 | 19.03 | 0.265 | 13.3 | refused: step error 0.481 dB over its 0.350 dB share, capacitance 0.265 pF over its 0.220 pF share |
+| 4 | pi | 0.12 | 36 | 0.612 | 0.489 | 18.33 | 0.302 | 11.8 | refused: step error 0.489 dB over its 0.350 dB share, capacitance 0.302 pF over its 0.220 pF share |
+| 5 | pi | 0.15 | 28 | 0.737 | 0.498 | 18.10 | 0.301 | 13.3 | refused: step error 0.498 dB over its 0.350 dB share, capacitance 0.301 pF over its 0.220 pF share |
+| 6 | pi | 0.12 | 40 | 0.591 | 0.453 | 18.14 | 0.315 | 11.8 | refused: step error 0.453 dB over its 0.350 dB share, capacitance 0.315 pF over its 0.220 pF share |
+| 7 | pi | 0.15 | 24 | 0.802 | 0.503 | 18.19 | 0.281 | 13.3 | refused: step error 0.503 dB over its 0.350 dB share, capacitance 0.281 pF over its 0.220 pF share |
+| 8 | pi | 0.08 | 20 | 0.966 | 0.442 | 17.31 | 0.317 | 9.2 | refused: step error 0.442 dB over its 0.350 dB share, capacitance 0.317 pF over its 0.220 pF share |
+| 9 | pi | 0.08 | 12 | 1.386 | 0.505 | 16.07 | 0.287 | 13.6 | refused: step error 0.505 dB over its 0.350 dB share, capacitance 0.287 pF over its 0.220 pF share |
+| 10 | pi | 0.12 | 16 | 1.079 | 0.508 | 17.46 | 0.254 | 12.4 | refused: step error 0.508 dB over its 0.350 dB share, capacitance 0.254 pF over its 0.220 pF share |
+| 11 | pi | 0.12 | 32 | 0.659 | 0.509 | 18.50 | 0.289 | 11.8 | refused: step error 0.509 dB over its 0.350 dB share, capacitance 0.289 pF over its 0.220 pF share |
+| 12 | pi | 0.15 | 36 | 0.596 | 0.510 | 18.86 | 0.278 | 13.3 | refused: step error 0.510 dB over its 0.350 dB share, capacitance 0.278 pF over its 0.220 pF share |
+| 13 | pi | 0.12 | 20 | 0.912 | 0.515 | 18.23 | 0.257 | 12.3 | refused: step error 0.515 dB over its 0.350 dB share, capacitance 0.257 pF over its 0.220 pF share |
+| 14 | pi | 0.12 | 12 | 1.339 | 0.521 | 16.32 | 0.244 | 13.6 | refused: step error 0.521 dB over its 0.350 dB share, capacitance 0.244 pF over its 0.220 pF share |
+| 15 | pi | 0.08 | 24 | 0.855 | 0.400 | 17.42 | 0.328 | 10.3 | refused: step error 0.400 dB over its 0.350 dB share, capacitance 0.328 pF over its 0.220 pF share |
+| 16 | pi | 0.15 | 40 | 0.574 | 0.523 | 18.67 | 0.292 | 13.2 | refused: step error 0.523 dB over its 0.350 dB share, capacitance 0.292 pF over its 0.220 pF share |
+| 17 | pi | 0.08 | 8 | 1.861 | 0.533 | 14.31 | 0.274 | 14.2 | refused: step error 0.533 dB over its 0.350 dB share, return loss 14.31 dB under 16.00 dB, capacitance 0.274 pF over its 0.220 pF share |
+| 18 | pi | 0.15 | 20 | 0.898 | 0.535 | 18.51 | 0.237 | 13.4 | refused: step error 0.535 dB over its 0.350 dB share, capacitance 0.237 pF over its 0.220 pF share |
+| 19 | pi | 0.15 | 16 | 1.063 | 0.536 | 17.66 | 0.235 | 13.4 | refused: step error 0.536 dB over its 0.350 dB share, capacitance 0.235 pF over its 0.220 pF share |
+| 20 | pi | 0.08 | 28 | 0.783 | 0.383 | 17.31 | 0.344 | 7.6 | refused: step error 0.383 dB over its 0.350 dB share, capacitance 0.344 pF over its 0.220 pF share |
+| 21 | pi | 0.08 | 32 | 0.723 | 0.427 | 17.15 | 0.358 | 8.0 | refused: step error 0.427 dB over its 0.350 dB share, capacitance 0.358 pF over its 0.220 pF share |
+| 22 | pi | 0.15 | 12 | 1.317 | 0.572 | 16.56 | 0.211 | 13.6 | refused: step error 0.572 dB over its 0.350 dB share |
+| 23 | pi | 0.12 | 8 | 1.805 | 0.594 | 14.49 | 0.209 | 14.2 | refused: step error 0.594 dB over its 0.350 dB share, return loss 14.49 dB under 16.00 dB |
+| 24 | pi | 0.08 | 36 | 0.681 | 0.408 | 16.88 | 0.375 | 8.5 | refused: step error 0.408 dB over its 0.350 dB share, capacitance 0.375 pF over its 0.220 pF share |
+| 25 | pi | 0.08 | 40 | 0.660 | 0.388 | 16.69 | 0.388 | 7.5 | refused: step error 0.388 dB over its 0.350 dB share, capacitance 0.388 pF over its 0.220 pF share |
+| 26 | pi | 0.08 | 4 | 3.056 | 0.653 | 10.85 | 0.298 | 10.4 | refused: step error 0.653 dB over its 0.350 dB share, return loss 10.85 dB under 16.00 dB, capacitance 0.298 pF over its 0.220 pF share |
+| 27 | tee | 0.15 | 28 | 0.834 | 0.684 | 15.97 | 0.425 | 11.5 | refused: step error 0.684 dB over its 0.350 dB share, return loss 15.97 dB under 16.00 dB, capacitance 0.425 pF over its 0.220 pF share |
+| 28 | tee | 0.15 | 40 | 0.681 | 0.688 | 16.33 | 0.411 | 11.2 | refused: step error 0.688 dB over its 0.350 dB share, capacitance 0.411 pF over its 0.220 pF share |
+| 29 | tee | 0.15 | 32 | 0.776 | 0.692 | 15.85 | 0.434 | 11.3 | refused: step error 0.692 dB over its 0.350 dB share, return loss 15.85 dB under 16.00 dB, capacitance 0.434 pF over its 0.220 pF share |
+| 30 | pi | 0.15 | 8 | 1.791 | 0.693 | 14.52 | 0.197 | 14.2 | refused: step error 0.693 dB over its 0.350 dB share, return loss 14.52 dB under 16.00 dB |
+| 31 | tee | 0.15 | 24 | 0.908 | 0.701 | 16.00 | 0.419 | 11.7 | refused: step error 0.701 dB over its 0.350 dB share, capacitance 0.419 pF over its 0.220 pF share |
+| 32 | pi | 0.25 | 32 | 0.621 | 0.709 | 19.86 | 0.229 | 15.7 | refused: step error 0.709 dB over its 0.350 dB share, capacitance 0.229 pF over its 0.220 pF share |
+| 33 | pi | 0.25 | 40 | 0.564 | 0.713 | 18.90 | 0.281 | 15.6 | refused: step error 0.713 dB over its 0.350 dB share, capacitance 0.281 pF over its 0.220 pF share |
+| 34 | tee | 0.15 | 20 | 0.995 | 0.715 | 16.29 | 0.393 | 11.7 | refused: step error 0.715 dB over its 0.350 dB share, capacitance 0.393 pF over its 0.220 pF share |
+| 35 | pi | 0.25 | 28 | 0.683 | 0.716 | 19.87 | 0.216 | 15.7 | refused: step error 0.716 dB over its 0.350 dB share |
+| 36 | tee | 0.15 | 16 | 1.134 | 0.716 | 16.19 | 0.381 | 11.9 | refused: step error 0.716 dB over its 0.350 dB share, capacitance 0.381 pF over its 0.220 pF share |
+| 37 | pi | 0.25 | 24 | 0.756 | 0.719 | 19.93 | 0.192 | 15.7 | refused: step error 0.719 dB over its 0.350 dB share |
+| 38 | pi | 0.25 | 36 | 0.599 | 0.732 | 18.54 | 0.290 | 15.7 | refused: step error 0.732 dB over its 0.350 dB share, capacitance 0.290 pF over its 0.220 pF share |
+| 39 | pi | 0.25 | 20 | 0.887 | 0.744 | 18.60 | 0.227 | 15.8 | refused: step error 0.744 dB over its 0.350 dB share, capacitance 0.227 pF over its 0.220 pF share |
+| 40 | pi | 0.25 | 12 | 1.295 | 0.745 | 16.90 | 0.162 | 14.7 | refused: step error 0.745 dB over its 0.350 dB share |
+| 41 | tee | 0.15 | 36 | 0.750 | 0.746 | 15.34 | 0.464 | 11.3 | refused: step error 0.746 dB over its 0.350 dB share, return loss 15.34 dB under 16.00 dB, capacitance 0.464 pF over its 0.220 pF share |
+| 42 | pi | 0.25 | 16 | 1.036 | 0.754 | 18.31 | 0.177 | 14.6 | refused: step error 0.754 dB over its 0.350 dB share |
+| 43 | pi | 0.12 | 4 | 2.986 | 0.785 | 10.88 | 0.207 | 10.4 | refused: step error 0.785 dB over its 0.350 dB share, return loss 10.88 dB under 16.00 dB |
+| 44 | pi | 0.25 | 8 | 1.770 | 0.819 | 14.64 | 0.154 | 14.8 | refused: step error 0.819 dB over its 0.350 dB share, return loss 14.64 dB under 16.00 dB |
+| 45 | pi | 0.15 | 4 | 2.980 | 0.832 | 10.85 | 0.213 | 11.5 | refused: step error 0.832 dB over its 0.350 dB share, return loss 10.85 dB under 16.00 dB |
+| 46 | tee | 0.25 | 28 | 0.744 | 0.834 | 17.22 | 0.349 | 16.3 | refused: step error 0.834 dB over its 0.350 dB share, capacitance 0.349 pF over its 0.220 pF share |
+| 47 | tee | 0.25 | 36 | 0.648 | 0.836 | 16.83 | 0.375 | 16.2 | refused: step error 0.836 dB over its 0.350 dB share, capacitance 0.375 pF over its 0.220 pF share |
+| 48 | tee | 0.25 | 24 | 0.812 | 0.844 | 17.26 | 0.338 | 16.7 | refused: step error 0.844 dB over its 0.350 dB share, capacitance 0.338 pF over its 0.220 pF share |
+| 49 | tee | 0.25 | 32 | 0.692 | 0.845 | 17.00 | 0.364 | 16.2 | refused: step error 0.845 dB over its 0.350 dB share, capacitance 0.364 pF over its 0.220 pF share |
+| 50 | tee | 0.25 | 20 | 0.903 | 0.845 | 17.45 | 0.314 | 16.7 | refused: step error 0.845 dB over its 0.350 dB share, capacitance 0.314 pF over its 0.220 pF share, settling 16.7 ns over 16.7 ns |
+| 51 | tee | 0.25 | 40 | 0.640 | 0.858 | 16.36 | 0.402 | 16.2 | refused: step error 0.858 dB over its 0.350 dB share, capacitance 0.402 pF over its 0.220 pF share |
+| 52 | tee | 0.25 | 12 | 1.260 | 0.882 | 16.51 | 0.286 | 12.8 | refused: step error 0.882 dB over its 0.350 dB share, capacitance 0.286 pF over its 0.220 pF share |
+| 53 | tee | 0.25 | 16 | 1.041 | 0.893 | 17.15 | 0.303 | 16.8 | refused: step error 0.893 dB over its 0.350 dB share, capacitance 0.303 pF over its 0.220 pF share, settling 16.8 ns over 16.7 ns |
+| 54 | pi | 0.25 | 4 | 2.955 | 0.960 | 10.88 | 0.178 | 15.1 | refused: step error 0.960 dB over its 0.350 dB share, return loss 10.88 dB under 16.00 dB |
+| 55 | tee | 0.25 | 8 | 1.626 | 0.965 | 15.18 | 0.268 | 13.0 | refused: step error 0.965 dB over its 0.350 dB share, return loss 15.18 dB under 16.00 dB, capacitance 0.268 pF over its 0.220 pF share |
+| 56 | tee | 0.25 | 4 | 2.483 | 1.007 | 12.39 | 0.300 | 10.0 | refused: step error 1.007 dB over its 0.350 dB share, return loss 12.39 dB under 16.00 dB, capacitance 0.300 pF over its 0.220 pF share |
+| 57 | tee | 0.08 | 4 |  | | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
+| 58 | tee | 0.08 | 8 |  | | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
+| 59 | tee | 0.08 | 12 |  | | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
+| 60 | tee | 0.08 | 16 |  | | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
+| 61 | tee | 0.08 | 20 |  | | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
+| 62 | tee | 0.08 | 24 |  | | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
+| 63 | tee | 0.08 | 28 |  | | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
+| 64 | tee | 0.08 | 32 |  | | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
+| 65 | tee | 0.08 | 36 |  | | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
+| 66 | tee | 0.08 | 40 |  | | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
+| 67 | tee | 0.12 | 4 |  | | | |  | refused: bit 16: a shunt switch of 1.95 ohm needs more than the 64 swept fingers |
+| 68 | tee | 0.12 | 8 |  | | | |  | refused: bit 16: a shunt switch of 1.95 ohm needs more than the 64 swept fingers |
+| 69 | tee | 0.12 | 12 |  | | | |  | refused: bit 16: a shunt switch of 1.95 ohm needs more than the 64 swept fingers |
+| 70 | tee | 0.12 | 16 |  | | | |  | refused: bit 16: a shunt switch of 1.95 ohm needs more than the 64 swept fingers |
+| 71 | tee | 0.12 | 20 |  | | | |  | refused: bit 16: a shunt switch of 1.95 ohm needs more than the 64 swept fingers |
+| 72 | tee | 0.12 | 24 |  | | | |  | refused: bit 16: a shunt switch of 1.95 ohm needs more than the 64 swept fingers |
+| 73 | tee | 0.12 | 28 |  | | | |  | refused: bit 16: a shunt switch of 1.95 ohm needs more than the 64 swept fingers |
+| 74 | tee | 0.12 | 32 |  | | | |  | refused: bit 16: a shunt switch of 1.95 ohm needs more than the 64 swept fingers |
+| 75 | tee | 0.12 | 36 |  | | | |  | refused: bit 16: a shunt switch of 1.95 ohm needs more than the 64 swept fingers |
+| 76 | tee | 0.12 | 40 |  | | | |  | refused: bit 16: a shunt switch of 1.95 ohm needs more than the 64 swept fingers |
+| 77 | tee | 0.15 | 4 |  | | | |  | refused: bit 16: a shunt switch of 1.98 ohm needs more than the 64 swept fingers |
+| 78 | tee | 0.15 | 8 |  | | | |  | refused: bit 16: a shunt switch of 2.15 ohm needs more than the 64 swept fingers |
+| 79 | tee | 0.15 | 12 |  | | | |  | refused: bit 16: a shunt switch of 2.16 ohm needs more than the 64 swept fingers |
 | 80 | bridged_t | 0.08 | 4 |  | | | |  | refused: bit 16: a shunt switch of 0.753 ohm needs more than the 64 swept fingers |
 | 81 | bridged_t | 0.08 | 8 |  | | | |  | refused: bit 16: a shunt switch of 0.753 ohm needs more than the 64 swept fingers |
 | 82 | bridged_t | 0.08 | 12 |  | | | |  | refused: bit 16: a shunt switch of 0.753 ohm needs more than the 64 swept fingers |
@@ -732,34 +724,34 @@ A candidate is kept when, at every budget corner and over the band, its step err
 | 107 | bridged_t | 0.15 | 32 |  | | | |  | refused: bit 16: a shunt switch of 1.41 ohm needs more than the 64 swept fingers |
 | 108 | bridged_t | 0.15 | 36 |  | | | |  | refused: bit 16: a shunt switch of 1.41 ohm needs more than the 64 swept fingers |
 | 109 | bridged_t | 0.15 | 40 |  | | | |  | refused: bit 16: a shunt switch of 1.41 ohm needs more than the 64 swept fingers |
-| 110 | bridged_t | 0.25 | 4 |  | | | |  | refused: bit 16: a shunt switch of 1.82 ohm needs more than the 64 swept fingers |
-| 111 | bridged_t | 0.25 | 8 |  | | | |  | refused: bit 16: a shunt switch of 2 ohm needs more than the 64 swept fingers |
-| 112 | bridged_t | 0.25 | 12 |  | | | |  | refused: bit 16: a shunt switch of 2.08 ohm needs more than the 64 swept fingers |
-| 113 | bridged_t | 0.25 | 16 |  | | | |  | refused: bit 16: a shunt switch of 2.13 ohm needs more than the 64 swept fingers |
-| 114 | bridged_t | 0.25 | 20 |  | | | |  | refused: bit 16: a shunt switch of 2.17 ohm needs more than the 64 swept fingers |
-| 115 | bridged_t | 0.25 | 24 |  | | | |  | refused: bit 16: a shunt switch of 2.19 ohm needs more than the 64 swept fingers |
-| 116 | bridged_t | 0.25 | 28 |  | | | |  | refused: bit 16: a shunt switch of 2.14 ohm needs more than the 64 swept fingers |
-| 117 | bridged_t | 0.25 | 32 |  | | | |  | refused: bit 16: a shunt switch of 2.16 ohm needs more than the 64 swept fingers |
-| 118 | bridged_t | 0.25 | 36 |  | | | |  | refused: bit 16: a shunt switch of 2.16 ohm needs more than the 64 swept fingers |
-| 119 | bridged_t | 0.25 | 40 |  | | | |  | refused: bit 16: a shunt switch of 2.17 ohm needs more than the 64 swept fingers |
+| 110 | bridged_t | 0.25 | 4 |  | | | |  | refused: bit 16: r_shunt of 2.712 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 111 | bridged_t | 0.25 | 8 |  | | | |  | refused: bit 16: r_shunt of 2.712 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 112 | bridged_t | 0.25 | 12 |  | | | |  | refused: bit 16: r_shunt of 2.712 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 113 | bridged_t | 0.25 | 16 |  | | | |  | refused: bit 16: r_shunt of 2.712 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 114 | bridged_t | 0.25 | 20 |  | | | |  | refused: bit 16: r_shunt of 2.712 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 115 | bridged_t | 0.25 | 24 |  | | | |  | refused: bit 16: r_shunt of 2.712 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 116 | bridged_t | 0.25 | 28 |  | | | |  | refused: bit 16: r_shunt of 2.712 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 117 | bridged_t | 0.25 | 32 |  | | | |  | refused: bit 16: r_shunt of 2.712 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 118 | bridged_t | 0.25 | 36 |  | | | |  | refused: bit 16: r_shunt of 2.712 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 119 | bridged_t | 0.25 | 40 |  | | | |  | refused: bit 16: r_shunt of 2.712 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
 ## Prediction against the schematic
 
 The tool's typical prediction, with every layout factor at 1 and no extraction allowance, beside the sparam bench on the schematic netlist at typical (make sparam-agreement, the sparam bench by signoff sim at typical on netlist/step_attenuator.spice), at 0.5, 1.5 and 2.5 GHz. Each figure is its worst over the three frequencies, and the state error of every code is held on its own.
 
 | Figure | Tool | Schematic | Worst difference | At | Limit |
 | --- | --- | --- | --- | --- | --- |
-| insertion loss | 2.542 dB | 2.543 dB | -0.004 dB | 0.5 GHz | 0.1 dB |
-| input return loss | 11.757 dB | 11.789 dB | +0.072 dB | 0.5 GHz | 0.5 dB |
-| output return loss | 11.791 dB | 11.799 dB | +0.035 dB | 0.5 GHz | 0.5 dB |
-| state error | 1.333 dB | 1.360 dB | +0.027 dB | 0.5 GHz, code 31 | 0.1 dB |
-| phase spread | 11.046 deg | 10.988 deg | -0.058 deg | 2.5 GHz | 2.0 deg |
+| insertion loss | 2.891 dB | 2.885 dB | -0.010 dB | 0.5 GHz | 0.1 dB |
+| input return loss | 11.259 dB | 11.277 dB | +0.043 dB | 0.5 GHz | 0.5 dB |
+| output return loss | 11.277 dB | 11.266 dB | -0.011 dB | 2.5 GHz | 0.5 dB |
+| state error | 1.581 dB | 1.607 dB | +0.029 dB | 0.5 GHz, code 31 | 0.1 dB |
+| phase spread | 12.702 deg | 12.662 deg | -0.040 deg | 2.5 GHz | 2.0 deg |
 
 Every held figure is within its limit.
 ## Block predictions
 
 Written by `tool/gomatt predict-block`.
 
-The line of 4, 8, 16, 1, 2 dB stages, rf_in side first, from build/sizing/step_attenuator.params.tcl with the device fits in build/sizing/step_attenuator.devices.tcl, gives three figures at each order corner. Each is a model of the block, not a simulation of it.
+The line of 2, 8, 16, 4, 1 dB stages, rf_in side first, from build/sizing/step_attenuator.params.tcl with the device fits in build/sizing/step_attenuator.devices.tcl, gives three figures at each order corner. Each is a model of the block, not a simulation of it.
 
 Settling is the slowest stage's estimate from the sizing (gate charging through its resistor chain and the loss error of the excess Ron), taken at each corner.
 
@@ -769,9 +761,9 @@ Decoder current is the static supply current of the decoder row (one sg13g2_nor2
 
 | Corner | Settling (ns) | Input P1dB (dBm) | P1dB set by | Decoder current (uA) | Liberty |
 | --- | --- | --- | --- | --- | --- |
-| typical | 11.76 | 3.76 | 4 dB stage, node a, 0.5 GHz (k 0.332+0.090j, Vc 0.593 V, 0.608 V per V of A) | 0.00143 | sg13g2_stdcell_typ_1p20V_25C.lib |
-| slow_hot | 12.83 | 3.49 | 4 dB stage, node a, 0.5 GHz (k 0.329+0.085j, Vc 0.592 V, 0.626 V per V of A) | 0.00786 | sg13g2_stdcell_slow_1p08V_125C.lib |
-| fast_cold | 11.18 | 3.90 | 4 dB stage, node a, 0.5 GHz (k 0.333+0.095j, Vc 0.593 V, 0.599 V per V of A) | 0.00257 | sg13g2_stdcell_fast_1p32V_m40C.lib |
+| typical | 10.80 | 3.59 | 2 dB stage, node a, 0.5 GHz (k 0.332+0.090j, Vc 0.593 V, 0.621 V per V of A) | 0.00143 | sg13g2_stdcell_typ_1p20V_25C.lib |
+| slow_hot | 11.81 | 3.33 | 2 dB stage, node a, 0.5 GHz (k 0.329+0.085j, Vc 0.592 V, 0.638 V per V of A) | 0.00786 | sg13g2_stdcell_slow_1p08V_125C.lib |
+| fast_cold | 10.27 | 3.73 | 2 dB stage, node a, 0.5 GHz (k 0.333+0.095j, Vc 0.593 V, 0.611 V per V of A) | 0.00257 | sg13g2_stdcell_fast_1p32V_m40C.lib |
 
 ## Settling, compression and supply current against the schematic
 
@@ -779,14 +771,14 @@ The tool's prediction at each corner beside the benches on the schematic netlist
 
 | Figure | Corner | Tool | Schematic | Difference | Held to |
 | --- | --- | --- | --- | --- | --- |
-| settling | typical | 11.8 ns | 13.7 ns | -14% | 30% |
-| settling | slow_hot | 12.8 ns | 15.3 ns | -16% | 30% |
-| settling | fast_cold | 11.2 ns | 12.0 ns | -7% | 30% |
-| input p1db | typical | 3.76 dBm | 10.10 dBm | -6.34 dB | shown |
-| input p1db | slow_hot | 3.49 dBm | 8.72 dBm | -5.22 dB | shown |
-| input p1db | fast_cold | 3.90 dBm | 10.63 dBm | -6.73 dB | shown |
-| decoder current | typical | 0.0014 uA | 0.0173 uA | x0.0827 | shown |
-| decoder current | slow_hot | 0.0079 uA | 0.0130 uA | x0.602 | shown |
-| decoder current | fast_cold | 0.0026 uA | 0.0426 uA | x0.0603 | shown |
+| settling | typical | 10.8 ns | 13.0 ns | -17% | 30% |
+| settling | slow_hot | 11.8 ns | 14.7 ns | -19% | 30% |
+| settling | fast_cold | 10.3 ns | 12.0 ns | -14% | 30% |
+| input p1db | typical | 3.59 dBm | 10.10 dBm | -6.51 dB | shown |
+| input p1db | slow_hot | 3.33 dBm | 8.83 dBm | -5.49 dB | shown |
+| input p1db | fast_cold | 3.73 dBm | 10.55 dBm | -6.82 dB | shown |
+| decoder current | typical | 0.0014 uA | 0.0163 uA | x0.0879 | shown |
+| decoder current | slow_hot | 0.0079 uA | 0.0132 uA | x0.597 | shown |
+| decoder current | fast_cold | 0.0026 uA | 0.0398 uA | x0.0645 | shown |
 
 Every settling prediction is within 30% of the bench.

@@ -11,53 +11,53 @@ Each figure is held at 1.5 GHz, with bypass loss within 0.05 dB, step within 0.0
 
 | Bit (dB) | Pad | Figure | Tool | ngspice | Difference | Tolerance |
 | --- | --- | --- | --- | --- | --- | --- |
-| 1 | pi | bypass loss (dB) | 0.349 | 0.348 | -0.001 | 0.05 |
-| 1 | pi | step (dB) | 1.036 | 1.038 | +0.001 | 0.05 |
-| 1 | pi | input return loss, bypass (dB) | 27.461 | 27.484 | +0.023 | 0.5 |
-| 1 | pi | input return loss, attenuate (dB) | 36.306 | 36.310 | +0.004 | 0.5 |
-| 1 | pi | output return loss, bypass (dB) | 27.461 | 27.477 | +0.017 | 0.5 |
-| 1 | pi | output return loss, attenuate (dB) | 36.242 | 36.246 | +0.004 | 0.5 |
-| 1 | pi | insertion phase, bypass (deg) | -1.313 | -1.312 | +0.002 | 1.0 |
-| 1 | pi | insertion phase, attenuate (deg) | -1.005 | -1.005 | -0.000 | 1.0 |
-| 2 | pi | bypass loss (dB) | 0.676 | 0.674 | -0.002 | 0.05 |
-| 2 | pi | step (dB) | 2.147 | 2.151 | +0.004 | 0.05 |
-| 2 | pi | input return loss, bypass (dB) | 22.591 | 22.620 | +0.028 | 0.5 |
-| 2 | pi | input return loss, attenuate (dB) | 41.415 | 41.352 | -0.063 | 0.5 |
-| 2 | pi | output return loss, bypass (dB) | 22.591 | 22.617 | +0.026 | 0.5 |
-| 2 | pi | output return loss, attenuate (dB) | 41.231 | 41.171 | -0.060 | 0.5 |
-| 2 | pi | insertion phase, bypass (deg) | -0.863 | -0.860 | +0.003 | 1.0 |
-| 2 | pi | insertion phase, attenuate (deg) | -0.574 | -0.576 | -0.002 | 1.0 |
+| 1 | pi | bypass loss (dB) | 0.619 | 0.618 | -0.001 | 0.05 |
+| 1 | pi | step (dB) | 1.042 | 1.043 | +0.002 | 0.05 |
+| 1 | pi | input return loss, bypass (dB) | 23.318 | 23.332 | +0.014 | 0.5 |
+| 1 | pi | input return loss, attenuate (dB) | 40.925 | 40.917 | -0.008 | 0.5 |
+| 1 | pi | output return loss, bypass (dB) | 23.318 | 23.329 | +0.011 | 0.5 |
+| 1 | pi | output return loss, attenuate (dB) | 40.804 | 40.797 | -0.007 | 0.5 |
+| 1 | pi | insertion phase, bypass (deg) | -0.915 | -0.914 | +0.001 | 1.0 |
+| 1 | pi | insertion phase, attenuate (deg) | -0.589 | -0.589 | -0.001 | 1.0 |
+| 2 | pi | bypass loss (dB) | 0.877 | 0.875 | -0.002 | 0.05 |
+| 2 | pi | step (dB) | 1.858 | 1.861 | +0.003 | 0.05 |
+| 2 | pi | input return loss, bypass (dB) | 20.462 | 20.480 | +0.018 | 0.5 |
+| 2 | pi | input return loss, attenuate (dB) | 41.279 | 41.231 | -0.048 | 0.5 |
+| 2 | pi | output return loss, bypass (dB) | 20.462 | 20.478 | +0.016 | 0.5 |
+| 2 | pi | output return loss, attenuate (dB) | 41.111 | 41.065 | -0.046 | 0.5 |
+| 2 | pi | insertion phase, bypass (deg) | -1.086 | -1.084 | +0.002 | 1.0 |
+| 2 | pi | insertion phase, attenuate (deg) | -0.564 | -0.566 | -0.002 | 1.0 |
 | 4 | pi | bypass loss (dB) | 0.654 | 0.651 | -0.003 | 0.05 |
-| 4 | pi | step (dB) | 4.264 | 4.271 | +0.007 | 0.05 |
-| 4 | pi | input return loss, bypass (dB) | 22.811 | 22.851 | +0.039 | 0.5 |
-| 4 | pi | input return loss, attenuate (dB) | 40.087 | 39.925 | -0.163 | 0.5 |
-| 4 | pi | output return loss, bypass (dB) | 22.811 | 22.847 | +0.036 | 0.5 |
-| 4 | pi | output return loss, attenuate (dB) | 39.888 | 39.732 | -0.156 | 0.5 |
-| 4 | pi | insertion phase, bypass (deg) | -1.075 | -1.070 | +0.005 | 1.0 |
-| 4 | pi | insertion phase, attenuate (deg) | -0.625 | -0.631 | -0.005 | 1.0 |
-| 8 | pi | bypass loss (dB) | 0.496 | 0.493 | -0.003 | 0.05 |
-| 8 | pi | step (dB) | 8.257 | 8.263 | +0.007 | 0.05 |
-| 8 | pi | input return loss, bypass (dB) | 24.714 | 24.755 | +0.040 | 0.5 |
-| 8 | pi | input return loss, attenuate (dB) | 38.946 | 38.869 | -0.076 | 0.5 |
-| 8 | pi | output return loss, bypass (dB) | 24.714 | 24.748 | +0.034 | 0.5 |
-| 8 | pi | output return loss, attenuate (dB) | 38.696 | 38.623 | -0.072 | 0.5 |
-| 8 | pi | insertion phase, bypass (deg) | -1.661 | -1.656 | +0.005 | 1.0 |
-| 8 | pi | insertion phase, attenuate (deg) | -0.616 | -0.621 | -0.005 | 1.0 |
-| 16 | pi | bypass loss (dB) | 0.320 | 0.318 | -0.002 | 0.05 |
-| 16 | pi | step (dB) | 16.393 | 16.401 | +0.008 | 0.05 |
-| 16 | pi | input return loss, bypass (dB) | 25.388 | 25.404 | +0.016 | 0.5 |
-| 16 | pi | input return loss, attenuate (dB) | 33.385 | 33.319 | -0.066 | 0.5 |
-| 16 | pi | output return loss, bypass (dB) | 25.388 | 25.397 | +0.009 | 0.5 |
-| 16 | pi | output return loss, attenuate (dB) | 33.237 | 33.172 | -0.064 | 0.5 |
-| 16 | pi | insertion phase, bypass (deg) | -2.703 | -2.699 | +0.004 | 1.0 |
-| 16 | pi | insertion phase, attenuate (deg) | 0.406 | 0.398 | -0.008 | 1.0 |
+| 4 | pi | step (dB) | 4.314 | 4.321 | +0.007 | 0.05 |
+| 4 | pi | input return loss, bypass (dB) | 22.826 | 22.865 | +0.039 | 0.5 |
+| 4 | pi | input return loss, attenuate (dB) | 38.232 | 38.059 | -0.173 | 0.5 |
+| 4 | pi | output return loss, bypass (dB) | 22.826 | 22.862 | +0.036 | 0.5 |
+| 4 | pi | output return loss, attenuate (dB) | 38.105 | 37.937 | -0.168 | 0.5 |
+| 4 | pi | insertion phase, bypass (deg) | -1.031 | -1.027 | +0.005 | 1.0 |
+| 4 | pi | insertion phase, attenuate (deg) | -0.606 | -0.612 | -0.006 | 1.0 |
+| 8 | pi | bypass loss (dB) | 0.423 | 0.421 | -0.003 | 0.05 |
+| 8 | pi | step (dB) | 8.290 | 8.296 | +0.006 | 0.05 |
+| 8 | pi | input return loss, bypass (dB) | 25.565 | 25.601 | +0.035 | 0.5 |
+| 8 | pi | input return loss, attenuate (dB) | 33.877 | 33.793 | -0.084 | 0.5 |
+| 8 | pi | output return loss, bypass (dB) | 25.565 | 25.594 | +0.028 | 0.5 |
+| 8 | pi | output return loss, attenuate (dB) | 33.784 | 33.702 | -0.082 | 0.5 |
+| 8 | pi | insertion phase, bypass (deg) | -1.816 | -1.812 | +0.004 | 1.0 |
+| 8 | pi | insertion phase, attenuate (deg) | -0.762 | -0.767 | -0.005 | 1.0 |
+| 16 | pi | bypass loss (dB) | 0.308 | 0.306 | -0.002 | 0.05 |
+| 16 | pi | step (dB) | 16.629 | 16.636 | +0.007 | 0.05 |
+| 16 | pi | input return loss, bypass (dB) | 25.449 | 25.460 | +0.012 | 0.5 |
+| 16 | pi | input return loss, attenuate (dB) | 28.182 | 28.120 | -0.061 | 0.5 |
+| 16 | pi | output return loss, bypass (dB) | 25.449 | 25.453 | +0.005 | 0.5 |
+| 16 | pi | output return loss, attenuate (dB) | 28.136 | 28.076 | -0.060 | 0.5 |
+| 16 | pi | insertion phase, bypass (deg) | -2.842 | -2.839 | +0.003 | 1.0 |
+| 16 | pi | insertion phase, attenuate (deg) | 0.717 | 0.710 | -0.007 | 1.0 |
 
 | Kind | Tolerance | Worst difference | Bit (dB) | Figure |
 | --- | --- | --- | --- | --- |
 | bypass loss | 0.05 dB | -0.003 dB | 4 | bypass loss (dB) |
-| step | 0.05 dB | +0.008 dB | 16 | step (dB) |
-| return loss | 0.5 dB | -0.163 dB | 4 | input return loss, attenuate (dB) |
-| phase | 1.0 deg | -0.008 deg | 16 | insertion phase, attenuate (deg) |
+| step | 0.05 dB | +0.007 dB | 16 | step (dB) |
+| return loss | 0.5 dB | -0.173 dB | 4 | input return loss, attenuate (dB) |
+| phase | 1.0 deg | -0.007 deg | 16 | insertion phase, attenuate (deg) |
 
 Every held figure is within its tolerance.
 
@@ -67,46 +67,46 @@ These figures are listed for reference and are not held.
 
 | Bit (dB) | Figure | Tool, 0.5 GHz | ngspice, 0.5 GHz | Tool, 2.5 GHz | ngspice, 2.5 GHz |
 | --- | --- | --- | --- | --- | --- |
-| 1 | bypass loss (dB) | 0.344 | 0.343 | 0.358 | 0.357 |
-| 1 | step (dB) | 1.040 | 1.041 | 1.030 | 1.032 |
-| 1 | input return loss, bypass (dB) | 28.478 | 28.507 | 25.948 | 25.965 |
-| 1 | input return loss, attenuate (dB) | 45.552 | 45.546 | 31.902 | 31.907 |
-| 1 | output return loss, bypass (dB) | 28.478 | 28.506 | 25.948 | 25.952 |
-| 1 | output return loss, attenuate (dB) | 45.491 | 45.486 | 31.838 | 31.843 |
-| 1 | insertion phase, bypass (deg) | -0.444 | -0.443 | -2.176 | -2.173 |
-| 1 | insertion phase, attenuate (deg) | -0.339 | -0.339 | -1.672 | -1.672 |
-| 2 | bypass loss (dB) | 0.672 | 0.669 | 0.682 | 0.680 |
-| 2 | step (dB) | 2.149 | 2.153 | 2.143 | 2.148 |
-| 2 | input return loss, bypass (dB) | 22.665 | 22.693 | 22.419 | 22.446 |
-| 2 | input return loss, attenuate (dB) | 47.633 | 47.363 | 37.503 | 37.478 |
-| 2 | output return loss, bypass (dB) | 22.665 | 22.693 | 22.419 | 22.440 |
-| 2 | output return loss, attenuate (dB) | 47.545 | 47.280 | 37.299 | 37.276 |
-| 2 | insertion phase, bypass (deg) | -0.295 | -0.294 | -1.417 | -1.412 |
-| 2 | insertion phase, attenuate (deg) | -0.196 | -0.196 | -0.945 | -0.948 |
-| 4 | bypass loss (dB) | 0.650 | 0.647 | 0.661 | 0.658 |
-| 4 | step (dB) | 4.267 | 4.274 | 4.260 | 4.267 |
-| 4 | input return loss, bypass (dB) | 22.970 | 23.012 | 22.497 | 22.532 |
-| 4 | input return loss, attenuate (dB) | 44.112 | 43.746 | 36.694 | 36.603 |
-| 4 | output return loss, bypass (dB) | 22.970 | 23.012 | 22.497 | 22.524 |
-| 4 | output return loss, attenuate (dB) | 44.055 | 43.693 | 36.443 | 36.357 |
-| 4 | insertion phase, bypass (deg) | -0.364 | -0.362 | -1.776 | -1.768 |
-| 4 | insertion phase, attenuate (deg) | -0.212 | -0.214 | -1.034 | -1.044 |
-| 8 | bypass loss (dB) | 0.490 | 0.487 | 0.507 | 0.504 |
-| 8 | step (dB) | 8.262 | 8.268 | 8.246 | 8.253 |
-| 8 | input return loss, bypass (dB) | 25.511 | 25.562 | 23.462 | 23.488 |
-| 8 | input return loss, attenuate (dB) | 44.809 | 44.525 | 35.003 | 34.971 |
-| 8 | output return loss, bypass (dB) | 25.511 | 25.562 | 23.462 | 23.476 |
-| 8 | output return loss, attenuate (dB) | 44.699 | 44.421 | 34.725 | 34.694 |
-| 8 | insertion phase, bypass (deg) | -0.561 | -0.559 | -2.757 | -2.749 |
-| 8 | insertion phase, attenuate (deg) | -0.213 | -0.215 | -1.023 | -1.031 |
-| 16 | bypass loss (dB) | 0.309 | 0.307 | 0.343 | 0.341 |
-| 16 | step (dB) | 16.409 | 16.417 | 16.360 | 16.368 |
-| 16 | input return loss, bypass (dB) | 29.259 | 29.307 | 22.025 | 22.029 |
-| 16 | input return loss, attenuate (dB) | 39.184 | 38.956 | 29.456 | 29.425 |
-| 16 | output return loss, bypass (dB) | 29.259 | 29.305 | 22.025 | 22.020 |
-| 16 | output return loss, attenuate (dB) | 39.120 | 38.895 | 29.290 | 29.259 |
-| 16 | insertion phase, bypass (deg) | -0.910 | -0.908 | -4.490 | -4.484 |
-| 16 | insertion phase, attenuate (deg) | 0.118 | 0.115 | 0.679 | 0.666 |
+| 1 | bypass loss (dB) | 0.613 | 0.612 | 0.627 | 0.626 |
+| 1 | step (dB) | 1.045 | 1.047 | 1.037 | 1.038 |
+| 1 | input return loss, bypass (dB) | 23.415 | 23.428 | 23.094 | 23.108 |
+| 1 | input return loss, attenuate (dB) | 48.549 | 48.461 | 36.792 | 36.795 |
+| 1 | output return loss, bypass (dB) | 23.415 | 23.428 | 23.094 | 23.101 |
+| 1 | output return loss, attenuate (dB) | 48.470 | 48.383 | 36.664 | 36.667 |
+| 1 | insertion phase, bypass (deg) | -0.314 | -0.313 | -1.501 | -1.499 |
+| 1 | insertion phase, attenuate (deg) | -0.201 | -0.201 | -0.968 | -0.969 |
+| 2 | bypass loss (dB) | 0.869 | 0.867 | 0.889 | 0.888 |
+| 2 | step (dB) | 1.864 | 1.867 | 1.849 | 1.852 |
+| 2 | input return loss, bypass (dB) | 20.500 | 20.519 | 20.356 | 20.374 |
+| 2 | input return loss, attenuate (dB) | 46.520 | 46.354 | 37.595 | 37.576 |
+| 2 | output return loss, bypass (dB) | 20.500 | 20.518 | 20.356 | 20.368 |
+| 2 | output return loss, attenuate (dB) | 46.455 | 46.292 | 37.399 | 37.380 |
+| 2 | insertion phase, bypass (deg) | -0.371 | -0.371 | -1.781 | -1.777 |
+| 2 | insertion phase, attenuate (deg) | -0.193 | -0.193 | -0.927 | -0.930 |
+| 4 | bypass loss (dB) | 0.650 | 0.647 | 0.660 | 0.657 |
+| 4 | step (dB) | 4.316 | 4.323 | 4.310 | 4.317 |
+| 4 | input return loss, bypass (dB) | 22.972 | 23.014 | 22.534 | 22.570 |
+| 4 | input return loss, attenuate (dB) | 40.284 | 40.023 | 35.839 | 35.726 |
+| 4 | output return loss, bypass (dB) | 22.972 | 23.013 | 22.534 | 22.561 |
+| 4 | output return loss, attenuate (dB) | 40.260 | 40.001 | 35.639 | 35.529 |
+| 4 | insertion phase, bypass (deg) | -0.349 | -0.348 | -1.704 | -1.695 |
+| 4 | insertion phase, attenuate (deg) | -0.206 | -0.207 | -1.002 | -1.012 |
+| 8 | bypass loss (dB) | 0.417 | 0.414 | 0.436 | 0.433 |
+| 8 | step (dB) | 8.295 | 8.302 | 8.279 | 8.286 |
+| 8 | input return loss, bypass (dB) | 26.858 | 26.909 | 23.769 | 23.788 |
+| 8 | input return loss, attenuate (dB) | 35.609 | 35.486 | 31.685 | 31.634 |
+| 8 | output return loss, bypass (dB) | 26.858 | 26.908 | 23.769 | 23.776 |
+| 8 | output return loss, attenuate (dB) | 35.594 | 35.471 | 31.531 | 31.481 |
+| 8 | insertion phase, bypass (deg) | -0.612 | -0.610 | -3.016 | -3.009 |
+| 8 | insertion phase, attenuate (deg) | -0.261 | -0.262 | -1.267 | -1.275 |
+| 16 | bypass loss (dB) | 0.295 | 0.293 | 0.333 | 0.331 |
+| 16 | step (dB) | 16.648 | 16.655 | 16.588 | 16.596 |
+| 16 | input return loss, bypass (dB) | 30.236 | 30.282 | 21.785 | 21.787 |
+| 16 | input return loss, attenuate (dB) | 29.323 | 29.245 | 26.542 | 26.499 |
+| 16 | output return loss, bypass (dB) | 30.236 | 30.280 | 21.785 | 21.779 |
+| 16 | output return loss, attenuate (dB) | 29.316 | 29.238 | 26.457 | 26.414 |
+| 16 | insertion phase, bypass (deg) | -0.972 | -0.970 | -4.715 | -4.710 |
+| 16 | insertion phase, attenuate (deg) | 0.179 | 0.177 | 1.213 | 1.201 |
 
 ## Decks
 
