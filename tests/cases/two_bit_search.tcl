@@ -23,6 +23,7 @@ set max_units 64
 
 set layout_factor {ron 1.0 c_on 1.0 c_off_dg 1.0 c_off_ds 1.0}
 set stage_wiring {port_ohm 0.0 port_ff 0.0}
+set pad_wiring {series_chain_ohm 0.0 shunt_arm_ohm 0.0}
 
 # candidates
 set pads {pi}
