@@ -138,9 +138,17 @@ build/stage_extracted/stage_extracted.md: $(STAGE_GDS) build/netlist/stages.done
 	signoff extract signoff/step_attenuator.toml $(notdir $(basename $(STAGE_GDS)))
 	tclsh tool/gomatt compare-extracted $(DESIGN) build/sizing/step_attenuator.devices.tcl $(PARAMS) build/extracted build/stage_extracted
 
+comma := ,
+
+# signoff sim exits 1 where a row misses on the schematic as well as where a
+# run fails. Only the written figures are wanted here, and the readers after
+# it fail on any that are missing, so its status is printed and not acted on.
+simulate = signoff sim signoff/step_attenuator.toml $(1) --schematic --samples 0 -j $(JOBS) --out $(2); \
+	status=$$?; [ $$status -eq 0 ] || echo "signoff sim exited $$status: rows missed on the schematic are judged by signoff run"
+
 # the sparam bench against ac_ports reduced to S by scikit-rf, at typical on the schematic
 sparam-agreement:
-	signoff sim signoff/step_attenuator.toml sparam ac_ports --corner typical --schematic --samples 0 -j $(JOBS) --out build/sparam_agreement
+	$(call simulate,sparam ac_ports --corner typical,build/sparam_agreement)
 	$(PYTHON_EXE) checks/sparam_agreement.py build/sparam_agreement/spec/sparam/typical build/sparam_agreement/spec/ac_ports/typical
 
 # the tool's typical prediction against the sparam bench on the schematic, its
@@ -167,7 +175,7 @@ build/sparam_agreement/spec/sparam/typical/sparam_code_0.txt:
 	$(MAKE) --no-print-directory sparam-agreement
 
 build/prediction_benches/spec/values.csv: netlist/step_attenuator.spice benches/p1db.sp benches/settle.sp benches/settle_figures.py benches/supply.sp
-	signoff sim signoff/step_attenuator.toml p1db settle supply --corner typical,slow_hot,fast_cold --schematic --samples 0 -j $(JOBS) --out build/prediction_benches
+	$(call simulate,p1db settle supply --corner typical$(comma)slow_hot$(comma)fast_cold,build/prediction_benches)
 
 # substrate-tie rings around the rppd arrays of rppd_array and of every stage
 # the sizing names. rppd_unit and rppd_bias_unit are left out, as the arrays
