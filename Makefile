@@ -25,11 +25,11 @@ STAGE_GDS = $(if $(wildcard $(PARAMS)),$(shell tclsh checks/stage_gds.tcl $(PARA
 all: layout sizing
 
 # The stage list comes from the params file, so a second make reads it after
-# the sizing has written it.
+# the sizing has written it. The decoder row takes its count of bits from there too.
 layout: $(GDS) $(PARAMS)
 	@$(MAKE) --no-print-directory stage-layouts
 
-stage-layouts: $(STAGE_GDS)
+stage-layouts: $(STAGE_GDS) build/gds/decoder_row.gds
 
 # tiled cells need their leaf's .mag first
 build/gds/switch_array.gds: build/gds/switch_finger.gds
@@ -54,6 +54,15 @@ build/gds/stage_%.gds: $(PARAMS) $(SHELLS) layout/build.tcl layout/common.tcl \
 	GOMATT_CELL=stage_$* GOMATT_PARAMS=$(PARAMS) $(MAGIC) layout/build.tcl < /dev/null > build/log/layout_stage_$*.log 2>&1 \
 	  || { tail -20 build/log/layout_stage_$*.log; rm -f $@; exit 1; }
 	@test -s $@ || { echo "layout: no GDS written for stage_$*"; tail -20 build/log/layout_stage_$*.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+# one nor2b_1 and one and2_1 of the kit for each bit of the sizing, placed from the kit's GDS
+build/gds/decoder_row.gds: $(PARAMS) layout/decoder_row.tcl layout/build.tcl layout/common.tcl
+	@mkdir -p build/log
+	@rm -f $@
+	GOMATT_CELL=decoder_row GOMATT_PARAMS=$(PARAMS) $(MAGIC) layout/build.tcl < /dev/null > build/log/layout_decoder_row.log 2>&1 \
+	  || { tail -20 build/log/layout_decoder_row.log; rm -f $@; exit 1; }
+	@test -s $@ || { echo "layout: no GDS written for decoder_row"; tail -20 build/log/layout_decoder_row.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
 
 # device sweeps at every corner, then the choice of stages
@@ -118,7 +127,7 @@ build/switch_compare/switch_finger.md: build/extracted/switch_array.spice benche
 build/extracted/switch_array.spice: build/gds/switch_array.gds layout/switch_array.spice signoff/step_attenuator.toml
 	signoff extract signoff/step_attenuator.toml switch_array
 
-# each stage's subcircuit on its own, the schematic of its layout
+# each stage's subcircuit and the decoder row on their own, the schematics of their layouts
 stages: build/netlist/stages.done
 
 build/netlist/stages.done: build/sizing/step_attenuator.params.tcl $(DESIGN) $(TOOL)

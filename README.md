@@ -54,8 +54,9 @@ The project needs `signoff`, the sign-off tool of the team, on PATH. Only a run 
 | stage_4db | the 4 dB stage, drawn the same way (a pi) |
 | stage_8db | the 8 dB stage, drawn the same way (a pi) |
 | stage_16db | the 16 dB stage, drawn the same way (a pi) |
+| decoder_row | the kit's sg13g2_nor2b_1 and sg13g2_and2_1 of every bit, placed in one row as instances |
 
-`make layout` draws the leaf cells and then one stage for each entry of `build/sizing/step_attenuator.params.tcl`, so a new sizing redraws the stages and needs no hand edits. It runs the sizing first when the params file is missing or older than the tool and design. `layout/build.tcl` takes the cell from `GOMATT_CELL` and the params file from `GOMATT_PARAMS` and sources the shell of the stage's pad (`layout/stage_pi.tcl`, `layout/stage_tee.tcl` or `layout/stage_bridged_t.tcl`), which builds its blocks with the procedures in `layout/stage_common.tcl`. `make stages` writes the schematic of each stage, the netlist writer's own subcircuit, to `build/netlist/stage_<bit>db.spice`, and signoff compares the two.
+`make layout` draws the leaf cells and then one stage for each entry of `build/sizing/step_attenuator.params.tcl` and the decoder row, so a new sizing redraws the stages and needs no hand edits. It runs the sizing first when the params file is missing or older than the tool and design. `layout/build.tcl` takes the cell from `GOMATT_CELL` and the params file from `GOMATT_PARAMS` and sources the shell of the stage's pad (`layout/stage_pi.tcl`, `layout/stage_tee.tcl` or `layout/stage_bridged_t.tcl`), which builds its blocks with the procedures in `layout/stage_common.tcl`. `make stages` writes the schematic of each stage, the netlist writer's own subcircuit, to `build/netlist/stage_<bit>db.spice`, and signoff compares the two.
 
 Each switch is a row of mirrored switch_finger cells sharing their diffusions, as in switch_array. Each rppd unit of a resistor and each bias unit of a gate resistor is its own instance, wired into the series and parallel groups of the sizing, and every array and every switch sits in its own closed ring of substrate ties on vss. The resistor arrays are built in tiers with a bus between tiers, so that chains of different lengths need no long straps, and each bus reaches its net through a Via1 array along its whole length. The RF path runs on TopMetal1: a 6 um trunk along the top of the stage, split between a and b, and spines from it down to the series switch, the resistors and the arms. A stage abuts the next one at its trunk.
 
@@ -68,6 +69,17 @@ Each switch is a row of mirrored switch_finger cells sharing their diffusions, a
 | vss | Metal1 to Metal3 | a 4 um strap along the whole bottom edge, for the top cell to join into its plane |
 
 The present sizing gives only pi stages. The tee and bridged-T shells were run on a params file written by hand, with two stages of each pad and stages with one-finger switches, and all of them passed drc, lvs and pex in signoff. That file is not kept in the project.
+
+The decoder row is drawn by `layout/decoder_row.tcl` from the count of bits in the params file, and `make stages` writes its schematic, the netlist writer's decoder_row subcircuit, to `build/netlist/decoder_row.spice`. Magic reads the kit's `sg13g2_stdcell.gds` after `gds readonly true`, so the gates keep the kit's layers and are written out unchanged, and places them abutted on CoreSite, a nor2b_1 and then an and2_1 for each bit, bit 0 on the left. The gates hold their own well and substrate ties, and drc asks for no tap or fill cell. With five bits the row is 24 um wide and 6 um high (the cells' 3.78 um, 1.5 um of input wiring below them and 0.72 um above them for the outputs). The gate widths, CoreSite and the pin rectangles come from the kit's `sg13g2_stdcell.lef`. Each pin is taken up to Metal2 by a Via1 on the widest of its Metal1 rectangles that holds one, and enable joins the ten gates on a Metal3 bus.
+
+| Port | Layer | Where |
+| --- | --- | --- |
+| bypass_i, attenuate_i | Metal2 | top edge, above the output pin of each gate (bypass_i at x = 4.8 i + 1.895 um, attenuate_i at x = 4.8 i + 4.425 um) |
+| code_i | Metal2 | bottom edge, at x = 4.8 i + 1.895 um |
+| enable | Metal3 | a 0.3 um bus along the whole bottom edge |
+| vdd, vss | Metal3 | 0.44 um straps over the kit's Metal1 rails the length of the row, tied down by Via1 and Via2 stacks |
+
+Here x is measured from the left edge of the first gate, and the kit's NWell reaches 0.27 um beyond either end of the row.
 
 Every cell is extracted with parasitics "rc", so the netlists that the benches simulate hold wiring resistance as well as capacitance. The traps in signoff's notes on drawn layouts advise "c" where Magic's resistance extraction fails, as it can on cells without a MOS. The three rppd cells hold no MOS but extract with "rc" and pass pex, so no cell is kept on "c".
 
