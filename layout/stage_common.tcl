@@ -855,6 +855,8 @@ proc stage::middle_arm_stage {cell stage line bridge} {
     variable side_margin
     variable wire
 
+    # refuses an open arm, which only a pi can have
+    gomatt::stage::open_arms $stage
     set resistors [dict get $stage resistors]
     set arm [arm_block ${cell}_arm $stage]
     set switch [switch_block ${cell}_series_switch [dict get $stage series_fingers] 0]

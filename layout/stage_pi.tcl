@@ -1,7 +1,10 @@
 # Pi stage: the series switch with R_S across it between a and b, and an R_P
-# arm to vss at each end
+# arm to vss at each end. An arm that the sizing leaves open (open_arms) is not
+# placed, and its slot stays empty so that the trunk and ports keep their places.
 
 set resistors [dict get $stage resistors]
+set open [gomatt::stage::open_arms $stage]
+set nets [lmap net {a b} {expr {$net in $open ? [continue] : $net}}]
 set arm [stage::arm_block ${cell}_arm $stage]
 set switch [stage::switch_block ${cell}_series_switch [dict get $stage series_fingers] 0]
 set series [stage::resistor_block ${cell}_r_series [stage::chains [dict get $resistors r_series]]]
@@ -31,9 +34,10 @@ set trunk_y [stage::snap [expr {max($arm_y + [lindex [dict get $arm rings] 0 3] 
     $floor + [dict get $plan height] + 1.2, $floor + $gate_height + 2.0)}]]
 set trunk_top [expr {$trunk_y + $stage::trunk_height}]
 
-set arms [dict create \
-    a [stage::place $arm 0 $arm_a_x $arm_y arm_a] \
-    b [stage::place $arm h $arm_b_x $arm_y arm_b]]
+set arms [dict create]
+foreach {net orientation x} [list a 0 $arm_a_x b h $arm_b_x] {
+    if {$net in $nets} { dict set arms $net [stage::place $arm $orientation $x $arm_y arm_$net] }
+}
 set section [stage::section_draw $plan $switch $series $section_x [expr {$trunk_y - 1.2}]]
 set control [stage::series_gate $gate [dict get $section tip] $gate_right]
 
@@ -49,13 +53,13 @@ stage::spine $section_x $a_right [dict get $section lefts] $reach
 stage::spine $b_left [expr {$b_left + $stage::spine_width}] [dict get $section rights] $reach
 
 # R_P arms onto the trunk, each by its net
-foreach net {a b} {
+foreach net $nets {
     stage::connect_arm [dict get $arms $net] $reach
 }
 
 # vss: strap along the bottom, the other rings down to it
 stage::strap $width
-set rings [concat [dict get $arms a rings] [dict get $arms b rings] [dict get $section rings] \
+set rings [concat {*}[lmap net $nets {dict get $arms $net rings}] [dict get $section rings] \
     [list [dict get $control ring]]]
 stage::tie_down [lindex [dict get $section rings] end] $rings $stage::strap_height
 stage::tie_down [dict get $control ring] $rings $stage::strap_height
@@ -69,14 +73,20 @@ lappend bypass_points [lindex $bypass_points end-1] $top
 stage::path m3 $stage::wire $bypass_points
 set bypass_x [lindex $bypass_points end-1]
 
-set points {}
-foreach net {a b} {
+# attenuate: arm a, round the top edge, arm b. The run along the top holds
+# the port, so it is drawn with either arm left out.
+set points [list $margin $line [expr {$width - $margin}] $line]
+foreach net $nets {
     lassign [dict get $arms $net attenuate] x0 y0 x1 y1
-    lappend points [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]
+    set x [expr {($x0 + $x1) / 2.0}]
+    set y [expr {($y0 + $y1) / 2.0}]
+    if {$net eq "a"} {
+        set points [linsert $points 0 $x $y $margin $y]
+    } else {
+        lappend points [expr {$width - $margin}] $y $x $y
+    }
 }
-lassign $points a_x a_y b_x b_y
-stage::path m2 $stage::wire [list $a_x $a_y $margin $a_y $margin $line \
-    [expr {$width - $margin}] $line [expr {$width - $margin}] $b_y $b_x $b_y]
+stage::path m2 $stage::wire $points
 
 stage::ports $width [list 0 $trunk_y $width $trunk_top] \
     [list [expr {$bypass_x - 0.15}] [expr {$top - 0.3}] [expr {$bypass_x + 0.15}] $top] \

@@ -97,7 +97,7 @@ proc gomatt::choose::same_stage {first second} {
     foreach key {type series_fingers shunt_fingers resistors} {
         if {[dict get $first $key] ne [dict get $second $key]} { return 0 }
     }
-    return 1
+    expr {[gomatt::stage::open_arms $first] eq [gomatt::stage::open_arms $second]}
 }
 
 # reasons a stage misses its shares
@@ -319,11 +319,13 @@ proc gomatt::choose::inventory {stages fit design} {
     foreach stage $stages {
         set switch [gomatt::stage::switch_model $fit [dict get $stage series_fingers] $tag $layout]
         set series [expr {$series + [dict get $switch c_on]}]
-        set arms [copies [dict get $stage type] r_shunt]
+        set open [llength [gomatt::stage::open_arms $stage]]
+        set arms [expr {[copies [dict get $stage type] r_shunt] - $open}]
         set switch [gomatt::stage::switch_model $fit [dict get $stage shunt_fingers] $tag $layout]
         set shunt [expr {$shunt + $arms * ([dict get $switch c_off_dg] + [dict get $switch c_off_ds])}]
         dict for {name group} [dict get $stage resistors] {
-            set count [expr {[gomatt::stage::units $group] * [copies [dict get $stage type] $name]}]
+            set drawn [expr {$name eq "r_shunt" ? $arms : [copies [dict get $stage type] $name]}]
+            set count [expr {[gomatt::stage::units $group] * $drawn}]
             set bodies [expr {$bodies + $count * [gomatt::stage::figure $fit rppd_unit_c_sub_ff $tag] * 1e-15}]
         }
     }
@@ -450,7 +452,8 @@ proc gomatt::choose::apply_overrides {stages design typical} {
         set bit [dict get $stage bit]
         if {[dict exists $overrides $bit]} {
             set override [dict get $overrides $bit]
-            if {[catch {dict size $override}]} { gomatt::fail "bit $bit: override '$override' is not a list of keys and values" }
+            if {[catch {dict size $override} size]} { gomatt::fail "bit $bit: override '$override' is not a list of keys and values" }
+            if {2 * $size != [llength $override]} { gomatt::fail "bit $bit: override '$override' names a key twice" }
             dict for {key value} $override {
                 switch -- $key {
                     series_fingers - shunt_fingers {
@@ -465,8 +468,15 @@ proc gomatt::choose::apply_overrides {stages design typical} {
                         }
                         dict set stage series_fingers [expr {max(1, round([dict get $stage series_fingers] * $value))}]
                     }
+                    open_arm {
+                        if {[dict get $stage type] ne "pi"} {
+                            gomatt::fail "bit $bit: override open_arm on a [dict get $stage type] pad, which has one middle arm and no a or b"
+                        }
+                        if {$value ni {a b}} { gomatt::fail "bit $bit: override open_arm '$value' is not a or b" }
+                        dict set stage open_arms [list $value]
+                    }
                     default {
-                        gomatt::fail "bit $bit: override '$key' is not series_fingers, shunt_fingers or series_scale"
+                        gomatt::fail "bit $bit: override '$key' is not series_fingers, shunt_fingers, series_scale or open_arm"
                     }
                 }
             }

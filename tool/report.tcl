@@ -102,8 +102,10 @@ proc gomatt::report::sizing {result design command} {
     set finger_um [dict get $design finger_um]
     foreach stage [dict get $result stages] {
         set resistors [join [lmap {name value} [dict get $stage resistors] {format "%s: %s" $name [groups $value]}] "; "]
+        set pad [dict get $stage type]
+        foreach arm [gomatt::stage::open_arms $stage] { append pad ", arm $arm left out" }
         lappend lines [format "| %s | %s | %.3f | %s | %.3f | %d x %s um | %d x %s um | %s |" \
-            [dict get $stage bit] [dict get $stage type] [dict get $stage pad_loss] [dict get $stage ksw] [dict get $stage ksw_built] \
+            [dict get $stage bit] $pad [dict get $stage pad_loss] [dict get $stage ksw] [dict get $stage ksw_built] \
             [dict get $stage series_fingers] $finger_um [dict get $stage shunt_fingers] $finger_um $resistors]
     }
     lappend lines ""

@@ -1,4 +1,5 @@
-# stage dict: type bit pad_loss ksw series_fingers shunt_fingers resistors offset
+# stage dict: type bit pad_loss ksw series_fingers shunt_fingers resistors offset,
+# and open_arms where an override leaves out an arm of a pi
 # resistors: name -> groups {series parallel}, each group `parallel` chains of
 # `series` rppd units, every group of a name in parallel
 namespace eval gomatt::stage {
@@ -185,10 +186,27 @@ proc gomatt::stage::half_on {switch w} {
     complex [expr {[dict get $switch g_on] / 2}] [expr {$w * [dict get $switch c_on] / 2}]
 }
 
+# R_P arms of a pi that an override leaves out, by port (a or b)
+proc gomatt::stage::open_arms {stage} {
+    if {![dict exists $stage open_arms]} { return {} }
+    set open [dict get $stage open_arms]
+    set label [expr {[dict exists $stage bit] ? "bit [dict get $stage bit]" : "stage"}]
+    if {[catch {llength $open} count]} { gomatt::fail "$label: open_arms '$open' is not a list" }
+    if {!$count} { return {} }
+    if {[dict get $stage type] ne "pi"} {
+        gomatt::fail "$label: open_arms '$open' on a [dict get $stage type] pad, which has one middle arm"
+    }
+    if {$count > 1 || [lindex $open 0] ni {a b}} {
+        gomatt::fail "$label: open_arms '$open' is not one arm, a or b"
+    }
+    return $open
+}
+
 # Stage pieces, bypass or attenuate, as a dict: ohm, end_a, end_b, pad, r
-# (resistor Y parameters), y_shunt, arm, arm_nodes (a and b, or middle) and
-# line (Y parameters of each half of a tee)
+# (resistor Y parameters), y_shunt, arm, arm_nodes (a and b less an open arm,
+# or middle) and line (Y parameters of each half of a tee)
 proc gomatt::stage::parts {stage state fit tag design} {
+    set open [open_arms $stage]
     set w [omega $tag]
     set layout [dict get $design layout_factor]
     set series_switch [switch_model $fit [dict get $stage series_fingers] $tag $layout]
@@ -228,9 +246,8 @@ proc gomatt::stage::parts {stage state fit tag design} {
     switch -- [dict get $stage type] {
         pi {
             set pad [from_y [dict get $r r_series]]
-            set y_a [add $y_a $arm]
-            set y_b [add $y_b $arm]
-            set arm_nodes {a b}
+            set arm_nodes [lmap node {a b} {expr {$node in $open ? [continue] : $node}}]
+            foreach node $arm_nodes { set y_$node [add [set y_$node] $arm] }
         }
         tee {
             set line [dict get $r r_series]
@@ -287,7 +304,8 @@ proc gomatt::stage::memo_index {args} {
 # passes over one drawing share their matrices.
 proc gomatt::stage::abcd {stage state fit tag design} {
     variable memo
-    set drawn [dict filter $stage key type series_fingers shunt_fingers resistors]
+    open_arms $stage
+    set drawn [dict filter $stage key type series_fingers shunt_fingers resistors open_arms]
     set key [list abcd {*}[memo_index $fit $design] $tag $state $drawn]
     if {[info exists memo($key)]} { return $memo($key) }
     set parts [parts $drawn $state $fit $tag $design]

@@ -33,6 +33,7 @@ proc gomatt::write::check_stage {stage} {
             gomatt::fail "bit $bit: $key '$value' is not a whole number above 0"
         }
     }
+    gomatt::stage::open_arms $stage
     set resistors [dict get $stage resistors]
     if {[catch {dict size $resistors}]} {
         gomatt::fail "bit $bit: resistors '$resistors' are not a dict of names"
@@ -98,7 +99,9 @@ proc gomatt::write::stage {stage design} {
     set rppd_l [dict get $design rppd_l_um]
     set resistors [dict get $stage resistors]
 
-    set lines [list "* $bit dB stage, $type pad" ".subckt $name a b bypass attenuate vss"]
+    set title "* $bit dB stage, $type pad"
+    foreach arm [gomatt::stage::open_arms $stage] { append title ", its R_P arm at $arm left out" }
+    set lines [list $title ".subckt $name a b bypass attenuate vss"]
 
     # series switch across the pad
     lappend lines [transistor series_switch a series_gate b [dict get $stage series_fingers] $design]
@@ -107,7 +110,8 @@ proc gomatt::write::stage {stage design} {
     # series path
     switch -- $type {
         pi {
-            set arms {a b}
+            set open [gomatt::stage::open_arms $stage]
+            set arms [lmap arm {a b} {expr {$arm in $open ? [continue] : $arm}}]
             lappend lines {*}[resistor r_series a b [dict get $resistors r_series] $rppd_w $rppd_l]
         }
         tee - bridged_t {

@@ -177,6 +177,19 @@ test block-swing-pi-open {series switch open: pi arms at (50 + Rs) / (100 + Rs) 
     }
 } -result {{a 1} {b 1}}
 
+test block-swing-pi-arm-left-out {a pi arm left out has no swing, and the other keeps its own} -body {
+    set stage [ideal_stage pi 8]
+    set series [expr {[lindex [dict get $stage resistors r_series] 0 0] / 1000.0}]
+    lmap open {a b} {
+        set swings [gomatt::block::shunt_swings [list [dict replace $stage open_arms $open]] [ideal_fit ron 1e12] 1g5 $design]
+        lmap swing $swings {
+            lassign $swing each node volts
+            set expected [expr {$node eq "a" ? (50 + $series) / (100 + $series) : 50 / (100 + $series)}]
+            list $node [near [::math::complexnumbers::mod $volts] $expected 1e-9]
+        }
+    }
+} -result {{{b 1}} {{a 1}}}
+
 test block-swing-middle-open {series switch open: the middle of a tee or bridged tee sits at A / 2} -body {
     lmap type {tee bridged_t} {
         set swings [gomatt::block::shunt_swings [list [ideal_stage $type 8]] [ideal_fit ron 1e12] 1g5 $design]

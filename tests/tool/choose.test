@@ -248,6 +248,43 @@ test choose-inventory-hand {capacitance inventory against a hand sum} -body {
     format "%.5f %.5f %.5f %.5f" {*}[lmap key {series_switches_pf shunt_drains_pf rppd_bodies_pf total_pf} {dict get $inventory $key}]
 } -result {0.02500 0.00900 0.00825 0.14225}
 
+# the same stage with one arm left out: 25 fF + 4.5 fF + (3 + 4) x 0.75 fF + 100 fF = 134.75 fF
+test choose-inventory-open-arm {an arm left out takes its shunt switch and R_P units off the inventory, either side} -body {
+    set fit [ideal_fit]
+    dict set fit switch 10 c_on 2g5 25.0
+    dict set fit switch 2 c_off_dg 2g5 2.5
+    dict set fit switch 2 c_off_ds 2g5 2.0
+    dict set fit rppd_unit_c_sub_ff {2g5 0.75}
+    lmap open {a b} {
+        set stage [dict create type pi bit 16 series_fingers 10 shunt_fingers 2 \
+            resistors {r_series {{3 1}} r_shunt {{2 2}}} open_arms $open]
+        set inventory [gomatt::choose::inventory [list $stage] $fit [dict replace $unit extraction_pf 0.1]]
+        format "%.5f %.5f %.5f %.5f" {*}[lmap key {series_switches_pf shunt_drains_pf rppd_bodies_pf total_pf} {dict get $inventory $key}]
+    }
+} -result {{0.02500 0.00450 0.00525 0.13475} {0.02500 0.00450 0.00525 0.13475}}
+
+test choose-stage-figures-open-arm {return loss is that of the side whose arm is left out, a or b} -body {
+    set fits [dict create typical [ideal_fit]]
+    set corner [dict replace $unit budget_corners typical]
+    lmap open {a b} {
+        set stage [dict replace [ideal_stage pi 6] open_arms $open]
+        set attenuate [gomatt::stage::figures $stage attenuate [ideal_fit] 1g5 $unit]
+        set lost [dict get $attenuate [expr {$open eq "a" ? "return_in" : "return_out"}]]
+        set kept [dict get $attenuate [expr {$open eq "a" ? "return_out" : "return_in"}]]
+        list $open [near [dict get [gomatt::choose::stage_figures $stage $fits $corner] return_loss] $lost 1e-9] \
+            [expr {$kept > $lost + 5}]
+    }
+} -result {{a 1 1} {b 1 1}}
+
+test choose-same-stage-open-arm {a stage with an arm left out is not the whole stage, nor the other side's} -body {
+    set whole [ideal_stage pi 6]
+    set open_a [dict replace $whole open_arms a]
+    set open_b [dict replace $whole open_arms b]
+    list [gomatt::choose::same_stage $whole $open_a] [gomatt::choose::same_stage $open_b $whole] \
+        [gomatt::choose::same_stage $open_a $open_b] [gomatt::choose::same_stage $open_a $open_a] \
+        [gomatt::choose::same_stage $whole [dict replace $whole open_arms {}]]
+} -result {0 0 0 1 1}
+
 test choose-inventory-wiring {10 fF of stage wiring at each port of two stages is 0.04 pF} -body {
     set stage [dict create type pi bit 16 series_fingers 10 shunt_fingers 2 resistors {r_series {{3 1}} r_shunt {{2 2}}}]
     set wired [dict replace $unit extraction_pf 0.0 stage_wiring {port_ohm 0.0 port_ff 10.0}]
@@ -378,12 +415,53 @@ test choose-override-scale-bad {a series scale of 0 fails} -body {
 test choose-override-bad-key {an override of an unknown key fails} -body {
     set overridden [dict replace $design override {6 {width 3}}]
     input_fault { gomatt::choose::apply_overrides [list [ideal_stage pi 6]] $overridden [swept_gates] }
-} -result {bit 6: override 'width' is not series_fingers, shunt_fingers or series_scale}
+} -result {bit 6: override 'width' is not series_fingers, shunt_fingers, series_scale or open_arm}
 
 test choose-override-bad-value {an override of 0 fingers fails} -body {
     set overridden [dict replace $design override {6 {series_fingers 0}}]
     input_fault { gomatt::choose::apply_overrides [list [ideal_stage pi 6]] $overridden [swept_gates] }
 } -result {bit 6: override series_fingers '0' is not a whole number above 0}
+
+test choose-override-open-arm {an open arm of a pi is recorded by its side, and the rest of the stage kept} -body {
+    lmap open {a b} {
+        set overridden [dict replace $design override [list 6 [list open_arm $open]]]
+        set stage [lindex [gomatt::choose::apply_overrides [list [ideal_stage pi 6]] $overridden [swept_gates]] 0]
+        list [dict get $stage open_arms] [expr {[dict remove $stage open_arms shunt_gate_units series_gate_units] eq
+            [dict remove [ideal_stage pi 6] shunt_gate_units series_gate_units]}]
+    }
+} -result {{a 1} {b 1}}
+
+test choose-override-open-arm-with-fingers {an open arm goes with another key of the same bit} -body {
+    set overridden [dict replace $design override {6 {series_fingers 3 open_arm b}}]
+    set stage [lindex [gomatt::choose::apply_overrides [list [ideal_stage pi 6]] $overridden [swept_gates]] 0]
+    list [dict get $stage series_fingers] [dict get $stage open_arms]
+} -result {3 b}
+
+test choose-override-open-arm-middle {an open arm on a tee or bridged-T fails naming the bit and the key} -body {
+    lmap type {tee bridged_t} {
+        set overridden [dict replace $design override {6 {open_arm a}}]
+        input_fault { gomatt::choose::apply_overrides [list [ideal_stage $type 6]] $overridden [swept_gates] }
+    }
+} -result {{bit 6: override open_arm on a tee pad, which has one middle arm and no a or b} {bit 6: override open_arm on a bridged_t pad, which has one middle arm and no a or b}}
+
+test choose-override-open-arm-bad-side {an open arm that is not a or b, both arms or none fails} -body {
+    lmap side {c {a b} {} A} {
+        set overridden [dict replace $design override [list 6 [list open_arm $side]]]
+        input_fault { gomatt::choose::apply_overrides [list [ideal_stage pi 6]] $overridden [swept_gates] }
+    }
+} -result {{bit 6: override open_arm 'c' is not a or b} {bit 6: override open_arm 'a b' is not a or b} {bit 6: override open_arm '' is not a or b} {bit 6: override open_arm 'A' is not a or b}}
+
+test choose-override-twice {a key given twice fails, for an open arm as for fingers} -body {
+    lmap override {{open_arm a open_arm b} {open_arm a open_arm a} {series_fingers 3 series_fingers 4}} {
+        set overridden [dict replace $design override [list 6 $override]]
+        input_fault { gomatt::choose::apply_overrides [list [ideal_stage pi 6]] $overridden [swept_gates] }
+    }
+} -result {{bit 6: override 'open_arm a open_arm b' names a key twice} {bit 6: override 'open_arm a open_arm a' names a key twice} {bit 6: override 'series_fingers 3 series_fingers 4' names a key twice}}
+
+test choose-override-open-arm-garbled {an override list that does not pair up fails} -body {
+    set overridden [dict replace $design override {6 {open_arm}}]
+    input_fault { gomatt::choose::apply_overrides [list [ideal_stage pi 6]] $overridden [swept_gates] }
+} -result {bit 6: override 'open_arm' is not a list of keys and values}
 
 # design files
 

@@ -121,6 +121,61 @@ test stage-hand-rppd-body {rppd body: half of each resistor's capacitance at eac
     agrees $figures $s11 $s21
 } -result {}
 
+# one R_P arm left out: the ideal 6 dB pi with that arm removed
+
+test stage-hand-open-arm-attenuate {arm at a or at b left out: R_P at the other end only} -body {
+    lmap open {a b} {
+        set stage [dict replace [ideal_stage pi 6] open_arms $open]
+        set figures [gomatt::stage::figures $stage attenuate [ideal_fit] 2g5 $design]
+        set arm [hand::c [expr {1.0 / $r_shunt}]]
+        set ya [expr {$open eq "a" ? [hand::c 0] : $arm}]
+        set yb [expr {$open eq "b" ? [hand::c 0] : $arm}]
+        lassign [hand::pi_s $ya [hand::c $r_series] $yb] s11 s21 s22
+        list $open [agrees $figures $s11 $s21] [near [dict get $figures return_out] [expr {-[hand::db $s22]}] 1e-4]
+    }
+} -result {{a {} 1} {b {} 1}}
+
+# Rp || (Rs + 50) = 55.3 ohm on the side that keeps its arm, Rs + Rp || 50 = 74.9 ohm on the other
+test stage-hand-open-arm-sides {the side whose arm is left out loses its match, the other keeps it} -body {
+    lmap open {a b} {
+        set figures [gomatt::stage::figures [dict replace [ideal_stage pi 6] open_arms $open] attenuate [ideal_fit] 2g5 $design]
+        set inside [expr {$r_shunt * ($r_series + 50) / ($r_shunt + $r_series + 50)}]
+        set outside [expr {$r_series + $r_shunt * 50 / ($r_shunt + 50)}]
+        set kept [expr {-20 * log10(abs(($inside - 50) / ($inside + 50)))}]
+        set lost [expr {-20 * log10(abs(($outside - 50) / ($outside + 50)))}]
+        set expected [expr {$open eq "a" ? [list $lost $kept] : [list $kept $lost]}]
+        list $open [near [dict get $figures return_in] [lindex $expected 0] 1e-4] \
+            [near [dict get $figures return_out] [lindex $expected 1] 1e-4]
+    }
+} -result {{a 1 1} {b 1 1}}
+
+foreach open {a b} {
+    test stage-hand-open-arm-bypass-$open "off shunt switch: c_off_dg in series with R_P at one end only, arm at $open left out" -body {
+        set stage [dict replace [ideal_stage pi 6] open_arms $open]
+        set figures [gomatt::stage::figures $stage bypass [ideal_fit c_off_dg 500] 2g5 $design]
+        set arm [hand::/ [hand::c 1] [hand::+ [hand::c $r_shunt] [hand::/ [hand::c 1] [hand::c 0 [expr {$omega * 0.5e-12}]]]]]
+        lassign [hand::shunt_s $arm] s11 s21
+        agrees $figures $s11 $s21
+    } -result {}
+}
+
+test stage-open-arm-none {an empty open_arms is the whole pi} -body {
+    set whole [gomatt::stage::figures [ideal_stage pi 6] attenuate [ideal_fit c_off_dg 500] 2g5 $design]
+    expr {[gomatt::stage::figures [dict replace [ideal_stage pi 6] open_arms {}] attenuate [ideal_fit c_off_dg 500] 2g5 $design] eq $whole}
+} -result 1
+
+set garbled "\{a"
+test stage-open-arm-bad {open_arms of both arms, one twice, another name, garbled, or on a tee or bridged-T fail} -body {
+    set results {}
+    foreach {type open} [list pi {a b} pi {b b} pi c pi $garbled tee a bridged_t b] {
+        set stage [dict replace [ideal_stage $type 6] open_arms $open]
+        lappend results [input_fault { gomatt::stage::figures $stage attenuate [ideal_fit] 2g5 $design }]
+    }
+    set results
+} -result [list {bit 6: open_arms 'a b' is not one arm, a or b} {bit 6: open_arms 'b b' is not one arm, a or b} \
+    {bit 6: open_arms 'c' is not one arm, a or b} "bit 6: open_arms '$garbled' is not a list" \
+    {bit 6: open_arms 'a' on a tee pad, which has one middle arm} {bit 6: open_arms 'b' on a bridged_t pad, which has one middle arm}]
+
 # one conductance at a time, 2 mS (the gate resistor's loss at the terminals)
 
 test stage-hand-bypass-g_on {on series switch: half its g_on at each end} -body {
@@ -395,6 +450,18 @@ test stage-abcd-memo-drawn {a stage apart only in bit, pad loss and offset share
         [expr {[gomatt::stage::abcd $resized attenuate $fit 2g5 $design] eq $expected}] \
         [expr {$expected ne $first}]
 } -result {1 1 1}
+
+test stage-abcd-memo-open-arm {stages apart only in an open arm keep their own matrices, in either order} -body {
+    set fit [ideal_fit c_off_dg 500]
+    set stages [list [ideal_stage pi 6] [dict replace [ideal_stage pi 6] open_arms a] [dict replace [ideal_stage pi 6] open_arms b]]
+    set expected [lmap stage $stages {fresh_abcd $stage bypass $fit $design}]
+    forget
+    set forward [lmap stage $stages {gomatt::stage::abcd $stage bypass $fit 2g5 $design}]
+    forget
+    set backward [lmap stage [lreverse $stages] {gomatt::stage::abcd $stage bypass $fit 2g5 $design}]
+    list [expr {$forward eq $expected}] [expr {[lreverse $backward] eq $expected}] \
+        [llength [lsort -unique $expected]]
+} -result {1 1 3}
 
 test stage-abcd-memo-design {a design apart only in its stage wiring keeps its own matrix} -body {
     set stage [ideal_stage pi 6]

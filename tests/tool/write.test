@@ -189,6 +189,34 @@ test write-gate-units-bad {gate units that are not whole fail naming the bit} -b
         [input_fault { gomatt::write::stage [dict merge [sample_stage pi] {shunt_gate_units 1.5}] $design }]
 } -result {{bit 4: series_gate_units '0' is not a whole number above 0} {bit 4: shunt_gate_units '1.5' is not a whole number above 0}}
 
+# one arm left out
+
+test write-open-arm {a pi with its arm at a or b left out lacks exactly that arm's R_P, shunt switch and gate resistor} -body {
+    set whole [instances [gomatt::write::stage [sample_stage pi] $design]]
+    lmap open {a b} {
+        set lines [instances [gomatt::write::stage [dict replace [sample_stage pi] open_arms $open] $design]]
+        set missing [lmap line $whole {expr {$line in $lines ? [continue] : $line}}]
+        set added [lmap line $lines {expr {$line in $whole ? [continue] : $line}}]
+        set arm [lsearch -all -inline -regexp $whole "^X(r_shunt|shunt_switch|shunt_gate_resistor)_$open\[_ \]"]
+        # 3 x 2 R_P units, the switch and 4 gate units
+        list $open [llength $missing] [expr {$missing eq $arm}] [llength $added]
+    }
+} -result {{a 11 1 0} {b 11 1 0}}
+
+test write-open-arm-title {the title line of a stage with an arm left out says which} -body {
+    lindex [split [gomatt::write::stage [dict replace [sample_stage pi] open_arms b] $design] \n] 0
+} -result {* 4 dB stage, pi pad, its R_P arm at b left out}
+
+test write-open-arm-empty {an empty open_arms writes the whole pi} -body {
+    expr {[gomatt::write::stage [dict replace [sample_stage pi] open_arms {}] $design] eq [gomatt::write::stage [sample_stage pi] $design]}
+} -result 1
+
+test write-open-arm-bad {an open arm on a tee or bridged-T, both arms or another name fails naming the bit} -body {
+    lmap {type open} {tee a bridged_t b pi {a b} pi middle} {
+        input_fault { gomatt::write::stage [dict replace [sample_stage $type] open_arms $open] $design }
+    }
+} -result {{bit 4: open_arms 'a' on a tee pad, which has one middle arm} {bit 4: open_arms 'b' on a bridged_t pad, which has one middle arm} {bit 4: open_arms 'a b' is not one arm, a or b} {bit 4: open_arms 'middle' is not one arm, a or b}}
+
 # whole block
 
 set sample_fits {

@@ -26,6 +26,17 @@ Each switch group's gate resistor is a chain of rppd bias units chosen by the to
 | doc/stage_extracted.md | each drawn stage, extracted with "rc", against the tool's model of the drawn stage (`make stage-extracted`) |
 | doc/design_review.rst | findings on the architecture and what covers each |
 
+The design file's `override` setting changes the chosen stage of a bit after the search, for example `set override {16 {open_arm a}}`. The tool honours it even where a budget breaks, so it still writes every output and prints the broken budgets, and the sizing report's figures are those of the overridden stages. The gate resistors of an overridden stage follow their rule for its new finger counts. An override that gives a key twice, an unknown key or a bad value fails before anything is written.
+
+| Key | Value | Effect |
+| --- | --- | --- |
+| series_fingers | a whole number above 0 | fingers of the series switch |
+| shunt_fingers | a whole number above 0 | fingers of each shunt switch |
+| series_scale | a positive number | the chosen series fingers times the value, rounded, at least 1 |
+| open_arm | a or b | a pi's R_P arm at port a (rf_in side) or b (rf_out side) is left out with its shunt switch and gate resistor |
+
+`open_arm` is refused on a tee or bridged-T, whose one arm sits in the middle, and one pi can leave out only one of its arms. The params file carries it as `open_arms`, and the stage model, the netlist, the stage schematic and the stage layout all leave the arm out, so the drawn stage still matches its schematic. The default design sets no override, and only the fault patches set one (`tests/faults/quarter_width_series.patch`, `open_shunt_16db_match.patch` and `open_shunt_16db_output.patch`).
+
 ## Benches
 
 The block's schematic is `netlist/step_attenuator.spice`, and signoff runs the spec rows' benches on it until the top layout exists.
@@ -55,7 +66,7 @@ The project needs `signoff`, the sign-off tool of the team, on PATH. Only a run 
 | stage_8db | the 8 dB stage, drawn the same way (a pi) |
 | stage_16db | the 16 dB stage, drawn the same way (a pi) |
 
-`make layout` draws the leaf cells and then one stage for each entry of `build/sizing/step_attenuator.params.tcl`, so a new sizing redraws the stages and needs no hand edits. It runs the sizing first when the params file is missing or older than the tool and design. `layout/build.tcl` takes the cell from `GOMATT_CELL` and the params file from `GOMATT_PARAMS` and sources the shell of the stage's pad (`layout/stage_pi.tcl`, `layout/stage_tee.tcl` or `layout/stage_bridged_t.tcl`), which builds its blocks with the procedures in `layout/stage_common.tcl`. `make stages` writes the schematic of each stage, the netlist writer's own subcircuit, to `build/netlist/stage_<bit>db.spice`, and signoff compares the two.
+`make layout` draws the leaf cells and then one stage for each entry of `build/sizing/step_attenuator.params.tcl`, so a new sizing redraws the stages and needs no hand edits. It runs the sizing first when the params file is missing or older than the tool and design. `layout/build.tcl` takes the cell from `GOMATT_CELL` and the params file from `GOMATT_PARAMS` and sources the shell of the stage's pad (`layout/stage_pi.tcl`, `layout/stage_tee.tcl` or `layout/stage_bridged_t.tcl`), which builds its blocks with the procedures in `layout/stage_common.tcl`. A pi stage with an arm in `open_arms` is drawn without that arm, in the same outline, so its trunk and ports stay where they were. `make stages` writes the schematic of each stage, the netlist writer's own subcircuit, to `build/netlist/stage_<bit>db.spice`, and signoff compares the two.
 
 Each switch is a row of mirrored switch_finger cells sharing their diffusions, as in switch_array. Each rppd unit of a resistor and each bias unit of a gate resistor is its own instance, wired into the series and parallel groups of the sizing, and every array and every switch sits in its own closed ring of substrate ties on vss. The resistor arrays are built in tiers with a bus between tiers, so that chains of different lengths need no long straps, and each bus reaches its net through a Via1 array along its whole length. The RF path runs on TopMetal1: a 6 um trunk along the top of the stage, split between a and b, and spines from it down to the series switch, the resistors and the arms. A stage abuts the next one at its trunk.
 
