@@ -16,7 +16,7 @@ The findings R1 to R7 came from a study of the gomatt architecture before any de
      - A series switch at a quarter of its fingers raises the bypass resistance only from about 13 to 38 ohm, because each switch sits in parallel with its pad's series path (5.8 to 153.8 ohm). The loss reaches about 3.0 dB at tt and 3.6 dB at ss, inside the 5 dB row.
      - high
      - The loss entry stays as a listed miss with this arithmetic. A second entry on state error catches the patch (code 31 moves about -1.7 dB at tt). The tool honours a sizing override and writes every output.
-     - The tool's override test (cli-override-honoured), which writes every output and prints the broken budget, and the fault entries quarter_width_series_loss and quarter_width_series_error in ``signoff/step_attenuator.toml``. Both apply one patch that scales every series switch to a quarter of its fingers through the design file's override and rebuild the netlist. On this sizing the loss entry catches the patch after all: the schematic reaches 5.37 dB at slow_hot (``signoff run``, faults check), against 3.01 dB without it, because the chosen series switches are much narrower than the 210 um of the review's arithmetic. The error entry stays in ``signoff/pending`` while spec:state_error fails on the schematic without the fault.
+     - The tool's override test (cli-override-honoured), which writes every output and prints the broken budget, and the fault entries quarter_width_series_loss and quarter_width_series_error in ``signoff/step_attenuator.toml``. Both apply one patch that scales every series switch to a quarter of its fingers through the design file's override and rebuild the sizing, the netlist, the stage schematics and the stages. On this sizing the loss entry catches the patch after all: the schematic reaches 5.37 dB at slow_hot (``signoff run``, faults check), against 3.01 dB without it, because the chosen series switches are much narrower than the 210 um of the review's arithmetic. The error entry stays in ``signoff/pending`` while spec:state_error fails on the schematic without the fault.
    * - R2
      - Every bypassed stage loses its own bypass loss with the same sign, so with ideal pads code 31 sits near -1.3 dB at tt and -2.0 dB at ss and 125 C.
      - high
@@ -36,7 +36,7 @@ The findings R1 to R7 came from a study of the gomatt architecture before any de
      - A pi 16 dB stage has two shunt arms. Cutting the rf_out-side arm leaves the worst input return loss at 11 to 13 dB, so an input-match fault would not be caught.
      - medium
      - The patch cuts the rf_in-side arm, found by net name, and a further entry cuts the rf_out-side arm against output return loss when the pad has two arms.
-     - Fault entry open_shunt_16db_lvs, whose patch skips the rf_in-side arm of the 16 dB stage by its net in the pi shell and is caught by lvs of stage_16db (``signoff run``). The entries open_shunt_16db_match and open_shunt_16db_output need the top cell and are not built yet (pending rows of the same names).
+     - Fault entry open_shunt_16db_lvs, whose patch skips the rf_in-side arm of the 16 dB stage by its net in the pi shell and is caught by lvs of stage_16db (``signoff run``). The entries open_shunt_16db_match and open_shunt_16db_output set the override open_arm a, then open_arm b, for the 16 dB stage, so the sizing, the netlist, the stage schematics and the stages all lack that arm and the stage still passes lvs. Until the top cell exists they run on the schematic, where the input return loss falls to 3.92 dB and the output return loss to 3.90 dB at slow_hot, against 10.91 and 10.88 dB without the fault (``signoff run``, faults check). Both are caught. The tool's tests hold the model of a pi with one arm left out to a hand calculation of the ideal pad without that arm.
    * - R6
      - With enable low every switch is off, and the pads' series resistors (about 250 ohm) stay in line, so the transmission is about -11 dB and the line is not isolated.
      - low
