@@ -93,7 +93,7 @@ test cli-stages-open-arm-bad {stages with a bad open arm on the second stage fai
     set folder [makeDirectory cli_stages_bad]
     set stage {type pi bit 1 series_fingers 4 shunt_fingers 2 resistors {r_series {{3 1}} r_shunt {{2 2}}} series_gate_units 1 shunt_gate_units 1}
     set params [makeFile [dict create order {1 2} stages [list $stage [dict replace $stage bit 2 open_arms {a b}]]] bad_open_params.tcl]
-    lassign [gomatt_cli stages $root/design/step_attenuator.tcl $params $folder] status output
+    lassign [gomatt_cli stages $cases/two_bit_search.tcl $params $folder] status output
     list $status $output [glob -nocomplain -directory $folder *]
 } -result {1 {gomatt: bit 2: open_arms 'a b' is not one arm, a or b} {}}
 
