@@ -19,7 +19,7 @@ SHELLS := $(wildcard layout/stage_*.tcl)
 # stage GDS under the netlist writer's names, known once the sizing has run
 STAGE_GDS = $(if $(wildcard $(PARAMS)),$(shell tclsh checks/stage_gds.tcl $(PARAMS) build/gds))
 
-.PHONY: all layout stage-layouts sizing band-case bench-sizing netlist stages switch-compare stage-compare stage-extracted sparam-agreement prediction substrate-ties docs test tool-tests check-tests signoff clean
+.PHONY: all layout stage-layouts sizing band-case bench-sizing netlist stages switch-compare stage-compare stage-extracted sparam-agreement prediction return-inductance substrate-ties docs test tool-tests check-tests signoff clean
 .DELETE_ON_ERROR:
 
 all: layout sizing
@@ -29,7 +29,7 @@ all: layout sizing
 layout: $(GDS) $(PARAMS)
 	@$(MAKE) --no-print-directory stage-layouts
 
-stage-layouts: $(STAGE_GDS) build/gds/decoder_row.gds
+stage-layouts: $(STAGE_GDS) build/gds/decoder_row.gds build/gds/step_attenuator.gds
 
 # tiled cells need their leaf's .mag first
 build/gds/switch_array.gds: build/gds/switch_finger.gds
@@ -57,6 +57,17 @@ build/gds/stage_%.gds: $(PARAMS) $(SHELLS) layout/build.tcl layout/common.tcl \
 	$(PYTHON_EXE) layout/extblock.py $@
 
 # one nor2b_1 and one and2_1 of the kit for each bit of the sizing, placed from the kit's GDS
+# the whole block from the drawn stages and decoder row
+build/gds/step_attenuator.gds: $(PARAMS) $(STAGE_GDS) build/gds/decoder_row.gds build/sizing/step_attenuator.devices.tcl $(DESIGN) \
+		layout/step_attenuator.tcl layout/stage_common.tcl layout/build.tcl layout/common.tcl
+	@mkdir -p build/log
+	@rm -f $@
+	GOMATT_CELL=step_attenuator GOMATT_PARAMS=$(PARAMS) GOMATT_DESIGN=$(DESIGN) GOMATT_DEVICES=build/sizing/step_attenuator.devices.tcl \
+	  $(MAGIC) layout/build.tcl < /dev/null > build/log/layout_step_attenuator.log 2>&1 \
+	  || { tail -20 build/log/layout_step_attenuator.log; rm -f $@; exit 1; }
+	@test -s $@ || { echo "layout: no GDS written for step_attenuator"; tail -20 build/log/layout_step_attenuator.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
 build/gds/decoder_row.gds: $(PARAMS) layout/decoder_row.tcl layout/build.tcl layout/common.tcl
 	@mkdir -p build/log
 	@rm -f $@
@@ -186,21 +197,29 @@ build/sparam_agreement/spec/sparam/typical/sparam_code_0.txt:
 build/prediction_benches/spec/values.csv: netlist/step_attenuator.spice benches/p1db.sp benches/settle.sp benches/settle_figures.py benches/supply.sp
 	$(call simulate,p1db settle supply --corner typical$(comma)slow_hot$(comma)fast_cold,build/prediction_benches)
 
-# substrate-tie rings around the rppd arrays of rppd_array and of every stage
-# the sizing names. rppd_unit and rppd_bias_unit are left out, as the arrays
-# that tile them draw the ring.
-substrate-ties: build/gds/rppd_array.gds build/sizing/step_attenuator.params.tcl
+# the vss plane's common return inductance at each shunt arm, from the floor
+# plan that the block's layout script writes beside its GDS
+return-inductance: build/layout/return_inductance.md
+
+build/layout/return_inductance.md: build/gds/step_attenuator.gds checks/return_inductance.py
+	$(PYTHON_EXE) checks/return_inductance.py build/gds/step_attenuator.plan $@
+
+# substrate-tie rings around the rppd arrays of rppd_array, of every stage
+# the sizing names and of the whole block. rppd_unit and rppd_bias_unit are
+# left out, as the arrays that tile them draw the ring.
+substrate-ties: build/gds/rppd_array.gds build/gds/step_attenuator.gds build/sizing/step_attenuator.params.tcl
 	stages=$$(tclsh checks/stage_gds.tcl build/sizing/step_attenuator.params.tcl build/gds) \
-	  && $(PYTHON_EXE) checks/substrate_ties.py build/gds/rppd_array.gds $$stages
+	  && $(PYTHON_EXE) checks/substrate_ties.py build/gds/rppd_array.gds $$stages build/gds/step_attenuator.gds
 
 # generated reports are committed, and signoff's [[rebuilt]] holds them to the built ones
-docs: build/stage_extracted/stage_extracted.md build/sizing/switch_characterisation.md build/switch_compare/switch_finger.md build/sizing/sizing.md build/stage_compare/stage_compare.md build/netlist/step_attenuator.spice
+docs: build/layout/return_inductance.md build/stage_extracted/stage_extracted.md build/sizing/switch_characterisation.md build/switch_compare/switch_finger.md build/sizing/sizing.md build/stage_compare/stage_compare.md build/netlist/step_attenuator.spice
 	cp build/sizing/switch_characterisation.md doc/switch_characterisation.md
 	cp build/sizing/sizing.md doc/sizing.md
 	cp build/switch_compare/switch_finger.md doc/switch_finger.md
 	cp build/stage_compare/stage_compare.md doc/stage_compare.md
 	cp build/stage_extracted/stage_extracted.md doc/stage_extracted.md
 	cp build/netlist/step_attenuator.spice netlist/step_attenuator.spice
+	cp build/layout/return_inductance.md doc/return_inductance.md
 
 # each step prints its time, for the CI budget
 timed = start=$$(date +%s); $(1); status=$$?; echo "== step $(2): $$(( $$(date +%s) - start )) s"; exit $$status
@@ -216,6 +235,7 @@ test:
 	@$(call timed,$(MAKE) --no-print-directory sparam-agreement,sparam agreement)
 	@$(call timed,$(MAKE) --no-print-directory prediction,prediction)
 	@$(call timed,$(MAKE) --no-print-directory check-tests,check tests)
+	@$(call timed,$(MAKE) --no-print-directory return-inductance,return inductance)
 	@$(call timed,$(MAKE) --no-print-directory substrate-ties,substrate ties)
 	@$(call timed,signoff run signoff/step_attenuator.toml,signoff run)
 

@@ -15,7 +15,10 @@ addpath $magdir
 file delete -force $magdir/$cell.mag
 
 source $root/layout/common.tcl
-if {[string match stage_* $cell]} {
+if {$cell eq "step_attenuator"} {
+    source $root/layout/stage_common.tcl
+    source $root/layout/step_attenuator.tcl
+} elseif {[string match stage_* $cell]} {
     source $root/layout/stage_common.tcl
     set stage [stage::find [file join $root $env(GOMATT_PARAMS)] $cell]
     source $root/layout/stage_[dict get $stage type].tcl

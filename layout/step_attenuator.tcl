@@ -1,0 +1,305 @@
+# step_attenuator: the stages along one TopMetal1 trunk in the sizing's line
+# order, a vss plane under them, the decoder row over them and the ports
+
+set params_file [file join $root $env(GOMATT_PARAMS)]
+set params [gomatt::bench::read_params $params_file]
+set design [gomatt::design::read [file join $root $env(GOMATT_DESIGN)]]
+set fits [gomatt::read_text [file join $root $env(GOMATT_DEVICES)] "device fits"]
+
+namespace eval top {
+    # inductor room at each end: a 170 um spiral with 30 um clear on both sides
+    variable room 230.0
+    # column between a room and the stage row for the ground pin and the bleed resistor
+    variable column 16.0
+    # plane in bands under the 30 um slit width (Slt.c), joined by bars across the slits
+    variable bands 3
+    variable band_height 24.0
+    variable slit 3.0
+    variable bar 10.0
+    variable bar_pitch 50.0
+    # ground pin pad on TopMetal1 beside the trunk
+    variable pad_height 12.0
+    variable pad_gap 2.0
+    # vss riser in each column, Metal1 to Metal3
+    variable riser 4.0
+    # control lanes on Metal5 between the stages' top edge and the decoder
+    variable lane_pitch 1.0
+    variable lane_width 0.4
+    variable lane_clear 2.0
+    # decoder inputs run up to the block's top edge
+    variable input_run 3.0
+}
+
+# x of the centre of each shunt arm instance of a drawn stage, in um
+proc top::arms {cell} {
+    set file [open [file join $::magdir $cell.mag]]
+    set lines [split [read $file] \n]
+    close $file
+    set scale 0.01
+    set arms [dict create]
+    set instance ""
+    foreach line $lines {
+        if {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} {
+            set scale [expr {0.01 * $numerator / $denominator}]
+        } elseif {[regexp {^use \S+_arm\s+(arm\S*)$} $line -> name]} {
+            set instance $name
+        } elseif {[regexp {^use } $line]} {
+            set instance ""
+        } elseif {$instance ne "" && [regexp {^transform (-?\d+) (-?\d+) (-?\d+) } $line -> a b c]} {
+            set transform [list $a $b $c]
+        } elseif {$instance ne "" && [regexp {^box (-?\d+) -?\d+ (-?\d+) -?\d+$} $line -> x0 x1]} {
+            lassign $transform a b c
+            dict set arms $instance [expr {($a * ($x0 + $x1) / 2.0 + $c) * $scale}]
+            set instance ""
+        }
+    }
+    return $arms
+}
+
+# port rectangles of a drawn cell, from its .mag, in um
+proc top::labels {cell} {
+    set file [open [file join $::magdir $cell.mag]]
+    set text [read $file]
+    close $file
+    set scale 0.01
+    if {[regexp -line {^magscale (\d+) (\d+)$} $text -> numerator denominator]} {
+        set scale [expr {0.01 * $numerator / $denominator}]
+    }
+    set ports [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^flabel (\S+) (?:\S+ )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ \S+ \d+ \d+ \d+ \d+ (\S+)$} $line -> layer x0 y0 x1 y1 name]} {
+            dict lappend ports $name [list $layer [lmap value [list $x0 $y0 $x1 $y1] {expr {$value * $scale}}]]
+        }
+    }
+    return $ports
+}
+
+proc top::bbox {cell} {
+    load $cell -silent
+    select top cell
+    set saved [units]
+    units microns
+    set box [box values]
+    units {*}$saved
+    return $box
+}
+
+# stage cells in line order with their size and trunk height
+set stages {}
+foreach bit [dict get $params order] {
+    set name [gomatt::write::subckt_name $bit]
+    lassign [top::bbox $name] x0 y0 x1 y1
+    if {$x0 != 0 || $y0 != 0} { error "$name does not start at the origin" }
+    set trunk [lindex [dict get [top::labels $name] a] 0 1]
+    lappend stages [dict create name $name bit $bit width $x1 height $y1 trunk_y [lindex $trunk 1] \
+        trunk_top [lindex $trunk 3]]
+}
+set bleed [gomatt::write::bleed_units $fits $design]
+
+# The decoder's kit gates are read from the kit's GDS as they are, before the
+# decoder row that places them is loaded.
+gds readonly true
+gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+lassign [top::bbox decoder_row] decoder_x0 decoder_y0 decoder_x1 decoder_y1
+set decoder_labels [top::labels decoder_row]
+
+load step_attenuator -silent
+clear_cell
+
+# floor plan along x: room, column, stages, column, room
+set row_x [expr {$top::room + $top::column}]
+set x $row_x
+set plane_top [expr {$top::bands * $top::band_height + ($top::bands - 1) * $top::slit}]
+set trunk_y [expr {$plane_top + [tcl::mathfunc::max {*}[lmap stage $stages {dict get $stage trunk_y}]]}]
+foreach stage $stages {
+    dict set placed [dict get $stage name] [list $x [expr {$trunk_y - [dict get $stage trunk_y]}]]
+    set x [expr {$x + [dict get $stage width]}]
+}
+set row_end $x
+set width [expr {$row_end + $top::column + $top::room}]
+set trunk_top [expr {$trunk_y + $stage::trunk_height}]
+set stage_top [expr {$trunk_top + 1.0}]
+
+# stages, abutting at their trunks
+foreach stage $stages {
+    lassign [dict get $placed [dict get $stage name]] x y
+    stage::place [dict create cell [dict get $stage name]] 0 $x $y [dict get $stage name]
+}
+
+# trunk across the rooms and columns
+stage::draw m6 [list 0 $trunk_y $row_x $trunk_top]
+stage::draw m6 [list $row_end $trunk_y $width $trunk_top]
+
+# vss plane under the row and the columns, Metal1 to Metal3. The plane has
+# no cuts of its own, because Magic's resistance extraction of its cut arrays
+# ran for over a quarter of an hour where the whole block takes seconds
+# without them. Its layers join through the stages' vss straps.
+set plane_x0 $top::room
+set plane_x1 [expr {$width - $top::room}]
+for {set band 0} {$band < $top::bands} {incr band} {
+    set y0 [expr {$band * ($top::band_height + $top::slit)}]
+    set rect [list $plane_x0 $y0 $plane_x1 [expr {$y0 + $top::band_height}]]
+    foreach layer {m1 m2 m3} { stage::draw $layer $rect }
+}
+set bar_count [expr {int(floor(($plane_x1 - $plane_x0 - $top::bar) / $top::bar_pitch))}]
+set bar_step [expr {($plane_x1 - $plane_x0 - $top::bar) / $bar_count}]
+for {set index 0} {$index <= $bar_count} {incr index} {
+    set x [expr {$plane_x0 + $index * $bar_step}]
+    foreach layer {m1 m2 m3} { stage::draw $layer [list $x 0 [expr {$x + $top::bar}] $plane_top] }
+}
+
+# bars up to each stage's strap, slits between them, no cuts: each layer joins on its own
+foreach stage $stages {
+    lassign [dict get $placed [dict get $stage name]] x y
+    if {$y <= $plane_top} continue
+    set right [expr {$x + [dict get $stage width]}]
+    for {set left $x} {$left < $right - 1.0} {set left [expr {$left + $top::bar + $top::slit}]} {
+        set fill [list $left [expr {$plane_top - 1.0}] [expr {min($left + $top::bar, $right)}] [expr {$y + 1.0}]]
+        foreach layer {m1 m2 m3} { stage::draw $layer $fill }
+    }
+}
+
+# ground pins: a TopMetal1 pad under the trunk in each column, on a riser from the plane
+set pad_top [expr {$trunk_y - $top::pad_gap}]
+set pad_bottom [expr {$pad_top - $top::pad_height}]
+set pins {}
+foreach left [list $top::room [expr {$row_end + $top::column - $top::riser}]] {
+    set riser [list $left [expr {$plane_top - 1.0}] [expr {$left + $top::riser}] $pad_top]
+    foreach layer {m1 m2 m3} { stage::draw $layer $riser }
+    set pad [list $left $pad_bottom [expr {$left + $top::riser}] $pad_top]
+    stage::stack $pad 3 6
+    lappend pins $pad
+}
+
+# bleed resistor rf_in to vss in the left column, its ring tied down to the plane
+set block [stage::gate_block step_attenuator_bleed $bleed bottom]
+load step_attenuator -silent
+lassign [dict get $block bbox] block_x0 block_y0 block_x1 block_y1
+set bleed_x [expr {$top::room + $top::riser + 2.0 - $block_x0}]
+set bleed_y [expr {$plane_top + 3.0 - $block_y0}]
+set block [stage::place $block 0 $bleed_x $bleed_y bleed_resistor]
+lassign [dict get $block ring] ring_x0 ring_y0 ring_x1 ring_y1
+stage::draw m1 [list $ring_x0 [expr {$plane_top - 1.0}] [expr {$ring_x0 + 1.0}] [expr {$ring_y0 + 0.4}]]
+lassign [dict get $block to] to_x0 to_y0 to_x1 to_y1
+stage::draw m2 [list $to_x0 [expr {$plane_top - 1.0}] $to_x1 $to_y1]
+
+# "from" up to the trunk on Metal4, clear of the riser's Metal3
+lassign [dict get $block from] from_x0 from_y0 from_x1 from_y1
+set from_y [expr {[dict get $block info from_side] eq "top" ? $from_y1 - 0.3 : $from_y0 + 0.3}]
+set from_x [expr {($from_x0 + $from_x1) / 2.0}]
+set landing [list [expr {$from_x - 0.3}] [expr {$from_y - 0.3}] [expr {$from_x + 0.3}] [expr {$from_y + 0.3}]]
+stage::stack $landing 2 4
+set lift_x [expr {$ring_x1 + 1.5}]
+stage::path m4 0.6 [list $from_x $from_y $lift_x $from_y $lift_x [expr {$trunk_y + 3.0}]]
+stage::stack [list [expr {$lift_x - 0.9}] [expr {$trunk_y + 1.0}] [expr {$lift_x + 0.9}] [expr {$trunk_top - 1.0}]] 4 6
+
+# ports
+port_um rf_in metal6 0 $trunk_y 1 $trunk_top
+port_um rf_out metal6 [stage::snap [expr {$width - 1.0}]] $trunk_y [stage::snap $width] $trunk_top
+foreach pad $pins {
+    lassign $pad x0 y0 x1 y1
+    port_um vss metal6 [stage::snap $x0] [stage::snap $y0] [stage::snap $x1] [stage::snap $y1] inout ground
+}
+
+# Decoder row over the stages, flipped so that its outputs face down. Each
+# output drops on Metal4 to its Metal5 lane, and each lane drops to its
+# stage's pin on the pin's layer. The decoder sits where no stage pin is
+# under it, so the two kinds of drop never meet.
+set pins_by_stage {}
+foreach stage $stages {
+    set name [dict get $stage name]
+    lassign [dict get $placed $name] x y
+    set labels [top::labels $name]
+    set index [lsearch -exact [dict get $design bits] [dict get $stage bit]]
+    foreach {net layer} {bypass 3 attenuate 2} {
+        lassign [lindex [dict get $labels $net] 0 1] x0 y0 x1 y1
+        lappend pins_by_stage [list ${net}_$index $layer [expr {$x + ($x0 + $x1) / 2.0}]]
+    }
+}
+set pin_xs [lsort -real [lmap pin $pins_by_stage {lindex $pin 2}]]
+set decoder_width [expr {$decoder_x1 - $decoder_x0}]
+set centre [expr {($row_x + $row_end) / 2.0}]
+set decoder_left ""
+foreach left [concat $row_x $pin_xs] right [concat $pin_xs $row_end] {
+    set free_left [expr {$left + 2.0}]
+    set free_right [expr {$right - 2.0}]
+    if {$free_right - $free_left < $decoder_width} continue
+    set candidate [expr {max($free_left, min($free_right - $decoder_width, $centre - $decoder_width / 2.0))}]
+    if {$decoder_left eq "" || abs($candidate + $decoder_width / 2.0 - $centre) < abs($decoder_left + $decoder_width / 2.0 - $centre)} {
+        set decoder_left $candidate
+    }
+}
+if {$decoder_left eq ""} { error "no gap of [format %.1f $decoder_width] um between the stages' control pins for the decoder" }
+
+set lane_count [llength $pins_by_stage]
+set lane_bottom [expr {$stage_top + $top::lane_clear}]
+set lane_top [expr {$lane_bottom + ($lane_count - 1) * $top::lane_pitch}]
+# flipped: child y maps to decoder_y - y, so its top edge lands on the bottom
+set decoder_y [stage::snap [expr {$lane_top + $top::lane_clear + 1.0 + $decoder_y1}]]
+set decoder_dx [stage::snap [expr {$decoder_left - $decoder_x0}]]
+set decoder [stage::place [dict create cell decoder_row] v $decoder_dx $decoder_y decoder]
+proc top::decoder_pin {name} {
+    upvar 1 decoder_labels labels decoder_dx dx decoder_y dy
+    lassign [lindex [dict get $labels $name] 0] layer rect
+    stage::transform $rect v $dx $dy
+}
+
+set lane_y $lane_bottom
+foreach pin $pins_by_stage {
+    lassign $pin net layer pin_x
+    set lane [list [expr {$lane_y - $top::lane_width / 2.0}] [expr {$lane_y + $top::lane_width / 2.0}]]
+    lassign [top::decoder_pin $net] out_x0 out_y0 out_x1 out_y1
+    set out_x [expr {($out_x0 + $out_x1) / 2.0}]
+
+    # decoder output on Metal2 out of the row, clear of its vdd strap, then down on Metal4
+    set landing [list [expr {$out_x - 0.3}] [expr {$out_y0 - 1.0}] [expr {$out_x + 0.3}] [expr {$out_y0 - 0.4}]]
+    stage::draw m2 [list [expr {$out_x - 0.15}] [lindex $landing 1] [expr {$out_x + 0.15}] $out_y1]
+    stage::stack $landing 2 4
+    stage::draw m4 [list [expr {$out_x - 0.3}] [expr {$lane_y - 0.3}] [expr {$out_x + 0.3}] [lindex $landing 3]]
+    stage::stack [list [expr {$out_x - 0.3}] [expr {$lane_y - 0.3}] [expr {$out_x + 0.3}] [expr {$lane_y + 0.3}]] 4 5
+
+    # lane along to the stage pin
+    stage::draw m5 [list [expr {min($out_x, $pin_x) - 0.3}] [lindex $lane 0] [expr {max($out_x, $pin_x) + 0.3}] [lindex $lane 1]]
+
+    # down to the pin on its own layer
+    stage::stack [list [expr {$pin_x - 0.3}] [expr {$lane_y - 0.3}] [expr {$pin_x + 0.3}] [expr {$lane_y + 0.3}]] $layer 5
+    stage::draw m$layer [list [expr {$pin_x - 0.15}] [expr {$stage_top - 0.3}] [expr {$pin_x + 0.15}] [expr {$lane_y + 0.3}]]
+    set lane_y [expr {$lane_y + $top::lane_pitch}]
+}
+
+# decoder supplies: vss along its rail to the left column's riser, vdd out to the right and up
+lassign [top::decoder_pin vss] vss_x0 vss_y0 vss_x1 vss_y1
+lassign [top::decoder_pin vdd] vdd_x0 vdd_y0 vdd_x1 vdd_y1
+lassign [top::decoder_pin enable] enable_x0 enable_y0 enable_x1 enable_y1
+set block_top [expr {$enable_y1 + $top::input_run}]
+set riser_x $top::room
+stage::draw m3 [list $riser_x $vss_y0 $vss_x1 $vss_y1]
+stage::draw m3 [list $riser_x $pad_top [expr {$riser_x + $top::riser}] $vss_y1]
+set vdd_right [expr {$vdd_x1 + 3.0}]
+stage::draw m3 [list $vdd_x0 $vdd_y0 $vdd_right $vdd_y1]
+stage::draw m3 [list [expr {$vdd_right - 1.0}] $vdd_y0 $vdd_right $block_top]
+port_um vdd metal3 [stage::snap [expr {$vdd_right - 1.0}]] [stage::snap [expr {$block_top - 1.0}]] [stage::snap $vdd_right] [stage::snap $block_top] inout power
+
+# decoder inputs up to the top edge
+stage::draw m3 [list $enable_x0 $enable_y0 [expr {$enable_x0 + 1.0}] $block_top]
+port_um enable metal3 [stage::snap $enable_x0] [stage::snap [expr {$block_top - 1.0}]] [stage::snap [expr {$enable_x0 + 1.0}]] [stage::snap $block_top] input
+for {set index 0} {$index < [llength [dict get $design bits]]} {incr index} {
+    lassign [top::decoder_pin code_$index] code_x0 code_y0 code_x1 code_y1
+    stage::draw m2 [list $code_x0 $code_y0 $code_x1 $block_top]
+    port_um code_$index metal2 [stage::snap $code_x0] [stage::snap [expr {$block_top - 1.0}]] [stage::snap $code_x1] [stage::snap $block_top] input
+}
+
+# floor plan of the vss return, for checks/return_inductance.py
+set plan [list "# vss return of step_attenuator, written by layout/step_attenuator.tcl; um" \
+    [format "plane %.3f %.3f %.3f" $plane_x0 $plane_x1 [expr {$top::bands * $top::band_height}]]]
+foreach pad $pins {
+    lappend plan [format "ground %.3f" [expr {([lindex $pad 0] + [lindex $pad 2]) / 2.0}]]
+}
+foreach stage $stages {
+    set name [dict get $stage name]
+    set x [lindex [dict get $placed $name] 0]
+    dict for {arm arm_x} [top::arms $name] {
+        lappend plan [format "arm %s %s %.3f" $name $arm [expr {$x + $arm_x}]]
+    }
+}
+gomatt::write_file [file join $root build/gds/step_attenuator.plan] "[join $plan \n]\n"
