@@ -17,10 +17,11 @@ namespace eval top {
     variable slit 3.0
     variable bar 10.0
     variable bar_pitch 50.0
-    # ground pin pad on TopMetal1 beside the trunk
-    variable pad_height 12.0
-    variable pad_gap 2.0
-    # vss riser in each column, Metal1 to Metal3
+    variable plane_layers {m1 m2 m3 m4 m5 m6 m7}
+    # via patches that join the plane's layers
+    variable patch 3.0
+    variable patch_pitch 10.0
+    # vss riser from the plane to the decoder row, Metal3
     variable riser 4.0
     # control lanes on Metal5 between the stages' top edge and the decoder
     variable lane_pitch 1.0
@@ -28,6 +29,16 @@ namespace eval top {
     variable lane_clear 2.0
     # decoder inputs run up to the block's top edge
     variable input_run 3.0
+}
+
+# cuts from Metal1 to TopMetal2 over a patch. TopMetal1 and TopMetal2
+# enclose TopVia1 and TopVia2 more than the thin metals enclose theirs, and
+# Magic cuts no TopVia2 in a box under 1.9 um.
+proc top::patch {rect} {
+    foreach layer {m1 m2 m3 m4 m5 m6 m7} { stage::draw $layer $rect }
+    foreach {level inset} {1 0.06 2 0.06 3 0.06 4 0.06 5 0.42 6 0.5} {
+        stage::draw via$level [stage::grow $rect -$inset]
+    }
 }
 
 # x of the centre of each shunt arm instance of a drawn stage, in um
@@ -130,22 +141,43 @@ foreach stage $stages {
 stage::draw m6 [list 0 $trunk_y $row_x $trunk_top]
 stage::draw m6 [list $row_end $trunk_y $width $trunk_top]
 
-# vss plane under the row and the columns, Metal1 to Metal3. The plane has
-# no cuts of its own, because Magic's resistance extraction of its cut arrays
-# ran for over a quarter of an hour where the whole block takes seconds
-# without them. Its layers join through the stages' vss straps.
+# vss plane under the row and the columns, every metal from Metal1 to
+# TopMetal2 in bands. Every arm's current shares the plane on its way to the
+# ground pins, so its resistance adds straight to Z21 in code 31. Cuts join
+# the layers in small patches only: with a cut array over the whole plane
+# Magic's resistance extraction ran for over a quarter of an hour, where the
+# block takes seconds without it.
 set plane_x0 $top::room
 set plane_x1 [expr {$width - $top::room}]
+set band_rects {}
 for {set band 0} {$band < $top::bands} {incr band} {
     set y0 [expr {$band * ($top::band_height + $top::slit)}]
     set rect [list $plane_x0 $y0 $plane_x1 [expr {$y0 + $top::band_height}]]
-    foreach layer {m1 m2 m3} { stage::draw $layer $rect }
+    foreach layer $top::plane_layers { stage::draw $layer $rect }
+    lappend band_rects $rect
 }
 set bar_count [expr {int(floor(($plane_x1 - $plane_x0 - $top::bar) / $top::bar_pitch))}]
 set bar_step [expr {($plane_x1 - $plane_x0 - $top::bar) / $bar_count}]
 for {set index 0} {$index <= $bar_count} {incr index} {
     set x [expr {$plane_x0 + $index * $bar_step}]
-    foreach layer {m1 m2 m3} { stage::draw $layer [list $x 0 [expr {$x + $top::bar}] $plane_top] }
+    foreach layer $top::plane_layers { stage::draw $layer [list $x 0 [expr {$x + $top::bar}] $plane_top] }
+}
+
+# patches along the top band, where the stages' straps come in, and a field
+# of them under each ground pin
+lassign [lindex $band_rects end] band_x0 band_y0 band_x1 band_y1
+for {set x [expr {$row_x + 1.0}]} {$x < $row_end - $top::patch} {set x [expr {$x + $top::patch_pitch}]} {
+    top::patch [list $x [expr {$band_y1 - 1.0 - $top::patch}] [expr {$x + $top::patch}] [expr {$band_y1 - 1.0}]]
+}
+set pins {}
+foreach left [list [expr {$plane_x0 + 1.0}] [expr {$row_end + 1.0}]] {
+    set pin [list $left [expr {$band_y0 + 1.0}] [expr {$left + $top::column - 2.0}] [expr {$band_y1 - 1.0}]]
+    for {set x $left} {$x + $top::patch <= [lindex $pin 2]} {set x [expr {$x + $top::patch + 1.0}]} {
+        for {set y [lindex $pin 1]} {$y + $top::patch <= [lindex $pin 3]} {set y [expr {$y + $top::patch + 1.0}]} {
+            top::patch [list $x $y [expr {$x + $top::patch}] [expr {$y + $top::patch}]]
+        }
+    }
+    lappend pins $pin
 }
 
 # bars up to each stage's strap, slits between them, no cuts: each layer joins on its own
@@ -157,18 +189,6 @@ foreach stage $stages {
         set fill [list $left [expr {$plane_top - 1.0}] [expr {min($left + $top::bar, $right)}] [expr {$y + 1.0}]]
         foreach layer {m1 m2 m3} { stage::draw $layer $fill }
     }
-}
-
-# ground pins: a TopMetal1 pad under the trunk in each column, on a riser from the plane
-set pad_top [expr {$trunk_y - $top::pad_gap}]
-set pad_bottom [expr {$pad_top - $top::pad_height}]
-set pins {}
-foreach left [list $top::room [expr {$row_end + $top::column - $top::riser}]] {
-    set riser [list $left [expr {$plane_top - 1.0}] [expr {$left + $top::riser}] $pad_top]
-    foreach layer {m1 m2 m3} { stage::draw $layer $riser }
-    set pad [list $left $pad_bottom [expr {$left + $top::riser}] $pad_top]
-    stage::stack $pad 3 6
-    lappend pins $pad
 }
 
 # bleed resistor rf_in to vss in the left column, its ring tied down to the plane
@@ -198,7 +218,7 @@ port_um rf_in metal6 0 $trunk_y 1 $trunk_top
 port_um rf_out metal6 [stage::snap [expr {$width - 1.0}]] $trunk_y [stage::snap $width] $trunk_top
 foreach pad $pins {
     lassign $pad x0 y0 x1 y1
-    port_um vss metal6 [stage::snap $x0] [stage::snap $y0] [stage::snap $x1] [stage::snap $y1] inout ground
+    port_um vss metal7 [stage::snap $x0] [stage::snap $y0] [stage::snap $x1] [stage::snap $y1] inout ground
 }
 
 # Decoder row over the stages, flipped so that its outputs face down. Each
@@ -274,7 +294,7 @@ lassign [top::decoder_pin enable] enable_x0 enable_y0 enable_x1 enable_y1
 set block_top [expr {$enable_y1 + $top::input_run}]
 set riser_x $top::room
 stage::draw m3 [list $riser_x $vss_y0 $vss_x1 $vss_y1]
-stage::draw m3 [list $riser_x $pad_top [expr {$riser_x + $top::riser}] $vss_y1]
+stage::draw m3 [list $riser_x [expr {$plane_top - 1.0}] [expr {$riser_x + $top::riser}] $vss_y1]
 set vdd_right [expr {$vdd_x1 + 3.0}]
 stage::draw m3 [list $vdd_x0 $vdd_y0 $vdd_right $vdd_y1]
 stage::draw m3 [list [expr {$vdd_right - 1.0}] $vdd_y0 $vdd_right $block_top]

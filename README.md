@@ -41,7 +41,7 @@ The design file's `override` setting changes the chosen stage of a bit after the
 
 ## Benches
 
-The block's schematic is `netlist/step_attenuator.spice`, and signoff runs the spec rows' benches on it until the top layout exists.
+The block's schematic is `netlist/step_attenuator.spice`. signoff runs the spec rows' benches on the extracted block, and ngspice uses its KLU solver (`[spice]` in the configuration), which ran the sparam bench on the extracted block about 16 times faster than the default solver with the same S parameters.
 
 | Bench | What it runs | Figures |
 | --- | --- | --- |
@@ -68,6 +68,7 @@ The project needs `signoff`, the sign-off tool of the team, on PATH. Only a run 
 | stage_8db | the 8 dB stage, drawn the same way (a pi) |
 | stage_16db | the 16 dB stage, drawn the same way (a pi) |
 | decoder_row | the kit's sg13g2_nor2b_1 and sg13g2_and2_1 of every bit, placed in one row as instances |
+| step_attenuator | the whole block: the stages along one trunk, the vss plane, the decoder row, the bleed resistor and the ports (doc/layout.md) |
 
 `make layout` draws the leaf cells and then one stage for each entry of `build/sizing/step_attenuator.params.tcl` and the decoder row, so a new sizing redraws the stages and needs no hand edits. It runs the sizing first when the params file is missing or older than the tool and design. `layout/build.tcl` takes the cell from `GOMATT_CELL` and the params file from `GOMATT_PARAMS` and sources the shell of the stage's pad (`layout/stage_pi.tcl`, `layout/stage_tee.tcl` or `layout/stage_bridged_t.tcl`), which builds its blocks with the procedures in `layout/stage_common.tcl`. A pi stage with an arm in `open_arms` is drawn without that arm, in the same outline, so its trunk and ports stay where they were. `make stages` writes the schematic of each stage, the netlist writer's own subcircuit, to `build/netlist/stage_<bit>db.spice`, and signoff compares the two.
 
@@ -96,6 +97,6 @@ Here x is measured from the left edge of the first gate, and the kit's NWell rea
 
 Every cell is extracted with parasitics "rc", so the netlists that the benches simulate hold wiring resistance as well as capacitance. The traps in signoff's notes on drawn layouts advise "c" where Magic's resistance extraction fails, as it can on cells without a MOS. The three rppd cells hold no MOS but extract with "rc" and pass pex, so no cell is kept on "c".
 
-Extraction cannot see substrate ties, so `make substrate-ties` (`checks/substrate_ties.py`) requires a closed ring of them around every rppd array in rppd_array and in each stage GDS that the sizing names, and `make test` runs it before signoff. A stage GDS that is missing fails it. rppd_unit and rppd_bias_unit are not checked on their own, because the arrays that tile them draw the ring.
+Extraction cannot see substrate ties, so `make substrate-ties` (`checks/substrate_ties.py`) requires a closed ring of them around every rppd array in rppd_array, in each stage GDS that the sizing names and in the whole block's GDS, and `make test` runs it before signoff. A GDS that is missing fails it. rppd_unit and rppd_bias_unit are not checked on their own, because the arrays that tile them draw the ring.
 
 The specification is `signoff/step_attenuator.limits.toml`, a copy of the locked file that is never edited here. Documents are in `doc/`.
