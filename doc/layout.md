@@ -35,7 +35,7 @@ Every shunt arm returns through its stage's vss strap into one plane under the s
 
 No metal may be wider than 30 um without slits (Slt.c), so the plane is three bands of 24 um with 3 um slits between them, joined across the slits by 10 um bars about every 50 um. Under the shorter stages, 10 um bars of Metal1 to Metal3 with 3 um slits carry the plane up to the stage's strap. The layers are joined by 3 um patches of cuts from Metal1 to TopMetal2, every 10 um along the top band under the stages and in a field under each ground pin. With a cut array over the whole plane Magic's resistance extraction of the block ran for over 15 minutes without finishing, and with the patches it takes about 12 s.
 
-The common return inductance from each arm to the two ground pins is estimated in `doc/return_inductance.md` (`make return-inductance`). The greatest is 42.9 pH, at the rf_in-side arm of the 16 dB stage, against the 50 pH of design review case S1. The estimate uses the partial self-inductance of a flat bar as wide as the plane and leaves out mutual inductance and the slits, and Magic's extraction holds no inductance, so no bench sees it. The crossing study that puts it into the block's simulation is still a pending row.
+The common return inductance from each arm to the two ground pins is estimated in `doc/return_inductance.md` (`make return-inductance`). The greatest is 41.0 pH, at the rf_in-side arm of the 16 dB stage, against the 50 pH of design review case S1. The estimate uses the partial self-inductance of a flat bar as wide as the plane and leaves out mutual inductance and the slits, and Magic's extraction holds no inductance, so no bench sees it. The crossing study that puts it into the block's simulation is still a pending row.
 
 The ground pins sit at the two ends of the stage row rather than at the ports, because the rooms for the port inductors lie between them. With the pins at the block's ends, across the rooms, the same estimate gives about 85 pH for a 200 um plane, so no plane of a sensible height meets S1 there.
 
