@@ -87,9 +87,16 @@ build/sizing/step_attenuator.params.tcl: build/sizing/step_attenuator.devices.tc
 build/sizing/step_attenuator.devices.tcl: $(DESIGN) $(TOOL)
 	tclsh tool/gomatt characterise $(DESIGN) build/sizing $(JOBS)
 
-# the default design moved to 1 to 3 GHz, sized for the band tests
-BAND_CASE := tests/cases/band_1_to_3_ghz.tcl
+# the default design moved to 1 to 3 GHz, sized for the band tests. It is
+# written from the design file, so it keeps every other setting as it is.
+BAND_CASE := build/band_case/band_1_to_3_ghz.tcl
 band-case: build/band_case/band_1_to_3_ghz.params.tcl
+
+$(BAND_CASE): $(DESIGN)
+	@mkdir -p $(@D)
+	sed -e 's/^set band_hz .*/set band_hz {1.0e9 3.0e9}/' $(DESIGN) > $@.partial
+	@grep -qx 'set band_hz {1.0e9 3.0e9}' $@.partial || { echo "band-case: $(DESIGN) has no band_hz line"; rm -f $@.partial; exit 1; }
+	mv $@.partial $@
 
 build/band_case/band_1_to_3_ghz.params.tcl: build/band_case/band_1_to_3_ghz.devices.tcl $(BAND_CASE) $(TOOL)
 	tclsh tool/gomatt size $(BAND_CASE) $< build/band_case

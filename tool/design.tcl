@@ -69,24 +69,8 @@ proc gomatt::design::read {path} {
             gomatt::fail "design file $path: layout_factor $name '$value' is not a positive number"
         }
     }
-    set wiring [dict get $design stage_wiring]
-    if {[catch {dict size $wiring}] || [lsort [dict keys $wiring]] ne {port_ff port_ohm}} {
-        gomatt::fail "design file $path: stage_wiring '$wiring' does not give exactly port_ohm and port_ff"
-    }
-    dict for {name value} $wiring {
-        if {![gomatt::is_finite $value] || $value < 0} {
-            gomatt::fail "design file $path: stage_wiring $name '$value' is not a number of 0 or more"
-        }
-    }
-    set wiring [dict get $design pad_wiring]
-    if {[catch {dict size $wiring}] || [lsort [dict keys $wiring]] ne {series_chain_ohm shunt_arm_ohm}} {
-        gomatt::fail "design file $path: pad_wiring '$wiring' does not give exactly series_chain_ohm and shunt_arm_ohm"
-    }
-    dict for {name value} $wiring {
-        if {![gomatt::is_finite $value] || $value < 0} {
-            gomatt::fail "design file $path: pad_wiring $name '$value' is not a number of 0 or more"
-        }
-    }
+    check_numbers $path stage_wiring [dict get $design stage_wiring] {port_ohm port_ff} 0
+    check_numbers $path pad_wiring [dict get $design pad_wiring] {series_chain_ohm shunt_arm_ohm} 0
     check_band [dict get $design band_hz] $path
     foreach name {max_units max_fingers search_candidates} {
         set value [dict get $design $name]
@@ -95,6 +79,18 @@ proc gomatt::design::read {path} {
         }
     }
     return $design
+}
+
+# a dict of exactly the given keys, each a finite number of at least least
+proc gomatt::design::check_numbers {path name value keys least} {
+    if {[catch {dict size $value}] || [lsort [dict keys $value]] ne [lsort $keys]} {
+        gomatt::fail "design file $path: $name '$value' does not give exactly [join [lrange $keys 0 end-1] {, }] and [lindex $keys end]"
+    }
+    dict for {key number} $value {
+        if {![gomatt::is_finite $number] || $number < $least} {
+            gomatt::fail "design file $path: $name $key '$number' is not a number of $least or more"
+        }
+    }
 }
 
 proc gomatt::design::check_band {band path} {

@@ -3,6 +3,7 @@ source [file join [file dirname [info script]] helpers.tcl]
 set root [file normalize [file dirname [info script]]/../..]
 set default_design $root/design/step_attenuator.tcl
 set devices $root/build/sizing/step_attenuator.devices.tcl
+set band_case $root/build/band_case/band_1_to_3_ghz.tcl
 
 proc gomatt_cli {args} {
     set status [catch {exec tclsh $::root/tool/gomatt {*}$args 2>@1} output]
@@ -57,7 +58,7 @@ test band-frequencies-default {the default band gives its edges and centre} -bod
 } -result {{500000000.0 1500000000.0 2500000000.0} {0g5 1g5 2g5} {0.5, 1.5 and 2.5 GHz}}
 
 test band-frequencies-case {the 1 to 3 GHz case gives 1, 2 and 3 GHz} -body {
-    set design [gomatt::design::read $cases/band_1_to_3_ghz.tcl]
+    set design [gomatt::design::read [band_design case_read {{1.0e9 3.0e9}}]]
     list [gomatt::design::tags $design] [gomatt::design::band_words $design] \
         [gomatt::design::lower_tag $design] [gomatt::design::centre_tag $design] [gomatt::design::upper_tag $design]
 } -result {{1g0 2g0 3g0} {1, 2 and 3 GHz} 1g0 2g0 3g0}
@@ -95,7 +96,7 @@ foreach {name band} $bad_bands {
 test band-cli-fits-elsewhere {fits swept at the default band fail on a 1 to 3 GHz design and nothing is written} -body {
     if {![file readable $devices]} { error "no $devices: run make sizing" }
     set folder [makeDirectory band_cli_elsewhere]
-    lassign [gomatt_cli size $cases/band_1_to_3_ghz.tcl $devices $folder] status output
+    lassign [gomatt_cli size [band_design case_cli {{1.0e9 3.0e9}}] $devices $folder] status output
     list $status $output [glob -nocomplain -directory $folder *]
 } -match glob -result {1 {gomatt: device fits at * were not swept at the design's band_hz frequencies (1, 2 and 3 GHz); run gomatt characterise on this design} {}}
 
@@ -110,7 +111,7 @@ test band-tag-omega {a tag's angular frequency is the frequency it names} -body 
 } -result {1 1 1 1}
 
 test band-sweep-deck {the sweep deck runs over the design's band and reads the gate at its lower edge} -body {
-    set setup [gomatt::design::sweep_setup [gomatt::design::read $cases/band_1_to_3_ghz.tcl]]
+    set setup [gomatt::design::sweep_setup [gomatt::design::read [band_design case_read {{1.0e9 3.0e9}}]]]
     set text [gomatt::device::deck typical [dict replace $setup fingers {2} gate_units 1 unit_ohm 7000 unit_farad 1e-15]]
     list [regexp -all {\nac lin 3 1000000000.0 3000000000.0\n} $text] [regexp {c_gate_1g0 } $text] [regexp {_0g5 } $text] \
         [llength [gomatt::device::expected {2} [dict get $setup frequencies]]] [lindex [gomatt::device::expected {2} [dict get $setup frequencies]] 1]
@@ -131,6 +132,13 @@ test band-gate-units-missing {figures without the gate at the band's lower edge 
 } -result {device: figures at a lack '1 c_gate_1g0'}
 
 # the sizing of the 1 to 3 GHz case beside the default's
+
+test band-case-design {the sized case is the default design with only its band moved} -body {
+    set case [report_text $band_case]
+    set default [report_text $default_design]
+    set changed [lmap old [split $default \n] new [split $case \n] {expr {$old eq $new ? [continue] : [list $old $new]}}]
+    list [llength [split $case \n]] [llength [split $default \n]] $changed
+} -result [list [llength [split [report_text $default_design] \n]] [llength [split [report_text $default_design] \n]] {{{set band_hz {0.5e9 2.5e9}} {set band_hz {1.0e9 3.0e9}}}}]
 
 test band-case-report-names {the 1 to 3 GHz sizing report names its own frequencies} -body {
     set text [report_text $root/build/band_case/choice.md]
