@@ -166,30 +166,50 @@ comma := ,
 simulate = signoff sim signoff/step_attenuator.toml $(1) --schematic --samples 0 -j $(JOBS) --out $(2); \
 	status=$$?; [ $$status -eq 0 ] || echo "signoff sim exited $$status: rows missed on the schematic are judged by signoff run"
 
+# the same on the extracted block
+simulate_extracted = signoff sim signoff/step_attenuator.toml $(1) --samples 0 -j $(JOBS) --out $(2); \
+	status=$$?; [ $$status -eq 0 ] || echo "signoff sim exited $$status: rows missed on the extracted block are judged by signoff run"
+
 # the sparam bench against ac_ports reduced to S by scikit-rf, at typical on the schematic
 sparam-agreement:
 	$(call simulate,sparam ac_ports --corner typical,build/sparam_agreement)
 	$(PYTHON_EXE) checks/sparam_agreement.py build/sparam_agreement/spec/sparam/typical build/sparam_agreement/spec/ac_ports/typical
 
-# the tool's typical prediction against the sparam bench on the schematic, its
-# settling, compression and supply current at each corner against the p1db,
-# settle and supply benches, and the sizing report that quotes both
+# the tool's typical prediction against the sparam bench on the schematic and,
+# as drawn, on the extracted block, its settling, compression and supply
+# current at each corner against the p1db, settle and supply benches, and the
+# sizing report that quotes them
 prediction: build/sizing/sizing.md
 
 build/prediction/prediction.tsv: build/sizing/step_attenuator.params.tcl build/sizing/step_attenuator.devices.tcl $(DESIGN) $(TOOL)
 	tclsh tool/gomatt predict $(DESIGN) build/sizing/step_attenuator.devices.tcl build/sizing/step_attenuator.params.tcl $@
 
+build/prediction/prediction_drawn.tsv: build/sizing/step_attenuator.params.tcl build/sizing/step_attenuator.devices.tcl $(DESIGN) $(TOOL)
+	tclsh tool/gomatt predict-drawn $(DESIGN) build/sizing/step_attenuator.devices.tcl build/sizing/step_attenuator.params.tcl $@
+
+build/prediction/stage_losses.tsv: build/stage_extracted/stage_extracted.md checks/stage_losses.tcl
+	tclsh checks/stage_losses.tcl build/stage_extracted/stage_extracted.figures.tcl $@
+
+EXTRACTED_SPARAM := build/prediction_extracted/spec/sparam/typical
+
+$(EXTRACTED_SPARAM)/sparam_code_0.txt: build/gds/step_attenuator.gds benches/sparam.sp benches/sparam_figures.py signoff/step_attenuator.toml
+	$(call simulate_extracted,sparam --corner typical,build/prediction_extracted)
+
 # writes block_model.md beside the table
 build/prediction/block.tsv: build/sizing/step_attenuator.params.tcl build/sizing/step_attenuator.devices.tcl $(DESIGN) $(TOOL)
 	tclsh tool/gomatt predict-block $(DESIGN) build/sizing/step_attenuator.devices.tcl build/sizing/step_attenuator.params.tcl $@
 
-build/sizing/sizing.md: build/prediction/prediction.tsv build/prediction/block.tsv build/sizing/step_attenuator.params.tcl checks/prediction.py checks/block_prediction.py \
-		build/sparam_agreement/spec/sparam/typical/sparam_code_0.txt build/prediction_benches/spec/values.csv
+build/sizing/sizing.md: build/prediction/prediction.tsv build/prediction/prediction_drawn.tsv build/prediction/stage_losses.tsv build/prediction/block.tsv \
+		build/sizing/step_attenuator.params.tcl checks/prediction.py checks/block_prediction.py \
+		build/sparam_agreement/spec/sparam/typical/sparam_code_0.txt $(EXTRACTED_SPARAM)/sparam_code_0.txt build/prediction_benches/spec/values.csv
 	$(PYTHON_EXE) checks/prediction.py $< build/sparam_agreement/spec/sparam/typical \
 	  "make sparam-agreement, the sparam bench by signoff sim at typical on netlist/step_attenuator.spice" build/prediction/prediction.md
+	$(PYTHON_EXE) checks/prediction.py --extracted --stages build/prediction/stage_losses.tsv build/prediction/prediction_drawn.tsv $(EXTRACTED_SPARAM) \
+	  "make prediction, the sparam bench by signoff sim at typical on the block extracted from build/gds/step_attenuator.gds" build/prediction/prediction_extracted.md
 	$(PYTHON_EXE) checks/block_prediction.py build/prediction/block.tsv build/prediction_benches/spec/values.csv \
 	  "make prediction, the settle, p1db and supply benches by signoff sim at each corner on netlist/step_attenuator.spice" build/prediction/block.md
-	cat build/sizing/choice.md build/prediction/prediction.md build/prediction/block_model.md build/prediction/block.md > $@
+	cat build/sizing/choice.md build/prediction/prediction.md build/prediction/prediction_extracted.md \
+	  build/prediction/block_model.md build/prediction/block.md > $@
 
 build/sparam_agreement/spec/sparam/typical/sparam_code_0.txt:
 	$(MAKE) --no-print-directory sparam-agreement

@@ -68,6 +68,7 @@ set state_error_db 1.5
 set mismatch_allowance_db 0.1
 # the stages' own wiring is stage_wiring above, so this is only the top cell's
 set extraction_pf 0.02
+set vss_return_ohm 0.0
 set capacitance_pf 0.8
 set stage_error_db {1 0.2 2 0.2 4 0.25 8 0.3 16 0.35}
 set stage_return_loss_db 16.0

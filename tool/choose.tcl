@@ -225,29 +225,42 @@ proc gomatt::choose::sections {stages code fit tag design stage_matrices} {
 # S parameters of every code at one corner and frequency. The codes share
 # the left ends of their cascades, so each product is formed once for every
 # setting of the stages to its left, in the order of a code's own cascade
-# (sections), and gives the same bits.
+# (sections), and gives the same bits. With a common vss return the
+# sections carry the return as well (gomatt::twoport::return_product).
 proc gomatt::choose::code_s {stages fit tag design} {
+    set common [dict get $design vss_return_ohm]
+    set multiply [expr {$common > 0 ? "return_product" : "product"}]
     set matrices {}
     foreach stage $stages {
         foreach state {bypass attenuate} {
-            dict set matrices [dict get $stage bit] $state [gomatt::stage::abcd $stage $state $fit $tag $design]
+            if {$common > 0} {
+                set matrix [gomatt::stage::returned $stage $state $fit $tag $design]
+            } else {
+                set matrix [flat [gomatt::stage::abcd $stage $state $fit $tag $design]]
+            }
+            dict set matrices [dict get $stage bit] $state $matrix
         }
     }
     set junction [flat [junction $stages $tag $design]]
+    set start [flat [identity]]
+    if {$common > 0} {
+        set junction [lift $junction]
+        set start [lift $start]
+    }
     set bits [dict get $design bits]
 
     # left ends of the cascades, the first stage's state the highest bit of a leaf
-    set prefixes [list [product [flat [identity]] $junction]]
+    set prefixes [list [$multiply $start $junction]]
     set indices {}
     foreach stage $stages {
         set bit [dict get $stage bit]
         set index [lsearch -exact $bits $bit]
         if {$index < 0} { gomatt::fail "bit $bit is not one of the design's bits" }
         lappend indices $index
-        set pair [lmap state {bypass attenuate} {flat [dict get $matrices $bit $state]}]
+        set pair [lmap state {bypass attenuate} {dict get $matrices $bit $state}]
         set longer {}
         foreach prefix $prefixes {
-            foreach matrix $pair { lappend longer [product [product $prefix $matrix] $junction] }
+            foreach matrix $pair { lappend longer [$multiply [$multiply $prefix $matrix] $junction] }
         }
         set prefixes $longer
     }
@@ -257,7 +270,9 @@ proc gomatt::choose::code_s {stages fit tag design} {
     for {set code 0} {$code < $codes} {incr code} {
         set leaf 0
         foreach index $indices { set leaf [expr {($leaf << 1) | (($code >> $index) & 1)}] }
-        lappend result [s_of [lindex $prefixes $leaf] [dict get $design z0]]
+        set line [lindex $prefixes $leaf]
+        if {$common > 0} { set line [returned $line $common] }
+        lappend result [s_of $line [dict get $design z0]]
     }
     incr gomatt::choose::cascades $codes
     return $result
@@ -621,21 +636,33 @@ proc gomatt::choose::trim {stages fits design {sizes {0.08 0.04 0.02}}} {
 }
 
 # The schematic has no layout and no wiring, so its design has layout factors
-# of 1 and no extraction allowance.
+# of 1, no extraction allowance and no vss return.
 proc gomatt::choose::schematic_basis {design} {
     dict set design layout_factor [dict map {name value} [dict get $design layout_factor] {expr {1.0}}]
     dict set design stage_wiring {port_ohm 0.0 port_ff 0.0}
     dict set design pad_wiring {series_chain_ohm 0.0 shunt_arm_ohm 0.0}
     dict set design extraction_pf 0.0
+    dict set design vss_return_ohm 0.0
     return $design
 }
 
-# every code at every tag of one fit, for the schematic comparison
-proc gomatt::choose::prediction {stages fit design} {
+# Every code at every tag of one fit, on the schematic's basis for the
+# schematic comparison or as drawn for the extracted block's
+proc gomatt::choose::prediction {stages fit design {basis schematic}} {
     set tags [gomatt::design::tags $design]
-    set design [schematic_basis $design]
-    set lines [list "# gomatt prediction at typical, layout factors 1, no extraction allowance" \
-        "tag\tcode\tloss_db\tphase_deg\treturn_in_db\treturn_out_db"]
+    switch -- $basis {
+        schematic {
+            set design [schematic_basis $design]
+            set header "# gomatt prediction at typical, layout factors 1, no extraction allowance"
+        }
+        drawn {
+            set header [format "# gomatt prediction at typical as drawn, layout factors {%s}, stage wiring {%s}, pad wiring {%s}, extraction allowance %s pF, vss return %s ohm" \
+                [dict get $design layout_factor] [dict get $design stage_wiring] [dict get $design pad_wiring] \
+                [dict get $design extraction_pf] [dict get $design vss_return_ohm]]
+        }
+        default { gomatt::fail "prediction basis '$basis' is not schematic or drawn" }
+    }
+    set lines [list $header "tag\tcode\tloss_db\tphase_deg\treturn_in_db\treturn_out_db"]
     foreach tag $tags {
         set code 0
         foreach parameters [code_s $stages $fit $tag $design] {

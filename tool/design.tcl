@@ -4,7 +4,7 @@ namespace eval gomatt::design {
         gate_isolation gate_time_constants settling_ns threshold_v max_fingers rppd_w_um rppd_l_um bias_w_um bias_l_um max_units
         layout_factor stage_wiring pad_wiring pads ksw_grid series_fingers_grid search_candidates order_corners budget_corners
         insertion_loss_db return_loss_db state_error_db mismatch_allowance_db
-        extraction_pf capacitance_pf stage_error_db stage_return_loss_db stage_capacitance_pf override
+        extraction_pf vss_return_ohm capacitance_pf stage_error_db stage_return_loss_db stage_capacitance_pf override
     }
     variable positive {
         z0 finger_um length_um end_diffusion_um shared_diffusion_um gate_isolation gate_time_constants settling_ns threshold_v
@@ -86,6 +86,10 @@ proc gomatt::design::read {path} {
         if {![gomatt::is_finite $value] || $value < 0} {
             gomatt::fail "design file $path: pad_wiring $name '$value' is not a number of 0 or more"
         }
+    }
+    set return [dict get $design vss_return_ohm]
+    if {![gomatt::is_finite $return] || $return < 0} {
+        gomatt::fail "design file $path: vss_return_ohm '$return' is not a number of 0 or more"
     }
     check_band [dict get $design band_hz] $path
     foreach name {max_units max_fingers search_candidates} {

@@ -178,3 +178,83 @@ proc gomatt::twoport::pad {type values} {
         default { gomatt::fail "pad '$type' is not known" }
     }
 }
+
+# A line whose shunt arms return to a node of their own, the return, which
+# reaches ground through a resistance common to every arm. A section is
+# eighteen reals: its ABCD as above, then u1 u2, w1 w2 and wg, each re then
+# im. Over the four quantities v, i, v_return and i_return (the current along
+# the return, left to right) the section is
+#
+#     v        = A v' + B i' + u1 v_return
+#     i        = C v' + D i' + u2 v_return
+#     i_return = w1 v' + w2 i' + wg v_return + i_return'
+#
+# with the return's voltage the same at both ends, so products of sections
+# keep that form.
+
+# a plain two-port, nothing to the return
+proc gomatt::twoport::lift {reals} {
+    concat $reals {0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0}
+}
+
+proc gomatt::twoport::return_product {left right} {
+    lassign $left ar ai br bi cr ci dr di pr pi qr qi wr wi xr xi gr gi
+    lassign $right er ei fr fi hr hi kr ki sr si tr ti yr yi zr zi lr li
+    list \
+        [expr {($ar * $er - $ai * $ei) + ($br * $hr - $bi * $hi)}] \
+        [expr {($ar * $ei + $er * $ai) + ($br * $hi + $hr * $bi)}] \
+        [expr {($ar * $fr - $ai * $fi) + ($br * $kr - $bi * $ki)}] \
+        [expr {($ar * $fi + $fr * $ai) + ($br * $ki + $kr * $bi)}] \
+        [expr {($cr * $er - $ci * $ei) + ($dr * $hr - $di * $hi)}] \
+        [expr {($cr * $ei + $er * $ci) + ($dr * $hi + $hr * $di)}] \
+        [expr {($cr * $fr - $ci * $fi) + ($dr * $kr - $di * $ki)}] \
+        [expr {($cr * $fi + $fr * $ci) + ($dr * $ki + $kr * $di)}] \
+        [expr {($ar * $sr - $ai * $si) + ($br * $tr - $bi * $ti) + $pr}] \
+        [expr {($ar * $si + $sr * $ai) + ($br * $ti + $tr * $bi) + $pi}] \
+        [expr {($cr * $sr - $ci * $si) + ($dr * $tr - $di * $ti) + $qr}] \
+        [expr {($cr * $si + $sr * $ci) + ($dr * $ti + $tr * $di) + $qi}] \
+        [expr {($wr * $er - $wi * $ei) + ($xr * $hr - $xi * $hi) + $yr}] \
+        [expr {($wr * $ei + $er * $wi) + ($xr * $hi + $hr * $xi) + $yi}] \
+        [expr {($wr * $fr - $wi * $fi) + ($xr * $kr - $xi * $ki) + $zr}] \
+        [expr {($wr * $fi + $fr * $wi) + ($xr * $ki + $kr * $xi) + $zi}] \
+        [expr {($wr * $sr - $wi * $si) + ($xr * $tr - $xi * $ti) + $gr + $lr}] \
+        [expr {($wr * $si + $sr * $wi) + ($xr * $ti + $tr * $xi) + $gi + $li}]
+}
+
+# Section of a three-terminal network from its admittance matrix {y11 y12
+# y13 y21 y22 y23 y31 y32 y33}, row by row, over port a, port b and the
+# return. y21 must not be zero.
+proc gomatt::twoport::from_y3 {y3} {
+    lassign $y3 y11 y12 y13 y21 y22 y23 y31 y32 y33
+    set abcd [from_y [list $y11 $y12 $y21 $y22]]
+    set u1 [neg [div $y23 $y21]]
+    set u2 [sub $y13 [div [mul $y11 $y23] $y21]]
+    set w1 [sub $y32 [div [mul $y31 $y22] $y21]]
+    set w2 [neg [div $y31 $y21]]
+    set wg [sub $y33 [div [mul $y31 $y23] $y21]]
+    concat [flat $abcd] [c $u1] [c $u2] [c $w1] [c $w2] [c $wg]
+}
+
+# The line's two-port, as eight reals, once its return is open at the left
+# end and tied to ground through ohm at the right. The return is one node,
+# so which end holds the resistance makes no difference.
+proc gomatt::twoport::returned {reals ohm} {
+    lassign $reals ar ai br bi cr ci dr di pr pi qr qi wr wi xr xi gr gi
+    if {$ohm == 0} { return [lrange $reals 0 7] }
+    # k = ohm / (1 + ohm wg)
+    set nr [expr {1.0 + $ohm * $gr}]
+    set ni [expr {$ohm * $gi}]
+    set scale [expr {$nr * $nr + $ni * $ni}]
+    if {$scale == 0.0} { gomatt::fail "two-port division by zero" }
+    set kr [expr {$ohm * $nr / $scale}]
+    set ki [expr {-$ohm * $ni / $scale}]
+    # A - k u1 w1, B - k u1 w2, C - k u2 w1 and D - k u2 w2
+    set result {}
+    foreach {er ei} [list $ar $ai $br $bi $cr $ci $dr $di] {ur ui} [list $pr $pi $pr $pi $qr $qi $qr $qi] \
+            {vr vi} [list $wr $wi $xr $xi $wr $wi $xr $xi] {
+        set tr [expr {$ur * $vr - $ui * $vi}]
+        set ti [expr {$ur * $vi + $vr * $ui}]
+        lappend result [expr {$er - ($kr * $tr - $ki * $ti)}] [expr {$ei - ($kr * $ti + $tr * $ki)}]
+    }
+    return $result
+}

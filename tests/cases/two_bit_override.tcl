@@ -47,6 +47,7 @@ set return_loss_db 10.0
 set state_error_db 1.5
 set mismatch_allowance_db 0.3
 set extraction_pf 0.1
+set vss_return_ohm 0.0
 set capacitance_pf 0.8
 set stage_error_db {1 0.2 2 0.2}
 set stage_return_loss_db 16.0

@@ -39,6 +39,7 @@ set return_loss_db 10.0
 set state_error_db 1.5
 set mismatch_allowance_db 0.3
 set extraction_pf 0.01
+set vss_return_ohm 0.0
 set capacitance_pf 0.8
 set stage_error_db {1 0.5 2 0.5}
 set stage_return_loss_db 10.0

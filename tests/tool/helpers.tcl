@@ -56,10 +56,11 @@ proc ideal_stage {type loss} {
         series_gate_units 1 shunt_gate_units 1
 }
 
-# The design with every layout factor at 1 and no extraction allowance
+# The design with every layout factor at 1, no extraction allowance and no vss return
 proc unit_design {design} {
     dict set design layout_factor {ron 1.0 c_on 1.0 c_off_dg 1.0 c_off_ds 1.0}
     dict set design extraction_pf 0.0
+    dict set design vss_return_ohm 0.0
     dict set design stage_wiring {port_ohm 0.0 port_ff 0.0}
     dict set design pad_wiring {series_chain_ohm 0.0 shunt_arm_ohm 0.0}
     return $design

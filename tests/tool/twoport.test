@@ -148,4 +148,50 @@ test twoport-db-degrees-zero {dB of zero fails and of 1e-300 does not, zero has 
          [gomatt::twoport::degrees {-0.0 0.0}] [gomatt::twoport::degrees {-1.0 -0.0}] [gomatt::twoport::degrees {-1.0 0.0}]
 } -result {{two-port: dB of zero} -6000.0 0.0 -180.0 180.0}
 
+# sections with a common vss return
+
+# an arm of admittance y from the line to the return, by hand
+proc arm_to_return {y} {
+    lassign $y yr yi
+    list 1 0.0 0 0.0 $yr $yi 1 0.0 0 0.0 [expr {-$yr}] [expr {-$yi}] [expr {-$yr}] [expr {-$yi}] 0 0.0 $yr $yi
+}
+
+proc reals_apart {first second} {
+    set worst 0.0
+    foreach p $first q $second { set worst [expr {max($worst, abs($p - $q))}] }
+    return $worst
+}
+
+# By hand: an arm of y to a return of R is y in series with R, so the line
+# sees a shunt of y / (1 + y R). With y = 0.02 + j0.01 S and R = 2 ohm,
+# 1 + y R = 1.04 + j0.02, and y / (1 + y R) = (0.021 + j0.010) / 1.0820 = 0.019409 + j0.009242 S.
+test twoport-return-one-arm {one arm to the return is a shunt of the arm and the return in series} -body {
+    set line [gomatt::twoport::returned [arm_to_return {0.02 0.01}] 2.0]
+    list [format "%.6f %.6f" {*}[lrange $line 4 5]] [lrange $line 0 3] [lrange $line 6 7]
+} -result {{0.019409 0.009242} {1.0 0.0 0.0 0.0} {1.0 0.0}}
+
+test twoport-return-none {without a return the line is its plain ABCD, and lifted sections multiply as plain ones} -body {
+    set first [gomatt::twoport::flat [gomatt::twoport::series {10 2}]]
+    set second [gomatt::twoport::flat [gomatt::twoport::shunt {0.01 0.03}]]
+    set lifted [gomatt::twoport::return_product [gomatt::twoport::lift $first] [gomatt::twoport::lift $second]]
+    list [expr {[lrange $lifted 0 7] eq [gomatt::twoport::product $first $second]}] [lrange $lifted 8 end] \
+        [expr {[gomatt::twoport::returned [arm_to_return {0.02 0.01}] 0] eq [lrange [arm_to_return {0.02 0.01}] 0 7]}]
+} -result {1 {0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0} 1}
+
+# A pi of arms ya and yb to the return about a series z, once as three
+# sections in cascade and once from its admittance matrix over a, b and the
+# return: y11 = 1/z + ya, y12 = -1/z, y13 = -ya, y22 = 1/z + yb, y23 = -yb,
+# y33 = ya + yb.
+test twoport-return-from-y3 {a pi from its three-terminal admittances is the cascade of its arms and series arm} -body {
+    namespace eval gomatt::twoport {
+        set ya {0.011 0.004}
+        set yb {0.007 -0.002}
+        set ys [div 1 {20.0 3.0}]
+        set cascaded [return_product [return_product [::arm_to_return $ya] [lift [flat [series {20.0 3.0}]]]] [::arm_to_return $yb]]
+        set y3 [list [add $ys $ya] [neg $ys] [neg $ya] [neg $ys] [add $ys $yb] [neg $yb] [neg $ya] [neg $yb] [add $ya $yb]]
+        set apart [::reals_apart $cascaded [from_y3 $y3]]
+    }
+    expr {$gomatt::twoport::apart < 1e-12}
+} -result 1
+
 cleanupTests
