@@ -192,6 +192,9 @@ build/prediction/stage_losses.tsv: build/stage_extracted/stage_extracted.md chec
 
 EXTRACTED_SPARAM := build/prediction_extracted/spec/sparam/typical
 
+# the same comparison before the top cell's allowance was refitted, as written at the time
+BEFORE_REFIT := doc/prediction_before_refit.md
+
 $(EXTRACTED_SPARAM)/sparam_code_0.txt: build/gds/step_attenuator.gds benches/sparam.sp benches/sparam_figures.py signoff/step_attenuator.toml
 	$(call simulate_extracted,sparam --corner typical,build/prediction_extracted)
 
@@ -200,7 +203,7 @@ build/prediction/block.tsv: build/sizing/step_attenuator.params.tcl build/sizing
 	tclsh tool/gomatt predict-block $(DESIGN) build/sizing/step_attenuator.devices.tcl build/sizing/step_attenuator.params.tcl $@
 
 build/sizing/sizing.md: build/prediction/prediction.tsv build/prediction/prediction_drawn.tsv build/prediction/stage_losses.tsv build/prediction/block.tsv \
-		build/sizing/step_attenuator.params.tcl checks/prediction.py checks/block_prediction.py \
+		build/sizing/step_attenuator.params.tcl checks/prediction.py checks/block_prediction.py $(BEFORE_REFIT) \
 		build/sparam_agreement/spec/sparam/typical/sparam_code_0.txt $(EXTRACTED_SPARAM)/sparam_code_0.txt build/prediction_benches/spec/values.csv
 	$(PYTHON_EXE) checks/prediction.py $< build/sparam_agreement/spec/sparam/typical \
 	  "make sparam-agreement, the sparam bench by signoff sim at typical on netlist/step_attenuator.spice" build/prediction/prediction.md
@@ -208,7 +211,7 @@ build/sizing/sizing.md: build/prediction/prediction.tsv build/prediction/predict
 	  "make prediction, the sparam bench by signoff sim at typical on the block extracted from build/gds/step_attenuator.gds" build/prediction/prediction_extracted.md
 	$(PYTHON_EXE) checks/block_prediction.py build/prediction/block.tsv build/prediction_benches/spec/values.csv \
 	  "make prediction, the settle, p1db and supply benches by signoff sim at each corner on netlist/step_attenuator.spice" build/prediction/block.md
-	cat build/sizing/choice.md build/prediction/prediction.md build/prediction/prediction_extracted.md \
+	cat build/sizing/choice.md build/prediction/prediction.md $(BEFORE_REFIT) build/prediction/prediction_extracted.md \
 	  build/prediction/block_model.md build/prediction/block.md > $@
 
 build/sparam_agreement/spec/sparam/typical/sparam_code_0.txt:
