@@ -224,8 +224,9 @@ def share_report(rows, run):
              f"The extracted block's loss in code 0 ({run}) beside the sum of the bypass losses of its five "
              f"extracted stages, each alone between 50 ohm ports (make stage-extracted). The difference is the "
              f"top cell's share. The last column is the same difference in the tool, its drawn line against the "
-             f"sum of its own stage models. Each stage alone loses its own mismatch into 50 ohm, which does not "
-             f"add up in the line, so the difference holds that as well as the top cell's trunk and return.", "",
+             f"sum of its own stage models. Each stage alone also loses its own mismatch into 50 ohm, and those "
+             f"losses do not add in the line, so the difference holds that as well as the top cell's own trunk "
+             f"and wiring.", "",
              "| Frequency | Block, code 0 (dB) | Sum of the stages (dB) | Top cell's share (dB) | Tool's share (dB) |",
              "| --- | --- | --- | --- | --- |"]
     for row in rows:

@@ -87,6 +87,9 @@ proc gomatt::report::sizing {result design command} {
         [join [dict get $design bits] ", "] {*}[lmap key {c_on c_off_dg c_off_ds} {dict get $design layout_factor $key}] \
         $centre [dict get $design rppd_w_um] [dict get $design rppd_l_um] [dict get $design max_units] \
         [gomatt::design::band_words $design] [dict get $design extraction_pf]]
+    if {[dict get $design vss_return_ohm] > 0} {
+        lset lines end "[lindex $lines end] Every shunt arm of the line returns to ground through [dict get $design vss_return_ohm] ohm of vss that all of them share, so the stages are coupled through it."
+    }
     lappend lines ""
     if {[dict get $result overridden]} {
         lappend lines "The design file overrides the sizing of bits [join [dict keys [dict get $design override]] {, }], and the figures below are those of the overridden stages."

@@ -253,8 +253,8 @@ proc gomatt::stage::parts {stage state fit tag design} {
         dict set r $name [resistor_y $fit $groups $tag $chain_ohm]
     }
     set arm [loaded [dict get $r r_shunt] $y_shunt]
-    set ground_a $y_a
-    set ground_b $y_b
+    set device_a $y_a
+    set device_b $y_b
 
     set line {}
     switch -- [dict get $stage type] {
@@ -286,7 +286,7 @@ proc gomatt::stage::parts {stage state fit tag design} {
     set y_wire [complex 0 [expr {$w * [dict get $design stage_wiring port_ff] * 1e-15}]]
     dict create ohm $ohm end_a [add $y_wire $y_a] end_b [add $y_wire $y_b] pad $pad \
         r $r y_shunt $y_shunt arm $arm arm_nodes $arm_nodes line $line y_switch $y_switch \
-        ground_a [add $y_wire $ground_a] ground_b [add $y_wire $ground_b]
+        wire $y_wire device_a $device_a device_b $device_b
 }
 
 # Indices of fits or designs among those seen, compared by content. A sizing
@@ -330,8 +330,11 @@ proc gomatt::stage::abcd {stage state fit tag design} {
 }
 
 # Stage ABCD as a section of a line with a common vss return (eighteen
-# reals, see gomatt::twoport::return_product): each shunt arm goes to the
-# return, and the rest of the stage to ground.
+# reals, see gomatt::twoport::return_product). The shunt arms and the rppd
+# bodies sit on the vss net in the extracted block, so the pad with its arms
+# is referred to the return. The series switch's capacitance at a and b is
+# mostly to its gate, which returns through the gate resistor and the
+# decoder, so it stays on ground with the trunk's.
 proc gomatt::stage::returned {stage state fit tag design} {
     variable memo
     open_arms $stage
@@ -339,41 +342,22 @@ proc gomatt::stage::returned {stage state fit tag design} {
     set key [list returned {*}[memo_index $fit $design] $tag $state $drawn]
     if {[info exists memo($key)]} { return $memo($key) }
     set parts [parts $drawn $state $fit $tag $design]
-    set arm [dict get $parts arm]
-    set y_switch [dict get $parts y_switch]
 
-    # admittances among a, b and the return, inside the port wiring
-    switch -- [dict get $drawn type] {
-        pi {
-            lassign [dict get $parts r r_series] y11 y12 y21 y22
-            set y3 [list [add $y11 $y_switch] [sub $y12 $y_switch] 0 [sub $y21 $y_switch] [add $y22 $y_switch] 0 0 0 0]
-            foreach node [dict get $parts arm_nodes] {
-                set index [expr {$node eq "a" ? 0 : 1}]
-                foreach {row column sign} [list $index $index 1 $index 2 -1 2 $index -1 2 2 1] {
-                    set at [expr {3 * $row + $column}]
-                    lset y3 $at [add [lindex $y3 $at] [mul $sign $arm]]
-                }
-            }
-        }
-        tee - bridged_t {
-            # the middle node taken out
-            lassign [dict get $parts line] h11 h12 h21 h22
-            set middle [add [add $h22 $h11] $arm]
-            set y3 [list \
-                [sub $h11 [div [mul $h12 $h21] $middle]] [neg [div [mul $h12 $h12] $middle]] [div [mul $h12 $arm] $middle] \
-                [neg [div [mul $h21 $h21] $middle]] [sub $h22 [div [mul $h21 $h12] $middle]] [div [mul $h21 $arm] $middle] \
-                [div [mul $arm $h21] $middle] [div [mul $arm $h12] $middle] [sub $arm [div [mul $arm $arm] $middle]]]
-            set across [list $y_switch [neg $y_switch] [neg $y_switch] $y_switch]
-            if {[dict get $drawn type] eq "bridged_t"} {
-                set across [lmap p $across q [dict get $parts r r_bridge] {add $p $q}]
-            }
-            foreach at {0 1 3 4} term $across { lset y3 $at [add [lindex $y3 $at] $term] }
-        }
+    # admittances of the pad and its arms among a, b and the return, each row and column summing to zero
+    set arms {}
+    foreach node {a b} {
+        lappend arms [expr {$node in [dict get $parts arm_nodes] ? [dict get $parts arm] : 0}]
     }
+    lassign [to_y [cascade [shunt [lindex $arms 0]] [dict get $parts pad] [shunt [lindex $arms 1]]]] \
+        y11 y12 y21 y22
+    set y3 [list $y11 $y12 [neg [add $y11 $y12]] $y21 $y22 [neg [add $y21 $y22]] \
+        [neg [add $y11 $y21]] [neg [add $y12 $y22]] [add [add $y11 $y12] [add $y21 $y22]]]
 
-    set result [lift [flat [series [dict get $parts ohm]]]]
-    foreach section [list [lift [flat [shunt [dict get $parts ground_a]]]] [from_y3 $y3] \
-            [lift [flat [shunt [dict get $parts ground_b]]]] [lift [flat [series [dict get $parts ohm]]]]] {
+    set port [lift [flat [series [dict get $parts ohm]]]]
+    set end_a [lift [flat [shunt [add [dict get $parts wire] [dict get $parts device_a]]]]]
+    set end_b [lift [flat [shunt [add [dict get $parts wire] [dict get $parts device_b]]]]]
+    set result $port
+    foreach section [list $end_a [from_y3 $y3] $end_b $port] {
         set result [return_product $result $section]
     }
     set memo($key) $result

@@ -133,18 +133,23 @@ proc nodal::stamp {matrixName p q y} {
     lset matrix $q $p [sub [lindex $matrix $q $p] $y]
 }
 
-# Y parameters between nodes p and q
-proc nodal::stamp_y {matrixName p q y} {
+# Y parameters between nodes p and q, their common terminal at node r
+proc nodal::stamp_y {matrixName p q r y} {
     upvar 1 $matrixName matrix
     lassign $y y11 y12 y21 y22
-    foreach {row column term} [list $p $p $y11 $p $q $y12 $q $p $y21 $q $q $y22] {
+    set terms [list $p $p $y11 $p $q $y12 $q $p $y21 $q $q $y22 \
+        $p $r [neg [add $y11 $y12]] $q $r [neg [add $y21 $y22]] \
+        $r $p [neg [add $y11 $y21]] $r $q [neg [add $y12 $y22]] $r $r [add [add $y11 $y12] [add $y21 $y22]]]
+    foreach {row column term} $terms {
         lset matrix $row $column [add [lindex $matrix $row $column] $term]
     }
 }
 
 # S11 and S21 of one code from a nodal matrix of every node of the line:
 # the junctions, each stage's nodes inside its port wiring, a tee's middle
-# node and the return, 1 V behind z0 at rf_in and z0 at rf_out
+# node and the return, 1 V behind z0 at rf_in and z0 at rf_out. The shunt
+# arms and the pad's resistors, bodies and all, have their common terminal at
+# the return, and the series switch's and trunk's capacitance is to ground.
 proc nodal::s {stages code fit tag design} {
     set w [gomatt::stage::omega $tag]
     set z0 [dict get $design z0]
@@ -167,20 +172,20 @@ proc nodal::s {stages code fit tag design} {
         set middle [expr {$a + 2}]
         stamp matrix $index $a [expr {1.0 / [dict get $parts ohm]}]
         stamp matrix $b [expr {$index + 1}] [expr {1.0 / [dict get $parts ohm]}]
-        stamp matrix $a ground [dict get $parts ground_a]
-        stamp matrix $b ground [dict get $parts ground_b]
+        stamp matrix $a ground [add [dict get $parts wire] [dict get $parts device_a]]
+        stamp matrix $b ground [add [dict get $parts wire] [dict get $parts device_b]]
         stamp matrix $a $b [dict get $parts y_switch]
         switch -- [dict get $stage type] {
             pi {
-                stamp_y matrix $a $b [dict get $parts r r_series]
+                stamp_y matrix $a $b $return [dict get $parts r r_series]
                 foreach node [dict get $parts arm_nodes] { stamp matrix [set $node] $return [dict get $parts arm] }
                 stamp matrix $middle ground 1.0
             }
             tee - bridged_t {
-                stamp_y matrix $a $middle [dict get $parts line]
-                stamp_y matrix $middle $b [dict get $parts line]
+                stamp_y matrix $a $middle $return [dict get $parts line]
+                stamp_y matrix $middle $b $return [dict get $parts line]
                 stamp matrix $middle $return [dict get $parts arm]
-                if {[dict get $stage type] eq "bridged_t"} { stamp_y matrix $a $b [dict get $parts r r_bridge] }
+                if {[dict get $stage type] eq "bridged_t"} { stamp_y matrix $a $b $return [dict get $parts r r_bridge] }
             }
         }
         incr index

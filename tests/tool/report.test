@@ -77,6 +77,14 @@ test report-gate-isolation-hand {isolation and time constant of every gate group
     list $groups $misses
 } -result {{{1 series 8 1} {1 shunt 1 2} {2 series 8 1} {2 shunt 1 2}} {}}
 
+test report-vss-return {the report names a common vss return only where the design has one} -body {
+    set plain [gomatt::report::sizing [gomatt::choose::run $search $fits] $search test]
+    set shared [dict replace $search vss_return_ohm 1.5]
+    set returned [gomatt::report::sizing [gomatt::choose::run $shared $fits] $shared test]
+    list [regexp {returns to ground through} $plain] \
+        [regexp {Every shunt arm of the line returns to ground through 1\.5 ohm of vss that all of them share} $returned]
+} -result {0 1}
+
 test report-devices-gate-hand {the switch report's chain isolation at 0.5 GHz against the hand figures, one and two units} -body {
     set design [gomatt::design::read $root/design/step_attenuator.tcl]
     set summary {ron_ohm_um 600.0 ron_ac_ohm_um {0g5 600.0 1g5 600.0 2g5 600.0} c_on_ff_um {0g5 0.5 1g5 0.5 2g5 0.5}

@@ -13,7 +13,7 @@ On a machine with the chip tools and the IHP SG13G2 kit under `$PDK_ROOT`:
 
 ## Sizing
 
-`design/step_attenuator.tcl` holds the bits, band, impedance, kit, switch finger, rppd units and budgets. The tool evaluates every stage and cascade at the band's two edges and its centre (0.5, 1.5 and 2.5 GHz for the default design), sizes each pad at the centre and each gate resistor at the lower edge, and the device sweeps run at the same three frequencies. `make sizing` runs the ngspice sweeps of sg13_lv_nmos (every count from 1 to 64 fingers) and rppd at seven corners (`tool/gomatt characterise`) and then chooses the pad, K_SW, switch widths and order of each stage (`tool/gomatt size`). It writes `build/sizing/step_attenuator.params.tcl` and the report `doc/sizing.md`, and prints every budget the result breaks, the time of each phase of the search and its count of cascade evaluations (one code at one corner and frequency). That output is also kept in `build/sizing/size.log`, and the times never go into the report. `make bench-sizing` runs the sizing of the default design `BENCH_RUNS` times (3 unless given) on core `BENCH_CORE` (0 unless given) and prints each run's wall time and the median. `make netlist` writes the whole block to `build/netlist/step_attenuator.spice` (`tool/gomatt netlist`), with the stages in their chosen order, a decoder row of kit cells and a bleed resistor of at least 20 kOhm from rf_in to VSS at every corner. `make docs` copies it to `netlist/`, where signoff holds it equal to the one just built. `make stage-compare` writes each chosen stage as a schematic of kit devices and holds the tool's stage model to ngspice on it (`tool/gomatt compare-stages`). `make prediction` holds the tool's typical prediction of the whole line (`tool/gomatt predict`) to the sparam bench on the schematic, and the tool's settling, input P1dB and decoder current at each corner (`tool/gomatt predict-block`) to the settle, p1db and supply benches, and adds both to the sizing report. Settling is held within 30% of the bench; the other two are shown beside it. The same step holds the tool's prediction of the drawn block (`tool/gomatt predict-drawn`), with the design's layout factors, stage and pad wiring and top-cell allowance, to the sparam bench on the block extracted with "rc" at typical, within 0.15 dB in insertion loss, 1 dB in either return loss, 0.2 dB in the state error of each code and 2 degrees in phase spread, and gives the top cell's share of the code-0 loss against the extracted stages (`make stage-extracted`).
+`design/step_attenuator.tcl` holds the bits, band, impedance, kit, switch finger, rppd units and budgets. The tool evaluates every stage and cascade at the band's two edges and its centre (0.5, 1.5 and 2.5 GHz for the default design), sizes each pad at the centre and each gate resistor at the lower edge, and the device sweeps run at the same three frequencies. `make sizing` runs the ngspice sweeps of sg13_lv_nmos (every count from 1 to 64 fingers) and rppd at seven corners (`tool/gomatt characterise`) and then chooses the pad, K_SW, switch widths and order of each stage (`tool/gomatt size`). It writes `build/sizing/step_attenuator.params.tcl` and the report `doc/sizing.md`, and prints every budget the result breaks, the time of each phase of the search and its count of cascade evaluations (one code at one corner and frequency). That output is also kept in `build/sizing/size.log`, and the times never go into the report. `make bench-sizing` runs the sizing of the default design `BENCH_RUNS` times (3 unless given) on core `BENCH_CORE` (0 unless given) and prints each run's wall time and the median. `make netlist` writes the whole block to `build/netlist/step_attenuator.spice` (`tool/gomatt netlist`), with the stages in their chosen order, a decoder row of kit cells and a bleed resistor of at least 20 kOhm from rf_in to VSS at every corner. `make docs` copies it to `netlist/`, where signoff holds it equal to the one just built. `make stage-compare` writes each chosen stage as a schematic of kit devices and holds the tool's stage model to ngspice on it (`tool/gomatt compare-stages`). `make prediction` holds the tool's typical prediction of the whole line (`tool/gomatt predict`) to the sparam bench on the schematic, and the tool's settling, input P1dB and decoder current at each corner (`tool/gomatt predict-block`) to the settle, p1db and supply benches, and adds both to the sizing report. Settling is held within 30% of the bench; the other two are shown beside it. The same step holds the tool's prediction of the drawn block (`tool/gomatt predict-drawn`), with the design's layout factors, stage and pad wiring and top-cell allowance, to the sparam bench on the block extracted with "rc" at typical, within 0.15 dB in insertion loss, 1 dB in either return loss, 0.2 dB in the state error of each code and 2 degrees in phase spread, and gives the top cell's share of the code-0 loss against the extracted stages (`make stage-extracted`). Two design settings carry the top cell: extraction_pf, its capacitance on the RF path spread over the junctions of the line, and vss_return_ohm, a resistance of vss that every shunt arm shares on its way to the vss port. The return couples the stages, so the largest codes lose attenuation. Both are fitted to an extracted block by `benches/top_cell_study.py`, which reads the netlist that `make prediction` leaves in build/prediction_extracted/netlists. The return follows the trunk height of the tallest stage, so a sizing that changes it needs the fit again.
 
 The tool's model of a drawn stage adds to the schematic the switch's layout factors and two wiring settings of the design: stage_wiring, the trunk at each port, and pad_wiring, the ends of each chain of a series resistor and each shunt arm's path from its RF node to vss. Both are fitted to the extracted stages by `benches/stage_parasitics_study.tcl`, which also runs an extracted stage with one class of parasitic removed at a time, and `make stage-extracted` holds the model to the extracted stages within 0.1 dB in loss and step and 1 dB in return loss at 1.5 and 2.5 GHz.
 
