@@ -253,6 +253,8 @@ proc gomatt::stage::parts {stage state fit tag design} {
         dict set r $name [resistor_y $fit $groups $tag $chain_ohm]
     }
     set arm [loaded [dict get $r r_shunt] $y_shunt]
+    set device_a $y_a
+    set device_b $y_b
 
     set line {}
     switch -- [dict get $stage type] {
@@ -283,7 +285,8 @@ proc gomatt::stage::parts {stage state fit tag design} {
     set ohm [dict get $design stage_wiring port_ohm]
     set y_wire [complex 0 [expr {$w * [dict get $design stage_wiring port_ff] * 1e-15}]]
     dict create ohm $ohm end_a [add $y_wire $y_a] end_b [add $y_wire $y_b] pad $pad \
-        r $r y_shunt $y_shunt arm $arm arm_nodes $arm_nodes line $line
+        r $r y_shunt $y_shunt arm $arm arm_nodes $arm_nodes line $line y_switch $y_switch \
+        wire $y_wire device_a $device_a device_b $device_b
 }
 
 # Indices of fits or designs among those seen, compared by content. A sizing
@@ -324,6 +327,40 @@ proc gomatt::stage::abcd {stage state fit tag design} {
     set ohm [dict get $parts ohm]
     set memo($key) [cascade [series $ohm] [shunt [dict get $parts end_a]] [dict get $parts pad] \
         [shunt [dict get $parts end_b]] [series $ohm]]
+}
+
+# Stage ABCD as a section of a line with a common vss return (eighteen
+# reals, see gomatt::twoport::return_product). The shunt arms and the rppd
+# bodies sit on the vss net in the extracted block, so the pad with its arms
+# is referred to the return. The series switch's capacitance at a and b is
+# mostly to its gate, which returns through the gate resistor and the
+# decoder, so it stays on ground with the trunk's.
+proc gomatt::stage::returned {stage state fit tag design} {
+    variable memo
+    open_arms $stage
+    set drawn [dict filter $stage key type series_fingers shunt_fingers resistors open_arms]
+    set key [list returned {*}[memo_index $fit $design] $tag $state $drawn]
+    if {[info exists memo($key)]} { return $memo($key) }
+    set parts [parts $drawn $state $fit $tag $design]
+
+    # admittances of the pad and its arms among a, b and the return, each row and column summing to zero
+    set arms {}
+    foreach node {a b} {
+        lappend arms [expr {$node in [dict get $parts arm_nodes] ? [dict get $parts arm] : 0}]
+    }
+    lassign [to_y [cascade [shunt [lindex $arms 0]] [dict get $parts pad] [shunt [lindex $arms 1]]]] \
+        y11 y12 y21 y22
+    set y3 [list $y11 $y12 [neg [add $y11 $y12]] $y21 $y22 [neg [add $y21 $y22]] \
+        [neg [add $y11 $y21]] [neg [add $y12 $y22]] [add [add $y11 $y12] [add $y21 $y22]]]
+
+    set port [lift [flat [series [dict get $parts ohm]]]]
+    set end_a [lift [flat [shunt [add [dict get $parts wire] [dict get $parts device_a]]]]]
+    set end_b [lift [flat [shunt [add [dict get $parts wire] [dict get $parts device_b]]]]]
+    set result $port
+    foreach section [list $end_a [from_y3 $y3] $end_b $port] {
+        set result [return_product $result $section]
+    }
+    set memo($key) $result
 }
 
 # stage alone, dB and degrees
