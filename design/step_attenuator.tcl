@@ -69,16 +69,12 @@ set mismatch_allowance_db 0.1
 # The stages' own wiring is stage_wiring above, so these are only the top
 # cell's, from an extracted block at typical (benches/top_cell_study.py): its
 # RF path less its five stages', and the mean DC resistance that any two
-# shunt arms share on their way to the vss port. Most of that is the riser
-# of the ground pin that holds the port, which reaches the plane on Metal3
-# alone, so it follows the stages' trunk height (by hand, 4 um wide and 40 to
-# 50 um from the plane to the pin's vias, 10 to 12.5 squares at 88 mohm, 0.9
-# to 1.1 ohm). The block before the refit
-# gave 58.1 fF and 1.48 ohm, the block resized with those 57.3 fF and
-# 1.24 ohm, and the block resized with those 57.2 fF and 1.20 ohm. These last
-# leave that sizing as it was.
+# shunt arms share on their way to the vss port. A first plane of Metal1 to
+# Metal3 without cuts gave 1.2 to 1.5 ohm of shared return. The plane on
+# every metal with cut patches gave 0.049 ohm and 56.8 fF, and the block
+# resized with these 0.048 ohm and 56.6 fF.
 set extraction_pf 0.057
-set vss_return_ohm 1.20
+set vss_return_ohm 0.05
 set capacitance_pf 0.8
 set stage_error_db {1 0.2 2 0.2 4 0.25 8 0.3 16 0.35}
 set stage_return_loss_db 16.0

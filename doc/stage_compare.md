@@ -19,45 +19,45 @@ Each figure is held at 1.5 GHz, with bypass loss within 0.05 dB, step within 0.0
 | 1 | pi | output return loss, attenuate (dB) | 40.804 | 40.797 | -0.007 | 0.5 |
 | 1 | pi | insertion phase, bypass (deg) | -0.915 | -0.914 | +0.001 | 1.0 |
 | 1 | pi | insertion phase, attenuate (deg) | -0.589 | -0.589 | -0.001 | 1.0 |
-| 2 | pi | bypass loss (dB) | 0.671 | 0.668 | -0.002 | 0.05 |
-| 2 | pi | step (dB) | 2.082 | 2.085 | +0.003 | 0.05 |
-| 2 | pi | input return loss, bypass (dB) | 22.671 | 22.699 | +0.028 | 0.5 |
-| 2 | pi | input return loss, attenuate (dB) | 41.601 | 41.592 | -0.010 | 0.5 |
-| 2 | pi | output return loss, bypass (dB) | 22.671 | 22.696 | +0.024 | 0.5 |
-| 2 | pi | output return loss, attenuate (dB) | 41.421 | 41.412 | -0.009 | 0.5 |
-| 2 | pi | insertion phase, bypass (deg) | -1.032 | -1.029 | +0.003 | 1.0 |
-| 2 | pi | insertion phase, attenuate (deg) | -0.548 | -0.549 | -0.001 | 1.0 |
-| 4 | pi | bypass loss (dB) | 0.537 | 0.535 | -0.003 | 0.05 |
-| 4 | pi | step (dB) | 4.408 | 4.413 | +0.005 | 0.05 |
-| 4 | pi | input return loss, bypass (dB) | 24.057 | 24.093 | +0.036 | 0.5 |
-| 4 | pi | input return loss, attenuate (dB) | 37.293 | 37.230 | -0.063 | 0.5 |
-| 4 | pi | output return loss, bypass (dB) | 24.057 | 24.087 | +0.030 | 0.5 |
-| 4 | pi | output return loss, attenuate (dB) | 37.146 | 37.086 | -0.060 | 0.5 |
-| 4 | pi | insertion phase, bypass (deg) | -1.715 | -1.711 | +0.005 | 1.0 |
-| 4 | pi | insertion phase, attenuate (deg) | -0.871 | -0.874 | -0.003 | 1.0 |
-| 8 | pi | bypass loss (dB) | 0.424 | 0.421 | -0.003 | 0.05 |
-| 8 | pi | step (dB) | 8.512 | 8.518 | +0.006 | 0.05 |
-| 8 | pi | input return loss, bypass (dB) | 25.667 | 25.704 | +0.037 | 0.5 |
-| 8 | pi | input return loss, attenuate (dB) | 33.912 | 33.822 | -0.090 | 0.5 |
-| 8 | pi | output return loss, bypass (dB) | 25.667 | 25.697 | +0.030 | 0.5 |
-| 8 | pi | output return loss, attenuate (dB) | 33.822 | 33.734 | -0.088 | 0.5 |
-| 8 | pi | insertion phase, bypass (deg) | -1.731 | -1.727 | +0.004 | 1.0 |
-| 8 | pi | insertion phase, attenuate (deg) | -0.667 | -0.672 | -0.006 | 1.0 |
-| 16 | pi | bypass loss (dB) | 0.319 | 0.317 | -0.002 | 0.05 |
-| 16 | pi | step (dB) | 16.725 | 16.734 | +0.009 | 0.05 |
-| 16 | pi | input return loss, bypass (dB) | 25.586 | 25.603 | +0.017 | 0.5 |
-| 16 | pi | input return loss, attenuate (dB) | 28.653 | 28.573 | -0.080 | 0.5 |
-| 16 | pi | output return loss, bypass (dB) | 25.586 | 25.596 | +0.010 | 0.5 |
-| 16 | pi | output return loss, attenuate (dB) | 28.605 | 28.526 | -0.079 | 0.5 |
-| 16 | pi | insertion phase, bypass (deg) | -2.609 | -2.605 | +0.004 | 1.0 |
-| 16 | pi | insertion phase, attenuate (deg) | 0.454 | 0.445 | -0.009 | 1.0 |
+| 2 | pi | bypass loss (dB) | 0.951 | 0.949 | -0.002 | 0.05 |
+| 2 | pi | step (dB) | 2.201 | 2.206 | +0.005 | 0.05 |
+| 2 | pi | input return loss, bypass (dB) | 19.776 | 19.796 | +0.020 | 0.5 |
+| 2 | pi | input return loss, attenuate (dB) | 40.517 | 40.382 | -0.135 | 0.5 |
+| 2 | pi | output return loss, bypass (dB) | 19.776 | 19.794 | +0.018 | 0.5 |
+| 2 | pi | output return loss, attenuate (dB) | 40.382 | 40.251 | -0.131 | 0.5 |
+| 2 | pi | insertion phase, bypass (deg) | -0.868 | -0.865 | +0.003 | 1.0 |
+| 2 | pi | insertion phase, attenuate (deg) | -0.503 | -0.505 | -0.002 | 1.0 |
+| 4 | pi | bypass loss (dB) | 0.862 | 0.858 | -0.004 | 0.05 |
+| 4 | pi | step (dB) | 4.214 | 4.220 | +0.006 | 0.05 |
+| 4 | pi | input return loss, bypass (dB) | 20.577 | 20.612 | +0.035 | 0.5 |
+| 4 | pi | input return loss, attenuate (dB) | 38.950 | 38.834 | -0.116 | 0.5 |
+| 4 | pi | output return loss, bypass (dB) | 20.577 | 20.609 | +0.033 | 0.5 |
+| 4 | pi | output return loss, attenuate (dB) | 38.819 | 38.706 | -0.113 | 0.5 |
+| 4 | pi | insertion phase, bypass (deg) | -1.048 | -1.042 | +0.006 | 1.0 |
+| 4 | pi | insertion phase, attenuate (deg) | -0.553 | -0.556 | -0.004 | 1.0 |
+| 8 | pi | bypass loss (dB) | 0.423 | 0.421 | -0.003 | 0.05 |
+| 8 | pi | step (dB) | 8.290 | 8.296 | +0.006 | 0.05 |
+| 8 | pi | input return loss, bypass (dB) | 25.565 | 25.601 | +0.035 | 0.5 |
+| 8 | pi | input return loss, attenuate (dB) | 33.877 | 33.793 | -0.084 | 0.5 |
+| 8 | pi | output return loss, bypass (dB) | 25.565 | 25.594 | +0.028 | 0.5 |
+| 8 | pi | output return loss, attenuate (dB) | 33.784 | 33.702 | -0.082 | 0.5 |
+| 8 | pi | insertion phase, bypass (deg) | -1.816 | -1.812 | +0.004 | 1.0 |
+| 8 | pi | insertion phase, attenuate (deg) | -0.762 | -0.767 | -0.005 | 1.0 |
+| 16 | pi | bypass loss (dB) | 0.308 | 0.306 | -0.002 | 0.05 |
+| 16 | pi | step (dB) | 16.629 | 16.636 | +0.007 | 0.05 |
+| 16 | pi | input return loss, bypass (dB) | 25.449 | 25.460 | +0.012 | 0.5 |
+| 16 | pi | input return loss, attenuate (dB) | 28.182 | 28.120 | -0.061 | 0.5 |
+| 16 | pi | output return loss, bypass (dB) | 25.449 | 25.453 | +0.005 | 0.5 |
+| 16 | pi | output return loss, attenuate (dB) | 28.136 | 28.076 | -0.060 | 0.5 |
+| 16 | pi | insertion phase, bypass (deg) | -2.842 | -2.839 | +0.003 | 1.0 |
+| 16 | pi | insertion phase, attenuate (deg) | 0.717 | 0.710 | -0.007 | 1.0 |
 
 | Kind | Tolerance | Worst difference | Bit (dB) | Figure |
 | --- | --- | --- | --- | --- |
-| bypass loss | 0.05 dB | -0.003 dB | 4 | bypass loss (dB) |
-| step | 0.05 dB | +0.009 dB | 16 | step (dB) |
-| return loss | 0.5 dB | -0.090 dB | 8 | input return loss, attenuate (dB) |
-| phase | 1.0 deg | -0.009 deg | 16 | insertion phase, attenuate (deg) |
+| bypass loss | 0.05 dB | -0.004 dB | 4 | bypass loss (dB) |
+| step | 0.05 dB | +0.007 dB | 16 | step (dB) |
+| return loss | 0.5 dB | -0.135 dB | 2 | input return loss, attenuate (dB) |
+| phase | 1.0 deg | -0.007 deg | 16 | insertion phase, attenuate (deg) |
 
 Every held figure is within its tolerance.
 
@@ -75,38 +75,38 @@ These figures are listed for reference and are not held.
 | 1 | output return loss, attenuate (dB) | 48.470 | 48.383 | 36.664 | 36.667 |
 | 1 | insertion phase, bypass (deg) | -0.314 | -0.313 | -1.501 | -1.499 |
 | 1 | insertion phase, attenuate (deg) | -0.201 | -0.201 | -0.968 | -0.969 |
-| 2 | bypass loss (dB) | 0.664 | 0.662 | 0.680 | 0.678 |
-| 2 | step (dB) | 2.087 | 2.090 | 2.075 | 2.078 |
-| 2 | input return loss, bypass (dB) | 22.775 | 22.804 | 22.440 | 22.466 |
-| 2 | input return loss, attenuate (dB) | 47.304 | 47.220 | 37.796 | 37.803 |
-| 2 | output return loss, bypass (dB) | 22.775 | 22.803 | 22.440 | 22.458 |
-| 2 | output return loss, attenuate (dB) | 47.227 | 47.145 | 37.591 | 37.598 |
-| 2 | insertion phase, bypass (deg) | -0.352 | -0.351 | -1.695 | -1.689 |
-| 2 | insertion phase, attenuate (deg) | -0.187 | -0.187 | -0.902 | -0.903 |
-| 4 | bypass loss (dB) | 0.530 | 0.527 | 0.551 | 0.549 |
-| 4 | step (dB) | 4.414 | 4.420 | 4.396 | 4.401 |
-| 4 | input return loss, bypass (dB) | 24.742 | 24.786 | 22.945 | 22.970 |
-| 4 | input return loss, attenuate (dB) | 41.384 | 41.221 | 33.839 | 33.811 |
-| 4 | output return loss, bypass (dB) | 24.742 | 24.786 | 22.945 | 22.958 |
-| 4 | output return loss, attenuate (dB) | 41.341 | 41.180 | 33.657 | 33.630 |
-| 4 | insertion phase, bypass (deg) | -0.578 | -0.577 | -2.843 | -2.835 |
-| 4 | insertion phase, attenuate (deg) | -0.295 | -0.296 | -1.448 | -1.453 |
-| 8 | bypass loss (dB) | 0.418 | 0.415 | 0.435 | 0.433 |
-| 8 | step (dB) | 8.517 | 8.523 | 8.502 | 8.508 |
-| 8 | input return loss, bypass (dB) | 26.854 | 26.905 | 23.977 | 23.998 |
-| 8 | input return loss, attenuate (dB) | 35.458 | 35.331 | 31.878 | 31.820 |
-| 8 | output return loss, bypass (dB) | 26.854 | 26.904 | 23.977 | 23.985 |
-| 8 | output return loss, attenuate (dB) | 35.443 | 35.317 | 31.723 | 31.667 |
-| 8 | insertion phase, bypass (deg) | -0.583 | -0.582 | -2.874 | -2.867 |
-| 8 | insertion phase, attenuate (deg) | -0.229 | -0.231 | -1.108 | -1.117 |
-| 16 | bypass loss (dB) | 0.308 | 0.306 | 0.339 | 0.337 |
-| 16 | step (dB) | 16.741 | 16.749 | 16.695 | 16.704 |
-| 16 | input return loss, bypass (dB) | 29.314 | 29.363 | 22.276 | 22.280 |
-| 16 | input return loss, attenuate (dB) | 29.795 | 29.695 | 27.005 | 26.947 |
-| 16 | output return loss, bypass (dB) | 29.314 | 29.361 | 22.276 | 22.271 |
-| 16 | output return loss, attenuate (dB) | 29.788 | 29.688 | 26.915 | 26.858 |
-| 16 | insertion phase, bypass (deg) | -0.878 | -0.877 | -4.335 | -4.329 |
-| 16 | insertion phase, attenuate (deg) | 0.134 | 0.131 | 0.759 | 0.745 |
+| 2 | bypass loss (dB) | 0.946 | 0.943 | 0.957 | 0.955 |
+| 2 | step (dB) | 2.204 | 2.209 | 2.197 | 2.202 |
+| 2 | input return loss, bypass (dB) | 19.794 | 19.814 | 19.711 | 19.731 |
+| 2 | input return loss, attenuate (dB) | 43.152 | 42.905 | 37.845 | 37.770 |
+| 2 | output return loss, bypass (dB) | 19.794 | 19.813 | 19.711 | 19.727 |
+| 2 | output return loss, attenuate (dB) | 43.123 | 42.878 | 37.646 | 37.575 |
+| 2 | insertion phase, bypass (deg) | -0.298 | -0.297 | -1.422 | -1.417 |
+| 2 | insertion phase, attenuate (deg) | -0.173 | -0.173 | -0.826 | -0.830 |
+| 4 | bypass loss (dB) | 0.856 | 0.853 | 0.869 | 0.865 |
+| 4 | step (dB) | 4.217 | 4.224 | 4.209 | 4.215 |
+| 4 | input return loss, bypass (dB) | 20.636 | 20.672 | 20.434 | 20.468 |
+| 4 | input return loss, attenuate (dB) | 40.724 | 40.552 | 36.815 | 36.741 |
+| 4 | output return loss, bypass (dB) | 20.636 | 20.672 | 20.434 | 20.461 |
+| 4 | output return loss, attenuate (dB) | 40.701 | 40.531 | 36.597 | 36.527 |
+| 4 | insertion phase, bypass (deg) | -0.357 | -0.355 | -1.723 | -1.713 |
+| 4 | insertion phase, attenuate (deg) | -0.189 | -0.190 | -0.909 | -0.915 |
+| 8 | bypass loss (dB) | 0.417 | 0.414 | 0.436 | 0.433 |
+| 8 | step (dB) | 8.295 | 8.302 | 8.279 | 8.286 |
+| 8 | input return loss, bypass (dB) | 26.858 | 26.909 | 23.769 | 23.788 |
+| 8 | input return loss, attenuate (dB) | 35.609 | 35.486 | 31.685 | 31.634 |
+| 8 | output return loss, bypass (dB) | 26.858 | 26.908 | 23.769 | 23.776 |
+| 8 | output return loss, attenuate (dB) | 35.594 | 35.471 | 31.531 | 31.481 |
+| 8 | insertion phase, bypass (deg) | -0.612 | -0.610 | -3.016 | -3.009 |
+| 8 | insertion phase, attenuate (deg) | -0.261 | -0.262 | -1.267 | -1.275 |
+| 16 | bypass loss (dB) | 0.295 | 0.293 | 0.333 | 0.331 |
+| 16 | step (dB) | 16.648 | 16.655 | 16.588 | 16.596 |
+| 16 | input return loss, bypass (dB) | 30.236 | 30.282 | 21.785 | 21.787 |
+| 16 | input return loss, attenuate (dB) | 29.323 | 29.245 | 26.542 | 26.499 |
+| 16 | output return loss, bypass (dB) | 30.236 | 30.280 | 21.785 | 21.779 |
+| 16 | output return loss, attenuate (dB) | 29.316 | 29.238 | 26.457 | 26.414 |
+| 16 | insertion phase, bypass (deg) | -0.972 | -0.970 | -4.715 | -4.710 |
+| 16 | insertion phase, attenuate (deg) | 0.179 | 0.177 | 1.213 | 1.201 |
 
 ## Decks
 

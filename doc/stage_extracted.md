@@ -15,30 +15,30 @@ Each difference is the extracted stage less the tool. At 1.5 and 2.5 GHz a diffe
 | 1 | input return loss, attenuate (dB) | 39.271 | 39.995 | +0.724 |
 | 1 | output return loss, bypass (dB) | 22.081 | 22.256 | +0.175 |
 | 1 | output return loss, attenuate (dB) | 39.252 | 40.117 | +0.865 |
-| 2 | bypass loss (dB) | 0.786 | 0.772 | -0.014 |
-| 2 | step (dB) | 2.055 | 2.054 | -0.001 |
-| 2 | input return loss, bypass (dB) | 21.339 | 21.485 | +0.146 |
-| 2 | input return loss, attenuate (dB) | 39.496 | 38.785 | -0.711 |
-| 2 | output return loss, bypass (dB) | 21.339 | 21.482 | +0.143 |
-| 2 | output return loss, attenuate (dB) | 39.470 | 38.683 | -0.786 |
-| 4 | bypass loss (dB) | 0.657 | 0.641 | -0.016 |
-| 4 | step (dB) | 4.338 | 4.354 | +0.016 |
-| 4 | input return loss, bypass (dB) | 22.861 | 23.065 | +0.203 |
-| 4 | input return loss, attenuate (dB) | 38.194 | 38.001 | -0.193 |
-| 4 | output return loss, bypass (dB) | 22.861 | 23.067 | +0.206 |
-| 4 | output return loss, attenuate (dB) | 38.159 | 38.106 | -0.053 |
-| 8 | bypass loss (dB) | 0.540 | 0.524 | -0.017 |
-| 8 | step (dB) | 8.358 | 8.367 | +0.010 |
-| 8 | input return loss, bypass (dB) | 24.543 | 24.810 | +0.267 |
-| 8 | input return loss, attenuate (dB) | 38.871 | 38.783 | -0.088 |
-| 8 | output return loss, bypass (dB) | 24.543 | 24.811 | +0.268 |
-| 8 | output return loss, attenuate (dB) | 38.815 | 38.858 | +0.042 |
-| 16 | bypass loss (dB) | 0.421 | 0.403 | -0.018 |
-| 16 | step (dB) | 16.275 | 16.215 | -0.060 |
-| 16 | input return loss, bypass (dB) | 26.456 | 26.771 | +0.315 |
-| 16 | input return loss, attenuate (dB) | 38.228 | 38.587 | +0.358 |
-| 16 | output return loss, bypass (dB) | 26.456 | 26.770 | +0.314 |
-| 16 | output return loss, attenuate (dB) | 38.145 | 38.597 | +0.452 |
+| 2 | bypass loss (dB) | 1.073 | 1.083 | +0.009 |
+| 2 | step (dB) | 2.132 | 2.135 | +0.002 |
+| 2 | input return loss, bypass (dB) | 18.744 | 18.667 | -0.077 |
+| 2 | input return loss, attenuate (dB) | 39.423 | 38.572 | -0.851 |
+| 2 | output return loss, bypass (dB) | 18.744 | 18.666 | -0.078 |
+| 2 | output return loss, attenuate (dB) | 39.398 | 38.474 | -0.924 |
+| 4 | bypass loss (dB) | 1.002 | 1.001 | -0.001 |
+| 4 | step (dB) | 4.115 | 4.131 | +0.016 |
+| 4 | input return loss, bypass (dB) | 19.322 | 19.323 | +0.002 |
+| 4 | input return loss, attenuate (dB) | 39.600 | 40.563 | +0.963 |
+| 4 | output return loss, bypass (dB) | 19.322 | 19.324 | +0.003 |
+| 4 | output return loss, attenuate (dB) | 39.565 | 40.679 | +1.114 |
+| 8 | bypass loss (dB) | 0.539 | 0.521 | -0.018 |
+| 8 | step (dB) | 8.140 | 8.125 | -0.016 |
+| 8 | input return loss, bypass (dB) | 24.549 | 24.812 | +0.263 |
+| 8 | input return loss, attenuate (dB) | 38.972 | 39.024 | +0.052 |
+| 8 | output return loss, bypass (dB) | 24.549 | 24.813 | +0.264 |
+| 8 | output return loss, attenuate (dB) | 38.914 | 39.058 | +0.144 |
+| 16 | bypass loss (dB) | 0.405 | 0.385 | -0.019 |
+| 16 | step (dB) | 16.172 | 16.120 | -0.053 |
+| 16 | input return loss, bypass (dB) | 27.128 | 27.466 | +0.338 |
+| 16 | input return loss, attenuate (dB) | 39.078 | 39.140 | +0.062 |
+| 16 | output return loss, bypass (dB) | 27.128 | 27.459 | +0.331 |
+| 16 | output return loss, attenuate (dB) | 38.971 | 38.858 | -0.113 |
 
 ## 1.5 GHz
 
@@ -50,30 +50,30 @@ Each difference is the extracted stage less the tool. At 1.5 and 2.5 GHz a diffe
 | 1 | input return loss, attenuate (dB) | 34.841 | 35.194 | +0.352 |
 | 1 | output return loss, bypass (dB) | 21.841 | 22.038 | +0.197 |
 | 1 | output return loss, attenuate (dB) | 34.782 | 35.564 | +0.782 |
-| 2 | bypass loss (dB) | 0.797 | 0.783 | -0.014 |
-| 2 | step (dB) | 2.046 | 2.045 | -0.001 |
-| 2 | input return loss, bypass (dB) | 21.083 | 21.249 | +0.167 |
-| 2 | input return loss, attenuate (dB) | 35.490 | 35.586 | +0.097 |
-| 2 | output return loss, bypass (dB) | 21.083 | 21.229 | +0.146 |
-| 2 | output return loss, attenuate (dB) | 35.398 | 35.172 | -0.226 |
-| 4 | bypass loss (dB) | 0.669 | 0.652 | -0.017 |
-| 4 | step (dB) | 4.328 | 4.346 | +0.018 |
-| 4 | input return loss, bypass (dB) | 22.009 | 22.263 | +0.254 |
-| 4 | input return loss, attenuate (dB) | 33.641 | 33.323 | -0.318 |
-| 4 | output return loss, bypass (dB) | 22.009 | 22.281 | +0.272 |
-| 4 | output return loss, attenuate (dB) | 33.532 | 33.658 | +0.126 |
-| 8 | bypass loss (dB) | 0.552 | 0.536 | -0.017 |
-| 8 | step (dB) | 8.347 | 8.357 | +0.010 |
-| 8 | input return loss, bypass (dB) | 23.098 | 23.379 | +0.281 |
-| 8 | input return loss, attenuate (dB) | 33.459 | 33.281 | -0.178 |
-| 8 | output return loss, bypass (dB) | 23.098 | 23.385 | +0.287 |
-| 8 | output return loss, attenuate (dB) | 33.317 | 33.476 | +0.159 |
-| 16 | bypass loss (dB) | 0.441 | 0.424 | -0.017 |
-| 16 | step (dB) | 16.227 | 16.163 | -0.064 |
-| 16 | input return loss, bypass (dB) | 22.812 | 22.971 | +0.159 |
-| 16 | input return loss, attenuate (dB) | 30.328 | 29.968 | -0.360 |
-| 16 | output return loss, bypass (dB) | 22.812 | 22.965 | +0.153 |
-| 16 | output return loss, attenuate (dB) | 30.207 | 29.983 | -0.224 |
+| 2 | bypass loss (dB) | 1.080 | 1.088 | +0.009 |
+| 2 | step (dB) | 2.128 | 2.131 | +0.003 |
+| 2 | input return loss, bypass (dB) | 18.661 | 18.592 | -0.068 |
+| 2 | input return loss, attenuate (dB) | 35.927 | 35.751 | -0.176 |
+| 2 | output return loss, bypass (dB) | 18.661 | 18.581 | -0.079 |
+| 2 | output return loss, attenuate (dB) | 35.826 | 35.316 | -0.510 |
+| 4 | bypass loss (dB) | 1.010 | 1.009 | -0.001 |
+| 4 | step (dB) | 4.109 | 4.126 | +0.016 |
+| 4 | input return loss, bypass (dB) | 19.167 | 19.164 | -0.003 |
+| 4 | input return loss, attenuate (dB) | 36.057 | 36.229 | +0.172 |
+| 4 | output return loss, bypass (dB) | 19.167 | 19.172 | +0.005 |
+| 4 | output return loss, attenuate (dB) | 35.921 | 36.616 | +0.695 |
+| 8 | bypass loss (dB) | 0.552 | 0.534 | -0.017 |
+| 8 | step (dB) | 8.129 | 8.114 | -0.016 |
+| 8 | input return loss, bypass (dB) | 23.019 | 23.183 | +0.164 |
+| 8 | input return loss, attenuate (dB) | 33.300 | 32.875 | -0.425 |
+| 8 | output return loss, bypass (dB) | 23.019 | 23.185 | +0.166 |
+| 8 | output return loss, attenuate (dB) | 33.160 | 32.956 | -0.203 |
+| 16 | bypass loss (dB) | 0.430 | 0.412 | -0.018 |
+| 16 | step (dB) | 16.112 | 16.056 | -0.056 |
+| 16 | input return loss, bypass (dB) | 22.594 | 22.732 | +0.138 |
+| 16 | input return loss, attenuate (dB) | 30.057 | 29.781 | -0.277 |
+| 16 | output return loss, bypass (dB) | 22.594 | 22.711 | +0.117 |
+| 16 | output return loss, attenuate (dB) | 29.939 | 29.491 | -0.448 |
 
 ## 2.5 GHz
 
@@ -85,29 +85,29 @@ Each difference is the extracted stage less the tool. At 1.5 and 2.5 GHz a diffe
 | 1 | input return loss, attenuate (dB) | 31.293 | 31.530 | +0.237 |
 | 1 | output return loss, bypass (dB) | 21.372 | 21.614 | +0.241 |
 | 1 | output return loss, attenuate (dB) | 31.221 | 31.973 | +0.752 |
-| 2 | bypass loss (dB) | 0.815 | 0.801 | -0.014 |
-| 2 | step (dB) | 2.031 | 2.030 | -0.001 |
-| 2 | input return loss, bypass (dB) | 20.594 | 20.802 | +0.208 |
-| 2 | input return loss, attenuate (dB) | 32.082 | 32.503 | +0.421 |
-| 2 | output return loss, bypass (dB) | 20.594 | 20.751 | +0.157 |
-| 2 | output return loss, attenuate (dB) | 31.968 | 31.951 | -0.017 |
-| 4 | bypass loss (dB) | 0.693 | 0.673 | -0.020 |
-| 4 | step (dB) | 4.309 | 4.330 | +0.021 |
-| 4 | input return loss, bypass (dB) | 20.690 | 21.009 | +0.318 |
-| 4 | input return loss, attenuate (dB) | 30.031 | 29.675 | -0.356 |
-| 4 | output return loss, bypass (dB) | 20.690 | 21.045 | +0.355 |
-| 4 | output return loss, attenuate (dB) | 29.900 | 30.079 | +0.179 |
-| 8 | bypass loss (dB) | 0.575 | 0.558 | -0.017 |
-| 8 | step (dB) | 8.326 | 8.336 | +0.010 |
-| 8 | input return loss, bypass (dB) | 21.160 | 21.459 | +0.299 |
-| 8 | input return loss, attenuate (dB) | 29.615 | 29.416 | -0.199 |
-| 8 | output return loss, bypass (dB) | 21.160 | 21.469 | +0.309 |
-| 8 | output return loss, attenuate (dB) | 29.453 | 29.640 | +0.187 |
-| 16 | bypass loss (dB) | 0.481 | 0.465 | -0.016 |
-| 16 | step (dB) | 16.132 | 16.061 | -0.072 |
-| 16 | input return loss, bypass (dB) | 19.550 | 19.649 | +0.100 |
-| 16 | input return loss, attenuate (dB) | 26.063 | 25.625 | -0.437 |
-| 16 | output return loss, bypass (dB) | 19.550 | 19.642 | +0.093 |
-| 16 | output return loss, attenuate (dB) | 25.938 | 25.641 | -0.297 |
+| 2 | bypass loss (dB) | 1.090 | 1.097 | +0.008 |
+| 2 | step (dB) | 2.122 | 2.126 | +0.003 |
+| 2 | input return loss, bypass (dB) | 18.475 | 18.430 | -0.046 |
+| 2 | input return loss, attenuate (dB) | 32.715 | 32.851 | +0.136 |
+| 2 | output return loss, bypass (dB) | 18.475 | 18.400 | -0.075 |
+| 2 | output return loss, attenuate (dB) | 32.583 | 32.248 | -0.335 |
+| 4 | bypass loss (dB) | 1.023 | 1.023 | -0.001 |
+| 4 | step (dB) | 4.100 | 4.116 | +0.016 |
+| 4 | input return loss, bypass (dB) | 18.854 | 18.850 | -0.004 |
+| 4 | input return loss, attenuate (dB) | 32.823 | 32.703 | -0.120 |
+| 4 | output return loss, bypass (dB) | 18.854 | 18.870 | +0.015 |
+| 4 | output return loss, attenuate (dB) | 32.645 | 33.182 | +0.537 |
+| 8 | bypass loss (dB) | 0.576 | 0.560 | -0.016 |
+| 8 | step (dB) | 8.108 | 8.092 | -0.016 |
+| 8 | input return loss, bypass (dB) | 21.006 | 21.089 | +0.083 |
+| 8 | input return loss, attenuate (dB) | 29.396 | 28.874 | -0.522 |
+| 8 | output return loss, bypass (dB) | 21.006 | 21.093 | +0.087 |
+| 8 | output return loss, attenuate (dB) | 29.239 | 28.965 | -0.274 |
+| 16 | bypass loss (dB) | 0.480 | 0.464 | -0.017 |
+| 16 | step (dB) | 15.991 | 15.930 | -0.062 |
+| 16 | input return loss, bypass (dB) | 19.028 | 19.110 | +0.082 |
+| 16 | input return loss, attenuate (dB) | 25.676 | 25.371 | -0.304 |
+| 16 | output return loss, bypass (dB) | 19.028 | 19.084 | +0.056 |
+| 16 | output return loss, attenuate (dB) | 25.556 | 25.082 | -0.474 |
 
 Every held difference is within its limit.
