@@ -221,7 +221,7 @@ build/sizing/sizing.md: build/prediction/prediction.tsv build/prediction/predict
 	cat build/sizing/choice.md build/prediction/prediction.md $(BEFORE_REFIT) build/prediction/prediction_extracted.md \
 	  build/prediction/block_model.md build/prediction/block.md > $@
 
-build/sparam_agreement/spec/sparam/typical/sparam_code_0.txt:
+build/sparam_agreement/spec/sparam/typical/sparam_code_0.txt: netlist/step_attenuator.spice benches/sparam.sp benches/sparam_figures.py benches/ac_ports.sp
 	$(MAKE) --no-print-directory sparam-agreement
 
 build/prediction_benches/spec/values.csv: netlist/step_attenuator.spice benches/p1db.sp benches/settle.sp benches/settle_figures.py benches/supply.sp

@@ -51,7 +51,7 @@ The findings R1 to R7 came from a study of the gomatt architecture before any de
      - Every shunt arm returns through one vss, so an inductance shared by input and output adds straight to Z21 in code 31. The ideal cascade has Z21 = 100/(K - 1/K) = 2.82 ohm at 31 dB. At 2.5 GHz, 0.1 nH adds j1.57 ohm, so \|Z21\| = 3.23 ohm and code 31 loses 1.17 dB. 0.2 nH gives 3.5 dB.
      - high
      - The block's VSS is a solid plane between ground pins at both ends, and the common return inductance from the shunt arms to the port grounds is held under 50 pH, which the datasheet states as the largest allowed. The crossing study adds the return inductance to the trunk sensitivity case and holds code 31 within 1.5 dB.
-     - ``benches/vss_return_study.sp`` on ideal pads (table below). The drawn plane's estimate is 41 pH at its worst arm (``doc/return_inductance.md``, ``make return-inductance``). The plane's resistance does the same as its inductance: a first plane of Metal1 to Metal3 without cuts left code 31 4.7 dB short on the extracted block, and the plane on every metal brought the extracted state error to 0.93 dB (``doc/layout.md``). The crossing study on the block is not run yet (pending row gomatt:study:crossings).
+     - ``benches/vss_return_study.sp`` on ideal pads (table below). The drawn plane's estimate is 43 pH at its worst arm (``doc/return_inductance.md``, ``make return-inductance``). The plane's resistance does the same as its inductance: a first plane of Metal1 to Metal3 without cuts left code 31 4.7 dB short on the extracted block, and the plane on every metal brought the extracted state error to 1.12 dB at its worst corner in the present sizing (``doc/layout.md``). The crossing study on the block is not run yet (pending row gomatt:study:crossings).
 
 Return inductance study
 -----------------------

@@ -10,11 +10,11 @@ From rf_in to rf_out the block holds an inductor room, a column, the five stages
 | --- | --- | --- |
 | inductor room | 230 | a 170 um port spiral with 30 um clear on both sides, left for the port inductors; until then the TopMetal1 trunk runs straight across it to the port |
 | column | 16 | a ground pin on the plane and, on the rf_in side, the bleed resistor and the decoder's vss riser |
-| stages | 359 in this sizing | stage_2db, stage_8db, stage_16db, stage_4db, stage_1db |
+| stages | about 350 | the five stages in the tool's line order (doc/sizing.md) |
 | column | 16 | a ground pin on the plane |
 | inductor room | 230 | as on the rf_in side |
 
-The block is 850.9 um by 173.2 um, 0.147 mm2 (signoff's area figure).
+In the sizing of `doc/sizing.md` the block is 862.0 um by 156.0 um, 0.134 mm2 (signoff's area figure in its last run).
 
 Up the block sit the vss plane, the stages, the control lanes and the decoder row. The trunk is 6 um of TopMetal1, the stages' own trunk metal. TopMetal2 is used only in the vss plane, under the stage row, so the rooms stay free for the port inductors of the next issues.
 
@@ -31,11 +31,11 @@ Up the block sit the vss plane, the stages, the control lanes and the decoder ro
 
 ## vss plane
 
-Every shunt arm returns through its stage's vss strap into one plane under the stage row, and the plane reaches both ground pins. Its resistance is shared by every arm on the way to the pins, so it adds straight to Z21 in code 31, where the ideal cascade has only 2.8 ohm. A first plane of Metal1 to Metal3 without cuts left code 31 at 27.0 dB at typical on the extracted block, 4.7 dB short, and shorting every vss piece of the same extracted netlist brought it back to 31.9 dB. The plane is therefore every metal from Metal1 to TopMetal2, where TopMetal1 and TopMetal2 carry most of the current.
+Every shunt arm returns through its stage's vss strap into one plane under the stage row, and the plane reaches both ground pins. Its resistance is shared by every arm on the way to the pins, so it adds straight to Z21 in code 31, where the ideal cascade has only 2.8 ohm. A first plane of Metal1 to Metal3 without cuts left code 31 at 27.0 dB at typical on the extracted block, 4.7 dB short, and shorting every vss piece of the same extracted netlist brought it back to 31.9 dB. The plane is therefore every metal from Metal1 to TopMetal2, where TopMetal1 and TopMetal2 carry most of the current. On that plane the shared return left by the extraction is about 0.05 ohm, which the tool carries as vss_return_ohm, and the extracted block's state error is 1.12 dB at its worst corner (signoff run).
 
 No metal may be wider than 30 um without slits (Slt.c), so the plane is three bands of 24 um with 3 um slits between them, joined across the slits by 10 um bars about every 50 um. Under the shorter stages, 10 um bars of Metal1 to Metal3 with 3 um slits carry the plane up to the stage's strap. The layers are joined by 3 um patches of cuts from Metal1 to TopMetal2, every 10 um along the top band under the stages and in a field under each ground pin. With a cut array over the whole plane Magic's resistance extraction of the block ran for over 15 minutes without finishing, and with the patches it takes about 12 s.
 
-The common return inductance from each arm to the two ground pins is estimated in `doc/return_inductance.md` (`make return-inductance`). The greatest is 41.0 pH, at the rf_in-side arm of the 16 dB stage, against the 50 pH of design review case S1. The estimate uses the partial self-inductance of a flat bar as wide as the plane and leaves out mutual inductance and the slits, and Magic's extraction holds no inductance, so no bench sees it. The crossing study that puts it into the block's simulation is still a pending row.
+The common return inductance from each arm to the two ground pins is estimated in `doc/return_inductance.md` (`make return-inductance`). The greatest is 42.9 pH, at the rf_in-side arm of the 16 dB stage, against the 50 pH of design review case S1. The estimate uses the partial self-inductance of a flat bar as wide as the plane and leaves out mutual inductance and the slits, and Magic's extraction holds no inductance, so no bench sees it. The crossing study that puts it into the block's simulation is still a pending row.
 
 The ground pins sit at the two ends of the stage row rather than at the ports, because the rooms for the port inductors lie between them. With the pins at the block's ends, across the rooms, the same estimate gives about 85 pH for a 200 um plane, so no plane of a sensible height meets S1 there.
 
