@@ -36,33 +36,39 @@ BASES = {
 }
 
 
-def read_prediction(path):
-    """The table of `gomatt predict`: one row a tag and code."""
+def tagged_rows(path, columns, key, keys):
+    """Rows of a tab table of a tag, a whole-number key and finite numbers, with a header of the given columns."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
     except FileNotFoundError:
         raise BadData(f"{path} is missing")
     rows = [line for line in lines if line and not line.startswith("#")]
-    if not rows or rows[0].split("\t") != list(COLUMNS):
-        raise BadData(f"{path}: no header {' '.join(COLUMNS)}")
-    table = {}
+    if not rows or rows[0].split("\t") != list(columns):
+        raise BadData(f"{path}: no header {' '.join(columns)}")
     for number, line in enumerate(rows[1:], start=2):
         fields = line.split("\t")
-        if len(fields) != len(COLUMNS):
-            raise BadData(f"{path}: row {number} has {len(fields)} fields, not {len(COLUMNS)}")
-        tag, code = fields[0], fields[1]
-        if tag not in TAGS or not code.isdigit() or int(code) not in CODES:
-            raise BadData(f"{path}: row {number} names tag {tag} and code {code}")
+        if len(fields) != len(columns):
+            raise BadData(f"{path}: row {number} has {len(fields)} fields, not {len(columns)}")
+        tag, name = fields[0], fields[1]
+        if tag not in TAGS or not name.isdigit() or int(name) not in keys:
+            raise BadData(f"{path}: row {number} names tag {tag} and {key} {name}")
         try:
             values = [float(field) for field in fields[2:]]
         except ValueError:
             raise BadData(f"{path}: row {number} holds a field that is not a number")
         if not all(math.isfinite(value) for value in values):
             raise BadData(f"{path}: row {number} holds a value that is not finite")
-        if (tag, int(code)) in table:
+        yield number, tag, int(name), values
+
+
+def read_prediction(path):
+    """The table of `gomatt predict`: one row a tag and code."""
+    table = {}
+    for number, tag, code, values in tagged_rows(path, COLUMNS, "code", CODES):
+        if (tag, code) in table:
             raise BadData(f"{path}: tag {tag} code {code} is given twice")
-        table[(tag, int(code))] = dict(zip(COLUMNS[2:], values))
+        table[(tag, code)] = dict(zip(COLUMNS[2:], values))
     missing = [(tag, code) for tag in TAGS for code in CODES if (tag, code) not in table]
     if missing:
         raise BadData(f"{path}: no row for tag {missing[0][0]} code {missing[0][1]}")
@@ -174,31 +180,11 @@ def report(rows, misses, run, basis="schematic", title=None, header=None):
 
 def read_stage_losses(path):
     """The table of checks/stage_losses.tcl: each stage's bypass loss, extracted and in the tool, at each tag."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise BadData(f"{path} is missing")
-    rows = [line for line in lines if line and not line.startswith("#")]
-    if not rows or rows[0].split("\t") != list(STAGE_COLUMNS):
-        raise BadData(f"{path}: no header {' '.join(STAGE_COLUMNS)}")
     losses = {tag: {} for tag in TAGS}
-    for number, line in enumerate(rows[1:], start=2):
-        fields = line.split("\t")
-        if len(fields) != len(STAGE_COLUMNS):
-            raise BadData(f"{path}: row {number} has {len(fields)} fields, not {len(STAGE_COLUMNS)}")
-        tag, bit = fields[0], fields[1]
-        if tag not in TAGS or not bit.isdigit() or int(bit) not in BITS_DB:
-            raise BadData(f"{path}: row {number} names tag {tag} and bit {bit}")
-        try:
-            values = [float(field) for field in fields[2:]]
-        except ValueError:
-            raise BadData(f"{path}: row {number} holds a field that is not a number")
-        if not all(math.isfinite(value) for value in values):
-            raise BadData(f"{path}: row {number} holds a value that is not finite")
-        if int(bit) in losses[tag]:
+    for number, tag, bit, values in tagged_rows(path, STAGE_COLUMNS, "bit", BITS_DB):
+        if bit in losses[tag]:
             raise BadData(f"{path}: tag {tag} bit {bit} is given twice")
-        losses[tag][int(bit)] = values
+        losses[tag][bit] = values
     for tag in TAGS:
         for bit in BITS_DB:
             if bit not in losses[tag]:
