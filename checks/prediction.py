@@ -25,13 +25,17 @@ BASES = {
         "intro": "The tool's typical prediction, with every layout factor at 1 and no extraction allowance, "
                  "beside the sparam bench on the schematic netlist at typical ({run}), at 0.5, 1.5 and 2.5 GHz.",
         "bench": "schematic",
+        "digits": 3,
     },
     "extracted": {
         "title": "Prediction against the extracted block",
         "intro": "The tool's typical prediction of the drawn block, with the design's layout factors, stage and "
                  "pad wiring, extraction allowance and vss return, beside the sparam bench on the block extracted "
-                 "with parasitics \"rc\" at typical ({run}), at 0.5, 1.5 and 2.5 GHz.",
+                 "with parasitics \"rc\" at typical ({run}), at 0.5, 1.5 and 2.5 GHz. Two builds of the same "
+                 "layout gave extracted netlists whose S parameters differ by up to 1e-5, so the figures of the "
+                 "extracted block are given to 0.01 dB and 0.01 degree.",
         "bench": "extracted",
+        "digits": 2,
     },
 }
 
@@ -161,8 +165,9 @@ def report(rows, misses, run, basis="schematic", title=None, header=None):
         far = worst(rows, figure)
         where = far["tag"].replace("g", ".") + " GHz" + (f", code {far['code']}" if far["code"] is not None else "")
         unit = units.get(figure, "dB")
-        lines.append(f"| {figure.replace('_', ' ')} | {tool:.3f} {unit} | {bench:.3f} {unit} | "
-                     f"{far['difference']:+.3f} {unit} | {where} | {far['limit']} {unit} |")
+        digits = words["digits"]
+        lines.append(f"| {figure.replace('_', ' ')} | {tool:.{digits}f} {unit} | {bench:.{digits}f} {unit} | "
+                     f"{far['difference']:+.{digits}f} {unit} | {where} | {far['limit']} {unit} |")
     lines.append("")
     if misses:
         lines.append(f"{len(misses)} held figures miss their limit:")
@@ -170,8 +175,8 @@ def report(rows, misses, run, basis="schematic", title=None, header=None):
         for row in misses:
             code = f" code {row['code']}" if row["code"] is not None else ""
             lines.append(f"- {row['figure'].replace('_', ' ')}{code} at {row['tag'].replace('g', '.')} GHz: "
-                         f"tool {row['tool']:.3f}, {words['bench']} {row['bench']:.3f}, "
-                         f"difference {row['difference']:+.3f} against {row['limit']}")
+                         f"tool {row['tool']:.{words['digits']}f}, {words['bench']} {row['bench']:.{words['digits']}f}, "
+                         f"difference {row['difference']:+.{words['digits']}f} against {row['limit']}")
     else:
         lines.append("Every held figure is within its limit.")
     lines.append("")
@@ -216,8 +221,8 @@ def share_report(rows, run):
              "| Frequency | Block, code 0 (dB) | Sum of the stages (dB) | Top cell's share (dB) | Tool's share (dB) |",
              "| --- | --- | --- | --- | --- |"]
     for row in rows:
-        lines.append(f"| {row['tag'].replace('g', '.')} GHz | {row['block']:.3f} | {row['stages']:.3f} | "
-                     f"{row['share']:+.3f} | {row['tool_share']:+.3f} |")
+        lines.append(f"| {row['tag'].replace('g', '.')} GHz | {row['block']:.2f} | {row['stages']:.2f} | "
+                     f"{row['share']:+.2f} | {row['tool_share']:+.2f} |")
     lines.append("")
     return "\n".join(lines)
 

@@ -176,7 +176,7 @@ def test_extracted_agrees(tmp_path):
     assert "## Prediction against the extracted block" in text
     assert "| Figure | Tool | Extracted | Worst difference | At | Limit |" in text
     row = next(line for line in text.splitlines() if line.startswith("| insertion loss |"))
-    assert row.startswith("| insertion loss | 2.000 dB | 2.000 dB |") and row.endswith("| 0.15 dB |")
+    assert row.startswith("| insertion loss | 2.00 dB | 2.00 dB |") and row.endswith("| 0.15 dB |")
     assert "Every held figure is within its limit." in text
     assert "## The top cell's share of the loss" in text
 
@@ -254,8 +254,8 @@ def test_top_share_hand_sum(tmp_path):
     assert [row["share"] for row in rows] == pytest.approx([-0.5, -0.55, -0.6], abs=1e-6)
     assert [row["tool_share"] for row in rows] == pytest.approx([-0.4, -0.45, -0.5], abs=1e-6)
     text = prediction.share_report(rows, "test run")
-    assert "| 0.5 GHz | 2.000 | 2.500 | -0.500 | -0.400 |" in text
-    assert "| 2.5 GHz | 2.000 | 2.600 | -0.600 | -0.500 |" in text
+    assert "| 0.5 GHz | 2.00 | 2.50 | -0.50 | -0.40 |" in text
+    assert "| 2.5 GHz | 2.00 | 2.60 | -0.60 | -0.50 |" in text
 
 
 def test_top_share_unequal_stages(tmp_path):

@@ -833,15 +833,15 @@ The tool's typical prediction of the drawn block, with the design's layout facto
 - state error code 31 at 2.5 GHz: tool 0.029, extracted -4.752, difference -4.781 against 0.2
 ## Prediction against the extracted block
 
-The tool's typical prediction of the drawn block, with the design's layout factors, stage and pad wiring, extraction allowance and vss return, beside the sparam bench on the block extracted with parasitics "rc" at typical (make prediction, the sparam bench by signoff sim at typical on the block extracted from build/gds/step_attenuator.gds), at 0.5, 1.5 and 2.5 GHz. Each figure is its worst over the three frequencies, and the state error of every code is held on its own.
+The tool's typical prediction of the drawn block, with the design's layout factors, stage and pad wiring, extraction allowance and vss return, beside the sparam bench on the block extracted with parasitics "rc" at typical (make prediction, the sparam bench by signoff sim at typical on the block extracted from build/gds/step_attenuator.gds), at 0.5, 1.5 and 2.5 GHz. Two builds of the same layout gave extracted netlists whose S parameters differ by up to 1e-5, so the figures of the extracted block are given to 0.01 dB and 0.01 degree. Each figure is its worst over the three frequencies, and the state error of every code is held on its own.
 
 | Figure | Tool | Extracted | Worst difference | At | Limit |
 | --- | --- | --- | --- | --- | --- |
-| insertion loss | 4.016 dB | 4.056 dB | +0.054 dB | 0.5 GHz | 0.15 dB |
-| input return loss | 9.423 dB | 9.321 dB | -0.120 dB | 0.5 GHz | 1.0 dB |
-| output return loss | 9.421 dB | 9.320 dB | -0.157 dB | 0.5 GHz | 1.0 dB |
-| state error | 0.816 dB | 0.865 dB | +0.057 dB | 2.5 GHz, code 15 | 0.2 dB |
-| phase spread | 21.039 deg | 21.458 deg | +0.420 deg | 2.5 GHz | 2.0 deg |
+| insertion loss | 4.02 dB | 4.06 dB | +0.05 dB | 0.5 GHz | 0.15 dB |
+| input return loss | 9.42 dB | 9.32 dB | -0.12 dB | 0.5 GHz | 1.0 dB |
+| output return loss | 9.42 dB | 9.32 dB | -0.16 dB | 0.5 GHz | 1.0 dB |
+| state error | 0.82 dB | 0.87 dB | +0.06 dB | 2.5 GHz, code 15 | 0.2 dB |
+| phase spread | 21.04 deg | 21.46 deg | +0.42 deg | 2.5 GHz | 2.0 deg |
 
 Every held figure is within its limit.
 
@@ -851,9 +851,9 @@ The extracted block's loss in code 0 (make prediction, the sparam bench by signo
 
 | Frequency | Block, code 0 (dB) | Sum of the stages (dB) | Top cell's share (dB) | Tool's share (dB) |
 | --- | --- | --- | --- | --- |
-| 0.5 GHz | 3.352 | 3.692 | -0.340 | -0.438 |
-| 1.5 GHz | 3.604 | 3.753 | -0.149 | -0.241 |
-| 2.5 GHz | 4.056 | 3.863 | +0.193 | +0.110 |
+| 0.5 GHz | 3.35 | 3.69 | -0.34 | -0.44 |
+| 1.5 GHz | 3.60 | 3.75 | -0.15 | -0.24 |
+| 2.5 GHz | 4.06 | 3.86 | +0.19 | +0.11 |
 ## Block predictions
 
 Written by `tool/gomatt predict-block`.
