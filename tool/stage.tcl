@@ -314,13 +314,18 @@ proc gomatt::stage::memo_index {args} {
     }
 }
 
+# what of a stage its model is drawn from
+proc gomatt::stage::drawn {stage} {
+    open_arms $stage
+    dict filter $stage key type series_fingers shunt_fingers resistors open_arms
+}
+
 # Stage ABCD, bypass or attenuate, kept for the next call with the same
 # inputs. Only the drawn devices of the stage go to parts, so the sizing's
 # passes over one drawing share their matrices.
 proc gomatt::stage::abcd {stage state fit tag design} {
     variable memo
-    open_arms $stage
-    set drawn [dict filter $stage key type series_fingers shunt_fingers resistors open_arms]
+    set drawn [drawn $stage]
     set key [list abcd {*}[memo_index $fit $design] $tag $state $drawn]
     if {[info exists memo($key)]} { return $memo($key) }
     set parts [parts $drawn $state $fit $tag $design]
@@ -337,8 +342,7 @@ proc gomatt::stage::abcd {stage state fit tag design} {
 # decoder, so it stays on ground with the trunk's.
 proc gomatt::stage::returned {stage state fit tag design} {
     variable memo
-    open_arms $stage
-    set drawn [dict filter $stage key type series_fingers shunt_fingers resistors open_arms]
+    set drawn [drawn $stage]
     set key [list returned {*}[memo_index $fit $design] $tag $state $drawn]
     if {[info exists memo($key)]} { return $memo($key) }
     set parts [parts $drawn $state $fit $tag $design]
