@@ -29,7 +29,7 @@ all: layout sizing
 layout: $(GDS) $(PARAMS)
 	@$(MAKE) --no-print-directory stage-layouts
 
-stage-layouts: $(STAGE_GDS) build/gds/decoder_row.gds build/gds/step_attenuator.gds
+stage-layouts: $(STAGE_GDS) build/gds/decoder_row.gds build/gds/step_attenuator.gds build/gds/port_inductor.gds
 
 # tiled cells need their leaf's .mag first
 build/gds/switch_array.gds: build/gds/switch_finger.gds
@@ -75,6 +75,15 @@ build/gds/decoder_row.gds: $(PARAMS) layout/decoder_row.tcl layout/build.tcl lay
 	  || { tail -20 build/log/layout_decoder_row.log; rm -f $@; exit 1; }
 	@test -s $@ || { echo "layout: no GDS written for decoder_row"; tail -20 build/log/layout_decoder_row.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# the port inductor's spiral from the sizing: its polygons and schematic by the
+# tool, drawn by KLayout, since Magic draws no octagon
+build/layout/port_inductor.drawing build/netlist/port_inductor.spice &: $(PARAMS) $(TOOL)
+	tclsh tool/gomatt port-inductor $(PARAMS) build/layout/port_inductor.drawing build/netlist/port_inductor.spice
+
+build/gds/port_inductor.gds: build/layout/port_inductor.drawing layout/port_inductor.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) layout/port_inductor.py $< $@
 
 # device sweeps at every corner, then the choice of stages
 sizing: build/sizing/step_attenuator.params.tcl

@@ -43,6 +43,10 @@ set stage_wiring {port_ohm 0.45 port_ff 17.0}
 # attenuate 1.09 dB off its extraction at 1.5 GHz
 set pad_wiring {series_chain_ohm 9.25 shunt_arm_ohm 4.35}
 
+# port inductor at rf_in and rf_out, about 0.7 nH: turns, and TopMetal2
+# width, space and inner diameter across the flats in um
+set port_inductor {w 10.0 s 2.1 d 90.0 nr_r 2}
+
 # decoder cells' Liberty by corner, under the kit in PDK_ROOT
 set decoder_liberty {
     typical   libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib

@@ -13,7 +13,7 @@ namespace eval gomatt::design {
         stage_return_loss_db
     }
     # settings only some commands read, each checked where it is read
-    variable optional {decoder_liberty}
+    variable optional {decoder_liberty port_inductor}
 }
 
 # design file: set commands, read in a safe interpreter
@@ -76,6 +76,11 @@ proc gomatt::design::read {path} {
         gomatt::fail "design file $path: vss_return_ohm '$return' is not a number of 0 or more"
     }
     check_band [dict get $design band_hz] $path
+    if {[dict exists $design port_inductor]} {
+        if {[catch {gomatt::inductor::check [dict get $design port_inductor]} message]} {
+            gomatt::fail "design file $path: $message"
+        }
+    }
     foreach name {max_units max_fingers search_candidates} {
         set value [dict get $design $name]
         if {![string is integer -strict $value]} {
