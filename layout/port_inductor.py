@@ -39,8 +39,11 @@ def draw(drawing, out):
     def shapes(layer):
         return cell.shapes(layout.layer(*layer))
 
-    with open(drawing) as source:
-        lines = source.read().splitlines()
+    try:
+        with open(drawing) as source:
+            lines = source.read().splitlines()
+    except OSError as error:
+        fail(f"{drawing} cannot be read ({error.strerror})")
     if not lines or not lines[0].startswith("# port_inductor drawing"):
         fail(f"{drawing} is not a port_inductor drawing file")
     counts = {"polygon": 0, "pin": 0, "text": 0}
