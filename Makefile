@@ -85,6 +85,10 @@ build/gds/port_inductor.gds: build/layout/port_inductor.drawing layout/port_indu
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) layout/port_inductor.py $< $@
 
+# the port inductor's model, committed as models/inductor2.lib by make docs
+build/models/inductor2.lib: $(DESIGN) $(TOOL)
+	tclsh tool/gomatt inductor-model $(DESIGN) $@
+
 # device sweeps at every corner, then the choice of stages
 sizing: build/sizing/step_attenuator.params.tcl
 
@@ -251,7 +255,7 @@ substrate-ties: build/gds/rppd_array.gds build/gds/step_attenuator.gds build/siz
 	  && $(PYTHON_EXE) checks/substrate_ties.py build/gds/rppd_array.gds $$stages build/gds/step_attenuator.gds
 
 # generated reports are committed, and signoff's [[rebuilt]] holds them to the built ones
-docs: build/layout/return_inductance.md build/stage_extracted/stage_extracted.md build/sizing/switch_characterisation.md build/switch_compare/switch_finger.md build/sizing/sizing.md build/stage_compare/stage_compare.md build/netlist/step_attenuator.spice
+docs: build/models/inductor2.lib build/layout/return_inductance.md build/stage_extracted/stage_extracted.md build/sizing/switch_characterisation.md build/switch_compare/switch_finger.md build/sizing/sizing.md build/stage_compare/stage_compare.md build/netlist/step_attenuator.spice
 	cp build/sizing/switch_characterisation.md doc/switch_characterisation.md
 	cp build/sizing/sizing.md doc/sizing.md
 	cp build/switch_compare/switch_finger.md doc/switch_finger.md
@@ -259,6 +263,7 @@ docs: build/layout/return_inductance.md build/stage_extracted/stage_extracted.md
 	cp build/stage_extracted/stage_extracted.md doc/stage_extracted.md
 	cp build/netlist/step_attenuator.spice netlist/step_attenuator.spice
 	cp build/layout/return_inductance.md doc/return_inductance.md
+	cp build/models/inductor2.lib models/inductor2.lib
 
 # each step prints its time, for the CI budget
 timed = start=$$(date +%s); $(1); status=$$?; echo "== step $(2): $$(( $$(date +%s) - start )) s"; exit $$status
@@ -266,7 +271,7 @@ timed = start=$$(date +%s); $(1); status=$$?; echo "== step $(2): $$(( $$(date +
 test:
 	@$(call timed,$(MAKE) --no-print-directory sizing build/sizing/switch_characterisation.md,sizing sweeps)
 	@$(call timed,$(MAKE) --no-print-directory layout,layout)
-	@$(call timed,$(MAKE) --no-print-directory netlist stages,netlist)
+	@$(call timed,$(MAKE) --no-print-directory netlist stages build/models/inductor2.lib,netlist)
 	@$(call timed,$(MAKE) --no-print-directory switch-compare,switch compare)
 	@$(call timed,$(MAKE) --no-print-directory stage-compare,stage compare)
 	@$(call timed,$(MAKE) --no-print-directory stage-extracted,stage extracted)

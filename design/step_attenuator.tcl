@@ -46,6 +46,8 @@ set pad_wiring {series_chain_ohm 9.25 shunt_arm_ohm 4.35}
 # port inductor at rf_in and rf_out, about 0.7 nH: turns, and TopMetal2
 # width, space and inner diameter across the flats in um
 set port_inductor {w 10.0 s 2.1 d 90.0 nr_r 2}
+# substrate under the spiral, the RSBLK target of the kit's process specification
+set substrate_ohm_cm 50.0
 
 # decoder cells' Liberty by corner, under the kit in PDK_ROOT
 set decoder_liberty {

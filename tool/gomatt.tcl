@@ -53,6 +53,7 @@ source [file join $gomatt::home write.tcl]
 source [file join $gomatt::home bench.tcl]
 source [file join $gomatt::home liberty.tcl]
 source [file join $gomatt::home block.tcl]
+source [file join $gomatt::home inductor_model.tcl]
 source [file join $gomatt::home inductor.tcl]
 
 package provide gomatt 0.1

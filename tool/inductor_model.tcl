@@ -1,0 +1,1133 @@
+# Lumped two-pi model of the drawn port inductor (inductor2), from the
+# centreline path that gomatt::inductor::geometry returns and the kit's stack.
+# Lengths in the path are um, every value handed out is SI.
+
+namespace eval gomatt::inductor {
+    variable mu0 [expr {4e-7 * acos(-1)}]
+    variable eps0 8.8541878128e-12
+    # silicon, as in the SG13G2 Process Specification, figure 1.1.2
+    variable silicon_er 11.9
+    variable metals {TopMetal2 TopMetal1}
+    variable via TopVia2
+
+    # cells of a quarter of a bar's section in the skin solution, across and through
+    variable skin_cells {12 5}
+    variable skin_cache [dict create]
+
+    # 8-point Gauss-Legendre on -1..1
+    variable gauss {
+        -0.9602898564975363 0.1012285362903763 -0.7966664774136267 0.2223810344533745
+        -0.5255324099163290 0.3137066458778873 -0.1834346424956498 0.3626837833783620
+         0.1834346424956498 0.3626837833783620  0.5255324099163290 0.3137066458778873
+         0.7966664774136267 0.2223810344533745  0.9602898564975363 0.1012285362903763
+    }
+
+    # substrate under the spiral, unless the design sets substrate_ohm_cm
+    variable substrate_ohm_cm 50.0
+    variable substrate_source "SG13G2 Process Specification, section 2.13, RSBLK target"
+
+    # names of one spiral's values in the model file
+    variable stored {series_l series_r_dc skin_r skin_l coupling_c c_ox r_sub c_sub}
+}
+
+# kit files
+
+proc gomatt::inductor::kit_files {{root {}}} {
+    global env
+    if {$root eq ""} {
+        if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+            gomatt::fail "inductor: PDK_ROOT is not set"
+        }
+        set root $env(PDK_ROOT)
+    }
+    set tech [file join $root ihp-sg13g2 libs.tech]
+    dict create itf [file join $tech parasitics itf sg13g2_typ.itf] \
+        heights [file join $tech klayout tech d25 sg13g2_beol.lyd25]
+}
+
+proc gomatt::inductor::is_number {text} {
+    expr {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text] && [gomatt::is_finite $text]}
+}
+
+# Every line of the ITF must parse. A name given twice must say the same
+# both times (the kit's file repeats oxTopMetal2 word for word).
+proc gomatt::inductor::read_itf {path} {
+    set text [gomatt::read_text $path "inductor: kit ITF"]
+    set layers [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "\$" || [regexp {^TECHNOLOGY\s*=\s*\w+$} $line]} continue
+        if {![regexp {^(DIELECTRIC|CONDUCTOR|VIA)\s+(\w+)\s*\{([^\{\}]*)\}$} $line -> kind name body]} {
+            gomatt::fail "inductor: unparsed line $number of $path: $line"
+        }
+        set fields [dict create kind $kind]
+        foreach item [regexp -all -inline {\S+} $body] {
+            if {![regexp {^(\w+)=(\S+)$} $item -> key value]} {
+                gomatt::fail "inductor: unparsed field '$item' on line $number of $path"
+            }
+            dict set fields $key $value
+        }
+        if {[dict exists $layers $name] && [dict get $layers $name] ne $fields} {
+            gomatt::fail "inductor: line $number of $path gives $name again with other values"
+        }
+        dict set layers $name $fields
+    }
+    return $layers
+}
+
+# z(...) lines of the BEOL 2.5D viewer stack: layer -> {zstart height}
+proc gomatt::inductor::read_heights {path} {
+    set text [gomatt::read_text $path "inductor: kit BEOL stack"]
+    set heights [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {![regexp {^\s*z\(} $line]} continue
+        if {![regexp {^\s*z\((\w+),.*zstart:\s*([^,\s]+),\s*height:\s*([^,\s]+)} $line -> layer start height]
+                || ![is_number $start] || ![is_number $height]} {
+            gomatt::fail "inductor: unparsed line $number of $path: [string trim $line]"
+        }
+        dict set heights $layer [list $start $height]
+    }
+    return $heights
+}
+
+# The figures the model takes from the kit, checked where they are read
+proc gomatt::inductor::stack {{root {}}} {
+    variable metals
+    variable via
+    set files [kit_files $root]
+    set itf_path [dict get $files itf]
+    set heights_path [dict get $files heights]
+    set itf [read_itf $itf_path]
+    set heights [read_heights $heights_path]
+
+    set stack [dict create files $files]
+    foreach layer $metals {
+        if {![dict exists $itf $layer] || [dict get $itf $layer kind] ne "CONDUCTOR"} {
+            gomatt::fail "inductor: $itf_path gives no conductor $layer"
+        }
+        foreach {key name} {THICKNESS thickness RPSQ sheet} {
+            if {![dict exists $itf $layer $key]} { gomatt::fail "inductor: $itf_path gives no $key for $layer" }
+            set value [dict get $itf $layer $key]
+            if {![is_number $value] || $value <= 0} {
+                gomatt::fail "inductor: $key '$value' of $layer in $itf_path is not a positive number"
+            }
+            dict set stack $layer $name $value
+        }
+        if {![dict exists $heights $layer]} { gomatt::fail "inductor: $heights_path gives no height for $layer" }
+        lassign [dict get $heights $layer] bottom height
+        if {$bottom <= 0} { gomatt::fail "inductor: $layer starts at $bottom um in $heights_path, not above the substrate" }
+        # The two files must describe one stack
+        set thickness [dict get $stack $layer thickness]
+        if {abs($height - $thickness) > 0.01 * $thickness} {
+            gomatt::fail "inductor: $layer is $height um thick in $heights_path but $thickness um in $itf_path"
+        }
+        dict set stack $layer bottom $bottom
+    }
+    if {![dict exists $itf $via RPV] || [dict get $itf $via kind] ne "VIA"} {
+        gomatt::fail "inductor: $itf_path gives no resistance for $via"
+    }
+    set ohm [dict get $itf $via RPV]
+    if {![is_number $ohm] || $ohm <= 0} { gomatt::fail "inductor: RPV '$ohm' of $via in $itf_path is not a positive number" }
+    dict set stack via_ohm $ohm
+
+    if {![dict exists $itf oxTopMetal1 ER]} { gomatt::fail "inductor: $itf_path gives no ER for oxTopMetal1" }
+    set er [dict get $itf oxTopMetal1 ER]
+    if {![is_number $er] || $er < 1} { gomatt::fail "inductor: ER '$er' of oxTopMetal1 in $itf_path is not a permittivity" }
+    dict set stack oxide_er $er
+    return $stack
+}
+
+# spiral and path
+
+# w s d in um, nr_r whole turns
+proc gomatt::inductor::check_spiral {spiral} {
+    if {[catch {dict size $spiral}] || [lsort [dict keys $spiral]] ne {d nr_r s w}} {
+        gomatt::fail "inductor: spiral '$spiral' does not give exactly w, s, d and nr_r"
+    }
+    foreach name {w s d nr_r} {
+        set value [dict get $spiral $name]
+        if {![is_number $value] || $value <= 0} {
+            gomatt::fail "inductor: $name '$value' is not a positive number"
+        }
+    }
+    set turns [dict get $spiral nr_r]
+    if {$turns != round($turns) || $turns < 2} {
+        gomatt::fail "inductor: nr_r '$turns' is not a whole number of 2 or more"
+    }
+}
+
+# Checked path with each segment's direction, length and height. Segments
+# must join end to start, and the layer may change only across a via group.
+proc gomatt::inductor::segments {path stack} {
+    variable metals
+    variable via
+    if {[catch {llength $path} count] || $count == 0} { gomatt::fail "inductor: the path is empty or not a list" }
+    set result {}
+    set index 0
+    set last {}
+    set via_since 0
+    foreach item $path {
+        incr index
+        if {[catch {dict get $item layer} layer]} { gomatt::fail "inductor: path item $index '$item' has no layer" }
+        if {$layer eq $via} {
+            foreach key {x y count} {
+                if {![dict exists $item $key] || ![is_number [dict get $item $key]]} {
+                    gomatt::fail "inductor: path item $index ($via) has no number $key"
+                }
+            }
+            set count [dict get $item count]
+            if {$count != round($count) || $count < 1} {
+                gomatt::fail "inductor: path item $index has via count '$count'"
+            }
+            if {$last ne ""} {
+                set gap [expr {hypot([dict get $item x] - [dict get $last x2], [dict get $item y] - [dict get $last y2])}]
+                if {$gap > 1e-3} { gomatt::fail "inductor: path item $index ($via) is $gap um off the end of the segment before it" }
+            }
+            lappend result [dict create kind via x [dict get $item x] y [dict get $item y] count $count]
+            set via_since 1
+            continue
+        }
+        if {$layer ni $metals} { gomatt::fail "inductor: path item $index is on '$layer', not on [join $metals { or }] or $via" }
+        foreach key {x1 y1 x2 y2 width} {
+            if {![dict exists $item $key] || ![is_number [dict get $item $key]]} {
+                gomatt::fail "inductor: path item $index has no number $key"
+            }
+        }
+        dict with item {}
+        set length [expr {hypot($x2 - $x1, $y2 - $y1)}]
+        if {$length < 1e-3} { gomatt::fail "inductor: path item $index has no length" }
+        if {$width <= 0} { gomatt::fail "inductor: path item $index has width $width" }
+        if {$last ne ""} {
+            set gap [expr {hypot($x1 - [dict get $last x2], $y1 - [dict get $last y2])}]
+            if {$gap > 1e-3} { gomatt::fail "inductor: path item $index starts $gap um from the end of the segment before it" }
+            if {$layer ne [dict get $last layer] && !$via_since} {
+                gomatt::fail "inductor: path item $index changes layer without a via group"
+            }
+        }
+        set thickness [dict get $stack $layer thickness]
+        set segment [dict create kind segment layer $layer x1 $x1 y1 $y1 x2 $x2 y2 $y2 width $width \
+            length $length ux [expr {($x2 - $x1) / $length}] uy [expr {($y2 - $y1) / $length}] \
+            thickness $thickness z [expr {[dict get $stack $layer bottom] + $thickness / 2.0}] \
+            bottom [dict get $stack $layer bottom]]
+        lappend result $segment
+        set last $segment
+        set via_since 0
+    }
+    if {$last eq ""} { gomatt::fail "inductor: the path has no segment" }
+    return $result
+}
+
+proc gomatt::inductor::metal_segments {items} {
+    lmap item $items {expr {[dict get $item kind] eq "segment" ? $item : [continue]}}
+}
+
+# partial inductances
+
+proc gomatt::inductor::asinh {x} {
+    if {$x < 0} { return [expr {-log(-$x + sqrt($x * $x + 1.0))}] }
+    expr {log($x + sqrt($x * $x + 1.0))}
+}
+
+# Grover's self inductance of a straight bar of rectangular section, um in, H out
+proc gomatt::inductor::bar_self {length width thickness} {
+    variable mu0
+    set sum [expr {$width + $thickness}]
+    expr {$mu0 / (2.0 * acos(-1)) * $length * 1e-6 * (log(2.0 * $length / $sum) + 0.50049 + $sum / (3.0 * $length))}
+}
+
+# Fourth antiderivative of ln r over the plane (d2/du2 d2/dv2 of it is ln r)
+proc gomatt::inductor::log_antiderivative {u v} {
+    set r2 [expr {$u * $u + $v * $v}]
+    if {$r2 == 0.0} { return 0.0 }
+    set value [expr {-($u**4 - 6.0 * $u * $u * $v * $v + $v**4) * log($r2) / 48.0 - 25.0 / 48.0 * $u * $u * $v * $v}]
+    if {$u != 0.0} { set value [expr {$value + $u**3 * $v * atan(double($v) / $u) / 6.0}] }
+    if {$v != 0.0} { set value [expr {$value + $u * $v**3 * atan(double($u) / $v) / 6.0}] }
+    return $value
+}
+
+# Mean of ln r between two rectangles {x0 x1 y0 y1}, exactly
+proc gomatt::inductor::mean_log_distance {a b} {
+    lassign $a ax0 ax1 ay0 ay1
+    lassign $b bx0 bx1 by0 by1
+    set us [list [expr {$bx1 - $ax0}] 1 [expr {$bx0 - $ax0}] -1 [expr {$bx1 - $ax1}] -1 [expr {$bx0 - $ax1}] 1]
+    set vs [list [expr {$by1 - $ay0}] 1 [expr {$by0 - $ay0}] -1 [expr {$by1 - $ay1}] -1 [expr {$by0 - $ay1}] 1]
+    set sum 0.0
+    foreach {u su} $us {
+        foreach {v sv} $vs {
+            set sum [expr {$sum + $su * $sv * [log_antiderivative $u $v]}]
+        }
+    }
+    expr {$sum / (($ax1 - $ax0) * ($ay1 - $ay0) * ($bx1 - $bx0) * ($by1 - $by0))}
+}
+
+# Geometric mean distance of two bar sections, the second offset by
+# (across, up) from the first. A zero width is a filament.
+proc gomatt::inductor::section_gmd {width_a thickness_a width_b thickness_b across up} {
+    set distance [expr {hypot($across, $up)}]
+    set size [expr {max($width_a, $thickness_a, $width_b, $thickness_b)}]
+    if {$width_a == 0 || $thickness_a == 0 || $width_b == 0 || $thickness_b == 0 || $distance > 20.0 * $size} {
+        return $distance
+    }
+    set a [list [expr {-$width_a / 2.0}] [expr {$width_a / 2.0}] [expr {-$thickness_a / 2.0}] [expr {$thickness_a / 2.0}]]
+    set b [list [expr {$across - $width_b / 2.0}] [expr {$across + $width_b / 2.0}] \
+        [expr {$up - $thickness_b / 2.0}] [expr {$up + $thickness_b / 2.0}]]
+    expr {exp([mean_log_distance $a $b])}
+}
+
+# double integral of 1/r over two parallel filaments along one axis,
+# the first from 0 to length, the second from low to high, at distance.
+# On one line (distance 0) the ln terms cancel unless the two overlap.
+proc gomatt::inductor::parallel_integral {length low high distance} {
+    set total 0.0
+    set corners [list $high 1 $low -1 [expr {$high - $length}] -1 [expr {$low - $length}] 1]
+    if {$distance == 0} {
+        if {$low < $length && $high > 0} { gomatt::fail "inductor: two segments overlap on one line" }
+        foreach {u sign} $corners {
+            set u [expr {abs($u)}]
+            if {$u > 0} { set total [expr {$total + $sign * ($u * log(2.0 * $u) - $u)}] }
+        }
+        return $total
+    }
+    foreach {u sign} $corners {
+        set total [expr {$total + $sign * ($u * [asinh [expr {double($u) / $distance}]] - hypot($u, $distance))}]
+    }
+    return $total
+}
+
+proc gomatt::inductor::point_on {segment fraction} {
+    dict with segment {}
+    list [expr {$x1 + $fraction * ($x2 - $x1)}] [expr {$y1 + $fraction * ($y2 - $y1)}] $z
+}
+
+# distance from a point to a segment, in 3-D
+proc gomatt::inductor::distance_to {point segment} {
+    lassign $point px py pz
+    dict with segment {}
+    set along [expr {max(0.0, min($length, ($px - $x1) * $ux + ($py - $y1) * $uy))}]
+    expr {sqrt(($px - $x1 - $along * $ux)**2 + ($py - $y1 - $along * $uy)**2 + ($pz - $z)**2)}
+}
+
+# Double integral of 1/r over two straight filaments that are not parallel:
+# the inner one in closed form, the outer by Gauss-Legendre on panels no
+# longer than half the filaments' least distance
+proc gomatt::inductor::skew_integral {a b} {
+    variable gauss
+    set la [dict get $a length]
+    set lb [dict get $b length]
+    lassign [list [dict get $b x1] [dict get $b y1] [dict get $b z] [dict get $b ux] [dict get $b uy]] bx by bz bux buy
+
+    set least Inf
+    for {set k 0} {$k <= 16} {incr k} {
+        set least [expr {min($least, [distance_to [point_on $a [expr {$k / 16.0}]] $b])}]
+    }
+    set panels [expr {min(256, max(1, int(ceil(2.0 * $la / max($least, 1e-9)))))}]
+    set step [expr {$la / $panels}]
+    set total 0.0
+    for {set panel 0} {$panel < $panels} {incr panel} {
+        foreach {node weight} $gauss {
+            set s [expr {($panel + 0.5 + 0.5 * $node) * $step}]
+            set px [expr {[dict get $a x1] + $s * [dict get $a ux] - $bx}]
+            set py [expr {[dict get $a y1] + $s * [dict get $a uy] - $by}]
+            set pz [expr {[dict get $a z] - $bz}]
+            set t0 [expr {$px * $bux + $py * $buy}]
+            set h [expr {sqrt(($px - $t0 * $bux)**2 + ($py - $t0 * $buy)**2 + $pz * $pz)}]
+            if {$h < 1e-9} { gomatt::fail "inductor: two segments on one layer cross each other" }
+            set inner [expr {[asinh [expr {($lb - $t0) / $h}]] + [asinh [expr {$t0 / $h}]]}]
+            set total [expr {$total + 0.5 * $step * $weight * $inner}]
+        }
+    }
+    return $total
+}
+
+# Grover's double integral of 1/r for two filaments that meet at a point,
+# with far_apart the distance between their other ends
+proc gomatt::inductor::meeting_integral {la lb far_apart} {
+    set atanh_a [expr {$lb / ($la + $far_apart)}]
+    set atanh_b [expr {$la / ($lb + $far_apart)}]
+    expr {$la * log((1.0 + $atanh_a) / (1.0 - $atanh_a)) + $lb * log((1.0 + $atanh_b) / (1.0 - $atanh_b))}
+}
+
+# Partial mutual inductance of two segments (H), signed by their current
+# directions: parallel bars by Grover's filament formula at the sections'
+# geometric mean distance, others as filaments
+proc gomatt::inductor::mutual {a b} {
+    variable mu0
+    set dot [expr {[dict get $a ux] * [dict get $b ux] + [dict get $a uy] * [dict get $b uy]}]
+    if {abs([dict get $a z] - [dict get $b z]) < 1e-9 && [cross $a $b]} {
+        gomatt::fail "inductor: two segments on one layer cross each other"
+    }
+    if {abs($dot) < 1e-9} { return 0.0 }
+    set cross [expr {[dict get $a ux] * [dict get $b uy] - [dict get $a uy] * [dict get $b ux]}]
+    set scale [expr {$mu0 / (4.0 * acos(-1)) * 1e-6}]
+    set la [dict get $a length]
+
+    if {abs($cross) < 1e-9} {
+        set dx [expr {[dict get $b x1] - [dict get $a x1]}]
+        set dy [expr {[dict get $b y1] - [dict get $a y1]}]
+        set start [expr {$dx * [dict get $a ux] + $dy * [dict get $a uy]}]
+        set end [expr {$start + $dot * [dict get $b length]}]
+        set across [expr {-$dx * [dict get $a uy] + $dy * [dict get $a ux]}]
+        set up [expr {[dict get $b z] - [dict get $a z]}]
+        set distance [section_gmd [dict get $a width] [dict get $a thickness] \
+            [dict get $b width] [dict get $b thickness] $across $up]
+        return [expr {$scale * ($dot > 0 ? 1 : -1) * [parallel_integral $la [expr {min($start, $end)}] [expr {max($start, $end)}] $distance]}]
+    }
+
+    # a shared end on one layer
+    foreach {ka kb} {2 1 1 2 1 1 2 2} {
+        set gap [expr {hypot([dict get $a x$ka] - [dict get $b x$kb], [dict get $a y$ka] - [dict get $b y$kb])}]
+        if {$gap < 1e-6 && abs([dict get $a z] - [dict get $b z]) < 1e-9} {
+            set oa [expr {3 - $ka}]
+            set ob [expr {3 - $kb}]
+            set far [expr {hypot([dict get $a x$oa] - [dict get $b x$ob], [dict get $a y$oa] - [dict get $b y$ob])}]
+            return [expr {$scale * $dot * [meeting_integral $la [dict get $b length] $far]}]
+        }
+    }
+    expr {$scale * $dot * [skew_integral $a $b]}
+}
+
+# whether two segments cross in plan, away from their ends
+proc gomatt::inductor::cross {a b} {
+    set sides {}
+    foreach {p q} [list $a $b $b $a] {
+        set ex [expr {[dict get $p x2] - [dict get $p x1]}]
+        set ey [expr {[dict get $p y2] - [dict get $p y1]}]
+        foreach k {1 2} {
+            lappend sides [expr {$ex * ([dict get $q y$k] - [dict get $p y1]) - $ey * ([dict get $q x$k] - [dict get $p x1])}]
+        }
+    }
+    lassign $sides first second third fourth
+    expr {$first * $second < 0 && $third * $fourth < 0}
+}
+
+# Inductance matrix of the metal segments: diagonal self, off-diagonal mutual
+proc gomatt::inductor::inductance_matrix {segments} {
+    set count [llength $segments]
+    set matrix [lrepeat $count [lrepeat $count 0.0]]
+    for {set i 0} {$i < $count} {incr i} {
+        set a [lindex $segments $i]
+        lset matrix $i $i [bar_self [dict get $a length] [dict get $a width] [dict get $a thickness]]
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            set value [mutual $a [lindex $segments $j]]
+            lset matrix $i $j $value
+            lset matrix $j $i $value
+        }
+    }
+    return $matrix
+}
+
+# Greenhouse: the series inductance is the sum of every entry. The via
+# stacks are left out, as they are short and stand square to every segment.
+proc gomatt::inductor::series_l {path stack} {
+    set total 0.0
+    foreach row [inductance_matrix [metal_segments [segments $path $stack]]] {
+        foreach value $row { set total [expr {$total + $value}] }
+    }
+    return $total
+}
+
+# resistance
+
+proc gomatt::inductor::dc_r {path stack} {
+    set total 0.0
+    foreach item [segments $path $stack] {
+        if {[dict get $item kind] eq "via"} {
+            set total [expr {$total + double([dict get $stack via_ohm]) / [dict get $item count]}]
+        } else {
+            set sheet [dict get $stack [dict get $item layer] sheet]
+            set total [expr {$total + $sheet * [dict get $item length] / [dict get $item width]}]
+        }
+    }
+    return $total
+}
+
+# matrix x = rhs by Gaussian elimination with partial pivoting
+proc gomatt::inductor::solve {matrix rhs} {
+    set n [llength $rhs]
+    for {set k 0} {$k < $n} {incr k} {
+        set pivot $k
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            if {abs([lindex $matrix $i $k]) > abs([lindex $matrix $pivot $k])} { set pivot $i }
+        }
+        if {$pivot != $k} {
+            set row [lindex $matrix $k]
+            lset matrix $k [lindex $matrix $pivot]
+            lset matrix $pivot $row
+            set value [lindex $rhs $k]
+            lset rhs $k [lindex $rhs $pivot]
+            lset rhs $pivot $value
+        }
+        set top [lindex $matrix $k]
+        set diagonal [lindex $top $k]
+        if {$diagonal == 0.0} { error "singular system in the skin solution" }
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            set row [lindex $matrix $i]
+            set factor [expr {[lindex $row $k] / $diagonal}]
+            if {$factor == 0.0} continue
+            for {set j $k} {$j < $n} {incr j} {
+                lset row $j [expr {[lindex $row $j] - $factor * [lindex $top $j]}]
+            }
+            lset matrix $i $row
+            lset rhs $i [expr {[lindex $rhs $i] - $factor * [lindex $rhs $k]}]
+        }
+    }
+    set x [lrepeat $n 0.0]
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
+        set row [lindex $matrix $i]
+        set sum [lindex $rhs $i]
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            set sum [expr {$sum - [lindex $row $j] * [lindex $x $j]}]
+        }
+        lset x $i [expr {$sum / [lindex $row $i]}]
+    }
+    return $x
+}
+
+# Internal impedance per metre {re im} of a long conductor whose section is
+# symmetric about both axes, given by the rectangles {x0 x1 y0 y1} (um) of
+# its quarter at x, y >= 0. Each cell carries one current, and every cell
+# sees the same voltage per length (a 2-D partial element solution).
+proc gomatt::inductor::section_impedance {cells resistivity omega} {
+    variable mu0
+    set n [llength $cells]
+    set scale [expr {-$mu0 / (2.0 * acos(-1))}]
+    set reactance [lrepeat $n [lrepeat $n 0.0]]
+    set resistance {}
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $cells $i] x0 x1 y0 y1
+        lappend resistance [expr {$resistivity / (($x1 - $x0) * ($y1 - $y0) * 1e-12)}]
+        for {set j $i} {$j < $n} {incr j} {
+            lassign [lindex $cells $j] u0 u1 v0 v1
+            set sum 0.0
+            foreach image [list [list $u0 $u1 $v0 $v1] [list [expr {-$u1}] [expr {-$u0}] $v0 $v1] \
+                    [list $u0 $u1 [expr {-$v1}] [expr {-$v0}]] [list [expr {-$u1}] [expr {-$u0}] [expr {-$v1}] [expr {-$v0}]]] {
+                # ln of metres
+                set sum [expr {$sum + [mean_log_distance [lindex $cells $i] $image] + log(1e-6)}]
+            }
+            set value [expr {$omega * $scale * $sum}]
+            lset reactance $i $j $value
+            lset reactance $j $i $value
+        }
+    }
+
+    # (R + jX)(a + jb) = 1 gives (R + X R^-1 X) a = 1 and b = -R^-1 X a
+    set system {}
+    for {set i 0} {$i < $n} {incr i} {
+        set row {}
+        for {set j 0} {$j < $n} {incr j} {
+            set sum [expr {$i == $j ? [lindex $resistance $i] : 0.0}]
+            for {set k 0} {$k < $n} {incr k} {
+                set sum [expr {$sum + [lindex $reactance $i $k] * [lindex $reactance $k $j] / [lindex $resistance $k]}]
+            }
+            lappend row $sum
+        }
+        lappend system $row
+    }
+    set a [solve $system [lrepeat $n 1.0]]
+    set real 0.0
+    set imaginary 0.0
+    for {set i 0} {$i < $n} {incr i} {
+        set sum 0.0
+        for {set k 0} {$k < $n} {incr k} { set sum [expr {$sum + [lindex $reactance $i $k] * [lindex $a $k]}] }
+        set real [expr {$real + 4.0 * [lindex $a $i]}]
+        set imaginary [expr {$imaginary - 4.0 * $sum / [lindex $resistance $i]}]
+    }
+    set magnitude [expr {$real * $real + $imaginary * $imaginary}]
+    list [expr {$real / $magnitude}] [expr {-$imaginary / $magnitude}]
+}
+
+# quarter of a width x thickness bar, cells finer towards the surfaces
+proc gomatt::inductor::bar_cells {width thickness} {
+    variable skin_cells
+    lassign $skin_cells across through
+    set pi [expr {acos(-1)}]
+    set xs {}
+    for {set k 0} {$k <= $across} {incr k} { lappend xs [expr {$width / 2.0 * sin($pi / 2.0 * $k / $across)}] }
+    set ys {}
+    for {set k 0} {$k <= $through} {incr k} { lappend ys [expr {$thickness / 2.0 * sin($pi / 2.0 * $k / $through)}] }
+    set cells {}
+    for {set i 0} {$i < $across} {incr i} {
+        for {set j 0} {$j < $through} {incr j} {
+            lappend cells [list [lindex $xs $i] [lindex $xs $i+1] [lindex $ys $j] [lindex $ys $j+1]]
+        }
+    }
+    return $cells
+}
+
+# R(f) over R_dc of an isolated bar from its section's current distribution
+proc gomatt::inductor::skin_ratio {width thickness sheet frequency} {
+    variable skin_cache
+    set key [list $width $thickness $sheet $frequency]
+    if {[dict exists $skin_cache $key]} { return [dict get $skin_cache $key] }
+    set resistivity [expr {$sheet * $thickness * 1e-6}]
+    lassign [section_impedance [bar_cells $width $thickness] $resistivity [expr {2.0 * acos(-1) * $frequency}]] real
+    set ratio [expr {$real * $width * $thickness * 1e-12 / $resistivity}]
+    dict set skin_cache $key $ratio
+    return $ratio
+}
+
+# series resistance at a frequency, skin effect on every segment, vias as at DC
+proc gomatt::inductor::series_r {path stack frequency} {
+    set total 0.0
+    foreach item [segments $path $stack] {
+        if {[dict get $item kind] eq "via"} {
+            set total [expr {$total + double([dict get $stack via_ohm]) / [dict get $item count]}]
+            continue
+        }
+        set sheet [dict get $stack [dict get $item layer] sheet]
+        set width [dict get $item width]
+        set ratio [skin_ratio $width [dict get $item thickness] $sheet $frequency]
+        set total [expr {$total + $ratio * $sheet * [dict get $item length] / $width}]
+    }
+    return $total
+}
+
+# skin ladder: R_dc in series with skin_r || skin_l
+
+proc gomatt::inductor::ladder_r {r_dc skin_r skin_l frequency} {
+    set x [expr {2.0 * acos(-1) * $frequency * $skin_l / $skin_r}]
+    expr {$r_dc + $skin_r * $x * $x / (1.0 + $x * $x)}
+}
+
+# For a time constant the best skin_r in relative least squares is closed
+# form, so only the time constant is searched (on a log grid, then refined).
+proc gomatt::inductor::fit_ladder {r_dc targets} {
+    set rise 0
+    dict for {frequency target} $targets {
+        if {$target > $r_dc * (1.0 + 1e-6)} { set rise 1 }
+        if {$target < $r_dc} { gomatt::fail "inductor: R of $target ohm at $frequency Hz is below R_dc $r_dc ohm" }
+    }
+    if {!$rise} { gomatt::fail "inductor: R(f) does not rise above R_dc, so no skin ladder can be fitted" }
+
+    set best {}
+    set low [expr {log(1e-14)}]
+    set high [expr {log(1e-8)}]
+    for {set round 0} {$round < 6} {incr round} {
+        set step [expr {($high - $low) / 60.0}]
+        for {set k 0} {$k <= 60} {incr k} {
+            set tau [expr {exp($low + $k * $step)}]
+            set upper 0.0
+            set lower 0.0
+            dict for {frequency target} $targets {
+                set x [expr {2.0 * acos(-1) * $frequency * $tau}]
+                set g [expr {$x * $x / (1.0 + $x * $x)}]
+                set upper [expr {$upper + $g * ($target - $r_dc) / ($target * $target)}]
+                set lower [expr {$lower + $g * $g / ($target * $target)}]
+            }
+            set skin_r [expr {$upper / $lower}]
+            set worst 0.0
+            dict for {frequency target} $targets {
+                set error [expr {abs([ladder_r $r_dc $skin_r [expr {$skin_r * $tau}] $frequency] / $target - 1.0)}]
+                set worst [expr {max($worst, $error)}]
+            }
+            if {$best eq "" || $worst < [lindex $best 0]} { set best [list $worst $tau $skin_r] }
+        }
+        set centre [expr {log([lindex $best 1])}]
+        set low [expr {$centre - 2.0 * $step}]
+        set high [expr {$centre + 2.0 * $step}]
+    }
+    lassign $best worst tau skin_r
+    dict create skin_r $skin_r skin_l [expr {$skin_r * $tau}] worst $worst
+}
+
+# capacitance
+
+# corners of a segment's drawn rectangle, counter-clockwise
+proc gomatt::inductor::rectangle {segment} {
+    dict with segment {}
+    set nx [expr {-$uy * $width / 2.0}]
+    set ny [expr {$ux * $width / 2.0}]
+    list [expr {$x1 - $nx}] [expr {$y1 - $ny}] [expr {$x2 - $nx}] [expr {$y2 - $ny}] \
+         [expr {$x2 + $nx}] [expr {$y2 + $ny}] [expr {$x1 + $nx}] [expr {$y1 + $ny}]
+}
+
+# convex polygon clipped by a convex counter-clockwise polygon (Sutherland-Hodgman)
+proc gomatt::inductor::clip {subject window} {
+    set count [expr {[llength $window] / 2}]
+    for {set e 0} {$e < $count} {incr e} {
+        if {[llength $subject] == 0} break
+        set ax [lindex $window [expr {2 * $e}]]
+        set ay [lindex $window [expr {2 * $e + 1}]]
+        set bx [lindex $window [expr {(2 * $e + 2) % (2 * $count)}]]
+        set by [lindex $window [expr {(2 * $e + 3) % (2 * $count)}]]
+        set input $subject
+        set subject {}
+        set points [expr {[llength $input] / 2}]
+        for {set k 0} {$k < $points} {incr k} {
+            set px [lindex $input [expr {2 * $k}]]
+            set py [lindex $input [expr {2 * $k + 1}]]
+            set qx [lindex $input [expr {(2 * $k + 2) % (2 * $points)}]]
+            set qy [lindex $input [expr {(2 * $k + 3) % (2 * $points)}]]
+            set side_p [expr {($bx - $ax) * ($py - $ay) - ($by - $ay) * ($px - $ax)}]
+            set side_q [expr {($bx - $ax) * ($qy - $ay) - ($by - $ay) * ($qx - $ax)}]
+            if {$side_p >= 0} { lappend subject $px $py }
+            if {($side_p >= 0) != ($side_q >= 0)} {
+                set t [expr {$side_p / ($side_p - $side_q)}]
+                lappend subject [expr {$px + $t * ($qx - $px)}] [expr {$py + $t * ($qy - $py)}]
+            }
+        }
+    }
+    return $subject
+}
+
+# area, perimeter and centroid of a polygon
+proc gomatt::inductor::polygon_figures {polygon} {
+    set points [expr {[llength $polygon] / 2}]
+    if {$points < 3} { return {0.0 0.0 0.0 0.0} }
+    set area 0.0
+    set perimeter 0.0
+    set cx 0.0
+    set cy 0.0
+    for {set k 0} {$k < $points} {incr k} {
+        set px [lindex $polygon [expr {2 * $k}]]
+        set py [lindex $polygon [expr {2 * $k + 1}]]
+        set qx [lindex $polygon [expr {(2 * $k + 2) % (2 * $points)}]]
+        set qy [lindex $polygon [expr {(2 * $k + 3) % (2 * $points)}]]
+        set cross [expr {$px * $qy - $qx * $py}]
+        set area [expr {$area + $cross / 2.0}]
+        set cx [expr {$cx + ($px + $qx) * $cross / 6.0}]
+        set cy [expr {$cy + ($py + $qy) * $cross / 6.0}]
+        set perimeter [expr {$perimeter + hypot($qx - $px, $qy - $py)}]
+    }
+    if {abs($area) < 1e-12} { return {0.0 0.0 0.0 0.0} }
+    list [expr {abs($area)}] $perimeter [expr {$cx / $area}] [expr {$cy / $area}]
+}
+
+# Potential along the path as a fraction of the whole, from each segment's
+# share of the inductive drop (its row of the inductance matrix): a list of
+# {start end} for the metal segments
+proc gomatt::inductor::potentials {segments matrix} {
+    set drops [lmap row $matrix {tcl::mathop::+ {*}$row}]
+    set total [tcl::mathop::+ {*}$drops]
+    set at 0.0
+    set result {}
+    foreach drop $drops {
+        set next [expr {$at + $drop / $total}]
+        lappend result [list $at $next]
+        set at $next
+    }
+    return $result
+}
+
+# potential at a point of a segment, by its projection on the centreline
+proc gomatt::inductor::potential_at {segment ends x y} {
+    set along [expr {(($x - [dict get $segment x1]) * [dict get $segment ux] + ($y - [dict get $segment y1]) * [dict get $segment uy]) / [dict get $segment length]}]
+    set along [expr {max(0.0, min(1.0, $along))}]
+    lassign $ends start end
+    expr {$start + $along * ($end - $start)}
+}
+
+# Hilberg's K(k')/K(k) of coplanar strips, k = gap / (gap + 2 width)
+proc gomatt::inductor::coplanar_ratio {width gap} {
+    set k [expr {$gap / ($gap + 2.0 * $width)}]
+    set kp [expr {sqrt(1.0 - $k * $k)}]
+    set pi [expr {acos(-1)}]
+    if {$k <= 0.7} {
+        return [expr {log(2.0 * (1.0 + sqrt($kp)) / (1.0 - sqrt($kp))) / $pi}]
+    }
+    expr {$pi / log(2.0 * (1.0 + sqrt($k)) / (1.0 - sqrt($k)))}
+}
+
+# TopMetal1 segment a under TopMetal2 segment b, overlapping by area
+# and perimeter (um): parallel plate and Sakurai-Tamaru's edge fringe, each
+# edge taken as the mean of the two metals' (F)
+proc gomatt::inductor::crossing_plate {a b area perimeter stack} {
+    variable eps0
+    set epsilon [expr {$eps0 * [dict get $stack oxide_er] * 1e-6}]
+    set gap [expr {[dict get $b bottom] - [dict get $a bottom] - [dict get $a thickness]}]
+    set fringe [expr {0.7 * (([dict get $a thickness] / $gap)**0.222 + ([dict get $b thickness] / $gap)**0.222)}]
+    expr {$epsilon * ($area / $gap + $fringe * $perimeter)}
+}
+
+# sidewalls of facing turns a gap apart: plate and coplanar-strip fringe (F/um)
+proc gomatt::inductor::sidewall_per_um {a gap stack} {
+    variable eps0
+    set epsilon [expr {$eps0 * [dict get $stack oxide_er] * 1e-6}]
+    expr {$epsilon * ([dict get $a thickness] / $gap + [coplanar_ratio [dict get $a width] $gap])}
+}
+
+# Facing parallel same-layer neighbours of segment i on one side (+1 left,
+# -1 right) within reach: {j overlap_start overlap_end gap}, the overlap
+# along segment i in um
+proc gomatt::inductor::neighbours {segments i side reach} {
+    set a [lindex $segments $i]
+    set found {}
+    set j -1
+    foreach b $segments {
+        incr j
+        if {$j == $i || [dict get $b layer] ne [dict get $a layer]} continue
+        set dot [expr {[dict get $a ux] * [dict get $b ux] + [dict get $a uy] * [dict get $b uy]}]
+        if {abs(abs($dot) - 1.0) > 1e-9} continue
+        set dx [expr {[dict get $b x1] - [dict get $a x1]}]
+        set dy [expr {[dict get $b y1] - [dict get $a y1]}]
+        set across [expr {$side * (-$dx * [dict get $a uy] + $dy * [dict get $a ux])}]
+        set gap [expr {$across - ([dict get $a width] + [dict get $b width]) / 2.0}]
+        if {$across <= 0 || $gap <= 0 || $gap > $reach} continue
+        set start [expr {$dx * [dict get $a ux] + $dy * [dict get $a uy]}]
+        set end [expr {$start + $dot * [dict get $b length]}]
+        set low [expr {max(0.0, min($start, $end))}]
+        set high [expr {min([dict get $a length], max($start, $end))}]
+        if {$high > $low} { lappend found [list $j $low $high $gap] }
+    }
+    return $found
+}
+
+proc gomatt::inductor::covered_length {intervals} {
+    set total 0.0
+    set reach -Inf
+    foreach interval [lsort -real -index 0 $intervals] {
+        lassign $interval low high
+        set low [expr {max($low, $reach)}]
+        if {$high > $low} { set total [expr {$total + $high - $low}] }
+        set reach [expr {max($reach, $high)}]
+    }
+    return $total
+}
+
+# segments joined by nothing but one via group
+proc gomatt::inductor::via_neighbours {items} {
+    set pairs {}
+    set previous -1
+    set metal -1
+    set through_via 0
+    foreach item $items {
+        if {[dict get $item kind] eq "via"} { set through_via 1; continue }
+        incr metal
+        if {$through_via && $previous >= 0} { lappend pairs [list $previous $metal] [list $metal $previous] }
+        set previous $metal
+        set through_via 0
+    }
+    return $pairs
+}
+
+# Coupling across the leads: underpass crossings (parallel plate and
+# Sakurai-Tamaru fringe on the overlap's edges) and the sidewalls of facing
+# turns (plate and Hilberg's coplanar-strip fringe). Each capacitance counts
+# with the square of its two sides' potential difference, so that it stores
+# the energy of one capacitor across la-lb.
+proc gomatt::inductor::coupling_c {items segments matrix stack} {
+    set ends [potentials $segments $matrix]
+    set joined [via_neighbours $items]
+    set count [llength $segments]
+    set crossing 0.0
+    set sidewall 0.0
+    set shadow [lrepeat $count 0.0]
+
+    for {set i 0} {$i < $count} {incr i} {
+        set a [lindex $segments $i]
+        if {[dict get $a layer] ne "TopMetal1"} continue
+        for {set j 0} {$j < $count} {incr j} {
+            set b [lindex $segments $j]
+            if {[dict get $b layer] ne "TopMetal2" || [list $i $j] in $joined} continue
+            lassign [polygon_figures [clip [rectangle $a] [rectangle $b]]] area perimeter cx cy
+            if {$area <= 0} continue
+            set plate [crossing_plate $a $b $area $perimeter $stack]
+            set difference [expr {[potential_at $a [lindex $ends $i] $cx $cy] - [potential_at $b [lindex $ends $j] $cx $cy]}]
+            set crossing [expr {$crossing + $plate * $difference * $difference}]
+            lset shadow $j [expr {[lindex $shadow $j] + $area}]
+        }
+    }
+
+    for {set i 0} {$i < $count} {incr i} {
+        set a [lindex $segments $i]
+        foreach found [concat [neighbours $segments $i 1 [dict get $a bottom]] [neighbours $segments $i -1 [dict get $a bottom]]] {
+            lassign $found j low high gap
+            if {$j < $i} continue
+            set b [lindex $segments $j]
+            set per_um [sidewall_per_um $a $gap $stack]
+            # the potential difference runs linearly along the overlap
+            set x1 [expr {[dict get $a x1] + $low * [dict get $a ux]}]
+            set y1 [expr {[dict get $a y1] + $low * [dict get $a uy]}]
+            set x2 [expr {[dict get $a x1] + $high * [dict get $a ux]}]
+            set y2 [expr {[dict get $a y1] + $high * [dict get $a uy]}]
+            set first [expr {[potential_at $a [lindex $ends $i] $x1 $y1] - [potential_at $b [lindex $ends $j] $x1 $y1]}]
+            set last [expr {[potential_at $a [lindex $ends $i] $x2 $y2] - [potential_at $b [lindex $ends $j] $x2 $y2]}]
+            set square [expr {($first * $first + $first * $last + $last * $last) / 3.0}]
+            set sidewall [expr {$sidewall + $per_um * ($high - $low) * $square}]
+        }
+    }
+    dict create coupling_c [expr {$crossing + $sidewall}] crossing_c $crossing sidewall_c $sidewall shadow $shadow
+}
+
+# Oxide capacitance to the substrate: the plate under each segment less
+# what TopMetal1 shadows, Sakurai-Tamaru's 1.15 w/h, and its edge fringe
+# only on edges that no turn beside them within the oxide's height shields
+proc gomatt::inductor::oxide_c {segments shadow stack} {
+    variable eps0
+    set epsilon [expr {$eps0 * [dict get $stack oxide_er] * 1e-6}]
+    set total 0.0
+    set i -1
+    foreach a $segments {
+        incr i
+        set height [dict get $a bottom]
+        set length [dict get $a length]
+        set exposed 0.0
+        foreach side {1 -1} {
+            set covered [covered_length [lmap found [neighbours $segments $i $side $height] {lrange $found 1 2}]]
+            set exposed [expr {$exposed + 1.0 - $covered / $length}]
+        }
+        set area [expr {max(0.0, $length * [dict get $a width] - [lindex $shadow $i])}]
+        set edge [expr {1.4 * ([dict get $a thickness] / $height)**0.222}]
+        set total [expr {$total + $epsilon * (1.15 * $area / $height + $edge * $exposed * $length)}]
+    }
+    return $total
+}
+
+# The substrate under the metal as a flat ring contact on a half-space: the
+# ring's radius is the metal's radius of gyration about its centroid, its
+# width the metal area over the ring's circumference. C_sub follows from
+# R_sub by the substrate's relaxation time.
+proc gomatt::inductor::substrate {segments ohm_cm} {
+    variable eps0
+    variable silicon_er
+    if {![is_number $ohm_cm] || $ohm_cm <= 0} { gomatt::fail "inductor: substrate resistivity '$ohm_cm' ohm cm is not a positive number" }
+    set area 0.0
+    set sx 0.0
+    set sy 0.0
+    foreach a $segments {
+        set piece [expr {[dict get $a length] * [dict get $a width]}]
+        set area [expr {$area + $piece}]
+        set sx [expr {$sx + $piece * ([dict get $a x1] + [dict get $a x2]) / 2.0}]
+        set sy [expr {$sy + $piece * ([dict get $a y1] + [dict get $a y2]) / 2.0}]
+    }
+    set cx [expr {$sx / $area}]
+    set cy [expr {$sy / $area}]
+    set moment 0.0
+    foreach a $segments {
+        dict with a {}
+        set piece [expr {$length * $width}]
+        set mx [expr {($x1 + $x2) / 2.0 - $cx}]
+        set my [expr {($y1 + $y2) / 2.0 - $cy}]
+        set moment [expr {$moment + $piece * ($mx * $mx + $my * $my + ($length * $length + $width * $width) / 12.0)}]
+    }
+    set radius [expr {sqrt($moment / $area) * 1e-6}]
+    set ring [expr {$area * 1e-12 / (2.0 * acos(-1) * $radius)}]
+    set argument [expr {32.0 * $radius / $ring}]
+    if {$argument <= exp(1)} { gomatt::fail "inductor: the metal is too compact for the ring estimate of the substrate" }
+    set resistivity [expr {$ohm_cm / 100.0}]
+    set r_sub [expr {$resistivity * log($argument) / (2.0 * acos(-1)**2 * $radius)}]
+    dict create r_sub $r_sub c_sub [expr {$resistivity * $silicon_er * $eps0 / $r_sub}] \
+        metal_area [expr {$area * 1e-12}] ring_radius $radius
+}
+
+# the model
+
+# Every value of one path's model. frequencies: the band points in Hz
+# at which R(f) is computed and the skin ladder fitted.
+proc gomatt::inductor::model {path stack substrate_ohm_cm frequencies} {
+    set items [segments $path $stack]
+    set metal [metal_segments $items]
+    set matrix [inductance_matrix $metal]
+    set series_l 0.0
+    foreach row $matrix { foreach value $row { set series_l [expr {$series_l + $value}] } }
+    if {$series_l <= 0} { gomatt::fail "inductor: the path gives no positive inductance ($series_l H)" }
+
+    set r_dc [dc_r $path $stack]
+    set targets [dict create]
+    foreach frequency $frequencies {
+        if {![is_number $frequency] || $frequency <= 0} { gomatt::fail "inductor: frequency '$frequency' is not a positive number" }
+        dict set targets $frequency [series_r $path $stack $frequency]
+    }
+    set ladder [fit_ladder $r_dc $targets]
+    if {[dict get $ladder skin_l] >= $series_l} { gomatt::fail "inductor: the skin ladder's inductance exceeds the series inductance" }
+
+    set coupling [coupling_c $items $metal $matrix $stack]
+    set c_ox [oxide_c $metal [dict get $coupling shadow] $stack]
+    set sub [substrate $metal $substrate_ohm_cm]
+    dict create series_l $series_l series_r_dc $r_dc skin_r [dict get $ladder skin_r] skin_l [dict get $ladder skin_l] \
+        coupling_c [dict get $coupling coupling_c] c_ox $c_ox r_sub [dict get $sub r_sub] c_sub [dict get $sub c_sub] \
+        r_target $targets fit_error [dict get $ladder worst] crossing_c [dict get $coupling crossing_c] \
+        sidewall_c [dict get $coupling sidewall_c] metal_area [dict get $sub metal_area] ring_radius [dict get $sub ring_radius]
+}
+
+# Element values of the netlist from a spiral's stored values, in print order.
+# The shunt shares are 1/4, 1/2, 1/4; an end network takes its own quarter
+# and half of the middle's, so it is half of the whole.
+proc gomatt::inductor::elements {values} {
+    dict with values {}
+    set result [dict create series_l $series_l series_l_element [expr {$series_l - $skin_l}] \
+        series_r_dc $series_r_dc skin_r $skin_r skin_l $skin_l \
+        half_l [expr {($series_l - $skin_l) / 2.0}] half_r_dc [expr {$series_r_dc / 2.0}] \
+        half_skin_r [expr {$skin_r / 2.0}] half_skin_l [expr {$skin_l / 2.0}] \
+        coupling_c $coupling_c c_ox $c_ox r_sub $r_sub c_sub $c_sub]
+    foreach {node share} {la 0.25 mid 0.5 lb 0.25 end 0.5} {
+        dict set result ${node}_c_ox [expr {$share * $c_ox}]
+        dict set result ${node}_r_sub [expr {$r_sub / $share}]
+        dict set result ${node}_c_sub [expr {$share * $c_sub}]
+    }
+    return $result
+}
+
+proc gomatt::inductor::kit_substrate {} {
+    variable substrate_ohm_cm
+    variable substrate_source
+    dict create ohm_cm $substrate_ohm_cm source $substrate_source
+}
+
+# one line of figures of a spiral's model
+proc gomatt::inductor::summary {spiral values frequencies} {
+    set figures {}
+    foreach frequency $frequencies {
+        set r [ladder_r [dict get $values series_r_dc] [dict get $values skin_r] [dict get $values skin_l] $frequency]
+        lappend figures [format "%g GHz R %.3f ohm Q %.2f" [expr {$frequency / 1e9}] $r \
+            [expr {2.0 * acos(-1) * $frequency * [dict get $values series_l] / $r}]]
+    }
+    format "gomatt: inductor2 w %g s %g d %g nr_r %d: L %.4f nH, R_dc %.4f ohm, %s, coupling %.2f fF, C_ox %.2f fF, R_sub %.0f ohm, C_sub %.2f fF" \
+        [dict get $spiral w] [dict get $spiral s] [dict get $spiral d] [expr {round([dict get $spiral nr_r])}] \
+        [expr {[dict get $values series_l] * 1e9}] [dict get $values series_r_dc] [join $figures {, }] \
+        [expr {[dict get $values coupling_c] * 1e15}] [expr {[dict get $values c_ox] * 1e15}] \
+        [dict get $values r_sub] [expr {[dict get $values c_sub] * 1e15}]
+}
+
+# model file
+
+proc gomatt::inductor::spice_number {value} { format %.6e $value }
+
+# um figure as the kit's LVS writes it, in metres
+proc gomatt::inductor::metres {um} { format %.9g [expr {$um * 1e-6}] }
+
+# entries: a list of {spiral values} pairs, values as model returns them
+# substrate: {ohm_cm .. source ..}
+proc gomatt::inductor::lib_text {entries stack substrate frequencies source} {
+    variable stored
+    set lines {}
+    lappend lines "* inductor2 model, generated by tool/gomatt inductor-model from $source; do not edit"
+    lappend lines "* Two-pi model of the drawn port inductor: la - half - mid - half - lb, each half L/2 with R_dc/2"
+    lappend lines "* in series with a skin ladder (skin_r/2 || skin_l/2), one coupling capacitor la-lb, and at la,"
+    lappend lines "* mid and lb an oxide capacitance to an inner node with substrate R || C to sub (shares 1/4, 1/2, 1/4)."
+    lappend lines "* oxide=0 leaves the shunt networks out. Instances give w, s, d in metres and nr_r, as the kit's LVS"
+    lappend lines "* extracts them; any other geometry or oxide value makes ngspice refuse the instance."
+    lappend lines "*"
+    lappend lines [format "* TopMetal2 %g um thick, %g ohm/sq; TopMetal1 %g um, %g ohm/sq; TopVia2 %g ohm a via; oxide er %g" \
+        [dict get $stack TopMetal2 thickness] [dict get $stack TopMetal2 sheet] \
+        [dict get $stack TopMetal1 thickness] [dict get $stack TopMetal1 sheet] [dict get $stack via_ohm] [dict get $stack oxide_er]]
+    lappend lines "*   (the kit's sg13g2 typical interconnect technology file, TECHNOLOGY = sg13g2)"
+    lappend lines [format "* TopMetal2 from %g um and TopMetal1 from %g um above the substrate (the kit's BEOL 2.5D Viewer stack)" \
+        [dict get $stack TopMetal2 bottom] [dict get $stack TopMetal1 bottom]]
+    lappend lines [format "* Substrate %g ohm cm (%s), silicon er 11.9 (SG13G2 Process Specification, figure 1.1.2)" \
+        [dict get $substrate ohm_cm] [dict get $substrate source]]
+    lappend lines "* L: Greenhouse sum of Grover's partial inductances of the drawn centreline segments"
+    lappend lines "* R(f): 2-D current distribution in each segment's section, alone; the skin ladder is fitted to it at"
+    lappend lines "*   [join [lmap f $frequencies {format %g [expr {$f / 1e9}]}] {, }] GHz. Current crowding between turns is not modelled."
+    lappend lines "*"
+    set index 0
+    foreach entry $entries {
+        incr index
+        lassign $entry spiral values
+        set row [format "* g%d: w %g s %g d %g nr_r %d (um): L %.4f nH, R_dc %.4f ohm" $index \
+            [dict get $spiral w] [dict get $spiral s] [dict get $spiral d] [expr {round([dict get $spiral nr_r])}] \
+            [expr {[dict get $values series_l] * 1e9}] [dict get $values series_r_dc]]
+        lappend lines $row
+        set figures {}
+        foreach frequency $frequencies {
+            set r [ladder_r [dict get $values series_r_dc] [dict get $values skin_r] [dict get $values skin_l] $frequency]
+            lappend figures [format "%g GHz R %.4f ohm (ladder %.4f) Q %.2f" [expr {$frequency / 1e9}] \
+                [dict get $values r_target $frequency] $r [expr {2.0 * acos(-1) * $frequency * [dict get $values series_l] / $r}]]
+        }
+        lappend lines "*   [join $figures {, }]"
+    }
+    lappend lines ""
+    lappend lines ".subckt inductor2 la lb sub w=0 s=0 d=0 nr_r=0 oxide=1"
+    set index 0
+    set known {}
+    foreach entry $entries {
+        incr index
+        lassign $entry spiral values
+        lappend lines [format ".param g%d_w = %s g%d_s = %s g%d_d = %s g%d_nr_r = %d" \
+            $index [metres [dict get $spiral w]] $index [metres [dict get $spiral s]] \
+            $index [metres [dict get $spiral d]] $index [expr {round([dict get $spiral nr_r])}]]
+        foreach name $stored {
+            lappend lines [format ".param g%d_%s = %s" $index $name [spice_number [dict get $values $name]]]
+        }
+        lappend lines [format ".param g%d = {abs(w - g%d_w) < 1e-9 && abs(s - g%d_s) < 1e-9 && abs(d - g%d_d) < 1e-9 && abs(nr_r - g%d_nr_r) < 1e-3}" \
+            $index $index $index $index $index]
+        lappend known g$index
+    }
+    lappend lines ".param known = {([join $known { || }]) && (oxide == 0 || oxide == 1) ? 1 : 1/0}"
+    foreach name $stored {
+        set choice [join [lmap g $known {format "%s ? %s_%s" $g $g $name}] " : "]
+        lappend lines ".param $name = {$choice : 1/0}"
+    }
+    lappend lines ""
+    lappend lines "* 1 ohm to an open node; infinite, which ngspice refuses, for a geometry or oxide not listed above"
+    lappend lines "r_known_geometry known_geometry sub {known}"
+    lappend lines ""
+    lappend lines "* series halves"
+    lappend lines "l_a la a1 {(series_l - skin_l) / 2}"
+    lappend lines "r_a a1 a2 {series_r_dc / 2}"
+    lappend lines "r_skin_a a2 mid {skin_r / 2}"
+    lappend lines "l_skin_a a2 mid {skin_l / 2}"
+    lappend lines "l_b mid b1 {(series_l - skin_l) / 2}"
+    lappend lines "r_b b1 b2 {series_r_dc / 2}"
+    lappend lines "r_skin_b b2 lb {skin_r / 2}"
+    lappend lines "l_skin_b b2 lb {skin_l / 2}"
+    lappend lines "c_coupling la lb {coupling_c}"
+    lappend lines ""
+    lappend lines "* shunt networks"
+    foreach {node share} {la 4 mid 2 lb 4} {
+        lappend lines "c_ox_$node $node sub_$node {oxide * c_ox / $share}"
+        lappend lines "r_sub_$node sub_$node sub {r_sub * $share}"
+        lappend lines "c_sub_$node sub_$node sub {c_sub / $share}"
+    }
+    lappend lines ".ends inductor2"
+    return "[join $lines \n]\n"
+}
+
+# Stored values of one spiral from a model file (w s d in um)
+proc gomatt::inductor::read_lib {path spiral} {
+    variable stored
+    check_spiral $spiral
+    set text [gomatt::read_text $path "inductor: model file"]
+    set lines [split $text \n]
+    if {![string match "* inductor2 model, generated by tool/gomatt inductor-model*" [lindex $lines 0]]} {
+        gomatt::fail "inductor: $path does not begin as a generated inductor2 model"
+    }
+    if {[lsearch -exact $lines ".ends inductor2"] < 0} { gomatt::fail "inductor: $path has no .ends inductor2 (truncated?)" }
+    set entries [dict create]
+    set number 0
+    foreach line $lines {
+        incr number
+        if {![string match ".param g*" $line]} continue
+        if {[regexp {^\.param g(\d+) = \{} $line]} continue
+        if {![regexp {^\.param (g\d+_\w+ = \S+)( g\d+_\w+ = \S+)*$} $line]} {
+            gomatt::fail "inductor: unparsed line $number of $path: $line"
+        }
+        foreach {- index name value} [regexp -all -inline {g(\d+)_(\w+) = (\S+)} $line] {
+            if {![is_number $value]} { gomatt::fail "inductor: $name of g$index on line $number of $path is '$value'" }
+            dict set entries $index $name $value
+        }
+    }
+    if {![dict size $entries]} { gomatt::fail "inductor: $path lists no geometry" }
+    dict for {index values} $entries {
+        foreach name [list w s d nr_r {*}$stored] {
+            if {![dict exists $values $name]} { gomatt::fail "inductor: geometry g$index in $path lacks $name" }
+        }
+        if {abs([dict get $values w] - [dict get $spiral w] * 1e-6) < 1e-9
+                && abs([dict get $values s] - [dict get $spiral s] * 1e-6) < 1e-9
+                && abs([dict get $values d] - [dict get $spiral d] * 1e-6) < 1e-9
+                && [dict get $values nr_r] == [dict get $spiral nr_r]} {
+            return [dict remove $values w s d nr_r]
+        }
+    }
+    gomatt::fail [format "inductor: %s has no model for w %s s %s d %s nr_r %s" $path \
+        [dict get $spiral w] [dict get $spiral s] [dict get $spiral d] [dict get $spiral nr_r]]
+}
+
+# One model for each spiral, through the lead's geometry
+proc gomatt::inductor::build {spirals stack substrate_ohm_cm frequencies} {
+    if {[info commands ::gomatt::inductor::geometry] eq ""} {
+        gomatt::fail "inductor: gomatt::inductor::geometry is not loaded (tool/inductor.tcl)"
+    }
+    set entries {}
+    foreach spiral $spirals {
+        check_spiral $spiral
+        set drawn [geometry $spiral]
+        if {[catch {dict get $drawn path} path]} { gomatt::fail "inductor: the geometry of '$spiral' has no path" }
+        lappend entries [list $spiral [model $path $stack $substrate_ohm_cm $frequencies]]
+    }
+    return $entries
+}
