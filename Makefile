@@ -29,7 +29,8 @@ all: layout sizing
 layout: $(GDS) $(PARAMS)
 	@$(MAKE) --no-print-directory stage-layouts
 
-stage-layouts: $(STAGE_GDS) build/gds/decoder_row.gds build/gds/step_attenuator.gds build/gds/port_inductor.gds
+stage-layouts: $(STAGE_GDS) build/gds/decoder_row.gds build/gds/step_attenuator.gds build/gds/port_inductor.gds \
+		build/own_extracted/port_inductor.spice
 
 # tiled cells need their leaf's .mag first
 build/gds/switch_array.gds: build/gds/switch_finger.gds
@@ -84,6 +85,12 @@ build/layout/port_inductor.drawing build/netlist/port_inductor.spice &: $(PARAMS
 build/gds/port_inductor.gds: build/layout/port_inductor.drawing layout/port_inductor.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) layout/port_inductor.py $< $@
+
+# Magic shorts a spiral's pins, so signoff takes our own netlist of the cell:
+# Magic's "rc" extraction without the spiral, the inductor2 line and its oxide
+# shunts as elements, at the schematic's sizes once the drawn ones match them
+build/own_extracted/port_inductor.spice: build/gds/port_inductor.gds build/netlist/port_inductor.spice layout/own_extracted.py models/inductor2.lib $(TOOL)
+	$(PYTHON_EXE) layout/own_extracted.py --sizes schematic build/gds/port_inductor.gds port_inductor build/netlist/port_inductor.spice $@
 
 # the port inductor's model, committed as models/inductor2.lib by make docs
 build/models/inductor2.lib: $(DESIGN) $(TOOL)
