@@ -30,7 +30,7 @@ layout: $(GDS) $(PARAMS)
 	@$(MAKE) --no-print-directory stage-layouts
 
 stage-layouts: $(STAGE_GDS) build/gds/decoder_row.gds build/gds/step_attenuator.gds build/gds/port_inductor.gds \
-		build/own_extracted/port_inductor.spice
+		build/own_extracted/port_inductor.spice build/own_extracted/step_attenuator.spice
 
 # tiled cells need their leaf's .mag first
 build/gds/switch_array.gds: build/gds/switch_finger.gds
@@ -59,8 +59,8 @@ build/gds/stage_%.gds: $(PARAMS) $(SHELLS) layout/build.tcl layout/common.tcl \
 
 # one nor2b_1 and one and2_1 of the kit for each bit of the sizing, placed from the kit's GDS
 # the whole block from the drawn stages and decoder row
-build/gds/step_attenuator.gds: $(PARAMS) $(STAGE_GDS) build/gds/decoder_row.gds build/sizing/step_attenuator.devices.tcl $(DESIGN) \
-		layout/step_attenuator.tcl layout/stage_common.tcl layout/build.tcl layout/common.tcl
+build/gds/step_attenuator.gds: $(PARAMS) $(STAGE_GDS) build/gds/decoder_row.gds build/gds/port_spiral.gds build/sizing/step_attenuator.devices.tcl $(DESIGN) \
+		layout/step_attenuator.tcl layout/stage_common.tcl layout/build.tcl layout/common.tcl $(TOOL)
 	@mkdir -p build/log
 	@rm -f $@
 	GOMATT_CELL=step_attenuator GOMATT_PARAMS=$(PARAMS) GOMATT_DESIGN=$(DESIGN) GOMATT_DEVICES=build/sizing/step_attenuator.devices.tcl \
@@ -86,11 +86,25 @@ build/gds/port_inductor.gds: build/layout/port_inductor.drawing layout/port_indu
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) layout/port_inductor.py $< $@
 
+# the same spiral without its tie ring, as the block places it: the block's
+# own substrate ties take its substrate to vss
+build/layout/port_spiral.drawing: $(PARAMS) $(TOOL)
+	tclsh tool/gomatt port-inductor -ringless port_spiral $(PARAMS) $@
+
+build/gds/port_spiral.gds: build/layout/port_spiral.drawing layout/port_inductor.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) layout/port_inductor.py $< $@
+
 # Magic shorts a spiral's pins, so signoff takes our own netlist of the cell:
 # Magic's "rc" extraction without the spiral, the inductor2 line and its oxide
 # shunts as elements, at the schematic's sizes once the drawn ones match them
 build/own_extracted/port_inductor.spice: build/gds/port_inductor.gds build/netlist/port_inductor.spice layout/own_extracted.py models/inductor2.lib $(TOOL)
 	$(PYTHON_EXE) layout/own_extracted.py --sizes schematic build/gds/port_inductor.gds port_inductor build/netlist/port_inductor.spice $@
+
+# the block's own netlist the same way, against the schematic as built, so
+# that every build that redraws the block or resizes it rewrites this netlist
+build/own_extracted/step_attenuator.spice: build/gds/step_attenuator.gds build/netlist/step_attenuator.spice layout/own_extracted.py models/inductor2.lib $(TOOL)
+	$(PYTHON_EXE) layout/own_extracted.py --sizes schematic build/gds/step_attenuator.gds step_attenuator build/netlist/step_attenuator.spice $@
 
 # the port inductor's model, committed as models/inductor2.lib by make docs
 build/models/inductor2.lib: $(DESIGN) $(TOOL)

@@ -6,6 +6,7 @@ line with its drawn sizes and oxide=0, and its oxide shunts as elements.
 """
 
 import argparse
+import itertools
 import math
 import os
 import re
@@ -407,6 +408,31 @@ def match_spirals(spirals, instances, schematic):
         raise OwnExtractedError("; ".join(problems))
 
 
+def pair_by_nets(spirals, pins):
+    """Among spirals of equal sizes, each takes the schematic instance whose
+    nodes its pins reach by name, such as the ports, so that two alike spirals
+    are not named in the order the layout lists them."""
+    # the orders are tried in full, which stays quick up to a few spirals
+    if len(spirals) > 8:
+        return
+    instances = [spiral.instance for spiral in spirals]
+
+    def agreement(spiral, instance):
+        la, lb = pins[spiral]
+        return (la.lower() == instance["la"].lower()) + (lb.lower() == instance["lb"].lower())
+
+    best = instances
+    best_score = sum(agreement(spiral, instance) for spiral, instance in zip(spirals, instances))
+    for order in itertools.permutations(instances):
+        if any(differences(spiral, instance) for spiral, instance in zip(spirals, order)):
+            continue
+        score = sum(agreement(spiral, instance) for spiral, instance in zip(spirals, order))
+        if score > best_score:
+            best, best_score = list(order), score
+    for spiral, instance in zip(spirals, best):
+        spiral.instance = instance
+
+
 # clearance
 
 def point_distance(point, edge):
@@ -747,8 +773,6 @@ def build(gds, cell_name, schematic, output, work, tool, source):
     if not spirals:
         raise OwnExtractedError(f"{gds}: {cell_name} holds no IND marker (27/0); Magic extracts it alone")
     match_spirals(spirals, instances, schematic)
-    check_clearance(layout, cell, spirals)
-    values = {spiral: inductor_values(tool, spiral.sizes(source)) for spiral in spirals}
 
     folders = {name: work / name for name in ("spiralless", "unchanged")}
     for folder in folders.values():
@@ -774,16 +798,22 @@ def build(gds, cell_name, schematic, output, work, tool, source):
     names = net_names(cut_ext)
     known = {word.lower(): word for line in body for word in line.split()[1:]}
     known.update({port.lower(): port for port in ports})
-    nets = {}
+    pins = {}
     for spiral in spirals:
         la = find_net(names, spiral.probes["LA"][0], cut_ext, spiral, "LA")
         lb = find_net(names, spiral.probes["LB"][0], cut_ext, spiral, "LB")
+        if la == lb:
+            raise OwnExtractedError(f"{cut_spice}: pins LA and LB of {spiral.label()} are still one net ({la})")
+        pins[spiral] = (la, lb)
+    pair_by_nets(spirals, pins)
+    check_clearance(layout, cell, spirals)
+    values = {spiral: inductor_values(tool, spiral.sizes(source)) for spiral in spirals}
+    nets = {}
+    for spiral in spirals:
         sub = spiral.instance["sub"]
         if sub.lower() not in known:
             raise OwnExtractedError(f"{cut_spice}: no net {sub} for the substrate of {spiral.label()}")
-        if la == lb:
-            raise OwnExtractedError(f"{cut_spice}: pins LA and LB of {spiral.label()} are still one net ({la})")
-        nets[spiral] = (la, lb, known[sub.lower()])
+        nets[spiral] = pins[spiral] + (known[sub.lower()],)
 
     generator = "layout/own_extracted.py"
     text = compose(cell_name, generator, ports, body, spirals, nets, values, source)

@@ -1,5 +1,6 @@
-# step_attenuator: the stages along one TopMetal1 trunk in the sizing's line
-# order, a vss plane under them, the decoder row over them and the ports
+# step_attenuator: a port spiral at each end, the stages along one TopMetal1
+# trunk between them in the sizing's line order, a vss plane under the stages,
+# the decoder row over them and the ports
 
 set params_file [file join $root $env(GOMATT_PARAMS)]
 set params [gomatt::bench::read_params $params_file]
@@ -7,10 +8,10 @@ set design [gomatt::design::read [file join $root $env(GOMATT_DESIGN)]]
 set fits [gomatt::read_text [file join $root $env(GOMATT_DEVICES)] "device fits"]
 
 namespace eval top {
-    # inductor room at each end: a 170 um spiral with 30 um clear on both sides
-    variable room 230.0
-    # column between a room and the stage row for the ground pin and the bleed resistor
+    # column between a spiral's feeds and the stage row for the ground pin and the bleed resistor
     variable column 16.0
+    # TopMetal2 space from a spiral's feeds to the column
+    variable feed_gap 3.0
     # plane in bands under the 30 um slit width (Slt.c), joined by bars across the slits
     variable bands 3
     variable band_height 24.0
@@ -108,17 +109,39 @@ foreach bit [dict get $params order] {
 set bleed [gomatt::write::bleed_units $fits $design]
 
 # The decoder's kit gates are read from the kit's GDS as they are, before the
-# decoder row that places them is loaded.
+# decoder row that places them is loaded. The spiral comes from the GDS that
+# KLayout drew, since Magic would redraw its octagons and lose its markers.
 gds readonly true
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 lassign [top::bbox decoder_row] decoder_x0 decoder_y0 decoder_x1 decoder_y1
 set decoder_labels [top::labels decoder_row]
 
+# the spiral as the tool draws it: marker apothem, lead ends and width
+set spiral [gomatt::inductor::geometry [dict get $params inductor]]
+set apothem [dict get $spiral ind_apothem]
+set lead_w [dict get $params inductor w]
+foreach pin [dict get $spiral pins] {
+    dict set leads [dict get $pin name] [dict get $pin box]
+}
+set lead_end [lindex [dict get $leads LA] 1]
+gds read [file join $root build/gds/port_spiral.gds]
+set drawn [lmap value [top::bbox port_spiral] {format %.3f $value}]
+set expected [lmap value [list -$apothem $lead_end $apothem $apothem] {format %.3f $value}]
+if {$drawn ne $expected} { error "port_spiral spans $drawn um, the sizing's spiral $expected um" }
+
 load step_attenuator -silent
 clear_cell
 
-# floor plan along x: room, column, stages, column, room
-set row_x [expr {$top::room + $top::column}]
+# Floor plan along x: spiral, feeds, column, stages, column, feeds, spiral.
+# Each spiral's marker fills the block's height, leads towards the stages.
+# The kit's deck numbers a spiral's terminals by the position of its pins,
+# lower one first when they face sideways, so the lower lead is LA on both
+# sides: rf_in leaves the left spiral downwards, rf_out the right one upwards.
+set height [expr {2.0 * $apothem}]
+set spiral_y $apothem
+set feeds_x [expr {2.0 * $apothem}]
+set column_x [expr {$feeds_x + $lead_w + $top::feed_gap}]
+set row_x [expr {$column_x + $top::column}]
 set x $row_x
 set plane_top [expr {$top::bands * $top::band_height + ($top::bands - 1) * $top::slit}]
 set trunk_y [expr {$plane_top + [tcl::mathfunc::max {*}[lmap stage $stages {dict get $stage trunk_y}]]}]
@@ -127,7 +150,9 @@ foreach stage $stages {
     set x [expr {$x + [dict get $stage width]}]
 }
 set row_end $x
-set width [expr {$row_end + $top::column + $top::room}]
+# right of the row: the trunk's drop to LA over the column, then rf_out's feed
+set right_feeds_x [expr {$row_end + $stage::trunk_height + $top::feed_gap}]
+set right_spiral_x [expr {max($right_feeds_x + $lead_w, $row_end + $top::column + $top::feed_gap)}]
 set trunk_top [expr {$trunk_y + $stage::trunk_height}]
 set stage_top [expr {$trunk_top + 1.0}]
 
@@ -137,9 +162,47 @@ foreach stage $stages {
     stage::place [dict create cell [dict get $stage name]] 0 $x $y [dict get $stage name]
 }
 
-# trunk across the rooms and columns
-stage::draw m6 [list 0 $trunk_y $row_x $trunk_top]
-stage::draw m6 [list $row_end $trunk_y $width $trunk_top]
+# spirals, the left one turned to face right, the right one its mirror image
+set left [stage::place [dict create cell port_spiral la [dict get $leads LA] lb [dict get $leads LB]] \
+    270 $apothem $spiral_y inductor_in]
+set right [stage::place [dict create cell port_spiral la [dict get $leads LA] lb [dict get $leads LB]] \
+    90v [expr {$right_spiral_x + $apothem}] $spiral_y inductor_out]
+foreach side {left right} {
+    lassign [dict get [set $side] la] - la_y0 - la_y1
+    lassign [dict get [set $side] lb] - lb_y0 - lb_y1
+    if {$la_y1 >= $lb_y0} { error "$side spiral: LA is not the lower lead" }
+}
+
+# TopMetal2 to TopMetal1 over the whole overlap of a feed and the trunk
+proc top::feed_cuts {rect} {
+    stage::draw m6 $rect
+    stage::draw via6 [stage::grow $rect -0.5]
+}
+
+# left spiral: LA down to rf_in at the bottom edge, LB up to the trunk
+lassign [dict get $left la] - la_y0 - la_y1
+lassign [dict get $left lb] - lb_y0 - lb_y1
+set feeds_x1 [expr {$feeds_x + $lead_w}]
+stage::draw m7 [list $feeds_x 0 $feeds_x1 $la_y1]
+port_um rf_in metal7 [stage::snap $feeds_x] 0 [stage::snap $feeds_x1] 1 inout
+set lb_feed [list $feeds_x [expr {min($lb_y0, $trunk_y)}] $feeds_x1 [expr {max($lb_y1, $trunk_top)}]]
+if {[lindex $lb_feed 1] < $la_y1 + $gomatt::inductor::least_s} {
+    error "left spiral: the trunk at y $trunk_y um is under rf_in's feed"
+}
+stage::draw m7 $lb_feed
+top::feed_cuts [list [expr {$feeds_x + 1.0}] $trunk_y $feeds_x1 $trunk_top]
+stage::draw m6 [list $feeds_x1 $trunk_y $row_x $trunk_top]
+
+# right spiral: LA under LB's feed and up to the trunk over the column,
+# above the ground pin; LB's feed goes up to rf_out once the top edge is known
+lassign [dict get $right la] - la_y0 - la_y1
+lassign [dict get $right lb] - rf_out_y0 - lb_y1
+set jog_x0 $row_end
+set jog_x1 [expr {$row_end + $stage::trunk_height}]
+if {$la_y0 < $plane_top + $top::feed_gap} { error "right spiral: LA at y $la_y0 um runs into the vss plane" }
+stage::draw m7 [list $jog_x0 $la_y0 $right_spiral_x $la_y1]
+stage::draw m7 [list $jog_x0 [expr {min($la_y0, $trunk_y)}] $jog_x1 [expr {max($la_y1, $trunk_top)}]]
+top::feed_cuts [list $jog_x0 $trunk_y $jog_x1 $trunk_top]
 
 # vss plane under the row and the columns, every metal from Metal1 to
 # TopMetal2 in bands. Every arm's current shares the plane on its way to the
@@ -147,8 +210,8 @@ stage::draw m6 [list $row_end $trunk_y $width $trunk_top]
 # the layers in small patches only: with a cut array over the whole plane
 # Magic's resistance extraction ran for over a quarter of an hour, where the
 # block takes seconds without it.
-set plane_x0 $top::room
-set plane_x1 [expr {$width - $top::room}]
+set plane_x0 $column_x
+set plane_x1 [expr {$row_end + $top::column}]
 set band_rects {}
 for {set band 0} {$band < $top::bands} {incr band} {
     set y0 [expr {$band * ($top::band_height + $top::slit)}]
@@ -195,7 +258,7 @@ foreach stage $stages {
 set block [stage::gate_block step_attenuator_bleed $bleed bottom]
 load step_attenuator -silent
 lassign [dict get $block bbox] block_x0 block_y0 block_x1 block_y1
-set bleed_x [expr {$top::room + $top::riser + 2.0 - $block_x0}]
+set bleed_x [expr {$column_x + $top::riser + 2.0 - $block_x0}]
 set bleed_y [expr {$plane_top + 3.0 - $block_y0}]
 set block [stage::place $block 0 $bleed_x $bleed_y bleed_resistor]
 lassign [dict get $block ring] ring_x0 ring_y0 ring_x1 ring_y1
@@ -213,9 +276,7 @@ set lift_x [expr {$ring_x1 + 1.5}]
 stage::path m4 0.6 [list $from_x $from_y $lift_x $from_y $lift_x [expr {$trunk_y + 3.0}]]
 stage::stack [list [expr {$lift_x - 0.9}] [expr {$trunk_y + 1.0}] [expr {$lift_x + 0.9}] [expr {$trunk_top - 1.0}]] 4 6
 
-# ports
-port_um rf_in metal6 0 $trunk_y 1 $trunk_top
-port_um rf_out metal6 [stage::snap [expr {$width - 1.0}]] $trunk_y [stage::snap $width] $trunk_top
+# ground pins
 foreach pad $pins {
     lassign $pad x0 y0 x1 y1
     port_um vss metal7 [stage::snap $x0] [stage::snap $y0] [stage::snap $x1] [stage::snap $y1] inout ground
@@ -291,8 +352,11 @@ foreach pin $pins_by_stage {
 lassign [top::decoder_pin vss] vss_x0 vss_y0 vss_x1 vss_y1
 lassign [top::decoder_pin vdd] vdd_x0 vdd_y0 vdd_x1 vdd_y1
 lassign [top::decoder_pin enable] enable_x0 enable_y0 enable_x1 enable_y1
-set block_top [expr {$enable_y1 + $top::input_run}]
-set riser_x $top::room
+set block_top [expr {max($enable_y1 + $top::input_run, $height)}]
+stage::draw m7 [list $right_feeds_x $rf_out_y0 $right_spiral_x $block_top]
+port_um rf_out metal7 [stage::snap $right_feeds_x] [stage::snap [expr {$block_top - 1.0}]] \
+    [stage::snap $right_spiral_x] [stage::snap $block_top] inout
+set riser_x $column_x
 stage::draw m3 [list $riser_x $vss_y0 $vss_x1 $vss_y1]
 stage::draw m3 [list $riser_x [expr {$plane_top - 1.0}] [expr {$riser_x + $top::riser}] $vss_y1]
 set vdd_right [expr {$vdd_x1 + 3.0}]

@@ -270,6 +270,111 @@ def test_pin_nets_take_the_cell_ports_names(tmp_path):
     assert inductor[0][:5] == ["Xport", "P1", "P2", "vss", "inductor2"]
 
 
+# two spirals in instances of one cell, wired in the top cell
+
+SPIRAL_PITCH = 300.0
+
+
+def block_case(path, plates=None):
+    """Two instances of one spiral cell in series, turned as the block turns
+    them: the left one's leads face right and the right one's face left, LA
+    the lower lead of each. rf_in leaves the left LA downwards, rf_out the
+    right LB upwards, and a Z of TopMetal2 joins the left LB to the right LA.
+    plates: a function of the turns' apothem giving (spec, box) shapes of the top cell."""
+    spiral = Drawing()
+    bottom, edge = draw_spiral(spiral)
+    end = -bottom + LEAD_OUTSIDE
+    left_end = end
+    right_end = SPIRAL_PITCH - end
+    w = 10.0
+
+    top = Drawing()
+    top.box(TOPMETAL2, left_end - w, -150, left_end, -LEAD_X + w / 2)
+    top.box(TOPMETAL2, left_end - w, LEAD_X - w / 2, 155, LEAD_X + w / 2)
+    top.box(TOPMETAL2, 145, -LEAD_X - w / 2, 155, LEAD_X + w / 2)
+    top.box(TOPMETAL2, 145, -LEAD_X - w / 2, right_end + w, -LEAD_X + w / 2)
+    top.box(TOPMETAL2, right_end, LEAD_X - w / 2, right_end + w, 150)
+    for name, x, y in (("rf_in", left_end - w, -150), ("rf_out", right_end, 149)):
+        top.box(TOPMETAL2_PIN, x, y, x + w, y + 1)
+        for spec in (TOPMETAL2_PIN, TOPMETAL2_TEXT):
+            top.text(spec, name, x + w / 2, y + 0.5)
+    draw_ground(top, -220)
+    for spec, box in (plates(edge) if plates else []):
+        top.box(spec, *box)
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("spiral_cell")
+    block = layout.create_cell("block_case")
+    for drawing, target in ((spiral, cell), (top, block)):
+        for spec, region in drawing.regions.items():
+            target.shapes(layout.layer(*spec)).insert(region.merged().snapped(5, 5))
+        for spec, name, x, y in drawing.texts:
+            target.shapes(layout.layer(*spec)).insert(db.DText(name, db.DTrans(x, y)).to_itype(0.001))
+    block.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Trans.R90, 0, 0)))
+    block.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Trans.M45, round(SPIRAL_PITCH * 1000), 0)))
+    layout.write(str(path))
+
+
+@pytest.mark.parametrize("schematic", ["block_case.spice", "block_case_reversed.spice"])
+def test_two_spirals_in_instances(tmp_path, schematic):
+    gds = tmp_path / "block_case.gds"
+    block_case(gds)
+    result, output = run_script(tmp_path, gds, schematic=schematic, cell="block_case")
+    assert result.returncode == 0, result.stderr
+    text = output.read_text()
+    assert ".subckt block_case rf_in rf_out vss" in text.splitlines()
+
+    # named after the schematic instance whose ports each reaches, in either order of the schematic
+    inductors = {words[0]: words for words in elements(text) if "inductor2" in words}
+    assert sorted(inductors) == ["Xinductor_in", "Xinductor_out"]
+    first = inductors["Xinductor_in"]
+    second = inductors["Xinductor_out"]
+    assert first[1] == "rf_in" and first[3:5] == ["vss", "inductor2"]
+    assert second[2] == "rf_out" and second[3:5] == ["vss", "inductor2"]
+    assert first[2] == second[1]
+    assert first[2] not in ("rf_in", "rf_out", "vss")
+
+    # both turned spirals measure as drawn
+    for words in (first, second):
+        sizes = dict(word.split("=") for word in words[5:])
+        assert float(sizes["w"].rstrip("u")) == pytest.approx(10.0, abs=0.005)
+        assert float(sizes["s"].rstrip("u")) == pytest.approx(2.1, abs=0.005)
+        assert float(sizes["d"].rstrip("u")) == pytest.approx(90.0, abs=0.03)
+        assert sizes["nr_r"] == "2"
+
+    # each spiral's shunts on its own pins' nets
+    lines = elements(text)
+    for name, words in inductors.items():
+        for end, net in (("la", words[1]), ("lb", words[2])):
+            oxide = [line for line in lines if line[0] == f"C{name}_{end}_ox"]
+            assert len(oxide) == 1 and oxide[0][1] == net
+
+    # the copy Magic extracted keeps nothing of either spiral inside its marker but the pins
+    cut = db.Layout()
+    cut.read(str(tmp_path / "work" / "spiralless" / "block_case.gds"))
+    top = cut.top_cell()
+    markers = db.Region(top.begin_shapes_rec(cut.find_layer(*IND)))
+    assert markers.count() == 2
+    pins = db.Region(top.begin_shapes_rec(cut.find_layer(*IND_PIN)))
+    for spec in (TOPMETAL2, TOPMETAL1, TOPVIA2):
+        inside = db.Region(top.begin_shapes_rec(cut.find_layer(*spec))) & markers
+        assert (inside - pins).is_empty()
+
+
+@pytest.mark.parametrize("distance, passes", [(29.995, False), (30.0, True)])
+def test_clearance_of_a_turned_instance(tmp_path, distance, passes):
+    # a Metal1 plate of the top cell under the right spiral's bottom flat
+    gds = tmp_path / "block_case.gds"
+    block_case(gds, plates=lambda edge: [(METAL1, (SPIRAL_PITCH - 10, -edge - distance - 20,
+                                                   SPIRAL_PITCH + 10, -edge - distance))])
+    result, output = run_script(tmp_path, gds, schematic="block_case.spice", cell="block_case")
+    if passes:
+        assert result.returncode == 0, result.stderr
+    else:
+        assert_failed(result, output, "spiral Xinductor_out at", "Metal1 (8/0) at 29.995 um")
+
+
 # sizes against the schematic
 
 @pytest.mark.parametrize("outer, inner", [(8.0, 8.0), (8.0, 10.0), (10.0, 8.0)])

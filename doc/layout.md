@@ -4,26 +4,45 @@
 
 ## Floor plan
 
-From rf_in to rf_out the block holds an inductor room, a column, the five stages in the tool's line order, a second column and a second room. The stages abut at their trunks, so the RF path between two stages is the stages' own TopMetal1 and no wire is added there. The stages' trunks are lined up at one height and their bottoms fall where they may, since the stages differ in height.
+From rf_in to rf_out the block holds a port spiral, its feeds, a column, the five stages in the tool's line order, a second column, the second spiral's feeds and the second spiral. The stages abut at their trunks, so the RF path between two stages is the stages' own TopMetal1 and no wire is added there. The stages' trunks are lined up at one height and their bottoms fall where they may, since the stages differ in height.
 
 | Part | Width (um) | Contents |
 | --- | --- | --- |
-| inductor room | 230 | a 170 um port spiral with 30 um clear on both sides, left for the port inductors; until then the TopMetal1 trunk runs straight across it to the port |
-| column | 16 | a ground pin on the plane and, on the rf_in side, the bleed resistor and the decoder's vss riser |
-| stages | about 350 | the five stages in the tool's line order (doc/sizing.md) |
-| column | 16 | a ground pin on the plane |
-| inductor room | 230 | as on the rf_in side |
+| port spiral | 194.2 | inductor_in, its IND marker (the outer turn plus 30 um) as wide as the block is tall |
+| feeds | 10, then 3 clear | rf_in's TopMetal2 feed down to the bottom edge, and the spiral's other lead up to the trunk |
+| column | 16 | a ground pin on the plane, the bleed resistor and the decoder's vss riser |
+| stages | 370.0 | the five stages in the tool's line order (doc/sizing.md) |
+| column | 16 | a ground pin on the plane, and over it the trunk's drop to the second spiral |
+| feeds | 3 clear, then 10 | rf_out's TopMetal2 feed up to the top edge |
+| port spiral | 194.2 | inductor_out, as on the rf_in side |
 
-In the sizing of `doc/sizing.md` the block is 862.0 um by 156.0 um, 0.134 mm2 (signoff's area figure in its last run).
+With the spiral of this sizing (w 10 um, s 2.1 um, d 90 um, two turns) the block is 806.4 um by 194.2 um, 0.157 mm2 (signoff's area figure, 1.5660e+05 um2, in `signoff run signoff/step_attenuator.toml --only drc,lvs,pex` on this build). The spirals' markers set the height, and everything else fits under them: the vss plane, the stages, the control lanes and the decoder row reach about 156 um. In general the box is 4A + 48 um plus the stage row wide and 2A tall, for a marker apothem A, as long as 2A is taller than the rest. The script stops with an error where a smaller spiral's lower lead would run into the plane.
 
-Up the block sit the vss plane, the stages, the control lanes and the decoder row. The trunk is 6 um of TopMetal1, the stages' own trunk metal. TopMetal2 is used only in the vss plane, under the stage row, so the rooms stay free for the port inductors of the next issues.
+Up the block sit the vss plane, the stages, the control lanes and the decoder row. The trunk is 6 um of TopMetal1, the stages' own trunk metal. Outside the spirals TopMetal2 is used only by the vss plane and the spirals' feeds.
+
+## Port spirals
+
+Each spiral is the cell port_spiral, which `tool/gomatt port-inductor -ringless` writes from the sizing's spiral and `layout/port_inductor.py` draws. It is port_inductor without its ring of substrate ties. Magic reads it from that GDS after `gds readonly true`, as it reads the kit's gates, so its octagons and markers reach the block's GDS exactly as drawn. Every spiral sits with its marker touching three edges of the block and its leads facing the stage row.
+
+The kit's LVS deck does not take a spiral's terminals from the LA and LB texts. It sorts the two pin shapes by position, left before right and then lower before upper, so with the leads facing sideways the lower lead is always LA. The left spiral is therefore turned by 90 degrees and the right one mirrored about the diagonal, which puts LA (rf_in, line_out) at the bottom of both. This fixes where the ports can go:
+
+| Spiral | Lower lead (LA) | Upper lead (LB) |
+| --- | --- | --- |
+| inductor_in | down its feed to rf_in at the bottom edge | up the same strip to the trunk, 2.1 um above rf_in's feed |
+| inductor_out | left under rf_out's feed and up a 6 um drop over the column to the trunk | up its feed to rf_out at the top edge |
+
+The feeds run outside the markers, 30 um or more from the turns, and the trunk's TopMetal1 starts 1 um outside the left marker (31 um from the turns). The nearest other metal is the vss plane, 43 um from the left spiral's turns and 33 um from the right one's. The 30 um clearance is checked by `layout/own_extracted.py`, which refuses any other shape within it.
+
+The spiral's substrate is the PWell:block under its marker. The kit's deck joins it to the p-substrate around the marker, which the stages' and the bleed resistor's tie rings hold at vss. The ring of port_inductor is left out because it would grow the box by 5.8 um each way, to 812.2 um by 200 um or 0.162 mm2, past the 0.16 mm2 that the tool allows the block under the 0.2 mm2 area row. Note that the nearest ties are on one side of each spiral only, 49 um from the left spiral's turns (the bleed resistor's ring) and 52 um from the right one's (stage_2db), whereas the EM table's shunt elements were solved against a ground ring.
+
+Magic shorts a spiral's pins, so signoff takes our own netlist of the block, `build/own_extracted/step_attenuator.spice`, which `make layout` writes with `layout/own_extracted.py` against the schematic as built. Each spiral comes back as an inductor2 line between the nets its pins reach through the block's wiring, named after the schematic instance whose ports it reaches. The feeds' own resistance (about 0.1 ohm each) is lost in that netlist, because the pins on rf_in and rf_out are the ports' own nets.
 
 ## Ports
 
 | Port | Layer | Where |
 | --- | --- | --- |
-| rf_in | TopMetal1 | left end of the trunk |
-| rf_out | TopMetal1 | right end of the trunk |
+| rf_in | TopMetal2 | bottom edge, the end of the left spiral's 10 um feed |
+| rf_out | TopMetal2 | top edge, the end of the right spiral's 10 um feed |
 | vss | TopMetal2 | a 14 um by 22 um field of the plane's top band in each column, at the two ends of the stage row |
 | vdd | Metal3 | top edge, right of the decoder row |
 | enable | Metal3 | top edge, over the decoder row |
@@ -37,12 +56,12 @@ No metal may be wider than 30 um without slits (Slt.c), so the plane is three ba
 
 The common return inductance from each arm to the two ground pins is estimated in `doc/return_inductance.md` (`make return-inductance`). The greatest is 42.9 pH, at the rf_in-side arm of the 16 dB stage, against the 50 pH of design review case S1. The estimate uses the partial self-inductance of a flat bar as wide as the plane and leaves out mutual inductance and the slits, and Magic's extraction holds no inductance, so no bench sees it. The crossing study that puts it into the block's simulation is still a pending row.
 
-The ground pins sit at the two ends of the stage row rather than at the ports, because the rooms for the port inductors lie between them. With the pins at the block's ends, across the rooms, the same estimate gives about 85 pH for a 200 um plane, so no plane of a sensible height meets S1 there.
+The ground pins sit at the two ends of the stage row rather than at the ports, because the spirals lie between them. With the pins at the block's ends, across the rooms, the same estimate gives about 85 pH for a 200 um plane, so no plane of a sensible height meets S1 there.
 
 ## Decoder row and control lanes
 
-The decoder row is flipped so that its outputs face down, and it sits over the stage row in the gap between the stages' control pins nearest the row's centre. Ten Metal5 lanes, 0.4 um wide on a 1 um pitch, run between the stages' top edge and the decoder. Each decoder output drops on Metal4 to its own lane, and each lane drops to its stage's pin on the pin's own layer, Metal3 for bypass and Metal2 for attenuate. The decoder stands where no stage pin lies under it, so a drop from the decoder never meets a drop to a stage. The decoder's vss rail runs on Metal3 to the rf_in-side column and down its riser into the plane, and its vdd runs on Metal3 to the right and up to the top edge. Its inputs run straight up to the top edge.
+The decoder row is flipped so that its outputs face down, and it sits over the stage row in the gap between the stages' control pins nearest the row's centre. Ten Metal5 lanes, 0.4 um wide on a 1 um pitch, run between the stages' top edge and the decoder. Each decoder output drops on Metal4 to its own lane, and each lane drops to its stage's pin on the pin's own layer, Metal3 for bypass and Metal2 for attenuate. The decoder stands where no stage pin lies under it, so a drop from the decoder never meets a drop to a stage. The decoder's vss rail runs on Metal3 to the rf_in-side column and down its riser into the plane, and its vdd runs on Metal3 to the right and up to the top edge. Its inputs run straight up to the top edge, which the spirals' markers set.
 
 ## Bleed resistor
 
-The bleed resistor is the netlist writer's chain of rppd bias units (three in this sizing), drawn as a serpentine in its own ring of substrate ties in the rf_in-side column. Its rf_in end is lifted on Metal4 to the trunk and its vss end drops on Metal2 into the plane, and its ring is tied down to the plane on Metal1. `make substrate-ties` checks its ring with the stages' rings in the block's GDS.
+The bleed resistor is the netlist writer's chain of rppd bias units (three in this sizing), drawn as a serpentine in its own ring of substrate ties in the rf_in-side column. Its line end is lifted on Metal4 to the trunk between the left spiral and the first stage (line_in) and its vss end drops on Metal2 into the plane, and its ring is tied down to the plane on Metal1. `make substrate-ties` checks its ring with the stages' rings in the block's GDS.
