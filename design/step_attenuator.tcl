@@ -43,9 +43,27 @@ set stage_wiring {port_ohm 0.45 port_ff 17.0}
 # attenuate 1.09 dB off its extraction at 1.5 GHz
 set pad_wiring {series_chain_ohm 9.25 shunt_arm_ohm 4.35}
 
-# port inductor at rf_in and rf_out, about 0.7 nH: turns, and TopMetal2
-# width, space and inner diameter across the flats in um
-set port_inductor {w 10.0 s 2.1 d 90.0 nr_r 2}
+# port inductors at rf_in and rf_out, drawn from this grid: turns, and
+# TopMetal2 width, space and inner diameter across the flats in um. The tool
+# takes the smallest inductance whose worst return loss reaches, within
+# inductor_level_db, the level that the line's resistance sets at the band's
+# lower edge, and holds the line's capacitance under the ladder's ceiling for
+# a cut-off at cutoff_ratio times the band's top.
+set inductor_grid {
+    {w 6.0 s 2.1 d 60.0 nr_r 2} {w 6.0 s 2.1 d 75.0 nr_r 2} {w 6.0 s 2.1 d 90.0 nr_r 2}
+    {w 8.0 s 2.1 d 75.0 nr_r 2} {w 8.0 s 2.1 d 90.0 nr_r 2} {w 10.0 s 2.1 d 90.0 nr_r 2}
+    {w 6.0 s 2.1 d 60.0 nr_r 3} {w 6.0 s 2.1 d 75.0 nr_r 3} {w 8.0 s 2.1 d 75.0 nr_r 3}
+    {w 8.0 s 2.1 d 90.0 nr_r 3} {w 10.0 s 2.1 d 90.0 nr_r 3}
+}
+set inductor_level_db 0.1
+set cutoff_ratio 3.0
+# top cell beside the rooms, from the drawn block: the stage row's width and
+# height and the column between each room and the row. Each room is its
+# spiral's marker, and spirals whose box leaves under area_margin of the
+# area row are dropped.
+set floor_plan {row_width_um 370.0 row_height_um 156.0 column_um 16.0}
+set area_um2 200000.0
+set area_margin 0.2
 # substrate under the spiral, the RSBLK target of the kit's process specification
 set substrate_ohm_cm 50.0
 

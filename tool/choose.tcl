@@ -162,9 +162,11 @@ proc gomatt::choose::rank {rows shares} {
 proc gomatt::choose::candidates {bit fits design} {
     set typical [dict get $fits typical]
     set spread_fits [lmap corner [dict get $design budget_corners] {dict get $fits $corner}]
+    # a stage's capacitance share grows with the ports' ceiling over the budget
+    set scale [expr {[capacitance_limit $design] / [dict get $design capacitance_pf]}]
     set shares [dict create step_error [dict get $design stage_error_db $bit] \
         return_loss [dict get $design stage_return_loss_db] \
-        capacitance [dict get $design stage_capacitance_pf $bit] \
+        capacitance [expr {$scale * [dict get $design stage_capacitance_pf $bit]}] \
         settling [expr {[dict get $design settling_ns] / 3.0}]]
     set rows {}
     foreach type [dict get $design pads] {
@@ -222,6 +224,15 @@ proc gomatt::choose::sections {stages code fit tag design stage_matrices} {
     return $sections
 }
 
+# The port inductor's two-pi at a tag, where the design carries its model
+# (port_values, set by the sizing); its substrate returns straight to the
+# ports' ground, outside the stages' common vss return
+proc gomatt::choose::port_matrix {design tag} {
+    if {![dict exists $design port_values]} { return "" }
+    set hz [expr {[gomatt::stage::omega $tag] / (2 * acos(-1))}]
+    flat [gomatt::inductor::abcd [dict get $design port_values] $hz]
+}
+
 # S parameters of every code at one corner and frequency. The codes share
 # the left ends of their cascades, so each product is formed once for every
 # setting of the stages to its left, in the order of a code's own cascade
@@ -265,6 +276,7 @@ proc gomatt::choose::code_s {stages fit tag design} {
         set prefixes $longer
     }
 
+    set port [port_matrix $design $tag]
     set codes [expr {1 << [llength $bits]}]
     set result {}
     for {set code 0} {$code < $codes} {incr code} {
@@ -272,6 +284,7 @@ proc gomatt::choose::code_s {stages fit tag design} {
         foreach index $indices { set leaf [expr {($leaf << 1) | (($code >> $index) & 1)}] }
         set line [lindex $prefixes $leaf]
         if {$common > 0} { set line [returned $line $common] }
+        if {$port ne ""} { set line [product [product $port $line] $port] }
         lappend result [s_of $line [dict get $design z0]]
     }
     incr gomatt::choose::cascades $codes
@@ -351,6 +364,14 @@ proc gomatt::choose::inventory {stages fit design} {
         extraction_pf [expr {$extraction * 1e12}] total_pf [expr {($series + $shunt + $bodies + $wiring + $extraction) * 1e12}]
 }
 
+# The line's capacitance: with port inductors a ceiling that keeps the
+# ladder's cut-off at cutoff_ratio times the band's top, else the budget
+proc gomatt::choose::capacitance_limit {design} {
+    if {![dict exists $design port_values]} { return [dict get $design capacitance_pf] }
+    lassign [gomatt::design::frequencies $design] lower centre upper
+    gomatt::inductor::ceiling_pf [dict get $design port_values] $upper [dict get $design cutoff_ratio]
+}
+
 # cascade budgets
 proc gomatt::choose::budgets {design} {
     list \
@@ -383,8 +404,9 @@ proc gomatt::choose::broken {by_corner inventory design} {
         }
     }
     set total [dict get $inventory total_pf]
-    if {![meets $total [dict get $design capacitance_pf] max]} {
-        lappend broken [format "capacitance at slow_hot: %.3f pF against at most %.3f pF" $total [dict get $design capacitance_pf]]
+    set limit [capacitance_limit $design]
+    if {![meets $total $limit max]} {
+        lappend broken [format "capacitance at slow_hot: %.3f pF against at most %.3f pF" $total $limit]
     }
     return $broken
 }
@@ -402,7 +424,7 @@ proc gomatt::choose::margins {by_corner inventory design} {
             $worst [lindex $corners $index] [headroom $worst $limit $sense] dB]
     }
     set total [dict get $inventory total_pf]
-    set limit [dict get $design capacitance_pf]
+    set limit [capacitance_limit $design]
     lappend rows [list capacitance [format "at most %.2f pF" $limit] $total slow_hot [headroom $total $limit max] pF]
 }
 
@@ -505,33 +527,55 @@ proc gomatt::choose::apply_overrides {stages design typical} {
     return $result
 }
 
-# candidates for each bit, then the search
-proc gomatt::choose::run {design fits} {
-    foreach corner {typical slow_hot} {
-        if {![dict exists $fits $corner]} { gomatt::fail "device fits lack corner $corner" }
-    }
-    dict for {corner fit} $fits {
-        gomatt::stage::check_fit $fit
-        gomatt::stage::check_band $fit $design $corner
-    }
-    foreach bit [dict keys [dict get $design override]] {
-        if {$bit ni [dict get $design bits]} { gomatt::fail "override names bit '$bit', which the design does not have" }
-    }
-    variable phases {}
-    set lists [dict create]
-    set picks [dict create]
-    timed candidates {
-        foreach bit [dict get $design bits] {
-            set rows [candidates $bit $fits $design]
-            if {![dict exists [lindex $rows 0] stage]} {
-                gomatt::fail "bit $bit: no pad can be built ([dict get [lindex $rows 0] verdict])"
+# Worst return loss over codes, budget corners and band, with the corner and
+# frequency where it falls, and the level that the line's resistance sets:
+# the worst at the band's lower edge, where the capacitance barely counts
+proc gomatt::choose::port_figures {stages fits design} {
+    set lower [gomatt::design::lower_tag $design]
+    set worst {}
+    set level {}
+    foreach corner [dict get $design budget_corners] {
+        foreach tag [gomatt::design::tags $design] {
+            set figures [cascade_figures $stages [dict get $fits $corner] $design [list $tag]]
+            set value [expr {min([dict get $figures input_return_loss], [dict get $figures output_return_loss])}]
+            if {$worst eq "" || $value < $worst} {
+                set worst $value
+                set where [list $corner $tag]
             }
-            dict set lists $bit $rows
-            dict set picks $bit 0
+            if {$tag eq $lower && ($level eq "" || $value < $level)} { set level $value }
         }
     }
+    dict create worst $worst level $level corner [lindex $where 0] tag [lindex $where 1]
+}
 
-    # largest bit first, each takes its best candidate, until a pass changes nothing
+# The smallest spiral, by inductance, whose worst return loss reaches the
+# level within inductor_level_db: more only adds state error at the band's
+# top. Where none reaches it, the one of the greatest worst return loss.
+# Returns the chosen index and a row for every spiral.
+proc gomatt::choose::pick_spiral {stages fits design spirals} {
+    set tolerance [dict get $design inductor_level_db]
+    set rows {}
+    set chosen ""
+    set index 0
+    foreach spiral $spirals {
+        set trial [dict replace $design port_values [dict get $spiral values]]
+        set figures [port_figures $stages $fits $trial]
+        set reached [expr {[dict get $figures worst] >= [dict get $figures level] - $tolerance}]
+        lappend rows [dict merge $spiral $figures [dict create reached $reached]]
+        if {$reached && $chosen eq ""} { set chosen $index }
+        incr index
+    }
+    if {$chosen eq ""} {
+        set chosen [pick [lmap row $rows {dict get $row worst}] max]
+    }
+    list $chosen $rows
+}
+
+# The line search over the bits' candidates: each bit takes its best
+# candidate, largest bit first, until a pass changes nothing; then the order
+# and the trim
+proc gomatt::choose::line_search {lists fits design} {
+    set picks [dict map {bit rows} $lists {expr {0}}]
     set line_order {}
     set attempts {}
     set best_margin {}
@@ -578,6 +622,73 @@ proc gomatt::choose::run {design fits} {
         dict set best trimmed 1
     }
     dict set best untrimmed_margin $untrimmed
+    dict set best attempts $attempts
+    return $best
+}
+
+# candidates for each bit, then the search
+proc gomatt::choose::run {design fits} {
+    foreach corner {typical slow_hot} {
+        if {![dict exists $fits $corner]} { gomatt::fail "device fits lack corner $corner" }
+    }
+    dict for {corner fit} $fits {
+        gomatt::stage::check_fit $fit
+        gomatt::stage::check_band $fit $design $corner
+    }
+    foreach bit [dict keys [dict get $design override]] {
+        if {$bit ni [dict get $design bits]} { gomatt::fail "override names bit '$bit', which the design does not have" }
+    }
+    variable phases {}
+
+    # the grid's spirals; the search starts with the smallest kept one
+    set spirals {}
+    if {[dict exists $design inductor_grid]} {
+        foreach name {inductor_level_db cutoff_ratio} {
+            if {![dict exists $design $name]} { gomatt::fail "port inductors: the design lacks '$name'" }
+        }
+        set grid [timed inductors {gomatt::inductor::grid $design}]
+        set spirals [lmap row $grid {expr {[dict get $row verdict] eq "kept" ? $row : [continue]}}]
+        if {![llength $spirals]} {
+            gomatt::fail "port inductors: no spiral of inductor_grid can be drawn within the area margin ([join [lmap row $grid {dict get $row verdict}] {; }])"
+        }
+        set current 0
+        dict set design port_values [dict get [lindex $spirals 0] values]
+    }
+
+    set lists [dict create]
+    timed candidates {
+        foreach bit [dict get $design bits] {
+            set rows [candidates $bit $fits $design]
+            if {![dict exists [lindex $rows 0] stage]} {
+                gomatt::fail "bit $bit: no pad can be built ([dict get [lindex $rows 0] verdict])"
+            }
+            dict set lists $bit $rows
+        }
+    }
+
+    # the search with one spiral, the pick of a spiral for its line, and again
+    # while the pick moves
+    set best [line_search $lists $fits $design]
+    set port {}
+    if {[llength $spirals]} {
+        set rounds {}
+        for {set round 0} {$round < 3} {incr round} {
+            lassign [timed pick {pick_spiral [dict get $best stages] $fits $design $spirals}] chosen rows
+            lappend rounds [dict create searched $current chosen $chosen]
+            if {$chosen == $current} break
+            set current $chosen
+            dict set design port_values [dict get [lindex $spirals $current] values]
+            set best [line_search $lists $fits $design]
+        }
+        if {$chosen != $current} {
+            lassign [timed pick {pick_spiral [dict get $best stages] $fits $design $spirals}] chosen rows
+        }
+        set port [dict create grid $grid rows $rows chosen $current rounds $rounds \
+            spiral [dict get [lindex $spirals $current] spiral] values [dict get [lindex $spirals $current] values] \
+            box [dict get [lindex $spirals $current] box] ceiling_pf [capacitance_limit $design]]
+    }
+    set attempts [dict get $best attempts]
+
     set chosen [dict get $best stages]
     set overridden [apply_overrides $chosen $design [dict get $fits typical]]
     if {$overridden ne $chosen} {
@@ -597,7 +708,7 @@ proc gomatt::choose::run {design fits} {
         dict set settling [dict get $stage bit] $slowest
     }
     dict merge $best [dict create candidates $lists attempts $attempts settling $settling typical_fit [dict get $fits typical] \
-        phases $phases]
+        phases $phases port $port]
 }
 
 # Trim of the whole line. Each bit's step is moved by an offset, the stage is
@@ -661,6 +772,9 @@ proc gomatt::choose::prediction {stages fit design {basis schematic}} {
                 [dict get $design extraction_pf] [dict get $design vss_return_ohm]]
         }
         default { gomatt::fail "prediction basis '$basis' is not schematic or drawn" }
+    }
+    if {[dict exists $design port_values]} {
+        append header [format ", port inductors of %.4f nH" [expr {[dict get $design port_values series_l] * 1e9}]]
     }
     set lines [list $header "tag\tcode\tloss_db\tphase_deg\treturn_in_db\treturn_out_db"]
     foreach tag $tags {

@@ -13,7 +13,7 @@ namespace eval gomatt::design {
         stage_return_loss_db
     }
     # settings only some commands read, each checked where it is read
-    variable optional {decoder_liberty port_inductor substrate_ohm_cm}
+    variable optional {decoder_liberty port_inductor substrate_ohm_cm inductor_grid inductor_level_db cutoff_ratio floor_plan area_um2 area_margin}
 }
 
 # design file: set commands, read in a safe interpreter
@@ -76,6 +76,24 @@ proc gomatt::design::read {path} {
         gomatt::fail "design file $path: vss_return_ohm '$return' is not a number of 0 or more"
     }
     check_band [dict get $design band_hz] $path
+    if {[dict exists $design inductor_grid]} {
+        set grid [dict get $design inductor_grid]
+        if {[catch {llength $grid}] || ![llength $grid]} {
+            gomatt::fail "design file $path: inductor_grid '$grid' is not a list of spirals"
+        }
+        foreach spiral $grid {
+            if {[catch {dict size $spiral}] || [lsort [dict keys $spiral]] ne {d nr_r s w}} {
+                gomatt::fail "design file $path: inductor_grid entry '$spiral' does not give exactly w, s, d and nr_r"
+            }
+        }
+        foreach {name least} {inductor_level_db 0 cutoff_ratio 1e-300 area_um2 1e-300 area_margin 0} {
+            if {![dict exists $design $name]} { gomatt::fail "design file $path lacks '$name', which inductor_grid needs" }
+            set value [dict get $design $name]
+            if {![gomatt::is_finite $value] || $value < $least} {
+                gomatt::fail "design file $path: $name '$value' is not a [expr {$least > 0 ? "positive number" : "number of 0 or more"}]"
+            }
+        }
+    }
     if {[dict exists $design port_inductor]} {
         if {[catch {gomatt::inductor::check [dict get $design port_inductor]} message]} {
             gomatt::fail "design file $path: $message"

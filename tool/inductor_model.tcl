@@ -1131,3 +1131,101 @@ proc gomatt::inductor::build {spirals stack substrate_ohm_cm frequencies} {
     }
     return $entries
 }
+
+# The model file's two-port at one frequency with the substrate grounded:
+# the two-pi ladder and the coupling capacitor across it
+proc gomatt::inductor::abcd {values hz} {
+    set omega [expr {2 * acos(-1) * $hz}]
+    set e [elements $values]
+    set twoport ::gomatt::twoport
+
+    set skin [list [dict get $e half_skin_r] 0.0]
+    set skin_l [list 0.0 [expr {$omega * [dict get $e half_skin_l]}]]
+    set half [${twoport}::add [list [dict get $e half_r_dc] [expr {$omega * [dict get $e half_l]}]] \
+        [${twoport}::div [${twoport}::mul $skin $skin_l] [${twoport}::add $skin $skin_l]]]
+    set shunts {}
+    foreach node {la mid lb} {
+        set oxide [${twoport}::y_capacitor [dict get $e ${node}_c_ox] $hz]
+        set substrate [${twoport}::add [expr {1.0 / [dict get $e ${node}_r_sub]}] \
+            [${twoport}::y_capacitor [dict get $e ${node}_c_sub] $hz]]
+        if {[lindex $oxide 1] == 0.0} {
+            lappend shunts {0.0 0.0}
+        } else {
+            lappend shunts [${twoport}::div 1 [${twoport}::add [${twoport}::div 1 $oxide] [${twoport}::div 1 $substrate]]]
+        }
+    }
+    lassign $shunts y_la y_mid y_lb
+    set ladder [${twoport}::cascade [${twoport}::shunt $y_la] [${twoport}::series $half] [${twoport}::shunt $y_mid] \
+        [${twoport}::series $half] [${twoport}::shunt $y_lb]]
+    set bridge [${twoport}::series [${twoport}::div 1 [${twoport}::y_capacitor [dict get $e coupling_c] $hz]]]
+    ${twoport}::in_parallel $ladder $bridge
+}
+
+# The ladder of two port inductors and the line's capacitance between them
+# cuts off at 2 / sqrt(2 L C), so C may be at most 2 / (L w^2) for a cut-off
+# at ratio times the band's top. Returns pF.
+proc gomatt::inductor::ceiling_pf {values top_hz ratio} {
+    set omega [expr {2 * acos(-1) * $ratio * $top_hz}]
+    expr {2.0 / ([dict get $values series_l] * $omega * $omega) * 1e12}
+}
+
+# The top cell's box with a spiral in each room: the rooms are the spiral's
+# marker square, in line with the columns and the stage row
+proc gomatt::inductor::top_box {spiral floor_plan} {
+    set marker [expr {2 * [ind_apothem $spiral]}]
+    set width [expr {2 * $marker + 2 * [dict get $floor_plan column_um] + [dict get $floor_plan row_width_um]}]
+    set height [expr {max([dict get $floor_plan row_height_um], $marker)}]
+    dict create width_um $width height_um $height area_um2 [expr {$width * $height}] marker_um $marker
+}
+
+proc gomatt::inductor::ind_apothem {spiral} {
+    variable clearance
+    dict with spiral {}
+    snap [expr {$d / 2.0 + ($nr_r - 1) * ($w + $s) + $w + $clearance}]
+}
+
+# Every spiral of the design's grid with its model and box, or the reason it
+# cannot be drawn or leaves too little area margin. Kept rows come first,
+# by inductance.
+proc gomatt::inductor::grid {design} {
+    foreach name {inductor_grid floor_plan area_um2 area_margin substrate_ohm_cm} {
+        if {![dict exists $design $name]} { gomatt::fail "port inductors: the design lacks '$name'" }
+    }
+    set grid [dict get $design inductor_grid]
+    if {![llength $grid]} { gomatt::fail "port inductors: inductor_grid is empty" }
+    set plan [dict get $design floor_plan]
+    if {[catch {dict size $plan}] || [lsort [dict keys $plan]] ne {column_um row_height_um row_width_um}} {
+        gomatt::fail "port inductors: floor_plan '$plan' does not give exactly row_width_um, row_height_um and column_um"
+    }
+    dict for {name value} $plan {
+        if {![gomatt::is_finite $value] || $value < 0} { gomatt::fail "port inductors: floor_plan $name '$value' is not a number of 0 or more" }
+    }
+    set margin [dict get $design area_margin]
+    if {![gomatt::is_finite $margin] || $margin < 0 || $margin >= 1} {
+        gomatt::fail "port inductors: area_margin '$margin' is not a fraction from 0 to under 1"
+    }
+    set allowed [expr {(1 - $margin) * [dict get $design area_um2]}]
+    set stack [stack]
+    set frequencies [gomatt::design::frequencies $design]
+    set kept {}
+    set refused {}
+    foreach spiral $grid {
+        if {[catch {check $spiral} message options]} {
+            if {[dict get $options -errorcode] ne {GOMATT INPUT}} { return -options $options $message }
+            lappend refused [dict create spiral $spiral verdict "refused: $message"]
+            continue
+        }
+        set box [top_box $spiral $plan]
+        set values [lindex [build [list $spiral] $stack [dict get $design substrate_ohm_cm] $frequencies] 0 1]
+        set row [dict create spiral $spiral values $values box $box]
+        if {[dict get $box area_um2] > $allowed} {
+            dict set row verdict [format "dropped: box %.0f by %.0f um, %.0f um2, over the %.0f um2 that leaves %g%% margin to the area row" \
+                [dict get $box width_um] [dict get $box height_um] [dict get $box area_um2] $allowed [expr {100 * $margin}]]
+            lappend refused $row
+        } else {
+            dict set row verdict kept
+            lappend kept [list [dict get $values series_l] $row]
+        }
+    }
+    concat [lmap pair [lsort -real -index 0 $kept] {lindex $pair 1}] $refused
+}

@@ -113,6 +113,10 @@ proc gomatt::report::sizing {result design command} {
     }
     lappend lines ""
 
+    if {[dict exists $result port] && [dict size [dict get $result port]]} {
+        lappend lines {*}[port_section [dict get $result port] $result $design]
+    }
+
     lappend lines "## Gate resistors"
     lappend lines ""
     lappend lines [format "Each switch group's gate resistor is whole rppd bias units in series, the fewest whose impedance at %s GHz, body capacitance included, is at least %s times the on gate's reactance at every corner, unless that chain is too slow. The settling estimate is the slowest over both state changes and the budget corners: a rising gate settles when the state's loss is within 0.1 dB (its sensitivity to on-resistance times the on-resistance excess, with Vt = %s V), a falling gate once it is under Vt. It is held to a third of the %s ns settling limit." \
@@ -163,7 +167,12 @@ proc gomatt::report::sizing {result design command} {
         lappend lines [format "| %s | %.3f |" $label [dict get $result inventory $key]]
     }
     lappend lines ""
-    lappend lines [format "The budget is %.2f pF." [dict get $design capacitance_pf]]
+    if {[dict exists $design port_values]} {
+        lappend lines [format "With the port inductors the line's capacitance is held under the ladder's ceiling of %.2f pF (section Port inductors), in place of the %.2f pF budget." \
+            [gomatt::choose::capacitance_limit $design] [dict get $design capacitance_pf]]
+    } else {
+        lappend lines [format "The budget is %.2f pF." [dict get $design capacitance_pf]]
+    }
     lappend lines ""
 
     lappend lines "## Broken budgets"
@@ -222,7 +231,8 @@ proc gomatt::report::sizing {result design command} {
     lappend lines [format "A candidate is kept when, at every budget corner and over the band, its step error is within its share, its return loss in both states is at least %.1f dB, its capacitance at slow_hot is within its share and its settling estimate is within a third of the settling limit. Kept candidates are ranked by bypass loss and the refused by how far they miss. Index 0 is the first choice." [dict get $design stage_return_loss_db]]
     foreach bit [dict get $design bits] {
         lappend lines ""
-        lappend lines [format "### %s dB (step error share %.2f dB, capacitance share %.3f pF)" $bit [dict get $design stage_error_db $bit] [dict get $design stage_capacitance_pf $bit]]
+        set share [expr {[dict get $design stage_capacitance_pf $bit] * [gomatt::choose::capacitance_limit $design] / [dict get $design capacitance_pf]}]
+        lappend lines [format "### %s dB (step error share %.2f dB, capacitance share %.3f pF)" $bit [dict get $design stage_error_db $bit] $share]
         lappend lines ""
         lappend lines "| Index | Pad | K_SW | Series fingers | Bypass loss (dB) | Step error (dB) | Return loss (dB) | Capacitance (pF) | Settling (ns) | Verdict |"
         lappend lines "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"
@@ -239,4 +249,68 @@ proc gomatt::report::sizing {result design command} {
     }
     lappend lines ""
     join $lines \n
+}
+
+# the grid of port spirals, the pick and why the next smaller one was not taken
+proc gomatt::report::port_section {port result design} {
+    set frequencies [gomatt::design::frequencies $design]
+    set upper [lindex $frequencies end]
+    lassign [lmap hz $frequencies {gomatt::design::ghz $hz}] lower centre top
+    set lines [list "## Port inductors" ""]
+    set spiral [dict get $port spiral]
+    set values [dict get $port values]
+    set box [dict get $port box]
+    set q [expr {2 * acos(-1) * $upper * [dict get $values series_l] / [gomatt::inductor::ladder_r [dict get $values series_r_dc] [dict get $values skin_r] [dict get $values skin_l] $upper]}]
+    lappend lines [format "Each RF port has a spiral of %d turns on TopMetal2, %g um wide with %g um spaces and %g um across the inner flats: %.3f nH with Q %.1f at %s GHz in the tool's model (models/inductor2.lib). With its room the block's box is %.0f by %.0f um, %.0f um2. The line's capacitance at slow_hot is %.3f pF against the ladder's ceiling of %.3f pF, which keeps the cut-off of the two inductors and the line at %g times %s GHz." \
+        [dict get $spiral nr_r] [dict get $spiral w] [dict get $spiral s] [dict get $spiral d] \
+        [expr {[dict get $values series_l] * 1e9}] $q $top [dict get $box width_um] [dict get $box height_um] [dict get $box area_um2] \
+        [dict get $result inventory total_pf] [dict get $port ceiling_pf] [dict get $design cutoff_ratio] $top]
+    lappend lines ""
+    lappend lines [format "The tool takes the smallest inductance of the grid whose worst return loss, over every code, budget corner and the band, reaches within %g dB the level that the line's resistance sets: the worst return loss at %s GHz, where the capacitance barely counts. More inductance only adds state error at the band's top. Spirals whose box leaves under %g%% margin to the %.0f um2 area row are dropped. The stages are searched with the smallest kept spiral first, and again with the pick until the pick stays." \
+        [dict get $design inductor_level_db] $lower [expr {100 * [dict get $design area_margin]}] [dict get $design area_um2]]
+    lappend lines ""
+    set searched [lmap round [dict get $port rounds] {dict get $round searched}]
+    lappend lines "| Spiral (turns, w, d in um) | L (nH) | Q at $top GHz | Box (um) | Box (um2) | Worst return loss (dB) | At | Level (dB) | Verdict |"
+    lappend lines "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"
+    set index 0
+    set chosen [dict get $port chosen]
+    set rows [dict get $port rows]
+    foreach row [dict get $port grid] {
+        set spiral_row [dict get $row spiral]
+        set name [format "%s, %s, %s" [dict get $spiral_row nr_r] [dict get $spiral_row w] [dict get $spiral_row d]]
+        if {![dict exists $row values]} {
+            lappend lines "| $name | | | | | | | | [dict get $row verdict] |"
+            continue
+        }
+        set values_row [dict get $row values]
+        set q_row [expr {2 * acos(-1) * $upper * [dict get $values_row series_l] / [gomatt::inductor::ladder_r [dict get $values_row series_r_dc] [dict get $values_row skin_r] [dict get $values_row skin_l] $upper]}]
+        set box_row [dict get $row box]
+        set cells [format "%.3f | %.1f | %.0f x %.0f | %.0f" [expr {[dict get $values_row series_l] * 1e9}] $q_row \
+            [dict get $box_row width_um] [dict get $box_row height_um] [dict get $box_row area_um2]]
+        if {[dict get $row verdict] eq "kept"} {
+            set picked [lindex $rows $index]
+            set verdict [expr {$index == $chosen ? "chosen" : ([dict get $picked reached] ? "reaches the level" : "under the level")}]
+            lappend lines [format "| %s | %s | %.2f | %s %s GHz | %.2f | %s |" $name $cells [dict get $picked worst] \
+                [dict get $picked corner] [gomatt::design::ghz [expr {[gomatt::stage::omega [dict get $picked tag]] / (2 * acos(-1))}]] \
+                [dict get $picked level] $verdict]
+            incr index
+        } else {
+            lappend lines "| $name | $cells | | | | [dict get $row verdict] |"
+        }
+    }
+    lappend lines ""
+    set picked [lindex $rows $chosen]
+    if {$chosen > 0} {
+        set smaller [lindex $rows [expr {$chosen - 1}]]
+        lappend lines [format "The next smaller spiral, %.3f nH, was not taken: its worst return loss is %.2f dB at %s, %.2f dB under the level of %.2f dB that the line's resistance sets, less the %g dB tolerance." \
+            [expr {[dict get $smaller values series_l] * 1e9}] [dict get $smaller worst] [dict get $smaller corner] \
+            [expr {[dict get $smaller level] - [dict get $smaller worst]}] [dict get $smaller level] [dict get $design inductor_level_db]]
+    } else {
+        lappend lines "The chosen spiral is the smallest the grid holds within the area margin."
+    }
+    if {![dict get $picked reached]} {
+        lappend lines "" [format "No spiral of the grid reaches the level; the chosen one has the greatest worst return loss, %.2f dB." [dict get $picked worst]]
+    }
+    lappend lines "" [format "The stages were searched with grid spirals %s, in that order (kept spirals counted from the smallest, 0 first)." [join $searched ", "]] ""
+    return $lines
 }

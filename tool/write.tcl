@@ -235,23 +235,33 @@ proc gomatt::write::netlist {params design fits} {
     }
     append text [decoder $count] \n
 
-    # top
+    # top, with a port inductor at each end where the sizing has one
     set lines [list ".subckt step_attenuator rf_in rf_out [numbered code $count] enable vdd vss"]
     lappend lines "Xdecoder [decoder_ports $count] decoder_row"
+    set first rf_in
+    set last rf_out
+    if {[dict exists $params inductor]} {
+        set spiral [dict get $params inductor]
+        set first line_in
+        set last line_out
+        lappend lines "* port inductors, substrate on vss"
+        lappend lines [gomatt::inductor::instance inductor_in rf_in line_in vss $spiral]
+        lappend lines [gomatt::inductor::instance inductor_out line_out rf_out vss $spiral]
+    }
     lappend lines "* stages along the line, rf_in side first"
-    set from rf_in
+    set from $first
     set position 0
     foreach stage $stages {
         incr position
         set bit [dict get $stage bit]
         set index [lsearch -exact $bits $bit]
-        set to [expr {$position == [llength $stages] ? "rf_out" : "line_$position"}]
+        set to [expr {$position == [llength $stages] ? $last : "line_$position"}]
         set name [subckt_name $bit]
         lappend lines "X$name $from $to bypass_$index attenuate_$index vss $name"
         set from $to
     }
     lappend lines "* bleed resistor, $bleed bias units"
-    lappend lines {*}[resistor bleed_resistor rf_in vss [list [list $bleed 1]] \
+    lappend lines {*}[resistor bleed_resistor $first vss [list [list $bleed 1]] \
         [dict get $design bias_w_um] [dict get $design bias_l_um]]
     lappend lines ".ends step_attenuator" ""
     append text [join $lines \n]

@@ -533,12 +533,12 @@ test inductor-cli-values-turns {inductor-values with a fractional nr_r fails} -b
     gomatt_cli inductor-values 10 2.1 90 2.5 [octagon_lib cli_values_turns]
 } -result {1 {gomatt: inductor: nr_r '2.5' is not a whole number of 2 or more}}
 
-test inductor-cli-model {inductor-model writes the design's spiral, and ngspice takes it at the kit's LVS sizes} -body {
+test inductor-cli-model {inductor-model writes a spiral of the design's grid, and ngspice takes it at the kit's LVS sizes} -body {
     set folder [makeDirectory cli_model]
     lassign [gomatt_cli inductor-model $root/design/step_attenuator.tcl $folder/inductor2.lib] status output
     set lib [file join $folder inductor2.lib]
     set design [gomatt::design::read $root/design/step_attenuator.tcl]
-    set spiral [dict get $design port_inductor]
+    set spiral {w 10.0 s 2.1 d 90.0 nr_r 2}
     set values [gomatt::inductor::read_lib $lib $spiral]
     set instance [format "w=%gu s=%gu d=%gu nr_r=%d" {*}[lmap name {w s d nr_r} {dict get $spiral $name}]]
     set runs {}
@@ -561,13 +561,51 @@ test inductor-cli-model-no-kit {inductor-model with no kit fails and writes noth
     set env(PDK_ROOT) $saved
 } -result {1 1 {}}
 
-test inductor-cli-model-bad-design {inductor-model with a bad spiral in the design fails and writes nothing} -body {
+test inductor-cli-model-bad-design {inductor-model with a garbled spiral in the design's grid fails and writes nothing} -body {
     set folder [makeDirectory cli_model_bad]
     set text [gomatt::read_text $root/design/step_attenuator.tcl design]
     set design [file join $folder bad_design.tcl]
-    gomatt::write_file $design [regsub {set port_inductor \{[^\}]*\}} $text {set port_inductor {w 10.0 s 2.1 d 90.0 nr_r 1}}]
+    gomatt::write_file $design [regsub {set inductor_grid \{} $text "set inductor_grid \{\n    {w 10.0 s 2.1 d 90.0}"]
     lassign [gomatt_cli inductor-model $design $folder/inductor2.lib] status output
-    list $status [string match "gomatt: design file *nr_r*" $output] [file exists $folder/inductor2.lib]
+    list $status [string match "gomatt: design file *inductor_grid*does not give exactly w, s, d and nr_r*" $output] [file exists $folder/inductor2.lib]
 } -result {1 1 0}
+
+# Z of the tool's two-port against ngspice on the model file at 1.5 GHz: port 1
+# driven with 1 A, port 2 open, then the other way round, sub grounded
+proc z_deck {lib drive} {
+    set other [expr {$drive eq "la" ? "lb" : "la"}]
+    return [join [list "* inductor2 two-port, driven at $drive" ".include $lib" \
+        "x1 la lb 0 inductor2 w=10u s=2.1u d=90u nr_r=2" "i1 0 $drive dc 0 ac 1" "rdc_a la 0 1e12" "rdc_b lb 0 1e12" \
+        ".control" "set num_threads=1" "ac lin 1 1.5e9 1.5e9" \
+        "let z_self_re = real(v($drive))" "let z_self_im = imag(v($drive))" \
+        "let z_other_re = real(v($other))" "let z_other_im = imag(v($other))" \
+        "print z_self_re z_self_im z_other_re z_other_im" "echo gomatt_done" ".endc" ".end"] \n]\n
+}
+
+test inductor-abcd-ngspice {the cascade's two-port equals ngspice on the model file at 1.5 GHz} -body {
+    set lib [octagon_lib abcd_lib]
+    set misses {}
+    lassign [gomatt::twoport::to_y [gomatt::inductor::abcd $octagon_model 1.5e9]] y11 y12 y21 y22
+    set determinant [gomatt::twoport::sub [gomatt::twoport::mul $y11 $y22] [gomatt::twoport::mul $y12 $y21]]
+    set tool [dict create la [list [gomatt::twoport::div $y22 $determinant] [gomatt::twoport::neg [gomatt::twoport::div $y21 $determinant]]] \
+        lb [list [gomatt::twoport::div $y11 $determinant] [gomatt::twoport::neg [gomatt::twoport::div $y12 $determinant]]]]
+    foreach drive {la lb} {
+        lassign [run_ngspice abcd_$drive [z_deck $lib $drive]] status log
+        if {$status} { lappend misses "$drive: ngspice failed" ; continue }
+        set figures [gomatt::bench::read_log $log {z_self_re z_self_im z_other_re z_other_im}]
+        lassign [dict get $tool $drive] self other
+        foreach {name value} [list z_self_re [lindex $self 0] z_self_im [lindex $self 1] \
+                                   z_other_re [lindex $other 0] z_other_im [lindex $other 1]] {
+            if {abs([dict get $figures $name] - $value) > 1e-4 * hypot([lindex $self 0], [lindex $self 1])} {
+                lappend misses "$drive $name: ngspice [dict get $figures $name], tool $value"
+            }
+        }
+    }
+    set misses
+} -result {}
+
+test inductor-ceiling {the ladder's capacitance ceiling by hand at 0.7083 nH and 7.5 GHz} -body {
+    format %.4f [gomatt::inductor::ceiling_pf {series_l 0.7083e-9} 2.5e9 3]
+} -result [format %.4f [expr {2.0 / (0.7083e-9 * pow(2 * acos(-1) * 7.5e9, 2)) * 1e12}]]
 
 cleanupTests
