@@ -15,9 +15,25 @@ import numpy
 
 # resistors above this are Magic's parallel paths of no weight at DC
 OPEN_OHM = 1e6
-RF_NETS = re.compile(r"^(rf_in|rf_out|line_\d+)(__|$)")
+# the line's nets, the port spirals' own lead nets of our extracted netlist among them
+RF_NETS = re.compile(r"^(rf_in|rf_out|line_(\d+|in|out)|own_spiral\d+_l[ab])(__|$)")
+# a port spiral's oxide capacitance, which the tool holds in the spiral's model
+SPIRAL_OXIDE = re.compile(r"^CX.*_l[ab]_ox$")
 STAGE_NETS = re.compile(r"^(a|b)(__|$)")
 ARM = re.compile(r"^xstage_(\d+)db_shunt_(a|b|middle)(__|$)")
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
+
+
+def spice_value(text):
+    """A plain number or one with a SPICE scale suffix (Magic writes 0.14652f)."""
+    found = VALUE.match(text)
+    if not found:
+        raise ValueError(text)
+    suffix = (found.group(2) or "").lower()
+    return float(found.group(1)) * SCALE.get(suffix, 1.0)
 
 
 def elements(path):
@@ -26,9 +42,9 @@ def elements(path):
         if fields and fields[0][0] in "RCX":
             if fields[0][0] in "RC":
                 try:
-                    fields[3] = float(fields[3])
+                    fields[3] = spice_value(fields[3])
                 except (IndexError, ValueError):
-                    raise SystemExit(f"top_cell_study: {path}: '{line}' has no value in plain numbers")
+                    raise SystemExit(f"top_cell_study: {path}: '{line}' has no value a number with at most a scale suffix")
             yield fields
 
 
@@ -36,6 +52,8 @@ def wiring_farad(path, nets):
     """Extracted capacitance from the given nets to any other net."""
     total = 0.0
     for fields in elements(path):
+        if SPIRAL_OXIDE.match(fields[0]):
+            continue
         if fields[0][0] == "C" and bool(nets.match(fields[1])) != bool(nets.match(fields[2])):
             total += fields[3]
     return total

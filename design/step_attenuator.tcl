@@ -50,18 +50,19 @@ set pad_wiring {series_chain_ohm 9.25 shunt_arm_ohm 4.35}
 # lower edge, and holds the line's capacitance under the ladder's ceiling for
 # a cut-off at cutoff_ratio times the band's top.
 set inductor_grid {
-    {w 6.0 s 2.1 d 60.0 nr_r 2} {w 6.0 s 2.1 d 75.0 nr_r 2} {w 6.0 s 2.1 d 90.0 nr_r 2}
+    {w 6.0 s 2.1 d 75.0 nr_r 2} {w 6.0 s 2.1 d 90.0 nr_r 2} {w 6.0 s 2.1 d 100.0 nr_r 2}
     {w 8.0 s 2.1 d 75.0 nr_r 2} {w 8.0 s 2.1 d 90.0 nr_r 2} {w 10.0 s 2.1 d 90.0 nr_r 2}
-    {w 6.0 s 2.1 d 60.0 nr_r 3} {w 6.0 s 2.1 d 75.0 nr_r 3} {w 8.0 s 2.1 d 75.0 nr_r 3}
+    {w 6.0 s 2.1 d 65.0 nr_r 3} {w 6.0 s 2.1 d 75.0 nr_r 3} {w 8.0 s 2.1 d 75.0 nr_r 3}
     {w 8.0 s 2.1 d 90.0 nr_r 3} {w 10.0 s 2.1 d 90.0 nr_r 3}
 }
 set inductor_level_db 0.1
 set cutoff_ratio 3.0
-# top cell beside the rooms, from the drawn block: the stage row's width and
-# height and the column between each room and the row. Each room is its
-# spiral's marker, and spirals whose box leaves under area_margin of the
-# area row are dropped.
-set floor_plan {row_width_um 370.0 row_height_um 156.0 column_um 16.0}
+# top cell beside the rooms, from the drawn block (doc/layout.md): the stage
+# row's width and height, beside each room the feed strip, the gap and the
+# column, 24 um on either side, and the height that a spiral's lower lead
+# must clear above the vss plane. Each room is its spiral's marker square,
+# and spirals whose box leaves under area_margin of the area row are dropped.
+set floor_plan {row_width_um 370.0 row_height_um 156.0 column_um 24.0 lead_floor_um 81.0}
 set area_um2 200000.0
 set area_margin 0.2
 # substrate under the spiral, the RSBLK target of the kit's process specification
@@ -91,14 +92,16 @@ set state_error_db 1.5
 # sizing made with the first allowance of 0.3 dB
 set mismatch_allowance_db 0.1
 # The stages' own wiring is stage_wiring above, so these are only the top
-# cell's, from an extracted block at typical (benches/top_cell_study.py): its
-# RF path less its five stages', and the mean DC resistance that any two
-# shunt arms share on their way to the vss port. A first plane of Metal1 to
-# Metal3 without cuts gave 1.2 to 1.5 ohm of shared return. The plane on
-# every metal with cut patches gave 0.049 ohm and 56.8 fF, and the block
-# resized with these 0.048 ohm and 56.6 fF.
-set extraction_pf 0.057
-set vss_return_ohm 0.05
+# cell's: its capacitance on the RF path spread over the line's junctions, and
+# the resistance of vss that any two shunt arms share on their way to the vss
+# port. On the block without port spirals benches/top_cell_study.py gave
+# 0.048 ohm and 56.6 fF. Our own extracted netlist of the block with its
+# spirals keeps Magic's net names, so the pair is now taken from
+# benches/top_cell_scan.py: 0.12 pF came within 0.96 of the prediction's
+# limits, and the state error does not tell 0 from 0.04 ohm (0.97), so the
+# plane keeps a return of that order.
+set extraction_pf 0.12
+set vss_return_ohm 0.04
 set capacitance_pf 0.8
 set stage_error_db {1 0.2 2 0.2 4 0.25 8 0.3 16 0.35}
 set stage_return_loss_db 16.0

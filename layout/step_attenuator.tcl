@@ -137,13 +137,15 @@ clear_cell
 # The kit's deck numbers a spiral's terminals by the position of its pins,
 # lower one first when they face sideways, so the lower lead is LA on both
 # sides: rf_in leaves the left spiral downwards, rf_out the right one upwards.
-set height [expr {2.0 * $apothem}]
-set spiral_y $apothem
+set plane_top [expr {$top::bands * $top::band_height + ($top::bands - 1) * $top::slit}]
+# A small spiral is lifted so that the right one's lower lead clears the
+# plane; the tool's box takes the same floor (floor_plan lead_floor_um).
+set spiral_y [expr {max($apothem, $plane_top + $top::feed_gap + [dict get $params inductor s] / 2.0 + $lead_w)}]
+set height [expr {$spiral_y + $apothem}]
 set feeds_x [expr {2.0 * $apothem}]
 set column_x [expr {$feeds_x + $lead_w + $top::feed_gap}]
 set row_x [expr {$column_x + $top::column}]
 set x $row_x
-set plane_top [expr {$top::bands * $top::band_height + ($top::bands - 1) * $top::slit}]
 set trunk_y [expr {$plane_top + [tcl::mathfunc::max {*}[lmap stage $stages {dict get $stage trunk_y}]]}]
 foreach stage $stages {
     dict set placed [dict get $stage name] [list $x [expr {$trunk_y - [dict get $stage trunk_y]}]]

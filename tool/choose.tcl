@@ -549,24 +549,31 @@ proc gomatt::choose::port_figures {stages fits design} {
 }
 
 # The smallest spiral, by inductance, whose worst return loss reaches the
-# level within inductor_level_db: more only adds state error at the band's
-# top. Where none reaches it, the one of the greatest worst return loss.
-# Returns the chosen index and a row for every spiral.
+# level within inductor_level_db and whose ladder's ceiling holds the line's
+# capacitance: more inductance only adds state error at the band's top. Where
+# none does, the greatest worst return loss under the ceiling, or over all
+# where no ceiling holds the line. Returns the chosen index and a row for
+# every spiral.
 proc gomatt::choose::pick_spiral {stages fits design spirals} {
     set tolerance [dict get $design inductor_level_db]
+    set capacitance [expr {[llength $stages] ? [dict get [inventory $stages [dict get $fits slow_hot] $design] total_pf] : 0.0}]
     set rows {}
     set chosen ""
     set index 0
     foreach spiral $spirals {
         set trial [dict replace $design port_values [dict get $spiral values]]
         set figures [port_figures $stages $fits $trial]
-        set reached [expr {[dict get $figures worst] >= [dict get $figures level] - $tolerance}]
-        lappend rows [dict merge $spiral $figures [dict create reached $reached]]
+        set ceiling [capacitance_limit $trial]
+        set held [expr {$capacitance <= $ceiling}]
+        set reached [expr {$held && [dict get $figures worst] >= [dict get $figures level] - $tolerance}]
+        lappend rows [dict merge $spiral $figures [dict create reached $reached held $held ceiling_pf $ceiling capacitance_pf $capacitance]]
         if {$reached && $chosen eq ""} { set chosen $index }
         incr index
     }
     if {$chosen eq ""} {
-        set chosen [pick [lmap row $rows {dict get $row worst}] max]
+        set candidates [lmap row $rows {expr {[dict get $row held] ? [dict get $row worst] : -Inf}}]
+        if {[lsearch -exact -not $candidates -Inf] < 0} { set candidates [lmap row $rows {dict get $row worst}] }
+        set chosen [pick $candidates max]
     }
     list $chosen $rows
 }

@@ -1171,10 +1171,13 @@ proc gomatt::inductor::ceiling_pf {values top_hz ratio} {
 
 # The top cell's box with a spiral in each room: the rooms are the spiral's
 # marker square, in line with the columns and the stage row
+# A spiral whose lower lead would fall under lead_floor_um, the height that
+# the lead must clear beside the vss plane, is lifted by the difference.
 proc gomatt::inductor::top_box {spiral floor_plan} {
     set marker [expr {2 * [ind_apothem $spiral]}]
     set width [expr {2 * $marker + 2 * [dict get $floor_plan column_um] + [dict get $floor_plan row_width_um]}]
-    set height [expr {max([dict get $floor_plan row_height_um], $marker)}]
+    set centre [expr {max($marker / 2.0, [dict get $floor_plan lead_floor_um] + [dict get $spiral s] / 2.0 + [dict get $spiral w])}]
+    set height [expr {max([dict get $floor_plan row_height_um], $centre + $marker / 2.0)}]
     dict create width_um $width height_um $height area_um2 [expr {$width * $height}] marker_um $marker
 }
 
@@ -1194,8 +1197,8 @@ proc gomatt::inductor::grid {design} {
     set grid [dict get $design inductor_grid]
     if {![llength $grid]} { gomatt::fail "port inductors: inductor_grid is empty" }
     set plan [dict get $design floor_plan]
-    if {[catch {dict size $plan}] || [lsort [dict keys $plan]] ne {column_um row_height_um row_width_um}} {
-        gomatt::fail "port inductors: floor_plan '$plan' does not give exactly row_width_um, row_height_um and column_um"
+    if {[catch {dict size $plan}] || [lsort [dict keys $plan]] ne {column_um lead_floor_um row_height_um row_width_um}} {
+        gomatt::fail "port inductors: floor_plan '$plan' does not give exactly row_width_um, row_height_um, column_um and lead_floor_um"
     }
     dict for {name value} $plan {
         if {![gomatt::is_finite $value] || $value < 0} { gomatt::fail "port inductors: floor_plan $name '$value' is not a number of 0 or more" }

@@ -289,7 +289,13 @@ proc gomatt::report::port_section {port result design} {
             [dict get $box_row width_um] [dict get $box_row height_um] [dict get $box_row area_um2]]
         if {[dict get $row verdict] eq "kept"} {
             set picked [lindex $rows $index]
-            set verdict [expr {$index == $chosen ? "chosen" : ([dict get $picked reached] ? "reaches the level" : "under the level")}]
+            if {$index == $chosen} {
+                set verdict chosen
+            } elseif {![dict get $picked held]} {
+                set verdict [format "the line's %.3f pF is over its ceiling of %.3f pF" [dict get $picked capacitance_pf] [dict get $picked ceiling_pf]]
+            } else {
+                set verdict [expr {[dict get $picked reached] ? "reaches the level" : "under the level"}]
+            }
             lappend lines [format "| %s | %s | %.2f | %s %s GHz | %.2f | %s |" $name $cells [dict get $picked worst] \
                 [dict get $picked corner] [gomatt::design::ghz [expr {[gomatt::stage::omega [dict get $picked tag]] / (2 * acos(-1))}]] \
                 [dict get $picked level] $verdict]
@@ -302,14 +308,19 @@ proc gomatt::report::port_section {port result design} {
     set picked [lindex $rows $chosen]
     if {$chosen > 0} {
         set smaller [lindex $rows [expr {$chosen - 1}]]
-        lappend lines [format "The next smaller spiral, %.3f nH, was not taken: its worst return loss is %.2f dB at %s, %.2f dB under the level of %.2f dB that the line's resistance sets, less the %g dB tolerance." \
-            [expr {[dict get $smaller values series_l] * 1e9}] [dict get $smaller worst] [dict get $smaller corner] \
-            [expr {[dict get $smaller level] - [dict get $smaller worst]}] [dict get $smaller level] [dict get $design inductor_level_db]]
+        if {![dict get $smaller held]} {
+            lappend lines [format "The next smaller spiral, %.3f nH, was not taken: the line's %.3f pF is over its ceiling of %.3f pF." \
+                [expr {[dict get $smaller values series_l] * 1e9}] [dict get $smaller capacitance_pf] [dict get $smaller ceiling_pf]]
+        } else {
+            lappend lines [format "The next smaller spiral, %.3f nH, was not taken: its worst return loss is %.2f dB at %s, %.2f dB under the level of %.2f dB that the line's resistance sets, more than the %g dB tolerance." \
+                [expr {[dict get $smaller values series_l] * 1e9}] [dict get $smaller worst] [dict get $smaller corner] \
+                [expr {[dict get $smaller level] - [dict get $smaller worst]}] [dict get $smaller level] [dict get $design inductor_level_db]]
+        }
     } else {
         lappend lines "The chosen spiral is the smallest the grid holds within the area margin."
     }
     if {![dict get $picked reached]} {
-        lappend lines "" [format "No spiral of the grid reaches the level; the chosen one has the greatest worst return loss, %.2f dB." [dict get $picked worst]]
+        lappend lines "" [format "No spiral of the grid reaches the level under its ceiling; the chosen one has the greatest worst return loss, %.2f dB, of those whose ceiling holds the line, or of all where none does." [dict get $picked worst]]
     }
     lappend lines "" [format "The stages were searched with grid spirals %s, in that order (kept spirals counted from the smallest, 0 first)." [join $searched ", "]] ""
     return $lines

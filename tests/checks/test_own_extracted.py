@@ -586,3 +586,13 @@ def test_failure_removes_old_netlist(tmp_path):
     output.write_text("* an older netlist\n")
     result, output = run_script(tmp_path, gds)
     assert_failed(result, output, "removed the old")
+
+
+def test_floating_nets():
+    sys.path.insert(0, str(ROOT / "layout"))
+    from own_extracted import floating_nets
+    body = ["C0 a_1# a_2# 0.1f", "C1 a_2# vss 0.2f", "C2 LA vss 1f", "R0 n1 n2 0.5",
+            "C3 n1 a_3# 0.1f", "X0 n2 g s vss sg13_lv_nmos w=5u l=0.13u", "C4 g a_4# 0.1f"]
+    # a_1# and a_2# float together, a_3# and a_4# hang off wired nets by capacitors only
+    assert floating_nets(body, {"LA", "vss"}) == ["a_1#", "a_2#", "a_3#", "a_4#"]
+    assert floating_nets(["C0 LA vss 1f"], {"LA", "vss"}) == []

@@ -73,7 +73,23 @@ def test_arm_cut_off(tmp_path):
     assert "vss__s3 of the 2 dB a arm does not reach vss" in result.stderr
 
 
-def test_garbled_value(tmp_path):
+def test_scaled_value(tmp_path):
+    # Magic writes its capacitors with a scale suffix
     result = run(tmp_path, BLOCK.replace("C1 rf_in vss 30e-15", "C1 rf_in vss 30f"))
+    assert result.returncode == 0, result.stderr
+    assert "| top cell (extraction_pf) | 40.0 |" in result.stdout.splitlines()
+
+
+def test_garbled_value(tmp_path):
+    result = run(tmp_path, BLOCK.replace("C1 rf_in vss 30e-15", "C1 rf_in vss 30x"))
     assert result.returncode != 0
-    assert "'C1 rf_in vss 30f' has no value in plain numbers" in result.stderr
+    assert "'C1 rf_in vss 30x' has no value a number with at most a scale suffix" in result.stderr
+
+
+def test_spiral_nets_and_oxide(tmp_path):
+    # a port spiral's lead net counts as the line; its oxide share does not
+    block = BLOCK.replace("C4 rf_out gate 10e-15", "C4 rf_out gate 10e-15\nC5 own_spiral1_lb vss 7e-15\n"
+                          "CXinductor_in_lb_ox own_spiral1_lb Xinductor_in_lb_ox 25e-15")
+    result = run(tmp_path, block)
+    assert result.returncode == 0, result.stderr
+    assert "| top cell (extraction_pf) | 47.0 |" in result.stdout.splitlines()

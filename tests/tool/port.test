@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] helpers.tcl]
 set port_design [dict merge [gomatt::design::read $cases/two_bit_search.tcl] {
     inductor_grid {{w 6.0 s 2.1 d 90.0 nr_r 2} {w 6.0 s 2.1 d 75.0 nr_r 2} {w 6.0 s 2.1 d 75.0 nr_r 3}}
     inductor_level_db 0.1 cutoff_ratio 3.0 substrate_ohm_cm 50.0
-    floor_plan {row_width_um 370.0 row_height_um 100.0 column_um 16.0}
+    floor_plan {row_width_um 370.0 row_height_um 100.0 column_um 16.0 lead_floor_um 0.0}
     area_um2 200000.0 area_margin 0.2
 }]
 
@@ -27,15 +27,22 @@ foreach {name step verdict} {past 0.01 dropped under -0.01 kept} {
         set marker [expr {2 * [gomatt::inductor::ind_apothem $spiral]}]
         set row [expr {160000.0 / $marker - 2 * $marker - 32.0 + $step}]
         set trial [dict replace $port_design inductor_grid [list $spiral] \
-            floor_plan [list row_width_um $row row_height_um 100.0 column_um 16.0]]
+            floor_plan [list row_width_um $row row_height_um 100.0 column_um 16.0 lead_floor_um 0.0]]
         lindex [dict get [lindex [gomatt::inductor::grid $trial] 0] verdict] 0
     } -result "$verdict*" -match glob
 }
 
 test port-box-hand {box by hand: a 2-turn, w 6, d 90 spiral has a 178.2 um marker} -body {
-    set box [gomatt::inductor::top_box {w 6.0 s 2.1 d 90.0 nr_r 2} {row_width_um 370.0 row_height_um 100.0 column_um 16.0}]
+    set box [gomatt::inductor::top_box {w 6.0 s 2.1 d 90.0 nr_r 2} {row_width_um 370.0 row_height_um 100.0 column_um 16.0 lead_floor_um 0.0}]
     format "%.1f %.1f %.1f" [dict get $box width_um] [dict get $box height_um] [dict get $box marker_um]
 } -result {758.4 178.2 178.2}
+
+# lifted: the lower lead's bottom at 89.1 - 1.05 - 6 = 82.05 um must clear
+# 85 um, so the centre rises to 85 + 7.05 = 92.05 um and the top to 181.15 um
+test port-box-lifted {a spiral whose lower lead falls under the floor is lifted by the difference} -body {
+    set box [gomatt::inductor::top_box {w 6.0 s 2.1 d 90.0 nr_r 2} {row_width_um 370.0 row_height_um 100.0 column_um 16.0 lead_floor_um 85.0}]
+    format "%.2f %.2f" [dict get $box width_um] [dict get $box height_um]
+} -result {758.40 181.15}
 
 test port-no-spiral {a grid of which nothing can be drawn fails, naming why} -body {
     set trial [dict replace $port_design inductor_grid {{w 6.0 s 2.1 d 50.0 nr_r 2} {w 1.0 s 2.1 d 90.0 nr_r 2}}]
@@ -146,5 +153,33 @@ foreach {name lines message} {
         set fault
     } -match glob -result $message
 }
+
+
+# 0.9 pF on the line: the ceiling at 7.5 GHz is 1.22 pF at 0.737 nH and
+# 0.71 pF at 1.276 nH, so the largest spiral, the only one that reaches its
+# level here, is over it, and the greatest worst return loss under the
+# ceiling is taken
+proc fake_ceiling_figures {stages fits design} {
+    set nh [format %.3f [expr {[dict get $design port_values series_l] * 1e9}]]
+    dict create worst [dict get {0.598 10.5 0.737 10.7 1.276 11.2} $nh] level 11.2 corner slow_hot tag 2g5
+}
+
+test port-pick-ceiling {a spiral whose ceiling is under the line's capacitance is not taken} -body {
+    rename gomatt::choose::port_figures gomatt::choose::real_port_figures
+    rename fake_ceiling_figures gomatt::choose::port_figures
+    rename gomatt::choose::inventory gomatt::choose::real_inventory
+    proc gomatt::choose::inventory {stages fit design} { dict create total_pf 0.9 }
+    try {
+        set rows [gomatt::inductor::grid $port_design]
+        set spirals [lmap row $rows {expr {[dict get $row verdict] eq "kept" ? $row : [continue]}}]
+        lassign [gomatt::choose::pick_spiral {stage} [dict create slow_hot {}] $port_design $spirals] chosen picked
+    } finally {
+        rename gomatt::choose::inventory {}
+        rename gomatt::choose::real_inventory gomatt::choose::inventory
+        rename gomatt::choose::port_figures fake_ceiling_figures
+        rename gomatt::choose::real_port_figures gomatt::choose::port_figures
+    }
+    list [dict get [lindex $spirals $chosen] spiral] [lmap row $picked {dict get $row held}] [lmap row $picked {dict get $row reached}]
+} -result {{w 6.0 s 2.1 d 90.0 nr_r 2} {1 1 0} {0 0 0}}
 
 cleanupTests

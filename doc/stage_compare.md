@@ -11,52 +11,52 @@ Each figure is held at 1.5 GHz, with bypass loss within 0.05 dB, step within 0.0
 
 | Bit (dB) | Pad | Figure | Tool | ngspice | Difference | Tolerance |
 | --- | --- | --- | --- | --- | --- | --- |
-| 1 | pi | bypass loss (dB) | 0.619 | 0.618 | -0.001 | 0.05 |
-| 1 | pi | step (dB) | 1.042 | 1.043 | +0.002 | 0.05 |
-| 1 | pi | input return loss, bypass (dB) | 23.318 | 23.332 | +0.014 | 0.5 |
-| 1 | pi | input return loss, attenuate (dB) | 40.925 | 40.917 | -0.008 | 0.5 |
-| 1 | pi | output return loss, bypass (dB) | 23.318 | 23.329 | +0.011 | 0.5 |
-| 1 | pi | output return loss, attenuate (dB) | 40.804 | 40.797 | -0.007 | 0.5 |
-| 1 | pi | insertion phase, bypass (deg) | -0.915 | -0.914 | +0.001 | 1.0 |
-| 1 | pi | insertion phase, attenuate (deg) | -0.589 | -0.589 | -0.001 | 1.0 |
-| 2 | pi | bypass loss (dB) | 0.951 | 0.949 | -0.002 | 0.05 |
-| 2 | pi | step (dB) | 2.201 | 2.206 | +0.005 | 0.05 |
-| 2 | pi | input return loss, bypass (dB) | 19.776 | 19.796 | +0.020 | 0.5 |
-| 2 | pi | input return loss, attenuate (dB) | 40.517 | 40.382 | -0.135 | 0.5 |
-| 2 | pi | output return loss, bypass (dB) | 19.776 | 19.794 | +0.018 | 0.5 |
-| 2 | pi | output return loss, attenuate (dB) | 40.382 | 40.251 | -0.131 | 0.5 |
-| 2 | pi | insertion phase, bypass (deg) | -0.868 | -0.865 | +0.003 | 1.0 |
-| 2 | pi | insertion phase, attenuate (deg) | -0.503 | -0.505 | -0.002 | 1.0 |
-| 4 | pi | bypass loss (dB) | 0.862 | 0.858 | -0.004 | 0.05 |
-| 4 | pi | step (dB) | 4.214 | 4.220 | +0.006 | 0.05 |
-| 4 | pi | input return loss, bypass (dB) | 20.577 | 20.612 | +0.035 | 0.5 |
-| 4 | pi | input return loss, attenuate (dB) | 38.950 | 38.834 | -0.116 | 0.5 |
-| 4 | pi | output return loss, bypass (dB) | 20.577 | 20.609 | +0.033 | 0.5 |
-| 4 | pi | output return loss, attenuate (dB) | 38.819 | 38.706 | -0.113 | 0.5 |
-| 4 | pi | insertion phase, bypass (deg) | -1.048 | -1.042 | +0.006 | 1.0 |
-| 4 | pi | insertion phase, attenuate (deg) | -0.553 | -0.556 | -0.004 | 1.0 |
-| 8 | pi | bypass loss (dB) | 0.423 | 0.421 | -0.003 | 0.05 |
-| 8 | pi | step (dB) | 8.290 | 8.296 | +0.006 | 0.05 |
-| 8 | pi | input return loss, bypass (dB) | 25.565 | 25.601 | +0.035 | 0.5 |
-| 8 | pi | input return loss, attenuate (dB) | 33.877 | 33.793 | -0.084 | 0.5 |
-| 8 | pi | output return loss, bypass (dB) | 25.565 | 25.594 | +0.028 | 0.5 |
-| 8 | pi | output return loss, attenuate (dB) | 33.784 | 33.702 | -0.082 | 0.5 |
-| 8 | pi | insertion phase, bypass (deg) | -1.816 | -1.812 | +0.004 | 1.0 |
-| 8 | pi | insertion phase, attenuate (deg) | -0.762 | -0.767 | -0.005 | 1.0 |
-| 16 | pi | bypass loss (dB) | 0.308 | 0.306 | -0.002 | 0.05 |
-| 16 | pi | step (dB) | 16.629 | 16.636 | +0.007 | 0.05 |
-| 16 | pi | input return loss, bypass (dB) | 25.449 | 25.460 | +0.012 | 0.5 |
-| 16 | pi | input return loss, attenuate (dB) | 28.182 | 28.120 | -0.061 | 0.5 |
-| 16 | pi | output return loss, bypass (dB) | 25.449 | 25.453 | +0.005 | 0.5 |
-| 16 | pi | output return loss, attenuate (dB) | 28.136 | 28.076 | -0.060 | 0.5 |
-| 16 | pi | insertion phase, bypass (deg) | -2.842 | -2.839 | +0.003 | 1.0 |
-| 16 | pi | insertion phase, attenuate (deg) | 0.717 | 0.710 | -0.007 | 1.0 |
+| 1 | pi | bypass loss (dB) | 0.307 | 0.306 | -0.001 | 0.05 |
+| 1 | pi | step (dB) | 1.028 | 1.030 | +0.002 | 0.05 |
+| 1 | pi | input return loss, bypass (dB) | 28.064 | 28.086 | +0.022 | 0.5 |
+| 1 | pi | input return loss, attenuate (dB) | 34.593 | 34.596 | +0.003 | 0.5 |
+| 1 | pi | output return loss, bypass (dB) | 28.064 | 28.079 | +0.015 | 0.5 |
+| 1 | pi | output return loss, attenuate (dB) | 34.543 | 34.546 | +0.003 | 0.5 |
+| 1 | pi | insertion phase, bypass (deg) | -1.434 | -1.432 | +0.002 | 1.0 |
+| 1 | pi | insertion phase, attenuate (deg) | -1.213 | -1.214 | -0.000 | 1.0 |
+| 2 | pi | bypass loss (dB) | 0.533 | 0.531 | -0.002 | 0.05 |
+| 2 | pi | step (dB) | 2.059 | 2.062 | +0.003 | 0.05 |
+| 2 | pi | input return loss, bypass (dB) | 24.268 | 24.297 | +0.029 | 0.5 |
+| 2 | pi | input return loss, attenuate (dB) | 38.256 | 38.254 | -0.002 | 0.5 |
+| 2 | pi | output return loss, bypass (dB) | 24.268 | 24.292 | +0.024 | 0.5 |
+| 2 | pi | output return loss, attenuate (dB) | 38.130 | 38.129 | -0.001 | 0.5 |
+| 2 | pi | insertion phase, bypass (deg) | -1.521 | -1.518 | +0.003 | 1.0 |
+| 2 | pi | insertion phase, attenuate (deg) | -0.852 | -0.852 | -0.001 | 1.0 |
+| 4 | pi | bypass loss (dB) | 0.354 | 0.352 | -0.002 | 0.05 |
+| 4 | pi | step (dB) | 4.102 | 4.105 | +0.003 | 0.05 |
+| 4 | pi | input return loss, bypass (dB) | 26.194 | 26.217 | +0.023 | 0.5 |
+| 4 | pi | input return loss, attenuate (dB) | 35.032 | 35.025 | -0.007 | 0.5 |
+| 4 | pi | output return loss, bypass (dB) | 26.194 | 26.209 | +0.015 | 0.5 |
+| 4 | pi | output return loss, attenuate (dB) | 34.913 | 34.907 | -0.006 | 0.5 |
+| 4 | pi | insertion phase, bypass (deg) | -2.159 | -2.156 | +0.003 | 1.0 |
+| 4 | pi | insertion phase, attenuate (deg) | -1.217 | -1.219 | -0.001 | 1.0 |
+| 8 | pi | bypass loss (dB) | 0.429 | 0.427 | -0.003 | 0.05 |
+| 8 | pi | step (dB) | 8.228 | 8.233 | +0.005 | 0.05 |
+| 8 | pi | input return loss, bypass (dB) | 25.144 | 25.175 | +0.031 | 0.5 |
+| 8 | pi | input return loss, attenuate (dB) | 35.246 | 35.205 | -0.041 | 0.5 |
+| 8 | pi | output return loss, bypass (dB) | 25.144 | 25.168 | +0.024 | 0.5 |
+| 8 | pi | output return loss, attenuate (dB) | 35.123 | 35.083 | -0.040 | 0.5 |
+| 8 | pi | insertion phase, bypass (deg) | -2.137 | -2.133 | +0.004 | 1.0 |
+| 8 | pi | insertion phase, attenuate (deg) | -0.731 | -0.734 | -0.003 | 1.0 |
+| 16 | pi | bypass loss (dB) | 0.454 | 0.451 | -0.003 | 0.05 |
+| 16 | pi | step (dB) | 16.743 | 16.751 | +0.008 | 0.05 |
+| 16 | pi | input return loss, bypass (dB) | 24.270 | 24.299 | +0.029 | 0.5 |
+| 16 | pi | input return loss, attenuate (dB) | 29.247 | 29.177 | -0.070 | 0.5 |
+| 16 | pi | output return loss, bypass (dB) | 24.270 | 24.292 | +0.022 | 0.5 |
+| 16 | pi | output return loss, attenuate (dB) | 29.207 | 29.138 | -0.069 | 0.5 |
+| 16 | pi | insertion phase, bypass (deg) | -2.526 | -2.521 | +0.005 | 1.0 |
+| 16 | pi | insertion phase, attenuate (deg) | 0.091 | 0.083 | -0.007 | 1.0 |
 
 | Kind | Tolerance | Worst difference | Bit (dB) | Figure |
 | --- | --- | --- | --- | --- |
-| bypass loss | 0.05 dB | -0.004 dB | 4 | bypass loss (dB) |
-| step | 0.05 dB | +0.007 dB | 16 | step (dB) |
-| return loss | 0.5 dB | -0.135 dB | 2 | input return loss, attenuate (dB) |
+| bypass loss | 0.05 dB | -0.003 dB | 16 | bypass loss (dB) |
+| step | 0.05 dB | +0.008 dB | 16 | step (dB) |
+| return loss | 0.5 dB | -0.070 dB | 16 | input return loss, attenuate (dB) |
 | phase | 1.0 deg | -0.007 deg | 16 | insertion phase, attenuate (deg) |
 
 Every held figure is within its tolerance.
@@ -67,46 +67,46 @@ These figures are listed for reference and are not held.
 
 | Bit (dB) | Figure | Tool, 0.5 GHz | ngspice, 0.5 GHz | Tool, 2.5 GHz | ngspice, 2.5 GHz |
 | --- | --- | --- | --- | --- | --- |
-| 1 | bypass loss (dB) | 0.613 | 0.612 | 0.627 | 0.626 |
-| 1 | step (dB) | 1.045 | 1.047 | 1.037 | 1.038 |
-| 1 | input return loss, bypass (dB) | 23.415 | 23.428 | 23.094 | 23.108 |
-| 1 | input return loss, attenuate (dB) | 48.549 | 48.461 | 36.792 | 36.795 |
-| 1 | output return loss, bypass (dB) | 23.415 | 23.428 | 23.094 | 23.101 |
-| 1 | output return loss, attenuate (dB) | 48.470 | 48.383 | 36.664 | 36.667 |
-| 1 | insertion phase, bypass (deg) | -0.314 | -0.313 | -1.501 | -1.499 |
-| 1 | insertion phase, attenuate (deg) | -0.201 | -0.201 | -0.968 | -0.969 |
-| 2 | bypass loss (dB) | 0.946 | 0.943 | 0.957 | 0.955 |
-| 2 | step (dB) | 2.204 | 2.209 | 2.197 | 2.202 |
-| 2 | input return loss, bypass (dB) | 19.794 | 19.814 | 19.711 | 19.731 |
-| 2 | input return loss, attenuate (dB) | 43.152 | 42.905 | 37.845 | 37.770 |
-| 2 | output return loss, bypass (dB) | 19.794 | 19.813 | 19.711 | 19.727 |
-| 2 | output return loss, attenuate (dB) | 43.123 | 42.878 | 37.646 | 37.575 |
-| 2 | insertion phase, bypass (deg) | -0.298 | -0.297 | -1.422 | -1.417 |
-| 2 | insertion phase, attenuate (deg) | -0.173 | -0.173 | -0.826 | -0.830 |
-| 4 | bypass loss (dB) | 0.856 | 0.853 | 0.869 | 0.865 |
-| 4 | step (dB) | 4.217 | 4.224 | 4.209 | 4.215 |
-| 4 | input return loss, bypass (dB) | 20.636 | 20.672 | 20.434 | 20.468 |
-| 4 | input return loss, attenuate (dB) | 40.724 | 40.552 | 36.815 | 36.741 |
-| 4 | output return loss, bypass (dB) | 20.636 | 20.672 | 20.434 | 20.461 |
-| 4 | output return loss, attenuate (dB) | 40.701 | 40.531 | 36.597 | 36.527 |
-| 4 | insertion phase, bypass (deg) | -0.357 | -0.355 | -1.723 | -1.713 |
-| 4 | insertion phase, attenuate (deg) | -0.189 | -0.190 | -0.909 | -0.915 |
-| 8 | bypass loss (dB) | 0.417 | 0.414 | 0.436 | 0.433 |
-| 8 | step (dB) | 8.295 | 8.302 | 8.279 | 8.286 |
-| 8 | input return loss, bypass (dB) | 26.858 | 26.909 | 23.769 | 23.788 |
-| 8 | input return loss, attenuate (dB) | 35.609 | 35.486 | 31.685 | 31.634 |
-| 8 | output return loss, bypass (dB) | 26.858 | 26.908 | 23.769 | 23.776 |
-| 8 | output return loss, attenuate (dB) | 35.594 | 35.471 | 31.531 | 31.481 |
-| 8 | insertion phase, bypass (deg) | -0.612 | -0.610 | -3.016 | -3.009 |
-| 8 | insertion phase, attenuate (deg) | -0.261 | -0.262 | -1.267 | -1.275 |
-| 16 | bypass loss (dB) | 0.295 | 0.293 | 0.333 | 0.331 |
-| 16 | step (dB) | 16.648 | 16.655 | 16.588 | 16.596 |
-| 16 | input return loss, bypass (dB) | 30.236 | 30.282 | 21.785 | 21.787 |
-| 16 | input return loss, attenuate (dB) | 29.323 | 29.245 | 26.542 | 26.499 |
-| 16 | output return loss, bypass (dB) | 30.236 | 30.280 | 21.785 | 21.779 |
-| 16 | output return loss, attenuate (dB) | 29.316 | 29.238 | 26.457 | 26.414 |
-| 16 | insertion phase, bypass (deg) | -0.972 | -0.970 | -4.715 | -4.710 |
-| 16 | insertion phase, attenuate (deg) | 0.179 | 0.177 | 1.213 | 1.201 |
+| 1 | bypass loss (dB) | 0.303 | 0.302 | 0.315 | 0.314 |
+| 1 | step (dB) | 1.031 | 1.032 | 1.025 | 1.026 |
+| 1 | input return loss, bypass (dB) | 29.631 | 29.662 | 26.011 | 26.024 |
+| 1 | input return loss, attenuate (dB) | 43.620 | 43.606 | 30.206 | 30.209 |
+| 1 | output return loss, bypass (dB) | 29.631 | 29.661 | 26.011 | 26.012 |
+| 1 | output return loss, attenuate (dB) | 43.574 | 43.561 | 30.155 | 30.159 |
+| 1 | insertion phase, bypass (deg) | -0.485 | -0.484 | -2.380 | -2.377 |
+| 1 | insertion phase, attenuate (deg) | -0.411 | -0.411 | -2.019 | -2.019 |
+| 2 | bypass loss (dB) | 0.524 | 0.522 | 0.549 | 0.547 |
+| 2 | step (dB) | 2.067 | 2.069 | 2.046 | 2.049 |
+| 2 | input return loss, bypass (dB) | 24.778 | 24.811 | 23.398 | 23.421 |
+| 2 | input return loss, attenuate (dB) | 45.876 | 45.818 | 34.053 | 34.059 |
+| 2 | output return loss, bypass (dB) | 24.778 | 24.810 | 23.398 | 23.409 |
+| 2 | output return loss, attenuate (dB) | 45.794 | 45.737 | 33.921 | 33.926 |
+| 2 | insertion phase, bypass (deg) | -0.513 | -0.512 | -2.510 | -2.505 |
+| 2 | insertion phase, attenuate (deg) | -0.287 | -0.287 | -1.412 | -1.414 |
+| 4 | bypass loss (dB) | 0.342 | 0.341 | 0.375 | 0.373 |
+| 4 | step (dB) | 4.112 | 4.115 | 4.084 | 4.087 |
+| 4 | input return loss, bypass (dB) | 28.654 | 28.700 | 23.511 | 23.520 |
+| 4 | input return loss, attenuate (dB) | 41.097 | 41.037 | 31.049 | 31.053 |
+| 4 | output return loss, bypass (dB) | 28.654 | 28.699 | 23.511 | 23.508 |
+| 4 | output return loss, attenuate (dB) | 41.042 | 40.983 | 30.918 | 30.922 |
+| 4 | insertion phase, bypass (deg) | -0.730 | -0.729 | -3.577 | -3.572 |
+| 4 | insertion phase, attenuate (deg) | -0.417 | -0.417 | -2.024 | -2.026 |
+| 8 | bypass loss (dB) | 0.419 | 0.416 | 0.449 | 0.447 |
+| 8 | step (dB) | 8.237 | 8.242 | 8.209 | 8.214 |
+| 8 | input return loss, bypass (dB) | 26.815 | 26.865 | 23.014 | 23.029 |
+| 8 | input return loss, attenuate (dB) | 37.675 | 37.592 | 32.563 | 32.548 |
+| 8 | output return loss, bypass (dB) | 26.815 | 26.864 | 23.014 | 23.017 |
+| 8 | output return loss, attenuate (dB) | 37.650 | 37.567 | 32.379 | 32.365 |
+| 8 | insertion phase, bypass (deg) | -0.720 | -0.718 | -3.548 | -3.540 |
+| 8 | insertion phase, attenuate (deg) | -0.250 | -0.251 | -1.215 | -1.220 |
+| 16 | bypass loss (dB) | 0.442 | 0.439 | 0.476 | 0.473 |
+| 16 | step (dB) | 16.756 | 16.764 | 16.719 | 16.727 |
+| 16 | input return loss, bypass (dB) | 26.264 | 26.316 | 21.890 | 21.902 |
+| 16 | input return loss, attenuate (dB) | 29.903 | 29.823 | 28.176 | 28.120 |
+| 16 | output return loss, bypass (dB) | 26.264 | 26.315 | 21.890 | 21.890 |
+| 16 | output return loss, attenuate (dB) | 29.898 | 29.817 | 28.090 | 28.035 |
+| 16 | insertion phase, bypass (deg) | -0.849 | -0.847 | -4.196 | -4.188 |
+| 16 | insertion phase, attenuate (deg) | 0.019 | 0.016 | 0.156 | 0.144 |
 
 ## Decks
 

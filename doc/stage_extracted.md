@@ -9,105 +9,105 @@ Each difference is the extracted stage less the tool. At 1.5 and 2.5 GHz a diffe
 
 | Bit (dB) | Figure | Tool | Extracted | Difference |
 | --- | --- | --- | --- | --- |
-| 1 | bypass loss (dB) | 0.717 | 0.702 | -0.015 |
-| 1 | step (dB) | 1.026 | 1.025 | -0.001 |
-| 1 | input return loss, bypass (dB) | 22.081 | 22.254 | +0.173 |
-| 1 | input return loss, attenuate (dB) | 39.271 | 39.995 | +0.724 |
-| 1 | output return loss, bypass (dB) | 22.081 | 22.256 | +0.175 |
-| 1 | output return loss, attenuate (dB) | 39.252 | 40.117 | +0.865 |
-| 2 | bypass loss (dB) | 1.073 | 1.083 | +0.009 |
-| 2 | step (dB) | 2.132 | 2.135 | +0.002 |
-| 2 | input return loss, bypass (dB) | 18.744 | 18.667 | -0.077 |
-| 2 | input return loss, attenuate (dB) | 39.423 | 38.572 | -0.851 |
-| 2 | output return loss, bypass (dB) | 18.744 | 18.666 | -0.078 |
-| 2 | output return loss, attenuate (dB) | 39.398 | 38.474 | -0.924 |
-| 4 | bypass loss (dB) | 1.002 | 1.001 | -0.001 |
-| 4 | step (dB) | 4.115 | 4.131 | +0.016 |
-| 4 | input return loss, bypass (dB) | 19.322 | 19.323 | +0.002 |
-| 4 | input return loss, attenuate (dB) | 39.600 | 40.563 | +0.963 |
-| 4 | output return loss, bypass (dB) | 19.322 | 19.324 | +0.003 |
-| 4 | output return loss, attenuate (dB) | 39.565 | 40.679 | +1.114 |
-| 8 | bypass loss (dB) | 0.539 | 0.521 | -0.018 |
-| 8 | step (dB) | 8.140 | 8.125 | -0.016 |
-| 8 | input return loss, bypass (dB) | 24.549 | 24.812 | +0.263 |
-| 8 | input return loss, attenuate (dB) | 38.972 | 39.024 | +0.052 |
-| 8 | output return loss, bypass (dB) | 24.549 | 24.813 | +0.264 |
-| 8 | output return loss, attenuate (dB) | 38.914 | 39.058 | +0.144 |
-| 16 | bypass loss (dB) | 0.405 | 0.385 | -0.019 |
-| 16 | step (dB) | 16.172 | 16.120 | -0.053 |
-| 16 | input return loss, bypass (dB) | 27.128 | 27.466 | +0.338 |
-| 16 | input return loss, attenuate (dB) | 39.078 | 39.140 | +0.062 |
-| 16 | output return loss, bypass (dB) | 27.128 | 27.459 | +0.331 |
-| 16 | output return loss, attenuate (dB) | 38.971 | 38.858 | -0.113 |
+| 1 | bypass loss (dB) | 0.403 | 0.373 | -0.029 |
+| 1 | step (dB) | 1.017 | 1.046 | +0.029 |
+| 1 | input return loss, bypass (dB) | 27.056 | 27.686 | +0.630 |
+| 1 | input return loss, attenuate (dB) | 38.000 | 37.975 | -0.025 |
+| 1 | output return loss, bypass (dB) | 27.056 | 27.678 | +0.622 |
+| 1 | output return loss, attenuate (dB) | 37.980 | 37.847 | -0.133 |
+| 2 | bypass loss (dB) | 0.641 | 0.625 | -0.016 |
+| 2 | step (dB) | 2.038 | 2.073 | +0.036 |
+| 2 | input return loss, bypass (dB) | 23.030 | 23.241 | +0.211 |
+| 2 | input return loss, attenuate (dB) | 38.815 | 38.921 | +0.106 |
+| 2 | output return loss, bypass (dB) | 23.030 | 23.236 | +0.207 |
+| 2 | output return loss, attenuate (dB) | 38.787 | 38.756 | -0.031 |
+| 4 | bypass loss (dB) | 0.455 | 0.431 | -0.023 |
+| 4 | step (dB) | 4.077 | 4.110 | +0.033 |
+| 4 | input return loss, bypass (dB) | 26.048 | 26.430 | +0.383 |
+| 4 | input return loss, attenuate (dB) | 38.374 | 37.135 | -1.240 |
+| 4 | output return loss, bypass (dB) | 26.048 | 26.430 | +0.382 |
+| 4 | output return loss, attenuate (dB) | 38.329 | 37.123 | -1.205 |
+| 8 | bypass loss (dB) | 0.542 | 0.524 | -0.018 |
+| 8 | step (dB) | 8.114 | 8.179 | +0.064 |
+| 8 | input return loss, bypass (dB) | 24.479 | 24.740 | +0.261 |
+| 8 | input return loss, attenuate (dB) | 38.086 | 41.537 | +3.451 |
+| 8 | output return loss, bypass (dB) | 24.479 | 24.740 | +0.261 |
+| 8 | output return loss, attenuate (dB) | 38.039 | 41.582 | +3.543 |
+| 16 | bypass loss (dB) | 0.570 | 0.557 | -0.012 |
+| 16 | step (dB) | 16.232 | 16.171 | -0.061 |
+| 16 | input return loss, bypass (dB) | 23.980 | 24.122 | +0.142 |
+| 16 | input return loss, attenuate (dB) | 40.898 | 40.657 | -0.241 |
+| 16 | output return loss, bypass (dB) | 23.980 | 24.123 | +0.144 |
+| 16 | output return loss, attenuate (dB) | 40.783 | 40.737 | -0.045 |
 
 ## 1.5 GHz
 
 | Bit (dB) | Figure | Tool | Extracted | Difference |
 | --- | --- | --- | --- | --- |
-| 1 | bypass loss (dB) | 0.725 | 0.709 | -0.016 |
-| 1 | step (dB) | 1.021 | 1.020 | -0.001 |
-| 1 | input return loss, bypass (dB) | 21.841 | 22.016 | +0.175 |
-| 1 | input return loss, attenuate (dB) | 34.841 | 35.194 | +0.352 |
-| 1 | output return loss, bypass (dB) | 21.841 | 22.038 | +0.197 |
-| 1 | output return loss, attenuate (dB) | 34.782 | 35.564 | +0.782 |
-| 2 | bypass loss (dB) | 1.080 | 1.088 | +0.009 |
-| 2 | step (dB) | 2.128 | 2.131 | +0.003 |
-| 2 | input return loss, bypass (dB) | 18.661 | 18.592 | -0.068 |
-| 2 | input return loss, attenuate (dB) | 35.927 | 35.751 | -0.176 |
-| 2 | output return loss, bypass (dB) | 18.661 | 18.581 | -0.079 |
-| 2 | output return loss, attenuate (dB) | 35.826 | 35.316 | -0.510 |
-| 4 | bypass loss (dB) | 1.010 | 1.009 | -0.001 |
-| 4 | step (dB) | 4.109 | 4.126 | +0.016 |
-| 4 | input return loss, bypass (dB) | 19.167 | 19.164 | -0.003 |
-| 4 | input return loss, attenuate (dB) | 36.057 | 36.229 | +0.172 |
-| 4 | output return loss, bypass (dB) | 19.167 | 19.172 | +0.005 |
-| 4 | output return loss, attenuate (dB) | 35.921 | 36.616 | +0.695 |
-| 8 | bypass loss (dB) | 0.552 | 0.534 | -0.017 |
-| 8 | step (dB) | 8.129 | 8.114 | -0.016 |
-| 8 | input return loss, bypass (dB) | 23.019 | 23.183 | +0.164 |
-| 8 | input return loss, attenuate (dB) | 33.300 | 32.875 | -0.425 |
-| 8 | output return loss, bypass (dB) | 23.019 | 23.185 | +0.166 |
-| 8 | output return loss, attenuate (dB) | 33.160 | 32.956 | -0.203 |
-| 16 | bypass loss (dB) | 0.430 | 0.412 | -0.018 |
-| 16 | step (dB) | 16.112 | 16.056 | -0.056 |
-| 16 | input return loss, bypass (dB) | 22.594 | 22.732 | +0.138 |
-| 16 | input return loss, attenuate (dB) | 30.057 | 29.781 | -0.277 |
-| 16 | output return loss, bypass (dB) | 22.594 | 22.711 | +0.117 |
-| 16 | output return loss, attenuate (dB) | 29.939 | 29.491 | -0.448 |
+| 1 | bypass loss (dB) | 0.410 | 0.381 | -0.029 |
+| 1 | step (dB) | 1.014 | 1.042 | +0.029 |
+| 1 | input return loss, bypass (dB) | 25.347 | 25.849 | +0.501 |
+| 1 | input return loss, attenuate (dB) | 31.147 | 31.370 | +0.223 |
+| 1 | output return loss, bypass (dB) | 25.347 | 25.800 | +0.453 |
+| 1 | output return loss, attenuate (dB) | 31.111 | 31.126 | +0.015 |
+| 2 | bypass loss (dB) | 0.656 | 0.640 | -0.016 |
+| 2 | step (dB) | 2.026 | 2.062 | +0.036 |
+| 2 | input return loss, bypass (dB) | 22.325 | 22.550 | +0.225 |
+| 2 | input return loss, attenuate (dB) | 33.619 | 33.922 | +0.302 |
+| 2 | output return loss, bypass (dB) | 22.325 | 22.515 | +0.190 |
+| 2 | output return loss, attenuate (dB) | 33.544 | 33.472 | -0.072 |
+| 4 | bypass loss (dB) | 0.475 | 0.452 | -0.023 |
+| 4 | step (dB) | 4.060 | 4.093 | +0.033 |
+| 4 | input return loss, bypass (dB) | 23.539 | 23.633 | +0.093 |
+| 4 | input return loss, attenuate (dB) | 31.951 | 31.039 | -0.912 |
+| 4 | output return loss, bypass (dB) | 23.539 | 23.628 | +0.089 |
+| 4 | output return loss, attenuate (dB) | 31.859 | 31.018 | -0.841 |
+| 8 | bypass loss (dB) | 0.564 | 0.547 | -0.017 |
+| 8 | step (dB) | 8.094 | 8.158 | +0.064 |
+| 8 | input return loss, bypass (dB) | 22.500 | 22.662 | +0.162 |
+| 8 | input return loss, attenuate (dB) | 33.148 | 33.691 | +0.543 |
+| 8 | output return loss, bypass (dB) | 22.500 | 22.662 | +0.162 |
+| 8 | output return loss, attenuate (dB) | 33.015 | 33.748 | +0.733 |
+| 16 | bypass loss (dB) | 0.593 | 0.581 | -0.011 |
+| 16 | step (dB) | 16.199 | 16.135 | -0.063 |
+| 16 | input return loss, bypass (dB) | 21.732 | 21.713 | -0.019 |
+| 16 | input return loss, attenuate (dB) | 32.852 | 32.010 | -0.842 |
+| 16 | output return loss, bypass (dB) | 21.732 | 21.720 | -0.013 |
+| 16 | output return loss, attenuate (dB) | 32.691 | 32.119 | -0.572 |
 
 ## 2.5 GHz
 
 | Bit (dB) | Figure | Tool | Extracted | Difference |
 | --- | --- | --- | --- | --- |
-| 1 | bypass loss (dB) | 0.737 | 0.720 | -0.017 |
-| 1 | step (dB) | 1.013 | 1.013 | -0.000 |
-| 1 | input return loss, bypass (dB) | 21.372 | 21.559 | +0.186 |
-| 1 | input return loss, attenuate (dB) | 31.293 | 31.530 | +0.237 |
-| 1 | output return loss, bypass (dB) | 21.372 | 21.614 | +0.241 |
-| 1 | output return loss, attenuate (dB) | 31.221 | 31.973 | +0.752 |
-| 2 | bypass loss (dB) | 1.090 | 1.097 | +0.008 |
-| 2 | step (dB) | 2.122 | 2.126 | +0.003 |
-| 2 | input return loss, bypass (dB) | 18.475 | 18.430 | -0.046 |
-| 2 | input return loss, attenuate (dB) | 32.715 | 32.851 | +0.136 |
-| 2 | output return loss, bypass (dB) | 18.475 | 18.400 | -0.075 |
-| 2 | output return loss, attenuate (dB) | 32.583 | 32.248 | -0.335 |
-| 4 | bypass loss (dB) | 1.023 | 1.023 | -0.001 |
-| 4 | step (dB) | 4.100 | 4.116 | +0.016 |
-| 4 | input return loss, bypass (dB) | 18.854 | 18.850 | -0.004 |
-| 4 | input return loss, attenuate (dB) | 32.823 | 32.703 | -0.120 |
-| 4 | output return loss, bypass (dB) | 18.854 | 18.870 | +0.015 |
-| 4 | output return loss, attenuate (dB) | 32.645 | 33.182 | +0.537 |
-| 8 | bypass loss (dB) | 0.576 | 0.560 | -0.016 |
-| 8 | step (dB) | 8.108 | 8.092 | -0.016 |
-| 8 | input return loss, bypass (dB) | 21.006 | 21.089 | +0.083 |
-| 8 | input return loss, attenuate (dB) | 29.396 | 28.874 | -0.522 |
-| 8 | output return loss, bypass (dB) | 21.006 | 21.093 | +0.087 |
-| 8 | output return loss, attenuate (dB) | 29.239 | 28.965 | -0.274 |
-| 16 | bypass loss (dB) | 0.480 | 0.464 | -0.017 |
-| 16 | step (dB) | 15.991 | 15.930 | -0.062 |
-| 16 | input return loss, bypass (dB) | 19.028 | 19.110 | +0.082 |
-| 16 | input return loss, attenuate (dB) | 25.676 | 25.371 | -0.304 |
-| 16 | output return loss, bypass (dB) | 19.028 | 19.084 | +0.056 |
-| 16 | output return loss, attenuate (dB) | 25.556 | 25.082 | -0.474 |
+| 1 | bypass loss (dB) | 0.423 | 0.394 | -0.029 |
+| 1 | step (dB) | 1.007 | 1.035 | +0.028 |
+| 1 | input return loss, bypass (dB) | 23.175 | 23.581 | +0.406 |
+| 1 | input return loss, attenuate (dB) | 27.025 | 27.289 | +0.264 |
+| 1 | output return loss, bypass (dB) | 23.175 | 23.501 | +0.326 |
+| 1 | output return loss, attenuate (dB) | 26.987 | 27.025 | +0.038 |
+| 2 | bypass loss (dB) | 0.682 | 0.666 | -0.016 |
+| 2 | step (dB) | 2.005 | 2.040 | +0.035 |
+| 2 | input return loss, bypass (dB) | 21.195 | 21.441 | +0.246 |
+| 2 | input return loss, attenuate (dB) | 29.844 | 30.194 | +0.350 |
+| 2 | output return loss, bypass (dB) | 21.195 | 21.369 | +0.174 |
+| 2 | output return loss, attenuate (dB) | 29.757 | 29.671 | -0.086 |
+| 4 | bypass loss (dB) | 0.514 | 0.492 | -0.022 |
+| 4 | step (dB) | 4.028 | 4.061 | +0.034 |
+| 4 | input return loss, bypass (dB) | 20.840 | 20.775 | -0.065 |
+| 4 | input return loss, attenuate (dB) | 27.899 | 27.049 | -0.849 |
+| 4 | output return loss, bypass (dB) | 20.840 | 20.768 | -0.071 |
+| 4 | output return loss, attenuate (dB) | 27.799 | 27.027 | -0.771 |
+| 8 | bypass loss (dB) | 0.607 | 0.591 | -0.016 |
+| 8 | step (dB) | 8.053 | 8.117 | +0.064 |
+| 8 | input return loss, bypass (dB) | 20.150 | 20.243 | +0.092 |
+| 8 | input return loss, attenuate (dB) | 29.425 | 29.427 | +0.003 |
+| 8 | output return loss, bypass (dB) | 20.150 | 20.243 | +0.092 |
+| 8 | output return loss, attenuate (dB) | 29.269 | 29.485 | +0.217 |
+| 16 | bypass loss (dB) | 0.638 | 0.629 | -0.010 |
+| 16 | step (dB) | 16.133 | 16.065 | -0.068 |
+| 16 | input return loss, bypass (dB) | 19.195 | 19.075 | -0.120 |
+| 16 | input return loss, attenuate (dB) | 28.565 | 27.659 | -0.906 |
+| 16 | output return loss, bypass (dB) | 19.195 | 19.084 | -0.110 |
+| 16 | output return loss, attenuate (dB) | 28.399 | 27.771 | -0.628 |
 
 Every held difference is within its limit.
