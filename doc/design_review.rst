@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The findings R1 to R7 came from a study of the gomatt architecture before any design work, from the requirements and that document alone, with single-device ngspice runs at the sign-off corners and small lumped models of the cascade. A second reading of the architecture added the cases numbered S1 and up. This table holds each finding, its fix and what covers it. Where the covering part is not built yet, the table says so and the matching row stays in ``signoff/pending``.
+The findings R1 to R7 came from a study of the gomatt architecture before any design work, from the requirements and that document alone, with single-device ngspice runs at the sign-off corners and small lumped models of the cascade. A second reading of the architecture added the cases numbered S1 and up, and the review of the port-inductor change the findings T1 to T3. This table holds each finding, its fix and what covers it. Where the covering part is not built yet, the table says so and the matching row stays in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -52,6 +52,22 @@ The findings R1 to R7 came from a study of the gomatt architecture before any de
      - high
      - The block's VSS is a solid plane between ground pins at both ends, and the common return inductance from the shunt arms to the port grounds is held under 50 pH, which the datasheet states as the largest allowed. The crossing study adds the return inductance to the trunk sensitivity case and holds code 31 within 1.5 dB.
      - ``benches/vss_return_study.sp`` on ideal pads (table below). The drawn plane's estimate is 43 pH at its worst arm (``doc/return_inductance.md``, ``make return-inductance``). The plane's resistance does the same as its inductance: a first plane of Metal1 to Metal3 without cuts left code 31 4.7 dB short on the extracted block, and the plane on every metal brought the extracted state error to 1.12 dB at its worst corner in the present sizing (``doc/layout.md``). The crossing study on the block is not run yet (pending row gomatt:study:crossings).
+   * - T1
+     - Port inductors raise the top-of-band state error at fast_cold, because matching code 0 at 2.5 GHz uncovers part of the code-31 error, and the return loss stops improving past the inductance where the line's resistance sets it. A pick by least bypass loss with capacitance only a report figure would drive every switch to its widest.
+     - high
+     - The tool takes the smallest inductance of a grid of drawable spirals that reaches the return loss level set by the line's resistance, judges return loss by the cascade with its inductors and the state error at both band edges and every budget corner, holds the line's capacitance under the ladder's ceiling for the chosen inductance, and weighs bypass loss against state error through the search's least margin.
+     - The tool's tests of the pick (port.test: port-pick-forward and port-pick-backward give the same spiral with the grid in both orders, port-pick-none, port-pick-ceiling) and of the cascade with its inductors (port-cascade, and inductor-abcd-ngspice against ngspice on the model file). In the sizing of this commit (``make sizing``, doc/sizing.md, section Port inductors) the tool took 0.719 nH (two turns, w 8, d 90 um) over 0.708 nH, whose worst return loss fell 0.22 dB under its level. On the extracted block with the inductors (``signoff run``) the state error is 0.93 dB at fast_cold, within the 1.5 dB row.
+   * - T2
+     - The open-R_P return-loss entries could not be caught: the block with inductors is extracted by our own script, signoff refuses an own netlist that does not match the schematic, and a build that does not rerun the script leaves a stale netlist.
+     - high
+     - The return-loss entries open the arm in netlist and layout together through the sizing override, every fault build reruns the own-netlist script (``make layout`` writes it), and only open_shunt_16db_lvs patches the layout alone.
+     - The fault entries open_shunt_16db_match and open_shunt_16db_output, tried on the block with inductors in ``signoff run`` (faults check): both are caught, so their pending rows are gone. open_shunt_16db_lvs, narrow_resistor_spacing and the quarter-width entries are caught on the same run.
+   * - T3
+     - The area budget left out the spirals; with two-turn spirals and 30 um clearances in line with the trunk the box reaches the 0.2 mm2 row near 1.1 nH.
+     - medium
+     - The tool computes the top cell's box with each spiral's marker and clearance for every spiral of its grid and drops any that leaves under 20% margin to the area row; the top cell keeps the spirals in line with the stage row, each room shrunk to its marker.
+     - The tool's tests port-area-past and port-area-under (a spiral 0.01 um past the margin is dropped, 0.01 um inside is kept) and port-box-hand, port-box-lifted (the box by hand). spec:area on the block with inductors is 0.1496 mm2 (``signoff run``), 803.5 by 186.2 um, which the tool's box gives once its floor plan carries this sizing's 383 um stage row.
+
 
 Return inductance study
 -----------------------
