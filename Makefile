@@ -19,7 +19,7 @@ SHELLS := $(wildcard layout/stage_*.tcl)
 # stage GDS under the netlist writer's names, known once the sizing has run
 STAGE_GDS = $(if $(wildcard $(PARAMS)),$(shell tclsh checks/stage_gds.tcl $(PARAMS) build/gds))
 
-.PHONY: all layout stage-layouts sizing band-case bench-sizing netlist stages switch-compare stage-compare stage-extracted sparam-agreement prediction return-inductance substrate-ties docs test tool-tests check-tests signoff clean
+.PHONY: all layout stage-layouts sizing band-case bench-sizing netlist stages switch-compare stage-compare stage-extracted sparam-agreement prediction return-inductance substrate-ties inductor-model-check build/em/port_inductor.md docs test tool-tests check-tests signoff clean
 .DELETE_ON_ERROR:
 
 all: layout sizing
@@ -261,8 +261,20 @@ substrate-ties: build/gds/rppd_array.gds build/gds/step_attenuator.gds build/siz
 	stages=$$(tclsh checks/stage_gds.tcl build/sizing/step_attenuator.params.tcl build/gds) \
 	  && $(PYTHON_EXE) checks/substrate_ties.py build/gds/rppd_array.gds $$stages build/gds/step_attenuator.gds
 
+# the port inductor's model against the committed Palace table, on the sizing's
+# spiral. It reruns every time, as the table is made outside CI by make em and
+# is no prerequisite here, so that no rule of CI can start Palace.
+inductor-model-check: build/em/port_inductor.md
+
+# The spiral is the one the table was solved for, from its header.
+build/em/port_inductor.md:
+	spiral=$$(sed -n 's/^# spiral w \(\S*\) s \(\S*\) d \(\S*\) nr_r \(\S*\)$$/\1 \2 \3 \4/p' em/port_inductor_em.tsv) \
+	  && test -n "$$spiral" || { echo "inductor-model-check: em/port_inductor_em.tsv names no spiral"; exit 1; }; \
+	  $(PYTHON_EXE) checks/inductor_model.py models/inductor2.lib em/port_inductor_em.tsv $$spiral $@ --run-dir build/em/inductor_model
+
 # generated reports are committed, and signoff's [[rebuilt]] holds them to the built ones
-docs: build/models/inductor2.lib build/layout/return_inductance.md build/stage_extracted/stage_extracted.md build/sizing/switch_characterisation.md build/switch_compare/switch_finger.md build/sizing/sizing.md build/stage_compare/stage_compare.md build/netlist/step_attenuator.spice
+docs: build/models/inductor2.lib build/layout/return_inductance.md build/stage_extracted/stage_extracted.md build/sizing/switch_characterisation.md build/switch_compare/switch_finger.md build/sizing/sizing.md build/stage_compare/stage_compare.md build/netlist/step_attenuator.spice \
+		build/em/port_inductor.md
 	cp build/sizing/switch_characterisation.md doc/switch_characterisation.md
 	cp build/sizing/sizing.md doc/sizing.md
 	cp build/switch_compare/switch_finger.md doc/switch_finger.md
@@ -271,6 +283,7 @@ docs: build/models/inductor2.lib build/layout/return_inductance.md build/stage_e
 	cp build/netlist/step_attenuator.spice netlist/step_attenuator.spice
 	cp build/layout/return_inductance.md doc/return_inductance.md
 	cp build/models/inductor2.lib models/inductor2.lib
+	cp build/em/port_inductor.md doc/port_inductor.md
 
 # each step prints its time, for the CI budget
 timed = start=$$(date +%s); $(1); status=$$?; echo "== step $(2): $$(( $$(date +%s) - start )) s"; exit $$status
@@ -286,6 +299,7 @@ test:
 	@$(call timed,$(MAKE) --no-print-directory sparam-agreement,sparam agreement)
 	@$(call timed,$(MAKE) --no-print-directory prediction,prediction)
 	@$(call timed,$(MAKE) --no-print-directory check-tests,check tests)
+	@$(call timed,$(MAKE) --no-print-directory inductor-model-check,inductor model check)
 	@$(call timed,$(MAKE) --no-print-directory return-inductance,return inductance)
 	@$(call timed,$(MAKE) --no-print-directory substrate-ties,substrate ties)
 	@$(call timed,signoff run signoff/step_attenuator.toml,signoff run)
@@ -302,3 +316,38 @@ signoff:
 
 clean:
 	rm -rf build
+
+# The port inductor's field solution with Palace, outside CI: a one-port
+# across the leads and a two-port of each lead against the tie ring, written
+# to the committed em/port_inductor_em.tsv. Each run's wall time and memory go
+# to its run.json. Needs PyPI for the venv's first build and about 8 GB.
+EM_DIR := build/em/palace
+EM_VENV := build/em/venv
+EM_GDS := build/gds/port_inductor.gds
+EM_FREQS_GHZ := 0.5 1.5 2.5
+EM_PORT_OHM := 50
+# SG13G2 Process Specification, section 2.13: substrate resistivity RSBLK, target
+EM_SUBSTRATE_OHM_CM := 50
+EM_RANKS := 4
+EM_MEMORY_GB := 10
+EM_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech
+
+.PHONY: em
+
+$(EM_VENV)/bin/palace:
+	rm -rf $(EM_VENV)
+	$(PYTHON_EXE) -m venv --system-site-packages $(EM_VENV)
+	$(EM_VENV)/bin/pip install --quiet palace-solver==0.18.1.post5 gmsh==4.15.2
+
+em: $(EM_VENV)/bin/palace $(EM_GDS)
+	rm -rf $(EM_DIR)
+	$(EM_VENV)/bin/python em/palace_model.py $(EM_GDS) port_inductor $(EM_DIR) \
+	  --lyd25 $(EM_KIT)/klayout/tech/d25/sg13g2_beol.lyd25 --itf $(EM_KIT)/parasitics/itf/sg13g2_typ.itf \
+	  --substrate-ohm-cm $(EM_SUBSTRATE_OHM_CM) --port-ohm $(EM_PORT_OHM) --freqs-ghz $(EM_FREQS_GHZ)
+	for run in one_port two_port; do \
+	  $(EM_VENV)/bin/python em/palace_run.py $(EM_DIR)/$$run/config.json --palace $(EM_VENV)/bin/palace \
+	    --ranks $(EM_RANKS) --memory-limit-gb $(EM_MEMORY_GB) || exit 1; \
+	done
+	$(EM_VENV)/bin/python em/palace_table.py $(EM_DIR)/one_port $(EM_DIR)/two_port em/port_inductor_em.tsv \
+	  --freqs-ghz $(EM_FREQS_GHZ) --port-ohm $(EM_PORT_OHM) --gds $(EM_GDS) \
+	  --spiral "$$(echo 'puts [join [dict map {key value} [dict get [read [open $(PARAMS)]] inductor] {set value}]]' | tclsh /dev/stdin)"
