@@ -41,7 +41,7 @@ The design file's `override` setting changes the chosen stage of a bit after the
 
 ## Port inductor
 
-The port spiral is a symmetric octagon of nr_r turns on TopMetal2 (3 um thick), with the two leads side by side leaving the outer turn at the bottom. At each change of turn the path crosses over on TopMetal2 and comes back under on TopMetal1, with a TopVia2 array at both ends of the underpass. Its w, s, d and nr_r are the kit's inductor2 parameters (d is the inner turn's width across the flats), and they come from the sizing's params file (key `inductor`, from `port_inductor` in the design file). `tool/gomatt port-inductor` writes the cell's polygons (`gomatt::inductor::geometry` in `tool/inductor.tcl`) and its schematic, and `layout/port_inductor.py` draws them in KLayout, because Magic draws no octagon. The cell carries the IND marker (27/0) 30 um beyond the outer turn with the text inductor2, IND pins and texts LA and LB, TopMetal2 pins at the lead ends, the nofill markers of every fillable layer and PWell:block over the marker, and a ring of substrate ties on vss 2 um outside it, so that the spiral's substrate has a port. signoff extracts the cell with the kit's KLayout LVS deck, which reads w, s, d and nr_r from the drawn metal.
+The port spiral is a symmetric octagon of nr_r turns on TopMetal2 (3 um thick), with the two leads side by side leaving the outer turn at the bottom. At each change of turn the path crosses over on TopMetal2 and comes back under on TopMetal1, with a TopVia2 array at both ends of the underpass. Its w, s, d and nr_r are the kit's inductor2 parameters (d is the inner turn's width across the flats), and they come from the sizing's params file (key `inductor`), which holds the spiral that the tool picks from the design's `inductor_grid` (below). `tool/gomatt port-inductor` writes the cell's polygons (`gomatt::inductor::geometry` in `tool/inductor.tcl`) and its schematic, and `layout/port_inductor.py` draws them in KLayout, because Magic draws no octagon. The cell carries the IND marker (27/0) 30 um beyond the outer turn with the text inductor2, IND pins and texts LA and LB, TopMetal2 pins at the lead ends, the nofill markers of every fillable layer and PWell:block over the marker, and a ring of substrate ties on vss 2 um outside it, so that the spiral's substrate has a port. signoff extracts the cell with the kit's KLayout LVS deck, which reads w, s, d and nr_r from the drawn metal.
 
 | Port | Layer | Where |
 | --- | --- | --- |
@@ -51,9 +51,15 @@ The port spiral is a symmetric octagon of nr_r turns on TopMetal2 (3 um thick), 
 
 The model is `models/inductor2.lib`, a two-pi subcircuit named after the kit's device. `tool/gomatt inductor-model` computes it from the same centreline that the cell is drawn from (`make build/models/inductor2.lib`, copied by `make docs`, and held to the rebuilt copy by signoff): series L as the Greenhouse sum of Grover's partial inductances of the drawn segments, series R from the kit's sheet resistances with a skin ladder fitted at the band's three frequencies, one coupling capacitor across the spiral, and at both ends and the middle an oxide capacitance with a substrate R and C behind it. Its parameter `oxide=0` leaves those shunt networks out. Magic shorts a spiral's pins, so signoff takes our own netlist of the cell (`extracted`), written by `layout/own_extracted.py`: Magic's "rc" extraction of the cell with the spiral's metal removed and its pins kept, one inductor2 line with `oxide=0`, and the shunt networks as elements from `tool/gomatt inductor-values`. The script checks the drawn sizes against the schematic's (within 1%, as the kit's LVS deck does), 30 um of clearance around the turns, and that the netlist holds at least half of Magic's capacitance of the unchanged cell.
 
-Note that Magic reads the nofill markers as layers of their own. Its capacitance of port_inductor is 27 fF with them and 69 fF without, so Magic under-reads any metal under a nofill marker.
+Note that Magic reads the nofill markers as layers of their own. Its capacitance of port_inductor, drawn with 10 um turns, was 27 fF with them and 69 fF without (layout/own_extracted.py's Magic runs on that cell), so Magic under-reads any metal under a nofill marker.
 
-`make em` solves the drawn spiral with Palace and writes `em/port_inductor_em.tsv`, which `checks/inductor_model.py` holds the model to in CI (doc/port_inductor.md).
+`make em` solves the drawn port_inductor with Palace and writes `em/port_inductor_em.tsv`, which names its spiral and each run's time and memory, and which `checks/inductor_model.py` holds the model to in CI (`make inductor-model-check`, doc/port_inductor.md). It installs palace-solver and gmsh into build/em/venv on its first run, takes about 6 minutes on 4 ranks and about 8 GB, and is not part of CI. `em/README.md` gives the mesh, ports and boundaries.
+
+### Port spirals in the sizing
+
+The tool sizes the two port spirals with the stages. Every spiral of `inductor_grid` that the geometry can draw gets its model and the top cell's box (its marker square as a room at each end, `floor_plan` beside it), and spirals whose box leaves under `area_margin` of the area row are dropped. The cascade of every code at every corner carries the spiral's two-pi at rf_in and rf_out. The stages are searched with the smallest kept spiral, then the tool takes the smallest inductance whose worst return loss reaches, within `inductor_level_db`, the level that the line's resistance sets (its worst return loss at the band's lower edge) while the line's capacitance stays under the ladder's ceiling for a cut-off at `cutoff_ratio` times the band's top, and the stages are searched again with it until the pick stays. The section Port inductors of doc/sizing.md lists every spiral with its verdict. The netlist writer puts an inductor2 at each port (`Xinductor_in rf_in line_in`, `Xinductor_out line_out rf_out`, substrate on vss), and the top cell places a copy of the ring-less cell port_spiral in each room (doc/layout.md). signoff takes our own netlist of the block, written by layout/own_extracted.py, which gives every floating piece of metal that Magic finds a 1 Tohm path to vss so that ngspice's operating point needs no transient fallback.
+
+The top cell's allowance (extraction_pf and vss_return_ohm) was fitted by `benches/top_cell_study.py` on the block without spirals. Our own netlist keeps Magic's net names, which that study cannot read, so on the block with its spirals `benches/top_cell_scan.py` scans the pair against the sparam bench on the extracted block, with the limits of `make prediction`.
 
 ## Benches
 
@@ -84,7 +90,8 @@ The project needs `signoff`, the sign-off tool of the team, on PATH. Only a run 
 | stage_8db | the 8 dB stage, drawn the same way (a pi) |
 | stage_16db | the 16 dB stage, drawn the same way (a pi) |
 | decoder_row | the kit's sg13g2_nor2b_1 and sg13g2_and2_1 of every bit, placed in one row as instances |
-| step_attenuator | the whole block: the stages along one trunk, the vss plane, the decoder row, the bleed resistor and the ports (doc/layout.md) |
+| step_attenuator | the whole block: a port spiral at each end, the stages along one trunk between them, the vss plane, the decoder row, the bleed resistor and the ports (doc/layout.md) |
+| port_spiral | port_inductor without its tie ring, as the block places it |
 | port_inductor | the port spiral: an octagon of two turns on TopMetal2 with a TopMetal1 underpass, its marker, pins and substrate-tie ring (below and doc/port_inductor.md) |
 
 `make layout` draws the leaf cells and then one stage for each entry of `build/sizing/step_attenuator.params.tcl` and the decoder row, so a new sizing redraws the stages and needs no hand edits. It runs the sizing first when the params file is missing or older than the tool and design. `layout/build.tcl` takes the cell from `GOMATT_CELL` and the params file from `GOMATT_PARAMS` and sources the shell of the stage's pad (`layout/stage_pi.tcl`, `layout/stage_tee.tcl` or `layout/stage_bridged_t.tcl`), which builds its blocks with the procedures in `layout/stage_common.tcl`. A pi stage with an arm in `open_arms` is drawn without that arm, in the same outline, so its trunk and ports stay where they were. `make stages` writes the schematic of each stage, the netlist writer's own subcircuit, to `build/netlist/stage_<bit>db.spice`, and signoff compares the two.
