@@ -48,6 +48,9 @@ set pad_wiring {series_chain_ohm 9.25 shunt_arm_ohm 4.35}
 set port_inductor {w 10.0 s 2.1 d 90.0 nr_r 2}
 # substrate under the spiral, the RSBLK target of the kit's process specification
 set substrate_ohm_cm 50.0
+# silicon under the spiral in um, its backside floating: the die thickness is
+# not in the kit, so this is an assumption (the field solution's as well)
+set substrate_um 150.0
 
 # decoder cells' Liberty by corner, under the kit in PDK_ROOT
 set decoder_liberty {

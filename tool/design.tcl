@@ -13,7 +13,7 @@ namespace eval gomatt::design {
         stage_return_loss_db
     }
     # settings only some commands read, each checked where it is read
-    variable optional {decoder_liberty port_inductor substrate_ohm_cm}
+    variable optional {decoder_liberty port_inductor substrate_ohm_cm substrate_um}
 }
 
 # design file: set commands, read in a safe interpreter

@@ -13,6 +13,8 @@ namespace eval gomatt::inductor {
     # cells of a quarter of a bar's section in the skin solution, across and through
     variable skin_cells {12 5}
     variable skin_cache [dict create]
+    variable group_cache [dict create]
+    variable air_cache [dict create]
 
     # 8-point Gauss-Legendre on -1..1
     variable gauss {
@@ -25,6 +27,17 @@ namespace eval gomatt::inductor {
     # substrate under the spiral, unless the design sets substrate_ohm_cm
     variable substrate_ohm_cm 50.0
     variable substrate_source "SG13G2 Process Specification, section 2.13, RSBLK target"
+    # The die thickness is not in the kit, so 150 um is assumed, as in the
+    # field solution. The backside floats.
+    variable substrate_um 150.0
+    # The tie ring's contact with the silicon is taken 3 um wide, as the field
+    # solution meshes it. The drawn p+ strip is 0.6 um, but the p-well outside
+    # the PWell block (2 um of it between the block and the middle of each
+    # side) carries the current into it.
+    variable tie_width 3.0
+    # longest piece of a source or of the tie ring in the substrate solution (um)
+    variable source_step 5.0
+    variable tie_step 8.0
 
     # names of one spiral's values in the model file
     variable stored {series_l series_r_dc skin_r skin_l coupling_c c_ox r_sub c_sub}
@@ -51,9 +64,12 @@ proc gomatt::inductor::is_number {text} {
 
 # Every line of the ITF must parse. A name given twice must say the same
 # both times (the kit's file repeats oxTopMetal2 word for word).
+# Returns {layers sequence}: layers by name, and every DIELECTRIC and
+# CONDUCTOR line in file order (top down) as {kind name fields}.
 proc gomatt::inductor::read_itf {path} {
     set text [gomatt::read_text $path "inductor: kit ITF"]
     set layers [dict create]
+    set sequence {}
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -73,8 +89,9 @@ proc gomatt::inductor::read_itf {path} {
             gomatt::fail "inductor: line $number of $path gives $name again with other values"
         }
         dict set layers $name $fields
+        if {$kind ne "VIA"} { lappend sequence [list $kind $name $fields] }
     }
-    return $layers
+    list $layers $sequence
 }
 
 # z(...) lines of the BEOL 2.5D viewer stack: layer -> {zstart height}
@@ -101,7 +118,7 @@ proc gomatt::inductor::stack {{root {}}} {
     set files [kit_files $root]
     set itf_path [dict get $files itf]
     set heights_path [dict get $files heights]
-    set itf [read_itf $itf_path]
+    lassign [read_itf $itf_path] itf sequence
     set heights [read_heights $heights_path]
 
     set stack [dict create files $files]
@@ -138,7 +155,70 @@ proc gomatt::inductor::stack {{root {}}} {
     set er [dict get $itf oxTopMetal1 ER]
     if {![is_number $er] || $er < 1} { gomatt::fail "inductor: ER '$er' of oxTopMetal1 in $itf_path is not a permittivity" }
     dict set stack oxide_er $er
+    set bands [dielectric_bands $sequence $stack $itf_path]
+    foreach key {surface air} { dict set stack $key [dict get $bands $key] }
+    foreach layer $metals {
+        foreach key {below_er around_er} { dict set stack $layer $key [dict get $bands $layer $key] }
+    }
     return $stack
+}
+
+# The ITF's dielectrics placed so that TopMetal2 sits where the 2.5D stack
+# puts it: the silicon surface under the field oxide, where the air begins,
+# and for each metal the series mean permittivity below its bottom and the
+# thickness-weighted mean from its bottom to the air
+proc gomatt::inductor::dielectric_bands {sequence stack path} {
+    variable metals
+    set z 0.0
+    set bands {}
+    set bottoms [dict create]
+    set air ""
+    foreach line [lreverse $sequence] {
+        lassign $line kind name fields
+        if {$kind eq "CONDUCTOR"} {
+            dict set bottoms $name $z
+            continue
+        }
+        foreach key {THICKNESS ER} {
+            if {![dict exists $fields $key] || ![is_number [dict get $fields $key]] || [dict get $fields $key] <= 0} {
+                gomatt::fail "inductor: dielectric $name in $path has no positive $key"
+            }
+        }
+        set er [dict get $fields ER]
+        if {$er == 1.0} {
+            if {$air eq ""} { set air $z }
+            continue
+        }
+        if {$air ne ""} { gomatt::fail "inductor: $path lists dielectric $name above the air" }
+        set top [expr {$z + [dict get $fields THICKNESS]}]
+        lappend bands [list $z $top $er]
+        set z $top
+    }
+    if {$air eq ""} { gomatt::fail "inductor: $path gives no air (ER 1.0) above the stack" }
+    if {![dict exists $bottoms TopMetal2]} { gomatt::fail "inductor: $path gives no conductor TopMetal2" }
+    set shift [expr {[dict get $stack TopMetal2 bottom] - [dict get $bottoms TopMetal2]}]
+    set result [dict create surface $shift air [expr {$air + $shift}]]
+    foreach layer $metals {
+        set bottom [expr {[dict get $bottoms $layer] + $shift}]
+        if {abs($bottom - [dict get $stack $layer bottom]) > 0.01} {
+            gomatt::fail [format "inductor: %s starts at %.3f um by %s but at %g um in the 2.5D stack" \
+                $layer $bottom $path [dict get $stack $layer bottom]]
+        }
+        set series 0.0
+        set weighted 0.0
+        foreach band $bands {
+            lassign $band low high er
+            set low [expr {$low + $shift}]
+            set high [expr {$high + $shift}]
+            set below [expr {max(0.0, min($high, $bottom) - $low)}]
+            set above [expr {max(0.0, $high - max($low, $bottom))}]
+            set series [expr {$series + $below / $er}]
+            set weighted [expr {$weighted + $above * $er}]
+        }
+        dict set result $layer below_er [expr {($bottom - $shift) / $series}]
+        dict set result $layer around_er [expr {$weighted / ($air - $bottom + $shift)}]
+    }
+    return $result
 }
 
 # spiral and path
@@ -561,7 +641,8 @@ proc gomatt::inductor::bar_cells {width thickness} {
 # R(f) over R_dc of an isolated bar from its section's current distribution
 proc gomatt::inductor::skin_ratio {width thickness sheet frequency} {
     variable skin_cache
-    set key [list $width $thickness $sheet $frequency]
+    variable skin_cells
+    set key [list $width $thickness $sheet $frequency $skin_cells]
     if {[dict exists $skin_cache $key]} { return [dict get $skin_cache $key] }
     set resistivity [expr {$sheet * $thickness * 1e-6}]
     lassign [section_impedance [bar_cells $width $thickness] $resistivity [expr {2.0 * acos(-1) * $frequency}]] real
@@ -570,20 +651,338 @@ proc gomatt::inductor::skin_ratio {width thickness sheet frequency} {
     return $ratio
 }
 
-# series resistance at a frequency, skin effect on every segment, vias as at DC
-proc gomatt::inductor::series_r {path stack frequency} {
-    set total 0.0
-    foreach item [segments $path $stack] {
-        if {[dict get $item kind] eq "via"} {
-            set total [expr {$total + double([dict get $stack via_ohm]) / [dict get $item count]}]
-            continue
+# cells of one bar {x0 x1 y0 y1 bar}: across its width (or only the half
+# right of its centre) graded at both edges, through its upper half graded
+# at the surface
+proc gomatt::inductor::bar_half_cells {centre width thickness bar {right_only 0}} {
+    variable skin_cells
+    lassign $skin_cells across through
+    set pi [expr {acos(-1)}]
+    set xs {}
+    for {set k 0} {$k <= 2 * $across} {incr k} {
+        lappend xs [expr {$centre - $width / 2.0 + $width / 2.0 * (1.0 - cos($pi * $k / (2 * $across)))}]
+    }
+    if {$right_only} { set xs [lrange $xs $across end] }
+    set ys {}
+    for {set k 0} {$k <= $through} {incr k} { lappend ys [expr {$thickness / 2.0 * sin($pi / 2.0 * $k / $through)}] }
+    set cells {}
+    foreach x0 [lrange $xs 0 end-1] x1 [lrange $xs 1 end] {
+        foreach y0 [lrange $ys 0 end-1] y1 [lrange $ys 1 end] {
+            lappend cells [list $x0 $x1 $y0 $y1 $bar]
         }
+    }
+    return $cells
+}
+
+# mean ln r (r in metres) between two cells, in closed form when near
+proc gomatt::inductor::cell_log {a b} {
+    lassign $a ax0 ax1 ay0 ay1
+    lassign $b bx0 bx1 by0 by1
+    set distance [expr {hypot(($bx0 + $bx1 - $ax0 - $ax1) / 2.0, ($by0 + $by1 - $ay0 - $ay1) / 2.0)}]
+    set size [expr {max($ax1 - $ax0, $ay1 - $ay0, $bx1 - $bx0, $by1 - $by0)}]
+    if {$distance > 4.0 * $size} { return [expr {log($distance * 1e-6)}] }
+    expr {[mean_log_distance [list $ax0 $ax1 $ay0 $ay1] [list $bx0 $bx1 $by0 $by1]] + log(1e-6)}
+}
+
+# Complex A x = b, small and dense, each number a pair {re im}
+proc gomatt::inductor::complex_solve {matrix rhs} {
+    set n [llength $rhs]
+    for {set k 0} {$k < $n} {incr k} {
+        set pivot $k
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            lassign [lindex $matrix $i $k] re im
+            lassign [lindex $matrix $pivot $k] pre pim
+            if {hypot($re, $im) > hypot($pre, $pim)} { set pivot $i }
+        }
+        foreach name {matrix rhs} {
+            set row [lindex [set $name] $k]
+            lset $name $k [lindex [set $name] $pivot]
+            lset $name $pivot $row
+        }
+        lassign [lindex $matrix $k $k] dre dim
+        set norm [expr {$dre * $dre + $dim * $dim}]
+        if {$norm == 0.0} { error "singular system in the section solution" }
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            lassign [lindex $matrix $i $k] re im
+            set fre [expr {($re * $dre + $im * $dim) / $norm}]
+            set fim [expr {($im * $dre - $re * $dim) / $norm}]
+            for {set j $k} {$j < $n} {incr j} {
+                lassign [lindex $matrix $k $j] are aim
+                lassign [lindex $matrix $i $j] bre bim
+                lset matrix $i $j [list [expr {$bre - $fre * $are + $fim * $aim}] [expr {$bim - $fre * $aim - $fim * $are}]]
+            }
+            lassign [lindex $rhs $k] are aim
+            lassign [lindex $rhs $i] bre bim
+            lset rhs $i [list [expr {$bre - $fre * $are + $fim * $aim}] [expr {$bim - $fre * $aim - $fim * $are}]]
+        }
+    }
+    set x [lrepeat $n {0.0 0.0}]
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
+        lassign [lindex $rhs $i] sre sim
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $matrix $i $j] are aim
+            lassign [lindex $x $j] xre xim
+            set sre [expr {$sre - $are * $xre + $aim * $xim}]
+            set sim [expr {$sim - $are * $xim - $aim * $xre}]
+        }
+        lassign [lindex $matrix $i $i] dre dim
+        set norm [expr {$dre * $dre + $dim * $dim}]
+        lset x $i [list [expr {($sre * $dre + $sim * $dim) / $norm}] [expr {($sim * $dre - $sre * $dim) / $norm}]]
+    }
+    return $x
+}
+
+# R(f) over R_dc of each bar of a group side by side on one layer, bars
+# {centre width sign} (um), each carrying its sign times one current.
+# A group mirrored about its centre is solved on its half.
+proc gomatt::inductor::group_ratios {bars thickness resistivity frequencies} {
+    variable mu0
+    # mirror parity: 1 or -1 when the group maps onto itself, 0 otherwise
+    set parity 0
+    set sorted [lsort -real -index 0 $bars]
+    foreach sense {1 -1} {
+        set match 1
+        foreach a $sorted b [lreverse $sorted] {
+            if {abs([lindex $a 0] + [lindex $b 0]) > 1e-6 || abs([lindex $a 1] - [lindex $b 1]) > 1e-6
+                    || [lindex $a 2] != $sense * [lindex $b 2]} { set match 0 }
+        }
+        if {$match} { set parity $sense; break }
+    }
+
+    # independent cells and each bar's multiplicity
+    set cells {}
+    set share {}
+    set index -1
+    foreach bar $bars {
+        incr index
+        lassign $bar centre width sign
+        if {$parity != 0 && $centre < -1e-6} { lappend share 0; continue }
+        if {$parity != 0 && abs($centre) <= 1e-6} {
+            lappend cells {*}[bar_half_cells $centre $width $thickness $index 1]
+            lappend share 4
+        } else {
+            lappend cells {*}[bar_half_cells $centre $width $thickness $index]
+            lappend share 2
+        }
+    }
+    set n [llength $cells]
+
+    # inductance per metre with the images: across the mid-plane always,
+    # across the centre with the parity
+    set images {{1 1 1}}
+    lappend images {1 -1 1}
+    if {$parity != 0} { lappend images [list -1 1 $parity] [list -1 -1 $parity] }
+    set scale [expr {-$mu0 / (2.0 * acos(-1))}]
+    set inductance [lrepeat $n [lrepeat $n 0.0]]
+    for {set i 0} {$i < $n} {incr i} {
+        set a [lindex $cells $i]
+        for {set j $i} {$j < $n} {incr j} {
+            lassign [lindex $cells $j] x0 x1 y0 y1
+            set sum 0.0
+            foreach image $images {
+                lassign $image fx fy weight
+                set b [list [expr {min($fx * $x0, $fx * $x1)}] [expr {max($fx * $x0, $fx * $x1)}] \
+                    [expr {min($fy * $y0, $fy * $y1)}] [expr {max($fy * $y0, $fy * $y1)}]]
+                set sum [expr {$sum + $weight * [cell_log $a $b]}]
+            }
+            lset inductance $i $j [expr {$scale * $sum}]
+            lset inductance $j $i [expr {$scale * $sum}]
+        }
+    }
+    set resistance [lmap cell $cells {
+        lassign $cell x0 x1 y0 y1
+        expr {$resistivity / (($x1 - $x0) * ($y1 - $y0) * 1e-12)}
+    }]
+
+    # L R^-1 L, the same at every frequency
+    set scaled [lmap row $inductance { lmap value $row r $resistance {expr {$value / $r}} }]
+    set product {}
+    for {set i 0} {$i < $n} {incr i} {
+        set row [lindex $scaled $i]
+        set out {}
+        for {set j 0} {$j < $n} {incr j} {
+            set sum 0.0
+            foreach a $row b [lindex $inductance $j] { set sum [expr {$sum + $a * $b}] }
+            lappend out $sum
+        }
+        lappend product $out
+    }
+
+    set result [dict create]
+    foreach frequency $frequencies {
+        set omega [expr {2.0 * acos(-1) * $frequency}]
+        # (R + jwL)(a + jc) = e_b gives (R + w^2 L R^-1 L) a = e_b, c = -w R^-1 L a
+        set system {}
+        for {set i 0} {$i < $n} {incr i} {
+            set row [lmap value [lindex $product $i] {expr {$omega * $omega * $value}}]
+            lset row $i [expr {[lindex $row $i] + [lindex $resistance $i]}]
+            lappend system $row
+        }
+        set bar_ids [lsort -integer -unique [lmap cell $cells {lindex $cell 4}]]
+        set responses {}
+        foreach b $bar_ids {
+            set rhs [lmap cell $cells {expr {[lindex $cell 4] == $b ? 1.0 : 0.0}}]
+            set a [solve $system $rhs]
+            set c {}
+            for {set i 0} {$i < $n} {incr i} {
+                set sum 0.0
+                foreach l [lindex $inductance $i] value $a { set sum [expr {$sum + $l * $value}] }
+                lappend c [expr {-$omega * $sum / [lindex $resistance $i]}]
+            }
+            lappend responses [list $a $c]
+        }
+        # bar currents from bar voltages, then the voltages that give each bar its current
+        set matrix {}
+        set targets {}
+        foreach b $bar_ids {
+            set row {}
+            foreach response $responses {
+                lassign $response a c
+                set re 0.0
+                set im 0.0
+                foreach cell $cells va $a vc $c {
+                    if {[lindex $cell 4] == $b} { set re [expr {$re + $va}]; set im [expr {$im + $vc}] }
+                }
+                set m [lindex $share $b]
+                lappend row [list [expr {$m * $re}] [expr {$m * $im}]]
+            }
+            lappend matrix $row
+            lappend targets [list [expr {double([lindex $bars $b 2])}] 0.0]
+        }
+        set voltages [complex_solve $matrix $targets]
+        set power [dict create]
+        for {set i 0} {$i < $n} {incr i} {
+            set re 0.0
+            set im 0.0
+            foreach response $responses voltage $voltages {
+                lassign $response a c
+                lassign $voltage vre vim
+                set re [expr {$re + [lindex $a $i] * $vre - [lindex $c $i] * $vim}]
+                set im [expr {$im + [lindex $a $i] * $vim + [lindex $c $i] * $vre}]
+            }
+            set b [lindex $cells $i 4]
+            if {![dict exists $power $b]} { dict set power $b 0.0 }
+            dict set power $b [expr {[dict get $power $b] + [lindex $share $b] * [lindex $resistance $i] * ($re * $re + $im * $im)}]
+        }
+        set ratios {}
+        set index -1
+        foreach bar $bars {
+            incr index
+            lassign $bar centre width sign
+            set source [expr {[lindex $share $index] == 0 ? [lsearch -exact -index 0 -real $bars [expr {-$centre}]] : $index}]
+            lappend ratios [expr {[dict get $power $source] * $width * $thickness * 1e-12 / $resistivity}]
+        }
+        dict set result $frequency $ratios
+    }
+    return $result
+}
+
+# Turns beside segment i: the parallel segments on its layer that run
+# beside it, chained outwards while each gap is at most its width. Returns
+# {bars position covered}, bars as {across width sign} about the group's
+# centre (to 10 nm, so that the grid's diagonals share their solution),
+# position segment i's index among them, covered the length of segment i
+# that another member runs beside.
+proc gomatt::inductor::side_group {segments i} {
+    set a [lindex $segments $i]
+    set length [dict get $a length]
+    set reach [dict get $a width]
+    set candidates {}
+    set j -1
+    foreach b $segments {
+        incr j
+        if {$j == $i || [dict get $b layer] ne [dict get $a layer]} continue
+        set dot [expr {[dict get $a ux] * [dict get $b ux] + [dict get $a uy] * [dict get $b uy]}]
+        if {abs(abs($dot) - 1.0) > 1e-9} continue
+        set dx [expr {[dict get $b x1] - [dict get $a x1]}]
+        set dy [expr {[dict get $b y1] - [dict get $a y1]}]
+        set across [expr {-$dx * [dict get $a uy] + $dy * [dict get $a ux]}]
+        if {abs($across) < 1e-6} continue
+        set start [expr {$dx * [dict get $a ux] + $dy * [dict get $a uy]}]
+        set end [expr {$start + $dot * [dict get $b length]}]
+        set low [expr {max(0.0, min($start, $end))}]
+        set high [expr {min($length, max($start, $end))}]
+        if {$high <= $low + 1e-9} continue
+        lappend candidates [list $across [dict get $b width] [expr {$dot > 0 ? 1 : -1}] $low $high]
+    }
+
+    set members [list [list 0.0 [dict get $a width] 1]]
+    set intervals {}
+    foreach sense {1 -1} {
+        set edge [expr {[dict get $a width] / 2.0}]
+        set last 0.0
+        set order [lsort -real -index 0 [lmap c $candidates {expr {$sense * [lindex $c 0] > 0 ? $c : [continue]}}]]
+        if {$sense < 0} { set order [lreverse $order] }
+        foreach c $order {
+            lassign $c across width sign low high
+            set distance [expr {$sense * $across}]
+            if {abs($distance - $last) < 1e-6} {
+                lappend intervals [list $low $high]
+                continue
+            }
+            if {$distance - $width / 2.0 - $edge > $reach} break
+            lappend members [list $across $width $sign]
+            lappend intervals [list $low $high]
+            set edge [expr {$distance + $width / 2.0}]
+            set last $distance
+        }
+    }
+
+    set lowest [tcl::mathfunc::min {*}[lmap m $members {expr {[lindex $m 0] - [lindex $m 1] / 2.0}}]]
+    set highest [tcl::mathfunc::max {*}[lmap m $members {expr {[lindex $m 0] + [lindex $m 1] / 2.0}}]]
+    set centre [expr {($lowest + $highest) / 2.0}]
+    set sorted [lsort -real -index 0 $members]
+    set bars [lmap m $sorted {list [format %.2f [expr {[lindex $m 0] - $centre}]] [lindex $m 1] [lindex $m 2]}]
+    set position [lsearch -exact -index 0 -real $sorted 0.0]
+    list $bars $position [covered_length $intervals]
+}
+
+# R(f) over R_dc of every bar of a group, cached by its section
+proc gomatt::inductor::group_ratio_table {bars thickness sheet frequencies} {
+    variable group_cache
+    variable skin_cells
+    set key [list $bars $thickness $sheet $frequencies $skin_cells]
+    if {![dict exists $group_cache $key]} {
+        dict set group_cache $key [group_ratios $bars $thickness [expr {$sheet * $thickness * 1e-6}] $frequencies]
+    }
+    dict get $group_cache $key
+}
+
+# Series resistance at each frequency (a dict), vias as at DC. Where turns
+# run side by side their sections are solved together, so the crowding
+# between them counts; the rest of a segment has its lone section's ratio.
+proc gomatt::inductor::series_r {path stack frequencies} {
+    set items [segments $path $stack]
+    set metal [metal_segments $items]
+    set totals [dict create]
+    foreach frequency $frequencies { dict set totals $frequency 0.0 }
+    foreach item $items {
+        if {[dict get $item kind] eq "via"} {
+            foreach frequency $frequencies {
+                dict set totals $frequency [expr {[dict get $totals $frequency] + double([dict get $stack via_ohm]) / [dict get $item count]}]
+            }
+        }
+    }
+    set i -1
+    foreach item $metal {
+        incr i
         set sheet [dict get $stack [dict get $item layer] sheet]
         set width [dict get $item width]
-        set ratio [skin_ratio $width [dict get $item thickness] $sheet $frequency]
-        set total [expr {$total + $ratio * $sheet * [dict get $item length] / $width}]
+        set thickness [dict get $item thickness]
+        set length [dict get $item length]
+        set r_dc [expr {$sheet * $length / $width}]
+        lassign [side_group $metal $i] bars position covered
+        set beside [expr {$covered / $length}]
+        if {[llength $bars] > 1} { set table [group_ratio_table $bars $thickness $sheet $frequencies] }
+        foreach frequency $frequencies {
+            set ratio [skin_ratio $width $thickness $sheet $frequency]
+            if {[llength $bars] > 1} {
+                set ratio [expr {$beside * [lindex [dict get $table $frequency] $position] + (1.0 - $beside) * $ratio}]
+            }
+            dict set totals $frequency [expr {[dict get $totals $frequency] + $ratio * $r_dc}]
+        }
     }
-    return $total
+    return $totals
 }
 
 # skin ladder: R_dc in series with skin_r || skin_l
@@ -857,9 +1256,14 @@ proc gomatt::inductor::coupling_c {items segments matrix stack} {
 # what TopMetal1 shadows, Sakurai-Tamaru's 1.15 w/h, and its edge fringe
 # only on edges that no turn beside them within the oxide's height shields
 proc gomatt::inductor::oxide_c {segments shadow stack} {
+    tcl::mathop::+ 0.0 {*}[oxide_c_segments $segments $shadow $stack]
+}
+
+# each segment's share of oxide_c
+proc gomatt::inductor::oxide_c_segments {segments shadow stack} {
     variable eps0
     set epsilon [expr {$eps0 * [dict get $stack oxide_er] * 1e-6}]
-    set total 0.0
+    set result {}
     set i -1
     foreach a $segments {
         incr i
@@ -872,53 +1276,413 @@ proc gomatt::inductor::oxide_c {segments shadow stack} {
         }
         set area [expr {max(0.0, $length * [dict get $a width] - [lindex $shadow $i])}]
         set edge [expr {1.4 * ([dict get $a thickness] / $height)**0.222}]
-        set total [expr {$total + $epsilon * (1.15 * $area / $height + $edge * $exposed * $length)}]
+        lappend result [expr {$epsilon * (1.15 * $area / $height + $edge * $exposed * $length)}]
     }
-    return $total
+    return $result
 }
 
-# The substrate under the metal as a flat ring contact on a half-space: the
-# ring's radius is the metal's radius of gyration about its centroid, its
-# width the metal area over the ring's circumference. C_sub follows from
-# R_sub by the substrate's relaxation time.
-proc gomatt::inductor::substrate {segments ohm_cm} {
+# Grid lines from low to high through every key, fine at the keys and
+# growing with the distance from the nearest one, at most coarse apart
+proc gomatt::inductor::grid_lines {keys low high fine growth coarse} {
+    set keys [lsort -real -unique [lmap key $keys {expr {$key > $low && $key < $high ? $key : [continue]}}]]
+    set lines [list $low]
+    set x $low
+    set next 0
+    while {$x < $high} {
+        set near Inf
+        foreach key [list {*}$keys $low $high] { set near [expr {min($near, abs($key - $x))}] }
+        set step [expr {min($coarse, $fine + ($growth - 1.0) * $near)}]
+        set target [expr {$next < [llength $keys] ? [lindex $keys $next] : $high}]
+        if {$x + 1.5 * $step >= $target} {
+            set x $target
+            incr next
+        } else {
+            set x [expr {$x + $step}]
+        }
+        lappend lines $x
+    }
+    return $lines
+}
+
+# A x = b for a symmetric positive definite band matrix, rows as lists
+# {A(i,i-width) .. A(i,i)} (entries before the first row left at 0)
+proc gomatt::inductor::band_solve {rows width rhs} {
+    set n [llength $rows]
+    set factor {}
+    for {set i 0} {$i < $n} {incr i} {
+        set row [lindex $rows $i]
+        set out [lrepeat [expr {$width + 1}] 0.0]
+        for {set k [expr {max(0, $width - $i)}]} {$k <= $width} {incr k} {
+            set j [expr {$i - $width + $k}]
+            set sum [lindex $row $k]
+            set other [expr {$j == $i ? $out : [lindex $factor $j]}]
+            set shift [expr {$i - $j}]
+            for {set p [expr {max(0, $width - $i)}]} {$p < $k} {incr p} {
+                set sum [expr {$sum - [lindex $out $p] * [lindex $other [expr {$p + $shift}]]}]
+            }
+            if {$k == $width} {
+                if {$sum <= 0} { error "band matrix not positive definite in the section solution" }
+                lset out $k [expr {sqrt($sum)}]
+            } else {
+                lset out $k [expr {$sum / [lindex $other $width]}]
+            }
+        }
+        lappend factor $out
+    }
+    # forward
+    set y {}
+    for {set i 0} {$i < $n} {incr i} {
+        set row [lindex $factor $i]
+        set sum [lindex $rhs $i]
+        for {set k [expr {max(0, $width - $i)}]} {$k < $width} {incr k} {
+            set sum [expr {$sum - [lindex $row $k] * [lindex $y [expr {$i - $width + $k}]]}]
+        }
+        lappend y [expr {$sum / [lindex $row $width]}]
+    }
+    # back
+    set x [lrepeat $n 0.0]
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
+        set sum [lindex $y $i]
+        for {set m 1} {$m <= $width && $i + $m < $n} {incr m} {
+            set sum [expr {$sum - [lindex $factor [expr {$i + $m}] [expr {$width - $m}]] * [lindex $x [expr {$i + $m}]]}]
+        }
+        lset x $i [expr {$sum / [lindex $factor $i $width]}]
+    }
+    return $x
+}
+
+# Capacitance per metre (F/m) of rectangles {x0 x1 z0 z1} at 1 V over a
+# ground plane at z = 0, in dielectric bands {z0 z1 er} (er 1 above the
+# last), by a finite-volume solution on [low, high] x [0, top] with
+# insulating sides and top
+proc gomatt::inductor::section_capacitance {bars bands low high top fine} {
+    variable eps0
+    set xkeys {}
+    set zkeys {}
+    foreach bar $bars {
+        lassign $bar x0 x1 z0 z1
+        lappend xkeys $x0 $x1
+        lappend zkeys $z0 $z1
+    }
+    foreach band $bands { lappend zkeys [lindex $band 0] [lindex $band 1] }
+    set xs [grid_lines $xkeys $low $high $fine 1.35 [expr {($high - $low) / 8.0}]]
+    set zs [grid_lines $zkeys 0.0 $top $fine 1.35 [expr {$top / 8.0}]]
+    set nx [llength $xs]
+    set nz [llength $zs]
+
+    # permittivity of each cell column's rows
+    set cell_er {}
+    for {set j 0} {$j < $nz - 1} {incr j} {
+        set middle [expr {([lindex $zs $j] + [lindex $zs $j+1]) / 2.0}]
+        set er 1.0
+        foreach band $bands {
+            lassign $band z0 z1 value
+            if {$middle > $z0 && $middle < $z1} { set er $value }
+        }
+        lappend cell_er $er
+    }
+
+    # nodes: fixed on the ground row and in the bars
+    set fixed {}
+    for {set i 0} {$i < $nx} {incr i} {
+        set x [lindex $xs $i]
+        for {set j 0} {$j < $nz} {incr j} {
+            set z [lindex $zs $j]
+            set value [expr {$j == 0 ? 0.0 : ""}]
+            foreach bar $bars {
+                lassign $bar x0 x1 z0 z1
+                if {$x >= $x0 - 1e-9 && $x <= $x1 + 1e-9 && $z >= $z0 - 1e-9 && $z <= $z1 + 1e-9} { set value 1.0 }
+            }
+            lappend fixed $value
+        }
+    }
+
+    # links: {node other conductance}, to the right (+nz) and up (+1)
+    set links {}
+    for {set i 0} {$i < $nx} {incr i} {
+        for {set j 0} {$j < $nz} {incr j} {
+            set node [expr {$i * $nz + $j}]
+            if {$i + 1 < $nx} {
+                set dx [expr {[lindex $xs $i+1] - [lindex $xs $i]}]
+                set weight 0.0
+                if {$j > 0} { set weight [expr {$weight + [lindex $cell_er $j-1] * ([lindex $zs $j] - [lindex $zs $j-1]) / 2.0}] }
+                if {$j + 1 < $nz} { set weight [expr {$weight + [lindex $cell_er $j] * ([lindex $zs $j+1] - [lindex $zs $j]) / 2.0}] }
+                lappend links [list $node [expr {$node + $nz}] [expr {$weight / $dx}]]
+            }
+            if {$j + 1 < $nz} {
+                set dz [expr {[lindex $zs $j+1] - [lindex $zs $j]}]
+                set er [lindex $cell_er $j]
+                set weight 0.0
+                if {$i > 0} { set weight [expr {$weight + $er * ([lindex $xs $i] - [lindex $xs $i-1]) / 2.0}] }
+                if {$i + 1 < $nx} { set weight [expr {$weight + $er * ([lindex $xs $i+1] - [lindex $xs $i]) / 2.0}] }
+                lappend links [list $node [expr {$node + 1}] [expr {$weight / $dz}]]
+            }
+        }
+    }
+
+    # band system, fixed nodes as identity rows
+    set count [expr {$nx * $nz}]
+    set rows [lrepeat $count [lrepeat [expr {$nz + 1}] 0.0]]
+    set rhs [lrepeat $count 0.0]
+    for {set node 0} {$node < $count} {incr node} {
+        if {[lindex $fixed $node] ne ""} {
+            lset rows $node $nz 1.0
+            lset rhs $node [lindex $fixed $node]
+        }
+    }
+    foreach link $links {
+        lassign $link a b g
+        set fa [lindex $fixed $a]
+        set fb [lindex $fixed $b]
+        if {$fa eq ""} { lset rows $a $nz [expr {[lindex $rows $a $nz] + $g}] }
+        if {$fb eq ""} { lset rows $b $nz [expr {[lindex $rows $b $nz] + $g}] }
+        if {$fa eq "" && $fb eq ""} {
+            lset rows $b [expr {$nz - ($b - $a)}] [expr {-$g}]
+        } elseif {$fa eq ""} {
+            lset rhs $a [expr {[lindex $rhs $a] + $g * $fb}]
+        } elseif {$fb eq ""} {
+            lset rhs $b [expr {[lindex $rhs $b] + $g * $fa}]
+        }
+    }
+    set potential [band_solve $rows $nz $rhs]
+    set energy 0.0
+    foreach link $links {
+        lassign $link a b g
+        set energy [expr {$energy + $g * ([lindex $potential $a] - [lindex $potential $b])**2}]
+    }
+    expr {$eps0 * $energy}
+}
+
+# Oxide capacitance in the kit's layered stack over that in the uniform
+# oxide the formulas above assume, from 2-D solutions of the section of
+# bars {across width} on a layer: below the metal the series mean of the
+# dielectrics, from its bottom to the air their thickness-weighted mean,
+# then air. Most of the lost fringe is the field above the metal.
+proc gomatt::inductor::layered_ratio {bars layer stack} {
+    variable air_cache
+    set key [list $bars $layer [dict get $stack $layer] [dict get $stack surface] [dict get $stack air] [dict get $stack oxide_er]]
+    if {[dict exists $air_cache $key]} { return [dict get $air_cache $key] }
+    set height [expr {[dict get $stack $layer bottom] - [dict get $stack surface]}]
+    set top [expr {$height + [dict get $stack $layer thickness]}]
+    set air [expr {[dict get $stack air] - [dict get $stack surface]}]
+    set mirrored 1
+    foreach a [lsort -real -index 0 $bars] b [lreverse [lsort -real -index 0 $bars]] {
+        if {abs([lindex $a 0] + [lindex $b 0]) > 1e-6 || abs([lindex $a 1] - [lindex $b 1]) > 1e-6} { set mirrored 0 }
+    }
+    set rectangles {}
+    set extent 0.0
+    foreach bar $bars {
+        lassign $bar across width
+        set low [expr {$across - $width / 2.0}]
+        set high [expr {$across + $width / 2.0}]
+        set extent [expr {max($extent, abs($low), abs($high))}]
+        if {$mirrored} {
+            if {$high <= 0} continue
+            set low [expr {max(0.0, $low)}]
+        }
+        lappend rectangles [list $low $high $height $top]
+    }
+    set far [expr {$extent + 10.0 * $height}]
+    set low [expr {$mirrored ? 0.0 : -$far}]
+    set layered [list [list 0.0 $height [dict get $stack $layer below_er]] [list $height $air [dict get $stack $layer around_er]]]
+    set uniform [list [list 0.0 [expr {20.0 * $height}] [dict get $stack oxide_er]]]
+    set ratio [expr {[section_capacitance $rectangles $layered $low $far [expr {12.0 * $height}] 0.5] \
+        / [section_capacitance $rectangles $uniform $low $far [expr {12.0 * $height}] 0.5]}]
+    dict set air_cache $key $ratio
+    return $ratio
+}
+
+# oxide_c_segments scaled to the layered stack: the stretch of a segment
+# beside other turns by their section's ratio, the rest by its own
+proc gomatt::inductor::layered_oxide {segments oxide stack} {
+    set result {}
+    set i -1
+    foreach a $segments value $oxide {
+        incr i
+        set layer [dict get $a layer]
+        set ratio [layered_ratio [list [list 0.0 [dict get $a width]]] $layer $stack]
+        lassign [side_group $segments $i] bars position covered
+        if {[llength $bars] > 1} {
+            set beside [expr {$covered / [dict get $a length]}]
+            set group [layered_ratio [lmap bar $bars {lrange $bar 0 1}] $layer $stack]
+            set ratio [expr {$beside * $group + (1.0 - $beside) * $ratio}]
+        }
+        lappend result [expr {$ratio * $value}]
+    }
+    return $result
+}
+
+# substrate
+
+# Image sum (1/um) of a surface source in a slab of the given thickness with
+# an insulating top and bottom: the bottom's images stand at depths 2 n t,
+# each less its constant 1/(2 n t), so that only differences of potential
+# mean anything. Source and observer are raised by height (see
+# slab_potential). The first images are summed, the rest integrated from
+# the midpoint on, with Euler-Maclaurin's first correction.
+proc gomatt::inductor::slab_images {r height thickness {terms 10}} {
+    set sum 0.0
+    for {set n 1} {$n <= $terms} {incr n} {
+        set depth [expr {2.0 * $n * $thickness}]
+        set sum [expr {$sum + 1.0 / sqrt($r * $r + ($depth + $height)**2) - 1.0 / $depth}]
+    }
+    set middle [expr {$terms + 0.5}]
+    set rest [expr {2.0 * $middle * $thickness}]
+    set far [expr {$rest + $height}]
+    set integral [expr {(log($rest) - log(($far + sqrt($far * $far + $r * $r)) / 2.0)) / (2.0 * $thickness)}]
+    set slope [expr {-2.0 * $thickness * $far / ($r * $r + $far * $far)**1.5 + 1.0 / (2.0 * $thickness * $middle * $middle)}]
+    expr {2.0 * ($sum + $integral + $slope / 24.0)}
+}
+
+# Surface potential (1/um; times rho / 2 pi for volts per ampere) at r
+# from a source. The oxide spreads a metal's displacement current over the
+# silicon as a grounded plane's induced charge under a point at height h,
+# which is the Poisson kernel of the half-space, so the spread source acts
+# as a point source raised by h; both ends of a pair add their heights.
+proc gomatt::inductor::slab_potential {r height thickness} {
+    expr {1.0 / sqrt($r * $r + $height * $height) + [slab_images $r $height $thickness]}
+}
+
+# Resistance (ohm) through a slab from sources {x y weight height} (um),
+# the current shared by weight, to a contact of strips {x1 y1 x2 y2 width}
+# held at one potential. The contact's share of the current on each piece
+# is solved; the resistance is the power over the current squared.
+proc gomatt::inductor::slab_resistance {sources contact thickness ohm_cm} {
+    variable tie_step
+    if {![is_number $thickness] || $thickness <= 0} { gomatt::fail "inductor: substrate thickness '$thickness' um is not a positive number" }
+    set total [tcl::mathop::+ {*}[lmap source $sources {lindex $source 2}]]
+    if {!($total > 0)} { gomatt::fail "inductor: the substrate has no source" }
+
+    # contact pieces {x y strip start end ux uy width}
+    set pieces {}
+    set strip -1
+    foreach item $contact {
+        incr strip
+        lassign $item x1 y1 x2 y2 width
+        set length [expr {hypot($x2 - $x1, $y2 - $y1)}]
+        set count [expr {max(1, int(ceil($length / $tie_step - 1e-9)))}]
+        set ux [expr {($x2 - $x1) / $length}]
+        set uy [expr {($y2 - $y1) / $length}]
+        for {set k 0} {$k < $count} {incr k} {
+            set start [expr {$length * $k / $count}]
+            set end [expr {$length * ($k + 1) / $count}]
+            set middle [expr {($start + $end) / 2.0}]
+            lappend pieces [list [expr {$x1 + $middle * $ux}] [expr {$y1 + $middle * $uy}] $strip $start $end $ux $uy $width]
+        }
+    }
+    set n [llength $pieces]
+
+    # contact on contact: pieces of one strip by the line integral at the
+    # strip's geometric mean distance, others by their centres
+    set system {}
+    foreach a $pieces {
+        lassign $a ax ay astrip astart aend
+        set row {}
+        foreach b $pieces {
+            lassign $b bx by bstrip bstart bend - - width
+            set r [expr {hypot($bx - $ax, $by - $ay)}]
+            if {$astrip == $bstrip} {
+                set gmd [expr {exp(-1.5) * $width}]
+                set direct [expr {[parallel_integral [expr {$aend - $astart}] [expr {$bstart - $astart}] [expr {$bend - $astart}] $gmd] \
+                    / (($aend - $astart) * ($bend - $bstart))}]
+                lappend row [expr {$direct + [slab_images $r 0.0 $thickness]}]
+            } else {
+                lappend row [slab_potential $r 0.0 $thickness]
+            }
+        }
+        lappend row -1.0
+        lappend system $row
+    }
+    lappend system [list {*}[lrepeat $n 1.0] 0.0]
+
+    # sources on the contact
+    set rhs {}
+    foreach a $pieces {
+        lassign $a ax ay
+        set sum 0.0
+        foreach source $sources {
+            lassign $source x y weight height
+            set sum [expr {$sum + $weight / $total * [slab_potential [expr {hypot($x - $ax, $y - $ay)}] $height $thickness]}]
+        }
+        lappend rhs [expr {-$sum}]
+    }
+    lappend rhs -1.0
+    set solution [solve $system $rhs]
+    set contact_potential [lindex $solution end]
+
+    # power: each source's weight times its potential
+    set count [llength $sources]
+    set power [expr {-$contact_potential}]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $sources $i] x y weight height
+        set share [expr {$weight / $total}]
+        set potential 0.0
+        for {set j 0} {$j < $count} {incr j} {
+            lassign [lindex $sources $j] u v other raised
+            set potential [expr {$potential + $other / $total * [slab_potential [expr {hypot($u - $x, $v - $y)}] [expr {$height + $raised}] $thickness]}]
+        }
+        foreach piece $pieces current [lrange $solution 0 end-1] {
+            lassign $piece px py
+            set potential [expr {$potential + $current * [slab_potential [expr {hypot($px - $x, $py - $y)}] $height $thickness]}]
+        }
+        set power [expr {$power + $share * $potential}]
+    }
+    expr {$ohm_cm / 100.0 / (2.0 * acos(-1)) * $power * 1e6}
+}
+
+# The substrate under the spiral: a silicon slab of the given thickness
+# with a floating backside, its only return the square tie ring {inner
+# outer} (half-sides in um about the origin). The current enters under each
+# segment in proportion to its oxide capacitance (weights). C_sub carries
+# the displacement current of the same field, in the silicon and in the
+# oxide over it, since sources on the boundary of two dielectrics share
+# their field between both.
+proc gomatt::inductor::substrate {segments weights stack ohm_cm thickness ring} {
     variable eps0
     variable silicon_er
+    variable tie_width
+    variable source_step
     if {![is_number $ohm_cm] || $ohm_cm <= 0} { gomatt::fail "inductor: substrate resistivity '$ohm_cm' ohm cm is not a positive number" }
-    set area 0.0
-    set sx 0.0
-    set sy 0.0
-    foreach a $segments {
-        set piece [expr {[dict get $a length] * [dict get $a width]}]
-        set area [expr {$area + $piece}]
-        set sx [expr {$sx + $piece * ([dict get $a x1] + [dict get $a x2]) / 2.0}]
-        set sy [expr {$sy + $piece * ([dict get $a y1] + [dict get $a y2]) / 2.0}]
+    if {![is_number $thickness] || $thickness <= 0} { gomatt::fail "inductor: substrate thickness '$thickness' um is not a positive number" }
+    if {[catch {llength $ring} count] || $count != 2 || ![is_number [lindex $ring 0]] || ![is_number [lindex $ring 1]]
+            || [lindex $ring 1] <= [lindex $ring 0]} {
+        gomatt::fail "inductor: tie ring '$ring' is not an inner and a greater outer half-side in um"
     }
-    set cx [expr {$sx / $area}]
-    set cy [expr {$sy / $area}]
-    set moment 0.0
-    foreach a $segments {
-        dict with a {}
-        set piece [expr {$length * $width}]
-        set mx [expr {($x1 + $x2) / 2.0 - $cx}]
-        set my [expr {($y1 + $y2) / 2.0 - $cy}]
-        set moment [expr {$moment + $piece * ($mx * $mx + $my * $my + ($length * $length + $width * $width) / 12.0)}]
+    set middle [expr {([lindex $ring 0] + [lindex $ring 1]) / 2.0}]
+
+    set sources {}
+    set reach 0.0
+    foreach a $segments weight $weights {
+        lassign [lmap key {x1 y1 x2 y2 length bottom} {dict get $a $key}] x1 y1 x2 y2 length bottom
+        set count [expr {max(1, int(ceil($length / $source_step - 1e-9)))}]
+        set height [expr {$bottom - [dict get $stack surface]}]
+        for {set k 0} {$k < $count} {incr k} {
+            set along [expr {($k + 0.5) / $count}]
+            lappend sources [list [expr {$x1 + $along * ($x2 - $x1)}] [expr {$y1 + $along * ($y2 - $y1)}] [expr {$weight / $count}] $height]
+        }
+        foreach {x y} [rectangle $a] { set reach [expr {max($reach, abs($x), abs($y))}] }
     }
-    set radius [expr {sqrt($moment / $area) * 1e-6}]
-    set ring [expr {$area * 1e-12 / (2.0 * acos(-1) * $radius)}]
-    set argument [expr {32.0 * $radius / $ring}]
-    if {$argument <= exp(1)} { gomatt::fail "inductor: the metal is too compact for the ring estimate of the substrate" }
-    set resistivity [expr {$ohm_cm / 100.0}]
-    set r_sub [expr {$resistivity * log($argument) / (2.0 * acos(-1)**2 * $radius)}]
-    dict create r_sub $r_sub c_sub [expr {$resistivity * $silicon_er * $eps0 / $r_sub}] \
-        metal_area [expr {$area * 1e-12}] ring_radius $radius
+    if {$reach >= $middle} { gomatt::fail "inductor: the metal reaches $reach um from the centre, beyond the tie ring at $middle um" }
+
+    set contact {}
+    foreach {x1 y1 x2 y2} [list -$middle -$middle $middle -$middle $middle -$middle $middle $middle \
+            $middle $middle -$middle $middle -$middle $middle -$middle -$middle] {
+        lappend contact [list $x1 $y1 $x2 $y2 $tie_width]
+    }
+    set r_sub [slab_resistance $sources $contact $thickness $ohm_cm]
+    set above [dict get $stack TopMetal2 below_er]
+    dict create r_sub $r_sub c_sub [expr {$ohm_cm / 100.0 * $eps0 * ($silicon_er + $above) / $r_sub}] ring_middle $middle
 }
 
 # the model
 
 # Every value of one path's model. frequencies: the band points in Hz
 # at which R(f) is computed and the skin ladder fitted.
-proc gomatt::inductor::model {path stack substrate_ohm_cm frequencies} {
+# ring: the tie ring's inner and outer half-sides (um), as
+# gomatt::inductor::cell draws it. thickness: the silicon's, in um.
+proc gomatt::inductor::model {path stack substrate_ohm_cm frequencies ring {thickness {}}} {
+    variable substrate_um
+    if {$thickness eq ""} { set thickness $substrate_um }
     set items [segments $path $stack]
     set metal [metal_segments $items]
     set matrix [inductance_matrix $metal]
@@ -927,21 +1691,23 @@ proc gomatt::inductor::model {path stack substrate_ohm_cm frequencies} {
     if {$series_l <= 0} { gomatt::fail "inductor: the path gives no positive inductance ($series_l H)" }
 
     set r_dc [dc_r $path $stack]
-    set targets [dict create]
     foreach frequency $frequencies {
         if {![is_number $frequency] || $frequency <= 0} { gomatt::fail "inductor: frequency '$frequency' is not a positive number" }
-        dict set targets $frequency [series_r $path $stack $frequency]
     }
+    set targets [series_r $path $stack $frequencies]
     set ladder [fit_ladder $r_dc $targets]
     if {[dict get $ladder skin_l] >= $series_l} { gomatt::fail "inductor: the skin ladder's inductance exceeds the series inductance" }
 
     set coupling [coupling_c $items $metal $matrix $stack]
-    set c_ox [oxide_c $metal [dict get $coupling shadow] $stack]
-    set sub [substrate $metal $substrate_ohm_cm]
+    set uniform [oxide_c_segments $metal [dict get $coupling shadow] $stack]
+    set oxide [layered_oxide $metal $uniform $stack]
+    set c_ox [tcl::mathop::+ 0.0 {*}$oxide]
+    set sub [substrate $metal $oxide $stack $substrate_ohm_cm $thickness $ring]
     dict create series_l $series_l series_r_dc $r_dc skin_r [dict get $ladder skin_r] skin_l [dict get $ladder skin_l] \
         coupling_c [dict get $coupling coupling_c] c_ox $c_ox r_sub [dict get $sub r_sub] c_sub [dict get $sub c_sub] \
         r_target $targets fit_error [dict get $ladder worst] crossing_c [dict get $coupling crossing_c] \
-        sidewall_c [dict get $coupling sidewall_c] metal_area [dict get $sub metal_area] ring_radius [dict get $sub ring_radius]
+        sidewall_c [dict get $coupling sidewall_c] ring_middle [dict get $sub ring_middle] substrate_um $thickness \
+        uniform_c_ox [tcl::mathop::+ 0.0 {*}$uniform]
 }
 
 # Element values of the netlist from a spiral's stored values, in print order.
@@ -994,6 +1760,7 @@ proc gomatt::inductor::metres {um} { format %.9g [expr {$um * 1e-6}] }
 # substrate: {ohm_cm .. source ..}
 proc gomatt::inductor::lib_text {entries stack substrate frequencies source} {
     variable stored
+    variable tie_width
     set lines {}
     lappend lines "* inductor2 model, generated by tool/gomatt inductor-model from $source; do not edit"
     lappend lines "* Two-pi model of the drawn port inductor: la - half - mid - half - lb, each half L/2 with R_dc/2"
@@ -1011,16 +1778,23 @@ proc gomatt::inductor::lib_text {entries stack substrate frequencies source} {
     lappend lines [format "* Substrate %g ohm cm (%s), silicon er 11.9 (SG13G2 Process Specification, figure 1.1.2)" \
         [dict get $substrate ohm_cm] [dict get $substrate source]]
     lappend lines "* L: Greenhouse sum of Grover's partial inductances of the drawn centreline segments"
-    lappend lines "* R(f): 2-D current distribution in each segment's section, alone; the skin ladder is fitted to it at"
-    lappend lines "*   [join [lmap f $frequencies {format %g [expr {$f / 1e9}]}] {, }] GHz. Current crowding between turns is not modelled."
+    lappend lines "* R(f): 2-D current distribution in the section of the turns that run side by side, each turn carrying the"
+    lappend lines "*   same current, so that the crowding between turns counts; the skin ladder is fitted to it at"
+    lappend lines "*   [join [lmap f $frequencies {format %g [expr {$f / 1e9}]}] {, }] GHz."
+    lappend lines "* C_ox: Sakurai-Tamaru's plate and edge fringe under each segment in uniform oxide, scaled by 2-D field"
+    lappend lines "*   solutions of each section in the kit's layered dielectrics with the air above them"
+    lappend lines "* R_sub: a silicon slab with a floating backside between the metal, its current spread by the oxide, and"
+    lappend lines [format "*   the cell's square tie ring with a %g um contact (the field solution's width; the drawn p+ strip is" $tie_width]
+    lappend lines "*   0.6 um). C_sub from R_sub by the relaxation time of silicon and the oxide over it."
+    lappend lines "* No coefficient is fitted to the field solution."
     lappend lines "*"
     set index 0
     foreach entry $entries {
         incr index
         lassign $entry spiral values
-        set row [format "* g%d: w %g s %g d %g nr_r %d (um): L %.4f nH, R_dc %.4f ohm" $index \
+        set row [format "* g%d: w %g s %g d %g nr_r %d (um): L %.4f nH, R_dc %.4f ohm, tie ring %.2f um from the centre, substrate %g um thick (the die thickness assumed)" $index \
             [dict get $spiral w] [dict get $spiral s] [dict get $spiral d] [expr {round([dict get $spiral nr_r])}] \
-            [expr {[dict get $values series_l] * 1e9}] [dict get $values series_r_dc]]
+            [expr {[dict get $values series_l] * 1e9}] [dict get $values series_r_dc] [dict get $values ring_middle] [dict get $values substrate_um]]
         lappend lines $row
         set figures {}
         foreach frequency $frequencies {
@@ -1118,16 +1892,19 @@ proc gomatt::inductor::read_lib {path spiral} {
 }
 
 # One model for each spiral, through the lead's geometry
-proc gomatt::inductor::build {spirals stack substrate_ohm_cm frequencies} {
-    if {[info commands ::gomatt::inductor::geometry] eq ""} {
+# thickness: the silicon's (um), the assumed die thickness unless given
+proc gomatt::inductor::build {spirals stack substrate_ohm_cm frequencies {thickness {}}} {
+    if {[info commands ::gomatt::inductor::geometry] eq "" || [info commands ::gomatt::inductor::cell] eq ""} {
         gomatt::fail "inductor: gomatt::inductor::geometry is not loaded (tool/inductor.tcl)"
     }
     set entries {}
     foreach spiral $spirals {
         check_spiral $spiral
-        set drawn [geometry $spiral]
-        if {[catch {dict get $drawn path} path]} { gomatt::fail "inductor: the geometry of '$spiral' has no path" }
-        lappend entries [list $spiral [model $path $stack $substrate_ohm_cm $frequencies]]
+        set drawn [cell $spiral]
+        foreach key {path ring} {
+            if {![dict exists $drawn $key]} { gomatt::fail "inductor: the cell of '$spiral' has no $key" }
+        }
+        lappend entries [list $spiral [model [dict get $drawn path] $stack $substrate_ohm_cm $frequencies [dict get $drawn ring] $thickness]]
     }
     return $entries
 }

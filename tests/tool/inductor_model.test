@@ -65,8 +65,10 @@ proc octagon_path {w s d {lead 0.0} {vias 4}} {
 }
 
 set octagon [octagon_path 10.0 2.1 90.0 30.0]
-set octagon_model [gomatt::inductor::model $octagon $stack 50.0 $band]
 set octagon_spiral {w 10.0 s 2.1 d 90.0 nr_r 2}
+# the tie ring as the cell draws it around this spiral
+set octagon_ring [dict get [gomatt::inductor::cell $octagon_spiral] ring]
+set octagon_model [gomatt::inductor::model $octagon $stack 50.0 $band $octagon_ring]
 
 # model file of the test octagon in a folder of its own
 proc octagon_lib {folder} {
@@ -222,6 +224,57 @@ test inductor-skin-rises {R(f) rises across the band and stays above R_dc} -body
     expr {[dict get $octagon_model series_r_dc] < [lindex $r 0] && [lindex $r 0] < [lindex $r 1] && [lindex $r 1] < [lindex $r 2]}
 } -result 1
 
+# crowding between turns
+
+set tm2_resistivity [expr {0.011 * 3e-6}]
+
+# Two bars that touch, each carrying half, are one bar of twice the width
+test inductor-crowding-touching {two 10 um bars abutting, same current, within 1% of one 20 um bar} -body {
+    set pair [gomatt::inductor::group_ratios {{-5.0 10.0 1} {5.0 10.0 1}} 3.0 $tm2_resistivity {2.5e9}]
+    set wide [gomatt::inductor::skin_ratio 20.0 3.0 0.011 2.5e9]
+    lassign [dict get $pair 2.5e9] left right
+    list [expr {[relative $left $wide] < 0.01}] [expr {abs($left - $right) < 1e-9}]
+} -result {1 1}
+
+test inductor-crowding-far {two bars 1 mm apart within 0.2% of a lone bar} -body {
+    set pair [gomatt::inductor::group_ratios {{-500.0 10.0 1} {500.0 10.0 1}} 3.0 $tm2_resistivity {2.5e9}]
+    expr {[relative [lindex [dict get $pair 2.5e9] 0] [gomatt::inductor::skin_ratio 10.0 3.0 0.011 2.5e9]] < 0.002}
+} -result 1
+
+# A 2-D solution of the same two sections on a finer grid (24 by 8 cells a
+# bar, every cell to every cell) gave 1.2721 for the pair and 1.1634 alone
+test inductor-crowding-pair {two 10 um turns 2.1 um apart at 2.5 GHz: more than a lone bar, as a finer solution gives} -body {
+    set pair [lindex [dict get [gomatt::inductor::group_ratios {{-6.05 10.0 1} {6.05 10.0 1}} 3.0 $tm2_resistivity {2.5e9}] 2.5e9] 0]
+    set lone [gomatt::inductor::skin_ratio 10.0 3.0 0.011 2.5e9]
+    list [expr {[relative $pair 1.2721] < 0.005}] [expr {[relative $lone 1.1634] < 0.005}]
+} -result {1 1}
+
+# The half solved with its mirror image against both halves solved, the
+# second group made unsymmetric by a width 0.1 nm wider
+test inductor-crowding-mirror {the mirrored half's solution agrees with the whole one, in either current sense} -setup {
+    set saved $gomatt::inductor::skin_cells
+    set gomatt::inductor::skin_cells {6 3}
+} -body {
+    set results {}
+    foreach sense {1 -1} {
+        set half [gomatt::inductor::group_ratios [list {-6.05 10.0 1} [list 6.05 10.0 $sense]] 3.0 $tm2_resistivity {2.5e9}]
+        set whole [gomatt::inductor::group_ratios [list {-6.05 10.0 1} [list 6.05 10.0001 $sense]] 3.0 $tm2_resistivity {2.5e9}]
+        lappend results [expr {[relative [lindex [dict get $half 2.5e9] 1] [lindex [dict get $whole 2.5e9] 1]] < 1e-3}]
+    }
+    return $results
+} -cleanup {
+    set gomatt::inductor::skin_cells $saved
+} -result {1 1}
+
+test inductor-side-group {an inner side finds the outer turn beside it along its whole length, not the far side} -body {
+    set metal [gomatt::inductor::metal_segments [gomatt::inductor::segments $octagon $stack]]
+    # the inner turn's right side, x = 50
+    set i [lsearch -exact [lmap a $metal {expr {abs([dict get $a x1] - 50.0) < 1e-6 && abs([dict get $a x2] - 50.0) < 1e-6}}] 1]
+    lassign [gomatt::inductor::side_group $metal $i] bars position covered
+    list [llength $bars] $position [expr {abs($covered - [dict get [lindex $metal $i] length]) < 1e-6}] \
+        [lmap bar $bars {format %.2f [lindex $bar 0]}]
+} -result {2 0 1 {-6.05 6.05}}
+
 # capacitance
 
 # 10 x 10 um crossing, 2.8 um apart: eps (100/2.8 + 0.7 ((2/2.8)^0.222 + (3/2.8)^0.222) 40)
@@ -247,6 +300,47 @@ test inductor-oxide-shielded {a wire beside another at 2.1 um loses its fringe o
     set both [gomatt::inductor::oxide_c $pair {0.0 0.0} $stack]
     set edge [expr {$oxide_epsilon * 100 * 1.4 * (3 / 11.23)**0.222}]
     expr {abs($both - 2 * ($lone - $edge)) < 1e-20}
+} -result 1
+
+# Sum of h/er of the ITF below TopMetal2: 10.79 um at 4.1, 0.04 at 6.5, 0.4
+# at 3.95 and 0.4 at 8.85 (11.63 um in all); around it 3.0 um at 4.1 and 0.4 at 6.6
+test inductor-stack-bands {the silicon surface, the air and the mean permittivities by hand} -body {
+    set series [expr {10.79 / 4.1 + 0.04 / 6.5 + 0.4 / 3.95 + 0.4 / 8.85}]
+    list [format %.2f [dict get $stack surface]] [format %.2f [dict get $stack air]] \
+        [expr {[relative [dict get $stack TopMetal2 below_er] [expr {11.63 / $series}]] < 1e-9}] \
+        [expr {[relative [dict get $stack TopMetal2 around_er] [expr {(3.0 * 4.1 + 0.4 * 6.6) / 3.4}]] < 1e-9}]
+} -result {-0.40 14.63 1 1}
+
+# A bar across the whole box: the field is vertical, two layers in series
+test inductor-section-plates {a bar spanning the section over two layers against the series plates} -body {
+    set c [gomatt::inductor::section_capacitance {{0.0 50.0 10.0 12.0}} {{0.0 4.0 8.0} {4.0 20.0 4.0}} 0.0 50.0 30.0 0.5]
+    expr {[relative $c [expr {8.8541878128e-12 * 50e-6 / (4e-6 / 8.0 + 6e-6 / 4.0)}]] < 1e-9}
+} -result 1
+
+# 3.70e-17 F/um * (1.15 * 10/11.63 + 2.8 * (3/11.63)^0.222), within their 6%
+test inductor-section-wire {a lone bar in uniform oxide within 6% of Sakurai-Tamaru} -body {
+    set epsilon [expr {8.8541878128e-12 * 4.1}]
+    set c [expr {2 * [gomatt::inductor::section_capacitance {{0.0 5.0 11.63 14.63}} {{0.0 500.0 4.1}} 0.0 121.3 139.6 0.5]}]
+    expr {[relative $c [expr {$epsilon * (1.15 * 10 / 11.63 + 2.8 * (3 / 11.63)**0.222)}]] < 0.06}
+} -result 1
+
+# A finite-difference solution on a uniform 0.25 um grid over a 320 by
+# 160 um box gave 0.822 for two turns and 0.801 for a lone bar, against
+# uniform oxide of the permittivity below the metal. The model's reference
+# is the oxide er of the formulas, so its ratio is scaled by the two er.
+test inductor-layered-ratio {the layered stack against uniform oxide, two turns and a lone bar} -body {
+    set scale [expr {[dict get $stack oxide_er] / [dict get $stack TopMetal2 below_er]}]
+    set pair [expr {$scale * [gomatt::inductor::layered_ratio {{-6.05 10.0} {6.05 10.0}} TopMetal2 $stack]}]
+    set lone [expr {$scale * [gomatt::inductor::layered_ratio {{0.0 10.0}} TopMetal2 $stack]}]
+    list [expr {[relative $pair 0.822] < 0.02}] [expr {[relative $lone 0.801] < 0.02}]
+} -result {1 1}
+
+test inductor-layered-uniform {a stack of uniform oxide up to the box's top gives a ratio of 1} -body {
+    set uniform $stack
+    dict set uniform TopMetal2 below_er [dict get $stack oxide_er]
+    dict set uniform TopMetal2 around_er [dict get $stack oxide_er]
+    dict set uniform air 1000.0
+    expr {abs([gomatt::inductor::layered_ratio {{0.0 10.0}} TopMetal2 $uniform] - 1.0) < 1e-9}
 } -result 1
 
 # With every segment an equal share of the drop (an identity matrix), the
@@ -282,21 +376,106 @@ test inductor-covered-both-orders {overlapping intervals covered once, in either
         [gomatt::inductor::covered_length {{10.0 12.0} {3.0 8.0} {0.0 5.0}}]
 } -result {10.0 10.0}
 
-# Ring of radius b (radius of gyration) and width A/(2 pi b) on a half-space:
-# R = rho ln(32 b / width) / (2 pi^2 b), and R C = rho eps_si
-test inductor-substrate-ring {the substrate of a square loop against the ring formula by hand} -body {
-    set a 100.0
-    set loop [gomatt::inductor::metal_segments [gomatt::inductor::segments [wire TopMetal2 10.0 [list 0 0 $a 0 $a $a 0 $a 0 0]] $stack]]
-    set sub [gomatt::inductor::substrate $loop 50.0]
-    set b [expr {sqrt($a * $a / 4 + ($a * $a + 100.0) / 12) * 1e-6}]
-    set width [expr {4 * $a * 10.0 * 1e-12 / (2 * $pi * $b)}]
-    set hand [expr {0.5 * log(32 * $b / $width) / (2 * $pi * $pi * $b)}]
-    list [expr {[relative [dict get $sub r_sub] $hand] < 1e-9}] \
-        [expr {[relative [expr {[dict get $sub r_sub] * [dict get $sub c_sub]}] [expr {0.5 * 11.9 * 8.8541878128e-12}]] < 1e-9}]
+# substrate
+
+# A point 2nt deep for every n, less 1/(2nt), summed by brute force to
+# 200000 images (the images left out add less than 2e-7)
+test inductor-slab-images {the slab's image sum with its integrated rest against 200000 images} -body {
+    set results {}
+    foreach {r height thickness} {0.0 11.63 150.0 80.0 0.0 150.0 300.0 23.0 20.0} {
+        set sum 0.0
+        for {set n 1} {$n <= 200000} {incr n} {
+            set depth [expr {2.0 * $n * $thickness}]
+            set sum [expr {$sum + 1.0 / sqrt($r * $r + ($depth + $height)**2) - 1.0 / $depth}]
+        }
+        lappend results [expr {abs([gomatt::inductor::slab_images $r $height $thickness] - 2.0 * $sum) < 3e-7}]
+    }
+    return $results
+} -result {1 1 1}
+
+# sources on a ring of radius a raised by height, a ring contact of radius b
+proc concentric {a b thickness count height} {
+    set sources {}
+    for {set k 0} {$k < $count} {incr k} {
+        set angle [expr {2 * $::pi * $k / $count}]
+        lappend sources [list [expr {$a * cos($angle)}] [expr {$a * sin($angle)}] 1.0 $height]
+    }
+    set contact {}
+    set pieces [expr {int(round($b * 0.8))}]
+    for {set k 0} {$k < $pieces} {incr k} {
+        set p [expr {2 * $::pi * $k / $pieces}]
+        set q [expr {2 * $::pi * ($k + 1) / $pieces}]
+        lappend contact [list [expr {$b * cos($p)}] [expr {$b * sin($p)}] [expr {$b * cos($q)}] [expr {$b * sin($q)}] 0.5]
+    }
+    gomatt::inductor::slab_resistance $sources $contact $thickness 50.0
+}
+
+# A thin slab conducts sideways between concentric rings, R = rho ln(b/a) /
+# (2 pi t). Moving the contact from 40 to 80 um leaves what happens near
+# the sources alone and adds rho ln 2 / (2 pi t).
+test inductor-slab-concentric {a contact at 80 instead of 40 um on a 1 um slab adds rho ln 2 / (2 pi t), within 3%} -body {
+    set hand [expr {0.5 * log(2.0) / (2 * $pi * 1e-6)}]
+    set added [expr {[concentric 20.0 80.0 1.0 250 0.25] - [concentric 20.0 40.0 1.0 250 0.25]}]
+    list [expr {[relative $added $hand] < 0.03}] [format %.0f $hand]
+} -result {1 55159}
+
+# One source at height h over the centre of a ring contact (radius b, GMD
+# rho0 = 0.2231 w) on a deep slab: rho / (2 pi) (1 / (2 h) - 2 / sqrt(b^2 +
+# h^2) + ln(8 b / rho0) / (pi b)), the last the thin ring's own potential
+test inductor-slab-ring-contact {a raised source inside a ring contact within 3% of the hand figure} -body {
+    set b 100.0
+    set contact {}
+    for {set k 0} {$k < 64} {incr k} {
+        set p [expr {2 * $pi * $k / 64}]
+        set q [expr {2 * $pi * ($k + 1) / 64}]
+        lappend contact [list [expr {$b * cos($p)}] [expr {$b * sin($p)}] [expr {$b * cos($q)}] [expr {$b * sin($q)}] 3.0]
+    }
+    set r [gomatt::inductor::slab_resistance {{0.0 0.0 1.0 11.63}} $contact 1e6 50.0]
+    set hand [expr {0.5 / (2 * $pi) * 1e6 * (1 / 23.26 - 2 / hypot($b, 11.63) + log(8 * $b / (exp(-1.5) * 3.0)) / ($pi * $b))}]
+    list [expr {[relative $r $hand] < 0.03}] [format %.0f $hand]
+} -result {1 3635}
+
+test inductor-slab-thickness {a thinner slab conducts less, and 150 um is as deep as a half-space here} -body {
+    set thin [concentric 20.0 40.0 10.0 60 5.0]
+    set thick [concentric 20.0 40.0 150.0 60 5.0]
+    set deep [concentric 20.0 40.0 5000.0 60 5.0]
+    list [expr {$thin > 1.1 * $thick}] [expr {[relative $thick $deep] < 0.001}]
 } -result {1 1}
 
+test inductor-substrate-ring-distance {a tie ring further out gives more R_sub, a nearer one less} -body {
+    set metal [gomatt::inductor::metal_segments [gomatt::inductor::segments $octagon $stack]]
+    set weights [lrepeat [llength $metal] 1.0]
+    set results {}
+    foreach {near far} {99.1 140.0 140.0 99.1} {
+        set a [dict get [gomatt::inductor::substrate $metal $weights $stack 50.0 150.0 [list $near [expr {$near + 0.6}]]] r_sub]
+        set b [dict get [gomatt::inductor::substrate $metal $weights $stack 50.0 150.0 [list $far [expr {$far + 0.6}]]] r_sub]
+        lappend results [expr {($near < $far) == ($a < $b)}]
+    }
+    return $results
+} -result {1 1}
+
+test inductor-substrate-relaxation {R_sub C_sub is rho eps0 times silicon's er and the oxide's below TopMetal2} -body {
+    set er [expr {11.9 + [dict get $stack TopMetal2 below_er]}]
+    list [expr {[relative [expr {[dict get $octagon_model r_sub] * [dict get $octagon_model c_sub]}] [expr {0.5 * 8.8541878128e-12 * $er}]] < 1e-9}] \
+        [format %.2f [dict get $octagon_model substrate_um]]
+} -result {1 150.00}
+
+foreach {name ring thickness message} {
+    ring_text {99 abc} 150.0 {inductor: tie ring '99 abc' is not an inner and a greater outer half-side in um}
+    ring_order {99.7 99.1} 150.0 {inductor: tie ring '99.7 99.1' is not an inner and a greater outer half-side in um}
+    ring_short {99.1} 150.0 {inductor: tie ring '99.1' is not an inner and a greater outer half-side in um}
+    ring_inside {60.0 60.6} 150.0 {inductor: the metal reaches * um from the centre, beyond the tie ring at 60.3 um}
+    thickness_zero {99.1 99.7} 0 {inductor: substrate thickness '0' um is not a positive number}
+    thickness_text {99.1 99.7} thick {inductor: substrate thickness 'thick' um is not a positive number}
+} {
+    test inductor-substrate-bad-$name "the substrate refuses $name" -body {
+        set metal [gomatt::inductor::metal_segments [gomatt::inductor::segments $octagon $stack]]
+        input_fault { gomatt::inductor::substrate $metal [lrepeat [llength $metal] 1.0] $stack 50.0 $thickness $ring }
+    } -match glob -result $message
+}
+
 test inductor-coupling-leads {the leads side by side couple la to lb; a longer lead couples more} -body {
-    set short [gomatt::inductor::model [octagon_path 10.0 2.1 90.0 10.0] $stack 50.0 $band]
+    set short [gomatt::inductor::model [octagon_path 10.0 2.1 90.0 10.0] $stack 50.0 $band $octagon_ring]
     list [expr {[dict get $octagon_model coupling_c] > [dict get $short coupling_c]}] \
         [expr {[dict get $octagon_model crossing_c] > 0}]
 } -result {1 1}
@@ -476,6 +655,10 @@ test inductor-itf-twice {a layer given twice with other values fails} -body {
     }
     input_fault { gomatt::inductor::stack [kit_case itf_twice $edit] }
 } -match glob -result {inductor: line * of * gives oxTopMetal2 again with other values}
+
+test inductor-stack-no-air {an ITF without air above fails} -body {
+    input_fault { gomatt::inductor::stack [kit_case itf_no_air {regsub -line {^DIELECTRIC air .*$} $text {}}] }
+} -match glob -result {inductor: * gives no air (ER 1.0) above the stack}
 
 test inductor-heights-unparsed {a garbled z line of the BEOL stack fails} -body {
     input_fault { gomatt::inductor::stack [kit_case heights_unparsed {set text} {string map {"zstart: 11.230" "zstart: 11.2x0"} $text}] }
