@@ -67,6 +67,9 @@ set area_um2 200000.0
 set area_margin 0.2
 # substrate under the spiral, the RSBLK target of the kit's process specification
 set substrate_ohm_cm 50.0
+# silicon under the spiral in um, its backside floating: the die thickness is
+# not in the kit, so this is an assumption (the field solution's as well)
+set substrate_um 150.0
 
 # decoder cells' Liberty by corner, under the kit in PDK_ROOT
 set decoder_liberty {

@@ -13,7 +13,7 @@ namespace eval gomatt::design {
         stage_return_loss_db
     }
     # settings only some commands read, each checked where it is read
-    variable optional {decoder_liberty port_inductor substrate_ohm_cm inductor_grid inductor_level_db cutoff_ratio floor_plan area_um2 area_margin}
+    variable optional {decoder_liberty port_inductor substrate_ohm_cm substrate_um inductor_grid inductor_level_db cutoff_ratio floor_plan area_um2 area_margin}
 }
 
 # design file: set commands, read in a safe interpreter
