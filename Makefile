@@ -236,7 +236,7 @@ EXTRACTED_SPARAM := build/prediction_extracted/spec/sparam/typical
 # the same comparison before the top cell's allowance was refitted, as written at the time
 BEFORE_REFIT := doc/prediction_before_refit.md
 
-$(EXTRACTED_SPARAM)/sparam_code_0.txt: build/gds/step_attenuator.gds benches/sparam.sp benches/sparam_figures.py signoff/step_attenuator.toml
+$(EXTRACTED_SPARAM)/sparam_code_0.txt: build/gds/step_attenuator.gds build/own_extracted/step_attenuator.spice benches/sparam.sp benches/sparam_figures.py signoff/step_attenuator.toml
 	$(call simulate_extracted,sparam --corner typical,build/prediction_extracted)
 
 # writes block_model.md beside the table

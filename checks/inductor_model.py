@@ -335,9 +335,15 @@ def document(model_path, table_path, spiral, comments, model, table, results):
               "and TopMetal1's from 15 to 21 about 18. The thicknesses of 3.0 um and 2.0 um are given as targets "
               "only, and the technology file comes at typical only. Both sides are at typical, while TopMetal2's "
               "range alone is about 32% either side of it.", "",
-              "The model's R comes from each segment's section on its own, so it has no current crowding between "
-              "turns. Palace meshes the metal and has the crowding as far as its elements resolve it, so the crowding "
-              f"is the first suspect when the series R departs from the model towards {high:g} GHz.", "",
+              "The model's R solves the section of the turns that run side by side, so it holds the crowding "
+              "between neighbouring turns, but not that from the spiral's far side or the current induced in the "
+              "tie ring. Those are the first suspects when the series R departs from the model towards "
+              f"{high:g} GHz.", "",
+              "The model's substrate returns to the cell's tie ring, as Palace's does. In step_attenuator the "
+              "spirals have no ring of their own, and the nearest ties lie on one side of each spiral, about 50 um "
+              "from its turns, so the block's simulations carry the ring's substrate network.", "",
+              "The silicon is 150 um thick with a floating backside in both, an assumed die thickness that the kit "
+              "does not give.", "",
               "The substrate is a uniform 50 ohm cm in both, the RSBLK target of the same section, which allows 37.5 "
               "to 62.5 ohm cm. Its doping profile, including the surface under the PWell block that the cell draws, "
               "is left out.", "",

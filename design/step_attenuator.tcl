@@ -100,10 +100,10 @@ set mismatch_allowance_db 0.1
 # port. On the block without port spirals benches/top_cell_study.py gave
 # 0.048 ohm and 56.6 fF. Our own extracted netlist of the block with its
 # spirals keeps Magic's net names, so the pair is now taken from
-# benches/top_cell_scan.py: 0.12 pF came within 0.96 of the prediction's
-# limits, and the state error does not tell 0 from 0.04 ohm (0.97), so the
-# plane keeps a return of that order.
-set extraction_pf 0.12
+# benches/top_cell_scan.py: on the block with its 6 um spirals 0.14 pF came
+# within 0.94 of the prediction's limits, and the state error does not tell
+# 0 from 0.06 ohm (0.93 to 0.94), so the plane keeps a return of that order.
+set extraction_pf 0.14
 set vss_return_ohm 0.04
 set capacitance_pf 0.8
 set stage_error_db {1 0.2 2 0.2 4 0.25 8 0.3 16 0.35}

@@ -51,12 +51,17 @@ def run(tmp_path, table, spiral=SPIRAL, model=MODEL, env=None):
 
 
 def lib_parameters():
-    found = {}
+    """The stored values of SPIRAL's entry, the model file holding one entry per spiral of the grid."""
+    entries = {}
     for line in MODEL.read_text().splitlines():
-        match = re.match(r"\.param g1_(\w+) = (\S+)$", line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
+        for name, key, value in re.findall(r"(g\d+)_(\w+) = (\S+)", line):
+            entries.setdefault(name, {})[key] = float(value)
+    w, s, d, turns = SPIRAL
+    for found in entries.values():
+        if (abs(found["w"] - w * 1e-6) < 1e-12 and abs(found["s"] - s * 1e-6) < 1e-12
+                and abs(found["d"] - d * 1e-6) < 1e-12 and found["nr_r"] == turns):
+            return found
+    raise AssertionError(f"{MODEL} has no entry for {SPIRAL}")
 
 
 # the model's own figures
@@ -74,7 +79,7 @@ def test_own_figures_pass(tmp_path, model):
 def test_committed_case_passes(tmp_path):
     result, out = run(tmp_path, CASES / "model_figures.tsv")
     assert result.returncode == 0, result.stderr
-    assert "| 0.5 | LA | 27.93 | 27.93 | +0.00% |" in out.read_text()
+    assert "| 0.5 | LA | 26.08 | 26.08 | +0.00% |" in out.read_text()
 
 
 # just past each tolerance and just inside it, both ways

@@ -11,14 +11,14 @@ Each figure is held at 1.5 GHz, with bypass loss within 0.05 dB, step within 0.0
 
 | Bit (dB) | Pad | Figure | Tool | ngspice | Difference | Tolerance |
 | --- | --- | --- | --- | --- | --- | --- |
-| 1 | pi | bypass loss (dB) | 0.307 | 0.306 | -0.001 | 0.05 |
-| 1 | pi | step (dB) | 1.028 | 1.030 | +0.002 | 0.05 |
-| 1 | pi | input return loss, bypass (dB) | 28.064 | 28.086 | +0.022 | 0.5 |
-| 1 | pi | input return loss, attenuate (dB) | 34.593 | 34.596 | +0.003 | 0.5 |
-| 1 | pi | output return loss, bypass (dB) | 28.064 | 28.079 | +0.015 | 0.5 |
-| 1 | pi | output return loss, attenuate (dB) | 34.543 | 34.546 | +0.003 | 0.5 |
-| 1 | pi | insertion phase, bypass (deg) | -1.434 | -1.432 | +0.002 | 1.0 |
-| 1 | pi | insertion phase, attenuate (deg) | -1.213 | -1.214 | -0.000 | 1.0 |
+| 1 | pi | bypass loss (dB) | 0.347 | 0.346 | -0.001 | 0.05 |
+| 1 | pi | step (dB) | 1.029 | 1.031 | +0.001 | 0.05 |
+| 1 | pi | input return loss, bypass (dB) | 27.468 | 27.490 | +0.023 | 0.5 |
+| 1 | pi | input return loss, attenuate (dB) | 36.075 | 36.078 | +0.003 | 0.5 |
+| 1 | pi | output return loss, bypass (dB) | 27.468 | 27.484 | +0.016 | 0.5 |
+| 1 | pi | output return loss, attenuate (dB) | 36.014 | 36.017 | +0.003 | 0.5 |
+| 1 | pi | insertion phase, bypass (deg) | -1.334 | -1.332 | +0.002 | 1.0 |
+| 1 | pi | insertion phase, attenuate (deg) | -1.025 | -1.025 | -0.000 | 1.0 |
 | 2 | pi | bypass loss (dB) | 0.533 | 0.531 | -0.002 | 0.05 |
 | 2 | pi | step (dB) | 2.059 | 2.062 | +0.003 | 0.05 |
 | 2 | pi | input return loss, bypass (dB) | 24.268 | 24.297 | +0.029 | 0.5 |
@@ -27,36 +27,36 @@ Each figure is held at 1.5 GHz, with bypass loss within 0.05 dB, step within 0.0
 | 2 | pi | output return loss, attenuate (dB) | 38.130 | 38.129 | -0.001 | 0.5 |
 | 2 | pi | insertion phase, bypass (deg) | -1.521 | -1.518 | +0.003 | 1.0 |
 | 2 | pi | insertion phase, attenuate (deg) | -0.852 | -0.852 | -0.001 | 1.0 |
-| 4 | pi | bypass loss (dB) | 0.354 | 0.352 | -0.002 | 0.05 |
-| 4 | pi | step (dB) | 4.102 | 4.105 | +0.003 | 0.05 |
-| 4 | pi | input return loss, bypass (dB) | 26.194 | 26.217 | +0.023 | 0.5 |
-| 4 | pi | input return loss, attenuate (dB) | 35.032 | 35.025 | -0.007 | 0.5 |
-| 4 | pi | output return loss, bypass (dB) | 26.194 | 26.209 | +0.015 | 0.5 |
-| 4 | pi | output return loss, attenuate (dB) | 34.913 | 34.907 | -0.006 | 0.5 |
-| 4 | pi | insertion phase, bypass (deg) | -2.159 | -2.156 | +0.003 | 1.0 |
-| 4 | pi | insertion phase, attenuate (deg) | -1.217 | -1.219 | -0.001 | 1.0 |
-| 8 | pi | bypass loss (dB) | 0.429 | 0.427 | -0.003 | 0.05 |
+| 4 | pi | bypass loss (dB) | 0.287 | 0.286 | -0.002 | 0.05 |
+| 4 | pi | step (dB) | 4.106 | 4.110 | +0.003 | 0.05 |
+| 4 | pi | input return loss, bypass (dB) | 26.931 | 26.949 | +0.018 | 0.5 |
+| 4 | pi | input return loss, attenuate (dB) | 33.785 | 33.777 | -0.008 | 0.5 |
+| 4 | pi | output return loss, bypass (dB) | 26.931 | 26.941 | +0.010 | 0.5 |
+| 4 | pi | output return loss, attenuate (dB) | 33.679 | 33.671 | -0.007 | 0.5 |
+| 4 | pi | insertion phase, bypass (deg) | -2.163 | -2.160 | +0.003 | 1.0 |
+| 4 | pi | insertion phase, attenuate (deg) | -1.446 | -1.447 | -0.002 | 1.0 |
+| 8 | pi | bypass loss (dB) | 0.294 | 0.293 | -0.002 | 0.05 |
 | 8 | pi | step (dB) | 8.228 | 8.233 | +0.005 | 0.05 |
-| 8 | pi | input return loss, bypass (dB) | 25.144 | 25.175 | +0.031 | 0.5 |
-| 8 | pi | input return loss, attenuate (dB) | 35.246 | 35.205 | -0.041 | 0.5 |
-| 8 | pi | output return loss, bypass (dB) | 25.144 | 25.168 | +0.024 | 0.5 |
-| 8 | pi | output return loss, attenuate (dB) | 35.123 | 35.083 | -0.040 | 0.5 |
-| 8 | pi | insertion phase, bypass (deg) | -2.137 | -2.133 | +0.004 | 1.0 |
-| 8 | pi | insertion phase, attenuate (deg) | -0.731 | -0.734 | -0.003 | 1.0 |
-| 16 | pi | bypass loss (dB) | 0.454 | 0.451 | -0.003 | 0.05 |
-| 16 | pi | step (dB) | 16.743 | 16.751 | +0.008 | 0.05 |
-| 16 | pi | input return loss, bypass (dB) | 24.270 | 24.299 | +0.029 | 0.5 |
-| 16 | pi | input return loss, attenuate (dB) | 29.247 | 29.177 | -0.070 | 0.5 |
-| 16 | pi | output return loss, bypass (dB) | 24.270 | 24.292 | +0.022 | 0.5 |
-| 16 | pi | output return loss, attenuate (dB) | 29.207 | 29.138 | -0.069 | 0.5 |
-| 16 | pi | insertion phase, bypass (deg) | -2.526 | -2.521 | +0.005 | 1.0 |
-| 16 | pi | insertion phase, attenuate (deg) | 0.091 | 0.083 | -0.007 | 1.0 |
+| 8 | pi | input return loss, bypass (dB) | 26.488 | 26.502 | +0.014 | 0.5 |
+| 8 | pi | input return loss, attenuate (dB) | 31.899 | 31.854 | -0.045 | 0.5 |
+| 8 | pi | output return loss, bypass (dB) | 26.488 | 26.495 | +0.007 | 0.5 |
+| 8 | pi | output return loss, attenuate (dB) | 31.809 | 31.765 | -0.044 | 0.5 |
+| 8 | pi | insertion phase, bypass (deg) | -2.442 | -2.439 | +0.003 | 1.0 |
+| 8 | pi | insertion phase, attenuate (deg) | -1.133 | -1.137 | -0.004 | 1.0 |
+| 16 | pi | bypass loss (dB) | 0.649 | 0.646 | -0.004 | 0.05 |
+| 16 | pi | step (dB) | 16.787 | 16.797 | +0.009 | 0.05 |
+| 16 | pi | input return loss, bypass (dB) | 22.244 | 22.284 | +0.039 | 0.5 |
+| 16 | pi | input return loss, attenuate (dB) | 29.157 | 29.084 | -0.073 | 0.5 |
+| 16 | pi | output return loss, bypass (dB) | 22.244 | 22.277 | +0.033 | 0.5 |
+| 16 | pi | output return loss, attenuate (dB) | 29.127 | 29.054 | -0.073 | 0.5 |
+| 16 | pi | insertion phase, bypass (deg) | -2.426 | -2.420 | +0.007 | 1.0 |
+| 16 | pi | insertion phase, attenuate (deg) | -0.143 | -0.150 | -0.007 | 1.0 |
 
 | Kind | Tolerance | Worst difference | Bit (dB) | Figure |
 | --- | --- | --- | --- | --- |
-| bypass loss | 0.05 dB | -0.003 dB | 16 | bypass loss (dB) |
-| step | 0.05 dB | +0.008 dB | 16 | step (dB) |
-| return loss | 0.5 dB | -0.070 dB | 16 | input return loss, attenuate (dB) |
+| bypass loss | 0.05 dB | -0.004 dB | 16 | bypass loss (dB) |
+| step | 0.05 dB | +0.009 dB | 16 | step (dB) |
+| return loss | 0.5 dB | -0.073 dB | 16 | input return loss, attenuate (dB) |
 | phase | 1.0 deg | -0.007 deg | 16 | insertion phase, attenuate (deg) |
 
 Every held figure is within its tolerance.
@@ -67,14 +67,14 @@ These figures are listed for reference and are not held.
 
 | Bit (dB) | Figure | Tool, 0.5 GHz | ngspice, 0.5 GHz | Tool, 2.5 GHz | ngspice, 2.5 GHz |
 | --- | --- | --- | --- | --- | --- |
-| 1 | bypass loss (dB) | 0.303 | 0.302 | 0.315 | 0.314 |
-| 1 | step (dB) | 1.031 | 1.032 | 1.025 | 1.026 |
-| 1 | input return loss, bypass (dB) | 29.631 | 29.662 | 26.011 | 26.024 |
-| 1 | input return loss, attenuate (dB) | 43.620 | 43.606 | 30.206 | 30.209 |
-| 1 | output return loss, bypass (dB) | 29.631 | 29.661 | 26.011 | 26.012 |
-| 1 | output return loss, attenuate (dB) | 43.574 | 43.561 | 30.155 | 30.159 |
-| 1 | insertion phase, bypass (deg) | -0.485 | -0.484 | -2.380 | -2.377 |
-| 1 | insertion phase, attenuate (deg) | -0.411 | -0.411 | -2.019 | -2.019 |
+| 1 | bypass loss (dB) | 0.342 | 0.341 | 0.356 | 0.355 |
+| 1 | step (dB) | 1.033 | 1.034 | 1.023 | 1.025 |
+| 1 | input return loss, bypass (dB) | 28.528 | 28.556 | 25.908 | 25.924 |
+| 1 | input return loss, attenuate (dB) | 44.971 | 44.959 | 31.703 | 31.708 |
+| 1 | output return loss, bypass (dB) | 28.528 | 28.555 | 25.908 | 25.912 |
+| 1 | output return loss, attenuate (dB) | 44.918 | 44.906 | 31.641 | 31.646 |
+| 1 | insertion phase, bypass (deg) | -0.451 | -0.450 | -2.210 | -2.208 |
+| 1 | insertion phase, attenuate (deg) | -0.346 | -0.346 | -1.705 | -1.705 |
 | 2 | bypass loss (dB) | 0.524 | 0.522 | 0.549 | 0.547 |
 | 2 | step (dB) | 2.067 | 2.069 | 2.046 | 2.049 |
 | 2 | input return loss, bypass (dB) | 24.778 | 24.811 | 23.398 | 23.421 |
@@ -83,30 +83,30 @@ These figures are listed for reference and are not held.
 | 2 | output return loss, attenuate (dB) | 45.794 | 45.737 | 33.921 | 33.926 |
 | 2 | insertion phase, bypass (deg) | -0.513 | -0.512 | -2.510 | -2.505 |
 | 2 | insertion phase, attenuate (deg) | -0.287 | -0.287 | -1.412 | -1.414 |
-| 4 | bypass loss (dB) | 0.342 | 0.341 | 0.375 | 0.373 |
-| 4 | step (dB) | 4.112 | 4.115 | 4.084 | 4.087 |
-| 4 | input return loss, bypass (dB) | 28.654 | 28.700 | 23.511 | 23.520 |
-| 4 | input return loss, attenuate (dB) | 41.097 | 41.037 | 31.049 | 31.053 |
-| 4 | output return loss, bypass (dB) | 28.654 | 28.699 | 23.511 | 23.508 |
-| 4 | output return loss, attenuate (dB) | 41.042 | 40.983 | 30.918 | 30.922 |
-| 4 | insertion phase, bypass (deg) | -0.730 | -0.729 | -3.577 | -3.572 |
-| 4 | insertion phase, attenuate (deg) | -0.417 | -0.417 | -2.024 | -2.026 |
-| 8 | bypass loss (dB) | 0.419 | 0.416 | 0.449 | 0.447 |
-| 8 | step (dB) | 8.237 | 8.242 | 8.209 | 8.214 |
-| 8 | input return loss, bypass (dB) | 26.815 | 26.865 | 23.014 | 23.029 |
-| 8 | input return loss, attenuate (dB) | 37.675 | 37.592 | 32.563 | 32.548 |
-| 8 | output return loss, bypass (dB) | 26.815 | 26.864 | 23.014 | 23.017 |
-| 8 | output return loss, attenuate (dB) | 37.650 | 37.567 | 32.379 | 32.365 |
-| 8 | insertion phase, bypass (deg) | -0.720 | -0.718 | -3.548 | -3.540 |
-| 8 | insertion phase, attenuate (deg) | -0.250 | -0.251 | -1.215 | -1.220 |
-| 16 | bypass loss (dB) | 0.442 | 0.439 | 0.476 | 0.473 |
-| 16 | step (dB) | 16.756 | 16.764 | 16.719 | 16.727 |
-| 16 | input return loss, bypass (dB) | 26.264 | 26.316 | 21.890 | 21.902 |
-| 16 | input return loss, attenuate (dB) | 29.903 | 29.823 | 28.176 | 28.120 |
-| 16 | output return loss, bypass (dB) | 26.264 | 26.315 | 21.890 | 21.890 |
-| 16 | output return loss, attenuate (dB) | 29.898 | 29.817 | 28.090 | 28.035 |
-| 16 | insertion phase, bypass (deg) | -0.849 | -0.847 | -4.196 | -4.188 |
-| 16 | insertion phase, attenuate (deg) | 0.019 | 0.016 | 0.156 | 0.144 |
+| 4 | bypass loss (dB) | 0.278 | 0.277 | 0.303 | 0.302 |
+| 4 | step (dB) | 4.113 | 4.116 | 4.095 | 4.098 |
+| 4 | input return loss, bypass (dB) | 30.323 | 30.369 | 23.760 | 23.766 |
+| 4 | input return loss, attenuate (dB) | 41.194 | 41.119 | 29.579 | 29.581 |
+| 4 | output return loss, bypass (dB) | 30.323 | 30.367 | 23.760 | 23.756 |
+| 4 | output return loss, attenuate (dB) | 41.127 | 41.054 | 29.467 | 29.469 |
+| 4 | insertion phase, bypass (deg) | -0.730 | -0.729 | -3.589 | -3.584 |
+| 4 | insertion phase, attenuate (deg) | -0.491 | -0.491 | -2.405 | -2.408 |
+| 8 | bypass loss (dB) | 0.284 | 0.282 | 0.314 | 0.312 |
+| 8 | step (dB) | 8.235 | 8.240 | 8.212 | 8.217 |
+| 8 | input return loss, bypass (dB) | 30.772 | 30.820 | 22.978 | 22.981 |
+| 8 | input return loss, attenuate (dB) | 34.956 | 34.861 | 28.880 | 28.860 |
+| 8 | output return loss, bypass (dB) | 30.772 | 30.817 | 22.978 | 22.972 |
+| 8 | output return loss, attenuate (dB) | 34.935 | 34.841 | 28.756 | 28.736 |
+| 8 | insertion phase, bypass (deg) | -0.838 | -0.837 | -4.049 | -4.044 |
+| 8 | insertion phase, attenuate (deg) | -0.412 | -0.413 | -1.873 | -1.879 |
+| 16 | bypass loss (dB) | 0.638 | 0.634 | 0.672 | 0.668 |
+| 16 | step (dB) | 16.798 | 16.807 | 16.767 | 16.776 |
+| 16 | input return loss, bypass (dB) | 23.154 | 23.207 | 20.862 | 20.886 |
+| 16 | input return loss, attenuate (dB) | 29.522 | 29.443 | 28.511 | 28.446 |
+| 16 | output return loss, bypass (dB) | 23.154 | 23.206 | 20.862 | 20.873 |
+| 16 | output return loss, attenuate (dB) | 29.518 | 29.439 | 28.439 | 28.376 |
+| 16 | insertion phase, bypass (deg) | -0.815 | -0.813 | -4.029 | -4.018 |
+| 16 | insertion phase, attenuate (deg) | -0.057 | -0.060 | -0.231 | -0.243 |
 
 ## Decks
 

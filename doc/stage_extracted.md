@@ -9,105 +9,105 @@ Each difference is the extracted stage less the tool. At 1.5 and 2.5 GHz a diffe
 
 | Bit (dB) | Figure | Tool | Extracted | Difference |
 | --- | --- | --- | --- | --- |
-| 1 | bypass loss (dB) | 0.403 | 0.373 | -0.029 |
-| 1 | step (dB) | 1.017 | 1.046 | +0.029 |
-| 1 | input return loss, bypass (dB) | 27.056 | 27.686 | +0.630 |
-| 1 | input return loss, attenuate (dB) | 38.000 | 37.975 | -0.025 |
-| 1 | output return loss, bypass (dB) | 27.056 | 27.678 | +0.622 |
-| 1 | output return loss, attenuate (dB) | 37.980 | 37.847 | -0.133 |
+| 1 | bypass loss (dB) | 0.442 | 0.414 | -0.028 |
+| 1 | step (dB) | 1.021 | 1.043 | +0.022 |
+| 1 | input return loss, bypass (dB) | 26.211 | 26.759 | +0.548 |
+| 1 | input return loss, attenuate (dB) | 38.623 | 38.711 | +0.088 |
+| 1 | output return loss, bypass (dB) | 26.211 | 26.752 | +0.541 |
+| 1 | output return loss, attenuate (dB) | 38.602 | 38.581 | -0.022 |
 | 2 | bypass loss (dB) | 0.641 | 0.625 | -0.016 |
 | 2 | step (dB) | 2.038 | 2.073 | +0.036 |
 | 2 | input return loss, bypass (dB) | 23.030 | 23.241 | +0.211 |
 | 2 | input return loss, attenuate (dB) | 38.815 | 38.921 | +0.106 |
 | 2 | output return loss, bypass (dB) | 23.030 | 23.236 | +0.207 |
 | 2 | output return loss, attenuate (dB) | 38.787 | 38.756 | -0.031 |
-| 4 | bypass loss (dB) | 0.455 | 0.431 | -0.023 |
-| 4 | step (dB) | 4.077 | 4.110 | +0.033 |
-| 4 | input return loss, bypass (dB) | 26.048 | 26.430 | +0.383 |
-| 4 | input return loss, attenuate (dB) | 38.374 | 37.135 | -1.240 |
-| 4 | output return loss, bypass (dB) | 26.048 | 26.430 | +0.382 |
-| 4 | output return loss, attenuate (dB) | 38.329 | 37.123 | -1.205 |
-| 8 | bypass loss (dB) | 0.542 | 0.524 | -0.018 |
-| 8 | step (dB) | 8.114 | 8.179 | +0.064 |
-| 8 | input return loss, bypass (dB) | 24.479 | 24.740 | +0.261 |
-| 8 | input return loss, attenuate (dB) | 38.086 | 41.537 | +3.451 |
-| 8 | output return loss, bypass (dB) | 24.479 | 24.740 | +0.261 |
-| 8 | output return loss, attenuate (dB) | 38.039 | 41.582 | +3.543 |
-| 16 | bypass loss (dB) | 0.570 | 0.557 | -0.012 |
-| 16 | step (dB) | 16.232 | 16.171 | -0.061 |
-| 16 | input return loss, bypass (dB) | 23.980 | 24.122 | +0.142 |
-| 16 | input return loss, attenuate (dB) | 40.898 | 40.657 | -0.241 |
-| 16 | output return loss, bypass (dB) | 23.980 | 24.123 | +0.144 |
-| 16 | output return loss, attenuate (dB) | 40.783 | 40.737 | -0.045 |
+| 4 | bypass loss (dB) | 0.385 | 0.360 | -0.025 |
+| 4 | step (dB) | 4.076 | 4.110 | +0.034 |
+| 4 | input return loss, bypass (dB) | 27.367 | 27.879 | +0.512 |
+| 4 | input return loss, attenuate (dB) | 36.951 | 36.244 | -0.707 |
+| 4 | output return loss, bypass (dB) | 27.367 | 27.870 | +0.503 |
+| 4 | output return loss, attenuate (dB) | 36.913 | 36.090 | -0.823 |
+| 8 | bypass loss (dB) | 0.392 | 0.368 | -0.023 |
+| 8 | step (dB) | 8.107 | 8.095 | -0.012 |
+| 8 | input return loss, bypass (dB) | 27.621 | 28.086 | +0.465 |
+| 8 | input return loss, attenuate (dB) | 38.223 | 38.122 | -0.101 |
+| 8 | output return loss, bypass (dB) | 27.621 | 28.085 | +0.464 |
+| 8 | output return loss, attenuate (dB) | 38.152 | 38.126 | -0.026 |
+| 16 | bypass loss (dB) | 0.786 | 0.784 | -0.001 |
+| 16 | step (dB) | 16.270 | 16.215 | -0.056 |
+| 16 | input return loss, bypass (dB) | 21.339 | 21.352 | +0.012 |
+| 16 | input return loss, attenuate (dB) | 42.623 | 43.011 | +0.389 |
+| 16 | output return loss, bypass (dB) | 21.339 | 21.352 | +0.013 |
+| 16 | output return loss, attenuate (dB) | 42.487 | 43.242 | +0.755 |
 
 ## 1.5 GHz
 
 | Bit (dB) | Figure | Tool | Extracted | Difference |
 | --- | --- | --- | --- | --- |
-| 1 | bypass loss (dB) | 0.410 | 0.381 | -0.029 |
-| 1 | step (dB) | 1.014 | 1.042 | +0.029 |
-| 1 | input return loss, bypass (dB) | 25.347 | 25.849 | +0.501 |
-| 1 | input return loss, attenuate (dB) | 31.147 | 31.370 | +0.223 |
-| 1 | output return loss, bypass (dB) | 25.347 | 25.800 | +0.453 |
-| 1 | output return loss, attenuate (dB) | 31.111 | 31.126 | +0.015 |
+| 1 | bypass loss (dB) | 0.451 | 0.424 | -0.028 |
+| 1 | step (dB) | 1.015 | 1.037 | +0.022 |
+| 1 | input return loss, bypass (dB) | 24.917 | 25.392 | +0.475 |
+| 1 | input return loss, attenuate (dB) | 32.150 | 32.444 | +0.294 |
+| 1 | output return loss, bypass (dB) | 24.917 | 25.348 | +0.430 |
+| 1 | output return loss, attenuate (dB) | 32.110 | 32.174 | +0.065 |
 | 2 | bypass loss (dB) | 0.656 | 0.640 | -0.016 |
 | 2 | step (dB) | 2.026 | 2.062 | +0.036 |
 | 2 | input return loss, bypass (dB) | 22.325 | 22.550 | +0.225 |
 | 2 | input return loss, attenuate (dB) | 33.619 | 33.922 | +0.302 |
 | 2 | output return loss, bypass (dB) | 22.325 | 22.515 | +0.190 |
 | 2 | output return loss, attenuate (dB) | 33.544 | 33.472 | -0.072 |
-| 4 | bypass loss (dB) | 0.475 | 0.452 | -0.023 |
-| 4 | step (dB) | 4.060 | 4.093 | +0.033 |
-| 4 | input return loss, bypass (dB) | 23.539 | 23.633 | +0.093 |
-| 4 | input return loss, attenuate (dB) | 31.951 | 31.039 | -0.912 |
-| 4 | output return loss, bypass (dB) | 23.539 | 23.628 | +0.089 |
-| 4 | output return loss, attenuate (dB) | 31.859 | 31.018 | -0.841 |
-| 8 | bypass loss (dB) | 0.564 | 0.547 | -0.017 |
-| 8 | step (dB) | 8.094 | 8.158 | +0.064 |
-| 8 | input return loss, bypass (dB) | 22.500 | 22.662 | +0.162 |
-| 8 | input return loss, attenuate (dB) | 33.148 | 33.691 | +0.543 |
-| 8 | output return loss, bypass (dB) | 22.500 | 22.662 | +0.162 |
-| 8 | output return loss, attenuate (dB) | 33.015 | 33.748 | +0.733 |
-| 16 | bypass loss (dB) | 0.593 | 0.581 | -0.011 |
-| 16 | step (dB) | 16.199 | 16.135 | -0.063 |
-| 16 | input return loss, bypass (dB) | 21.732 | 21.713 | -0.019 |
-| 16 | input return loss, attenuate (dB) | 32.852 | 32.010 | -0.842 |
-| 16 | output return loss, bypass (dB) | 21.732 | 21.720 | -0.013 |
-| 16 | output return loss, attenuate (dB) | 32.691 | 32.119 | -0.572 |
+| 4 | bypass loss (dB) | 0.400 | 0.376 | -0.024 |
+| 4 | step (dB) | 4.065 | 4.099 | +0.034 |
+| 4 | input return loss, bypass (dB) | 24.174 | 24.451 | +0.277 |
+| 4 | input return loss, attenuate (dB) | 30.601 | 30.289 | -0.312 |
+| 4 | output return loss, bypass (dB) | 24.174 | 24.412 | +0.238 |
+| 4 | output return loss, attenuate (dB) | 30.523 | 29.951 | -0.572 |
+| 8 | bypass loss (dB) | 0.410 | 0.388 | -0.023 |
+| 8 | step (dB) | 8.091 | 8.079 | -0.012 |
+| 8 | input return loss, bypass (dB) | 23.653 | 23.908 | +0.255 |
+| 8 | input return loss, attenuate (dB) | 30.685 | 30.344 | -0.341 |
+| 8 | output return loss, bypass (dB) | 23.653 | 23.902 | +0.248 |
+| 8 | output return loss, attenuate (dB) | 30.576 | 30.356 | -0.220 |
+| 16 | bypass loss (dB) | 0.809 | 0.806 | -0.002 |
+| 16 | step (dB) | 16.245 | 16.188 | -0.057 |
+| 16 | input return loss, bypass (dB) | 20.179 | 20.219 | +0.040 |
+| 16 | input return loss, attenuate (dB) | 34.843 | 34.210 | -0.634 |
+| 16 | output return loss, bypass (dB) | 20.179 | 20.225 | +0.047 |
+| 16 | output return loss, attenuate (dB) | 34.642 | 34.495 | -0.147 |
 
 ## 2.5 GHz
 
 | Bit (dB) | Figure | Tool | Extracted | Difference |
 | --- | --- | --- | --- | --- |
-| 1 | bypass loss (dB) | 0.423 | 0.394 | -0.029 |
-| 1 | step (dB) | 1.007 | 1.035 | +0.028 |
-| 1 | input return loss, bypass (dB) | 23.175 | 23.581 | +0.406 |
-| 1 | input return loss, attenuate (dB) | 27.025 | 27.289 | +0.264 |
-| 1 | output return loss, bypass (dB) | 23.175 | 23.501 | +0.326 |
-| 1 | output return loss, attenuate (dB) | 26.987 | 27.025 | +0.038 |
+| 1 | bypass loss (dB) | 0.468 | 0.441 | -0.027 |
+| 1 | step (dB) | 1.004 | 1.026 | +0.022 |
+| 1 | input return loss, bypass (dB) | 23.120 | 23.532 | +0.412 |
+| 1 | input return loss, attenuate (dB) | 28.094 | 28.424 | +0.330 |
+| 1 | output return loss, bypass (dB) | 23.120 | 23.452 | +0.332 |
+| 1 | output return loss, attenuate (dB) | 28.050 | 28.129 | +0.079 |
 | 2 | bypass loss (dB) | 0.682 | 0.666 | -0.016 |
 | 2 | step (dB) | 2.005 | 2.040 | +0.035 |
 | 2 | input return loss, bypass (dB) | 21.195 | 21.441 | +0.246 |
 | 2 | input return loss, attenuate (dB) | 29.844 | 30.194 | +0.350 |
 | 2 | output return loss, bypass (dB) | 21.195 | 21.369 | +0.174 |
 | 2 | output return loss, attenuate (dB) | 29.757 | 29.671 | -0.086 |
-| 4 | bypass loss (dB) | 0.514 | 0.492 | -0.022 |
-| 4 | step (dB) | 4.028 | 4.061 | +0.034 |
-| 4 | input return loss, bypass (dB) | 20.840 | 20.775 | -0.065 |
-| 4 | input return loss, attenuate (dB) | 27.899 | 27.049 | -0.849 |
-| 4 | output return loss, bypass (dB) | 20.840 | 20.768 | -0.071 |
-| 4 | output return loss, attenuate (dB) | 27.799 | 27.027 | -0.771 |
-| 8 | bypass loss (dB) | 0.607 | 0.591 | -0.016 |
-| 8 | step (dB) | 8.053 | 8.117 | +0.064 |
-| 8 | input return loss, bypass (dB) | 20.150 | 20.243 | +0.092 |
-| 8 | input return loss, attenuate (dB) | 29.425 | 29.427 | +0.003 |
-| 8 | output return loss, bypass (dB) | 20.150 | 20.243 | +0.092 |
-| 8 | output return loss, attenuate (dB) | 29.269 | 29.485 | +0.217 |
-| 16 | bypass loss (dB) | 0.638 | 0.629 | -0.010 |
-| 16 | step (dB) | 16.133 | 16.065 | -0.068 |
-| 16 | input return loss, bypass (dB) | 19.195 | 19.075 | -0.120 |
-| 16 | input return loss, attenuate (dB) | 28.565 | 27.659 | -0.906 |
-| 16 | output return loss, bypass (dB) | 19.195 | 19.084 | -0.110 |
-| 16 | output return loss, attenuate (dB) | 28.399 | 27.771 | -0.628 |
+| 4 | bypass loss (dB) | 0.429 | 0.405 | -0.024 |
+| 4 | step (dB) | 4.044 | 4.079 | +0.035 |
+| 4 | input return loss, bypass (dB) | 21.097 | 21.276 | +0.179 |
+| 4 | input return loss, attenuate (dB) | 26.564 | 26.329 | -0.235 |
+| 4 | output return loss, bypass (dB) | 21.097 | 21.225 | +0.127 |
+| 4 | output return loss, attenuate (dB) | 26.479 | 25.956 | -0.523 |
+| 8 | bypass loss (dB) | 0.446 | 0.424 | -0.022 |
+| 8 | step (dB) | 8.058 | 8.047 | -0.011 |
+| 8 | input return loss, bypass (dB) | 20.263 | 20.448 | +0.185 |
+| 8 | input return loss, attenuate (dB) | 26.461 | 26.091 | -0.370 |
+| 8 | output return loss, bypass (dB) | 20.263 | 20.440 | +0.177 |
+| 8 | output return loss, attenuate (dB) | 26.347 | 26.104 | -0.243 |
+| 16 | bypass loss (dB) | 0.854 | 0.849 | -0.005 |
+| 16 | step (dB) | 16.194 | 16.135 | -0.059 |
+| 16 | input return loss, bypass (dB) | 18.532 | 18.601 | +0.068 |
+| 16 | input return loss, attenuate (dB) | 30.588 | 29.843 | -0.745 |
+| 16 | output return loss, bypass (dB) | 18.532 | 18.613 | +0.081 |
+| 16 | output return loss, attenuate (dB) | 30.379 | 30.133 | -0.246 |
 
 Every held difference is within its limit.
