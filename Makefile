@@ -278,7 +278,10 @@ substrate-ties: build/gds/rppd_array.gds build/gds/step_attenuator.gds build/siz
 # the port inductor's model against the committed Palace table, on the sizing's
 # spiral. It reruns every time, as the table is made outside CI by make em and
 # is no prerequisite here, so that no rule of CI can start Palace.
-inductor-model-check: build/em/port_inductor.md
+# signoff's [[rebuilt]] reads any .lib as Liberty, so the committed model is
+# held to the rebuilt one here (pending row gomatt:rebuilt:inductor_model)
+inductor-model-check: build/em/port_inductor.md build/models/inductor2.lib
+	cmp models/inductor2.lib build/models/inductor2.lib || { echo "inductor-model-check: models/inductor2.lib differs from the rebuilt build/models/inductor2.lib (make docs)"; exit 1; }
 
 # The spiral is the one the table was solved for, from its header.
 build/em/port_inductor.md:

@@ -49,7 +49,7 @@ The port spiral is a symmetric octagon of nr_r turns on TopMetal2 (3 um thick), 
 | LB | TopMetal2 | right lead, at the marker's bottom edge |
 | vss | Metal1 | the tie ring |
 
-The model is `models/inductor2.lib`, a two-pi subcircuit named after the kit's device. `tool/gomatt inductor-model` computes it from the same centreline that the cell is drawn from (`make build/models/inductor2.lib`, copied by `make docs`, and held to the rebuilt copy by signoff): series L as the Greenhouse sum of Grover's partial inductances of the drawn segments, series R from the kit's sheet resistances with a skin ladder fitted at the band's three frequencies, one coupling capacitor across the spiral, and at both ends and the middle an oxide capacitance with a substrate R and C behind it. Its parameter `oxide=0` leaves those shunt networks out. Magic shorts a spiral's pins, so signoff takes our own netlist of the cell (`extracted`), written by `layout/own_extracted.py`: Magic's "rc" extraction of the cell with the spiral's metal removed and its pins kept, one inductor2 line with `oxide=0`, and the shunt networks as elements from `tool/gomatt inductor-values`. The script checks the drawn sizes against the schematic's (within 1%, as the kit's LVS deck does), 30 um of clearance around the turns, and that the netlist holds at least half of Magic's capacitance of the unchanged cell.
+The model is `models/inductor2.lib`, a two-pi subcircuit named after the kit's device. `tool/gomatt inductor-model` computes it from the same centreline that the cell is drawn from (`make build/models/inductor2.lib`, copied by `make docs`, and held to the rebuilt copy by `make inductor-model-check`, since signoff reads any .lib as Liberty): series L as the Greenhouse sum of Grover's partial inductances of the drawn segments, series R from the kit's sheet resistances with a skin ladder fitted at the band's three frequencies, one coupling capacitor across the spiral, and at both ends and the middle an oxide capacitance with a substrate R and C behind it. Its parameter `oxide=0` leaves those shunt networks out. Magic shorts a spiral's pins, so signoff takes our own netlist of the cell (`extracted`), written by `layout/own_extracted.py`: Magic's "rc" extraction of the cell with the spiral's metal removed and its pins kept, one inductor2 line with `oxide=0`, and the shunt networks as elements from `tool/gomatt inductor-values`. The script checks the drawn sizes against the schematic's (within 1%, as the kit's LVS deck does), 30 um of clearance around the turns, and that the netlist holds at least half of Magic's capacitance of the unchanged cell.
 
 Note that Magic reads the nofill markers as layers of their own. Its capacitance of port_inductor, drawn with 10 um turns, was 27 fF with them and 69 fF without (layout/own_extracted.py's Magic runs on that cell), so Magic under-reads any metal under a nofill marker.
 
