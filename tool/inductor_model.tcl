@@ -1891,7 +1891,7 @@ proc gomatt::inductor::read_lib {path spiral} {
         [dict get $spiral w] [dict get $spiral s] [dict get $spiral d] [dict get $spiral nr_r]]
 }
 
-# One model for each spiral, through the lead's geometry
+# One model for each spiral, through gomatt::inductor::geometry
 # thickness: the silicon's (um), the assumed die thickness unless given
 proc gomatt::inductor::build {spirals stack substrate_ohm_cm frequencies {thickness {}}} {
     if {[info commands ::gomatt::inductor::geometry] eq "" || [info commands ::gomatt::inductor::cell] eq ""} {
