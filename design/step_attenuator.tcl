@@ -84,7 +84,7 @@ set ksw_grid {0.08 0.12 0.15 0.25}
 set series_fingers_grid {4 8 12 16 20 24 28 32 36 40}
 set search_candidates 16
 set order_corners {typical slow_hot fast_cold}
-set budget_corners {typical slow_hot fast_cold slow_cold fast_hot_low slow_fet_bcs fast_fet_wcs}
+set budget_corners {typical slow_hot fast_cold slow_cold fast_hot_low slow_hot_low slow_fet_bcs_hot fast_fet_wcs_cold}
 
 # budgets, held at the worst corner
 set insertion_loss_db 5.0

@@ -281,3 +281,28 @@ proc gomatt::block::report {result stages design sources command} {
     lappend lines "" ""
     join $lines \n
 }
+
+# Every row the tool predicts at every corner of the fits, each with the code
+# and frequency where it is worst, as a table for the crossing study. The
+# S-parameter rows are as drawn, the block rows on the schematic's basis as in
+# predict.
+proc gomatt::block::corners {stages fits design} {
+    set schematic [gomatt::choose::schematic_basis $design]
+    set lines [list "corner\tfigure\tvalue\tcode\tfrequency_ghz"]
+    foreach corner [gomatt::device::corner_names] {
+        if {![dict exists $fits $corner]} continue
+        set fit [dict get $fits $corner]
+        set located [gomatt::choose::located $stages $fit $design]
+        foreach name {insertion_loss input_return_loss output_return_loss state_error state_error_rms phase_spread} {
+            lassign [dict get $located $name] value code tag
+            set unit [expr {$name eq "phase_spread" ? "deg" : "db"}]
+            lappend lines [format "%s\t%s_%s\t%.4f\t%s\t%s" $corner $name $unit $value $code [string map {g .} $tag]]
+        }
+        set vdd [dict get [gomatt::device::corner $corner] vdd]
+        lappend lines [format "%s\tsettling_ns\t%.4f\t-\t-" $corner [settling $stages $fit $schematic $vdd]]
+        set p1db [input_p1db $stages $fit $schematic]
+        lappend lines [format "%s\tinput_p1db_dbm\t%.4f\t-\t%s" $corner [dict get $p1db dbm] [string map {g .} [dict get $p1db tag]]]
+    }
+    if {[llength $lines] == 1} { gomatt::fail "block: the device fits hold none of the tool's corners" }
+    return "[join $lines \n]\n"
+}

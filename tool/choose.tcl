@@ -329,6 +329,54 @@ proc gomatt::choose::cascade_figures {stages fit design {tags {}}} {
     return $result
 }
 
+# The same figures as cascade_figures, each with the code and tag where it
+# is worst. Off the search's path, so cascade_figures stays lean; the tests
+# hold the two to the same values.
+proc gomatt::choose::located {stages fit design {tags {}}} {
+    if {$tags eq ""} { set tags [gomatt::design::tags $design] }
+    set bits [dict get $design bits]
+    set codes [expr {1 << [llength $bits]}]
+    set result [dict create \
+        insertion_loss {0.0 {} {}} input_return_loss {1e9 {} {}} output_return_loss {1e9 {} {}} \
+        state_error {0.0 {} {}} state_error_rms {0.0 {} {}} phase_spread {0.0 {} {}}]
+
+    # ties keep the first, so the order is codes, then tags
+    set worse {{name value sense code tag} {
+        upvar result result
+        set held [lindex [dict get $result $name] 0]
+        if {[lindex [dict get $result $name] 1] eq "" || ($sense eq "max" ? $value > $held : $value < $held)} {
+            dict set result $name [list $value $code $tag]
+        }
+    }}
+    foreach tag $tags {
+        set squares 0.0
+        set phases {0.0}
+        set code 0
+        foreach parameters [code_s $stages $fit $tag $design] {
+            lassign $parameters s11 s12 s21 s22
+            set loss [expr {-[db $s21]}]
+            set phase [degrees $s21]
+            if {$code == 0} {
+                set reference_loss $loss
+                set reference_phase $phase
+                apply $worse insertion_loss $loss max $code $tag
+            } else {
+                set error [expr {$loss - $reference_loss - [nominal $code $bits]}]
+                apply $worse state_error [expr {abs($error)}] max $code $tag
+                set squares [expr {$squares + $error * $error}]
+                set relative [expr {$phase - $reference_phase}]
+                lappend phases [expr {$relative - 360.0 * round($relative / 360.0)}]
+            }
+            apply $worse input_return_loss [expr {-[db $s11]}] min $code $tag
+            apply $worse output_return_loss [expr {-[db $s22]}] min $code $tag
+            incr code
+        }
+        apply $worse state_error_rms [expr {sqrt($squares / ($codes - 1))}] max - $tag
+        apply $worse phase_spread [expr {[tcl::mathfunc::max {*}$phases] - [tcl::mathfunc::min {*}$phases]}] max - $tag
+    }
+    return $result
+}
+
 # copies of a resistor in a pad
 proc gomatt::choose::copies {type name} {
     switch -- $type/$name {

@@ -1,13 +1,18 @@
 namespace eval gomatt::device {
     # name process resistors temperature supply
     variable corners {
-        typical         tt typ   27 1.2
-        slow_hot        ss wcs  125 1.2
-        fast_cold       ff bcs  -40 1.2
-        slow_cold       ss wcs  -40 1.2
-        fast_hot_low    ff bcs  125 1.08
-        slow_fet_bcs    ss bcs  125 1.2
-        fast_fet_wcs    ff wcs  -40 1.2
+        typical           tt typ   27 1.2
+        slow_hot          ss wcs  125 1.2
+        fast_cold         ff bcs  -40 1.2
+        slow_cold         ss wcs  -40 1.2
+        fast_hot_low      ff bcs  125 1.08
+        slow_hot_low      ss wcs  125 1.08
+        slow_fet_bcs      ss bcs   27 1.2
+        fast_fet_wcs      ff wcs   27 1.2
+        slow_fet_bcs_hot  ss bcs  125 1.2
+        fast_fet_wcs_cold ff wcs  -40 1.2
+        typical_low       tt typ   27 1.08
+        typical_high      tt typ   27 1.32
     }
 }
 

@@ -39,7 +39,7 @@ set ksw_grid {0.25}
 set series_fingers_grid {8 16}
 set search_candidates 2
 set order_corners {typical slow_hot fast_cold}
-set budget_corners {typical slow_hot fast_cold slow_cold fast_hot_low slow_fet_bcs fast_fet_wcs}
+set budget_corners {typical slow_hot fast_cold slow_cold fast_hot_low slow_hot_low slow_fet_bcs_hot fast_fet_wcs_cold}
 
 # budgets, held at the worst corner
 set insertion_loss_db 5.0

@@ -392,4 +392,48 @@ test block-cli-missing-library {a Liberty file that is not there fails naming it
     list $status $output [glob -nocomplain -directory $folder *]
 } -match glob -result {1 {gomatt: liberty file */libs.ref/sg13g2_stdcell/lib/nosuch.lib cannot be read} {}}
 
+test block-cli-corners {predict-corners writes every figure at every corner of the fits, in the tool's order} -body {
+    foreach file {devices params} {
+        if {![file readable $root/build/sizing/step_attenuator.$file.tcl]} { error "no step_attenuator.$file.tcl: run make sizing" }
+    }
+    set folder [makeDirectory block_corners]
+    lassign [gomatt_cli predict-corners $root/design/step_attenuator.tcl $root/build/sizing/step_attenuator.devices.tcl \
+        $root/build/sizing/step_attenuator.params.tcl $folder/corners.tsv] status output
+    set file [open $folder/corners.tsv]
+    set lines [split [string trimright [read $file] \n] \n]
+    close $file
+    set rows [lmap line [lrange $lines 2 end] {split $line \t}]
+    set corners [lsort -unique [lmap row $rows {lindex $row 0}]]
+    set figures [lsort -unique [lmap row $rows {lindex $row 1}]]
+    set numbers [lsort -unique [lmap row $rows {gomatt::is_finite [lindex $row 2]}]]
+    set codes [lsort -unique [lmap row $rows {expr {[lindex $row 3] eq "-" || [string is integer -strict [lindex $row 3]]}}]]
+    list $status $output [string match "# gomatt prediction at every corner*" [lindex $lines 0]] [lindex $lines 1] \
+        [expr {[llength $rows] == 8 * [llength [gomatt::device::corner_names]]}] \
+        [expr {$corners eq [lsort [gomatt::device::corner_names]]}] $figures $numbers $codes
+} -result [list 0 {} 1 "corner\tfigure\tvalue\tcode\tfrequency_ghz" 1 1 \
+    {input_p1db_dbm input_return_loss_db insertion_loss_db output_return_loss_db phase_spread_deg settling_ns state_error_db state_error_rms_db} 1 1]
+
+test block-corners-order {the table lists typical before slow_hot_low whatever the fits' order} -body {
+    set fits [gomatt::read_text $root/build/sizing/step_attenuator.devices.tcl "device fits"]
+    set params [gomatt::bench::read_params $root/build/sizing/step_attenuator.params.tcl]
+    set two [dict create slow_hot_low [dict get $fits slow_hot_low] typical [dict get $fits typical]]
+    set table [gomatt::block::corners [dict get $params stages] $two $design]
+    set lines [lrange [split [string trimright $table \n] \n] 1 end]
+    list [lindex [split [lindex $lines 0] \t] 0] [lindex [split [lindex $lines end] \t] 0] [llength $lines]
+} -result {typical slow_hot_low 16}
+
+test block-corners-none {fits of no corner the tool knows fail} -body {
+    set fits [gomatt::read_text $root/build/sizing/step_attenuator.devices.tcl "device fits"]
+    set params [gomatt::bench::read_params $root/build/sizing/step_attenuator.params.tcl]
+    input_fault { gomatt::block::corners [dict get $params stages] [dict create nokit_corner [dict get $fits typical]] $design }
+} -result {block: the device fits hold none of the tool's corners}
+
+test block-cli-corners-bad-params {a garbled params file fails and writes nothing} -body {
+    set params_file [makeFile "order \"1 2" garbled.params.tcl]
+    set folder [makeDirectory block_corners_bad]
+    lassign [gomatt_cli predict-corners $root/design/step_attenuator.tcl $root/build/sizing/step_attenuator.devices.tcl \
+        $params_file $folder/corners.tsv] status output
+    list $status [expr {$output ne ""}] [glob -nocomplain -directory $folder *]
+} -result {1 1 {}}
+
 cleanupTests

@@ -168,6 +168,49 @@ test choose-cascade-worst-tag {every cascade figure takes its worst frequency, i
     list [expr {[at_tags {0g5 2g5}] eq $worst}] [expr {[at_tags {2g5 0g5}] eq $worst}] $differ
 } -result {1 1 6}
 
+test choose-located-worst-tag {located gives cascade_figures' values, each at its worst tag, in both orders} -body {
+    set two [dict replace $unit bits {1 2}]
+    set first [ideal_stage pi 1.1]
+    dict set first bit 1
+    set second [ideal_stage tee 1.9]
+    dict set second bit 2
+    set fit [ideal_fit]
+    foreach count [dict keys [dict get $fit switch]] {
+        dict set fit switch $count c_on 0g5 2000
+        dict set fit switch $count c_on 2g5 500
+    }
+    set results {}
+    foreach tags {{0g5 2g5} {2g5 0g5}} {
+        set figures [gomatt::choose::cascade_figures [list $first $second] $fit $two $tags]
+        set located [gomatt::choose::located [list $first $second] $fit $two $tags]
+        set row {}
+        dict for {name entry} $located {
+            lassign $entry value code tag
+            set single [gomatt::choose::cascade_figures [list $first $second] $fit $two [list $tag]]
+            lappend row [expr {[near $value [dict get $figures $name] 1e-9] && [near $value [dict get $single $name] 1e-9]}]
+        }
+        lappend results $row
+    }
+    set results
+} -result {{1 1 1 1 1 1} {1 1 1 1 1 1}}
+
+# exact pads: 1.3 and 1.9 dB give errors +0.3, -0.1 and +0.2 dB in codes 1
+# to 3; 0.9 and 2.3 dB give -0.1, +0.3 and +0.2 dB
+test choose-located-code {the worst state error's code moves with the pad that is off, both ways} -body {
+    set two [dict replace $unit bits {1 2}]
+    set codes {}
+    foreach {one two_db} {1.3 1.9 0.9 2.3} {
+        set first [ideal_stage pi $one]
+        dict set first bit 1
+        set second [ideal_stage tee $two_db]
+        dict set second bit 2
+        set located [gomatt::choose::located [list $first $second] [ideal_fit] $two 1g5]
+        lappend codes [lindex [dict get $located state_error] 1] [lindex [dict get $located insertion_loss] 1] \
+            [lindex [dict get $located state_error_rms] 1]
+    }
+    set codes
+} -result {1 0 - 2 0 -}
+
 # 0.3 pF of extraction over three junctions of an all-bypassed ideal line sits on one node
 test choose-extraction-junctions {the extraction allowance adds up to its whole value} -body {
     set two [dict replace $unit bits {1 2} extraction_pf 0.3]

@@ -80,11 +80,19 @@ test cli-open-arm-none {the same case without the override breaks no budget} -bo
     list $status [regexp {budget broken} $output]
 } -result {0 0}
 
+# bridged-T is the case's only pad for the first, so the refusal does not
+# hang on which pad the sizing would choose
 test cli-open-arm-refused {an open arm on the bridged-T, or of another side, fails and writes nothing} -body {
     if {![file readable $devices]} { error "no $devices: run make sizing" }
-    lmap {name override} {open_arm_bridged {1 {open_arm b}} open_arm_side {2 {open_arm c}}} {
+    lmap {name override pads} {open_arm_bridged {1 {open_arm b}} {bridged_t} open_arm_side {2 {open_arm c}} {pi tee bridged_t}} {
         set folder [makeDirectory cli_$name]
-        lassign [gomatt_cli size [override_case $name $override] $devices $folder] status output
+        set case [override_case $name $override]
+        set file [open $case]
+        set text [read $file]
+        close $file
+        if {[string first "set pads {pi tee bridged_t}" $text] < 0} { error "override case has no pads line" }
+        makeFile [string map [list "set pads {pi tee bridged_t}" "set pads {$pads}"] $text] $name.tcl
+        lassign [gomatt_cli size $case $devices $folder] status output
         list $status $output [glob -nocomplain -directory $folder *]
     }
 } -result {{1 {gomatt: bit 1: override open_arm on a bridged_t pad, which has one middle arm and no a or b} {}} {1 {gomatt: bit 2: override open_arm 'c' is not a or b} {}}}

@@ -294,12 +294,17 @@ test device-corners-locked {typical, slow_hot and fast_cold as the specification
     list [dict size [limits_corners]] $misses
 } -result {3 {}}
 
-test device-corners-crossings {the crossings: 1.2 V but fast_hot_low at 90% of it} -body {
-    lmap name {slow_cold fast_hot_low slow_fet_bcs fast_fet_wcs} {
+test device-corners-crossings {the crossings: 1.2 V but the low ones at 90% of it and typical_high at 110%} -body {
+    lmap name {slow_cold fast_hot_low slow_hot_low slow_fet_bcs fast_fet_wcs slow_fet_bcs_hot fast_fet_wcs_cold typical_low typical_high} {
         set corner [gomatt::device::corner $name]
         format "%s %s %s %s" [dict get $corner process] [dict get $corner res] [dict get $corner temp] [dict get $corner vdd]
     }
-} -result {{ss wcs -40 1.2} {ff bcs 125 1.08} {ss bcs 125 1.2} {ff wcs -40 1.2}}
+} -result {{ss wcs -40 1.2} {ff bcs 125 1.08} {ss wcs 125 1.08} {ss bcs 27 1.2} {ff wcs 27 1.2} {ss bcs 125 1.2} {ff wcs -40 1.2} {tt typ 27 1.08} {tt typ 27 1.32}}
+
+test device-corners-names {every corner once, the locked three first} -body {
+    set names [gomatt::device::corner_names]
+    list [lrange $names 0 2] [llength $names] [llength [lsort -unique $names]]
+} -result {{typical slow_hot fast_cold} 12 12}
 
 test device-deck-supply {the deck drives the gate from the corner's supply} -body {
     list [regexp {vgate=1\.08\M} [gomatt::device::deck fast_hot_low $setup]] \

@@ -9,35 +9,35 @@ Stages are listed in line order from rf_in. K_SW built is the shunt switch's dra
 
 | Bit (dB) | Pad | Sized for (dB) | K_SW aimed | K_SW built | Series switch | Shunt switch | Resistors |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| 1 | pi | 1.359 | 0.08 | 0.074 | 16 x 5.0 um | 3 x 5.0 um | r_shunt: 1 of 2 in series; r_series: 37 in parallel + 1 of 2 in series |
-| 2 | pi | 2.561 | 0.08 | 0.083 | 12 x 5.0 um | 5 x 5.0 um | r_shunt: 3 of 4 in series + 1 of 5 in series; r_series: 19 in parallel + 2 of 3 in series |
-| 4 | pi | 4.302 | 0.12 | 0.114 | 36 x 5.0 um | 6 x 5.0 um | r_shunt: 3 of 2 in series + 1 of 7 in series; r_series: 11 in parallel + 1 of 3 in series |
+| 2 | pi | 2.613 | 0.12 | 0.106 | 12 x 5.0 um | 4 x 5.0 um | r_shunt: 1 in parallel; r_series: 19 in parallel + 1 of 4 in series |
+| 8 | pi | 8.265 | 0.12 | 0.125 | 40 x 5.0 um | 10 x 5.0 um | r_shunt: 3 in parallel + 1 of 9 in series; r_series: 5 in parallel + 1 of 3 in series |
+| 4 | pi | 4.335 | 0.12 | 0.115 | 32 x 5.0 um | 6 x 5.0 um | r_shunt: 1 in parallel + 2 of 3 in series; r_series: 11 in parallel + 1 of 3 in series |
+| 1 | pi | 1.390 | 0.08 | 0.075 | 16 x 5.0 um | 3 x 5.0 um | r_shunt: 2 of 5 in series + 1 of 9 in series; r_series: 36 in parallel + 1 of 2 in series |
 | 16 | pi | 16.852 | 0.12 | 0.118 | 16 x 5.0 um | 18 x 5.0 um | r_shunt: 5 in parallel + 2 of 5 in series; r_series: 3 of 2 in series + 2 of 9 in series |
-| 8 | pi | 8.287 | 0.12 | 0.126 | 40 x 5.0 um | 10 x 5.0 um | r_shunt: 3 in parallel + 1 of 8 in series; r_series: 5 in parallel + 1 of 3 in series |
 
 ## Port inductors
 
-Each RF port has a spiral of 2 turns on TopMetal2, 10 um wide with 2.1 um spaces and 90 um across the inner flats: 0.708 nH with Q 8.3 at 2.5 GHz in the tool's model (models/inductor2.lib). With its room the block's box is 819 by 194 um, 159127 um2. The line's capacitance at slow_hot is 1.192 pF against the ladder's ceiling of 1.272 pF, which keeps the cut-off of the two inductors and the line at 3 times 2.5 GHz.
+Each RF port has a spiral of 2 turns on TopMetal2, 8 um wide with 2.1 um spaces and 75 um across the inner flats: 0.587 nH with Q 6.6 at 2.5 GHz in the tool's model (models/inductor2.lib). With its room the block's box is 773 by 176 um, 135848 um2. The line's capacitance at slow_hot is 1.162 pF against the ladder's ceiling of 1.534 pF, which keeps the cut-off of the two inductors and the line at 3 times 2.5 GHz.
 
 The tool takes the smallest inductance of the grid whose worst return loss, over every code, budget corner and the band, reaches within 0.1 dB the level that the line's resistance sets: the worst return loss at 0.5 GHz, where the capacitance barely counts. More inductance only adds state error at the band's top. Spirals whose box leaves under 20% margin to the 200000 um2 area row are dropped. The stages are searched with the smallest kept spiral first, and again with the pick until the pick stays.
 
 | Spiral (turns, w, d in um) | L (nH) | Q at 2.5 GHz | Box (um) | Box (um2) | Worst return loss (dB) | At | Level (dB) | Verdict |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 2, 8.0, 75.0 | 0.587 | 6.6 | 773 x 176 | 135848 | 10.68 | slow_hot 2.5 GHz | 11.10 | under the level |
-| 2, 6.0, 75.0 | 0.598 | 5.3 | 757 x 170 | 128493 | 10.73 | slow_hot 2.5 GHz | 10.98 | under the level |
-| 2, 10.0, 90.0 | 0.708 | 8.3 | 819 x 194 | 159127 | 11.13 | slow_hot 2.5 GHz | 11.17 | chosen |
-| 2, 8.0, 90.0 | 0.719 | 7.2 | 803 x 186 | 149593 | 11.09 | slow_hot 0.5 GHz | 11.09 | reaches the level |
-| 2, 6.0, 90.0 | 0.737 | 5.9 | 787 x 178 | 140315 | 10.95 | slow_hot 0.5 GHz | 10.95 | reaches the level |
-| 2, 6.0, 100.0 | 0.833 | 6.2 | 807 x 188 | 151953 | 10.94 | slow_hot 0.5 GHz | 10.94 | the line's 1.165 pF is over its ceiling of 1.082 pF |
-| 3, 6.0, 65.0 | 1.094 | 6.2 | 770 x 173 | 132983 | 10.81 | slow_hot 0.5 GHz | 10.81 | the line's 1.165 pF is over its ceiling of 0.823 pF |
-| 3, 8.0, 75.0 | 1.270 | 8.2 | 814 x 191 | 155761 | 10.98 | slow_hot 0.5 GHz | 10.98 | the line's 1.165 pF is over its ceiling of 0.709 pF |
-| 3, 6.0, 75.0 | 1.276 | 6.7 | 790 x 179 | 141690 | 10.78 | slow_hot 0.5 GHz | 10.78 | the line's 1.165 pF is over its ceiling of 0.706 pF |
+| 2, 8.0, 75.0 | 0.587 | 6.6 | 773 x 176 | 135848 | 10.57 | slow_hot_low 0.5 GHz | 10.57 | chosen |
+| 2, 6.0, 75.0 | 0.598 | 5.3 | 757 x 170 | 128493 | 10.46 | slow_hot_low 0.5 GHz | 10.46 | reaches the level |
+| 2, 10.0, 90.0 | 0.708 | 8.3 | 819 x 194 | 159127 | 10.63 | slow_hot_low 0.5 GHz | 10.63 | reaches the level |
+| 2, 8.0, 90.0 | 0.719 | 7.2 | 803 x 186 | 149593 | 10.56 | slow_hot_low 0.5 GHz | 10.56 | reaches the level |
+| 2, 6.0, 90.0 | 0.737 | 5.9 | 787 x 178 | 140315 | 10.44 | slow_hot_low 0.5 GHz | 10.44 | reaches the level |
+| 2, 6.0, 100.0 | 0.833 | 6.2 | 807 x 188 | 151953 | 10.42 | slow_hot_low 0.5 GHz | 10.42 | the line's 1.162 pF is over its ceiling of 1.082 pF |
+| 3, 6.0, 65.0 | 1.094 | 6.2 | 770 x 173 | 132983 | 10.30 | slow_hot_low 0.5 GHz | 10.30 | the line's 1.162 pF is over its ceiling of 0.823 pF |
+| 3, 8.0, 75.0 | 1.270 | 8.2 | 814 x 191 | 155761 | 10.46 | slow_hot_low 0.5 GHz | 10.46 | the line's 1.162 pF is over its ceiling of 0.709 pF |
+| 3, 6.0, 75.0 | 1.276 | 6.7 | 790 x 179 | 141690 | 10.28 | slow_hot_low 0.5 GHz | 10.28 | the line's 1.162 pF is over its ceiling of 0.706 pF |
 | 3, 8.0, 90.0 | 1.542 | 9.0 | 844 x 206 | 174160 | | | | dropped: box 844 by 206 um, 174160 um2, over the 160000 um2 that leaves 20% margin to the area row |
 | 3, 10.0, 90.0 | 1.535 | 10.4 | 868 x 218 | 189528 | | | | dropped: box 868 by 218 um, 189528 um2, over the 160000 um2 that leaves 20% margin to the area row |
 
-The next smaller spiral, 0.598 nH, was not taken: its worst return loss is 10.73 dB at slow_hot, 0.24 dB under the level of 10.98 dB that the line's resistance sets, more than the 0.1 dB tolerance.
+The chosen spiral is the smallest the grid holds within the area margin.
 
-The stages were searched with grid spirals 0, 2, 4, in that order (kept spirals counted from the smallest, 0 first).
+The stages were searched with grid spirals 0, in that order (kept spirals counted from the smallest, 0 first).
 
 ## Gate resistors
 
@@ -45,40 +45,45 @@ Each switch group's gate resistor is whole rppd bias units in series, the fewest
 
 | Bit (dB) | Series gate | Isolation | Series tau (ns) | Shunt gate | Isolation | Shunt tau (ns) | Settling (ns) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
+| 2 | 6 units, 46.5 kOhm | 12.6 | 4.76 | 9 units, 69.8 kOhm | 4.9 | 2.85 | 8.6 |
+| 8 | 1 unit, 7.8 kOhm | 7.8 | 2.49 | 7 units, 54.3 kOhm | 11.3 | 4.73 | 11.1 |
+| 4 | 2 units, 15.5 kOhm | 12.5 | 4.01 | 9 units, 69.8 kOhm | 7.2 | 3.96 | 7.3 |
 | 1 | 4 units, 31.0 kOhm | 12.3 | 4.11 | 9 units, 69.8 kOhm | 3.7 | 2.29 | 5.2 |
-| 2 | 6 units, 46.5 kOhm | 12.6 | 4.76 | 9 units, 69.8 kOhm | 6.0 | 3.40 | 8.5 |
-| 4 | 2 units, 15.5 kOhm | 14.1 | 4.51 | 9 units, 69.8 kOhm | 7.2 | 3.96 | 7.2 |
-| 16 | 4 units, 31.0 kOhm | 12.3 | 4.11 | 4 units, 31.0 kOhm | 13.8 | 4.61 | 12.4 |
-| 8 | 1 unit, 7.8 kOhm | 7.8 | 2.49 | 7 units, 54.3 kOhm | 11.3 | 4.73 | 10.5 |
+| 16 | 4 units, 31.0 kOhm | 12.3 | 4.11 | 4 units, 31.0 kOhm | 13.8 | 4.61 | 13.1 |
 
 Isolation is the chain's impedance over the gate's reactance at 0.5 GHz, and the time constant is the chain's Elmore figure with its body capacitance, both at typical. A group whose isolation is under 10 was capped by its time constant, which may not pass a third of the settling limit over 3. The settling column is the worst over the budget corners.
 
 ## Predicted figures
 
-Budgets: insertion loss at most 5.0 dB, return loss at least 10.0 dB, state error at most 1.40 dB (1.5 dB less 0.1 dB for mismatch). Budgets are held at typical, slow_hot, fast_cold, slow_cold, fast_hot_low, slow_fet_bcs, fast_fet_wcs.
+Budgets: insertion loss at most 5.0 dB, return loss at least 10.0 dB, state error at most 1.40 dB (1.5 dB less 0.1 dB for mismatch). Budgets are held at typical, slow_hot, fast_cold, slow_cold, fast_hot_low, slow_hot_low, slow_fet_bcs_hot, fast_fet_wcs_cold.
 
 | Corner | Insertion loss (dB) | Input return loss (dB) | Output return loss (dB) | State error (dB) | RMS state error (dB) | Phase spread (deg) |
 | --- | --- | --- | --- | --- | --- | --- |
-| typical | 3.21 | 12.05 | 11.18 | 0.61 | 0.45 | 17.2 |
-| slow_hot | 3.69 | 11.33 | 10.54 | 0.53 | 0.27 | 17.6 |
-| fast_cold | 2.98 | 12.43 | 11.59 | 0.82 | 0.61 | 17.1 |
-| slow_cold | 3.17 | 12.13 | 11.14 | 0.92 | 0.60 | 16.9 |
-| fast_hot_low | 3.64 | 11.35 | 10.84 | 1.05 | 0.53 | 17.9 |
-| slow_fet_bcs | 3.59 | 11.38 | 10.67 | 0.82 | 0.40 | 17.9 |
-| fast_fet_wcs | 3.05 | 12.42 | 11.47 | 1.05 | 0.68 | 17.0 |
+| typical | 3.32 | 11.45 | 11.39 | 0.69 | 0.50 | 17.0 |
+| slow_hot | 3.83 | 10.85 | 10.89 | 0.52 | 0.28 | 17.3 |
+| fast_cold | 3.08 | 11.80 | 11.71 | 0.89 | 0.65 | 17.1 |
+| slow_cold | 3.28 | 11.49 | 11.39 | 0.99 | 0.64 | 16.6 |
+| fast_hot_low | 3.77 | 10.95 | 11.06 | 1.07 | 0.54 | 18.0 |
+| slow_hot_low | 4.12 | 10.58 | 10.57 | 1.12 | 0.62 | 17.7 |
+| slow_fet_bcs | 3.37 | 11.31 | 11.31 | 0.54 | 0.40 | 17.3 |
+| fast_fet_wcs | 3.32 | 11.54 | 11.45 | 0.82 | 0.54 | 16.9 |
+| slow_fet_bcs_hot | 3.72 | 10.88 | 10.99 | 0.83 | 0.41 | 17.9 |
+| fast_fet_wcs_cold | 3.15 | 11.77 | 11.63 | 1.13 | 0.72 | 16.8 |
+| typical_low | 3.56 | 11.19 | 11.20 | 0.33 | 0.22 | 17.4 |
+| typical_high | 3.15 | 11.62 | 11.52 | 1.02 | 0.69 | 16.8 |
 
 ## Capacitance to ground at slow_hot, code 0, 2.5 GHz
 
 | Item | pF |
 | --- | --- |
-| on series switches | 0.418 |
-| off shunt switches | 0.293 |
-| rppd bodies | 0.171 |
+| on series switches | 0.404 |
+| off shunt switches | 0.284 |
+| rppd bodies | 0.163 |
 | stage wiring | 0.170 |
 | extraction allowance | 0.140 |
-| total | 1.192 |
+| total | 1.162 |
 
-With the port inductors the line's capacitance is held under the ladder's ceiling of 1.27 pF (section Port inductors), in place of the 0.80 pF budget.
+With the port inductors the line's capacitance is held under the ladder's ceiling of 1.53 pF (section Port inductors), in place of the 0.80 pF budget.
 
 ## Broken budgets
 
@@ -90,30 +95,35 @@ Each budget's worst figure over the budget corners and the band, and its margin 
 
 | Budget | Limit | Worst | At | Margin |
 | --- | --- | --- | --- | --- |
-| insertion_loss | at most 5.00 dB | 3.688 dB | slow_hot | +1.312 dB |
-| input_return_loss | at least 10.00 dB | 11.333 dB | slow_hot | +1.333 dB |
-| output_return_loss | at least 10.00 dB | 10.536 dB | slow_hot | +0.536 dB |
-| state_error | at most 1.40 dB | 1.049 dB | fast_fet_wcs | +0.351 dB |
-| capacitance | at most 1.27 pF | 1.192 pF | slow_hot | +0.079 pF |
+| insertion_loss | at most 5.00 dB | 4.116 dB | slow_hot_low | +0.884 dB |
+| input_return_loss | at least 10.00 dB | 10.577 dB | slow_hot_low | +0.577 dB |
+| output_return_loss | at least 10.00 dB | 10.568 dB | slow_hot_low | +0.568 dB |
+| state_error | at most 1.40 dB | 1.126 dB | fast_fet_wcs_cold | +0.274 dB |
+| capacitance | at most 1.53 pF | 1.162 pF | slow_hot | +0.372 pF |
 
 ## Search
 
 The search starts from the first candidate of every bit. Each bit in turn, largest first, then takes whichever of its first 16 candidates gives the line the greatest least margin, until a pass changes nothing. The least margin is taken over every budget and budget corner in dB, with capacitance counted at 10 dB per pF. The order along the line is searched over all permutations at the start and again for the result.
 
-A trim then moves the step of one bit at a time by 0.08, 0.04 and 0.02 dB, rebuilds that stage from whole resistor units and keeps the move only where the rebuilt line's least margin rises. The trim was not kept, because no rebuilt line raised the least margin above 0.351 dB.
+A trim then moves the step of one bit at a time by 0.08, 0.04 and 0.02 dB, rebuilds that stage from whole resistor units and keeps the move only where the rebuilt line's least margin rises. The trim was kept. It raised the least margin from 0.259 dB to 0.274 dB with step offsets of 2 dB +0.00 dB, 8 dB -0.02 dB, 4 dB +0.00 dB, 1 dB +0.00 dB, 16 dB +0.00 dB.
 
 | Step | Candidate index by bit | Least margin (dB) | Broken budgets |
 | --- | --- | --- | --- |
-| 1 | 1 dB: 0, 2 dB: 0, 4 dB: 0, 8 dB: 0, 16 dB: 0 | 0.004 | 0 |
-| 2 | 1 dB: 0, 2 dB: 0, 4 dB: 0, 8 dB: 0, 16 dB: 2 | 0.169 | 0 |
-| 3 | 1 dB: 0, 2 dB: 0, 4 dB: 0, 8 dB: 0, 16 dB: 6 | 0.180 | 0 |
-| 4 | 1 dB: 0, 2 dB: 0, 4 dB: 0, 8 dB: 0, 16 dB: 7 | 0.222 | 0 |
-| 5 | 1 dB: 0, 2 dB: 0, 4 dB: 0, 8 dB: 0, 16 dB: 15 | 0.248 | 0 |
-| 6 | 1 dB: 0, 2 dB: 0, 4 dB: 3, 8 dB: 0, 16 dB: 15 | 0.314 | 0 |
-| 7 | 1 dB: 0, 2 dB: 6, 4 dB: 3, 8 dB: 0, 16 dB: 15 | 0.317 | 0 |
-| 8 | 1 dB: 0, 2 dB: 15, 4 dB: 3, 8 dB: 0, 16 dB: 15 | 0.351 | 0 |
+| 1 | 1 dB: 0, 2 dB: 0, 4 dB: 0, 8 dB: 0, 16 dB: 0 | 0.072 | 0 |
+| 2 | 1 dB: 0, 2 dB: 0, 4 dB: 0, 8 dB: 0, 16 dB: 4 | 0.099 | 0 |
+| 3 | 1 dB: 0, 2 dB: 0, 4 dB: 0, 8 dB: 0, 16 dB: 7 | 0.124 | 0 |
+| 4 | 1 dB: 0, 2 dB: 0, 4 dB: 0, 8 dB: 0, 16 dB: 15 | 0.159 | 0 |
+| 5 | 1 dB: 0, 2 dB: 0, 4 dB: 0, 8 dB: 2, 16 dB: 15 | 0.161 | 0 |
+| 6 | 1 dB: 0, 2 dB: 0, 4 dB: 3, 8 dB: 2, 16 dB: 15 | 0.209 | 0 |
+| 7 | 1 dB: 0, 2 dB: 0, 4 dB: 5, 8 dB: 2, 16 dB: 15 | 0.210 | 0 |
+| 8 | 1 dB: 0, 2 dB: 0, 4 dB: 6, 8 dB: 2, 16 dB: 15 | 0.223 | 0 |
+| 9 | 1 dB: 1, 2 dB: 0, 4 dB: 6, 8 dB: 2, 16 dB: 15 | 0.236 | 0 |
+| 10 | 1 dB: 1, 2 dB: 0, 4 dB: 6, 8 dB: 0, 16 dB: 15 | 0.247 | 0 |
+| 11 | 1 dB: 1, 2 dB: 2, 4 dB: 6, 8 dB: 0, 16 dB: 15 | 0.250 | 0 |
+| 12 | 1 dB: 4, 2 dB: 2, 4 dB: 6, 8 dB: 0, 16 dB: 15 | 0.250 | 0 |
+| 13 | 1 dB: 13, 2 dB: 2, 4 dB: 6, 8 dB: 0, 16 dB: 15 | 0.257 | 0 |
 
-The least margin of the result is 0.351 dB.
+The least margin of the result is 0.274 dB.
 
 ## Rows not predicted
 
@@ -123,567 +133,567 @@ The sizing does not hold input P1dB, area or decoder current, and holds the mism
 
 A candidate is kept when, at every budget corner and over the band, its step error is within its share, its return loss in both states is at least 16.0 dB, its capacitance at slow_hot is within its share and its settling estimate is within a third of the settling limit. Kept candidates are ranked by bypass loss and the refused by how far they miss. Index 0 is the first choice.
 
-### 1 dB (step error share 0.20 dB, capacitance share 0.127 pF)
+### 1 dB (step error share 0.20 dB, capacitance share 0.153 pF)
 
 | Index | Pad | K_SW | Series fingers | Bypass loss (dB) | Step error (dB) | Return loss (dB) | Capacitance (pF) | Settling (ns) | Verdict |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | pi | 0.08 | 16 | 0.530 | 0.062 | 22.39 | 0.148 | 5.2 | kept |
-| 1 | pi | 0.12 | 12 | 0.594 | 0.075 | 21.93 | 0.147 | 6.0 | kept |
-| 2 | pi | 0.12 | 8 | 0.680 | 0.083 | 21.60 | 0.129 | 5.6 | kept |
-| 3 | pi | 0.25 | 8 | 0.686 | 0.095 | 21.29 | 0.145 | 5.6 | kept |
-| 4 | pi | 0.08 | 8 | 0.703 | 0.094 | 21.45 | 0.146 | 5.6 | kept |
-| 5 | pi | 0.12 | 4 | 0.815 | 0.090 | 20.63 | 0.105 | 3.5 | kept |
-| 6 | pi | 0.25 | 4 | 0.818 | 0.095 | 20.53 | 0.113 | 3.5 | kept |
-| 7 | pi | 0.12 | 20 | 0.480 | 0.058 | 22.45 | 0.156 | 4.8 | refused: capacitance 0.156 pF over its 0.153 pF share |
-| 8 | pi | 0.08 | 4 | 0.857 | 0.125 | 20.23 | 0.157 | 3.5 | refused: capacitance 0.157 pF over its 0.153 pF share |
-| 9 | pi | 0.08 | 12 | 0.611 | 0.076 | 21.72 | 0.158 | 6.0 | refused: capacitance 0.158 pF over its 0.153 pF share |
-| 10 | bridged_t | 0.25 | 4 | 0.816 | 0.093 | 19.84 | 0.160 | 3.5 | refused: capacitance 0.160 pF over its 0.153 pF share |
-| 11 | pi | 0.25 | 20 | 0.492 | 0.080 | 22.13 | 0.167 | 4.8 | refused: capacitance 0.167 pF over its 0.153 pF share |
-| 12 | bridged_t | 0.12 | 4 | 0.827 | 0.084 | 19.70 | 0.172 | 4.2 | refused: capacitance 0.172 pF over its 0.153 pF share |
-| 13 | bridged_t | 0.15 | 4 | 0.828 | 0.089 | 19.65 | 0.175 | 3.5 | refused: capacitance 0.175 pF over its 0.153 pF share |
-| 14 | pi | 0.25 | 12 | 0.637 | 0.104 | 21.42 | 0.178 | 6.0 | refused: capacitance 0.178 pF over its 0.153 pF share |
-| 15 | bridged_t | 0.25 | 8 | 0.683 | 0.090 | 20.39 | 0.182 | 5.6 | refused: capacitance 0.182 pF over its 0.153 pF share |
-| 16 | pi | 0.25 | 16 | 0.557 | 0.094 | 21.41 | 0.185 | 5.2 | refused: capacitance 0.185 pF over its 0.153 pF share |
-| 17 | pi | 0.15 | 24 | 0.464 | 0.081 | 21.79 | 0.185 | 5.7 | refused: capacitance 0.185 pF over its 0.153 pF share |
-| 18 | pi | 0.08 | 20 | 0.511 | 0.073 | 21.64 | 0.188 | 4.8 | refused: capacitance 0.188 pF over its 0.153 pF share |
-| 19 | bridged_t | 0.08 | 4 | 0.846 | 0.098 | 19.49 | 0.191 | 5.6 | refused: capacitance 0.191 pF over its 0.153 pF share |
-| 20 | pi | 0.12 | 16 | 0.569 | 0.086 | 21.33 | 0.191 | 5.2 | refused: capacitance 0.191 pF over its 0.153 pF share |
-| 21 | bridged_t | 0.15 | 8 | 0.692 | 0.080 | 20.24 | 0.192 | 5.6 | refused: capacitance 0.192 pF over its 0.153 pF share |
-| 22 | pi | 0.12 | 24 | 0.470 | 0.066 | 21.47 | 0.196 | 5.7 | refused: capacitance 0.196 pF over its 0.153 pF share |
-| 23 | pi | 0.15 | 20 | 0.518 | 0.071 | 21.35 | 0.197 | 4.8 | refused: capacitance 0.197 pF over its 0.153 pF share |
-| 24 | bridged_t | 0.25 | 12 | 0.603 | 0.087 | 20.56 | 0.198 | 6.0 | refused: capacitance 0.198 pF over its 0.153 pF share |
-| 25 | pi | 0.15 | 32 | 0.406 | 0.073 | 21.56 | 0.198 | 5.0 | refused: capacitance 0.198 pF over its 0.153 pF share |
-| 26 | bridged_t | 0.08 | 8 | 0.705 | 0.086 | 20.13 | 0.201 | 5.6 | refused: capacitance 0.201 pF over its 0.153 pF share |
-| 27 | bridged_t | 0.15 | 12 | 0.606 | 0.073 | 20.49 | 0.201 | 6.0 | refused: capacitance 0.201 pF over its 0.153 pF share |
-| 28 | bridged_t | 0.12 | 12 | 0.609 | 0.076 | 20.49 | 0.202 | 6.0 | refused: capacitance 0.202 pF over its 0.153 pF share |
-| 29 | bridged_t | 0.12 | 8 | 0.705 | 0.095 | 19.98 | 0.206 | 5.6 | refused: capacitance 0.206 pF over its 0.153 pF share |
-| 30 | pi | 0.08 | 24 | 0.485 | 0.074 | 21.25 | 0.207 | 5.7 | refused: capacitance 0.207 pF over its 0.153 pF share |
-| 31 | pi | 0.15 | 28 | 0.454 | 0.084 | 21.26 | 0.209 | 4.4 | refused: capacitance 0.209 pF over its 0.153 pF share |
-| 32 | bridged_t | 0.08 | 12 | 0.619 | 0.078 | 20.32 | 0.211 | 6.0 | refused: capacitance 0.211 pF over its 0.153 pF share |
-| 33 | bridged_t | 0.12 | 16 | 0.544 | 0.066 | 20.52 | 0.212 | 5.2 | refused: capacitance 0.212 pF over its 0.153 pF share |
-| 34 | bridged_t | 0.25 | 16 | 0.549 | 0.087 | 20.37 | 0.217 | 5.2 | refused: capacitance 0.217 pF over its 0.153 pF share |
-| 35 | bridged_t | 0.08 | 16 | 0.555 | 0.066 | 20.41 | 0.218 | 5.2 | refused: capacitance 0.218 pF over its 0.153 pF share |
-| 36 | bridged_t | 0.15 | 20 | 0.502 | 0.066 | 20.51 | 0.219 | 4.8 | refused: capacitance 0.219 pF over its 0.153 pF share |
-| 37 | pi | 0.12 | 32 | 0.430 | 0.064 | 20.82 | 0.224 | 5.0 | refused: capacitance 0.224 pF over its 0.153 pF share |
-| 38 | pi | 0.08 | 28 | 0.474 | 0.079 | 20.90 | 0.224 | 4.4 | refused: capacitance 0.224 pF over its 0.153 pF share |
-| 39 | pi | 0.15 | 36 | 0.400 | 0.077 | 20.75 | 0.226 | 5.7 | refused: capacitance 0.226 pF over its 0.153 pF share |
-| 40 | bridged_t | 0.12 | 20 | 0.506 | 0.061 | 20.32 | 0.227 | 4.8 | refused: capacitance 0.227 pF over its 0.153 pF share |
-| 41 | bridged_t | 0.25 | 20 | 0.506 | 0.080 | 20.29 | 0.227 | 4.8 | refused: capacitance 0.227 pF over its 0.153 pF share |
-| 42 | bridged_t | 0.25 | 24 | 0.465 | 0.076 | 20.37 | 0.228 | 5.7 | refused: capacitance 0.228 pF over its 0.153 pF share |
-| 43 | bridged_t | 0.15 | 16 | 0.560 | 0.078 | 20.13 | 0.229 | 5.2 | refused: capacitance 0.229 pF over its 0.153 pF share |
-| 44 | pi | 0.08 | 32 | 0.439 | 0.072 | 20.74 | 0.229 | 5.0 | refused: capacitance 0.229 pF over its 0.153 pF share |
-| 45 | bridged_t | 0.15 | 24 | 0.471 | 0.067 | 20.20 | 0.235 | 5.7 | refused: capacitance 0.235 pF over its 0.153 pF share |
-| 46 | pi | 0.12 | 28 | 0.485 | 0.091 | 20.56 | 0.236 | 4.4 | refused: capacitance 0.236 pF over its 0.153 pF share |
-| 47 | pi | 0.12 | 40 | 0.399 | 0.056 | 20.51 | 0.237 | 3.1 | refused: capacitance 0.237 pF over its 0.153 pF share |
-| 48 | bridged_t | 0.08 | 20 | 0.522 | 0.068 | 20.06 | 0.239 | 4.9 | refused: capacitance 0.239 pF over its 0.153 pF share |
-| 49 | pi | 0.15 | 40 | 0.400 | 0.076 | 20.37 | 0.241 | 3.1 | refused: capacitance 0.241 pF over its 0.153 pF share |
-| 50 | pi | 0.12 | 36 | 0.421 | 0.069 | 20.32 | 0.243 | 5.7 | refused: capacitance 0.243 pF over its 0.153 pF share |
-| 51 | bridged_t | 0.12 | 24 | 0.478 | 0.064 | 19.98 | 0.244 | 5.7 | refused: capacitance 0.244 pF over its 0.153 pF share |
-| 52 | bridged_t | 0.15 | 28 | 0.451 | 0.070 | 19.89 | 0.250 | 4.4 | refused: capacitance 0.250 pF over its 0.153 pF share |
-| 53 | bridged_t | 0.12 | 28 | 0.462 | 0.067 | 19.71 | 0.258 | 4.4 | refused: capacitance 0.258 pF over its 0.153 pF share |
-| 54 | pi | 0.08 | 36 | 0.454 | 0.092 | 19.98 | 0.260 | 5.7 | refused: capacitance 0.260 pF over its 0.153 pF share |
-| 55 | bridged_t | 0.08 | 24 | 0.513 | 0.082 | 19.68 | 0.263 | 5.7 | refused: capacitance 0.263 pF over its 0.153 pF share |
-| 56 | bridged_t | 0.25 | 28 | 0.463 | 0.087 | 19.52 | 0.264 | 4.4 | refused: capacitance 0.264 pF over its 0.153 pF share |
-| 57 | bridged_t | 0.15 | 32 | 0.434 | 0.069 | 19.54 | 0.265 | 5.0 | refused: capacitance 0.265 pF over its 0.153 pF share |
-| 58 | bridged_t | 0.25 | 36 | 0.410 | 0.072 | 19.38 | 0.270 | 5.7 | refused: capacitance 0.270 pF over its 0.153 pF share |
-| 59 | bridged_t | 0.12 | 32 | 0.444 | 0.065 | 19.25 | 0.276 | 5.0 | refused: capacitance 0.276 pF over its 0.153 pF share |
-| 60 | bridged_t | 0.08 | 36 | 0.418 | 0.061 | 19.23 | 0.277 | 5.7 | refused: capacitance 0.277 pF over its 0.153 pF share |
-| 61 | pi | 0.08 | 40 | 0.462 | 0.093 | 19.52 | 0.279 | 3.1 | refused: capacitance 0.279 pF over its 0.153 pF share |
-| 62 | bridged_t | 0.15 | 36 | 0.423 | 0.067 | 19.12 | 0.282 | 5.7 | refused: capacitance 0.282 pF over its 0.153 pF share |
-| 63 | bridged_t | 0.12 | 40 | 0.412 | 0.056 | 19.10 | 0.284 | 3.5 | refused: capacitance 0.284 pF over its 0.153 pF share |
-| 64 | bridged_t | 0.25 | 32 | 0.451 | 0.087 | 19.02 | 0.284 | 5.0 | refused: capacitance 0.284 pF over its 0.153 pF share |
-| 65 | bridged_t | 0.25 | 40 | 0.412 | 0.074 | 19.02 | 0.286 | 3.1 | refused: capacitance 0.286 pF over its 0.153 pF share |
-| 66 | bridged_t | 0.08 | 28 | 0.499 | 0.088 | 18.98 | 0.290 | 4.9 | refused: capacitance 0.290 pF over its 0.153 pF share |
-| 67 | bridged_t | 0.15 | 40 | 0.425 | 0.067 | 18.83 | 0.295 | 3.1 | refused: capacitance 0.295 pF over its 0.153 pF share |
-| 68 | bridged_t | 0.12 | 36 | 0.462 | 0.081 | 18.90 | 0.299 | 5.7 | refused: capacitance 0.299 pF over its 0.153 pF share |
-| 69 | bridged_t | 0.08 | 32 | 0.488 | 0.099 | 18.53 | 0.309 | 5.0 | refused: capacitance 0.309 pF over its 0.153 pF share |
-| 70 | bridged_t | 0.08 | 40 | 0.469 | 0.080 | 18.03 | 0.331 | 4.2 | refused: capacitance 0.331 pF over its 0.153 pF share |
-| 71 | tee | 0.08 | 4 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 72 | tee | 0.08 | 8 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 73 | tee | 0.08 | 12 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 74 | tee | 0.08 | 16 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 75 | tee | 0.08 | 20 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 76 | tee | 0.08 | 24 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 77 | tee | 0.08 | 28 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 78 | tee | 0.08 | 32 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 79 | tee | 0.08 | 36 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 80 | tee | 0.08 | 40 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 81 | tee | 0.12 | 4 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 82 | tee | 0.12 | 8 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 83 | tee | 0.12 | 12 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 84 | tee | 0.12 | 16 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 85 | tee | 0.12 | 20 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 86 | tee | 0.12 | 24 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 87 | tee | 0.12 | 28 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 88 | tee | 0.12 | 32 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 89 | tee | 0.12 | 36 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 90 | tee | 0.12 | 40 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 91 | tee | 0.15 | 4 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 92 | tee | 0.15 | 8 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 93 | tee | 0.15 | 12 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 94 | tee | 0.15 | 16 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 95 | tee | 0.15 | 20 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 96 | tee | 0.15 | 24 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 97 | tee | 0.15 | 28 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 98 | tee | 0.15 | 32 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 99 | tee | 0.15 | 36 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 100 | tee | 0.15 | 40 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 101 | tee | 0.25 | 4 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 102 | tee | 0.25 | 8 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 103 | tee | 0.25 | 12 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 104 | tee | 0.25 | 16 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 105 | tee | 0.25 | 20 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 106 | tee | 0.25 | 24 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 107 | tee | 0.25 | 28 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 108 | tee | 0.25 | 32 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 109 | tee | 0.25 | 36 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 110 | tee | 0.25 | 40 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
-| 111 | pi | 0.15 | 12 | 0.594 | 0.075 | 21.93 | 0.147 | 6.0 | dropped: the same stage as index 1 |
-| 112 | pi | 0.15 | 8 | 0.680 | 0.083 | 21.60 | 0.129 | 5.6 | dropped: the same stage as index 2 |
-| 113 | pi | 0.15 | 4 | 0.815 | 0.090 | 20.63 | 0.105 | 3.5 | dropped: the same stage as index 5 |
-| 114 | pi | 0.25 | 24 | 0.464 | 0.081 | 21.79 | 0.185 | 5.7 | dropped: the same stage as index 17 |
-| 115 | pi | 0.15 | 16 | 0.569 | 0.086 | 21.33 | 0.191 | 5.2 | dropped: the same stage as index 20 |
-| 116 | pi | 0.25 | 32 | 0.406 | 0.073 | 21.56 | 0.198 | 5.0 | dropped: the same stage as index 25 |
-| 117 | pi | 0.25 | 28 | 0.454 | 0.084 | 21.26 | 0.209 | 4.4 | dropped: the same stage as index 31 |
-| 118 | pi | 0.25 | 36 | 0.400 | 0.077 | 20.75 | 0.226 | 5.7 | dropped: the same stage as index 39 |
-| 119 | pi | 0.25 | 40 | 0.400 | 0.076 | 20.37 | 0.241 | 3.1 | dropped: the same stage as index 49 |
+| 0 | pi | 0.25 | 16 | 0.560 | 0.098 | 22.05 | 0.148 | 5.2 | kept |
+| 1 | pi | 0.12 | 16 | 0.562 | 0.091 | 22.07 | 0.148 | 5.2 | kept |
+| 2 | pi | 0.25 | 12 | 0.618 | 0.104 | 21.94 | 0.130 | 6.0 | kept |
+| 3 | pi | 0.08 | 12 | 0.631 | 0.095 | 21.78 | 0.142 | 6.0 | kept |
+| 4 | pi | 0.12 | 12 | 0.639 | 0.105 | 21.61 | 0.153 | 6.0 | kept |
+| 5 | pi | 0.25 | 8 | 0.704 | 0.113 | 21.46 | 0.112 | 5.6 | kept |
+| 6 | pi | 0.12 | 8 | 0.709 | 0.103 | 21.33 | 0.127 | 5.6 | kept |
+| 7 | pi | 0.08 | 8 | 0.723 | 0.101 | 21.13 | 0.141 | 5.6 | kept |
+| 8 | pi | 0.12 | 4 | 0.849 | 0.108 | 20.28 | 0.113 | 3.5 | kept |
+| 9 | pi | 0.25 | 4 | 0.849 | 0.126 | 20.24 | 0.113 | 3.5 | kept |
+| 10 | pi | 0.08 | 4 | 0.860 | 0.111 | 20.19 | 0.130 | 3.5 | kept |
+| 11 | bridged_t | 0.25 | 4 | 0.857 | 0.130 | 19.44 | 0.171 | 3.5 | refused: capacitance 0.171 pF over its 0.153 pF share |
+| 12 | bridged_t | 0.15 | 4 | 0.856 | 0.110 | 19.50 | 0.172 | 3.5 | refused: capacitance 0.172 pF over its 0.153 pF share |
+| 13 | pi | 0.08 | 16 | 0.586 | 0.092 | 21.55 | 0.173 | 5.2 | refused: capacitance 0.173 pF over its 0.153 pF share |
+| 14 | bridged_t | 0.12 | 4 | 0.863 | 0.109 | 19.43 | 0.179 | 4.2 | refused: capacitance 0.179 pF over its 0.153 pF share |
+| 15 | bridged_t | 0.25 | 8 | 0.717 | 0.114 | 20.22 | 0.179 | 5.6 | refused: capacitance 0.179 pF over its 0.153 pF share |
+| 16 | pi | 0.12 | 20 | 0.532 | 0.087 | 21.54 | 0.181 | 4.8 | refused: capacitance 0.181 pF over its 0.153 pF share |
+| 17 | pi | 0.25 | 24 | 0.487 | 0.093 | 21.54 | 0.186 | 5.7 | refused: capacitance 0.186 pF over its 0.153 pF share |
+| 18 | bridged_t | 0.08 | 4 | 0.874 | 0.112 | 19.36 | 0.187 | 5.6 | refused: capacitance 0.187 pF over its 0.153 pF share |
+| 19 | bridged_t | 0.12 | 8 | 0.727 | 0.100 | 20.02 | 0.193 | 5.6 | refused: capacitance 0.193 pF over its 0.153 pF share |
+| 20 | pi | 0.15 | 20 | 0.548 | 0.092 | 21.18 | 0.196 | 4.8 | refused: capacitance 0.196 pF over its 0.153 pF share |
+| 21 | bridged_t | 0.15 | 8 | 0.734 | 0.111 | 19.86 | 0.202 | 5.6 | refused: capacitance 0.202 pF over its 0.153 pF share |
+| 22 | bridged_t | 0.25 | 12 | 0.639 | 0.109 | 20.26 | 0.202 | 6.0 | refused: capacitance 0.202 pF over its 0.153 pF share |
+| 23 | pi | 0.15 | 28 | 0.476 | 0.095 | 21.29 | 0.203 | 4.4 | refused: capacitance 0.203 pF over its 0.153 pF share |
+| 24 | pi | 0.12 | 28 | 0.474 | 0.082 | 21.18 | 0.205 | 4.4 | refused: capacitance 0.205 pF over its 0.153 pF share |
+| 25 | pi | 0.12 | 32 | 0.441 | 0.074 | 21.23 | 0.206 | 5.0 | refused: capacitance 0.206 pF over its 0.153 pF share |
+| 26 | pi | 0.25 | 20 | 0.556 | 0.121 | 20.80 | 0.210 | 4.8 | refused: capacitance 0.210 pF over its 0.153 pF share |
+| 27 | pi | 0.08 | 20 | 0.576 | 0.113 | 20.91 | 0.213 | 4.8 | refused: capacitance 0.213 pF over its 0.153 pF share |
+| 28 | pi | 0.15 | 32 | 0.443 | 0.087 | 20.99 | 0.213 | 5.0 | refused: capacitance 0.213 pF over its 0.153 pF share |
+| 29 | bridged_t | 0.15 | 12 | 0.651 | 0.107 | 20.08 | 0.214 | 6.0 | refused: capacitance 0.214 pF over its 0.153 pF share |
+| 30 | bridged_t | 0.12 | 12 | 0.651 | 0.103 | 20.05 | 0.214 | 6.0 | refused: capacitance 0.214 pF over its 0.153 pF share |
+| 31 | bridged_t | 0.08 | 16 | 0.584 | 0.084 | 20.33 | 0.215 | 5.2 | refused: capacitance 0.215 pF over its 0.153 pF share |
+| 32 | pi | 0.15 | 24 | 0.522 | 0.091 | 20.83 | 0.215 | 5.7 | refused: capacitance 0.215 pF over its 0.153 pF share |
+| 33 | pi | 0.12 | 24 | 0.523 | 0.114 | 20.84 | 0.217 | 5.7 | refused: capacitance 0.217 pF over its 0.153 pF share |
+| 34 | pi | 0.08 | 32 | 0.455 | 0.079 | 20.95 | 0.217 | 5.0 | refused: capacitance 0.217 pF over its 0.153 pF share |
+| 35 | bridged_t | 0.25 | 16 | 0.582 | 0.103 | 20.21 | 0.217 | 5.2 | refused: capacitance 0.217 pF over its 0.153 pF share |
+| 36 | bridged_t | 0.08 | 8 | 0.751 | 0.118 | 19.62 | 0.218 | 5.6 | refused: capacitance 0.218 pF over its 0.153 pF share |
+| 37 | pi | 0.08 | 28 | 0.493 | 0.088 | 20.88 | 0.219 | 4.4 | refused: capacitance 0.219 pF over its 0.153 pF share |
+| 38 | bridged_t | 0.08 | 12 | 0.660 | 0.104 | 19.97 | 0.220 | 6.0 | refused: capacitance 0.220 pF over its 0.153 pF share |
+| 39 | bridged_t | 0.12 | 20 | 0.536 | 0.081 | 20.32 | 0.222 | 4.8 | refused: capacitance 0.222 pF over its 0.153 pF share |
+| 40 | pi | 0.08 | 36 | 0.434 | 0.076 | 20.74 | 0.226 | 5.7 | refused: capacitance 0.226 pF over its 0.153 pF share |
+| 41 | bridged_t | 0.12 | 16 | 0.592 | 0.097 | 20.05 | 0.226 | 5.2 | refused: capacitance 0.226 pF over its 0.153 pF share |
+| 42 | bridged_t | 0.15 | 16 | 0.593 | 0.098 | 19.96 | 0.229 | 5.2 | refused: capacitance 0.229 pF over its 0.153 pF share |
+| 43 | bridged_t | 0.15 | 24 | 0.500 | 0.081 | 20.15 | 0.233 | 5.7 | refused: capacitance 0.233 pF over its 0.153 pF share |
+| 44 | bridged_t | 0.25 | 20 | 0.545 | 0.102 | 20.01 | 0.234 | 4.8 | refused: capacitance 0.234 pF over its 0.153 pF share |
+| 45 | bridged_t | 0.08 | 20 | 0.548 | 0.090 | 20.05 | 0.234 | 4.9 | refused: capacitance 0.234 pF over its 0.153 pF share |
+| 46 | pi | 0.08 | 24 | 0.555 | 0.124 | 20.49 | 0.236 | 5.7 | refused: capacitance 0.236 pF over its 0.153 pF share |
+| 47 | pi | 0.08 | 40 | 0.433 | 0.071 | 20.44 | 0.239 | 3.1 | refused: capacitance 0.239 pF over its 0.153 pF share |
+| 48 | pi | 0.15 | 40 | 0.426 | 0.081 | 20.37 | 0.239 | 3.1 | refused: capacitance 0.239 pF over its 0.153 pF share |
+| 49 | bridged_t | 0.12 | 24 | 0.505 | 0.085 | 19.97 | 0.240 | 5.7 | refused: capacitance 0.240 pF over its 0.153 pF share |
+| 50 | pi | 0.12 | 36 | 0.447 | 0.092 | 20.31 | 0.241 | 5.7 | refused: capacitance 0.241 pF over its 0.153 pF share |
+| 51 | pi | 0.15 | 36 | 0.444 | 0.103 | 20.13 | 0.246 | 5.7 | refused: capacitance 0.246 pF over its 0.153 pF share |
+| 52 | bridged_t | 0.15 | 20 | 0.558 | 0.102 | 19.73 | 0.247 | 4.8 | refused: capacitance 0.247 pF over its 0.153 pF share |
+| 53 | bridged_t | 0.15 | 28 | 0.479 | 0.083 | 19.86 | 0.248 | 4.4 | refused: capacitance 0.248 pF over its 0.153 pF share |
+| 54 | bridged_t | 0.25 | 24 | 0.513 | 0.099 | 19.77 | 0.248 | 5.7 | refused: capacitance 0.248 pF over its 0.153 pF share |
+| 55 | bridged_t | 0.08 | 24 | 0.526 | 0.088 | 19.77 | 0.251 | 5.7 | refused: capacitance 0.251 pF over its 0.153 pF share |
+| 56 | bridged_t | 0.12 | 28 | 0.486 | 0.079 | 19.72 | 0.254 | 4.4 | refused: capacitance 0.254 pF over its 0.153 pF share |
+| 57 | bridged_t | 0.25 | 32 | 0.453 | 0.081 | 19.70 | 0.255 | 5.0 | refused: capacitance 0.255 pF over its 0.153 pF share |
+| 58 | pi | 0.12 | 40 | 0.449 | 0.089 | 19.92 | 0.258 | 3.1 | refused: capacitance 0.258 pF over its 0.153 pF share |
+| 59 | bridged_t | 0.15 | 32 | 0.461 | 0.077 | 19.48 | 0.264 | 5.0 | refused: capacitance 0.264 pF over its 0.153 pF share |
+| 60 | bridged_t | 0.25 | 36 | 0.436 | 0.080 | 19.39 | 0.268 | 5.7 | refused: capacitance 0.268 pF over its 0.153 pF share |
+| 61 | bridged_t | 0.08 | 28 | 0.504 | 0.080 | 19.35 | 0.269 | 4.9 | refused: capacitance 0.269 pF over its 0.153 pF share |
+| 62 | bridged_t | 0.25 | 28 | 0.499 | 0.101 | 19.31 | 0.270 | 4.4 | refused: capacitance 0.270 pF over its 0.153 pF share |
+| 63 | bridged_t | 0.12 | 32 | 0.476 | 0.082 | 19.29 | 0.274 | 5.0 | refused: capacitance 0.274 pF over its 0.153 pF share |
+| 64 | bridged_t | 0.08 | 36 | 0.444 | 0.070 | 19.18 | 0.277 | 5.7 | refused: capacitance 0.277 pF over its 0.153 pF share |
+| 65 | bridged_t | 0.15 | 36 | 0.447 | 0.080 | 19.08 | 0.281 | 5.7 | refused: capacitance 0.281 pF over its 0.153 pF share |
+| 66 | bridged_t | 0.12 | 36 | 0.457 | 0.074 | 18.88 | 0.289 | 5.7 | refused: capacitance 0.289 pF over its 0.153 pF share |
+| 67 | bridged_t | 0.25 | 40 | 0.444 | 0.084 | 18.79 | 0.294 | 3.1 | refused: capacitance 0.294 pF over its 0.153 pF share |
+| 68 | bridged_t | 0.15 | 40 | 0.451 | 0.076 | 18.78 | 0.295 | 3.1 | refused: capacitance 0.295 pF over its 0.153 pF share |
+| 69 | bridged_t | 0.08 | 32 | 0.510 | 0.099 | 18.60 | 0.304 | 5.0 | refused: capacitance 0.304 pF over its 0.153 pF share |
+| 70 | bridged_t | 0.12 | 40 | 0.481 | 0.084 | 18.59 | 0.310 | 3.5 | refused: capacitance 0.310 pF over its 0.153 pF share |
+| 71 | bridged_t | 0.08 | 40 | 0.495 | 0.110 | 17.95 | 0.334 | 4.2 | refused: capacitance 0.334 pF over its 0.153 pF share |
+| 72 | tee | 0.08 | 4 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 73 | tee | 0.08 | 8 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 74 | tee | 0.08 | 12 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 75 | tee | 0.08 | 16 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 76 | tee | 0.08 | 20 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 77 | tee | 0.08 | 24 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 78 | tee | 0.08 | 28 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 79 | tee | 0.08 | 32 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 80 | tee | 0.08 | 36 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 81 | tee | 0.08 | 40 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 82 | tee | 0.12 | 4 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 83 | tee | 0.12 | 8 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 84 | tee | 0.12 | 12 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 85 | tee | 0.12 | 16 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 86 | tee | 0.12 | 20 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 87 | tee | 0.12 | 24 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 88 | tee | 0.12 | 28 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 89 | tee | 0.12 | 32 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 90 | tee | 0.12 | 36 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 91 | tee | 0.12 | 40 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 92 | tee | 0.15 | 4 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 93 | tee | 0.15 | 8 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 94 | tee | 0.15 | 12 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 95 | tee | 0.15 | 16 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 96 | tee | 0.15 | 20 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 97 | tee | 0.15 | 24 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 98 | tee | 0.15 | 28 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 99 | tee | 0.15 | 32 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 100 | tee | 0.15 | 36 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 101 | tee | 0.15 | 40 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 102 | tee | 0.25 | 4 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 103 | tee | 0.25 | 8 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 104 | tee | 0.25 | 12 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 105 | tee | 0.25 | 16 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 106 | tee | 0.25 | 20 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 107 | tee | 0.25 | 24 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 108 | tee | 0.25 | 28 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 109 | tee | 0.25 | 32 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 110 | tee | 0.25 | 36 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 111 | tee | 0.25 | 40 |  | | | |  | refused: bit 1: r_series of 2.875 ohm is outside what 64 rppd units of 293.4 ohm can build (4.585 to 1.878e+04 ohm) |
+| 112 | pi | 0.15 | 16 | 0.562 | 0.091 | 22.07 | 0.148 | 5.2 | dropped: the same stage as index 1 |
+| 113 | pi | 0.15 | 12 | 0.639 | 0.105 | 21.61 | 0.153 | 6.0 | dropped: the same stage as index 4 |
+| 114 | pi | 0.15 | 8 | 0.709 | 0.103 | 21.33 | 0.127 | 5.6 | dropped: the same stage as index 6 |
+| 115 | pi | 0.15 | 4 | 0.849 | 0.108 | 20.28 | 0.113 | 3.5 | dropped: the same stage as index 8 |
+| 116 | pi | 0.25 | 28 | 0.476 | 0.095 | 21.29 | 0.203 | 4.4 | dropped: the same stage as index 23 |
+| 117 | pi | 0.25 | 32 | 0.443 | 0.087 | 20.99 | 0.213 | 5.0 | dropped: the same stage as index 28 |
+| 118 | pi | 0.25 | 40 | 0.426 | 0.081 | 20.37 | 0.239 | 3.1 | dropped: the same stage as index 48 |
+| 119 | pi | 0.25 | 36 | 0.444 | 0.103 | 20.13 | 0.246 | 5.7 | dropped: the same stage as index 51 |
 
-### 2 dB (step error share 0.20 dB, capacitance share 0.127 pF)
-
-| Index | Pad | K_SW | Series fingers | Bypass loss (dB) | Step error (dB) | Return loss (dB) | Capacitance (pF) | Settling (ns) | Verdict |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | pi | 0.25 | 16 | 0.670 | 0.140 | 21.23 | 0.149 | 6.9 | kept |
-| 1 | pi | 0.25 | 12 | 0.766 | 0.137 | 20.73 | 0.126 | 8.6 | kept |
-| 2 | tee | 0.25 | 8 | 0.909 | 0.146 | 19.36 | 0.140 | 8.3 | kept |
-| 3 | tee | 0.15 | 8 | 0.914 | 0.124 | 19.27 | 0.149 | 8.3 | kept |
-| 4 | pi | 0.25 | 8 | 0.931 | 0.165 | 19.49 | 0.131 | 8.4 | kept |
-| 5 | pi | 0.15 | 8 | 0.931 | 0.126 | 19.56 | 0.126 | 8.4 | kept |
-| 6 | pi | 0.08 | 8 | 0.934 | 0.131 | 19.61 | 0.124 | 8.4 | kept |
-| 7 | pi | 0.12 | 8 | 0.944 | 0.124 | 19.33 | 0.149 | 8.4 | kept |
-| 8 | tee | 0.15 | 4 | 1.180 | 0.133 | 17.67 | 0.129 | 6.0 | kept |
-| 9 | tee | 0.25 | 4 | 1.189 | 0.154 | 17.52 | 0.144 | 5.3 | kept |
-| 10 | tee | 0.12 | 4 | 1.194 | 0.140 | 17.55 | 0.153 | 5.8 | kept |
-| 11 | pi | 0.25 | 4 | 1.203 | 0.154 | 17.64 | 0.109 | 5.4 | kept |
-| 12 | pi | 0.15 | 4 | 1.210 | 0.139 | 17.59 | 0.120 | 5.4 | kept |
-| 13 | pi | 0.12 | 4 | 1.215 | 0.135 | 17.57 | 0.128 | 5.4 | kept |
-| 14 | pi | 0.08 | 4 | 1.233 | 0.146 | 17.51 | 0.147 | 5.4 | kept |
-| 15 | pi | 0.08 | 12 | 0.788 | 0.110 | 20.33 | 0.161 | 8.5 | refused: capacitance 0.161 pF over its 0.153 pF share |
-| 16 | pi | 0.08 | 16 | 0.681 | 0.101 | 21.03 | 0.162 | 6.9 | refused: capacitance 0.162 pF over its 0.153 pF share |
-| 17 | tee | 0.15 | 12 | 0.765 | 0.115 | 20.05 | 0.169 | 8.4 | refused: capacitance 0.169 pF over its 0.153 pF share |
-| 18 | bridged_t | 0.25 | 4 | 1.200 | 0.146 | 17.41 | 0.169 | 5.7 | refused: capacitance 0.169 pF over its 0.153 pF share |
-| 19 | tee | 0.08 | 4 | 1.209 | 0.147 | 17.48 | 0.169 | 6.0 | refused: capacitance 0.169 pF over its 0.153 pF share |
-| 20 | tee | 0.12 | 8 | 0.924 | 0.125 | 19.05 | 0.171 | 8.3 | refused: capacitance 0.171 pF over its 0.153 pF share |
-| 21 | bridged_t | 0.25 | 8 | 0.930 | 0.154 | 18.96 | 0.175 | 8.3 | refused: capacitance 0.175 pF over its 0.153 pF share |
-| 22 | tee | 0.25 | 12 | 0.768 | 0.172 | 19.89 | 0.176 | 8.5 | refused: capacitance 0.176 pF over its 0.153 pF share |
-| 23 | bridged_t | 0.15 | 4 | 1.207 | 0.138 | 17.36 | 0.177 | 5.8 | refused: capacitance 0.177 pF over its 0.153 pF share |
-| 24 | tee | 0.12 | 12 | 0.775 | 0.114 | 19.92 | 0.178 | 8.4 | refused: capacitance 0.178 pF over its 0.153 pF share |
-| 25 | tee | 0.08 | 8 | 0.934 | 0.120 | 19.01 | 0.178 | 8.3 | refused: capacitance 0.178 pF over its 0.153 pF share |
-| 26 | pi | 0.12 | 20 | 0.606 | 0.111 | 21.08 | 0.178 | 6.1 | refused: capacitance 0.178 pF over its 0.153 pF share |
-| 27 | pi | 0.25 | 20 | 0.605 | 0.137 | 21.05 | 0.179 | 6.1 | refused: capacitance 0.179 pF over its 0.153 pF share |
-| 28 | tee | 0.25 | 16 | 0.667 | 0.168 | 20.40 | 0.183 | 6.9 | refused: capacitance 0.183 pF over its 0.153 pF share |
-| 29 | tee | 0.15 | 16 | 0.666 | 0.123 | 20.40 | 0.184 | 6.9 | refused: capacitance 0.184 pF over its 0.153 pF share |
-| 30 | bridged_t | 0.12 | 4 | 1.217 | 0.144 | 17.32 | 0.186 | 5.9 | refused: capacitance 0.186 pF over its 0.153 pF share |
-| 31 | pi | 0.12 | 12 | 0.810 | 0.122 | 19.92 | 0.187 | 8.6 | refused: capacitance 0.187 pF over its 0.153 pF share |
-| 32 | bridged_t | 0.12 | 8 | 0.933 | 0.117 | 18.85 | 0.187 | 8.3 | refused: capacitance 0.187 pF over its 0.153 pF share |
-| 33 | pi | 0.12 | 16 | 0.695 | 0.130 | 20.42 | 0.190 | 6.9 | refused: capacitance 0.190 pF over its 0.153 pF share |
-| 34 | bridged_t | 0.15 | 8 | 0.934 | 0.128 | 18.80 | 0.190 | 8.3 | refused: capacitance 0.190 pF over its 0.153 pF share |
-| 35 | pi | 0.15 | 12 | 0.895 | 0.193 | 21.10 | 0.195 | 8.6 | refused: capacitance 0.195 pF over its 0.153 pF share |
-| 36 | pi | 0.12 | 24 | 0.558 | 0.113 | 21.02 | 0.195 | 6.9 | refused: capacitance 0.195 pF over its 0.153 pF share |
-| 37 | pi | 0.15 | 16 | 0.705 | 0.128 | 20.27 | 0.198 | 7.0 | refused: capacitance 0.198 pF over its 0.153 pF share |
-| 38 | tee | 0.08 | 12 | 0.792 | 0.106 | 19.59 | 0.200 | 8.5 | refused: capacitance 0.200 pF over its 0.153 pF share |
-| 39 | pi | 0.08 | 20 | 0.626 | 0.100 | 20.61 | 0.201 | 6.1 | refused: capacitance 0.201 pF over its 0.153 pF share |
-| 40 | pi | 0.08 | 24 | 0.571 | 0.097 | 20.86 | 0.203 | 6.9 | refused: capacitance 0.203 pF over its 0.153 pF share |
-| 41 | bridged_t | 0.15 | 12 | 0.790 | 0.118 | 19.47 | 0.204 | 8.5 | refused: capacitance 0.204 pF over its 0.153 pF share |
-| 42 | bridged_t | 0.08 | 8 | 0.953 | 0.134 | 18.68 | 0.205 | 8.3 | refused: capacitance 0.205 pF over its 0.153 pF share |
-| 43 | bridged_t | 0.08 | 4 | 1.242 | 0.163 | 17.25 | 0.206 | 5.7 | refused: capacitance 0.206 pF over its 0.153 pF share |
-| 44 | bridged_t | 0.25 | 16 | 0.679 | 0.147 | 19.95 | 0.206 | 6.9 | refused: capacitance 0.206 pF over its 0.153 pF share |
-| 45 | tee | 0.25 | 24 | 0.545 | 0.151 | 20.56 | 0.207 | 6.9 | refused: capacitance 0.207 pF over its 0.153 pF share |
-| 46 | bridged_t | 0.12 | 12 | 0.794 | 0.115 | 19.41 | 0.209 | 8.5 | refused: capacitance 0.209 pF over its 0.153 pF share |
-| 47 | bridged_t | 0.08 | 12 | 0.795 | 0.114 | 19.41 | 0.210 | 8.4 | refused: capacitance 0.210 pF over its 0.153 pF share |
-| 48 | tee | 0.12 | 20 | 0.607 | 0.103 | 20.24 | 0.211 | 6.0 | refused: capacitance 0.211 pF over its 0.153 pF share |
-| 49 | pi | 0.15 | 32 | 0.481 | 0.111 | 20.91 | 0.211 | 5.6 | refused: capacitance 0.211 pF over its 0.153 pF share |
-| 50 | tee | 0.15 | 20 | 0.618 | 0.126 | 20.34 | 0.211 | 6.0 | refused: capacitance 0.211 pF over its 0.153 pF share |
-| 51 | tee | 0.08 | 20 | 0.612 | 0.094 | 20.24 | 0.212 | 6.0 | refused: capacitance 0.212 pF over its 0.153 pF share |
-| 52 | tee | 0.25 | 20 | 0.607 | 0.161 | 20.15 | 0.213 | 6.0 | refused: capacitance 0.213 pF over its 0.153 pF share |
-| 53 | pi | 0.12 | 32 | 0.485 | 0.110 | 20.87 | 0.213 | 5.6 | refused: capacitance 0.213 pF over its 0.153 pF share |
-| 54 | bridged_t | 0.25 | 12 | 0.787 | 0.150 | 19.20 | 0.214 | 8.5 | refused: capacitance 0.214 pF over its 0.153 pF share |
-| 55 | tee | 0.08 | 16 | 0.693 | 0.108 | 19.82 | 0.216 | 6.9 | refused: capacitance 0.216 pF over its 0.153 pF share |
-| 56 | pi | 0.12 | 28 | 0.529 | 0.108 | 20.68 | 0.216 | 5.1 | refused: capacitance 0.216 pF over its 0.153 pF share |
-| 57 | tee | 0.12 | 16 | 0.690 | 0.124 | 19.79 | 0.216 | 6.9 | refused: capacitance 0.216 pF over its 0.153 pF share |
-| 58 | pi | 0.08 | 28 | 0.537 | 0.098 | 20.71 | 0.217 | 5.1 | refused: capacitance 0.217 pF over its 0.153 pF share |
-| 59 | pi | 0.25 | 36 | 0.452 | 0.118 | 20.77 | 0.219 | 6.0 | refused: capacitance 0.219 pF over its 0.153 pF share |
-| 60 | pi | 0.08 | 36 | 0.461 | 0.086 | 20.76 | 0.221 | 6.0 | refused: capacitance 0.221 pF over its 0.153 pF share |
-| 61 | pi | 0.15 | 28 | 0.532 | 0.125 | 20.52 | 0.222 | 5.1 | refused: capacitance 0.222 pF over its 0.153 pF share |
-| 62 | bridged_t | 0.12 | 20 | 0.617 | 0.100 | 19.97 | 0.223 | 6.0 | refused: capacitance 0.223 pF over its 0.153 pF share |
-| 63 | bridged_t | 0.15 | 16 | 0.691 | 0.129 | 19.60 | 0.224 | 6.9 | refused: capacitance 0.224 pF over its 0.153 pF share |
-| 64 | bridged_t | 0.25 | 20 | 0.619 | 0.140 | 19.90 | 0.225 | 6.0 | refused: capacitance 0.225 pF over its 0.153 pF share |
-| 65 | pi | 0.25 | 32 | 0.487 | 0.128 | 20.36 | 0.229 | 5.6 | refused: capacitance 0.229 pF over its 0.153 pF share |
-| 66 | pi | 0.15 | 40 | 0.444 | 0.115 | 20.58 | 0.230 | 3.2 | refused: capacitance 0.230 pF over its 0.153 pF share |
-| 67 | bridged_t | 0.15 | 20 | 0.622 | 0.118 | 19.77 | 0.231 | 6.0 | refused: capacitance 0.231 pF over its 0.153 pF share |
-| 68 | pi | 0.08 | 32 | 0.509 | 0.108 | 20.42 | 0.232 | 5.6 | refused: capacitance 0.232 pF over its 0.153 pF share |
-| 69 | bridged_t | 0.12 | 16 | 0.701 | 0.117 | 19.42 | 0.233 | 6.9 | refused: capacitance 0.233 pF over its 0.153 pF share |
-| 70 | pi | 0.08 | 40 | 0.454 | 0.089 | 20.52 | 0.234 | 4.2 | refused: capacitance 0.234 pF over its 0.153 pF share |
-| 71 | pi | 0.12 | 36 | 0.467 | 0.109 | 20.38 | 0.234 | 6.0 | refused: capacitance 0.234 pF over its 0.153 pF share |
-| 72 | tee | 0.12 | 24 | 0.564 | 0.104 | 19.88 | 0.235 | 6.9 | refused: capacitance 0.235 pF over its 0.153 pF share |
-| 73 | tee | 0.08 | 24 | 0.567 | 0.096 | 19.90 | 0.236 | 6.9 | refused: capacitance 0.236 pF over its 0.153 pF share |
-| 74 | bridged_t | 0.08 | 16 | 0.704 | 0.104 | 19.39 | 0.236 | 6.9 | refused: capacitance 0.236 pF over its 0.153 pF share |
-| 75 | tee | 0.15 | 28 | 0.518 | 0.119 | 20.01 | 0.236 | 5.1 | refused: capacitance 0.236 pF over its 0.153 pF share |
-| 76 | tee | 0.15 | 24 | 0.565 | 0.122 | 19.85 | 0.236 | 6.9 | refused: capacitance 0.236 pF over its 0.153 pF share |
-| 77 | bridged_t | 0.08 | 20 | 0.633 | 0.103 | 19.70 | 0.237 | 6.0 | refused: capacitance 0.237 pF over its 0.153 pF share |
-| 78 | bridged_t | 0.25 | 24 | 0.565 | 0.135 | 19.80 | 0.238 | 6.9 | refused: capacitance 0.238 pF over its 0.153 pF share |
-| 79 | tee | 0.12 | 28 | 0.523 | 0.109 | 19.91 | 0.241 | 5.1 | refused: capacitance 0.241 pF over its 0.153 pF share |
-| 80 | tee | 0.25 | 28 | 0.525 | 0.153 | 19.88 | 0.242 | 5.1 | refused: capacitance 0.242 pF over its 0.153 pF share |
-| 81 | pi | 0.25 | 24 | 0.603 | 0.151 | 19.89 | 0.243 | 7.0 | refused: capacitance 0.243 pF over its 0.153 pF share |
-| 82 | pi | 0.12 | 40 | 0.455 | 0.103 | 20.22 | 0.243 | 3.2 | refused: capacitance 0.243 pF over its 0.153 pF share |
-| 83 | tee | 0.25 | 32 | 0.483 | 0.155 | 19.92 | 0.243 | 5.5 | refused: capacitance 0.243 pF over its 0.153 pF share |
-| 84 | tee | 0.25 | 36 | 0.450 | 0.148 | 19.98 | 0.244 | 5.9 | refused: capacitance 0.244 pF over its 0.153 pF share |
-| 85 | tee | 0.15 | 32 | 0.484 | 0.112 | 19.90 | 0.244 | 5.5 | refused: capacitance 0.244 pF over its 0.153 pF share |
-| 86 | pi | 0.25 | 40 | 0.453 | 0.129 | 20.14 | 0.245 | 3.2 | refused: capacitance 0.245 pF over its 0.153 pF share |
-| 87 | bridged_t | 0.12 | 28 | 0.530 | 0.103 | 19.75 | 0.247 | 5.6 | refused: capacitance 0.247 pF over its 0.153 pF share |
-| 88 | pi | 0.25 | 28 | 0.556 | 0.146 | 19.84 | 0.249 | 5.2 | refused: capacitance 0.249 pF over its 0.153 pF share |
-| 89 | bridged_t | 0.12 | 24 | 0.577 | 0.109 | 19.58 | 0.249 | 6.9 | refused: capacitance 0.249 pF over its 0.153 pF share |
-| 90 | tee | 0.08 | 28 | 0.535 | 0.093 | 19.71 | 0.250 | 5.9 | refused: capacitance 0.250 pF over its 0.153 pF share |
-| 91 | bridged_t | 0.15 | 28 | 0.536 | 0.114 | 19.60 | 0.253 | 5.1 | refused: capacitance 0.253 pF over its 0.153 pF share |
-| 92 | bridged_t | 0.15 | 24 | 0.586 | 0.128 | 19.40 | 0.257 | 6.9 | refused: capacitance 0.257 pF over its 0.153 pF share |
-| 93 | tee | 0.25 | 40 | 0.447 | 0.136 | 19.71 | 0.257 | 3.7 | refused: capacitance 0.257 pF over its 0.153 pF share |
-| 94 | bridged_t | 0.15 | 32 | 0.495 | 0.107 | 19.56 | 0.258 | 5.5 | refused: capacitance 0.258 pF over its 0.153 pF share |
-| 95 | tee | 0.08 | 32 | 0.496 | 0.094 | 19.54 | 0.259 | 5.5 | refused: capacitance 0.259 pF over its 0.153 pF share |
-| 96 | bridged_t | 0.25 | 28 | 0.533 | 0.137 | 19.38 | 0.260 | 5.1 | refused: capacitance 0.260 pF over its 0.153 pF share |
-| 97 | tee | 0.12 | 32 | 0.495 | 0.105 | 19.48 | 0.261 | 5.5 | refused: capacitance 0.261 pF over its 0.153 pF share |
-| 98 | bridged_t | 0.08 | 24 | 0.592 | 0.106 | 19.31 | 0.262 | 6.9 | refused: capacitance 0.262 pF over its 0.153 pF share |
-| 99 | bridged_t | 0.12 | 32 | 0.503 | 0.104 | 19.39 | 0.265 | 5.6 | refused: capacitance 0.265 pF over its 0.153 pF share |
-| 100 | bridged_t | 0.25 | 32 | 0.500 | 0.127 | 19.36 | 0.265 | 5.5 | refused: capacitance 0.265 pF over its 0.153 pF share |
-| 101 | tee | 0.15 | 36 | 0.466 | 0.115 | 19.39 | 0.266 | 5.9 | refused: capacitance 0.266 pF over its 0.153 pF share |
-| 102 | bridged_t | 0.25 | 36 | 0.470 | 0.151 | 19.27 | 0.271 | 5.9 | refused: capacitance 0.271 pF over its 0.153 pF share |
-| 103 | bridged_t | 0.15 | 36 | 0.472 | 0.102 | 19.27 | 0.271 | 5.9 | refused: capacitance 0.271 pF over its 0.153 pF share |
-| 104 | tee | 0.15 | 40 | 0.455 | 0.108 | 19.25 | 0.275 | 4.2 | refused: capacitance 0.275 pF over its 0.153 pF share |
-| 105 | tee | 0.12 | 36 | 0.477 | 0.110 | 19.14 | 0.277 | 5.9 | refused: capacitance 0.277 pF over its 0.153 pF share |
-| 106 | bridged_t | 0.08 | 28 | 0.580 | 0.111 | 19.24 | 0.277 | 5.5 | refused: capacitance 0.277 pF over its 0.153 pF share |
-| 107 | tee | 0.12 | 40 | 0.458 | 0.104 | 19.18 | 0.278 | 4.9 | refused: capacitance 0.278 pF over its 0.153 pF share |
-| 108 | tee | 0.08 | 36 | 0.477 | 0.098 | 19.11 | 0.278 | 5.9 | refused: capacitance 0.278 pF over its 0.153 pF share |
-| 109 | bridged_t | 0.12 | 36 | 0.485 | 0.109 | 18.97 | 0.284 | 5.9 | refused: capacitance 0.284 pF over its 0.153 pF share |
-| 110 | bridged_t | 0.25 | 40 | 0.466 | 0.154 | 18.86 | 0.290 | 3.7 | refused: capacitance 0.290 pF over its 0.153 pF share |
-| 111 | tee | 0.08 | 40 | 0.472 | 0.092 | 18.87 | 0.291 | 5.4 | refused: capacitance 0.291 pF over its 0.153 pF share |
-| 112 | bridged_t | 0.15 | 40 | 0.470 | 0.105 | 18.78 | 0.293 | 4.9 | refused: capacitance 0.293 pF over its 0.153 pF share |
-| 113 | bridged_t | 0.08 | 32 | 0.546 | 0.132 | 18.58 | 0.302 | 5.5 | refused: capacitance 0.302 pF over its 0.153 pF share |
-| 114 | bridged_t | 0.12 | 40 | 0.487 | 0.107 | 18.54 | 0.306 | 5.6 | refused: capacitance 0.306 pF over its 0.153 pF share |
-| 115 | bridged_t | 0.08 | 36 | 0.523 | 0.110 | 18.31 | 0.315 | 6.0 | refused: capacitance 0.315 pF over its 0.153 pF share |
-| 116 | bridged_t | 0.08 | 40 | 0.503 | 0.095 | 18.24 | 0.319 | 5.5 | refused: capacitance 0.319 pF over its 0.153 pF share |
-| 117 | pi | 0.15 | 20 | 0.606 | 0.111 | 21.08 | 0.178 | 6.1 | dropped: the same stage as index 26 |
-| 118 | pi | 0.15 | 24 | 0.558 | 0.113 | 21.02 | 0.195 | 6.9 | dropped: the same stage as index 36 |
-| 119 | pi | 0.15 | 36 | 0.467 | 0.109 | 20.38 | 0.234 | 6.0 | dropped: the same stage as index 71 |
-
-### 4 dB (step error share 0.25 dB, capacitance share 0.191 pF)
+### 2 dB (step error share 0.20 dB, capacitance share 0.153 pF)
 
 | Index | Pad | K_SW | Series fingers | Bypass loss (dB) | Step error (dB) | Return loss (dB) | Capacitance (pF) | Settling (ns) | Verdict |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | pi | 0.25 | 40 | 0.489 | 0.223 | 20.47 | 0.229 | 4.9 | kept |
-| 1 | tee | 0.25 | 36 | 0.498 | 0.235 | 20.31 | 0.228 | 8.8 | kept |
-| 2 | pi | 0.25 | 36 | 0.503 | 0.230 | 20.53 | 0.220 | 7.2 | kept |
-| 3 | pi | 0.12 | 36 | 0.512 | 0.151 | 20.34 | 0.229 | 7.2 | kept |
-| 4 | tee | 0.15 | 32 | 0.537 | 0.191 | 20.26 | 0.225 | 8.5 | kept |
-| 5 | tee | 0.12 | 32 | 0.540 | 0.164 | 20.21 | 0.227 | 7.8 | kept |
-| 6 | pi | 0.12 | 32 | 0.541 | 0.155 | 20.81 | 0.206 | 6.8 | kept |
-| 7 | pi | 0.25 | 32 | 0.542 | 0.242 | 20.40 | 0.220 | 6.8 | kept |
-| 8 | pi | 0.15 | 32 | 0.552 | 0.184 | 20.21 | 0.229 | 6.8 | kept |
-| 9 | tee | 0.25 | 28 | 0.573 | 0.249 | 20.55 | 0.206 | 9.0 | kept |
-| 10 | pi | 0.15 | 28 | 0.591 | 0.183 | 20.41 | 0.213 | 6.2 | kept |
-| 11 | pi | 0.12 | 28 | 0.604 | 0.170 | 20.10 | 0.227 | 6.4 | kept |
-| 12 | pi | 0.08 | 28 | 0.610 | 0.143 | 20.11 | 0.229 | 6.2 | kept |
-| 13 | pi | 0.15 | 24 | 0.631 | 0.184 | 20.92 | 0.178 | 8.5 | kept |
-| 14 | tee | 0.15 | 24 | 0.636 | 0.200 | 19.98 | 0.218 | 8.7 | kept |
-| 15 | tee | 0.12 | 24 | 0.636 | 0.174 | 20.07 | 0.215 | 8.4 | kept |
-| 16 | pi | 0.12 | 24 | 0.636 | 0.182 | 20.65 | 0.190 | 8.5 | kept |
-| 17 | pi | 0.08 | 24 | 0.657 | 0.155 | 20.26 | 0.211 | 8.5 | kept |
-| 18 | tee | 0.15 | 20 | 0.692 | 0.212 | 20.31 | 0.184 | 8.8 | kept |
-| 19 | tee | 0.12 | 20 | 0.706 | 0.178 | 19.85 | 0.208 | 7.4 | kept |
-| 20 | pi | 0.15 | 20 | 0.719 | 0.206 | 19.79 | 0.208 | 7.6 | kept |
-| 21 | pi | 0.12 | 20 | 0.721 | 0.178 | 19.77 | 0.210 | 7.6 | kept |
-| 22 | tee | 0.08 | 20 | 0.724 | 0.169 | 19.57 | 0.225 | 7.4 | kept |
-| 23 | pi | 0.08 | 20 | 0.732 | 0.208 | 19.48 | 0.227 | 7.5 | kept |
-| 24 | tee | 0.15 | 16 | 0.797 | 0.215 | 19.54 | 0.191 | 8.9 | kept |
-| 25 | pi | 0.15 | 16 | 0.800 | 0.207 | 19.99 | 0.162 | 8.7 | kept |
-| 26 | pi | 0.12 | 16 | 0.815 | 0.206 | 19.69 | 0.183 | 8.6 | kept |
-| 27 | bridged_t | 0.15 | 16 | 0.818 | 0.194 | 18.92 | 0.228 | 8.5 | kept |
-| 28 | tee | 0.12 | 16 | 0.818 | 0.206 | 18.90 | 0.229 | 8.5 | kept |
-| 29 | pi | 0.08 | 16 | 0.849 | 0.183 | 19.22 | 0.217 | 8.7 | kept |
-| 30 | tee | 0.15 | 12 | 0.934 | 0.210 | 19.02 | 0.164 | 10.5 | kept |
-| 31 | tee | 0.12 | 12 | 0.953 | 0.211 | 18.90 | 0.181 | 10.5 | kept |
-| 32 | pi | 0.12 | 12 | 0.954 | 0.206 | 19.15 | 0.145 | 10.7 | kept |
-| 33 | tee | 0.08 | 12 | 0.964 | 0.174 | 18.68 | 0.198 | 10.5 | kept |
-| 34 | pi | 0.15 | 12 | 0.971 | 0.221 | 18.79 | 0.177 | 10.7 | kept |
-| 35 | pi | 0.08 | 12 | 0.973 | 0.175 | 18.98 | 0.168 | 10.7 | kept |
-| 36 | bridged_t | 0.12 | 12 | 0.973 | 0.191 | 18.27 | 0.225 | 10.5 | kept |
-| 37 | bridged_t | 0.15 | 12 | 0.975 | 0.207 | 18.20 | 0.229 | 10.5 | kept |
-| 38 | tee | 0.15 | 8 | 1.176 | 0.226 | 17.59 | 0.161 | 10.6 | kept |
-| 39 | tee | 0.12 | 8 | 1.181 | 0.208 | 17.58 | 0.166 | 10.6 | kept |
-| 40 | tee | 0.08 | 8 | 1.195 | 0.190 | 17.56 | 0.177 | 10.6 | kept |
-| 41 | pi | 0.15 | 8 | 1.199 | 0.230 | 17.66 | 0.122 | 10.9 | kept |
-| 42 | bridged_t | 0.15 | 8 | 1.200 | 0.216 | 17.23 | 0.205 | 10.6 | kept |
-| 43 | bridged_t | 0.12 | 8 | 1.208 | 0.226 | 17.05 | 0.228 | 10.6 | kept |
-| 44 | pi | 0.12 | 8 | 1.236 | 0.209 | 17.30 | 0.182 | 10.9 | kept |
-| 45 | pi | 0.08 | 8 | 1.242 | 0.205 | 17.30 | 0.188 | 10.9 | kept |
-| 46 | tee | 0.15 | 28 | 0.584 | 0.186 | 19.93 | 0.230 | 8.6 | refused: capacitance 0.230 pF over its 0.230 pF share |
-| 47 | bridged_t | 0.12 | 16 | 0.824 | 0.179 | 18.86 | 0.233 | 8.5 | refused: capacitance 0.233 pF over its 0.230 pF share |
-| 48 | pi | 0.25 | 24 | 0.625 | 0.253 | 20.71 | 0.184 | 8.5 | refused: step error 0.253 dB over its 0.250 dB share |
-| 49 | tee | 0.08 | 16 | 0.828 | 0.180 | 18.85 | 0.235 | 8.5 | refused: capacitance 0.235 pF over its 0.230 pF share |
-| 50 | tee | 0.25 | 32 | 0.537 | 0.241 | 19.96 | 0.235 | 8.9 | refused: capacitance 0.235 pF over its 0.230 pF share |
-| 51 | tee | 0.25 | 40 | 0.485 | 0.237 | 20.15 | 0.239 | 8.8 | refused: capacitance 0.239 pF over its 0.230 pF share |
-| 52 | bridged_t | 0.25 | 20 | 0.717 | 0.246 | 19.15 | 0.239 | 9.1 | refused: capacitance 0.239 pF over its 0.230 pF share |
-| 53 | pi | 0.25 | 28 | 0.602 | 0.262 | 19.96 | 0.231 | 6.3 | refused: step error 0.262 dB over its 0.250 dB share, capacitance 0.231 pF over its 0.230 pF share |
-| 54 | tee | 0.15 | 4 | 1.631 | 0.232 | 15.26 | 0.156 | 9.6 | refused: return loss 15.26 dB under 16.00 dB |
-| 55 | tee | 0.08 | 24 | 0.661 | 0.162 | 19.55 | 0.242 | 8.4 | refused: capacitance 0.242 pF over its 0.230 pF share |
-| 56 | bridged_t | 0.25 | 16 | 0.820 | 0.263 | 18.78 | 0.235 | 9.3 | refused: step error 0.263 dB over its 0.250 dB share, capacitance 0.235 pF over its 0.230 pF share |
-| 57 | pi | 0.08 | 32 | 0.568 | 0.157 | 19.93 | 0.242 | 6.8 | refused: capacitance 0.242 pF over its 0.230 pF share |
-| 58 | tee | 0.12 | 4 | 1.644 | 0.216 | 15.19 | 0.182 | 7.2 | refused: return loss 15.19 dB under 16.00 dB |
-| 59 | tee | 0.08 | 4 | 1.668 | 0.210 | 15.18 | 0.200 | 7.2 | refused: return loss 15.18 dB under 16.00 dB |
-| 60 | bridged_t | 0.25 | 8 | 1.201 | 0.264 | 17.15 | 0.210 | 10.6 | refused: step error 0.264 dB over its 0.250 dB share |
-| 61 | tee | 0.15 | 36 | 0.506 | 0.185 | 19.90 | 0.243 | 8.4 | refused: capacitance 0.243 pF over its 0.230 pF share |
-| 62 | bridged_t | 0.25 | 4 | 1.639 | 0.263 | 15.14 | 0.186 | 10.3 | refused: step error 0.263 dB over its 0.250 dB share, return loss 15.14 dB under 16.00 dB |
-| 63 | bridged_t | 0.25 | 12 | 0.947 | 0.265 | 18.57 | 0.196 | 10.5 | refused: step error 0.265 dB over its 0.250 dB share |
-| 64 | bridged_t | 0.15 | 4 | 1.657 | 0.232 | 15.06 | 0.215 | 7.3 | refused: return loss 15.06 dB under 16.00 dB |
-| 65 | bridged_t | 0.12 | 4 | 1.670 | 0.219 | 15.05 | 0.226 | 7.1 | refused: return loss 15.05 dB under 16.00 dB |
-| 66 | bridged_t | 0.25 | 24 | 0.645 | 0.222 | 19.33 | 0.245 | 9.0 | refused: capacitance 0.245 pF over its 0.230 pF share |
-| 67 | pi | 0.15 | 4 | 1.706 | 0.242 | 14.99 | 0.137 | 7.8 | refused: return loss 14.99 dB under 16.00 dB |
-| 68 | pi | 0.12 | 4 | 1.719 | 0.225 | 14.97 | 0.154 | 8.3 | refused: return loss 14.97 dB under 16.00 dB |
-| 69 | pi | 0.12 | 40 | 0.502 | 0.159 | 19.98 | 0.247 | 6.3 | refused: capacitance 0.247 pF over its 0.230 pF share |
-| 70 | bridged_t | 0.15 | 20 | 0.733 | 0.196 | 19.07 | 0.248 | 7.4 | refused: capacitance 0.248 pF over its 0.230 pF share |
-| 71 | pi | 0.08 | 4 | 1.794 | 0.235 | 14.80 | 0.219 | 7.5 | refused: return loss 14.80 dB under 16.00 dB |
-| 72 | tee | 0.12 | 28 | 0.595 | 0.178 | 19.44 | 0.251 | 7.9 | refused: capacitance 0.251 pF over its 0.230 pF share |
-| 73 | tee | 0.08 | 28 | 0.606 | 0.146 | 19.48 | 0.252 | 6.2 | refused: capacitance 0.252 pF over its 0.230 pF share |
-| 74 | pi | 0.25 | 20 | 0.745 | 0.274 | 20.46 | 0.194 | 7.6 | refused: step error 0.274 dB over its 0.250 dB share |
-| 75 | pi | 0.15 | 36 | 0.525 | 0.199 | 19.71 | 0.252 | 7.2 | refused: capacitance 0.252 pF over its 0.230 pF share |
-| 76 | bridged_t | 0.08 | 12 | 1.010 | 0.193 | 17.99 | 0.253 | 10.5 | refused: capacitance 0.253 pF over its 0.230 pF share |
-| 77 | pi | 0.08 | 36 | 0.535 | 0.147 | 19.69 | 0.255 | 7.2 | refused: capacitance 0.255 pF over its 0.230 pF share |
-| 78 | tee | 0.12 | 36 | 0.514 | 0.161 | 19.58 | 0.256 | 7.8 | refused: capacitance 0.256 pF over its 0.230 pF share |
-| 79 | tee | 0.25 | 20 | 0.689 | 0.278 | 20.49 | 0.174 | 9.2 | refused: step error 0.278 dB over its 0.250 dB share |
-| 80 | tee | 0.25 | 24 | 0.628 | 0.281 | 20.23 | 0.207 | 9.0 | refused: step error 0.281 dB over its 0.250 dB share |
-| 81 | bridged_t | 0.08 | 8 | 1.251 | 0.225 | 16.86 | 0.260 | 10.6 | refused: capacitance 0.260 pF over its 0.230 pF share |
-| 82 | pi | 0.25 | 16 | 0.799 | 0.286 | 20.06 | 0.157 | 8.7 | refused: step error 0.286 dB over its 0.250 dB share |
-| 83 | tee | 0.12 | 40 | 0.501 | 0.161 | 19.47 | 0.265 | 7.7 | refused: capacitance 0.265 pF over its 0.230 pF share |
-| 84 | pi | 0.15 | 40 | 0.514 | 0.173 | 19.50 | 0.265 | 5.9 | refused: capacitance 0.265 pF over its 0.230 pF share |
-| 85 | pi | 0.25 | 12 | 0.943 | 0.289 | 19.32 | 0.126 | 10.7 | refused: step error 0.289 dB over its 0.250 dB share |
-| 86 | bridged_t | 0.25 | 28 | 0.598 | 0.255 | 19.04 | 0.266 | 9.5 | refused: step error 0.255 dB over its 0.250 dB share, capacitance 0.266 pF over its 0.230 pF share |
-| 87 | bridged_t | 0.25 | 32 | 0.557 | 0.237 | 19.17 | 0.267 | 9.4 | refused: capacitance 0.267 pF over its 0.230 pF share |
-| 88 | tee | 0.08 | 32 | 0.571 | 0.157 | 19.24 | 0.268 | 6.7 | refused: capacitance 0.268 pF over its 0.230 pF share |
-| 89 | tee | 0.15 | 40 | 0.503 | 0.178 | 19.36 | 0.269 | 8.4 | refused: capacitance 0.269 pF over its 0.230 pF share |
-| 90 | tee | 0.25 | 16 | 0.785 | 0.293 | 19.83 | 0.172 | 9.4 | refused: step error 0.293 dB over its 0.250 dB share |
-| 91 | bridged_t | 0.12 | 20 | 0.752 | 0.192 | 18.64 | 0.270 | 7.4 | refused: capacitance 0.270 pF over its 0.230 pF share |
-| 92 | bridged_t | 0.12 | 24 | 0.668 | 0.172 | 18.74 | 0.274 | 8.4 | refused: capacitance 0.274 pF over its 0.230 pF share |
-| 93 | bridged_t | 0.15 | 32 | 0.567 | 0.173 | 18.97 | 0.277 | 7.8 | refused: capacitance 0.277 pF over its 0.230 pF share |
-| 94 | bridged_t | 0.08 | 4 | 1.749 | 0.251 | 14.95 | 0.277 | 7.2 | refused: step error 0.251 dB over its 0.250 dB share, return loss 14.95 dB under 16.00 dB, capacitance 0.277 pF over its 0.230 pF share |
-| 95 | bridged_t | 0.15 | 24 | 0.672 | 0.184 | 18.69 | 0.277 | 8.4 | refused: capacitance 0.277 pF over its 0.230 pF share |
-| 96 | pi | 0.08 | 40 | 0.531 | 0.147 | 19.23 | 0.278 | 5.4 | refused: capacitance 0.278 pF over its 0.230 pF share |
-| 97 | tee | 0.25 | 12 | 0.934 | 0.303 | 19.00 | 0.162 | 10.5 | refused: step error 0.303 dB over its 0.250 dB share |
-| 98 | bridged_t | 0.08 | 16 | 0.875 | 0.185 | 18.16 | 0.280 | 8.5 | refused: capacitance 0.280 pF over its 0.230 pF share |
-| 99 | bridged_t | 0.25 | 40 | 0.506 | 0.221 | 18.99 | 0.282 | 9.3 | refused: capacitance 0.282 pF over its 0.230 pF share |
-| 100 | pi | 0.25 | 8 | 1.207 | 0.311 | 17.50 | 0.141 | 10.9 | refused: step error 0.311 dB over its 0.250 dB share |
-| 101 | tee | 0.08 | 36 | 0.541 | 0.145 | 18.84 | 0.288 | 7.1 | refused: capacitance 0.288 pF over its 0.230 pF share |
-| 102 | tee | 0.08 | 40 | 0.524 | 0.146 | 18.90 | 0.289 | 5.9 | refused: capacitance 0.289 pF over its 0.230 pF share |
-| 103 | bridged_t | 0.08 | 20 | 0.779 | 0.170 | 18.31 | 0.291 | 7.4 | refused: capacitance 0.291 pF over its 0.230 pF share |
-| 104 | bridged_t | 0.15 | 36 | 0.534 | 0.182 | 18.69 | 0.291 | 7.8 | refused: capacitance 0.291 pF over its 0.230 pF share |
-| 105 | bridged_t | 0.25 | 36 | 0.533 | 0.248 | 18.67 | 0.292 | 9.4 | refused: capacitance 0.292 pF over its 0.230 pF share |
-| 106 | tee | 0.25 | 4 | 1.619 | 0.320 | 15.34 | 0.124 | 11.5 | refused: step error 0.320 dB over its 0.250 dB share, return loss 15.34 dB under 16.00 dB |
-| 107 | bridged_t | 0.15 | 28 | 0.625 | 0.197 | 18.37 | 0.298 | 7.9 | refused: capacitance 0.298 pF over its 0.230 pF share |
-| 108 | bridged_t | 0.12 | 32 | 0.583 | 0.180 | 18.50 | 0.298 | 6.7 | refused: capacitance 0.298 pF over its 0.230 pF share |
-| 109 | tee | 0.25 | 8 | 1.175 | 0.327 | 17.51 | 0.170 | 10.6 | refused: step error 0.327 dB over its 0.250 dB share |
-| 110 | bridged_t | 0.15 | 40 | 0.523 | 0.167 | 18.51 | 0.303 | 7.7 | refused: capacitance 0.303 pF over its 0.230 pF share |
-| 111 | bridged_t | 0.12 | 36 | 0.546 | 0.167 | 18.42 | 0.304 | 7.1 | refused: capacitance 0.304 pF over its 0.230 pF share |
-| 112 | bridged_t | 0.12 | 28 | 0.630 | 0.182 | 18.24 | 0.305 | 6.2 | refused: capacitance 0.305 pF over its 0.230 pF share |
-| 113 | pi | 0.25 | 4 | 1.713 | 0.331 | 14.95 | 0.117 | 7.5 | refused: step error 0.331 dB over its 0.250 dB share, return loss 14.95 dB under 16.00 dB |
-| 114 | bridged_t | 0.08 | 28 | 0.646 | 0.159 | 18.18 | 0.311 | 6.2 | refused: capacitance 0.311 pF over its 0.230 pF share |
-| 115 | bridged_t | 0.08 | 24 | 0.726 | 0.182 | 18.01 | 0.317 | 8.4 | refused: capacitance 0.317 pF over its 0.230 pF share |
-| 116 | bridged_t | 0.08 | 32 | 0.614 | 0.154 | 18.16 | 0.317 | 6.7 | refused: capacitance 0.317 pF over its 0.230 pF share |
-| 117 | bridged_t | 0.12 | 40 | 0.548 | 0.170 | 17.99 | 0.327 | 5.6 | refused: capacitance 0.327 pF over its 0.230 pF share |
-| 118 | bridged_t | 0.08 | 40 | 0.558 | 0.151 | 17.88 | 0.333 | 5.5 | refused: capacitance 0.333 pF over its 0.230 pF share |
-| 119 | bridged_t | 0.08 | 36 | 0.588 | 0.168 | 17.74 | 0.338 | 7.1 | refused: capacitance 0.338 pF over its 0.230 pF share |
+| 0 | pi | 0.25 | 16 | 0.722 | 0.154 | 20.88 | 0.143 | 7.1 | kept |
+| 1 | pi | 0.25 | 12 | 0.822 | 0.164 | 20.27 | 0.125 | 8.6 | kept |
+| 2 | pi | 0.12 | 12 | 0.826 | 0.159 | 20.28 | 0.126 | 8.6 | kept |
+| 3 | pi | 0.15 | 8 | 0.989 | 0.167 | 19.10 | 0.123 | 8.5 | kept |
+| 4 | pi | 0.12 | 8 | 1.008 | 0.174 | 19.07 | 0.140 | 8.5 | kept |
+| 5 | tee | 0.15 | 4 | 1.241 | 0.177 | 17.29 | 0.135 | 6.6 | kept |
+| 6 | tee | 0.12 | 4 | 1.250 | 0.182 | 17.21 | 0.152 | 5.9 | kept |
+| 7 | pi | 0.12 | 4 | 1.268 | 0.182 | 17.33 | 0.108 | 5.4 | kept |
+| 8 | pi | 0.08 | 4 | 1.283 | 0.182 | 17.31 | 0.126 | 5.4 | kept |
+| 9 | pi | 0.25 | 8 | 1.003 | 0.198 | 18.78 | 0.154 | 8.5 | refused: capacitance 0.154 pF over its 0.153 pF share |
+| 10 | tee | 0.15 | 8 | 0.978 | 0.163 | 18.76 | 0.158 | 8.4 | refused: capacitance 0.158 pF over its 0.153 pF share |
+| 11 | tee | 0.25 | 4 | 1.250 | 0.206 | 17.22 | 0.133 | 5.7 | refused: step error 0.206 dB over its 0.200 dB share |
+| 12 | bridged_t | 0.25 | 4 | 1.251 | 0.198 | 17.13 | 0.159 | 6.1 | refused: capacitance 0.159 pF over its 0.153 pF share |
+| 13 | pi | 0.15 | 12 | 0.841 | 0.157 | 19.86 | 0.159 | 8.6 | refused: capacitance 0.159 pF over its 0.153 pF share |
+| 14 | tee | 0.25 | 8 | 0.983 | 0.180 | 18.73 | 0.161 | 8.4 | refused: capacitance 0.161 pF over its 0.153 pF share |
+| 15 | pi | 0.15 | 4 | 1.308 | 0.213 | 17.16 | 0.151 | 5.4 | refused: step error 0.213 dB over its 0.200 dB share |
+| 16 | tee | 0.25 | 12 | 0.819 | 0.188 | 19.67 | 0.166 | 8.5 | refused: capacitance 0.166 pF over its 0.153 pF share |
+| 17 | pi | 0.25 | 4 | 1.278 | 0.217 | 17.22 | 0.119 | 5.4 | refused: step error 0.217 dB over its 0.200 dB share |
+| 18 | tee | 0.15 | 12 | 0.822 | 0.144 | 19.65 | 0.169 | 8.5 | refused: capacitance 0.169 pF over its 0.153 pF share |
+| 19 | tee | 0.12 | 8 | 0.989 | 0.159 | 18.66 | 0.170 | 8.4 | refused: capacitance 0.170 pF over its 0.153 pF share |
+| 20 | pi | 0.08 | 12 | 0.857 | 0.155 | 19.75 | 0.172 | 8.6 | refused: capacitance 0.172 pF over its 0.153 pF share |
+| 21 | tee | 0.08 | 8 | 0.993 | 0.159 | 18.60 | 0.178 | 8.3 | refused: capacitance 0.178 pF over its 0.153 pF share |
+| 22 | pi | 0.25 | 20 | 0.655 | 0.153 | 20.72 | 0.179 | 6.4 | refused: capacitance 0.179 pF over its 0.153 pF share |
+| 23 | bridged_t | 0.25 | 8 | 0.987 | 0.188 | 18.51 | 0.179 | 8.4 | refused: capacitance 0.179 pF over its 0.153 pF share |
+| 24 | pi | 0.08 | 20 | 0.665 | 0.122 | 20.79 | 0.180 | 6.4 | refused: capacitance 0.180 pF over its 0.153 pF share |
+| 25 | tee | 0.12 | 16 | 0.721 | 0.129 | 20.14 | 0.180 | 7.0 | refused: capacitance 0.180 pF over its 0.153 pF share |
+| 26 | tee | 0.12 | 12 | 0.828 | 0.143 | 19.46 | 0.182 | 8.5 | refused: capacitance 0.182 pF over its 0.153 pF share |
+| 27 | tee | 0.08 | 4 | 1.281 | 0.188 | 17.06 | 0.185 | 6.0 | refused: capacitance 0.185 pF over its 0.153 pF share |
+| 28 | pi | 0.15 | 28 | 0.553 | 0.115 | 21.19 | 0.187 | 5.5 | refused: capacitance 0.187 pF over its 0.153 pF share |
+| 29 | bridged_t | 0.15 | 8 | 0.994 | 0.159 | 18.43 | 0.187 | 8.4 | refused: capacitance 0.187 pF over its 0.153 pF share |
+| 30 | tee | 0.25 | 16 | 0.721 | 0.176 | 19.97 | 0.188 | 7.0 | refused: capacitance 0.188 pF over its 0.153 pF share |
+| 31 | pi | 0.15 | 24 | 0.600 | 0.127 | 20.87 | 0.189 | 7.4 | refused: capacitance 0.189 pF over its 0.153 pF share |
+| 32 | pi | 0.08 | 16 | 0.756 | 0.156 | 20.15 | 0.190 | 7.1 | refused: capacitance 0.190 pF over its 0.153 pF share |
+| 33 | tee | 0.15 | 16 | 0.733 | 0.138 | 19.98 | 0.192 | 7.0 | refused: capacitance 0.192 pF over its 0.153 pF share |
+| 34 | bridged_t | 0.15 | 4 | 1.277 | 0.195 | 16.95 | 0.192 | 5.9 | refused: capacitance 0.192 pF over its 0.153 pF share |
+| 35 | bridged_t | 0.25 | 12 | 0.833 | 0.171 | 19.24 | 0.194 | 8.5 | refused: capacitance 0.194 pF over its 0.153 pF share |
+| 36 | pi | 0.12 | 24 | 0.605 | 0.139 | 20.73 | 0.195 | 7.3 | refused: capacitance 0.195 pF over its 0.153 pF share |
+| 37 | pi | 0.08 | 8 | 1.139 | 0.233 | 19.59 | 0.202 | 8.5 | refused: step error 0.233 dB over its 0.200 dB share, capacitance 0.202 pF over its 0.153 pF share |
+| 38 | bridged_t | 0.12 | 4 | 1.286 | 0.198 | 16.94 | 0.202 | 5.9 | refused: capacitance 0.202 pF over its 0.153 pF share |
+| 39 | tee | 0.15 | 20 | 0.658 | 0.139 | 20.17 | 0.203 | 6.3 | refused: capacitance 0.203 pF over its 0.153 pF share |
+| 40 | pi | 0.12 | 20 | 0.680 | 0.139 | 20.27 | 0.203 | 6.4 | refused: capacitance 0.203 pF over its 0.153 pF share |
+| 41 | tee | 0.08 | 16 | 0.733 | 0.147 | 19.77 | 0.203 | 7.0 | refused: capacitance 0.203 pF over its 0.153 pF share |
+| 42 | bridged_t | 0.15 | 16 | 0.735 | 0.140 | 19.66 | 0.206 | 7.0 | refused: capacitance 0.206 pF over its 0.153 pF share |
+| 43 | tee | 0.25 | 24 | 0.591 | 0.152 | 20.32 | 0.207 | 7.3 | refused: capacitance 0.207 pF over its 0.153 pF share |
+| 44 | bridged_t | 0.08 | 4 | 1.303 | 0.196 | 16.93 | 0.209 | 5.3 | refused: capacitance 0.209 pF over its 0.153 pF share |
+| 45 | bridged_t | 0.15 | 20 | 0.660 | 0.135 | 19.93 | 0.212 | 6.3 | refused: capacitance 0.212 pF over its 0.153 pF share |
+| 46 | tee | 0.25 | 20 | 0.656 | 0.168 | 19.89 | 0.213 | 6.3 | refused: capacitance 0.213 pF over its 0.153 pF share |
+| 47 | bridged_t | 0.12 | 8 | 1.015 | 0.169 | 18.18 | 0.213 | 8.4 | refused: capacitance 0.213 pF over its 0.153 pF share |
+| 48 | bridged_t | 0.25 | 16 | 0.741 | 0.162 | 19.51 | 0.214 | 7.0 | refused: capacitance 0.214 pF over its 0.153 pF share |
+| 49 | pi | 0.25 | 36 | 0.488 | 0.121 | 20.73 | 0.214 | 6.5 | refused: capacitance 0.214 pF over its 0.153 pF share |
+| 50 | pi | 0.12 | 16 | 0.779 | 0.178 | 19.68 | 0.216 | 7.1 | refused: capacitance 0.216 pF over its 0.153 pF share |
+| 51 | pi | 0.12 | 28 | 0.573 | 0.133 | 20.47 | 0.216 | 5.5 | refused: capacitance 0.216 pF over its 0.153 pF share |
+| 52 | bridged_t | 0.15 | 12 | 0.852 | 0.151 | 18.93 | 0.216 | 8.5 | refused: capacitance 0.216 pF over its 0.153 pF share |
+| 53 | pi | 0.08 | 28 | 0.581 | 0.123 | 20.51 | 0.217 | 5.5 | refused: capacitance 0.217 pF over its 0.153 pF share |
+| 54 | tee | 0.08 | 20 | 0.667 | 0.124 | 19.86 | 0.217 | 6.3 | refused: capacitance 0.217 pF over its 0.153 pF share |
+| 55 | tee | 0.12 | 20 | 0.662 | 0.133 | 19.81 | 0.218 | 6.3 | refused: capacitance 0.218 pF over its 0.153 pF share |
+| 56 | pi | 0.08 | 24 | 0.637 | 0.128 | 20.27 | 0.219 | 7.4 | refused: capacitance 0.219 pF over its 0.153 pF share |
+| 57 | pi | 0.08 | 36 | 0.500 | 0.109 | 20.58 | 0.222 | 6.5 | refused: capacitance 0.222 pF over its 0.153 pF share |
+| 58 | bridged_t | 0.12 | 16 | 0.750 | 0.137 | 19.37 | 0.223 | 7.0 | refused: capacitance 0.223 pF over its 0.153 pF share |
+| 59 | pi | 0.25 | 32 | 0.527 | 0.133 | 20.36 | 0.223 | 6.0 | refused: capacitance 0.223 pF over its 0.153 pF share |
+| 60 | bridged_t | 0.12 | 12 | 0.855 | 0.153 | 18.81 | 0.224 | 8.5 | refused: capacitance 0.224 pF over its 0.153 pF share |
+| 61 | bridged_t | 0.25 | 20 | 0.666 | 0.162 | 19.69 | 0.225 | 6.3 | refused: capacitance 0.225 pF over its 0.153 pF share |
+| 62 | pi | 0.15 | 36 | 0.500 | 0.114 | 20.43 | 0.226 | 6.5 | refused: capacitance 0.226 pF over its 0.153 pF share |
+| 63 | pi | 0.25 | 24 | 0.630 | 0.156 | 19.98 | 0.228 | 7.4 | refused: capacitance 0.228 pF over its 0.153 pF share |
+| 64 | pi | 0.12 | 32 | 0.532 | 0.123 | 20.27 | 0.228 | 6.0 | refused: capacitance 0.228 pF over its 0.153 pF share |
+| 65 | bridged_t | 0.15 | 24 | 0.606 | 0.121 | 19.85 | 0.228 | 7.3 | refused: capacitance 0.228 pF over its 0.153 pF share |
+| 66 | tee | 0.08 | 12 | 0.874 | 0.168 | 18.85 | 0.228 | 8.5 | refused: capacitance 0.228 pF over its 0.153 pF share |
+| 67 | pi | 0.15 | 40 | 0.478 | 0.116 | 20.45 | 0.230 | 3.5 | refused: capacitance 0.230 pF over its 0.153 pF share |
+| 68 | bridged_t | 0.08 | 8 | 1.034 | 0.180 | 18.03 | 0.230 | 8.4 | refused: capacitance 0.230 pF over its 0.153 pF share |
+| 69 | tee | 0.12 | 24 | 0.610 | 0.124 | 19.80 | 0.231 | 7.3 | refused: capacitance 0.231 pF over its 0.153 pF share |
+| 70 | bridged_t | 0.12 | 24 | 0.611 | 0.119 | 19.74 | 0.233 | 7.3 | refused: capacitance 0.233 pF over its 0.153 pF share |
+| 71 | tee | 0.08 | 24 | 0.615 | 0.115 | 19.76 | 0.233 | 7.3 | refused: capacitance 0.233 pF over its 0.153 pF share |
+| 72 | pi | 0.08 | 40 | 0.490 | 0.094 | 20.40 | 0.234 | 4.2 | refused: capacitance 0.234 pF over its 0.153 pF share |
+| 73 | pi | 0.12 | 36 | 0.507 | 0.111 | 20.24 | 0.234 | 6.5 | refused: capacitance 0.234 pF over its 0.153 pF share |
+| 74 | bridged_t | 0.12 | 20 | 0.676 | 0.130 | 19.48 | 0.235 | 6.3 | refused: capacitance 0.235 pF over its 0.153 pF share |
+| 75 | bridged_t | 0.08 | 12 | 0.872 | 0.157 | 18.67 | 0.236 | 8.5 | refused: capacitance 0.236 pF over its 0.153 pF share |
+| 76 | bridged_t | 0.08 | 20 | 0.681 | 0.128 | 19.47 | 0.237 | 6.3 | refused: capacitance 0.237 pF over its 0.153 pF share |
+| 77 | bridged_t | 0.08 | 16 | 0.767 | 0.157 | 19.17 | 0.238 | 7.0 | refused: capacitance 0.238 pF over its 0.153 pF share |
+| 78 | tee | 0.15 | 28 | 0.563 | 0.127 | 19.80 | 0.238 | 5.4 | refused: capacitance 0.238 pF over its 0.153 pF share |
+| 79 | bridged_t | 0.25 | 24 | 0.612 | 0.143 | 19.61 | 0.238 | 7.3 | refused: capacitance 0.238 pF over its 0.153 pF share |
+| 80 | bridged_t | 0.15 | 28 | 0.567 | 0.118 | 19.74 | 0.241 | 5.4 | refused: capacitance 0.241 pF over its 0.153 pF share |
+| 81 | tee | 0.15 | 24 | 0.611 | 0.151 | 19.54 | 0.241 | 7.3 | refused: capacitance 0.241 pF over its 0.153 pF share |
+| 82 | pi | 0.08 | 32 | 0.549 | 0.116 | 19.99 | 0.241 | 6.0 | refused: capacitance 0.241 pF over its 0.153 pF share |
+| 83 | tee | 0.25 | 28 | 0.569 | 0.153 | 19.71 | 0.242 | 5.5 | refused: capacitance 0.242 pF over its 0.153 pF share |
+| 84 | tee | 0.12 | 28 | 0.568 | 0.124 | 19.69 | 0.243 | 5.4 | refused: capacitance 0.243 pF over its 0.153 pF share |
+| 85 | pi | 0.12 | 40 | 0.492 | 0.116 | 20.10 | 0.243 | 3.5 | refused: capacitance 0.243 pF over its 0.153 pF share |
+| 86 | tee | 0.25 | 32 | 0.524 | 0.155 | 19.77 | 0.243 | 6.0 | refused: capacitance 0.243 pF over its 0.153 pF share |
+| 87 | tee | 0.25 | 36 | 0.489 | 0.148 | 19.85 | 0.244 | 6.5 | refused: capacitance 0.244 pF over its 0.153 pF share |
+| 88 | tee | 0.15 | 32 | 0.525 | 0.122 | 19.76 | 0.244 | 6.0 | refused: capacitance 0.244 pF over its 0.153 pF share |
+| 89 | pi | 0.25 | 40 | 0.489 | 0.130 | 20.03 | 0.245 | 3.5 | refused: capacitance 0.245 pF over its 0.153 pF share |
+| 90 | bridged_t | 0.12 | 28 | 0.573 | 0.118 | 19.61 | 0.246 | 5.6 | refused: capacitance 0.246 pF over its 0.153 pF share |
+| 91 | pi | 0.25 | 28 | 0.599 | 0.169 | 19.71 | 0.248 | 5.5 | refused: capacitance 0.248 pF over its 0.153 pF share |
+| 92 | tee | 0.08 | 28 | 0.578 | 0.118 | 19.57 | 0.249 | 5.9 | refused: capacitance 0.249 pF over its 0.153 pF share |
+| 93 | bridged_t | 0.08 | 24 | 0.632 | 0.119 | 19.38 | 0.251 | 7.3 | refused: capacitance 0.251 pF over its 0.153 pF share |
+| 94 | tee | 0.12 | 36 | 0.496 | 0.103 | 19.63 | 0.253 | 6.5 | refused: capacitance 0.253 pF over its 0.153 pF share |
+| 95 | tee | 0.08 | 32 | 0.537 | 0.104 | 19.52 | 0.255 | 6.0 | refused: capacitance 0.255 pF over its 0.153 pF share |
+| 96 | bridged_t | 0.15 | 32 | 0.535 | 0.113 | 19.45 | 0.257 | 6.0 | refused: capacitance 0.257 pF over its 0.153 pF share |
+| 97 | tee | 0.25 | 40 | 0.481 | 0.136 | 19.61 | 0.257 | 3.8 | refused: capacitance 0.257 pF over its 0.153 pF share |
+| 98 | bridged_t | 0.25 | 28 | 0.577 | 0.137 | 19.23 | 0.260 | 5.5 | refused: capacitance 0.260 pF over its 0.153 pF share |
+| 99 | tee | 0.12 | 32 | 0.537 | 0.121 | 19.35 | 0.261 | 6.0 | refused: capacitance 0.261 pF over its 0.153 pF share |
+| 100 | bridged_t | 0.12 | 32 | 0.542 | 0.114 | 19.30 | 0.263 | 6.0 | refused: capacitance 0.263 pF over its 0.153 pF share |
+| 101 | bridged_t | 0.25 | 32 | 0.541 | 0.130 | 19.24 | 0.265 | 6.0 | refused: capacitance 0.265 pF over its 0.153 pF share |
+| 102 | tee | 0.15 | 36 | 0.507 | 0.118 | 19.23 | 0.269 | 6.5 | refused: capacitance 0.269 pF over its 0.153 pF share |
+| 103 | bridged_t | 0.08 | 32 | 0.552 | 0.108 | 19.16 | 0.271 | 6.0 | refused: capacitance 0.271 pF over its 0.153 pF share |
+| 104 | bridged_t | 0.25 | 36 | 0.509 | 0.151 | 19.17 | 0.271 | 6.5 | refused: capacitance 0.271 pF over its 0.153 pF share |
+| 105 | bridged_t | 0.15 | 36 | 0.511 | 0.113 | 19.16 | 0.271 | 6.5 | refused: capacitance 0.271 pF over its 0.153 pF share |
+| 106 | tee | 0.08 | 36 | 0.515 | 0.111 | 19.14 | 0.273 | 6.5 | refused: capacitance 0.273 pF over its 0.153 pF share |
+| 107 | tee | 0.15 | 40 | 0.491 | 0.112 | 19.17 | 0.275 | 4.2 | refused: capacitance 0.275 pF over its 0.153 pF share |
+| 108 | tee | 0.12 | 40 | 0.495 | 0.108 | 19.08 | 0.278 | 4.9 | refused: capacitance 0.278 pF over its 0.153 pF share |
+| 109 | bridged_t | 0.12 | 36 | 0.519 | 0.109 | 19.00 | 0.279 | 6.5 | refused: capacitance 0.279 pF over its 0.153 pF share |
+| 110 | bridged_t | 0.15 | 40 | 0.504 | 0.105 | 18.84 | 0.288 | 4.9 | refused: capacitance 0.288 pF over its 0.153 pF share |
+| 111 | tee | 0.08 | 40 | 0.507 | 0.103 | 18.83 | 0.289 | 5.4 | refused: capacitance 0.289 pF over its 0.153 pF share |
+| 112 | bridged_t | 0.25 | 40 | 0.502 | 0.154 | 18.78 | 0.290 | 3.8 | refused: capacitance 0.290 pF over its 0.153 pF share |
+| 113 | bridged_t | 0.08 | 28 | 0.614 | 0.120 | 18.63 | 0.292 | 5.5 | refused: capacitance 0.292 pF over its 0.153 pF share |
+| 114 | bridged_t | 0.12 | 40 | 0.521 | 0.113 | 18.60 | 0.300 | 5.6 | refused: capacitance 0.300 pF over its 0.153 pF share |
+| 115 | bridged_t | 0.08 | 36 | 0.562 | 0.136 | 18.23 | 0.316 | 6.5 | refused: capacitance 0.316 pF over its 0.153 pF share |
+| 116 | bridged_t | 0.08 | 40 | 0.539 | 0.109 | 18.26 | 0.316 | 5.5 | refused: capacitance 0.316 pF over its 0.153 pF share |
+| 117 | pi | 0.15 | 20 | 0.680 | 0.139 | 20.27 | 0.203 | 6.4 | dropped: the same stage as index 40 |
+| 118 | pi | 0.15 | 16 | 0.779 | 0.178 | 19.68 | 0.216 | 7.1 | dropped: the same stage as index 50 |
+| 119 | pi | 0.15 | 32 | 0.532 | 0.123 | 20.27 | 0.228 | 6.0 | dropped: the same stage as index 64 |
 
-### 8 dB (step error share 0.30 dB, capacitance share 0.270 pF)
+### 4 dB (step error share 0.25 dB, capacitance share 0.230 pF)
 
 | Index | Pad | K_SW | Series fingers | Bypass loss (dB) | Step error (dB) | Return loss (dB) | Capacitance (pF) | Settling (ns) | Verdict |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | pi | 0.12 | 40 | 0.541 | 0.267 | 19.53 | 0.261 | 10.5 | kept |
-| 1 | tee | 0.12 | 40 | 0.553 | 0.290 | 18.78 | 0.291 | 7.1 | kept |
-| 2 | pi | 0.12 | 36 | 0.563 | 0.268 | 19.49 | 0.256 | 10.5 | kept |
-| 3 | tee | 0.12 | 36 | 0.568 | 0.292 | 19.00 | 0.278 | 7.8 | kept |
-| 4 | pi | 0.12 | 32 | 0.608 | 0.262 | 19.63 | 0.246 | 9.5 | kept |
-| 5 | tee | 0.12 | 32 | 0.612 | 0.289 | 19.01 | 0.273 | 7.3 | kept |
-| 6 | pi | 0.08 | 32 | 0.626 | 0.254 | 19.28 | 0.263 | 7.6 | kept |
-| 7 | tee | 0.08 | 32 | 0.657 | 0.258 | 18.20 | 0.313 | 7.3 | kept |
-| 8 | pi | 0.15 | 28 | 0.660 | 0.293 | 19.69 | 0.234 | 10.0 | kept |
-| 9 | pi | 0.12 | 28 | 0.660 | 0.277 | 19.78 | 0.231 | 9.5 | kept |
-| 10 | pi | 0.08 | 28 | 0.680 | 0.252 | 19.39 | 0.250 | 7.6 | kept |
-| 11 | tee | 0.08 | 28 | 0.706 | 0.285 | 18.40 | 0.300 | 6.8 | kept |
-| 12 | pi | 0.15 | 24 | 0.713 | 0.294 | 20.05 | 0.200 | 10.1 | kept |
-| 13 | tee | 0.12 | 24 | 0.718 | 0.294 | 19.42 | 0.236 | 9.3 | kept |
-| 14 | pi | 0.12 | 24 | 0.724 | 0.267 | 19.70 | 0.218 | 9.6 | kept |
-| 15 | pi | 0.08 | 24 | 0.744 | 0.233 | 19.35 | 0.238 | 9.6 | kept |
-| 16 | tee | 0.08 | 24 | 0.769 | 0.279 | 18.53 | 0.286 | 9.4 | kept |
-| 17 | pi | 0.12 | 20 | 0.818 | 0.284 | 19.43 | 0.206 | 9.6 | kept |
-| 18 | pi | 0.08 | 20 | 0.869 | 0.267 | 18.67 | 0.258 | 8.6 | kept |
-| 19 | pi | 0.08 | 16 | 0.977 | 0.290 | 18.47 | 0.224 | 9.9 | kept |
-| 20 | tee | 0.08 | 16 | 0.983 | 0.295 | 17.88 | 0.279 | 9.6 | kept |
-| 21 | pi | 0.08 | 12 | 1.183 | 0.288 | 17.36 | 0.227 | 12.4 | kept |
-| 22 | tee | 0.12 | 28 | 0.662 | 0.300 | 19.29 | 0.255 | 7.3 | refused: step error 0.300 dB over its 0.300 dB share |
-| 23 | tee | 0.08 | 20 | 0.881 | 0.285 | 17.40 | 0.329 | 8.3 | refused: capacitance 0.329 pF over its 0.326 pF share |
-| 24 | pi | 0.12 | 16 | 0.946 | 0.303 | 18.94 | 0.185 | 9.9 | refused: step error 0.303 dB over its 0.300 dB share |
-| 25 | pi | 0.08 | 36 | 0.623 | 0.230 | 17.86 | 0.329 | 8.0 | refused: capacitance 0.329 pF over its 0.326 pF share |
-| 26 | pi | 0.15 | 40 | 0.529 | 0.308 | 20.03 | 0.241 | 10.8 | refused: step error 0.308 dB over its 0.300 dB share |
-| 27 | pi | 0.15 | 36 | 0.550 | 0.309 | 19.97 | 0.237 | 10.8 | refused: step error 0.309 dB over its 0.300 dB share |
-| 28 | tee | 0.15 | 36 | 0.557 | 0.312 | 19.25 | 0.266 | 9.6 | refused: step error 0.312 dB over its 0.300 dB share |
-| 29 | bridged_t | 0.12 | 24 | 0.804 | 0.311 | 17.44 | 0.340 | 9.4 | refused: step error 0.311 dB over its 0.300 dB share, capacitance 0.340 pF over its 0.326 pF share |
-| 30 | pi | 0.15 | 20 | 0.814 | 0.319 | 19.44 | 0.205 | 10.1 | refused: step error 0.319 dB over its 0.300 dB share |
-| 31 | tee | 0.15 | 32 | 0.599 | 0.319 | 19.31 | 0.259 | 9.6 | refused: step error 0.319 dB over its 0.300 dB share |
-| 32 | tee | 0.15 | 40 | 0.544 | 0.319 | 18.93 | 0.284 | 9.5 | refused: step error 0.319 dB over its 0.300 dB share |
-| 33 | pi | 0.08 | 40 | 0.609 | 0.228 | 17.49 | 0.350 | 7.5 | refused: capacitance 0.350 pF over its 0.326 pF share |
-| 34 | bridged_t | 0.15 | 32 | 0.666 | 0.299 | 17.32 | 0.351 | 8.0 | refused: capacitance 0.351 pF over its 0.326 pF share |
-| 35 | pi | 0.15 | 32 | 0.615 | 0.324 | 19.28 | 0.260 | 10.9 | refused: step error 0.324 dB over its 0.300 dB share |
-| 36 | tee | 0.08 | 36 | 0.643 | 0.276 | 17.41 | 0.354 | 7.8 | refused: capacitance 0.354 pF over its 0.326 pF share |
-| 37 | bridged_t | 0.15 | 20 | 0.863 | 0.326 | 17.42 | 0.323 | 8.3 | refused: step error 0.326 dB over its 0.300 dB share |
-| 38 | bridged_t | 0.15 | 28 | 0.732 | 0.313 | 17.20 | 0.355 | 8.0 | refused: step error 0.313 dB over its 0.300 dB share, capacitance 0.355 pF over its 0.326 pF share |
-| 39 | tee | 0.08 | 40 | 0.618 | 0.263 | 17.40 | 0.357 | 4.4 | refused: capacitance 0.357 pF over its 0.326 pF share |
-| 40 | bridged_t | 0.12 | 16 | 1.020 | 0.330 | 17.15 | 0.328 | 9.6 | refused: step error 0.330 dB over its 0.300 dB share, capacitance 0.328 pF over its 0.326 pF share |
-| 41 | tee | 0.08 | 8 | 1.485 | 0.332 | 16.08 | 0.252 | 12.1 | refused: step error 0.332 dB over its 0.300 dB share |
-| 42 | bridged_t | 0.15 | 16 | 0.979 | 0.333 | 17.52 | 0.296 | 9.6 | refused: step error 0.333 dB over its 0.300 dB share |
-| 43 | tee | 0.12 | 16 | 0.936 | 0.336 | 18.39 | 0.237 | 9.6 | refused: step error 0.336 dB over its 0.300 dB share |
-| 44 | bridged_t | 0.12 | 28 | 0.752 | 0.297 | 17.01 | 0.367 | 6.8 | refused: capacitance 0.367 pF over its 0.326 pF share |
-| 45 | bridged_t | 0.15 | 40 | 0.609 | 0.301 | 17.05 | 0.370 | 7.9 | refused: step error 0.301 dB over its 0.300 dB share, capacitance 0.370 pF over its 0.326 pF share |
-| 46 | bridged_t | 0.15 | 24 | 0.766 | 0.342 | 17.96 | 0.308 | 9.4 | refused: step error 0.342 dB over its 0.300 dB share |
-| 47 | bridged_t | 0.12 | 20 | 0.896 | 0.344 | 17.23 | 0.340 | 8.3 | refused: step error 0.344 dB over its 0.300 dB share, capacitance 0.340 pF over its 0.326 pF share |
-| 48 | tee | 0.15 | 28 | 0.653 | 0.345 | 19.37 | 0.250 | 9.7 | refused: step error 0.345 dB over its 0.300 dB share |
-| 49 | pi | 0.08 | 8 | 1.523 | 0.346 | 15.79 | 0.212 | 12.7 | refused: step error 0.346 dB over its 0.300 dB share, return loss 15.79 dB under 16.00 dB |
-| 50 | tee | 0.15 | 24 | 0.716 | 0.346 | 19.25 | 0.242 | 9.7 | refused: step error 0.346 dB over its 0.300 dB share |
-| 51 | bridged_t | 0.12 | 36 | 0.648 | 0.285 | 16.89 | 0.377 | 8.9 | refused: capacitance 0.377 pF over its 0.326 pF share |
-| 52 | bridged_t | 0.15 | 36 | 0.625 | 0.348 | 17.18 | 0.360 | 7.8 | refused: step error 0.348 dB over its 0.300 dB share, capacitance 0.360 pF over its 0.326 pF share |
-| 53 | tee | 0.08 | 12 | 1.170 | 0.349 | 17.16 | 0.277 | 11.9 | refused: step error 0.349 dB over its 0.300 dB share |
-| 54 | bridged_t | 0.12 | 32 | 0.703 | 0.279 | 16.82 | 0.380 | 7.3 | refused: capacitance 0.380 pF over its 0.326 pF share |
-| 55 | tee | 0.15 | 20 | 0.807 | 0.352 | 18.69 | 0.249 | 10.1 | refused: step error 0.352 dB over its 0.300 dB share |
-| 56 | bridged_t | 0.12 | 8 | 1.523 | 0.354 | 15.67 | 0.303 | 12.1 | refused: step error 0.354 dB over its 0.300 dB share, return loss 15.67 dB under 16.00 dB |
-| 57 | pi | 0.12 | 12 | 1.164 | 0.354 | 17.36 | 0.217 | 12.4 | refused: step error 0.354 dB over its 0.300 dB share |
-| 58 | bridged_t | 0.08 | 16 | 1.120 | 0.354 | 16.41 | 0.389 | 9.6 | refused: step error 0.354 dB over its 0.300 dB share, capacitance 0.389 pF over its 0.326 pF share |
-| 59 | pi | 0.15 | 16 | 0.952 | 0.358 | 18.63 | 0.205 | 10.2 | refused: step error 0.358 dB over its 0.300 dB share |
-| 60 | bridged_t | 0.15 | 8 | 1.479 | 0.360 | 15.80 | 0.273 | 12.1 | refused: step error 0.360 dB over its 0.300 dB share, return loss 15.80 dB under 16.00 dB |
-| 61 | tee | 0.08 | 4 | 2.164 | 0.360 | 13.52 | 0.259 | 8.5 | refused: step error 0.360 dB over its 0.300 dB share, return loss 13.52 dB under 16.00 dB |
-| 62 | bridged_t | 0.08 | 12 | 1.326 | 0.359 | 16.03 | 0.391 | 12.0 | refused: step error 0.359 dB over its 0.300 dB share, capacitance 0.391 pF over its 0.326 pF share |
-| 63 | bridged_t | 0.25 | 36 | 0.585 | 0.360 | 17.95 | 0.321 | 11.8 | refused: step error 0.360 dB over its 0.300 dB share |
-| 64 | tee | 0.15 | 16 | 0.917 | 0.363 | 18.70 | 0.213 | 10.2 | refused: step error 0.363 dB over its 0.300 dB share |
-| 65 | tee | 0.12 | 12 | 1.111 | 0.363 | 17.82 | 0.207 | 11.9 | refused: step error 0.363 dB over its 0.300 dB share |
-| 66 | bridged_t | 0.25 | 28 | 0.678 | 0.364 | 18.03 | 0.308 | 9.2 | refused: step error 0.364 dB over its 0.300 dB share |
-| 67 | tee | 0.12 | 20 | 0.821 | 0.366 | 18.55 | 0.259 | 8.3 | refused: step error 0.366 dB over its 0.300 dB share |
-| 68 | bridged_t | 0.25 | 32 | 0.645 | 0.367 | 17.62 | 0.334 | 9.2 | refused: step error 0.367 dB over its 0.300 dB share, capacitance 0.334 pF over its 0.326 pF share |
-| 69 | bridged_t | 0.12 | 40 | 0.643 | 0.321 | 16.49 | 0.400 | 8.8 | refused: step error 0.321 dB over its 0.300 dB share, capacitance 0.400 pF over its 0.326 pF share |
-| 70 | bridged_t | 0.25 | 40 | 0.582 | 0.371 | 17.47 | 0.348 | 11.8 | refused: step error 0.371 dB over its 0.300 dB share, capacitance 0.348 pF over its 0.326 pF share |
-| 71 | tee | 0.15 | 12 | 1.097 | 0.374 | 17.93 | 0.193 | 11.9 | refused: step error 0.374 dB over its 0.300 dB share |
-| 72 | pi | 0.15 | 12 | 1.150 | 0.374 | 17.56 | 0.195 | 12.4 | refused: step error 0.374 dB over its 0.300 dB share |
-| 73 | bridged_t | 0.08 | 24 | 0.910 | 0.300 | 16.40 | 0.409 | 9.4 | refused: step error 0.300 dB over its 0.300 dB share, capacitance 0.409 pF over its 0.326 pF share |
-| 74 | bridged_t | 0.12 | 12 | 1.202 | 0.381 | 16.56 | 0.324 | 11.9 | refused: step error 0.381 dB over its 0.300 dB share |
-| 75 | tee | 0.12 | 8 | 1.420 | 0.382 | 16.29 | 0.196 | 12.1 | refused: step error 0.382 dB over its 0.300 dB share |
-| 76 | pi | 0.08 | 4 | 2.369 | 0.384 | 12.71 | 0.238 | 9.1 | refused: step error 0.384 dB over its 0.300 dB share, return loss 12.71 dB under 16.00 dB |
-| 77 | bridged_t | 0.15 | 12 | 1.159 | 0.385 | 16.82 | 0.294 | 11.9 | refused: step error 0.385 dB over its 0.300 dB share |
-| 78 | tee | 0.12 | 4 | 2.096 | 0.390 | 13.52 | 0.208 | 9.3 | refused: step error 0.390 dB over its 0.300 dB share, return loss 13.52 dB under 16.00 dB |
-| 79 | bridged_t | 0.25 | 16 | 0.941 | 0.391 | 17.98 | 0.259 | 9.7 | refused: step error 0.391 dB over its 0.300 dB share |
-| 80 | bridged_t | 0.15 | 4 | 2.169 | 0.399 | 13.36 | 0.286 | 8.5 | refused: step error 0.399 dB over its 0.300 dB share, return loss 13.36 dB under 16.00 dB |
-| 81 | tee | 0.15 | 8 | 1.423 | 0.399 | 16.18 | 0.208 | 12.1 | refused: step error 0.399 dB over its 0.300 dB share |
-| 82 | pi | 0.12 | 4 | 2.309 | 0.401 | 12.76 | 0.172 | 11.1 | refused: step error 0.401 dB over its 0.300 dB share, return loss 12.76 dB under 16.00 dB |
-| 83 | bridged_t | 0.08 | 32 | 0.793 | 0.309 | 15.93 | 0.437 | 7.4 | refused: step error 0.309 dB over its 0.300 dB share, return loss 15.93 dB under 16.00 dB, capacitance 0.437 pF over its 0.326 pF share |
-| 84 | bridged_t | 0.08 | 36 | 0.754 | 0.282 | 15.82 | 0.444 | 7.8 | refused: return loss 15.82 dB under 16.00 dB, capacitance 0.444 pF over its 0.326 pF share |
-| 85 | bridged_t | 0.08 | 28 | 0.864 | 0.340 | 15.82 | 0.444 | 6.8 | refused: step error 0.340 dB over its 0.300 dB share, return loss 15.82 dB under 16.00 dB, capacitance 0.444 pF over its 0.326 pF share |
-| 86 | tee | 0.25 | 36 | 0.538 | 0.411 | 19.93 | 0.238 | 12.3 | refused: step error 0.411 dB over its 0.300 dB share |
-| 87 | tee | 0.25 | 40 | 0.536 | 0.414 | 19.01 | 0.280 | 12.3 | refused: step error 0.414 dB over its 0.300 dB share |
-| 88 | bridged_t | 0.25 | 12 | 1.119 | 0.416 | 17.30 | 0.246 | 11.9 | refused: step error 0.416 dB over its 0.300 dB share |
-| 89 | bridged_t | 0.08 | 20 | 1.016 | 0.418 | 16.01 | 0.426 | 8.3 | refused: step error 0.418 dB over its 0.300 dB share, capacitance 0.426 pF over its 0.326 pF share |
-| 90 | bridged_t | 0.25 | 20 | 0.825 | 0.421 | 18.15 | 0.278 | 9.4 | refused: step error 0.421 dB over its 0.300 dB share |
-| 91 | bridged_t | 0.08 | 40 | 0.739 | 0.342 | 15.59 | 0.459 | 5.3 | refused: step error 0.342 dB over its 0.300 dB share, return loss 15.59 dB under 16.00 dB, capacitance 0.459 pF over its 0.326 pF share |
-| 92 | bridged_t | 0.25 | 24 | 0.736 | 0.424 | 18.12 | 0.295 | 9.3 | refused: step error 0.424 dB over its 0.300 dB share |
-| 93 | pi | 0.25 | 32 | 0.584 | 0.425 | 20.44 | 0.211 | 10.0 | refused: step error 0.425 dB over its 0.300 dB share |
-| 94 | pi | 0.25 | 28 | 0.638 | 0.426 | 20.47 | 0.199 | 10.0 | refused: step error 0.426 dB over its 0.300 dB share |
-| 95 | pi | 0.12 | 8 | 1.495 | 0.427 | 15.89 | 0.181 | 12.7 | refused: step error 0.427 dB over its 0.300 dB share, return loss 15.89 dB under 16.00 dB |
-| 96 | tee | 0.25 | 28 | 0.629 | 0.433 | 20.26 | 0.210 | 12.4 | refused: step error 0.433 dB over its 0.300 dB share |
-| 97 | bridged_t | 0.12 | 4 | 2.208 | 0.434 | 13.41 | 0.311 | 8.5 | refused: step error 0.434 dB over its 0.300 dB share, return loss 13.41 dB under 16.00 dB |
-| 98 | bridged_t | 0.25 | 8 | 1.442 | 0.435 | 15.92 | 0.244 | 12.1 | refused: step error 0.435 dB over its 0.300 dB share, return loss 15.92 dB under 16.00 dB |
-| 99 | pi | 0.25 | 36 | 0.555 | 0.435 | 19.60 | 0.250 | 10.0 | refused: step error 0.435 dB over its 0.300 dB share |
-| 100 | pi | 0.25 | 40 | 0.523 | 0.436 | 20.18 | 0.235 | 9.9 | refused: step error 0.436 dB over its 0.300 dB share |
-| 101 | tee | 0.15 | 4 | 2.098 | 0.446 | 13.48 | 0.218 | 8.5 | refused: step error 0.446 dB over its 0.300 dB share, return loss 13.48 dB under 16.00 dB |
-| 102 | pi | 0.25 | 24 | 0.707 | 0.450 | 20.04 | 0.199 | 10.1 | refused: step error 0.450 dB over its 0.300 dB share |
-| 103 | tee | 0.25 | 32 | 0.578 | 0.459 | 20.18 | 0.223 | 12.4 | refused: step error 0.459 dB over its 0.300 dB share |
-| 104 | pi | 0.25 | 20 | 0.815 | 0.462 | 19.18 | 0.216 | 10.1 | refused: step error 0.462 dB over its 0.300 dB share |
-| 105 | tee | 0.25 | 24 | 0.686 | 0.463 | 20.26 | 0.193 | 12.4 | refused: step error 0.463 dB over its 0.300 dB share |
-| 106 | bridged_t | 0.25 | 4 | 2.104 | 0.467 | 13.40 | 0.237 | 12.0 | refused: step error 0.467 dB over its 0.300 dB share, return loss 13.40 dB under 16.00 dB |
-| 107 | pi | 0.15 | 8 | 1.501 | 0.469 | 15.75 | 0.201 | 12.7 | refused: step error 0.469 dB over its 0.300 dB share, return loss 15.75 dB under 16.00 dB |
-| 108 | tee | 0.25 | 20 | 0.785 | 0.475 | 19.32 | 0.213 | 12.5 | refused: step error 0.475 dB over its 0.300 dB share |
-| 109 | pi | 0.15 | 4 | 2.308 | 0.478 | 12.74 | 0.176 | 11.8 | refused: step error 0.478 dB over its 0.300 dB share, return loss 12.74 dB under 16.00 dB |
-| 110 | tee | 0.25 | 16 | 0.898 | 0.478 | 19.13 | 0.181 | 12.7 | refused: step error 0.478 dB over its 0.300 dB share |
-| 111 | pi | 0.25 | 16 | 0.943 | 0.484 | 18.58 | 0.203 | 10.2 | refused: step error 0.484 dB over its 0.300 dB share |
-| 112 | tee | 0.25 | 12 | 1.088 | 0.488 | 17.94 | 0.187 | 13.5 | refused: step error 0.488 dB over its 0.300 dB share |
-| 113 | pi | 0.25 | 8 | 1.494 | 0.502 | 15.84 | 0.175 | 12.7 | refused: step error 0.502 dB over its 0.300 dB share, return loss 15.84 dB under 16.00 dB |
-| 114 | tee | 0.25 | 8 | 1.384 | 0.526 | 16.45 | 0.152 | 13.8 | refused: step error 0.526 dB over its 0.300 dB share |
-| 115 | tee | 0.25 | 4 | 2.053 | 0.550 | 13.58 | 0.140 | 12.5 | refused: step error 0.550 dB over its 0.300 dB share, return loss 13.58 dB under 16.00 dB |
-| 116 | pi | 0.25 | 4 | 2.279 | 0.596 | 12.79 | 0.114 | 12.0 | refused: step error 0.596 dB over its 0.300 dB share, return loss 12.79 dB under 16.00 dB |
-| 117 | pi | 0.25 | 12 | 1.139 | 0.601 | 17.87 | 0.156 | 12.4 | refused: step error 0.601 dB over its 0.300 dB share |
+| 0 | pi | 0.25 | 40 | 0.525 | 0.223 | 20.28 | 0.229 | 5.2 | kept |
+| 1 | tee | 0.25 | 36 | 0.540 | 0.235 | 20.10 | 0.228 | 9.3 | kept |
+| 2 | pi | 0.25 | 36 | 0.545 | 0.230 | 20.30 | 0.220 | 7.9 | kept |
+| 3 | pi | 0.12 | 36 | 0.555 | 0.151 | 20.13 | 0.229 | 7.9 | kept |
+| 4 | tee | 0.15 | 32 | 0.584 | 0.191 | 20.02 | 0.225 | 8.8 | kept |
+| 5 | tee | 0.12 | 32 | 0.586 | 0.164 | 19.98 | 0.227 | 8.1 | kept |
+| 6 | pi | 0.12 | 32 | 0.587 | 0.160 | 20.52 | 0.206 | 7.3 | kept |
+| 7 | pi | 0.25 | 32 | 0.589 | 0.242 | 20.14 | 0.220 | 7.3 | kept |
+| 8 | pi | 0.15 | 32 | 0.600 | 0.184 | 19.97 | 0.229 | 7.3 | kept |
+| 9 | tee | 0.25 | 28 | 0.623 | 0.249 | 20.23 | 0.206 | 9.5 | kept |
+| 10 | pi | 0.15 | 28 | 0.644 | 0.186 | 20.10 | 0.213 | 6.7 | kept |
+| 11 | pi | 0.12 | 28 | 0.658 | 0.180 | 19.82 | 0.227 | 6.7 | kept |
+| 12 | pi | 0.08 | 28 | 0.665 | 0.168 | 19.83 | 0.229 | 6.7 | kept |
+| 13 | pi | 0.15 | 24 | 0.690 | 0.184 | 20.47 | 0.178 | 9.1 | kept |
+| 14 | pi | 0.12 | 24 | 0.695 | 0.173 | 20.37 | 0.184 | 9.1 | kept |
+| 15 | tee | 0.15 | 24 | 0.696 | 0.200 | 19.65 | 0.218 | 9.0 | kept |
+| 16 | tee | 0.12 | 24 | 0.696 | 0.180 | 19.73 | 0.215 | 9.0 | kept |
+| 17 | pi | 0.08 | 24 | 0.720 | 0.172 | 19.90 | 0.211 | 9.1 | kept |
+| 18 | tee | 0.15 | 20 | 0.759 | 0.212 | 19.85 | 0.184 | 9.3 | kept |
+| 19 | tee | 0.12 | 20 | 0.775 | 0.192 | 19.45 | 0.208 | 7.9 | kept |
+| 20 | pi | 0.15 | 20 | 0.783 | 0.203 | 19.63 | 0.195 | 8.0 | kept |
+| 21 | pi | 0.12 | 20 | 0.788 | 0.194 | 19.51 | 0.202 | 8.0 | kept |
+| 22 | tee | 0.08 | 20 | 0.795 | 0.183 | 19.19 | 0.226 | 7.9 | kept |
+| 23 | tee | 0.15 | 16 | 0.872 | 0.220 | 19.09 | 0.189 | 9.4 | kept |
+| 24 | pi | 0.15 | 16 | 0.881 | 0.218 | 19.43 | 0.162 | 9.1 | kept |
+| 25 | tee | 0.12 | 16 | 0.883 | 0.208 | 18.85 | 0.206 | 8.9 | kept |
+| 26 | pi | 0.12 | 16 | 0.894 | 0.208 | 19.15 | 0.183 | 9.1 | kept |
+| 27 | bridged_t | 0.15 | 16 | 0.896 | 0.214 | 18.52 | 0.228 | 8.9 | kept |
+| 28 | tee | 0.08 | 16 | 0.902 | 0.194 | 18.80 | 0.215 | 8.9 | kept |
+| 29 | pi | 0.08 | 16 | 0.930 | 0.236 | 18.77 | 0.217 | 9.1 | kept |
+| 30 | tee | 0.15 | 12 | 1.020 | 0.246 | 18.46 | 0.164 | 10.8 | kept |
+| 31 | tee | 0.12 | 12 | 1.032 | 0.226 | 18.34 | 0.178 | 10.8 | kept |
+| 32 | pi | 0.12 | 12 | 1.045 | 0.235 | 18.53 | 0.145 | 11.0 | kept |
+| 33 | pi | 0.15 | 12 | 1.047 | 0.244 | 18.47 | 0.151 | 11.0 | kept |
+| 34 | tee | 0.08 | 12 | 1.051 | 0.230 | 18.16 | 0.200 | 10.8 | kept |
+| 35 | bridged_t | 0.15 | 12 | 1.055 | 0.229 | 17.82 | 0.222 | 10.8 | kept |
+| 36 | bridged_t | 0.12 | 12 | 1.061 | 0.221 | 17.79 | 0.227 | 10.8 | kept |
+| 37 | pi | 0.08 | 12 | 1.067 | 0.211 | 18.36 | 0.169 | 11.1 | kept |
+| 38 | tee | 0.08 | 8 | 1.299 | 0.239 | 16.96 | 0.187 | 10.6 | kept |
+| 39 | bridged_t | 0.15 | 8 | 1.309 | 0.249 | 16.61 | 0.223 | 10.6 | kept |
+| 40 | bridged_t | 0.12 | 8 | 1.316 | 0.248 | 16.59 | 0.228 | 10.6 | kept |
+| 41 | tee | 0.15 | 28 | 0.636 | 0.186 | 19.66 | 0.230 | 9.0 | refused: capacitance 0.230 pF over its 0.230 pF share |
+| 42 | pi | 0.12 | 8 | 1.323 | 0.251 | 16.91 | 0.152 | 10.9 | refused: step error 0.251 dB over its 0.250 dB share |
+| 43 | pi | 0.25 | 24 | 0.683 | 0.253 | 20.29 | 0.184 | 9.1 | refused: step error 0.253 dB over its 0.250 dB share |
+| 44 | tee | 0.25 | 32 | 0.582 | 0.241 | 19.73 | 0.235 | 9.4 | refused: capacitance 0.235 pF over its 0.230 pF share |
+| 45 | tee | 0.12 | 8 | 1.279 | 0.255 | 17.06 | 0.158 | 10.7 | refused: step error 0.255 dB over its 0.250 dB share |
+| 46 | pi | 0.08 | 20 | 0.822 | 0.206 | 18.99 | 0.236 | 8.0 | refused: capacitance 0.236 pF over its 0.230 pF share |
+| 47 | tee | 0.25 | 40 | 0.520 | 0.237 | 19.98 | 0.239 | 9.3 | refused: capacitance 0.239 pF over its 0.230 pF share |
+| 48 | bridged_t | 0.25 | 20 | 0.786 | 0.246 | 18.81 | 0.239 | 9.7 | refused: capacitance 0.239 pF over its 0.230 pF share |
+| 49 | pi | 0.25 | 28 | 0.655 | 0.262 | 19.68 | 0.231 | 6.8 | refused: step error 0.262 dB over its 0.250 dB share, capacitance 0.231 pF over its 0.230 pF share |
+| 50 | pi | 0.08 | 32 | 0.618 | 0.177 | 19.72 | 0.242 | 7.3 | refused: capacitance 0.242 pF over its 0.230 pF share |
+| 51 | bridged_t | 0.25 | 12 | 1.036 | 0.264 | 18.05 | 0.199 | 10.8 | refused: step error 0.264 dB over its 0.250 dB share |
+| 52 | tee | 0.15 | 36 | 0.548 | 0.185 | 19.72 | 0.243 | 8.8 | refused: capacitance 0.243 pF over its 0.230 pF share |
+| 53 | bridged_t | 0.25 | 16 | 0.898 | 0.264 | 18.39 | 0.235 | 9.9 | refused: step error 0.264 dB over its 0.250 dB share, capacitance 0.235 pF over its 0.230 pF share |
+| 54 | tee | 0.08 | 32 | 0.603 | 0.150 | 19.62 | 0.244 | 7.3 | refused: capacitance 0.244 pF over its 0.230 pF share |
+| 55 | bridged_t | 0.25 | 24 | 0.705 | 0.222 | 19.05 | 0.245 | 9.6 | refused: capacitance 0.245 pF over its 0.230 pF share |
+| 56 | bridged_t | 0.12 | 16 | 0.916 | 0.207 | 18.31 | 0.245 | 8.9 | refused: capacitance 0.245 pF over its 0.230 pF share |
+| 57 | pi | 0.12 | 40 | 0.540 | 0.159 | 19.82 | 0.247 | 6.4 | refused: capacitance 0.247 pF over its 0.230 pF share |
+| 58 | tee | 0.08 | 24 | 0.727 | 0.190 | 19.13 | 0.248 | 9.0 | refused: capacitance 0.248 pF over its 0.230 pF share |
+| 59 | bridged_t | 0.08 | 8 | 1.349 | 0.256 | 16.52 | 0.249 | 10.6 | refused: step error 0.256 dB over its 0.250 dB share, capacitance 0.249 pF over its 0.230 pF share |
+| 60 | tee | 0.12 | 28 | 0.647 | 0.178 | 19.21 | 0.251 | 8.1 | refused: capacitance 0.251 pF over its 0.230 pF share |
+| 61 | pi | 0.08 | 8 | 1.372 | 0.273 | 16.66 | 0.207 | 10.9 | refused: step error 0.273 dB over its 0.250 dB share |
+| 62 | tee | 0.08 | 28 | 0.660 | 0.159 | 19.25 | 0.252 | 6.6 | refused: capacitance 0.252 pF over its 0.230 pF share |
+| 63 | pi | 0.25 | 20 | 0.818 | 0.274 | 20.00 | 0.194 | 8.0 | refused: step error 0.274 dB over its 0.250 dB share |
+| 64 | pi | 0.15 | 36 | 0.570 | 0.199 | 19.54 | 0.252 | 7.9 | refused: capacitance 0.252 pF over its 0.230 pF share |
+| 65 | bridged_t | 0.15 | 20 | 0.803 | 0.195 | 18.64 | 0.252 | 7.9 | refused: capacitance 0.252 pF over its 0.230 pF share |
+| 66 | bridged_t | 0.08 | 12 | 1.097 | 0.226 | 17.59 | 0.253 | 10.8 | refused: capacitance 0.253 pF over its 0.230 pF share |
+| 67 | tee | 0.12 | 4 | 1.740 | 0.275 | 14.86 | 0.146 | 7.7 | refused: step error 0.275 dB over its 0.250 dB share, return loss 14.86 dB under 16.00 dB |
+| 68 | tee | 0.15 | 8 | 1.280 | 0.277 | 16.97 | 0.174 | 10.6 | refused: step error 0.277 dB over its 0.250 dB share |
+| 69 | tee | 0.12 | 36 | 0.558 | 0.161 | 19.41 | 0.256 | 8.0 | refused: capacitance 0.256 pF over its 0.230 pF share |
+| 70 | tee | 0.25 | 20 | 0.755 | 0.278 | 20.00 | 0.174 | 9.7 | refused: step error 0.278 dB over its 0.250 dB share |
+| 71 | tee | 0.25 | 24 | 0.687 | 0.281 | 19.87 | 0.207 | 9.5 | refused: step error 0.281 dB over its 0.250 dB share |
+| 72 | bridged_t | 0.25 | 8 | 1.292 | 0.285 | 16.64 | 0.210 | 10.6 | refused: step error 0.285 dB over its 0.250 dB share |
+| 73 | pi | 0.25 | 16 | 0.880 | 0.286 | 19.48 | 0.157 | 9.1 | refused: step error 0.286 dB over its 0.250 dB share |
+| 74 | tee | 0.12 | 40 | 0.539 | 0.161 | 19.34 | 0.265 | 7.9 | refused: capacitance 0.265 pF over its 0.230 pF share |
+| 75 | pi | 0.08 | 36 | 0.590 | 0.165 | 19.30 | 0.265 | 7.9 | refused: capacitance 0.265 pF over its 0.230 pF share |
+| 76 | pi | 0.15 | 40 | 0.553 | 0.173 | 19.36 | 0.265 | 6.1 | refused: capacitance 0.265 pF over its 0.230 pF share |
+| 77 | bridged_t | 0.25 | 28 | 0.651 | 0.255 | 18.84 | 0.266 | 10.1 | refused: step error 0.255 dB over its 0.250 dB share, capacitance 0.266 pF over its 0.230 pF share |
+| 78 | pi | 0.25 | 12 | 1.035 | 0.290 | 18.65 | 0.126 | 11.1 | refused: step error 0.290 dB over its 0.250 dB share |
+| 79 | bridged_t | 0.25 | 32 | 0.606 | 0.237 | 19.00 | 0.267 | 10.1 | refused: capacitance 0.267 pF over its 0.230 pF share |
+| 80 | tee | 0.15 | 40 | 0.541 | 0.178 | 19.23 | 0.269 | 8.7 | refused: capacitance 0.269 pF over its 0.230 pF share |
+| 81 | tee | 0.25 | 16 | 0.862 | 0.293 | 19.31 | 0.172 | 9.8 | refused: step error 0.293 dB over its 0.250 dB share |
+| 82 | bridged_t | 0.12 | 20 | 0.823 | 0.217 | 18.37 | 0.270 | 7.9 | refused: capacitance 0.270 pF over its 0.230 pF share |
+| 83 | bridged_t | 0.12 | 4 | 1.784 | 0.294 | 14.63 | 0.224 | 7.2 | refused: step error 0.294 dB over its 0.250 dB share, return loss 14.63 dB under 16.00 dB |
+| 84 | bridged_t | 0.08 | 16 | 0.956 | 0.204 | 18.01 | 0.273 | 8.9 | refused: capacitance 0.273 pF over its 0.230 pF share |
+| 85 | pi | 0.15 | 8 | 1.374 | 0.296 | 17.05 | 0.171 | 10.9 | refused: step error 0.296 dB over its 0.250 dB share |
+| 86 | pi | 0.08 | 40 | 0.573 | 0.160 | 19.25 | 0.274 | 5.4 | refused: capacitance 0.274 pF over its 0.230 pF share |
+| 87 | bridged_t | 0.12 | 24 | 0.732 | 0.186 | 18.51 | 0.274 | 9.0 | refused: capacitance 0.274 pF over its 0.230 pF share |
+| 88 | bridged_t | 0.08 | 4 | 1.819 | 0.299 | 14.63 | 0.247 | 7.2 | refused: step error 0.299 dB over its 0.250 dB share, return loss 14.63 dB under 16.00 dB, capacitance 0.247 pF over its 0.230 pF share |
+| 89 | bridged_t | 0.15 | 32 | 0.616 | 0.173 | 18.81 | 0.277 | 8.1 | refused: capacitance 0.277 pF over its 0.230 pF share |
+| 90 | bridged_t | 0.15 | 24 | 0.736 | 0.190 | 18.47 | 0.277 | 9.0 | refused: capacitance 0.277 pF over its 0.230 pF share |
+| 91 | tee | 0.15 | 4 | 1.736 | 0.302 | 14.84 | 0.146 | 10.2 | refused: step error 0.302 dB over its 0.250 dB share, return loss 14.84 dB under 16.00 dB |
+| 92 | tee | 0.25 | 12 | 1.021 | 0.303 | 18.44 | 0.162 | 10.8 | refused: step error 0.303 dB over its 0.250 dB share |
+| 93 | bridged_t | 0.08 | 20 | 0.837 | 0.189 | 18.25 | 0.279 | 7.9 | refused: capacitance 0.279 pF over its 0.230 pF share |
+| 94 | bridged_t | 0.25 | 4 | 1.746 | 0.305 | 14.72 | 0.177 | 11.1 | refused: step error 0.305 dB over its 0.250 dB share, return loss 14.72 dB under 16.00 dB |
+| 95 | bridged_t | 0.15 | 4 | 1.784 | 0.306 | 14.62 | 0.227 | 7.7 | refused: step error 0.306 dB over its 0.250 dB share, return loss 14.62 dB under 16.00 dB |
+| 96 | bridged_t | 0.25 | 40 | 0.544 | 0.221 | 18.88 | 0.282 | 9.9 | refused: capacitance 0.282 pF over its 0.230 pF share |
+| 97 | tee | 0.08 | 4 | 1.779 | 0.307 | 14.79 | 0.203 | 7.2 | refused: step error 0.307 dB over its 0.250 dB share, return loss 14.79 dB under 16.00 dB |
+| 98 | pi | 0.12 | 4 | 1.837 | 0.308 | 14.49 | 0.136 | 8.7 | refused: step error 0.308 dB over its 0.250 dB share, return loss 14.49 dB under 16.00 dB |
+| 99 | tee | 0.08 | 36 | 0.589 | 0.152 | 18.72 | 0.288 | 7.8 | refused: capacitance 0.288 pF over its 0.230 pF share |
+| 100 | tee | 0.08 | 40 | 0.564 | 0.146 | 18.79 | 0.289 | 5.9 | refused: capacitance 0.289 pF over its 0.230 pF share |
+| 101 | bridged_t | 0.15 | 36 | 0.580 | 0.182 | 18.57 | 0.291 | 8.0 | refused: capacitance 0.291 pF over its 0.230 pF share |
+| 102 | bridged_t | 0.25 | 36 | 0.579 | 0.248 | 18.55 | 0.292 | 10.0 | refused: capacitance 0.292 pF over its 0.230 pF share |
+| 103 | pi | 0.15 | 4 | 1.827 | 0.323 | 14.50 | 0.123 | 8.2 | refused: step error 0.323 dB over its 0.250 dB share, return loss 14.50 dB under 16.00 dB |
+| 104 | bridged_t | 0.15 | 28 | 0.681 | 0.197 | 18.21 | 0.298 | 8.2 | refused: capacitance 0.298 pF over its 0.230 pF share |
+| 105 | bridged_t | 0.12 | 32 | 0.635 | 0.184 | 18.36 | 0.298 | 7.2 | refused: capacitance 0.298 pF over its 0.230 pF share |
+| 106 | bridged_t | 0.12 | 28 | 0.685 | 0.175 | 18.20 | 0.299 | 6.6 | refused: capacitance 0.299 pF over its 0.230 pF share |
+| 107 | tee | 0.25 | 8 | 1.255 | 0.326 | 17.20 | 0.133 | 11.2 | refused: step error 0.326 dB over its 0.250 dB share |
+| 108 | bridged_t | 0.15 | 40 | 0.563 | 0.167 | 18.42 | 0.303 | 8.0 | refused: capacitance 0.303 pF over its 0.230 pF share |
+| 109 | bridged_t | 0.12 | 36 | 0.594 | 0.167 | 18.31 | 0.304 | 7.8 | refused: capacitance 0.304 pF over its 0.230 pF share |
+| 110 | tee | 0.25 | 4 | 1.720 | 0.332 | 14.90 | 0.117 | 11.4 | refused: step error 0.332 dB over its 0.250 dB share, return loss 14.90 dB under 16.00 dB |
+| 111 | bridged_t | 0.08 | 32 | 0.659 | 0.171 | 18.23 | 0.309 | 7.3 | refused: capacitance 0.309 pF over its 0.230 pF share |
+| 112 | bridged_t | 0.08 | 28 | 0.705 | 0.177 | 18.03 | 0.311 | 6.6 | refused: capacitance 0.311 pF over its 0.230 pF share |
+| 113 | pi | 0.25 | 4 | 1.838 | 0.341 | 14.44 | 0.131 | 7.5 | refused: step error 0.341 dB over its 0.250 dB share, return loss 14.44 dB under 16.00 dB |
+| 114 | bridged_t | 0.08 | 24 | 0.787 | 0.210 | 17.88 | 0.315 | 9.0 | refused: capacitance 0.315 pF over its 0.230 pF share |
+| 115 | pi | 0.25 | 8 | 1.328 | 0.346 | 16.72 | 0.175 | 10.9 | refused: step error 0.346 dB over its 0.250 dB share |
+| 116 | bridged_t | 0.12 | 40 | 0.591 | 0.170 | 17.92 | 0.327 | 5.6 | refused: capacitance 0.327 pF over its 0.230 pF share |
+| 117 | bridged_t | 0.08 | 40 | 0.604 | 0.160 | 17.83 | 0.333 | 5.5 | refused: capacitance 0.333 pF over its 0.230 pF share |
+| 118 | bridged_t | 0.08 | 36 | 0.639 | 0.183 | 17.69 | 0.338 | 7.8 | refused: capacitance 0.338 pF over its 0.230 pF share |
+| 119 | pi | 0.08 | 4 | 1.929 | 0.379 | 14.30 | 0.242 | 7.5 | refused: step error 0.379 dB over its 0.250 dB share, return loss 14.30 dB under 16.00 dB, capacitance 0.242 pF over its 0.230 pF share |
+
+### 8 dB (step error share 0.30 dB, capacitance share 0.326 pF)
+
+| Index | Pad | K_SW | Series fingers | Bypass loss (dB) | Step error (dB) | Return loss (dB) | Capacitance (pF) | Settling (ns) | Verdict |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 0 | pi | 0.12 | 40 | 0.580 | 0.267 | 19.36 | 0.261 | 11.1 | kept |
+| 1 | tee | 0.12 | 40 | 0.594 | 0.290 | 18.66 | 0.291 | 7.6 | kept |
+| 2 | pi | 0.12 | 36 | 0.607 | 0.268 | 19.28 | 0.256 | 11.1 | kept |
+| 3 | tee | 0.12 | 36 | 0.614 | 0.292 | 18.83 | 0.278 | 8.6 | kept |
+| 4 | pi | 0.12 | 32 | 0.658 | 0.262 | 19.36 | 0.246 | 10.0 | kept |
+| 5 | tee | 0.12 | 32 | 0.663 | 0.289 | 18.80 | 0.273 | 8.0 | kept |
+| 6 | pi | 0.08 | 32 | 0.678 | 0.254 | 19.04 | 0.263 | 8.2 | kept |
+| 7 | tee | 0.08 | 32 | 0.713 | 0.258 | 18.07 | 0.313 | 8.0 | kept |
+| 8 | pi | 0.15 | 28 | 0.714 | 0.293 | 19.35 | 0.234 | 10.7 | kept |
+| 9 | pi | 0.12 | 28 | 0.715 | 0.277 | 19.42 | 0.231 | 10.0 | kept |
+| 10 | pi | 0.08 | 28 | 0.737 | 0.252 | 19.08 | 0.250 | 7.9 | kept |
+| 11 | tee | 0.08 | 28 | 0.767 | 0.285 | 18.21 | 0.300 | 7.4 | kept |
+| 12 | pi | 0.15 | 24 | 0.774 | 0.294 | 19.56 | 0.200 | 10.7 | kept |
+| 13 | tee | 0.12 | 24 | 0.781 | 0.294 | 19.04 | 0.236 | 10.0 | kept |
+| 14 | pi | 0.12 | 24 | 0.787 | 0.267 | 19.26 | 0.218 | 10.3 | kept |
+| 15 | pi | 0.08 | 24 | 0.809 | 0.235 | 18.96 | 0.238 | 10.3 | kept |
+| 16 | tee | 0.08 | 24 | 0.838 | 0.279 | 18.27 | 0.286 | 10.0 | kept |
+| 17 | pi | 0.12 | 20 | 0.891 | 0.284 | 18.88 | 0.206 | 10.1 | kept |
+| 18 | pi | 0.08 | 20 | 0.946 | 0.279 | 18.26 | 0.257 | 9.1 | kept |
+| 19 | pi | 0.08 | 16 | 1.069 | 0.290 | 17.92 | 0.224 | 10.5 | kept |
+| 20 | tee | 0.08 | 16 | 1.078 | 0.295 | 17.47 | 0.279 | 10.1 | kept |
+| 21 | tee | 0.12 | 28 | 0.718 | 0.300 | 19.01 | 0.255 | 7.9 | refused: step error 0.300 dB over its 0.300 dB share |
+| 22 | tee | 0.08 | 20 | 0.962 | 0.285 | 17.15 | 0.329 | 8.9 | refused: capacitance 0.329 pF over its 0.326 pF share |
+| 23 | pi | 0.12 | 16 | 1.033 | 0.303 | 18.30 | 0.185 | 10.5 | refused: step error 0.303 dB over its 0.300 dB share |
+| 24 | pi | 0.08 | 36 | 0.676 | 0.230 | 17.77 | 0.329 | 8.8 | refused: capacitance 0.329 pF over its 0.326 pF share |
+| 25 | pi | 0.15 | 40 | 0.566 | 0.308 | 19.83 | 0.241 | 11.5 | refused: step error 0.308 dB over its 0.300 dB share |
+| 26 | pi | 0.15 | 36 | 0.593 | 0.309 | 19.72 | 0.237 | 11.5 | refused: step error 0.309 dB over its 0.300 dB share |
+| 27 | pi | 0.08 | 12 | 1.298 | 0.310 | 16.77 | 0.225 | 13.0 | refused: step error 0.310 dB over its 0.300 dB share |
+| 28 | tee | 0.15 | 36 | 0.602 | 0.312 | 19.06 | 0.266 | 10.2 | refused: step error 0.312 dB over its 0.300 dB share |
+| 29 | bridged_t | 0.12 | 24 | 0.878 | 0.311 | 17.28 | 0.340 | 10.1 | refused: step error 0.311 dB over its 0.300 dB share, capacitance 0.340 pF over its 0.326 pF share |
+| 30 | pi | 0.15 | 20 | 0.887 | 0.319 | 18.89 | 0.205 | 10.8 | refused: step error 0.319 dB over its 0.300 dB share |
+| 31 | tee | 0.15 | 32 | 0.649 | 0.319 | 19.08 | 0.259 | 10.3 | refused: step error 0.319 dB over its 0.300 dB share |
+| 32 | tee | 0.15 | 40 | 0.584 | 0.319 | 18.80 | 0.284 | 10.2 | refused: step error 0.319 dB over its 0.300 dB share |
+| 33 | pi | 0.08 | 40 | 0.657 | 0.228 | 17.43 | 0.350 | 7.7 | refused: capacitance 0.350 pF over its 0.326 pF share |
+| 34 | bridged_t | 0.15 | 32 | 0.723 | 0.299 | 17.23 | 0.351 | 8.5 | refused: capacitance 0.351 pF over its 0.326 pF share |
+| 35 | pi | 0.15 | 32 | 0.666 | 0.324 | 19.04 | 0.260 | 11.5 | refused: step error 0.324 dB over its 0.300 dB share |
+| 36 | tee | 0.08 | 36 | 0.698 | 0.276 | 17.36 | 0.354 | 8.6 | refused: capacitance 0.354 pF over its 0.326 pF share |
+| 37 | bridged_t | 0.15 | 20 | 0.943 | 0.326 | 17.16 | 0.323 | 8.9 | refused: step error 0.326 dB over its 0.300 dB share |
+| 38 | bridged_t | 0.15 | 28 | 0.796 | 0.313 | 17.09 | 0.355 | 8.6 | refused: step error 0.313 dB over its 0.300 dB share, capacitance 0.355 pF over its 0.326 pF share |
+| 39 | tee | 0.08 | 40 | 0.667 | 0.263 | 17.36 | 0.357 | 4.7 | refused: capacitance 0.357 pF over its 0.326 pF share |
+| 40 | bridged_t | 0.12 | 16 | 1.119 | 0.330 | 16.82 | 0.328 | 10.1 | refused: step error 0.330 dB over its 0.300 dB share, capacitance 0.328 pF over its 0.326 pF share |
+| 41 | bridged_t | 0.15 | 16 | 1.074 | 0.333 | 17.13 | 0.296 | 10.1 | refused: step error 0.333 dB over its 0.300 dB share |
+| 42 | tee | 0.12 | 16 | 1.025 | 0.336 | 17.89 | 0.237 | 10.1 | refused: step error 0.336 dB over its 0.300 dB share |
+| 43 | bridged_t | 0.12 | 28 | 0.818 | 0.297 | 16.92 | 0.367 | 7.4 | refused: capacitance 0.367 pF over its 0.326 pF share |
+| 44 | bridged_t | 0.15 | 40 | 0.656 | 0.301 | 17.01 | 0.370 | 8.5 | refused: step error 0.301 dB over its 0.300 dB share, capacitance 0.370 pF over its 0.326 pF share |
+| 45 | bridged_t | 0.15 | 24 | 0.835 | 0.342 | 17.73 | 0.308 | 10.0 | refused: step error 0.342 dB over its 0.300 dB share |
+| 46 | bridged_t | 0.12 | 20 | 0.980 | 0.344 | 17.01 | 0.340 | 8.9 | refused: step error 0.344 dB over its 0.300 dB share, capacitance 0.340 pF over its 0.326 pF share |
+| 47 | tee | 0.15 | 28 | 0.708 | 0.345 | 19.08 | 0.250 | 10.3 | refused: step error 0.345 dB over its 0.300 dB share |
+| 48 | tee | 0.15 | 24 | 0.779 | 0.346 | 18.89 | 0.242 | 10.3 | refused: step error 0.346 dB over its 0.300 dB share |
+| 49 | bridged_t | 0.12 | 36 | 0.703 | 0.285 | 16.85 | 0.377 | 9.4 | refused: capacitance 0.377 pF over its 0.326 pF share |
+| 50 | bridged_t | 0.15 | 36 | 0.677 | 0.348 | 17.12 | 0.360 | 8.6 | refused: step error 0.348 dB over its 0.300 dB share, capacitance 0.360 pF over its 0.326 pF share |
+| 51 | bridged_t | 0.12 | 32 | 0.764 | 0.279 | 16.77 | 0.380 | 8.0 | refused: capacitance 0.380 pF over its 0.326 pF share |
+| 52 | tee | 0.15 | 20 | 0.880 | 0.352 | 18.28 | 0.249 | 10.7 | refused: step error 0.352 dB over its 0.300 dB share |
+| 53 | pi | 0.15 | 16 | 1.040 | 0.358 | 18.04 | 0.205 | 10.8 | refused: step error 0.358 dB over its 0.300 dB share |
+| 54 | tee | 0.08 | 12 | 1.288 | 0.359 | 16.66 | 0.277 | 12.4 | refused: step error 0.359 dB over its 0.300 dB share |
+| 55 | bridged_t | 0.25 | 36 | 0.633 | 0.360 | 17.83 | 0.321 | 12.5 | refused: step error 0.360 dB over its 0.300 dB share |
+| 56 | tee | 0.15 | 16 | 1.004 | 0.363 | 18.14 | 0.213 | 10.8 | refused: step error 0.363 dB over its 0.300 dB share |
+| 57 | tee | 0.12 | 12 | 1.222 | 0.363 | 17.19 | 0.207 | 12.5 | refused: step error 0.363 dB over its 0.300 dB share |
+| 58 | bridged_t | 0.25 | 28 | 0.736 | 0.364 | 17.84 | 0.308 | 9.8 | refused: step error 0.364 dB over its 0.300 dB share |
+| 59 | tee | 0.12 | 20 | 0.896 | 0.366 | 18.16 | 0.259 | 8.9 | refused: step error 0.366 dB over its 0.300 dB share |
+| 60 | tee | 0.08 | 8 | 1.623 | 0.366 | 15.48 | 0.250 | 12.4 | refused: step error 0.366 dB over its 0.300 dB share, return loss 15.48 dB under 16.00 dB |
+| 61 | bridged_t | 0.25 | 32 | 0.699 | 0.367 | 17.50 | 0.334 | 9.7 | refused: step error 0.367 dB over its 0.300 dB share, capacitance 0.334 pF over its 0.326 pF share |
+| 62 | bridged_t | 0.08 | 16 | 1.223 | 0.367 | 16.25 | 0.389 | 10.2 | refused: step error 0.367 dB over its 0.300 dB share, capacitance 0.389 pF over its 0.326 pF share |
+| 63 | bridged_t | 0.12 | 40 | 0.694 | 0.321 | 16.49 | 0.400 | 9.3 | refused: step error 0.321 dB over its 0.300 dB share, capacitance 0.400 pF over its 0.326 pF share |
+| 64 | tee | 0.12 | 8 | 1.563 | 0.368 | 15.61 | 0.200 | 12.4 | refused: step error 0.368 dB over its 0.300 dB share, return loss 15.61 dB under 16.00 dB |
+| 65 | bridged_t | 0.25 | 40 | 0.625 | 0.371 | 17.39 | 0.348 | 12.5 | refused: step error 0.371 dB over its 0.300 dB share, capacitance 0.348 pF over its 0.326 pF share |
+| 66 | pi | 0.08 | 8 | 1.688 | 0.371 | 15.11 | 0.207 | 13.1 | refused: step error 0.371 dB over its 0.300 dB share, return loss 15.11 dB under 16.00 dB |
+| 67 | tee | 0.15 | 12 | 1.207 | 0.374 | 17.28 | 0.193 | 12.5 | refused: step error 0.374 dB over its 0.300 dB share |
+| 68 | pi | 0.15 | 12 | 1.263 | 0.374 | 16.92 | 0.195 | 13.0 | refused: step error 0.374 dB over its 0.300 dB share |
+| 69 | bridged_t | 0.08 | 24 | 0.990 | 0.300 | 16.39 | 0.409 | 10.1 | refused: step error 0.300 dB over its 0.300 dB share, capacitance 0.409 pF over its 0.326 pF share |
+| 70 | bridged_t | 0.12 | 12 | 1.320 | 0.382 | 16.15 | 0.324 | 12.4 | refused: step error 0.382 dB over its 0.300 dB share |
+| 71 | bridged_t | 0.15 | 8 | 1.619 | 0.384 | 15.25 | 0.273 | 12.4 | refused: step error 0.384 dB over its 0.300 dB share, return loss 15.25 dB under 16.00 dB |
+| 72 | bridged_t | 0.15 | 12 | 1.277 | 0.385 | 16.36 | 0.294 | 12.4 | refused: step error 0.385 dB over its 0.300 dB share |
+| 73 | bridged_t | 0.25 | 16 | 1.031 | 0.391 | 17.53 | 0.259 | 10.3 | refused: step error 0.391 dB over its 0.300 dB share |
+| 74 | bridged_t | 0.12 | 8 | 1.663 | 0.395 | 15.15 | 0.303 | 12.4 | refused: step error 0.395 dB over its 0.300 dB share, return loss 15.15 dB under 16.00 dB |
+| 75 | tee | 0.15 | 8 | 1.563 | 0.399 | 15.54 | 0.208 | 12.4 | refused: step error 0.399 dB over its 0.300 dB share, return loss 15.54 dB under 16.00 dB |
+| 76 | bridged_t | 0.08 | 12 | 1.440 | 0.400 | 15.79 | 0.386 | 12.5 | refused: step error 0.400 dB over its 0.300 dB share, return loss 15.79 dB under 16.00 dB, capacitance 0.386 pF over its 0.326 pF share |
+| 77 | bridged_t | 0.08 | 32 | 0.859 | 0.309 | 15.93 | 0.437 | 8.0 | refused: step error 0.309 dB over its 0.300 dB share, return loss 15.93 dB under 16.00 dB, capacitance 0.437 pF over its 0.326 pF share |
+| 78 | bridged_t | 0.08 | 36 | 0.814 | 0.282 | 15.82 | 0.444 | 8.6 | refused: return loss 15.82 dB under 16.00 dB, capacitance 0.444 pF over its 0.326 pF share |
+| 79 | bridged_t | 0.08 | 28 | 0.936 | 0.340 | 15.82 | 0.444 | 7.4 | refused: step error 0.340 dB over its 0.300 dB share, return loss 15.82 dB under 16.00 dB, capacitance 0.444 pF over its 0.326 pF share |
+| 80 | tee | 0.25 | 36 | 0.580 | 0.411 | 19.70 | 0.238 | 12.8 | refused: step error 0.411 dB over its 0.300 dB share |
+| 81 | pi | 0.12 | 12 | 1.272 | 0.412 | 16.78 | 0.213 | 13.0 | refused: step error 0.412 dB over its 0.300 dB share |
+| 82 | tee | 0.25 | 40 | 0.575 | 0.414 | 18.87 | 0.280 | 12.8 | refused: step error 0.414 dB over its 0.300 dB share |
+| 83 | bridged_t | 0.25 | 12 | 1.232 | 0.416 | 16.75 | 0.246 | 12.4 | refused: step error 0.416 dB over its 0.300 dB share |
+| 84 | bridged_t | 0.08 | 20 | 1.106 | 0.418 | 15.97 | 0.426 | 8.9 | refused: step error 0.418 dB over its 0.300 dB share, return loss 15.97 dB under 16.00 dB, capacitance 0.426 pF over its 0.326 pF share |
+| 85 | bridged_t | 0.25 | 20 | 0.900 | 0.421 | 17.80 | 0.278 | 9.9 | refused: step error 0.421 dB over its 0.300 dB share |
+| 86 | bridged_t | 0.08 | 40 | 0.794 | 0.342 | 15.59 | 0.459 | 5.5 | refused: step error 0.342 dB over its 0.300 dB share, return loss 15.59 dB under 16.00 dB, capacitance 0.459 pF over its 0.326 pF share |
+| 87 | bridged_t | 0.25 | 24 | 0.801 | 0.424 | 17.86 | 0.295 | 10.0 | refused: step error 0.424 dB over its 0.300 dB share |
+| 88 | pi | 0.25 | 32 | 0.631 | 0.425 | 20.09 | 0.211 | 10.4 | refused: step error 0.425 dB over its 0.300 dB share |
+| 89 | pi | 0.25 | 28 | 0.690 | 0.426 | 20.04 | 0.199 | 10.4 | refused: step error 0.426 dB over its 0.300 dB share |
+| 90 | tee | 0.25 | 28 | 0.681 | 0.433 | 19.88 | 0.210 | 12.9 | refused: step error 0.433 dB over its 0.300 dB share |
+| 91 | bridged_t | 0.25 | 8 | 1.582 | 0.435 | 15.33 | 0.244 | 12.4 | refused: step error 0.435 dB over its 0.300 dB share, return loss 15.33 dB under 16.00 dB |
+| 92 | pi | 0.25 | 36 | 0.599 | 0.435 | 19.38 | 0.250 | 10.4 | refused: step error 0.435 dB over its 0.300 dB share |
+| 93 | pi | 0.25 | 40 | 0.559 | 0.436 | 19.97 | 0.235 | 10.3 | refused: step error 0.436 dB over its 0.300 dB share |
+| 94 | pi | 0.25 | 24 | 0.768 | 0.450 | 19.54 | 0.199 | 10.4 | refused: step error 0.450 dB over its 0.300 dB share |
+| 95 | pi | 0.15 | 8 | 1.661 | 0.458 | 15.12 | 0.186 | 13.1 | refused: step error 0.458 dB over its 0.300 dB share, return loss 15.12 dB under 16.00 dB |
+| 96 | tee | 0.25 | 32 | 0.625 | 0.459 | 19.88 | 0.223 | 12.9 | refused: step error 0.459 dB over its 0.300 dB share |
+| 97 | bridged_t | 0.15 | 4 | 2.327 | 0.460 | 12.88 | 0.286 | 8.5 | refused: step error 0.460 dB over its 0.300 dB share, return loss 12.88 dB under 16.00 dB |
+| 98 | pi | 0.25 | 20 | 0.888 | 0.462 | 18.66 | 0.216 | 10.5 | refused: step error 0.462 dB over its 0.300 dB share |
+| 99 | tee | 0.25 | 24 | 0.746 | 0.463 | 19.78 | 0.193 | 13.0 | refused: step error 0.463 dB over its 0.300 dB share |
+| 100 | bridged_t | 0.12 | 4 | 2.380 | 0.466 | 12.87 | 0.320 | 8.5 | refused: step error 0.466 dB over its 0.300 dB share, return loss 12.87 dB under 16.00 dB |
+| 101 | tee | 0.25 | 20 | 0.856 | 0.475 | 18.83 | 0.213 | 13.0 | refused: step error 0.475 dB over its 0.300 dB share |
+| 102 | pi | 0.12 | 4 | 2.511 | 0.477 | 12.13 | 0.156 | 11.9 | refused: step error 0.477 dB over its 0.300 dB share, return loss 12.13 dB under 16.00 dB |
+| 103 | tee | 0.12 | 4 | 2.254 | 0.478 | 12.99 | 0.208 | 10.0 | refused: step error 0.478 dB over its 0.300 dB share, return loss 12.99 dB under 16.00 dB |
+| 104 | tee | 0.08 | 4 | 2.322 | 0.478 | 13.01 | 0.259 | 8.5 | refused: step error 0.478 dB over its 0.300 dB share, return loss 13.01 dB under 16.00 dB |
+| 105 | pi | 0.12 | 8 | 1.649 | 0.478 | 15.17 | 0.181 | 13.1 | refused: step error 0.478 dB over its 0.300 dB share, return loss 15.17 dB under 16.00 dB |
+| 106 | tee | 0.25 | 16 | 0.983 | 0.478 | 18.50 | 0.181 | 13.2 | refused: step error 0.478 dB over its 0.300 dB share |
+| 107 | pi | 0.25 | 16 | 1.030 | 0.484 | 17.99 | 0.203 | 10.6 | refused: step error 0.484 dB over its 0.300 dB share |
+| 108 | tee | 0.25 | 12 | 1.197 | 0.488 | 17.28 | 0.187 | 14.0 | refused: step error 0.488 dB over its 0.300 dB share |
+| 109 | bridged_t | 0.25 | 4 | 2.262 | 0.489 | 12.89 | 0.237 | 12.7 | refused: step error 0.489 dB over its 0.300 dB share, return loss 12.89 dB under 16.00 dB |
+| 110 | pi | 0.25 | 8 | 1.646 | 0.502 | 15.13 | 0.175 | 13.1 | refused: step error 0.502 dB over its 0.300 dB share, return loss 15.13 dB under 16.00 dB |
+| 111 | pi | 0.08 | 4 | 2.575 | 0.517 | 12.09 | 0.237 | 9.6 | refused: step error 0.517 dB over its 0.300 dB share, return loss 12.09 dB under 16.00 dB |
+| 112 | tee | 0.15 | 4 | 2.256 | 0.519 | 12.96 | 0.218 | 8.8 | refused: step error 0.519 dB over its 0.300 dB share, return loss 12.96 dB under 16.00 dB |
+| 113 | pi | 0.15 | 4 | 2.505 | 0.521 | 12.12 | 0.152 | 12.6 | refused: step error 0.521 dB over its 0.300 dB share, return loss 12.12 dB under 16.00 dB |
+| 114 | tee | 0.25 | 8 | 1.523 | 0.526 | 15.75 | 0.152 | 14.4 | refused: step error 0.526 dB over its 0.300 dB share, return loss 15.75 dB under 16.00 dB |
+| 115 | tee | 0.25 | 4 | 2.211 | 0.550 | 13.02 | 0.140 | 13.0 | refused: step error 0.550 dB over its 0.300 dB share, return loss 13.02 dB under 16.00 dB |
+| 116 | pi | 0.25 | 12 | 1.250 | 0.601 | 17.18 | 0.156 | 13.0 | refused: step error 0.601 dB over its 0.300 dB share |
+| 117 | pi | 0.25 | 4 | 2.508 | 0.613 | 12.10 | 0.155 | 12.5 | refused: step error 0.613 dB over its 0.300 dB share, return loss 12.10 dB under 16.00 dB |
 | 118 | bridged_t | 0.08 | 4 |  | | | |  | refused: bit 8: a shunt switch of 1.98 ohm needs more than the 64 swept fingers |
 | 119 | bridged_t | 0.08 | 8 |  | | | |  | refused: bit 8: a shunt switch of 2.17 ohm needs more than the 64 swept fingers |
 
-### 16 dB (step error share 0.35 dB, capacitance share 0.350 pF)
+### 16 dB (step error share 0.35 dB, capacitance share 0.422 pF)
 
 | Index | Pad | K_SW | Series fingers | Bypass loss (dB) | Step error (dB) | Return loss (dB) | Capacitance (pF) | Settling (ns) | Verdict |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | pi | 0.08 | 28 | 0.783 | 0.383 | 17.31 | 0.344 | 7.6 | refused: step error 0.383 dB over its 0.350 dB share |
-| 1 | pi | 0.08 | 40 | 0.660 | 0.388 | 16.69 | 0.388 | 7.5 | refused: step error 0.388 dB over its 0.350 dB share |
-| 2 | pi | 0.08 | 24 | 0.855 | 0.400 | 17.42 | 0.328 | 10.3 | refused: step error 0.400 dB over its 0.350 dB share |
-| 3 | pi | 0.08 | 36 | 0.681 | 0.408 | 16.88 | 0.375 | 8.5 | refused: step error 0.408 dB over its 0.350 dB share |
-| 4 | pi | 0.08 | 32 | 0.723 | 0.427 | 17.15 | 0.358 | 8.0 | refused: step error 0.427 dB over its 0.350 dB share |
-| 5 | pi | 0.08 | 20 | 0.966 | 0.442 | 17.31 | 0.317 | 9.2 | refused: step error 0.442 dB over its 0.350 dB share |
-| 6 | pi | 0.12 | 28 | 0.720 | 0.447 | 18.64 | 0.274 | 11.8 | refused: step error 0.447 dB over its 0.350 dB share |
-| 7 | pi | 0.12 | 24 | 0.801 | 0.449 | 18.44 | 0.270 | 12.3 | refused: step error 0.449 dB over its 0.350 dB share |
-| 8 | pi | 0.12 | 40 | 0.591 | 0.453 | 18.14 | 0.315 | 11.8 | refused: step error 0.453 dB over its 0.350 dB share |
-| 9 | pi | 0.08 | 16 | 1.124 | 0.460 | 16.97 | 0.300 | 10.8 | refused: step error 0.460 dB over its 0.350 dB share |
-| 10 | pi | 0.15 | 32 | 0.643 | 0.481 | 19.03 | 0.265 | 13.3 | refused: step error 0.481 dB over its 0.350 dB share |
-| 11 | pi | 0.12 | 36 | 0.612 | 0.489 | 18.33 | 0.302 | 11.8 | refused: step error 0.489 dB over its 0.350 dB share |
-| 12 | pi | 0.15 | 28 | 0.737 | 0.498 | 18.10 | 0.301 | 13.3 | refused: step error 0.498 dB over its 0.350 dB share |
-| 13 | pi | 0.15 | 24 | 0.802 | 0.503 | 18.19 | 0.281 | 13.3 | refused: step error 0.503 dB over its 0.350 dB share |
-| 14 | pi | 0.08 | 12 | 1.386 | 0.505 | 16.07 | 0.287 | 13.6 | refused: step error 0.505 dB over its 0.350 dB share |
-| 15 | pi | 0.12 | 16 | 1.079 | 0.508 | 17.46 | 0.254 | 12.4 | refused: step error 0.508 dB over its 0.350 dB share |
-| 16 | pi | 0.12 | 32 | 0.659 | 0.509 | 18.50 | 0.289 | 11.8 | refused: step error 0.509 dB over its 0.350 dB share |
-| 17 | pi | 0.15 | 36 | 0.596 | 0.510 | 18.86 | 0.278 | 13.3 | refused: step error 0.510 dB over its 0.350 dB share |
-| 18 | pi | 0.12 | 20 | 0.912 | 0.515 | 18.23 | 0.257 | 12.3 | refused: step error 0.515 dB over its 0.350 dB share |
-| 19 | pi | 0.12 | 12 | 1.339 | 0.521 | 16.32 | 0.244 | 13.6 | refused: step error 0.521 dB over its 0.350 dB share |
-| 20 | pi | 0.15 | 40 | 0.574 | 0.523 | 18.67 | 0.292 | 13.2 | refused: step error 0.523 dB over its 0.350 dB share |
-| 21 | pi | 0.08 | 8 | 1.861 | 0.533 | 14.31 | 0.274 | 14.2 | refused: step error 0.533 dB over its 0.350 dB share, return loss 14.31 dB under 16.00 dB |
-| 22 | pi | 0.15 | 20 | 0.898 | 0.535 | 18.51 | 0.237 | 13.4 | refused: step error 0.535 dB over its 0.350 dB share |
-| 23 | pi | 0.15 | 16 | 1.063 | 0.536 | 17.66 | 0.235 | 13.4 | refused: step error 0.536 dB over its 0.350 dB share |
-| 24 | pi | 0.15 | 12 | 1.317 | 0.572 | 16.56 | 0.211 | 13.6 | refused: step error 0.572 dB over its 0.350 dB share |
-| 25 | pi | 0.12 | 8 | 1.805 | 0.594 | 14.49 | 0.209 | 14.2 | refused: step error 0.594 dB over its 0.350 dB share, return loss 14.49 dB under 16.00 dB |
-| 26 | pi | 0.08 | 4 | 3.056 | 0.653 | 10.85 | 0.298 | 10.4 | refused: step error 0.653 dB over its 0.350 dB share, return loss 10.85 dB under 16.00 dB |
-| 27 | tee | 0.15 | 28 | 0.834 | 0.684 | 15.97 | 0.425 | 11.5 | refused: step error 0.684 dB over its 0.350 dB share, return loss 15.97 dB under 16.00 dB, capacitance 0.425 pF over its 0.422 pF share |
-| 28 | tee | 0.15 | 40 | 0.681 | 0.688 | 16.33 | 0.411 | 11.2 | refused: step error 0.688 dB over its 0.350 dB share |
-| 29 | tee | 0.15 | 32 | 0.776 | 0.692 | 15.85 | 0.434 | 11.3 | refused: step error 0.692 dB over its 0.350 dB share, return loss 15.85 dB under 16.00 dB, capacitance 0.434 pF over its 0.422 pF share |
-| 30 | pi | 0.15 | 8 | 1.791 | 0.693 | 14.52 | 0.197 | 14.2 | refused: step error 0.693 dB over its 0.350 dB share, return loss 14.52 dB under 16.00 dB |
-| 31 | tee | 0.15 | 24 | 0.908 | 0.701 | 16.00 | 0.419 | 11.7 | refused: step error 0.701 dB over its 0.350 dB share |
-| 32 | pi | 0.25 | 32 | 0.621 | 0.709 | 19.86 | 0.229 | 15.7 | refused: step error 0.709 dB over its 0.350 dB share |
-| 33 | pi | 0.25 | 40 | 0.564 | 0.713 | 18.90 | 0.281 | 15.6 | refused: step error 0.713 dB over its 0.350 dB share |
-| 34 | tee | 0.15 | 20 | 0.995 | 0.715 | 16.29 | 0.393 | 11.7 | refused: step error 0.715 dB over its 0.350 dB share |
-| 35 | pi | 0.25 | 28 | 0.683 | 0.716 | 19.87 | 0.216 | 15.7 | refused: step error 0.716 dB over its 0.350 dB share |
-| 36 | tee | 0.15 | 16 | 1.134 | 0.716 | 16.19 | 0.381 | 11.9 | refused: step error 0.716 dB over its 0.350 dB share |
-| 37 | pi | 0.25 | 24 | 0.756 | 0.719 | 19.93 | 0.192 | 15.7 | refused: step error 0.719 dB over its 0.350 dB share |
-| 38 | pi | 0.25 | 36 | 0.599 | 0.732 | 18.54 | 0.290 | 15.7 | refused: step error 0.732 dB over its 0.350 dB share |
-| 39 | pi | 0.25 | 20 | 0.887 | 0.744 | 18.60 | 0.227 | 15.8 | refused: step error 0.744 dB over its 0.350 dB share |
-| 40 | pi | 0.25 | 12 | 1.295 | 0.745 | 16.90 | 0.162 | 14.7 | refused: step error 0.745 dB over its 0.350 dB share |
-| 41 | tee | 0.15 | 36 | 0.750 | 0.746 | 15.34 | 0.464 | 11.3 | refused: step error 0.746 dB over its 0.350 dB share, return loss 15.34 dB under 16.00 dB, capacitance 0.464 pF over its 0.422 pF share |
-| 42 | pi | 0.25 | 16 | 1.036 | 0.754 | 18.31 | 0.177 | 14.6 | refused: step error 0.754 dB over its 0.350 dB share |
-| 43 | pi | 0.12 | 4 | 2.986 | 0.785 | 10.88 | 0.207 | 10.4 | refused: step error 0.785 dB over its 0.350 dB share, return loss 10.88 dB under 16.00 dB |
-| 44 | pi | 0.25 | 8 | 1.770 | 0.819 | 14.64 | 0.154 | 14.8 | refused: step error 0.819 dB over its 0.350 dB share, return loss 14.64 dB under 16.00 dB |
-| 45 | pi | 0.15 | 4 | 2.980 | 0.832 | 10.85 | 0.213 | 11.5 | refused: step error 0.832 dB over its 0.350 dB share, return loss 10.85 dB under 16.00 dB |
-| 46 | tee | 0.25 | 28 | 0.744 | 0.834 | 17.22 | 0.349 | 16.3 | refused: step error 0.834 dB over its 0.350 dB share |
-| 47 | tee | 0.25 | 36 | 0.648 | 0.836 | 16.83 | 0.375 | 16.2 | refused: step error 0.836 dB over its 0.350 dB share |
-| 48 | tee | 0.25 | 24 | 0.812 | 0.844 | 17.26 | 0.338 | 16.7 | refused: step error 0.844 dB over its 0.350 dB share |
-| 49 | tee | 0.25 | 32 | 0.692 | 0.845 | 17.00 | 0.364 | 16.2 | refused: step error 0.845 dB over its 0.350 dB share |
-| 50 | tee | 0.25 | 20 | 0.903 | 0.845 | 17.45 | 0.314 | 16.7 | refused: step error 0.845 dB over its 0.350 dB share, settling 16.7 ns over 16.7 ns |
-| 51 | tee | 0.25 | 40 | 0.640 | 0.858 | 16.36 | 0.402 | 16.2 | refused: step error 0.858 dB over its 0.350 dB share |
-| 52 | tee | 0.25 | 12 | 1.260 | 0.882 | 16.51 | 0.286 | 12.8 | refused: step error 0.882 dB over its 0.350 dB share |
-| 53 | tee | 0.25 | 16 | 1.041 | 0.893 | 17.15 | 0.303 | 16.8 | refused: step error 0.893 dB over its 0.350 dB share, settling 16.8 ns over 16.7 ns |
-| 54 | pi | 0.25 | 4 | 2.955 | 0.960 | 10.88 | 0.178 | 15.1 | refused: step error 0.960 dB over its 0.350 dB share, return loss 10.88 dB under 16.00 dB |
-| 55 | tee | 0.25 | 8 | 1.626 | 0.965 | 15.18 | 0.268 | 13.0 | refused: step error 0.965 dB over its 0.350 dB share, return loss 15.18 dB under 16.00 dB |
-| 56 | tee | 0.25 | 4 | 2.483 | 1.007 | 12.39 | 0.300 | 10.0 | refused: step error 1.007 dB over its 0.350 dB share, return loss 12.39 dB under 16.00 dB |
+| 0 | pi | 0.08 | 28 | 0.846 | 0.383 | 17.14 | 0.344 | 8.1 | refused: step error 0.383 dB over its 0.350 dB share |
+| 1 | pi | 0.08 | 40 | 0.708 | 0.388 | 16.65 | 0.388 | 8.0 | refused: step error 0.388 dB over its 0.350 dB share |
+| 2 | pi | 0.08 | 24 | 0.926 | 0.400 | 17.18 | 0.328 | 11.1 | refused: step error 0.400 dB over its 0.350 dB share |
+| 3 | pi | 0.08 | 36 | 0.735 | 0.408 | 16.81 | 0.375 | 9.3 | refused: step error 0.408 dB over its 0.350 dB share |
+| 4 | pi | 0.08 | 32 | 0.781 | 0.427 | 17.04 | 0.358 | 8.7 | refused: step error 0.427 dB over its 0.350 dB share |
+| 5 | pi | 0.08 | 20 | 1.047 | 0.442 | 16.96 | 0.317 | 9.9 | refused: step error 0.442 dB over its 0.350 dB share |
+| 6 | pi | 0.12 | 28 | 0.776 | 0.447 | 18.33 | 0.274 | 12.5 | refused: step error 0.447 dB over its 0.350 dB share |
+| 7 | pi | 0.12 | 24 | 0.865 | 0.449 | 18.05 | 0.270 | 13.0 | refused: step error 0.449 dB over its 0.350 dB share |
+| 8 | pi | 0.12 | 40 | 0.632 | 0.453 | 18.01 | 0.315 | 12.5 | refused: step error 0.453 dB over its 0.350 dB share |
+| 9 | pi | 0.08 | 16 | 1.221 | 0.460 | 16.52 | 0.300 | 11.4 | refused: step error 0.460 dB over its 0.350 dB share |
+| 10 | pi | 0.15 | 32 | 0.692 | 0.481 | 18.75 | 0.265 | 13.9 | refused: step error 0.481 dB over its 0.350 dB share |
+| 11 | pi | 0.12 | 36 | 0.659 | 0.489 | 18.16 | 0.302 | 12.5 | refused: step error 0.489 dB over its 0.350 dB share |
+| 12 | pi | 0.15 | 28 | 0.795 | 0.498 | 17.85 | 0.301 | 14.0 | refused: step error 0.498 dB over its 0.350 dB share |
+| 13 | pi | 0.15 | 24 | 0.867 | 0.503 | 17.82 | 0.281 | 14.0 | refused: step error 0.503 dB over its 0.350 dB share |
+| 14 | pi | 0.08 | 12 | 1.509 | 0.505 | 15.57 | 0.287 | 14.3 | refused: step error 0.505 dB over its 0.350 dB share, return loss 15.57 dB under 16.00 dB |
+| 15 | pi | 0.12 | 16 | 1.171 | 0.508 | 16.95 | 0.254 | 13.1 | refused: step error 0.508 dB over its 0.350 dB share |
+| 16 | pi | 0.12 | 32 | 0.710 | 0.509 | 18.27 | 0.289 | 12.5 | refused: step error 0.509 dB over its 0.350 dB share |
+| 17 | pi | 0.15 | 36 | 0.640 | 0.510 | 18.65 | 0.278 | 13.9 | refused: step error 0.510 dB over its 0.350 dB share |
+| 18 | pi | 0.12 | 20 | 0.987 | 0.515 | 17.73 | 0.257 | 13.0 | refused: step error 0.515 dB over its 0.350 dB share |
+| 19 | pi | 0.12 | 12 | 1.456 | 0.521 | 15.77 | 0.244 | 14.3 | refused: step error 0.521 dB over its 0.350 dB share, return loss 15.77 dB under 16.00 dB |
+| 20 | pi | 0.15 | 40 | 0.613 | 0.523 | 18.52 | 0.292 | 13.9 | refused: step error 0.523 dB over its 0.350 dB share |
+| 21 | pi | 0.15 | 20 | 0.972 | 0.535 | 17.98 | 0.237 | 14.1 | refused: step error 0.535 dB over its 0.350 dB share |
+| 22 | pi | 0.15 | 16 | 1.153 | 0.536 | 17.12 | 0.235 | 14.1 | refused: step error 0.536 dB over its 0.350 dB share |
+| 23 | pi | 0.08 | 8 | 2.028 | 0.558 | 13.74 | 0.274 | 14.8 | refused: step error 0.558 dB over its 0.350 dB share, return loss 13.74 dB under 16.00 dB |
+| 24 | pi | 0.15 | 12 | 1.431 | 0.572 | 15.98 | 0.211 | 14.3 | refused: step error 0.572 dB over its 0.350 dB share, return loss 15.98 dB under 16.00 dB |
+| 25 | pi | 0.12 | 8 | 1.965 | 0.594 | 13.87 | 0.209 | 14.8 | refused: step error 0.594 dB over its 0.350 dB share, return loss 13.87 dB under 16.00 dB |
+| 26 | tee | 0.15 | 28 | 0.906 | 0.684 | 15.93 | 0.425 | 12.1 | refused: step error 0.684 dB over its 0.350 dB share, return loss 15.93 dB under 16.00 dB, capacitance 0.425 pF over its 0.422 pF share |
+| 27 | tee | 0.15 | 40 | 0.734 | 0.688 | 16.33 | 0.411 | 11.8 | refused: step error 0.688 dB over its 0.350 dB share |
+| 28 | tee | 0.15 | 32 | 0.842 | 0.692 | 15.84 | 0.434 | 11.9 | refused: step error 0.692 dB over its 0.350 dB share, return loss 15.84 dB under 16.00 dB, capacitance 0.434 pF over its 0.422 pF share |
+| 29 | pi | 0.15 | 8 | 1.950 | 0.693 | 13.89 | 0.197 | 14.8 | refused: step error 0.693 dB over its 0.350 dB share, return loss 13.89 dB under 16.00 dB |
+| 30 | tee | 0.15 | 24 | 0.989 | 0.701 | 15.93 | 0.419 | 12.3 | refused: step error 0.701 dB over its 0.350 dB share, return loss 15.93 dB under 16.00 dB |
+| 31 | pi | 0.25 | 32 | 0.668 | 0.709 | 19.51 | 0.229 | 16.1 | refused: step error 0.709 dB over its 0.350 dB share |
+| 32 | pi | 0.25 | 40 | 0.602 | 0.713 | 18.73 | 0.281 | 16.1 | refused: step error 0.713 dB over its 0.350 dB share |
+| 33 | tee | 0.15 | 20 | 1.085 | 0.715 | 16.13 | 0.393 | 12.4 | refused: step error 0.715 dB over its 0.350 dB share |
+| 34 | pi | 0.25 | 28 | 0.735 | 0.716 | 19.42 | 0.216 | 16.1 | refused: step error 0.716 dB over its 0.350 dB share |
+| 35 | tee | 0.15 | 16 | 1.239 | 0.716 | 15.93 | 0.381 | 12.5 | refused: step error 0.716 dB over its 0.350 dB share, return loss 15.93 dB under 16.00 dB |
+| 36 | pi | 0.25 | 24 | 0.817 | 0.719 | 19.33 | 0.192 | 16.1 | refused: step error 0.719 dB over its 0.350 dB share |
+| 37 | pi | 0.25 | 36 | 0.644 | 0.732 | 18.35 | 0.290 | 16.1 | refused: step error 0.732 dB over its 0.350 dB share |
+| 38 | pi | 0.25 | 20 | 0.959 | 0.744 | 18.07 | 0.227 | 16.2 | refused: step error 0.744 dB over its 0.350 dB share |
+| 39 | pi | 0.25 | 12 | 1.407 | 0.745 | 16.26 | 0.162 | 15.2 | refused: step error 0.745 dB over its 0.350 dB share |
+| 40 | tee | 0.15 | 36 | 0.813 | 0.746 | 15.34 | 0.464 | 11.9 | refused: step error 0.746 dB over its 0.350 dB share, return loss 15.34 dB under 16.00 dB, capacitance 0.464 pF over its 0.422 pF share |
+| 41 | pi | 0.25 | 16 | 1.123 | 0.754 | 17.69 | 0.177 | 15.1 | refused: step error 0.754 dB over its 0.350 dB share |
+| 42 | pi | 0.08 | 4 | 3.336 | 0.778 | 10.28 | 0.298 | 10.6 | refused: step error 0.778 dB over its 0.350 dB share, return loss 10.28 dB under 16.00 dB |
+| 43 | pi | 0.12 | 4 | 3.256 | 0.785 | 10.27 | 0.207 | 10.7 | refused: step error 0.785 dB over its 0.350 dB share, return loss 10.27 dB under 16.00 dB |
+| 44 | pi | 0.25 | 8 | 1.927 | 0.819 | 13.99 | 0.154 | 15.3 | refused: step error 0.819 dB over its 0.350 dB share, return loss 13.99 dB under 16.00 dB |
+| 45 | pi | 0.15 | 4 | 3.249 | 0.832 | 10.24 | 0.213 | 12.1 | refused: step error 0.832 dB over its 0.350 dB share, return loss 10.24 dB under 16.00 dB |
+| 46 | tee | 0.25 | 28 | 0.805 | 0.834 | 17.06 | 0.349 | 16.9 | refused: step error 0.834 dB over its 0.350 dB share, settling 16.9 ns over 16.7 ns |
+| 47 | tee | 0.25 | 36 | 0.701 | 0.836 | 16.76 | 0.375 | 16.8 | refused: step error 0.836 dB over its 0.350 dB share, settling 16.8 ns over 16.7 ns |
+| 48 | tee | 0.25 | 24 | 0.882 | 0.844 | 17.05 | 0.338 | 17.2 | refused: step error 0.844 dB over its 0.350 dB share, settling 17.2 ns over 16.7 ns |
+| 49 | tee | 0.25 | 32 | 0.748 | 0.845 | 16.90 | 0.364 | 16.8 | refused: step error 0.845 dB over its 0.350 dB share, settling 16.8 ns over 16.7 ns |
+| 50 | tee | 0.25 | 20 | 0.982 | 0.845 | 17.12 | 0.314 | 17.3 | refused: step error 0.845 dB over its 0.350 dB share, settling 17.3 ns over 16.7 ns |
+| 51 | tee | 0.25 | 40 | 0.688 | 0.858 | 16.33 | 0.402 | 16.7 | refused: step error 0.858 dB over its 0.350 dB share, settling 16.7 ns over 16.7 ns |
+| 52 | tee | 0.25 | 12 | 1.378 | 0.882 | 16.01 | 0.286 | 13.4 | refused: step error 0.882 dB over its 0.350 dB share |
+| 53 | tee | 0.25 | 16 | 1.136 | 0.893 | 16.72 | 0.303 | 17.4 | refused: step error 0.893 dB over its 0.350 dB share, settling 17.4 ns over 16.7 ns |
+| 54 | pi | 0.25 | 4 | 3.223 | 0.960 | 10.26 | 0.178 | 15.6 | refused: step error 0.960 dB over its 0.350 dB share, return loss 10.26 dB under 16.00 dB |
+| 55 | tee | 0.25 | 8 | 1.787 | 0.965 | 14.58 | 0.268 | 13.5 | refused: step error 0.965 dB over its 0.350 dB share, return loss 14.58 dB under 16.00 dB |
+| 56 | tee | 0.25 | 4 | 2.698 | 1.007 | 11.81 | 0.300 | 10.3 | refused: step error 1.007 dB over its 0.350 dB share, return loss 11.81 dB under 16.00 dB |
 | 57 | tee | 0.08 | 4 |  | | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
 | 58 | tee | 0.08 | 8 |  | | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
 | 59 | tee | 0.08 | 12 |  | | | |  | refused: bit 16: a shunt switch of 1.3 ohm needs more than the 64 swept fingers |
@@ -753,11 +763,11 @@ The tool's typical prediction, with every layout factor at 1 and no extraction a
 
 | Figure | Tool | Schematic | Worst difference | At | Limit |
 | --- | --- | --- | --- | --- | --- |
-| insertion loss | 2.309 dB | 2.300 dB | -0.013 dB | 0.5 GHz | 0.1 dB |
-| input return loss | 14.153 dB | 14.203 dB | +0.050 dB | 1.5 GHz | 0.5 dB |
-| output return loss | 14.209 dB | 14.199 dB | -0.029 dB | 2.5 GHz | 0.5 dB |
-| state error | 1.421 dB | 1.450 dB | +0.029 dB | 0.5 GHz, code 31 | 0.1 dB |
-| phase spread | 9.942 deg | 9.919 deg | -0.024 deg | 2.5 GHz | 2.0 deg |
+| insertion loss | 2.378 dB | 2.369 dB | -0.013 dB | 0.5 GHz | 0.1 dB |
+| input return loss | 13.981 dB | 14.014 dB | +0.033 dB | 0.5 GHz | 0.5 dB |
+| output return loss | 13.951 dB | 13.959 dB | -0.010 dB | 2.5 GHz | 0.5 dB |
+| state error | 1.505 dB | 1.535 dB | +0.030 dB | 0.5 GHz, code 31 | 0.1 dB |
+| phase spread | 9.915 deg | 9.890 deg | -0.026 deg | 2.5 GHz | 2.0 deg |
 
 Every held figure is within its limit.
 <!-- Written at commit 889e1cc by checks/prediction.py --extracted on build/prediction/prediction_drawn.tsv and build/prediction_extracted/spec/sparam/typical as make prediction left them; kept as it was, and make puts it into doc/sizing.md -->
@@ -850,11 +860,11 @@ The tool's typical prediction of the drawn block, with the design's layout facto
 
 | Figure | Tool | Extracted | Worst difference | At | Limit |
 | --- | --- | --- | --- | --- | --- |
-| insertion loss | 3.21 dB | 3.30 dB | +0.09 dB | 2.5 GHz | 0.15 dB |
-| input return loss | 12.05 dB | 11.49 dB | -0.56 dB | 2.5 GHz | 1.0 dB |
-| output return loss | 11.18 dB | 10.73 dB | -0.44 dB | 2.5 GHz | 1.0 dB |
-| state error | 0.61 dB | 0.71 dB | +0.10 dB | 0.5 GHz, code 31 | 0.2 dB |
-| phase spread | 17.17 deg | 15.65 deg | -1.52 deg | 2.5 GHz | 2.0 deg |
+| insertion loss | 3.32 dB | 3.41 dB | +0.10 dB | 2.5 GHz | 0.15 dB |
+| input return loss | 11.45 dB | 11.12 dB | -0.33 dB | 2.5 GHz | 1.0 dB |
+| output return loss | 11.39 dB | 11.11 dB | -0.29 dB | 2.5 GHz | 1.0 dB |
+| state error | 0.69 dB | 0.82 dB | +0.13 dB | 0.5 GHz, code 31 | 0.2 dB |
+| phase spread | 17.03 deg | 15.39 deg | -1.64 deg | 2.5 GHz | 2.0 deg |
 
 Every held figure is within its limit.
 
@@ -864,14 +874,14 @@ The extracted block's loss in code 0 (make prediction, the sparam bench by signo
 
 | Frequency | Block, code 0 (dB) | Sum of the stages (dB) | Top cell's share (dB) | Tool's share (dB) |
 | --- | --- | --- | --- | --- |
-| 0.5 GHz | 2.56 | 2.55 | +0.01 | -0.06 |
-| 1.5 GHz | 2.85 | 2.63 | +0.21 | +0.10 |
-| 2.5 GHz | 3.30 | 2.79 | +0.51 | +0.33 |
+| 0.5 GHz | 2.61 | 2.59 | +0.02 | -0.05 |
+| 1.5 GHz | 2.92 | 2.67 | +0.24 | +0.13 |
+| 2.5 GHz | 3.41 | 2.82 | +0.59 | +0.41 |
 ## Block predictions
 
 Written by `tool/gomatt predict-block`.
 
-The line of 1, 2, 4, 16, 8 dB stages, rf_in side first, from build/sizing/step_attenuator.params.tcl with the device fits in build/sizing/step_attenuator.devices.tcl, gives three figures at each order corner. Each is a model of the block, not a simulation of it.
+The line of 2, 8, 4, 1, 16 dB stages, rf_in side first, from build/sizing/step_attenuator.params.tcl with the device fits in build/sizing/step_attenuator.devices.tcl, gives three figures at each order corner. Each is a model of the block, not a simulation of it.
 
 Settling is the slowest stage's estimate from the sizing (gate charging through its resistor chain and the loss error of the excess Ron), taken at each corner.
 
@@ -881,9 +891,9 @@ Decoder current is the static supply current of the decoder row (one sg13g2_nor2
 
 | Corner | Settling (ns) | Input P1dB (dBm) | P1dB set by | Decoder current (uA) | Liberty |
 | --- | --- | --- | --- | --- | --- |
-| typical | 11.31 | 4.02 | 1 dB stage, node a, 0.5 GHz (k 0.332+0.090j, Vc 0.593 V, 0.590 V per V of A) | 0.00143 | sg13g2_stdcell_typ_1p20V_25C.lib |
-| slow_hot | 12.38 | 3.76 | 1 dB stage, node a, 0.5 GHz (k 0.329+0.085j, Vc 0.592 V, 0.607 V per V of A) | 0.00786 | sg13g2_stdcell_slow_1p08V_125C.lib |
-| fast_cold | 10.76 | 4.15 | 1 dB stage, node a, 0.5 GHz (k 0.333+0.095j, Vc 0.593 V, 0.582 V per V of A) | 0.00257 | sg13g2_stdcell_fast_1p32V_m40C.lib |
+| typical | 11.31 | 4.34 | 2 dB stage, node a, 0.5 GHz (k 0.356+0.079j, Vc 0.616 V, 0.591 V per V of A) | 0.00143 | sg13g2_stdcell_typ_1p20V_25C.lib |
+| slow_hot | 12.38 | 4.06 | 2 dB stage, node a, 0.5 GHz (k 0.353+0.075j, Vc 0.614 V, 0.609 V per V of A) | 0.00786 | sg13g2_stdcell_slow_1p08V_125C.lib |
+| fast_cold | 10.76 | 4.48 | 2 dB stage, node a, 0.5 GHz (k 0.358+0.083j, Vc 0.618 V, 0.583 V per V of A) | 0.00257 | sg13g2_stdcell_fast_1p32V_m40C.lib |
 
 ## Settling, compression and supply current against the schematic
 
@@ -892,13 +902,13 @@ The tool's prediction at each corner beside the benches on the schematic netlist
 | Figure | Corner | Tool | Schematic | Difference | Held to |
 | --- | --- | --- | --- | --- | --- |
 | settling | typical | 11.3 ns | 14.0 ns | -19% | 30% |
-| settling | slow_hot | 12.4 ns | 16.0 ns | -23% | 30% |
+| settling | slow_hot | 12.4 ns | 15.7 ns | -21% | 30% |
 | settling | fast_cold | 10.8 ns | 12.7 ns | -15% | 30% |
-| input p1db | typical | 4.02 dBm | 10.36 dBm | -6.34 dB | shown |
-| input p1db | slow_hot | 3.76 dBm | 8.88 dBm | -5.12 dB | shown |
-| input p1db | fast_cold | 4.15 dBm | 10.94 dBm | -6.79 dB | shown |
-| decoder current | typical | 0.0014 uA | 0.0258 uA | x0.0554 | shown |
-| decoder current | slow_hot | 0.0079 uA | 0.0166 uA | x0.475 | shown |
-| decoder current | fast_cold | 0.0026 uA | 0.0642 uA | x0.04 | shown |
+| input p1db | typical | 4.34 dBm | 10.31 dBm | -5.97 dB | shown |
+| input p1db | slow_hot | 4.06 dBm | 8.83 dBm | -4.76 dB | shown |
+| input p1db | fast_cold | 4.48 dBm | 10.85 dBm | -6.37 dB | shown |
+| decoder current | typical | 0.0014 uA | 0.0251 uA | x0.057 | shown |
+| decoder current | slow_hot | 0.0079 uA | 0.0161 uA | x0.487 | shown |
+| decoder current | fast_cold | 0.0026 uA | 0.0624 uA | x0.0412 | shown |
 
 Every settling prediction is within 30% of the bench.

@@ -11,38 +11,38 @@ Each figure is held at 1.5 GHz, with bypass loss within 0.05 dB, step within 0.0
 
 | Bit (dB) | Pad | Figure | Tool | ngspice | Difference | Tolerance |
 | --- | --- | --- | --- | --- | --- | --- |
-| 1 | pi | bypass loss (dB) | 0.347 | 0.346 | -0.001 | 0.05 |
-| 1 | pi | step (dB) | 1.029 | 1.031 | +0.001 | 0.05 |
-| 1 | pi | input return loss, bypass (dB) | 27.468 | 27.490 | +0.023 | 0.5 |
-| 1 | pi | input return loss, attenuate (dB) | 36.075 | 36.078 | +0.003 | 0.5 |
-| 1 | pi | output return loss, bypass (dB) | 27.468 | 27.484 | +0.016 | 0.5 |
-| 1 | pi | output return loss, attenuate (dB) | 36.014 | 36.017 | +0.003 | 0.5 |
-| 1 | pi | insertion phase, bypass (deg) | -1.334 | -1.332 | +0.002 | 1.0 |
-| 1 | pi | insertion phase, attenuate (deg) | -1.025 | -1.025 | -0.000 | 1.0 |
-| 2 | pi | bypass loss (dB) | 0.533 | 0.531 | -0.002 | 0.05 |
-| 2 | pi | step (dB) | 2.059 | 2.062 | +0.003 | 0.05 |
-| 2 | pi | input return loss, bypass (dB) | 24.268 | 24.297 | +0.029 | 0.5 |
-| 2 | pi | input return loss, attenuate (dB) | 38.256 | 38.254 | -0.002 | 0.5 |
-| 2 | pi | output return loss, bypass (dB) | 24.268 | 24.292 | +0.024 | 0.5 |
-| 2 | pi | output return loss, attenuate (dB) | 38.130 | 38.129 | -0.001 | 0.5 |
-| 2 | pi | insertion phase, bypass (deg) | -1.521 | -1.518 | +0.003 | 1.0 |
-| 2 | pi | insertion phase, attenuate (deg) | -0.852 | -0.852 | -0.001 | 1.0 |
-| 4 | pi | bypass loss (dB) | 0.287 | 0.286 | -0.002 | 0.05 |
-| 4 | pi | step (dB) | 4.106 | 4.110 | +0.003 | 0.05 |
-| 4 | pi | input return loss, bypass (dB) | 26.931 | 26.949 | +0.018 | 0.5 |
-| 4 | pi | input return loss, attenuate (dB) | 33.785 | 33.777 | -0.008 | 0.5 |
-| 4 | pi | output return loss, bypass (dB) | 26.931 | 26.941 | +0.010 | 0.5 |
-| 4 | pi | output return loss, attenuate (dB) | 33.679 | 33.671 | -0.007 | 0.5 |
-| 4 | pi | insertion phase, bypass (deg) | -2.163 | -2.160 | +0.003 | 1.0 |
-| 4 | pi | insertion phase, attenuate (deg) | -1.446 | -1.447 | -0.002 | 1.0 |
-| 8 | pi | bypass loss (dB) | 0.294 | 0.293 | -0.002 | 0.05 |
-| 8 | pi | step (dB) | 8.228 | 8.233 | +0.005 | 0.05 |
-| 8 | pi | input return loss, bypass (dB) | 26.488 | 26.502 | +0.014 | 0.5 |
-| 8 | pi | input return loss, attenuate (dB) | 31.899 | 31.854 | -0.045 | 0.5 |
-| 8 | pi | output return loss, bypass (dB) | 26.488 | 26.495 | +0.007 | 0.5 |
-| 8 | pi | output return loss, attenuate (dB) | 31.809 | 31.765 | -0.044 | 0.5 |
-| 8 | pi | insertion phase, bypass (deg) | -2.442 | -2.439 | +0.003 | 1.0 |
-| 8 | pi | insertion phase, attenuate (deg) | -1.133 | -1.137 | -0.004 | 1.0 |
+| 1 | pi | bypass loss (dB) | 0.357 | 0.356 | -0.001 | 0.05 |
+| 1 | pi | step (dB) | 1.053 | 1.054 | +0.001 | 0.05 |
+| 1 | pi | input return loss, bypass (dB) | 26.849 | 26.869 | +0.020 | 0.5 |
+| 1 | pi | input return loss, attenuate (dB) | 35.226 | 35.230 | +0.004 | 0.5 |
+| 1 | pi | output return loss, bypass (dB) | 26.849 | 26.862 | +0.013 | 0.5 |
+| 1 | pi | output return loss, attenuate (dB) | 35.169 | 35.173 | +0.004 | 0.5 |
+| 1 | pi | insertion phase, bypass (deg) | -1.681 | -1.679 | +0.002 | 1.0 |
+| 1 | pi | insertion phase, attenuate (deg) | -1.139 | -1.139 | -0.000 | 1.0 |
+| 2 | pi | bypass loss (dB) | 0.533 | 0.530 | -0.002 | 0.05 |
+| 2 | pi | step (dB) | 2.124 | 2.127 | +0.003 | 0.05 |
+| 2 | pi | input return loss, bypass (dB) | 24.486 | 24.518 | +0.032 | 0.5 |
+| 2 | pi | input return loss, attenuate (dB) | 39.395 | 39.380 | -0.015 | 0.5 |
+| 2 | pi | output return loss, bypass (dB) | 24.486 | 24.514 | +0.028 | 0.5 |
+| 2 | pi | output return loss, attenuate (dB) | 39.256 | 39.242 | -0.014 | 0.5 |
+| 2 | pi | insertion phase, bypass (deg) | -1.068 | -1.064 | +0.003 | 1.0 |
+| 2 | pi | insertion phase, attenuate (deg) | -0.713 | -0.714 | -0.001 | 1.0 |
+| 4 | pi | bypass loss (dB) | 0.313 | 0.311 | -0.002 | 0.05 |
+| 4 | pi | step (dB) | 4.108 | 4.111 | +0.003 | 0.05 |
+| 4 | pi | input return loss, bypass (dB) | 27.182 | 27.206 | +0.024 | 0.5 |
+| 4 | pi | input return loss, attenuate (dB) | 34.443 | 34.426 | -0.017 | 0.5 |
+| 4 | pi | output return loss, bypass (dB) | 27.182 | 27.199 | +0.016 | 0.5 |
+| 4 | pi | output return loss, attenuate (dB) | 34.335 | 34.318 | -0.017 | 0.5 |
+| 4 | pi | insertion phase, bypass (deg) | -1.899 | -1.896 | +0.003 | 1.0 |
+| 4 | pi | insertion phase, attenuate (deg) | -1.269 | -1.271 | -0.002 | 1.0 |
+| 8 | pi | bypass loss (dB) | 0.295 | 0.293 | -0.002 | 0.05 |
+| 8 | pi | step (dB) | 8.212 | 8.217 | +0.005 | 0.05 |
+| 8 | pi | input return loss, bypass (dB) | 26.437 | 26.451 | +0.014 | 0.5 |
+| 8 | pi | input return loss, attenuate (dB) | 32.101 | 32.057 | -0.044 | 0.5 |
+| 8 | pi | output return loss, bypass (dB) | 26.437 | 26.444 | +0.007 | 0.5 |
+| 8 | pi | output return loss, attenuate (dB) | 32.006 | 31.963 | -0.043 | 0.5 |
+| 8 | pi | insertion phase, bypass (deg) | -2.463 | -2.460 | +0.003 | 1.0 |
+| 8 | pi | insertion phase, attenuate (deg) | -1.142 | -1.146 | -0.004 | 1.0 |
 | 16 | pi | bypass loss (dB) | 0.649 | 0.646 | -0.004 | 0.05 |
 | 16 | pi | step (dB) | 16.787 | 16.797 | +0.009 | 0.05 |
 | 16 | pi | input return loss, bypass (dB) | 22.244 | 22.284 | +0.039 | 0.5 |
@@ -67,38 +67,38 @@ These figures are listed for reference and are not held.
 
 | Bit (dB) | Figure | Tool, 0.5 GHz | ngspice, 0.5 GHz | Tool, 2.5 GHz | ngspice, 2.5 GHz |
 | --- | --- | --- | --- | --- | --- |
-| 1 | bypass loss (dB) | 0.342 | 0.341 | 0.356 | 0.355 |
-| 1 | step (dB) | 1.033 | 1.034 | 1.023 | 1.025 |
-| 1 | input return loss, bypass (dB) | 28.528 | 28.556 | 25.908 | 25.924 |
-| 1 | input return loss, attenuate (dB) | 44.971 | 44.959 | 31.703 | 31.708 |
-| 1 | output return loss, bypass (dB) | 28.528 | 28.555 | 25.908 | 25.912 |
-| 1 | output return loss, attenuate (dB) | 44.918 | 44.906 | 31.641 | 31.646 |
-| 1 | insertion phase, bypass (deg) | -0.451 | -0.450 | -2.210 | -2.208 |
-| 1 | insertion phase, attenuate (deg) | -0.346 | -0.346 | -1.705 | -1.705 |
-| 2 | bypass loss (dB) | 0.524 | 0.522 | 0.549 | 0.547 |
-| 2 | step (dB) | 2.067 | 2.069 | 2.046 | 2.049 |
-| 2 | input return loss, bypass (dB) | 24.778 | 24.811 | 23.398 | 23.421 |
-| 2 | input return loss, attenuate (dB) | 45.876 | 45.818 | 34.053 | 34.059 |
-| 2 | output return loss, bypass (dB) | 24.778 | 24.810 | 23.398 | 23.409 |
-| 2 | output return loss, attenuate (dB) | 45.794 | 45.737 | 33.921 | 33.926 |
-| 2 | insertion phase, bypass (deg) | -0.513 | -0.512 | -2.510 | -2.505 |
-| 2 | insertion phase, attenuate (deg) | -0.287 | -0.287 | -1.412 | -1.414 |
-| 4 | bypass loss (dB) | 0.278 | 0.277 | 0.303 | 0.302 |
-| 4 | step (dB) | 4.113 | 4.116 | 4.095 | 4.098 |
-| 4 | input return loss, bypass (dB) | 30.323 | 30.369 | 23.760 | 23.766 |
-| 4 | input return loss, attenuate (dB) | 41.194 | 41.119 | 29.579 | 29.581 |
-| 4 | output return loss, bypass (dB) | 30.323 | 30.367 | 23.760 | 23.756 |
-| 4 | output return loss, attenuate (dB) | 41.127 | 41.054 | 29.467 | 29.469 |
-| 4 | insertion phase, bypass (deg) | -0.730 | -0.729 | -3.589 | -3.584 |
-| 4 | insertion phase, attenuate (deg) | -0.491 | -0.491 | -2.405 | -2.408 |
-| 8 | bypass loss (dB) | 0.284 | 0.282 | 0.314 | 0.312 |
-| 8 | step (dB) | 8.235 | 8.240 | 8.212 | 8.217 |
-| 8 | input return loss, bypass (dB) | 30.772 | 30.820 | 22.978 | 22.981 |
-| 8 | input return loss, attenuate (dB) | 34.956 | 34.861 | 28.880 | 28.860 |
-| 8 | output return loss, bypass (dB) | 30.772 | 30.817 | 22.978 | 22.972 |
-| 8 | output return loss, attenuate (dB) | 34.935 | 34.841 | 28.756 | 28.736 |
-| 8 | insertion phase, bypass (deg) | -0.838 | -0.837 | -4.049 | -4.044 |
-| 8 | insertion phase, attenuate (deg) | -0.412 | -0.413 | -1.873 | -1.879 |
+| 1 | bypass loss (dB) | 0.347 | 0.346 | 0.375 | 0.374 |
+| 1 | step (dB) | 1.061 | 1.062 | 1.038 | 1.040 |
+| 1 | input return loss, bypass (dB) | 28.336 | 28.365 | 24.883 | 24.896 |
+| 1 | input return loss, attenuate (dB) | 44.375 | 44.367 | 30.831 | 30.836 |
+| 1 | output return loss, bypass (dB) | 28.336 | 28.363 | 24.883 | 24.883 |
+| 1 | output return loss, attenuate (dB) | 44.322 | 44.315 | 30.774 | 30.779 |
+| 1 | insertion phase, bypass (deg) | -0.568 | -0.567 | -2.777 | -2.774 |
+| 1 | insertion phase, attenuate (deg) | -0.384 | -0.384 | -1.894 | -1.895 |
+| 2 | bypass loss (dB) | 0.528 | 0.526 | 0.540 | 0.538 |
+| 2 | step (dB) | 2.127 | 2.130 | 2.119 | 2.122 |
+| 2 | input return loss, bypass (dB) | 24.740 | 24.774 | 24.006 | 24.034 |
+| 2 | input return loss, attenuate (dB) | 45.548 | 45.453 | 35.433 | 35.433 |
+| 2 | output return loss, bypass (dB) | 24.740 | 24.773 | 24.006 | 24.024 |
+| 2 | output return loss, attenuate (dB) | 45.483 | 45.389 | 35.279 | 35.279 |
+| 2 | insertion phase, bypass (deg) | -0.361 | -0.360 | -1.763 | -1.757 |
+| 2 | insertion phase, attenuate (deg) | -0.241 | -0.241 | -1.181 | -1.183 |
+| 4 | bypass loss (dB) | 0.306 | 0.305 | 0.326 | 0.324 |
+| 4 | step (dB) | 4.113 | 4.116 | 4.099 | 4.102 |
+| 4 | input return loss, bypass (dB) | 29.666 | 29.714 | 24.472 | 24.482 |
+| 4 | input return loss, attenuate (dB) | 40.197 | 40.111 | 30.525 | 30.522 |
+| 4 | output return loss, bypass (dB) | 29.666 | 29.712 | 24.472 | 24.471 |
+| 4 | output return loss, attenuate (dB) | 40.150 | 40.065 | 30.403 | 30.400 |
+| 4 | insertion phase, bypass (deg) | -0.643 | -0.642 | -3.151 | -3.146 |
+| 4 | insertion phase, attenuate (deg) | -0.433 | -0.433 | -2.111 | -2.114 |
+| 8 | bypass loss (dB) | 0.284 | 0.282 | 0.315 | 0.313 |
+| 8 | step (dB) | 8.220 | 8.225 | 8.195 | 8.200 |
+| 8 | input return loss, bypass (dB) | 30.756 | 30.803 | 22.916 | 22.919 |
+| 8 | input return loss, attenuate (dB) | 35.421 | 35.323 | 28.957 | 28.938 |
+| 8 | output return loss, bypass (dB) | 30.756 | 30.801 | 22.916 | 22.910 |
+| 8 | output return loss, attenuate (dB) | 35.398 | 35.300 | 28.830 | 28.811 |
+| 8 | insertion phase, bypass (deg) | -0.845 | -0.844 | -4.083 | -4.078 |
+| 8 | insertion phase, attenuate (deg) | -0.415 | -0.417 | -1.888 | -1.895 |
 | 16 | bypass loss (dB) | 0.638 | 0.634 | 0.672 | 0.668 |
 | 16 | step (dB) | 16.798 | 16.807 | 16.767 | 16.776 |
 | 16 | input return loss, bypass (dB) | 23.154 | 23.207 | 20.862 | 20.886 |

@@ -9,30 +9,30 @@ Each difference is the extracted stage less the tool. At 1.5 and 2.5 GHz a diffe
 
 | Bit (dB) | Figure | Tool | Extracted | Difference |
 | --- | --- | --- | --- | --- |
-| 1 | bypass loss (dB) | 0.442 | 0.414 | -0.028 |
-| 1 | step (dB) | 1.021 | 1.043 | +0.022 |
-| 1 | input return loss, bypass (dB) | 26.211 | 26.759 | +0.548 |
-| 1 | input return loss, attenuate (dB) | 38.623 | 38.711 | +0.088 |
-| 1 | output return loss, bypass (dB) | 26.211 | 26.752 | +0.541 |
-| 1 | output return loss, attenuate (dB) | 38.602 | 38.581 | -0.022 |
-| 2 | bypass loss (dB) | 0.641 | 0.625 | -0.016 |
-| 2 | step (dB) | 2.038 | 2.073 | +0.036 |
-| 2 | input return loss, bypass (dB) | 23.030 | 23.241 | +0.211 |
-| 2 | input return loss, attenuate (dB) | 38.815 | 38.921 | +0.106 |
-| 2 | output return loss, bypass (dB) | 23.030 | 23.236 | +0.207 |
-| 2 | output return loss, attenuate (dB) | 38.787 | 38.756 | -0.031 |
-| 4 | bypass loss (dB) | 0.385 | 0.360 | -0.025 |
-| 4 | step (dB) | 4.076 | 4.110 | +0.034 |
-| 4 | input return loss, bypass (dB) | 27.367 | 27.879 | +0.512 |
-| 4 | input return loss, attenuate (dB) | 36.951 | 36.244 | -0.707 |
-| 4 | output return loss, bypass (dB) | 27.367 | 27.870 | +0.503 |
-| 4 | output return loss, attenuate (dB) | 36.913 | 36.090 | -0.823 |
+| 1 | bypass loss (dB) | 0.448 | 0.422 | -0.027 |
+| 1 | step (dB) | 1.048 | 1.075 | +0.027 |
+| 1 | input return loss, bypass (dB) | 26.053 | 26.579 | +0.526 |
+| 1 | input return loss, attenuate (dB) | 38.112 | 38.660 | +0.548 |
+| 1 | output return loss, bypass (dB) | 26.053 | 26.571 | +0.518 |
+| 1 | output return loss, attenuate (dB) | 38.093 | 38.517 | +0.425 |
+| 2 | bypass loss (dB) | 0.645 | 0.629 | -0.017 |
+| 2 | step (dB) | 2.094 | 2.115 | +0.021 |
+| 2 | input return loss, bypass (dB) | 22.998 | 23.215 | +0.217 |
+| 2 | input return loss, attenuate (dB) | 39.379 | 37.849 | -1.529 |
+| 2 | output return loss, bypass (dB) | 22.998 | 23.211 | +0.213 |
+| 2 | output return loss, attenuate (dB) | 39.350 | 37.712 | -1.638 |
+| 4 | bypass loss (dB) | 0.415 | 0.391 | -0.024 |
+| 4 | step (dB) | 4.072 | 4.129 | +0.058 |
+| 4 | input return loss, bypass (dB) | 26.853 | 27.324 | +0.471 |
+| 4 | input return loss, attenuate (dB) | 38.356 | 38.753 | +0.397 |
+| 4 | output return loss, bypass (dB) | 26.853 | 27.315 | +0.463 |
+| 4 | output return loss, attenuate (dB) | 38.309 | 38.520 | +0.211 |
 | 8 | bypass loss (dB) | 0.392 | 0.368 | -0.023 |
-| 8 | step (dB) | 8.107 | 8.095 | -0.012 |
-| 8 | input return loss, bypass (dB) | 27.621 | 28.086 | +0.465 |
-| 8 | input return loss, attenuate (dB) | 38.223 | 38.122 | -0.101 |
-| 8 | output return loss, bypass (dB) | 27.621 | 28.085 | +0.464 |
-| 8 | output return loss, attenuate (dB) | 38.152 | 38.126 | -0.026 |
+| 8 | step (dB) | 8.092 | 8.079 | -0.013 |
+| 8 | input return loss, bypass (dB) | 27.611 | 28.078 | +0.467 |
+| 8 | input return loss, attenuate (dB) | 37.786 | 37.685 | -0.101 |
+| 8 | output return loss, bypass (dB) | 27.611 | 28.077 | +0.466 |
+| 8 | output return loss, attenuate (dB) | 37.722 | 37.678 | -0.044 |
 | 16 | bypass loss (dB) | 0.786 | 0.784 | -0.001 |
 | 16 | step (dB) | 16.270 | 16.215 | -0.056 |
 | 16 | input return loss, bypass (dB) | 21.339 | 21.352 | +0.012 |
@@ -44,30 +44,30 @@ Each difference is the extracted stage less the tool. At 1.5 and 2.5 GHz a diffe
 
 | Bit (dB) | Figure | Tool | Extracted | Difference |
 | --- | --- | --- | --- | --- |
-| 1 | bypass loss (dB) | 0.451 | 0.424 | -0.028 |
-| 1 | step (dB) | 1.015 | 1.037 | +0.022 |
-| 1 | input return loss, bypass (dB) | 24.917 | 25.392 | +0.475 |
-| 1 | input return loss, attenuate (dB) | 32.150 | 32.444 | +0.294 |
-| 1 | output return loss, bypass (dB) | 24.917 | 25.348 | +0.430 |
-| 1 | output return loss, attenuate (dB) | 32.110 | 32.174 | +0.065 |
-| 2 | bypass loss (dB) | 0.656 | 0.640 | -0.016 |
-| 2 | step (dB) | 2.026 | 2.062 | +0.036 |
-| 2 | input return loss, bypass (dB) | 22.325 | 22.550 | +0.225 |
-| 2 | input return loss, attenuate (dB) | 33.619 | 33.922 | +0.302 |
-| 2 | output return loss, bypass (dB) | 22.325 | 22.515 | +0.190 |
-| 2 | output return loss, attenuate (dB) | 33.544 | 33.472 | -0.072 |
-| 4 | bypass loss (dB) | 0.400 | 0.376 | -0.024 |
-| 4 | step (dB) | 4.065 | 4.099 | +0.034 |
-| 4 | input return loss, bypass (dB) | 24.174 | 24.451 | +0.277 |
-| 4 | input return loss, attenuate (dB) | 30.601 | 30.289 | -0.312 |
-| 4 | output return loss, bypass (dB) | 24.174 | 24.412 | +0.238 |
-| 4 | output return loss, attenuate (dB) | 30.523 | 29.951 | -0.572 |
-| 8 | bypass loss (dB) | 0.410 | 0.388 | -0.023 |
-| 8 | step (dB) | 8.091 | 8.079 | -0.012 |
-| 8 | input return loss, bypass (dB) | 23.653 | 23.908 | +0.255 |
-| 8 | input return loss, attenuate (dB) | 30.685 | 30.344 | -0.341 |
-| 8 | output return loss, bypass (dB) | 23.653 | 23.902 | +0.248 |
-| 8 | output return loss, attenuate (dB) | 30.576 | 30.356 | -0.220 |
+| 1 | bypass loss (dB) | 0.463 | 0.437 | -0.026 |
+| 1 | step (dB) | 1.037 | 1.062 | +0.025 |
+| 1 | input return loss, bypass (dB) | 24.442 | 24.966 | +0.525 |
+| 1 | input return loss, attenuate (dB) | 31.569 | 32.244 | +0.675 |
+| 1 | output return loss, bypass (dB) | 24.442 | 24.918 | +0.476 |
+| 1 | output return loss, attenuate (dB) | 31.530 | 31.958 | +0.427 |
+| 2 | bypass loss (dB) | 0.653 | 0.636 | -0.017 |
+| 2 | step (dB) | 2.089 | 2.110 | +0.021 |
+| 2 | input return loss, bypass (dB) | 22.545 | 22.754 | +0.209 |
+| 2 | input return loss, attenuate (dB) | 34.460 | 34.079 | -0.381 |
+| 2 | output return loss, bypass (dB) | 22.545 | 22.723 | +0.178 |
+| 2 | output return loss, attenuate (dB) | 34.377 | 33.584 | -0.792 |
+| 4 | bypass loss (dB) | 0.427 | 0.404 | -0.023 |
+| 4 | step (dB) | 4.063 | 4.120 | +0.057 |
+| 4 | input return loss, bypass (dB) | 24.351 | 24.617 | +0.266 |
+| 4 | input return loss, attenuate (dB) | 31.608 | 31.721 | +0.113 |
+| 4 | output return loss, bypass (dB) | 24.351 | 24.576 | +0.225 |
+| 4 | output return loss, attenuate (dB) | 31.520 | 31.321 | -0.199 |
+| 8 | bypass loss (dB) | 0.411 | 0.388 | -0.023 |
+| 8 | step (dB) | 8.076 | 8.063 | -0.013 |
+| 8 | input return loss, bypass (dB) | 23.618 | 23.881 | +0.263 |
+| 8 | input return loss, attenuate (dB) | 30.580 | 30.253 | -0.327 |
+| 8 | output return loss, bypass (dB) | 23.618 | 23.874 | +0.256 |
+| 8 | output return loss, attenuate (dB) | 30.473 | 30.248 | -0.225 |
 | 16 | bypass loss (dB) | 0.809 | 0.806 | -0.002 |
 | 16 | step (dB) | 16.245 | 16.188 | -0.057 |
 | 16 | input return loss, bypass (dB) | 20.179 | 20.219 | +0.040 |
@@ -79,30 +79,30 @@ Each difference is the extracted stage less the tool. At 1.5 and 2.5 GHz a diffe
 
 | Bit (dB) | Figure | Tool | Extracted | Difference |
 | --- | --- | --- | --- | --- |
-| 1 | bypass loss (dB) | 0.468 | 0.441 | -0.027 |
-| 1 | step (dB) | 1.004 | 1.026 | +0.022 |
-| 1 | input return loss, bypass (dB) | 23.120 | 23.532 | +0.412 |
-| 1 | input return loss, attenuate (dB) | 28.094 | 28.424 | +0.330 |
-| 1 | output return loss, bypass (dB) | 23.120 | 23.452 | +0.332 |
-| 1 | output return loss, attenuate (dB) | 28.050 | 28.129 | +0.079 |
-| 2 | bypass loss (dB) | 0.682 | 0.666 | -0.016 |
-| 2 | step (dB) | 2.005 | 2.040 | +0.035 |
-| 2 | input return loss, bypass (dB) | 21.195 | 21.441 | +0.246 |
-| 2 | input return loss, attenuate (dB) | 29.844 | 30.194 | +0.350 |
-| 2 | output return loss, bypass (dB) | 21.195 | 21.369 | +0.174 |
-| 2 | output return loss, attenuate (dB) | 29.757 | 29.671 | -0.086 |
-| 4 | bypass loss (dB) | 0.429 | 0.405 | -0.024 |
-| 4 | step (dB) | 4.044 | 4.079 | +0.035 |
-| 4 | input return loss, bypass (dB) | 21.097 | 21.276 | +0.179 |
-| 4 | input return loss, attenuate (dB) | 26.564 | 26.329 | -0.235 |
-| 4 | output return loss, bypass (dB) | 21.097 | 21.225 | +0.127 |
-| 4 | output return loss, attenuate (dB) | 26.479 | 25.956 | -0.523 |
-| 8 | bypass loss (dB) | 0.446 | 0.424 | -0.022 |
-| 8 | step (dB) | 8.058 | 8.047 | -0.011 |
-| 8 | input return loss, bypass (dB) | 20.263 | 20.448 | +0.185 |
-| 8 | input return loss, attenuate (dB) | 26.461 | 26.091 | -0.370 |
-| 8 | output return loss, bypass (dB) | 20.263 | 20.440 | +0.177 |
-| 8 | output return loss, attenuate (dB) | 26.347 | 26.104 | -0.243 |
+| 1 | bypass loss (dB) | 0.491 | 0.467 | -0.024 |
+| 1 | step (dB) | 1.015 | 1.038 | +0.023 |
+| 1 | input return loss, bypass (dB) | 22.373 | 22.909 | +0.535 |
+| 1 | input return loss, attenuate (dB) | 27.501 | 28.197 | +0.696 |
+| 1 | output return loss, bypass (dB) | 22.373 | 22.826 | +0.453 |
+| 1 | output return loss, attenuate (dB) | 27.459 | 27.885 | +0.426 |
+| 2 | bypass loss (dB) | 0.666 | 0.650 | -0.017 |
+| 2 | step (dB) | 2.080 | 2.101 | +0.021 |
+| 2 | input return loss, bypass (dB) | 21.753 | 21.955 | +0.202 |
+| 2 | input return loss, attenuate (dB) | 30.758 | 30.746 | -0.011 |
+| 2 | output return loss, bypass (dB) | 21.753 | 21.884 | +0.131 |
+| 2 | output return loss, attenuate (dB) | 30.660 | 30.121 | -0.539 |
+| 4 | bypass loss (dB) | 0.451 | 0.430 | -0.021 |
+| 4 | step (dB) | 4.046 | 4.102 | +0.056 |
+| 4 | input return loss, bypass (dB) | 21.633 | 21.790 | +0.158 |
+| 4 | input return loss, attenuate (dB) | 27.502 | 27.570 | +0.068 |
+| 4 | output return loss, bypass (dB) | 21.633 | 21.731 | +0.098 |
+| 4 | output return loss, attenuate (dB) | 27.406 | 27.145 | -0.261 |
+| 8 | bypass loss (dB) | 0.448 | 0.425 | -0.022 |
+| 8 | step (dB) | 8.042 | 8.031 | -0.012 |
+| 8 | input return loss, bypass (dB) | 20.220 | 20.416 | +0.196 |
+| 8 | input return loss, attenuate (dB) | 26.401 | 26.045 | -0.357 |
+| 8 | output return loss, bypass (dB) | 20.220 | 20.407 | +0.187 |
+| 8 | output return loss, attenuate (dB) | 26.288 | 26.040 | -0.248 |
 | 16 | bypass loss (dB) | 0.854 | 0.849 | -0.005 |
 | 16 | step (dB) | 16.194 | 16.135 | -0.059 |
 | 16 | input return loss, bypass (dB) | 18.532 | 18.601 | +0.068 |

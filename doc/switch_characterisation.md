@@ -14,8 +14,13 @@ The capacitances in this table are at 2.5 GHz, the band's upper edge.
 | fast_cold | ff | bcs | -40 | 1.2 | 559.9 | 560.9 | 0.467 | 0.236 | 0.194 |
 | slow_cold | ss | wcs | -40 | 1.2 | 588.0 | 589.5 | 0.528 | 0.267 | 0.181 |
 | fast_hot_low | ff | bcs | 125 | 1.08 | 856.2 | 857.5 | 0.516 | 0.262 | 0.186 |
-| slow_fet_bcs | ss | bcs | 125 | 1.2 | 796.3 | 797.9 | 0.585 | 0.297 | 0.173 |
-| fast_fet_wcs | ff | wcs | -40 | 1.2 | 559.9 | 560.9 | 0.468 | 0.236 | 0.194 |
+| slow_hot_low | ss | wcs | 125 | 1.08 | 936.2 | 938.4 | 0.585 | 0.297 | 0.173 |
+| slow_fet_bcs | ss | bcs | 27 | 1.2 | 650.7 | 652.2 | 0.544 | 0.276 | 0.178 |
+| fast_fet_wcs | ff | wcs | 27 | 1.2 | 625.0 | 625.9 | 0.482 | 0.244 | 0.191 |
+| slow_fet_bcs_hot | ss | bcs | 125 | 1.2 | 796.3 | 797.9 | 0.585 | 0.297 | 0.173 |
+| fast_fet_wcs_cold | ff | wcs | -40 | 1.2 | 559.9 | 560.9 | 0.468 | 0.236 | 0.194 |
+| typical_low | tt | typ | 27 | 1.08 | 732.6 | 734.3 | 0.514 | 0.260 | 0.184 |
+| typical_high | tt | typ | 27 | 1.32 | 556.2 | 557.0 | 0.514 | 0.260 | 0.184 |
 
 Capacitances per um at each frequency, typical corner:
 
@@ -34,8 +39,13 @@ The rppd units are w 2.0 um by l 2.0 um (RF) and w 0.5 um by l 15.0 um (bias), w
 | fast_cold | 267.60 | 0.758 | 6938.6 | 1.532 |
 | slow_cold | 318.79 | 0.758 | 8447.4 | 1.532 |
 | fast_hot_low | 269.12 | 0.758 | 7123.0 | 1.532 |
-| slow_fet_bcs | 269.12 | 0.758 | 7123.0 | 1.532 |
-| fast_fet_wcs | 318.79 | 0.758 | 8447.4 | 1.532 |
+| slow_hot_low | 321.86 | 0.758 | 8677.6 | 1.532 |
+| slow_fet_bcs | 267.60 | 0.758 | 6995.5 | 1.532 |
+| fast_fet_wcs | 319.29 | 0.758 | 8518.9 | 1.532 |
+| slow_fet_bcs_hot | 269.12 | 0.758 | 7123.0 | 1.532 |
+| fast_fet_wcs_cold | 318.79 | 0.758 | 8447.4 | 1.532 |
+| typical_low | 293.45 | 0.758 | 7757.2 | 1.532 |
+| typical_high | 293.45 | 0.758 | 7757.2 | 1.532 |
 
 The on gate's capacitance is read at 0.5 GHz with the gate driven and drain and source grounded. Gate resistors by finger count, typical corner:
 
