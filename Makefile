@@ -302,6 +302,66 @@ docs: build/models/inductor2.lib build/layout/return_inductance.md build/stage_e
 	cp build/models/inductor2.lib models/inductor2.lib
 	cp build/em/port_inductor.md doc/port_inductor.md
 
+# crossing study
+# The corner rows on the extracted block at every corner of
+# signoff/crossings.toml, written to doc/crossings.md; outside CI and not part
+# of make test. The study takes the block as built: its netlist and sizing are
+# checked for and not made prerequisites, so that an edit to the tool does not
+# start a new sizing and layout under a study of twenty minutes.
+CROSSINGS := build/crossings
+CROSSINGS_DOC ?= doc/crossings.md
+CROSSINGS_ANCHOR := slow_hot_low
+CROSSINGS_RETURN_CORNERS := typical,slow_hot
+# beside the vss plane's greatest return inductance, up to twice the 50 pH
+# bound of S1, so the largest that holds the state error is bracketed
+CROSSINGS_LRETURN := 70p,85p,100p
+CROSSINGS_INPUTS := build/own_extracted/step_attenuator.spice build/gds/step_attenuator.gds $(PARAMS) \
+	build/sizing/step_attenuator.devices.tcl doc/return_inductance.md
+
+.PHONY: crossings
+
+# One signoff sim call a folder, with its own log. signoff sim exits 1 where
+# a row misses, which the report lists, so its status is printed and the
+# study goes on; the report fails on any run that left no figures. The p1db
+# and settle runs take longest, so they and then the inductance cases run
+# beside the corners on half the cores.
+crossings:
+	@for input in $(CROSSINGS_INPUTS); do \
+	  test -r $$input || { echo "crossings: $$input is missing (make layout return-inductance)"; exit 1; }; \
+	done
+	@start=$$(date +%s); \
+	rm -rf $(CROSSINGS) && mkdir -p $(CROSSINGS) || exit 1; \
+	tclsh tool/gomatt predict-corners $(DESIGN) build/sizing/step_attenuator.devices.tcl $(PARAMS) $(CROSSINGS)/prediction.tsv || exit 1; \
+	corners=$$($(PYTHON_EXE) benches/crossings.py corners signoff/crossings.toml) || exit 1; \
+	greatest=$$($(PYTHON_EXE) benches/crossings.py return-inductance doc/return_inductance.md) || exit 1; \
+	large=$$($(PYTHON_EXE) benches/crossings.py large-signal $(CROSSINGS)/prediction.tsv signoff/crossings.toml $(CROSSINGS_ANCHOR)) || exit 1; \
+	simulate() { \
+	  name=$$1; cores=$$2; shift 2; begun=$$(date +%s); \
+	  signoff sim signoff/crossings.toml "$$@" --samples 0 -j $$cores --out $(CROSSINGS)/$$name > $(CROSSINGS)/$$name.log 2>&1; \
+	  status=$$?; \
+	  echo "crossings: $$name on $$cores cores in $$(( $$(date +%s) - begun )) s, signoff sim exited $$status"; \
+	}; \
+	large_signal="p1db settle --corner $$large"; \
+	returns="sparam_return --corner $(CROSSINGS_RETURN_CORNERS) --at lreturn=$${greatest}p,$(CROSSINGS_LRETURN)"; \
+	long=$$(( $(JOBS) / 2 )); \
+	if [ $$long -ge 1 ]; then \
+	  { simulate large_signal $$long $$large_signal; simulate return $$long $$returns; } & \
+	  simulate corners $$(( $(JOBS) - long )) sparam supply --corner $$corners; \
+	  wait; \
+	else \
+	  simulate large_signal $(JOBS) $$large_signal; \
+	  simulate corners $(JOBS) sparam supply --corner $$corners; \
+	  simulate return $(JOBS) $$returns; \
+	fi; \
+	for name in large_signal corners return; do echo "== $$name"; cat $(CROSSINGS)/$$name.log; done; \
+	$(PYTHON_EXE) benches/crossings.py report $(CROSSINGS) $(CROSSINGS_DOC) --config signoff/crossings.toml \
+	  --limits signoff/step_attenuator.limits.toml --prediction $(CROSSINGS)/prediction.tsv \
+	  --return-report doc/return_inductance.md --return-corners $(CROSSINGS_RETURN_CORNERS) --lreturn $(CROSSINGS_LRETURN) \
+	  --large-signal-corner $(CROSSINGS_ANCHOR) --wall-seconds $$(( $$(date +%s) - start )) \
+	  --command "make crossings JOBS=$(JOBS)$(if $(filter command line,$(origin CROSSINGS_DOC)), CROSSINGS_DOC=$(CROSSINGS_DOC))" || exit 1; \
+	echo "crossings: wall time $$(( $$(date +%s) - start )) s"
+# end of crossing study
+
 # each step prints its time, for the CI budget
 timed = start=$$(date +%s); $(1); status=$$?; echo "== step $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 

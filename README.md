@@ -13,7 +13,7 @@ On a machine with the chip tools and the IHP SG13G2 kit under `$PDK_ROOT`:
 
 ## Sizing
 
-`design/step_attenuator.tcl` holds the bits, band, impedance, kit, switch finger, rppd units and budgets. The tool evaluates every stage and cascade at the band's two edges and its centre (0.5, 1.5 and 2.5 GHz for the default design), sizes each pad at the centre and each gate resistor at the lower edge, and the device sweeps run at the same three frequencies. `make band-case` sizes the default design moved to 1 to 3 GHz, and the tool's tests hold its report to its own frequencies. `make sizing` runs the ngspice sweeps of sg13_lv_nmos (every count from 1 to 64 fingers) and rppd at seven corners (`tool/gomatt characterise`) and then chooses the pad, K_SW, switch widths and order of each stage (`tool/gomatt size`). It writes `build/sizing/step_attenuator.params.tcl` and the report `doc/sizing.md`, and prints every budget the result breaks, the time of each phase of the search and its count of cascade evaluations (one code at one corner and frequency). That output is also kept in `build/sizing/size.log`, and the times never go into the report. `make bench-sizing` runs the sizing of the default design `BENCH_RUNS` times (3 unless given) on core `BENCH_CORE` (0 unless given) and prints each run's wall time and the median. `make netlist` writes the whole block to `build/netlist/step_attenuator.spice` (`tool/gomatt netlist`), with the stages in their chosen order, a decoder row of kit cells and a bleed resistor of at least 20 kOhm from rf_in to VSS at every corner. `make docs` copies it to `netlist/`, where signoff holds it equal to the one just built. `make stage-compare` writes each chosen stage as a schematic of kit devices and holds the tool's stage model to ngspice on it (`tool/gomatt compare-stages`). `make prediction` holds the tool's typical prediction of the whole line (`tool/gomatt predict`) to the sparam bench on the schematic, and the tool's settling, input P1dB and decoder current at each corner (`tool/gomatt predict-block`) to the settle, p1db and supply benches, and adds both to the sizing report. Settling is held within 30% of the bench; the other two are shown beside it. The same step holds the tool's prediction of the drawn block (`tool/gomatt predict-drawn`), with the design's layout factors, stage and pad wiring and top-cell allowance, to the sparam bench on the block extracted with "rc" at typical, within 0.15 dB in insertion loss, 1 dB in either return loss, 0.2 dB in the state error of each code and 2 degrees in phase spread, and gives the top cell's share of the code-0 loss against the extracted stages (`make stage-extracted`). Two design settings carry the top cell: extraction_pf, its capacitance on the RF path spread over the junctions of the line, and vss_return_ohm, a resistance of vss that every shunt arm shares on its way to the vss port. The return couples the stages, so the largest codes lose attenuation. Both are fitted to an extracted block by `benches/top_cell_study.py`, which reads the netlist that `make prediction` leaves in build/prediction_extracted/netlists. The return follows the trunk height of the tallest stage, so a sizing that changes it needs the fit again.
+`design/step_attenuator.tcl` holds the bits, band, impedance, kit, switch finger, rppd units and budgets. The tool evaluates every stage and cascade at the band's two edges and its centre (0.5, 1.5 and 2.5 GHz for the default design), sizes each pad at the centre and each gate resistor at the lower edge, and the device sweeps run at the same three frequencies. `make band-case` sizes the default design moved to 1 to 3 GHz, and the tool's tests hold its report to its own frequencies. `make sizing` runs the ngspice sweeps of sg13_lv_nmos (every count from 1 to 64 fingers) and rppd at twelve corners, the three of the specification and nine crossings of its ranges (`tool/gomatt characterise`), and then chooses the pad, K_SW, switch widths and order of each stage (`tool/gomatt size`). It writes `build/sizing/step_attenuator.params.tcl` and the report `doc/sizing.md`, and prints every budget the result breaks, the time of each phase of the search and its count of cascade evaluations (one code at one corner and frequency). That output is also kept in `build/sizing/size.log`, and the times never go into the report. `make bench-sizing` runs the sizing of the default design `BENCH_RUNS` times (3 unless given) on core `BENCH_CORE` (0 unless given) and prints each run's wall time and the median. `make netlist` writes the whole block to `build/netlist/step_attenuator.spice` (`tool/gomatt netlist`), with the stages in their chosen order, a decoder row of kit cells and a bleed resistor of at least 20 kOhm from rf_in to VSS at every corner. `make docs` copies it to `netlist/`, where signoff holds it equal to the one just built. `make stage-compare` writes each chosen stage as a schematic of kit devices and holds the tool's stage model to ngspice on it (`tool/gomatt compare-stages`). `make prediction` holds the tool's typical prediction of the whole line (`tool/gomatt predict`) to the sparam bench on the schematic, and the tool's settling, input P1dB and decoder current at each corner (`tool/gomatt predict-block`) to the settle, p1db and supply benches, and adds both to the sizing report. Settling is held within 30% of the bench; the other two are shown beside it. The same step holds the tool's prediction of the drawn block (`tool/gomatt predict-drawn`), with the design's layout factors, stage and pad wiring and top-cell allowance, to the sparam bench on the block extracted with "rc" at typical, within 0.15 dB in insertion loss, 1 dB in either return loss, 0.2 dB in the state error of each code and 2 degrees in phase spread, and gives the top cell's share of the code-0 loss against the extracted stages (`make stage-extracted`). Two design settings carry the top cell: extraction_pf, its capacitance on the RF path spread over the junctions of the line, and vss_return_ohm, a resistance of vss that every shunt arm shares on its way to the vss port. The return couples the stages, so the largest codes lose attenuation. Both are fitted to an extracted block by `benches/top_cell_study.py`, which reads the netlist that `make prediction` leaves in build/prediction_extracted/netlists. The return follows the trunk height of the tallest stage, so a sizing that changes it needs the fit again.
 
 The tool's model of a drawn stage adds to the schematic the switch's layout factors and two wiring settings of the design: stage_wiring, the trunk at each port, and pad_wiring, the ends of each chain of a series resistor and each shunt arm's path from its RF node to vss. Both are fitted to the extracted stages by `benches/stage_parasitics_study.tcl`, which also runs an extracted stage with one class of parasitic removed at a time, and `make stage-extracted` holds the model to the extracted stages within 0.1 dB in loss and step and 1 dB in return loss at 1.5 and 2.5 GHz.
 
@@ -27,6 +27,7 @@ Each switch group's gate resistor is a chain of rppd bias units chosen by the to
 | doc/stage_compare.md | each chosen stage in the tool's model against ngspice on its schematic |
 | doc/stage_extracted.md | each drawn stage, extracted with "rc", against the tool's model of the drawn stage (`make stage-extracted`) |
 | doc/design_review.rst | findings on the architecture and what covers each |
+| doc/crossings.md | every corner row of the extracted block at the specification's corners and the crossings, beside the tool's prediction (`make crossings`, not rebuilt in CI) |
 
 The design file's `override` setting changes the chosen stage of a bit after the search, for example `set override {16 {open_arm a}}`. The tool honours it even where a budget breaks, so it still writes every output and prints the broken budgets, and the sizing report's figures are those of the overridden stages. The gate resistors of an overridden stage follow their rule for its new finger counts. An override that gives a key twice, an unknown key or a bad value fails before anything is written.
 
@@ -72,6 +73,9 @@ The block's schematic is `netlist/step_attenuator.spice`. signoff runs the spec 
 | benches/p1db.sp | transient at 0.5, 1.5 and 2.5 GHz in code 0 from a 50 ohm source, eight runs a tone: the small-signal gain at -20 dBm, the top at 15 dBm, then six halvings of the bracket, with the 1 dB point interpolated in the last one | input_p1db_dbm, the least over the tones; where a tone has not compressed by 1 dB at 15 dBm, 15 and a line saying it is a lower bound |
 | benches/settle.sp | one 399 ns transient under a 1.5 GHz tone: enable rising at code 0, 0 to 31, enable rising at code 31, 31 to 0, 15 to 16 and 16 to 15, each 60 ns before the next edge, with two set-up edges of 19 ns (enable falling, 0 to 15) to reach the states the others start from; `benches/settle_figures.py` takes the envelope in each period of the tone | settling_ns, the greatest time after a measured edge at which the envelope last leaves 0.1 dB of its final value (the mean over the last 5 ns before the next edge); a step still outside the band in those 5 ns, set-up edges included, gives no figure |
 | benches/ac_ports.sp | `.ac` with 50 ohm port terminations, driven from each port in turn, every code | none; `make sparam-agreement` reduces it to S with scikit-rf (`checks/sparam_agreement.py`) and holds it to the sparam bench within 0.05 dB and 0.5 degrees at typical |
+| benches/sparam_return.sp | the sparam bench with an inductor between the block's vss and ground, the return that every shunt arm shares | as sparam; run only by `make crossings` |
+
+The sizing budgets eight corners (`budget_corners` in the design file): the specification's three, slow_cold, fast_hot_low, slow_hot_low, and the passives against the transistors at the temperature extremes (slow_fet_bcs_hot, fast_fet_wcs_cold). It also predicts the crossings it does not budget, the same at 27 C (slow_fet_bcs, fast_fet_wcs) and typical at 1.08 and 1.32 V (typical_low, typical_high). `make crossings` runs the crossing study on the extracted block outside CI: the sparam and supply benches at all twelve corners (`signoff/crossings.toml`, which adds the nine to the locked three), the p1db and settle benches at slow_hot_low and at the corner where the tool puts their worst, and the sparam bench with a shared vss return at typical and slow_hot, at the vss plane's greatest estimated return inductance (doc/return_inductance.md) and at 70, 85 and 100 pH. `benches/crossings.py` writes doc/crossings.md from the runs, beside `tool/gomatt predict-corners`, with the command and commit that made it. It takes about 11 minutes on 8 cores and is not rebuilt in CI, so the block it names must be built first (`make layout return-inductance`).
 
 The project needs `signoff`, the sign-off tool of the team, on PATH. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only items that are listed, with their reasons, in `signoff/pending`.
 
