@@ -51,7 +51,7 @@ The findings R1 to R7 came from a study of the gomatt architecture before any de
      - Every shunt arm returns through one vss, so an inductance shared by input and output adds straight to Z21 in code 31. The ideal cascade has Z21 = 100/(K - 1/K) = 2.82 ohm at 31 dB. At 2.5 GHz, 0.1 nH adds j1.57 ohm, so \|Z21\| = 3.23 ohm and code 31 loses 1.17 dB. 0.2 nH gives 3.5 dB.
      - high
      - The block's VSS is a solid plane between ground pins at both ends, and the common return inductance from the shunt arms to the port grounds is held under 50 pH, which the datasheet states as the largest allowed. The crossing study adds the return inductance to the trunk sensitivity case and holds code 31 within 1.5 dB.
-     - ``benches/vss_return_study.sp`` on ideal pads (table below). The drawn plane's estimate is 42.5 pH at its worst arm (``doc/return_inductance.md``, ``make return-inductance``). The plane's resistance does the same as its inductance: a first plane of Metal1 to Metal3 without cuts left code 31 4.7 dB short on the extracted block, and the plane on every metal brought the extracted state error within the row (``doc/layout.md``). The crossing study (doc/crossings.md) puts the plane's 42.5 pH, then 70, 85 and 100 pH, in series with the extracted block's vss at typical and slow_hot. Its table gives the state error at each inductance and the largest that holds the row.
+     - ``benches/vss_return_study.sp`` on ideal pads (table below). The drawn plane's estimate is 42.5 pH at its worst arm (``doc/return_inductance.md``, ``make return-inductance``). The plane's resistance does the same as its inductance: a first plane of Metal1 to Metal3 without cuts left code 31 4.7 dB short on the extracted block, and the plane on every metal brought the extracted state error within the row (``doc/layout.md``). The crossing study (doc/crossings.md) puts the plane's 42.5 pH, then 70, 85 and 100 pH, in series with the extracted block's vss at typical and slow_hot. The state error is 1.18 and 0.75 dB at 42.5 pH and 1.42 and 1.15 dB at 70 pH at typical and slow_hot, and typical misses the row at 85 pH (1.503 dB) and 100 pH (1.514 dB), so of the inductances run the block holds the row up to 70 pH. The fast corners were not run with a return inductance.
    * - T1
      - Port inductors raise the top-of-band state error at fast_cold, because matching code 0 at 2.5 GHz uncovers part of the code-31 error, and the return loss stops improving past the inductance where the line's resistance sets it. A pick by least bypass loss with capacitance only a report figure would drive every switch to its widest.
      - high
