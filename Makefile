@@ -19,7 +19,7 @@ SHELLS := $(wildcard layout/stage_*.tcl)
 # stage GDS under the netlist writer's names, known once the sizing has run
 STAGE_GDS = $(if $(wildcard $(PARAMS)),$(shell tclsh checks/stage_gds.tcl $(PARAMS) build/gds))
 
-.PHONY: all layout stage-layouts sizing band-case bench-sizing netlist stages switch-compare stage-compare stage-extracted sparam-agreement prediction return-inductance substrate-ties inductor-model-check build/em/port_inductor.md docs test tool-tests check-tests signoff clean
+.PHONY: all layout stage-layouts sizing band-case bench-sizing netlist stages switch-compare stage-compare stage-extracted sparam-agreement prediction return-inductance substrate-ties fill-keepout inductor-model-check build/em/port_inductor.md docs test tool-tests check-tests signoff clean
 .DELETE_ON_ERROR:
 
 all: layout sizing
@@ -60,7 +60,7 @@ build/gds/stage_%.gds: $(PARAMS) $(SHELLS) layout/build.tcl layout/common.tcl \
 # one nor2b_1 and one and2_1 of the kit for each bit of the sizing, placed from the kit's GDS
 # the whole block from the drawn stages and decoder row
 build/gds/step_attenuator.gds: $(PARAMS) $(STAGE_GDS) build/gds/decoder_row.gds build/gds/port_spiral.gds build/sizing/step_attenuator.devices.tcl $(DESIGN) \
-		layout/step_attenuator.tcl layout/stage_common.tcl layout/build.tcl layout/common.tcl $(TOOL)
+		layout/step_attenuator.tcl layout/stage_common.tcl layout/build.tcl layout/common.tcl layout/keepout.py $(TOOL)
 	@mkdir -p build/log
 	@rm -f $@
 	GOMATT_CELL=step_attenuator GOMATT_PARAMS=$(PARAMS) GOMATT_DESIGN=$(DESIGN) GOMATT_DEVICES=build/sizing/step_attenuator.devices.tcl \
@@ -68,6 +68,7 @@ build/gds/step_attenuator.gds: $(PARAMS) $(STAGE_GDS) build/gds/decoder_row.gds 
 	  || { tail -20 build/log/layout_step_attenuator.log; rm -f $@; exit 1; }
 	@test -s $@ || { echo "layout: no GDS written for step_attenuator"; tail -20 build/log/layout_step_attenuator.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
+	$(PYTHON_EXE) layout/keepout.py $@ step_attenuator
 
 build/gds/decoder_row.gds: $(PARAMS) layout/decoder_row.tcl layout/build.tcl layout/common.tcl
 	@mkdir -p build/log
@@ -275,6 +276,10 @@ substrate-ties: build/gds/rppd_array.gds build/gds/step_attenuator.gds build/siz
 	stages=$$(tclsh checks/stage_gds.tcl build/sizing/step_attenuator.params.tcl build/gds) \
 	  && $(PYTHON_EXE) checks/substrate_ties.py build/gds/rppd_array.gds $$stages build/gds/step_attenuator.gds
 
+# every fillable layer's nofill marker over the whole block
+fill-keepout: build/gds/step_attenuator.gds
+	$(PYTHON_EXE) checks/fill_keepout.py build/gds/step_attenuator.gds step_attenuator
+
 # the port inductor's model against the committed Palace table, on the sizing's
 # spiral. It reruns every time, as the table is made outside CI by make em and
 # is no prerequisite here, so that no rule of CI can start Palace.
@@ -301,6 +306,39 @@ docs: build/models/inductor2.lib build/layout/return_inductance.md build/stage_e
 	cp build/layout/return_inductance.md doc/return_inductance.md
 	cp build/models/inductor2.lib models/inductor2.lib
 	cp build/em/port_inductor.md doc/port_inductor.md
+
+# LEF abstract
+# the block's box, its labelled pins and obstructions over the rest of its
+# outline on every routing metal, for placing it with OpenROAD
+.PHONY: lef
+lef: build/lef/step_attenuator.lef
+
+build/lef/step_attenuator.lef: build/gds/step_attenuator.gds layout/lef.py
+	$(PYTHON_EXE) layout/lef.py $< step_attenuator $@
+# end of LEF abstract
+
+# xschem views
+# The testbench netlisted by xschem in batch mode, its instance held to the
+# block's .subckt and the deck run once in ngspice. The kit's xschemrc reads
+# the kit's name from $PDK, which can name another kit on this machine, so it
+# is set here. xschem exits 0 after a missing symbol, so its log is read too.
+XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM_OUT := build/xschem
+
+.PHONY: xschem-check
+
+xschem-check:
+	@command -v xschem >/dev/null || { echo "xschem-check: xschem is not on PATH"; exit 1; }
+	@rm -rf $(XSCHEM_OUT) && mkdir -p $(XSCHEM_OUT)
+	PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem timeout 120 xschem -n -s -q -x -r --rcfile $(XSCHEM_RC) \
+	  -l $(XSCHEM_OUT)/xschem.log -o $(XSCHEM_OUT) -N step_attenuator_tb.spice.partial xschem/step_attenuator_tb.sch < /dev/null \
+	  || { cat $(XSCHEM_OUT)/xschem.log; rm -f $(XSCHEM_OUT)/step_attenuator_tb.spice.partial; echo "xschem-check: xschem failed"; exit 1; }
+	@! grep -i -E "error|not found|unable to open" $(XSCHEM_OUT)/xschem.log \
+	  || { rm -f $(XSCHEM_OUT)/step_attenuator_tb.spice.partial; echo "xschem-check: xschem logged the lines above ($(XSCHEM_OUT)/xschem.log)"; exit 1; }
+	@test -s $(XSCHEM_OUT)/step_attenuator_tb.spice.partial || { echo "xschem-check: xschem wrote no netlist"; exit 1; }
+	@mv $(XSCHEM_OUT)/step_attenuator_tb.spice.partial $(XSCHEM_OUT)/step_attenuator_tb.spice
+	$(PYTHON_EXE) checks/xschem_netlist.py netlist/step_attenuator.spice $(XSCHEM_OUT)/step_attenuator_tb.spice
+# end of xschem views
 
 # crossing study
 # The corner rows on the extracted block at every corner of
@@ -379,6 +417,9 @@ test:
 	@$(call timed,$(MAKE) --no-print-directory inductor-model-check,inductor model check)
 	@$(call timed,$(MAKE) --no-print-directory return-inductance,return inductance)
 	@$(call timed,$(MAKE) --no-print-directory substrate-ties,substrate ties)
+	@$(call timed,$(MAKE) --no-print-directory fill-keepout,fill keep-out)
+	@$(call timed,$(MAKE) --no-print-directory lef,lef)
+	@$(call timed,$(MAKE) --no-print-directory xschem-check,xschem check)
 	@$(call timed,signoff run signoff/step_attenuator.toml,signoff run)
 
 tool-tests: build/switch_compare/switch_finger.md build/sizing/step_attenuator.devices.tcl build/stage_compare/stage_compare.md \

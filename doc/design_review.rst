@@ -72,7 +72,7 @@ The findings R1 to R7 came from a study of the gomatt architecture before any de
      - The block cannot pass the kit's density rules on its own. They are global over the cell's outline, the kit's fill patterns cover at most about 46% of what they fill, and the spiral zones take about half of the box. A kit fill run on a copy reached Activ 14.6%, GatPoly 8.6% and Metal1 28.6%, and eight global rules failed.
      - high
      - The block is not a finished tile and runs no density check. It draws a fill keep-out over its whole outline, and the datasheet states the keep-out's area and what it asks of the chip's density elsewhere.
-     - Not built yet: the nofill markers and their check (pending row gomatt:check:fill_keepout) and the datasheet's keep-out figure (pending row gomatt:doc:datasheet). signoff runs no density rule on the block (density is off in ``signoff/step_attenuator.toml``).
+     - The nofill markers over the block's outline, 133,086 um2, drawn by ``layout/keepout.py`` and held by ``make fill-keepout`` (``checks/fill_keepout.py``). signoff runs no density rule on the block (density is off in ``signoff/step_attenuator.toml``). The datasheet's keep-out figure is not written yet (pending row gomatt:doc:datasheet).
    * - U2
      - The kit's filler fills only inside a seal ring, so on the built block it wrote no fill shape and reported no error.
      - medium
@@ -82,7 +82,7 @@ The findings R1 to R7 came from a study of the gomatt architecture before any de
      - Magic reads the fill layers as types of their own without capacitance rules, so fill inside the block would load the trunk, the stages and the spirals while no row sees it (0.9294 pF extracted without fill, 0.9292 pF with it).
      - medium
      - The keep-out covers the whole outline on every fillable layer, not only the spirals and the trunk.
-     - Not built yet: the nofill markers over the outline (pending row gomatt:check:fill_keepout) and the LEF's obstructions (pending row gomatt:view:lef).
+     - The nofill markers on all nine fillable layers over the whole outline (``make fill-keepout``), and the LEF's obstructions over the outline on every routing metal (``make lef``, signoff's lef check). Magic reads the markers themselves as obstruction types that shield the metal above them from the substrate, so ``layout/own_extracted.py`` leaves them out of its extraction.
    * - U4
      - No corner ran slow transistors at low supply. The on-resistance of sg13_lv_nmos at ss and 125 C is about 18% higher at 1.08 V than at 1.2 V, the worst return loss is set at 0.5 GHz by the series resistance, and settling is slowest there too.
      - high

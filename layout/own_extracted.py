@@ -44,6 +44,7 @@ PIN_TEXT_LAYERS = (IND_TEXT, IND_PIN, TOPMETAL2_PIN, TOPMETAL2_TEXT)
 # which the kit's inductor2 takes as its substrate under IND.
 MARKER_LAYERS = {27, 63, 189}
 MARKER_DATATYPES = {23, 24, 25}
+NOFILL_DATATYPE = 23
 SUBSTRATE_MARKER = (46, 21)
 
 LAYER_NAMES = {
@@ -553,6 +554,11 @@ def flat_copy(layout, cell, spirals, cut):
     for index in layout.layer_indexes():
         info = layout.get_info(index)
         spec = (info.layer, info.datatype)
+        # Magic reads a nofill marker as an obstruction type on its metal's
+        # plane, which shields what lies above from the substrate and has no
+        # capacitance of its own. The markers hold no material, so they stay out.
+        if info.datatype == NOFILL_DATATYPE:
+            continue
         target = top.shapes(copy.layer(info))
         shapes = db.Region(cell.begin_shapes_rec(index))
         if cut and info.layer in (TOPMETAL1[0], TOPVIA2[0], TOPMETAL2[0]) and info.datatype in (0, 22):
