@@ -340,6 +340,35 @@ xschem-check:
 	$(PYTHON_EXE) checks/xschem_netlist.py netlist/step_attenuator.spice $(XSCHEM_OUT)/step_attenuator_tb.spice
 # end of xschem views
 
+# datasheet
+# doc/datasheet.md and its plots from the last signoff run's report and raw S
+# files. signoff's rebuilt check runs inside the run the datasheet is made
+# from, so make test rebuilds it after that run and compares it here
+# (pending row gomatt:rebuilt:datasheet). The plots are not compared, since
+# another matplotlib may draw them differently.
+SIGNOFF_RUN := build/signoff/step_attenuator
+DATASHEET := build/datasheet
+
+.PHONY: datasheet datasheet-check datasheet-docs touchstone
+
+datasheet:
+	@test -r $(SIGNOFF_RUN)/report.json || { echo "datasheet: no $(SIGNOFF_RUN)/report.json, run signoff run signoff/step_attenuator.toml"; exit 1; }
+	$(PYTHON_EXE) benches/datasheet.py $(SIGNOFF_RUN) $(DATASHEET) --plot-folder datasheet
+
+datasheet-check: datasheet
+	cmp doc/datasheet.md $(DATASHEET)/datasheet.md || { diff doc/datasheet.md $(DATASHEET)/datasheet.md | head -40; \
+	  echo "datasheet-check: doc/datasheet.md differs from the one rebuilt from $(SIGNOFF_RUN) (make datasheet-docs)"; exit 1; }
+
+datasheet-docs: datasheet
+	rm -rf doc/datasheet && mkdir -p doc/datasheet
+	cp $(DATASHEET)/datasheet.md doc/datasheet.md
+	cp $(DATASHEET)/datasheet/*.png doc/datasheet/
+
+# one .s2p per code and corner of the last signoff run, not committed
+touchstone:
+	$(PYTHON_EXE) benches/touchstone.py $(SIGNOFF_RUN)/spec/sparam signoff/step_attenuator.limits.toml build/touchstone
+# end of datasheet
+
 # crossing study
 # The corner rows on the extracted block at every corner of
 # signoff/crossings.toml, written to doc/crossings.md; outside CI and not part
@@ -421,6 +450,7 @@ test:
 	@$(call timed,$(MAKE) --no-print-directory lef,lef)
 	@$(call timed,$(MAKE) --no-print-directory xschem-check,xschem check)
 	@$(call timed,signoff run signoff/step_attenuator.toml,signoff run)
+	@$(call timed,$(MAKE) --no-print-directory datasheet-check touchstone,datasheet)
 
 tool-tests: build/switch_compare/switch_finger.md build/sizing/step_attenuator.devices.tcl build/stage_compare/stage_compare.md \
 		build/band_case/band_1_to_3_ghz.params.tcl

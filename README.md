@@ -79,6 +79,10 @@ The sizing budgets eight corners (`budget_corners` in the design file): the spec
 
 The project needs `signoff`, the sign-off tool of the team, on PATH. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only items that are listed, with their reasons, in `signoff/pending`.
 
+## Datasheet
+
+doc/datasheet.md is the block's datasheet: its pins, operating conditions, every row at each corner with its margin and the place where it is worst, the Monte Carlo spread, the enable-low transmission, the largest shared return inductance, the area and keep-out, and four plots in doc/datasheet/. `make datasheet` writes it from the last `signoff run` (its report.json and the sparam bench's raw S files in build/signoff/step_attenuator) with `benches/datasheet.py`, and `make datasheet-docs` copies it into doc/. `make test` rebuilds it after signoff run and compares the text with the committed copy (`make datasheet-check`); the plots are not compared. `make touchstone` writes one .s2p per code and corner of the same run into build/touchstone/ (`benches/touchstone.py`, through scikit-rf), for cascading the block with an LNA; they are not committed.
+
 ## Placing the block
 
 The block is 757.68 by 175.65 um (`build/gds/step_attenuator.gds`). `make lef` writes its abstract for OpenROAD, `build/lef/step_attenuator.lef` (`layout/lef.py`, with the layer names of the kit's `sg13g2_tech.lef`): CLASS BLOCK, the box, each pin on its own metal at its label, and obstructions over the rest of the outline on Metal1 to TopMetal2, so no wire of the chip crosses the block. signoff's lef check runs on it.
