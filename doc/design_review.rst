@@ -41,7 +41,7 @@ The findings R1 to R7 came from a study of the gomatt architecture before any de
      - With enable low every switch is off, and the pads' series resistors (about 250 ohm) stay in line, so the transmission is about -11 dB and the line is not isolated.
      - low
      - No isolation is claimed. The datasheet states the enable-low transmission.
-     - The sparam bench prints enable_low_transmission_db, -12.3 dB at typical on the extracted block in the crossing study (doc/crossings.md runs). The datasheet that states it is not written yet (pending row gomatt:doc:datasheet).
+     - The sparam bench prints enable_low_transmission_db, and doc/datasheet.md (section Enable low) states it at each corner from the signoff run: -12.27, -12.87 and -11.70 dB at typical, slow_hot and fast_cold.
    * - R7
      - A 0 dB or negative bit passes through the pad formulas, because Tcl's floating division by zero gives Inf.
      - low
@@ -72,7 +72,7 @@ The findings R1 to R7 came from a study of the gomatt architecture before any de
      - The block cannot pass the kit's density rules on its own. They are global over the cell's outline, the kit's fill patterns cover at most about 46% of what they fill, and the spiral zones take about half of the box. A kit fill run on a copy reached Activ 14.6%, GatPoly 8.6% and Metal1 28.6%, and eight global rules failed.
      - high
      - The block is not a finished tile and runs no density check. It draws a fill keep-out over its whole outline, and the datasheet states the keep-out's area and what it asks of the chip's density elsewhere.
-     - The nofill markers over the block's outline, 133,086 um2, drawn by ``layout/keepout.py`` and held by ``make fill-keepout`` (``checks/fill_keepout.py``). signoff runs no density rule on the block (density is off in ``signoff/step_attenuator.toml``). The datasheet's keep-out figure is not written yet (pending row gomatt:doc:datasheet).
+     - The nofill markers over the block's outline, 133,086 um2, drawn by ``layout/keepout.py`` and held by ``make fill-keepout`` (``checks/fill_keepout.py``). signoff runs no density rule on the block (density is off in ``signoff/step_attenuator.toml``). doc/datasheet.md (section Area and fill) states the keep-out's area and, for each fillable layer, the block's drawn density against the kit's global minimum and the fill that the chip must place elsewhere.
    * - U2
      - The kit's filler fills only inside a seal ring, so on the built block it wrote no fill shape and reported no error.
      - medium
