@@ -14,6 +14,8 @@ GDS := $(CELLS:%=build/gds/%.gds)
 TOOL := $(wildcard tool/*.tcl) tool/gomatt
 DESIGN := design/step_attenuator.tcl
 PARAMS := build/sizing/step_attenuator.params.tcl
+# the sizing's port spiral, "w W s S d D nr_r N"
+PARAMS_SPIRAL = echo 'puts [dict get [read [open $(PARAMS)]] inductor]' | tclsh /dev/stdin
 SHELLS := $(wildcard layout/stage_*.tcl)
 
 # stage GDS under the netlist writer's names, known once the sizing has run
@@ -288,11 +290,16 @@ fill-keepout: build/gds/step_attenuator.gds
 inductor-model-check: build/em/port_inductor.md build/models/inductor2.lib
 	cmp models/inductor2.lib build/models/inductor2.lib || { echo "inductor-model-check: models/inductor2.lib differs from the rebuilt build/models/inductor2.lib (make docs)"; exit 1; }
 
-# The spiral is the one the table was solved for, from its header.
-build/em/port_inductor.md:
+# The spiral compared is the one the table was solved for, from its header;
+# the block's is the sizing's, which the document names beside it. A miss, or
+# a table of another spiral, passes only as pending row gomatt:check:inductor_model.
+build/em/port_inductor.md: $(PARAMS)
 	spiral=$$(sed -n 's/^# spiral w \(\S*\) s \(\S*\) d \(\S*\) nr_r \(\S*\)$$/\1 \2 \3 \4/p' em/port_inductor_em.tsv) \
 	  && test -n "$$spiral" || { echo "inductor-model-check: em/port_inductor_em.tsv names no spiral"; exit 1; }; \
-	  $(PYTHON_EXE) checks/inductor_model.py models/inductor2.lib em/port_inductor_em.tsv $$spiral $@ --run-dir build/em/inductor_model
+	  block=$$($(PARAMS_SPIRAL) | sed -n 's/^w \(\S*\) s \(\S*\) d \(\S*\) nr_r \(\S*\)$$/\1 \2 \3 \4/p') \
+	  && test -n "$$block" || { echo "inductor-model-check: $(PARAMS) names no inductor as w s d nr_r"; exit 1; }; \
+	  $(PYTHON_EXE) checks/inductor_model.py models/inductor2.lib em/port_inductor_em.tsv $$spiral $@ \
+	    --block-spiral $$block --pending signoff/pending --run-dir build/em/inductor_model
 
 # generated reports are committed, and signoff's [[rebuilt]] holds them to the built ones
 docs: build/models/inductor2.lib build/layout/return_inductance.md build/stage_extracted/stage_extracted.md build/sizing/switch_characterisation.md build/switch_compare/switch_finger.md build/sizing/sizing.md build/stage_compare/stage_compare.md build/netlist/step_attenuator.spice \
@@ -498,4 +505,4 @@ em: $(EM_VENV)/bin/palace $(EM_GDS)
 	done
 	$(EM_VENV)/bin/python em/palace_table.py $(EM_DIR)/one_port $(EM_DIR)/two_port em/port_inductor_em.tsv \
 	  --freqs-ghz $(EM_FREQS_GHZ) --port-ohm $(EM_PORT_OHM) --gds $(EM_GDS) \
-	  --spiral "$$(echo 'puts [join [dict map {key value} [dict get [read [open $(PARAMS)]] inductor] {set value}]]' | tclsh /dev/stdin)"
+	  --spiral "$$($(PARAMS_SPIRAL))"

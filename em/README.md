@@ -1,6 +1,6 @@
 # Field solution of the port inductor
 
-`make em` solves the drawn spiral (cell `port_inductor` of `build/gds/port_inductor.gds`) with Palace at 0.5, 1.5 and 2.5 GHz and writes `em/port_inductor_em.tsv`, which checks/inductor_model.py holds the model to. It runs outside CI, because it needs about 8 GB and six minutes on four cores. The target builds its own virtual environment under `build/em/venv` (palace-solver and gmsh from PyPI, with the system packages of `$PYTHON_EXE` for klayout) and its runs under `build/em/palace`.
+`make em` solves the drawn spiral (cell `port_inductor` of `build/gds/port_inductor.gds`) with Palace at 0.5, 1.5 and 2.5 GHz and writes `em/port_inductor_em.tsv`, which checks/inductor_model.py holds the model to. It runs outside CI, because it needs about 7 GiB and seven minutes on four cores. The target builds its own virtual environment under `build/em/venv` (palace-solver and gmsh from PyPI, with the system packages of `$PYTHON_EXE` for klayout) and its runs under `build/em/palace`.
 
 ## The model
 
@@ -27,7 +27,7 @@ The ngspice check repeats exactly this arrangement on the model.
 
 | Item | What it is |
 | --- | --- |
-| port plane | the plane y = y_port through the middle of the tie ring's bottom side (y = -99.4 um on the current drawing). Leads that end short of it, by at most 5 um, are carried on to it in TopMetal2 at their pin width (1.3 um on the current drawing), as the trunk will carry them in the block |
+| port plane | the plane y = y_port through the middle of the tie ring's bottom side (y = -87.9 um on the current drawing). Leads that end short of it, by at most 5 um, are carried on to it in TopMetal2 at their pin width (each lead 1.3 um on the current drawing), as the trunk will carry them in the block |
 | one-port | one 50 ohm lumped port across the gap between the two leads in the port plane, over the TopMetal2 thickness, from LA to LB. Series L and R come from its Z = R + jwL |
 | two-port | one 50 ohm lumped port under each lead in the port plane, from the lead's bottom face down to the top of the ring. Each end's shunt is Y11 + Y12 (Y22 + Y12) read as a parallel C and R |
 | tie ring | the drawn Metal1 ring, closed as drawn, widened about its middle to 3 um so that the mesh need not resolve 0.6 um, with the conductance per length of the drawn Metal1 and Activ strips in parallel. It stands on the silicon, so it is the substrate contact. It is a conductor, not a perfect ground: in the one-port run it floats, and in the two-port run it is the return of both ports |
@@ -36,27 +36,27 @@ The ngspice check repeats exactly this arrangement on the model.
 
 In ngspice this means: for the series figures, a port across la and lb with sub floating; for the shunt figures, a port from la and one from lb, each against sub as ground.
 
-The ring segment between the two port feet carries the two-port's series current, so the two-port's own series branch (-1/Y12) holds about 1.5 ohm of ring and is not used. Because the ring is a closed loop round the spiral, it also carries an induced current. With the drawn 0.6 um ring this costs little: the same one-port run with a 10 um gap cut in the ring's top side (`--ring-cut-um 10`, not part of `make em`) gave 0.7042, 0.6937 and 0.6865 nH and 1.1589, 1.3138 and 1.4760 ohm, against the table's 0.7041, 0.6935 and 0.6861 nH and 1.1606, 1.3283 and 1.5153 ohm.
+The ring segment between the two port feet carries the two-port's series current, so the two-port's own series branch (-1/Y12) holds about 1.5 ohm of ring and is not used. Because the ring is a closed loop round the spiral, it also carries an induced current. With the drawn 0.6 um ring this costs little. On a spiral of w 10, s 2.1 and d 90 um, two turns, an earlier sizing's, the one-port run with a 10 um gap cut in the ring's top side (`--ring-cut-um 10`, not part of `make em`) gave 0.7042, 0.6937 and 0.6865 nH and 1.1589, 1.3138 and 1.4760 ohm, against 0.7041, 0.6935 and 0.6861 nH and 1.1606, 1.3283 and 1.5153 ohm with the ring closed. It was not run on the present spiral.
 
 ## Solver
 
-The driven solver uses GMRES with the geometric multigrid of Palace (order 2 on order 1), a relative tolerance of 1e-8, and a sparse direct coarse solve. The coarse solve must use the complex matrix (`ComplexCoarseSolve`), because at 2.5 GHz the silicon's conduction and displacement currents are of one size and the real approximation stalls. METIS ordering keeps its factor at about 4 GB. Every solve reaches the tolerance in 11 or 12 iterations, and `palace_run.py` fails the run if a solver reports that it did not converge, if Palace exits with an error, or if the four ranks together pass 10 GB.
+The driven solver uses GMRES with the geometric multigrid of Palace (order 2 on order 1), a relative tolerance of 1e-8, and a sparse direct coarse solve. The coarse solve must use the complex matrix (`ComplexCoarseSolve`), because at 2.5 GHz the silicon's conduction and displacement currents are of one size and the real approximation stalls. The coarse solve uses METIS ordering. In the run below every solve reached the tolerance in 11 to 13 iterations, and `palace_run.py` fails the run if a solver reports that it did not converge, if Palace exits with an error, or if the four ranks together pass 10 GB.
 
 `palace_table.py` writes the table from each run's `postpro/port-S.csv` through a `.partial` file. A missing, truncated or garbled output, a missing frequency, a two-port whose S12 and S21 differ by more than 1e-4, or a negative L, R, C or conductance fails it, and the table in the repository is left as it was.
 
 ## Result
 
-Run `make em` on the drawing of the sizing's spiral (w 10, s 2.1, d 90 um, two turns), 91629 tetrahedra, 582964 unknowns, Palace v0.18.1, 4 ranks:
+`make em` on the build of commit 06b78f0, the block's spiral (w 8, s 2.1, d 75 um, two turns), 74027 tetrahedra, 471352 unknowns, Palace v0.18.1, 4 ranks:
 
 | GHz | L (nH) | R (ohm) | Q | C at LA (fF) | R at LA (ohm) | C at LB (fF) | R at LB (ohm) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0.5 | 0.7041 | 1.161 | 1.91 | 25.57 | 56400 | 25.65 | 69250 |
-| 1.5 | 0.6935 | 1.328 | 4.92 | 18.73 | 15660 | 19.44 | 16220 |
-| 2.5 | 0.6861 | 1.515 | 7.11 | 16.14 | 12100 | 16.74 | 12160 |
+| 0.5 | 0.5819 | 1.257 | 1.46 | 19.90 | 81310 | 19.69 | 109280 |
+| 1.5 | 0.5757 | 1.383 | 3.92 | 15.08 | 21520 | 15.65 | 23270 |
+| 2.5 | 0.5699 | 1.543 | 5.80 | 13.13 | 16300 | 13.66 | 16850 |
 
 | Run | Wall time | Largest rank | Four ranks together |
 | --- | --- | --- | --- |
-| one-port | 121 s | 2.2 GiB | 7.9 GiB |
-| two-port | 218 s | 2.2 GiB | 8.0 GiB |
+| one-port | 116 s | 1.8 GiB | 6.3 GiB |
+| two-port | 310 s | 1.8 GiB | 6.6 GiB |
 
-The whole `make em` took 5 min 44 s with its venv in place. Memory is the peak of the ranks' summed proportional set size, sampled every half second, because `/usr/bin/time -v` reports only the largest process.
+The whole `make em` took 7 min 18 s, its venv built afresh included. Memory is the peak of the ranks' summed proportional set size, sampled every half second, because `/usr/bin/time -v` reports only the largest process. doc/port_inductor.md holds the model to this table.
