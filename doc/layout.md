@@ -32,7 +32,7 @@ The kit's LVS deck does not take a spiral's terminals from the LA and LB texts. 
 
 The feeds run outside the markers, 30 um or more from the turns, and the trunk's TopMetal1 starts 1 um outside the left marker (31 um from the turns). The vss plane lies 41 um from the left spiral's turns (the marker's 30 um, the 8 um feed and its 3 um gap) and 33 um from the right one's (the marker's 30 um and the 3 um gap). The 30 um clearance is checked by `layout/own_extracted.py`, which refuses any other shape within it.
 
-The spiral's substrate is the PWell:block under its marker. The kit's deck joins it to the p-substrate around the marker, which the stages' and the bleed resistor's tie rings hold at vss. The ring of port_inductor is left out, so each room is the spiral's marker square, the room that the tool's floor plan gives it. The ring lies 2.9 um outside the marker; with it each room would be 5.8 um wider and the box would still be under the 0.16 mm2 that the tool allows the block. The nearest ties are on one side of each spiral only, beyond its 30 um clearance: the bleed resistor's ring beside the left spiral and stage_16db's beside the right one. The EM table's shunt elements were solved against a ground ring.
+The spiral's substrate is the PWell:block under its marker. The kit's deck joins it to the p-substrate around the marker, which the stages' and the bleed resistor's tie rings hold at vss. The ring of port_inductor is left out, so each room is the spiral's marker square, the room that the tool's floor plan gives it. The ring reaches 2.9 um outside the marker; with it each room would be 5.8 um wider and the box would still be under the 0.16 mm2 that the tool allows the block. The nearest ties are on one side of each spiral only, beyond its 30 um clearance: the bleed resistor's ring beside the left spiral and stage_16db's beside the right one. The EM table's shunt elements were solved against a ground ring.
 
 Magic shorts a spiral's pins, so signoff takes our own netlist of the block, `build/own_extracted/step_attenuator.spice`, which `make layout` writes with `layout/own_extracted.py` against the schematic as built. Each spiral comes back as an inductor2 line between the nets its pins reach through the block's wiring, named after the schematic instance whose ports it reaches. The feeds' own resistance (about 0.1 ohm each) is lost in that netlist, because the pins on rf_in and rf_out are the ports' own nets.
 
@@ -55,7 +55,7 @@ No metal may be wider than 30 um without slits (Slt.c), so the plane is three ba
 
 The common return inductance from each arm to the two ground pins is estimated in `doc/return_inductance.md` (`make return-inductance`). The greatest is 42.5 pH, at arm_b of stage_4db, against the 50 pH of design review case S1. The estimate uses the partial self-inductance of a flat bar as wide as the plane and leaves out mutual inductance and the slits, and Magic's extraction holds no inductance. The crossing study (doc/crossings.md, section Common return inductance) runs the sparam bench with an inductor in series with vss: at typical the state error holds with 42.5 and 70 pH and misses with 85 and 100 pH.
 
-The ground pins sit at the two ends of the stage row rather than at the ports, because the spirals lie between them. Pins at the block's ends would add a room's width, 171.2 um, to every arm's return path.
+The ground pins sit at the two ends of the stage row rather than at the ports, because the spirals lie between them. Pins at the block's ends would add at least a room's width, 171.2 um, to every arm's return path.
 
 ## Decoder row and control lanes
 
