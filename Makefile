@@ -14,8 +14,9 @@ GDS := $(CELLS:%=build/gds/%.gds)
 TOOL := $(wildcard tool/*.tcl) tool/gomatt
 DESIGN := design/step_attenuator.tcl
 PARAMS := build/sizing/step_attenuator.params.tcl
-# the sizing's port spiral, "w W s S d D nr_r N"
+# the sizing's port spiral, "w W s S d D nr_r N", and the four numbers of such a line
 PARAMS_SPIRAL = echo 'puts [dict get [read [open $(PARAMS)]] inductor]' | tclsh /dev/stdin
+SPIRAL_NUMBERS = sed -n 's/^$(1)w \(\S*\) s \(\S*\) d \(\S*\) nr_r \(\S*\)$$/\1 \2 \3 \4/p'
 SHELLS := $(wildcard layout/stage_*.tcl)
 
 # stage GDS under the netlist writer's names, known once the sizing has run
@@ -294,9 +295,9 @@ inductor-model-check: build/em/port_inductor.md build/models/inductor2.lib
 # the block's is the sizing's, which the document names beside it. A miss, or
 # a table of another spiral, passes only as pending row gomatt:check:inductor_model.
 build/em/port_inductor.md: $(PARAMS)
-	spiral=$$(sed -n 's/^# spiral w \(\S*\) s \(\S*\) d \(\S*\) nr_r \(\S*\)$$/\1 \2 \3 \4/p' em/port_inductor_em.tsv) \
+	spiral=$$($(call SPIRAL_NUMBERS,# spiral ) em/port_inductor_em.tsv) \
 	  && test -n "$$spiral" || { echo "inductor-model-check: em/port_inductor_em.tsv names no spiral"; exit 1; }; \
-	  block=$$($(PARAMS_SPIRAL) | sed -n 's/^w \(\S*\) s \(\S*\) d \(\S*\) nr_r \(\S*\)$$/\1 \2 \3 \4/p') \
+	  block=$$($(PARAMS_SPIRAL) | $(call SPIRAL_NUMBERS,)) \
 	  && test -n "$$block" || { echo "inductor-model-check: $(PARAMS) names no inductor as w s d nr_r"; exit 1; }; \
 	  $(PYTHON_EXE) checks/inductor_model.py models/inductor2.lib em/port_inductor_em.tsv $$spiral $@ \
 	    --block-spiral $$block --pending signoff/pending --run-dir build/em/inductor_model

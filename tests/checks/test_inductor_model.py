@@ -134,6 +134,19 @@ def test_unknown_block_spiral_fails_in_ngspice(tmp_path, model):
     assert_nothing_written(out)
 
 
+# within 1e-9 of the table's spiral the block's is the same one; past it, another
+def test_block_spiral_within_rounding_same(tmp_path, model):
+    result, out = run(tmp_path, write_table(tmp_path / "table.tsv", model), block=(10.0, 2.1, 90.00000001, 2))
+    assert result.returncode == 0, result.stderr
+    assert "no field solution" not in out.read_text()
+
+
+def test_block_spiral_just_past_rounding_other(tmp_path, model):
+    result, out = run(tmp_path, write_table(tmp_path / "table.tsv", model), block=(10.0, 2.1, 90.000001, 2))
+    assert result.returncode == 0, result.stderr
+    assert "This spiral has no field solution." in out.read_text()
+
+
 # the pending row: a miss, or a table of another spiral, passes only while it is listed
 
 ROW = "gomatt:check:inductor_model"

@@ -54,7 +54,7 @@ The model is `models/inductor2.lib`, a two-pi subcircuit named after the kit's d
 
 Note that Magic reads the nofill markers as layers of their own. Its capacitance of port_inductor, drawn with 10 um turns, was 27 fF with them and 69 fF without (layout/own_extracted.py's Magic runs on that cell), so Magic under-reads any metal under a nofill marker.
 
-`make em` solves the drawn port_inductor with Palace and writes `em/port_inductor_em.tsv`, which names its spiral and each run's time and memory. `checks/inductor_model.py` holds the model of the table's spiral to it in CI (`make inductor-model-check`, doc/port_inductor.md); that is the block's spiral only while the table is of the sizing's spiral, and the document names both. The committed table is of the block's spiral, w 8, s 2.1, d 75 um and two turns. One of its 18 figures is outside tolerance, and the check passes it only as pending row gomatt:check:inductor_model; without that row a miss, or a table of another spiral, fails it. `make em` installs palace-solver and gmsh into build/em/venv on its first run, takes about 7 minutes on 4 ranks and about 7 GiB, and is not part of CI. `em/README.md` gives the mesh, ports and boundaries.
+`make em` solves the drawn port_inductor with Palace and writes `em/port_inductor_em.tsv`, which names its spiral and each run's time and memory. `checks/inductor_model.py` holds the model of the table's spiral to it in CI (`make inductor-model-check`, doc/port_inductor.md), and the document names the sizing's spiral beside it. A figure outside tolerance, or a table of a spiral other than the sizing's, passes only while signoff/pending holds row gomatt:check:inductor_model, which gives the figure. `make em` installs palace-solver and gmsh into build/em/venv on its first run, takes about 7 minutes on 4 ranks and about 7 GiB, and is not part of CI. `em/README.md` gives the mesh, ports and boundaries.
 
 ### Port spirals in the sizing
 
