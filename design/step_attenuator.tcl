@@ -58,9 +58,10 @@ set inductor_grid {
 set inductor_level_db 0.1
 set cutoff_ratio 3.0
 # top cell beside the rooms, from the drawn block (doc/layout.md): the stage
-# row's width (383.06 um in the sizing of this file) and height, beside each room the feed strip, the gap and the
-# column, 24 um on either side, and the height that a spiral's lower lead
-# must clear above the vss plane. Each room is its spiral's marker square,
+# row's width and height, a bound on the row that this file's sizing draws
+# (369.28 um wide), the feeds, gaps and columns, 48 um in all for a lead of
+# up to 8 um, half of it on either side, and the height that a spiral's
+# lower lead must clear above the vss plane. Each room is its spiral's marker square,
 # and spirals whose box leaves under area_margin of the area row are dropped.
 set floor_plan {row_width_um 383.0 row_height_um 156.0 column_um 24.0 lead_floor_um 81.0}
 set area_um2 200000.0

@@ -10,8 +10,13 @@ set fits [gomatt::read_text [file join $root $env(GOMATT_DEVICES)] "device fits"
 namespace eval top {
     # column between a spiral's feeds and the stage row for the ground pin and the bleed resistor
     variable column 16.0
-    # TopMetal2 space from a spiral's feeds to the column
+    # TopMetal2 space from the right spiral's lower lead up to the plane's top;
+    # the lead runs the column's width beside it, under TM2.bR's 50 um
     variable feed_gap 3.0
+    # TopMetal2 space between two wide lines side by side: rf_in's feed and
+    # the plane, the trunk's drop and rf_out's feed (TM2.bR: 5 um beside a
+    # line wider than 5 um over a run of more than 50 um)
+    variable wide_gap 5.0
     # plane in bands under the 30 um slit width (Slt.c), joined by bars across the slits
     variable bands 3
     variable band_height 24.0
@@ -143,7 +148,7 @@ set plane_top [expr {$top::bands * $top::band_height + ($top::bands - 1) * $top:
 set spiral_y [expr {max($apothem, $plane_top + $top::feed_gap + [dict get $params inductor s] / 2.0 + $lead_w)}]
 set height [expr {$spiral_y + $apothem}]
 set feeds_x [expr {2.0 * $apothem}]
-set column_x [expr {$feeds_x + $lead_w + $top::feed_gap}]
+set column_x [expr {$feeds_x + $lead_w + $top::wide_gap}]
 set row_x [expr {$column_x + $top::column}]
 set x $row_x
 set trunk_y [expr {$plane_top + [tcl::mathfunc::max {*}[lmap stage $stages {dict get $stage trunk_y}]]}]
@@ -153,7 +158,7 @@ foreach stage $stages {
 }
 set row_end $x
 # right of the row: the trunk's drop to LA over the column, then rf_out's feed
-set right_feeds_x [expr {$row_end + $stage::trunk_height + $top::feed_gap}]
+set right_feeds_x [expr {$row_end + $stage::trunk_height + $top::wide_gap}]
 set right_spiral_x [expr {max($right_feeds_x + $lead_w, $row_end + $top::column + $top::feed_gap)}]
 set trunk_top [expr {$trunk_y + $stage::trunk_height}]
 set stage_top [expr {$trunk_top + 1.0}]
@@ -221,7 +226,9 @@ for {set band 0} {$band < $top::bands} {incr band} {
     foreach layer $top::plane_layers { stage::draw $layer $rect }
     lappend band_rects $rect
 }
-set bar_count [expr {int(floor(($plane_x1 - $plane_x0 - $top::bar) / $top::bar_pitch))}]
+# bars at most bar_pitch apart: each slit between two bars runs beside
+# 24 um bands at 3 um, so its run stays under TM2.bR's 50 um
+set bar_count [expr {int(ceil(($plane_x1 - $plane_x0 - $top::bar) / $top::bar_pitch))}]
 set bar_step [expr {($plane_x1 - $plane_x0 - $top::bar) / $bar_count}]
 for {set index 0} {$index <= $bar_count} {incr index} {
     set x [expr {$plane_x0 + $index * $bar_step}]

@@ -85,12 +85,12 @@ doc/datasheet.md is the block's datasheet: its pins, operating conditions, every
 
 ## Placing the block
 
-The block is 757.68 by 175.65 um (`build/gds/step_attenuator.gds`). `make lef` writes its abstract for OpenROAD, `build/lef/step_attenuator.lef` (`layout/lef.py`, with the layer names of the kit's `sg13g2_tech.lef`): CLASS BLOCK, the box, each pin on its own metal at its label, and obstructions over the rest of the outline on Metal1 to TopMetal2, so no wire of the chip crosses the block. signoff's lef check runs on it.
+The block is 759.68 by 175.65 um (`build/gds/step_attenuator.gds`). `make lef` writes its abstract for OpenROAD, `build/lef/step_attenuator.lef` (`layout/lef.py`, with the layer names of the kit's `sg13g2_tech.lef`): CLASS BLOCK, the box, each pin on its own metal at its label, and obstructions over the rest of the outline on Metal1 to TopMetal2, so no wire of the chip crosses the block. signoff's lef check runs on it.
 
 | Pin | Direction | Layer | Place |
 | --- | --- | --- | --- |
 | rf_in | inout | TopMetal2 | bottom edge, 8 um wide |
-| rf_out | inout | TopMetal2 | top edge, 10 um wide |
+| rf_out | inout | TopMetal2 | top edge, 8 um wide |
 | code_0 to code_4 | input | Metal2 | top edge |
 | enable | input | Metal3 | top edge |
 | vdd | inout, power | Metal3 | top edge |
@@ -98,7 +98,7 @@ The block is 757.68 by 175.65 um (`build/gds/step_attenuator.gds`). `make lef` w
 
 Both vss ports should be tied to the chip's ground with as little shared inductance as can be had: every shunt arm returns through vss, and the crossing study (doc/crossings.md) holds the state error with up to 70 pH of inductance shared between vss and the RF ports' ground, not with 85 pH.
 
-The block carries a fill keep-out: the nofill marker (datatype 23) of Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2 over its whole outline, 133,086 um2 (`layout/keepout.py`, held by `make fill-keepout`, `checks/fill_keepout.py`). The kit's rule GFil.i takes no GatPoly:nofill piece over 400 um across, so GatPoly's marker comes in two pieces with a 0.35 um cut between them, narrower than any GatPoly filler. The block runs no density check and holds no fill, so the chip's fill elsewhere must carry the kit's global density rules for this area too. Magic reads the nofill markers as obstruction types that shield the metal above them from the substrate, so our own extraction leaves them out.
+The block carries a fill keep-out: the nofill marker (datatype 23) of Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2 over its whole outline, 133,438 um2 (`layout/keepout.py`, held by `make fill-keepout`, `checks/fill_keepout.py`). The kit's rule GFil.i takes no GatPoly:nofill piece over 400 um across, so GatPoly's marker comes in two pieces with a 0.35 um cut between them, narrower than any GatPoly filler. The block runs no density check and holds no fill, so the chip's fill elsewhere must carry the kit's global density rules for this area too. Magic reads the nofill markers as obstruction types that shield the metal above them from the substrate, so our own extraction leaves them out.
 
 `xschem/step_attenuator.sym` is the block's symbol, with its pins in the order of `netlist/step_attenuator.spice`, and `xschem/step_attenuator_tb.sch` a testbench with two 50 ohm ports, the supply, enable and the code sources. `make xschem-check` netlists the testbench with xschem in batch mode, holds its instance to the block's ports and runs the deck once in ngspice.
 

@@ -9,15 +9,15 @@ From rf_in to rf_out the block holds a port spiral, its feeds, a column, the fiv
 | Part | Width (um) | Contents |
 | --- | --- | --- |
 | port spiral | 171.2 | inductor_in, its IND marker (the outer turn plus 30 um) |
-| feeds | 8, then 3 clear | rf_in's TopMetal2 feed down to the bottom edge, and the spiral's other lead up to the trunk |
+| feeds | 8, then 5 clear | rf_in's TopMetal2 feed down to the bottom edge, and the spiral's other lead up to the trunk |
 | column | 16 | a ground pin on the plane, the bleed resistor and the decoder's vss riser |
 | stages | 369.28 | the five stages in the tool's line order |
-| column | 16, then 3 clear | a ground pin on the plane; over it the trunk's 6 um drop to the second spiral, 3 um clear, and rf_out's 10 um TopMetal2 feed up to the top edge, which ends at the marker |
+| column | 16, then 3 clear | a ground pin on the plane; over it the trunk's 6 um drop to the second spiral, 5 um clear, and rf_out's 8 um TopMetal2 feed up to the top edge, which ends at the marker |
 | port spiral | 171.2 | inductor_out, as on the rf_in side |
 
-The block is 757.68 um by 175.65 um, 133,086 um2 (the datasheet, section Area and fill). In general it is 4A + w + 38 um plus the stage row wide, for a marker apothem A and a lead width w up to 10 um. It is 2A tall, or taller where the spirals must be raised so that the right one's lower lead clears the plane's top (78 um) by 3 um, as in the tool's floor plan (lead_floor_um). This spiral is raised: the spirals' centres sit at 90.05 um, and the block is 4.45 um taller than the marker. The vss plane, the stages, the control lanes and the decoder row fit under that height.
+The block is 759.68 um by 175.65 um, 133,438 um2 (the datasheet, section Area and fill). In general it is 4A + w + 40 um plus the stage row wide, for a marker apothem A and a lead width w up to 8 um, and 4A + 2w + 32 um for a wider lead, whose rf_out feed then sets the right column. It is 2A tall, or taller where the spirals must be raised so that the right one's lower lead clears the plane's top (78 um) by 3 um, as in the tool's floor plan (lead_floor_um). This spiral is raised: the spirals' centres sit at 90.05 um, and the block is 4.45 um taller than the marker. The vss plane, the stages, the control lanes and the decoder row fit under that height.
 
-Up the block sit the vss plane, the stages, the control lanes and the decoder row. The trunk is 6 um of TopMetal1, the stages' own trunk metal. Outside the spirals TopMetal2 is used only by the vss plane and the spirals' feeds.
+Up the block sit the vss plane, the stages, the control lanes and the decoder row. The trunk is 6 um of TopMetal1, the stages' own trunk metal. Outside the spirals TopMetal2 is used only by the vss plane and the spirals' feeds. Two wide TopMetal2 lines that run side by side for more than 50 um must be 5 um apart (TM2.bR), so rf_in's feed stands 5 um from the plane and the trunk's drop 5 um from rf_out's feed. The right spiral's lower lead passes 3 um over the plane's top, but only across the column, 16 um.
 
 ## Port spirals
 
@@ -30,7 +30,7 @@ The kit's LVS deck does not take a spiral's terminals from the LA and LB texts. 
 | inductor_in | down its feed to rf_in at the bottom edge | up the same strip to the trunk, 2.1 um above rf_in's feed |
 | inductor_out | left under rf_out's feed and up a 6 um drop over the column to the trunk | up its feed to rf_out at the top edge |
 
-The feeds run outside the markers, 30 um or more from the turns, and the trunk's TopMetal1 starts 1 um outside the left marker (31 um from the turns). The vss plane lies 41 um from the left spiral's turns (the marker's 30 um, the 8 um feed and its 3 um gap) and 33 um from the right one's (the marker's 30 um and the 3 um gap). The 30 um clearance is checked by `layout/own_extracted.py`, which refuses any other shape within it.
+The feeds run outside the markers, 30 um or more from the turns, and the trunk's TopMetal1 starts 1 um outside the left marker (31 um from the turns). The vss plane lies 43 um from the left spiral's turns (the marker's 30 um, the 8 um feed and its 5 um gap) and 33 um from the right one's (the marker's 30 um and the 3 um gap). The 30 um clearance is checked by `layout/own_extracted.py`, which refuses any other shape within it.
 
 The spiral's substrate is the PWell:block under its marker. The kit's deck joins it to the p-substrate around the marker, which the stages' and the bleed resistor's tie rings hold at vss. The ring of port_inductor is left out, so each room is the spiral's marker square, the room that the tool's floor plan gives it. The ring reaches 2.9 um outside the marker; with it each room would be 5.8 um wider and the box would still be under the 0.16 mm2 that the tool allows the block. The nearest ties are on one side of each spiral only, beyond its 30 um clearance: the bleed resistor's ring beside the left spiral and stage_16db's beside the right one. The EM table's shunt elements were solved against a ground ring.
 
@@ -41,7 +41,7 @@ Magic shorts a spiral's pins, so signoff takes our own netlist of the block, `bu
 | Port | Layer | Where |
 | --- | --- | --- |
 | rf_in | TopMetal2 | bottom edge, the end of the left spiral's 8 um feed |
-| rf_out | TopMetal2 | top edge, the end of the right spiral's 10 um feed |
+| rf_out | TopMetal2 | top edge, the end of the right spiral's 8 um feed |
 | vss | TopMetal2 | a 14 um by 22 um field of the plane's top band in each column, at the two ends of the stage row |
 | vdd | Metal3 | top edge, right of the decoder row |
 | enable | Metal3 | top edge, over the decoder row |
@@ -51,7 +51,7 @@ Magic shorts a spiral's pins, so signoff takes our own netlist of the block, `bu
 
 Every shunt arm returns through its stage's vss strap into one plane under the stage row, and the plane reaches both ground pins. Its resistance is shared by every arm on the way to the pins, so it adds straight to Z21 in code 31, where the ideal cascade has only 2.8 ohm. A first plane of Metal1 to Metal3 without cuts left code 31 at 27.0 dB at typical on the extracted block, 4.7 dB short, and shorting every vss piece of the same extracted netlist brought it back to 31.9 dB. The plane is therefore every metal from Metal1 to TopMetal2, where TopMetal1 and TopMetal2 carry most of the current. The tool carries the plane's shared resistance as vss_return_ohm, 0.04 ohm in the design, and the extracted block's state error is 0.99 dB at its worst corner, fast_cold (the datasheet).
 
-No metal may be wider than 30 um without slits (Slt.c), so the plane is three bands of 24 um with 3 um slits between them, joined across the slits by 10 um bars about every 50 um. Under the shorter stages, 10 um bars of Metal1 to Metal3 with 3 um slits carry the plane up to the stage's strap. The layers are joined by 3 um patches of cuts from Metal1 to TopMetal2, every 10 um along the top band under the stages and in a field under each ground pin. With a cut array over the whole plane Magic's resistance extraction of the block ran for over 15 minutes without finishing, and with the patches it takes about 12 s.
+No metal may be wider than 30 um without slits (Slt.c), so the plane is three bands of 24 um with 3 um slits between them, joined across the slits by 10 um bars at most 50 um apart, so no slit runs more than 40 um between bars (TM2.bR). Under the shorter stages, 10 um bars of Metal1 to Metal3 with 3 um slits carry the plane up to the stage's strap. The layers are joined by 3 um patches of cuts from Metal1 to TopMetal2, every 10 um along the top band under the stages and in a field under each ground pin. With a cut array over the whole plane Magic's resistance extraction of the block ran for over 15 minutes without finishing, and with the patches it takes about 12 s.
 
 The common return inductance from each arm to the two ground pins is estimated in `doc/return_inductance.md` (`make return-inductance`). The greatest is 42.5 pH, at arm_b of stage_4db, against the 50 pH of design review case S1. The estimate uses the partial self-inductance of a flat bar as wide as the plane and leaves out mutual inductance and the slits, and Magic's extraction holds no inductance. The crossing study (doc/crossings.md, section Common return inductance) runs the sparam bench with an inductor in series with vss: at typical the state error holds with 42.5 and 70 pH and misses with 85 and 100 pH.
 
