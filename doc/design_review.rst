@@ -72,7 +72,7 @@ The findings R1 to R7 came from a study of the gomatt architecture before any de
      - The block cannot pass the kit's density rules on its own. They are global over the cell's outline, the kit's fill patterns cover at most about 46% of what they fill, and the spiral zones take about half of the box. A kit fill run on a copy reached Activ 14.6%, GatPoly 8.6% and Metal1 28.6%, and eight global rules failed.
      - high
      - The block is not a finished tile and runs no density check. It draws a fill keep-out over its whole outline, and the datasheet states the keep-out's area and what it asks of the chip's density elsewhere.
-     - The nofill markers over the block's outline, 133,086 um2, drawn by ``layout/keepout.py`` and held by ``make fill-keepout`` (``checks/fill_keepout.py``). signoff runs no density rule on the block (density is off in ``signoff/step_attenuator.toml``). doc/datasheet.md (section Area and fill) states the keep-out's area and, for each fillable layer, the block's drawn density against the kit's global minimum and the fill that the chip must place elsewhere.
+     - The nofill markers over the block's outline, 133,438 um2, drawn by ``layout/keepout.py`` and held by ``make fill-keepout`` (``checks/fill_keepout.py``). signoff runs no density rule on the block (density is off in ``signoff/step_attenuator.toml``). doc/datasheet.md (section Area and fill) states the keep-out's area and, for each fillable layer, the block's drawn density against the kit's global minimum and the fill that the chip must place elsewhere.
    * - U2
      - The kit's filler fills only inside a seal ring, so on the built block it wrote no fill shape and reported no error.
      - medium

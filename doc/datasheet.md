@@ -47,25 +47,25 @@ Each figure is from the extracted block. A margin is positive where the row hold
 | insertion_loss | at most 5 dB | typical | 3.42 | 1.58 | code 0 at 2.50 GHz | holds |
 | insertion_loss | at most 5 dB | slow_hot | 3.89 | 1.11 | code 0 at 2.50 GHz | holds |
 | insertion_loss | at most 5 dB | fast_cold | 3.19 | 1.81 | code 0 at 2.50 GHz | holds |
-| input_return_loss | at least 10 dB | typical | 11.09 | 1.09 | code 0 at 2.50 GHz | holds |
-| input_return_loss | at least 10 dB | slow_hot | 10.63 | 0.63 | code 0 at 2.50 GHz | holds |
-| input_return_loss | at least 10 dB | fast_cold | 11.37 | 1.37 | code 0 at 2.50 GHz | holds |
-| output_return_loss | at least 10 dB | typical | 11.09 | 1.09 | code 0 at 2.50 GHz | holds |
-| output_return_loss | at least 10 dB | slow_hot | 10.69 | 0.69 | code 0 at 2.50 GHz | holds |
-| output_return_loss | at least 10 dB | fast_cold | 11.35 | 1.35 | code 0 at 2.50 GHz | holds |
+| input_return_loss | at least 10 dB | typical | 11.11 | 1.11 | code 0 at 2.50 GHz | holds |
+| input_return_loss | at least 10 dB | slow_hot | 10.65 | 0.65 | code 0 at 2.50 GHz | holds |
+| input_return_loss | at least 10 dB | fast_cold | 11.39 | 1.39 | code 0 at 2.50 GHz | holds |
+| output_return_loss | at least 10 dB | typical | 11.11 | 1.11 | code 0 at 2.50 GHz | holds |
+| output_return_loss | at least 10 dB | slow_hot | 10.71 | 0.71 | code 0 at 2.50 GHz | holds |
+| output_return_loss | at least 10 dB | fast_cold | 11.37 | 1.37 | code 0 at 2.50 GHz | holds |
 | state_error | at most 1.5 dB | typical | 0.82 | 0.68 | code 31 at 0.50 GHz (+0.82 dB) | holds |
-| state_error | at most 1.5 dB | slow_hot | 0.39 | 1.11 | code 29 at 2.50 GHz (-0.39 dB) | holds |
+| state_error | at most 1.5 dB | slow_hot | 0.38 | 1.12 | code 29 at 2.50 GHz (-0.38 dB) | holds |
 | state_error | at most 1.5 dB | fast_cold | 0.99 | 0.51 | code 31 at 0.50 GHz (+0.99 dB) | holds |
-| state_error_mismatch | at most 1.5 dB | typical, 40 samples | 0.89 | 0.61 | sample 37, code 31 at 0.50 GHz (+0.89 dB) | holds |
+| state_error_mismatch | at most 1.5 dB | typical, 40 samples | 0.89 | 0.61 | sample 2, code 31 at 0.50 GHz (+0.89 dB) | holds |
 | input_p1db | at least 0 dBm | typical | 10.28 | 10.28 | tone 0.50 GHz | holds |
 | input_p1db | at least 0 dBm | slow_hot | 8.83 | 8.83 | tone 0.50 GHz | holds |
 | input_p1db | at least 0 dBm | fast_cold | 10.79 | 10.79 | tone 0.50 GHz | holds |
 | settling | at most 50 ns | typical | 17.00 | 33.00 | 0 to 31 | holds |
 | settling | at most 50 ns | slow_hot | 19.33 | 30.67 | enable rising at 31 | holds |
 | settling | at most 50 ns | fast_cold | 15.33 | 34.67 | enable rising at 31 | holds |
-| area | at most 200000 um2 | layout | 133086 | 66914 | bounding box | holds |
+| area | at most 200000 um2 | layout | 133438 | 66562 | bounding box | holds |
 | state_error_rms (stretch) | at most 0.5 dB | typical | 0.55 | -0.05 | 0.50 GHz | pending |
-| state_error_rms (stretch) | at most 0.5 dB | slow_hot | 0.22 | 0.28 | 2.50 GHz | pending |
+| state_error_rms (stretch) | at most 0.5 dB | slow_hot | 0.22 | 0.28 | 0.50 GHz | pending |
 | state_error_rms (stretch) | at most 0.5 dB | fast_cold | 0.68 | -0.18 | 0.50 GHz | pending |
 | phase_spread (stretch) | at most 10 deg | typical | 15.4 | -5.4 | codes 31 and 0 at 2.50 GHz | pending |
 | phase_spread (stretch) | at most 10 deg | slow_hot | 15.4 | -5.4 | codes 31 and 0 at 2.50 GHz | pending |
@@ -107,21 +107,21 @@ The block holds the state error row with up to 70 pH of common return inductance
 
 ## Area and fill
 
-The block's outline is 757.68 by 175.65 um, 133,086 um2 against the row's at most 200000 um2. Its fill keep-out (the nofill markers of the fillable layers) covers 133,086 um2, and the block holds no fill, so the chip's fill elsewhere must carry the kit's global density rules for this area too (design review, case U1).
+The block's outline is 759.68 by 175.65 um, 133,438 um2 against the row's at most 200000 um2. Its fill keep-out (the nofill markers of the fillable layers) covers 133,438 um2, and the block holds no fill, so the chip's fill elsewhere must carry the kit's global density rules for this area too (design review, case U1).
 
 The table gives each layer's drawn density over the outline, counted as the kit's density deck counts it (drawing, mask and filler, less slits), the kit's global minimum, and the fill that the chip must place elsewhere to make up for the block's area. The minima are read from the kit's KLayout DRC deck, from its default rule values under the key given and from its rule list under the rule and section given.
 
 | Layer | Keep-out (um2) | Drawn (%) | Minimum (%) | Rule | Key | Extra fill (um2) |
 | --- | --- | --- | --- | --- | --- | --- |
-| Activ | 133,086 | 1.1 | 35 | AFil.g, section 5.6 | AFil_g | 45,084 |
-| GatPoly | 133,026 | 0.4 | 15 | GFil.g, section 5.9 | GFil_g | 19,381 |
-| Metal1 | 133,086 | 26.7 | 35 | M1.j, section 5.16 | M1_j | 11,017 |
-| Metal2 | 133,086 | 25.9 | 35 | M2.j, section 5.17 | Mn_j | 12,125 |
-| Metal3 | 133,086 | 26.2 | 35 | M3.j, section 5.17 | Mn_j | 11,760 |
-| Metal4 | 133,086 | 22.6 | 35 | M4.j, section 5.17 | Mn_j | 16,539 |
-| Metal5 | 133,086 | 22.8 | 35 | M5.j, section 5.17 | Mn_j | 16,231 |
-| TopMetal1 | 133,086 | 26.3 | 25 | TM1.c, section 5.22 | TM1_c | 0 |
-| TopMetal2 | 133,086 | 31.9 | 25 | TM2.c, section 5.25 | TM2_c | 0 |
+| Activ | 133,438 | 1.1 | 35 | AFil.g, section 5.6 | AFil_g | 45,207 |
+| GatPoly | 133,377 | 0.4 | 15 | GFil.g, section 5.9 | GFil_g | 19,434 |
+| Metal1 | 133,438 | 26.7 | 35 | M1.j, section 5.16 | M1_j | 11,080 |
+| Metal2 | 133,438 | 25.9 | 35 | M2.j, section 5.17 | Mn_j | 12,188 |
+| Metal3 | 133,438 | 26.1 | 35 | M3.j, section 5.17 | Mn_j | 11,823 |
+| Metal4 | 133,438 | 22.6 | 35 | M4.j, section 5.17 | Mn_j | 16,602 |
+| Metal5 | 133,438 | 22.8 | 35 | M5.j, section 5.17 | Mn_j | 16,294 |
+| TopMetal1 | 133,438 | 26.3 | 25 | TM1.c, section 5.22 | TM1_c | 0 |
+| TopMetal2 | 133,438 | 31.7 | 25 | TM2.c, section 5.25 | TM2_c | 0 |
 
 ## Plots
 
@@ -137,4 +137,4 @@ From the sparam runs at typical, slow_hot and fast_cold.
 
 ## Run
 
-Made by `make datasheet` from the signoff run in build/signoff/step_attenuator (signoff 1.6c), whose spec check reads PASS, on the block's sources as of commit 17b2fe2. The pin table comes from build/lef/step_attenuator.lef, the file that the run read. The outline, keep-out and densities come from build/gds/step_attenuator.gds, the file that the run read.
+Made by `make datasheet` from the signoff run in build/signoff/step_attenuator (signoff 1.6c), whose spec check reads PASS, on the block's sources as of commit 6305749. The pin table comes from build/lef/step_attenuator.lef, the file that the run read. The outline, keep-out and densities come from build/gds/step_attenuator.gds, the file that the run read.

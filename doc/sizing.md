@@ -861,8 +861,8 @@ The tool's typical prediction of the drawn block, with the design's layout facto
 | Figure | Tool | Extracted | Worst difference | At | Limit |
 | --- | --- | --- | --- | --- | --- |
 | insertion loss | 3.32 dB | 3.42 dB | +0.10 dB | 2.5 GHz | 0.15 dB |
-| input return loss | 11.45 dB | 11.09 dB | -0.36 dB | 2.5 GHz | 1.0 dB |
-| output return loss | 11.39 dB | 11.09 dB | -0.31 dB | 2.5 GHz | 1.0 dB |
+| input return loss | 11.45 dB | 11.11 dB | -0.34 dB | 2.5 GHz | 1.0 dB |
+| output return loss | 11.39 dB | 11.11 dB | -0.29 dB | 2.5 GHz | 1.0 dB |
 | state error | 0.69 dB | 0.82 dB | +0.13 dB | 0.5 GHz, code 31 | 0.2 dB |
 | phase spread | 17.03 deg | 15.39 deg | -1.63 deg | 2.5 GHz | 2.0 deg |
 
@@ -874,9 +874,9 @@ The extracted block's loss in code 0 (make prediction, the sparam bench by signo
 
 | Frequency | Block, code 0 (dB) | Sum of the stages (dB) | Top cell's share (dB) | Tool's share (dB) |
 | --- | --- | --- | --- | --- |
-| 0.5 GHz | 2.61 | 2.59 | +0.02 | -0.05 |
-| 1.5 GHz | 2.92 | 2.67 | +0.25 | +0.13 |
-| 2.5 GHz | 3.42 | 2.82 | +0.60 | +0.41 |
+| 0.5 GHz | 2.62 | 2.59 | +0.02 | -0.05 |
+| 1.5 GHz | 2.92 | 2.67 | +0.24 | +0.13 |
+| 2.5 GHz | 3.42 | 2.82 | +0.59 | +0.41 |
 ## Block predictions
 
 Written by `tool/gomatt predict-block`.
