@@ -10,8 +10,9 @@ set fits [gomatt::read_text [file join $root $env(GOMATT_DEVICES)] "device fits"
 namespace eval top {
     # column between a spiral's feeds and the stage row for the ground pin and the bleed resistor
     variable column 16.0
-    # TopMetal2 space from the right spiral's lower lead up to the plane's top;
-    # the lead runs the column's width beside it, under TM2.bR's 50 um
+    # space from the plane to the right spiral: to its marker beyond the
+    # plane's end, and to its lower lead above the plane's top, a TopMetal2
+    # run only as long as the column, under TM2.bR's 50 um
     variable feed_gap 3.0
     # TopMetal2 space between two wide lines side by side: rf_in's feed and
     # the plane, the trunk's drop and rf_out's feed (TM2.bR: 5 um beside a
