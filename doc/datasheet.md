@@ -137,4 +137,4 @@ From the sparam runs at typical, slow_hot and fast_cold.
 
 ## Run
 
-Made by `make datasheet` from the signoff run in build/signoff/step_attenuator (signoff 1.6c), whose spec check reads PASS, on the block's sources as of commit 6305749. The pin table comes from build/lef/step_attenuator.lef, the file that the run read. The outline, keep-out and densities come from build/gds/step_attenuator.gds, the file that the run read.
+Made by `make datasheet` from the signoff run in build/signoff/step_attenuator (signoff 1.6c), whose spec check reads PASS, on the block's sources as of commit 1f42d74. The pin table comes from build/lef/step_attenuator.lef, the file that the run read. The outline, keep-out and densities come from build/gds/step_attenuator.gds, the file that the run read.
